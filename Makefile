@@ -1,0 +1,52 @@
+# ----------------------------------------------------------------------------
+# Makefile    netlists, benches, tests and sign-off
+# ----------------------------------------------------------------------------
+PYTHON   ?= python3
+CELLS    := $(basename $(notdir $(wildcard cells/source/*.sp)))
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+XSCHEM   := xschem --rcfile cells/xschemrc -n -s -q -x
+
+.PHONY: all netlist schematics test line loop signoff wires clean
+.SECONDARY:
+
+CORNER   ?= tt
+
+# typical-corner loop and its lock transient
+all: netlist
+	MACKEREL_CORNER=tt $(PYTHON) benches/loop.py --folder build/loop/tt
+	$(PYTHON) tools/plot_lock.py build/loop/tt/loop.json doc/lock_transient.png
+
+# schematics are drawn from their sources, netlists from the schematics
+schematics: $(CELLS:%=cells/%.sch)
+
+cells/%.sch cells/%.sym: cells/source/%.sp tools/draw_schematic.py
+	$(PYTHON) tools/draw_schematic.py $<
+
+netlist: $(NETLISTS)
+
+build/netlist/%.spice: cells/%.sch cells/%.sym | build/home/.xschem
+	HOME=$(CURDIR)/build/home $(XSCHEM) -o build/netlist $<
+	test -s $@
+
+build/home/.xschem:
+	mkdir -p $@ build/netlist
+
+# benches at one design corner
+line: netlist
+	MACKEREL_CORNER=$(CORNER) $(PYTHON) benches/line.py --folder build/line/$(CORNER)
+
+loop: netlist
+	MACKEREL_CORNER=$(CORNER) $(PYTHON) benches/loop.py --folder build/loop/$(CORNER)
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlist
+	signoff run signoff/mackerel_phase.toml
+
+# every row again with doubled wire loads, recorded in the datasheet
+wires: netlist
+	signoff run signoff/mackerel_phase.toml -D wire=2
+
+clean:
+	rm -rf build

@@ -1,0 +1,140 @@
+# ----------------------------------------------------------------------------
+# spice.py    corner headers and checked ngspice runs
+# ----------------------------------------------------------------------------
+"""Corner headers and batch ngspice runs for the project's benches.
+
+Under signoff the header and cell netlists come from SIGNOFF_HEADER and
+SIGNOFF_NETLIST. While designing, the same header is built from the corners
+of the project's locked limits file and the netlists under build/netlist.
+"""
+
+import os
+import pathlib
+import re
+import subprocess
+import tomllib
+
+import numpy
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "mackerel_phase.limits.toml"
+NETLISTS = ROOT / "build" / "netlist"
+PDK = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7" / "models"
+
+# ngspice can end an aborted transient with exit code 0
+FAILURES = re.compile(
+    r"(timestep too small|simulation\(s\) aborted|singular matrix|"
+    r"^\s*error\b|no such vector|circuit not parsed|unknown subckt|"
+    r"could not find a valid modelname|measure .* failed)",
+    re.IGNORECASE | re.MULTILINE,
+)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def corners():
+    with open(LIMITS, "rb") as handle:
+        table = tomllib.load(handle)
+    return {corner["name"]: corner for corner in table["corner"]}
+
+
+def corner_name():
+    """signoff's corner, else the design corner MACKEREL_CORNER (tt by default)."""
+    return os.environ.get("SIGNOFF_CORNER") or os.environ.get("MACKEREL_CORNER", "tt")
+
+
+def header(corner=None):
+    """Model, temperature and parameter lines for one corner.
+
+    signoff's header already holds the wire scale of its run; while designing,
+    MACKEREL_WIRE=2 selects the doubled wire loads.
+    """
+    if corner is None and os.environ.get("SIGNOFF_HEADER"):
+        text = pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    else:
+        entry = corners()[corner or corner_name()]
+        process = entry["process"].upper()
+        lines = [f"* {entry['name']}",
+                 f".include {PDK}/ngspice/7nm_{process}.pm",
+                 f".temp {entry['temp']}",
+                 f".param vdd={entry['vdd']}"]
+        lines += [f".param {key}={value}" for key, value in entry["params"].items()]
+        lines.append(f".include {ROOT}/benches/wire_{os.environ.get('MACKEREL_WIRE', '1')}.spice")
+        text = "\n".join(lines) + "\n"
+    return text
+
+
+def supply(corner=None):
+    if corner is None and os.environ.get("SIGNOFF_VDD"):
+        return float(os.environ["SIGNOFF_VDD"])
+    return float(corners()[corner or corner_name()]["vdd"])
+
+
+def cells(names, corner=None):
+    """Include lines for leaf cells and the SPICE levels above them."""
+    if corner is None and os.environ.get("SIGNOFF_NETLIST"):
+        lines = [f".include {os.environ['SIGNOFF_NETLIST']}"]
+    else:
+        lines = [f".include {NETLISTS / name}.spice" for name in names]
+    return "\n".join(lines) + "\n"
+
+
+def netlist_files(names):
+    """Netlist files of leaf cells and SPICE levels, for flattening."""
+    files = []
+    if os.environ.get("SIGNOFF_NETLIST"):
+        listing = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
+        files.append(listing)
+        for line in listing.read_text().splitlines():
+            found = re.match(r'\s*\.include\s+"?([^"\s]+)"?', line, re.IGNORECASE)
+            if found:
+                files.append(pathlib.Path(found.group(1)))
+    else:
+        files += [NETLISTS / f"{name}.spice" for name in names]
+    missing = [str(path) for path in files if not path.is_file()]
+    if missing:
+        raise SimulationError(f"missing netlists: {missing}")
+    return files
+
+
+def level_files(names):
+    return [ROOT / "spice" / f"{name}.sp" for name in names]
+
+
+def levels(names):
+    return "\n".join(f".include {ROOT / 'spice' / name}.sp" for name in names) + "\n"
+
+
+def run(deck, folder, name="bench", timeout=3600):
+    """Runs one deck in its own folder on one thread and returns its log."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(
+        f"osdi {PDK}/osdi/bsimcmg.osdi\nset num_threads=1\n")
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    try:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True,
+                                text=True, timeout=timeout)
+    except subprocess.TimeoutExpired as error:
+        raise SimulationError(f"{path}: ngspice ran past {timeout} s") from error
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    found = FAILURES.search(log)
+    if result.returncode != 0 or found:
+        reason = found.group(0).strip() if found else f"exit code {result.returncode}"
+        raise SimulationError(f"{path}: {reason}")
+    return log
+
+
+def read_columns(path, names):
+    """Reads a wrdata file whose vectors share one time scale."""
+    data = numpy.loadtxt(path)
+    if data.ndim != 2 or data.shape[1] != 2 * len(names):
+        raise SimulationError(f"{path}: expected {2 * len(names)} columns, found {data.shape}")
+    table = {"time": data[:, 0]}
+    for index, name in enumerate(names):
+        table[name] = data[:, 2 * index + 1]
+    return table

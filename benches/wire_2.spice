@@ -1,0 +1,4 @@
+* ----------------------------------------------------------------------------
+* wire_2.spice    doubled wire load scale
+* ----------------------------------------------------------------------------
+.param wire_scale=2

@@ -2,12 +2,13 @@
 # ----------------------------------------------------------------------------
 # line.py    band table of the delay line against vctrl
 # ----------------------------------------------------------------------------
-"""Line bench: per-band delay of the transistor delay line at both vctrl ends.
+"""Line bench: per-band delay of the transistor delay line at both ends of vctrl.
 
 The receiver drives the line from a CML source through 50 ohm, the taps carry
 their samplers and lanes, and ref_b and tap8_b drive the phase detector. Each
 point is simulated at the period that equals the line delay, where the loop
-would lock, so every band is judged at the frequency it serves.
+would lock, so every band is judged at the frequency it serves. The ends are
+those of the usable vctrl window, where both pump steps hold within 25 %.
 """
 
 import argparse
@@ -24,11 +25,11 @@ LEAVES = ["clock_receiver", "band_select", "delay_stage", "tap_buffer", "tap_loa
           "offset_delay", "mixer", "comparator", "replica_bias"]
 LEVELS = ["delay_line", "phase_detector"]
 BANDS = 4
-VCTRL_ENDS = (0.0, 1.0)          # share of vdd: slow end, fast end
+VCTRL_ENDS = (0.36, 0.82)        # usable window in shares of vdd: slow end, fast end
 STARTING_DELAY_PS = {0: (270, 145), 1: (385, 194), 2: (560, 275), 3: (675, 350)}
 CORNER_FACTOR = {"tt": 1.0, "ss": 1.35, "ff": 0.8}
-AGREEMENT = 0.02
-SETTLE_NS = 1.5
+AGREEMENT = 0.03
+SETTLE_NS = 2.5
 CYCLES = 4
 
 
@@ -89,15 +90,27 @@ def line_delay(band, vctrl, period_ps, folder, corner=None):
     return float(delay.mean()) * 1e12, float(-table["current"].mean()) * 1e3
 
 
-def locked_delay(band, vctrl, folder, corner=None, iterations=3):
-    """Line delay at the period equal to it, to within AGREEMENT."""
+def locked_delay(band, vctrl, folder, corner=None, iterations=6):
+    """Line delay at the period equal to it, to within AGREEMENT.
+
+    The delay grows a little with the period, so the fixed point is found by
+    the secant method on delay - period.
+    """
     factor = CORNER_FACTOR.get(corner or spice.corner_name(), 1.0)
     period = STARTING_DELAY_PS[band][0 if vctrl < 0.5 else 1] * factor
+    points = []
     for _ in range(iterations):
         delay, current = line_delay(band, vctrl, period, folder, corner)
+        print(f"band {band}, vctrl {vctrl:.2f} of vdd: {delay:.2f} ps at a {period:.2f} ps period",
+              file=sys.stderr, flush=True)
         if abs(delay - period) < AGREEMENT * period:
             return delay, current
-        period = delay
+        points.append((period, delay - period))
+        if len(points) < 2 or points[-1][1] == points[-2][1]:
+            period = delay
+        else:
+            (p0, f0), (p1, f1) = points[-2], points[-1]
+            period = p1 - f1 * (p1 - p0) / (f1 - f0)
     raise measure.MeasurementError(f"band {band}: the delay did not settle against the period")
 
 

@@ -39,7 +39,7 @@ PERIOD_PS       = 200.0     # 5 GHz input
 START_ERROR_PS  = -10.0     # tap 8 early
 DIVIDE          = 16
 ENABLE_NS       = 3.0       # bias and line settle before pump_enable
-RUN_CYCLES      = 60        # detector cycles of the closing run
+RUN_CYCLES      = 40        # detector cycles of the closing run
 LOCK_WINDOW_PS  = 2.0
 HOLD_CYCLES     = 10
 LEAST_REVERSALS = 3
@@ -51,6 +51,14 @@ DETECTOR_PS = PERIOD_PS * DIVIDE
 
 class BenchError(RuntimeError):
     pass
+
+
+class Log(list):
+    """Bench log lines, printed as they come."""
+
+    def append(self, line):
+        print(line, flush=True)
+        super().append(line)
 
 
 # ---------------------------------------------------------------- netlists
@@ -137,7 +145,7 @@ def find_band_and_vctrl(folder, log):
             delay = line_delay(folder, band, guess)
             log.append(f"tuning band {band}: vctrl {guess:.4f} V gives {delay:.2f} ps")
             points.append((guess, delay))
-            if abs(delay - target) < 0.5:
+            if abs(delay - target) < 1.0:
                 return band, guess, delay
         raise BenchError(f"band {band}: vctrl for {target} ps not found")
     raise BenchError(f"no band holds {target} ps at 5 GHz")
@@ -149,7 +157,7 @@ def trim_deck(code, cycles):
     body = flat("phase_detector", "xdut.xdetector",
                 ("vdd 0 ref_b tap8_b autozero det_clk trim0 trim1 trim2 trim3 trim4 trim5 "
                  "trim6 decision").split())
-    stop_ps = 5000 + cycles * DETECTOR_PS
+    stop_ps = 3000 + cycles * DETECTOR_PS
     return f"""* loop bench trim, code {code}
 {spice.header()}{spice.cells(['tap_buffer', 'tap_load'])}
 vsupply vdd 0 pwl(0 0 50p {{vdd}})
@@ -164,7 +172,7 @@ vdetector det_source 0 pulse(0 {{vdd}} {DETECTOR_PS / 2:.1f}p 20p 20p {DETECTOR_
 rdetector det_source det_clk 200
 {logic_level('autozero', 1)}{trim_levels(code)}{body}
 .control
-tran 2p {stop_ps:.1f}p 4n 1p uic
+tran 2p {stop_ps:.1f}p 2n 1p uic
 wrdata trim.txt v(det_clk) v(decision)
 .endc
 .end
@@ -275,7 +283,8 @@ def main(argv=None):
     folder = pathlib.Path(args.folder)
     folder.mkdir(parents=True, exist_ok=True)
     vdd = spice.supply()
-    log = [f"corner {spice.corner_name()}, mismatch seed {SEED}"]
+    log = Log()
+    log.append(f"corner {spice.corner_name()}, mismatch seed {SEED}")
 
     started = time.process_time()
     band, vctrl, delay = find_band_and_vctrl(folder / "tuning", log)
@@ -292,8 +301,6 @@ def main(argv=None):
                                                       trim=code, vctrl=vctrl, detector_ns=DETECTOR_PS / 1000,
                                                       closing_seconds=closing_seconds,
                                                       **figures), indent=1))
-    for line in log:
-        print(line)
     for name in ("lock_ns", "spe_ps", "duty_error_pct", "power_mw", "track_bw_mhz"):
         print(f"{name} = {figures[name]:.4f}")
 

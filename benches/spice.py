@@ -131,7 +131,7 @@ def run(deck, folder, name="bench", timeout=3600):
 
 def read_columns(path, names):
     """Reads a wrdata file whose vectors share one time scale."""
-    data = numpy.loadtxt(path)
+    data = numpy.loadtxt(path, ndmin=2)
     if data.ndim != 2 or data.shape[1] != 2 * len(names):
         raise SimulationError(f"{path}: expected {2 * len(names)} columns, found {data.shape}")
     table = {"time": data[:, 0]}

@@ -255,24 +255,28 @@ def closing_figures(table, vdd, enable_s):
         raise BenchError("a detector cycle holds no tap 8 edge")
     cycle_errors *= 1e12
 
-    index = measure.lock_index(cycle_errors, values, LOCK_WINDOW_PS, HOLD_CYCLES, LEAST_REVERSALS)
-    lock_s = clock_edges[index] - enable_s
-    static = measure.dither_mean(cycle_errors, values)
     tau = measure.time_constant(clock_edges - enable_s, cycle_errors)
 
-    # duty and power over the held part of the run
-    start = clock_edges[index]
+    # duty and power over the last HOLD_CYCLES cycles of the run
+    start = clock_edges[-HOLD_CYCLES]
     window = time >= start
-    duty = []
-    for k in range(1, 9):
-        duty.append(measure.duty_cycle(time[window], table[f"tap{k}"][window], vdd / 2))
+    duty = [measure.duty_cycle(time[window], table[f"tap{k}"][window], vdd / 2) for k in range(1, 9)]
     current = numpy.trapezoid(-table["current"][window], time[window]) / (time[-1] - start)
+    figures = dict(duty_error_pct=measure.worst_duty_error(duty), power_mw=current * vdd * 1e3,
+                   track_bw_mhz=1 / (2 * numpy.pi * tau) / 1e6,
+                   start_error_ps=float(cycle_errors[0]), cycle_errors=cycle_errors.tolist(),
+                   decisions=values.tolist(), duty=duty)
 
-    return dict(lock_ns=lock_s * 1e9, spe_ps=abs(static), spe_signed_ps=static,
-                duty_error_pct=measure.worst_duty_error(duty),
-                power_mw=current * vdd * 1e3, track_bw_mhz=1 / (2 * numpy.pi * tau) / 1e6,
-                start_error_ps=float(cycle_errors[0]), cycle_errors=cycle_errors.tolist(),
-                decisions=values.tolist(), duty=duty)
+    # lock and static error only where the run reached and held lock
+    try:
+        index = measure.lock_index(cycle_errors, values, LOCK_WINDOW_PS, HOLD_CYCLES, LEAST_REVERSALS)
+        static = measure.dither_mean(cycle_errors, values)
+    except measure.MeasurementError as error:
+        figures["lock_failure"] = str(error)
+        return figures
+    figures.update(lock_ns=(clock_edges[index] - enable_s) * 1e9, spe_ps=abs(static),
+                   spe_signed_ps=static)
+    return figures
 
 
 def main(argv=None):
@@ -301,8 +305,11 @@ def main(argv=None):
                                                       trim=code, vctrl=vctrl, detector_ns=DETECTOR_PS / 1000,
                                                       closing_seconds=closing_seconds,
                                                       **figures), indent=1))
+    if "lock_failure" in figures:
+        log.append(f"no lock: {figures['lock_failure']}")
     for name in ("lock_ns", "spe_ps", "duty_error_pct", "power_mw", "track_bw_mhz"):
-        print(f"{name} = {figures[name]:.4f}")
+        if name in figures:
+            print(f"{name} = {figures[name]:.4f}")
 
 
 if __name__ == "__main__":

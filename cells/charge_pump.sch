@@ -188,10 +188,10 @@ C {lab_pin.sym} 380 1830 0 1 {name=l121 lab=reset_m}
 C {lab_pin.sym} 380 1800 0 1 {name=l122 lab=vdd}
 T {0.25 V to 0.6 V in about 40 ns at ss} 400 1830 0 0 0.2 0.2 {layer=8}
 T {control capacitor} 0 1930 0 0 0.3 0.3 {}
-C {capacitor.sym} 0 2000 0 0 {name=Cctrl value="\{2.7p*cap_scale\}"}
+C {capacitor.sym} 0 2000 0 0 {name=Cctrl value="\{1.5p*cap_scale\}"}
 C {lab_pin.sym} 0 1970 0 1 {name=l123 lab=vctrl}
 C {lab_pin.sym} 0 2030 0 1 {name=l124 lab=vss}
-T {1.8 mV, about 0.45 ps, a fine step at 5 GHz} 40 2030 0 0 0.2 0.2 {layer=8}
+T {3.3 mV, about 0.5 ps, a fine step at 5 GHz} 40 2030 0 0 0.2 0.2 {layer=8}
 T {wire loads} 0 2130 0 0 0.3 0.3 {}
 C {capacitor.sym} 0 2200 0 0 {name=Cwire_det_clk value="\{0.15f*wire_scale\}"}
 C {lab_pin.sym} 0 2170 0 1 {name=l125 lab=det_clk}

@@ -28,10 +28,13 @@ def main(argv=None):
                                             gridspec_kw=dict(height_ratios=[3, 1]))
     top.plot(times, errors, marker=".", linewidth=1)
     top.axhspan(-2, 2, color="0.9", zorder=0)
-    top.axvline(result["lock_ns"], color="0.4", linestyle="--", linewidth=1)
     top.set_ylabel("tap 8 error (ps)")
-    top.set_title(f"{result['corner']}: lock in {result['lock_ns']:.0f} ns, "
-                  f"static error {result['spe_signed_ps']:+.2f} ps (schematic)", fontsize=10)
+    if "lock_ns" in result:
+        top.axvline(result["lock_ns"], color="0.4", linestyle="--", linewidth=1)
+        title = f"lock in {result['lock_ns']:.0f} ns, static error {result['spe_signed_ps']:+.2f} ps"
+    else:
+        title = f"no lock: {result['lock_failure']}"
+    top.set_title(f"{result['corner']}: {title} (schematic)", fontsize=10)
     bottom.step(times, decisions, where="post", linewidth=1)
     bottom.set_yticks([0, 1])
     bottom.set_ylabel("decision")

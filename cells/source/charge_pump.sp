@@ -50,5 +50,5 @@ Nreset_a   reset_m     reset_b     vdd         vdd pmos_rvt  l=20n nfin=8  ; sta
 Nreset_b   vctrl       reset_b     reset_m     vdd pmos_rvt  l=20n nfin=8  ; 0.25 V to 0.6 V in about 40 ns at ss
 
 * control capacitor
-Cctrl      vctrl       vss         {2.7p*cap_scale}                        ; 1.8 mV, about 0.45 ps, a fine step at 5 GHz
+Cctrl      vctrl       vss         {1.5p*cap_scale}                        ; 3.3 mV, about 0.5 ps, a fine step at 5 GHz
 .ends

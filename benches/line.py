@@ -86,8 +86,8 @@ def line_delay(band, vctrl, period_ps, folder, corner=None):
     tap = measure.crossings(time, table["tap8"], vdd / 2, "rise")
     if reference.size < 3 or tap.size < 3:
         raise measure.MeasurementError(f"band {band}: the line did not pass the clock")
-    delay = measure.following(reference + period_ps * 1e-12 / 2, tap) + period_ps * 1e-12 / 2
-    return float(delay.mean()) * 1e12, float(-table["current"].mean()) * 1e3
+    delay = measure.line_delay(reference, tap, period_ps * 1e-12)
+    return delay * 1e12, float(-table["current"].mean()) * 1e3
 
 
 def locked_delay(band, vctrl, folder, corner=None, iterations=6):

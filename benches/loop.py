@@ -121,8 +121,7 @@ def line_delay(folder, band, vctrl):
     table = spice.read_columns(pathlib.Path(folder) / "tuning.txt", ["ref", "tap8"])
     reference = measure.crossings(table["time"], table["ref"], vdd / 2, "rise")
     tap = measure.crossings(table["time"], table["tap8"], vdd / 2, "rise")
-    half = PERIOD_PS * 1e-12 / 2
-    return float(numpy.mean(measure.following(reference + half, tap) + half)) * 1e12
+    return measure.line_delay(reference, tap, PERIOD_PS * 1e-12) * 1e12
 
 
 def find_band_and_vctrl(folder, log):
@@ -290,7 +289,6 @@ def main(argv=None):
     log = Log()
     log.append(f"corner {spice.corner_name()}, mismatch seed {SEED}")
 
-    started = time.process_time()
     band, vctrl, delay = find_band_and_vctrl(folder / "tuning", log)
     code = auto_zero(folder / "trim", log)
     log.append(f"start: band {band}, trim {code}, vctrl {vctrl:.4f} V, delay {delay:.2f} ps")
@@ -301,12 +299,12 @@ def main(argv=None):
     table = spice.read_columns(folder / "closing" / "closing.txt", CLOSING_COLUMNS)
     figures = closing_figures(table, vdd, ENABLE_NS * 1e-9)
     log.append(f"closing run: {closing_seconds:.0f} s of wall time")
+    if "lock_failure" in figures:
+        log.append(f"no lock: {figures['lock_failure']}")
     (folder / "loop.json").write_text(json.dumps(dict(log=log, corner=spice.corner_name(), band=band,
                                                       trim=code, vctrl=vctrl, detector_ns=DETECTOR_PS / 1000,
                                                       closing_seconds=closing_seconds,
                                                       **figures), indent=1))
-    if "lock_failure" in figures:
-        log.append(f"no lock: {figures['lock_failure']}")
     for name in ("lock_ns", "spe_ps", "duty_error_pct", "power_mw", "track_bw_mhz"):
         if name in figures:
             print(f"{name} = {figures[name]:.4f}")

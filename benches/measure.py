@@ -54,6 +54,12 @@ def following(starts, ends):
     return ends[index[keep]] - starts[keep]
 
 
+def line_delay(reference_rises, tap_rises, period_s):
+    """Mean delay from each reference rise to its tap rise, for delays of 0.5 to 1.5 periods."""
+    half = period_s / 2
+    return float(numpy.mean(following(numpy.asarray(reference_rises) + half, tap_rises) + half))
+
+
 def period(edges):
     edges = numpy.asarray(edges, dtype=float)
     if edges.size < 2:

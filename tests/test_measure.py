@@ -85,6 +85,15 @@ def test_worst_duty_error_in_either_order():
         measure.worst_duty_error([])
 
 
+def test_line_delay_pairs_edges_beyond_half_a_period():
+    reference = numpy.arange(10) * PERIOD
+    assert measure.line_delay(reference, reference + 190e-12, PERIOD) == pytest.approx(190e-12)
+    assert measure.line_delay(reference, reference + 260e-12, PERIOD) == pytest.approx(260e-12)
+    assert measure.line_delay(reference + 190e-12, reference, PERIOD) == pytest.approx(210e-12)
+    with pytest.raises(measure.MeasurementError):
+        measure.line_delay(reference, [], PERIOD)
+
+
 def test_period_needs_two_edges():
     assert measure.period([0.0, 200e-12, 400e-12]) == pytest.approx(200e-12)
     with pytest.raises(measure.MeasurementError):

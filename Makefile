@@ -4,7 +4,7 @@
 PYTHON   ?= python3
 CELLS    := $(basename $(notdir $(wildcard cells/source/*.sp)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
-XSCHEM   := xschem --rcfile cells/xschemrc -n -s -q -x
+XSCHEM   := xschem --rcfile cells/xschemrc -n -s -q -x --tcl 'set undo_type memory'
 
 .PHONY: all netlist schematics test line loop signoff wires clean
 .SECONDARY:

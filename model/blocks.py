@@ -1,0 +1,138 @@
+# ----------------------------------------------------------------------------
+# blocks.py    line, mixers, comparator, pump and vctrl monitor
+# ----------------------------------------------------------------------------
+import math
+
+import numpy
+
+DIVIDE        = 16
+PUMP_CYCLE_PS = 3200.0      # detector cycle at 5 GHz, the cycle the pump figures are given for
+TRIM_CODES    = 128
+TRIM_MIDDLE   = 64
+
+
+class ModelError(ValueError):
+    pass
+
+
+# ---------------------------------------------------------------- line
+class LineCurve:
+    """Delay of one band against vctrl, a least-squares fit with straight ends."""
+
+    def __init__(self, vctrl_v, delay_ps):
+        vctrl = numpy.asarray(vctrl_v, dtype=float)
+        delay = numpy.asarray(delay_ps, dtype=float)
+        if vctrl.ndim != 1 or vctrl.shape != delay.shape or vctrl.size < 2:
+            raise ModelError("a line curve needs two or more matched points")
+        if not (numpy.all(numpy.isfinite(vctrl)) and numpy.all(numpy.isfinite(delay))):
+            raise ModelError("a line curve holds NaN or infinite points")
+        order = numpy.argsort(vctrl)
+        vctrl, delay = vctrl[order], delay[order]
+        if numpy.any(numpy.diff(vctrl) <= 0):
+            raise ModelError("line curve points repeat a vctrl")
+        if numpy.any(numpy.diff(delay) >= 0):
+            raise ModelError("line delay must fall as vctrl rises")
+        self.low, self.high = float(vctrl[0]), float(vctrl[-1])
+        self.polynomial = numpy.polynomial.Polynomial.fit(vctrl, delay, min(2, vctrl.size - 1))
+        self.derivative = self.polynomial.deriv()
+        inside = numpy.linspace(self.low, self.high, 64)
+        if numpy.any(numpy.diff(self.polynomial(inside)) >= 0):
+            raise ModelError("the fitted line curve is not monotonic over its points")
+
+    def __call__(self, vctrl):
+        if vctrl < self.low:
+            return float(self.polynomial(self.low) + self.derivative(self.low) * (vctrl - self.low))
+        if vctrl > self.high:
+            return float(self.polynomial(self.high) + self.derivative(self.high) * (vctrl - self.high))
+        return float(self.polynomial(vctrl))
+
+    def vctrl_for(self, delay_ps):
+        """vctrl that gives delay_ps, by bisection over a wide range."""
+        low, high = self.low - 1.0, self.high + 1.0
+        if not self(high) <= delay_ps <= self(low):
+            raise ModelError(f"{delay_ps:.1f} ps is outside the curve")
+        for _ in range(60):
+            middle = (low + high) / 2
+            if self(middle) > delay_ps:
+                low = middle
+            else:
+                high = middle
+        return (low + high) / 2
+
+
+# ---------------------------------------------------------------- mixers
+def window_overlap(shift_ps, width_ps, period_ps):
+    """Overlap of two pulse trains of equal width and period, shift_ps apart."""
+    shift = abs(math.remainder(shift_ps, period_ps))
+    return max(0.0, width_ps - shift) + max(0.0, width_ps - (period_ps - shift))
+
+
+def track_overlap(delay_ps, offset_delay_ps, period_ps, reference_duty):
+    """tap8_b against ref_b delayed by TD, a triangle in D peaking at D = TD mod T."""
+    width = (1 - reference_duty) * period_ps
+    return window_overlap(delay_ps - offset_delay_ps, width, period_ps)
+
+
+def replica_overlap(offset_delay_ps, period_ps, reference_duty):
+    width = (1 - reference_duty) * period_ps
+    return window_overlap(offset_delay_ps, width, period_ps)
+
+
+def mixer_difference(delay_ps, autozero, offset_delay_ps, period_ps, reference_duty, slope_mv_per_ps):
+    """Settled track minus replica output in mV."""
+    if autozero:
+        return 0.0
+    track = track_overlap(delay_ps, offset_delay_ps, period_ps, reference_duty)
+    replica = replica_overlap(offset_delay_ps, period_ps, reference_duty)
+    return slope_mv_per_ps * (track - replica)
+
+
+def filter_settle(value, target, time_ps, filter_ps):
+    return target + (value - target) * math.exp(-time_ps / filter_ps)
+
+
+# ---------------------------------------------------------------- comparator
+def trim_offset(code, detector):
+    """Input-referred offset in auto-zero at one trim code, in mV."""
+    if not 0 <= code < TRIM_CODES:
+        raise ModelError(f"trim code {code} out of range")
+    table = detector["trim_codes_mv"]
+    if len(table) == TRIM_CODES:
+        shift = table[code] - table[TRIM_MIDDLE]
+    else:
+        intercept, step = table
+        shift = step * (code - TRIM_MIDDLE)
+    return detector["offset_mv"] + shift
+
+
+def comparator(difference_mv, offset_mv, slope_sign, last_decision, hysteresis_mv, noise_mv):
+    """1 (add delay) when the input, referred to the error, lies below the threshold.
+
+    The threshold sits half the hysteresis on the side of the last decision.
+    """
+    value = slope_sign * (difference_mv + offset_mv) + noise_mv
+    threshold = hysteresis_mv / 2 if last_decision else -hysteresis_mv / 2
+    return int(value < threshold)
+
+
+# ---------------------------------------------------------------- pump
+def pump_step(vctrl, decision, coarse, pump, detector_ps, mismatch=1.0):
+    """Change of vctrl in one pumping cycle, in V."""
+    points = pump["vctrl_v"]
+    if decision:
+        step = -numpy.interp(vctrl, points, pump["coarse_down_mv" if coarse else "fine_down_mv"])
+    else:
+        step = mismatch * numpy.interp(vctrl, points, pump["coarse_up_mv" if coarse else "fine_up_mv"])
+    return float(step) * detector_ps / PUMP_CYCLE_PS / 1000
+
+
+def hold_leak(vctrl, pump, time_ps):
+    """Drift of a held vctrl over time_ps, in V."""
+    leak = numpy.interp(vctrl, pump["vctrl_v"], pump["leak_mv_per_cycle"])
+    return float(leak) * time_ps / PUMP_CYCLE_PS / 1000
+
+
+# ---------------------------------------------------------------- vctrl monitor
+def monitor(vctrl, vdd, high_share, low_share):
+    """vctrl_high and vctrl_low as the two clocked comparators give them."""
+    return int(vctrl > high_share * vdd), int(vctrl < low_share * vdd)

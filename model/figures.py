@@ -1,0 +1,5 @@
+# ----------------------------------------------------------------------------
+# figures.py    model figures with dll_control under cocotb
+# ----------------------------------------------------------------------------
+def figures(params, folder):
+    raise NotImplementedError

@@ -1,0 +1,177 @@
+# ----------------------------------------------------------------------------
+# fit.py    model parameters from the block benches
+# ----------------------------------------------------------------------------
+import json
+import math
+import pathlib
+import sys
+
+import numpy
+
+from . import blocks
+from .blocks import ModelError
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+
+# ---------------------------------------------------------------- line points
+CURVE_POINTS   = 6
+BAND_PERIOD_PS = (205.0, 295.0, 420.0, 530.0)    # middle of each band at tt
+CORNER_FACTOR  = {"tt": 1.0, "ss": 1.3, "ff": 0.75}
+
+# ---------------------------------------------------------------- design values
+# The mixer filter is an ideal 10 kOhm and 75 fF, so its time constant follows
+# the corner's scales exactly. TD has no block figure yet and takes the offset
+# delay's tt design value at every corner.
+FILTER_PS       = 750.0
+OFFSET_DELAY_PS = 35.0
+REFERENCE_DUTY  = 0.5
+
+DETECTOR_KEYS = ("slope_mv_per_ps", "offset_mv", "trim_step_mv", "trim_codes_mv", "hysteresis_mv",
+                 "noise_mv_rms", "decision_delay_ps")
+PUMP_KEYS     = ("vctrl_v", "fine_up_mv", "fine_down_mv", "coarse_up_mv", "coarse_down_mv",
+                 "leak_mv_per_cycle", "reset_v")
+STEP_KEYS     = ("fine_up_mv", "fine_down_mv", "coarse_up_mv", "coarse_down_mv")
+
+
+def _benches():
+    folder = str(ROOT / "benches")
+    if folder not in sys.path:
+        sys.path.insert(0, folder)
+    import detector
+    import line
+    import pump
+    import spice
+    return line, detector, pump, spice
+
+
+def _number(value, name):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ModelError(f"{name} must be a finite number, found {value!r}")
+    return float(value)
+
+
+def _numbers(values, name, length=None):
+    if not isinstance(values, (list, tuple)):
+        raise ModelError(f"{name} must be a list, found {type(values).__name__}")
+    if length is not None and len(values) != length:
+        raise ModelError(f"{name} needs {length} values, found {len(values)}")
+    return [_number(value, f"{name}[{index}]") for index, value in enumerate(values)]
+
+
+def _magnitudes(values, name):
+    """Pump steps as positive magnitudes, whichever sign the bench reports them in."""
+    if all(value > 0 for value in values):
+        return values
+    if all(value < 0 for value in values):
+        return [-value for value in values]
+    raise ModelError(f"{name} mixes signs or holds a zero: {values}")
+
+
+# ---------------------------------------------------------------- checks
+def check(params):
+    """Raises ModelError on a missing, garbled or inconsistent parameter set."""
+    try:
+        vdd = _number(params["vdd"], "vdd")
+        line = params["line"]
+        vctrl = _numbers(line["vctrl_v"], "line.vctrl_v")
+        for band, delays in enumerate(line["delay_ps"]):
+            blocks.LineCurve(vctrl, _numbers(delays, f"line.delay_ps[{band}]", len(vctrl)))
+        if len(line["delay_ps"]) != 4:
+            raise ModelError(f"the line needs 4 bands, found {len(line['delay_ps'])}")
+
+        detector = params["detector"]
+        for key in DETECTOR_KEYS:
+            if key != "trim_codes_mv":
+                _number(detector[key], f"detector.{key}")
+        codes = _numbers(detector["trim_codes_mv"], "detector.trim_codes_mv")
+        if len(codes) not in (2, blocks.TRIM_CODES):
+            raise ModelError(f"trim_codes_mv holds {len(codes)} values, not 128 or a line of 2")
+        if detector["slope_mv_per_ps"] == 0:
+            raise ModelError("the detector slope is zero")
+        for name in ("hysteresis_mv", "noise_mv_rms", "decision_delay_ps"):
+            if detector[name] < 0:
+                raise ModelError(f"detector.{name} is negative")
+        sign = math.copysign(1.0, detector["slope_mv_per_ps"])
+        shifts = [sign * blocks.trim_offset(code, detector) for code in range(blocks.TRIM_CODES)]
+        if shifts[-1] <= shifts[0]:
+            raise ModelError("a higher trim code must give fewer decisions to add delay")
+
+        pump = params["pump"]
+        points = _numbers(pump["vctrl_v"], "pump.vctrl_v")
+        if len(points) < 1 or any(b <= a for a, b in zip(points, points[1:])):
+            raise ModelError("pump.vctrl_v must rise")
+        for key in STEP_KEYS:
+            if any(value <= 0 for value in _numbers(pump[key], f"pump.{key}", len(points))):
+                raise ModelError(f"pump.{key} must hold positive magnitudes")
+        _numbers(pump["leak_mv_per_cycle"], "pump.leak_mv_per_cycle", len(points))
+        _number(pump["reset_v"], "pump.reset_v")
+
+        monitor = params["monitor"]
+        low, high = _number(monitor["low_share"], "low_share"), _number(monitor["high_share"], "high_share")
+        if not 0 < low < high < 1:
+            raise ModelError(f"monitor shares {low}, {high} must lie in order inside (0, 1)")
+
+        mixer = params["mixer"]
+        for key in ("offset_delay_ps", "filter_ps", "reference_duty"):
+            if _number(mixer[key], f"mixer.{key}") <= 0:
+                raise ModelError(f"mixer.{key} must be positive")
+        if vdd <= 0:
+            raise ModelError("vdd must be positive")
+    except (KeyError, TypeError) as error:
+        raise ModelError(f"parameter set is missing or garbles {error}") from error
+    return params
+
+
+def load(path):
+    return check(json.loads(pathlib.Path(path).read_text()))
+
+
+def save(params, path):
+    pathlib.Path(path).write_text(json.dumps(check(params), indent=1) + "\n")
+
+
+# ---------------------------------------------------------------- fit
+def assemble(corner, vdd, scales, vctrl_v, delays, detector, pump, monitor_shares, source):
+    """Parameter set from block figures, with the pump steps as magnitudes."""
+    missing = [key for key in DETECTOR_KEYS if key not in detector] + [key for key in PUMP_KEYS if key not in pump]
+    if missing:
+        raise ModelError(f"block figures missing: {missing}")
+    pump = dict(pump)
+    for key in STEP_KEYS:
+        pump[key] = _magnitudes(_numbers(pump[key], f"pump.{key}"), f"pump.{key}")
+    offset_delay = detector.get("offset_delay_ps")
+    if offset_delay is None:
+        offset_delay = OFFSET_DELAY_PS
+        source += f", TD the offset delay's design value of {OFFSET_DELAY_PS:g} ps"
+    detector = {key: detector[key] for key in DETECTOR_KEYS}
+    mixer = dict(offset_delay_ps=offset_delay,
+                 filter_ps=FILTER_PS * scales["res_scale"] * scales["cap_scale"],
+                 reference_duty=REFERENCE_DUTY)
+    params = dict(corner=corner, source=source, vdd=vdd,
+                  line=dict(vctrl_v=list(vctrl_v), delay_ps=[list(row) for row in delays]),
+                  detector=detector, pump={key: pump[key] for key in PUMP_KEYS},
+                  monitor=dict(high_share=monitor_shares[0], low_share=monitor_shares[1]),
+                  mixer=mixer)
+    return check(params)
+
+
+def from_blocks(folder, corner=None):
+    """Runs the line, detector and pump block benches at one corner and fits the model."""
+    line, detector, pump, spice = _benches()
+    folder = pathlib.Path(folder)
+    name = corner or spice.corner_name()
+    vdd = spice.supply(corner)
+    shares = (line.VCTRL_HIGH_SHARE, line.VCTRL_LOW_SHARE)
+    vctrl_v = list(numpy.linspace(shares[1], shares[0], CURVE_POINTS) * vdd)
+
+    delays = []
+    for band, period in enumerate(BAND_PERIOD_PS):
+        period *= CORNER_FACTOR.get(name, 1.0)
+        delays.append(line.line_curve(band, vctrl_v, period, folder / f"line_{band}", corner))
+
+    detector_figures = detector.characterise(folder / "detector", corner, seed=7)
+    pump_figures = pump.characterise(folder / "pump", corner)
+    scales = spice.corners()[name]["params"]
+    source = (f"fitted at {name} from the line, detector and pump block benches (schematic), "
+              f"detector mismatch seed 7")
+    return assemble(name, vdd, scales, vctrl_v, delays, detector_figures, pump_figures, shares, source)

@@ -1,0 +1,96 @@
+# ----------------------------------------------------------------------------
+# test_fit.py    model fit from block-bench answers
+# ----------------------------------------------------------------------------
+import copy
+import json
+import pathlib
+import sys
+import types
+
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+
+import model
+from model import blocks, fit
+
+ANSWERS = json.loads((pathlib.Path(__file__).resolve().parent / "cases" / "blocks_synthetic_tt.json").read_text())
+
+
+def fake_benches(monkeypatch, answers, calls):
+    def line_curve(band, vctrl_volts, period_ps, folder, corner=None):
+        calls.append((band, period_ps))
+        assert vctrl_volts == pytest.approx(answers["vctrl_v"], abs=1e-4)
+        return list(answers["line_curve"][str(band)])
+
+    line = types.SimpleNamespace(line_curve=line_curve, VCTRL_HIGH_SHARE=answers["vctrl_high_share"],
+                                 VCTRL_LOW_SHARE=answers["vctrl_low_share"])
+    detector = types.SimpleNamespace(characterise=lambda folder, corner=None, seed=7: dict(answers["detector"]))
+    pump = types.SimpleNamespace(characterise=lambda folder, corner=None: copy.deepcopy(answers["pump"]))
+    spice = types.SimpleNamespace(corner_name=lambda: "tt", supply=lambda corner=None: 0.7,
+                                  corners=lambda: {"tt": {"params": {"res_scale": 1.0, "cap_scale": 1.0}},
+                                                   "ss": {"params": {"res_scale": 1.15, "cap_scale": 1.15}}})
+    for name, module in (("line", line), ("detector", detector), ("pump", pump), ("spice", spice)):
+        monkeypatch.setitem(sys.modules, name, module)
+
+
+def test_fit_builds_a_checked_parameter_set(monkeypatch, tmp_path):
+    calls = []
+    fake_benches(monkeypatch, ANSWERS, calls)
+    params = fit.from_blocks(tmp_path, "tt")
+    assert [band for band, _ in calls] == [0, 1, 2, 3]
+    assert params["line"]["delay_ps"][3] == ANSWERS["line_curve"]["3"]
+    assert params["pump"]["fine_down_mv"][0] == pytest.approx(2.9)
+    assert params["pump"]["fine_up_mv"][0] == pytest.approx(3.6)
+    assert params["monitor"] == dict(high_share=0.82, low_share=0.36)
+    assert params["mixer"]["filter_ps"] == pytest.approx(750.0)
+    assert "design value" in params["source"]
+
+
+def test_fitted_set_locks_with_a_negative_slope(monkeypatch, tmp_path):
+    fake_benches(monkeypatch, ANSWERS, [])
+    params = fit.from_blocks(tmp_path, "tt")
+    run = model.settling(params, 200.0, -10.0)
+    assert abs(run["errors_ps"][-1]) < 2.0
+    offset = blocks.trim_offset(run["trim"], params["detector"])
+    assert abs(offset) <= abs(params["detector"]["trim_step_mv"])
+
+
+def test_fit_scales_the_filter_with_the_corner(monkeypatch, tmp_path):
+    fake_benches(monkeypatch, ANSWERS, [])
+    monkeypatch.setattr(sys.modules["spice"], "corner_name", lambda: "ss")
+    params = fit.from_blocks(tmp_path)
+    assert params["mixer"]["filter_ps"] == pytest.approx(750.0 * 1.15 * 1.15)
+    assert params["corner"] == "ss"
+
+
+def test_fit_fails_on_a_missing_figure(monkeypatch, tmp_path):
+    answers = copy.deepcopy(ANSWERS)
+    del answers["detector"]["hysteresis_mv"]
+    fake_benches(monkeypatch, answers, [])
+    with pytest.raises(model.ModelError):
+        fit.from_blocks(tmp_path, "tt")
+
+
+def test_fit_fails_on_garbled_pump_steps(monkeypatch, tmp_path):
+    answers = copy.deepcopy(ANSWERS)
+    answers["pump"]["fine_up_mv"][2] = -3.4
+    fake_benches(monkeypatch, answers, [])
+    with pytest.raises(model.ModelError):
+        fit.from_blocks(tmp_path, "tt")
+
+
+def test_fit_fails_on_a_line_that_does_not_tune(monkeypatch, tmp_path):
+    answers = copy.deepcopy(ANSWERS)
+    answers["line_curve"]["1"] = answers["line_curve"]["1"][::-1]
+    fake_benches(monkeypatch, answers, [])
+    with pytest.raises(model.ModelError):
+        fit.from_blocks(tmp_path, "tt")
+
+
+def test_fit_fails_on_a_trim_against_the_search(monkeypatch, tmp_path):
+    answers = copy.deepcopy(ANSWERS)
+    answers["detector"]["slope_mv_per_ps"] = 2.6
+    fake_benches(monkeypatch, answers, [])
+    with pytest.raises(model.ModelError):
+        fit.from_blocks(tmp_path, "tt")

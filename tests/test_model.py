@@ -1,0 +1,247 @@
+# ----------------------------------------------------------------------------
+# test_model.py    known answers for the loop model and its measurements
+# ----------------------------------------------------------------------------
+import copy
+import pathlib
+import sys
+
+import numpy
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+
+import model
+from model import blocks, measure
+
+CASES = pathlib.Path(__file__).resolve().parent / "cases"
+PERIOD = 200.0
+TD = 35.0
+
+
+@pytest.fixture
+def params():
+    return model.load(CASES / "params_tt.json")
+
+
+# ---------------------------------------------------------------- mixers
+def test_overlap_triangle_known_answers():
+    assert blocks.window_overlap(0, 100, 200) == pytest.approx(100)
+    assert blocks.window_overlap(30, 100, 200) == pytest.approx(70)
+    assert blocks.window_overlap(-30, 100, 200) == pytest.approx(70)
+    assert blocks.window_overlap(100, 100, 200) == pytest.approx(0)
+    assert blocks.window_overlap(170, 100, 200) == pytest.approx(70)
+    assert blocks.window_overlap(230, 100, 200) == pytest.approx(70)
+    assert blocks.window_overlap(60, 120, 200) == pytest.approx(60)
+    assert blocks.window_overlap(100, 120, 200) == pytest.approx(20 + 20)
+
+
+def test_track_overlap_peaks_at_td_modulo_the_period():
+    delays = numpy.arange(0, 3 * PERIOD, 0.5)
+    values = [blocks.track_overlap(d, TD, PERIOD, 0.5) for d in delays]
+    peaks = delays[numpy.isclose(values, max(values))]
+    assert list(peaks) == pytest.approx([TD, TD + PERIOD, TD + 2 * PERIOD])
+    assert max(values) == pytest.approx(100)
+
+
+def test_replica_overlap_is_the_window_less_td():
+    assert blocks.replica_overlap(TD, PERIOD, 0.5) == pytest.approx(100 - TD)
+    assert blocks.replica_overlap(TD, PERIOD, 0.4) == pytest.approx(120 - TD)
+
+
+def test_mixer_balances_at_one_period_and_at_twice_td():
+    for delay in (PERIOD, 2 * TD, 2 * PERIOD):
+        assert blocks.mixer_difference(delay, 0, TD, PERIOD, 0.5, 2.5) == pytest.approx(0, abs=1e-9)
+
+
+def test_mixer_sign_near_one_period_and_twice_td():
+    late = blocks.mixer_difference(PERIOD + 4, 0, TD, PERIOD, 0.5, 2.5)
+    early = blocks.mixer_difference(PERIOD - 4, 0, TD, PERIOD, 0.5, 2.5)
+    assert late == pytest.approx(10.0)
+    assert early == pytest.approx(-10.0)
+    assert blocks.mixer_difference(2 * TD + 4, 0, TD, PERIOD, 0.5, 2.5) == pytest.approx(-10.0)
+    assert blocks.mixer_difference(2 * TD - 4, 0, TD, PERIOD, 0.5, 2.5) == pytest.approx(10.0)
+
+
+def test_auto_zero_gives_no_difference():
+    assert blocks.mixer_difference(PERIOD + 20, 1, TD, PERIOD, 0.5, 2.5) == 0.0
+
+
+def test_filter_settles_by_its_time_constant():
+    assert blocks.filter_settle(10.0, 0.0, 750, 750) == pytest.approx(10 * numpy.exp(-1))
+
+
+# ---------------------------------------------------------------- comparator
+def test_comparator_adds_delay_when_the_tap_is_early():
+    assert blocks.comparator(-1.0, 0.0, 1.0, 0, 0.0, 0.0) == 1
+    assert blocks.comparator(+1.0, 0.0, 1.0, 0, 0.0, 0.0) == 0
+    assert blocks.comparator(+1.0, 0.0, -1.0, 0, 0.0, 0.0) == 1
+
+
+def test_comparator_hysteresis_holds_the_last_decision():
+    assert blocks.comparator(0.4, 0.0, 1.0, 1, 1.0, 0.0) == 1
+    assert blocks.comparator(0.4, 0.0, 1.0, 0, 1.0, 0.0) == 0
+    assert blocks.comparator(-0.4, 0.0, 1.0, 0, 1.0, 0.0) == 0
+    assert blocks.comparator(0.6, 0.0, 1.0, 1, 1.0, 0.0) == 0
+
+
+def test_trim_offset_from_table_and_from_line(params):
+    line = params["detector"]
+    assert blocks.trim_offset(64, line) == pytest.approx(-18.0)
+    assert blocks.trim_offset(76, line) == pytest.approx(0.0)
+    assert blocks.trim_offset(0, line) == pytest.approx(-18.0 - 96.0)
+    table = dict(line, trim_codes_mv=[5.0 + 2.0 * code for code in range(128)], offset_mv=133.0)
+    assert blocks.trim_offset(65, table) == pytest.approx(135.0)
+    with pytest.raises(model.ModelError):
+        blocks.trim_offset(128, line)
+
+
+# ---------------------------------------------------------------- pump and monitor
+def test_pump_steps_follow_decision_and_detector_period(params):
+    pump = params["pump"]
+    assert blocks.pump_step(0.4, 1, 0, pump, 3200) == pytest.approx(-3.3e-3)
+    assert blocks.pump_step(0.4, 0, 0, pump, 3200) == pytest.approx(3.3e-3)
+    assert blocks.pump_step(0.4, 0, 1, pump, 3200) == pytest.approx(26.4e-3)
+    assert blocks.pump_step(0.4, 1, 0, pump, 6400) == pytest.approx(-6.6e-3)
+    assert blocks.pump_step(0.4, 0, 0, pump, 3200, 1.05) == pytest.approx(3.465e-3)
+
+
+def test_monitor_flags_each_end(params):
+    assert blocks.monitor(0.60, 0.7, 0.82, 0.36) == (1, 0)
+    assert blocks.monitor(0.24, 0.7, 0.82, 0.36) == (0, 1)
+    assert blocks.monitor(0.40, 0.7, 0.82, 0.36) == (0, 0)
+
+
+# ---------------------------------------------------------------- line
+def test_line_curve_passes_its_points_and_inverts():
+    curve = blocks.LineCurve([0.25, 0.40, 0.57], [258.0, 200.0, 159.0])
+    assert curve(0.40) == pytest.approx(200.0)
+    assert curve.vctrl_for(200.0) == pytest.approx(0.40, abs=1e-6)
+    assert curve(0.70) < curve(0.57)
+
+
+def test_line_curve_rejects_rising_or_garbled_points():
+    with pytest.raises(model.ModelError):
+        blocks.LineCurve([0.25, 0.57], [159.0, 258.0])
+    with pytest.raises(model.ModelError):
+        blocks.LineCurve([0.25, 0.57], [258.0, float("nan")])
+    with pytest.raises(model.ModelError):
+        blocks.LineCurve([0.25], [258.0])
+
+
+# ---------------------------------------------------------------- loop
+def test_noise_is_reproducible_from_its_seed(params):
+    def decisions(seed):
+        loop = model.Loop(params, PERIOD, seed)
+        loop.autozero, loop.trim = 1, 76
+        return [loop.cycle(0, 1, 76, 0, 0, 0)[0] for _ in range(64)]
+    assert decisions(3) == decisions(3)
+    assert decisions(3) != decisions(4)
+
+
+def test_settling_converges_from_either_side(params):
+    for start in (-10.0, 10.0):
+        run = model.settling(params, PERIOD, start)
+        errors = numpy.array(run["errors_ps"])
+        assert errors[0] == pytest.approx(start, abs=0.01)
+        assert numpy.all(numpy.abs(errors[-20:]) < 2.0)
+        assert numpy.sign(errors[1] - errors[0]) == -numpy.sign(start)
+
+
+def test_loop_holds_a_true_lock_not_a_harmonic(params):
+    run = model.settling(params, 400.0, 10.0)
+    loop = model.Loop(params, 400.0)
+    loop.band, loop.vctrl = 2, loop.curves[2].vctrl_for(400.0)
+    assert run["band"] == 2
+    assert abs(numpy.mean(run["errors_ps"][-32:])) < abs(loop.fine_step_ps())
+
+
+# ---------------------------------------------------------------- measurements
+def test_lock_time_is_the_last_rise_of_locked():
+    times = numpy.arange(10) * 0.5
+    assert measure.lock_time(times, [0, 0, 1, 1, 0, 0, 1, 1, 1, 1]) == pytest.approx(3.0)
+    assert measure.lock_time(times, [0, 1, 1, 1, 1, 1, 1, 1, 1, 1]) == pytest.approx(0.5)
+
+
+def test_lock_time_fails_without_a_held_lock():
+    times = numpy.arange(4)
+    with pytest.raises(model.ModelError):
+        measure.lock_time(times, [0, 1, 1, 0])
+    with pytest.raises(model.ModelError):
+        measure.lock_time(times, [1, 1, 1, 1])
+    with pytest.raises(model.ModelError):
+        measure.lock_time(times, [0, 1, 1])
+    with pytest.raises(model.ModelError):
+        measure.lock_time(times, [0, 2, 1, 1])
+
+
+def test_static_error_averages_whole_dither_cycles():
+    decisions = [1, 1, 1, 0, 0, 1, 1, 0, 0, 1, 1, 0]
+    errors = [-5, -4, -3, 1.5, 0.5, -0.5, 0.5, 1.5, 0.5, -0.5, 0.5, 1.5]
+    assert measure.static_error(errors, decisions) == pytest.approx(0.5)
+    assert measure.static_error([-e for e in errors], [1 - d for d in decisions]) == pytest.approx(-0.5)
+
+
+def test_static_error_fails_without_dither():
+    with pytest.raises(model.ModelError):
+        measure.static_error([1, 2, 3, 4], [1, 1, 1, 1])
+    with pytest.raises(model.ModelError):
+        measure.static_error([1, 2, 3], [1, 0, 1, 0])
+
+
+def refresh_record(offsets):
+    errors, decisions, autozero = [], [], []
+    for offset in offsets:
+        errors += [0.0] * 4
+        decisions += [0] * 4
+        autozero += [1] * 4
+        errors += [offset + 0.5, offset - 0.5] * 6
+        decisions += [0, 1] * 6
+        autozero += [0] * 12
+    errors.append(0.0)
+    decisions.append(0)
+    autozero.append(1)
+    return errors, decisions, autozero
+
+
+def test_worst_refresh_error_in_both_orders():
+    offsets = [0.1] * 14 + [1.5, -0.7]
+    worst, values = measure.worst_refresh_error(*refresh_record(offsets))
+    assert worst == pytest.approx(1.5)
+    assert len(values) == 16
+    worst, _ = measure.worst_refresh_error(*refresh_record(offsets[::-1]))
+    assert worst == pytest.approx(1.5)
+    offsets[14], offsets[15] = -1.5, 0.7
+    worst, _ = measure.worst_refresh_error(*refresh_record(offsets))
+    assert worst == pytest.approx(-1.5)
+
+
+def test_worst_refresh_error_needs_sixteen_refreshes():
+    with pytest.raises(model.ModelError):
+        measure.worst_refresh_error(*refresh_record([0.1] * 15))
+
+
+# ---------------------------------------------------------------- parameter sets
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_case_parameter_sets_load(corner):
+    params = model.load(CASES / f"params_{corner}.json")
+    assert params["corner"] == corner
+    assert "README" in params["source"]
+
+
+def test_check_rejects_missing_and_garbled_sets(params):
+    broken = copy.deepcopy(params)
+    del broken["detector"]["noise_mv_rms"]
+    with pytest.raises(model.ModelError):
+        model.check(broken)
+    broken = copy.deepcopy(params)
+    broken["pump"]["fine_up_mv"] = ["3.3", 3.3]
+    with pytest.raises(model.ModelError):
+        model.check(broken)
+    broken = copy.deepcopy(params)
+    broken["detector"]["trim_codes_mv"] = [96.0, -1.5]
+    with pytest.raises(model.ModelError):
+        model.check(broken)
+    broken = copy.deepcopy(params)
+    broken["line"]["delay_ps"] = broken["line"]["delay_ps"][:3]
+    with pytest.raises(model.ModelError):
+        model.check(broken)

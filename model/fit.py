@@ -93,8 +93,8 @@ def check(params):
                 raise ModelError(f"detector.{name} is negative")
         sign = math.copysign(1.0, detector["slope_mv_per_ps"])
         shifts = [sign * blocks.trim_offset(code, detector) for code in range(blocks.TRIM_CODES)]
-        if shifts[-1] <= shifts[0]:
-            raise ModelError("a higher trim code must give fewer decisions to add delay")
+        if shifts[-1] >= shifts[0]:
+            raise ModelError("a higher trim code must give more decisions to add delay")
 
         pump = params["pump"]
         points = _numbers(pump["vctrl_v"], "pump.vctrl_v")

@@ -86,9 +86,9 @@ def test_comparator_hysteresis_holds_the_last_decision():
 
 def test_trim_offset_from_table_and_from_line(params):
     line = params["detector"]
-    assert blocks.trim_offset(64, line) == pytest.approx(-18.0)
+    assert blocks.trim_offset(64, line) == pytest.approx(18.0)
     assert blocks.trim_offset(76, line) == pytest.approx(0.0)
-    assert blocks.trim_offset(0, line) == pytest.approx(-18.0 - 96.0)
+    assert blocks.trim_offset(0, line) == pytest.approx(18.0 + 96.0)
     table = dict(line, trim_codes_mv=[5.0 + 2.0 * code for code in range(128)], offset_mv=133.0)
     assert blocks.trim_offset(65, table) == pytest.approx(135.0)
     with pytest.raises(model.ModelError):
@@ -238,7 +238,7 @@ def test_check_rejects_missing_and_garbled_sets(params):
     with pytest.raises(model.ModelError):
         model.check(broken)
     broken = copy.deepcopy(params)
-    broken["detector"]["trim_codes_mv"] = [96.0, -1.5]
+    broken["detector"]["trim_codes_mv"] = [-96.0, 1.5]
     with pytest.raises(model.ModelError):
         model.check(broken)
     broken = copy.deepcopy(params)

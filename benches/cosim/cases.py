@@ -1,0 +1,340 @@
+# ----------------------------------------------------------------------------
+# cases.py    closed-loop cases of the logic bench
+# ----------------------------------------------------------------------------
+import numpy
+
+from harness import CaseFailure, Harness
+from model import measure
+
+LOCK_LIMIT_NS   = 8000      # lock from reset, band search and auto-zero included
+RETRY_LIMIT_NS  = 20000
+HOLD_CYCLES     = 64
+LOCK_ERROR_PS   = 2.0
+GUARD_DEPTH     = 0.02      # lock point inside the vctrl_low guard, share of vdd
+DRIFT_PS        = 0.1       # line drift a detector cycle
+STOP_NS         = 6000      # beyond the default clock_timeout of 1024 host cycles
+REFRESHES       = 17
+DETECT_CYCLES   = 3 * 64    # three heartbeats for the logic to see a rate change
+
+REGISTERS = {1: ("lock_window", 6, 0x3f), 2: ("unlock_window", 12, 0x3f), 3: ("unlock_count", 4, 0xf),
+             4: ("band_end_hold", 8, 0x3f), 5: ("too_fast_count", 24, 0x3f), 6: ("settle_cycles", 1, 0xf),
+             7: ("retry_interval", 1024, 0xffff), 8: ("clock_timeout", 1024, 0xffff),
+             9: ("refresh_interval", 256, 0xffff)}
+
+CASES = {}
+
+
+def case(name, corner="tt"):
+    def register(function):
+        CASES[name] = (function, corner)
+        return function
+    return register
+
+
+# ---------------------------------------------------------------- periods from the fit
+def window_volts(params):
+    return params["monitor"]["low_share"] * params["vdd"], params["monitor"]["high_share"] * params["vdd"]
+
+
+def reach(harness, band, vctrl):
+    return harness.loop.curves[band](vctrl)
+
+
+def guard_period(harness):
+    """A period whose lock point lies in a band's vctrl_low guard and inside the next band."""
+    low, high = window_volts(harness.params)
+    for band in range(3):
+        period = reach(harness, band, low - GUARD_DEPTH * harness.params["vdd"])
+        if reach(harness, band + 1, high) < period < reach(harness, band + 1, low):
+            return band, period
+    raise CaseFailure("no band has its guard inside the next band")
+
+
+# ---------------------------------------------------------------- checks
+async def lock(harness, limit_ns=LOCK_LIMIT_NS):
+    await harness.run_until(lambda row: row["locked"], limit_ns, "locked")
+    await harness.run(HOLD_CYCLES)
+    return true_lock(harness)
+
+
+def true_lock(harness, cycles=HOLD_CYCLES):
+    """locked held over the last cycles with the mean error near zero, not at a harmonic."""
+    rows = harness.record[-cycles:]
+    if not all(row["locked"] for row in rows):
+        raise CaseFailure("locked did not hold")
+    if any(row["no_lock"] or row["az_fail"] for row in rows):
+        raise CaseFailure("no_lock or az_fail is set in lock")
+    mean = float(numpy.mean([row["error_ps"] for row in rows]))
+    tolerance = LOCK_ERROR_PS + abs(harness.loop.fine_step_ps())
+    if abs(mean) > tolerance:
+        raise CaseFailure(f"locked with tap 8 {mean:.1f} ps from the reference edge")
+    return dict(band=rows[-1]["band"], trim=rows[-1]["trim"], mean_error_ps=round(mean, 3),
+                vctrl=round(rows[-1]["vctrl"], 4))
+
+
+def held_lock(rows, band):
+    if not all(row["locked"] for row in rows):
+        raise CaseFailure("locked fell")
+    if any(row["band"] != band for row in rows):
+        raise CaseFailure("the band changed")
+
+
+def last_static_error(harness, start):
+    autozero = harness.column("autozero", start)
+    spans = measure.tracking_spans(autozero)
+    if not spans:
+        raise CaseFailure("no tracking span between refreshes")
+    first, last = spans[-1]
+    return measure.static_error(harness.column("error_ps", start)[first:last],
+                                harness.column("decision", start)[first:last])
+
+
+async def reset_lock(dut, params, period_ps):
+    harness = Harness(dut, params, period_ps)
+    await harness.start()
+    details = await lock(harness)
+    details["lock_us"] = round(measure.lock_time(harness.column("time_ns"), harness.column("locked")) / 1000, 3)
+    return harness, details
+
+
+# ---------------------------------------------------------------- lock from reset
+@case("lock_2g5")
+async def lock_2g5(dut, params):
+    return (await reset_lock(dut, params, 400.0))[1]
+
+
+@case("lock_5g")
+async def lock_5g(dut, params):
+    return (await reset_lock(dut, params, 200.0))[1]
+
+
+@case("band_3_only")
+async def band_3_only(dut, params):
+    probe = Harness(dut, params, 400.0)
+    low, _ = window_volts(params)
+    period = (reach(probe, 2, low) + reach(probe, 3, low)) / 2
+    harness, details = await reset_lock(dut, params, period)
+    if details["band"] != 3:
+        raise CaseFailure(f"locked in band {details['band']} at {period:.1f} ps")
+    return dict(details, period_ps=round(period, 1))
+
+
+async def guard(dut, params):
+    probe = Harness(dut, params, 400.0)
+    band, period = guard_period(probe)
+    harness, details = await reset_lock(dut, params, period)
+    if details["band"] != band + 1:
+        raise CaseFailure(f"locked in band {details['band']}, not {band + 1}, at {period:.1f} ps")
+    return dict(details, period_ps=round(period, 1))
+
+
+@case("guard_ss", "ss")
+async def guard_ss(dut, params):
+    return await guard(dut, params)
+
+
+@case("guard_ff", "ff")
+async def guard_ff(dut, params):
+    return await guard(dut, params)
+
+
+# ---------------------------------------------------------------- tracking disturbances
+@case("step_10ps")
+async def step_10ps(dut, params):
+    harness, details = await reset_lock(dut, params, 200.0)
+    band, start = details["band"], len(harness.record)
+    harness.loop.delay_offset_ps += 10.0
+    await harness.run(256)
+    rows = harness.record[start:]
+    held_lock(rows, band)
+    if any(row["vctrl_high"] or row["vctrl_low"] for row in rows):
+        raise CaseFailure("vctrl reached a guard")
+    return dict(true_lock(harness), peak_error_ps=round(max(row["error_ps"] for row in rows), 2))
+
+
+async def drift(dut, params, direction):
+    harness, details = await reset_lock(dut, params, 300.0)
+    band = details["band"]
+    target = band + 1 if direction < 0 else band - 1
+    limit = harness.now_ns() + 40000
+    while harness.record[-1]["band"] == band:
+        if harness.now_ns() > limit:
+            raise CaseFailure("the drift never left the band")
+        harness.loop.delay_offset_ps += direction * DRIFT_PS
+        await harness.cycle()
+    if harness.record[-1]["band"] != target:
+        raise CaseFailure(f"drift took band {band} to {harness.record[-1]['band']}")
+    details = await lock(harness)
+    if details["band"] != target:
+        raise CaseFailure(f"relocked in band {details['band']}, not {target}")
+    return dict(details, drift_ps=round(harness.loop.delay_offset_ps, 1))
+
+
+@case("drift_to_slow_end")
+async def drift_to_slow_end(dut, params):
+    return await drift(dut, params, -1)
+
+
+@case("drift_to_fast_end")
+async def drift_to_fast_end(dut, params):
+    return await drift(dut, params, +1)
+
+
+@case("offset_drift_3mv")
+async def offset_drift_3mv(dut, params):
+    harness, details = await reset_lock(dut, params, 200.0)
+    band, start = details["band"], len(harness.record)
+    harness.loop.offset_drift_mv = 3.0
+    await harness.run(4 * 300)
+    rows = harness.record[start:]
+    held_lock(rows, band)
+    static = last_static_error(harness, start)
+    if abs(static) > LOCK_ERROR_PS:
+        raise CaseFailure(f"static error {static:.2f} ps after the refreshes")
+    residual = harness.loop.offset_mv()
+    if abs(residual) > abs(params["detector"]["trim_step_mv"]):
+        raise CaseFailure(f"the refreshes left trim {rows[-1]['trim']} with {residual:.2f} mV of offset, "
+                          f"over one step, static error {static:.2f} ps")
+    return dict(trim_before=details["trim"], trim_after=rows[-1]["trim"], residual_mv=round(residual, 3),
+                static_error_ps=round(static, 3))
+
+
+@case("pump_mismatch_5pct")
+async def pump_mismatch_5pct(dut, params):
+    harness, details = await reset_lock(dut, params, 200.0)
+    band, start = details["band"], len(harness.record)
+    harness.loop.pump_mismatch = 1.05
+    await harness.run(round(20e6 / harness.loop.detector_ps))
+    rows = harness.record[start:]
+    held_lock(rows, band)
+    if any(row["vctrl_high"] or row["vctrl_low"] for row in rows):
+        raise CaseFailure("vctrl reached a guard")
+    static = last_static_error(harness, start)
+    if abs(static) > LOCK_ERROR_PS:
+        raise CaseFailure(f"static error {static:.2f} ps with the mismatch")
+    return dict(static_error_ps=round(static, 3))
+
+
+# ---------------------------------------------------------------- no lock and calibration failure
+async def no_lock(dut, params, period_ps, return_ps):
+    harness = Harness(dut, params, period_ps)
+    await harness.start()
+    await harness.run_until(lambda row: row["no_lock"], RETRY_LIMIT_NS, "no_lock")
+    if any(row["locked"] for row in harness.record):
+        raise CaseFailure("locked rose at a period no band covers")
+    harness.set_period(return_ps)
+    details = await lock(harness, RETRY_LIMIT_NS)
+    return dict(details, period_ps=round(period_ps, 1))
+
+
+@case("no_lock_too_slow")
+async def no_lock_too_slow(dut, params):
+    probe = Harness(dut, params, 400.0)
+    low, _ = window_volts(params)
+    return await no_lock(dut, params, 1.15 * reach(probe, 3, low), 400.0)
+
+
+@case("no_lock_too_fast")
+async def no_lock_too_fast(dut, params):
+    probe = Harness(dut, params, 200.0)
+    return await no_lock(dut, params, 0.85 * reach(probe, 0, params["pump"]["reset_v"]), 200.0)
+
+
+async def trim_beyond_range(dut, params, offset_mv):
+    detector = dict(params["detector"], offset_mv=params["detector"]["offset_mv"] + offset_mv)
+    harness = Harness(dut, dict(params, detector=detector), 200.0)
+    await harness.start()
+    await harness.run_until(lambda row: row["az_fail"], 2000, "az_fail")
+    code = harness.record[-1]["trim"]
+    if code not in (0, 127):
+        raise CaseFailure(f"az_fail with trim {code}")
+    return dict(trim=code)
+
+
+@case("az_fail_high")
+async def az_fail_high(dut, params):
+    return await trim_beyond_range(dut, params, +250.0)
+
+
+@case("az_fail_low")
+async def az_fail_low(dut, params):
+    return await trim_beyond_range(dut, params, -250.0)
+
+
+# ---------------------------------------------------------------- clock stops and rate changes
+@case("stop_and_double")
+async def stop_and_double(dut, params):
+    harness, _ = await reset_lock(dut, params, 400.0)
+    await harness.stop_clock(STOP_NS)
+    harness.set_period(200.0)
+    await harness.run(DETECT_CYCLES)
+    return await lock(harness, LOCK_LIMIT_NS)
+
+
+async def rate_change(dut, params, start_ps, end_ps, gap_ns, after_lock):
+    harness = Harness(dut, params, start_ps)
+    await harness.start()
+    if after_lock:
+        await lock(harness)
+    else:
+        await harness.run_until(lambda row: row["pump_enable"] and not row["autozero"], LOCK_LIMIT_NS,
+                                "the band search")
+        await harness.run(20)
+        if harness.record[-1]["locked"]:
+            raise CaseFailure("locked before the change")
+    if gap_ns:
+        await harness.stop_clock(gap_ns)
+    harness.set_period(end_ps)
+    await harness.run(DETECT_CYCLES)
+    return await lock(harness, LOCK_LIMIT_NS)
+
+
+def rate_cases():
+    for start, end, label in ((400.0, 200.0, "2g5_to_5g"), (200.0, 250.0, "5g_to_4g")):
+        for gap in (0, 100):
+            for after in (False, True):
+                name = f"{'gapless' if gap == 0 else 'gap_100ns'}_{label}_{'after' if after else 'before'}_lock"
+
+                async def function(dut, params, start=start, end=end, gap=gap, after=after):
+                    return await rate_change(dut, params, start, end, gap, after)
+
+                CASES[name] = (function, "tt")
+
+
+rate_cases()
+
+
+# ---------------------------------------------------------------- registers
+@case("register_access")
+async def register_access(dut, params):
+    harness = Harness(dut, params, 200.0)
+    await harness.start()
+    for address, (name, default, mask) in REGISTERS.items():
+        value = await harness.read_register(address)
+        if value != default:
+            raise CaseFailure(f"{name} resets to {value}, not {default}")
+    for address, (name, default, mask) in REGISTERS.items():
+        pattern = (0xa5a5 ^ (address * 0x1111)) & mask
+        await harness.write_register(address, pattern)
+        value = await harness.read_register(address)
+        if value != pattern:
+            raise CaseFailure(f"{name} reads {value:#x} after writing {pattern:#x}")
+        await harness.write_register(address, default)
+    status = await harness.read_register(0)
+    await harness.write_register(0, 0xffff)
+    if await harness.read_register(0) != status:
+        raise CaseFailure("a write changed the status register")
+    return dict(registers=len(REGISTERS))
+
+
+# ---------------------------------------------------------------- model figures
+@case("refresh")
+async def refresh(dut, params):
+    harness, details = await reset_lock(dut, params, 200.0)
+    start = len(harness.record)
+    await harness.run(REFRESHES * 300)
+    worst, values = measure.worst_refresh_error(harness.column("error_ps", start),
+                                                harness.column("decision", start),
+                                                harness.column("autozero", start))
+    return dict(details, refresh_worst_spe_ps=worst, refresh_spe_ps=values,
+                trims=sorted(set(harness.column("trim", start))))

@@ -296,6 +296,7 @@ module dll_control (
     logic [4:0]  settle_count;
     logic [3:0]  sample_count;
     logic [3:0]  sample_ones;
+    logic [3:0]  sample_ones_next;
     logic        settled;
     logic        samples_done;
 
@@ -345,16 +346,17 @@ module dll_control (
     logic        drift_armed;
 
     // measurement
-    assign settled      = settle_count == 5'd0;
-    assign samples_done = settled && sample_count == VOTES;
-    assign reads_high   = sample_ones > VOTE_HALF;
+    assign settled          = settle_count == 5'd0;
+    assign sample_ones_next = sample_ones + {3'd0, decision_held};
+    assign samples_done     = settled && sample_count == VOTES - 4'd1;
+    assign reads_high       = sample_ones_next > VOTE_HALF;
 
     // binary search
     assign search_mask = 7'd1 << search_bit;
     assign search_code = reads_high ? trim & ~search_mask : trim;
 
     // closing vote
-    assign vote_high_total    = vote_high_ones + {1'b0, sample_ones};
+    assign vote_high_total    = vote_high_ones + {1'b0, sample_ones_next};
     assign vote_low_distance  = (vote_low_ones >= vote_half) ? vote_low_ones - vote_half
                                                              : vote_half - vote_low_ones;
     assign vote_high_distance = (vote_high_total >= vote_half) ? vote_high_total - vote_half
@@ -364,7 +366,7 @@ module dll_control (
                                                                      vote_preferred;
 
     // refresh neighbour
-    assign sample_distance  = reads_high ? sample_ones - VOTE_HALF : VOTE_HALF - sample_ones;
+    assign sample_distance  = reads_high ? sample_ones_next - VOTE_HALF : VOTE_HALF - sample_ones_next;
     assign refresh_distance = (refresh_ones > VOTE_HALF) ? refresh_ones - VOTE_HALF
                                                          : VOTE_HALF - refresh_ones;
     assign neighbour_lower  = trim < refresh_code;
@@ -428,7 +430,7 @@ module dll_control (
                 settle_count <= settle_count - 5'd1;
             else if (sample_count != VOTES) begin
                 sample_count <= sample_count + 4'd1;
-                sample_ones  <= sample_ones + {3'd0, decision_held};
+                sample_ones  <= sample_ones_next;
             end
 
             // windows and runs while tracking
@@ -510,7 +512,7 @@ module dll_control (
                             sample_count <= '0;
                             sample_ones  <= '0;
                             if (!vote_upper) begin
-                                vote_low_ones <= vote_low_ones + {1'b0, sample_ones};
+                                vote_low_ones <= vote_low_ones + {1'b0, sample_ones_next};
                                 trim          <= vote_low_code + 7'd1;
                                 vote_upper    <= 1'b1;
                             end else begin
@@ -601,7 +603,7 @@ module dll_control (
                             settle_count <= {1'b0, settle_cycles} + 5'd1;
                             sample_count <= '0;
                             sample_ones  <= '0;
-                            refresh_ones <= sample_ones;
+                            refresh_ones <= sample_ones_next;
                             if ((reads_high && trim == 7'd0) || (!reads_high && trim == TRIM_TOP)) begin
                                 autozero <= 1'b0;
                                 state    <= STATE_REFRESH_END;
@@ -619,8 +621,8 @@ module dll_control (
                             sample_count   <= '0;
                             sample_ones    <= '0;
                             vote_low_code  <= neighbour_lower ? trim : refresh_code;
-                            vote_low_ones  <= {1'b0, neighbour_lower ? sample_ones : refresh_ones};
-                            vote_high_ones <= {1'b0, neighbour_lower ? refresh_ones : sample_ones};
+                            vote_low_ones  <= {1'b0, neighbour_lower ? sample_ones_next : refresh_ones};
+                            vote_high_ones <= {1'b0, neighbour_lower ? refresh_ones : sample_ones_next};
                             vote_half      <= {1'b0, VOTES};
                             vote_preferred <= (sample_distance < refresh_distance) ? trim : refresh_code;
                             vote_upper     <= 1'b0;

@@ -45,6 +45,8 @@ module dll_control (
     localparam logic [3:0] ADDRESS_INTERVAL_MEASURED = 4'd10;
     localparam logic [3:0] ADDRESS_INTERVAL_STORED   = 4'd11;
     localparam logic [3:0] ADDRESS_SEQUENCER         = 4'd12;
+    localparam logic [3:0] ADDRESS_CONTROL           = 4'd13;
+    localparam logic [3:0] ADDRESS_RATE_TOLERANCE    = 4'd14;
 
     localparam logic [6:0] TRIM_MIDSCALE = 7'd64;
     localparam logic [6:0] TRIM_TOP      = 7'd127;
@@ -70,6 +72,7 @@ module dll_control (
     // Resets
     // ------------------------------------------------------------------------
     logic       clock_fault;
+    logic       sequencer_reset;
     logic [1:0] cfg_reset_sync;
     logic [1:0] det_base_reset_sync;
     logic [1:0] det_reset_sync;
@@ -87,9 +90,9 @@ module dll_control (
         if (!rst_n) det_base_reset_sync <= 2'b00;
         else        det_base_reset_sync <= {det_base_reset_sync[0], 1'b1};
 
-    // Both the external reset and a clock fault clear the sequencer at once,
-    // and the release waits for two det_clk edges.
-    assign det_reset_request_n = rst_n & ~clock_fault;
+    // The external reset, a clock fault and the hold bit clear the sequencer
+    // at once, and the release waits for two det_clk edges.
+    assign det_reset_request_n = rst_n & ~sequencer_reset;
 
     always_ff @(posedge det_clk or negedge det_reset_request_n)
         if (!det_reset_request_n) det_reset_sync <= 2'b00;
@@ -111,6 +114,8 @@ module dll_control (
     logic [15:0] retry_interval;
     logic [15:0] clock_timeout;
     logic [15:0] refresh_interval;
+    logic [2:0]  rate_tolerance;
+    logic        sequencer_hold;
 
     always_ff @(posedge cfg_clk or negedge cfg_reset_n) begin
         if (!cfg_reset_n) begin
@@ -123,6 +128,8 @@ module dll_control (
             retry_interval   <= 16'd1024;
             clock_timeout    <= 16'd1024;
             refresh_interval <= 16'd256;
+            rate_tolerance   <= 3'd3;
+            sequencer_hold   <= 1'b0;
         end else if (cfg_write) begin
             case (cfg_address)
                 ADDRESS_LOCK_WINDOW:      lock_window      <= cfg_write_data[5:0];
@@ -134,6 +141,8 @@ module dll_control (
                 ADDRESS_RETRY_INTERVAL:   retry_interval   <= cfg_write_data;
                 ADDRESS_CLOCK_TIMEOUT:    clock_timeout    <= cfg_write_data;
                 ADDRESS_REFRESH_INTERVAL: refresh_interval <= cfg_write_data;
+                ADDRESS_RATE_TOLERANCE:   rate_tolerance   <= cfg_write_data[2:0];
+                ADDRESS_CONTROL:          sequencer_hold   <= cfg_write_data[0];
                 default: ;
             endcase
         end
@@ -203,7 +212,7 @@ module dll_control (
     assign interval_difference = (interval_count > interval_stored) ? interval_count - interval_stored
                                                                      : interval_stored - interval_count;
     assign rate_changed = interval_complete & stored_valid &
-                          (interval_difference > {3'b000, interval_stored[15:3]});
+                          (interval_difference > (interval_stored >> rate_tolerance));
     assign timed_out    = interval_count >= clock_timeout;
 
     always_ff @(posedge cfg_clk or negedge cfg_reset_n) begin
@@ -216,9 +225,11 @@ module dll_control (
             store_pending       <= 1'b0;
             trim_ready_previous <= 1'b0;
             clock_fault         <= 1'b0;
+            sequencer_reset     <= 1'b0;
         end else begin
             trim_ready_previous <= status_trim_ready;
             clock_fault         <= timed_out | rate_changed;
+            sequencer_reset     <= timed_out | rate_changed | sequencer_hold;
 
             // gap counter
             if (heartbeat_edge)
@@ -265,6 +276,8 @@ module dll_control (
             ADDRESS_INTERVAL_MEASURED: cfg_read_data = interval_measured;
             ADDRESS_INTERVAL_STORED:   cfg_read_data = interval_stored;
             ADDRESS_SEQUENCER:         cfg_read_data = {12'd0, status_state};
+            ADDRESS_CONTROL:           cfg_read_data = {15'd0, sequencer_hold};
+            ADDRESS_RATE_TOLERANCE:    cfg_read_data = {13'd0, rate_tolerance};
             default:                   cfg_read_data = '0;
         endcase
     end

@@ -306,6 +306,37 @@ module dll_control_check;
         wait_lock(6000, seen);
         check(seen && band == 0, "relock after a gapless rate change");
 
+        // small rate change inside the tolerance
+        period_ps = 230.0;
+        restart();
+        wait_lock(6000, seen);
+        period_ps = 240.0;
+        wait_cycles(2000);
+        check(locked, "a 4 % rate change keeps lock");
+
+        // gapless halving of the rate
+        period_ps = 200.0;
+        restart();
+        wait_lock(6000, seen);
+        period_ps = 400.0;
+        for (int k = 0; k < 400; k++) begin
+            @(posedge det_clk);
+            if (!locked) break;
+        end
+        check(!locked, "gapless halving of the rate clears lock");
+        wait_lock(6000, seen);
+        check(seen && band == 2, "relock in band 2 after halving the rate");
+
+        // hold bit
+        write_register(4'd13, 16'd1);
+        wait_cycles(4);
+        check(!locked && !pump_enable && vctrl_reset, "hold bit clears lock and resets vctrl");
+        wait_cycles(400);
+        check(!locked && autozero, "hold bit keeps the sequencer in reset");
+        write_register(4'd13, 16'd0);
+        wait_lock(6000, seen);
+        check(seen, "lock after the hold bit is cleared");
+
         $display("cases = %0d", cases);
         $display("failures = %0d", failures);
         $finish;

@@ -19,7 +19,7 @@ DETECT_CYCLES   = 3 * 64    # three heartbeats for the logic to see a rate chang
 REGISTERS = {1: ("lock_window", 6, 0x3f), 2: ("unlock_window", 12, 0x3f), 3: ("unlock_count", 4, 0xf),
              4: ("band_end_hold", 8, 0x3f), 5: ("too_fast_count", 24, 0x3f), 6: ("settle_cycles", 1, 0xf),
              7: ("retry_interval", 1024, 0xffff), 8: ("clock_timeout", 1024, 0xffff),
-             9: ("refresh_interval", 256, 0xffff)}
+             9: ("refresh_interval", 256, 0xffff), 13: ("control", 0, 0x1), 14: ("rate_tolerance", 3, 0x7)}
 
 CASES = {}
 
@@ -68,8 +68,9 @@ def true_lock(harness, cycles=HOLD_CYCLES):
     tolerance = LOCK_ERROR_PS + abs(harness.loop.fine_step_ps())
     if abs(mean) > tolerance:
         raise CaseFailure(f"locked with tap 8 {mean:.1f} ps from the reference edge")
+    guard = "high" if rows[-1]["vctrl_high"] else "low" if rows[-1]["vctrl_low"] else "none"
     return dict(band=rows[-1]["band"], trim=rows[-1]["trim"], mean_error_ps=round(mean, 3),
-                vctrl=round(rows[-1]["vctrl"], 4))
+                vctrl=round(rows[-1]["vctrl"], 4), guard=guard)
 
 
 def held_lock(rows, band):
@@ -238,6 +239,23 @@ async def no_lock_too_slow(dut, params):
 async def no_lock_too_fast(dut, params):
     probe = Harness(dut, params, 200.0)
     return await no_lock(dut, params, 0.85 * reach(probe, 0, params["pump"]["reset_v"]), 200.0)
+
+
+@case("retry_after_no_lock")
+async def retry_after_no_lock(dut, params):
+    """A return inside the rate tolerance, so the lock must come from the retry timer."""
+    probe = Harness(dut, params, 400.0)
+    low, _ = window_volts(params)
+    harness = Harness(dut, params, 1.05 * reach(probe, 3, low))
+    await harness.start()
+    await harness.run_until(lambda row: row["no_lock"], RETRY_LIMIT_NS, "no_lock")
+    flagged = len(harness.record)
+    harness.set_period(0.92 * harness.loop.period_ps)
+    details = await lock(harness, RETRY_LIMIT_NS)
+    waited = next(index for index in range(flagged, len(harness.record)) if harness.record[index]["locked"]) - flagged
+    if waited < REGISTERS[7][1]:
+        raise CaseFailure(f"locked {waited} cycles after no_lock, before the retry interval")
+    return dict(details, cycles_to_lock=waited, period_ps=round(harness.loop.period_ps, 1))
 
 
 async def trim_beyond_range(dut, params, offset_mv):

@@ -1,0 +1,109 @@
+# ----------------------------------------------------------------------------
+# test_logic.py    checks of the logic bench and its harness
+# ----------------------------------------------------------------------------
+import pathlib
+import sys
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path[:0] = [str(ROOT / "benches" / "cosim"), str(ROOT / "benches"), str(ROOT)]
+
+import cases
+import logic
+import model
+import run
+from harness import CaseFailure
+
+PARAMS = ROOT / "tests" / "cases" / "params_tt.json"
+
+
+class Record:
+    """Stands in for a harness: its loop and its per-cycle record."""
+
+    def __init__(self, errors, locked=1, band=0):
+        self.params = model.load(PARAMS)
+        self.loop = model.Loop(self.params, 200.0)
+        self.loop.band, self.loop.vctrl = 0, self.loop.curves[0].vctrl_for(200.0)
+        self.record = [dict(error_ps=error, locked=locked, no_lock=0, az_fail=0, band=band, trim=76,
+                            vctrl=self.loop.vctrl, vctrl_high=0, vctrl_low=0, decision=index % 2,
+                            autozero=0) for index, error in enumerate(errors)]
+
+    def column(self, name, start=0):
+        return [row[name] for row in self.record[start:]]
+
+
+# ---------------------------------------------------------------- lock checks
+def test_true_lock_passes_a_small_dither():
+    details = cases.true_lock(Record([0.6, -0.4] * 32))
+    assert details["mean_error_ps"] == pytest.approx(0.1)
+    assert details["guard"] == "none"
+
+
+def test_true_lock_fails_at_a_harmonic_or_off_by_a_few_ps():
+    with pytest.raises(CaseFailure):
+        cases.true_lock(Record([200.0, 200.5] * 32))
+    step = abs(Record([0.0]).loop.fine_step_ps())
+    with pytest.raises(CaseFailure):
+        cases.true_lock(Record([cases.LOCK_ERROR_PS + step + 0.2] * 64))
+    with pytest.raises(CaseFailure):
+        cases.true_lock(Record([-(cases.LOCK_ERROR_PS + step + 0.2)] * 64))
+
+
+def test_true_lock_fails_when_locked_drops_or_flags_are_set():
+    record = Record([0.1] * 64)
+    record.record[10]["locked"] = 0
+    with pytest.raises(CaseFailure):
+        cases.true_lock(record)
+    record = Record([0.1] * 64)
+    record.record[-1]["no_lock"] = 1
+    with pytest.raises(CaseFailure):
+        cases.true_lock(record)
+
+
+def test_held_lock_fails_on_a_band_change():
+    record = Record([0.1] * 8)
+    cases.held_lock(record.record, 0)
+    record.record[4]["band"] = 1
+    with pytest.raises(CaseFailure):
+        cases.held_lock(record.record, 0)
+
+
+def test_guard_period_lies_in_band_zero_guard_at_tt():
+    record = Record([0.0])
+    band, period = cases.guard_period(record)
+    vdd = record.params["vdd"]
+    assert band == 0
+    assert period == pytest.approx(258.0 + (258.0 - 159.1) / (0.46 * vdd) * 0.02 * vdd, abs=0.05)
+    assert record.loop.curves[1](0.82 * vdd) < period < record.loop.curves[1](0.36 * vdd)
+
+
+def test_last_static_error_reads_the_last_span():
+    record = Record([0.0] * 40)
+    for index, row in enumerate(record.record):
+        row["autozero"] = int(index < 4 or 20 <= index < 24 or index == 39)
+        row["error_ps"] = 5.0 if index < 20 else (1.5 if index % 2 else 0.5)
+    assert cases.last_static_error(record, 0) == pytest.approx(1.0)
+
+
+# ---------------------------------------------------------------- bench output
+def test_summary_lists_failed_cases_by_name():
+    results = [dict(name="lock_5g", corner="tt", passed=True, details=dict(band=0)),
+               dict(name="az_fail_high", corner="tt", passed=False, reason="CaseFailure: az_fail not reached")]
+    lines = logic.summary(results)
+    assert "FAILED az_fail_high (tt): CaseFailure: az_fail not reached" in lines
+    assert lines[-2:] == ["failures = 1", "cases = 2"]
+    assert logic.summary(results[::-1])[-2:] == ["failures = 1", "cases = 2"]
+
+
+def test_plan_rejects_an_unknown_case():
+    with pytest.raises(SystemExit):
+        logic.plan(["lock_7g"])
+    assert len(logic.plan()) == len(cases.CASES) - 1
+
+
+def test_a_case_with_a_missing_parameter_set_fails_by_name(tmp_path):
+    results = run.run_plan([("register_access", "tt", PARAMS),
+                            ("lock_5g", "tt", tmp_path / "missing.json")], tmp_path / "run")
+    assert results[0]["passed"]
+    assert not results[1]["passed"] and "missing.json" in results[1]["reason"]

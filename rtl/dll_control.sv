@@ -191,6 +191,7 @@ module dll_control (
     logic [15:0] interval_difference;
     logic        edge_seen;
     logic        interval_complete;
+    logic        measured_valid;
     logic        stored_valid;
     logic        store_pending;
     logic        timed_out;
@@ -221,6 +222,7 @@ module dll_control (
             interval_measured   <= '0;
             interval_stored     <= '0;
             edge_seen           <= 1'b0;
+            measured_valid      <= 1'b0;
             stored_valid        <= 1'b0;
             store_pending       <= 1'b0;
             trim_ready_previous <= 1'b0;
@@ -242,16 +244,23 @@ module dll_control (
 
             if (interval_complete) interval_measured <= interval_count;
 
+            if (timed_out)              measured_valid <= 1'b0;
+            else if (interval_complete) measured_valid <= 1'b1;
+
             // stored interval
             if (timed_out || rate_changed) begin
                 stored_valid  <= 1'b0;
                 store_pending <= 1'b0;
-            end else if (interval_complete && store_pending) begin
-                interval_stored <= interval_count;
+            end else if (trim_ready_rise && measured_valid) begin
+                interval_stored <= interval_measured;
                 stored_valid    <= 1'b1;
                 store_pending   <= 1'b0;
             end else if (trim_ready_rise) begin
                 store_pending <= 1'b1;
+            end else if (interval_complete && store_pending) begin
+                interval_stored <= interval_count;
+                stored_valid    <= 1'b1;
+                store_pending   <= 1'b0;
             end
         end
     end

@@ -327,6 +327,21 @@ module dll_control_check;
         wait_lock(6000, seen);
         check(seen && band == 2, "relock in band 2 after halving the rate");
 
+        // gapless rate change during the band search
+        period_ps = 400.0;
+        restart();
+        wait (pump_enable && !autozero);
+        wait_cycles(20);
+        period_ps = 200.0;
+        seen = 1'b0;
+        for (int k = 0; k < 192 && !seen; k++) begin
+            @(posedge det_clk);
+            seen = autozero;
+        end
+        check(seen, "rate change during the band search restarts auto-zero");
+        wait_lock(6000, seen);
+        check(seen && band == 0, "relock in band 0 after a change during the search");
+
         // hold bit
         write_register(4'd13, 16'd1);
         wait_cycles(4);

@@ -331,9 +331,8 @@ module dll_control (
     logic [4:0]  vote_low_ones;
     logic [4:0]  vote_high_ones;
     logic [4:0]  vote_high_total;
+    logic [5:0]  vote_sum;
     logic [4:0]  vote_half;
-    logic [4:0]  vote_low_distance;
-    logic [4:0]  vote_high_distance;
     logic [6:0]  vote_preferred;
     logic [6:0]  vote_choice;
     logic        vote_upper;
@@ -341,9 +340,10 @@ module dll_control (
 
     logic [6:0]  refresh_code;
     logic [3:0]  refresh_ones;
-    logic [3:0]  sample_distance;
-    logic [3:0]  refresh_distance;
+    logic [4:0]  pair_sum;
     logic        neighbour_lower;
+    logic [6:0]  pair_low_code;
+    logic [6:0]  pair_nearer;
     logic [15:0] refresh_timer;
     logic [15:0] retry_timer;
 
@@ -377,21 +377,22 @@ module dll_control (
     assign search_mask = 7'd1 << search_bit;
     assign search_code = reads_high ? trim & ~search_mask : trim;
 
-    // closing vote
-    assign vote_high_total    = vote_high_ones + {1'b0, sample_ones_next};
-    assign vote_low_distance  = (vote_low_ones >= vote_half) ? vote_low_ones - vote_half
-                                                             : vote_half - vote_low_ones;
-    assign vote_high_distance = (vote_high_total >= vote_half) ? vote_high_total - vote_half
-                                                               : vote_half - vote_high_total;
-    assign vote_choice = (vote_high_distance < vote_low_distance) ? vote_low_code + 7'd1 :
-                         (vote_low_distance < vote_high_distance) ? vote_low_code :
-                                                                     vote_preferred;
+    // Closing vote. Balance lies past the midpoint of the two codes when their
+    // ones together fall short of half the decisions, which also settles the
+    // case of both codes reading on the same side.
+    assign vote_high_total = vote_high_ones + {1'b0, sample_ones_next};
+    assign vote_sum        = {1'b0, vote_low_ones} + {1'b0, vote_high_total};
+    assign vote_choice     = (vote_sum < {vote_half, 1'b0}) ? vote_low_code + 7'd1 :
+                             (vote_sum > {vote_half, 1'b0}) ? vote_low_code :
+                                                              vote_preferred;
 
-    // refresh neighbour
-    assign sample_distance  = reads_high ? sample_ones_next - VOTE_HALF : VOTE_HALF - sample_ones_next;
-    assign refresh_distance = (refresh_ones > VOTE_HALF) ? refresh_ones - VOTE_HALF
-                                                         : VOTE_HALF - refresh_ones;
-    assign neighbour_lower  = trim < refresh_code;
+    // refresh pair, a tie keeping the present code
+    assign neighbour_lower = trim < refresh_code;
+    assign pair_low_code   = neighbour_lower ? trim : refresh_code;
+    assign pair_sum        = {1'b0, refresh_ones} + {1'b0, sample_ones_next};
+    assign pair_nearer     = (pair_sum < {1'b0, VOTES}) ? pair_low_code + 7'd1 :
+                             (pair_sum > {1'b0, VOTES}) ? pair_low_code :
+                                                          refresh_code;
 
     // lock windows
     assign tracking         = state == STATE_COARSE || state == STATE_FINE || state == STATE_LOCKED;
@@ -642,14 +643,14 @@ module dll_control (
                             settle_count   <= {1'b0, settle_cycles} + 5'd1;
                             sample_count   <= '0;
                             sample_ones    <= '0;
-                            vote_low_code  <= neighbour_lower ? trim : refresh_code;
+                            vote_low_code  <= pair_low_code;
                             vote_low_ones  <= {1'b0, neighbour_lower ? sample_ones_next : refresh_ones};
                             vote_high_ones <= {1'b0, neighbour_lower ? refresh_ones : sample_ones_next};
                             vote_half      <= {1'b0, VOTES};
-                            vote_preferred <= (sample_distance < refresh_distance) ? trim : refresh_code;
+                            vote_preferred <= pair_nearer;
                             vote_upper     <= 1'b0;
                             refreshing     <= 1'b1;
-                            trim           <= neighbour_lower ? trim : refresh_code;
+                            trim           <= pair_low_code;
                             state          <= STATE_VOTE;
                         end
                     end

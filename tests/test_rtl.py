@@ -32,7 +32,7 @@ def test_directed_checks_pass(tmp_path):
     cases = re.search(r"^cases = (\d+)$", log, re.MULTILINE)
     failures = re.search(r"^failures = (\d+)$", log, re.MULTILINE)
     assert cases and failures, log
-    assert int(cases.group(1)) == 36
+    assert int(cases.group(1)) == 37
     assert int(failures.group(1)) == 0, log
 
 

@@ -198,10 +198,19 @@ module dll_control_check;
         wait (!autozero);
         check(trim == 86, "refresh follows a 1.25 LSB offset change to code 86");
         offset_mv = -23.9 * lsb_mv;
-        wait_cycles(3000);
+        noise_mv  = 0.0;
+        seen = 1'b1;
+        for (int k = 0; k < 1500; k++) begin
+            @(posedge det_clk);
+            seen &= locked;
+        end
         wait (!autozero);
-        check(trim == 88, "refresh walks two steps to code 88");
-        check(locked, "lock held while refresh follows");
+        check(trim == 87, "refresh leaves codes that read low at both, stops at 87 without noise");
+        check(seen, "lock held while refresh follows");
+        noise_mv = 0.5;
+        wait_cycles(1500);
+        wait (!autozero);
+        check(trim == 88, "refresh with noise settles at the nearer code 88");
         noise_mv  = 0.0;
         offset_mv = 0.0;
 

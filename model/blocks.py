@@ -132,6 +132,11 @@ def hold_leak(vctrl, pump, time_ps):
     return float(leak) * time_ps / PUMP_CYCLE_PS / 1000
 
 
+def reset_settle(vctrl, pump, time_ps):
+    """vctrl after time_ps of the reset switch, which charges the control capacitor."""
+    return pump["reset_v"] + (vctrl - pump["reset_v"]) * math.exp(-time_ps / pump["reset_ps"])
+
+
 # ---------------------------------------------------------------- vctrl monitor
 def monitor(vctrl, vdd, high_share, low_share):
     """vctrl_high and vctrl_low as the two clocked comparators give them."""

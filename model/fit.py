@@ -20,10 +20,12 @@ CORNER_FACTOR  = {"tt": 1.0, "ss": 1.3, "ff": 0.75}
 
 # ---------------------------------------------------------------- design values
 # The mixer filter is an ideal 10 kOhm and 75 fF, so its time constant follows
-# the corner's scales exactly. TD has no block figure yet and takes the offset
-# delay's tt design value at every corner.
+# the corner's scales exactly. TD and the reset switch have no block figures
+# yet. TD takes the offset delay's tt design value at every corner, and the
+# reset its 0.25 to 0.6 V in about 40 ns at ss, read as a time constant.
 FILTER_PS       = 750.0
 OFFSET_DELAY_PS = 35.0
+RESET_PS        = 21500.0
 REFERENCE_DUTY  = 0.5
 
 DETECTOR_KEYS = ("slope_mv_per_ps", "offset_mv", "trim_step_mv", "trim_codes_mv", "hysteresis_mv",
@@ -105,6 +107,8 @@ def check(params):
                 raise ModelError(f"pump.{key} must hold positive magnitudes")
         _numbers(pump["leak_mv_per_cycle"], "pump.leak_mv_per_cycle", len(points))
         _number(pump["reset_v"], "pump.reset_v")
+        if _number(pump["reset_ps"], "pump.reset_ps") <= 0:
+            raise ModelError("pump.reset_ps must be positive")
 
         monitor = params["monitor"]
         low, high = _number(monitor["low_share"], "low_share"), _number(monitor["high_share"], "high_share")
@@ -143,13 +147,17 @@ def assemble(corner, vdd, scales, vctrl_v, delays, detector, pump, monitor_share
     if offset_delay is None:
         offset_delay = OFFSET_DELAY_PS
         source += f", TD the offset delay's design value of {OFFSET_DELAY_PS:g} ps"
+    reset_ps = pump.get("reset_ps")
+    if reset_ps is None:
+        reset_ps = RESET_PS
+        source += f", the vctrl reset time constant the charge pump's design value of {RESET_PS / 1000:g} ns"
     detector = {key: detector[key] for key in DETECTOR_KEYS}
     mixer = dict(offset_delay_ps=offset_delay,
                  filter_ps=FILTER_PS * scales["res_scale"] * scales["cap_scale"],
                  reference_duty=REFERENCE_DUTY)
     params = dict(corner=corner, source=source, vdd=vdd,
                   line=dict(vctrl_v=list(vctrl_v), delay_ps=[list(row) for row in delays]),
-                  detector=detector, pump={key: pump[key] for key in PUMP_KEYS},
+                  detector=detector, pump=dict({key: pump[key] for key in PUMP_KEYS}, reset_ps=reset_ps),
                   monitor=dict(high_share=monitor_shares[0], low_share=monitor_shares[1]),
                   mixer=mixer)
     return check(params)

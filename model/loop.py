@@ -38,7 +38,7 @@ class Loop:
         self.band = 0
         self.autozero = 1
         self.trim = blocks.TRIM_MIDDLE
-        self.vctrl = float(self.pump["reset_v"])
+        self.vctrl = 0.0
         self.last_decision = 0
         self.difference_mv = self.target_mv()
         self.time_ps = 0.0
@@ -87,7 +87,7 @@ class Loop:
     def second_half(self, decision, pump_enable, coarse, vctrl_reset):
         """The pump's step in the low half of det_clk, then the filters settle."""
         if vctrl_reset:
-            self.vctrl = float(self.pump["reset_v"])
+            self.vctrl = blocks.reset_settle(self.vctrl, self.pump, self.detector_ps)
         elif pump_enable:
             self.vctrl += blocks.pump_step(self.vctrl, decision, coarse, self.pump, self.detector_ps,
                                            self.pump_mismatch)

@@ -44,7 +44,9 @@ def test_fit_builds_a_checked_parameter_set(monkeypatch, tmp_path):
     assert params["pump"]["fine_up_mv"][0] == pytest.approx(3.6)
     assert params["monitor"] == dict(high_share=0.82, low_share=0.36)
     assert params["mixer"]["filter_ps"] == pytest.approx(750.0)
-    assert "design value" in params["source"]
+    assert params["pump"]["reset_ps"] == pytest.approx(fit.RESET_PS)
+    assert "TD the offset delay's design value" in params["source"]
+    assert "reset time constant" in params["source"]
 
 
 def test_fitted_set_locks_with_a_negative_slope(monkeypatch, tmp_path):

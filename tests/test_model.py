@@ -105,6 +105,15 @@ def test_pump_steps_follow_decision_and_detector_period(params):
     assert blocks.pump_step(0.4, 0, 0, pump, 3200, 1.05) == pytest.approx(3.465e-3)
 
 
+def test_reset_charges_vctrl_with_its_time_constant(params):
+    pump = dict(params["pump"], reset_v=0.7, reset_ps=20000.0)
+    assert blocks.reset_settle(0.2, pump, 20000.0) == pytest.approx(0.7 - 0.5 * numpy.exp(-1))
+    loop = model.Loop(dict(params, pump=pump), PERIOD)
+    assert loop.vctrl == 0.0
+    loop.cycle(0, 1, 64, 0, 1, 1)
+    assert loop.vctrl == pytest.approx(0.7 * (1 - numpy.exp(-3200 / 20000)))
+
+
 def test_monitor_flags_each_end(params):
     assert blocks.monitor(0.60, 0.7, 0.82, 0.36) == (1, 0)
     assert blocks.monitor(0.24, 0.7, 0.82, 0.36) == (0, 1)

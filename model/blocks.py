@@ -7,6 +7,7 @@ import numpy
 
 DIVIDE        = 16
 PUMP_CYCLE_PS = 3200.0      # detector cycle at 5 GHz, the cycle the pump figures are given for
+SLOPE_PS      = 200.0       # input period at which the detector slope is given
 TRIM_CODES    = 128
 TRIM_MIDDLE   = 64
 
@@ -79,12 +80,16 @@ def replica_overlap(offset_delay_ps, period_ps, reference_duty):
 
 
 def mixer_difference(delay_ps, autozero, offset_delay_ps, period_ps, reference_duty, slope_mv_per_ps):
-    """Settled track minus replica output in mV."""
+    """Settled track minus replica output in mV.
+
+    Each filter averages its overlap over the period, so the slope given at
+    5 GHz falls in proportion to the period.
+    """
     if autozero:
         return 0.0
     track = track_overlap(delay_ps, offset_delay_ps, period_ps, reference_duty)
     replica = replica_overlap(offset_delay_ps, period_ps, reference_duty)
-    return slope_mv_per_ps * (track - replica)
+    return slope_mv_per_ps * SLOPE_PS / period_ps * (track - replica)
 
 
 def filter_settle(value, target, time_ps, filter_ps):

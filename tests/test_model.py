@@ -62,6 +62,10 @@ def test_mixer_sign_near_one_period_and_twice_td():
     assert blocks.mixer_difference(2 * TD - 4, 0, TD, PERIOD, 0.5, 2.5) == pytest.approx(10.0)
 
 
+def test_mixer_slope_falls_with_the_period():
+    assert blocks.mixer_difference(400 + 4, 0, TD, 400, 0.5, 2.5) == pytest.approx(5.0)
+
+
 def test_auto_zero_gives_no_difference():
     assert blocks.mixer_difference(PERIOD + 20, 1, TD, PERIOD, 0.5, 2.5) == 0.0
 

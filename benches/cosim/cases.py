@@ -14,6 +14,7 @@ GUARD_DEPTH     = 0.02      # lock point inside the vctrl_low guard, share of vd
 DRIFT_PS        = 0.1       # line drift a detector cycle
 STOP_NS         = 6000      # beyond the default clock_timeout of 1024 host cycles
 REFRESHES       = 17
+SLOWEST_PS      = 400.0
 DETECT_CYCLES   = 3 * 64    # three heartbeats for the logic to see a rate change
 
 REGISTERS = {1: ("lock_window", 6, 0x3f), 2: ("unlock_window", 12, 0x3f), 3: ("unlock_count", 4, 0xf),
@@ -109,11 +110,14 @@ async def lock_5g(dut, params):
     return (await reset_lock(dut, params, 200.0))[1]
 
 
-@case("band_3_only")
+@case("band_3_only", "ff")
 async def band_3_only(dut, params):
-    probe = Harness(dut, params, 400.0)
+    """The slowest input at the corner where band 2 stops short of it."""
+    probe = Harness(dut, params, SLOWEST_PS)
     low, _ = window_volts(params)
-    period = (reach(probe, 2, low) + reach(probe, 3, low)) / 2
+    if not reach(probe, 2, low) < SLOWEST_PS < reach(probe, 3, low):
+        raise CaseFailure(f"band 2 reaches {reach(probe, 2, low):.1f} ps, so band 3 is not alone at 2.5 GHz")
+    period = (reach(probe, 2, low) + SLOWEST_PS) / 2
     harness, details = await reset_lock(dut, params, period)
     if details["band"] != 3:
         raise CaseFailure(f"locked in band {details['band']} at {period:.1f} ps")
@@ -243,19 +247,22 @@ async def no_lock_too_fast(dut, params):
 
 @case("retry_after_no_lock")
 async def retry_after_no_lock(dut, params):
-    """A return inside the rate tolerance, so the lock must come from the retry timer."""
-    probe = Harness(dut, params, 400.0)
-    low, _ = window_volts(params)
-    harness = Harness(dut, params, 1.05 * reach(probe, 3, low))
+    """A line held slow by a disturbance sets no_lock, and the retry timer must bring lock once it clears.
+
+    The input keeps its rate, so no heartbeat check can restart the logic.
+    """
+    harness = Harness(dut, params, 200.0)
+    fastest = reach(harness, 0, params["pump"]["reset_v"])
+    harness.loop.delay_offset_ps = 200.0 - fastest + 20.0
     await harness.start()
     await harness.run_until(lambda row: row["no_lock"], RETRY_LIMIT_NS, "no_lock")
     flagged = len(harness.record)
-    harness.set_period(0.92 * harness.loop.period_ps)
+    harness.loop.delay_offset_ps = 0.0
     details = await lock(harness, RETRY_LIMIT_NS)
     waited = next(index for index in range(flagged, len(harness.record)) if harness.record[index]["locked"]) - flagged
     if waited < REGISTERS[7][1]:
         raise CaseFailure(f"locked {waited} cycles after no_lock, before the retry interval")
-    return dict(details, cycles_to_lock=waited, period_ps=round(harness.loop.period_ps, 1))
+    return dict(details, cycles_to_lock=waited)
 
 
 async def trim_beyond_range(dut, params, offset_mv):

@@ -107,3 +107,21 @@ def test_a_case_with_a_missing_parameter_set_fails_by_name(tmp_path):
                             ("lock_5g", "tt", tmp_path / "missing.json")], tmp_path / "run")
     assert results[0]["passed"]
     assert not results[1]["passed"] and "missing.json" in results[1]["reason"]
+
+
+# ---------------------------------------------------------------- model figures
+def test_figures_at_tt_lock_within_the_limit(tmp_path):
+    found = model.figures(model.load(PARAMS), tmp_path)
+    assert found["failures"] == {}
+    assert 0 < found["lock_us_5g"] < found["lock_us_2g5"] < 8.0
+    assert abs(found["refresh_worst_spe_ps"]) < 2.0
+    assert len(found["details"]["refresh"]["refresh_spe_ps"]) >= 16
+
+
+def test_figures_keep_the_reason_of_a_missed_lock(tmp_path):
+    params = model.load(PARAMS)
+    params["line"]["delay_ps"] = [[2 * delay for delay in band] for band in params["line"]["delay_ps"]]
+    found = model.figures(params, tmp_path)
+    assert found["lock_us_5g"] is None and found["refresh_worst_spe_ps"] is None
+    assert "lock_us_5g" in found["failures"]
+    assert found["lock_us_2g5"] is not None

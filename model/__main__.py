@@ -23,6 +23,8 @@ def main(argv=None):
     for name in ("lock_us_2g5", "lock_us_5g", "refresh_worst_spe_ps"):
         if found[name] is not None:
             print(f"{name} = {found[name]:.4f}")
+    for name, note in found["notes"].items():
+        print(f"{name} note: {note}")
     for name, reason in found["failures"].items():
         print(f"{name} not measured: {reason}")
     return 1 if found["failures"] else 0

@@ -16,7 +16,9 @@ def figures(params, folder):
     """Lock time from reset at 2.5 and 5 GHz and the worst static error over 17 refreshes.
 
     A figure whose case failed holds None, and its reason is kept under
-    failures, so the caller prints it and fails.
+    failures, so the caller prints it and fails. A lock inside a vctrl guard
+    is kept under notes, because the line curve is extended past its fitted
+    points there.
     """
     if str(COSIM) not in sys.path:
         sys.path.insert(0, str(COSIM))
@@ -28,12 +30,17 @@ def figures(params, folder):
     fit.save(params, path)
     results = run.run_plan([(name, params["corner"], path) for name in FIGURES], folder / "cosim")
 
-    found = dict(failures={}, details={})
+    found = dict(failures={}, notes={}, details={})
     for result in results:
         figure = FIGURES[result["name"]]
         if result["passed"]:
-            found[figure] = result["details"][DETAIL[result["name"]]]
-            found["details"][result["name"]] = result["details"]
+            details = result["details"]
+            found[figure] = details[DETAIL[result["name"]]]
+            found["details"][result["name"]] = details
+            if details["guard"] != "none":
+                found["notes"][figure] = (f"locked in band {details['band']} inside the vctrl_{details['guard']} "
+                                          f"guard at {details['vctrl']:.3f} V, on the line curve extended past "
+                                          f"its fitted points")
         else:
             found[figure] = None
             found["failures"][figure] = result["reason"]

@@ -125,3 +125,9 @@ def test_figures_keep_the_reason_of_a_missed_lock(tmp_path):
     assert found["lock_us_5g"] is None and found["refresh_worst_spe_ps"] is None
     assert "lock_us_5g" in found["failures"]
     assert found["lock_us_2g5"] is not None
+
+
+def test_figures_note_a_lock_inside_a_guard(tmp_path):
+    found = model.figures(model.load(ROOT / "tests" / "cases" / "params_ss.json"), tmp_path)
+    assert "vctrl_high guard" in found["notes"]["lock_us_5g"]
+    assert "lock_us_2g5" not in found["notes"]

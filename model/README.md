@@ -1,0 +1,105 @@
+# Loop model
+
+## 1. Model
+
+The model steps the loop once a detector cycle (16 input periods). On the rising edge of
+det_clk the comparator decides from the filtered mixer outputs, and vctrl_monitor compares
+vctrl with its two thresholds. The logic's new band, multiplexer and trim then act for half a
+cycle. In the low half of det_clk the pump steps vctrl, and the filters see the new line delay
+for the rest of the cycle.
+
+The line delay of each band is a least-squares fit of the line bench points against vctrl
+(quadratic, or straight through two points), extended in a straight line beyond them. Tap 8's
+error is e = D - T.
+
+Each mixer averages the overlap of two windows of width (1 - d)·T, where d is the reference
+duty. The track overlap is that of tap8_b against ref_b delayed by TD, a triangle in D that
+peaks at D = TD modulo T, and the replica overlap is T - d·T - TD. Near lock the track
+overlap is T - d·T - TD + e, so the difference is e. It is zero at D = T with a positive
+slope, and again at D = 2·TD with a negative one. The difference in mV is the overlap difference
+times the detector slope, which is given at 5 GHz and falls in proportion to the period. It
+passes through the mixers' RC filter. In auto-zero both mixers see ref_b and the difference
+is zero.
+
+The comparator adds the input-referred offset of its trim code and a Gaussian noise sample
+drawn from a seeded generator. Its threshold sits half the hysteresis on the side of its last
+decision. A decision of 1 adds delay.
+
+The pump steps vctrl down for a decision of 1 and up for 0 by the fine or coarse step at the
+present vctrl. A step lasts half a detector cycle, so it grows with the period from its 5 GHz
+value. A held vctrl drifts by the hold leakage, and vctrl_reset charges it towards the reset
+voltage with the reset switch's time constant.
+
+## 2. Parameters
+
+A parameter set is a JSON file that `model.fit.from_blocks(folder, corner)` writes from the
+line, detector and pump block benches, or one of the case sets in `tests/cases/`. Its groups
+are listed below.
+
+| group    | keys                                                                      | source                               |
+|----------|---------------------------------------------------------------------------|--------------------------------------|
+| line     | vctrl_v, delay_ps (4 bands)                                               | `line.line_curve`                    |
+| detector | slope_mv_per_ps, offset_mv, trim_step_mv, trim_codes_mv, hysteresis_mv, noise_mv_rms, decision_delay_ps | `detector.characterise` |
+| pump     | vctrl_v, fine_up_mv, fine_down_mv, coarse_up_mv, coarse_down_mv, leak_mv_per_cycle, reset_v, reset_ps | `pump.characterise` |
+| monitor  | high_share, low_share                                                     | `VCTRL_HIGH_SHARE`, `VCTRL_LOW_SHARE` |
+| mixer    | offset_delay_ps, filter_ps, reference_duty                                | cell design values                   |
+
+Offsets are referred to the track minus replica difference, so a higher trim code must give
+more decisions of 1, as the auto-zero search of dll_control expects. The fit refuses a set in
+which it does not. Pump steps are stored as magnitudes. TD and the reset time constant take
+their design values (35 ps and 21.5 ns) when the block benches give none, and the set's source
+line says so.
+
+## 3. Use
+
+The functions below are the model's interface.
+
+| function                                            | returns                                                      |
+|-----------------------------------------------------|--------------------------------------------------------------|
+| `model.fit.from_blocks(folder, corner=None)`        | a checked parameter set                                      |
+| `model.load(path)`, `model.save(params, path)`      | a checked parameter set, or a file                           |
+| `model.settling(params, period_ps, start_error_ps)` | times_ns, errors_ps, decisions of fine tracking from an error |
+| `model.figures(params, folder)`                     | lock_us_2g5, lock_us_5g, refresh_worst_spe_ps, failures, notes |
+
+`python3 -m model --folder DIR [--params FILE | --corner CORNER] [--save FILE]` prints the
+figures and exits with 1 when one could not be measured.
+
+## 4. Logic bench
+
+`benches/logic.py` runs dll_control in Icarus under cocotb against the model, one model step
+for each det_clk cycle. The decision and the monitor outputs reach the logic the comparator's
+decision delay after the rising edge, and cfg_clk runs on its own at 200 MHz. Each case checks
+itself, and a lock counts only when `locked` holds with the mean error of the last 64 cycles
+within 2 ps plus one fine step. The bench then runs the Icarus reset test and prints
+`failures`, `cases` and `reset_unknowns`.
+
+| case                                  | set | checks                                                          |
+|---------------------------------------|-----|-----------------------------------------------------------------|
+| lock_2g5, lock_5g                     | tt  | lock from reset within 8 µs                                     |
+| band_3_only                           | ff  | lock in band 3 between band 2's reach and 2.5 GHz                |
+| guard_ss, guard_ff                    | ss, ff | lock point 2 % of vdd inside a band's vctrl_low guard locks in the next band |
+| step_10ps                             | tt  | locked and the band held through a 10 ps step                   |
+| drift_to_slow_end, drift_to_fast_end  | tt  | line drift after lock moves one band and locks again            |
+| offset_drift_3mv                      | tt  | refreshes follow 3 mV of offset to within one trim step         |
+| pump_mismatch_5pct                    | tt  | 5 % up-step excess for 20 µs keeps lock, band and static error  |
+| no_lock_too_slow, no_lock_too_fast    | tt  | no_lock without a lock, then lock once the input is in range    |
+| retry_after_no_lock                   | tt  | a slow line sets no_lock, and the retry timer locks once it clears |
+| az_fail_high, az_fail_low             | tt  | ±250 mV of offset sets az_fail at code 127 or 0                 |
+| stop_and_double                       | tt  | 6 µs stop after lock at 2.5 GHz, true lock at 5 GHz              |
+| gapless and gap_100ns rate changes    | tt  | 2.5 to 5 GHz and 5 to 4 GHz, before and after lock, true lock   |
+| register_access                       | tt  | reset values, write and read back, status unchanged by a write  |
+
+## 5. Figures
+
+The figures below are from the model with dll_control under cocotb, on the case sets of
+`tests/cases/` (written by hand from the README band table and cell figures, not fitted),
+noise seed 1, about 3.4 s of CPU a corner.
+
+| corner | lock_us_2g5 | lock_us_5g | refresh_worst_spe_ps |
+|--------|-------------|------------|----------------------|
+| tt     | 1.539       | 0.613      | 0.127                |
+| ss     | 1.149       | 0.613      | 0.126                |
+| ff     | 1.520       | 0.603      | 0.080                |
+
+At ss the 5 GHz lock lies in band 0 inside the vctrl_high guard (0.589 V against 0.545 V),
+where the line curve is extended past the line bench's points.

@@ -4,7 +4,7 @@
 import numpy
 
 from harness import CaseFailure, Harness
-from model import measure
+from model import blocks, measure
 
 LOCK_LIMIT_NS   = 8000      # lock from reset, band search and auto-zero included
 RETRY_LIMIT_NS  = 20000
@@ -274,6 +274,35 @@ async def trim_beyond_range(dut, params, offset_mv):
     if code not in (0, 127):
         raise CaseFailure(f"az_fail with trim {code}")
     return dict(trim=code)
+
+
+async def auto_zero_residual(dut, params, shift_lsb):
+    """Balance shift_lsb of a step away from a code, so the closing vote must pick the nearer code."""
+    detector = params["detector"]
+    start = Harness(dut, params, 200.0).loop.balance_code()
+    delta = blocks.trim_offset(start + 1, detector) - blocks.trim_offset(start, detector)
+    step = abs(delta)
+    offset = detector["offset_mv"] - blocks.trim_offset(start, detector) - shift_lsb * delta
+    shifted = dict(detector, offset_mv=offset)
+    harness = Harness(dut, dict(params, detector=shifted), 200.0)
+    await harness.start()
+    await harness.run_until(lambda row: not row["autozero"], 2000, "the end of auto-zero")
+    residual = harness.loop.offset_mv()
+    allowed = step / 2 + detector["hysteresis_mv"] / 2
+    if abs(residual) > allowed:
+        raise CaseFailure(f"auto-zero ended at code {harness.record[-1]['trim']} with {residual:.2f} mV "
+                          f"left, over {allowed:.2f} mV")
+    return dict(trim=harness.record[-1]["trim"], residual_mv=round(residual, 3))
+
+
+@case("auto_zero_up_0p95_lsb")
+async def auto_zero_up(dut, params):
+    return await auto_zero_residual(dut, params, 0.95)
+
+
+@case("auto_zero_down_0p95_lsb")
+async def auto_zero_down(dut, params):
+    return await auto_zero_residual(dut, params, -0.95)
 
 
 @case("az_fail_high")

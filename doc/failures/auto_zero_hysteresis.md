@@ -1,0 +1,19 @@
+# Auto-zero residual with comparator hysteresis
+
+The logic bench case `auto_zero_up_0p95_lsb` places the comparator's balance 0.95 of a trim
+step above code 76, so the closing vote must pick code 77. With the tt case parameters
+(1.2 mV of hysteresis, 0.7 mV of noise, noise seed 1) auto-zero ended at code 76 with
+1.43 mV left, against the 1.35 mV that half a step and half the hysteresis allow. That is
+0.52 ps at the tt slope of 2.75 mV/ps (model, logic bench, tt case set).
+
+The hysteresis holds the comparator on its last decision, so code 77 read all ones after code
+78 and code 76 read all zeros. The two counts split exactly, which leaves the vote no
+information about where the balance lies between the codes, and it keeps the code of the
+search. The case `auto_zero_down_0p95_lsb`, with the balance 0.95 of a step below the same
+code, passes. With the hysteresis at half a step (0.75 mV) both cases pass, and so they do
+with no hysteresis at all.
+
+Not fixed yet. The 1.2 mV in the case set stands for the resolution of an early comparator
+ramp, not for a measured hysteresis. The next step is the detector bench's hysteresis at each
+corner in a fitted parameter set. If it stays above half a step, the vote must measure the
+upper code first, entering it from the other side of the balance.

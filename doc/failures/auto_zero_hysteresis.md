@@ -15,5 +15,5 @@ with no hysteresis at all.
 
 Not fixed yet. The 1.2 mV in the case set stands for the resolution of an early comparator
 ramp, not for a measured hysteresis. The next step is the detector bench's hysteresis at each
-corner in a fitted parameter set. If it stays above half a step, the vote must measure the
-upper code first, entering it from the other side of the balance.
+corner in a fitted parameter set. If it stays above half a step, the closing vote must be
+changed so that the order in which it visits the codes cannot decide it.

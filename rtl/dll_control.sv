@@ -85,7 +85,8 @@ module dll_control (
         if (!rst_n) cfg_reset_sync <= 2'b00;
         else        cfg_reset_sync <= {cfg_reset_sync[0], 1'b1};
 
-    // heartbeat divider only, so a stopped clock cannot hold it in reset
+    // The heartbeat divider takes only the external reset. A clock fault must
+    // not stop it, because its heartbeat is what ends the fault.
     always_ff @(posedge det_clk or negedge rst_n)
         if (!rst_n) det_base_reset_sync <= 2'b00;
         else        det_base_reset_sync <= {det_base_reset_sync[0], 1'b1};

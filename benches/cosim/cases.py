@@ -14,6 +14,7 @@ GUARD_DEPTH     = 0.02      # lock point inside the vctrl_low guard, share of vd
 DRIFT_PS        = 0.1       # line drift a detector cycle
 STOP_NS         = 6000      # beyond the default clock_timeout of 1024 host cycles
 REFRESHES       = 17
+REFRESH_CYCLES  = 300       # refresh interval of 256 cycles and the refresh itself
 SLOWEST_PS      = 400.0
 DETECT_CYCLES   = 3 * 64    # three heartbeats for the logic to see a rate change
 
@@ -190,7 +191,7 @@ async def offset_drift_3mv(dut, params):
     harness, details = await reset_lock(dut, params, 200.0)
     band, start = details["band"], len(harness.record)
     harness.loop.offset_drift_mv = 3.0
-    await harness.run(4 * 300)
+    await harness.run(4 * REFRESH_CYCLES)
     rows = harness.record[start:]
     held_lock(rows, band)
     static = last_static_error(harness, start)
@@ -384,9 +385,14 @@ async def register_access(dut, params):
 # ---------------------------------------------------------------- model figures
 @case("refresh")
 async def refresh(dut, params):
+    """Tracking at 5 GHz until REFRESHES refreshes have ended and one more has begun."""
     harness, details = await reset_lock(dut, params, 200.0)
     start = len(harness.record)
-    await harness.run(REFRESHES * 300)
+    limit = harness.now_ns() + 2 * REFRESHES * REFRESH_CYCLES * harness.loop.detector_ps / 1000
+    while len(measure.tracking_spans(harness.column("autozero", start))) < REFRESHES - 1:
+        if harness.now_ns() > limit:
+            raise CaseFailure("the refreshes did not come every refresh interval")
+        await harness.run(64)
     worst, values = measure.worst_refresh_error(harness.column("error_ps", start),
                                                 harness.column("decision", start),
                                                 harness.column("autozero", start))

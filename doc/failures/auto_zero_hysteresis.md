@@ -10,8 +10,9 @@ The hysteresis holds the comparator on its last decision, so code 77 read all on
 78 and code 76 read all zeros. The two counts split exactly, which leaves the vote no
 information about where the balance lies between the codes, and it keeps the code of the
 search. The case `auto_zero_down_0p95_lsb`, with the balance 0.95 of a step below the same
-code, passes. With the hysteresis at half a step (0.75 mV) both cases pass, and so they do
-with no hysteresis at all.
+code, passes. The same case passes with noise seeds 2 to 5, so the miss depends on the draw.
+With the hysteresis at half a step (0.75 mV) both cases pass with seed 1, and so they do with
+no hysteresis at all.
 
 Not fixed yet. The 1.2 mV in the case set stands for the resolution of an early comparator
 ramp, not for a measured hysteresis. The next step is the detector bench's hysteresis at each

@@ -84,10 +84,15 @@ within 2 ps plus one fine step. The bench then runs the Icarus reset test and pr
 | pump_mismatch_5pct                    | tt  | 5 % up-step excess for 20 µs keeps lock, band and static error  |
 | no_lock_too_slow, no_lock_too_fast    | tt  | no_lock without a lock, then lock once the input is in range    |
 | retry_after_no_lock                   | tt  | a slow line sets no_lock, and the retry timer locks once it clears |
+| auto_zero_up_0p95_lsb, auto_zero_down_0p95_lsb | tt | balance 0.95 of a step from a code, residual within half a step and half the hysteresis |
 | az_fail_high, az_fail_low             | tt  | ±250 mV of offset sets az_fail at code 127 or 0                 |
 | stop_and_double                       | tt  | 6 µs stop after lock at 2.5 GHz, true lock at 5 GHz              |
 | gapless and gap_100ns rate changes    | tt  | 2.5 to 5 GHz and 5 to 4 GHz, before and after lock, true lock   |
 | register_access                       | tt  | reset values, write and read back, status unchanged by a write  |
+
+With the tt case set and noise seed 1, auto_zero_up_0p95_lsb fails (1.43 mV left against
+1.35 mV), as described in the failure note on the auto-zero residual with hysteresis. The
+other 26 cases pass, in about 9 s of CPU.
 
 ## 5. Figures
 

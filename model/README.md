@@ -107,5 +107,6 @@ noise seed 1, about 3.4 s of CPU a corner.
 | ff     | 1.520       | 0.603      | 0.080                |
 
 The case sets put the comparator's balance exactly on code 76, so their refresh figure shows
-the effect of noise and hysteresis alone. At ss the 5 GHz lock lies in band 0 inside the vctrl_high guard (0.589 V against 0.545 V),
-where the line curve is extended past the line bench's points.
+the effect of noise and hysteresis alone. At ss the 5 GHz lock lies in band 0 inside the
+vctrl_high guard (0.589 V against 0.545 V), where the line curve is extended past the line
+bench's points.

@@ -30,7 +30,7 @@ def plan(names=None):
     if unknown:
         raise SystemExit(f"unknown cases: {unknown}")
     return [(name, cases.CASES[name][1], parameter_file(cases.CASES[name][1])) for name in names
-            if name != "refresh"]
+            if name not in cases.FIGURE_CASES]
 
 
 def summary(results):

@@ -4,7 +4,7 @@
 import argparse
 import sys
 
-from . import fit
+from . import bench, fit
 from .figures import figures
 
 
@@ -20,14 +20,9 @@ def main(argv=None):
     if args.save:
         fit.save(params, args.save)
     found = figures(params, args.folder)
-    for name in ("lock_us_2g5", "lock_us_5g", "refresh_worst_spe_ps"):
-        if found[name] is not None:
-            print(f"{name} = {found[name]:.4f}")
-    for name, note in found["notes"].items():
-        print(f"{name} note: {note}")
-    for name, reason in found["failures"].items():
-        print(f"{name} not measured: {reason}")
-    return 1 if found["failures"] else 0
+    for line in bench.lines(found):
+        print(line)
+    return 0
 
 
 if __name__ == "__main__":

@@ -143,6 +143,12 @@ def reset_settle(vctrl, pump, time_ps):
 
 
 # ---------------------------------------------------------------- vctrl monitor
-def monitor(vctrl, vdd, high_share, low_share):
+def asserted(vctrl, threshold_v, sense):
+    """A clocked comparator output, asserted above its threshold for sense +1 and below it for -1."""
+    return int(sense * (vctrl - threshold_v) > 0)
+
+
+def monitor(vctrl, monitor):
     """vctrl_high and vctrl_low as the two clocked comparators give them."""
-    return int(vctrl > high_share * vdd), int(vctrl < low_share * vdd)
+    return (asserted(vctrl, monitor["high_threshold_v"], monitor["high_sense"]),
+            asserted(vctrl, monitor["low_threshold_v"], monitor["low_sense"]))

@@ -33,6 +33,7 @@ DETECTOR_KEYS = ("slope_mv_per_ps", "offset_mv", "trim_step_mv", "trim_codes_mv"
 PUMP_KEYS     = ("vctrl_v", "fine_up_mv", "fine_down_mv", "coarse_up_mv", "coarse_down_mv",
                  "leak_mv_per_cycle", "reset_v")
 STEP_KEYS     = ("fine_up_mv", "fine_down_mv", "coarse_up_mv", "coarse_down_mv")
+MONITOR_KEYS  = ("high_threshold_v", "high_sense", "low_threshold_v", "low_sense", "delay_ps")
 
 
 def _benches():
@@ -41,9 +42,10 @@ def _benches():
         sys.path.insert(0, folder)
     import detector
     import line
+    import monitor
     import pump
     import spice
-    return line, detector, pump, spice
+    return line, detector, pump, monitor, spice
 
 
 def _number(value, name):
@@ -111,9 +113,15 @@ def check(params):
             raise ModelError("pump.reset_ps must be positive")
 
         monitor = params["monitor"]
-        low, high = _number(monitor["low_share"], "low_share"), _number(monitor["high_share"], "high_share")
-        if not 0 < low < high < 1:
-            raise ModelError(f"monitor shares {low}, {high} must lie in order inside (0, 1)")
+        low = _number(monitor["low_threshold_v"], "monitor.low_threshold_v")
+        high = _number(monitor["high_threshold_v"], "monitor.high_threshold_v")
+        if not 0 < low < high < vdd:
+            raise ModelError(f"monitor thresholds {low} and {high} V must lie in order between 0 and vdd")
+        for name in ("high_sense", "low_sense"):
+            if _number(monitor[name], f"monitor.{name}") not in (-1.0, 1.0):
+                raise ModelError(f"monitor.{name} must be +1 or -1, found {monitor[name]}")
+        if _number(monitor["delay_ps"], "monitor.delay_ps") < 0:
+            raise ModelError("monitor.delay_ps is negative")
 
         mixer = params["mixer"]
         for key in ("offset_delay_ps", "filter_ps", "reference_duty"):
@@ -135,9 +143,10 @@ def save(params, path):
 
 
 # ---------------------------------------------------------------- fit
-def assemble(corner, vdd, scales, vctrl_v, delays, detector, pump, monitor_shares, source):
+def assemble(corner, vdd, scales, vctrl_v, delays, detector, pump, monitor, source):
     """Parameter set from block figures, with the pump steps as magnitudes."""
-    missing = [key for key in DETECTOR_KEYS if key not in detector] + [key for key in PUMP_KEYS if key not in pump]
+    missing = ([key for key in DETECTOR_KEYS if key not in detector] + [key for key in PUMP_KEYS if key not in pump]
+               + [key for key in MONITOR_KEYS if key not in monitor])
     if missing:
         raise ModelError(f"block figures missing: {missing}")
     pump = dict(pump)
@@ -158,14 +167,14 @@ def assemble(corner, vdd, scales, vctrl_v, delays, detector, pump, monitor_share
     params = dict(corner=corner, source=source, vdd=vdd,
                   line=dict(vctrl_v=list(vctrl_v), delay_ps=[list(row) for row in delays]),
                   detector=detector, pump=dict({key: pump[key] for key in PUMP_KEYS}, reset_ps=reset_ps),
-                  monitor=dict(high_share=monitor_shares[0], low_share=monitor_shares[1]),
+                  monitor={key: monitor[key] for key in MONITOR_KEYS},
                   mixer=mixer)
     return check(params)
 
 
 def from_blocks(folder, corner=None):
-    """Runs the line, detector and pump block benches at one corner and fits the model."""
-    line, detector, pump, spice = _benches()
+    """Runs the line, detector, pump and monitor block benches at one corner and fits the model."""
+    line, detector, pump, monitor, spice = _benches()
     folder = pathlib.Path(folder)
     name = corner or spice.corner_name()
     vdd = spice.supply(corner)
@@ -179,7 +188,8 @@ def from_blocks(folder, corner=None):
 
     detector_figures = detector.characterise(folder / "detector", corner, seed=7)
     pump_figures = pump.characterise(folder / "pump", corner)
+    monitor_figures = monitor.characterise(folder / "monitor", corner)
     scales = spice.corners()[name]["params"]
-    source = (f"fitted at {name} from the line, detector and pump block benches (schematic), "
+    source = (f"fitted at {name} from the line, detector, pump and monitor block benches (schematic), "
               f"detector mismatch seed 7")
-    return assemble(name, vdd, scales, vctrl_v, delays, detector_figures, pump_figures, shares, source)
+    return assemble(name, vdd, scales, vctrl_v, delays, detector_figures, pump_figures, monitor_figures, source)

@@ -73,8 +73,7 @@ class Loop:
         decision = blocks.comparator(self.difference_mv, self.offset_mv(), self.slope_sign,
                                      self.last_decision, self.detector["hysteresis_mv"], noise)
         self.last_decision = decision
-        high, low = blocks.monitor(self.vctrl, self.vdd, self.params["monitor"]["high_share"],
-                                   self.params["monitor"]["low_share"])
+        high, low = blocks.monitor(self.vctrl, self.params["monitor"])
         return decision, high, low
 
     def first_half(self, band, autozero, trim):
@@ -115,7 +114,7 @@ class Loop:
 
     def window(self):
         monitor = self.params["monitor"]
-        return monitor["low_share"] * self.vdd, monitor["high_share"] * self.vdd
+        return monitor["low_threshold_v"], monitor["high_threshold_v"]
 
     def band_for(self, delay_ps):
         """First band that reaches delay_ps inside the monitor's window, with its vctrl."""

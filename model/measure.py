@@ -1,6 +1,8 @@
 # ----------------------------------------------------------------------------
 # measure.py    lock time and static error of model runs
 # ----------------------------------------------------------------------------
+import math
+
 import numpy
 
 from .blocks import ModelError
@@ -69,3 +71,27 @@ def worst_refresh_error(errors, decisions, autozero, least=16):
     values = [static_error(errors[start:stop], decisions[start:stop]) for start, stop in spans]
     worst = max(values, key=abs)
     return worst, values
+
+
+def decay_time(times, errors):
+    """Time from the first sample until the error first falls to 1/e of its start.
+
+    Returns None when it never does within the record.
+    """
+    times = numpy.asarray(times, dtype=float)
+    errors = numpy.asarray(errors, dtype=float)
+    if times.ndim != 1 or times.size < 2 or times.shape != errors.shape:
+        raise ModelError("a settling record needs two or more matched times and errors")
+    if not (numpy.all(numpy.isfinite(times)) and numpy.all(numpy.isfinite(errors))):
+        raise ModelError("a settling record holds NaN or infinite values")
+    if numpy.any(numpy.diff(times) <= 0):
+        raise ModelError("settling times must rise")
+    if errors[0] == 0:
+        raise ModelError("a settling record that starts at zero error has no decay")
+    share = errors / errors[0]
+    below = numpy.nonzero(share <= math.exp(-1))[0]
+    if below.size == 0:
+        return None
+    k = below[0]
+    fraction = (math.exp(-1) - share[k - 1]) / (share[k] - share[k - 1])
+    return float(times[k - 1] + fraction * (times[k] - times[k - 1]) - times[0])

@@ -27,10 +27,12 @@ def fake_benches(monkeypatch, answers, calls):
                                  VCTRL_LOW_SHARE=answers["vctrl_low_share"])
     detector = types.SimpleNamespace(characterise=lambda folder, corner=None, seed=7: dict(answers["detector"]))
     pump = types.SimpleNamespace(characterise=lambda folder, corner=None: copy.deepcopy(answers["pump"]))
+    monitor = types.SimpleNamespace(characterise=lambda folder, corner=None: dict(answers["monitor"]))
     spice = types.SimpleNamespace(corner_name=lambda: "tt", supply=lambda corner=None: 0.7,
                                   corners=lambda: {"tt": {"params": {"res_scale": 1.0, "cap_scale": 1.0}},
                                                    "ss": {"params": {"res_scale": 1.15, "cap_scale": 1.15}}})
-    for name, module in (("line", line), ("detector", detector), ("pump", pump), ("spice", spice)):
+    for name, module in (("line", line), ("detector", detector), ("pump", pump), ("monitor", monitor),
+                         ("spice", spice)):
         monkeypatch.setitem(sys.modules, name, module)
 
 
@@ -42,7 +44,8 @@ def test_fit_builds_a_checked_parameter_set(monkeypatch, tmp_path):
     assert params["line"]["delay_ps"][3] == ANSWERS["line_curve"]["3"]
     assert params["pump"]["fine_down_mv"][0] == pytest.approx(2.9)
     assert params["pump"]["fine_up_mv"][0] == pytest.approx(3.6)
-    assert params["monitor"] == dict(high_share=0.82, low_share=0.36)
+    assert params["monitor"] == ANSWERS["monitor"]
+    assert params["line"]["vctrl_v"][0] == pytest.approx(0.36 * 0.7)
     assert params["mixer"]["filter_ps"] == pytest.approx(750.0)
     assert params["pump"]["reset_ps"] == pytest.approx(fit.RESET_PS)
     assert "TD the offset delay's design value" in params["source"]
@@ -93,6 +96,30 @@ def test_fit_fails_on_a_line_that_does_not_tune(monkeypatch, tmp_path):
 def test_fit_fails_on_a_trim_against_the_search(monkeypatch, tmp_path):
     answers = copy.deepcopy(ANSWERS)
     answers["detector"]["slope_mv_per_ps"] = 2.6
+    fake_benches(monkeypatch, answers, [])
+    with pytest.raises(model.ModelError):
+        fit.from_blocks(tmp_path, "tt")
+
+
+def test_fit_keeps_a_swapped_monitor_sense(monkeypatch, tmp_path):
+    answers = copy.deepcopy(ANSWERS)
+    answers["monitor"]["low_sense"] = 1
+    fake_benches(monkeypatch, answers, [])
+    params = fit.from_blocks(tmp_path, "tt")
+    loop = model.Loop(params, 200.0)
+    loop.vctrl = 0.45
+    assert loop.sample()[1:] == (0, 1)
+
+
+def test_fit_fails_on_a_garbled_monitor(monkeypatch, tmp_path):
+    for key, value in (("low_sense", 0), ("high_threshold_v", None)):
+        answers = copy.deepcopy(ANSWERS)
+        answers["monitor"][key] = value
+        fake_benches(monkeypatch, answers, [])
+        with pytest.raises(model.ModelError):
+            fit.from_blocks(tmp_path, "tt")
+    answers = copy.deepcopy(ANSWERS)
+    del answers["monitor"]["delay_ps"]
     fake_benches(monkeypatch, answers, [])
     with pytest.raises(model.ModelError):
         fit.from_blocks(tmp_path, "tt")

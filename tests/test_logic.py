@@ -99,7 +99,8 @@ def test_summary_lists_failed_cases_by_name():
 def test_plan_rejects_an_unknown_case():
     with pytest.raises(SystemExit):
         logic.plan(["lock_7g"])
-    assert len(logic.plan()) == len(cases.CASES) - 1
+    assert len(logic.plan()) == len(cases.CASES) - len(cases.FIGURE_CASES)
+    assert not {name for name, _, _ in logic.plan()} & set(cases.FIGURE_CASES)
 
 
 def test_a_case_with_a_missing_parameter_set_fails_by_name(tmp_path):
@@ -107,6 +108,7 @@ def test_a_case_with_a_missing_parameter_set_fails_by_name(tmp_path):
                             ("lock_5g", "tt", tmp_path / "missing.json")], tmp_path / "run")
     assert results[0]["passed"]
     assert not results[1]["passed"] and "missing.json" in results[1]["reason"]
+    assert results[1]["broken"]
 
 
 # ---------------------------------------------------------------- model figures
@@ -122,9 +124,30 @@ def test_figures_keep_the_reason_of_a_missed_lock(tmp_path):
     params = model.load(PARAMS)
     params["line"]["delay_ps"] = [[2 * delay for delay in band] for band in params["line"]["delay_ps"]]
     found = model.figures(params, tmp_path)
-    assert found["lock_us_5g"] is None and found["refresh_worst_spe_ps"] is None
-    assert "lock_us_5g" in found["failures"]
-    assert found["lock_us_2g5"] is not None
+    assert found["lock_us_5g"] == pytest.approx(cases.FIGURE_LIMIT_NS / 1000, abs=0.01)
+    assert found["refresh_worst_spe_ps"] is None
+    assert found["failures"]["lock_us_5g"].startswith("no lock within 16")
+    assert found["lock_us_2g5"] < 8.0 and "lock_us_2g5" not in found["failures"]
+
+
+def test_figures_fail_the_5g_lock_with_vctrl_low_asserted_above(tmp_path):
+    params = model.load(PARAMS)
+    params["monitor"]["low_sense"] = 1
+    found = model.figures(params, tmp_path)
+    assert found["lock_us_5g"] > 8.0
+    assert found["failures"]["lock_us_5g"].startswith("no lock within 16 us at 5 GHz")
+
+
+def test_figures_raise_on_a_broken_case(tmp_path, monkeypatch):
+    params = model.load(PARAMS)
+
+    def broken_plan(plan, folder):
+        return [dict(name=name, corner="tt", passed=False, broken=name == "refresh",
+                     reason="KeyError: 'trim'") for name, _, _ in plan]
+
+    monkeypatch.setattr(run, "run_plan", broken_plan)
+    with pytest.raises(model.ModelError):
+        model.figures(params, tmp_path)
 
 
 def test_figures_note_a_lock_inside_a_guard(tmp_path):

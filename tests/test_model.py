@@ -119,9 +119,33 @@ def test_reset_charges_vctrl_with_its_time_constant(params):
 
 
 def test_monitor_flags_each_end(params):
-    assert blocks.monitor(0.60, 0.7, 0.82, 0.36) == (1, 0)
-    assert blocks.monitor(0.24, 0.7, 0.82, 0.36) == (0, 1)
-    assert blocks.monitor(0.40, 0.7, 0.82, 0.36) == (0, 0)
+    monitor = params["monitor"]
+    assert blocks.monitor(0.60, monitor) == (1, 0)
+    assert blocks.monitor(0.24, monitor) == (0, 1)
+    assert blocks.monitor(0.40, monitor) == (0, 0)
+
+
+def test_monitor_honours_each_sense(params):
+    swapped = dict(params["monitor"], low_sense=1)
+    assert blocks.monitor(0.40, swapped) == (0, 1)
+    assert blocks.monitor(0.24, swapped) == (0, 0)
+    assert blocks.monitor(0.60, swapped) == (1, 1)
+    swapped = dict(params["monitor"], high_sense=-1)
+    assert blocks.monitor(0.40, swapped) == (1, 0)
+    assert blocks.monitor(0.60, swapped) == (0, 0)
+
+
+def test_check_rejects_a_garbled_monitor(params):
+    for key, value in (("low_sense", 0), ("high_sense", 2), ("low_threshold_v", 0.6), ("high_threshold_v", 0.8),
+                       ("delay_ps", -1.0), ("low_sense", "-1")):
+        broken = copy.deepcopy(params)
+        broken["monitor"][key] = value
+        with pytest.raises(model.ModelError):
+            model.check(broken)
+    broken = copy.deepcopy(params)
+    del broken["monitor"]["low_sense"]
+    with pytest.raises(model.ModelError):
+        model.check(broken)
 
 
 # ---------------------------------------------------------------- line

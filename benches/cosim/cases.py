@@ -7,6 +7,7 @@ from harness import CaseFailure, Harness
 from model import blocks, measure
 
 LOCK_LIMIT_NS   = 8000      # lock from reset, band search and auto-zero included
+FIGURE_LIMIT_NS = 16000     # twice the bar, so a late lock still reads as a time
 RETRY_LIMIT_NS  = 20000
 HOLD_CYCLES     = 64
 LOCK_ERROR_PS   = 2.0
@@ -24,6 +25,7 @@ REGISTERS = {1: ("lock_window", 6, 0x3f), 2: ("unlock_window", 12, 0x3f), 3: ("u
              9: ("refresh_interval", 256, 0xffff), 13: ("control", 0, 0x1), 14: ("rate_tolerance", 3, 0x7)}
 
 CASES = {}
+FIGURE_CASES = ("lock_figure_2g5", "lock_figure_5g", "refresh")
 
 
 def case(name, corner="tt"):
@@ -35,7 +37,7 @@ def case(name, corner="tt"):
 
 # ---------------------------------------------------------------- periods from the fit
 def window_volts(params):
-    return params["monitor"]["low_share"] * params["vdd"], params["monitor"]["high_share"] * params["vdd"]
+    return params["monitor"]["low_threshold_v"], params["monitor"]["high_threshold_v"]
 
 
 def reach(harness, band, vctrl):
@@ -383,6 +385,29 @@ async def register_access(dut, params):
 
 
 # ---------------------------------------------------------------- model figures
+async def lock_figure(dut, params, period_ps):
+    """Lock from reset, or the run length and the reason when no true lock holds by its end."""
+    harness = Harness(dut, params, period_ps)
+    await harness.start()
+    try:
+        details = await lock(harness, FIGURE_LIMIT_NS)
+    except CaseFailure as failure:
+        return dict(locked=False, run_us=round(harness.now_ns() - harness.reset_time_ns) / 1000,
+                    reason=str(failure))
+    details["lock_us"] = round(measure.lock_time(harness.column("time_ns"), harness.column("locked")) / 1000, 3)
+    return dict(details, locked=True)
+
+
+@case("lock_figure_2g5")
+async def lock_figure_2g5(dut, params):
+    return await lock_figure(dut, params, 400.0)
+
+
+@case("lock_figure_5g")
+async def lock_figure_5g(dut, params):
+    return await lock_figure(dut, params, 200.0)
+
+
 @case("refresh")
 async def refresh(dut, params):
     """Tracking at 5 GHz until REFRESHES refreshes have ended and one more has begun."""

@@ -10,7 +10,7 @@ import cocotb
 
 import model
 from cases import CASES
-from harness import Harness
+from harness import CaseFailure, Harness
 
 
 @cocotb.test()
@@ -24,13 +24,15 @@ async def run_plan(dut):
         result = dict(name=entry["name"], corner=entry["corner"])
 
         # A case that raises is recorded as failed and the plan goes on, so one
-        # broken case cannot hide the others.
+        # broken case cannot hide the others. Only a CaseFailure is the design's
+        # failure; any other exception marks the bench itself as broken.
         try:
             function, _ = CASES[entry["name"]]
             params = model.load(entry["params"])
             result.update(passed=True, details=await function(dut, params))
         except Exception as error:
-            result.update(passed=False, reason=f"{type(error).__name__}: {error}")
+            result.update(passed=False, broken=not isinstance(error, CaseFailure),
+                          reason=f"{type(error).__name__}: {error}")
         result["cpu_s"] = round(time.process_time() - started, 2)
         results.append(result)
         if plan.get("traces"):

@@ -71,18 +71,26 @@ class Harness:
         loop, dut = self.loop, self.dut
         whole = round(loop.detector_ps)
         half = whole // 2
-        delay = round(self.params["detector"]["decision_delay_ps"])
+        delays = {"decision": round(self.params["detector"]["decision_delay_ps"]),
+                  "monitor": round(self.params["monitor"]["delay_ps"])}
+        if max(delays.values()) >= half:
+            raise CaseFailure(f"outputs resolve {max(delays.values())} ps after det_clk rises, "
+                              f"past its falling edge at {half} ps")
 
         decision, high, low = loop.sample()
+        values = {"decision": dict(decision=decision), "monitor": dict(vctrl_high=high, vctrl_low=low)}
         dut.det_clk.value = 1
-        await Timer(delay, unit="ps")
-        dut.decision.value = decision
-        dut.vctrl_high.value = high
-        dut.vctrl_low.value = low
+        elapsed = 0
+        for group in sorted(delays, key=delays.get):
+            if delays[group] > elapsed:
+                await Timer(delays[group] - elapsed, unit="ps")
+                elapsed = delays[group]
+            for name, value in values[group].items():
+                getattr(dut, name).value = value
         controls = self.outputs()
         loop.first_half(controls["band"], controls["autozero"], controls["trim"])
 
-        await Timer(half - delay, unit="ps")
+        await Timer(half - elapsed, unit="ps")
         dut.det_clk.value = 0
         loop.second_half(decision, controls["pump_enable"], controls["coarse"], controls["vctrl_reset"])
         self.record.append(dict(controls, time_ns=self.now_ns() - self.reset_time_ns, decision=decision,

@@ -1,0 +1,89 @@
+# ----------------------------------------------------------------------------
+# bench.py    model bench and the model's settling against transistors
+# ----------------------------------------------------------------------------
+import math
+import pathlib
+
+from . import blocks, fit, measure
+from .blocks import ModelError
+from .figures import figures
+from .loop import settling
+
+LEAST_SPAN = 4      # model run against the transistor record's length
+
+
+class SettlingUnmeasured(ModelError):
+    """A side without a decay time, with a proven lower bound of the figure where there is one."""
+
+    def __init__(self, message, least_pct=None):
+        super().__init__(message)
+        self.least_pct = least_pct
+
+
+# ---------------------------------------------------------------- model bench
+def run(folder, corner=None):
+    """Block benches, fit and model figures at one corner.
+
+    Returns the figures of model.figures with the fitted set under params.
+    Garbled block figures or a broken case raise ModelError.
+    """
+    folder = pathlib.Path(folder)
+    params = fit.from_blocks(folder / "blocks", corner)
+    found = figures(params, folder / "model")
+    found["params"] = params
+    return found
+
+
+def lines(found):
+    """Printed lines of the model figures, each failure on its own line."""
+    printed = []
+    for name in ("lock_us_2g5", "lock_us_5g", "refresh_worst_spe_ps"):
+        if found.get(name) is not None:
+            printed.append(f"{name} = {found[name]:.4f}")
+    for name, note in found["notes"].items():
+        printed.append(f"{name} note: {note}")
+    for name, reason in found["failures"].items():
+        printed.append(f"{name}: {reason}")
+    return printed
+
+
+# ---------------------------------------------------------------- settling against transistors
+def difference_pct(model_ns, transistor_ns):
+    """Model decay time against the transistor one, in % of the transistor figure."""
+    if not (model_ns > 0 and transistor_ns > 0):
+        raise ModelError(f"decay times must be positive, found {model_ns} and {transistor_ns} ns")
+    return 100.0 * abs(model_ns - transistor_ns) / transistor_ns
+
+
+def settle_error_pct(params, times_ns, errors_ps, period_ps, start_error_ps):
+    """Model against transistors on the settling of a phase step, in %.
+
+    Each side's figure is the time for tap 8's error to fall to 1/e of its
+    first value, the same measure as the loop bench's tracking bandwidth, and
+    the result is their difference in % of the transistor figure. The model
+    runs fine tracking from start_error_ps, which should be the transistor
+    record's first error, for LEAST_SPAN times the record's length or more.
+    """
+    fit.check(params)
+    transistor = measure.decay_time(times_ns, errors_ps)
+    span_ns = float(times_ns[-1] - times_ns[0])
+    detector_ns = blocks.DIVIDE * period_ps / 1000
+    cycles = max(64, math.ceil(LEAST_SPAN * span_ns / detector_ns))
+    modelled = settling(params, period_ps, start_error_ps, cycles=cycles)
+    model_ns = measure.decay_time(modelled["times_ns"], modelled["errors_ps"])
+    model_span = modelled["times_ns"][-1] - modelled["times_ns"][0]
+    if model_ns is None and transistor is None:
+        raise SettlingUnmeasured(f"neither the model in {model_span:.0f} ns nor the transistors in "
+                                 f"{span_ns:.0f} ns settled to 1/e of the step")
+
+    # an unsettled side's decay time exceeds its record, which bounds the difference
+    if model_ns is None:
+        raise SettlingUnmeasured(f"the model did not settle to 1/e of the step within {model_span:.0f} ns, "
+                                 f"against {transistor:.1f} ns on transistors",
+                                 100.0 * (model_span / transistor - 1))
+    if transistor is None:
+        least = 100.0 * (1 - model_ns / span_ns)
+        raise SettlingUnmeasured(f"the transistor error did not fall to 1/e of {errors_ps[0]:.2f} ps within "
+                                 f"{span_ns:.1f} ns, against {model_ns:.1f} ns in the model",
+                                 least if least > 0 else None)
+    return difference_pct(model_ns, transistor)

@@ -52,6 +52,7 @@ module dll_control (
     localparam logic [6:0] TRIM_TOP      = 7'd127;
     localparam logic [3:0] VOTES         = 4'd8;
     localparam logic [3:0] VOTE_HALF     = 4'd4;
+    localparam logic [5:0] VOTE_MIDPOINT = 6'd16;
     localparam logic [1:0] BAND_LAST     = 2'd3;
 
     typedef enum logic [3:0] {
@@ -333,10 +334,10 @@ module dll_control (
     logic [4:0]  vote_high_ones;
     logic [4:0]  vote_high_total;
     logic [5:0]  vote_sum;
-    logic [4:0]  vote_half;
     logic [6:0]  vote_preferred;
     logic [6:0]  vote_choice;
-    logic        vote_upper;
+    logic [1:0]  vote_phase;
+    logic [1:0]  vote_last_phase;
     logic        refreshing;
 
     logic [6:0]  refresh_code;
@@ -378,14 +379,14 @@ module dll_control (
     assign search_mask = 7'd1 << search_bit;
     assign search_code = reads_high ? trim & ~search_mask : trim;
 
-    // Closing vote. Balance lies past the midpoint of the two codes when their
-    // ones together fall short of half the decisions, which also settles the
-    // case of both codes reading on the same side.
+    // Closing vote over 16 decisions a code. Balance lies past the midpoint of
+    // the two codes when their ones together fall short of half the decisions,
+    // which also settles the case of both codes reading on the same side.
     assign vote_high_total = vote_high_ones + {1'b0, sample_ones_next};
     assign vote_sum        = {1'b0, vote_low_ones} + {1'b0, vote_high_total};
-    assign vote_choice     = (vote_sum < {vote_half, 1'b0}) ? vote_low_code + 7'd1 :
-                             (vote_sum > {vote_half, 1'b0}) ? vote_low_code :
-                                                              vote_preferred;
+    assign vote_choice     = (vote_sum < VOTE_MIDPOINT) ? vote_low_code + 7'd1 :
+                             (vote_sum > VOTE_MIDPOINT) ? vote_low_code :
+                                                          vote_preferred;
 
     // refresh pair, a tie keeping the present code
     assign neighbour_lower = trim < refresh_code;
@@ -431,9 +432,9 @@ module dll_control (
             vote_low_code    <= '0;
             vote_low_ones    <= '0;
             vote_high_ones   <= '0;
-            vote_half        <= '0;
             vote_preferred   <= '0;
-            vote_upper       <= 1'b0;
+            vote_phase       <= '0;
+            vote_last_phase  <= '0;
             refreshing       <= 1'b0;
             refresh_code     <= '0;
             refresh_ones     <= '0;
@@ -520,25 +521,31 @@ module dll_control (
                                 vote_low_code  <= search_code;
                                 vote_low_ones  <= '0;
                                 vote_high_ones <= '0;
-                                vote_half      <= {1'b0, VOTE_HALF};
-                                vote_preferred <= search_code;
-                                vote_upper     <= 1'b0;
+                                vote_preferred  <= search_code;
+                                vote_phase      <= 2'd0;
+                                vote_last_phase <= 2'd3;
                                 refreshing     <= 1'b0;
                                 state          <= STATE_VOTE;
                             end
                         end
                     end
 
-                    // closing vote between a code and the next
+                    // Closing vote between a code and the next. The codes are
+                    // visited in turn, so the one near balance is always entered
+                    // from the other's side and hysteresis cannot tie the vote.
                     STATE_VOTE: begin
                         if (samples_done) begin
                             settle_count <= {1'b0, settle_cycles} + 5'd1;
                             sample_count <= '0;
                             sample_ones  <= '0;
-                            if (!vote_upper) begin
+                            if (!vote_phase[0]) begin
                                 vote_low_ones <= vote_low_ones + {1'b0, sample_ones_next};
                                 trim          <= vote_low_code + 7'd1;
-                                vote_upper    <= 1'b1;
+                                vote_phase    <= vote_phase + 2'd1;
+                            end else if (vote_phase != vote_last_phase) begin
+                                vote_high_ones <= vote_high_total;
+                                trim           <= vote_low_code;
+                                vote_phase     <= vote_phase + 2'd1;
                             end else begin
                                 trim     <= vote_choice;
                                 autozero <= 1'b0;
@@ -641,18 +648,18 @@ module dll_control (
                     // refresh at the neighbour, then the closing vote on both
                     STATE_REFRESH_NEIGHBOUR: begin
                         if (samples_done) begin
-                            settle_count   <= {1'b0, settle_cycles} + 5'd1;
-                            sample_count   <= '0;
-                            sample_ones    <= '0;
-                            vote_low_code  <= pair_low_code;
-                            vote_low_ones  <= {1'b0, neighbour_lower ? sample_ones_next : refresh_ones};
-                            vote_high_ones <= {1'b0, neighbour_lower ? refresh_ones : sample_ones_next};
-                            vote_half      <= {1'b0, VOTES};
-                            vote_preferred <= pair_nearer;
-                            vote_upper     <= 1'b0;
-                            refreshing     <= 1'b1;
-                            trim           <= pair_low_code;
-                            state          <= STATE_VOTE;
+                            settle_count    <= {1'b0, settle_cycles} + 5'd1;
+                            sample_count    <= '0;
+                            sample_ones     <= '0;
+                            vote_low_code   <= pair_low_code;
+                            vote_low_ones   <= {1'b0, neighbour_lower ? sample_ones_next : refresh_ones};
+                            vote_high_ones  <= {1'b0, neighbour_lower ? refresh_ones : sample_ones_next};
+                            vote_preferred  <= pair_nearer;
+                            vote_phase      <= 2'd0;
+                            vote_last_phase <= 2'd1;
+                            refreshing      <= 1'b1;
+                            trim            <= pair_low_code;
+                            state           <= STATE_VOTE;
                         end
                     end
 

@@ -16,3 +16,15 @@ all their decisions, the lower when they exceed it, and the preferred code on an
 This puts the choice at the midpoint between the codes whichever side they read on. An exact
 split in the refresh keeps the present code, so a comparator without noise cannot toggle the
 trim. After the fix the same runs end auto-zero at 76 and follow the 3 mV drift to code 78.
+
+With 1.2 mV of hysteresis the same case set still missed once. In the case
+`auto_zero_up_0p95_lsb` (seed 1) code 77, which lies 0.05 of a step from balance, read all
+ones and code 76 all zeros, so the counts split exactly and the vote kept code 76. The
+comparator holds its last decision, so eight decisions at a code near balance are only a few
+independent samples.
+
+Fix: the closing vote of auto-zero visits its two codes twice in turn for 16 decisions a code,
+so the code near balance is always entered from the far side and its count leans away from a
+tie. The refresh already votes over 16 decisions a code. Both auto-zero cases at 0.95 of a step
+and the 3 mV drift case now pass with noise seeds 1 to 12 (logic bench, tt case set), at the
+cost of 20 more cycles of auto-zero.

@@ -1,0 +1,113 @@
+# dll_control
+
+`dll_control` is the control logic of mackerel_phase. It runs on the detector clock `det_clk`
+and keeps its register block on a host clock `cfg_clk`. After reset it trims the comparator
+offset, searches the four bands for the one that holds the lock point, acquires lock with the
+coarse pump step and tracks with the fine step. While locked it refreshes the trim every 256
+detector cycles and moves to a neighbouring band when vctrl drifts into a guard.
+
+## 1. Operation
+
+The comparator's `decision` and the monitor's `vctrl_high` and `vctrl_low` are each taken in one
+flop on the falling edge of `det_clk`, because they resolve inside the capture window of the
+rising edge that clocks them. Every counter works from these flops.
+
+Auto-zero swaps the track mixer to the reference and runs a 7-bit binary search from code 64,
+with a majority of eight decisions a bit. A closing vote then visits the final code and the next
+twice each and keeps the upper code when the ones of both fall short of half their decisions.
+A code that ends at 0 or 127 sets `az_fail`. Each trim, multiplexer or band change discards the
+decision in flight and `settle_cycles` more. Auto-zero takes 112 detector cycles.
+
+Every band entry asserts `vctrl_reset` and clears the counts. Decisions are counted in windows
+of 32. A window whose net count lies within `lock_window` ends coarse acquisition, and a second
+one asserts `locked`. Lock is lost after `unlock_count` consecutive windows beyond
+`unlock_window`, and the loop returns to coarse in the same band. `vctrl_low` held for
+`band_end_hold` cycles takes the next band, and beyond band 3 it means the input is too slow.
+In band 0 before the first coarse lock, `too_fast_count` decisions of a window that ask for less
+delay with `vctrl_high` set mean the input is too fast. Either case sets `no_lock`, holds the pump
+and restarts from auto-zero after `retry_interval` cycles. Once locked, `vctrl_high` held for
+`band_end_hold` cycles takes the band before, never below band 0. A band change clears `locked`
+and disarms that rule until `locked` rises again.
+
+A refresh holds the pump, counts eight decisions at the present code and eight at its neighbour
+on the side the first count leans to, and ends with the closing vote over both codes, 16
+decisions a code. `locked` stays set through it.
+
+A heartbeat of `det_clk` divided by 64 is timed in `cfg_clk` cycles. No heartbeat for
+`clock_timeout` cycles, or an interval that differs from the one stored at the end of auto-zero
+by more than `stored >> rate_tolerance`, resets the `det_clk` domain at once (`locked` 0,
+`pump_enable` 0, `vctrl_reset` 1). The release is synchronised to `det_clk`, and the interval is
+taken again at the next auto-zero. `cfg_clk` must give at least 32 counts a heartbeat at 5 GHz,
+so it must run at 156 MHz or more. The logic bench uses 200 MHz.
+
+## 2. Ports
+
+The ports are listed in the table below.
+
+| port | direction | width | description |
+|---|---|---|---|
+| det_clk | in | 1 | detector clock, 156 to 312 MHz |
+| rst_n | in | 1 | asynchronous reset, active low, released through synchronisers |
+| cfg_clk | in | 1 | host clock of the register block, 156 MHz or more |
+| decision | in | 1 | comparator decision, 1 = add delay |
+| vctrl_high, vctrl_low | in | 1 each | vctrl within the guard of its minimum-delay or maximum-delay end |
+| band | out | 2 | coarse band, 0 is the fastest |
+| autozero | out | 1 | 1 swaps the track mixer to the reference |
+| trim | out | 7 | comparator offset trim, 64 is mid-scale |
+| coarse | out | 1 | 1 selects the coarse pump step |
+| pump_enable | out | 1 | 0 holds vctrl |
+| vctrl_reset | out | 1 | 1 sets vctrl to the minimum-delay end |
+| locked, no_lock, az_fail | out | 1 each | status |
+| cfg_write | in | 1 | write strobe, sampled on the rising edge of cfg_clk |
+| cfg_address | in | 4 | register address |
+| cfg_write_data | in | 16 | write data |
+| cfg_read_data | out | 16 | read data of cfg_address, combinational |
+
+## 3. Registers
+
+The registers are listed in the table below. Configuration is quasi-static. It should be
+written while the control bit `hold` keeps the `det_clk` domain in reset. Status crosses to
+`cfg_clk` through two-flop synchronisers.
+
+| address | name | access | reset | meaning |
+|---|---|---|---|---|
+| 0 | status | read | | [0] locked, [1] no_lock, [2] az_fail, [3] clock fault, [5:4] band, [6] interval stored, [14:8] trim |
+| 1 | lock_window | read, write | 6 | net count of a quiet window |
+| 2 | unlock_window | read, write | 12 | net count beyond which a window counts against lock |
+| 3 | unlock_count | read, write | 4 | consecutive such windows that clear `locked` |
+| 4 | band_end_hold | read, write | 8 | cycles of `vctrl_low` or `vctrl_high` that end a band |
+| 5 | too_fast_count | read, write | 24 | decisions of a window that mean the input is too fast |
+| 6 | settle_cycles | read, write | 1 | cycles discarded after a change, besides the one in flight |
+| 7 | retry_interval | read, write | 1024 | detector cycles from `no_lock` to the retry |
+| 8 | clock_timeout | read, write | 1024 | cfg_clk cycles without a heartbeat that reset the loop |
+| 9 | refresh_interval | read, write | 256 | detector cycles between refreshes, 0 stops them |
+| 10 | interval_measured | read | 0 | last heartbeat interval in cfg_clk cycles |
+| 11 | interval_stored | read | 0 | interval stored at the end of auto-zero |
+| 12 | sequencer | read | 0 | sequencer state, table below |
+| 13 | control | read, write | 0 | [0] hold, 1 keeps the det_clk domain in reset |
+| 14 | rate_tolerance | read, write | 3 | interval change allowed, as a right shift of the stored interval |
+
+The sequencer states read at address 12 are these.
+
+| code | state | code | state |
+|---|---|---|---|
+| 0 | auto-zero start | 6 | locked |
+| 1 | binary search | 7 | refresh at the present code |
+| 2 | closing vote | 8 | refresh at the neighbour |
+| 3 | band entry | 9 | refresh end |
+| 4 | coarse | 10 | no lock, waiting to retry |
+| 5 | fine | | |
+
+## 4. Timing
+
+The half-cycle paths from the three falling-edge flops to the rising-edge logic are the only
+ones in the design. The inputs `decision`, `vctrl_high` and `vctrl_low` arrive up to 0.5 ns
+after `det_clk` rises. The two clocks are asynchronous. Status, the heartbeat and the
+sequencer reset request cross through synchronisers, and the configuration registers are read
+by the `det_clk` logic without them.
+
+## 5. Checks
+
+`tests/test_rtl.py` runs the Verilator lint, the directed checks of `rtl/check/` around a toy
+loop, and the Icarus reset test of `benches/reset_test/`, which prints `reset_unknowns`. The
+logic bench (`benches/logic.py`) closes the loop around the fitted model.

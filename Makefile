@@ -6,7 +6,7 @@ CELLS    := $(basename $(notdir $(wildcard cells/source/*.sp)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEM   := xschem --rcfile cells/xschemrc -n -s -q -x --tcl 'set undo_type memory'
 
-.PHONY: all netlist schematics test line loop signoff wires clean
+.PHONY: all netlist schematics test line loop logic signoff wires clean
 .SECONDARY:
 
 CORNER   ?= tt
@@ -37,6 +37,10 @@ line: netlist
 
 loop: netlist
 	MACKEREL_CORNER=$(CORNER) $(PYTHON) benches/loop.py --folder build/loop/$(CORNER)
+
+# logic bench around the model, no analog corner
+logic:
+	$(PYTHON) benches/logic.py
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -4,7 +4,8 @@
 
 The model steps the loop once a detector cycle (16 input periods). On the rising edge of
 det_clk the comparator decides from the filtered mixer outputs, and vctrl_monitor compares
-vctrl with its two thresholds. The logic's new band, multiplexer and trim then act for half a
+vctrl with its two thresholds. Each monitor output is asserted on the side of its threshold
+that its measured sense gives. The logic's new band, multiplexer and trim then act for half a
 cycle. In the low half of det_clk the pump steps vctrl, and the filters see the new line delay
 for the rest of the cycle.
 
@@ -33,15 +34,15 @@ voltage with the reset switch's time constant.
 ## 2. Parameters
 
 A parameter set is a JSON file that `model.fit.from_blocks(folder, corner)` writes from the
-line, detector and pump block benches, or one of the case sets in `tests/cases/`. Its groups
-are listed below.
+line, detector, pump and monitor block benches, or one of the case sets in `tests/cases/`. Its
+groups are listed below.
 
 | group    | keys                                                                      | source                               |
 |----------|---------------------------------------------------------------------------|--------------------------------------|
 | line     | vctrl_v, delay_ps (4 bands)                                               | `line.line_curve`                    |
 | detector | slope_mv_per_ps, offset_mv, trim_step_mv, trim_codes_mv, hysteresis_mv, noise_mv_rms, decision_delay_ps | `detector.characterise` |
 | pump     | vctrl_v, fine_up_mv, fine_down_mv, coarse_up_mv, coarse_down_mv, leak_mv_per_cycle, reset_v, reset_ps | `pump.characterise` |
-| monitor  | high_share, low_share                                                     | `VCTRL_HIGH_SHARE`, `VCTRL_LOW_SHARE` |
+| monitor  | high_threshold_v, high_sense, low_threshold_v, low_sense, delay_ps        | `monitor.characterise`               |
 | mixer    | offset_delay_ps, filter_ps, reference_duty                                | cell design values                   |
 
 Offsets are referred to the track minus replica difference, so a higher trim code must give
@@ -49,6 +50,14 @@ more decisions of 1, as the auto-zero search of dll_control expects. The fit ref
 which it does not. Pump steps are stored as magnitudes. TD and the reset time constant take
 their design values (35 ps and 21.5 ns) when the block benches give none, and the set's source
 line says so.
+
+The monitor bench (`benches/monitor.py`) steps vctrl up through both thresholds and back down,
+in the low half of det_clk, onto the pump's 1.5 pF control capacitor through 1 kOhm. det_clk
+comes from a 200 ohm source with 20 ps edges, and each output drives one logic input. Steps
+are 2 mV within 20 mV of the divider's nominal shares and 20 mV elsewhere. A threshold is the
+mean of the switching points of the two ramps, and its sense is +1 when the output is asserted
+above it. The delay is the worst time from det_clk crossing vdd/2 to an output edge. The bench
+runs without mismatch and fails when an output does not switch exactly once on each ramp.
 
 ## 3. Use
 
@@ -60,15 +69,32 @@ The functions below are the model's interface.
 | `model.load(path)`, `model.save(params, path)`      | a checked parameter set, or a file                           |
 | `model.settling(params, period_ps, start_error_ps)` | times_ns, errors_ps, decisions of fine tracking from an error |
 | `model.figures(params, folder)`                     | lock_us_2g5, lock_us_5g, refresh_worst_spe_ps, failures, notes |
+| `model.bench.run(folder, corner=None)`              | the figures of a fit at one corner, with the set under params |
+| `model.bench.lines(found)`                          | the printed lines of those figures                            |
+| `model.bench.settle_error_pct(params, times_ns, errors_ps, period_ps, start_error_ps)` | model against transistors on a settling record, in % |
+
+Each lock figure runs from reset for up to 16 µs, twice the bar. Without a true lock by then
+the figure is the run length, and its reason is printed on its own line as "no lock within
+16 us". A case that breaks, rather than fails, raises `ModelError`, as does a fit from missing
+or garbled block figures, so a bench that prints these figures exits non-zero.
+
+The settling comparison takes the time for tap 8's error to fall to 1/e of its first value,
+the measure behind the loop bench's tracking bandwidth, once from the transistor record and
+once from the model's fine tracking started at start_error_ps. It returns their difference in
+% of the transistor figure, so a model twice as slow as the transistors reads 100 % and one
+twice as fast reads 50 %. start_error_ps should be the record's first error. When one side
+never falls to 1/e within its record, `SettlingUnmeasured` is raised, and its `least_pct` holds
+the lower bound that the record proves, or None.
 
 `python3 -m model --folder DIR [--params FILE | --corner CORNER] [--save FILE]` prints the
-figures and exits with 1 when one could not be measured.
+figures.
 
 ## 4. Logic bench
 
 `benches/logic.py` runs dll_control in Icarus under cocotb against the model, one model step
-for each det_clk cycle. The decision and the monitor outputs reach the logic the comparator's
-decision delay after the rising edge, and cfg_clk runs on its own at 200 MHz. Each case checks
+for each det_clk cycle. The decision reaches the logic the comparator's decision delay after
+the rising edge, the monitor outputs the monitor's delay after it, and cfg_clk runs on its own
+at 200 MHz. Each case checks
 itself, and a lock counts only when `locked` holds with the mean error of the last 64 cycles
 within 2 ps plus one fine step. The bench then runs the Icarus reset test and prints
 `failures`, `cases` and `reset_unknowns`.
@@ -90,23 +116,22 @@ within 2 ps plus one fine step. The bench then runs the Icarus reset test and pr
 | gapless and gap_100ns rate changes    | tt  | 2.5 to 5 GHz and 5 to 4 GHz, before and after lock, true lock   |
 | register_access                       | tt  | reset values, write and read back, status unchanged by a write  |
 
-With the tt case set and noise seed 1, auto_zero_up_0p95_lsb fails (1.43 mV left against
-1.35 mV), as described in the failure note on the auto-zero residual with hysteresis. The
-other 26 cases pass, in about 9 s of CPU.
+With the hand-written case sets, noise seed 1 and the present dll_control, all 27 cases pass,
+in about 6.4 s of CPU.
 
 ## 5. Figures
 
 The figures below are from the model with dll_control under cocotb, on the case sets of
 `tests/cases/` (written by hand from the README band table and cell figures, not fitted),
-noise seed 1, about 3.4 s of CPU a corner.
+noise seed 1, about 3.1 s of CPU a corner.
 
 | corner | lock_us_2g5 | lock_us_5g | refresh_worst_spe_ps |
 |--------|-------------|------------|----------------------|
-| tt     | 1.539       | 0.613      | 0.127                |
-| ss     | 1.149       | 0.613      | 0.126                |
-| ff     | 1.520       | 0.603      | 0.080                |
+| tt     | 1.744       | 0.677      | 0.133                |
+| ss     | 1.277       | 0.677      | -0.119               |
+| ff     | 1.648       | 0.667      | 0.079                |
 
 The case sets put the comparator's balance exactly on code 76, so their refresh figure shows
 the effect of noise and hysteresis alone. At ss the 5 GHz lock lies in band 0 inside the
-vctrl_high guard (0.589 V against 0.545 V), where the line curve is extended past the line
+vctrl_high guard (0.583 V against 0.545 V), where the line curve is extended past the line
 bench's points.

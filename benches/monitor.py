@@ -4,7 +4,8 @@
 # ----------------------------------------------------------------------------
 """Monitor bench: vctrl_monitor on a slow vctrl staircase, up and then down.
 
-det_clk comes from a 200 ohm source with 20 ps edges, vctrl from a 1 kOhm
+det_clk comes from a 200 ohm source with 20 ps edges and carries 5 fF for
+the comparator, pump and logic that share it. vctrl comes from a 1 kOhm
 source onto the pump's control capacitor, and each output drives one logic
 input. vctrl steps in the low half of det_clk, as the pump moves it.
 """
@@ -151,6 +152,7 @@ vsupply vdd 0 pwl(0 0 50p {{vdd}})
 * det_clk and vctrl sources
 vclock clock_source 0 pulse(0 {{vdd}} 0 {CLOCK_EDGE_PS:.0f}p {CLOCK_EDGE_PS:.0f}p {half - CLOCK_EDGE_PS:.1f}p {DETECTOR_PS:.1f}p)
 rclock clock_source det_clk 200
+cclock det_clk 0 {{5f*cap_scale}}
 vcontrol control_source 0 pwl({' '.join(points)})
 rcontrol control_source vctrl 1k
 cpump vctrl 0 {{1.5p*cap_scale}}

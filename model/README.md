@@ -53,7 +53,8 @@ line says so.
 
 The monitor bench (`benches/monitor.py`) steps vctrl up through both thresholds and back down,
 in the low half of det_clk, onto the pump's 1.5 pF control capacitor through 1 kOhm. det_clk
-comes from a 200 ohm source with 20 ps edges, and each output drives one logic input. Steps
+comes from a 200 ohm source with 20 ps edges and carries 5 fF for the comparator, pump and
+logic that share it, and each output drives one logic input. Steps
 are 2 mV within 20 mV of the divider's nominal shares and 20 mV elsewhere. A threshold is the
 mean of the switching points of the two ramps, and its sense is +1 when the output is asserted
 above it. The delay is the worst time from det_clk crossing vdd/2 to an output edge. The bench

@@ -386,16 +386,28 @@ async def register_access(dut, params):
 
 # ---------------------------------------------------------------- model figures
 async def lock_figure(dut, params, period_ps):
-    """Lock from reset, or the run length and the reason when no true lock holds by its end."""
+    """Lock from reset, or the whole run length and the last reason when no true lock holds.
+
+    A lock that fails its hold check does not end the run, so the figure of a
+    false or lost lock is never shorter than the run.
+    """
     harness = Harness(dut, params, period_ps)
     await harness.start()
-    try:
-        details = await lock(harness, FIGURE_LIMIT_NS)
-    except CaseFailure as failure:
-        return dict(locked=False, run_us=round(harness.now_ns() - harness.reset_time_ns) / 1000,
-                    reason=str(failure))
-    details["lock_us"] = round(measure.lock_time(harness.column("time_ns"), harness.column("locked")) / 1000, 3)
-    return dict(details, locked=True)
+    stop = harness.now_ns() + FIGURE_LIMIT_NS
+    reason = "locked never rose"
+    while harness.now_ns() < stop:
+        await harness.cycle()
+        if not harness.record[-1]["locked"]:
+            continue
+        await harness.run(HOLD_CYCLES)
+        try:
+            details = true_lock(harness)
+        except CaseFailure as failure:
+            reason = str(failure)
+            continue
+        details["lock_us"] = round(measure.lock_time(harness.column("time_ns"), harness.column("locked")) / 1000, 3)
+        return dict(details, locked=True)
+    return dict(locked=False, run_us=round(harness.now_ns() - harness.reset_time_ns) / 1000, reason=reason)
 
 
 @case("lock_figure_2g5")

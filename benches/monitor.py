@@ -4,10 +4,8 @@
 # ----------------------------------------------------------------------------
 """Monitor bench: vctrl_monitor on a slow vctrl staircase, up and then down.
 
-det_clk comes from a 200 ohm source with 20 ps edges and carries 5 fF for
-the comparator, pump and logic that share it. vctrl comes from a 1 kOhm
-source onto the pump's control capacitor, and each output drives one logic
-input. vctrl steps in the low half of det_clk, as the pump moves it.
+det_clk carries 5 fF for the comparator, pump and logic that share the net.
+Without it ngspice stops on a too-small timestep at a det_clk edge.
 """
 
 import argparse

@@ -35,15 +35,14 @@ stands in until that part exists.
        2.5 GHz, so an in-range input sets no_lock
      - high
      - vctrl_reset and a cleared position count at every band entry
-     - charge_pump reset switch in every loop run; logic case pending
-       (``dll_control``)
+     - logic bench band_3_only and lock_2g5; model bench lock_us_2g5
    * - 3
      - A 10 ps step in fine tracking tripped loss of lock and restarted the
        band search
      - high
      - locked falls only after four windows beyond +-12, the loop returns to
        coarse in its band
-     - pending (``dll_control``, ``model_agreement``)
+     - logic bench step_10ps; loop bench settle_error_pct
    * - 4
      - ref_b and tap8_b drove unequal loads, 1 to 5 ps of error that auto-zero
        cannot see
@@ -67,23 +66,25 @@ stands in until that part exists.
      - A 6-bit trim could not meet both LSB and range
      - high
      - 7-bit trim, mid-scale 64, LSB 1.5 mV
-     - comparator trim figures in the datasheet; logic cases pending
+     - detector bench trim case; logic bench auto_zero_up_0p95_lsb,
+       auto_zero_down_0p95_lsb, az_fail_high and az_fail_low
    * - 8
      - A stopped clock froze the logic with locked set
      - medium
      - heartbeat in the cfg_clk domain resets the det_clk domain
-     - pending (``dll_control``)
+     - logic bench stop_and_double
    * - 9
      - A 2.53 GHz input locked in band 2 0.3 % short of its end
      - medium
-     - after coarse lock, a position beyond three quarters of search_limit
-       takes the next band
-     - pending (``dll_control``)
+     - band ends from vctrl_monitor guards, a lock point in a guard is taken
+       in the next band
+     - logic bench guard_ss and guard_ff
    * - 10
      - decision sampled on the det_clk edge that launches it
      - medium
      - one falling-edge capture flop feeds every counter
-     - pending (``dll_control``, flow hold slack)
+     - logic bench with the model's decision delay; flow hold slack pending
+       (``flow``)
    * - 11
      - Transistor lock at ss reached 254 ns with a 0.2 ps step
      - medium
@@ -99,48 +100,172 @@ stands in until that part exists.
 ==============================
 
 A second reading of the plan and the specification raised six more cases.
-Each was checked against what is built, and its state is given here.
+Each is answered in the plan and covered as follows.
 
 .. list-table::
    :header-rows: 1
-   :widths: 4 40 16 40
+   :widths: 4 40 8 24 24
 
    * - #
-     - Case
-     - State
+     - Failing case
+     - Severity
+     - Answer
      - Covered by
-   * - 1
-     - A 5 % pump mismatch makes the position counter drift in steady lock
-       until the search restarts
-     - not built yet
-     - pending (``dll_control``): the restart must come from sensed vctrl
-       limits, not from the decision count after lock
-   * - 2
-     - A gapless or short-gap change from 2.5 to 5 GHz leaves the loop locked
-       at two periods with locked set
-     - not built yet
-     - pending (``dll_control``): heartbeat interval compared with its value
-       at lock, gapless and short-gap cases in the logic bench
-   * - 3
-     - The closing run could stop before the lock point and pass a static
-       error that has not settled
-     - fixed
-     - loop bench: lock needs three decision reversals and ten held cycles,
-       and the static error is the mean over whole dither cycles; a run with
-       no reversal fails (``tests/test_measure.py``)
-   * - 4
-     - One search_limit cannot mark the band end at every corner
-     - not built yet
-     - pending (``dll_control``, ``charge_pump``): band end from vctrl
-       threshold comparators
-   * - 5
-     - Trim set once at start-up drifts with temperature
-     - not built yet
-     - pending (``dll_control``): periodic one-step auto-zero while locked,
-       a run trimmed at one temperature and measured at the other
-   * - 6
-     - rj_ps omits comparator and mixer noise acting through the bang-bang
-       loop
-     - not built yet
-     - pending (``random_jitter``): decision noise through the bang-bang
-       loop model at each corner's step
+   * - S1
+     - A 5 % pump mismatch made the position counter drift in steady lock
+       until the search restarted
+     - high
+     - band end and drift from vctrl_monitor, no position counter
+     - logic bench pump_mismatch_5pct (20 us in lock)
+   * - S2
+     - A gapless change from 2.5 to 5 GHz left D = 2T with balanced decisions
+       and locked set
+     - high
+     - heartbeat interval compared with the stored one in every state
+     - logic bench gapless and 100 ns-gap cases
+   * - S3
+     - A run could stop inside +-2 ps while still slewing
+     - high
+     - lock needs three reversals and ten held cycles, static error averaged
+       over whole dither cycles
+     - loop bench lock rule (``tests/test_measure.py``)
+   * - S4
+     - One count limit could not mark a band end at both ss and ff
+     - medium
+     - as S1
+     - monitor bench thresholds at every corner; logic bench guard cases
+   * - S5
+     - A trim set once drifted with temperature, about 1.5 ps
+     - medium
+     - auto-zero refresh every 256 cycles in lock
+     - logic bench offset_drift_3mv; model bench refresh_worst_spe_ps
+   * - S6
+     - Comparator and mixer noise through the bang-bang loop was missing from
+       the jitter estimate
+     - high
+     - second term of the jitter budget, ceiling on the fine step
+     - pending (``random_jitter``)
+
+3. Findings of the first transistor loop
+========================================
+
+The first loop ran every block on transistors at tt and did not lock. Its
+netlists and benches were read, the whole macro was run at tt with mismatch
+seed 7, and the comparator was run alone on a slow input ramp. Each finding is
+listed with its fix and the run that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 28 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The comparator had about 56 mV of hysteresis, a dead band near 20 ps,
+       because the SR latch loaded the StrongARM outputs by its state
+     - high
+     - equal inverters on both StrongARM outputs ahead of the latch, buffered
+       decision, integrating nodes that settle before regeneration
+     - detector bench ramp case, hysteresis_mv at tt, ss and ff
+   * - L2
+     - The samplers saw tap while the mixers saw a complement taken one
+       inverter earlier, 1.6 ps apart between buffers 0 and 8 at seed 7
+     - high
+     - complement taken from the tap net through one inverter
+     - buffer bench complement_skew_sigma_ps; loop bench static_phase_error
+   * - L3
+     - Tap 8 read 34.6 % duty at seed 7, because every buffer but the
+       reference's saw small, slow edges
+     - high
+     - buffer judged when driven by a real stage at the lock point
+     - buffer bench duty_sigma_pct; loop bench duty_cycle at every corner
+   * - L4
+     - The replica bias ran out of headroom at ss, so the fast end of every
+       band grew 1.32 to 1.38 times
+     - high
+     - headroom in replica_bias before the band table moved
+     - line bench fmax at ss
+   * - L5
+     - At ss and 5 GHz the line passed no clock at vctrl = 0 in band 0
+     - high
+     - the line passes the clock down to the vctrl_low guard, vctrl_monitor
+       guards, a retry after no_lock
+     - line bench at the monitor thresholds; logic bench cases
+       no_lock_too_slow, no_lock_too_fast and retry_after_no_lock
+   * - L6
+     - Each mixer's current was set by a 2-fin device, so the gains of the two
+       mixers differed by about 8 % sigma
+     - medium
+     - matched tails from bias_n set the current, the TD device is a switch
+     - detector bench characterise case (offset and slope)
+   * - L7
+     - The closing run of 131 ns cost 42 minutes at tt
+     - high
+     - two-run form at every corner, full run a recorded make target
+     - loop bench settling and ten-cycle runs; ``make closing``
+   * - L8
+     - The loop bench read each band's slow end at vctrl = 0 with a 200 ps
+       period, where its delay measure wraps, and fixed 40 cycles
+     - medium
+     - search inside the usable window, fail outside half to one and a half
+       periods, run length from the fitted step
+     - loop bench block benches; ``tests/test_loop.py``
+   * - L9
+     - The leaf schematics were drawn by a script as a grid of devices joined
+       by labels
+     - medium
+     - hand-drawn xschem schematics as the source, no schematic writer
+     - pending (``hand_drawn_schematics``)
+
+4. Faults of the revised plan
+=============================
+
+One more reading of the revised plan raised five cases. Each is answered in the
+plan and covered as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 24 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Answer
+     - Covered by
+   * - P1
+     - A gapless change from 2.5 to 5 GHz while band 2 slews ended at D = 2T
+       with locked set, because the interval was stored only at lock
+     - high
+     - interval stored at the end of auto-zero, retaken after each reset,
+       compared in every state
+     - logic bench gapless and 100 ns-gap cases, before and after lock
+   * - P2
+     - A 6:2 vote in each refresh left the trim a whole step off about a
+       quarter of the time
+     - high
+     - each refresh ends with the closing vote of the first auto-zero
+     - logic bench offset_drift_3mv; model bench refresh_worst_spe_ps over 16
+       refreshes
+   * - P3
+     - After drift into band 1's guard the loop could wrap to band 3 in the
+       basin of 2T while locked stayed set
+     - high
+     - a band change after lock clears locked, goes coarse and disarms both
+       drift rules, never below band 0
+     - logic bench drift_to_slow_end and drift_to_fast_end
+   * - P4
+     - A band 0 minimum of 140 ps at tt became 185 to 193 ps at ss, so a 5 GHz
+       start pinned vctrl
+     - high
+     - band 0 at most 180 ps at the vctrl_high threshold at every corner
+     - line bench fmax at every corner; logic bench guard_ss and guard_ff
+   * - P5
+     - At ss the 0.18 ps step needed about 230 ns of settling, 23 minutes with a
+       third of the macro on transistors
+     - medium
+     - settling netlist holds only detector, pump, bias and monitor, each run
+       timed on a 10 ns slice at ss
+     - loop bench settling run CPU at ss

@@ -2,9 +2,9 @@
 .. design_review.rst    review findings and where each is covered
 .. ----------------------------------------------------------------------------
 
-==========================
+============================
 mackerel_phase design review
-==========================
+============================
 
 1. Findings of the plan review
 ==============================

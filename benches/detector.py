@@ -27,7 +27,7 @@ import spice
 # ---------------------------------------------------------------- settings
 DETECTOR_PS   = 3200.0      # det_clk at 312.5 MHz
 CLOCK_EDGE_PS = 20.0
-COMMON_MODE   = 0.55        # mixer outputs near lock, volts
+COMMON_SHARE  = 0.76        # mixer outputs near lock, in shares of vdd
 SETTLE_CYCLES = 4           # trim ladder, bias and pump before the first ramp
 READ_AFTER_PS = 1500.0      # decision read just before the falling edge
 SAMPLE_AHEAD_PS = 10.0      # input read this long before the clock crosses vdd/2
@@ -156,26 +156,39 @@ def detector_clock(delay_ps=DETECTOR_PS / 2):
             "rdetector det_source det_clk 200\n")
 
 
-def ramp_points(segments, start_ps):
-    """PWL corners of a differential input, one (from_mv, to_mv, cycles) a segment.
+def ramp_plan(segments, settle_cycles=SETTLE_CYCLES):
+    """Times of a sequence of ramps, one (code, from_mv, to_mv, cycles) a segment.
 
-    The input moves linearly across each segment, so each sample sits one step
-    further along it.
+    Each segment holds its first input for settle_cycles while a new trim code
+    settles, then moves linearly across its cycles. Returns the PWL corners of
+    the input, the trim code steps and each segment's measuring window in ps.
     """
-    points = [(0.0, segments[0][0])]
-    now = start_ps
-    points.append((now, segments[0][0]))
-    for begin, end, cycles in segments:
+    if not segments:
+        raise BenchError("no ramp segments")
+    now = 0.0
+    points = [(0.0, segments[0][1])]
+    codes, windows = [], []
+    previous = None
+    for code, begin, end, cycles in segments:
+        if cycles < 2:
+            raise BenchError("a ramp needs two cycles")
         if points[-1][1] != begin:
             points.append((now + 1.0, begin))
+        if code != previous:
+            codes.append((now, code))
+            hold = settle_cycles if previous is None else max(2, settle_cycles // 2)
+            now += hold * DETECTOR_PS
+            points.append((now, begin))
+            previous = code
+        windows.append((now, now + cycles * DETECTOR_PS))
         now += cycles * DETECTOR_PS
         points.append((now, end))
-    return points
+    return points, codes, windows, now + DETECTOR_PS
 
 
-def ramp_sources(points, vdd_common):
-    plus = " ".join(f"{t:.1f}p {vdd_common + v / 2000:.6f}" for t, v in points)
-    minus = " ".join(f"{t:.1f}p {vdd_common - v / 2000:.6f}" for t, v in points)
+def ramp_sources(points, common):
+    plus = " ".join(f"{t:.1f}p {common + v / 2000:.6f}" for t, v in points)
+    minus = " ".join(f"{t:.1f}p {common - v / 2000:.6f}" for t, v in points)
     return f"""vin_p in_p_source 0 pwl({plus})
 vin_n in_n_source 0 pwl({minus})
 rin_p in_p_source in_p {{10k*res_scale}}
@@ -183,6 +196,24 @@ rin_n in_n_source in_n {{10k*res_scale}}
 cin_p in_p 0 {{75f*cap_scale}}
 cin_n in_n 0 {{75f*cap_scale}}
 """
+
+
+def trim_sources(codes):
+    """Trim bits as logic levels through 1 kOhm, switching with 20 ps edges."""
+    if any(not 0 <= code < 2 ** TRIM_BITS for _, code in codes):
+        raise BenchError("trim code out of range")
+    lines = []
+    for bit in range(TRIM_BITS):
+        corners = []
+        level = (codes[0][1] >> bit) & 1
+        corners.append(f"0 {{{level}*vdd}}")
+        for start, code in codes[1:]:
+            new = (code >> bit) & 1
+            corners.append(f"{start:.1f}p {{{level}*vdd}} {start + 20:.1f}p {{{new}*vdd}}")
+            level = new
+        lines.append(f"vtrim{bit} trim{bit}_source 0 pwl({' '.join(corners)})\n"
+                     f"rtrim{bit} trim{bit}_source trim{bit} 1k\n")
+    return "".join(lines)
 
 
 def comparator_body(corner, seed):
@@ -202,15 +233,13 @@ def comparator_body(corner, seed):
                    for cell in COMPARATOR_LEAVES)
 
 
-def ramp_deck(code, segments, corner=None, seed=None):
+def ramp_deck(segments, corner=None, seed=None):
     vdd = spice.supply(corner)
-    start_ps = DETECTOR_PS * SETTLE_CYCLES
-    points = ramp_points(segments, start_ps)
-    stop_ps = points[-1][0] + DETECTOR_PS
-    return f"""* detector bench ramp, trim {code}
+    points, codes, _, stop_ps = ramp_plan(segments)
+    return f"""* detector bench ramp
 {spice.header(corner)}
 vsupply vdd 0 pwl(0 0 50p {{vdd}})
-{detector_clock()}{ramp_sources(points, min(COMMON_MODE, vdd - 0.12))}{trim_levels(code)}{logic_level('pump_enable', 1)}{logic_level('coarse', 0)}{logic_level('vctrl_reset', 0)}
+{detector_clock()}{ramp_sources(points, COMMON_SHARE * vdd)}{trim_sources(codes)}{logic_level('pump_enable', 1)}{logic_level('coarse', 0)}{logic_level('vctrl_reset', 0)}
 {comparator_body(corner, seed)}
 .ic v(vctrl)={0.55 * vdd:.4f}
 .control
@@ -224,16 +253,143 @@ wrdata ramp.txt v(det_clk) v(in_p) v(in_n) v(decision)
 RAMP_COLUMNS = ["det_clk", "in_p", "in_n", "decision"]
 
 
-def run_ramp(folder, code, segments, corner=None, seed=None, name="ramp"):
-    """Runs one ramp deck and returns its samples, delays and CPU seconds."""
+def run_ramp(folder, segments, corner=None, seed=None, name="ramp"):
+    """Runs one ramp deck and returns each segment's samples and the delays."""
     vdd = spice.supply(corner)
-    started = time.process_time()
-    wall = time.time()
-    spice.run(ramp_deck(code, segments, corner, seed), folder, name)
-    seconds = time.time() - wall
+    started = time.time()
+    spice.run(ramp_deck(segments, corner, seed), folder, name)
+    seconds = time.time() - started
     table = spice.read_columns(pathlib.Path(folder) / "ramp.txt", RAMP_COLUMNS)
     edges, inputs, decisions = sampled(table, vdd)
-    first = numpy.searchsorted(edges, DETECTOR_PS * SETTLE_CYCLES * 1e-12)
-    return dict(inputs=inputs[first:], decisions=decisions[first:],
-                delays=decision_delays(table, vdd), seconds=seconds,
-                python_seconds=time.process_time() - started)
+    _, _, windows, _ = ramp_plan(segments)
+    records = []
+    for start, stop in windows:
+        inside = (edges >= start * 1e-12) & (edges < stop * 1e-12)
+        records.append((inputs[inside], decisions[inside]))
+    return dict(records=records, delays=decision_delays(table, vdd), seconds=seconds)
+
+
+# ---------------------------------------------------------------- mixer slope
+PERIOD_PS     = 200.0       # 5 GHz input
+DRIFT_PS      = 0.4         # tap 8 clock period longer by this, so the skew sweeps
+AUTOZERO_NS   = 5.0
+SWEEP_NS      = (8.5, 14.5)
+SWEEP_SPAN_PS = 12.0
+VCTRL_SHARE   = 0.6         # inside the usable window
+
+SLOPE_LEAVES = ["tap_buffer", "tap_load", "offset_delay", "mixer", "comparator", "replica_bias"]
+
+
+def clock_source(name, period_ps, delay_ps=0.0):
+    """Differential CML clock through 50 ohm, 400 mV differential, 20 ps edges."""
+    half = period_ps / 2
+    return f"""v{name}_p {name}_source_p 0 pulse({{vdd-0.25}} {{vdd-0.05}} {delay_ps:.3f}p 20p 20p {half - 20:.3f}p {period_ps:.3f}p)
+v{name}_n {name}_source_n 0 pulse({{vdd-0.05}} {{vdd-0.25}} {delay_ps:.3f}p 20p 20p {half - 20:.3f}p {period_ps:.3f}p)
+r{name}_p {name}_source_p {name}_p 50
+r{name}_n {name}_source_n {name}_n 50
+"""
+
+
+def instances(parts, leaves, corner, seed):
+    """Instance lines, or flat seeded netlists of the same instances."""
+    if seed is None:
+        return spice.cells(leaves, corner) + spice.levels(["phase_detector"]) + "".join(
+            f"{name} {nets} {cell}\n" for name, nets, cell in parts)
+    files = spice.netlist_files(leaves) + spice.level_files(["phase_detector"])
+    return "".join(netlist.flat_instance(files, cell, name, nets.split(), seed=seed)
+                   for name, nets, cell in parts)
+
+
+def slope_deck(corner=None, seed=None):
+    """Two tap buffers into the detector, auto-zero first, then a skew sweep.
+
+    The tap 8 clock runs DRIFT_PS slower than the reference, so the tap 8
+    rising-edge error crosses zero in the middle of the sweep window.
+    """
+    middle_ps = sum(SWEEP_NS) / 2 * 1000
+    start_error = -DRIFT_PS * middle_ps / PERIOD_PS
+    delay_ps = start_error % PERIOD_PS
+    parts = [
+        ("xbias", "vdd 0 vctrl vbn vbp bias_n pump_p pump_n", "replica_bias"),
+        ("xref_buffer", "vdd 0 ref_p ref_n bias_n ref ref_b", "tap_buffer"),
+        ("xtap_buffer", "vdd 0 tap_p tap_n bias_n tap8 tap8_b", "tap_buffer"),
+        ("xref_load", "vdd 0 ref", "tap_load"),
+        ("xtap_load", "vdd 0 tap8", "tap_load"),
+        ("xdetector", "vdd 0 ref_b tap8_b autozero det_clk trim0 trim1 trim2 trim3 trim4 trim5 "
+                      "trim6 decision bias_n", "phase_detector"),
+    ]
+    stop_ps = SWEEP_NS[1] * 1000 + PERIOD_PS
+    switch_ps = AUTOZERO_NS * 1000
+    return f"""* detector bench slope
+{spice.header(corner)}
+vsupply vdd 0 pwl(0 0 50p {{vdd}})
+vcontrol vctrl_source 0 {{{VCTRL_SHARE}*vdd}}
+rcontrol vctrl_source vctrl 1k
+{clock_source('ref', PERIOD_PS)}{clock_source('tap', PERIOD_PS + DRIFT_PS, delay_ps)}{detector_clock()}{trim_levels(MID_CODE)}vautozero autozero_source 0 pwl(0 {{vdd}} {switch_ps:.1f}p {{vdd}} {switch_ps + 20:.1f}p 0)
+rautozero autozero_source autozero 1k
+{instances(parts, SLOPE_LEAVES, corner, seed)}
+.control
+tran 1p {stop_ps:.1f}p 0 1p uic
+wrdata slope.txt v(ref) v(tap8) v(xdetector.track) v(xdetector.replica)
+.endc
+.end
+"""
+
+
+SLOPE_COLUMNS = ["ref", "tap8", "track", "replica"]
+
+
+def edge_errors(time, reference, tap, vdd, period_s):
+    """Reference rises and the tap rise nearest each, as errors in ps."""
+    starts = measure.crossings(time, reference, vdd / 2, "rise")
+    times, errors = measure.phase_errors(starts - period_s, measure.crossings(time, tap, vdd / 2, "rise"),
+                                         period_s)
+    return times + period_s, errors * 1e12
+
+
+def period_means(time, signal, starts, period_s):
+    """Mean of a signal over one period from each start."""
+    time = numpy.asarray(time, dtype=float)
+    signal = numpy.asarray(signal, dtype=float)
+    means = []
+    for start in starts:
+        if start < time[0] or start + period_s > time[-1]:
+            raise measure.MeasurementError("a period lies outside the record")
+        grid = numpy.linspace(start, start + period_s, 41)
+        means.append(numpy.trapezoid(numpy.interp(grid, time, signal), grid) / period_s)
+    return numpy.array(means)
+
+
+def slope_figures(table, vdd):
+    """Auto-zero offset, slope and output levels of one slope run."""
+    period_s = PERIOD_PS * 1e-12
+    time = table["time"]
+    difference = table["track"] - table["replica"]
+
+    # auto-zero, last nanosecond before the switch
+    starts = numpy.arange(AUTOZERO_NS - 1.0, AUTOZERO_NS - 0.1, PERIOD_PS / 1000) * 1e-9
+    autozero_mv = float(numpy.mean(period_means(time, difference, starts, period_s))) * 1e3
+
+    # sweep
+    edges, errors = edge_errors(time, table["ref"], table["tap8"], vdd, period_s)
+    keep = (edges > SWEEP_NS[0] * 1e-9) & (edges + period_s < SWEEP_NS[1] * 1e-9)
+    edges, errors = edges[keep], errors[keep]
+    if edges.size < 10 or numpy.ptp(errors) < SWEEP_SPAN_PS / 2:
+        raise measure.MeasurementError("the sweep holds too few edges or too little skew")
+    differences = period_means(time, difference, edges, period_s) * 1e3
+    slope, intercept = line_fit(errors, differences)
+    centre = numpy.argmin(numpy.abs(errors))
+    return dict(slope_mv_per_ps=slope, autozero_mv=autozero_mv, balance_mv=intercept,
+                track_v=float(period_means(time, table["track"], edges[centre:centre + 1], period_s)[0]),
+                replica_v=float(period_means(time, table["replica"], edges[centre:centre + 1], period_s)[0]),
+                error_span_ps=(float(errors.min()), float(errors.max())))
+
+
+def run_slope(folder, corner=None, seed=None):
+    vdd = spice.supply(corner)
+    started = time.time()
+    spice.run(slope_deck(corner, seed), folder, "slope")
+    table = spice.read_columns(pathlib.Path(folder) / "slope.txt", SLOPE_COLUMNS)
+    figures = slope_figures(table, vdd)
+    figures["seconds"] = time.time() - started
+    return figures

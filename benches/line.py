@@ -66,7 +66,7 @@ xload5 vdd 0 tap5 tap_load
 xload6 vdd 0 tap6 tap_load
 xload7 vdd 0 tap7 tap_load
 xload8 vdd 0 tap8 tap_load
-xdetector vdd 0 ref_b tap8_b 0 0 0 0 0 0 0 0 0 decision phase_detector
+xdetector vdd 0 ref_b tap8_b 0 0 0 0 0 0 0 0 0 decision bias_n phase_detector
 
 .control
 tran 1p {stop_ps:.1f}p {SETTLE_NS}n 2p uic

@@ -98,7 +98,7 @@ def tuning_deck(band, vctrl):
                  ("vdd 0 line_p line_n vbn vbp band0 band1 bias_n ref ref_b "
                   "tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap8_b").split())
     body += flat("phase_detector", "xdut.xdetector",
-                 "vdd 0 ref_b tap8_b 0 0 0 0 0 0 0 0 0 decision".split())
+                 "vdd 0 ref_b tap8_b 0 0 0 0 0 0 0 0 0 decision bias_n".split())
     loads = "".join(f"xload{k} vdd 0 tap{k} tap_load\n" for k in range(1, 9))
     stop_ps = 2000 + 6 * PERIOD_PS
     return f"""* loop bench tuning, band {band}, vctrl {vctrl:.4f} V
@@ -155,7 +155,7 @@ def trim_deck(code, cycles):
     """Detector alone in auto-zero, fed by two tap buffers of the macro's kind."""
     body = flat("phase_detector", "xdut.xdetector",
                 ("vdd 0 ref_b tap8_b autozero det_clk trim0 trim1 trim2 trim3 trim4 trim5 "
-                 "trim6 decision").split())
+                 "trim6 decision bias_n").split())
     stop_ps = 3000 + cycles * DETECTOR_PS
     return f"""* loop bench trim, code {code}
 {spice.header()}{spice.cells(['tap_buffer', 'tap_load'])}

@@ -38,13 +38,13 @@ C {lab_pin.sym} 740 30 0 1 {name=l11 lab=tail}
 C {lab_pin.sym} 740 0 0 1 {name=l12 lab=vss}
 T {matches Nin_p} 760 30 0 0 0.2 0.2 {layer=8}
 T {trim pair} 0 130 0 0 0.3 0.3 {}
-C {nfet.sym} 0 200 0 0 {name=Ntrim_p model=nmos_slvt l=20n nfin=6}
+C {nfet.sym} 0 200 0 0 {name=Ntrim_p model=nmos_slvt l=20n nfin=16}
 C {lab_pin.sym} 20 170 0 1 {name=l13 lab=int_n}
 C {lab_pin.sym} -20 200 0 0 {name=l14 lab=trim_v}
 C {lab_pin.sym} 20 230 0 1 {name=l15 lab=tail}
 C {lab_pin.sym} 20 200 0 1 {name=l16 lab=vss}
-T {its ratio to the input pair sets the step} 40 230 0 0 0.2 0.2 {layer=8}
-C {nfet.sym} 360 200 0 0 {name=Ntrim_n model=nmos_slvt l=20n nfin=6}
+T {a copy of the input pair, so the step stays linear} 40 230 0 0 0.2 0.2 {layer=8}
+C {nfet.sym} 360 200 0 0 {name=Ntrim_n model=nmos_slvt l=20n nfin=16}
 C {lab_pin.sym} 380 170 0 1 {name=l17 lab=int_p}
 C {lab_pin.sym} 340 200 0 0 {name=l18 lab=trim_m}
 C {lab_pin.sym} 380 230 0 1 {name=l19 lab=tail}
@@ -171,174 +171,328 @@ C {lab_pin.sym} 380 1370 0 1 {name=l105 lab=decision}
 C {lab_pin.sym} 340 1400 0 0 {name=l106 lab=held_b}
 C {lab_pin.sym} 380 1430 0 1 {name=l107 lab=vss}
 C {lab_pin.sym} 380 1400 0 1 {name=l108 lab=vss}
-T {gives exactly the mid-scale reference below.} 0 1530 0 0 0.3 0.3 {}
-C {resistor.sym} 0 1600 0 0 {name=Rbit0 value="\{100k*res_scale\}"}
-C {lab_pin.sym} 0 1570 0 1 {name=l109 lab=trim0}
-C {lab_pin.sym} 0 1630 0 1 {name=l110 lab=node0}
-T {2R of an R-2R ladder} 40 1630 0 0 0.2 0.2 {layer=8}
-C {resistor.sym} 360 1600 0 0 {name=Rend value="\{100k*res_scale\}"}
-C {lab_pin.sym} 360 1570 0 1 {name=l111 lab=node0}
-C {lab_pin.sym} 360 1630 0 1 {name=l112 lab=vss}
-C {resistor.sym} 720 1600 0 0 {name=Rstep0 value="\{50k*res_scale\}"}
-C {lab_pin.sym} 720 1570 0 1 {name=l113 lab=node0}
-C {lab_pin.sym} 720 1630 0 1 {name=l114 lab=node1}
-T {R of the ladder} 760 1630 0 0 0.2 0.2 {layer=8}
-C {resistor.sym} 1080 1600 0 0 {name=Rbit1 value="\{100k*res_scale\}"}
-C {lab_pin.sym} 1080 1570 0 1 {name=l115 lab=trim1}
-C {lab_pin.sym} 1080 1630 0 1 {name=l116 lab=node1}
-C {resistor.sym} 0 1800 0 0 {name=Rstep1 value="\{50k*res_scale\}"}
-C {lab_pin.sym} 0 1770 0 1 {name=l117 lab=node1}
-C {lab_pin.sym} 0 1830 0 1 {name=l118 lab=node2}
-C {resistor.sym} 360 1800 0 0 {name=Rbit2 value="\{100k*res_scale\}"}
-C {lab_pin.sym} 360 1770 0 1 {name=l119 lab=trim2}
-C {lab_pin.sym} 360 1830 0 1 {name=l120 lab=node2}
-C {resistor.sym} 720 1800 0 0 {name=Rstep2 value="\{50k*res_scale\}"}
-C {lab_pin.sym} 720 1770 0 1 {name=l121 lab=node2}
-C {lab_pin.sym} 720 1830 0 1 {name=l122 lab=node3}
-C {resistor.sym} 1080 1800 0 0 {name=Rbit3 value="\{100k*res_scale\}"}
-C {lab_pin.sym} 1080 1770 0 1 {name=l123 lab=trim3}
-C {lab_pin.sym} 1080 1830 0 1 {name=l124 lab=node3}
-C {resistor.sym} 0 2000 0 0 {name=Rstep3 value="\{50k*res_scale\}"}
-C {lab_pin.sym} 0 1970 0 1 {name=l125 lab=node3}
-C {lab_pin.sym} 0 2030 0 1 {name=l126 lab=node4}
-C {resistor.sym} 360 2000 0 0 {name=Rbit4 value="\{100k*res_scale\}"}
-C {lab_pin.sym} 360 1970 0 1 {name=l127 lab=trim4}
-C {lab_pin.sym} 360 2030 0 1 {name=l128 lab=node4}
-C {resistor.sym} 720 2000 0 0 {name=Rstep4 value="\{50k*res_scale\}"}
-C {lab_pin.sym} 720 1970 0 1 {name=l129 lab=node4}
-C {lab_pin.sym} 720 2030 0 1 {name=l130 lab=node5}
-C {resistor.sym} 1080 2000 0 0 {name=Rbit5 value="\{100k*res_scale\}"}
-C {lab_pin.sym} 1080 1970 0 1 {name=l131 lab=trim5}
-C {lab_pin.sym} 1080 2030 0 1 {name=l132 lab=node5}
-C {resistor.sym} 0 2200 0 0 {name=Rstep5 value="\{50k*res_scale\}"}
-C {lab_pin.sym} 0 2170 0 1 {name=l133 lab=node5}
-C {lab_pin.sym} 0 2230 0 1 {name=l134 lab=node6}
-C {resistor.sym} 360 2200 0 0 {name=Rbit6 value="\{100k*res_scale\}"}
-C {lab_pin.sym} 360 2170 0 1 {name=l135 lab=trim6}
-C {lab_pin.sym} 360 2230 0 1 {name=l136 lab=node6}
-T {ladder output, halved toward vdd} 0 2330 0 0 0.3 0.3 {}
-C {resistor.sym} 0 2400 0 0 {name=Rscale value="\{50k*res_scale\}"}
-C {lab_pin.sym} 0 2370 0 1 {name=l137 lab=node6}
-C {lab_pin.sym} 0 2430 0 1 {name=l138 lab=trim_v}
-T {halves the ladder swing} 40 2430 0 0 0.2 0.2 {layer=8}
-C {resistor.sym} 360 2400 0 0 {name=Rlift value="\{100k*res_scale\}"}
-C {lab_pin.sym} 360 2370 0 1 {name=l139 lab=vdd}
-C {lab_pin.sym} 360 2430 0 1 {name=l140 lab=trim_v}
-T {centres it near the mixer outputs} 400 2430 0 0 0.2 0.2 {layer=8}
-T {mid-scale reference with the same source resistance} 0 2530 0 0 0.3 0.3 {}
-C {resistor.sym} 0 2600 0 0 {name=Rmid_a value="\{100k*res_scale\}"}
-C {lab_pin.sym} 0 2570 0 1 {name=l141 lab=vdd}
-C {lab_pin.sym} 0 2630 0 1 {name=l142 lab=mid}
-C {resistor.sym} 360 2600 0 0 {name=Rmid_b value="\{100k*res_scale\}"}
-C {lab_pin.sym} 360 2570 0 1 {name=l143 lab=mid}
-C {lab_pin.sym} 360 2630 0 1 {name=l144 lab=vss}
-C {resistor.sym} 720 2600 0 0 {name=Rmid_s value="\{50k*res_scale\}"}
-C {lab_pin.sym} 720 2570 0 1 {name=l145 lab=mid}
-C {lab_pin.sym} 720 2630 0 1 {name=l146 lab=trim_m}
-C {resistor.sym} 1080 2600 0 0 {name=Rmid_l value="\{100k*res_scale\}"}
-C {lab_pin.sym} 1080 2570 0 1 {name=l147 lab=vdd}
-C {lab_pin.sym} 1080 2630 0 1 {name=l148 lab=trim_m}
-C {capacitor.sym} 0 2800 0 0 {name=Cfilter_v value="\{50f*cap_scale\}"}
-C {lab_pin.sym} 0 2770 0 1 {name=l149 lab=trim_v}
-C {lab_pin.sym} 0 2830 0 1 {name=l150 lab=vss}
-T {holds the gate against kickback} 40 2830 0 0 0.2 0.2 {layer=8}
-C {capacitor.sym} 360 2800 0 0 {name=Cfilter_m value="\{50f*cap_scale\}"}
-C {lab_pin.sym} 360 2770 0 1 {name=l151 lab=trim_m}
-C {lab_pin.sym} 360 2830 0 1 {name=l152 lab=vss}
-T {wire loads} 0 2930 0 0 0.3 0.3 {}
-C {capacitor.sym} 0 3000 0 0 {name=Cwire_clk value="\{0.15f*wire_scale\}"}
-C {lab_pin.sym} 0 2970 0 1 {name=l153 lab=clk}
-C {lab_pin.sym} 0 3030 0 1 {name=l154 lab=vss}
-C {capacitor.sym} 360 3000 0 0 {name=Cwire_in_p value="\{0.15f*wire_scale\}"}
-C {lab_pin.sym} 360 2970 0 1 {name=l155 lab=in_p}
-C {lab_pin.sym} 360 3030 0 1 {name=l156 lab=vss}
-C {capacitor.sym} 720 3000 0 0 {name=Cwire_in_n value="\{0.15f*wire_scale\}"}
-C {lab_pin.sym} 720 2970 0 1 {name=l157 lab=in_n}
-C {lab_pin.sym} 720 3030 0 1 {name=l158 lab=vss}
-C {capacitor.sym} 1080 3000 0 0 {name=Cwire_trim0 value="\{0.15f*wire_scale\}"}
-C {lab_pin.sym} 1080 2970 0 1 {name=l159 lab=trim0}
-C {lab_pin.sym} 1080 3030 0 1 {name=l160 lab=vss}
-C {capacitor.sym} 0 3200 0 0 {name=Cwire_trim1 value="\{0.15f*wire_scale\}"}
-C {lab_pin.sym} 0 3170 0 1 {name=l161 lab=trim1}
-C {lab_pin.sym} 0 3230 0 1 {name=l162 lab=vss}
-C {capacitor.sym} 360 3200 0 0 {name=Cwire_trim2 value="\{0.15f*wire_scale\}"}
-C {lab_pin.sym} 360 3170 0 1 {name=l163 lab=trim2}
-C {lab_pin.sym} 360 3230 0 1 {name=l164 lab=vss}
-C {capacitor.sym} 720 3200 0 0 {name=Cwire_trim3 value="\{0.15f*wire_scale\}"}
-C {lab_pin.sym} 720 3170 0 1 {name=l165 lab=trim3}
-C {lab_pin.sym} 720 3230 0 1 {name=l166 lab=vss}
-C {capacitor.sym} 1080 3200 0 0 {name=Cwire_trim4 value="\{0.15f*wire_scale\}"}
-C {lab_pin.sym} 1080 3170 0 1 {name=l167 lab=trim4}
-C {lab_pin.sym} 1080 3230 0 1 {name=l168 lab=vss}
-C {capacitor.sym} 0 3400 0 0 {name=Cwire_trim5 value="\{0.15f*wire_scale\}"}
-C {lab_pin.sym} 0 3370 0 1 {name=l169 lab=trim5}
-C {lab_pin.sym} 0 3430 0 1 {name=l170 lab=vss}
-C {capacitor.sym} 360 3400 0 0 {name=Cwire_trim6 value="\{0.15f*wire_scale\}"}
-C {lab_pin.sym} 360 3370 0 1 {name=l171 lab=trim6}
-C {lab_pin.sym} 360 3430 0 1 {name=l172 lab=vss}
-C {capacitor.sym} 720 3400 0 0 {name=Cwire_decision value="\{0.15f*wire_scale\}"}
-C {lab_pin.sym} 720 3370 0 1 {name=l173 lab=decision}
-C {lab_pin.sym} 720 3430 0 1 {name=l174 lab=vss}
-C {capacitor.sym} 1080 3400 0 0 {name=Cwire_tail value="\{0.15f*wire_scale\}"}
-C {lab_pin.sym} 1080 3370 0 1 {name=l175 lab=tail}
-C {lab_pin.sym} 1080 3430 0 1 {name=l176 lab=vss}
-C {capacitor.sym} 0 3600 0 0 {name=Cwire_int_n value="\{0.15f*wire_scale\}"}
-C {lab_pin.sym} 0 3570 0 1 {name=l177 lab=int_n}
-C {lab_pin.sym} 0 3630 0 1 {name=l178 lab=vss}
-C {capacitor.sym} 360 3600 0 0 {name=Cwire_int_p value="\{0.15f*wire_scale\}"}
-C {lab_pin.sym} 360 3570 0 1 {name=l179 lab=int_p}
-C {lab_pin.sym} 360 3630 0 1 {name=l180 lab=vss}
-C {capacitor.sym} 720 3600 0 0 {name=Cwire_trim_v value="\{0.15f*wire_scale\}"}
-C {lab_pin.sym} 720 3570 0 1 {name=l181 lab=trim_v}
-C {lab_pin.sym} 720 3630 0 1 {name=l182 lab=vss}
-C {capacitor.sym} 1080 3600 0 0 {name=Cwire_trim_m value="\{0.15f*wire_scale\}"}
-C {lab_pin.sym} 1080 3570 0 1 {name=l183 lab=trim_m}
-C {lab_pin.sym} 1080 3630 0 1 {name=l184 lab=vss}
-C {capacitor.sym} 0 3800 0 0 {name=Cwire_out_p value="\{0.15f*wire_scale\}"}
-C {lab_pin.sym} 0 3770 0 1 {name=l185 lab=out_p}
-C {lab_pin.sym} 0 3830 0 1 {name=l186 lab=vss}
-C {capacitor.sym} 360 3800 0 0 {name=Cwire_out_n value="\{0.15f*wire_scale\}"}
-C {lab_pin.sym} 360 3770 0 1 {name=l187 lab=out_n}
-C {lab_pin.sym} 360 3830 0 1 {name=l188 lab=vss}
-C {capacitor.sym} 720 3800 0 0 {name=Cwire_set value="\{0.15f*wire_scale\}"}
-C {lab_pin.sym} 720 3770 0 1 {name=l189 lab=set}
-C {lab_pin.sym} 720 3830 0 1 {name=l190 lab=vss}
-C {capacitor.sym} 1080 3800 0 0 {name=Cwire_reset value="\{0.15f*wire_scale\}"}
-C {lab_pin.sym} 1080 3770 0 1 {name=l191 lab=reset}
-C {lab_pin.sym} 1080 3830 0 1 {name=l192 lab=vss}
-C {capacitor.sym} 0 4000 0 0 {name=Cwire_hold_m value="\{0.15f*wire_scale\}"}
-C {lab_pin.sym} 0 3970 0 1 {name=l193 lab=hold_m}
-C {lab_pin.sym} 0 4030 0 1 {name=l194 lab=vss}
-C {capacitor.sym} 360 4000 0 0 {name=Cwire_held value="\{0.15f*wire_scale\}"}
-C {lab_pin.sym} 360 3970 0 1 {name=l195 lab=held}
-C {lab_pin.sym} 360 4030 0 1 {name=l196 lab=vss}
-C {capacitor.sym} 720 4000 0 0 {name=Cwire_held_b value="\{0.15f*wire_scale\}"}
-C {lab_pin.sym} 720 3970 0 1 {name=l197 lab=held_b}
-C {lab_pin.sym} 720 4030 0 1 {name=l198 lab=vss}
-C {capacitor.sym} 1080 4000 0 0 {name=Cwire_held_m value="\{0.15f*wire_scale\}"}
-C {lab_pin.sym} 1080 3970 0 1 {name=l199 lab=held_m}
-C {lab_pin.sym} 1080 4030 0 1 {name=l200 lab=vss}
-C {capacitor.sym} 0 4200 0 0 {name=Cwire_node0 value="\{0.15f*wire_scale\}"}
-C {lab_pin.sym} 0 4170 0 1 {name=l201 lab=node0}
-C {lab_pin.sym} 0 4230 0 1 {name=l202 lab=vss}
-C {capacitor.sym} 360 4200 0 0 {name=Cwire_node1 value="\{0.15f*wire_scale\}"}
-C {lab_pin.sym} 360 4170 0 1 {name=l203 lab=node1}
-C {lab_pin.sym} 360 4230 0 1 {name=l204 lab=vss}
-C {capacitor.sym} 720 4200 0 0 {name=Cwire_node2 value="\{0.15f*wire_scale\}"}
-C {lab_pin.sym} 720 4170 0 1 {name=l205 lab=node2}
-C {lab_pin.sym} 720 4230 0 1 {name=l206 lab=vss}
-C {capacitor.sym} 1080 4200 0 0 {name=Cwire_node3 value="\{0.15f*wire_scale\}"}
-C {lab_pin.sym} 1080 4170 0 1 {name=l207 lab=node3}
-C {lab_pin.sym} 1080 4230 0 1 {name=l208 lab=vss}
-C {capacitor.sym} 0 4400 0 0 {name=Cwire_node4 value="\{0.15f*wire_scale\}"}
-C {lab_pin.sym} 0 4370 0 1 {name=l209 lab=node4}
-C {lab_pin.sym} 0 4430 0 1 {name=l210 lab=vss}
-C {capacitor.sym} 360 4400 0 0 {name=Cwire_node5 value="\{0.15f*wire_scale\}"}
-C {lab_pin.sym} 360 4370 0 1 {name=l211 lab=node5}
-C {lab_pin.sym} 360 4430 0 1 {name=l212 lab=vss}
-C {capacitor.sym} 720 4400 0 0 {name=Cwire_node6 value="\{0.15f*wire_scale\}"}
-C {lab_pin.sym} 720 4370 0 1 {name=l213 lab=node6}
-C {lab_pin.sym} 720 4430 0 1 {name=l214 lab=vss}
-C {capacitor.sym} 1080 4400 0 0 {name=Cwire_mid value="\{0.15f*wire_scale\}"}
-C {lab_pin.sym} 1080 4370 0 1 {name=l215 lab=mid}
-C {lab_pin.sym} 1080 4430 0 1 {name=l216 lab=vss}
+T {bit inverters} 0 1530 0 0 0.3 0.3 {}
+C {pfet.sym} 0 1600 0 0 {name=Nbit0_p model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 20 1570 0 1 {name=l109 lab=trim0_b}
+C {lab_pin.sym} -20 1600 0 0 {name=l110 lab=trim0}
+C {lab_pin.sym} 20 1630 0 1 {name=l111 lab=vdd}
+C {lab_pin.sym} 20 1600 0 1 {name=l112 lab=vdd}
+T {drives 100 kOhm only} 40 1630 0 0 0.2 0.2 {layer=8}
+C {nfet.sym} 360 1600 0 0 {name=Nbit0_n model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 380 1570 0 1 {name=l113 lab=trim0_b}
+C {lab_pin.sym} 340 1600 0 0 {name=l114 lab=trim0}
+C {lab_pin.sym} 380 1630 0 1 {name=l115 lab=vss}
+C {lab_pin.sym} 380 1600 0 1 {name=l116 lab=vss}
+C {pfet.sym} 720 1600 0 0 {name=Nbit1_p model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 740 1570 0 1 {name=l117 lab=trim1_b}
+C {lab_pin.sym} 700 1600 0 0 {name=l118 lab=trim1}
+C {lab_pin.sym} 740 1630 0 1 {name=l119 lab=vdd}
+C {lab_pin.sym} 740 1600 0 1 {name=l120 lab=vdd}
+C {nfet.sym} 1080 1600 0 0 {name=Nbit1_n model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 1100 1570 0 1 {name=l121 lab=trim1_b}
+C {lab_pin.sym} 1060 1600 0 0 {name=l122 lab=trim1}
+C {lab_pin.sym} 1100 1630 0 1 {name=l123 lab=vss}
+C {lab_pin.sym} 1100 1600 0 1 {name=l124 lab=vss}
+C {pfet.sym} 0 1800 0 0 {name=Nbit2_p model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 20 1770 0 1 {name=l125 lab=trim2_b}
+C {lab_pin.sym} -20 1800 0 0 {name=l126 lab=trim2}
+C {lab_pin.sym} 20 1830 0 1 {name=l127 lab=vdd}
+C {lab_pin.sym} 20 1800 0 1 {name=l128 lab=vdd}
+C {nfet.sym} 360 1800 0 0 {name=Nbit2_n model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 380 1770 0 1 {name=l129 lab=trim2_b}
+C {lab_pin.sym} 340 1800 0 0 {name=l130 lab=trim2}
+C {lab_pin.sym} 380 1830 0 1 {name=l131 lab=vss}
+C {lab_pin.sym} 380 1800 0 1 {name=l132 lab=vss}
+C {pfet.sym} 720 1800 0 0 {name=Nbit3_p model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 740 1770 0 1 {name=l133 lab=trim3_b}
+C {lab_pin.sym} 700 1800 0 0 {name=l134 lab=trim3}
+C {lab_pin.sym} 740 1830 0 1 {name=l135 lab=vdd}
+C {lab_pin.sym} 740 1800 0 1 {name=l136 lab=vdd}
+C {nfet.sym} 1080 1800 0 0 {name=Nbit3_n model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 1100 1770 0 1 {name=l137 lab=trim3_b}
+C {lab_pin.sym} 1060 1800 0 0 {name=l138 lab=trim3}
+C {lab_pin.sym} 1100 1830 0 1 {name=l139 lab=vss}
+C {lab_pin.sym} 1100 1800 0 1 {name=l140 lab=vss}
+C {pfet.sym} 0 2000 0 0 {name=Nbit4_p model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 20 1970 0 1 {name=l141 lab=trim4_b}
+C {lab_pin.sym} -20 2000 0 0 {name=l142 lab=trim4}
+C {lab_pin.sym} 20 2030 0 1 {name=l143 lab=vdd}
+C {lab_pin.sym} 20 2000 0 1 {name=l144 lab=vdd}
+C {nfet.sym} 360 2000 0 0 {name=Nbit4_n model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 380 1970 0 1 {name=l145 lab=trim4_b}
+C {lab_pin.sym} 340 2000 0 0 {name=l146 lab=trim4}
+C {lab_pin.sym} 380 2030 0 1 {name=l147 lab=vss}
+C {lab_pin.sym} 380 2000 0 1 {name=l148 lab=vss}
+C {pfet.sym} 720 2000 0 0 {name=Nbit5_p model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 740 1970 0 1 {name=l149 lab=trim5_b}
+C {lab_pin.sym} 700 2000 0 0 {name=l150 lab=trim5}
+C {lab_pin.sym} 740 2030 0 1 {name=l151 lab=vdd}
+C {lab_pin.sym} 740 2000 0 1 {name=l152 lab=vdd}
+C {nfet.sym} 1080 2000 0 0 {name=Nbit5_n model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 1100 1970 0 1 {name=l153 lab=trim5_b}
+C {lab_pin.sym} 1060 2000 0 0 {name=l154 lab=trim5}
+C {lab_pin.sym} 1100 2030 0 1 {name=l155 lab=vss}
+C {lab_pin.sym} 1100 2000 0 1 {name=l156 lab=vss}
+C {pfet.sym} 0 2200 0 0 {name=Nbit6_p model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 20 2170 0 1 {name=l157 lab=trim6_b}
+C {lab_pin.sym} -20 2200 0 0 {name=l158 lab=trim6}
+C {lab_pin.sym} 20 2230 0 1 {name=l159 lab=vdd}
+C {lab_pin.sym} 20 2200 0 1 {name=l160 lab=vdd}
+C {nfet.sym} 360 2200 0 0 {name=Nbit6_n model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 380 2170 0 1 {name=l161 lab=trim6_b}
+C {lab_pin.sym} 340 2200 0 0 {name=l162 lab=trim6}
+C {lab_pin.sym} 380 2230 0 1 {name=l163 lab=vss}
+C {lab_pin.sym} 380 2200 0 1 {name=l164 lab=vss}
+T {true ladder} 0 2330 0 0 0.3 0.3 {}
+C {resistor.sym} 0 2400 0 0 {name=Rend_t value="\{100k*res_scale\}"}
+C {lab_pin.sym} 0 2370 0 1 {name=l165 lab=true0}
+C {lab_pin.sym} 0 2430 0 1 {name=l166 lab=vss}
+T {2R of an R-2R ladder} 40 2430 0 0 0.2 0.2 {layer=8}
+C {resistor.sym} 360 2400 0 0 {name=Rbit0_t value="\{100k*res_scale\}"}
+C {lab_pin.sym} 360 2370 0 1 {name=l167 lab=trim0}
+C {lab_pin.sym} 360 2430 0 1 {name=l168 lab=true0}
+C {resistor.sym} 720 2400 0 0 {name=Rstep0_t value="\{50k*res_scale\}"}
+C {lab_pin.sym} 720 2370 0 1 {name=l169 lab=true0}
+C {lab_pin.sym} 720 2430 0 1 {name=l170 lab=true1}
+T {R of the ladder} 760 2430 0 0 0.2 0.2 {layer=8}
+C {resistor.sym} 1080 2400 0 0 {name=Rbit1_t value="\{100k*res_scale\}"}
+C {lab_pin.sym} 1080 2370 0 1 {name=l171 lab=trim1}
+C {lab_pin.sym} 1080 2430 0 1 {name=l172 lab=true1}
+C {resistor.sym} 0 2600 0 0 {name=Rstep1_t value="\{50k*res_scale\}"}
+C {lab_pin.sym} 0 2570 0 1 {name=l173 lab=true1}
+C {lab_pin.sym} 0 2630 0 1 {name=l174 lab=true2}
+C {resistor.sym} 360 2600 0 0 {name=Rbit2_t value="\{100k*res_scale\}"}
+C {lab_pin.sym} 360 2570 0 1 {name=l175 lab=trim2}
+C {lab_pin.sym} 360 2630 0 1 {name=l176 lab=true2}
+C {resistor.sym} 720 2600 0 0 {name=Rstep2_t value="\{50k*res_scale\}"}
+C {lab_pin.sym} 720 2570 0 1 {name=l177 lab=true2}
+C {lab_pin.sym} 720 2630 0 1 {name=l178 lab=true3}
+C {resistor.sym} 1080 2600 0 0 {name=Rbit3_t value="\{100k*res_scale\}"}
+C {lab_pin.sym} 1080 2570 0 1 {name=l179 lab=trim3}
+C {lab_pin.sym} 1080 2630 0 1 {name=l180 lab=true3}
+C {resistor.sym} 0 2800 0 0 {name=Rstep3_t value="\{50k*res_scale\}"}
+C {lab_pin.sym} 0 2770 0 1 {name=l181 lab=true3}
+C {lab_pin.sym} 0 2830 0 1 {name=l182 lab=true4}
+C {resistor.sym} 360 2800 0 0 {name=Rbit4_t value="\{100k*res_scale\}"}
+C {lab_pin.sym} 360 2770 0 1 {name=l183 lab=trim4}
+C {lab_pin.sym} 360 2830 0 1 {name=l184 lab=true4}
+C {resistor.sym} 720 2800 0 0 {name=Rstep4_t value="\{50k*res_scale\}"}
+C {lab_pin.sym} 720 2770 0 1 {name=l185 lab=true4}
+C {lab_pin.sym} 720 2830 0 1 {name=l186 lab=true5}
+C {resistor.sym} 1080 2800 0 0 {name=Rbit5_t value="\{100k*res_scale\}"}
+C {lab_pin.sym} 1080 2770 0 1 {name=l187 lab=trim5}
+C {lab_pin.sym} 1080 2830 0 1 {name=l188 lab=true5}
+C {resistor.sym} 0 3000 0 0 {name=Rstep5_t value="\{50k*res_scale\}"}
+C {lab_pin.sym} 0 2970 0 1 {name=l189 lab=true5}
+C {lab_pin.sym} 0 3030 0 1 {name=l190 lab=true6}
+C {resistor.sym} 360 3000 0 0 {name=Rbit6_t value="\{100k*res_scale\}"}
+C {lab_pin.sym} 360 2970 0 1 {name=l191 lab=trim6}
+C {lab_pin.sym} 360 3030 0 1 {name=l192 lab=true6}
+T {complement ladder} 0 3130 0 0 0.3 0.3 {}
+C {resistor.sym} 0 3200 0 0 {name=Rend_c value="\{100k*res_scale\}"}
+C {lab_pin.sym} 0 3170 0 1 {name=l193 lab=comp0}
+C {lab_pin.sym} 0 3230 0 1 {name=l194 lab=vdd}
+C {resistor.sym} 360 3200 0 0 {name=Rbit0_c value="\{100k*res_scale\}"}
+C {lab_pin.sym} 360 3170 0 1 {name=l195 lab=trim0_b}
+C {lab_pin.sym} 360 3230 0 1 {name=l196 lab=comp0}
+C {resistor.sym} 720 3200 0 0 {name=Rstep0_c value="\{50k*res_scale\}"}
+C {lab_pin.sym} 720 3170 0 1 {name=l197 lab=comp0}
+C {lab_pin.sym} 720 3230 0 1 {name=l198 lab=comp1}
+C {resistor.sym} 1080 3200 0 0 {name=Rbit1_c value="\{100k*res_scale\}"}
+C {lab_pin.sym} 1080 3170 0 1 {name=l199 lab=trim1_b}
+C {lab_pin.sym} 1080 3230 0 1 {name=l200 lab=comp1}
+C {resistor.sym} 0 3400 0 0 {name=Rstep1_c value="\{50k*res_scale\}"}
+C {lab_pin.sym} 0 3370 0 1 {name=l201 lab=comp1}
+C {lab_pin.sym} 0 3430 0 1 {name=l202 lab=comp2}
+C {resistor.sym} 360 3400 0 0 {name=Rbit2_c value="\{100k*res_scale\}"}
+C {lab_pin.sym} 360 3370 0 1 {name=l203 lab=trim2_b}
+C {lab_pin.sym} 360 3430 0 1 {name=l204 lab=comp2}
+C {resistor.sym} 720 3400 0 0 {name=Rstep2_c value="\{50k*res_scale\}"}
+C {lab_pin.sym} 720 3370 0 1 {name=l205 lab=comp2}
+C {lab_pin.sym} 720 3430 0 1 {name=l206 lab=comp3}
+C {resistor.sym} 1080 3400 0 0 {name=Rbit3_c value="\{100k*res_scale\}"}
+C {lab_pin.sym} 1080 3370 0 1 {name=l207 lab=trim3_b}
+C {lab_pin.sym} 1080 3430 0 1 {name=l208 lab=comp3}
+C {resistor.sym} 0 3600 0 0 {name=Rstep3_c value="\{50k*res_scale\}"}
+C {lab_pin.sym} 0 3570 0 1 {name=l209 lab=comp3}
+C {lab_pin.sym} 0 3630 0 1 {name=l210 lab=comp4}
+C {resistor.sym} 360 3600 0 0 {name=Rbit4_c value="\{100k*res_scale\}"}
+C {lab_pin.sym} 360 3570 0 1 {name=l211 lab=trim4_b}
+C {lab_pin.sym} 360 3630 0 1 {name=l212 lab=comp4}
+C {resistor.sym} 720 3600 0 0 {name=Rstep4_c value="\{50k*res_scale\}"}
+C {lab_pin.sym} 720 3570 0 1 {name=l213 lab=comp4}
+C {lab_pin.sym} 720 3630 0 1 {name=l214 lab=comp5}
+C {resistor.sym} 1080 3600 0 0 {name=Rbit5_c value="\{100k*res_scale\}"}
+C {lab_pin.sym} 1080 3570 0 1 {name=l215 lab=trim5_b}
+C {lab_pin.sym} 1080 3630 0 1 {name=l216 lab=comp5}
+C {resistor.sym} 0 3800 0 0 {name=Rstep5_c value="\{50k*res_scale\}"}
+C {lab_pin.sym} 0 3770 0 1 {name=l217 lab=comp5}
+C {lab_pin.sym} 0 3830 0 1 {name=l218 lab=comp6}
+C {resistor.sym} 360 3800 0 0 {name=Rbit6_c value="\{100k*res_scale\}"}
+C {lab_pin.sym} 360 3770 0 1 {name=l219 lab=trim6_b}
+C {lab_pin.sym} 360 3830 0 1 {name=l220 lab=comp6}
+T {gate dividers} 0 3930 0 0 0.3 0.3 {}
+C {resistor.sym} 0 4000 0 0 {name=Rscale_v value="\{96k*res_scale\}"}
+C {lab_pin.sym} 0 3970 0 1 {name=l221 lab=true6}
+C {lab_pin.sym} 0 4030 0 1 {name=l222 lab=trim_v}
+T {0.137 of the ladder swing, 1.5 mV a code} 40 4030 0 0 0.2 0.2 {layer=8}
+C {resistor.sym} 360 4000 0 0 {name=Rup_v value="\{29k*res_scale\}"}
+C {lab_pin.sym} 360 3970 0 1 {name=l223 lab=vdd}
+C {lab_pin.sym} 360 4030 0 1 {name=l224 lab=trim_v}
+T {centres the gate at 0.76 vdd with the mixer outputs} 400 4030 0 0 0.2 0.2 {layer=8}
+C {resistor.sym} 720 4000 0 0 {name=Rdown_v value="\{117k*res_scale\}"}
+C {lab_pin.sym} 720 3970 0 1 {name=l225 lab=trim_v}
+C {lab_pin.sym} 720 4030 0 1 {name=l226 lab=vss}
+C {resistor.sym} 1080 4000 0 0 {name=Rscale_m value="\{96k*res_scale\}"}
+C {lab_pin.sym} 1080 3970 0 1 {name=l227 lab=comp6}
+C {lab_pin.sym} 1080 4030 0 1 {name=l228 lab=trim_m}
+T {matches the true side} 1120 4030 0 0 0.2 0.2 {layer=8}
+C {resistor.sym} 0 4200 0 0 {name=Rup_m value="\{29k*res_scale\}"}
+C {lab_pin.sym} 0 4170 0 1 {name=l229 lab=vdd}
+C {lab_pin.sym} 0 4230 0 1 {name=l230 lab=trim_m}
+C {resistor.sym} 360 4200 0 0 {name=Rdown_m value="\{117k*res_scale\}"}
+C {lab_pin.sym} 360 4170 0 1 {name=l231 lab=trim_m}
+C {lab_pin.sym} 360 4230 0 1 {name=l232 lab=vss}
+C {capacitor.sym} 720 4200 0 0 {name=Cfilter_v value="\{50f*cap_scale\}"}
+C {lab_pin.sym} 720 4170 0 1 {name=l233 lab=trim_v}
+C {lab_pin.sym} 720 4230 0 1 {name=l234 lab=vss}
+T {holds the gate against kickback} 760 4230 0 0 0.2 0.2 {layer=8}
+C {capacitor.sym} 1080 4200 0 0 {name=Cfilter_m value="\{50f*cap_scale\}"}
+C {lab_pin.sym} 1080 4170 0 1 {name=l235 lab=trim_m}
+C {lab_pin.sym} 1080 4230 0 1 {name=l236 lab=vss}
+T {wire loads} 0 4330 0 0 0.3 0.3 {}
+C {capacitor.sym} 0 4400 0 0 {name=Cwire_clk value="\{0.15f*wire_scale\}"}
+C {lab_pin.sym} 0 4370 0 1 {name=l237 lab=clk}
+C {lab_pin.sym} 0 4430 0 1 {name=l238 lab=vss}
+C {capacitor.sym} 360 4400 0 0 {name=Cwire_in_p value="\{0.15f*wire_scale\}"}
+C {lab_pin.sym} 360 4370 0 1 {name=l239 lab=in_p}
+C {lab_pin.sym} 360 4430 0 1 {name=l240 lab=vss}
+C {capacitor.sym} 720 4400 0 0 {name=Cwire_in_n value="\{0.15f*wire_scale\}"}
+C {lab_pin.sym} 720 4370 0 1 {name=l241 lab=in_n}
+C {lab_pin.sym} 720 4430 0 1 {name=l242 lab=vss}
+C {capacitor.sym} 1080 4400 0 0 {name=Cwire_trim0 value="\{0.15f*wire_scale\}"}
+C {lab_pin.sym} 1080 4370 0 1 {name=l243 lab=trim0}
+C {lab_pin.sym} 1080 4430 0 1 {name=l244 lab=vss}
+C {capacitor.sym} 0 4600 0 0 {name=Cwire_trim1 value="\{0.15f*wire_scale\}"}
+C {lab_pin.sym} 0 4570 0 1 {name=l245 lab=trim1}
+C {lab_pin.sym} 0 4630 0 1 {name=l246 lab=vss}
+C {capacitor.sym} 360 4600 0 0 {name=Cwire_trim2 value="\{0.15f*wire_scale\}"}
+C {lab_pin.sym} 360 4570 0 1 {name=l247 lab=trim2}
+C {lab_pin.sym} 360 4630 0 1 {name=l248 lab=vss}
+C {capacitor.sym} 720 4600 0 0 {name=Cwire_trim3 value="\{0.15f*wire_scale\}"}
+C {lab_pin.sym} 720 4570 0 1 {name=l249 lab=trim3}
+C {lab_pin.sym} 720 4630 0 1 {name=l250 lab=vss}
+C {capacitor.sym} 1080 4600 0 0 {name=Cwire_trim4 value="\{0.15f*wire_scale\}"}
+C {lab_pin.sym} 1080 4570 0 1 {name=l251 lab=trim4}
+C {lab_pin.sym} 1080 4630 0 1 {name=l252 lab=vss}
+C {capacitor.sym} 0 4800 0 0 {name=Cwire_trim5 value="\{0.15f*wire_scale\}"}
+C {lab_pin.sym} 0 4770 0 1 {name=l253 lab=trim5}
+C {lab_pin.sym} 0 4830 0 1 {name=l254 lab=vss}
+C {capacitor.sym} 360 4800 0 0 {name=Cwire_trim6 value="\{0.15f*wire_scale\}"}
+C {lab_pin.sym} 360 4770 0 1 {name=l255 lab=trim6}
+C {lab_pin.sym} 360 4830 0 1 {name=l256 lab=vss}
+C {capacitor.sym} 720 4800 0 0 {name=Cwire_decision value="\{0.15f*wire_scale\}"}
+C {lab_pin.sym} 720 4770 0 1 {name=l257 lab=decision}
+C {lab_pin.sym} 720 4830 0 1 {name=l258 lab=vss}
+C {capacitor.sym} 1080 4800 0 0 {name=Cwire_tail value="\{0.15f*wire_scale\}"}
+C {lab_pin.sym} 1080 4770 0 1 {name=l259 lab=tail}
+C {lab_pin.sym} 1080 4830 0 1 {name=l260 lab=vss}
+C {capacitor.sym} 0 5000 0 0 {name=Cwire_int_n value="\{0.15f*wire_scale\}"}
+C {lab_pin.sym} 0 4970 0 1 {name=l261 lab=int_n}
+C {lab_pin.sym} 0 5030 0 1 {name=l262 lab=vss}
+C {capacitor.sym} 360 5000 0 0 {name=Cwire_int_p value="\{0.15f*wire_scale\}"}
+C {lab_pin.sym} 360 4970 0 1 {name=l263 lab=int_p}
+C {lab_pin.sym} 360 5030 0 1 {name=l264 lab=vss}
+C {capacitor.sym} 720 5000 0 0 {name=Cwire_trim_v value="\{0.15f*wire_scale\}"}
+C {lab_pin.sym} 720 4970 0 1 {name=l265 lab=trim_v}
+C {lab_pin.sym} 720 5030 0 1 {name=l266 lab=vss}
+C {capacitor.sym} 1080 5000 0 0 {name=Cwire_trim_m value="\{0.15f*wire_scale\}"}
+C {lab_pin.sym} 1080 4970 0 1 {name=l267 lab=trim_m}
+C {lab_pin.sym} 1080 5030 0 1 {name=l268 lab=vss}
+C {capacitor.sym} 0 5200 0 0 {name=Cwire_out_p value="\{0.15f*wire_scale\}"}
+C {lab_pin.sym} 0 5170 0 1 {name=l269 lab=out_p}
+C {lab_pin.sym} 0 5230 0 1 {name=l270 lab=vss}
+C {capacitor.sym} 360 5200 0 0 {name=Cwire_out_n value="\{0.15f*wire_scale\}"}
+C {lab_pin.sym} 360 5170 0 1 {name=l271 lab=out_n}
+C {lab_pin.sym} 360 5230 0 1 {name=l272 lab=vss}
+C {capacitor.sym} 720 5200 0 0 {name=Cwire_set value="\{0.15f*wire_scale\}"}
+C {lab_pin.sym} 720 5170 0 1 {name=l273 lab=set}
+C {lab_pin.sym} 720 5230 0 1 {name=l274 lab=vss}
+C {capacitor.sym} 1080 5200 0 0 {name=Cwire_reset value="\{0.15f*wire_scale\}"}
+C {lab_pin.sym} 1080 5170 0 1 {name=l275 lab=reset}
+C {lab_pin.sym} 1080 5230 0 1 {name=l276 lab=vss}
+C {capacitor.sym} 0 5400 0 0 {name=Cwire_hold_m value="\{0.15f*wire_scale\}"}
+C {lab_pin.sym} 0 5370 0 1 {name=l277 lab=hold_m}
+C {lab_pin.sym} 0 5430 0 1 {name=l278 lab=vss}
+C {capacitor.sym} 360 5400 0 0 {name=Cwire_held value="\{0.15f*wire_scale\}"}
+C {lab_pin.sym} 360 5370 0 1 {name=l279 lab=held}
+C {lab_pin.sym} 360 5430 0 1 {name=l280 lab=vss}
+C {capacitor.sym} 720 5400 0 0 {name=Cwire_held_b value="\{0.15f*wire_scale\}"}
+C {lab_pin.sym} 720 5370 0 1 {name=l281 lab=held_b}
+C {lab_pin.sym} 720 5430 0 1 {name=l282 lab=vss}
+C {capacitor.sym} 1080 5400 0 0 {name=Cwire_held_m value="\{0.15f*wire_scale\}"}
+C {lab_pin.sym} 1080 5370 0 1 {name=l283 lab=held_m}
+C {lab_pin.sym} 1080 5430 0 1 {name=l284 lab=vss}
+C {capacitor.sym} 0 5600 0 0 {name=Cwire_trim0_b value="\{0.15f*wire_scale\}"}
+C {lab_pin.sym} 0 5570 0 1 {name=l285 lab=trim0_b}
+C {lab_pin.sym} 0 5630 0 1 {name=l286 lab=vss}
+C {capacitor.sym} 360 5600 0 0 {name=Cwire_trim1_b value="\{0.15f*wire_scale\}"}
+C {lab_pin.sym} 360 5570 0 1 {name=l287 lab=trim1_b}
+C {lab_pin.sym} 360 5630 0 1 {name=l288 lab=vss}
+C {capacitor.sym} 720 5600 0 0 {name=Cwire_trim2_b value="\{0.15f*wire_scale\}"}
+C {lab_pin.sym} 720 5570 0 1 {name=l289 lab=trim2_b}
+C {lab_pin.sym} 720 5630 0 1 {name=l290 lab=vss}
+C {capacitor.sym} 1080 5600 0 0 {name=Cwire_trim3_b value="\{0.15f*wire_scale\}"}
+C {lab_pin.sym} 1080 5570 0 1 {name=l291 lab=trim3_b}
+C {lab_pin.sym} 1080 5630 0 1 {name=l292 lab=vss}
+C {capacitor.sym} 0 5800 0 0 {name=Cwire_trim4_b value="\{0.15f*wire_scale\}"}
+C {lab_pin.sym} 0 5770 0 1 {name=l293 lab=trim4_b}
+C {lab_pin.sym} 0 5830 0 1 {name=l294 lab=vss}
+C {capacitor.sym} 360 5800 0 0 {name=Cwire_trim5_b value="\{0.15f*wire_scale\}"}
+C {lab_pin.sym} 360 5770 0 1 {name=l295 lab=trim5_b}
+C {lab_pin.sym} 360 5830 0 1 {name=l296 lab=vss}
+C {capacitor.sym} 720 5800 0 0 {name=Cwire_trim6_b value="\{0.15f*wire_scale\}"}
+C {lab_pin.sym} 720 5770 0 1 {name=l297 lab=trim6_b}
+C {lab_pin.sym} 720 5830 0 1 {name=l298 lab=vss}
+C {capacitor.sym} 1080 5800 0 0 {name=Cwire_true0 value="\{0.15f*wire_scale\}"}
+C {lab_pin.sym} 1080 5770 0 1 {name=l299 lab=true0}
+C {lab_pin.sym} 1080 5830 0 1 {name=l300 lab=vss}
+C {capacitor.sym} 0 6000 0 0 {name=Cwire_true1 value="\{0.15f*wire_scale\}"}
+C {lab_pin.sym} 0 5970 0 1 {name=l301 lab=true1}
+C {lab_pin.sym} 0 6030 0 1 {name=l302 lab=vss}
+C {capacitor.sym} 360 6000 0 0 {name=Cwire_true2 value="\{0.15f*wire_scale\}"}
+C {lab_pin.sym} 360 5970 0 1 {name=l303 lab=true2}
+C {lab_pin.sym} 360 6030 0 1 {name=l304 lab=vss}
+C {capacitor.sym} 720 6000 0 0 {name=Cwire_true3 value="\{0.15f*wire_scale\}"}
+C {lab_pin.sym} 720 5970 0 1 {name=l305 lab=true3}
+C {lab_pin.sym} 720 6030 0 1 {name=l306 lab=vss}
+C {capacitor.sym} 1080 6000 0 0 {name=Cwire_true4 value="\{0.15f*wire_scale\}"}
+C {lab_pin.sym} 1080 5970 0 1 {name=l307 lab=true4}
+C {lab_pin.sym} 1080 6030 0 1 {name=l308 lab=vss}
+C {capacitor.sym} 0 6200 0 0 {name=Cwire_true5 value="\{0.15f*wire_scale\}"}
+C {lab_pin.sym} 0 6170 0 1 {name=l309 lab=true5}
+C {lab_pin.sym} 0 6230 0 1 {name=l310 lab=vss}
+C {capacitor.sym} 360 6200 0 0 {name=Cwire_true6 value="\{0.15f*wire_scale\}"}
+C {lab_pin.sym} 360 6170 0 1 {name=l311 lab=true6}
+C {lab_pin.sym} 360 6230 0 1 {name=l312 lab=vss}
+C {capacitor.sym} 720 6200 0 0 {name=Cwire_comp0 value="\{0.15f*wire_scale\}"}
+C {lab_pin.sym} 720 6170 0 1 {name=l313 lab=comp0}
+C {lab_pin.sym} 720 6230 0 1 {name=l314 lab=vss}
+C {capacitor.sym} 1080 6200 0 0 {name=Cwire_comp1 value="\{0.15f*wire_scale\}"}
+C {lab_pin.sym} 1080 6170 0 1 {name=l315 lab=comp1}
+C {lab_pin.sym} 1080 6230 0 1 {name=l316 lab=vss}
+C {capacitor.sym} 0 6400 0 0 {name=Cwire_comp2 value="\{0.15f*wire_scale\}"}
+C {lab_pin.sym} 0 6370 0 1 {name=l317 lab=comp2}
+C {lab_pin.sym} 0 6430 0 1 {name=l318 lab=vss}
+C {capacitor.sym} 360 6400 0 0 {name=Cwire_comp3 value="\{0.15f*wire_scale\}"}
+C {lab_pin.sym} 360 6370 0 1 {name=l319 lab=comp3}
+C {lab_pin.sym} 360 6430 0 1 {name=l320 lab=vss}
+C {capacitor.sym} 720 6400 0 0 {name=Cwire_comp4 value="\{0.15f*wire_scale\}"}
+C {lab_pin.sym} 720 6370 0 1 {name=l321 lab=comp4}
+C {lab_pin.sym} 720 6430 0 1 {name=l322 lab=vss}
+C {capacitor.sym} 1080 6400 0 0 {name=Cwire_comp5 value="\{0.15f*wire_scale\}"}
+C {lab_pin.sym} 1080 6370 0 1 {name=l323 lab=comp5}
+C {lab_pin.sym} 1080 6430 0 1 {name=l324 lab=vss}
+C {capacitor.sym} 0 6600 0 0 {name=Cwire_comp6 value="\{0.15f*wire_scale\}"}
+C {lab_pin.sym} 0 6570 0 1 {name=l325 lab=comp6}
+C {lab_pin.sym} 0 6630 0 1 {name=l326 lab=vss}

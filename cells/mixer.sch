@@ -12,6 +12,7 @@ C {ipin.sym} -300 90 0 0 {name=p4 lab=in1}
 C {ipin.sym} -300 120 0 0 {name=p5 lab=sel}
 C {ipin.sym} -300 150 0 0 {name=p6 lab=td}
 C {opin.sym} -300 180 0 0 {name=p7 lab=out}
+C {ipin.sym} -300 210 0 0 {name=p8 lab=bias_n}
 T {select buffers} 0 -70 0 0 0.3 0.3 {}
 C {pfet.sym} 0 0 0 0 {name=Nsel_b_p model=pmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=sel_b}
@@ -47,12 +48,12 @@ C {lab_pin.sym} 360 170 0 1 {name=l19 lab=out}
 C {lab_pin.sym} 360 230 0 1 {name=l20 lab=vss}
 T {the 10 kOhm, 75 fF source the comparator expects} 400 230 0 0 0.2 0.2 {layer=8}
 T {delayed reference} 0 330 0 0 0.3 0.3 {}
-C {nfet.sym} 0 400 0 0 {name=Ntd model=nmos_lvt l=20n nfin=2}
+C {nfet.sym} 0 400 0 0 {name=Ntd model=nmos_slvt l=20n nfin=8}
 C {lab_pin.sym} 20 370 0 1 {name=l21 lab=out}
 C {lab_pin.sym} -20 400 0 0 {name=l22 lab=td}
 C {lab_pin.sym} 20 430 0 1 {name=l23 lab=common}
 C {lab_pin.sym} 20 400 0 1 {name=l24 lab=vss}
-T {sets the current, 2.2 to 3.3 mV/ps} 40 430 0 0 0.2 0.2 {layer=8}
+T {a switch, its drop is small beside the tail's headroom} 40 430 0 0 0.2 0.2 {layer=8}
 T {leg 0} 0 530 0 0 0.3 0.3 {}
 C {nfet.sym} 0 600 0 0 {name=Nsw0 model=nmos_slvt l=20n nfin=16}
 C {lab_pin.sym} 20 570 0 1 {name=l25 lab=common}
@@ -63,7 +64,7 @@ T {static gate, wide to keep its drop small} 40 630 0 0 0.2 0.2 {layer=8}
 C {nfet.sym} 360 600 0 0 {name=Nin0 model=nmos_slvt l=20n nfin=24}
 C {lab_pin.sym} 380 570 0 1 {name=l29 lab=leg0}
 C {lab_pin.sym} 340 600 0 0 {name=l30 lab=in0}
-C {lab_pin.sym} 380 630 0 1 {name=l31 lab=vss}
+C {lab_pin.sym} 380 630 0 1 {name=l31 lab=tail}
 C {lab_pin.sym} 380 600 0 1 {name=l32 lab=vss}
 T {5 mV sigma, 0.14 ps of edge timing} 400 630 0 0 0.2 0.2 {layer=8}
 T {leg 1} 0 730 0 0 0.3 0.3 {}
@@ -76,37 +77,50 @@ T {matches Nsw0} 40 830 0 0 0.2 0.2 {layer=8}
 C {nfet.sym} 360 800 0 0 {name=Nin1 model=nmos_slvt l=20n nfin=24}
 C {lab_pin.sym} 380 770 0 1 {name=l37 lab=leg1}
 C {lab_pin.sym} 340 800 0 0 {name=l38 lab=in1}
-C {lab_pin.sym} 380 830 0 1 {name=l39 lab=vss}
+C {lab_pin.sym} 380 830 0 1 {name=l39 lab=tail}
 C {lab_pin.sym} 380 800 0 1 {name=l40 lab=vss}
 T {matches Nin0} 400 830 0 0 0.2 0.2 {layer=8}
-T {wire loads} 0 930 0 0 0.3 0.3 {}
-C {capacitor.sym} 0 1000 0 0 {name=Cwire_in0 value="\{0.15f*wire_scale\}"}
-C {lab_pin.sym} 0 970 0 1 {name=l41 lab=in0}
-C {lab_pin.sym} 0 1030 0 1 {name=l42 lab=vss}
-C {capacitor.sym} 360 1000 0 0 {name=Cwire_in1 value="\{0.15f*wire_scale\}"}
-C {lab_pin.sym} 360 970 0 1 {name=l43 lab=in1}
-C {lab_pin.sym} 360 1030 0 1 {name=l44 lab=vss}
-C {capacitor.sym} 720 1000 0 0 {name=Cwire_sel value="\{0.15f*wire_scale\}"}
-C {lab_pin.sym} 720 970 0 1 {name=l45 lab=sel}
-C {lab_pin.sym} 720 1030 0 1 {name=l46 lab=vss}
-C {capacitor.sym} 1080 1000 0 0 {name=Cwire_td value="\{0.15f*wire_scale\}"}
-C {lab_pin.sym} 1080 970 0 1 {name=l47 lab=td}
-C {lab_pin.sym} 1080 1030 0 1 {name=l48 lab=vss}
-C {capacitor.sym} 0 1200 0 0 {name=Cwire_out value="\{0.15f*wire_scale\}"}
-C {lab_pin.sym} 0 1170 0 1 {name=l49 lab=out}
-C {lab_pin.sym} 0 1230 0 1 {name=l50 lab=vss}
-C {capacitor.sym} 360 1200 0 0 {name=Cwire_sel_b value="\{0.15f*wire_scale\}"}
-C {lab_pin.sym} 360 1170 0 1 {name=l51 lab=sel_b}
-C {lab_pin.sym} 360 1230 0 1 {name=l52 lab=vss}
-C {capacitor.sym} 720 1200 0 0 {name=Cwire_sel_t value="\{0.15f*wire_scale\}"}
-C {lab_pin.sym} 720 1170 0 1 {name=l53 lab=sel_t}
-C {lab_pin.sym} 720 1230 0 1 {name=l54 lab=vss}
-C {capacitor.sym} 1080 1200 0 0 {name=Cwire_common value="\{0.15f*wire_scale\}"}
-C {lab_pin.sym} 1080 1170 0 1 {name=l55 lab=common}
-C {lab_pin.sym} 1080 1230 0 1 {name=l56 lab=vss}
-C {capacitor.sym} 0 1400 0 0 {name=Cwire_leg0 value="\{0.15f*wire_scale\}"}
-C {lab_pin.sym} 0 1370 0 1 {name=l57 lab=leg0}
-C {lab_pin.sym} 0 1430 0 1 {name=l58 lab=vss}
-C {capacitor.sym} 360 1400 0 0 {name=Cwire_leg1 value="\{0.15f*wire_scale\}"}
-C {lab_pin.sym} 360 1370 0 1 {name=l59 lab=leg1}
-C {lab_pin.sym} 360 1430 0 1 {name=l60 lab=vss}
+T {tail} 0 930 0 0 0.3 0.3 {}
+C {nfet.sym} 0 1000 0 0 {name=Ntail model=nmos_lvt l=20n nfin=48}
+C {lab_pin.sym} 20 970 0 1 {name=l41 lab=tail}
+C {lab_pin.sym} -20 1000 0 0 {name=l42 lab=bias_n}
+C {lab_pin.sym} 20 1030 0 1 {name=l43 lab=vss}
+C {lab_pin.sym} 20 1000 0 1 {name=l44 lab=vss}
+T {about 45 uA, 2.3 mV/ps at 5 GHz} 40 1030 0 0 0.2 0.2 {layer=8}
+T {wire loads} 0 1130 0 0 0.3 0.3 {}
+C {capacitor.sym} 0 1200 0 0 {name=Cwire_in0 value="\{0.15f*wire_scale\}"}
+C {lab_pin.sym} 0 1170 0 1 {name=l45 lab=in0}
+C {lab_pin.sym} 0 1230 0 1 {name=l46 lab=vss}
+C {capacitor.sym} 360 1200 0 0 {name=Cwire_in1 value="\{0.15f*wire_scale\}"}
+C {lab_pin.sym} 360 1170 0 1 {name=l47 lab=in1}
+C {lab_pin.sym} 360 1230 0 1 {name=l48 lab=vss}
+C {capacitor.sym} 720 1200 0 0 {name=Cwire_sel value="\{0.15f*wire_scale\}"}
+C {lab_pin.sym} 720 1170 0 1 {name=l49 lab=sel}
+C {lab_pin.sym} 720 1230 0 1 {name=l50 lab=vss}
+C {capacitor.sym} 1080 1200 0 0 {name=Cwire_td value="\{0.15f*wire_scale\}"}
+C {lab_pin.sym} 1080 1170 0 1 {name=l51 lab=td}
+C {lab_pin.sym} 1080 1230 0 1 {name=l52 lab=vss}
+C {capacitor.sym} 0 1400 0 0 {name=Cwire_out value="\{0.15f*wire_scale\}"}
+C {lab_pin.sym} 0 1370 0 1 {name=l53 lab=out}
+C {lab_pin.sym} 0 1430 0 1 {name=l54 lab=vss}
+C {capacitor.sym} 360 1400 0 0 {name=Cwire_bias_n value="\{0.15f*wire_scale\}"}
+C {lab_pin.sym} 360 1370 0 1 {name=l55 lab=bias_n}
+C {lab_pin.sym} 360 1430 0 1 {name=l56 lab=vss}
+C {capacitor.sym} 720 1400 0 0 {name=Cwire_sel_b value="\{0.15f*wire_scale\}"}
+C {lab_pin.sym} 720 1370 0 1 {name=l57 lab=sel_b}
+C {lab_pin.sym} 720 1430 0 1 {name=l58 lab=vss}
+C {capacitor.sym} 1080 1400 0 0 {name=Cwire_sel_t value="\{0.15f*wire_scale\}"}
+C {lab_pin.sym} 1080 1370 0 1 {name=l59 lab=sel_t}
+C {lab_pin.sym} 1080 1430 0 1 {name=l60 lab=vss}
+C {capacitor.sym} 0 1600 0 0 {name=Cwire_common value="\{0.15f*wire_scale\}"}
+C {lab_pin.sym} 0 1570 0 1 {name=l61 lab=common}
+C {lab_pin.sym} 0 1630 0 1 {name=l62 lab=vss}
+C {capacitor.sym} 360 1600 0 0 {name=Cwire_leg0 value="\{0.15f*wire_scale\}"}
+C {lab_pin.sym} 360 1570 0 1 {name=l63 lab=leg0}
+C {lab_pin.sym} 360 1630 0 1 {name=l64 lab=vss}
+C {capacitor.sym} 720 1600 0 0 {name=Cwire_tail value="\{0.15f*wire_scale\}"}
+C {lab_pin.sym} 720 1570 0 1 {name=l65 lab=tail}
+C {lab_pin.sym} 720 1630 0 1 {name=l66 lab=vss}
+C {capacitor.sym} 1080 1600 0 0 {name=Cwire_leg1 value="\{0.15f*wire_scale\}"}
+C {lab_pin.sym} 1080 1570 0 1 {name=l67 lab=leg1}
+C {lab_pin.sym} 1080 1630 0 1 {name=l68 lab=vss}

@@ -7,7 +7,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -100 -20 100 80 {}
+B 4 -100 -20 100 100 {}
 B 5 117.5 -2.5 122.5 2.5 {name=vdd dir=inout}
 B 5 117.5 17.5 122.5 22.5 {name=vss dir=inout}
 B 5 -122.5 -2.5 -117.5 2.5 {name=in0 dir=in}
@@ -15,6 +15,7 @@ B 5 -122.5 17.5 -117.5 22.5 {name=in1 dir=in}
 B 5 -122.5 37.5 -117.5 42.5 {name=sel dir=in}
 B 5 -122.5 57.5 -117.5 62.5 {name=td dir=in}
 B 5 117.5 37.5 122.5 42.5 {name=out dir=out}
+B 5 -122.5 77.5 -117.5 82.5 {name=bias_n dir=in}
 L 4 120 0 100 0 {}
 T {vdd} 95 -5 0 1 0.15 0.15 {}
 L 4 120 20 100 20 {}
@@ -29,5 +30,7 @@ L 4 -120 60 -100 60 {}
 T {td} -95 55 0 0 0.15 0.15 {}
 L 4 120 40 100 40 {}
 T {out} 95 35 0 1 0.15 0.15 {}
-T {@symname} -30 85 0 0 0.2 0.2 {}
+L 4 -120 80 -100 80 {}
+T {bias_n} -95 75 0 0 0.15 0.15 {}
+T {@symname} -30 105 0 0 0.2 0.2 {}
 T {@name} -30 -35 0 0 0.2 0.2 {}

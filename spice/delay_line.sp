@@ -39,11 +39,11 @@ xoffset4 vdd vss tap4_b offset4 offset_delay
 xoffset5 vdd vss tap5_b offset5 offset_delay
 xoffset6 vdd vss tap6_b offset6 offset_delay
 xoffset7 vdd vss tap7_b offset7 offset_delay
-xlegs1 vdd vss tap1_b tap1_b vss vss legs1 mixer
-xlegs2 vdd vss tap2_b tap2_b vss vss legs2 mixer
-xlegs3 vdd vss tap3_b tap3_b vss vss legs3 mixer
-xlegs4 vdd vss tap4_b tap4_b vss vss legs4 mixer
-xlegs5 vdd vss tap5_b tap5_b vss vss legs5 mixer
-xlegs6 vdd vss tap6_b tap6_b vss vss legs6 mixer
-xlegs7 vdd vss tap7_b tap7_b vss vss legs7 mixer
+xlegs1 vdd vss tap1_b tap1_b vss vss legs1 bias_n mixer
+xlegs2 vdd vss tap2_b tap2_b vss vss legs2 bias_n mixer
+xlegs3 vdd vss tap3_b tap3_b vss vss legs3 bias_n mixer
+xlegs4 vdd vss tap4_b tap4_b vss vss legs4 bias_n mixer
+xlegs5 vdd vss tap5_b tap5_b vss vss legs5 bias_n mixer
+xlegs6 vdd vss tap6_b tap6_b vss vss legs6 bias_n mixer
+xlegs7 vdd vss tap7_b tap7_b vss vss legs7 bias_n mixer
 .ends

@@ -18,11 +18,11 @@ xline vdd vss line_p line_n vbn vbp band0 band1 bias_n
 * detector clock
 xdivider_buffer vdd vss line_p line_n bias_n divider_clock divider_clock_b tap_buffer
 xdivider_offset vdd vss divider_clock_b divider_offset offset_delay
-xdivider_legs   vdd vss divider_clock_b divider_clock_b vss vss divider_legs mixer
+xdivider_legs   vdd vss divider_clock_b divider_clock_b vss vss divider_legs bias_n mixer
 xdivider vdd vss divider_clock det_clk divider
 
 * detector and pump
 xdetector vdd vss ref_b tap8_b autozero det_clk
-+ trim0 trim1 trim2 trim3 trim4 trim5 trim6 decision phase_detector
++ trim0 trim1 trim2 trim3 trim4 trim5 trim6 decision bias_n phase_detector
 xpump vdd vss det_clk decision pump_enable coarse vctrl_reset pump_p pump_n vctrl charge_pump
 .ends

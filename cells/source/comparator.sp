@@ -9,8 +9,8 @@ Nin_p      int_n  in_p   tail   vss nmos_slvt l=20n nfin=16 ; 6 mV sigma offset
 Nin_n      int_p  in_n   tail   vss nmos_slvt l=20n nfin=16 ; matches Nin_p
 
 * trim pair
-Ntrim_p    int_n  trim_v tail   vss nmos_slvt l=20n nfin=6  ; its ratio to the input pair sets the step
-Ntrim_n    int_p  trim_m tail   vss nmos_slvt l=20n nfin=6  ; matches Ntrim_p
+Ntrim_p    int_n  trim_v tail   vss nmos_slvt l=20n nfin=16 ; a copy of the input pair, so the step stays linear
+Ntrim_n    int_p  trim_m tail   vss nmos_slvt l=20n nfin=16 ; matches Ntrim_p
 
 * latch
 Nlatch_p   out_p  out_n  int_p  vss nmos_lvt  l=20n nfin=4  ; light on the integrating nodes
@@ -46,31 +46,63 @@ Nheld_nb   held_b held   vss    vss nmos_lvt  l=20n nfin=1
 Nout_p     decision held_b vdd  vdd pmos_lvt  l=20n nfin=4  ; drives the pump and the logic
 Nout_n     decision held_b vss  vss nmos_lvt  l=20n nfin=3
 
-* trim ladder
-* The trim bits drive the ladder straight from the logic's flops, so code 64
-* gives exactly the mid-scale reference below.
-Rbit0      trim0  node0  {100k*res_scale}                   ; 2R of an R-2R ladder
-Rend       node0  vss    {100k*res_scale}
-Rstep0     node0  node1  {50k*res_scale}                    ; R of the ladder
-Rbit1      trim1  node1  {100k*res_scale}
-Rstep1     node1  node2  {50k*res_scale}
-Rbit2      trim2  node2  {100k*res_scale}
-Rstep2     node2  node3  {50k*res_scale}
-Rbit3      trim3  node3  {100k*res_scale}
-Rstep3     node3  node4  {50k*res_scale}
-Rbit4      trim4  node4  {100k*res_scale}
-Rstep4     node4  node5  {50k*res_scale}
-Rbit5      trim5  node5  {100k*res_scale}
-Rstep5     node5  node6  {50k*res_scale}
-Rbit6      trim6  node6  {100k*res_scale}
-* ladder output, halved toward vdd
-Rscale     node6  trim_v {50k*res_scale}                    ; halves the ladder swing
-Rlift      vdd    trim_v {100k*res_scale}                   ; centres it near the mixer outputs
-* mid-scale reference with the same source resistance
-Rmid_a     vdd    mid    {100k*res_scale}
-Rmid_b     mid    vss    {100k*res_scale}
-Rmid_s     mid    trim_m {50k*res_scale}
-Rmid_l     vdd    trim_m {100k*res_scale}
+* bit inverters
+Nbit0_p    trim0_b trim0 vdd   vdd pmos_lvt  l=20n nfin=1  ; drives 100 kOhm only
+Nbit0_n    trim0_b trim0 vss   vss nmos_lvt  l=20n nfin=1
+Nbit1_p    trim1_b trim1 vdd   vdd pmos_lvt  l=20n nfin=1
+Nbit1_n    trim1_b trim1 vss   vss nmos_lvt  l=20n nfin=1
+Nbit2_p    trim2_b trim2 vdd   vdd pmos_lvt  l=20n nfin=1
+Nbit2_n    trim2_b trim2 vss   vss nmos_lvt  l=20n nfin=1
+Nbit3_p    trim3_b trim3 vdd   vdd pmos_lvt  l=20n nfin=1
+Nbit3_n    trim3_b trim3 vss   vss nmos_lvt  l=20n nfin=1
+Nbit4_p    trim4_b trim4 vdd   vdd pmos_lvt  l=20n nfin=1
+Nbit4_n    trim4_b trim4 vss   vss nmos_lvt  l=20n nfin=1
+Nbit5_p    trim5_b trim5 vdd   vdd pmos_lvt  l=20n nfin=1
+Nbit5_n    trim5_b trim5 vss   vss nmos_lvt  l=20n nfin=1
+Nbit6_p    trim6_b trim6 vdd   vdd pmos_lvt  l=20n nfin=1
+Nbit6_n    trim6_b trim6 vss   vss nmos_lvt  l=20n nfin=1
+
+* true ladder
+Rend_t     true0  vss    {100k*res_scale}                   ; 2R of an R-2R ladder
+Rbit0_t    trim0  true0  {100k*res_scale}
+Rstep0_t   true0  true1  {50k*res_scale}                    ; R of the ladder
+Rbit1_t    trim1  true1  {100k*res_scale}
+Rstep1_t   true1  true2  {50k*res_scale}
+Rbit2_t    trim2  true2  {100k*res_scale}
+Rstep2_t   true2  true3  {50k*res_scale}
+Rbit3_t    trim3  true3  {100k*res_scale}
+Rstep3_t   true3  true4  {50k*res_scale}
+Rbit4_t    trim4  true4  {100k*res_scale}
+Rstep4_t   true4  true5  {50k*res_scale}
+Rbit5_t    trim5  true5  {100k*res_scale}
+Rstep5_t   true5  true6  {50k*res_scale}
+Rbit6_t    trim6  true6  {100k*res_scale}
+
+* The termination of this ladder goes to vdd, so it reads 128 - code and the
+* two gates meet at code 64 rather than between 63 and 64.
+* complement ladder
+Rend_c     comp0  vdd    {100k*res_scale}
+Rbit0_c    trim0_b comp0  {100k*res_scale}
+Rstep0_c   comp0  comp1  {50k*res_scale}
+Rbit1_c    trim1_b comp1  {100k*res_scale}
+Rstep1_c   comp1  comp2  {50k*res_scale}
+Rbit2_c    trim2_b comp2  {100k*res_scale}
+Rstep2_c   comp2  comp3  {50k*res_scale}
+Rbit3_c    trim3_b comp3  {100k*res_scale}
+Rstep3_c   comp3  comp4  {50k*res_scale}
+Rbit4_c    trim4_b comp4  {100k*res_scale}
+Rstep4_c   comp4  comp5  {50k*res_scale}
+Rbit5_c    trim5_b comp5  {100k*res_scale}
+Rstep5_c   comp5  comp6  {50k*res_scale}
+Rbit6_c    trim6_b comp6  {100k*res_scale}
+
+* gate dividers
+Rscale_v   true6  trim_v {96k*res_scale}                    ; 0.137 of the ladder swing, 1.5 mV a code
+Rup_v      vdd    trim_v {29k*res_scale}                    ; centres the gate at 0.76 vdd with the mixer outputs
+Rdown_v    trim_v vss    {117k*res_scale}
+Rscale_m   comp6  trim_m {96k*res_scale}                    ; matches the true side
+Rup_m      vdd    trim_m {29k*res_scale}
+Rdown_m    trim_m vss    {117k*res_scale}
 Cfilter_v  trim_v vss    {50f*cap_scale}                    ; holds the gate against kickback
 Cfilter_m  trim_m vss    {50f*cap_scale}
 .ends

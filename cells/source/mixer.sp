@@ -1,8 +1,8 @@
 * ----------------------------------------------------------------------------
 * mixer    NMOS AND mixer with input select and RC filter
 * ----------------------------------------------------------------------------
-.subckt mixer vdd vss in0 in1 sel td out
-*.PININFO vdd:B vss:B in0:I in1:I sel:I td:I out:O
+.subckt mixer vdd vss in0 in1 sel td out bias_n
+*.PININFO vdd:B vss:B in0:I in1:I sel:I td:I out:O bias_n:I
 
 * Both switch gates come from identical inverters so that the conducting switch
 * is held by the same pull-up in either state; a stiff sel on one gate only
@@ -17,18 +17,19 @@ Nsel_t_n   sel_t  sel_b  vss    vss nmos_lvt  l=20n nfin=2  ; matches Nsel_b_n
 Rload      vdd    out    {10k*res_scale}                    ; R*C 0.75 ns, 0.54 to 0.99 ns over corners
 Cfilter    out    vss    {75f*cap_scale}                    ; the 10 kOhm, 75 fF source the comparator expects
 
-* Keep Ntd the narrowest device in the stack so that it sets the current. It is
-* shared by both legs, while leg mismatch survives auto-zero.
 * delayed reference
-Ntd        out    td     common vss nmos_lvt  l=20n nfin=2  ; sets the current, 2.2 to 3.3 mV/ps
+Ntd        out    td     common vss nmos_slvt l=20n nfin=8  ; a switch, its drop is small beside the tail's headroom
 
-* The inputs sit at the bottom so each window ends at a threshold referred to
-* vss; 24 fins hold the leg mismatch near 0.6 ps at 3 sigma with 12 ps edges.
 * leg 0
 Nsw0       common sel_b  leg0   vss nmos_slvt l=20n nfin=16 ; static gate, wide to keep its drop small
-Nin0       leg0   in0    vss    vss nmos_slvt l=20n nfin=24 ; 5 mV sigma, 0.14 ps of edge timing
+Nin0       leg0   in0    tail   vss nmos_slvt l=20n nfin=24 ; 5 mV sigma, 0.14 ps of edge timing
 
 * leg 1
 Nsw1       common sel_t  leg1   vss nmos_slvt l=20n nfin=16 ; matches Nsw0
-Nin1       leg1   in1    vss    vss nmos_slvt l=20n nfin=24 ; matches Nin0
+Nin1       leg1   in1    tail   vss nmos_slvt l=20n nfin=24 ; matches Nin0
+
+* The tail alone sets the window current, so the track and replica mixers
+* match in gain as well as in offset.
+* tail
+Ntail      tail   bias_n vss    vss nmos_lvt  l=20n nfin=48 ; about 45 uA, 2.3 mV/ps at 5 GHz
 .ends

@@ -10,8 +10,8 @@ charge pump and replica bias on its output and det_clk from a 200 ohm source.
 
 import argparse
 import json
-import math
 import os
+import resource
 import pathlib
 import sys
 import time
@@ -125,6 +125,25 @@ def decision_delays(table, vdd):
     return delays[delays < DETECTOR_PS / 2]
 
 
+def integration_time(table, vdd, share=0.9):
+    """Median time from each det_clk rise until the latch outputs leave vdd, in ps.
+
+    Until the mean of out_p and out_n falls below share of vdd the latch has
+    not begun to regenerate, so the input pair is still integrating.
+    """
+    clock = measure.crossings(table["time"], table["det_clk"], vdd / 2, "rise")
+    falls = measure.crossings(table["time"], (table["out_p"] + table["out_n"]) / 2, share * vdd, "fall")
+    if clock.size == 0 or falls.size == 0:
+        raise measure.MeasurementError("no clock edge or no latch activity")
+    index = numpy.searchsorted(falls, clock)
+    keep = index < falls.size
+    delays = (falls[index[keep]] - clock[keep]) * 1e12
+    delays = delays[delays < DETECTOR_PS / 2]
+    if delays.size == 0:
+        raise measure.MeasurementError("the latch never left vdd within half a cycle")
+    return float(numpy.median(delays))
+
+
 def line_fit(x, y):
     """Slope and intercept of a least-squares line."""
     x = numpy.asarray(x, dtype=float)
@@ -135,6 +154,19 @@ def line_fit(x, y):
         raise measure.MeasurementError("a line through NaN")
     slope, intercept = numpy.polyfit(x, y, 1)
     return float(slope), float(intercept)
+
+
+def trim_line(codes, thresholds):
+    """Trim step and the shift of each code against mid-scale, from a fitted line.
+
+    The threshold falls as the code rises, so the step is positive and a code
+    above mid-scale shifts the equivalent input upward.
+    """
+    slope, _ = line_fit(codes, thresholds)
+    if not slope < 0:
+        raise measure.MeasurementError(f"the threshold rises with the trim code ({slope:.3f} mV a code)")
+    step = -slope
+    return step, [step * (code - MID_CODE) for code in range(2 ** TRIM_BITS)]
 
 
 # ---------------------------------------------------------------- decks
@@ -216,21 +248,30 @@ def trim_sources(codes):
     return "".join(lines)
 
 
-def comparator_body(corner, seed):
-    """Comparator with the pump and bias on its output, flat when seeded."""
-    ports = {
-        "comparator": "vdd 0 det_clk in_p in_n trim0 trim1 trim2 trim3 trim4 trim5 trim6 decision",
-        "charge_pump": "vdd 0 det_clk decision pump_enable coarse vctrl_reset pump_p pump_n vctrl",
-        "replica_bias": "vdd 0 vctrl vbn vbp bias_n pump_p pump_n",
-    }
-    names = {"comparator": "xdut", "charge_pump": "xpump", "replica_bias": "xbias"}
-    if seed is None:
-        text = spice.cells(COMPARATOR_LEAVES, corner)
-        text += "".join(f"{names[cell]} {ports[cell]} {cell}\n" for cell in COMPARATOR_LEAVES)
-        return text
-    files = spice.netlist_files(COMPARATOR_LEAVES)
-    return "".join(netlist.flat_instance(files, cell, names[cell], ports[cell].split(), seed=seed)
-                   for cell in COMPARATOR_LEAVES)
+COMPARATOR = "xdut.xdetector.xcompare"
+
+
+def flat_parts(parts, leaves, seed):
+    """Flat netlists of (instance, nets, cell), named as in the macro.
+
+    The names match the macro's, so a seed gives every device the offset it
+    has in the loop bench.
+    """
+    files = spice.netlist_files(leaves) + spice.level_files(["phase_detector"])
+    return "".join(netlist.flat_instance(files, cell, name, nets.split(), seed=seed)
+                   for name, nets, cell in parts)
+
+
+def comparator_body(seed):
+    """Comparator with the pump and bias on its output."""
+    parts = [
+        (COMPARATOR, "vdd 0 det_clk in_p in_n trim0 trim1 trim2 trim3 trim4 trim5 trim6 decision",
+         "comparator"),
+        ("xdut.xpump", "vdd 0 det_clk decision pump_enable coarse vctrl_reset pump_p pump_n vctrl",
+         "charge_pump"),
+        ("xdut.xbias", "vdd 0 vctrl vbn vbp bias_n pump_p pump_n", "replica_bias"),
+    ]
+    return flat_parts(parts, COMPARATOR_LEAVES, seed)
 
 
 def ramp_deck(segments, corner=None, seed=None):
@@ -240,17 +281,17 @@ def ramp_deck(segments, corner=None, seed=None):
 {spice.header(corner)}
 vsupply vdd 0 pwl(0 0 50p {{vdd}})
 {detector_clock()}{ramp_sources(points, COMMON_SHARE * vdd)}{trim_sources(codes)}{logic_level('pump_enable', 1)}{logic_level('coarse', 0)}{logic_level('vctrl_reset', 0)}
-{comparator_body(corner, seed)}
+{comparator_body(seed)}
 .ic v(vctrl)={0.55 * vdd:.4f}
 .control
 tran 1p {stop_ps:.1f}p 0 {MAX_STEP_PS}p uic
-wrdata ramp.txt v(det_clk) v(in_p) v(in_n) v(decision)
+wrdata ramp.txt v(det_clk) v(in_p) v(in_n) v(decision) v({COMPARATOR}.out_p) v({COMPARATOR}.out_n)
 .endc
 .end
 """
 
 
-RAMP_COLUMNS = ["det_clk", "in_p", "in_n", "decision"]
+RAMP_COLUMNS = ["det_clk", "in_p", "in_n", "decision", "out_p", "out_n"]
 
 
 def run_ramp(folder, segments, corner=None, seed=None, name="ramp"):
@@ -266,7 +307,8 @@ def run_ramp(folder, segments, corner=None, seed=None, name="ramp"):
     for start, stop in windows:
         inside = (edges >= start * 1e-12) & (edges < stop * 1e-12)
         records.append((inputs[inside], decisions[inside]))
-    return dict(records=records, delays=decision_delays(table, vdd), seconds=seconds)
+    return dict(records=records, delays=decision_delays(table, vdd), seconds=seconds,
+                integration_ps=integration_time(table, vdd))
 
 
 # ---------------------------------------------------------------- mixer slope
@@ -290,16 +332,6 @@ r{name}_n {name}_source_n {name}_n 50
 """
 
 
-def instances(parts, leaves, corner, seed):
-    """Instance lines, or flat seeded netlists of the same instances."""
-    if seed is None:
-        return spice.cells(leaves, corner) + spice.levels(["phase_detector"]) + "".join(
-            f"{name} {nets} {cell}\n" for name, nets, cell in parts)
-    files = spice.netlist_files(leaves) + spice.level_files(["phase_detector"])
-    return "".join(netlist.flat_instance(files, cell, name, nets.split(), seed=seed)
-                   for name, nets, cell in parts)
-
-
 def slope_deck(corner=None, seed=None):
     """Two tap buffers into the detector, auto-zero first, then a skew sweep.
 
@@ -310,12 +342,12 @@ def slope_deck(corner=None, seed=None):
     start_error = -DRIFT_PS * middle_ps / PERIOD_PS
     delay_ps = start_error % PERIOD_PS
     parts = [
-        ("xbias", "vdd 0 vctrl vbn vbp bias_n pump_p pump_n", "replica_bias"),
-        ("xref_buffer", "vdd 0 ref_p ref_n bias_n ref ref_b", "tap_buffer"),
-        ("xtap_buffer", "vdd 0 tap_p tap_n bias_n tap8 tap8_b", "tap_buffer"),
-        ("xref_load", "vdd 0 ref", "tap_load"),
-        ("xtap_load", "vdd 0 tap8", "tap_load"),
-        ("xdetector", "vdd 0 ref_b tap8_b autozero det_clk trim0 trim1 trim2 trim3 trim4 trim5 "
+        ("xdut.xbias", "vdd 0 vctrl vbn vbp bias_n pump_p pump_n", "replica_bias"),
+        ("xdut.xline.xbuffer0", "vdd 0 ref_p ref_n bias_n ref ref_b", "tap_buffer"),
+        ("xdut.xline.xbuffer8", "vdd 0 tap_p tap_n bias_n tap8 tap8_b", "tap_buffer"),
+        ("xdut.xline.xref_load", "vdd 0 ref", "tap_load"),
+        ("xload8", "vdd 0 tap8", "tap_load"),
+        ("xdut.xdetector", "vdd 0 ref_b tap8_b autozero det_clk trim0 trim1 trim2 trim3 trim4 trim5 "
                       "trim6 decision bias_n", "phase_detector"),
     ]
     stop_ps = SWEEP_NS[1] * 1000 + PERIOD_PS
@@ -327,16 +359,16 @@ vcontrol vctrl_source 0 {{{VCTRL_SHARE}*vdd}}
 rcontrol vctrl_source vctrl 1k
 {clock_source('ref', PERIOD_PS)}{clock_source('tap', PERIOD_PS + DRIFT_PS, delay_ps)}{detector_clock()}{trim_levels(MID_CODE)}vautozero autozero_source 0 pwl(0 {{vdd}} {switch_ps:.1f}p {{vdd}} {switch_ps + 20:.1f}p 0)
 rautozero autozero_source autozero 1k
-{instances(parts, SLOPE_LEAVES, corner, seed)}
+{flat_parts(parts, SLOPE_LEAVES, seed)}
 .control
 tran 1p {stop_ps:.1f}p 0 1p uic
-wrdata slope.txt v(ref) v(tap8) v(xdetector.track) v(xdetector.replica)
+wrdata slope.txt v(ref) v(tap8) v(xdut.xdetector.track) v(xdut.xdetector.replica) v(ref_b) v(xdut.xdetector.td)
 .endc
 .end
 """
 
 
-SLOPE_COLUMNS = ["ref", "tap8", "track", "replica"]
+SLOPE_COLUMNS = ["ref", "tap8", "track", "replica", "ref_b", "td"]
 
 
 def edge_errors(time, reference, tap, vdd, period_s):
@@ -377,9 +409,16 @@ def slope_figures(table, vdd):
     if edges.size < 10 or numpy.ptp(errors) < SWEEP_SPAN_PS / 2:
         raise measure.MeasurementError("the sweep holds too few edges or too little skew")
     differences = period_means(time, difference, edges, period_s) * 1e3
-    slope, intercept = line_fit(errors, differences)
+    slope, _ = line_fit(errors, differences)
     centre = numpy.argmin(numpy.abs(errors))
-    return dict(slope_mv_per_ps=slope, autozero_mv=autozero_mv, balance_mv=intercept,
+
+    # offset delay on the rising and falling edges
+    delays = []
+    for edge in ("rise", "fall"):
+        starts = measure.crossings(time, table["ref_b"], vdd / 2, edge)
+        ends = measure.crossings(time, table["td"], vdd / 2, edge)
+        delays.append(float(numpy.median(measure.following(starts, ends))) * 1e12)
+    return dict(slope_mv_per_ps=slope, autozero_mv=autozero_mv, td_rise_ps=delays[0], td_fall_ps=delays[1],
                 track_v=float(period_means(time, table["track"], edges[centre:centre + 1], period_s)[0]),
                 replica_v=float(period_means(time, table["replica"], edges[centre:centre + 1], period_s)[0]),
                 error_span_ps=(float(errors.min()), float(errors.max())))
@@ -393,3 +432,206 @@ def run_slope(folder, corner=None, seed=None):
     figures = slope_figures(table, vdd)
     figures["seconds"] = time.time() - started
     return figures
+
+
+# ---------------------------------------------------------------- noise
+NOISE_DEVICES = ["ntail", "nin_p", "nin_n", "ntrim_p", "ntrim_n"]
+INTEGRATING_DROP = 0.1      # int nodes this far below vdd
+
+
+def pair_lines(seed):
+    """The comparator's tail, input and trim pairs, taken from its netlist.
+
+    Flattening names each device as in the seeded block benches, so a seed
+    gives these devices the same offsets there and here.
+    """
+    files = spice.netlist_files(["comparator"])
+    table = netlist.read_subcircuits(path.read_text() for path in files)
+    ports, _ = table["comparator"]
+    binding = {"vdd": "vdd", "vss": "0", "clk": "vdd"}
+    nets = [binding.get(port, port) for port in ports]
+    prefix = f"n{COMPARATOR}.".lower()
+    lines = [line for line in netlist.flatten(table, "comparator", COMPARATOR, nets)
+             if line.split()[0].lower().removeprefix(prefix) in NOISE_DEVICES]
+    if len(lines) != len(NOISE_DEVICES):
+        raise BenchError("the comparator's input devices were not all found")
+    if seed is not None:
+        lines = netlist.with_mismatch(lines, seed)
+    return "\n".join(lines) + "\n"
+
+
+def noise_deck(corner=None, seed=None):
+    """Input pair at its integrating bias, read through noiseless loads.
+
+    The int nodes are held by sources and their currents are read by current
+    controlled sources, which add no noise of their own.
+    """
+    vdd = spice.supply(corner)
+    return f"""* detector bench comparator noise
+{spice.header(corner)}
+vsupply vdd 0 {{vdd}}
+vin in_source 0 dc {COMMON_SHARE * vdd:.4f} ac 1
+vref ref_source 0 dc {COMMON_SHARE * vdd:.4f}
+rin_p in_source in_p {{10k*res_scale}}
+rin_n ref_source in_n {{10k*res_scale}}
+cin_p in_p 0 {{75f*cap_scale}}
+cin_n in_n 0 {{75f*cap_scale}}
+vtrim_v {COMPARATOR}.trim_v 0 {COMMON_SHARE * vdd:.4f}
+vtrim_m {COMPARATOR}.trim_m 0 {COMMON_SHARE * vdd:.4f}
+vhold_p {COMPARATOR}.int_p 0 {vdd - INTEGRATING_DROP:.4f}
+vhold_n {COMPARATOR}.int_n 0 {vdd - INTEGRATING_DROP:.4f}
+hread_p read_p 0 vhold_p 1k
+hread_n read_n 0 vhold_n 1k
+{pair_lines(seed)}
+.control
+noise v(read_n, read_p) vin dec 20 1meg 200g
+setplot noise1
+wrdata noise.txt inoise_spectrum
+.endc
+.end
+"""
+
+
+def integrated_noise(frequency, density, window_s):
+    """RMS of an input noise density seen through an integrator of window_s.
+
+    The integrator's weight is sinc squared, so its noise bandwidth is
+    1/(2 window_s).
+    """
+    frequency = numpy.asarray(frequency, dtype=float)
+    density = numpy.asarray(density, dtype=float)
+    if frequency.size < 2 or frequency.shape != density.shape:
+        raise measure.MeasurementError("noise spectrum needs matched frequencies and densities")
+    if not numpy.all(numpy.isfinite(density)) or numpy.any(density < 0):
+        raise measure.MeasurementError("noise density must be finite and positive")
+    if not window_s > 0:
+        raise measure.MeasurementError("integration window must be positive")
+    weight = numpy.sinc(frequency * window_s) ** 2
+    return float(numpy.sqrt(numpy.trapezoid(density ** 2 * weight, frequency)))
+
+
+def run_noise(folder, window_s, corner=None, seed=None):
+    spice.run(noise_deck(corner, seed), folder, "noise")
+    data = numpy.loadtxt(pathlib.Path(folder) / "noise.txt", ndmin=2)
+    if data.shape[1] != 2:
+        raise BenchError("noise.txt must hold frequency and density")
+    return integrated_noise(data[:, 0], data[:, 1], window_s) * 1e3
+
+
+# ---------------------------------------------------------------- cases
+COARSE_SPAN   = 60.0        # mV either side of zero
+COARSE_CYCLES = 30
+FINE_SPAN     = 3.0
+FINE_CYCLES   = 20
+TRIM_REACH    = 32          # codes either side of mid-scale
+TRIM_CYCLES   = 25
+STEP_RANGE    = (1.0, 2.2)  # mV a code, the window searched for the trim ramps
+
+
+def locate(folder, code, corner=None, seed=None):
+    """Threshold at one code from a coarse rising ramp."""
+    coarse = run_ramp(folder, [(code, -COARSE_SPAN, COARSE_SPAN, COARSE_CYCLES)], corner, seed)
+    return threshold(*coarse["records"][0]), coarse
+
+
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def ramp_case(folder, corner=None, seed=None, span=2.0, cycles=40):
+    """Hysteresis at mid-scale from a fine ramp up and then down."""
+    folder = pathlib.Path(folder)
+    centre, coarse = locate(folder / "coarse", MID_CODE, corner, seed)
+    fine = run_ramp(folder / "fine", [(MID_CODE, centre - span, centre + span, cycles),
+                                      (MID_CODE, centre + span, centre - span, cycles)], corner, seed)
+    loop = hysteresis(*fine["records"][0], *fine["records"][1])
+    return dict(hysteresis_mv=loop["hysteresis"], threshold_mv=loop["mean"], up_mv=loop["up"],
+                down_mv=loop["down"], resolution_mv=2 * span / cycles,
+                decision_delay_ps=float(numpy.concatenate([coarse["delays"], fine["delays"]]).max()),
+                integration_ps=fine["integration_ps"])
+
+
+def trim_case(folder, corner=None, seed=None, codes=(0, 32, 96, 127), cycles=30):
+    """Thresholds across the trim range, each searched inside STEP_RANGE of mid-scale."""
+    folder = pathlib.Path(folder)
+    centre, _ = locate(folder / "coarse", MID_CODE, corner, seed)
+    segments = []
+    for code in codes:
+        ends = [centre - (code - MID_CODE) * step for step in STEP_RANGE]
+        segments.append((code, min(ends), max(ends), cycles))
+    run = run_ramp(folder / "codes", segments, corner, seed)
+    thresholds = {MID_CODE: centre}
+    thresholds.update({code: threshold(*record) for code, record in zip(codes, run["records"])})
+    steps = {code: (centre - value) / (code - MID_CODE) for code, value in thresholds.items() if code != MID_CODE}
+    step, _ = trim_line(list(thresholds), list(thresholds.values()))
+    return dict(thresholds_mv=thresholds, steps_mv=steps, trim_step_mv=step,
+                range_low_mv=min(thresholds.values()) - centre, range_high_mv=max(thresholds.values()) - centre,
+                resolution_mv=max((b - a) / cycles for _, a, b, _ in segments))
+
+
+def characterise(folder, corner=None, seed=7):
+    """Block figures of the detector for the model fit, at one corner and seed.
+
+    A decision is 1 when slope_mv_per_ps * error + offset_mv + trim_codes_mv[code]
+    is above zero, where error is the tap 8 rising-edge error in ps (late is
+    positive). slope_mv_per_ps is (track - replica) per ps of that error, so it
+    is negative. offset_mv is track - replica in auto-zero less the comparator
+    threshold, both at trim 64. noise_mv_rms is an estimate from .noise of the
+    comparator's input and trim pairs at their integrating bias, weighted by
+    the integration window measured in the ramp.
+    """
+    folder = pathlib.Path(folder)
+    started = children_cpu()
+    centre, coarse = locate(folder / "coarse", MID_CODE, corner, seed)
+
+    # hysteresis at mid-scale, then one code group either side
+    low, high = STEP_RANGE
+    segments = [(MID_CODE, centre - FINE_SPAN, centre + FINE_SPAN, FINE_CYCLES),
+                (MID_CODE, centre + FINE_SPAN, centre - FINE_SPAN, FINE_CYCLES),
+                (MID_CODE - TRIM_REACH, centre + TRIM_REACH * low, centre + TRIM_REACH * high, TRIM_CYCLES),
+                (MID_CODE + TRIM_REACH, centre - TRIM_REACH * high, centre - TRIM_REACH * low, TRIM_CYCLES)]
+    fine = run_ramp(folder / "fine", segments, corner, seed)
+    records = fine["records"]
+    loop = hysteresis(*records[0], *records[1])
+    codes = [MID_CODE - TRIM_REACH, MID_CODE, MID_CODE + TRIM_REACH]
+    step, shifts = trim_line(codes, [threshold(*records[2]), loop["mean"], threshold(*records[3])])
+
+    slope = run_slope(folder / "slope", corner, seed)
+    noise = run_noise(folder / "noise", fine["integration_ps"] * 1e-12, corner, seed)
+    delays = numpy.concatenate([coarse["delays"], fine["delays"]])
+    return dict(slope_mv_per_ps=slope["slope_mv_per_ps"], offset_mv=slope["autozero_mv"] - loop["mean"],
+                trim_step_mv=step, trim_codes_mv=shifts, hysteresis_mv=loop["hysteresis"],
+                noise_mv_rms=noise, decision_delay_ps=float(delays.max()),
+                threshold_mv=loop["mean"], autozero_mv=slope["autozero_mv"], track_v=slope["track_v"],
+                replica_v=slope["replica_v"], integration_ps=fine["integration_ps"],
+                corner=corner or spice.corner_name(), seed=seed, cpu_seconds=children_cpu() - started)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("case", choices=["ramp", "trim", "characterise"])
+    parser.add_argument("--corner", help="design corner when run outside signoff")
+    parser.add_argument("--seed", type=int, help="mismatch seed, none by default")
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "build/detector"))
+    args = parser.parse_args(argv)
+    folder = pathlib.Path(args.folder) / args.case / (args.corner or spice.corner_name())
+    started = children_cpu()
+    if args.case == "ramp":
+        figures = ramp_case(folder, args.corner, args.seed)
+    elif args.case == "trim":
+        figures = trim_case(folder, args.corner, args.seed)
+    else:
+        figures = characterise(folder, args.corner, 7 if args.seed is None else args.seed)
+    figures["cpu_seconds"] = children_cpu() - started
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{args.case}.json").write_text(json.dumps(figures, indent=1))
+    for name, value in figures.items():
+        if isinstance(value, float):
+            print(f"{name} = {value:.4f}")
+        elif not isinstance(value, list):
+            print(f"{name} = {value}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,209 @@
+# ----------------------------------------------------------------------------
+# test_detector.py    known answers for the detector bench
+# ----------------------------------------------------------------------------
+import pathlib
+import sys
+
+import numpy
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
+
+import detector
+import measure
+
+VDD = 0.7
+
+
+def ramp(start, stop, count, flip_at, rising_decision=True):
+    """Ideal comparator record on a linear ramp, flipping at flip_at mV."""
+    inputs = numpy.linspace(start, stop, count)
+    decisions = (inputs > flip_at).astype(int)
+    return inputs, decisions if rising_decision else 1 - decisions
+
+
+# ---------------------------------------------------------------- thresholds
+def test_threshold_of_a_rising_ramp():
+    inputs, decisions = ramp(-5.0, 5.0, 101, 1.23)
+    assert detector.threshold(inputs, decisions) == pytest.approx(1.25, abs=0.051)
+
+
+def test_threshold_of_a_falling_ramp():
+    inputs, decisions = ramp(5.0, -5.0, 101, -2.07)
+    assert detector.threshold(inputs, decisions) == pytest.approx(-2.05, abs=0.051)
+
+
+def test_hysteresis_is_up_minus_down():
+    up = ramp(-10.0, 10.0, 201, 3.0)
+    down = ramp(10.0, -10.0, 201, -1.0)
+    result = detector.hysteresis(*up, *down)
+    assert result["up"] == pytest.approx(3.05, abs=0.06)
+    assert result["down"] == pytest.approx(-0.95, abs=0.06)
+    assert result["hysteresis"] == pytest.approx(4.0, abs=0.11)
+    assert result["mean"] == pytest.approx(1.05, abs=0.06)
+
+
+def test_negative_hysteresis_keeps_its_sign():
+    up = ramp(-10.0, 10.0, 201, -1.0)
+    down = ramp(10.0, -10.0, 201, 3.0)
+    assert detector.hysteresis(*up, *down)["hysteresis"] == pytest.approx(-4.0, abs=0.11)
+
+
+def test_swapped_ramps_fail():
+    up = ramp(-10.0, 10.0, 201, 3.0)
+    down = ramp(10.0, -10.0, 201, -1.0)
+    with pytest.raises(measure.MeasurementError):
+        detector.hysteresis(*down, *up)
+
+
+def test_inverted_decisions_fail():
+    inputs, decisions = ramp(-5.0, 5.0, 101, 1.0, rising_decision=False)
+    with pytest.raises(measure.MeasurementError):
+        detector.threshold(inputs, decisions)
+
+
+def test_split_ramp_at_its_top():
+    inputs = numpy.concatenate([numpy.linspace(-4, 4, 9), numpy.linspace(3, -4, 8)])
+    decisions = (inputs > 0.5).astype(int)
+    (up_inputs, _), (down_inputs, _) = detector.split_ramp(inputs, decisions)
+    assert up_inputs[-1] == down_inputs[0] == 4
+    assert up_inputs.size == 9 and down_inputs.size == 9
+
+
+@pytest.mark.parametrize("inputs, decisions", [
+    ([0.0, 1.0, numpy.nan, 3.0], [0, 0, 1, 1]),
+    ([0.0, 1.0, 2.0], [0, 1]),
+    ([0.0, 1.0, 2.0, 3.0], [0, 0, 2, 1]),
+    ([0.0, 2.0, 1.0, 3.0], [0, 0, 1, 1]),
+    ([0.0, 1.0, 2.0, 3.0], [0, 0, 0, 0]),
+    ([0.0, 1.0, 2.0, 3.0], [0, 1, 0, 1]),
+    ([], []),
+])
+def test_garbled_records_fail(inputs, decisions):
+    with pytest.raises(measure.MeasurementError):
+        detector.threshold(inputs, decisions)
+
+
+# ---------------------------------------------------------------- sampled waveforms
+def clocked_table(inputs_mv, decisions, delay_ps=60.0):
+    """det_clk, a stepped differential input and a decision that follows each edge."""
+    period = detector.DETECTOR_PS * 1e-12
+    time = numpy.arange(0, (len(inputs_mv) + 1) * period, 2e-12)
+    phase = numpy.mod(time, period)
+    clock = numpy.where((phase >= period / 2) & (phase < period), VDD, 0.0)
+    difference = numpy.zeros_like(time)
+    decision = numpy.zeros_like(time)
+    for index, (value, level) in enumerate(zip(inputs_mv, decisions)):
+        edge = index * period + period / 2
+        difference[time >= edge - period / 2] = value * 1e-3
+        decision[time >= edge + delay_ps * 1e-12] = level * VDD
+    return dict(time=time, det_clk=clock, in_p=0.5 + difference / 2, in_n=0.5 - difference / 2,
+                decision=decision)
+
+
+def test_sampled_reads_input_before_and_decision_after_each_edge():
+    inputs = [-3.0, -1.0, 1.0, 3.0, 1.0, -1.0]
+    decisions = [0, 0, 1, 1, 1, 0]
+    _, read_inputs, read_decisions = detector.sampled(clocked_table(inputs, decisions), VDD)
+    assert read_inputs[:6] == pytest.approx(inputs, abs=1e-6)
+    assert list(read_decisions[:6]) == decisions
+
+
+def test_sampled_fails_on_a_decision_read_while_moving():
+    table = clocked_table([1.0, -1.0, 1.0], [1, 0, 1])
+    table["decision"] = numpy.full_like(table["time"], VDD / 2)
+    with pytest.raises(measure.MeasurementError):
+        detector.sampled(table, VDD)
+
+
+def test_decision_delay_known_answer():
+    table = clocked_table([1.0, -1.0, 1.0, -1.0], [1, 0, 1, 0], delay_ps=75.0)
+    delays = detector.decision_delays(table, VDD)
+    assert delays == pytest.approx(75.0, abs=2.1)
+    assert delays.size == 4
+
+
+def test_decision_delay_fails_without_decision_edges():
+    table = clocked_table([1.0, 1.0, 1.0], [0, 0, 0])
+    with pytest.raises(measure.MeasurementError):
+        detector.decision_delays(table, VDD)
+
+
+def test_integration_time_from_the_latch_outputs():
+    table = clocked_table([1.0, 1.0, 1.0], [1, 1, 1])
+    period = detector.DETECTOR_PS * 1e-12
+    phase = numpy.mod(table["time"] - period / 2, period)
+    falling = numpy.clip(VDD - (phase - 40e-12) * (VDD / 20e-12), 0, VDD)
+    table["out_p"] = table["out_n"] = numpy.where(phase < period / 2, falling, VDD)
+    assert detector.integration_time(table, VDD) == pytest.approx(42.0, abs=2.1)
+    table["out_p"] = table["out_n"] = numpy.full_like(table["time"], VDD)
+    with pytest.raises(measure.MeasurementError):
+        detector.integration_time(table, VDD)
+
+
+# ---------------------------------------------------------------- slope and trim
+def test_line_fit_keeps_the_sign():
+    x = numpy.array([-6.0, -2.0, 0.0, 3.0, 5.0])
+    assert detector.line_fit(x, -2.5 * x + 1.0) == pytest.approx((-2.5, 1.0))
+    assert detector.line_fit(x, 2.5 * x) == pytest.approx((2.5, 0.0), abs=1e-12)
+    with pytest.raises(measure.MeasurementError):
+        detector.line_fit([1.0], [2.0])
+    with pytest.raises(measure.MeasurementError):
+        detector.line_fit([1.0, 1.0], [2.0, 3.0])
+
+
+def test_period_means_of_a_sine_and_an_offset():
+    time = numpy.arange(0, 2e-9, 1e-12)
+    wave = 0.3 + 0.1 * numpy.sin(2 * numpy.pi * time / 200e-12)
+    means = detector.period_means(time, wave, [100e-12, 530e-12], 200e-12)
+    assert means == pytest.approx(0.3, abs=1e-4)
+    with pytest.raises(measure.MeasurementError):
+        detector.period_means(time, wave, [1.9e-9], 200e-12)
+
+
+def test_edge_errors_sign():
+    period = detector.PERIOD_PS * 1e-12
+    time = numpy.arange(0, 20 * period, 0.5e-12)
+    reference = numpy.where(numpy.mod(time, period) < period / 2, VDD, 0.0)
+    late = numpy.where(numpy.mod(time - 3e-12, period) < period / 2, VDD, 0.0)
+    _, errors = detector.edge_errors(time, reference, late, VDD, period)
+    assert errors == pytest.approx(3.0, abs=0.6)
+    _, errors = detector.edge_errors(time, late, reference, VDD, period)
+    assert errors == pytest.approx(-3.0, abs=0.6)
+
+
+def test_trim_line_known_step_and_sign():
+    codes = [0, 32, 64, 96, 127]
+    thresholds = [1.0 - 1.5 * (code - 64) for code in codes]
+    step, shifts = detector.trim_line(codes, thresholds)
+    assert step == pytest.approx(1.5)
+    assert shifts[64] == pytest.approx(0.0)
+    assert shifts[96] == pytest.approx(48.0)
+    assert shifts[0] == pytest.approx(-96.0)
+    assert len(shifts) == 128
+
+
+def test_trim_line_fails_on_a_reversed_step():
+    codes = [32, 64, 96]
+    with pytest.raises(measure.MeasurementError):
+        detector.trim_line(codes, [-48.0, 0.0, 48.0])
+
+
+# ---------------------------------------------------------------- noise
+def test_white_noise_through_an_integrator():
+    frequency = numpy.linspace(0, 1e13, 2_000_001)
+    density = numpy.full_like(frequency, 1e-8)
+    window = 50e-12
+    expected = 1e-8 * numpy.sqrt(1 / (2 * window))
+    assert detector.integrated_noise(frequency, density, window) == pytest.approx(expected, rel=0.01)
+    longer = detector.integrated_noise(frequency, density, 2 * window)
+    assert longer == pytest.approx(expected / numpy.sqrt(2), rel=0.01)
+
+
+def test_noise_fails_on_a_garbled_spectrum():
+    with pytest.raises(measure.MeasurementError):
+        detector.integrated_noise([1.0, 2.0], [1e-9], 1e-11)
+    with pytest.raises(measure.MeasurementError):
+        detector.integrated_noise([1.0, 2.0], [1e-9, numpy.nan], 1e-11)
+    with pytest.raises(measure.MeasurementError):
+        detector.integrated_noise([1.0, 2.0], [1e-9, 1e-9], 0.0)

@@ -28,7 +28,7 @@ import spice
 DETECTOR_PS   = 3200.0      # det_clk at 312.5 MHz
 CLOCK_EDGE_PS = 20.0
 COMMON_SHARE  = 0.76        # mixer outputs near lock, in shares of vdd
-SETTLE_CYCLES = 4           # trim ladder, bias and pump before the first ramp
+SETTLE_CYCLES = 6           # trim ladder, bias and pump before the first ramp
 READ_AFTER_PS = 1500.0      # decision read just before the falling edge
 SAMPLE_AHEAD_PS = 10.0      # input read this long before the clock crosses vdd/2
 TRIM_BITS     = 7
@@ -464,18 +464,15 @@ def noise_deck(corner=None, seed=None):
     """Input pair at its integrating bias, read through noiseless loads.
 
     The int nodes are held by sources and their currents are read by current
-    controlled sources, which add no noise of their own.
+    controlled sources, which add no noise of their own. The gates are driven
+    directly, so the mixers' own filter noise is not part of this figure.
     """
     vdd = spice.supply(corner)
     return f"""* detector bench comparator noise
 {spice.header(corner)}
 vsupply vdd 0 {{vdd}}
-vin in_source 0 dc {COMMON_SHARE * vdd:.4f} ac 1
-vref ref_source 0 dc {COMMON_SHARE * vdd:.4f}
-rin_p in_source in_p {{10k*res_scale}}
-rin_n ref_source in_n {{10k*res_scale}}
-cin_p in_p 0 {{75f*cap_scale}}
-cin_n in_n 0 {{75f*cap_scale}}
+vin in_p 0 dc {COMMON_SHARE * vdd:.4f} ac 1
+vref in_n 0 dc {COMMON_SHARE * vdd:.4f}
 vtrim_v {COMPARATOR}.trim_v 0 {COMMON_SHARE * vdd:.4f}
 vtrim_m {COMPARATOR}.trim_m 0 {COMMON_SHARE * vdd:.4f}
 vhold_p {COMPARATOR}.int_p 0 {vdd - INTEGRATING_DROP:.4f}
@@ -521,8 +518,8 @@ def run_noise(folder, window_s, corner=None, seed=None):
 # ---------------------------------------------------------------- cases
 COARSE_SPAN   = 60.0        # mV either side of zero
 COARSE_CYCLES = 30
-FINE_SPAN     = 3.0
-FINE_CYCLES   = 20
+FINE_SPAN     = 4.0         # one coarse step either side
+FINE_CYCLES   = 24
 TRIM_REACH    = 32          # codes either side of mid-scale
 TRIM_CYCLES   = 25
 STEP_RANGE    = (1.0, 2.2)  # mV a code, the window searched for the trim ramps
@@ -539,7 +536,7 @@ def children_cpu():
     return usage.ru_utime + usage.ru_stime
 
 
-def ramp_case(folder, corner=None, seed=None, span=2.0, cycles=40):
+def ramp_case(folder, corner=None, seed=None, span=FINE_SPAN, cycles=50):
     """Hysteresis at mid-scale from a fine ramp up and then down."""
     folder = pathlib.Path(folder)
     centre, coarse = locate(folder / "coarse", MID_CODE, corner, seed)

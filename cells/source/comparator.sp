@@ -4,13 +4,17 @@
 .subckt comparator vdd vss clk in_p in_n trim0 trim1 trim2 trim3 trim4 trim5 trim6 decision
 *.PININFO vdd:B vss:B clk:I in_p:I in_n:I trim0:I trim1:I trim2:I trim3:I trim4:I trim5:I trim6:I decision:O
 * input pair
-Ntail      tail   clk    vss    vss nmos_lvt  l=20n nfin=4  ; slow enough to integrate for about 40 ps
+Ntail      tail   clk    vss    vss nmos_lvt  l=20n nfin=4  ; low current, so the pair integrates before the latch fires
 Nin_p      int_n  in_p   tail   vss nmos_slvt l=20n nfin=16 ; 6 mV sigma offset
 Nin_n      int_p  in_n   tail   vss nmos_slvt l=20n nfin=16 ; matches Nin_p
 
 * trim pair
 Ntrim_p    int_n  trim_v tail   vss nmos_slvt l=20n nfin=16 ; a copy of the input pair, so the step stays linear
 Ntrim_n    int_p  trim_m tail   vss nmos_slvt l=20n nfin=16 ; matches Ntrim_p
+
+* integrating capacitors
+Cint_p     int_p  vss    {10f*cap_scale}                    ; about 50 ps of integration, halves the noise
+Cint_n     int_n  vss    {10f*cap_scale}                    ; matches Cint_p
 
 * latch
 Nlatch_p   out_p  out_n  int_p  vss nmos_lvt  l=20n nfin=4  ; light on the integrating nodes

@@ -16,10 +16,14 @@ def main(argv=None):
     parser.add_argument("--save", help="file to keep the fitted parameter set in")
     args = parser.parse_args(argv)
 
-    params = fit.load(args.params) if args.params else fit.from_blocks(args.folder, args.corner)
+    if args.params:
+        params = fit.load(args.params)
+        found = figures(params, args.folder)
+    else:
+        found = bench.run(args.folder, args.corner)
+        params = found["params"]
     if args.save:
         fit.save(params, args.save)
-    found = figures(params, args.folder)
     for line in bench.lines(found):
         print(line)
     return 0

@@ -2,47 +2,132 @@
 # ----------------------------------------------------------------------------
 # line.py    band table of the delay line against vctrl
 # ----------------------------------------------------------------------------
-"""Line bench: per-band delay of the transistor delay line at both ends of vctrl.
-
-The receiver drives the line from a CML source through 50 ohm, the taps carry
-their samplers and lanes, and ref_b and tap8_b drive the phase detector. Each
-point is simulated at the period that equals the line delay, where the loop
-would lock, so every band is judged at the frequency it serves. The ends are
-those of the usable vctrl window, where both pump steps hold within 25 %.
-"""
+"""Line bench: band table at the vctrl_monitor thresholds."""
 
 import argparse
 import os
 import pathlib
+import resource
 import sys
+
+import numpy
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
 import measure
 import spice
 
+# ---------------------------------------------------------------- settings
 LEAVES = ["clock_receiver", "band_select", "delay_stage", "tap_buffer", "tap_load",
           "offset_delay", "mixer", "comparator", "replica_bias"]
 LEVELS = ["delay_line", "phase_detector"]
 BANDS = 4
-VCTRL_ENDS = (0.36, 0.82)        # usable window in shares of vdd: slow end, fast end
-STARTING_DELAY_PS = {0: (270, 145), 1: (385, 194), 2: (560, 275), 3: (675, 350)}
-CORNER_FACTOR = {"tt": 1.0, "ss": 1.35, "ff": 0.8}
-AGREEMENT = 0.03
-SETTLE_NS = 2.5
-CYCLES = 4
+
+# Shares of vdd. The thresholds are the vctrl_monitor divider (24k, 34k, 42k).
+VCTRL_WINDOW     = (0.36, 0.82)
+VCTRL_LOW_SHARE  = 0.42
+VCTRL_HIGH_SHARE = 0.76
+
+# Locked delay in ps at the low and high thresholds, from earlier line runs.
+STARTING_DELAY_PS = {
+    "tt": {0: (215, 134), 1: (291, 174), 2: (414, 246), 3: (588, 346)},
+    "ss": {0: (242, 175), 1: (340, 228), 2: (485, 321), 3: (714, 452)},
+    "ff": {0: (155, 97),  1: (211, 127), 2: (299, 179), 3: (419, 252)},
+}
+
+AGREEMENT       = 0.03
+SETTLE_NS       = 2.5
+CYCLES          = 4
+STEP_SETTLE_NS  = 1.0
+STEP_CYCLES     = 3
+LOCK_PERIOD_PS  = 200.0
+SLOW_PERIOD_PS  = 400.0
+SWING_MARGIN    = 2.5
+STEERED         = 0.9
+MONITOR_PERIOD_NS = 3.2
+MONITOR_CYCLES  = 60
+MONITOR_ERROR   = 0.015
 
 
-def deck(band, vctrl, period_ps, corner=None):
-    """One line run at a fixed vctrl and input period."""
-    vdd = spice.supply(corner)
-    stop_ps = SETTLE_NS * 1000 + CYCLES * period_ps
+# ---------------------------------------------------------------- waveform checks
+def passes_clock(time, reference, tap, vdd):
+    """True when tap toggles rail to rail once for every reference cycle."""
+    reference_rises = measure.crossings(time, reference, vdd / 2, "rise")
+    tap_rises = measure.crossings(time, tap, vdd / 2, "rise")
+    if reference_rises.size < 2:
+        raise measure.MeasurementError("the reference has fewer than two rising edges")
+    tap = numpy.asarray(tap, dtype=float)
+    full_swing = tap.max() > 0.9 * vdd and tap.min() < 0.1 * vdd
+    return bool(full_swing and abs(tap_rises.size - reference_rises.size) <= 1)
+
+
+def checked_delay(time, reference, middle, tap, vdd, period_s):
+    """Reference to tap delay, failing outside half to one and a half periods.
+
+    The tap delay alone wraps silently, so the middle tap, whose delay is half
+    of it, must agree with it to within an eighth of a period.
+    """
+    if not passes_clock(time, reference, tap, vdd):
+        raise measure.MeasurementError("the line does not pass the clock")
+    reference_rises = measure.crossings(time, reference, vdd / 2, "rise")
+    middle_rises = measure.crossings(time, middle, vdd / 2, "rise")
+    tap_rises = measure.crossings(time, tap, vdd / 2, "rise")
+    delay = measure.line_delay(reference_rises, tap_rises, period_s)
+    half = float(numpy.mean(measure.following(reference_rises, middle_rises)))
+    if abs(2 * half - delay) > period_s / 8:
+        raise measure.MeasurementError(
+            f"delay outside half to one and a half periods (tap 4 at {half * 1e12:.1f} ps, "
+            f"tap 8 read as {delay * 1e12:.1f} ps at a {period_s * 1e12:.1f} ps period)")
+    return delay
+
+
+def differential_swing(positive, negative):
+    difference = numpy.asarray(positive, dtype=float) - numpy.asarray(negative, dtype=float)
+    if difference.size < 2:
+        raise measure.MeasurementError("no samples for a swing")
+    return float(difference.max() - difference.min())
+
+
+def full_steering_voltage(differential_in, differential_out, fraction=STEERED):
+    """Smallest input at which the output reaches fraction of its full value."""
+    x = numpy.asarray(differential_in, dtype=float)
+    y = numpy.asarray(differential_out, dtype=float)
+    if x.size < 3 or x.shape != y.shape:
+        raise measure.MeasurementError("a transfer curve needs matched samples")
+    order = numpy.argsort(x)
+    x, y = x[order], y[order]
+    full = y[-1]
+    if not full > 0 or x[-1] <= 0:
+        raise measure.MeasurementError("the transfer curve does not end high")
+    above = numpy.nonzero((x > 0) & (y >= fraction * full))[0]
+    if above.size == 0 or above[0] == 0:
+        raise measure.MeasurementError("the output never reaches the steered fraction")
+    k = above[0]
+    return float(x[k - 1] + (fraction * full - y[k - 1]) * (x[k] - x[k - 1]) / (y[k] - y[k - 1]))
+
+
+def switching_level(control, output, vdd):
+    """Control level at which a held monitor output changes, mean of both directions."""
+    control = numpy.asarray(control, dtype=float)
+    state = numpy.asarray(output, dtype=float) > vdd / 2
+    if control.size < 3 or control.shape != state.shape:
+        raise measure.MeasurementError("monitor samples are missing")
+    flips = numpy.nonzero(state[1:] != state[:-1])[0]
+    if flips.size != 2:
+        raise measure.MeasurementError(f"the monitor output changed {flips.size} times, 2 expected")
+    levels = [(control[k] + control[k + 1]) / 2 for k in flips]
+    return float(numpy.mean(levels))
+
+
+# ---------------------------------------------------------------- decks
+def deck(band, control, period_ps, stop_ps, corner=None, probes="v(ref) v(tap4) v(tap8)"):
+    """One line run; control is the vctrl source value or a pwl()."""
     half = period_ps / 2
-    return f"""* line bench, band {band}, vctrl {vctrl:.3f} V, period {period_ps:.1f} ps
+    return f"""* line bench, band {band}, period {period_ps:.1f} ps
 {spice.header(corner)}{spice.cells(LEAVES, corner)}{spice.levels(LEVELS)}
 * supply and controls
 vsupply vdd 0 pwl(0 0 50p {{vdd}})
-vcontrol vctrl_source 0 {vctrl}
+vcontrol vctrl_source 0 {control}
 rcontrol vctrl_source vctrl 1k
 vband0 band0 0 {{{band & 1}*vdd}}
 vband1 band1 0 {{{band >> 1}*vdd}}
@@ -70,41 +155,87 @@ xdetector vdd 0 ref_b tap8_b 0 0 0 0 0 0 0 0 0 decision phase_detector
 
 .control
 tran 1p {stop_ps:.1f}p {SETTLE_NS}n 2p uic
-wrdata line.txt v(ref) v(tap8) i(vsupply)
+wrdata line.txt {probes}
 .endc
 .end
 """
 
 
-def line_delay(band, vctrl, period_ps, folder, corner=None):
-    """Delay from ref to tap8 and the supply current of one run."""
-    vdd = spice.supply(corner)
-    spice.run(deck(band, vctrl * vdd, period_ps, corner), folder, "line")
-    table = spice.read_columns(pathlib.Path(folder) / "line.txt", ["ref", "tap8", "current"])
-    time = table["time"]
-    reference = measure.crossings(time, table["ref"], vdd / 2, "rise")
-    tap = measure.crossings(time, table["tap8"], vdd / 2, "rise")
-    if reference.size < 3 or tap.size < 3:
-        raise measure.MeasurementError(f"band {band}: the line did not pass the clock")
-    delay = measure.line_delay(reference, tap, period_ps * 1e-12)
-    return delay * 1e12, float(-table["current"].mean()) * 1e3
+def transfer_deck(vctrl, corner=None):
+    """One stage swept through its differential input at a fixed vctrl."""
+    return f"""* stage transfer at vctrl {vctrl:.3f} V
+{spice.header(corner)}{spice.cells(["replica_bias", "delay_stage"], corner)}
+vsupply vdd 0 pwl(0 0 50p {{vdd}})
+vcontrol vctrl 0 {vctrl}
+vin_p in_p 0 pwl(0 {{vdd-0.4}} 5n {{vdd-0.4}} 105n {{vdd}})
+vin_n in_n 0 pwl(0 {{vdd}} 5n {{vdd}} 105n {{vdd-0.4}})
+xbias vdd 0 vctrl vbn vbp bias_n pump_p pump_n replica_bias
+xstage vdd 0 in_p in_n out_p out_n vbn vbp vdd vdd vdd delay_stage
+xnext vdd 0 out_p out_n next_p next_n vbn vbp vdd vdd vdd delay_stage
+
+.control
+tran 0.1n 105n 5.5n 0.5n uic
+wrdata transfer.txt v(in_p,in_n) v(out_p,out_n)
+.endc
+.end
+"""
 
 
-def locked_delay(band, vctrl, folder, corner=None, iterations=6):
-    """Line delay at the period equal to it, to within AGREEMENT.
+def monitor_deck(corner=None):
+    """vctrl ramped up and down through both thresholds under a real det_clk.
 
-    The delay grows a little with the period, so the fixed point is found by
-    the secant method on delay - period.
+    This deck starts from an operating point, since uic stalls the first
+    evaluation on the vctrl node.
     """
-    factor = CORNER_FACTOR.get(corner or spice.corner_name(), 1.0)
-    period = STARTING_DELAY_PS[band][0 if vctrl < 0.5 else 1] * factor
+    period = MONITOR_PERIOD_NS
+    ramp = MONITOR_CYCLES * period / 2
+    return f"""* vctrl_monitor thresholds
+{spice.header(corner)}{spice.cells(["vctrl_monitor"], corner)}
+vsupply vdd 0 pwl(0 0 50p {{vdd}})
+vcontrol vctrl_source 0 pwl(0 {{0.3*vdd}} {ramp:.2f}n {{0.9*vdd}} {2 * ramp:.2f}n {{0.3*vdd}})
+rcontrol vctrl_source vctrl 1k
+cpump vctrl 0 {{1.5p*cap_scale}}
+vclock clock_source 0 pulse(0 {{vdd}} {period / 2:.2f}n 20p 20p {period / 2 - 0.02:.2f}n {period:.2f}n)
+rclock clock_source det_clk 200
+xmonitor vdd 0 det_clk vctrl vctrl_high vctrl_low vctrl_monitor
+
+.control
+tran 2p {2 * ramp:.2f}n 0 2p
+wrdata monitor.txt v(det_clk) v(vctrl) v(vctrl_high) v(vctrl_low)
+.endc
+.end
+"""
+
+
+# ---------------------------------------------------------------- measurements
+def line_delay(band, share, period_ps, folder, corner=None):
+    """Delay from ref to tap8, supply current and stage 8 swing of one run."""
+    vdd = spice.supply(corner)
+    stop_ps = SETTLE_NS * 1000 + CYCLES * period_ps
+    probes = "v(ref) v(tap4) v(tap8) i(vsupply) v(xline.s8_p) v(xline.s8_n)"
+    spice.run(deck(band, f"{share * vdd:.4f}", period_ps, stop_ps, corner, probes), folder, "line")
+    table = spice.read_columns(pathlib.Path(folder) / "line.txt",
+                               ["ref", "tap4", "tap8", "current", "stage_p", "stage_n"])
+    delay = checked_delay(table["time"], table["ref"], table["tap4"], table["tap8"], vdd,
+                          period_ps * 1e-12)
+    swing = differential_swing(table["stage_p"], table["stage_n"])
+    return dict(delay_ps=delay * 1e12, current_ma=float(-table["current"].mean()) * 1e3,
+                swing_mv=swing * 1e3)
+
+
+def locked_delay(band, share, folder, corner=None, iterations=6):
+    """Line delay at the period equal to it, to within AGREEMENT (secant on delay - period)."""
+    name = corner or spice.corner_name()
+    start = STARTING_DELAY_PS.get(name, STARTING_DELAY_PS["tt"])[band]
+    period = start[0] if share < 0.6 else start[1]
     points = []
     for _ in range(iterations):
-        delay, current = line_delay(band, vctrl, period, folder, corner)
-        print(f"band {band}, vctrl {vctrl:.2f} of vdd: {delay:.2f} ps at a {period:.2f} ps period",
+        result = line_delay(band, share, period, folder, corner)
+        delay = result["delay_ps"]
+        print(f"band {band}, vctrl {share:.2f} of vdd: {delay:.2f} ps at a {period:.2f} ps period",
               file=sys.stderr, flush=True)
         if abs(delay - period) < AGREEMENT * period:
-            return delay, current
+            return result
         points.append((period, delay - period))
         if len(points) < 2 or points[-1][1] == points[-2][1]:
             period = delay
@@ -117,24 +248,128 @@ def locked_delay(band, vctrl, folder, corner=None, iterations=6):
 def band_table(folder, corner=None):
     rows = []
     for band in range(BANDS):
-        slow, _ = locked_delay(band, VCTRL_ENDS[0], folder, corner)
-        fast, current = locked_delay(band, VCTRL_ENDS[1], folder, corner)
-        rows.append(dict(band=band, dmin_ps=fast, dmax_ps=slow, fmin_ghz=1000 / slow,
-                         fmax_ghz=1000 / fast, current_ma=current))
+        slow = locked_delay(band, VCTRL_LOW_SHARE, folder, corner)
+        fast = locked_delay(band, VCTRL_HIGH_SHARE, folder, corner)
+        rows.append(dict(band=band, dmin_ps=fast["delay_ps"], dmax_ps=slow["delay_ps"],
+                         fmin_ghz=1000 / slow["delay_ps"], fmax_ghz=1000 / fast["delay_ps"],
+                         current_ma=fast["current_ma"], swing_fast_mv=fast["swing_mv"],
+                         swing_slow_mv=slow["swing_mv"]))
     return rows
 
 
+def clock_passes(band, vctrl, period_ps, folder, corner=None):
+    """True when tap 8 follows the clock at an absolute vctrl and period."""
+    vdd = spice.supply(corner)
+    stop_ps = SETTLE_NS * 1000 + CYCLES * period_ps
+    spice.run(deck(band, f"{vctrl:.4f}", period_ps, stop_ps, corner), folder, "line")
+    table = spice.read_columns(pathlib.Path(folder) / "line.txt", ["ref", "tap4", "tap8"])
+    return passes_clock(table["time"], table["ref"], table["tap8"], vdd)
+
+
+def line_curve(band, vctrl_volts, period_ps, folder, corner=None):
+    """Ref rise to tap 8 rise in ps at each vctrl, at one input period.
+
+    vctrl is stepped within one transient, STEP_SETTLE_NS for the bias and
+    then STEP_CYCLES measured periods at each value.
+    """
+    vctrl_volts = [float(v) for v in vctrl_volts]
+    if not vctrl_volts or not period_ps > 0:
+        raise measure.MeasurementError("line_curve needs vctrl values and a period")
+    vdd = spice.supply(corner)
+    hold_ps = STEP_SETTLE_NS * 1000 + STEP_CYCLES * period_ps
+    start_ps = SETTLE_NS * 1000
+    corners = [f"0 {vctrl_volts[0]:.4f}"]
+    for index, value in enumerate(vctrl_volts):
+        begin = start_ps + index * hold_ps
+        if index:
+            corners.append(f"{begin:.1f}p {vctrl_volts[index - 1]:.4f} "
+                           f"{begin + 20:.1f}p {value:.4f}")
+    control = "pwl(" + " ".join(corners) + ")"
+    stop_ps = start_ps + len(vctrl_volts) * hold_ps
+    spice.run(deck(band, control, period_ps, stop_ps, corner), folder, "curve")
+    table = spice.read_columns(pathlib.Path(folder) / "line.txt", ["ref", "tap4", "tap8"])
+    time = table["time"]
+    delays = []
+    for index in range(len(vctrl_volts)):
+        begin = (start_ps + index * hold_ps + STEP_SETTLE_NS * 1000) * 1e-12
+        end = (start_ps + (index + 1) * hold_ps) * 1e-12
+        keep = (time >= begin - period_ps * 1e-12 / 2) & (time <= end)
+        delay = checked_delay(time[keep], table["ref"][keep], table["tap4"][keep],
+                              table["tap8"][keep], vdd, period_ps * 1e-12)
+        delays.append(delay * 1e12)
+    return delays
+
+
+def full_steering(share, folder, corner=None):
+    """Differential input in volts at which a stage steers STEERED of its swing."""
+    vdd = spice.supply(corner)
+    spice.run(transfer_deck(share * vdd, corner), folder, "transfer")
+    table = spice.read_columns(pathlib.Path(folder) / "transfer.txt", ["input", "output"])
+    return full_steering_voltage(table["input"], table["output"])
+
+
+def monitor_shares(folder, corner=None):
+    """Measured switching shares of vdd of vctrl_high and vctrl_low."""
+    vdd = spice.supply(corner)
+    spice.run(monitor_deck(corner), folder, "monitor")
+    table = spice.read_columns(pathlib.Path(folder) / "monitor.txt",
+                               ["clock", "vctrl", "high", "low"])
+    time = table["time"]
+    rises = measure.crossings(time, table["clock"], vdd / 2, "rise")
+    if rises.size < MONITOR_CYCLES / 2:
+        raise measure.MeasurementError("det_clk did not run in the monitor deck")
+    # Each decision is read just before the next rising edge, where it must hold.
+    # The first is skipped because it follows the operating point, not a decision.
+    sample_times = rises[2:] - 0.05e-9
+    before = rises[1:-1]
+    control = numpy.interp(before, time, table["vctrl"])
+    high = numpy.interp(sample_times, time, table["high"])
+    low = numpy.interp(sample_times, time, table["low"])
+    return (switching_level(control, high, vdd) / vdd, switching_level(control, low, vdd) / vdd)
+
+
+# ---------------------------------------------------------------- bench
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--corner", help="design corner when run outside signoff")
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "build/line"))
     args = parser.parse_args(argv)
+    folder = pathlib.Path(args.folder)
+    vdd = spice.supply(args.corner)
 
-    rows = band_table(args.folder, args.corner)
+    # monitor thresholds
+    high, low = monitor_shares(folder / "monitor", args.corner)
+    print(f"vctrl_high at {high:.3f} of vdd, vctrl_low at {low:.3f} of vdd")
+    if abs(high - VCTRL_HIGH_SHARE) > MONITOR_ERROR or abs(low - VCTRL_LOW_SHARE) > MONITOR_ERROR:
+        raise measure.MeasurementError("vctrl_monitor thresholds are off the divider shares")
+
+    # band table
+    rows = band_table(folder / "table", args.corner)
     for row in rows:
         print(f"band {row['band']}: D {row['dmin_ps']:.1f} to {row['dmax_ps']:.1f} ps, "
-              f"{row['fmin_ghz']:.3f} to {row['fmax_ghz']:.3f} GHz")
+              f"{row['fmin_ghz']:.3f} to {row['fmax_ghz']:.3f} GHz, "
+              f"span {100 * (row['dmax_ps'] / row['dmin_ps'] - 1):.1f} %, "
+              f"stage 8 swing {row['swing_fast_mv']:.0f} and {row['swing_slow_mv']:.0f} mV pp")
+
+    # swing against full steering
+    steering = full_steering(VCTRL_HIGH_SHARE, folder / "transfer", args.corner)
+    swing = min(rows[0]["swing_fast_mv"], rows[0]["swing_slow_mv"]) / 1e3
+    print(f"full steering {1e3 * steering:.0f} mV, band 0 stage 8 swing "
+          f"{swing / steering:.2f} times it ({SWING_MARGIN} needed)")
+
+    # clock passing where the search can take vctrl
+    for band, vctrl, period in ((0, VCTRL_LOW_SHARE * vdd, LOCK_PERIOD_PS),
+                                (0, 0.0, SLOW_PERIOD_PS)):
+        passed = clock_passes(band, vctrl, period, folder / "passing", args.corner)
+        print(f"band {band} at vctrl {vctrl:.3f} V and {period:.0f} ps: "
+              f"{'passes' if passed else 'does not pass'} the clock")
+        if not passed:
+            raise measure.MeasurementError("the line stops the clock where the search can go")
+
+    # figures
     ranges = [(row["fmin_ghz"], row["fmax_ghz"]) for row in rows]
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"ngspice CPU {usage.ru_utime + usage.ru_stime:.0f} s")
     print(f"fmin_ghz = {min(r[0] for r in ranges):.4f}")
     print(f"fmax_ghz = {max(r[1] for r in ranges):.4f}")
     print(f"overlap_pct = {measure.band_overlap(ranges):.2f}")

@@ -7,13 +7,14 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -100 -20 100 80 {}
+B 4 -100 -20 100 100 {}
 B 5 117.5 -2.5 122.5 2.5 {name=vdd dir=inout}
 B 5 117.5 17.5 122.5 22.5 {name=vss dir=inout}
 B 5 -122.5 -2.5 -117.5 2.5 {name=band0 dir=in}
 B 5 -122.5 17.5 -117.5 22.5 {name=band1 dir=in}
-B 5 117.5 37.5 122.5 42.5 {name=band0_b dir=out}
-B 5 117.5 57.5 122.5 62.5 {name=band1_b dir=out}
+B 5 117.5 37.5 122.5 42.5 {name=step1_b dir=out}
+B 5 117.5 57.5 122.5 62.5 {name=step2_b dir=out}
+B 5 117.5 77.5 122.5 82.5 {name=step3_b dir=out}
 L 4 120 0 100 0 {}
 T {vdd} 95 -5 0 1 0.15 0.15 {}
 L 4 120 20 100 20 {}
@@ -23,8 +24,10 @@ T {band0} -95 -5 0 0 0.15 0.15 {}
 L 4 -120 20 -100 20 {}
 T {band1} -95 15 0 0 0.15 0.15 {}
 L 4 120 40 100 40 {}
-T {band0_b} 95 35 0 1 0.15 0.15 {}
+T {step1_b} 95 35 0 1 0.15 0.15 {}
 L 4 120 60 100 60 {}
-T {band1_b} 95 55 0 1 0.15 0.15 {}
-T {@symname} -30 85 0 0 0.2 0.2 {}
+T {step2_b} 95 55 0 1 0.15 0.15 {}
+L 4 120 80 100 80 {}
+T {step3_b} 95 75 0 1 0.15 0.15 {}
+T {@symname} -30 105 0 0 0.2 0.2 {}
 T {@name} -30 -35 0 0 0.2 0.2 {}

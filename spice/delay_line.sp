@@ -5,17 +5,17 @@
 + ref ref_b tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap8_b
 
 * stages
-xselect vdd vss band0 band1 band0_b band1_b band_select
-xstage0 vdd vss in_p  in_n  s0_p s0_n vbn vbp band0_b band1_b delay_stage
-xstage1 vdd vss s0_p  s0_n  s1_p s1_n vbn vbp band0_b band1_b delay_stage
-xstage2 vdd vss s1_p  s1_n  s2_p s2_n vbn vbp band0_b band1_b delay_stage
-xstage3 vdd vss s2_p  s2_n  s3_p s3_n vbn vbp band0_b band1_b delay_stage
-xstage4 vdd vss s3_p  s3_n  s4_p s4_n vbn vbp band0_b band1_b delay_stage
-xstage5 vdd vss s4_p  s4_n  s5_p s5_n vbn vbp band0_b band1_b delay_stage
-xstage6 vdd vss s5_p  s5_n  s6_p s6_n vbn vbp band0_b band1_b delay_stage
-xstage7 vdd vss s6_p  s6_n  s7_p s7_n vbn vbp band0_b band1_b delay_stage
-xstage8 vdd vss s7_p  s7_n  s8_p s8_n vbn vbp band0_b band1_b delay_stage
-xdummy  vdd vss s8_p  s8_n  s9_p s9_n vbn vbp band0_b band1_b delay_stage
+xselect vdd vss band0 band1 step1_b step2_b step3_b band_select
+xstage0 vdd vss in_p  in_n  s0_p s0_n vbn vbp step1_b step2_b step3_b delay_stage
+xstage1 vdd vss s0_p  s0_n  s1_p s1_n vbn vbp step1_b step2_b step3_b delay_stage
+xstage2 vdd vss s1_p  s1_n  s2_p s2_n vbn vbp step1_b step2_b step3_b delay_stage
+xstage3 vdd vss s2_p  s2_n  s3_p s3_n vbn vbp step1_b step2_b step3_b delay_stage
+xstage4 vdd vss s3_p  s3_n  s4_p s4_n vbn vbp step1_b step2_b step3_b delay_stage
+xstage5 vdd vss s4_p  s4_n  s5_p s5_n vbn vbp step1_b step2_b step3_b delay_stage
+xstage6 vdd vss s5_p  s5_n  s6_p s6_n vbn vbp step1_b step2_b step3_b delay_stage
+xstage7 vdd vss s6_p  s6_n  s7_p s7_n vbn vbp step1_b step2_b step3_b delay_stage
+xstage8 vdd vss s7_p  s7_n  s8_p s8_n vbn vbp step1_b step2_b step3_b delay_stage
+xdummy  vdd vss s8_p  s8_n  s9_p s9_n vbn vbp step1_b step2_b step3_b delay_stage
 
 * buffers
 xbuffer0 vdd vss s0_p s0_n bias_n ref  ref_b  tap_buffer

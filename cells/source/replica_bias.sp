@@ -4,39 +4,51 @@
 .subckt replica_bias vdd vss vctrl vbn vbp bias_n pump_p pump_n
 *.PININFO vdd:B vss:B vctrl:I vbn:O vbp:O bias_n:O pump_p:O pump_n:O
 * reference current
-Rref       vdd    bias_n {40k*res_scale}                    ; about 10 uA at tt
-Nref       bias_n bias_n vss    vss nmos_lvt  l=20n nfin=20 ; 0.5 uA a fin
+Rref           vdd    bias_n {40k*res_scale}                    ; about 10 uA at tt
+Nref           bias_n bias_n vss    vss nmos_lvt  l=20n nfin=20 ; 0.5 uA a fin
+
 * swing reference
-Rtop       vdd    vmid   {25k*res_scale}                    ; vmid = vdd - 0.25 V
-Rbottom    vmid   vss    {45k*res_scale}                    ; same ratio at every corner
+Rtop           vdd    vmid   {21k*res_scale}                    ; swing of 0.3 vdd keeps the loads in triode at ss
+Rbottom        vmid   vss    {49k*res_scale}                    ; same ratio at every corner
+
+* tuning centre
+Rcentre_top    vdd    center {29k*res_scale}                    ; 0.59 vdd, middle of the vctrl window
+Rcentre_bottom center vss    {41k*res_scale}
+
 * tuning pair
-Nfix       sum    bias_n vss    vss nmos_lvt  l=20n nfin=20 ; band minimum current
-Nsteer     steer  bias_n vss    vss nmos_lvt  l=20n nfin=32 ; 1.6 x Nfix keeps Dmax under 2 Dmin
-Ntune_a    sum    vctrl  src_a  vss nmos_slvt l=20n nfin=4
-Ntune_b    vdd    vmid   src_b  vss nmos_slvt l=20n nfin=4
-Rdeg_a     src_a  steer  {5k*res_scale}                     ; widens the tuning window to about 0.4 V
-Rdeg_b     src_b  steer  {5k*res_scale}                     ; matches Rdeg_a
-Nsum_load  sum    sum    vdd    vdd pmos_lvt  l=20n nfin=16
+Nfix           sum    bias_n vss    vss nmos_lvt  l=20n nfin=16 ; band minimum current
+Nsteer         steer  bias_n vss    vss nmos_lvt  l=20n nfin=48 ; 3 x Nfix sets the band span
+Ntune_a        sum    vctrl  src_a  vss nmos_slvt l=20n nfin=8  ; wide for a low Vgs, keeps steer above 0.1 V
+Ntune_b        vdd    center src_b  vss nmos_slvt l=20n nfin=8  ; matches Ntune_a
+Rdeg_a         src_a  steer  {5k*res_scale}                     ; spreads the steering over the window
+Rdeg_b         src_b  steer  {5k*res_scale}                     ; matches Rdeg_a
+Nsum_load      sum    sum    vdd    vdd pmos_slvt l=20n nfin=16 ; slvt holds sum near 0.46 V, Ntune_a stays saturated
+
 * tail bias
-Nmirror    tail_d sum    vdd    vdd pmos_lvt  l=20n nfin=16 ; copies the summed current
-Nbias      tail_d tail_d vss    vss nmos_lvt  l=20n nfin=14
-Rtie       tail_d vbn    {1k*res_scale}                     ; filters the tail gates
+Nmirror        tail_d sum    vdd    vdd pmos_slvt l=20n nfin=16 ; copies the summed current
+Nbias          tail_d tail_d vss    vss nmos_lvt  l=20n nfin=14 ; stage tails are 3.9 times this
+Rtie           tail_d vbn    {1k*res_scale}                     ; filters the tail gates
+
 * swing replica, half a stage
-Nrep_tail  rep_t  vbn    vss    vss nmos_lvt  l=20n nfin=18
-Nrep_in    rep_o  vdd    rep_t  vss nmos_slvt l=20n nfin=12
-Nrep_xtail rep_x  vbn    vss    vss nmos_lvt  l=20n nfin=9
-Nrep_x     rep_o  vdd    rep_x  vss nmos_slvt l=20n nfin=6
-Nrep_load  rep_o  vbp    vdd    vdd pmos_slvt l=20n nfin=6 
+Nrep_tail      rep_t  vbn    vss    vss nmos_lvt  l=20n nfin=18 ; half of Ntail
+Nrep_in        rep_o  vdd    rep_t  vss nmos_slvt l=20n nfin=12 ; half of Nin_p
+Nrep_xtail     rep_x  vbn    vss    vss nmos_lvt  l=20n nfin=9  ; half of Naux
+Nrep_x         rep_o  vdd    rep_x  vss nmos_slvt l=20n nfin=6  ; half of Nx_p
+Nrep_load      rep_o  vbp    vdd    vdd pmos_slvt l=20n nfin=6  ; half of Nload_p
+
+* The amplifier inputs are rvt so that amp_t sits near 0.14 V. With slvt inputs
+* vbp could not fall below 0.28 V and the swing grew at the fast end at ss.
 * swing amplifier
-Namp_tail  amp_t  bias_n vss    vss nmos_lvt  l=20n nfin=10 ; 10 uA
-Namp_a     amp_d  rep_o  amp_t  vss nmos_slvt l=20n nfin=4
-Namp_b     vbp    vmid   amp_t  vss nmos_slvt l=20n nfin=4
-Namp_load  amp_d  amp_d  vdd    vdd pmos_lvt  l=20n nfin=4
-Namp_out   vbp    amp_d  vdd    vdd pmos_lvt  l=20n nfin=4
-Ccomp      vbp    vss    {50f*cap_scale}                    ; dominant pole of the swing loop
+Namp_tail      amp_t  bias_n vss    vss nmos_lvt  l=20n nfin=10 ; 5 uA
+Namp_a         amp_d  rep_o  amp_t  vss nmos_rvt  l=20n nfin=4
+Namp_b         vbp    vmid   amp_t  vss nmos_rvt  l=20n nfin=4  ; matches Namp_a
+Namp_load      amp_d  amp_d  vdd    vdd pmos_lvt  l=20n nfin=4
+Namp_out       vbp    amp_d  vdd    vdd pmos_lvt  l=20n nfin=4  ; matches Namp_load
+Ccomp          vbp    vss    {50f*cap_scale}                    ; dominant pole of the swing loop
+
 * pump bias
-Npump_sink pump_p bias_n vss    vss nmos_lvt  l=20n nfin=5  ; 5 uA
-Npump_p    pump_p pump_p vdd    vdd pmos_lvt  l=20n nfin=4  ; 1.25 uA a fin
-Npump_copy pump_n pump_p vdd    vdd pmos_lvt  l=20n nfin=4
-Npump_n    pump_n pump_n vss    vss nmos_lvt  l=20n nfin=4  ; 1.25 uA a fin
+Npump_sink     pump_p bias_n vss    vss nmos_lvt  l=20n nfin=5  ; 2.5 uA
+Npump_p        pump_p pump_p vdd    vdd pmos_lvt  l=20n nfin=4
+Npump_copy     pump_n pump_p vdd    vdd pmos_lvt  l=20n nfin=4  ; matches Npump_p
+Npump_n        pump_n pump_n vss    vss nmos_lvt  l=20n nfin=4
 .ends

@@ -1,0 +1,130 @@
+# ----------------------------------------------------------------------------
+# test_line.py    known answers for the line bench checks
+# ----------------------------------------------------------------------------
+import pathlib
+import re
+import sys
+
+import numpy
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import line
+import measure
+
+PERIOD = 200e-12
+VDD = 0.7
+
+
+def square(time, period, delay=0.0, edge=5e-12, high=VDD):
+    phase = numpy.mod(time - delay, period)
+    rise = numpy.clip(phase / edge, 0, 1)
+    fall = numpy.clip((phase - period / 2) / edge, 0, 1)
+    return high * (rise - fall)
+
+
+@pytest.fixture
+def time():
+    return numpy.arange(0, 20 * PERIOD, 0.25e-12)
+
+
+# ---------------------------------------------------------------- line delay
+@pytest.mark.parametrize("delay", [0.6 * PERIOD, 1.0 * PERIOD, 1.4 * PERIOD])
+def test_checked_delay_reads_delays_inside_the_window(time, delay):
+    reference = square(time, PERIOD)
+    middle = square(time, PERIOD, delay / 2)
+    tap = square(time, PERIOD, delay)
+    assert line.checked_delay(time, reference, middle, tap, VDD, PERIOD) == pytest.approx(
+        delay, abs=0.05e-12)
+
+
+@pytest.mark.parametrize("delay", [0.4 * PERIOD, 1.7 * PERIOD])
+def test_checked_delay_fails_outside_the_window(time, delay):
+    reference = square(time, PERIOD)
+    middle = square(time, PERIOD, delay / 2)
+    tap = square(time, PERIOD, delay)
+    with pytest.raises(measure.MeasurementError):
+        line.checked_delay(time, reference, middle, tap, VDD, PERIOD)
+
+
+def test_checked_delay_catches_swapped_middle_and_tap(time):
+    reference = square(time, PERIOD)
+    with pytest.raises(measure.MeasurementError):
+        line.checked_delay(time, reference, square(time, PERIOD, 1.2 * PERIOD),
+                           square(time, PERIOD, 0.6 * PERIOD), VDD, PERIOD)
+
+
+def test_stopped_or_small_tap_does_not_pass_the_clock(time):
+    reference = square(time, PERIOD)
+    assert line.passes_clock(time, reference, square(time, PERIOD, 50e-12), VDD)
+    assert not line.passes_clock(time, reference, numpy.zeros_like(time), VDD)
+    assert not line.passes_clock(time, reference, 0.3 + 0.1 * square(time, PERIOD), VDD)
+    assert not line.passes_clock(time, reference, square(time, 2 * PERIOD), VDD)
+    with pytest.raises(measure.MeasurementError):
+        line.checked_delay(time, reference, reference, numpy.zeros_like(time), VDD, PERIOD)
+
+
+def test_missing_reference_fails(time):
+    with pytest.raises(measure.MeasurementError):
+        line.passes_clock(time, numpy.zeros_like(time), square(time, PERIOD), VDD)
+    with pytest.raises(measure.MeasurementError):
+        line.passes_clock(time, numpy.full_like(time, numpy.nan), square(time, PERIOD), VDD)
+
+
+# ---------------------------------------------------------------- swing and steering
+def test_differential_swing_is_peak_to_peak():
+    phase = numpy.linspace(0, 4 * numpy.pi, 400)
+    positive = 0.55 + 0.1 * numpy.sin(phase)
+    negative = 0.55 - 0.1 * numpy.sin(phase)
+    assert line.differential_swing(positive, negative) == pytest.approx(0.4, rel=1e-3)
+    with pytest.raises(measure.MeasurementError):
+        line.differential_swing([], [])
+
+
+def test_full_steering_of_a_tanh_pair():
+    x = numpy.linspace(-0.4, 0.4, 801)
+    y = 0.25 * numpy.tanh(x / 0.05)
+    expected = 0.05 * numpy.arctanh(0.9)
+    assert line.full_steering_voltage(x, y) == pytest.approx(expected, rel=0.01)
+    assert line.full_steering_voltage(x[::-1], y[::-1]) == pytest.approx(expected, rel=0.01)
+    assert line.full_steering_voltage(x, 0.25 * numpy.tanh(x / 0.1)) == pytest.approx(
+        2 * expected, rel=0.01)
+
+
+def test_full_steering_fails_on_an_inverted_or_short_curve():
+    x = numpy.linspace(-0.4, 0.4, 81)
+    with pytest.raises(measure.MeasurementError):
+        line.full_steering_voltage(x, -numpy.tanh(x / 0.05))
+    with pytest.raises(measure.MeasurementError):
+        line.full_steering_voltage(x[:2], x[:2])
+
+
+# ---------------------------------------------------------------- monitor
+def test_switching_level_is_the_mean_of_both_directions():
+    control = numpy.concatenate([numpy.linspace(0.2, 0.6, 41), numpy.linspace(0.6, 0.2, 41)])
+    output = numpy.where(control > 0.5, VDD, 0.0)
+    output[41:] = numpy.where(control[41:] > 0.4, VDD, 0.0)
+    assert line.switching_level(control, output, VDD) == pytest.approx(0.45, abs=0.011)
+
+
+def test_switching_level_fails_on_a_stuck_or_chattering_output():
+    control = numpy.linspace(0.2, 0.6, 41)
+    with pytest.raises(measure.MeasurementError):
+        line.switching_level(control, numpy.zeros_like(control), VDD)
+    chatter = numpy.where(numpy.arange(41) % 2, VDD, 0.0)
+    with pytest.raises(measure.MeasurementError):
+        line.switching_level(control, chatter, VDD)
+
+
+def test_exported_shares_equal_the_monitor_divider():
+    text = (ROOT / "cells" / "source" / "vctrl_monitor.sp").read_text()
+    values = {name: float(value) for name, value in
+              re.findall(r"^(Rtop|Rmiddle|Rbottom)\s+\S+\s+\S+\s+\{([\d.]+)k", text, re.MULTILINE)}
+    total = sum(values.values())
+    assert len(values) == 3
+    assert line.VCTRL_LOW_SHARE == pytest.approx(values["Rbottom"] / total, abs=1e-9)
+    assert line.VCTRL_HIGH_SHARE == pytest.approx(
+        (values["Rmiddle"] + values["Rbottom"]) / total, abs=1e-9)
+    assert line.VCTRL_WINDOW[0] < line.VCTRL_LOW_SHARE < line.VCTRL_HIGH_SHARE < line.VCTRL_WINDOW[1]

@@ -30,9 +30,9 @@ VCTRL_HIGH_SHARE = 0.76
 
 # Locked delay in ps at the low and high thresholds, from earlier line runs.
 STARTING_DELAY_PS = {
-    "tt": {0: (215, 134), 1: (291, 174), 2: (414, 246), 3: (588, 346)},
-    "ss": {0: (242, 175), 1: (340, 228), 2: (485, 321), 3: (714, 452)},
-    "ff": {0: (155, 97),  1: (211, 127), 2: (299, 179), 3: (419, 252)},
+    "tt": {0: (210, 132), 1: (301, 180), 2: (428, 255), 3: (606, 363)},
+    "ss": {0: (241, 172), 1: (346, 231), 2: (504, 330), 3: (733, 478)},
+    "ff": {0: (152, 96),  1: (217, 131), 2: (302, 182), 3: (417, 252)},
 }
 
 AGREEMENT       = 0.03
@@ -328,6 +328,20 @@ def monitor_shares(folder, corner=None):
     return (switching_level(control, high, vdd) / vdd, switching_level(control, low, vdd) / vdd)
 
 
+def passing_cases(rows, period_ps, vdd):
+    """Band and vctrl pairs at which the line must pass a clock of this period.
+
+    Every band whose delays all lie below the period is checked at vctrl = 0,
+    and the first band that holds the lock point at its vctrl_low threshold.
+    """
+    cases = [(row["band"], 0.0) for row in rows if row["dmax_ps"] < period_ps]
+    holding = [row["band"] for row in rows if row["dmin_ps"] <= period_ps <= row["dmax_ps"]]
+    if not holding:
+        raise measure.MeasurementError(f"no band holds a {period_ps:.0f} ps period")
+    cases.append((min(holding), VCTRL_LOW_SHARE * vdd))
+    return cases
+
+
 # ---------------------------------------------------------------- bench
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
@@ -358,13 +372,13 @@ def main(argv=None):
           f"{swing / steering:.2f} times it ({SWING_MARGIN} needed)")
 
     # clock passing where the search can take vctrl
-    for band, vctrl, period in ((0, VCTRL_LOW_SHARE * vdd, LOCK_PERIOD_PS),
-                                (0, 0.0, SLOW_PERIOD_PS)):
-        passed = clock_passes(band, vctrl, period, folder / "passing", args.corner)
-        print(f"band {band} at vctrl {vctrl:.3f} V and {period:.0f} ps: "
-              f"{'passes' if passed else 'does not pass'} the clock")
-        if not passed:
-            raise measure.MeasurementError("the line stops the clock where the search can go")
+    for period in (LOCK_PERIOD_PS, SLOW_PERIOD_PS):
+        for band, vctrl in passing_cases(rows, period, vdd):
+            passed = clock_passes(band, vctrl, period, folder / "passing", args.corner)
+            print(f"band {band} at vctrl {vctrl:.3f} V and {period:.0f} ps: "
+                  f"{'passes' if passed else 'does not pass'} the clock")
+            if not passed:
+                raise measure.MeasurementError("the line stops the clock where the search can go")
 
     # figures
     ranges = [(row["fmin_ghz"], row["fmax_ghz"]) for row in rows]

@@ -77,65 +77,65 @@ C {lab_pin.sym} 360 570 0 1 {name=l35 lab=out_n}
 C {lab_pin.sym} 360 630 0 1 {name=l36 lab=vss}
 T {matches Cfix_p} 400 630 0 0 0.2 0.2 {layer=8}
 T {band step 1} 0 730 0 0 0.3 0.3 {}
-C {pfet.sym} 0 800 0 0 {name=Ns1_p model=pmos_slvt l=20n nfin=3}
+C {pfet.sym} 0 800 0 0 {name=Ns1_p model=pmos_slvt l=20n nfin=4}
 C {lab_pin.sym} 20 770 0 1 {name=l37 lab=cap1_p}
 C {lab_pin.sym} -20 800 0 0 {name=l38 lab=step1_b}
 C {lab_pin.sym} 20 830 0 1 {name=l39 lab=out_p}
 C {lab_pin.sym} 20 800 0 1 {name=l40 lab=vdd}
 T {PMOS conducts at the CML levels} 40 830 0 0 0.2 0.2 {layer=8}
-C {pfet.sym} 360 800 0 0 {name=Ns1_n model=pmos_slvt l=20n nfin=3}
+C {pfet.sym} 360 800 0 0 {name=Ns1_n model=pmos_slvt l=20n nfin=4}
 C {lab_pin.sym} 380 770 0 1 {name=l41 lab=cap1_n}
 C {lab_pin.sym} 340 800 0 0 {name=l42 lab=step1_b}
 C {lab_pin.sym} 380 830 0 1 {name=l43 lab=out_n}
 C {lab_pin.sym} 380 800 0 1 {name=l44 lab=vdd}
 T {matches Ns1_p} 400 830 0 0 0.2 0.2 {layer=8}
-C {capacitor.sym} 720 800 0 0 {name=Cs1_p value="\{4.1f*cap_scale\}"}
+C {capacitor.sym} 720 800 0 0 {name=Cs1_p value="\{5.6f*cap_scale\}"}
 C {lab_pin.sym} 720 770 0 1 {name=l45 lab=cap1_p}
 C {lab_pin.sym} 720 830 0 1 {name=l46 lab=vss}
-T {band 1 at 1.30 x band 0, overlap at ss} 760 830 0 0 0.2 0.2 {layer=8}
-C {capacitor.sym} 1080 800 0 0 {name=Cs1_n value="\{4.1f*cap_scale\}"}
+T {band 1 at 1.34 x band 0 at ss} 760 830 0 0 0.2 0.2 {layer=8}
+C {capacitor.sym} 1080 800 0 0 {name=Cs1_n value="\{5.6f*cap_scale\}"}
 C {lab_pin.sym} 1080 770 0 1 {name=l47 lab=cap1_n}
 C {lab_pin.sym} 1080 830 0 1 {name=l48 lab=vss}
 T {matches Cs1_p} 1120 830 0 0 0.2 0.2 {layer=8}
 T {band step 2} 0 930 0 0 0.3 0.3 {}
-C {pfet.sym} 0 1000 0 0 {name=Ns2_p model=pmos_slvt l=20n nfin=5}
+C {pfet.sym} 0 1000 0 0 {name=Ns2_p model=pmos_slvt l=20n nfin=4}
 C {lab_pin.sym} 20 970 0 1 {name=l49 lab=cap2_p}
 C {lab_pin.sym} -20 1000 0 0 {name=l50 lab=step2_b}
 C {lab_pin.sym} 20 1030 0 1 {name=l51 lab=out_p}
 C {lab_pin.sym} 20 1000 0 1 {name=l52 lab=vdd}
 T {same RC as the step 1 switch} 40 1030 0 0 0.2 0.2 {layer=8}
-C {pfet.sym} 360 1000 0 0 {name=Ns2_n model=pmos_slvt l=20n nfin=5}
+C {pfet.sym} 360 1000 0 0 {name=Ns2_n model=pmos_slvt l=20n nfin=4}
 C {lab_pin.sym} 380 970 0 1 {name=l53 lab=cap2_n}
 C {lab_pin.sym} 340 1000 0 0 {name=l54 lab=step2_b}
 C {lab_pin.sym} 380 1030 0 1 {name=l55 lab=out_n}
 C {lab_pin.sym} 380 1000 0 1 {name=l56 lab=vdd}
 T {matches Ns2_p} 400 1030 0 0 0.2 0.2 {layer=8}
-C {capacitor.sym} 720 1000 0 0 {name=Cs2_p value="\{6.7f*cap_scale\}"}
+C {capacitor.sym} 720 1000 0 0 {name=Cs2_p value="\{5.0f*cap_scale\}"}
 C {lab_pin.sym} 720 970 0 1 {name=l57 lab=cap2_p}
 C {lab_pin.sym} 720 1030 0 1 {name=l58 lab=vss}
-T {band 2 at 1.41 x band 1} 760 1030 0 0 0.2 0.2 {layer=8}
-C {capacitor.sym} 1080 1000 0 0 {name=Cs2_n value="\{6.7f*cap_scale\}"}
+T {band 2 at 1.43 x band 1 at ss} 760 1030 0 0 0.2 0.2 {layer=8}
+C {capacitor.sym} 1080 1000 0 0 {name=Cs2_n value="\{5.0f*cap_scale\}"}
 C {lab_pin.sym} 1080 970 0 1 {name=l59 lab=cap2_n}
 C {lab_pin.sym} 1080 1030 0 1 {name=l60 lab=vss}
 T {matches Cs2_p} 1120 1030 0 0 0.2 0.2 {layer=8}
 T {band step 3} 0 1130 0 0 0.3 0.3 {}
-C {pfet.sym} 0 1200 0 0 {name=Ns3_p model=pmos_slvt l=20n nfin=7}
+C {pfet.sym} 0 1200 0 0 {name=Ns3_p model=pmos_slvt l=20n nfin=6}
 C {lab_pin.sym} 20 1170 0 1 {name=l61 lab=cap3_p}
 C {lab_pin.sym} -20 1200 0 0 {name=l62 lab=step3_b}
 C {lab_pin.sym} 20 1230 0 1 {name=l63 lab=out_p}
 C {lab_pin.sym} 20 1200 0 1 {name=l64 lab=vdd}
 T {same RC as the step 1 switch} 40 1230 0 0 0.2 0.2 {layer=8}
-C {pfet.sym} 360 1200 0 0 {name=Ns3_n model=pmos_slvt l=20n nfin=7}
+C {pfet.sym} 360 1200 0 0 {name=Ns3_n model=pmos_slvt l=20n nfin=6}
 C {lab_pin.sym} 380 1170 0 1 {name=l65 lab=cap3_n}
 C {lab_pin.sym} 340 1200 0 0 {name=l66 lab=step3_b}
 C {lab_pin.sym} 380 1230 0 1 {name=l67 lab=out_n}
 C {lab_pin.sym} 380 1200 0 1 {name=l68 lab=vdd}
 T {matches Ns3_p} 400 1230 0 0 0.2 0.2 {layer=8}
-C {capacitor.sym} 720 1200 0 0 {name=Cs3_p value="\{9.3f*cap_scale\}"}
+C {capacitor.sym} 720 1200 0 0 {name=Cs3_p value="\{7.1f*cap_scale\}"}
 C {lab_pin.sym} 720 1170 0 1 {name=l69 lab=cap3_p}
 C {lab_pin.sym} 720 1230 0 1 {name=l70 lab=vss}
-T {band 3 at 1.41 x band 2, 420 ps at ff} 760 1230 0 0 0.2 0.2 {layer=8}
-C {capacitor.sym} 1080 1200 0 0 {name=Cs3_n value="\{9.3f*cap_scale\}"}
+T {band 3 at 1.45 x band 2 at ss, 417 ps at ff} 760 1230 0 0 0.2 0.2 {layer=8}
+C {capacitor.sym} 1080 1200 0 0 {name=Cs3_n value="\{7.1f*cap_scale\}"}
 C {lab_pin.sym} 1080 1170 0 1 {name=l71 lab=cap3_n}
 C {lab_pin.sym} 1080 1230 0 1 {name=l72 lab=vss}
 T {matches Cs3_p} 1120 1230 0 0 0.2 0.2 {layer=8}

@@ -128,3 +128,19 @@ def test_exported_shares_equal_the_monitor_divider():
     assert line.VCTRL_HIGH_SHARE == pytest.approx(
         (values["Rmiddle"] + values["Rbottom"]) / total, abs=1e-9)
     assert line.VCTRL_WINDOW[0] < line.VCTRL_LOW_SHARE < line.VCTRL_HIGH_SHARE < line.VCTRL_WINDOW[1]
+
+
+# ---------------------------------------------------------------- passing cases
+def test_passing_cases_pick_fast_bands_and_the_holding_band():
+    rows = [dict(band=0, dmin_ps=130, dmax_ps=210), dict(band=1, dmin_ps=170, dmax_ps=290),
+            dict(band=2, dmin_ps=250, dmax_ps=420), dict(band=3, dmin_ps=360, dmax_ps=600)]
+    assert line.passing_cases(rows, 200, 0.7) == [(0, line.VCTRL_LOW_SHARE * 0.7)]
+    assert line.passing_cases(rows, 400, 0.7) == [(0, 0.0), (1, 0.0),
+                                                   (2, line.VCTRL_LOW_SHARE * 0.7)]
+    assert line.passing_cases(rows[::-1], 400, 0.7)[-1] == (2, line.VCTRL_LOW_SHARE * 0.7)
+
+
+def test_passing_cases_fail_when_no_band_holds_the_period():
+    rows = [dict(band=0, dmin_ps=130, dmax_ps=180), dict(band=1, dmin_ps=220, dmax_ps=290)]
+    with pytest.raises(measure.MeasurementError):
+        line.passing_cases(rows, 200, 0.7)

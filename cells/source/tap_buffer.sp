@@ -1,22 +1,29 @@
 * ----------------------------------------------------------------------------
-* tap_buffer    CML to CMOS tap with complementary output
+* tap_buffer    CML to CMOS tap with duty correction
 * ----------------------------------------------------------------------------
 .subckt tap_buffer vdd vss in_p in_n bias_n tap tap_b
 *.PININFO vdd:B vss:B in_p:I in_n:I bias_n:I tap:O tap_b:O
 * input pair
-Ntail        tail    bias_n  vss     vss nmos_lvt  l=20n nfin=160 ; 80 uA, sets the converter speed and its spread
-Nin_p        load_p  in_p    tail    vss nmos_slvt l=20n nfin=20  ; steers fully at 0.22 V, 1.2 fF a side with wire
+Ntail        tail    bias_n  vss     vss nmos_lvt  l=20n nfin=90  ; 45 uA, with the correction tail the diodes carry 80 uA
+Nin_p        load_p  in_p    tail    vss nmos_slvt l=20n nfin=20  ; steers fully at 0.2 V, 1.2 fF a side with wire
 Nin_n        load_n  in_n    tail    vss nmos_slvt l=20n nfin=20  ; matches Nin_p
 
 * diode loads
-Nload_p      load_p  load_p  vdd     vdd pmos_slvt l=20n nfin=16  ; wide for matching, low drop keeps the pair saturated
+Nload_p      load_p  load_p  vdd     vdd pmos_slvt l=20n nfin=16  ; low drop keeps both pairs saturated
 Nload_n      load_n  load_n  vdd     vdd pmos_slvt l=20n nfin=16  ; matches Nload_p
 
+* The correction pair steers up to 35 uA between the loads, about 30 % of duty,
+* because the driving stage's own offset alone can move the tap by 12 % of duty.
+* correction pair
+Ncorr_tail   corr_t  bias_n  vss     vss nmos_lvt  l=20n nfin=70  ; 35 uA, the correction range
+Ncorr_p      load_n  hold    corr_t  vss nmos_lvt  l=20n nfin=48  ; weak inversion for the most steering a volt
+Ncorr_n      load_p  err_d   corr_t  vss nmos_lvt  l=20n nfin=48  ; matches Ncorr_p, err_d is where hold rests
+
 * converter
-Nconv_pu     conv    load_p  vdd     vdd pmos_slvt l=20n nfin=32  ; 2x mirror, wide for matching
-Nfold        fold    load_n  vdd     vdd pmos_slvt l=20n nfin=32  ; matches Nconv_pu
-Nsink        fold    fold    vss     vss nmos_lvt  l=20n nfin=16
-Nconv_pd     conv    fold    vss     vss nmos_lvt  l=20n nfin=18  ; 1.12x the sink to offset the extra mirror pole, centres the duty
+Nconv_pu     conv    load_p  vdd     vdd pmos_slvt l=20n nfin=24  ; 1.5x mirror
+Nfold        fold    load_n  vdd     vdd pmos_slvt l=20n nfin=24  ; matches Nconv_pu
+Nsink        fold    fold    vss     vss nmos_lvt  l=20n nfin=12
+Nconv_pd     conv    fold    vss     vss nmos_lvt  l=20n nfin=14  ; offsets the extra mirror pole
 
 * tap chain
 Ndrive_pu    drive   conv    vdd     vdd pmos_lvt  l=20n nfin=10  ; fan-out near 4
@@ -25,6 +32,21 @@ Ntap_pu      tap     drive   vdd     vdd pmos_lvt  l=20n nfin=44  ; 8 ps edge in
 Ntap_pd      tap     drive   vss     vss nmos_lvt  l=20n nfin=34  ; NMOS is the stronger fin
 
 * complement
-Ntap_b_pu    tap_b   conv    vdd     vdd pmos_lvt  l=20n nfin=3   ; 6 ps edge into about 1.5 fF
-Ntap_b_pd    tap_b   conv    vss     vss nmos_lvt  l=20n nfin=4   ; centres the tap_b duty
+Ntap_b_pu    tap_b   tap     vdd     vdd pmos_lvt  l=20n nfin=20  ; 0.2 ps sigma from the tap into the detector loads
+Ntap_b_pd    tap_b   tap     vss     vss nmos_lvt  l=20n nfin=16  ; centres the tap_b duty
+
+* Sense the tap against its own complement, so the reference is the tap's
+* inversion and not a divider, and 1 % of duty gives 14 mV at vdd = 0.7 V.
+* duty sense
+Rsense_p     tap     sense_p {25k*res_scale}                      ; 0.5 ns differential pole with Csense
+Rsense_n     tap_b   sense_n {25k*res_scale}                      ; matches Rsense_p
+Csense       sense_p sense_n {10f*cap_scale}                      ; keeps the ripple inside the amplifier's linear range
+
+* error amplifier
+Nerr_tail    err_t   bias_n  vss     vss nmos_lvt  l=20n nfin=20  ; 10 uA
+Nerr_p       err_d   sense_p err_t   vss nmos_slvt l=20n nfin=64  ; 4.4 mV sigma, 0.3 % of duty
+Nerr_n       hold    sense_n err_t   vss nmos_slvt l=20n nfin=64  ; matches Nerr_p
+Nerr_load    err_d   err_d   vdd     vdd pmos_lvt  l=20n nfin=24  ; sets err_d near 0.49 V, inside the correction pair's range
+Nerr_mirror  hold    err_d   vdd     vdd pmos_lvt  l=20n nfin=24  ; matches Nerr_load
+Chold        hold    vss     {50f*cap_scale}                      ; integrator, settles in 4 ns from power-up
 .ends

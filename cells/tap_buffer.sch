@@ -145,25 +145,25 @@ C {lab_pin.sym} -20 1400 0 0 {name=l80 lab=bias_n}
 C {lab_pin.sym} 20 1430 0 1 {name=l81 lab=vss}
 C {lab_pin.sym} 20 1400 0 1 {name=l82 lab=vss}
 T {10 uA} 40 1430 0 0 0.2 0.2 {layer=8}
-C {nfet.sym} 360 1400 0 0 {name=Nerr_p model=nmos_slvt l=20n nfin=64}
+C {nfet.sym} 360 1400 0 0 {name=Nerr_p model=nmos_slvt l=20n nfin=96}
 C {lab_pin.sym} 380 1370 0 1 {name=l83 lab=err_d}
 C {lab_pin.sym} 340 1400 0 0 {name=l84 lab=sense_p}
 C {lab_pin.sym} 380 1430 0 1 {name=l85 lab=err_t}
 C {lab_pin.sym} 380 1400 0 1 {name=l86 lab=vss}
-T {4.4 mV sigma, 0.3 % of duty} 400 1430 0 0 0.2 0.2 {layer=8}
-C {nfet.sym} 720 1400 0 0 {name=Nerr_n model=nmos_slvt l=20n nfin=64}
+T {3.6 mV sigma, 0.25 % of duty} 400 1430 0 0 0.2 0.2 {layer=8}
+C {nfet.sym} 720 1400 0 0 {name=Nerr_n model=nmos_slvt l=20n nfin=96}
 C {lab_pin.sym} 740 1370 0 1 {name=l87 lab=hold}
 C {lab_pin.sym} 700 1400 0 0 {name=l88 lab=sense_n}
 C {lab_pin.sym} 740 1430 0 1 {name=l89 lab=err_t}
 C {lab_pin.sym} 740 1400 0 1 {name=l90 lab=vss}
 T {matches Nerr_p} 760 1430 0 0 0.2 0.2 {layer=8}
-C {pfet.sym} 1080 1400 0 0 {name=Nerr_load model=pmos_lvt l=20n nfin=24}
+C {pfet.sym} 1080 1400 0 0 {name=Nerr_load model=pmos_lvt l=20n nfin=72}
 C {lab_pin.sym} 1100 1370 0 1 {name=l91 lab=err_d}
 C {lab_pin.sym} 1060 1400 0 0 {name=l92 lab=err_d}
 C {lab_pin.sym} 1100 1430 0 1 {name=l93 lab=vdd}
 C {lab_pin.sym} 1100 1400 0 1 {name=l94 lab=vdd}
 T {sets err_d near 0.49 V, inside the correction pair's range} 1120 1430 0 0 0.2 0.2 {layer=8}
-C {pfet.sym} 0 1600 0 0 {name=Nerr_mirror model=pmos_lvt l=20n nfin=24}
+C {pfet.sym} 0 1600 0 0 {name=Nerr_mirror model=pmos_lvt l=20n nfin=72}
 C {lab_pin.sym} 20 1570 0 1 {name=l95 lab=hold}
 C {lab_pin.sym} -20 1600 0 0 {name=l96 lab=err_d}
 C {lab_pin.sym} 20 1630 0 1 {name=l97 lab=vdd}

@@ -44,9 +44,9 @@ Csense       sense_p sense_n {10f*cap_scale}                      ; keeps the ri
 
 * error amplifier
 Nerr_tail    err_t   bias_n  vss     vss nmos_lvt  l=20n nfin=20  ; 10 uA
-Nerr_p       err_d   sense_p err_t   vss nmos_slvt l=20n nfin=64  ; 4.4 mV sigma, 0.3 % of duty
-Nerr_n       hold    sense_n err_t   vss nmos_slvt l=20n nfin=64  ; matches Nerr_p
-Nerr_load    err_d   err_d   vdd     vdd pmos_lvt  l=20n nfin=24  ; sets err_d near 0.49 V, inside the correction pair's range
-Nerr_mirror  hold    err_d   vdd     vdd pmos_lvt  l=20n nfin=24  ; matches Nerr_load
+Nerr_p       err_d   sense_p err_t   vss nmos_slvt l=20n nfin=96  ; 3.6 mV sigma, 0.25 % of duty
+Nerr_n       hold    sense_n err_t   vss nmos_slvt l=20n nfin=96  ; matches Nerr_p
+Nerr_load    err_d   err_d   vdd     vdd pmos_lvt  l=20n nfin=72  ; sets err_d near 0.49 V, inside the correction pair's range
+Nerr_mirror  hold    err_d   vdd     vdd pmos_lvt  l=20n nfin=72  ; matches Nerr_load
 Chold        hold    vss     {50f*cap_scale}                      ; integrator, settles in 4 ns from power-up
 .ends

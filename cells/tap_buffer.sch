@@ -113,13 +113,13 @@ C {lab_pin.sym} 1100 830 0 1 {name=l63 lab=vss}
 C {lab_pin.sym} 1100 800 0 1 {name=l64 lab=vss}
 T {NMOS is the stronger fin} 1120 830 0 0 0.2 0.2 {layer=8}
 T {complement} 0 930 0 0 0.3 0.3 {}
-C {pfet.sym} 0 1000 0 0 {name=Ntap_b_pu model=pmos_lvt l=20n nfin=20}
+C {pfet.sym} 0 1000 0 0 {name=Ntap_b_pu model=pmos_lvt l=20n nfin=34}
 C {lab_pin.sym} 20 970 0 1 {name=l65 lab=tap_b}
 C {lab_pin.sym} -20 1000 0 0 {name=l66 lab=tap}
 C {lab_pin.sym} 20 1030 0 1 {name=l67 lab=vdd}
 C {lab_pin.sym} 20 1000 0 1 {name=l68 lab=vdd}
-T {0.2 ps sigma from the tap into the detector loads} 40 1030 0 0 0.2 0.2 {layer=8}
-C {nfet.sym} 360 1000 0 0 {name=Ntap_b_pd model=nmos_lvt l=20n nfin=16}
+T {0.2 ps sigma at ss from the tap into the detector loads} 40 1030 0 0 0.2 0.2 {layer=8}
+C {nfet.sym} 360 1000 0 0 {name=Ntap_b_pd model=nmos_lvt l=20n nfin=28}
 C {lab_pin.sym} 380 970 0 1 {name=l69 lab=tap_b}
 C {lab_pin.sym} 340 1000 0 0 {name=l70 lab=tap}
 C {lab_pin.sym} 380 1030 0 1 {name=l71 lab=vss}

@@ -12,12 +12,12 @@ Nin_n        load_n  in_n    tail    vss nmos_slvt l=20n nfin=20  ; matches Nin_
 Nload_p      load_p  load_p  vdd     vdd pmos_slvt l=20n nfin=16  ; low drop keeps both pairs saturated
 Nload_n      load_n  load_n  vdd     vdd pmos_slvt l=20n nfin=16  ; matches Nload_p
 
-* The correction pair steers up to 35 uA between the loads, about 30 % of duty,
-* because the driving stage's own offset alone can move the tap by 12 % of duty.
+* The correction pair can steer all of its 35 uA into either load, because the
+* driving stage's offset alone can move the tap by 12 % of duty.
 * correction pair
 Ncorr_tail   corr_t  bias_n  vss     vss nmos_lvt  l=20n nfin=70  ; 35 uA, the correction range
 Ncorr_p      load_n  hold    corr_t  vss nmos_lvt  l=20n nfin=48  ; weak inversion for the most steering a volt
-Ncorr_n      load_p  err_d   corr_t  vss nmos_lvt  l=20n nfin=48  ; matches Ncorr_p, err_d is where hold rests
+Ncorr_n      load_p  err_d   corr_t  vss nmos_lvt  l=20n nfin=48  ; matches Ncorr_p
 
 * converter
 Nconv_pu     conv    load_p  vdd     vdd pmos_slvt l=20n nfin=24  ; 1.5x mirror
@@ -32,8 +32,8 @@ Ntap_pu      tap     drive   vdd     vdd pmos_lvt  l=20n nfin=44  ; 8 ps edge in
 Ntap_pd      tap     drive   vss     vss nmos_lvt  l=20n nfin=34  ; NMOS is the stronger fin
 
 * complement
-Ntap_b_pu    tap_b   tap     vdd     vdd pmos_lvt  l=20n nfin=20  ; 0.2 ps sigma from the tap into the detector loads
-Ntap_b_pd    tap_b   tap     vss     vss nmos_lvt  l=20n nfin=16  ; centres the tap_b duty
+Ntap_b_pu    tap_b   tap     vdd     vdd pmos_lvt  l=20n nfin=34  ; 0.2 ps sigma at ss from the tap into the detector loads
+Ntap_b_pd    tap_b   tap     vss     vss nmos_lvt  l=20n nfin=28  ; centres the tap_b duty
 
 * Sense the tap against its own complement, so the reference is the tap's
 * inversion and not a divider, and 1 % of duty gives 14 mV at vdd = 0.7 V.
@@ -46,7 +46,7 @@ Csense       sense_p sense_n {10f*cap_scale}                      ; keeps the ri
 Nerr_tail    err_t   bias_n  vss     vss nmos_lvt  l=20n nfin=20  ; 10 uA
 Nerr_p       err_d   sense_p err_t   vss nmos_slvt l=20n nfin=96  ; 3.6 mV sigma, 0.25 % of duty
 Nerr_n       hold    sense_n err_t   vss nmos_slvt l=20n nfin=96  ; matches Nerr_p
-Nerr_load    err_d   err_d   vdd     vdd pmos_lvt  l=20n nfin=72  ; sets err_d near 0.49 V, inside the correction pair's range
+Nerr_load    err_d   err_d   vdd     vdd pmos_lvt  l=20n nfin=72  ; err_d is the resting level of hold
 Nerr_mirror  hold    err_d   vdd     vdd pmos_lvt  l=20n nfin=72  ; matches Nerr_load
 Chold        hold    vss     {50f*cap_scale}                      ; integrator, settles in 4 ns from power-up
 .ends

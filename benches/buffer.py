@@ -76,13 +76,13 @@ def deck(seed, corner=None, mismatch=PARTS):
     previous = "line"
     for k in range(1, LEAD_STAGES + 1):
         lead += (f"xstage{k} vdd 0 {previous}_p {previous}_n s{k}_p s{k}_n vbn vbp "
-                 f"band0_b band1_b delay_stage\n"
+                 f"step1_b step2_b step3_b delay_stage\n"
                  f"xbuffer{k} vdd 0 s{k}_p s{k}_n bias_n lead{k} lead{k}_b tap_buffer\n"
                  f"xlead_load{k} vdd 0 lead{k} tap_load\n")
         previous = f"s{k}"
 
     # driving stage and buffer under test, with this seed's mismatch
-    stage_nets = f"vdd 0 {previous}_p {previous}_n out_p out_n vbn vbp band0_b band1_b".split()
+    stage_nets = f"vdd 0 {previous}_p {previous}_n out_p out_n vbn vbp step1_b step2_b step3_b".split()
     buffer_nets = "vdd_buffer 0 out_p out_n bias_n tap tap_b".split()
     parts = dict(stage=netlist.flatten(table, "delay_stage", "xdrive", stage_nets),
                  buffer=netlist.flatten(table, "tap_buffer", "xbuffer", buffer_nets))
@@ -106,14 +106,14 @@ rcontrol vctrl_source vctrl 1k
 {loop.logic_level('band0', 0)}{loop.logic_level('band1', 0)}{loop.clock_source('clk', PERIOD_PS)}
 * receiver, bias and lead stages
 xbias vdd 0 vctrl vbn vbp bias_n pump_p pump_n replica_bias
-xselect vdd 0 band0 band1 band0_b band1_b band_select
+xselect vdd 0 band0 band1 step1_b step2_b step3_b band_select
 xreceiver vdd 0 clk_p clk_n bias_n line_p line_n clock_receiver
 {lead}
 * driving stage and buffer under test
 {chr(10).join(body)}
 
 * next stage and the buffer loads
-xnext vdd 0 out_p out_n next_p next_n vbn vbp band0_b band1_b delay_stage
+xnext vdd 0 out_p out_n next_p next_n vbn vbp step1_b step2_b step3_b delay_stage
 xtap_load vdd 0 tap tap_load
 xoffset vdd 0 tap_b offset offset_delay
 {legs}

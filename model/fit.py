@@ -14,9 +14,11 @@ from .blocks import ModelError
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 # ---------------------------------------------------------------- line points
-CURVE_POINTS   = 6
-BAND_PERIOD_PS = (205.0, 295.0, 420.0, 530.0)    # middle of each band at tt
-CORNER_FACTOR  = {"tt": 1.0, "ss": 1.3, "ff": 0.75}
+# Each pair of points runs at the period of its expected delay. The delay at
+# one vctrl depends on the period: band 1 at 0.76 of vdd reads 209.0 ps at a
+# 295 ps period and 194.1 ps at 209 ps (line_curve, tt, schematic).
+CURVE_POINTS = 6
+GROUP_POINTS = 2
 
 # ---------------------------------------------------------------- design values
 # The mixer filter is an ideal 10 kOhm and 75 fF, so its time constant follows
@@ -181,10 +183,20 @@ def from_blocks(folder, corner=None):
     shares = (line.VCTRL_HIGH_SHARE, line.VCTRL_LOW_SHARE)
     vctrl_v = list(numpy.linspace(shares[1], shares[0], CURVE_POINTS) * vdd)
 
+    try:
+        starting = line.STARTING_DELAY_PS[name]
+    except KeyError as error:
+        raise ModelError(f"the line bench gives no expected delays at {name}") from error
     delays = []
-    for band, period in enumerate(BAND_PERIOD_PS):
-        period *= CORNER_FACTOR.get(name, 1.0)
-        delays.append(line.line_curve(band, vctrl_v, period, folder / f"line_{band}", corner))
+    for band in range(4):
+        slow, fast = starting[band]
+        expected = numpy.interp(vctrl_v, (vctrl_v[0], vctrl_v[-1]), (slow, fast))
+        row = []
+        for first in range(0, CURVE_POINTS, GROUP_POINTS):
+            group = slice(first, first + GROUP_POINTS)
+            period = float(numpy.mean(expected[group]))
+            row += line.line_curve(band, vctrl_v[group], period, folder / f"line_{band}_{first}", corner)
+        delays.append(row)
 
     detector_figures = detector.characterise(folder / "detector", corner, seed=7)
     pump_figures = pump.characterise(folder / "pump", corner)

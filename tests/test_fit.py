@@ -20,11 +20,16 @@ ANSWERS = json.loads((pathlib.Path(__file__).resolve().parent / "cases" / "block
 def fake_benches(monkeypatch, answers, calls):
     def line_curve(band, vctrl_volts, period_ps, folder, corner=None):
         calls.append((band, period_ps))
-        assert vctrl_volts == pytest.approx(answers["vctrl_v"], abs=1e-4)
-        return list(answers["line_curve"][str(band)])
+        indices = [min(range(len(answers["vctrl_v"])), key=lambda k: abs(answers["vctrl_v"][k] - volts))
+                   for volts in vctrl_volts]
+        assert vctrl_volts == pytest.approx([answers["vctrl_v"][k] for k in indices], abs=1e-4)
+        return [answers["line_curve"][str(band)][k] for k in indices]
 
+    starting = {str(band): (curve[0], curve[-1]) for band, curve in answers["line_curve"].items()}
     line = types.SimpleNamespace(line_curve=line_curve, VCTRL_HIGH_SHARE=answers["vctrl_high_share"],
-                                 VCTRL_LOW_SHARE=answers["vctrl_low_share"])
+                                 VCTRL_LOW_SHARE=answers["vctrl_low_share"],
+                                 STARTING_DELAY_PS={corner: {int(band): ends for band, ends in starting.items()}
+                                                    for corner in ("tt", "ss")})
     detector = types.SimpleNamespace(characterise=lambda folder, corner=None, seed=7: dict(answers["detector"]))
     pump = types.SimpleNamespace(characterise=lambda folder, corner=None: copy.deepcopy(answers["pump"]))
     monitor = types.SimpleNamespace(characterise=lambda folder, corner=None: dict(answers["monitor"]))
@@ -40,7 +45,7 @@ def test_fit_builds_a_checked_parameter_set(monkeypatch, tmp_path):
     calls = []
     fake_benches(monkeypatch, ANSWERS, calls)
     params = fit.from_blocks(tmp_path, "tt")
-    assert [band for band, _ in calls] == [0, 1, 2, 3]
+    assert [band for band, _ in calls] == [0, 0, 0, 1, 1, 1, 2, 2, 2, 3, 3, 3]
     assert params["line"]["delay_ps"][3] == ANSWERS["line_curve"]["3"]
     assert params["pump"]["fine_down_mv"][0] == pytest.approx(2.9)
     assert params["pump"]["fine_up_mv"][0] == pytest.approx(3.6)
@@ -123,3 +128,20 @@ def test_fit_fails_on_a_garbled_monitor(monkeypatch, tmp_path):
     fake_benches(monkeypatch, answers, [])
     with pytest.raises(model.ModelError):
         fit.from_blocks(tmp_path, "tt")
+
+
+def test_fit_runs_each_pair_of_points_at_its_expected_delay(monkeypatch, tmp_path):
+    calls = []
+    fake_benches(monkeypatch, ANSWERS, calls)
+    fit.from_blocks(tmp_path, "tt")
+    slow, fast = ANSWERS["line_curve"]["1"][0], ANSWERS["line_curve"]["1"][-1]
+    periods = [period for band, period in calls if band == 1]
+    assert periods[0] == pytest.approx(slow - (slow - fast) / 10)
+    assert periods[-1] == pytest.approx(fast + (slow - fast) / 10)
+    assert periods[0] > periods[1] > periods[2]
+
+
+def test_fit_fails_without_expected_delays_at_the_corner(monkeypatch, tmp_path):
+    fake_benches(monkeypatch, ANSWERS, [])
+    with pytest.raises(model.ModelError):
+        fit.from_blocks(tmp_path, "ff")

@@ -45,6 +45,10 @@ groups are listed below.
 | monitor  | high_threshold_v, high_sense, low_threshold_v, low_sense, delay_ps        | `monitor.characterise`               |
 | mixer    | offset_delay_ps, filter_ps, reference_duty                                | cell design values                   |
 
+The line points are six vctrl values spread evenly between the monitor divider's two shares.
+They run in pairs, each pair at the input period that equals its expected delay from the line
+bench's `STARTING_DELAY_PS`, because the delay at one vctrl moves with the period.
+
 Offsets are referred to the track minus replica difference, so a higher trim code must give
 more decisions of 1, as the auto-zero search of dll_control expects. The fit refuses a set in
 which it does not. Pump steps are stored as magnitudes. TD and the reset time constant take

@@ -9,7 +9,8 @@ delay stages biased by replica_bias at a fixed vctrl. The buffer under test
 sits on the last driven stage, whose next stage is its load as in the line.
 The tap carries tap_load and the complement carries the offset delay input
 and two mixer legs. Each seed draws a threshold offset of 25 mV / sqrt(nfin)
-(delvtrand) on every device of the driving stage and of the buffer.
+(delvtrand) on every device of the driving stage and of the buffer, or of
+one of them when --mismatch names it.
 """
 
 import argparse

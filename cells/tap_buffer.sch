@@ -62,7 +62,7 @@ C {lab_pin.sym} 740 370 0 1 {name=l29 lab=load_p}
 C {lab_pin.sym} 700 400 0 0 {name=l30 lab=err_d}
 C {lab_pin.sym} 740 430 0 1 {name=l31 lab=corr_t}
 C {lab_pin.sym} 740 400 0 1 {name=l32 lab=vss}
-T {matches Ncorr_p, err_d is where hold rests} 760 430 0 0 0.2 0.2 {layer=8}
+T {matches Ncorr_p} 760 430 0 0 0.2 0.2 {layer=8}
 T {converter} 0 530 0 0 0.3 0.3 {}
 C {pfet.sym} 0 600 0 0 {name=Nconv_pu model=pmos_slvt l=20n nfin=24}
 C {lab_pin.sym} 20 570 0 1 {name=l33 lab=conv}
@@ -162,7 +162,7 @@ C {lab_pin.sym} 1100 1370 0 1 {name=l91 lab=err_d}
 C {lab_pin.sym} 1060 1400 0 0 {name=l92 lab=err_d}
 C {lab_pin.sym} 1100 1430 0 1 {name=l93 lab=vdd}
 C {lab_pin.sym} 1100 1400 0 1 {name=l94 lab=vdd}
-T {sets err_d near 0.49 V, inside the correction pair's range} 1120 1430 0 0 0.2 0.2 {layer=8}
+T {err_d is the resting level of hold} 1120 1430 0 0 0.2 0.2 {layer=8}
 C {pfet.sym} 0 1600 0 0 {name=Nerr_mirror model=pmos_lvt l=20n nfin=72}
 C {lab_pin.sym} 20 1570 0 1 {name=l95 lab=hold}
 C {lab_pin.sym} -20 1600 0 0 {name=l96 lab=err_d}

@@ -28,25 +28,25 @@ VCTRL_WINDOW     = (0.36, 0.82)
 VCTRL_LOW_SHARE  = 0.42
 VCTRL_HIGH_SHARE = 0.76
 
-# Locked delay in ps at the low and high thresholds, from earlier line runs.
+# Starting periods in ps at the low and high thresholds, near each corner's locked delay.
 STARTING_DELAY_PS = {
-    "tt": {0: (210, 132), 1: (301, 180), 2: (428, 255), 3: (606, 363)},
-    "ss": {0: (241, 172), 1: (346, 231), 2: (504, 330), 3: (733, 478)},
-    "ff": {0: (152, 96),  1: (217, 131), 2: (302, 182), 3: (417, 252)},
+    "tt": {0: (214, 132), 1: (300, 175), 2: (423, 246), 3: (601, 352)},
+    "ss": {0: (250, 173), 1: (352, 223), 2: (505, 318), 3: (745, 464)},
+    "ff": {0: (154, 96),  1: (213, 127), 2: (296, 175), 3: (411, 245)},
 }
 
-AGREEMENT       = 0.03
-SETTLE_NS       = 2.5
-CYCLES          = 4
-STEP_SETTLE_NS  = 1.0
-STEP_CYCLES     = 3
-LOCK_PERIOD_PS  = 200.0
-SLOW_PERIOD_PS  = 400.0
-SWING_MARGIN    = 2.5
-STEERED         = 0.9
+AGREEMENT         = 0.03
+SETTLE_NS         = 2.5
+CYCLES            = 4
+STEP_SETTLE_NS    = 1.0
+STEP_CYCLES       = 3
+LOCK_PERIOD_PS    = 200.0
+SLOW_PERIOD_PS    = 400.0
+SWING_MARGIN      = 2.5
+STEERED           = 0.9
 MONITOR_PERIOD_NS = 3.2
-MONITOR_CYCLES  = 60
-MONITOR_ERROR   = 0.015
+MONITOR_CYCLES    = 60
+MONITOR_ERROR     = 0.015
 
 
 # ---------------------------------------------------------------- waveform checks
@@ -120,9 +120,11 @@ def switching_level(control, output, vdd):
 
 
 # ---------------------------------------------------------------- decks
-def deck(band, control, period_ps, stop_ps, corner=None, probes="v(ref) v(tap4) v(tap8)"):
-    """One line run; control is the vctrl source value or a pwl()."""
+def deck(band, control, period_ps, stop_ps, corner=None, probes="v(ref) v(tap4) v(tap8)",
+         vbp=None):
+    """One line run. control is the vctrl source value or a pwl()."""
     half = period_ps / 2
+    start = "" if vbp is None else f".ic v(vbp)={vbp:.4f}\n"
     return f"""* line bench, band {band}, period {period_ps:.1f} ps
 {spice.header(corner)}{spice.cells(LEAVES, corner)}{spice.levels(LEVELS)}
 * supply and controls
@@ -153,9 +155,25 @@ xload7 vdd 0 tap7 tap_load
 xload8 vdd 0 tap8 tap_load
 xdetector vdd 0 ref_b tap8_b 0 0 0 0 0 0 0 0 0 decision phase_detector
 
-.control
+{start}.control
 tran 1p {stop_ps:.1f}p {SETTLE_NS}n 2p uic
 wrdata line.txt {probes}
+.endc
+.end
+"""
+
+
+def bias_deck(vctrl, corner=None):
+    """Replica bias alone, to find where vbp settles."""
+    return f"""* replica bias at vctrl {vctrl:.3f} V
+{spice.header(corner)}{spice.cells(["replica_bias"], corner)}
+vsupply vdd 0 pwl(0 0 50p {{vdd}})
+vcontrol vctrl 0 {vctrl}
+xbias vdd 0 vctrl vbn vbp bias_n pump_p pump_n replica_bias
+
+.control
+tran 0.1n 40n 30n 0.5n uic
+wrdata bias.txt v(vbp)
 .endc
 .end
 """
@@ -208,12 +226,27 @@ wrdata monitor.txt v(det_clk) v(vctrl) v(vctrl_high) v(vctrl_low)
 
 
 # ---------------------------------------------------------------- measurements
+def settled_vbp(vctrl, folder, corner=None):
+    """vbp of the replica bias at an absolute vctrl.
+
+    The line decks start vbp here, because from 0 V the swing amplifier's 5 uA
+    takes several ns to charge vbp at the slow end and 2.5 ns read 4 % fast at ss.
+    """
+    spice.run(bias_deck(vctrl, corner), folder, "bias")
+    table = spice.read_columns(pathlib.Path(folder) / "bias.txt", ["vbp"])
+    if numpy.ptp(table["vbp"]) > 0.005:
+        raise measure.MeasurementError("vbp did not settle in the bias deck")
+    return float(table["vbp"][-1])
+
+
 def line_delay(band, share, period_ps, folder, corner=None):
     """Delay from ref to tap8, supply current and stage 8 swing of one run."""
     vdd = spice.supply(corner)
     stop_ps = SETTLE_NS * 1000 + CYCLES * period_ps
     probes = "v(ref) v(tap4) v(tap8) i(vsupply) v(xline.s8_p) v(xline.s8_n)"
-    spice.run(deck(band, f"{share * vdd:.4f}", period_ps, stop_ps, corner, probes), folder, "line")
+    vbp = settled_vbp(share * vdd, folder, corner)
+    spice.run(deck(band, f"{share * vdd:.4f}", period_ps, stop_ps, corner, probes, vbp),
+              folder, "line")
     table = spice.read_columns(pathlib.Path(folder) / "line.txt",
                                ["ref", "tap4", "tap8", "current", "stage_p", "stage_n"])
     delay = checked_delay(table["time"], table["ref"], table["tap4"], table["tap8"], vdd,
@@ -261,7 +294,8 @@ def clock_passes(band, vctrl, period_ps, folder, corner=None):
     """True when tap 8 follows the clock at an absolute vctrl and period."""
     vdd = spice.supply(corner)
     stop_ps = SETTLE_NS * 1000 + CYCLES * period_ps
-    spice.run(deck(band, f"{vctrl:.4f}", period_ps, stop_ps, corner), folder, "line")
+    vbp = settled_vbp(vctrl, folder, corner)
+    spice.run(deck(band, f"{vctrl:.4f}", period_ps, stop_ps, corner, vbp=vbp), folder, "line")
     table = spice.read_columns(pathlib.Path(folder) / "line.txt", ["ref", "tap4", "tap8"])
     return passes_clock(table["time"], table["ref"], table["tap8"], vdd)
 
@@ -286,7 +320,8 @@ def line_curve(band, vctrl_volts, period_ps, folder, corner=None):
                            f"{begin + 20:.1f}p {value:.4f}")
     control = "pwl(" + " ".join(corners) + ")"
     stop_ps = start_ps + len(vctrl_volts) * hold_ps
-    spice.run(deck(band, control, period_ps, stop_ps, corner), folder, "curve")
+    vbp = settled_vbp(vctrl_volts[0], folder, corner)
+    spice.run(deck(band, control, period_ps, stop_ps, corner, vbp=vbp), folder, "curve")
     table = spice.read_columns(pathlib.Path(folder) / "line.txt", ["ref", "tap4", "tap8"])
     time = table["time"]
     delays = []
@@ -366,10 +401,11 @@ def main(argv=None):
               f"stage 8 swing {row['swing_fast_mv']:.0f} and {row['swing_slow_mv']:.0f} mV pp")
 
     # swing against full steering
-    steering = full_steering(VCTRL_HIGH_SHARE, folder / "transfer", args.corner)
-    swing = min(rows[0]["swing_fast_mv"], rows[0]["swing_slow_mv"]) / 1e3
-    print(f"full steering {1e3 * steering:.0f} mV, band 0 stage 8 swing "
-          f"{swing / steering:.2f} times it ({SWING_MARGIN} needed)")
+    for share, key in ((VCTRL_HIGH_SHARE, "swing_fast_mv"), (VCTRL_LOW_SHARE, "swing_slow_mv")):
+        steering = full_steering(share, folder / "transfer", args.corner)
+        ratio = min(row[key] for row in rows) / 1e3 / steering
+        print(f"full steering at {share:.2f} of vdd {1e3 * steering:.0f} mV, least stage 8 swing "
+              f"{ratio:.2f} times it ({SWING_MARGIN} needed)")
 
     # clock passing where the search can take vctrl
     for period in (LOCK_PERIOD_PS, SLOW_PERIOD_PS):

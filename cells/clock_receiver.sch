@@ -18,7 +18,7 @@ C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=tail}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=bias_n}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
-T {about 110 uA, 0.22 V across the load} 40 30 0 0 0.2 0.2 {layer=8}
+T {about 115 uA at tt, 0.18 V across the load} 40 30 0 0 0.2 0.2 {layer=8}
 T {input pair} 0 130 0 0 0.3 0.3 {}
 C {nfet.sym} 0 200 0 0 {name=Nin_p model=nmos_slvt l=20n nfin=40}
 C {lab_pin.sym} 20 170 0 1 {name=l5 lab=out_n}
@@ -33,11 +33,11 @@ C {lab_pin.sym} 380 230 0 1 {name=l11 lab=tail}
 C {lab_pin.sym} 380 200 0 1 {name=l12 lab=vss}
 T {matches Nin_p} 400 230 0 0 0.2 0.2 {layer=8}
 T {loads} 0 330 0 0 0.3 0.3 {}
-C {resistor.sym} 0 400 0 0 {name=Rload_p value="\{2.0k*res_scale\}"}
+C {resistor.sym} 0 400 0 0 {name=Rload_p value="\{1.55k*res_scale\}"}
 C {lab_pin.sym} 0 370 0 1 {name=l13 lab=vdd}
 C {lab_pin.sym} 0 430 0 1 {name=l14 lab=out_p}
-T {RC near 5 ps with the stage input} 40 430 0 0 0.2 0.2 {layer=8}
-C {resistor.sym} 360 400 0 0 {name=Rload_n value="\{2.0k*res_scale\}"}
+T {swing into stage 0 equal to a stage's at 5 GHz} 40 430 0 0 0.2 0.2 {layer=8}
+C {resistor.sym} 360 400 0 0 {name=Rload_n value="\{1.55k*res_scale\}"}
 C {lab_pin.sym} 360 370 0 1 {name=l15 lab=vdd}
 C {lab_pin.sym} 360 430 0 1 {name=l16 lab=out_n}
 T {matches Rload_p} 400 430 0 0 0.2 0.2 {layer=8}

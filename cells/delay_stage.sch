@@ -77,23 +77,23 @@ C {lab_pin.sym} 360 570 0 1 {name=l35 lab=out_n}
 C {lab_pin.sym} 360 630 0 1 {name=l36 lab=vss}
 T {matches Cfix_p} 400 630 0 0 0.2 0.2 {layer=8}
 T {band step 1} 0 730 0 0 0.3 0.3 {}
-C {pfet.sym} 0 800 0 0 {name=Ns1_p model=pmos_slvt l=20n nfin=4}
+C {pfet.sym} 0 800 0 0 {name=Ns1_p model=pmos_slvt l=20n nfin=3}
 C {lab_pin.sym} 20 770 0 1 {name=l37 lab=cap1_p}
 C {lab_pin.sym} -20 800 0 0 {name=l38 lab=step1_b}
 C {lab_pin.sym} 20 830 0 1 {name=l39 lab=out_p}
 C {lab_pin.sym} 20 800 0 1 {name=l40 lab=vdd}
 T {PMOS conducts at the CML levels} 40 830 0 0 0.2 0.2 {layer=8}
-C {pfet.sym} 360 800 0 0 {name=Ns1_n model=pmos_slvt l=20n nfin=4}
+C {pfet.sym} 360 800 0 0 {name=Ns1_n model=pmos_slvt l=20n nfin=3}
 C {lab_pin.sym} 380 770 0 1 {name=l41 lab=cap1_n}
 C {lab_pin.sym} 340 800 0 0 {name=l42 lab=step1_b}
 C {lab_pin.sym} 380 830 0 1 {name=l43 lab=out_n}
 C {lab_pin.sym} 380 800 0 1 {name=l44 lab=vdd}
 T {matches Ns1_p} 400 830 0 0 0.2 0.2 {layer=8}
-C {capacitor.sym} 720 800 0 0 {name=Cs1_p value="\{5.6f*cap_scale\}"}
+C {capacitor.sym} 720 800 0 0 {name=Cs1_p value="\{4.7f*cap_scale\}"}
 C {lab_pin.sym} 720 770 0 1 {name=l45 lab=cap1_p}
 C {lab_pin.sym} 720 830 0 1 {name=l46 lab=vss}
-T {band 1 at 1.34 x band 0 at ss} 760 830 0 0 0.2 0.2 {layer=8}
-C {capacitor.sym} 1080 800 0 0 {name=Cs1_n value="\{5.6f*cap_scale\}"}
+T {band 1 at 1.30 x band 0 at ss} 760 830 0 0 0.2 0.2 {layer=8}
+C {capacitor.sym} 1080 800 0 0 {name=Cs1_n value="\{4.7f*cap_scale\}"}
 C {lab_pin.sym} 1080 770 0 1 {name=l47 lab=cap1_n}
 C {lab_pin.sym} 1080 830 0 1 {name=l48 lab=vss}
 T {matches Cs1_p} 1120 830 0 0 0.2 0.2 {layer=8}

@@ -20,10 +20,10 @@ Cfix_n     out_n  vss   {5.3f*cap_scale}                   ; matches Cfix_p
 * The band steps are switched in as a thermometer so that each band is about 1.4
 * times the one below; binary weights leave band 3 only 1.17 above band 2.
 * band step 1
-Ns1_p      cap1_p step1_b out_p vdd pmos_slvt l=20n nfin=4  ; PMOS conducts at the CML levels
-Ns1_n      cap1_n step1_b out_n vdd pmos_slvt l=20n nfin=4  ; matches Ns1_p
-Cs1_p      cap1_p vss   {5.6f*cap_scale}                   ; band 1 at 1.34 x band 0 at ss
-Cs1_n      cap1_n vss   {5.6f*cap_scale}                   ; matches Cs1_p
+Ns1_p      cap1_p step1_b out_p vdd pmos_slvt l=20n nfin=3  ; PMOS conducts at the CML levels
+Ns1_n      cap1_n step1_b out_n vdd pmos_slvt l=20n nfin=3  ; matches Ns1_p
+Cs1_p      cap1_p vss   {4.7f*cap_scale}                   ; band 1 at 1.30 x band 0 at ss
+Cs1_n      cap1_n vss   {4.7f*cap_scale}                   ; matches Cs1_p
 * band step 2
 Ns2_p      cap2_p step2_b out_p vdd pmos_slvt l=20n nfin=4  ; same RC as the step 1 switch
 Ns2_n      cap2_n step2_b out_n vdd pmos_slvt l=20n nfin=4  ; matches Ns2_p

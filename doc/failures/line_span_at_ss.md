@@ -1,16 +1,16 @@
 # Band span at ss
 
 At ss (0.665 V, 125 C) each band spans far less than at tt. In the line bench (schematic, no
-mismatch) band 0 runs from 172.9 to 236.7 ps between the vctrl_high and vctrl_low thresholds,
-a span of 37 %, against 60 % at tt and 59 % at ff. The plan asks for 70 % at every corner.
+mismatch) band 0 runs from 173.3 to 249.7 ps between the vctrl_high and vctrl_low thresholds,
+a span of 44 %, and the other bands span 54 to 56 %. The plan asks for 70 % at every corner.
 
-The slow end is the one that moves. Band 0 at the low threshold is only 1.12 times its tt
-delay, while the fast end is 1.31 times. At the slow end the stage 8 swing falls to 268 mV
-peak to peak differential, against 2 x 0.2 V set by the replica. A DC sweep of one stage at
-vctrl = 0.36 of vdd needs 0.19 V of differential input to reach 90 % of its output at ss,
-and 0.13 V at tt. The stages therefore never steer fully at 125 C, the falling output
-settles slowly against a load near saturation, and a smaller current gives a smaller swing
-rather than a longer delay. Band 0 at the slow end stayed near 245 ps whatever the current.
+The slow end falls short. There the stage 8 swing of band 0 is 284 mV peak to peak
+differential, against the 400 mV that the replica sets at ss. A DC sweep of one stage needs
+160 mV of differential input to reach 90 % of its output at ss, so the least swing in the
+table is only 1.50 times that, against the 2.5 times the plan asks for. The stages never
+steer fully at 125 C, the falling output settles slowly against a load near saturation, and
+a smaller current gives a smaller swing rather than a longer delay. Band 0 at the slow end
+moved little when the current changed.
 
 These changes were tried on band 0 at ss, each read at the locked period at the window ends
 (0.36 and 0.82 of vdd):
@@ -25,6 +25,8 @@ These changes were tried on band 0 at ss, each read at the locked period at the 
 | 7 kOhm resistor beside each load | 210.8 | 151.4 | 1.39 |
 | 4-fin diode clamp beside each load | 245.3 | 180.3 | 1.36 |
 
+These runs started vbp at 0 V and read the ss slow end about 4 % fast
+(line_bench_settling.md), so the spans in the table are somewhat low, but their order holds.
 The 0.3 vdd swing was kept. The 8-fin loads pushed vbp below the amplifier's range at the
 fast end, and the resistor and the clamp made the slow-end swing smaller still.
 

@@ -92,7 +92,7 @@ T {matches Ns1_p} 400 830 0 0 0.2 0.2 {layer=8}
 C {capacitor.sym} 720 800 0 0 {name=Cs1_p value="\{4.7f*cap_scale\}"}
 C {lab_pin.sym} 720 770 0 1 {name=l45 lab=cap1_p}
 C {lab_pin.sym} 720 830 0 1 {name=l46 lab=vss}
-T {band 1 at 1.30 x band 0 at ss} 760 830 0 0 0.2 0.2 {layer=8}
+T {band 1 at 1.28 x band 0 at ss} 760 830 0 0 0.2 0.2 {layer=8}
 C {capacitor.sym} 1080 800 0 0 {name=Cs1_n value="\{4.7f*cap_scale\}"}
 C {lab_pin.sym} 1080 770 0 1 {name=l47 lab=cap1_n}
 C {lab_pin.sym} 1080 830 0 1 {name=l48 lab=vss}
@@ -113,7 +113,7 @@ T {matches Ns2_p} 400 1030 0 0 0.2 0.2 {layer=8}
 C {capacitor.sym} 720 1000 0 0 {name=Cs2_p value="\{5.0f*cap_scale\}"}
 C {lab_pin.sym} 720 970 0 1 {name=l57 lab=cap2_p}
 C {lab_pin.sym} 720 1030 0 1 {name=l58 lab=vss}
-T {band 2 at 1.43 x band 1 at ss} 760 1030 0 0 0.2 0.2 {layer=8}
+T {band 2 at 1.42 x band 1 at ss} 760 1030 0 0 0.2 0.2 {layer=8}
 C {capacitor.sym} 1080 1000 0 0 {name=Cs2_n value="\{5.0f*cap_scale\}"}
 C {lab_pin.sym} 1080 970 0 1 {name=l59 lab=cap2_n}
 C {lab_pin.sym} 1080 1030 0 1 {name=l60 lab=vss}
@@ -134,7 +134,7 @@ T {matches Ns3_p} 400 1230 0 0 0.2 0.2 {layer=8}
 C {capacitor.sym} 720 1200 0 0 {name=Cs3_p value="\{7.1f*cap_scale\}"}
 C {lab_pin.sym} 720 1170 0 1 {name=l69 lab=cap3_p}
 C {lab_pin.sym} 720 1230 0 1 {name=l70 lab=vss}
-T {band 3 at 1.45 x band 2 at ss, 417 ps at ff} 760 1230 0 0 0.2 0.2 {layer=8}
+T {band 3 at 1.46 x band 2 at ss} 760 1230 0 0 0.2 0.2 {layer=8}
 C {capacitor.sym} 1080 1200 0 0 {name=Cs3_n value="\{7.1f*cap_scale\}"}
 C {lab_pin.sym} 1080 1170 0 1 {name=l71 lab=cap3_n}
 C {lab_pin.sym} 1080 1230 0 1 {name=l72 lab=vss}

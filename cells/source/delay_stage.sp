@@ -22,16 +22,16 @@ Cfix_n     out_n  vss   {5.3f*cap_scale}                   ; matches Cfix_p
 * band step 1
 Ns1_p      cap1_p step1_b out_p vdd pmos_slvt l=20n nfin=3  ; PMOS conducts at the CML levels
 Ns1_n      cap1_n step1_b out_n vdd pmos_slvt l=20n nfin=3  ; matches Ns1_p
-Cs1_p      cap1_p vss   {4.7f*cap_scale}                   ; band 1 at 1.30 x band 0 at ss
+Cs1_p      cap1_p vss   {4.7f*cap_scale}                   ; band 1 at 1.28 x band 0 at ss
 Cs1_n      cap1_n vss   {4.7f*cap_scale}                   ; matches Cs1_p
 * band step 2
 Ns2_p      cap2_p step2_b out_p vdd pmos_slvt l=20n nfin=4  ; same RC as the step 1 switch
 Ns2_n      cap2_n step2_b out_n vdd pmos_slvt l=20n nfin=4  ; matches Ns2_p
-Cs2_p      cap2_p vss   {5.0f*cap_scale}                   ; band 2 at 1.43 x band 1 at ss
+Cs2_p      cap2_p vss   {5.0f*cap_scale}                   ; band 2 at 1.42 x band 1 at ss
 Cs2_n      cap2_n vss   {5.0f*cap_scale}                   ; matches Cs2_p
 * band step 3
 Ns3_p      cap3_p step3_b out_p vdd pmos_slvt l=20n nfin=6  ; same RC as the step 1 switch
 Ns3_n      cap3_n step3_b out_n vdd pmos_slvt l=20n nfin=6  ; matches Ns3_p
-Cs3_p      cap3_p vss   {7.1f*cap_scale}                   ; band 3 at 1.45 x band 2 at ss, 417 ps at ff
+Cs3_p      cap3_p vss   {7.1f*cap_scale}                   ; band 3 at 1.46 x band 2 at ss
 Cs3_n      cap3_n vss   {7.1f*cap_scale}                   ; matches Cs3_p
 .ends

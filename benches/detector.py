@@ -517,11 +517,11 @@ def run_noise(folder, window_s, corner=None, seed=None):
 
 # ---------------------------------------------------------------- cases
 COARSE_SPAN   = 60.0        # mV either side of zero
-COARSE_CYCLES = 30
-FINE_SPAN     = 4.0         # one coarse step either side
+COARSE_CYCLES = 24
+FINE_SPAN     = 5.0         # one coarse step either side
 FINE_CYCLES   = 24
 TRIM_REACH    = 32          # codes either side of mid-scale
-TRIM_CYCLES   = 25
+TRIM_CYCLES   = 18
 STEP_RANGE    = (1.0, 2.2)  # mV a code, the window searched for the trim ramps
 
 
@@ -558,12 +558,12 @@ def trim_case(folder, corner=None, seed=None, codes=(0, 32, 96, 127), cycles=30)
         ends = [centre - (code - MID_CODE) * step for step in STEP_RANGE]
         segments.append((code, min(ends), max(ends), cycles))
     run = run_ramp(folder / "codes", segments, corner, seed)
-    thresholds = {MID_CODE: centre}
-    thresholds.update({code: threshold(*record) for code, record in zip(codes, run["records"])})
-    steps = {code: (centre - value) / (code - MID_CODE) for code, value in thresholds.items() if code != MID_CODE}
+    thresholds = {code: threshold(*record) for code, record in zip(codes, run["records"])}
     step, _ = trim_line(list(thresholds), list(thresholds.values()))
-    return dict(thresholds_mv=thresholds, steps_mv=steps, trim_step_mv=step,
-                range_low_mv=min(thresholds.values()) - centre, range_high_mv=max(thresholds.values()) - centre,
+    slope, intercept = line_fit(list(thresholds), list(thresholds.values()))
+    middle = intercept + slope * MID_CODE
+    return dict(thresholds_mv=thresholds, trim_step_mv=step, middle_mv=middle,
+                range_low_mv=min(thresholds.values()) - middle, range_high_mv=max(thresholds.values()) - middle,
                 resolution_mv=max((b - a) / cycles for _, a, b, _ in segments))
 
 
@@ -601,7 +601,8 @@ def characterise(folder, corner=None, seed=7):
                 trim_step_mv=step, trim_codes_mv=shifts, hysteresis_mv=loop["hysteresis"],
                 noise_mv_rms=noise, decision_delay_ps=float(delays.max()),
                 threshold_mv=loop["mean"], autozero_mv=slope["autozero_mv"], track_v=slope["track_v"],
-                replica_v=slope["replica_v"], integration_ps=fine["integration_ps"],
+                replica_v=slope["replica_v"], td_rise_ps=slope["td_rise_ps"], td_fall_ps=slope["td_fall_ps"],
+                integration_ps=fine["integration_ps"],
                 corner=corner or spice.corner_name(), seed=seed, cpu_seconds=children_cpu() - started)
 
 

@@ -81,46 +81,55 @@ C {lab_pin.sym} 380 830 0 1 {name=l39 lab=tail}
 C {lab_pin.sym} 380 800 0 1 {name=l40 lab=vss}
 T {matches Nin0} 400 830 0 0 0.2 0.2 {layer=8}
 T {tail} 0 930 0 0 0.3 0.3 {}
-C {nfet.sym} 0 1000 0 0 {name=Ntail model=nmos_lvt l=20n nfin=48}
+C {nfet.sym} 0 1000 0 0 {name=Ntail_a model=nmos_lvt l=20n nfin=96}
 C {lab_pin.sym} 20 970 0 1 {name=l41 lab=tail}
 C {lab_pin.sym} -20 1000 0 0 {name=l42 lab=bias_n}
-C {lab_pin.sym} 20 1030 0 1 {name=l43 lab=vss}
+C {lab_pin.sym} 20 1030 0 1 {name=l43 lab=stack}
 C {lab_pin.sym} 20 1000 0 1 {name=l44 lab=vss}
-T {about 45 uA, 2.3 mV/ps at 5 GHz} 40 1030 0 0 0.2 0.2 {layer=8}
+T {stacked pair acts as one long device, half the spread} 40 1030 0 0 0.2 0.2 {layer=8}
+C {nfet.sym} 360 1000 0 0 {name=Ntail_b model=nmos_lvt l=20n nfin=96}
+C {lab_pin.sym} 380 970 0 1 {name=l45 lab=stack}
+C {lab_pin.sym} 340 1000 0 0 {name=l46 lab=bias_n}
+C {lab_pin.sym} 380 1030 0 1 {name=l47 lab=vss}
+C {lab_pin.sym} 380 1000 0 1 {name=l48 lab=vss}
+T {matches Ntail_a} 400 1030 0 0 0.2 0.2 {layer=8}
 T {wire loads} 0 1130 0 0 0.3 0.3 {}
 C {capacitor.sym} 0 1200 0 0 {name=Cwire_in0 value="\{0.15f*wire_scale\}"}
-C {lab_pin.sym} 0 1170 0 1 {name=l45 lab=in0}
-C {lab_pin.sym} 0 1230 0 1 {name=l46 lab=vss}
+C {lab_pin.sym} 0 1170 0 1 {name=l49 lab=in0}
+C {lab_pin.sym} 0 1230 0 1 {name=l50 lab=vss}
 C {capacitor.sym} 360 1200 0 0 {name=Cwire_in1 value="\{0.15f*wire_scale\}"}
-C {lab_pin.sym} 360 1170 0 1 {name=l47 lab=in1}
-C {lab_pin.sym} 360 1230 0 1 {name=l48 lab=vss}
+C {lab_pin.sym} 360 1170 0 1 {name=l51 lab=in1}
+C {lab_pin.sym} 360 1230 0 1 {name=l52 lab=vss}
 C {capacitor.sym} 720 1200 0 0 {name=Cwire_sel value="\{0.15f*wire_scale\}"}
-C {lab_pin.sym} 720 1170 0 1 {name=l49 lab=sel}
-C {lab_pin.sym} 720 1230 0 1 {name=l50 lab=vss}
+C {lab_pin.sym} 720 1170 0 1 {name=l53 lab=sel}
+C {lab_pin.sym} 720 1230 0 1 {name=l54 lab=vss}
 C {capacitor.sym} 1080 1200 0 0 {name=Cwire_td value="\{0.15f*wire_scale\}"}
-C {lab_pin.sym} 1080 1170 0 1 {name=l51 lab=td}
-C {lab_pin.sym} 1080 1230 0 1 {name=l52 lab=vss}
+C {lab_pin.sym} 1080 1170 0 1 {name=l55 lab=td}
+C {lab_pin.sym} 1080 1230 0 1 {name=l56 lab=vss}
 C {capacitor.sym} 0 1400 0 0 {name=Cwire_out value="\{0.15f*wire_scale\}"}
-C {lab_pin.sym} 0 1370 0 1 {name=l53 lab=out}
-C {lab_pin.sym} 0 1430 0 1 {name=l54 lab=vss}
+C {lab_pin.sym} 0 1370 0 1 {name=l57 lab=out}
+C {lab_pin.sym} 0 1430 0 1 {name=l58 lab=vss}
 C {capacitor.sym} 360 1400 0 0 {name=Cwire_bias_n value="\{0.15f*wire_scale\}"}
-C {lab_pin.sym} 360 1370 0 1 {name=l55 lab=bias_n}
-C {lab_pin.sym} 360 1430 0 1 {name=l56 lab=vss}
+C {lab_pin.sym} 360 1370 0 1 {name=l59 lab=bias_n}
+C {lab_pin.sym} 360 1430 0 1 {name=l60 lab=vss}
 C {capacitor.sym} 720 1400 0 0 {name=Cwire_sel_b value="\{0.15f*wire_scale\}"}
-C {lab_pin.sym} 720 1370 0 1 {name=l57 lab=sel_b}
-C {lab_pin.sym} 720 1430 0 1 {name=l58 lab=vss}
+C {lab_pin.sym} 720 1370 0 1 {name=l61 lab=sel_b}
+C {lab_pin.sym} 720 1430 0 1 {name=l62 lab=vss}
 C {capacitor.sym} 1080 1400 0 0 {name=Cwire_sel_t value="\{0.15f*wire_scale\}"}
-C {lab_pin.sym} 1080 1370 0 1 {name=l59 lab=sel_t}
-C {lab_pin.sym} 1080 1430 0 1 {name=l60 lab=vss}
+C {lab_pin.sym} 1080 1370 0 1 {name=l63 lab=sel_t}
+C {lab_pin.sym} 1080 1430 0 1 {name=l64 lab=vss}
 C {capacitor.sym} 0 1600 0 0 {name=Cwire_common value="\{0.15f*wire_scale\}"}
-C {lab_pin.sym} 0 1570 0 1 {name=l61 lab=common}
-C {lab_pin.sym} 0 1630 0 1 {name=l62 lab=vss}
+C {lab_pin.sym} 0 1570 0 1 {name=l65 lab=common}
+C {lab_pin.sym} 0 1630 0 1 {name=l66 lab=vss}
 C {capacitor.sym} 360 1600 0 0 {name=Cwire_leg0 value="\{0.15f*wire_scale\}"}
-C {lab_pin.sym} 360 1570 0 1 {name=l63 lab=leg0}
-C {lab_pin.sym} 360 1630 0 1 {name=l64 lab=vss}
+C {lab_pin.sym} 360 1570 0 1 {name=l67 lab=leg0}
+C {lab_pin.sym} 360 1630 0 1 {name=l68 lab=vss}
 C {capacitor.sym} 720 1600 0 0 {name=Cwire_tail value="\{0.15f*wire_scale\}"}
-C {lab_pin.sym} 720 1570 0 1 {name=l65 lab=tail}
-C {lab_pin.sym} 720 1630 0 1 {name=l66 lab=vss}
+C {lab_pin.sym} 720 1570 0 1 {name=l69 lab=tail}
+C {lab_pin.sym} 720 1630 0 1 {name=l70 lab=vss}
 C {capacitor.sym} 1080 1600 0 0 {name=Cwire_leg1 value="\{0.15f*wire_scale\}"}
-C {lab_pin.sym} 1080 1570 0 1 {name=l67 lab=leg1}
-C {lab_pin.sym} 1080 1630 0 1 {name=l68 lab=vss}
+C {lab_pin.sym} 1080 1570 0 1 {name=l71 lab=leg1}
+C {lab_pin.sym} 1080 1630 0 1 {name=l72 lab=vss}
+C {capacitor.sym} 0 1800 0 0 {name=Cwire_stack value="\{0.15f*wire_scale\}"}
+C {lab_pin.sym} 0 1770 0 1 {name=l73 lab=stack}
+C {lab_pin.sym} 0 1830 0 1 {name=l74 lab=vss}

@@ -207,3 +207,27 @@ def test_noise_fails_on_a_garbled_spectrum():
         detector.integrated_noise([1.0, 2.0], [1e-9, numpy.nan], 1e-11)
     with pytest.raises(measure.MeasurementError):
         detector.integrated_noise([1.0, 2.0], [1e-9, 1e-9], 0.0)
+
+
+# ---------------------------------------------------------------- ramp plan
+def test_ramp_plan_windows_and_code_steps():
+    period = detector.DETECTOR_PS
+    settle = detector.SETTLE_CYCLES
+    points, codes, windows, stop = detector.ramp_plan([(64, -2.0, 2.0, 10), (64, 2.0, -2.0, 10),
+                                                       (32, 40.0, 60.0, 20)])
+    assert codes == [(0.0, 64), (20 * period + settle * period, 32)]
+    assert windows[0] == (settle * period, (settle + 10) * period)
+    assert windows[1] == ((settle + 10) * period, (settle + 20) * period)
+    assert windows[2][1] - windows[2][0] == 20 * period
+    assert stop == windows[2][1] + period
+    times = [time for time, _ in points]
+    assert times == sorted(times) and len(set(times)) == len(times)
+
+
+def test_ramp_plan_and_trim_sources_refuse_bad_input():
+    with pytest.raises(detector.BenchError):
+        detector.ramp_plan([])
+    with pytest.raises(detector.BenchError):
+        detector.ramp_plan([(64, 0.0, 1.0, 1)])
+    with pytest.raises(detector.BenchError):
+        detector.trim_sources([(0.0, 128)])

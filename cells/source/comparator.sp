@@ -50,63 +50,79 @@ Nheld_nb   held_b held   vss    vss nmos_lvt  l=20n nfin=1
 Nout_p     decision held_b vdd  vdd pmos_lvt  l=20n nfin=4  ; drives the pump and the logic
 Nout_n     decision held_b vss  vss nmos_lvt  l=20n nfin=3
 
-* bit inverters
-Nbit0_p    trim0_b trim0 vdd   vdd pmos_lvt  l=20n nfin=1  ; drives 100 kOhm only
-Nbit0_n    trim0_b trim0 vss   vss nmos_lvt  l=20n nfin=1
-Nbit1_p    trim1_b trim1 vdd   vdd pmos_lvt  l=20n nfin=1
-Nbit1_n    trim1_b trim1 vss   vss nmos_lvt  l=20n nfin=1
-Nbit2_p    trim2_b trim2 vdd   vdd pmos_lvt  l=20n nfin=1
-Nbit2_n    trim2_b trim2 vss   vss nmos_lvt  l=20n nfin=1
-Nbit3_p    trim3_b trim3 vdd   vdd pmos_lvt  l=20n nfin=1
-Nbit3_n    trim3_b trim3 vss   vss nmos_lvt  l=20n nfin=1
-Nbit4_p    trim4_b trim4 vdd   vdd pmos_lvt  l=20n nfin=1
-Nbit4_n    trim4_b trim4 vss   vss nmos_lvt  l=20n nfin=1
-Nbit5_p    trim5_b trim5 vdd   vdd pmos_lvt  l=20n nfin=1
-Nbit5_n    trim5_b trim5 vss   vss nmos_lvt  l=20n nfin=1
-Nbit6_p    trim6_b trim6 vdd   vdd pmos_lvt  l=20n nfin=1
-Nbit6_n    trim6_b trim6 vss   vss nmos_lvt  l=20n nfin=1
+* The trim inputs arrive from flops of unknown drive, so both ladders are
+* driven by on-cell inverters; any driver resistance shows as ladder error.
+* bit buffers
+Nbit0_bp   trim0_b trim0   vdd vdd pmos_lvt  l=20n nfin=6  ; about 1 kOhm against a 400 kOhm leg
+Nbit0_bn   trim0_b trim0   vss vss nmos_lvt  l=20n nfin=4  ; matched to the pull-up
+Nbit0_tp   trim0_t trim0_b vdd vdd pmos_lvt  l=20n nfin=6  ; same drive on the true ladder
+Nbit0_tn   trim0_t trim0_b vss vss nmos_lvt  l=20n nfin=4
+Nbit1_bp   trim1_b trim1   vdd vdd pmos_lvt  l=20n nfin=6
+Nbit1_bn   trim1_b trim1   vss vss nmos_lvt  l=20n nfin=4
+Nbit1_tp   trim1_t trim1_b vdd vdd pmos_lvt  l=20n nfin=6
+Nbit1_tn   trim1_t trim1_b vss vss nmos_lvt  l=20n nfin=4
+Nbit2_bp   trim2_b trim2   vdd vdd pmos_lvt  l=20n nfin=6
+Nbit2_bn   trim2_b trim2   vss vss nmos_lvt  l=20n nfin=4
+Nbit2_tp   trim2_t trim2_b vdd vdd pmos_lvt  l=20n nfin=6
+Nbit2_tn   trim2_t trim2_b vss vss nmos_lvt  l=20n nfin=4
+Nbit3_bp   trim3_b trim3   vdd vdd pmos_lvt  l=20n nfin=6
+Nbit3_bn   trim3_b trim3   vss vss nmos_lvt  l=20n nfin=4
+Nbit3_tp   trim3_t trim3_b vdd vdd pmos_lvt  l=20n nfin=6
+Nbit3_tn   trim3_t trim3_b vss vss nmos_lvt  l=20n nfin=4
+Nbit4_bp   trim4_b trim4   vdd vdd pmos_lvt  l=20n nfin=6
+Nbit4_bn   trim4_b trim4   vss vss nmos_lvt  l=20n nfin=4
+Nbit4_tp   trim4_t trim4_b vdd vdd pmos_lvt  l=20n nfin=6
+Nbit4_tn   trim4_t trim4_b vss vss nmos_lvt  l=20n nfin=4
+Nbit5_bp   trim5_b trim5   vdd vdd pmos_lvt  l=20n nfin=6
+Nbit5_bn   trim5_b trim5   vss vss nmos_lvt  l=20n nfin=4
+Nbit5_tp   trim5_t trim5_b vdd vdd pmos_lvt  l=20n nfin=6
+Nbit5_tn   trim5_t trim5_b vss vss nmos_lvt  l=20n nfin=4
+Nbit6_bp   trim6_b trim6   vdd vdd pmos_lvt  l=20n nfin=6
+Nbit6_bn   trim6_b trim6   vss vss nmos_lvt  l=20n nfin=4
+Nbit6_tp   trim6_t trim6_b vdd vdd pmos_lvt  l=20n nfin=6
+Nbit6_tn   trim6_t trim6_b vss vss nmos_lvt  l=20n nfin=4
 
 * true ladder
-Rend_t     true0  vss    {100k*res_scale}                   ; 2R of an R-2R ladder
-Rbit0_t    trim0  true0  {100k*res_scale}
-Rstep0_t   true0  true1  {50k*res_scale}                    ; R of the ladder
-Rbit1_t    trim1  true1  {100k*res_scale}
-Rstep1_t   true1  true2  {50k*res_scale}
-Rbit2_t    trim2  true2  {100k*res_scale}
-Rstep2_t   true2  true3  {50k*res_scale}
-Rbit3_t    trim3  true3  {100k*res_scale}
-Rstep3_t   true3  true4  {50k*res_scale}
-Rbit4_t    trim4  true4  {100k*res_scale}
-Rstep4_t   true4  true5  {50k*res_scale}
-Rbit5_t    trim5  true5  {100k*res_scale}
-Rstep5_t   true5  true6  {50k*res_scale}
-Rbit6_t    trim6  true6  {100k*res_scale}
+Rend_t     true0  vss    {400k*res_scale}                   ; 2R of an R-2R ladder
+Rbit0_t    trim0_t true0  {400k*res_scale}
+Rstep0_t   true0  true1  {200k*res_scale}                    ; R of the ladder
+Rbit1_t    trim1_t true1  {400k*res_scale}
+Rstep1_t   true1  true2  {200k*res_scale}
+Rbit2_t    trim2_t true2  {400k*res_scale}
+Rstep2_t   true2  true3  {200k*res_scale}
+Rbit3_t    trim3_t true3  {400k*res_scale}
+Rstep3_t   true3  true4  {200k*res_scale}
+Rbit4_t    trim4_t true4  {400k*res_scale}
+Rstep4_t   true4  true5  {200k*res_scale}
+Rbit5_t    trim5_t true5  {400k*res_scale}
+Rstep5_t   true5  true6  {200k*res_scale}
+Rbit6_t    trim6_t true6  {400k*res_scale}
 
 * The termination of this ladder goes to vdd, so it reads 128 - code and the
 * two gates meet at code 64 rather than between 63 and 64.
 * complement ladder
-Rend_c     comp0  vdd    {100k*res_scale}
-Rbit0_c    trim0_b comp0  {100k*res_scale}
-Rstep0_c   comp0  comp1  {50k*res_scale}
-Rbit1_c    trim1_b comp1  {100k*res_scale}
-Rstep1_c   comp1  comp2  {50k*res_scale}
-Rbit2_c    trim2_b comp2  {100k*res_scale}
-Rstep2_c   comp2  comp3  {50k*res_scale}
-Rbit3_c    trim3_b comp3  {100k*res_scale}
-Rstep3_c   comp3  comp4  {50k*res_scale}
-Rbit4_c    trim4_b comp4  {100k*res_scale}
-Rstep4_c   comp4  comp5  {50k*res_scale}
-Rbit5_c    trim5_b comp5  {100k*res_scale}
-Rstep5_c   comp5  comp6  {50k*res_scale}
-Rbit6_c    trim6_b comp6  {100k*res_scale}
+Rend_c     comp0  vdd    {400k*res_scale}
+Rbit0_c    trim0_b comp0  {400k*res_scale}
+Rstep0_c   comp0  comp1  {200k*res_scale}
+Rbit1_c    trim1_b comp1  {400k*res_scale}
+Rstep1_c   comp1  comp2  {200k*res_scale}
+Rbit2_c    trim2_b comp2  {400k*res_scale}
+Rstep2_c   comp2  comp3  {200k*res_scale}
+Rbit3_c    trim3_b comp3  {400k*res_scale}
+Rstep3_c   comp3  comp4  {200k*res_scale}
+Rbit4_c    trim4_b comp4  {400k*res_scale}
+Rstep4_c   comp4  comp5  {200k*res_scale}
+Rbit5_c    trim5_b comp5  {400k*res_scale}
+Rstep5_c   comp5  comp6  {200k*res_scale}
+Rbit6_c    trim6_b comp6  {400k*res_scale}
 
 * gate dividers
-Rscale_v   true6  trim_v {96k*res_scale}                    ; 0.137 of the ladder swing, 1.5 mV a code
-Rup_v      vdd    trim_v {29k*res_scale}                    ; centres the gate at 0.76 vdd with the mixer outputs
-Rdown_v    trim_v vss    {117k*res_scale}
-Rscale_m   comp6  trim_m {96k*res_scale}                    ; matches the true side
-Rup_m      vdd    trim_m {29k*res_scale}
-Rdown_m    trim_m vss    {117k*res_scale}
-Cfilter_v  trim_v vss    {50f*cap_scale}                    ; holds the gate against kickback
-Cfilter_m  trim_m vss    {50f*cap_scale}
+Rscale_v   true6  trim_v {384k*res_scale}                    ; 0.137 of the ladder swing, 1.5 mV a code
+Rup_v      vdd    trim_v {116k*res_scale}                    ; centres the gate at 0.76 vdd with the mixer outputs
+Rdown_v    trim_v vss    {468k*res_scale}
+Rscale_m   comp6  trim_m {384k*res_scale}                    ; matches the true side
+Rup_m      vdd    trim_m {116k*res_scale}
+Rdown_m    trim_m vss    {468k*res_scale}
+Cfilter_v  trim_v vss    {25f*cap_scale}                    ; 2 ns with the dividers, settles within a code step
+Cfilter_m  trim_m vss    {25f*cap_scale}
 .ends

@@ -29,7 +29,9 @@ Nsw1       common sel_t  leg1   vss nmos_slvt l=20n nfin=16 ; matches Nsw0
 Nin1       leg1   in1    tail   vss nmos_slvt l=20n nfin=24 ; matches Nin0
 
 * The tail alone sets the window current, so the track and replica mixers
-* match in gain as well as in offset.
+* match in gain as well as in offset. bias_n holds it in weak inversion, where
+* a single 48-fin device gave 13 mV sigma between the mixers in auto-zero.
 * tail
-Ntail      tail   bias_n vss    vss nmos_lvt  l=20n nfin=48 ; about 45 uA, 2.3 mV/ps at 5 GHz
+Ntail_a    tail   bias_n stack  vss nmos_lvt  l=20n nfin=96 ; stacked pair acts as one long device, half the spread
+Ntail_b    stack  bias_n vss    vss nmos_lvt  l=20n nfin=96 ; matches Ntail_a
 .ends

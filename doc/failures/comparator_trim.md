@@ -5,6 +5,16 @@ The first comparator trimmed with binary-weighted capacitors on the integrating 
 the carries, and splitting each bit into unit cells took the cell to 169 instances. Its step
 also moved from 1.0 to 2.0 mV as the input common mode went from 0.35 to 0.60 V.
 
-Fix: a resistor ladder driven by the trim bits sets the gate of a small trim pair beside the
-input pair, against a mid-scale reference of the same source resistance. Code 64 is exactly
-the reference, and the step follows the ratio of the two pairs.
+The second trim drove one R-2R ladder from the trim bits onto a 6-fin trim gate that swung
+from 0.5 to 1.0 of vdd, against a fixed mid-scale gate at 0.75 of vdd. On the detector
+bench's ramp deck at tt without mismatch (schematic) the thresholds were +14.1, +8.5, -16.3
+and -136.1 mV at codes 0, 48, 80 and 127. The step near mid-scale was 0.78 mV against the
+1.5 mV needed, and the range reached only +14 mV on one side. While the pair integrates its
+tail node rides about 0.25 V above ground, so a trim gate below about 0.45 V leaves its
+device nearly off while a gate near vdd conducts strongly.
+
+Fix: two R-2R ladders now drive the two trim gates in opposite directions about 0.76 of vdd,
+which is where the mixer outputs sit near lock. The second ladder takes the inverted bits and
+has its termination on vdd, so it reads 128 - code and the gates meet exactly at code 64.
+The trim pair is a 16-fin copy of the input pair, so a gate difference is an input
+difference and the step stays linear over the whole range.

@@ -10,3 +10,9 @@ Not fixed yet. The next runs are the detector alone in tracking mode with tap8_b
 time after ref_b, with and without mismatch, to find whether the offset comes from the
 track mixer's tap8_b leg, the buffers' true-to-complement skew or the comparator's
 kickback, and a closing run without mismatch.
+
+The comparator's hysteresis turned out to be the cause. The detector bench's ramp deck
+read about 40 mV between its up and down thresholds at tt (schematic, no mismatch), a dead
+band of some 16 ps at the mixers' slope, and auto-zero had balanced the comparator inside
+that band. The comparator now reads below 0.1 mV at tt, ss and ff
+(`comparator_hysteresis.md`). The closing run has not been repeated with it yet.

@@ -11,8 +11,8 @@ charge pump and replica bias on its output and det_clk from a 200 ohm source.
 import argparse
 import json
 import os
-import resource
 import pathlib
+import resource
 import sys
 import time
 
@@ -25,15 +25,17 @@ import netlist
 import spice
 
 # ---------------------------------------------------------------- settings
-DETECTOR_PS   = 3200.0      # det_clk at 312.5 MHz
-CLOCK_EDGE_PS = 20.0
-COMMON_SHARE  = 0.76        # mixer outputs near lock, in shares of vdd
-SETTLE_CYCLES = 6           # trim ladder, bias and pump before the first ramp
-READ_AFTER_PS = 1500.0      # decision read just before the falling edge
+DETECTOR_PS     = 3200.0    # det_clk at 312.5 MHz
+CLOCK_EDGE_PS   = 20.0
+COMMON_SHARE    = 0.76      # mixer outputs near lock, in shares of vdd
+SETTLE_CYCLES   = 6         # trim ladder, bias and pump before the first ramp
+READ_AFTER_PS   = 1500.0    # decision read just before the falling edge
 SAMPLE_AHEAD_PS = 10.0      # input read this long before the clock crosses vdd/2
-TRIM_BITS     = 7
-MID_CODE      = 64
-MAX_STEP_PS   = 2.0
+TRIM_BITS       = 7
+MID_CODE        = 64
+
+# A 4 ps limit ended one ff ramp with a timestep error at a clock edge.
+MAX_STEP_PS     = 2.0
 
 COMPARATOR_LEAVES = ["comparator", "charge_pump", "replica_bias"]
 

@@ -521,9 +521,9 @@ def run_noise(folder, window_s, corner=None, seed=None):
 COARSE_SPAN   = 60.0        # mV either side of zero
 COARSE_CYCLES = 24
 FINE_SPAN     = 5.0         # one coarse step either side
-FINE_CYCLES   = 24
+FINE_CYCLES   = 18
 TRIM_REACH    = 32          # codes either side of mid-scale
-TRIM_CYCLES   = 18
+TRIM_CYCLES   = 14
 STEP_RANGE    = (1.0, 2.2)  # mV a code, the window searched for the trim ramps
 
 

@@ -18,3 +18,12 @@ which is where the mixer outputs sit near lock. The second ladder takes the inve
 has its termination on vdd, so it reads 128 - code and the gates meet exactly at code 64.
 The trim pair is a 16-fin copy of the input pair, so a gate difference is an input
 difference and the step stays linear over the whole range.
+
+The first version of this pair of ladders drove the complement ladder from 1-fin inverters
+and the true ladder straight from the trim inputs, with 100 kOhm legs. An operating-point
+sweep of all 128 codes at tt (schematic, no mismatch) read a gate difference of -1.1 mV at
+code 64 and a step of -0.57 mV from code 63 to 64, so the trim was not monotonic at its
+major carry. The inverters' resistance was a few percent of a ladder leg. Both ladders are
+now driven by on-cell inverters of 6 and 4 fins with 400 kOhm legs, and the same sweep reads
+a step of 1.31 mV at that carry against a mean of 1.50 mV at tt (1.20 against 1.43 mV at
+ss), about 0.15 LSB of differential error.

@@ -15,16 +15,16 @@ own inverter, so the pump's switch gates never reach the latch. The tail was cut
 4 fins and 10 fF was added on each integrating node, so the pair integrates for 36 to 70 ps
 before the latch regenerates.
 
-The table gives the ramp case (`benches/detector.py ramp`, no mismatch, 0.16 mV a decision,
-schematic) after the fix. A negative value means the two thresholds fell inside one step
-of each other in the reverse order.
+The table gives the ramp case (`benches/detector.py ramp`, no mismatch, trim 64, 0.2 mV a
+decision, schematic) after the fix. A negative value means the two thresholds fell within
+one step of each other in the reverse order.
 
 | corner | up (mV) | down (mV) | hysteresis (mV) | integration (ps) | slowest decision (ps) | CPU (s) |
 |---|---|---|---|---|---|---|
-| tt | 1.10 | 1.18 | -0.07 | 52 | 135 | 185 |
-| ss | 1.27 | 1.20 | 0.06 | 70 | 181 | 201 |
-| ff | 1.05 | 1.10 | -0.05 | 36 | 90 | 230 |
+| tt | 0.17 | 0.06 | 0.11 | 52 | 126 | 208 |
+| ss | 0.18 | 0.10 | 0.08 | 70 | 177 | 219 |
+| ff | 0.11 | 0.18 | -0.07 | 36 | 93 | 206 |
 
-The hysteresis is below the ramp's resolution at every corner, against a limit of half a
-trim step (0.75 mV). The mean threshold of about 1.1 mV at trim 64 is systematic and is
-removed by auto-zero.
+The hysteresis stays within the ramp's resolution at every corner, against a limit of half a
+trim step (0.75 mV). The slowest decision comes on the cycle nearest the threshold, so
+`decision` is valid well before the logic captures it on the falling edge of det_clk.

@@ -27,3 +27,16 @@ major carry. The inverters' resistance was a few percent of a ladder leg. Both l
 now driven by on-cell inverters of 6 and 4 fins with 400 kOhm legs, and the same sweep reads
 a step of 1.31 mV at that carry against a mean of 1.50 mV at tt (1.20 against 1.43 mV at
 ss), about 0.15 LSB of differential error.
+
+The trim case of the detector bench (`benches/detector.py trim`, no mismatch, schematic)
+reads the thresholds below after both changes. The step is the slope of a line through the
+four codes, and the range is taken from that line's value at code 64. Each threshold is
+resolved to 1.3 mV at codes 32 and 96 and to 2.6 mV at codes 0 and 127.
+
+| corner | code 0 (mV) | code 32 (mV) | code 96 (mV) | code 127 (mV) | step (mV) | range (mV) | CPU (s) |
+|---|---|---|---|---|---|---|---|
+| tt | 100.7 | 49.8 | -50.2 | -97.6 | 1.56 | -97.9 to +100.4 | 234 |
+| ss | 92.5 | 46.7 | -46.8 | -93.2 | 1.46 | -92.6 to +93.0 | 251 |
+| ff | 106.3 | 52.7 | -52.3 | -104.7 | 1.66 | -104.8 to +106.2 | 232 |
+
+The step stays within 1.9 mV and the range beyond ±70 mV at every corner.

@@ -133,6 +133,7 @@ C {lab_pin.sym} 20 1170 0 1 {name=l73 lab=hold_m}
 C {lab_pin.sym} -20 1200 0 0 {name=l74 lab=reset}
 C {lab_pin.sym} 20 1230 0 1 {name=l75 lab=vdd}
 C {lab_pin.sym} 20 1200 0 1 {name=l76 lab=vdd}
+T {minimum size, the latch only holds the decision} 40 1230 0 0 0.2 0.2 {layer=8}
 C {pfet.sym} 360 1200 0 0 {name=Nhold_pb model=pmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 380 1170 0 1 {name=l77 lab=held}
 C {lab_pin.sym} 340 1200 0 0 {name=l78 lab=held_b}

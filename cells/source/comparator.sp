@@ -37,7 +37,7 @@ Ninv_rst_p reset  out_p  vdd    vdd pmos_lvt  l=20n nfin=2  ; matches Ninv_set_p
 Ninv_rst_n reset  out_p  vss    vss nmos_lvt  l=20n nfin=2
 
 * SR latch
-Nhold_pa   hold_m reset  vdd    vdd pmos_lvt  l=20n nfin=2
+Nhold_pa   hold_m reset  vdd    vdd pmos_lvt  l=20n nfin=2  ; minimum size, the latch only holds the decision
 Nhold_pb   held   held_b hold_m vdd pmos_lvt  l=20n nfin=2
 Nhold_na   held   reset  vss    vss nmos_lvt  l=20n nfin=1
 Nhold_nb   held   held_b vss    vss nmos_lvt  l=20n nfin=1
@@ -50,8 +50,8 @@ Nheld_nb   held_b held   vss    vss nmos_lvt  l=20n nfin=1
 Nout_p     decision held_b vdd  vdd pmos_lvt  l=20n nfin=4  ; drives the pump and the logic
 Nout_n     decision held_b vss  vss nmos_lvt  l=20n nfin=3
 
-* The trim inputs arrive from flops of unknown drive, so both ladders are
-* driven by on-cell inverters; any driver resistance shows as ladder error.
+* The trim inputs come from flops of unknown drive, so both ladders are driven
+* by on-cell inverters. Any driver resistance shows up as ladder error.
 * bit buffers
 Nbit0_bp   trim0_b trim0   vdd vdd pmos_lvt  l=20n nfin=6  ; about 1 kOhm against a 400 kOhm leg
 Nbit0_bn   trim0_b trim0   vss vss nmos_lvt  l=20n nfin=4  ; matched to the pull-up

@@ -26,7 +26,7 @@ CPU a seed).
 |---|---|---|---|
 | track against replica in auto-zero, σ | 13.2 mV | 9.3 mV | 20 mV |
 | mean of that difference | -11.3 mV | -1.7 mV | |
-| gain difference, σ | 8.5 % | 5.1 % | |
+| difference over the mixers' drop, σ | 8.5 % | 5.1 % | |
 | track slope, mean | | -2.56 mV/ps | about 2 mV/ps |
 
 The auto-zero spread now meets its limit, but the gain difference of about 5 % σ remains,

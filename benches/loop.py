@@ -1,20 +1,22 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# loop.py    closed transistor loop at 5 GHz from a 10 ps error
+# loop.py    settling and ten-cycle loop runs at 5 GHz
 # ----------------------------------------------------------------------------
-"""Loop bench: block benches at the corner, then the whole transistor loop.
+"""Loop bench: block benches at the corner, a settling run and ten transistor cycles.
 
-The band, the trim code and the starting vctrl come from short block benches
-with the same mismatch draw as the closing run. The trim is found by the
-binary search with its closing vote that dll_control runs, on the detector
-alone. The closing run holds the logic's outputs at those codes, starts with
-tap 8 about 10 ps early and is timed from pump_enable.
+The band, vctrl and the line's delay curve come from the macro's own receiver,
+bias and line at the corner, and the trim from the logic's binary search on
+the detector fed by the macro's own ref_b, all with one mismatch draw. The
+settling run puts the detector, pump and bias on transistors behind a line and
+divider fitted to those benches. The ten-cycle run is the whole macro.
 """
 
 import argparse
 import json
+import math
 import os
 import pathlib
+import resource
 import sys
 import time
 
@@ -24,6 +26,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
 import measure
 import netlist
+import pump
 import spice
 
 LEAVES = ["clock_receiver", "band_select", "delay_stage", "tap_buffer", "tap_load", "offset_delay", "mixer",
@@ -34,17 +37,27 @@ TOP_PORTS = ("vdd 0 clk_p clk_n tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 det_clk 
              "coarse pump_enable vctrl_reset vctrl").split()
 
 # ---------------------------------------------------------------- settings
-SEED            = 7         # the one fixed mismatch draw
-PERIOD_PS       = 200.0     # 5 GHz input
-START_ERROR_PS  = -10.0     # tap 8 early
-DIVIDE          = 16
-ENABLE_NS       = 3.0       # bias and line settle before pump_enable
-RUN_CYCLES      = 40        # detector cycles of the closing run
-LOCK_WINDOW_PS  = 2.0
-HOLD_CYCLES     = 10
-LEAST_REVERSALS = 3
-TRIM_BITS       = 7
-VOTES           = 8         # decisions a trim step
+SEED             = 7          # the one fixed mismatch draw
+PERIOD_PS        = 200.0      # 5 GHz input
+START_ERROR_PS   = -10.0      # tap 8 early
+DIVIDE           = 16
+VCTRL_WINDOW     = (0.36, 0.82)  # usable vctrl in shares of vdd, slow end first
+TUNING_START_PS  = 1000.0     # the clock starts once the bias has settled
+TUNING_CYCLES    = 13
+STARTING_EDGES   = 3          # the line's first edges from rest run fast
+TUNING_AGREEMENT = 0.3        # ps from the lock point
+ENABLE_NS        = 3.0        # bias, ladder and filters settle before pump_enable
+SETTLING_ENABLE  = 5.0
+SETTLING_MARGIN  = 1.5        # run length over the slewing time
+TEN_CYCLES       = 10
+CLOSING_CYCLES   = 40         # full transistor run from 10 ps
+LOCK_WINDOW_PS   = 2.0
+HOLD_CYCLES      = 10
+LEAST_REVERSALS  = 3
+TRIM_BITS        = 7
+TRIM_MIDDLE      = 64
+VOTES            = 8          # decisions a trim step
+SIGN_AGREEMENT   = 0.8        # share of cycles whose error moves with the decision
 
 DETECTOR_PS = PERIOD_PS * DIVIDE
 
@@ -59,6 +72,22 @@ class Log(list):
     def append(self, line):
         print(line, flush=True)
         super().append(line)
+
+
+class Timer:
+    """CPU seconds of the ngspice runs, by run name."""
+
+    def __init__(self):
+        self.seconds = {}
+
+    def run(self, name, deck, folder, tag):
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        try:
+            return spice.run(deck, folder, tag)
+        finally:
+            after = resource.getrusage(resource.RUSAGE_CHILDREN)
+            spent = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+            self.seconds[name] = self.seconds.get(name, 0.0) + spent
 
 
 # ---------------------------------------------------------------- netlists
@@ -89,6 +118,54 @@ def trim_levels(code):
     return "".join(logic_level(f"trim{bit}", (code >> bit) & 1) for bit in range(TRIM_BITS))
 
 
+def tap_loads():
+    return "".join(f"xload{k} vdd 0 tap{k} tap_load\n" for k in range(1, 9))
+
+
+# ---------------------------------------------------------------- edge measurements
+def edge_time(time, signal, vdd, edge):
+    """Mean 20 to 80 % time of the given edge."""
+    low, high = 0.2 * vdd, 0.8 * vdd
+    if edge == "rise":
+        starts = measure.crossings(time, signal, low, "rise")
+        ends = measure.crossings(time, signal, high, "rise")
+    else:
+        starts = measure.crossings(time, signal, high, "fall")
+        ends = measure.crossings(time, signal, low, "fall")
+    spans = measure.following(starts, ends)
+    period = measure.period(starts)
+    spans = spans[spans < period / 2]
+    if spans.size == 0:
+        raise measure.MeasurementError(f"no whole {edge} edge")
+    return float(numpy.mean(spans))
+
+
+def absolute_delay(reference_rises, tap_rises, period_s, start_s):
+    """Line delay from edges counted after a clock that starts at start_s.
+
+    The line is static before the clock starts, so the k-th tap edge belongs to
+    the k-th reference edge whatever the delay. A delay outside half to one and
+    a half periods fails, because the detector would lock to another edge.
+    """
+    reference = numpy.asarray(reference_rises, dtype=float)
+    taps = numpy.asarray(tap_rises, dtype=float)
+    reference = reference[reference > start_s]
+    taps = taps[taps > start_s]
+    if reference.size < 3 or taps.size < 3:
+        raise measure.MeasurementError("the line did not pass the clock")
+    for edges in (reference, taps):
+        spacing = numpy.diff(edges[STARTING_EDGES:])
+        if spacing.size < 2 or numpy.any(numpy.abs(spacing - period_s) > 0.1 * period_s):
+            raise measure.MeasurementError("an edge was lost or added in the line")
+    count = min(reference.size, taps.size)
+    delays = taps[:count] - reference[:count]
+    delay = float(numpy.mean(delays[-3:]))
+    if not 0.5 * period_s < delay < 1.5 * period_s:
+        raise measure.MeasurementError(
+            f"line delay {delay * 1e12:.1f} ps lies outside half to one and a half periods")
+    return delay
+
+
 # ---------------------------------------------------------------- tuning bench
 def tuning_deck(band, vctrl):
     """Receiver, bias, line and detector loads of the macro at a forced vctrl."""
@@ -99,79 +176,128 @@ def tuning_deck(band, vctrl):
                   "tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap8_b").split())
     body += flat("phase_detector", "xdut.xdetector",
                  "vdd 0 ref_b tap8_b 0 0 0 0 0 0 0 0 0 decision".split())
-    loads = "".join(f"xload{k} vdd 0 tap{k} tap_load\n" for k in range(1, 9))
-    stop_ps = 2000 + 6 * PERIOD_PS
+    stop_ps = TUNING_START_PS + TUNING_CYCLES * PERIOD_PS
     return f"""* loop bench tuning, band {band}, vctrl {vctrl:.4f} V
 {spice.header()}{spice.cells(['tap_load'])}
 vsupply vdd 0 pwl(0 0 50p {{vdd}})
 vcontrol vctrl_source 0 {vctrl:.5f}
 rcontrol vctrl_source vctrl 1k
-{logic_level('band0', band & 1)}{logic_level('band1', band >> 1)}{clock_source('clk', PERIOD_PS)}{loads}{body}
+{logic_level('band0', band & 1)}{logic_level('band1', band >> 1)}{clock_source('clk', PERIOD_PS, TUNING_START_PS)}{tap_loads()}{body}
 .control
-tran 1p {stop_ps:.1f}p 2n 0.5p uic
-wrdata tuning.txt v(ref) v(tap8)
+tran 1p {stop_ps:.1f}p 0 1p uic
+wrdata tuning.txt v(ref) v(ref_b) v(tap8) v(tap8_b)
 .endc
 .end
 """
 
 
-def line_delay(folder, band, vctrl):
-    vdd = spice.supply()
-    spice.run(tuning_deck(band, vctrl), folder, "tuning")
-    table = spice.read_columns(pathlib.Path(folder) / "tuning.txt", ["ref", "tap8"])
-    reference = measure.crossings(table["time"], table["ref"], vdd / 2, "rise")
-    tap = measure.crossings(table["time"], table["tap8"], vdd / 2, "rise")
-    return measure.line_delay(reference, tap, PERIOD_PS * 1e-12) * 1e12
+def tuning_figures(table, vdd):
+    """Delays of true and complement taps, and the complement edges for the fit."""
+    time = table["time"]
+    period = PERIOD_PS * 1e-12
+    start = TUNING_START_PS * 1e-12
+    rises = {name: measure.crossings(time, table[name], vdd / 2, "rise") for name in ("ref", "tap8")}
+    falls = {name: measure.crossings(time, table[name], vdd / 2, "fall") for name in ("ref_b", "tap8_b")}
+    delay = absolute_delay(rises["ref"], rises["tap8"], period, start)
+    complement = absolute_delay(falls["ref_b"], falls["tap8_b"], period, start)
+
+    # edges and duty over the last half of the run
+    late = time > start + TUNING_CYCLES * period / 2
+    shape = {}
+    for name in ("ref_b", "tap8_b"):
+        shape[f"{name}_fall_ps"] = edge_time(time[late], table[name][late], vdd, "fall") * 1e12
+        shape[f"{name}_rise_ps"] = edge_time(time[late], table[name][late], vdd, "rise") * 1e12
+        shape[f"{name}_duty"] = measure.duty_cycle(time[late], table[name][late], vdd / 2)
+    return dict(delay_ps=delay * 1e12, complement_ps=complement * 1e12, **shape)
 
 
-def find_band_and_vctrl(folder, log):
-    """First band whose range holds the starting delay, and vctrl for it."""
+def tune(folder, band, vctrl, timer):
     vdd = spice.supply()
-    target = PERIOD_PS + START_ERROR_PS
+    timer.run("tuning", tuning_deck(band, vctrl), folder, "tuning")
+    table = spice.read_columns(pathlib.Path(folder) / "tuning.txt", ["ref", "ref_b", "tap8", "tap8_b"])
+    return dict(vctrl=vctrl, **tuning_figures(table, vdd))
+
+
+def find_lock_point(folder, log, timer):
+    """Band whose usable window holds both the start and the lock point, and its curve."""
+    vdd = spice.supply()
+    slow_end, fast_end = (share * vdd for share in VCTRL_WINDOW)
+    start = PERIOD_PS + START_ERROR_PS
     for band in range(4):
-        fast = line_delay(folder, band, vdd)
-        slow = line_delay(folder, band, 0.0)
-        log.append(f"tuning band {band}: {fast:.2f} to {slow:.2f} ps at 5 GHz")
-        if not fast < target < slow:
+        fast = tune(folder, band, fast_end, timer)
+        log.append(f"tuning band {band}: {fast['delay_ps']:.2f} ps at vctrl {fast_end:.4f} V")
+        if fast["delay_ps"] > start:
+            raise BenchError(f"band {band} starts at {fast['delay_ps']:.1f} ps, above the {start} ps start")
+        slow = tune(folder, band, slow_end, timer)
+        log.append(f"tuning band {band}: {slow['delay_ps']:.2f} ps at vctrl {slow_end:.4f} V")
+        if slow["delay_ps"] < PERIOD_PS:
             continue
 
-        # secant on vctrl, delay falls as vctrl rises
-        points = [(vdd, fast), (0.0, slow)]
+        # secant on vctrl toward the lock point, delay falls as vctrl rises
+        points = [slow, fast]
         for _ in range(8):
-            (v0, d0), (v1, d1) = points[-2], points[-1]
-            guess = v1 + (target - d1) * (v1 - v0) / (d1 - d0)
-            guess = min(max(guess, 0.05 * vdd), 0.95 * vdd)
-            delay = line_delay(folder, band, guess)
-            log.append(f"tuning band {band}: vctrl {guess:.4f} V gives {delay:.2f} ps")
-            points.append((guess, delay))
-            if abs(delay - target) < 1.0:
-                return band, guess, delay
-        raise BenchError(f"band {band}: vctrl for {target} ps not found")
-    raise BenchError(f"no band holds {target} ps at 5 GHz")
+            below = max((p for p in points if p["delay_ps"] <= PERIOD_PS), key=lambda p: p["delay_ps"])
+            above = min((p for p in points if p["delay_ps"] > PERIOD_PS), key=lambda p: p["delay_ps"])
+            slope = (above["delay_ps"] - below["delay_ps"]) / (above["vctrl"] - below["vctrl"])
+            guess = below["vctrl"] + (PERIOD_PS - below["delay_ps"]) / slope
+            point = tune(folder, band, guess, timer)
+            log.append(f"tuning band {band}: vctrl {guess:.4f} V gives {point['delay_ps']:.2f} ps")
+            points.append(point)
+            if abs(point["delay_ps"] - PERIOD_PS) < TUNING_AGREEMENT:
+                return band, point, points
+        raise BenchError(f"band {band}: vctrl for the lock point not found")
+    raise BenchError(f"no band holds {PERIOD_PS} ps at 5 GHz inside the usable vctrl window")
+
+
+def delay_fit(points, key, target_ps):
+    """Quadratic in vctrl through the three points nearest the target, in ps."""
+    nearest = sorted(points, key=lambda p: abs(p[key] - target_ps))[:3]
+    if len({round(p["vctrl"], 6) for p in nearest}) < 3:
+        raise BenchError("the delay fit needs three distinct vctrl points")
+    return numpy.polyfit([p["vctrl"] for p in nearest], [p[key] for p in nearest], 2)
+
+
+def solve_fit(coefficients, target_ps, low, high):
+    """vctrl at which the fitted delay equals target_ps, inside [low, high]."""
+    roots = numpy.roots(numpy.polysub(coefficients, [target_ps]))
+    inside = [r.real for r in roots if abs(r.imag) < 1e-12 and low <= r.real <= high]
+    if len(inside) != 1:
+        raise BenchError(f"the fitted curve does not cross {target_ps:.1f} ps once inside the window")
+    return inside[0]
 
 
 # ---------------------------------------------------------------- trim bench
-def trim_deck(code, cycles):
-    """Detector alone in auto-zero, fed by two tap buffers of the macro's kind."""
-    body = flat("phase_detector", "xdut.xdetector",
-                ("vdd 0 ref_b tap8_b autozero det_clk trim0 trim1 trim2 trim3 trim4 trim5 "
-                 "trim6 decision").split())
-    stop_ps = 3000 + cycles * DETECTOR_PS
+def trim_deck(code, cycles, band, vctrl):
+    """Detector in auto-zero, fed by the macro's own receiver, stage 0 and buffer 0.
+
+    Stage 1 and buffer 8 give tap8_b from the same draw, so both mixer inputs
+    carry their loads from the macro.
+    """
+    body = flat("replica_bias", "xdut.xbias", "vdd 0 vctrl vbn vbp bias_n pump_p pump_n".split())
+    body += flat("clock_receiver", "xdut.xreceiver", "vdd 0 clk_p clk_n bias_n line_p line_n".split())
+    body += flat("band_select", "xdut.xline.xselect", "vdd 0 band0 band1 band0_b band1_b".split())
+    body += flat("delay_stage", "xdut.xline.xstage0",
+                 "vdd 0 line_p line_n s0_p s0_n vbn vbp band0_b band1_b".split())
+    body += flat("delay_stage", "xdut.xline.xstage1",
+                 "vdd 0 s0_p s0_n s1_p s1_n vbn vbp band0_b band1_b".split())
+    body += flat("tap_buffer", "xdut.xline.xbuffer0", "vdd 0 s0_p s0_n bias_n ref ref_b".split())
+    body += flat("tap_buffer", "xdut.xline.xbuffer8", "vdd 0 s1_p s1_n bias_n tap8 tap8_b".split())
+    body += flat("phase_detector", "xdut.xdetector",
+                 ("vdd 0 ref_b tap8_b autozero det_clk trim0 trim1 trim2 trim3 trim4 trim5 "
+                  "trim6 decision").split())
+    stop_ps = ENABLE_NS * 1000 + cycles * DETECTOR_PS
     return f"""* loop bench trim, code {code}
-{spice.header()}{spice.cells(['tap_buffer', 'tap_load'])}
+{spice.header()}{spice.cells(['tap_load'])}
 vsupply vdd 0 pwl(0 0 50p {{vdd}})
-vbias_source bias_source 0 {{vdd}}
-rbias bias_source bias_n 40k
-nbias bias_n bias_n 0 0 nmos_lvt l=20n nfin=20
-{clock_source('clk', PERIOD_PS)}xdriver_ref vdd 0 clk_p clk_n bias_n ref ref_b tap_buffer
-xdriver_tap vdd 0 clk_p clk_n bias_n tap8 tap8_b tap_buffer
-xload_ref vdd 0 ref tap_load
+vcontrol vctrl_source 0 {vctrl:.5f}
+rcontrol vctrl_source vctrl 1k
+{logic_level('band0', band & 1)}{logic_level('band1', band >> 1)}{clock_source('clk', PERIOD_PS)}xload_ref vdd 0 ref tap_load
 xload_tap vdd 0 tap8 tap_load
-vdetector det_source 0 pulse(0 {{vdd}} {DETECTOR_PS / 2:.1f}p 20p 20p {DETECTOR_PS / 2 - 20:.1f}p {DETECTOR_PS:.1f}p)
+vdetector det_source 0 pulse(0 {{vdd}} {ENABLE_NS * 1000:.1f}p 15p 15p {DETECTOR_PS / 2 - 15:.1f}p {DETECTOR_PS:.1f}p)
 rdetector det_source det_clk 200
 {logic_level('autozero', 1)}{trim_levels(code)}{body}
 .control
-tran 2p {stop_ps:.1f}p 2n 1p uic
+tran 2p {stop_ps:.1f}p 0 1p uic
 wrdata trim.txt v(det_clk) v(decision)
 .endc
 .end
@@ -186,9 +312,9 @@ def decisions(table, vdd, after_ps=600.0):
     return edges[keep], (samples[keep] > vdd / 2).astype(int)
 
 
-def vote(folder, code):
+def vote(folder, code, band, vctrl, timer):
     vdd = spice.supply()
-    spice.run(trim_deck(code, VOTES + 1), folder, "trim")
+    timer.run("trim", trim_deck(code, VOTES + 1, band, vctrl), folder, "trim")
     table = spice.read_columns(pathlib.Path(folder) / "trim.txt", ["det_clk", "decision"])
     _, values = decisions(table, vdd)
     if values.size < VOTES:
@@ -196,118 +322,358 @@ def vote(folder, code):
     return int(values[-VOTES:].sum())
 
 
-def auto_zero(folder, log):
+def auto_zero(folder, band, vctrl, log, timer):
     """The logic's binary search, then a vote between the code and the next."""
     code = 0
     for bit in reversed(range(TRIM_BITS)):
         trial = code | (1 << bit)
-        ones = vote(folder, trial)
+        ones = vote(folder, trial, band, vctrl, timer)
         log.append(f"trim search: code {trial} gives {ones} of {VOTES} ones")
         if ones <= VOTES // 2:
             code = trial
     if code in (0, 2 ** TRIM_BITS - 1):
         raise BenchError(f"auto-zero ended at code {code}")
-    low, high = vote(folder, code), vote(folder, code + 1)
+    low, high = vote(folder, code, band, vctrl, timer), vote(folder, code + 1, band, vctrl, timer)
     log.append(f"trim vote: code {code} gives {low}, code {code + 1} gives {high} ones")
     return code if abs(low - VOTES / 2) <= abs(high - VOTES / 2) else code + 1
 
 
-# ---------------------------------------------------------------- closing run
-def closing_deck(band, code, vctrl, cycles):
-    body = flat("mackerel_phase", "xdut", TOP_PORTS)
-    loads = "".join(f"xload{k} vdd 0 tap{k} tap_load\n" for k in range(1, 9))
-    enable_ps = ENABLE_NS * 1000
+# ---------------------------------------------------------------- settling run
+def waveform(vdd, period_s, delay, fall_s, rise_s, duty):
+    """B-source expression of a complement tap whose falling edge crosses at delay.
+
+    delay is an expression in seconds. The fall ramp starts half a fall time
+    before the crossing, and the output stays low for (1 - duty) of a period.
+    """
+    low = (1 - duty) * period_s
+    origin = f"(time-({delay})+{fall_s / 2:.6e})"
+    phase = f"({origin}-{period_s:.6e}*floor({origin}/{period_s:.6e}))"
+    rise_start = fall_s / 2 + low - rise_s / 2
+    return (f"{vdd}*min(1,max(0,max(({phase}-{rise_start:.6e})/{rise_s:.6e},"
+            f"1-{phase}/{fall_s:.6e})))")
+
+
+def polynomial(coefficients, variable):
+    """Horner form of a polynomial in ps, as a B-source expression in seconds."""
+    text = f"{coefficients[0]:.9e}"
+    for value in coefficients[1:]:
+        text = f"({text})*{variable}+{value:.9e}"
+    return f"({text})*1e-12"
+
+
+def settling_deck(band, code, vctrl, cycles, fit, shape):
+    """Detector, pump and bias on transistors behind a fitted line and divider."""
+    vdd = spice.supply()
+    period = PERIOD_PS * 1e-12
+    enable_ps = SETTLING_ENABLE * 1000
     stop_ps = enable_ps + cycles * DETECTOR_PS
-    return f"""* loop bench closing run, band {band}, trim {code}, vctrl {vctrl:.4f} V
-{spice.header()}{spice.cells(['tap_load'])}
+    convert = 1 / 0.6  # 20 to 80 % edge to a whole linear ramp
+    line_start = 1e-9
+    reference = waveform(vdd, period, f"{line_start:.6e}", shape["ref_b_fall_ps"] * 1e-12 * convert,
+                         shape["ref_b_rise_ps"] * 1e-12 * convert, shape["ref_b_duty"])
+    tap = waveform(vdd, period, f"{line_start:.6e}+{polynomial(fit['complement'], 'v(vctrl)')}",
+                   shape["tap8_b_fall_ps"] * 1e-12 * convert, shape["tap8_b_rise_ps"] * 1e-12 * convert,
+                   shape["tap8_b_duty"])
+    body = flat("replica_bias", "xdut.xbias", "vdd 0 vctrl vbn vbp bias_n pump_p pump_n".split())
+    body += flat("phase_detector", "xdut.xdetector",
+                 ("vdd 0 ref_b tap8_b 0 det_clk trim0 trim1 trim2 trim3 trim4 trim5 "
+                  "trim6 decision").split())
+    body += flat("charge_pump", "xdut.xpump",
+                 "vdd 0 det_clk decision pump_enable coarse vctrl_reset pump_p pump_n vctrl".split())
+    return f"""* loop bench settling run, band {band}, trim {code}, vctrl {vctrl:.4f} V
+{spice.header()}
 vsupply vdd 0 pwl(0 0 50p {{vdd}})
-{clock_source('clk', PERIOD_PS)}{logic_level('band0', band & 1)}{logic_level('band1', band >> 1)}{logic_level('autozero', 0)}{trim_levels(code)}{logic_level('coarse', 0)}{logic_level('vctrl_reset', 0)}venable enable_source 0 pwl(0 0 {enable_ps:.1f}p 0 {enable_ps + 20:.1f}p {{vdd}})
+
+* fitted line and divider
+* The complement taps are driven through 200 ohm, near the tap buffer's output
+* inverter, so the detector's gates load their edges.
+breference reference_source 0 v = {reference}
+rreference reference_source ref_b 200
+btap tap_source 0 v = {tap}
+rtap tap_source tap8_b 200
+berror error 0 v = {polynomial(fit['delay'], 'v(vctrl)')}*1e12-{PERIOD_PS}
+vdetector det_source 0 pulse(0 {{vdd}} {line_start * 1e12:.1f}p 15p 15p {DETECTOR_PS / 2 - 15:.1f}p {DETECTOR_PS:.1f}p)
+rdetector det_source det_clk 200
+
+* controls held at preset codes
+{trim_levels(code)}{logic_level('coarse', 0)}{logic_level('vctrl_reset', 0)}venable enable_source 0 pwl(0 0 {enable_ps:.1f}p 0 {enable_ps + 20:.1f}p {{vdd}})
 renable enable_source pump_enable 1k
-{loads}{body}
+
+{body}
 .ic v(vctrl)={vctrl:.5f}
 .control
 tran 2p {stop_ps:.1f}p 0 1p uic
-wrdata closing.txt v(xdut.ref) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6) v(tap7) v(tap8) v(det_clk) v(decision) v(vctrl) i(vsupply)
+wrdata settling.txt v(det_clk) v(decision) v(vctrl) v(error)
 .endc
 .end
 """
 
 
-CLOSING_COLUMNS = ["ref"] + [f"tap{k}" for k in range(1, 9)] + ["det_clk", "decision", "vctrl", "current"]
+def settling_figures(table, vdd, enable_s):
+    """Lock, static error and bandwidth of one settling run."""
+    clock_edges, values = decisions(table, vdd)
+    keep = clock_edges > enable_s
+    clock_edges, values = clock_edges[keep], values[keep]
+    if clock_edges.size < 2:
+        raise measure.MeasurementError("the settling run holds fewer than two detector cycles")
+
+    # error at each rising edge of det_clk, while the pump is idle
+    errors = numpy.interp(clock_edges, table["time"], table["error"])
+    figures = dict(start_error_ps=float(errors[0]), cycle_errors=errors.tolist(), decisions=values.tolist())
+    try:
+        tau = measure.time_constant(clock_edges - clock_edges[0], errors)
+        figures["track_bw_mhz"] = 1 / (2 * numpy.pi * tau) / 1e6
+    except measure.MeasurementError as error:
+        figures["bandwidth_failure"] = str(error)
+    try:
+        index = measure.lock_index(errors, values, LOCK_WINDOW_PS, HOLD_CYCLES, LEAST_REVERSALS)
+        static = measure.dither_mean(errors, values)
+    except measure.MeasurementError as error:
+        figures["lock_failure"] = str(error)
+        return figures
+    figures.update(lock_ns=(clock_edges[index] - enable_s) * 1e9, settling_static_ps=static)
+    return figures
 
 
-def closing_figures(table, vdd, enable_s):
-    """Lock, static error, duty, power and bandwidth of one closing run."""
+def settling_cycles(step_ps, start_error_ps):
+    """Detector cycles to slew from the start, reverse and hold, with margin."""
+    if not step_ps > 0:
+        raise BenchError(f"fine step {step_ps} ps cannot settle the loop")
+    slewing = abs(start_error_ps) / step_ps
+    return int(math.ceil(SETTLING_MARGIN * slewing)) + LEAST_REVERSALS * 2 + HOLD_CYCLES
+
+
+# ---------------------------------------------------------------- whole macro
+def macro_deck(band, code, vctrl, cycles, title):
+    body = flat("mackerel_phase", "xdut", TOP_PORTS)
+    enable_ps = ENABLE_NS * 1000
+    stop_ps = enable_ps + cycles * DETECTOR_PS
+    return f"""* loop bench {title}, band {band}, trim {code}, vctrl {vctrl:.4f} V
+{spice.header()}{spice.cells(['tap_load'])}
+vsupply vdd 0 pwl(0 0 50p {{vdd}})
+{clock_source('clk', PERIOD_PS)}{logic_level('band0', band & 1)}{logic_level('band1', band >> 1)}{logic_level('autozero', 0)}{trim_levels(code)}{logic_level('coarse', 0)}{logic_level('vctrl_reset', 0)}venable enable_source 0 pwl(0 0 {enable_ps:.1f}p 0 {enable_ps + 20:.1f}p {{vdd}})
+renable enable_source pump_enable 1k
+{tap_loads()}{body}
+.ic v(vctrl)={vctrl:.5f}
+.control
+tran 2p {stop_ps:.1f}p 0 1p uic
+wrdata macro.txt v(xdut.ref) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6) v(tap7) v(tap8) v(det_clk) v(decision) v(vctrl) i(vsupply)
+.endc
+.end
+"""
+
+
+MACRO_COLUMNS = ["ref"] + [f"tap{k}" for k in range(1, 9)] + ["det_clk", "decision", "vctrl", "current"]
+
+
+def cycle_errors(edge_times, errors, clock_edges):
+    """Mean tap 8 error over the first half of each detector cycle, while the pump is idle."""
+    half = DETECTOR_PS * 1e-12 / 2
+    means = []
+    for start in clock_edges:
+        inside = errors[(edge_times >= start) & (edge_times < start + half)]
+        if inside.size == 0:
+            raise measure.MeasurementError("a detector cycle holds no tap 8 edge")
+        means.append(float(numpy.mean(inside)))
+    return numpy.array(means)
+
+
+def divide_count(reference_rises, clock_rises):
+    """Reference edges in each whole detector cycle; each must be DIVIDE."""
+    reference = numpy.asarray(reference_rises, dtype=float)
+    clock = numpy.asarray(clock_rises, dtype=float)
+    if clock.size < 2:
+        raise measure.MeasurementError("det_clk has fewer than two rising edges")
+    counts = [int(numpy.count_nonzero((reference >= a) & (reference < b))) for a, b in zip(clock[:-1], clock[1:])]
+    return counts
+
+
+def correction_sign(errors, values):
+    """Share of cycles whose error moves the way the decision asks.
+
+    Decision 1 asks for more delay, so the error must grow over that cycle.
+    Cycles in which the error does not move are not counted.
+    """
+    errors = numpy.asarray(errors, dtype=float)
+    values = numpy.asarray(values)
+    if errors.size != values.size or errors.size < 2:
+        raise measure.MeasurementError("one error is needed for each decision")
+    if not numpy.all(numpy.isin(values, (0, 1))):
+        raise measure.MeasurementError("decisions must be 0 or 1")
+    change = numpy.diff(errors)
+    wanted = numpy.where(values[:-1] == 1, 1.0, -1.0)
+    moved = change != 0
+    if not numpy.any(moved):
+        raise measure.MeasurementError("the error never moved")
+    return float(numpy.mean(numpy.sign(change[moved]) == wanted[moved]))
+
+
+def macro_figures(table, vdd, enable_s):
+    """Static error, duty, power, divide count and correction sign of a whole-macro run."""
     time = table["time"]
     reference = measure.crossings(time, table["ref"], vdd / 2, "rise")
     tap8 = measure.crossings(time, table["tap8"], vdd / 2, "rise")
     edge_times, errors = measure.phase_errors(reference, tap8, PERIOD_PS * 1e-12)
+    clock_rises = measure.crossings(time, table["det_clk"], vdd / 2, "rise")
 
-    # one error and one decision a detector cycle
     clock_edges, values = decisions(table, vdd)
     keep = clock_edges > enable_s
     clock_edges, values = clock_edges[keep], values[keep]
-    cycle_errors = numpy.array([
-        numpy.mean(errors[(edge_times >= start) & (edge_times < start + DETECTOR_PS * 1e-12)])
-        for start in clock_edges])
-    if numpy.any(numpy.isnan(cycle_errors)):
-        raise BenchError("a detector cycle holds no tap 8 edge")
-    cycle_errors *= 1e12
+    means = cycle_errors(edge_times, errors, clock_edges) * 1e12
 
-    tau = measure.time_constant(clock_edges - enable_s, cycle_errors)
-
-    # duty and power over the last HOLD_CYCLES cycles of the run
-    start = clock_edges[-HOLD_CYCLES]
-    window = time >= start
+    window = time >= clock_edges[0]
     duty = [measure.duty_cycle(time[window], table[f"tap{k}"][window], vdd / 2) for k in range(1, 9)]
-    current = numpy.trapezoid(-table["current"][window], time[window]) / (time[-1] - start)
+    current = numpy.trapezoid(-table["current"][window], time[window]) / (time[-1] - clock_edges[0])
+    counts = divide_count(reference, clock_rises[clock_rises > enable_s])
     figures = dict(duty_error_pct=measure.worst_duty_error(duty), power_mw=current * vdd * 1e3,
-                   track_bw_mhz=1 / (2 * numpy.pi * tau) / 1e6,
-                   start_error_ps=float(cycle_errors[0]), cycle_errors=cycle_errors.tolist(),
-                   decisions=values.tolist(), duty=duty)
-
-    # lock and static error only where the run reached and held lock
+                   duty=duty, cycle_errors=means.tolist(), decisions=values.tolist(),
+                   divide_counts=counts, correction_agreement=correction_sign(means, values),
+                   start_error_ps=float(means[0]))
     try:
-        index = measure.lock_index(cycle_errors, values, LOCK_WINDOW_PS, HOLD_CYCLES, LEAST_REVERSALS)
-        static = measure.dither_mean(cycle_errors, values)
+        figures["static_ps"] = measure.dither_mean(means, values)
+    except measure.MeasurementError as error:
+        figures["static_failure"] = str(error)
+    return figures
+
+
+def closing_figures(table, vdd, enable_s):
+    """Lock and bandwidth of the full transistor run from 10 ps."""
+    figures = macro_figures(table, vdd, enable_s)
+    errors = numpy.array(figures["cycle_errors"])
+    values = numpy.array(figures["decisions"])
+    clock_edges, _ = decisions(table, vdd)
+    clock_edges = clock_edges[clock_edges > enable_s]
+    try:
+        tau = measure.time_constant(clock_edges - clock_edges[0], errors)
+        figures["track_bw_mhz"] = 1 / (2 * numpy.pi * tau) / 1e6
+        index = measure.lock_index(errors, values, LOCK_WINDOW_PS, HOLD_CYCLES, LEAST_REVERSALS)
+        figures["lock_ns"] = (clock_edges[index] - enable_s) * 1e9
     except measure.MeasurementError as error:
         figures["lock_failure"] = str(error)
-        return figures
-    figures.update(lock_ns=(clock_edges[index] - enable_s) * 1e9, spe_ps=abs(static),
-                   spe_signed_ps=static)
     return figures
+
+
+def run_macro(folder, band, code, vctrl, cycles, title, timer):
+    timer.run(title, macro_deck(band, code, vctrl, cycles, title), folder, "macro")
+    return spice.read_columns(pathlib.Path(folder) / "macro.txt", MACRO_COLUMNS)
+
+
+# ---------------------------------------------------------------- bench
+def block_benches(folder, log, timer):
+    """Band, lock point, fitted line, trim and fine step at this corner."""
+    vdd = spice.supply()
+    band, lock, points = find_lock_point(folder / "tuning", log, timer)
+    fit = dict(delay=delay_fit(points, "delay_ps", PERIOD_PS),
+               complement=delay_fit(points, "complement_ps", PERIOD_PS))
+    low, high = (share * vdd for share in VCTRL_WINDOW)
+    start_vctrl = solve_fit(fit["delay"], PERIOD_PS + START_ERROR_PS, low, high)
+    slope = numpy.polyval(numpy.polyder(fit["delay"]), lock["vctrl"])  # ps a volt
+    log.append(f"lock point: band {band}, vctrl {lock['vctrl']:.4f} V, {lock['delay_ps']:.2f} ps, "
+               f"{slope / 1000:.4f} ps/mV; start vctrl {start_vctrl:.4f} V")
+
+    steps = pump.steps_at(lock["vctrl"], folder / "pump", timer=timer)
+    step_ps = 0.5 * (abs(steps["fine_up"]) + abs(steps["fine_down"])) * abs(slope) / 1000
+    log.append(f"fine step at the lock point: up {steps['fine_up']:.3f} mV, down {steps['fine_down']:.3f} mV, "
+               f"{step_ps:.3f} ps")
+
+    code = auto_zero(folder / "trim", band, lock["vctrl"], log, timer)
+    return dict(band=band, lock=lock, fit={k: v.tolist() for k, v in fit.items()}, start_vctrl=start_vctrl,
+                slope_ps_per_mv=slope / 1000, fine_step_ps=step_ps, fine_steps_mv=steps, trim=code)
+
+
+def settling(folder, blocks, code, vctrl, cycles, timer, name):
+    vdd = spice.supply()
+    fit = {k: numpy.array(v) for k, v in blocks["fit"].items()}
+    deck = settling_deck(blocks["band"], code, vctrl, cycles, fit, blocks["lock"])
+    timer.run(name, deck, folder, "settling")
+    table = spice.read_columns(pathlib.Path(folder) / "settling.txt", ["det_clk", "decision", "vctrl", "error"])
+    return settling_figures(table, vdd, SETTLING_ENABLE * 1e-9)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "build/loop"))
-    parser.add_argument("--cycles", type=int, default=RUN_CYCLES)
+    parser.add_argument("--closing", action="store_true",
+                        help="the full transistor run from 10 ps instead of the two-run form")
     args = parser.parse_args(argv)
     folder = pathlib.Path(args.folder)
     folder.mkdir(parents=True, exist_ok=True)
     vdd = spice.supply()
     log = Log()
+    timer = Timer()
+    started = time.time()
     log.append(f"corner {spice.corner_name()}, mismatch seed {SEED}")
 
-    band, vctrl, delay = find_band_and_vctrl(folder / "tuning", log)
-    code = auto_zero(folder / "trim", log)
-    log.append(f"start: band {band}, trim {code}, vctrl {vctrl:.4f} V, delay {delay:.2f} ps")
+    blocks = block_benches(folder, log, timer)
+    band, code = blocks["band"], blocks["trim"]
+    result = dict(log=log, corner=spice.corner_name(), detector_ns=DETECTOR_PS / 1000, blocks=blocks)
+    failures = []
 
-    closing_started = time.time()
-    spice.run(closing_deck(band, code, vctrl, args.cycles), folder / "closing", "closing")
-    closing_seconds = time.time() - closing_started
-    table = spice.read_columns(folder / "closing" / "closing.txt", CLOSING_COLUMNS)
-    figures = closing_figures(table, vdd, ENABLE_NS * 1e-9)
-    log.append(f"closing run: {closing_seconds:.0f} s of wall time")
-    if "lock_failure" in figures:
-        log.append(f"no lock: {figures['lock_failure']}")
-    (folder / "loop.json").write_text(json.dumps(dict(log=log, corner=spice.corner_name(), band=band,
-                                                      trim=code, vctrl=vctrl, detector_ns=DETECTOR_PS / 1000,
-                                                      closing_seconds=closing_seconds,
-                                                      **figures), indent=1))
-    for name in ("lock_ns", "spe_ps", "duty_error_pct", "power_mw", "track_bw_mhz"):
-        if name in figures:
-            print(f"{name} = {figures[name]:.4f}")
+    if args.closing:
+        table = run_macro(folder / "closing", band, code, blocks["start_vctrl"], CLOSING_CYCLES, "closing", timer)
+        closing = closing_figures(table, vdd, ENABLE_NS * 1e-9)
+        result["closing"] = closing
+        result.update(cycle_errors=closing["cycle_errors"], decisions=closing["decisions"])
+        printed = {name: closing.get(name) for name in ("lock_ns", "track_bw_mhz", "duty_error_pct", "power_mw")}
+        if "lock_failure" in closing:
+            log.append(f"closing run, no lock: {closing['lock_failure']}")
+    else:
+        # settling run from 10 ps early, and again at mid-scale trim for the error before auto-zero
+        cycles = settling_cycles(blocks["fine_step_ps"], START_ERROR_PS)
+        log.append(f"settling run: {cycles} detector cycles")
+        settled = settling(folder / "settling", blocks, code, blocks["start_vctrl"], cycles, timer, "settling")
+        raw = settling(folder / "settling_raw", blocks, TRIM_MIDDLE, blocks["lock"]["vctrl"], cycles, timer,
+                       "settling_raw")
+        for name, figures in (("settling", settled), ("settling at trim 64", raw)):
+            if "lock_failure" in figures:
+                log.append(f"{name}, no lock: {figures['lock_failure']}")
+
+        # ten cycles of the whole macro from the detector's balance point
+        balance = blocks["lock"]["vctrl"]
+        if "settling_static_ps" in settled:
+            low, high = (share * vdd for share in VCTRL_WINDOW)
+            balance = solve_fit(numpy.array(blocks["fit"]["delay"]), PERIOD_PS + settled["settling_static_ps"],
+                                low, high)
+        log.append(f"ten cycles from vctrl {balance:.4f} V")
+        table = run_macro(folder / "ten_cycles", band, code, balance, TEN_CYCLES, "ten_cycles", timer)
+        ten = macro_figures(table, vdd, ENABLE_NS * 1e-9)
+        result.update(settling=settled, settling_raw=raw, ten_cycles=ten,
+                      cycle_errors=settled["cycle_errors"], decisions=settled["decisions"])
+        if "lock_ns" in settled:
+            result["lock_ns"] = settled["lock_ns"]
+        log.append(f"ten cycles: divide counts {ten['divide_counts']}, decisions {ten['decisions']}, "
+                   f"errors {', '.join(f'{e:+.2f}' for e in ten['cycle_errors'])} ps")
+        if any(count != DIVIDE for count in ten["divide_counts"]):
+            failures.append(f"divide count {ten['divide_counts']}, {DIVIDE} expected")
+        if ten["correction_agreement"] < SIGN_AGREEMENT:
+            failures.append(f"the error moved with the decision in only {ten['correction_agreement']:.0%} of cycles")
+        if "static_failure" in ten:
+            log.append(f"ten cycles, no static error: {ten['static_failure']}")
+
+        # static error before auto-zero, shifted from the settling runs onto the transistor run
+        printed = dict(lock_ns=settled.get("lock_ns"), track_bw_mhz=settled.get("track_bw_mhz"),
+                       duty_error_pct=ten["duty_error_pct"], power_mw=ten["power_mw"])
+        if "static_ps" in ten:
+            printed["spe_ps"] = abs(ten["static_ps"])
+            if "settling_static_ps" in raw and "settling_static_ps" in settled:
+                shift = raw["settling_static_ps"] - settled["settling_static_ps"]
+                printed["spe_raw_ps"] = abs(ten["static_ps"] + shift)
+
+    result["cpu_seconds"] = timer.seconds
+    result["wall_seconds"] = time.time() - started
+    for name, seconds in timer.seconds.items():
+        log.append(f"cpu {name}: {seconds:.0f} s")
+    result.update({k: v for k, v in printed.items() if v is not None})
+    (folder / "loop.json").write_text(json.dumps(result, indent=1))
+    for name, value in printed.items():
+        if value is None:
+            log.append(f"{name} not measured")
+        else:
+            print(f"{name} = {value:.4f}")
+    if failures:
+        for failure in failures:
+            log.append(f"FAIL: {failure}")
+        sys.exit(1)
 
 
 if __name__ == "__main__":

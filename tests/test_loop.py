@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------------
 # test_loop.py    decision sampling and closing-run figures
 # ----------------------------------------------------------------------------
+import math
 import pathlib
 import sys
 
@@ -48,3 +49,144 @@ def test_decisions_fail_without_a_clock():
     assert edges.size == 0 and read.size == 0
     with pytest.raises(measure.MeasurementError):
         measure.reversals(read)
+
+
+# ---------------------------------------------------------------- line delay from rest
+PERIOD = loop.PERIOD_PS * 1e-12
+
+
+def edges_from_rest(delay, count=12, start=1e-9):
+    reference = start + PERIOD * numpy.arange(count)
+    return reference, reference + delay
+
+
+def test_absolute_delay_counts_edges_beyond_one_period():
+    reference, taps = edges_from_rest(1.3 * PERIOD)
+    assert loop.absolute_delay(reference, taps, PERIOD, 0.9e-9) == pytest.approx(1.3 * PERIOD, rel=1e-9)
+    reference, taps = edges_from_rest(0.6 * PERIOD)
+    assert loop.absolute_delay(reference, taps, PERIOD, 0.9e-9) == pytest.approx(0.6 * PERIOD, rel=1e-9)
+
+
+@pytest.mark.parametrize("share", [0.4, 1.6, 2.1])
+def test_absolute_delay_fails_outside_the_window(share):
+    reference, taps = edges_from_rest(share * PERIOD)
+    with pytest.raises(measure.MeasurementError):
+        loop.absolute_delay(reference, taps, PERIOD, 0.9e-9)
+
+
+def test_absolute_delay_fails_on_a_lost_edge_or_no_clock():
+    reference, taps = edges_from_rest(PERIOD)
+    with pytest.raises(measure.MeasurementError):
+        loop.absolute_delay(reference, numpy.delete(taps, 7), PERIOD, 0.9e-9)
+    with pytest.raises(measure.MeasurementError):
+        loop.absolute_delay(reference, taps[:2], PERIOD, 0.9e-9)
+
+
+# ---------------------------------------------------------------- edges and fitted sources
+def trapezoid(rise_s, fall_s, period_s=PERIOD, cycles=4, step=0.1e-12):
+    """A 0.7 V clock with linear edges of the given 20 to 80 % times."""
+    time = numpy.arange(0, cycles * period_s, step)
+    phase = numpy.mod(time, period_s)
+    rise, fall = rise_s / 0.6, fall_s / 0.6
+    high = period_s / 2
+    value = numpy.clip(numpy.minimum(phase / rise, (high + fall - phase) / fall), 0, 1)
+    return time, VDD * value
+
+
+def test_edge_time_reads_each_edge():
+    time, signal = trapezoid(10e-12, 16e-12)
+    assert loop.edge_time(time, signal, VDD, "rise") == pytest.approx(10e-12, rel=0.02)
+    assert loop.edge_time(time, signal, VDD, "fall") == pytest.approx(16e-12, rel=0.02)
+    time, signal = trapezoid(16e-12, 10e-12)
+    assert loop.edge_time(time, signal, VDD, "rise") == pytest.approx(16e-12, rel=0.02)
+
+
+def test_edge_time_fails_on_a_flat_signal():
+    time = numpy.linspace(0, 1e-9, 1000)
+    with pytest.raises(measure.MeasurementError):
+        loop.edge_time(time, numpy.full(time.size, VDD), VDD, "rise")
+
+
+def evaluate(expression, time, control=0.0):
+    """Evaluates a B-source expression of the bench in Python."""
+    text = expression.replace("v(vctrl)", repr(control)).replace("floor", "math.floor")
+    return eval(text, dict(math=math, min=min, max=max, time=time))
+
+
+def test_waveform_falls_at_its_delay_and_holds_its_duty():
+    expression = loop.waveform(VDD, PERIOD, "30e-12", 20e-12, 30e-12, 0.6)
+    time = numpy.arange(0, 3 * PERIOD, 0.1e-12)
+    signal = numpy.array([evaluate(expression, t) for t in time])
+    falls = measure.crossings(time, signal, VDD / 2, "fall")
+    rises = measure.crossings(time, signal, VDD / 2, "rise")
+    assert falls[0] == pytest.approx(30e-12, abs=0.2e-12)
+    assert numpy.diff(falls) == pytest.approx(PERIOD, abs=0.2e-12)
+    assert rises[0] - falls[0] == pytest.approx(0.4 * PERIOD, abs=0.2e-12)
+    assert loop.edge_time(time, signal, VDD, "fall") == pytest.approx(0.6 * 20e-12, rel=0.02)
+
+
+def test_polynomial_gives_seconds_from_picoseconds():
+    expression = loop.polynomial(numpy.array([10.0, -200.0, 250.0]), "v(vctrl)")
+    assert evaluate(expression, 0.0, 0.3) == pytest.approx((10 * 0.09 - 60 + 250) * 1e-12)
+
+
+def test_fit_is_solved_inside_the_window_only():
+    coefficients = numpy.polyfit([0.25, 0.35, 0.5], [200.0, 180.0, 160.0], 2)
+    vctrl = loop.solve_fit(coefficients, 190.0, 0.25, 0.57)
+    assert numpy.polyval(coefficients, vctrl) == pytest.approx(190.0)
+    assert 0.25 < vctrl < 0.35
+    with pytest.raises(loop.BenchError):
+        loop.solve_fit(coefficients, 230.0, 0.25, 0.57)
+
+
+def test_delay_fit_needs_three_points():
+    points = [dict(vctrl=0.3, delay_ps=190.0), dict(vctrl=0.3, delay_ps=190.0), dict(vctrl=0.4, delay_ps=170.0)]
+    with pytest.raises(loop.BenchError):
+        loop.delay_fit(points, "delay_ps", 200.0)
+
+
+# ---------------------------------------------------------------- run length
+def test_settling_cycles_follow_the_step():
+    short = loop.settling_cycles(0.4, -10.0)
+    long = loop.settling_cycles(0.2, -10.0)
+    fixed = loop.LEAST_REVERSALS * 2 + loop.HOLD_CYCLES
+    assert short == math.ceil(loop.SETTLING_MARGIN * 25) + fixed
+    assert long - fixed == pytest.approx(2 * (short - fixed), abs=1)
+    with pytest.raises(loop.BenchError):
+        loop.settling_cycles(0.0, -10.0)
+
+
+# ---------------------------------------------------------------- ten-cycle checks
+def test_divide_count_reads_sixteen_and_a_wrong_ratio():
+    reference = 1e-9 + PERIOD * numpy.arange(200)
+    clock = 1e-9 + 16 * PERIOD * numpy.arange(10) - 30e-12
+    assert loop.divide_count(reference, clock) == [16] * 9
+    clock = 1e-9 + 8 * PERIOD * numpy.arange(10) - 30e-12
+    assert loop.divide_count(reference, clock) == [8] * 9
+    with pytest.raises(measure.MeasurementError):
+        loop.divide_count(reference, clock[:1])
+
+
+def test_correction_sign_of_a_right_and_a_swapped_pump():
+    values = numpy.array([1, 1, 0, 1, 0, 0, 1, 0, 1, 1])
+    right = numpy.concatenate([[0.0], numpy.cumsum(numpy.where(values[:-1] == 1, 0.4, -0.4))])
+    assert loop.correction_sign(right, values) == 1.0
+    assert loop.correction_sign(-right, values) == 0.0
+
+
+def test_correction_sign_fails_on_garbled_input():
+    with pytest.raises(measure.MeasurementError):
+        loop.correction_sign([0.0, 0.4, 0.8], [1, 1])
+    with pytest.raises(measure.MeasurementError):
+        loop.correction_sign([0.0, 0.4, 0.8], [1, 2, 1])
+    with pytest.raises(measure.MeasurementError):
+        loop.correction_sign([0.5, 0.5, 0.5], [1, 0, 1])
+
+
+def test_cycle_errors_use_the_idle_half_of_each_cycle():
+    clock = 1e-9 + loop.DETECTOR_PS * 1e-12 * numpy.arange(3)
+    edge_times = 1e-9 + PERIOD * numpy.arange(48)
+    errors = numpy.where(numpy.mod(numpy.arange(48), 16) < 8, 1e-12, 5e-12)
+    assert loop.cycle_errors(edge_times, errors, clock) == pytest.approx([1e-12] * 3)
+    with pytest.raises(measure.MeasurementError):
+        loop.cycle_errors(edge_times, errors, clock + 1e-6)

@@ -1,0 +1,212 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# pump.py    charge pump steps and hold leakage
+# ----------------------------------------------------------------------------
+"""Pump bench: fine and coarse steps and hold leakage against vctrl.
+
+The pump runs with its replica bias. The control node starts at each point
+from an initial condition and is left free, so every step is read on the
+pump's own capacitor.
+"""
+
+import argparse
+import json
+import os
+import pathlib
+import sys
+
+import numpy
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+
+import measure
+import spice
+
+LEAVES = ["charge_pump", "replica_bias"]
+
+# ---------------------------------------------------------------- settings
+DETECTOR_PS  = 3200.0                        # 5 GHz divided by 16
+VCTRL_SHARES = (0.36, 0.45, 0.55, 0.65, 0.75, 0.82)
+SETTLE       = 2                             # cycles held while the bias settles
+HOLD         = 4                             # cycles of hold leakage
+FINE         = 6                             # alternating fine steps, down first
+COARSE       = 6                             # alternating coarse steps, down first
+RESET_NS     = 40.0
+DECISION_PS  = 500.0                         # decision valid after det_clk rises
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def schedule(hold=HOLD, fine=FINE, coarse=COARSE):
+    """Per detector cycle: (pump_enable, coarse, decision)."""
+    cycles = [(0, 0, 0)] * (SETTLE + hold)
+    cycles += [(1, 0, (k + 1) % 2) for k in range(fine)]
+    cycles += [(1, 1, (k + 1) % 2) for k in range(coarse)]
+    return cycles
+
+
+def driven(net, values, offset_ps):
+    """A logic input from a piecewise source through 1 kOhm, changing once a cycle."""
+    points = [f"0 {{{values[0]}*vdd}}"]
+    for k in range(1, len(values)):
+        if values[k] != values[k - 1]:
+            start = k * DETECTOR_PS + offset_ps
+            points.append(f"{start:.1f}p {{{values[k - 1]}*vdd}}")
+            points.append(f"{start + 20:.1f}p {{{values[k]}*vdd}}")
+    return f"v{net} {net}_source 0 pwl({' '.join(points)})\nr{net} {net}_source {net} 1k\n"
+
+
+def step_deck(vctrl, cycles, corner=None):
+    stop_ps = len(cycles) * DETECTOR_PS + 200
+    half = DETECTOR_PS / 2
+    enable, coarse, decision = ([c[i] for c in cycles] for i in range(3))
+    return f"""* pump bench, vctrl {vctrl:.4f} V
+{spice.header(corner)}{spice.cells(LEAVES, corner)}
+vsupply vdd 0 pwl(0 0 50p {{vdd}})
+vclock clock_source 0 pulse(0 {{vdd}} 0 15p 15p {half - 15:.1f}p {DETECTOR_PS:.1f}p)
+rclock clock_source det_clk 200
+{driven('pump_enable', enable, DECISION_PS)}{driven('coarse', coarse, DECISION_PS)}{driven('decision', decision, DECISION_PS)}vreset reset_source 0 0
+rreset reset_source vctrl_reset 1k
+xbias vdd 0 vctrl vbn vbp bias_n pump_p pump_n replica_bias
+xpump vdd 0 det_clk decision pump_enable coarse vctrl_reset pump_p pump_n vctrl charge_pump
+.ic v(vctrl)={vctrl:.5f}
+.control
+tran 2p {stop_ps:.1f}p 0 2p uic
+wrdata pump.txt v(det_clk) v(vctrl)
+.endc
+.end
+"""
+
+
+def reset_deck(corner=None):
+    stop_ps = RESET_NS * 1000
+    return f"""* pump bench, reset from vss
+{spice.header(corner)}{spice.cells(LEAVES, corner)}
+vsupply vdd 0 pwl(0 0 50p {{vdd}})
+vclock clock_source 0 pulse(0 {{vdd}} 0 15p 15p {DETECTOR_PS / 2 - 15:.1f}p {DETECTOR_PS:.1f}p)
+rclock clock_source det_clk 200
+venable enable_source 0 0
+renable enable_source pump_enable 1k
+vcoarse coarse_source 0 0
+rcoarse coarse_source coarse 1k
+vdecision decision_source 0 0
+rdecision decision_source decision 1k
+vreset reset_source 0 {{vdd}}
+rreset reset_source vctrl_reset 1k
+xbias vdd 0 vctrl vbn vbp bias_n pump_p pump_n replica_bias
+xpump vdd 0 det_clk decision pump_enable coarse vctrl_reset pump_p pump_n vctrl charge_pump
+.ic v(vctrl)=0
+.control
+tran 5p {stop_ps:.1f}p 0 5p uic
+wrdata reset.txt v(vctrl)
+.endc
+.end
+"""
+
+
+# ---------------------------------------------------------------- measurements
+def cycle_levels(table, vdd):
+    """vctrl at each rising edge of det_clk, when the pump is idle."""
+    edges = measure.crossings(table["time"], table["det_clk"], vdd / 2, "rise")
+    if edges.size < 2:
+        raise measure.MeasurementError("det_clk has fewer than two rising edges")
+    return numpy.interp(edges, table["time"], table["vctrl"])
+
+
+def steps(levels, cycles, required=("hold", "fine_up", "fine_down", "coarse_up", "coarse_down")):
+    """Fine, coarse and hold changes of vctrl in mV a cycle, from the per-cycle levels.
+
+    levels[k] is read at the start of cycle k, so cycle k moved vctrl by
+    levels[k + 1] - levels[k], and one more level than cycles is needed. The first cycle of each mode is left out,
+    because the coarse mirror gate and the pump bias settle in it.
+    """
+    levels = numpy.asarray(levels, dtype=float)
+    if levels.size < len(cycles) + 1 or not numpy.all(numpy.isfinite(levels)):
+        raise measure.MeasurementError(f"{levels.size} cycle levels for {len(cycles)} cycles")
+    change = numpy.diff(levels[:len(cycles) + 1]) * 1e3
+    result = dict(hold=[], fine_up=[], fine_down=[], coarse_up=[], coarse_down=[])
+    previous = None
+    for k, (enable, coarse, decision) in enumerate(cycles):
+        mode = (enable, coarse)
+        first = mode != previous
+        previous = mode
+        if first or k < SETTLE:
+            continue
+        if not enable:
+            result["hold"].append(change[k])
+            continue
+        size = "coarse" if coarse else "fine"
+        result[f"{size}_{'down' if decision else 'up'}"].append(change[k])
+    for key in required:
+        if not result[key]:
+            raise measure.MeasurementError(f"no {key} cycle to measure")
+    figures = {key: float(numpy.mean(result[key])) for key in required}
+
+    # decision 1 adds delay, so it must lower vctrl
+    for size in sorted({key.split("_")[0] for key in required} - {"hold"}):
+        if not (figures[f"{size}_up"] > 0 > figures[f"{size}_down"]):
+            raise measure.MeasurementError(
+                f"{size} steps have the wrong sign: up {figures[size + '_up']:.3f} mV, "
+                f"down {figures[size + '_down']:.3f} mV")
+    return figures
+
+
+def characterise(folder, corner=None):
+    """Steps and leakage in mV a detector cycle at 5 GHz, at points across the window."""
+    folder = pathlib.Path(folder)
+    vdd = spice.supply(corner)
+    cycles = schedule()
+    rows = dict(vctrl_v=[], fine_up_mv=[], fine_down_mv=[], coarse_up_mv=[], coarse_down_mv=[],
+                leak_mv_per_cycle=[])
+    for share in VCTRL_SHARES:
+        point = folder / f"vctrl_{share:.2f}"
+        spice.run(step_deck(share * vdd, cycles, corner), point, "pump")
+        table = spice.read_columns(point / "pump.txt", ["det_clk", "vctrl"])
+        levels = cycle_levels(table, vdd)
+        figures = steps(levels, cycles)
+        rows["vctrl_v"].append(float(numpy.mean(levels[SETTLE + HOLD:len(cycles)])))
+        rows["fine_up_mv"].append(figures["fine_up"])
+        rows["fine_down_mv"].append(figures["fine_down"])
+        rows["coarse_up_mv"].append(figures["coarse_up"])
+        rows["coarse_down_mv"].append(figures["coarse_down"])
+        rows["leak_mv_per_cycle"].append(figures["hold"])
+
+    spice.run(reset_deck(corner), folder / "reset", "reset")
+    table = spice.read_columns(folder / "reset" / "reset.txt", ["vctrl"])
+    rows["reset_v"] = float(table["vctrl"][-1])
+    return rows
+
+
+def steps_at(vctrl, folder, corner=None, timer=None):
+    """Fine steps in mV a cycle at one vctrl, for the loop bench's run length."""
+    folder = pathlib.Path(folder)
+    vdd = spice.supply(corner)
+    cycles = schedule(hold=1, coarse=0)
+    deck = step_deck(vctrl, cycles, corner)
+    if timer is None:
+        spice.run(deck, folder, "pump")
+    else:
+        timer.run("pump", deck, folder, "pump")
+    table = spice.read_columns(folder / "pump.txt", ["det_clk", "vctrl"])
+    return steps(cycle_levels(table, vdd), cycles, required=("fine_up", "fine_down"))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--corner", help="design corner when run outside signoff")
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "build/pump"))
+    args = parser.parse_args(argv)
+    rows = characterise(args.folder, args.corner)
+    print(" vctrl  fine up  fine down  coarse up  coarse down   hold")
+    for k, vctrl in enumerate(rows["vctrl_v"]):
+        print(f"{vctrl:6.3f} {rows['fine_up_mv'][k]:8.3f} {rows['fine_down_mv'][k]:10.3f} "
+              f"{rows['coarse_up_mv'][k]:10.3f} {rows['coarse_down_mv'][k]:12.3f} "
+              f"{rows['leak_mv_per_cycle'][k]:6.3f}")
+    print(f"reset_v = {rows['reset_v']:.4f}")
+    pathlib.Path(args.folder, "pump.json").write_text(json.dumps(rows, indent=1))
+
+
+if __name__ == "__main__":
+    main()

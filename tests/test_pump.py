@@ -1,0 +1,75 @@
+# ----------------------------------------------------------------------------
+# test_pump.py    pump step and leakage measurements
+# ----------------------------------------------------------------------------
+import pathlib
+import sys
+
+import numpy
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
+
+import measure
+import pump
+
+VDD = 0.7
+SIZES = dict(hold=-0.02, fine_up=3.0, fine_down=-2.5, coarse_up=24.0, coarse_down=-20.0)
+
+
+def levels_for(cycles, sizes, first=0.0):
+    """vctrl at the start of each cycle; the first cycle of a mode moves by first mV."""
+    levels, previous = [0.3], None
+    for k, (enable, coarse, decision) in enumerate(cycles):
+        mode = (enable, coarse)
+        if mode != previous or k < pump.SETTLE:
+            change = first
+        elif not enable:
+            change = sizes["hold"]
+        else:
+            change = sizes[f"{'coarse' if coarse else 'fine'}_{'down' if decision else 'up'}"]
+        previous = mode
+        levels.append(levels[-1] + change / 1000)
+    return numpy.array(levels)
+
+
+def test_steps_are_read_per_mode():
+    cycles = pump.schedule()
+    figures = pump.steps(levels_for(cycles, SIZES, first=7.0), cycles)
+    for key, value in SIZES.items():
+        assert figures[key] == pytest.approx(value, abs=1e-9)
+
+
+def test_swapped_pump_fails():
+    cycles = pump.schedule()
+    swapped = dict(SIZES, fine_up=-2.5, fine_down=3.0)
+    with pytest.raises(measure.MeasurementError):
+        pump.steps(levels_for(cycles, swapped), cycles)
+
+
+def test_short_or_garbled_levels_fail():
+    cycles = pump.schedule()
+    levels = levels_for(cycles, SIZES)
+    with pytest.raises(measure.MeasurementError):
+        pump.steps(levels[:-1], cycles)
+    levels[9] = numpy.nan
+    with pytest.raises(measure.MeasurementError):
+        pump.steps(levels, cycles)
+
+
+def test_fine_only_schedule_needs_no_coarse_cycle():
+    cycles = pump.schedule(hold=1, coarse=0)
+    figures = pump.steps(levels_for(cycles, SIZES), cycles, required=("fine_up", "fine_down"))
+    assert figures == pytest.approx(dict(fine_up=3.0, fine_down=-2.5))
+    with pytest.raises(measure.MeasurementError):
+        pump.steps(levels_for(cycles, SIZES), cycles)
+
+
+def test_cycle_levels_are_read_at_rising_clock_edges():
+    period = pump.DETECTOR_PS * 1e-12
+    time = numpy.arange(0, 4 * period, 5e-12)
+    clock = numpy.where(numpy.mod(time, period) < period / 2, 0.0, VDD)
+    vctrl = 0.3 + 0.001 * numpy.floor(time / period)
+    levels = pump.cycle_levels(dict(time=time, det_clk=clock, vctrl=vctrl), VDD)
+    assert levels == pytest.approx([0.300, 0.301, 0.302, 0.303], abs=1e-6)
+    with pytest.raises(measure.MeasurementError):
+        pump.cycle_levels(dict(time=time, det_clk=numpy.zeros(time.size), vctrl=vctrl), VDD)

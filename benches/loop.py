@@ -218,43 +218,55 @@ def tune(folder, band, vctrl, timer):
     return dict(vctrl=vctrl, **tuning_figures(table, vdd))
 
 
+def secant(folder, band, points, target_ps, agreement_ps, log, timer):
+    """Tuning point within agreement_ps of target_ps, by the secant on vctrl."""
+    for _ in range(8):
+        below = max((p for p in points if p["delay_ps"] <= target_ps), key=lambda p: p["delay_ps"])
+        above = min((p for p in points if p["delay_ps"] > target_ps), key=lambda p: p["delay_ps"])
+        slope = (above["delay_ps"] - below["delay_ps"]) / (above["vctrl"] - below["vctrl"])
+        guess = below["vctrl"] + (target_ps - below["delay_ps"]) / slope
+        point = tune(folder, band, guess, timer)
+        log.append(f"tuning band {band}: vctrl {guess:.4f} V gives {point['delay_ps']:.2f} ps")
+        points.append(point)
+        if abs(point["delay_ps"] - target_ps) < agreement_ps:
+            return point
+    raise BenchError(f"band {band}: vctrl for {target_ps:.1f} ps not found")
+
+
 def find_lock_point(folder, log, timer):
-    """Band whose usable window holds both the start and the lock point, and its curve."""
+    """Band whose usable window holds both the start and the lock point, and its curve.
+
+    The curve is read at the lock point, the start and halfway between, the
+    range that the settling run covers.
+    """
     vdd = spice.supply()
     slow_end, fast_end = (share * vdd for share in VCTRL_WINDOW)
-    start = PERIOD_PS + START_ERROR_PS
+    start_ps = PERIOD_PS + START_ERROR_PS
     for band in range(4):
         fast = tune(folder, band, fast_end, timer)
         log.append(f"tuning band {band}: {fast['delay_ps']:.2f} ps at vctrl {fast_end:.4f} V")
-        if fast["delay_ps"] > start:
-            raise BenchError(f"band {band} starts at {fast['delay_ps']:.1f} ps, above the {start} ps start")
+        if fast["delay_ps"] > start_ps:
+            raise BenchError(f"band {band} starts at {fast['delay_ps']:.1f} ps, above the {start_ps} ps start")
         slow = tune(folder, band, slow_end, timer)
         log.append(f"tuning band {band}: {slow['delay_ps']:.2f} ps at vctrl {slow_end:.4f} V")
         if slow["delay_ps"] < PERIOD_PS:
             continue
 
-        # secant on vctrl toward the lock point, delay falls as vctrl rises
         points = [slow, fast]
-        for _ in range(8):
-            below = max((p for p in points if p["delay_ps"] <= PERIOD_PS), key=lambda p: p["delay_ps"])
-            above = min((p for p in points if p["delay_ps"] > PERIOD_PS), key=lambda p: p["delay_ps"])
-            slope = (above["delay_ps"] - below["delay_ps"]) / (above["vctrl"] - below["vctrl"])
-            guess = below["vctrl"] + (PERIOD_PS - below["delay_ps"]) / slope
-            point = tune(folder, band, guess, timer)
-            log.append(f"tuning band {band}: vctrl {guess:.4f} V gives {point['delay_ps']:.2f} ps")
-            points.append(point)
-            if abs(point["delay_ps"] - PERIOD_PS) < TUNING_AGREEMENT:
-                return band, point, points
-        raise BenchError(f"band {band}: vctrl for the lock point not found")
+        lock = secant(folder, band, points, PERIOD_PS, TUNING_AGREEMENT, log, timer)
+        start = secant(folder, band, points, start_ps, 1.0, log, timer)
+        middle = tune(folder, band, 0.5 * (lock["vctrl"] + start["vctrl"]), timer)
+        log.append(f"tuning band {band}: vctrl {middle['vctrl']:.4f} V gives {middle['delay_ps']:.2f} ps")
+        return band, lock, [lock, middle, start]
     raise BenchError(f"no band holds {PERIOD_PS} ps at 5 GHz inside the usable vctrl window")
 
 
-def delay_fit(points, key, target_ps):
-    """Quadratic in vctrl through the three points nearest the target, in ps."""
-    nearest = sorted(points, key=lambda p: abs(p[key] - target_ps))[:3]
-    if len({round(p["vctrl"], 6) for p in nearest}) < 3:
-        raise BenchError("the delay fit needs three distinct vctrl points")
-    return numpy.polyfit([p["vctrl"] for p in nearest], [p[key] for p in nearest], 2)
+def delay_fit(points, key):
+    """Quadratic in vctrl through three tuning points, in ps."""
+    vctrl = sorted(p["vctrl"] for p in points)
+    if len(points) != 3 or min(numpy.diff(vctrl)) < 1e-3:
+        raise BenchError("the delay fit needs three points at least 1 mV apart")
+    return numpy.polyfit([p["vctrl"] for p in points], [p[key] for p in points], 2)
 
 
 def solve_fit(coefficients, target_ps, low, high):
@@ -323,17 +335,26 @@ def vote(folder, code, band, vctrl, timer):
 
 
 def auto_zero(folder, band, vctrl, log, timer):
-    """The logic's binary search, then a vote between the code and the next."""
+    """The logic's binary search, then a vote between the code and the next.
+
+    The transient has no noise, so a code already voted on is not run again.
+    """
+    counts = {}
+
+    def ones(trial):
+        if trial not in counts:
+            counts[trial] = vote(folder, trial, band, vctrl, timer)
+        return counts[trial]
+
     code = 0
     for bit in reversed(range(TRIM_BITS)):
         trial = code | (1 << bit)
-        ones = vote(folder, trial, band, vctrl, timer)
-        log.append(f"trim search: code {trial} gives {ones} of {VOTES} ones")
-        if ones <= VOTES // 2:
+        log.append(f"trim search: code {trial} gives {ones(trial)} of {VOTES} ones")
+        if ones(trial) <= VOTES // 2:
             code = trial
     if code in (0, 2 ** TRIM_BITS - 1):
         raise BenchError(f"auto-zero ended at code {code}")
-    low, high = vote(folder, code, band, vctrl, timer), vote(folder, code + 1, band, vctrl, timer)
+    low, high = ones(code), ones(code + 1)
     log.append(f"trim vote: code {code} gives {low}, code {code + 1} gives {high} ones")
     return code if abs(low - VOTES / 2) <= abs(high - VOTES / 2) else code + 1
 
@@ -402,7 +423,7 @@ renable enable_source pump_enable 1k
 {body}
 .ic v(vctrl)={vctrl:.5f}
 .control
-tran 2p {stop_ps:.1f}p 0 1p uic
+tran 2p {stop_ps:.1f}p 0 2p uic
 wrdata settling.txt v(det_clk) v(decision) v(vctrl) v(error)
 .endc
 .end
@@ -563,8 +584,7 @@ def block_benches(folder, log, timer):
     """Band, lock point, fitted line, trim and fine step at this corner."""
     vdd = spice.supply()
     band, lock, points = find_lock_point(folder / "tuning", log, timer)
-    fit = dict(delay=delay_fit(points, "delay_ps", PERIOD_PS),
-               complement=delay_fit(points, "complement_ps", PERIOD_PS))
+    fit = dict(delay=delay_fit(points, "delay_ps"), complement=delay_fit(points, "complement_ps"))
     low, high = (share * vdd for share in VCTRL_WINDOW)
     start_vctrl = solve_fit(fit["delay"], PERIOD_PS + START_ERROR_PS, low, high)
     slope = numpy.polyval(numpy.polyder(fit["delay"]), lock["vctrl"])  # ps a volt
@@ -613,7 +633,10 @@ def main(argv=None):
         table = run_macro(folder / "closing", band, code, blocks["start_vctrl"], CLOSING_CYCLES, "closing", timer)
         closing = closing_figures(table, vdd, ENABLE_NS * 1e-9)
         result["closing"] = closing
-        result.update(cycle_errors=closing["cycle_errors"], decisions=closing["decisions"])
+        result.update(run="closing", cycle_errors=closing["cycle_errors"], decisions=closing["decisions"])
+        for key, name in (("lock_failure", "lock_failure"), ("static_ps", "static_ps")):
+            if key in closing:
+                result[name] = closing[key]
         printed = {name: closing.get(name) for name in ("lock_ns", "track_bw_mhz", "duty_error_pct", "power_mw")}
         if "lock_failure" in closing:
             log.append(f"closing run, no lock: {closing['lock_failure']}")
@@ -637,10 +660,11 @@ def main(argv=None):
         log.append(f"ten cycles from vctrl {balance:.4f} V")
         table = run_macro(folder / "ten_cycles", band, code, balance, TEN_CYCLES, "ten_cycles", timer)
         ten = macro_figures(table, vdd, ENABLE_NS * 1e-9)
-        result.update(settling=settled, settling_raw=raw, ten_cycles=ten,
+        result.update(settling=settled, settling_raw=raw, ten_cycles=ten, run="settling",
                       cycle_errors=settled["cycle_errors"], decisions=settled["decisions"])
-        if "lock_ns" in settled:
-            result["lock_ns"] = settled["lock_ns"]
+        for key, name in (("lock_failure", "lock_failure"), ("settling_static_ps", "static_ps")):
+            if key in settled:
+                result[name] = settled[key]
         log.append(f"ten cycles: divide counts {ten['divide_counts']}, decisions {ten['decisions']}, "
                    f"errors {', '.join(f'{e:+.2f}' for e in ten['cycle_errors'])} ps")
         if any(count != DIVIDE for count in ten["divide_counts"]):

@@ -139,10 +139,19 @@ def test_fit_is_solved_inside_the_window_only():
         loop.solve_fit(coefficients, 230.0, 0.25, 0.57)
 
 
-def test_delay_fit_needs_three_points():
-    points = [dict(vctrl=0.3, delay_ps=190.0), dict(vctrl=0.3, delay_ps=190.0), dict(vctrl=0.4, delay_ps=170.0)]
+def test_delay_fit_passes_through_its_points():
+    points = [dict(vctrl=0.25, delay_ps=200.0), dict(vctrl=0.28, delay_ps=194.0), dict(vctrl=0.3, delay_ps=190.5)]
+    coefficients = loop.delay_fit(points, "delay_ps")
+    for point in points:
+        assert numpy.polyval(coefficients, point["vctrl"]) == pytest.approx(point["delay_ps"])
+
+
+def test_delay_fit_needs_three_distinct_points():
+    points = [dict(vctrl=0.3, delay_ps=190.0), dict(vctrl=0.3002, delay_ps=189.9), dict(vctrl=0.4, delay_ps=170.0)]
     with pytest.raises(loop.BenchError):
-        loop.delay_fit(points, "delay_ps", 200.0)
+        loop.delay_fit(points, "delay_ps")
+    with pytest.raises(loop.BenchError):
+        loop.delay_fit(points[:2], "delay_ps")
 
 
 # ---------------------------------------------------------------- run length
@@ -190,3 +199,30 @@ def test_cycle_errors_use_the_idle_half_of_each_cycle():
     assert loop.cycle_errors(edge_times, errors, clock) == pytest.approx([1e-12] * 3)
     with pytest.raises(measure.MeasurementError):
         loop.cycle_errors(edge_times, errors, clock + 1e-6)
+
+
+# ---------------------------------------------------------------- trim search
+def fake_votes(monkeypatch, count):
+    runs = []
+
+    def vote(folder, code, band, vctrl, timer):
+        runs.append(code)
+        return count(code)
+
+    monkeypatch.setattr(loop, "vote", vote)
+    return runs
+
+
+def test_auto_zero_finds_the_balance_and_runs_each_code_once(monkeypatch):
+    runs = fake_votes(monkeypatch, lambda code: 0 if code <= 70 else (4 if code == 71 else 8))
+    assert loop.auto_zero("unused", 0, 0.3, loop.Log(), None) == 71
+    assert len(runs) == len(set(runs))
+    runs = fake_votes(monkeypatch, lambda code: 0 if code < 40 else 8)
+    assert loop.auto_zero("unused", 0, 0.3, loop.Log(), None) == 39
+
+
+@pytest.mark.parametrize("ones", [0, 8])
+def test_auto_zero_fails_at_either_end_of_the_range(monkeypatch, ones):
+    fake_votes(monkeypatch, lambda code: ones)
+    with pytest.raises(loop.BenchError):
+        loop.auto_zero("unused", 0, 0.3, loop.Log(), None)

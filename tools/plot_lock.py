@@ -31,10 +31,10 @@ def main(argv=None):
     top.set_ylabel("tap 8 error (ps)")
     if "lock_ns" in result:
         top.axvline(result["lock_ns"], color="0.4", linestyle="--", linewidth=1)
-        title = f"lock in {result['lock_ns']:.0f} ns, static error {result['spe_signed_ps']:+.2f} ps"
+        title = f"lock in {result['lock_ns']:.0f} ns, static error {result['static_ps']:+.2f} ps"
     else:
         title = f"no lock: {result['lock_failure']}"
-    top.set_title(f"{result['corner']}: {title} (schematic)", fontsize=10)
+    top.set_title(f"{result['corner']} {result['run']} run: {title} (schematic)", fontsize=10)
     bottom.step(times, decisions, where="post", linewidth=1)
     bottom.set_yticks([0, 1])
     bottom.set_ylabel("decision")

@@ -32,15 +32,15 @@ Cgate      coarse_gate vdd         {10f*cap_scale}                         ; hol
 * One switch only, because at ss just 65 mV is left above vctrl = 0.6 V.
 Nupf_src   upf_d       pump_p      vdd         vdd pmos_lvt  l=20n nfin=4  ; 4 to 3 matches the down branch
 Nupf_sw    vctrl       up_b        upf_d       vdd pmos_rvt  l=20n nfin=3  ; rvt and narrow for hold leakage
-Nupc_src   upc_d       coarse_gate vdd         vdd pmos_lvt  l=20n nfin=27 ; seven units less one fin, trims the ratio to 8
+Nupc_src   upc_d       coarse_gate vdd         vdd pmos_lvt  l=20n nfin=23 ; under seven units, the fine switch drops more
 Nupc_sw    vctrl       up_b        upc_d       vdd pmos_rvt  l=20n nfin=16 ; largest hold leak, sized against droop
 
 * down branches
 Ndnf_src   dnf_d       pump_n      vss         vss nmos_lvt  l=20n nfin=3
 Ndnf_clk   down_m1     clk_b       dnf_d       vss nmos_lvt  l=20n nfin=3
-Ndnc_src   dnc_d       pump_n      vss         vss nmos_lvt  l=20n nfin=21 ; seven fine units
-Ndnc_sel   dnc_m       coarse      dnc_d       vss nmos_lvt  l=20n nfin=21
-Ndnc_clk   down_m1     clk_b       dnc_m       vss nmos_lvt  l=20n nfin=21
+Ndnc_src   dnc_d       pump_n      vss         vss nmos_lvt  l=20n nfin=20 ; under seven units, the fine source compresses more
+Ndnc_sel   dnc_m       coarse      dnc_d       vss nmos_lvt  l=20n nfin=20
+Ndnc_clk   down_m1     clk_b       dnc_m       vss nmos_lvt  l=20n nfin=20
 Ndn_dec    down_m2     decision    down_m1     vss nmos_lvt  l=20n nfin=24
 Ndn_en     down_m3     pump_enable down_m2     vss nmos_rvt  l=20n nfin=40 ; leak offsets part of the up switches
 Ndn_rst    vctrl       reset_b     down_m3     vss nmos_lvt  l=20n nfin=24 ; opens the sink during reset
@@ -50,5 +50,5 @@ Nreset_a   reset_m     reset_b     vdd         vdd pmos_rvt  l=20n nfin=8  ; sta
 Nreset_b   vctrl       reset_b     reset_m     vdd pmos_rvt  l=20n nfin=8  ; 0.25 V to 0.6 V in about 40 ns at ss
 
 * control capacitor
-Cctrl      vctrl       vss         {1.5p*cap_scale}                        ; 3.3 mV, about 0.5 ps, a fine step at 5 GHz
+Cctrl      vctrl       vss         {2.4p*cap_scale}                        ; 1.7 mV, about 0.4 ps, a fine step at 5 GHz
 .ends

@@ -118,12 +118,12 @@ C {lab_pin.sym} 340 1200 0 0 {name=l72 lab=up_b}
 C {lab_pin.sym} 380 1230 0 1 {name=l73 lab=upf_d}
 C {lab_pin.sym} 380 1200 0 1 {name=l74 lab=vdd}
 T {rvt and narrow for hold leakage} 400 1230 0 0 0.2 0.2 {layer=8}
-C {pfet.sym} 720 1200 0 0 {name=Nupc_src model=pmos_lvt l=20n nfin=27}
+C {pfet.sym} 720 1200 0 0 {name=Nupc_src model=pmos_lvt l=20n nfin=23}
 C {lab_pin.sym} 740 1170 0 1 {name=l75 lab=upc_d}
 C {lab_pin.sym} 700 1200 0 0 {name=l76 lab=coarse_gate}
 C {lab_pin.sym} 740 1230 0 1 {name=l77 lab=vdd}
 C {lab_pin.sym} 740 1200 0 1 {name=l78 lab=vdd}
-T {seven units less one fin, trims the ratio to 8} 760 1230 0 0 0.2 0.2 {layer=8}
+T {under seven units, the fine switch drops more} 760 1230 0 0 0.2 0.2 {layer=8}
 C {pfet.sym} 1080 1200 0 0 {name=Nupc_sw model=pmos_rvt l=20n nfin=16}
 C {lab_pin.sym} 1100 1170 0 1 {name=l79 lab=vctrl}
 C {lab_pin.sym} 1060 1200 0 0 {name=l80 lab=up_b}
@@ -141,18 +141,18 @@ C {lab_pin.sym} 380 1370 0 1 {name=l87 lab=down_m1}
 C {lab_pin.sym} 340 1400 0 0 {name=l88 lab=clk_b}
 C {lab_pin.sym} 380 1430 0 1 {name=l89 lab=dnf_d}
 C {lab_pin.sym} 380 1400 0 1 {name=l90 lab=vss}
-C {nfet.sym} 720 1400 0 0 {name=Ndnc_src model=nmos_lvt l=20n nfin=21}
+C {nfet.sym} 720 1400 0 0 {name=Ndnc_src model=nmos_lvt l=20n nfin=20}
 C {lab_pin.sym} 740 1370 0 1 {name=l91 lab=dnc_d}
 C {lab_pin.sym} 700 1400 0 0 {name=l92 lab=pump_n}
 C {lab_pin.sym} 740 1430 0 1 {name=l93 lab=vss}
 C {lab_pin.sym} 740 1400 0 1 {name=l94 lab=vss}
-T {seven fine units} 760 1430 0 0 0.2 0.2 {layer=8}
-C {nfet.sym} 1080 1400 0 0 {name=Ndnc_sel model=nmos_lvt l=20n nfin=21}
+T {under seven units, the fine source compresses more} 760 1430 0 0 0.2 0.2 {layer=8}
+C {nfet.sym} 1080 1400 0 0 {name=Ndnc_sel model=nmos_lvt l=20n nfin=20}
 C {lab_pin.sym} 1100 1370 0 1 {name=l95 lab=dnc_m}
 C {lab_pin.sym} 1060 1400 0 0 {name=l96 lab=coarse}
 C {lab_pin.sym} 1100 1430 0 1 {name=l97 lab=dnc_d}
 C {lab_pin.sym} 1100 1400 0 1 {name=l98 lab=vss}
-C {nfet.sym} 0 1600 0 0 {name=Ndnc_clk model=nmos_lvt l=20n nfin=21}
+C {nfet.sym} 0 1600 0 0 {name=Ndnc_clk model=nmos_lvt l=20n nfin=20}
 C {lab_pin.sym} 20 1570 0 1 {name=l99 lab=down_m1}
 C {lab_pin.sym} -20 1600 0 0 {name=l100 lab=clk_b}
 C {lab_pin.sym} 20 1630 0 1 {name=l101 lab=dnc_m}
@@ -188,10 +188,10 @@ C {lab_pin.sym} 380 1830 0 1 {name=l121 lab=reset_m}
 C {lab_pin.sym} 380 1800 0 1 {name=l122 lab=vdd}
 T {0.25 V to 0.6 V in about 40 ns at ss} 400 1830 0 0 0.2 0.2 {layer=8}
 T {control capacitor} 0 1930 0 0 0.3 0.3 {}
-C {capacitor.sym} 0 2000 0 0 {name=Cctrl value="\{1.5p*cap_scale\}"}
+C {capacitor.sym} 0 2000 0 0 {name=Cctrl value="\{2.4p*cap_scale\}"}
 C {lab_pin.sym} 0 1970 0 1 {name=l123 lab=vctrl}
 C {lab_pin.sym} 0 2030 0 1 {name=l124 lab=vss}
-T {3.3 mV, about 0.5 ps, a fine step at 5 GHz} 40 2030 0 0 0.2 0.2 {layer=8}
+T {1.7 mV, about 0.4 ps, a fine step at 5 GHz} 40 2030 0 0 0.2 0.2 {layer=8}
 T {wire loads} 0 2130 0 0 0.3 0.3 {}
 C {capacitor.sym} 0 2200 0 0 {name=Cwire_det_clk value="\{0.15f*wire_scale\}"}
 C {lab_pin.sym} 0 2170 0 1 {name=l125 lab=det_clk}

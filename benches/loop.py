@@ -140,12 +140,13 @@ def edge_time(time, signal, vdd, edge):
     return float(numpy.mean(spans))
 
 
-def absolute_delay(reference_rises, tap_rises, period_s, start_s):
+def absolute_delay(reference_rises, tap_rises, period_s, start_s, window=True):
     """Line delay from edges counted after a clock that starts at start_s.
 
     The line is static before the clock starts, so the k-th tap edge belongs to
-    the k-th reference edge whatever the delay. A delay outside half to one and
-    a half periods fails, because the detector would lock to another edge.
+    the k-th reference edge whatever the delay. With window set, a delay outside
+    half to one and a half periods fails, because the detector would lock to
+    another edge.
     """
     reference = numpy.asarray(reference_rises, dtype=float)
     taps = numpy.asarray(tap_rises, dtype=float)
@@ -160,7 +161,7 @@ def absolute_delay(reference_rises, tap_rises, period_s, start_s):
     count = min(reference.size, taps.size)
     delays = taps[:count] - reference[:count]
     delay = float(numpy.mean(delays[-3:]))
-    if not 0.5 * period_s < delay < 1.5 * period_s:
+    if window and not 0.5 * period_s < delay < 1.5 * period_s:
         raise measure.MeasurementError(
             f"line delay {delay * 1e12:.1f} ps lies outside half to one and a half periods")
     return delay
@@ -191,15 +192,15 @@ wrdata tuning.txt v(ref) v(ref_b) v(tap8) v(tap8_b)
 """
 
 
-def tuning_figures(table, vdd):
+def tuning_figures(table, vdd, window=True):
     """Delays of true and complement taps, and the complement edges for the fit."""
     time = table["time"]
     period = PERIOD_PS * 1e-12
     start = TUNING_START_PS * 1e-12
     rises = {name: measure.crossings(time, table[name], vdd / 2, "rise") for name in ("ref", "tap8")}
     falls = {name: measure.crossings(time, table[name], vdd / 2, "fall") for name in ("ref_b", "tap8_b")}
-    delay = absolute_delay(rises["ref"], rises["tap8"], period, start)
-    complement = absolute_delay(falls["ref_b"], falls["tap8_b"], period, start)
+    delay = absolute_delay(rises["ref"], rises["tap8"], period, start, window)
+    complement = absolute_delay(falls["ref_b"], falls["tap8_b"], period, start, window)
 
     # edges and duty over the last half of the run
     late = time > start + TUNING_CYCLES * period / 2
@@ -211,11 +212,12 @@ def tuning_figures(table, vdd):
     return dict(delay_ps=delay * 1e12, complement_ps=complement * 1e12, **shape)
 
 
-def tune(folder, band, vctrl, timer):
+def tune(folder, band, vctrl, timer, window=True):
+    """One tuning point. The band ends only bracket the search, so they may lie outside the window."""
     vdd = spice.supply()
     timer.run("tuning", tuning_deck(band, vctrl), folder, "tuning")
     table = spice.read_columns(pathlib.Path(folder) / "tuning.txt", ["ref", "ref_b", "tap8", "tap8_b"])
-    return dict(vctrl=vctrl, **tuning_figures(table, vdd))
+    return dict(vctrl=vctrl, **tuning_figures(table, vdd, window))
 
 
 def secant(folder, band, points, target_ps, agreement_ps, log, timer):
@@ -243,11 +245,11 @@ def find_lock_point(folder, log, timer):
     slow_end, fast_end = (share * vdd for share in VCTRL_WINDOW)
     start_ps = PERIOD_PS + START_ERROR_PS
     for band in range(4):
-        fast = tune(folder, band, fast_end, timer)
+        fast = tune(folder, band, fast_end, timer, window=False)
         log.append(f"tuning band {band}: {fast['delay_ps']:.2f} ps at vctrl {fast_end:.4f} V")
         if fast["delay_ps"] > start_ps:
             raise BenchError(f"band {band} starts at {fast['delay_ps']:.1f} ps, above the {start_ps} ps start")
-        slow = tune(folder, band, slow_end, timer)
+        slow = tune(folder, band, slow_end, timer, window=False)
         log.append(f"tuning band {band}: {slow['delay_ps']:.2f} ps at vctrl {slow_end:.4f} V")
         if slow["delay_ps"] < PERIOD_PS:
             continue
@@ -335,9 +337,13 @@ def vote(folder, code, band, vctrl, timer):
 
 
 def auto_zero(folder, band, vctrl, log, timer):
-    """The logic's binary search, then a vote between the code and the next.
+    """The logic's binary search from code 64, then its closing vote.
 
-    The transient has no noise, so a code already voted on is not run again.
+    The vote keeps the upper code when the ones of both codes fall short of
+    half their decisions, the lower code when they exceed it or split exactly.
+    The logic visits each code twice in turn to break its comparator's memory,
+    but every deck here starts from rest and the transient has no noise, so
+    one deck a code gives the same counts and no code is run twice.
     """
     counts = {}
 
@@ -352,11 +358,14 @@ def auto_zero(folder, band, vctrl, log, timer):
         log.append(f"trim search: code {trial} gives {ones(trial)} of {VOTES} ones")
         if ones(trial) <= VOTES // 2:
             code = trial
-    if code in (0, 2 ** TRIM_BITS - 1):
+    if code == 2 ** TRIM_BITS - 1:
         raise BenchError(f"auto-zero ended at code {code}")
     low, high = ones(code), ones(code + 1)
     log.append(f"trim vote: code {code} gives {low}, code {code + 1} gives {high} ones")
-    return code if abs(low - VOTES / 2) <= abs(high - VOTES / 2) else code + 1
+    choice = code + 1 if low + high < VOTES else code
+    if choice in (0, 2 ** TRIM_BITS - 1):
+        raise BenchError(f"auto-zero ended at code {choice}")
+    return choice
 
 
 # ---------------------------------------------------------------- settling run
@@ -624,7 +633,15 @@ def main(argv=None):
     started = time.time()
     log.append(f"corner {spice.corner_name()}, mismatch seed {SEED}")
 
-    blocks = block_benches(folder, log, timer)
+    try:
+        blocks = block_benches(folder, log, timer)
+    except (BenchError, measure.MeasurementError, spice.SimulationError) as error:
+        log.append(f"FAIL: block benches: {error}")
+        for name, seconds in timer.seconds.items():
+            log.append(f"cpu {name}: {seconds:.0f} s")
+        (folder / "loop.json").write_text(json.dumps(dict(log=log, corner=spice.corner_name(),
+                                                          cpu_seconds=timer.seconds), indent=1))
+        sys.exit(1)
     band, code = blocks["band"], blocks["trim"]
     result = dict(log=log, corner=spice.corner_name(), detector_ns=DETECTOR_PS / 1000, blocks=blocks)
     failures = []

@@ -175,8 +175,19 @@ def characterise(folder, corner=None):
 
     spice.run(reset_deck(corner), folder / "reset", "reset")
     table = spice.read_columns(folder / "reset" / "reset.txt", ["vctrl"])
-    rows["reset_v"] = float(table["vctrl"][-1])
+    rows["reset_v"], rows["reset_ps"] = reset_figures(table)
     return rows
+
+
+def reset_figures(table):
+    """Final vctrl of the reset run and its time constant from vss, in ps."""
+    final = float(table["vctrl"][-1])
+    if not final > 0:
+        raise measure.MeasurementError(f"vctrl ended at {final:.3f} V during reset")
+    rises = measure.crossings(table["time"], table["vctrl"], (1 - numpy.exp(-1)) * final, "rise")
+    if rises.size == 0:
+        raise measure.MeasurementError("vctrl never rose during reset")
+    return final, float(rises[0]) * 1e12
 
 
 def steps_at(vctrl, folder, corner=None, timer=None):
@@ -205,6 +216,7 @@ def main(argv=None):
               f"{rows['coarse_up_mv'][k]:10.3f} {rows['coarse_down_mv'][k]:12.3f} "
               f"{rows['leak_mv_per_cycle'][k]:6.3f}")
     print(f"reset_v = {rows['reset_v']:.4f}")
+    print(f"reset_ps = {rows['reset_ps']:.1f}")
     pathlib.Path(args.folder, "pump.json").write_text(json.dumps(rows, indent=1))
 
 

@@ -74,6 +74,11 @@ def test_absolute_delay_fails_outside_the_window(share):
         loop.absolute_delay(reference, taps, PERIOD, 0.9e-9)
 
 
+def test_absolute_delay_without_window_reads_a_band_end():
+    reference, taps = edges_from_rest(0.45 * PERIOD)
+    assert loop.absolute_delay(reference, taps, PERIOD, 0.9e-9, window=False) == pytest.approx(0.45 * PERIOD)
+
+
 def test_absolute_delay_fails_on_a_lost_edge_or_no_clock():
     reference, taps = edges_from_rest(PERIOD)
     with pytest.raises(measure.MeasurementError):
@@ -219,6 +224,15 @@ def test_auto_zero_finds_the_balance_and_runs_each_code_once(monkeypatch):
     assert len(runs) == len(set(runs))
     runs = fake_votes(monkeypatch, lambda code: 0 if code < 40 else 8)
     assert loop.auto_zero("unused", 0, 0.3, loop.Log(), None) == 39
+
+
+def test_auto_zero_vote_keeps_the_upper_code_when_both_read_low(monkeypatch):
+    fake_votes(monkeypatch, lambda code: 0 if code <= 71 else (5 if code == 72 else 8))
+    assert loop.auto_zero("unused", 0, 0.3, loop.Log(), None) == 72
+    fake_votes(monkeypatch, lambda code: 0 if code <= 71 else (3 if code == 72 else 8))
+    assert loop.auto_zero("unused", 0, 0.3, loop.Log(), None) == 72
+    fake_votes(monkeypatch, lambda code: 2 if code <= 71 else 7)
+    assert loop.auto_zero("unused", 0, 0.3, loop.Log(), None) == 71
 
 
 @pytest.mark.parametrize("ones", [0, 8])

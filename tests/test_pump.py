@@ -73,3 +73,19 @@ def test_cycle_levels_are_read_at_rising_clock_edges():
     assert levels == pytest.approx([0.300, 0.301, 0.302, 0.303], abs=1e-6)
     with pytest.raises(measure.MeasurementError):
         pump.cycle_levels(dict(time=time, det_clk=numpy.zeros(time.size), vctrl=vctrl), VDD)
+
+
+def test_reset_time_constant_of_an_exponential():
+    time = numpy.linspace(0, 40e-9, 40001)
+    for tau in (2e-9, 4e-9):
+        final, reset_ps = pump.reset_figures(dict(time=time, vctrl=0.7 * (1 - numpy.exp(-time / tau))))
+        assert final == pytest.approx(0.7, abs=1e-4)
+        assert reset_ps == pytest.approx(tau * 1e12, rel=0.01)
+
+
+def test_reset_that_never_rises_fails():
+    time = numpy.linspace(0, 40e-9, 401)
+    with pytest.raises(measure.MeasurementError):
+        pump.reset_figures(dict(time=time, vctrl=numpy.zeros(time.size)))
+    with pytest.raises(measure.MeasurementError):
+        pump.reset_figures(dict(time=time, vctrl=0.7 * numpy.exp(-time / 2e-9)))

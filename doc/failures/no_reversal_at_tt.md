@@ -10,3 +10,11 @@ Not fixed yet. The next runs are the detector alone in tracking mode with tap8_b
 time after ref_b, with and without mismatch, to find whether the offset comes from the
 track mixer's tap8_b leg, the buffers' true-to-complement skew or the comparator's
 kickback, and a closing run without mismatch.
+
+The settling run at tt (loop bench, mismatch seed 7, band 0, trim code 77 from auto-zero,
+detector, pump and bias on transistors behind the fitted line, 1.5 pF pump) shows the same.
+Tap 8 slewed from -9.6 ps to +8.6 ps in 44 detector cycles with every decision 1. At trim
+code 64 the same run started at 0 ps, slewed early to -8.9 ps and reversed once, then slewed
+late again. The comparator's hysteresis of about 56 mV, some 20 ps at the detector's slope,
+is the cause, and the redrawn comparator is its fix. Both figures are from the schematic.
+

@@ -1,0 +1,10 @@
+# Loop bench start outside the line's reach at ss
+
+The loop bench starts the settling run with tap 8 10 ps early, so the band that it picks
+must reach 190 ps inside the usable vctrl window at 5 GHz. At ss with mismatch seed 7 the
+tuning bench reads 192.6 ps in band 0 at the window's fast end (0.5453 V), so no band holds
+the start and the bench stops in its block benches with no settling or ten-cycle run. The
+figure is from the schematic.
+
+Not fixed yet. The line and bias are being redrawn to move band 0 at least 8 % faster at ss,
+and the bench is rerun at ss once they land.

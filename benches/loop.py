@@ -2,14 +2,7 @@
 # ----------------------------------------------------------------------------
 # loop.py    settling and ten-cycle loop runs at 5 GHz
 # ----------------------------------------------------------------------------
-"""Loop bench: block benches at the corner, a settling run and ten transistor cycles.
-
-The band, vctrl and the line's delay curve come from the macro's own receiver,
-bias and line at the corner, and the trim from the logic's binary search on
-the detector fed by the macro's own ref_b, all with one mismatch draw. The
-settling run puts the detector, pump and bias on transistors behind a line and
-divider fitted to those benches. The ten-cycle run is the whole macro.
-"""
+"""Loop bench: block benches at the corner, a settling run and ten transistor cycles."""
 
 import argparse
 import json

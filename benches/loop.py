@@ -169,7 +169,7 @@ def tuning_deck(band, vctrl):
                  ("vdd 0 line_p line_n vbn vbp band0 band1 bias_n ref ref_b "
                   "tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap8_b").split())
     body += flat("phase_detector", "xdut.xdetector",
-                 "vdd 0 ref_b tap8_b 0 0 0 0 0 0 0 0 0 decision".split())
+                 "vdd 0 ref_b tap8_b 0 0 0 0 0 0 0 0 0 decision bias_n".split())
     stop_ps = TUNING_START_PS + TUNING_CYCLES * PERIOD_PS
     return f"""* loop bench tuning, band {band}, vctrl {vctrl:.4f} V
 {spice.header()}{spice.cells(['tap_load'])}
@@ -291,7 +291,7 @@ def trim_deck(code, cycles, band, vctrl):
     body += flat("tap_buffer", "xdut.xline.xbuffer8", "vdd 0 s1_p s1_n bias_n tap8 tap8_b".split())
     body += flat("phase_detector", "xdut.xdetector",
                  ("vdd 0 ref_b tap8_b autozero det_clk trim0 trim1 trim2 trim3 trim4 trim5 "
-                  "trim6 decision").split())
+                  "trim6 decision bias_n").split())
     stop_ps = ENABLE_NS * 1000 + cycles * DETECTOR_PS
     return f"""* loop bench trim, code {code}
 {spice.header()}{spice.cells(['tap_load'])}
@@ -400,7 +400,7 @@ def settling_deck(band, code, vctrl, cycles, fit, shape):
     body = flat("replica_bias", "xdut.xbias", "vdd 0 vctrl vbn vbp bias_n pump_p pump_n".split())
     body += flat("phase_detector", "xdut.xdetector",
                  ("vdd 0 ref_b tap8_b 0 det_clk trim0 trim1 trim2 trim3 trim4 trim5 "
-                  "trim6 decision").split())
+                  "trim6 decision bias_n").split())
     body += flat("charge_pump", "xdut.xpump",
                  "vdd 0 det_clk decision pump_enable coarse vctrl_reset pump_p pump_n vctrl".split())
     return f"""* loop bench settling run, band {band}, trim {code}, vctrl {vctrl:.4f} V

@@ -18,3 +18,8 @@ code 64 the same run started at 0 ps, slewed early to -8.9 ps and reversed once,
 late again. The comparator's hysteresis of about 56 mV, some 20 ps at the detector's slope,
 is the cause, and the redrawn comparator is its fix. Both figures are from the schematic.
 
+With the redrawn comparator and its mixer tails on bias_n, the settling run at tt (loop
+bench, mismatch seed 7, band 0, trim code 64 from auto-zero, 2.4 pF pump) reverses after 34
+detector cycles and locks 120.8 ns after pump_enable, with a static error of +0.65 ps over
+whole dither cycles. The figures are from the schematic.
+

@@ -22,7 +22,7 @@ mismatch seed 7 took 1380 s of CPU, split as in the table below.
 | settling run at trim 64 | 168 |
 | ten whole-macro cycles | 331 |
 
-Slices of 10 ns at ss, taken with the earlier comparator, took 8.0 s for the settling deck, 82.5 s for the whole macro, 19.3 s
-for the trim deck and 22.7 s for one tuning point (3.6 ns). The trim search is the largest
-share, because each code is its own deck of 32 ns with the receiver, two stages and two
-buffers in front of the detector.
+Slices of 10 ns at ss, taken with the earlier comparator, took 8.0 s for the settling deck,
+82.5 s for the whole macro, 19.3 s for the trim deck and 22.7 s for one tuning point (3.6
+ns). The trim search is the largest share, because each code is its own deck of 32 ns with
+the receiver, two stages and two buffers in front of the detector.

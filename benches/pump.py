@@ -35,10 +35,6 @@ RESET_NS     = 40.0
 DECISION_PS  = 500.0                         # decision valid after det_clk rises
 
 
-class BenchError(RuntimeError):
-    pass
-
-
 def schedule(hold=HOLD, fine=FINE, coarse=COARSE):
     """Per detector cycle: (pump_enable, coarse, decision)."""
     cycles = [(0, 0, 0)] * (SETTLE + hold)

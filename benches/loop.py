@@ -17,24 +17,24 @@ import numpy
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
+import line
 import measure
 import netlist
 import pump
 import spice
 
 LEAVES = ["clock_receiver", "band_select", "delay_stage", "tap_buffer", "tap_load", "offset_delay", "mixer",
-          "comparator", "charge_pump", "replica_bias", "tspc_divide2"]
+          "comparator", "charge_pump", "replica_bias", "tspc_divide2", "vctrl_monitor"]
 LEVELS = ["delay_line", "phase_detector", "divider", "mackerel_phase"]
 TOP_PORTS = ("vdd 0 clk_p clk_n tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 det_clk decision "
              "band0 band1 autozero trim0 trim1 trim2 trim3 trim4 trim5 trim6 "
-             "coarse pump_enable vctrl_reset vctrl").split()
+             "coarse pump_enable vctrl_reset vctrl vctrl_high vctrl_low").split()
 
 # ---------------------------------------------------------------- settings
 SEED             = 7          # the one fixed mismatch draw
 PERIOD_PS        = 200.0      # 5 GHz input
 START_ERROR_PS   = -10.0      # tap 8 early
 DIVIDE           = 16
-VCTRL_WINDOW     = (0.36, 0.82)  # usable vctrl in shares of vdd, slow end first
 TUNING_START_PS  = 1000.0     # the clock starts once the bias has settled
 TUNING_CYCLES    = 13
 STARTING_EDGES   = 3          # the line's first edges from rest run fast
@@ -229,13 +229,13 @@ def secant(folder, band, points, target_ps, agreement_ps, log, timer):
 
 
 def find_lock_point(folder, log, timer):
-    """Band whose usable window holds both the start and the lock point, and its curve.
+    """Band that holds both the start and the lock point between the monitor thresholds, and its curve.
 
     The curve is read at the lock point, the start and halfway between, the
     range that the settling run covers.
     """
     vdd = spice.supply()
-    slow_end, fast_end = (share * vdd for share in VCTRL_WINDOW)
+    slow_end, fast_end = line.VCTRL_LOW_SHARE * vdd, line.VCTRL_HIGH_SHARE * vdd
     start_ps = PERIOD_PS + START_ERROR_PS
     for band in range(4):
         fast = tune(folder, band, fast_end, timer, window=False)
@@ -253,7 +253,7 @@ def find_lock_point(folder, log, timer):
         middle = tune(folder, band, 0.5 * (lock["vctrl"] + start["vctrl"]), timer)
         log.append(f"tuning band {band}: vctrl {middle['vctrl']:.4f} V gives {middle['delay_ps']:.2f} ps")
         return band, lock, [lock, middle, start]
-    raise BenchError(f"no band holds {PERIOD_PS} ps at 5 GHz inside the usable vctrl window")
+    raise BenchError(f"no band holds {PERIOD_PS} ps at 5 GHz between the vctrl_monitor thresholds")
 
 
 def delay_fit(points, key):
@@ -282,11 +282,11 @@ def trim_deck(code, cycles, band, vctrl):
     """
     body = flat("replica_bias", "xdut.xbias", "vdd 0 vctrl vbn vbp bias_n pump_p pump_n".split())
     body += flat("clock_receiver", "xdut.xreceiver", "vdd 0 clk_p clk_n bias_n line_p line_n".split())
-    body += flat("band_select", "xdut.xline.xselect", "vdd 0 band0 band1 band0_b band1_b".split())
+    body += flat("band_select", "xdut.xline.xselect", "vdd 0 band0 band1 step1_b step2_b step3_b".split())
     body += flat("delay_stage", "xdut.xline.xstage0",
-                 "vdd 0 line_p line_n s0_p s0_n vbn vbp band0_b band1_b".split())
+                 "vdd 0 line_p line_n s0_p s0_n vbn vbp step1_b step2_b step3_b".split())
     body += flat("delay_stage", "xdut.xline.xstage1",
-                 "vdd 0 s0_p s0_n s1_p s1_n vbn vbp band0_b band1_b".split())
+                 "vdd 0 s0_p s0_n s1_p s1_n vbn vbp step1_b step2_b step3_b".split())
     body += flat("tap_buffer", "xdut.xline.xbuffer0", "vdd 0 s0_p s0_n bias_n ref ref_b".split())
     body += flat("tap_buffer", "xdut.xline.xbuffer8", "vdd 0 s1_p s1_n bias_n tap8 tap8_b".split())
     body += flat("phase_detector", "xdut.xdetector",
@@ -403,6 +403,7 @@ def settling_deck(band, code, vctrl, cycles, fit, shape):
                   "trim6 decision bias_n").split())
     body += flat("charge_pump", "xdut.xpump",
                  "vdd 0 det_clk decision pump_enable coarse vctrl_reset pump_p pump_n vctrl".split())
+    body += flat("vctrl_monitor", "xdut.xmonitor", "vdd 0 det_clk vctrl vctrl_high vctrl_low".split())
     return f"""* loop bench settling run, band {band}, trim {code}, vctrl {vctrl:.4f} V
 {spice.header()}
 vsupply vdd 0 pwl(0 0 50p {{vdd}})
@@ -587,7 +588,7 @@ def block_benches(folder, log, timer):
     vdd = spice.supply()
     band, lock, points = find_lock_point(folder / "tuning", log, timer)
     fit = dict(delay=delay_fit(points, "delay_ps"), complement=delay_fit(points, "complement_ps"))
-    low, high = (share * vdd for share in VCTRL_WINDOW)
+    low, high = (share * vdd for share in line.VCTRL_WINDOW)
     start_vctrl = solve_fit(fit["delay"], PERIOD_PS + START_ERROR_PS, low, high)
     slope = numpy.polyval(numpy.polyder(fit["delay"]), lock["vctrl"])  # ps a volt
     log.append(f"lock point: band {band}, vctrl {lock['vctrl']:.4f} V, {lock['delay_ps']:.2f} ps, "
@@ -664,7 +665,7 @@ def main(argv=None):
         # ten cycles of the whole macro from the detector's balance point
         balance = blocks["lock"]["vctrl"]
         if "settling_static_ps" in settled:
-            low, high = (share * vdd for share in VCTRL_WINDOW)
+            low, high = (share * vdd for share in line.VCTRL_WINDOW)
             balance = solve_fit(numpy.array(blocks["fit"]["delay"]), PERIOD_PS + settled["settling_static_ps"],
                                 low, high)
         log.append(f"ten cycles from vctrl {balance:.4f} V")

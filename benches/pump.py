@@ -4,9 +4,9 @@
 # ----------------------------------------------------------------------------
 """Pump bench: fine and coarse steps and hold leakage against vctrl.
 
-The pump runs with its replica bias. The control node starts at each point
-from an initial condition and is left free, so every step is read on the
-pump's own capacitor.
+The pump runs with its replica bias and the vctrl monitor. The control node
+starts at each point from an initial condition and is left free, so every
+step is read on the pump's own capacitor.
 """
 
 import argparse
@@ -22,7 +22,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import measure
 import spice
 
-LEAVES = ["charge_pump", "replica_bias"]
+LEAVES = ["charge_pump", "replica_bias", "vctrl_monitor"]
 
 # ---------------------------------------------------------------- settings
 DETECTOR_PS  = 3200.0                        # 5 GHz divided by 16
@@ -67,6 +67,7 @@ rclock clock_source det_clk 200
 rreset reset_source vctrl_reset 1k
 xbias vdd 0 vctrl vbn vbp bias_n pump_p pump_n replica_bias
 xpump vdd 0 det_clk decision pump_enable coarse vctrl_reset pump_p pump_n vctrl charge_pump
+xmonitor vdd 0 det_clk vctrl vctrl_high vctrl_low vctrl_monitor
 .ic v(vctrl)={vctrl:.5f}
 .control
 tran 2p {stop_ps:.1f}p 0 2p uic
@@ -93,6 +94,7 @@ vreset reset_source 0 {{vdd}}
 rreset reset_source vctrl_reset 1k
 xbias vdd 0 vctrl vbn vbp bias_n pump_p pump_n replica_bias
 xpump vdd 0 det_clk decision pump_enable coarse vctrl_reset pump_p pump_n vctrl charge_pump
+xmonitor vdd 0 det_clk vctrl vctrl_high vctrl_low vctrl_monitor
 .ic v(vctrl)=0
 .control
 tran 5p {stop_ps:.1f}p 0 5p uic

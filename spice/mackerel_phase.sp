@@ -4,6 +4,7 @@
 .subckt mackerel_phase vdd vss clk_p clk_n
 + tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 det_clk decision band0 band1 autozero
 + trim0 trim1 trim2 trim3 trim4 trim5 trim6 coarse pump_enable vctrl_reset vctrl
++ vctrl_high vctrl_low
 
 * bias
 xbias vdd vss vctrl vbn vbp bias_n pump_p pump_n replica_bias
@@ -25,4 +26,7 @@ xdivider vdd vss divider_clock det_clk divider
 xdetector vdd vss ref_b tap8_b autozero det_clk
 + trim0 trim1 trim2 trim3 trim4 trim5 trim6 decision bias_n phase_detector
 xpump vdd vss det_clk decision pump_enable coarse vctrl_reset pump_p pump_n vctrl charge_pump
+
+* vctrl window
+xmonitor vdd vss det_clk vctrl vctrl_high vctrl_low vctrl_monitor
 .ends

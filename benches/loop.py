@@ -35,7 +35,7 @@ SEED             = 7          # the one fixed mismatch draw
 PERIOD_PS        = 200.0      # 5 GHz input
 START_ERROR_PS   = -10.0      # tap 8 early
 DIVIDE           = 16
-TUNING_START_PS  = 1000.0     # the clock starts once the bias has settled
+TUNING_START_PS  = 2000.0     # the clock starts once the bias and bands have settled
 TUNING_CYCLES    = 13
 STARTING_EDGES   = 3          # the line's first edges from rest run fast
 TUNING_AGREEMENT = 0.3        # ps from the lock point
@@ -136,24 +136,25 @@ def edge_time(time, signal, vdd, edge):
 def absolute_delay(reference_rises, tap_rises, period_s, start_s, window=True):
     """Line delay from edges counted after a clock that starts at start_s.
 
-    The line is static before the clock starts, so the k-th tap edge belongs to
-    the k-th reference edge whatever the delay. With window set, a delay outside
-    half to one and a half periods fails, because the detector would lock to
-    another edge.
+    The delay is read on the settled edges within one period, and the count of
+    edges since the start tells a delay below half a period from one above.
+    The line can swallow its first edge from rest, which adds a period to the
+    count, so a count above the settled reading is taken as a swallowed edge
+    and a delay beyond one and a half periods is not told apart. With window
+    set, a delay outside half to one and a half periods fails, because the
+    detector would lock to another edge.
     """
     reference = numpy.asarray(reference_rises, dtype=float)
     taps = numpy.asarray(tap_rises, dtype=float)
     reference = reference[reference > start_s]
     taps = taps[taps > start_s]
-    if reference.size < 3 or taps.size < 3:
+    if reference.size < STARTING_EDGES + 3 or taps.size < STARTING_EDGES + 3:
         raise measure.MeasurementError("the line did not pass the clock")
-    for edges in (reference, taps):
-        spacing = numpy.diff(edges[STARTING_EDGES:])
-        if spacing.size < 2 or numpy.any(numpy.abs(spacing - period_s) > 0.1 * period_s):
-            raise measure.MeasurementError("an edge was lost or added in the line")
+    settled = measure.line_delay(reference[-STARTING_EDGES - 3:], taps, period_s)
     count = min(reference.size, taps.size)
-    delays = taps[:count] - reference[:count]
-    delay = float(numpy.mean(delays[-3:]))
+    counted = float(numpy.mean((taps[:count] - reference[:count])[-3:]))
+    turns = round((counted - settled) / period_s)
+    delay = settled + min(turns, 0) * period_s
     if window and not 0.5 * period_s < delay < 1.5 * period_s:
         raise measure.MeasurementError(
             f"line delay {delay * 1e12:.1f} ps lies outside half to one and a half periods")

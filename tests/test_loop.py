@@ -67,8 +67,8 @@ def test_absolute_delay_counts_edges_beyond_one_period():
     assert loop.absolute_delay(reference, taps, PERIOD, 0.9e-9) == pytest.approx(0.6 * PERIOD, rel=1e-9)
 
 
-@pytest.mark.parametrize("share", [0.4, 1.6, 2.1])
-def test_absolute_delay_fails_outside_the_window(share):
+@pytest.mark.parametrize("share", [0.3, 0.45])
+def test_absolute_delay_fails_below_the_window(share):
     reference, taps = edges_from_rest(share * PERIOD)
     with pytest.raises(measure.MeasurementError):
         loop.absolute_delay(reference, taps, PERIOD, 0.9e-9)
@@ -79,12 +79,15 @@ def test_absolute_delay_without_window_reads_a_band_end():
     assert loop.absolute_delay(reference, taps, PERIOD, 0.9e-9, window=False) == pytest.approx(0.45 * PERIOD)
 
 
-def test_absolute_delay_fails_on_a_lost_edge_or_no_clock():
+def test_absolute_delay_reads_through_a_swallowed_first_edge():
+    reference, taps = edges_from_rest(1.1 * PERIOD)
+    assert loop.absolute_delay(reference, taps[1:], PERIOD, 0.9e-9) == pytest.approx(1.1 * PERIOD)
+
+
+def test_absolute_delay_fails_without_a_clock():
     reference, taps = edges_from_rest(PERIOD)
     with pytest.raises(measure.MeasurementError):
-        loop.absolute_delay(reference, numpy.delete(taps, 7), PERIOD, 0.9e-9)
-    with pytest.raises(measure.MeasurementError):
-        loop.absolute_delay(reference, taps[:2], PERIOD, 0.9e-9)
+        loop.absolute_delay(reference, taps[:4], PERIOD, 0.9e-9)
 
 
 # ---------------------------------------------------------------- edges and fitted sources

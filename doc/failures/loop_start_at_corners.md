@@ -6,5 +6,5 @@ tuning bench reads 192.6 ps in band 0 at the window's fast end (0.5453 V), so no
 the start and the bench stops in its block benches with no settling or ten-cycle run. The
 figure is from the schematic.
 
-Not fixed yet. The line and bias are being redrawn to move band 0 at least 8 % faster at ss,
-and the bench is rerun at ss once they land.
+Not fixed yet. The redrawn line and bias, which move band 0 faster at ss, are now merged,
+but the loop bench has not yet been rerun at ss with them.

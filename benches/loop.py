@@ -265,6 +265,12 @@ def delay_fit(points, key):
     return numpy.polyfit([p["vctrl"] for p in points], [p[key] for p in points], 2)
 
 
+def fit_span(points, margin=0.01):
+    """vctrl span of the tuning points with a margin, where the quadratic holds."""
+    vctrl = [p["vctrl"] for p in points]
+    return min(vctrl) - margin, max(vctrl) + margin
+
+
 def solve_fit(coefficients, target_ps, low, high):
     """vctrl at which the fitted delay equals target_ps, inside [low, high]."""
     roots = numpy.roots(numpy.polysub(coefficients, [target_ps]))
@@ -586,10 +592,9 @@ def run_macro(folder, band, code, vctrl, cycles, title, timer):
 # ---------------------------------------------------------------- bench
 def block_benches(folder, log, timer):
     """Band, lock point, fitted line, trim and fine step at this corner."""
-    vdd = spice.supply()
     band, lock, points = find_lock_point(folder / "tuning", log, timer)
     fit = dict(delay=delay_fit(points, "delay_ps"), complement=delay_fit(points, "complement_ps"))
-    low, high = (share * vdd for share in line.VCTRL_WINDOW)
+    low, high = fit_span(points)
     start_vctrl = solve_fit(fit["delay"], PERIOD_PS + START_ERROR_PS, low, high)
     slope = numpy.polyval(numpy.polyder(fit["delay"]), lock["vctrl"])  # ps a volt
     log.append(f"lock point: band {band}, vctrl {lock['vctrl']:.4f} V, {lock['delay_ps']:.2f} ps, "
@@ -601,7 +606,8 @@ def block_benches(folder, log, timer):
                f"{step_ps:.3f} ps")
 
     code = auto_zero(folder / "trim", band, lock["vctrl"], log, timer)
-    return dict(band=band, lock=lock, fit={k: v.tolist() for k, v in fit.items()}, start_vctrl=start_vctrl,
+    return dict(band=band, lock=lock, start=points[-1], fit={k: v.tolist() for k, v in fit.items()},
+                start_vctrl=start_vctrl,
                 slope_ps_per_mv=slope / 1000, fine_step_ps=step_ps, fine_steps_mv=steps, trim=code)
 
 
@@ -666,7 +672,7 @@ def main(argv=None):
         # ten cycles of the whole macro from the detector's balance point
         balance = blocks["lock"]["vctrl"]
         if "settling_static_ps" in settled:
-            low, high = (share * vdd for share in line.VCTRL_WINDOW)
+            low, high = fit_span([blocks["lock"], blocks["start"]])
             balance = solve_fit(numpy.array(blocks["fit"]["delay"]), PERIOD_PS + settled["settling_static_ps"],
                                 low, high)
         log.append(f"ten cycles from vctrl {balance:.4f} V")

@@ -11,8 +11,8 @@ charge pump and replica bias on its output and det_clk from a 200 ohm source.
 import argparse
 import json
 import os
-import resource
 import pathlib
+import resource
 import sys
 import time
 
@@ -25,15 +25,17 @@ import netlist
 import spice
 
 # ---------------------------------------------------------------- settings
-DETECTOR_PS   = 3200.0      # det_clk at 312.5 MHz
-CLOCK_EDGE_PS = 20.0
-COMMON_SHARE  = 0.76        # mixer outputs near lock, in shares of vdd
-SETTLE_CYCLES = 6           # trim ladder, bias and pump before the first ramp
-READ_AFTER_PS = 1500.0      # decision read just before the falling edge
+DETECTOR_PS     = 3200.0    # det_clk at 312.5 MHz
+CLOCK_EDGE_PS   = 20.0
+COMMON_SHARE    = 0.76      # mixer outputs near lock, in shares of vdd
+SETTLE_CYCLES   = 6         # trim ladder, bias and pump before the first ramp
+READ_AFTER_PS   = 1500.0    # decision read just before the falling edge
 SAMPLE_AHEAD_PS = 10.0      # input read this long before the clock crosses vdd/2
-TRIM_BITS     = 7
-MID_CODE      = 64
-MAX_STEP_PS   = 2.0
+TRIM_BITS       = 7
+MID_CODE        = 64
+
+# A 4 ps limit ended one ff ramp with a timestep error at a clock edge.
+MAX_STEP_PS     = 2.0
 
 COMPARATOR_LEAVES = ["comparator", "charge_pump", "replica_bias"]
 
@@ -517,11 +519,11 @@ def run_noise(folder, window_s, corner=None, seed=None):
 
 # ---------------------------------------------------------------- cases
 COARSE_SPAN   = 60.0        # mV either side of zero
-COARSE_CYCLES = 30
-FINE_SPAN     = 4.0         # one coarse step either side
-FINE_CYCLES   = 24
+COARSE_CYCLES = 24
+FINE_SPAN     = 5.0         # one coarse step either side
+FINE_CYCLES   = 18
 TRIM_REACH    = 32          # codes either side of mid-scale
-TRIM_CYCLES   = 25
+TRIM_CYCLES   = 14
 STEP_RANGE    = (1.0, 2.2)  # mV a code, the window searched for the trim ramps
 
 
@@ -558,12 +560,12 @@ def trim_case(folder, corner=None, seed=None, codes=(0, 32, 96, 127), cycles=30)
         ends = [centre - (code - MID_CODE) * step for step in STEP_RANGE]
         segments.append((code, min(ends), max(ends), cycles))
     run = run_ramp(folder / "codes", segments, corner, seed)
-    thresholds = {MID_CODE: centre}
-    thresholds.update({code: threshold(*record) for code, record in zip(codes, run["records"])})
-    steps = {code: (centre - value) / (code - MID_CODE) for code, value in thresholds.items() if code != MID_CODE}
+    thresholds = {code: threshold(*record) for code, record in zip(codes, run["records"])}
     step, _ = trim_line(list(thresholds), list(thresholds.values()))
-    return dict(thresholds_mv=thresholds, steps_mv=steps, trim_step_mv=step,
-                range_low_mv=min(thresholds.values()) - centre, range_high_mv=max(thresholds.values()) - centre,
+    slope, intercept = line_fit(list(thresholds), list(thresholds.values()))
+    middle = intercept + slope * MID_CODE
+    return dict(thresholds_mv=thresholds, trim_step_mv=step, middle_mv=middle,
+                range_low_mv=min(thresholds.values()) - middle, range_high_mv=max(thresholds.values()) - middle,
                 resolution_mv=max((b - a) / cycles for _, a, b, _ in segments))
 
 
@@ -601,7 +603,8 @@ def characterise(folder, corner=None, seed=7):
                 trim_step_mv=step, trim_codes_mv=shifts, hysteresis_mv=loop["hysteresis"],
                 noise_mv_rms=noise, decision_delay_ps=float(delays.max()),
                 threshold_mv=loop["mean"], autozero_mv=slope["autozero_mv"], track_v=slope["track_v"],
-                replica_v=slope["replica_v"], integration_ps=fine["integration_ps"],
+                replica_v=slope["replica_v"], td_rise_ps=slope["td_rise_ps"], td_fall_ps=slope["td_fall_ps"],
+                integration_ps=fine["integration_ps"],
                 corner=corner or spice.corner_name(), seed=seed, cpu_seconds=children_cpu() - started)
 
 

@@ -36,7 +36,8 @@ STARTING_DELAY_PS = {
 }
 
 AGREEMENT         = 0.03
-SETTLE_NS         = 2.5
+# the tap buffers' duty loops settle in about 4 ns from power-up
+SETTLE_NS         = 5.0
 CYCLES            = 4
 STEP_SETTLE_NS    = 1.0
 STEP_CYCLES       = 3

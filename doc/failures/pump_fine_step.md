@@ -12,3 +12,9 @@ Fix: the control capacitor is now 2.4 pF, and the coarse sources are 23 fins (up
 fins (down). The pump bench at tt then reads a fine step of 1.42 to 1.94 mV up and 1.53 to
 1.85 mV down, and coarse steps of 7.7 to 8.7 times the fine step, from 0.25 to 0.57 V. All
 figures are from the schematic.
+
+With the redrawn line the tt lock point of 5 GHz moved to band 1 at vctrl 0.3007 V, where the
+line's slope is 0.33 ps/mV (loop bench, tt, mismatch seed 7). The fine step there is 1.94 mV
+up and 1.64 mV down, 0.59 ps, again above 0.5 ps. Not fixed yet. The next step is a control
+capacitor near 3.6 pF, rechecked at ss for the 0.18 ps floor and at ff for the 6 MHz
+bandwidth ceiling.

@@ -16,12 +16,15 @@ import time
 import numpy
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 import line
 import measure
 import netlist
 import pump
 import spice
+from model import bench as model_bench
+from model.blocks import ModelError
 
 LEAVES = ["clock_receiver", "band_select", "delay_stage", "tap_buffer", "tap_load", "offset_delay", "mixer",
           "comparator", "charge_pump", "replica_bias", "tspc_divide2", "vctrl_monitor"]
@@ -39,7 +42,7 @@ TUNING_START_PS  = 2000.0     # the clock starts once the bias and bands have se
 TUNING_CYCLES    = 13
 STARTING_EDGES   = 3          # the line's first edges from rest run fast
 TUNING_AGREEMENT = 0.3        # ps from the lock point
-ENABLE_NS        = 3.0        # bias, ladder and filters settle before pump_enable
+ENABLE_NS        = 5.0        # bias, ladder, filters and buffer duty loops settle before pump_enable
 SETTLING_ENABLE  = 5.0
 SETTLING_MARGIN  = 1.5        # run length over the slewing time
 TEN_CYCLES       = 10
@@ -450,7 +453,8 @@ def settling_figures(table, vdd, enable_s):
 
     # error at each rising edge of det_clk, while the pump is idle
     errors = numpy.interp(clock_edges, table["time"], table["error"])
-    figures = dict(start_error_ps=float(errors[0]), cycle_errors=errors.tolist(), decisions=values.tolist())
+    figures = dict(start_error_ps=float(errors[0]), cycle_errors=errors.tolist(), decisions=values.tolist(),
+                   cycle_times_ns=((clock_edges - clock_edges[0]) * 1e9).tolist())
     try:
         tau = measure.time_constant(clock_edges - clock_edges[0], errors)
         figures["track_bw_mhz"] = 1 / (2 * numpy.pi * tau) / 1e6
@@ -620,14 +624,44 @@ def settling(folder, blocks, code, vctrl, cycles, timer, name):
     return settling_figures(table, vdd, SETTLING_ENABLE * 1e-9)
 
 
+def model_figures(folder):
+    """The model bench: its own block benches, the fit and the lock figures from reset."""
+    found = model_bench.run(folder / "model", None if os.environ.get("SIGNOFF_HEADER") else spice.corner_name())
+    (folder / "model.json").write_text(json.dumps(found, indent=1, default=str))
+    for line_text in model_bench.lines(found):
+        print(line_text, flush=True)
+
+
+def model_agreement(folder, settled, log):
+    """Model against the settling run on a 10 ps step, or None where it cannot be judged."""
+    if "cycle_times_ns" not in settled or len(settled["cycle_errors"]) < 2:
+        log.append("settle_error_pct not measured: the settling run gave no record")
+        return None
+    corner = None if os.environ.get("SIGNOFF_HEADER") else spice.corner_name()
+    try:
+        params = model_bench.fit.from_blocks(folder / "blocks", corner)
+        return model_bench.settle_error_pct(params, settled["cycle_times_ns"], settled["cycle_errors"],
+                                            PERIOD_PS, settled["cycle_errors"][0])
+    except model_bench.SettlingUnmeasured as error:
+        log.append(f"settle_error_pct: {error}")
+        return error.least_pct
+    except (ModelError, measure.MeasurementError, spice.SimulationError) as error:
+        log.append(f"settle_error_pct not measured: {error}")
+        return None
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "build/loop"))
     parser.add_argument("--closing", action="store_true",
                         help="the full transistor run from 10 ps instead of the two-run form")
+    parser.add_argument("--model", action="store_true",
+                        help="the model bench: block benches, fit and the model's lock figures")
     args = parser.parse_args(argv)
     folder = pathlib.Path(args.folder)
     folder.mkdir(parents=True, exist_ok=True)
+    if args.model:
+        return model_figures(folder)
     vdd = spice.supply()
     log = Log()
     timer = Timer()
@@ -646,6 +680,7 @@ def main(argv=None):
     band, code = blocks["band"], blocks["trim"]
     result = dict(log=log, corner=spice.corner_name(), detector_ns=DETECTOR_PS / 1000, blocks=blocks)
     failures = []
+    printed = {}
 
     if args.closing:
         table = run_macro(folder / "closing", band, code, blocks["start_vctrl"], CLOSING_CYCLES, "closing", timer)
@@ -678,6 +713,9 @@ def main(argv=None):
         log.append(f"ten cycles from vctrl {balance:.4f} V")
         table = run_macro(folder / "ten_cycles", band, code, balance, TEN_CYCLES, "ten_cycles", timer)
         ten = macro_figures(table, vdd, ENABLE_NS * 1e-9)
+        settle_error = model_agreement(folder / "model", settled, log)
+        if settle_error is not None:
+            printed["settle_error_pct"] = settle_error
         result.update(settling=settled, settling_raw=raw, ten_cycles=ten, run="settling",
                       cycle_errors=settled["cycle_errors"], decisions=settled["decisions"])
         for key, name in (("lock_failure", "lock_failure"), ("settling_static_ps", "static_ps")):
@@ -693,7 +731,7 @@ def main(argv=None):
             log.append(f"ten cycles, no static error: {ten['static_failure']}")
 
         # static error before auto-zero, shifted from the settling runs onto the transistor run
-        printed = dict(lock_ns=settled.get("lock_ns"), track_bw_mhz=settled.get("track_bw_mhz"),
+        printed.update(lock_ns=settled.get("lock_ns"), track_bw_mhz=settled.get("track_bw_mhz"),
                        duty_error_pct=ten["duty_error_pct"], power_mw=ten["power_mw"])
         if "static_ps" in ten:
             printed["spe_ps"] = abs(ten["static_ps"])

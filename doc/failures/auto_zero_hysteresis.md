@@ -14,7 +14,7 @@ code, passes. The same case passes with noise seeds 2 to 5, so the miss depends 
 With the hysteresis at half a step (0.75 mV) both cases pass with seed 1, and so they do with
 no hysteresis at all.
 
-Not fixed yet. The 1.2 mV in the case set stands for the resolution of an early comparator
-ramp, not for a measured hysteresis. The next step is the detector bench's hysteresis at each
-corner in a fitted parameter set. If it stays above half a step, the closing vote must be
-changed so that the order in which it visits the codes cannot decide it.
+Fix: the closing vote now visits its two codes twice in turn, 16 decisions a code, so the
+code near balance is always entered from the far side (`trim_vote_ties.md`). Both cases at
+0.95 of a step pass with noise seeds 1 to 12 (logic bench, tt case set). The redrawn
+comparator also reads below 0.1 mV of hysteresis at every corner (`comparator_hysteresis.md`).

@@ -39,7 +39,7 @@ PERIOD_PS        = 200.0      # 5 GHz input
 START_ERROR_PS   = -10.0      # tap 8 early
 DIVIDE           = 16
 TUNING_START_PS  = 2000.0     # the clock starts once the bias and bands have settled
-TUNING_CYCLES    = 13
+TUNING_CYCLES    = 20         # the replica bias and buffer duty loops settle within the first 14
 STARTING_EDGES   = 3          # the line's first edges from rest run fast
 TUNING_AGREEMENT = 0.3        # ps from the lock point
 ENABLE_NS        = 5.0        # bias, ladder, filters and buffer duty loops settle before pump_enable
@@ -165,7 +165,7 @@ def absolute_delay(reference_rises, tap_rises, period_s, start_s, window=True):
 
 
 # ---------------------------------------------------------------- tuning bench
-def tuning_deck(band, vctrl):
+def tuning_deck(band, vctrl, vbp):
     """Receiver, bias, line and detector loads of the macro at a forced vctrl."""
     body = flat("replica_bias", "xdut.xbias", "vdd 0 vctrl vbn vbp bias_n pump_p pump_n".split())
     body += flat("clock_receiver", "xdut.xreceiver", "vdd 0 clk_p clk_n bias_n line_p line_n".split())
@@ -181,6 +181,7 @@ vsupply vdd 0 pwl(0 0 50p {{vdd}})
 vcontrol vctrl_source 0 {vctrl:.5f}
 rcontrol vctrl_source vctrl 1k
 {logic_level('band0', band & 1)}{logic_level('band1', band >> 1)}{clock_source('clk', PERIOD_PS, TUNING_START_PS)}{tap_loads()}{body}
+.ic v(vbp)={vbp:.4f}
 .control
 tran 1p {stop_ps:.1f}p 0 1p uic
 wrdata tuning.txt v(ref) v(ref_b) v(tap8) v(tap8_b)
@@ -212,7 +213,8 @@ def tuning_figures(table, vdd, window=True):
 def tune(folder, band, vctrl, timer, window=True):
     """One tuning point. The band ends only bracket the search, so they may lie outside the window."""
     vdd = spice.supply()
-    timer.run("tuning", tuning_deck(band, vctrl), folder, "tuning")
+    vbp = line.settled_vbp(vctrl, pathlib.Path(folder) / "bias")
+    timer.run("tuning", tuning_deck(band, vctrl, vbp), folder, "tuning")
     table = spice.read_columns(pathlib.Path(folder) / "tuning.txt", ["ref", "ref_b", "tap8", "tap8_b"])
     return dict(vctrl=vctrl, **tuning_figures(table, vdd, window))
 
@@ -233,13 +235,13 @@ def secant(folder, band, points, target_ps, agreement_ps, log, timer):
 
 
 def find_lock_point(folder, log, timer):
-    """Band that holds both the start and the lock point between the monitor thresholds, and its curve.
+    """Band that holds both the start and the lock point inside the usable vctrl window, and its curve.
 
     The curve is read at the lock point, the start and halfway between, the
     range that the settling run covers.
     """
     vdd = spice.supply()
-    slow_end, fast_end = line.VCTRL_LOW_SHARE * vdd, line.VCTRL_HIGH_SHARE * vdd
+    slow_end, fast_end = (share * vdd for share in line.VCTRL_WINDOW)
     start_ps = PERIOD_PS + START_ERROR_PS
     for band in range(4):
         fast = tune(folder, band, fast_end, timer, window=False)
@@ -257,7 +259,7 @@ def find_lock_point(folder, log, timer):
         middle = tune(folder, band, 0.5 * (lock["vctrl"] + start["vctrl"]), timer)
         log.append(f"tuning band {band}: vctrl {middle['vctrl']:.4f} V gives {middle['delay_ps']:.2f} ps")
         return band, lock, [lock, middle, start]
-    raise BenchError(f"no band holds {PERIOD_PS} ps at 5 GHz between the vctrl_monitor thresholds")
+    raise BenchError(f"no band holds {PERIOD_PS} ps at 5 GHz inside the usable vctrl window")
 
 
 def delay_fit(points, key):
@@ -284,7 +286,7 @@ def solve_fit(coefficients, target_ps, low, high):
 
 
 # ---------------------------------------------------------------- trim bench
-def trim_deck(code, cycles, band, vctrl):
+def trim_deck(code, cycles, band, vctrl, vbp):
     """Detector in auto-zero, fed by the macro's own receiver, stage 0 and buffer 0.
 
     Stage 1 and buffer 8 give tap8_b from the same draw, so both mixer inputs
@@ -313,6 +315,7 @@ xload_tap vdd 0 tap8 tap_load
 vdetector det_source 0 pulse(0 {{vdd}} {ENABLE_NS * 1000:.1f}p 15p 15p {DETECTOR_PS / 2 - 15:.1f}p {DETECTOR_PS:.1f}p)
 rdetector det_source det_clk 200
 {logic_level('autozero', 1)}{trim_levels(code)}{body}
+.ic v(vbp)={vbp:.4f}
 .control
 tran 2p {stop_ps:.1f}p 0 1p uic
 wrdata trim.txt v(det_clk) v(decision)
@@ -331,7 +334,8 @@ def decisions(table, vdd, after_ps=600.0):
 
 def vote(folder, code, band, vctrl, timer):
     vdd = spice.supply()
-    timer.run("trim", trim_deck(code, VOTES + 1, band, vctrl), folder, "trim")
+    vbp = line.settled_vbp(vctrl, pathlib.Path(folder) / "bias")
+    timer.run("trim", trim_deck(code, VOTES + 1, band, vctrl, vbp), folder, "trim")
     table = spice.read_columns(pathlib.Path(folder) / "trim.txt", ["det_clk", "decision"])
     _, values = decisions(table, vdd)
     if values.size < VOTES:
@@ -479,7 +483,7 @@ def settling_cycles(step_ps, start_error_ps):
 
 
 # ---------------------------------------------------------------- whole macro
-def macro_deck(band, code, vctrl, cycles, title):
+def macro_deck(band, code, vctrl, cycles, title, vbp):
     body = flat("mackerel_phase", "xdut", TOP_PORTS)
     enable_ps = ENABLE_NS * 1000
     stop_ps = enable_ps + cycles * DETECTOR_PS
@@ -489,7 +493,7 @@ vsupply vdd 0 pwl(0 0 50p {{vdd}})
 {clock_source('clk', PERIOD_PS)}{logic_level('band0', band & 1)}{logic_level('band1', band >> 1)}{logic_level('autozero', 0)}{trim_levels(code)}{logic_level('coarse', 0)}{logic_level('vctrl_reset', 0)}venable enable_source 0 pwl(0 0 {enable_ps:.1f}p 0 {enable_ps + 20:.1f}p {{vdd}})
 renable enable_source pump_enable 1k
 {tap_loads()}{body}
-.ic v(vctrl)={vctrl:.5f}
+.ic v(vctrl)={vctrl:.5f} v(xdut.vbp)={vbp:.4f}
 .control
 tran 2p {stop_ps:.1f}p 0 1p uic
 wrdata macro.txt v(xdut.ref) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6) v(tap7) v(tap8) v(det_clk) v(decision) v(vctrl) i(vsupply)
@@ -589,7 +593,8 @@ def closing_figures(table, vdd, enable_s):
 
 
 def run_macro(folder, band, code, vctrl, cycles, title, timer):
-    timer.run(title, macro_deck(band, code, vctrl, cycles, title), folder, "macro")
+    vbp = line.settled_vbp(vctrl, pathlib.Path(folder) / "bias")
+    timer.run(title, macro_deck(band, code, vctrl, cycles, title, vbp), folder, "macro")
     return spice.read_columns(pathlib.Path(folder) / "macro.txt", MACRO_COLUMNS)
 
 

@@ -132,6 +132,8 @@ def deck(band, control, period_ps, stop_ps, corner=None, probes="v(ref) v(tap4) 
 vsupply vdd 0 pwl(0 0 50p {{vdd}})
 vcontrol vctrl_source 0 {control}
 rcontrol vctrl_source vctrl 1k
+* The ff corner stalled its time step on a bare vctrl after a step of control.
+ccontrol vctrl 0 100f
 vband0 band0 0 {{{band & 1}*vdd}}
 vband1 band1 0 {{{band >> 1}*vdd}}
 

@@ -63,6 +63,7 @@ def step_deck(vctrl, cycles, corner=None):
 vsupply vdd 0 pwl(0 0 50p {{vdd}})
 vclock clock_source 0 pulse(0 {{vdd}} 0 15p 15p {half - 15:.1f}p {DETECTOR_PS:.1f}p)
 rclock clock_source det_clk 200
+cclock det_clk 0 {{5f*cap_scale}}
 {driven('pump_enable', enable, DECISION_PS)}{driven('coarse', coarse, DECISION_PS)}{driven('decision', decision, DECISION_PS)}vreset reset_source 0 0
 rreset reset_source vctrl_reset 1k
 xbias vdd 0 vctrl vbn vbp bias_n pump_p pump_n replica_bias
@@ -84,6 +85,7 @@ def reset_deck(corner=None):
 vsupply vdd 0 pwl(0 0 50p {{vdd}})
 vclock clock_source 0 pulse(0 {{vdd}} 0 15p 15p {DETECTOR_PS / 2 - 15:.1f}p {DETECTOR_PS:.1f}p)
 rclock clock_source det_clk 200
+cclock det_clk 0 {{5f*cap_scale}}
 venable enable_source 0 0
 renable enable_source pump_enable 1k
 vcoarse coarse_source 0 0

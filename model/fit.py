@@ -94,7 +94,10 @@ def check(params):
             raise ModelError(f"trim_codes_mv holds {len(codes)} values, not 128 or a line of 2")
         if detector["slope_mv_per_ps"] == 0:
             raise ModelError("the detector slope is zero")
-        for name in ("hysteresis_mv", "noise_mv_rms", "decision_delay_ps"):
+        # The ramp reads the two thresholds in reverse order when they lie within its
+        # step of each other, so a negative hysteresis is taken as none.
+        detector["hysteresis_mv"] = max(detector["hysteresis_mv"], 0.0)
+        for name in ("noise_mv_rms", "decision_delay_ps"):
             if detector[name] < 0:
                 raise ModelError(f"detector.{name} is negative")
         sign = math.copysign(1.0, detector["slope_mv_per_ps"])

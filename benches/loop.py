@@ -662,6 +662,8 @@ def main(argv=None):
                         help="the full transistor run from 10 ps instead of the two-run form")
     parser.add_argument("--model", action="store_true",
                         help="the model bench: block benches, fit and the model's lock figures")
+    parser.add_argument("--agreement", action="store_true",
+                        help="also fit the model and compare its settling with the settling run")
     args = parser.parse_args(argv)
     folder = pathlib.Path(args.folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -718,9 +720,10 @@ def main(argv=None):
         log.append(f"ten cycles from vctrl {balance:.4f} V")
         table = run_macro(folder / "ten_cycles", band, code, balance, TEN_CYCLES, "ten_cycles", timer)
         ten = macro_figures(table, vdd, ENABLE_NS * 1e-9)
-        settle_error = model_agreement(folder / "model", settled, log)
-        if settle_error is not None:
-            printed["settle_error_pct"] = settle_error
+        if args.agreement:
+            settle_error = model_agreement(folder / "model", settled, log)
+            if settle_error is not None:
+                printed["settle_error_pct"] = settle_error
         result.update(settling=settled, settling_raw=raw, ten_cycles=ten, run="settling",
                       cycle_errors=settled["cycle_errors"], decisions=settled["decisions"])
         for key, name in (("lock_failure", "lock_failure"), ("settling_static_ps", "static_ps")):

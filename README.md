@@ -3,10 +3,13 @@
 mackerel_phase is an eight-phase delay-locked loop that supplies the receive clock of a
 four-lane 10 to 20 Gb/s serial macro. It takes one 2.5 to 5.0 GHz CML clock from the
 lane-shared PLL and returns eight CMOS taps an eighth of a period apart (25 ps at 5 GHz).
-The loop uses a mixing phase detector: an NMOS AND mixer averages tap 8 against the
-reference behind a fixed offset delay, a StrongARM comparator with a 7-bit auto-zero trim
-decides on each detector clock, and a current pump steps the control voltage. It is a
-pre-layout design on the ASAP7 predictive FinFET models at 0.70 V ±5 % and -40 to 125 °C.
+The loop uses a mixing phase detector: two NMOS AND mixers with matched tails average tap 8
+and the reference against the reference delayed by a fixed offset TD, a StrongARM comparator
+with a 7-bit auto-zero trim decides on each detector clock, and a current pump steps the
+control voltage. Two clocked comparators watch the control voltage at the guards of its
+window, and the SystemVerilog logic `dll_control` runs auto-zero, band search, lock detection
+and the register block. It is a pre-layout design on the ASAP7 predictive FinFET models at
+0.70 V ±5 % and -40 to 125 °C.
 
 ## 1. Block diagram
 
@@ -22,66 +25,157 @@ clk_p/n --> receiver --> stage0 --> stage1 --> ... --> stage8 --> dummy
                +------------> comparator (7-bit trim) --> decision
                                      |
                                charge pump --> vctrl --> replica bias --> stages
+                                                 |
+                                           vctrl_monitor --> vctrl_high, vctrl_low
+        dll_control (det_clk, cfg_clk): sequencer, lock detector, registers
 ```
 
 ## 2. Results
 
-The figures below are from the schematic (netlists drawn from the xschem cells, with the
-0.15 fF wire loads and ideal R and C at the corner's scale). No layout exists yet. Each
-table names the run that made it. Rows of the specification that are not met are listed,
-with their reasons, in `signoff/pending`.
+Every figure below is from the schematic (netlists drawn from the xschem cells, with the
+0.15 fF wire loads and ideal R and C at the corner's scale) or from the Python model fitted
+to schematic block benches, as each table says. No layout exists. Rows of the specification
+that are not met are listed, with their reasons, in `signoff/pending`, which CI prints.
 
-The line bench (`benches/line.py`) gives the band table at the ends of the usable vctrl
-window, 0.36 and 0.82 of vdd, each point at the period that equals the line delay.
+### 2.1 Band table
+
+The line bench (`benches/line.py`) reads the delay from ref to tap 8 at the period equal to
+it, at the vctrl_high and vctrl_low thresholds of the monitor (0.76 and 0.42 of vdd), without
+mismatch. The table is from the line bench runs made while the bands were set.
 
 | corner | band 0 (ps) | band 1 (ps) | band 2 (ps) | band 3 (ps) | fmin (GHz) | fmax (GHz) | least overlap |
 |---|---|---|---|---|---|---|---|
-| tt | 159.1 to 258.0 | 214.4 to 374.8 | 312.4 to 531.3 | 387.5 to 669.0 | 1.49 | 6.29 | 39.5 % |
-| ss | 214.2 to 318.1 | 283.0 to 448.4 | 418.3 to 652.2 | 534.3 to 834.1 | 1.20 | 4.67 | 18.7 % |
-| ff | 115.8 to 194.3 | 155.8 to 270.0 | 219.1 to 380.2 | 275.6 to 484.6 | 2.06 | 8.63 | 44.5 % |
+| tt | 130.9 to 207.7 | 173.9 to 293.7 | 243.3 to 405.5 | 348.1 to 575.9 | 1.74 | 7.64 | 35.8 % |
+| ss | 173.3 to 249.7 | 222.6 to 347.9 | 315.2 to 492.8 | 460.7 to 707.9 | 1.41 | 5.77 | 18.7 % |
+| ff | 95.6 to 151.9 | 126.6 to 211.2 | 173.4 to 290.9 | 243.5 to 405.7 | 2.47 | 10.46 | 40.8 % |
 
-At ss band 0 starts at 214 ps, so 5 GHz is not covered there (fmax 4.67 GHz against 5.0).
-The band table must move about 8 % faster before the stages are final; that row is pending.
+A later run of the same bench at ss through `signoff sim` with the final tap buffer read
+fmin 1.42 GHz, fmax 5.86 GHz and 20.2 % overlap.
 
-The loop bench (`benches/loop.py`) at tt finds band 0, trim code 76 and a starting vctrl of
-0.2967 V from its block benches with mismatch seed 7, then runs the whole macro on
-transistors from tap 8 about 10 ps early.
+LOOP_AND_MODEL
 
-The closing run (40 detector cycles, 131 ns, about 42 minutes of one core) gave these
-figures at tt. The loop slewed from -9.5 ps through zero to +5.9 ps with every decision 1,
-so it did not lock within the run; `doc/lock_transient.png` shows it.
+### 2.4 Blocks
 
-| figure | value | limit |
+The detector bench (`benches/detector.py`, no mismatch unless stated) gives these figures.
+Hysteresis comes from a slow ramp up and then down, with the pump attached and enabled.
+
+| corner | hysteresis | trim step | trim range | decision after det_clk | slope (seed 7) | noise estimate |
+|---|---|---|---|---|---|---|
+| tt | 0.11 mV | 1.56 mV | -97.9 to +100.4 mV | 126 ps | -2.94 mV/ps | 0.68 mV rms |
+| ss | 0.08 mV | 1.46 mV | -92.6 to +93.0 mV | 177 ps | -2.67 mV/ps | 0.86 mV rms |
+| ff | -0.07 mV | 1.66 mV | -104.8 to +106.2 mV | 93 ps | -3.10 mV/ps | 0.60 mV rms |
+
+The hysteresis lies within the ramp's resolution at every corner. The noise figure is an
+estimate from `.noise` of the comparator's input and trim pairs alone.
+
+The buffer bench (`benches/buffer.py`) drives one tap buffer from a real stage at 5 GHz in
+band 0, with mismatch on that stage and the buffer over seeds 1 to 20.
+
+| corner | duty mean | duty sigma | worst duty error | tap to complement sigma | stage and buffer delay sigma | ten buffers |
+|---|---|---|---|---|---|---|
+| tt | 50.08 % | 0.38 % | 1.00 % | 0.12 ps | 3.71 ps | 2.73 mW |
+| ss | 50.18 % | 0.39 % | 1.17 % | 0.19 ps | 2.01 ps | 2.38 mW |
+| ff | 50.08 % | 0.49 % | 1.21 % | 0.08 ps | 4.49 ps | 3.24 mW |
+
+### 2.5 Logic
+
+The logic bench (`benches/logic.py`, no corners) runs `rtl/dll_control.sv` in Icarus under
+cocotb against the model with 27 self-checking cases, and an Icarus reset test. It reads
+0 failures of 27 cases and 0 unknown outputs after reset. Its parameter sets
+(`tests/cases/params_*.json`) are written by hand from block figures, and each file says so.
+
+### 2.6 Plan budgets not met yet
+
+These budgets of the plan are missed by the present cells. None of them is a row of the
+specification by itself, and each has a note in `doc/failures/`.
+
+| budget | figure | where |
 |---|---|---|
-| lock_ns | no lock in 131 ns | 250 ns |
-| spe_ps | not measured (no lock) | 2 ps |
-| duty_error_pct | 16.0 % (tap 8 at 34.0 %) | 3 % |
-| power_mw | 3.92 mW | 12 mW |
-| track_bw_mhz | 4.4 MHz | 15 MHz |
+| band span 70 % of its minimum, overlap 25 % | 44 to 56 %, overlap 18.7 % at ss | line bench, `line_span_at_ss.md` |
+| CML swing 2.5 times full steering | 1.50 times at ss, 1.85 at tt, 1.59 at ff | line bench, `line_span_at_ss.md` |
+| band 3 at vctrl_low 420 ps or more | 405.7 ps at ff | line bench |
+| line passes the clock down to the vctrl_low guard | not at vctrl = 0 in band 0 at ss | `line_clock_at_ss.md` |
+| line delay against one draw of the bias | 28 % faster at tt, seed 7 | `replica_bias_mismatch.md` |
+| stage and buffer delay 0.38 ps sigma each | 2.07 ps for a buffer, 2.70 ps for a stage, tt | `tap_buffer_mismatch.md` |
+| ten tap buffers 3.0 mW | 3.24 mW at ff | buffer bench |
+| mixer gains matched | 5.1 % sigma | `mixer_gain_match.md` |
+| auto-zero in 64 detector cycles | 112 cycles | `auto_zero_cycles.md` |
+| fine step 0.3 to 0.5 ps at tt | FINE_STEP | `pump_fine_step.md` |
 
-Duty cycle without mismatch reads 48 to 50 % on the line bench, so the tap duty error comes
-with the mismatch draw. The lock and duty rows are open and listed in `signoff/pending`.
+## 3. dll_control
 
-## 3. Use
+`dll_control` runs on `det_clk` and keeps its register block on `cfg_clk`, which must run at
+156 MHz or more. `rtl/README.md` describes its operation and timing.
 
-Two commands do all the set-up on a machine with the tools of section 4:
+Its ports are listed below.
+
+| port | direction | width | description |
+|---|---|---|---|
+| det_clk | in | 1 | detector clock, 156 to 312 MHz |
+| rst_n | in | 1 | asynchronous reset, active low, released through synchronisers |
+| cfg_clk | in | 1 | host clock of the register block, 156 MHz or more |
+| decision | in | 1 | comparator decision, 1 = add delay |
+| vctrl_high, vctrl_low | in | 1 each | vctrl within the guard of its minimum-delay or maximum-delay end |
+| band | out | 2 | coarse band, 0 is the fastest |
+| autozero | out | 1 | 1 swaps the track mixer to the reference |
+| trim | out | 7 | comparator offset trim, 64 is mid-scale |
+| coarse | out | 1 | 1 selects the coarse pump step |
+| pump_enable | out | 1 | 0 holds vctrl |
+| vctrl_reset | out | 1 | 1 sets vctrl to the minimum-delay end |
+| locked, no_lock, az_fail | out | 1 each | status |
+| cfg_write | in | 1 | write strobe, sampled on the rising edge of cfg_clk |
+| cfg_address | in | 4 | register address |
+| cfg_write_data | in | 16 | write data |
+| cfg_read_data | out | 16 | read data of cfg_address |
+
+Its registers are listed below. Configuration should be written while `hold` keeps the
+`det_clk` domain in reset.
+
+| address | name | access | reset | meaning |
+|---|---|---|---|---|
+| 0 | status | read | | [0] locked, [1] no_lock, [2] az_fail, [3] clock fault, [5:4] band, [6] interval stored, [14:8] trim |
+| 1 | lock_window | read, write | 6 | net count of a quiet 32-decision window |
+| 2 | unlock_window | read, write | 12 | net count beyond which a window counts against lock |
+| 3 | unlock_count | read, write | 4 | consecutive such windows that clear `locked` |
+| 4 | band_end_hold | read, write | 8 | cycles of `vctrl_low` or `vctrl_high` that end a band |
+| 5 | too_fast_count | read, write | 24 | decisions of a window that mean the input is too fast |
+| 6 | settle_cycles | read, write | 1 | cycles discarded after a change, besides the one in flight |
+| 7 | retry_interval | read, write | 1024 | detector cycles from `no_lock` to the retry |
+| 8 | clock_timeout | read, write | 1024 | cfg_clk cycles without a heartbeat that reset the loop |
+| 9 | refresh_interval | read, write | 256 | locked cycles between auto-zero refreshes, 0 stops them |
+| 10 | interval_measured | read | 0 | last heartbeat interval in cfg_clk cycles |
+| 11 | interval_stored | read | 0 | interval stored at the end of auto-zero |
+| 12 | sequencer | read | 0 | sequencer state |
+| 13 | control | read, write | 0 | [0] hold, 1 keeps the det_clk domain in reset |
+| 14 | rate_tolerance | read, write | 3 | allowed interval change, as a right shift of the stored interval |
+
+## 4. Use
+
+Two commands do all the set-up on a machine with the tools of section 5: `make` runs the
+typical-corner loop bench and writes `doc/lock_transient.png`, and `make test` runs the
+project's tests. The other targets are listed below.
 
 | command | what it does |
 |---|---|
-| `make` | netlists the schematics, runs the loop bench at the typical corner and writes `doc/lock_transient.png` |
-| `make test` | runs the project's tests (pytest) |
-| `make line CORNER=ss` | runs the line bench at one corner |
-| `make signoff` | runs `signoff run signoff/mackerel_phase.toml` |
+| `make line CORNER=ss` | line bench at one corner |
+| `make loop CORNER=ss` | loop bench at one corner |
+| `make model CORNER=ss` | model bench at one corner |
+| `make logic` | logic bench, no corner |
+| `make closing` | full transistor closing run from 10 ps at tt, outside CI |
+| `make signoff` | `signoff run signoff/mackerel_phase.toml` |
+| `make wires` | every row again with doubled wire loads |
 
 Leaf cells are written as `cells/source/<cell>.sp` and drawn into xschem schematics and
-symbols (`cells/<cell>.sch`, `cells/<cell>.sym`) by `tools/draw_schematic.py`; the netlists
+symbols (`cells/<cell>.sch`, `cells/<cell>.sym`) by `tools/draw_schematic.py`. The netlists
 that every bench simulates are made from the schematics by xschem. The levels above the
-leaves are hand-written SPICE in `spice/`.
+leaves are hand-written SPICE in `spice/`, and the logic is in `rtl/`. The loop model is the
+package `model/`, described in `model/README.md`.
 
-## 4. Tools
+## 5. Tools
 
-The project needs ngspice 45 with OSDI, xschem, the ASAP7 models under `$PDK_ROOT`, Python
-3.11 with the packages of `requirements.txt`, and `signoff`, the sign-off command of this
-machine. `signoff run signoff/mackerel_phase.toml` judges every row of the specification,
-and its last line is the verdict: only SIGNOFF PASS is signed off. Rows that are not met
-yet are listed with their reasons in `signoff/pending`, which CI prints.
+The project needs ngspice 45 with OSDI, xschem, the ASAP7 models under `$PDK_ROOT`, Icarus
+Verilog 13, Verilator, Yosys, Python 3.11 with the packages of `requirements.txt` (cocotb
+among them), and `signoff`, the sign-off command of this machine.
+`signoff run signoff/mackerel_phase.toml` judges every row of the specification, and its last
+line is the verdict: only SIGNOFF PASS is signed off. Rows that are not met yet are listed
+with their reasons in `signoff/pending`, which CI prints.

@@ -99,7 +99,8 @@ xpump vdd 0 det_clk decision pump_enable coarse vctrl_reset pump_p pump_n vctrl 
 xmonitor vdd 0 det_clk vctrl vctrl_high vctrl_low vctrl_monitor
 .ic v(vctrl)=0
 .control
-tran 5p {stop_ps:.1f}p 0 5p uic
+* A 5 ps step stalled on det_clk's edges at ff.
+tran 2p {stop_ps:.1f}p 0 2p uic
 wrdata reset.txt v(vctrl)
 .endc
 .end

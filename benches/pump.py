@@ -98,8 +98,8 @@ xbias vdd 0 vctrl vbn vbp bias_n pump_p pump_n replica_bias
 xpump vdd 0 det_clk decision pump_enable coarse vctrl_reset pump_p pump_n vctrl charge_pump
 xmonitor vdd 0 det_clk vctrl vctrl_high vctrl_low vctrl_monitor
 .ic v(vctrl)=0
-.control
 * A 5 ps step stalled on det_clk's edges at ff.
+.control
 tran 2p {stop_ps:.1f}p 0 2p uic
 wrdata reset.txt v(vctrl)
 .endc

@@ -122,11 +122,12 @@ def switching_level(control, output, vdd):
 
 # ---------------------------------------------------------------- decks
 def deck(band, control, period_ps, stop_ps, corner=None, probes="v(ref) v(tap4) v(tap8)",
-         vbp=None, method="trap"):
+         vbp=None):
     """One line run. control is the vctrl source value or a pwl()."""
     half = period_ps / 2
     start = "" if vbp is None else f".ic v(vbp)={vbp:.4f}\n"
-    start += f".options method={method}\n"
+    # Trapezoidal steps stalled on vctrl at ff, with or without a load on it.
+    start += ".options method=gear\n"
     return f"""* line bench, band {band}, period {period_ps:.1f} ps
 {spice.header(corner)}{spice.cells(LEAVES, corner)}{spice.levels(LEVELS)}
 * supply and controls
@@ -325,8 +326,7 @@ def line_curve(band, vctrl_volts, period_ps, folder, corner=None):
     control = "pwl(" + " ".join(corners) + ")"
     stop_ps = start_ps + len(vctrl_volts) * hold_ps
     vbp = settled_vbp(vctrl_volts[0], folder, corner)
-    # Trapezoidal steps stalled on this deck at ff, with or without a load on vctrl.
-    spice.run(deck(band, control, period_ps, stop_ps, corner, vbp=vbp, method="gear"), folder, "curve")
+    spice.run(deck(band, control, period_ps, stop_ps, corner, vbp=vbp), folder, "curve")
     table = spice.read_columns(pathlib.Path(folder) / "line.txt", ["ref", "tap4", "tap8"])
     time = table["time"]
     delays = []

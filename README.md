@@ -52,7 +52,54 @@ mismatch. The table is from the line bench runs made while the bands were set.
 A later run of the same bench at ss through `signoff sim` with the final tap buffer read
 fmin 1.42 GHz, fmax 5.86 GHz and 20.2 % overlap.
 
-LOOP_AND_MODEL
+### 2.2 Closed loop at 5 GHz
+
+The loop bench (`benches/loop.py`, run through `signoff sim signoff/mackerel_phase.toml loop`
+at each corner, mismatch seed 7) takes the two-run form. Its block benches find the band, the
+trim code (the logic's binary search with its closing vote, on the detector alone) and the
+lock point. The settling run starts tap 8 10 ps early, with the line, its buffers and the
+divider behavioural and fitted to the tuning points, and the detector, pump, replica bias and
+vctrl_monitor on transistors. Ten detector cycles of the whole macro on transistors then start
+at the balance point of the settling run.
+
+| figure | tt | ss | ff | limit |
+|---|---|---|---|---|
+| band, trim code | 1, 60 | 0, 57 | 2, 62 | |
+| fine step at the lock point | 0.498 ps | 0.472 ps | 0.871 ps | |
+| lock_ns (settling run) | 72.8 | 98.4 | not held 10 cycles in 34 | 250 |
+| track_bw_mhz (settling run) | 3.63 | 2.85 | 4.88 | 15 |
+| spe_ps (ten cycles) | 1.05 | no whole dither cycle | 0.46 | 2 |
+| duty_error_pct (ten cycles) | 0.66 | 0.62 | 5.31 | 3 |
+| power_mw (ten cycles) | 4.04 | 3.44 | 5.15 | 12 at tt |
+| divide count and correction sign | 16, right | 16, right | 16, right | |
+| CPU of the bench | 38 min | 35 min | 40 min | |
+
+At ss the ten-cycle run started 2.7 ps early and was still slewing towards the balance point
+at its end. At ff the settling run ended before ten held cycles, because the fine step there
+is 0.87 ps. The static error before auto-zero (a stretch row) is not printed at any corner,
+because the settling run at trim 64 did not hold lock within its length.
+
+The full transistor closing run from 10 ps at tt is a make target outside CI (`make
+closing`). It has not been run on the present cells. `doc/lock_transient.png` shows the tt
+settling run.
+
+### 2.3 Model
+
+The model bench (`benches/loop.py --model`) runs its own line, detector, pump and monitor
+block benches at the corner, fits the model, and runs it from reset with `dll_control` under
+cocotb. The figures below are from the model, fitted to the schematic block benches, with
+noise seed 1. At ff and 2.5 GHz the model locks in band 3 inside its vctrl_low guard, on
+the line curve extended past its fitted points.
+
+| figure | tt | ss | ff | limit |
+|---|---|---|---|---|
+| lock_us_2g5 | 1.667 | 1.462 | 1.962 | 8 |
+| lock_us_5g | 0.677 | 0.677 | 0.776 | 8 |
+| worst static error over 16 refreshes | 0.35 ps | 0.09 ps | 0.17 ps | |
+
+The model's settling of a 10 ps step against the settling run differs by 37.6 % at tt,
+13.8 % at ss and 45.5 % at ff, from the time to fall to 1/e on each side. That comparison is
+made by `make agreement` outside CI, and the row model_agreement is pending.
 
 ### 2.4 Blocks
 
@@ -100,7 +147,6 @@ specification by itself, and each has a note in `doc/failures/`.
 | ten tap buffers 3.0 mW | 3.24 mW at ff | buffer bench |
 | mixer gains matched | 5.1 % sigma | `mixer_gain_match.md` |
 | auto-zero in 64 detector cycles | 112 cycles | `auto_zero_cycles.md` |
-| fine step 0.3 to 0.5 ps at tt | FINE_STEP | `pump_fine_step.md` |
 
 ## 3. dll_control
 

@@ -324,16 +324,6 @@ VCTRL_SHARE   = 0.6         # inside the usable window
 SLOPE_LEAVES = ["tap_buffer", "tap_load", "offset_delay", "mixer", "comparator", "replica_bias"]
 
 
-def clock_source(name, period_ps, delay_ps=0.0):
-    """Differential CML clock through 50 ohm, 400 mV differential, 20 ps edges."""
-    half = period_ps / 2
-    return f"""v{name}_p {name}_source_p 0 pulse({{vdd-0.25}} {{vdd-0.05}} {delay_ps:.3f}p 20p 20p {half - 20:.3f}p {period_ps:.3f}p)
-v{name}_n {name}_source_n 0 pulse({{vdd-0.05}} {{vdd-0.25}} {delay_ps:.3f}p 20p 20p {half - 20:.3f}p {period_ps:.3f}p)
-r{name}_p {name}_source_p {name}_p 50
-r{name}_n {name}_source_n {name}_n 50
-"""
-
-
 def slope_deck(corner=None, seed=None):
     """Two tap buffers into the detector, auto-zero first, then a skew sweep.
 
@@ -359,7 +349,7 @@ def slope_deck(corner=None, seed=None):
 vsupply vdd 0 pwl(0 0 50p {{vdd}})
 vcontrol vctrl_source 0 {{{VCTRL_SHARE}*vdd}}
 rcontrol vctrl_source vctrl 1k
-{clock_source('ref', PERIOD_PS)}{clock_source('tap', PERIOD_PS + DRIFT_PS, delay_ps)}{detector_clock()}{trim_levels(MID_CODE)}vautozero autozero_source 0 pwl(0 {{vdd}} {switch_ps:.1f}p {{vdd}} {switch_ps + 20:.1f}p 0)
+{spice.clock_source('ref', PERIOD_PS)}{spice.clock_source('tap', PERIOD_PS + DRIFT_PS, delay_ps)}{detector_clock()}{trim_levels(MID_CODE)}vautozero autozero_source 0 pwl(0 {{vdd}} {switch_ps:.1f}p {{vdd}} {switch_ps + 20:.1f}p 0)
 rautozero autozero_source autozero 1k
 {flat_parts(parts, SLOPE_LEAVES, seed)}
 .control

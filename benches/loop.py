@@ -95,16 +95,6 @@ def flat(top, instance, nets):
     return netlist.flat_instance(files(), top, instance, nets, seed=SEED)
 
 
-def clock_source(name, period_ps, delay_ps=0.0):
-    """Differential CML clock through 50 ohm, 400 mV differential, 20 ps edges."""
-    half = period_ps / 2
-    return f"""v{name}_p {name}_source_p 0 pulse({{vdd-0.25}} {{vdd-0.05}} {delay_ps:.3f}p 20p 20p {half - 20:.3f}p {period_ps:.3f}p)
-v{name}_n {name}_source_n 0 pulse({{vdd-0.05}} {{vdd-0.25}} {delay_ps:.3f}p 20p 20p {half - 20:.3f}p {period_ps:.3f}p)
-r{name}_p {name}_source_p {name}_p 50
-r{name}_n {name}_source_n {name}_n 50
-"""
-
-
 def logic_level(net, value):
     """A logic input held by a driver of 1 kOhm."""
     return f"v{net} {net}_source 0 {{{int(value)}*vdd}}\nr{net} {net}_source {net} 1k\n"
@@ -180,7 +170,7 @@ def tuning_deck(band, vctrl, vbp):
 vsupply vdd 0 pwl(0 0 50p {{vdd}})
 vcontrol vctrl_source 0 {vctrl:.5f}
 rcontrol vctrl_source vctrl 1k
-{logic_level('band0', band & 1)}{logic_level('band1', band >> 1)}{clock_source('clk', PERIOD_PS, TUNING_START_PS)}{tap_loads()}{body}
+{logic_level('band0', band & 1)}{logic_level('band1', band >> 1)}{spice.clock_source('clk', PERIOD_PS, TUNING_START_PS)}{tap_loads()}{body}
 .ic v(vbp)={vbp:.4f}
 .control
 tran 1p {stop_ps:.1f}p 0 1p uic
@@ -310,7 +300,7 @@ def trim_deck(code, cycles, band, vctrl, vbp):
 vsupply vdd 0 pwl(0 0 50p {{vdd}})
 vcontrol vctrl_source 0 {vctrl:.5f}
 rcontrol vctrl_source vctrl 1k
-{logic_level('band0', band & 1)}{logic_level('band1', band >> 1)}{clock_source('clk', PERIOD_PS)}xload_ref vdd 0 ref tap_load
+{logic_level('band0', band & 1)}{logic_level('band1', band >> 1)}{spice.clock_source('clk', PERIOD_PS)}xload_ref vdd 0 ref tap_load
 xload_tap vdd 0 tap8 tap_load
 vdetector det_source 0 pulse(0 {{vdd}} {ENABLE_NS * 1000:.1f}p 15p 15p {DETECTOR_PS / 2 - 15:.1f}p {DETECTOR_PS:.1f}p)
 rdetector det_source det_clk 200
@@ -490,7 +480,7 @@ def macro_deck(band, code, vctrl, cycles, title, vbp):
     return f"""* loop bench {title}, band {band}, trim {code}, vctrl {vctrl:.4f} V
 {spice.header()}{spice.cells(['tap_load'])}
 vsupply vdd 0 pwl(0 0 50p {{vdd}})
-{clock_source('clk', PERIOD_PS)}{logic_level('band0', band & 1)}{logic_level('band1', band >> 1)}{logic_level('autozero', 0)}{trim_levels(code)}{logic_level('coarse', 0)}{logic_level('vctrl_reset', 0)}venable enable_source 0 pwl(0 0 {enable_ps:.1f}p 0 {enable_ps + 20:.1f}p {{vdd}})
+{spice.clock_source('clk', PERIOD_PS)}{logic_level('band0', band & 1)}{logic_level('band1', band >> 1)}{logic_level('autozero', 0)}{trim_levels(code)}{logic_level('coarse', 0)}{logic_level('vctrl_reset', 0)}venable enable_source 0 pwl(0 0 {enable_ps:.1f}p 0 {enable_ps + 20:.1f}p {{vdd}})
 renable enable_source pump_enable 1k
 {tap_loads()}{body}
 .ic v(vctrl)={vctrl:.5f} v(xdut.vbp)={vbp:.4f}

@@ -107,6 +107,16 @@ def levels(names):
     return "\n".join(f".include {ROOT / 'spice' / name}.sp" for name in names) + "\n"
 
 
+def clock_source(name, period_ps, delay_ps=0.0):
+    """Differential CML clock through 50 ohm, 400 mV differential, 20 ps edges."""
+    half = period_ps / 2
+    return f"""v{name}_p {name}_source_p 0 pulse({{vdd-0.25}} {{vdd-0.05}} {delay_ps:.3f}p 20p 20p {half - 20:.3f}p {period_ps:.3f}p)
+v{name}_n {name}_source_n 0 pulse({{vdd-0.05}} {{vdd-0.25}} {delay_ps:.3f}p 20p 20p {half - 20:.3f}p {period_ps:.3f}p)
+r{name}_p {name}_source_p {name}_p 50
+r{name}_n {name}_source_n {name}_n 50
+"""
+
+
 def run(deck, folder, name="bench", timeout=3600):
     """Runs one deck in its own folder on one thread and returns its log."""
     folder = pathlib.Path(folder)

@@ -49,8 +49,18 @@ mismatch. The table is from the line bench runs made while the bands were set.
 | ss | 173.3 to 249.7 | 222.6 to 347.9 | 315.2 to 492.8 | 460.7 to 707.9 | 1.41 | 5.77 | 18.7 % |
 | ff | 95.6 to 151.9 | 126.6 to 211.2 | 173.4 to 290.9 | 243.5 to 405.7 | 2.47 | 10.46 | 40.8 % |
 
-A later run of the same bench at ss through `signoff sim` with the final tap buffer read
-fmin 1.42 GHz, fmax 5.86 GHz and 20.2 % overlap.
+The table above was made before the tap buffer with its duty loop and the gear method of the
+line decks went in. The line bench on the present cells reads the figures below, each from
+one run.
+
+| corner | run | fmin (GHz) | fmax (GHz) | least overlap |
+|---|---|---|---|---|
+| tt | `benches/line.py --corner tt`, trapezoidal | 1.745 | 7.714 | 35.2 % |
+| ss | `signoff sim ... line --corner ss`, trapezoidal | 1.417 | 5.863 | 20.2 % |
+| ff | `benches/line.py --corner ff`, gear | 2.484 | 10.59 | |
+
+At ff, fmin lies 0.6 % inside its limit. The ff run's overlap figure had not been printed when
+this table was written. Band 3 there reads 242.6 to 402.6 ps.
 
 ### 2.2 Closed loop at 5 GHz
 

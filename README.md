@@ -57,10 +57,10 @@ one run.
 |---|---|---|---|---|
 | tt | `benches/line.py --corner tt`, trapezoidal | 1.745 | 7.714 | 35.2 % |
 | ss | `signoff sim ... line --corner ss`, trapezoidal | 1.417 | 5.863 | 20.2 % |
-| ff | `benches/line.py --corner ff`, gear | 2.484 | 10.59 | |
+| ff | `benches/line.py --corner ff`, gear | 2.484 | 10.59 | 40.5 % |
 
-At ff, fmin lies 0.6 % inside its limit. The ff run's overlap figure had not been printed when
-this table was written. Band 3 there reads 242.6 to 402.6 ps.
+At ff, fmin lies 0.6 % inside its limit, with band 3 at 242.6 to 402.6 ps. The gear method
+made the ff line bench take 750 s of ngspice CPU, over its 5-minute budget.
 
 ### 2.2 Closed loop at 5 GHz
 
@@ -98,7 +98,8 @@ settling run.
 The model bench (`benches/loop.py --model`) runs its own line, detector, pump and monitor
 block benches at the corner, fits the model, and runs it from reset with `dll_control` under
 cocotb. The figures below are from the model, fitted to the schematic block benches, with
-noise seed 1. At ff and 2.5 GHz the model locks in band 3 inside its vctrl_low guard, on
+noise seed 1, in runs of `benches/loop.py --model` made before every line deck moved to the
+gear method (the tt and ss line curves were then trapezoidal). At ff and 2.5 GHz the model locks in band 3 inside its vctrl_low guard, on
 the line curve extended past its fitted points.
 
 | figure | tt | ss | ff | limit |

@@ -6,7 +6,7 @@ CELLS    := $(basename $(notdir $(wildcard cells/source/*.sp)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEM   := xschem --rcfile cells/xschemrc -n -s -q -x --tcl 'set undo_type memory'
 
-.PHONY: all netlist schematics test line loop agreement model closing logic signoff wires clean
+.PHONY: all netlist schematics test line loop model closing logic signoff wires clean
 .SECONDARY:
 
 CORNER   ?= tt
@@ -38,14 +38,10 @@ line: netlist
 loop: netlist
 	MACKEREL_CORNER=$(CORNER) $(PYTHON) benches/loop.py --folder build/loop/$(CORNER)
 
-# whole transistor loop from 10 ps at tt, about 42 minutes of one core
-# loop bench with the model's settling against the settling run, outside CI
-agreement: netlist
-	MACKEREL_CORNER=$(CORNER) $(PYTHON) benches/loop.py --agreement --folder build/agreement/$(CORNER)
-
 model: netlist
 	MACKEREL_CORNER=$(CORNER) $(PYTHON) benches/loop.py --model --folder build/model/$(CORNER)
 
+# whole transistor loop from 10 ps at tt, about 42 minutes of one core
 closing: netlist
 	MACKEREL_CORNER=tt $(PYTHON) benches/loop.py --closing --folder build/closing/tt
 	$(PYTHON) tools/plot_lock.py build/closing/tt/loop.json doc/closing_transient.png

@@ -12,7 +12,6 @@ import argparse
 import json
 import os
 import pathlib
-import resource
 import sys
 import time
 
@@ -523,11 +522,6 @@ def locate(folder, code, corner=None, seed=None):
     return threshold(*coarse["records"][0]), coarse
 
 
-def children_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def ramp_case(folder, corner=None, seed=None, span=FINE_SPAN, cycles=50):
     """Hysteresis at mid-scale from a fine ramp up and then down."""
     folder = pathlib.Path(folder)
@@ -571,7 +565,12 @@ def characterise(folder, corner=None, seed=7):
     the integration window measured in the ramp.
     """
     folder = pathlib.Path(folder)
-    started = children_cpu()
+    spent = []
+    with spice.metered(spent.append):
+        return _characterise(folder, corner, seed, spent)
+
+
+def _characterise(folder, corner, seed, spent):
     centre, coarse = locate(folder / "coarse", MID_CODE, corner, seed)
 
     # hysteresis at mid-scale, then one code group either side
@@ -595,7 +594,7 @@ def characterise(folder, corner=None, seed=7):
                 threshold_mv=loop["mean"], autozero_mv=slope["autozero_mv"], track_v=slope["track_v"],
                 replica_v=slope["replica_v"], td_rise_ps=slope["td_rise_ps"], td_fall_ps=slope["td_fall_ps"],
                 integration_ps=fine["integration_ps"],
-                corner=corner or spice.corner_name(), seed=seed, cpu_seconds=children_cpu() - started)
+                corner=corner or spice.corner_name(), seed=seed, cpu_seconds=sum(spent))
 
 
 def main(argv=None):
@@ -606,14 +605,10 @@ def main(argv=None):
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "build/detector"))
     args = parser.parse_args(argv)
     folder = pathlib.Path(args.folder) / args.case / (args.corner or spice.corner_name())
-    started = children_cpu()
-    if args.case == "ramp":
-        figures = ramp_case(folder, args.corner, args.seed)
-    elif args.case == "trim":
-        figures = trim_case(folder, args.corner, args.seed)
-    else:
-        figures = characterise(folder, args.corner, 7 if args.seed is None else args.seed)
-    figures["cpu_seconds"] = children_cpu() - started
+    spent = []
+    with spice.metered(spent.append):
+        figures = run_case(args, folder)
+    figures["cpu_seconds"] = sum(spent)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"{args.case}.json").write_text(json.dumps(figures, indent=1))
     for name, value in figures.items():
@@ -621,6 +616,16 @@ def main(argv=None):
             print(f"{name} = {value:.4f}")
         elif not isinstance(value, list):
             print(f"{name} = {value}")
+
+
+def run_case(args, folder):
+    if args.case == "ramp":
+        figures = ramp_case(folder, args.corner, args.seed)
+    elif args.case == "trim":
+        figures = trim_case(folder, args.corner, args.seed)
+    else:
+        figures = characterise(folder, args.corner, 7 if args.seed is None else args.seed)
+    return figures
 
 
 if __name__ == "__main__":

@@ -9,15 +9,17 @@ import json
 import math
 import os
 import pathlib
-import resource
 import sys
+import threading
 import time
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
+import detector
 import line
 import measure
 import netlist
@@ -39,7 +41,7 @@ PERIOD_PS        = 200.0      # 5 GHz input
 START_ERROR_PS   = -10.0      # tap 8 early
 DIVIDE           = 16
 TUNING_START_PS  = 2000.0     # the clock starts once the bias and bands have settled
-TUNING_CYCLES    = 20         # the replica bias and buffer duty loops settle within the first 14
+TUNING_CYCLES    = 40         # the buffer duty loops settle within 25 cycles at ss
 STARTING_EDGES   = 3          # the line's first edges from rest run fast
 TUNING_AGREEMENT = 0.3        # ps from the lock point
 ENABLE_NS        = 5.0        # bias, ladder, filters and buffer duty loops settle before pump_enable
@@ -52,7 +54,7 @@ HOLD_CYCLES      = 10
 LEAST_REVERSALS  = 3
 TRIM_BITS        = 7
 TRIM_MIDDLE      = 64
-VOTES            = 8          # decisions a trim step
+VOTES            = 3          # decisions a trim code, after one to clear the latch
 SIGN_AGREEMENT   = 0.8        # share of cycles whose error moves with the decision
 
 DETECTOR_PS = PERIOD_PS * DIVIDE
@@ -71,19 +73,18 @@ class Log(list):
 
 
 class Timer:
-    """CPU seconds of the ngspice runs, by run name."""
+    """CPU seconds of the ngspice runs, by run name, safe across threads."""
 
     def __init__(self):
         self.seconds = {}
+        self.lock = threading.Lock()
+
+    def add(self, name, seconds):
+        with self.lock:
+            self.seconds[name] = self.seconds.get(name, 0.0) + seconds
 
     def run(self, name, deck, folder, tag):
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        try:
-            return spice.run(deck, folder, tag)
-        finally:
-            after = resource.getrusage(resource.RUSAGE_CHILDREN)
-            spent = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-            self.seconds[name] = self.seconds.get(name, 0.0) + spent
+        return spice.run(deck, folder, tag, spent=lambda seconds: self.add(name, seconds))
 
 
 # ---------------------------------------------------------------- netlists
@@ -154,6 +155,51 @@ def absolute_delay(reference_rises, tap_rises, period_s, start_s, window=True):
     return delay
 
 
+# ---------------------------------------------------------------- bias point
+class BiasPoint:
+    """Settled vbp of the macro's own replica bias, once a vctrl.
+
+    The decks start vbp here, because from 0 V vbp takes several ns at the
+    slow end. The bias carries the bench's mismatch draw, which moves vbp by
+    54 mV at ss (seed 7, vctrl 0.261 V), so the unmatched bias of the line
+    bench would start every deck far from its own point.
+    """
+
+    def __init__(self):
+        self.folder = None
+        self.points = {}
+        self.lock = threading.Lock()
+
+    def deck(self, vctrl):
+        body = flat("replica_bias", "xdut.xbias", "vdd 0 vctrl vbn vbp bias_n pump_p pump_n".split())
+        return f"""* loop bench replica bias at vctrl {vctrl:.5f} V
+{spice.header()}
+vsupply vdd 0 pwl(0 0 50p {{vdd}})
+vcontrol vctrl 0 {vctrl:.5f}
+{body}
+.control
+tran 0.1n 40n 30n 0.5n uic
+wrdata bias.txt v(vbp)
+.endc
+.end
+"""
+
+    def vbp(self, vctrl):
+        key = f"{vctrl:.5f}"
+        with self.lock:
+            if key not in self.points:
+                folder = pathlib.Path(self.folder) / f"bias_{len(self.points)}"
+                spice.run(self.deck(vctrl), folder, "bias")
+                table = spice.read_columns(folder / "bias.txt", ["vbp"])
+                if numpy.ptp(table["vbp"]) > 0.005:
+                    raise measure.MeasurementError(f"vbp did not settle in the bias deck at vctrl {key} V")
+                self.points[key] = float(table["vbp"][-1])
+            return self.points[key]
+
+
+BIAS = BiasPoint()
+
+
 # ---------------------------------------------------------------- tuning bench
 def tuning_deck(band, vctrl, vbp):
     """Receiver, bias, line and detector loads of the macro at a forced vctrl."""
@@ -203,7 +249,7 @@ def tuning_figures(table, vdd, window=True):
 def tune(folder, band, vctrl, timer, window=True):
     """One tuning point. The band ends only bracket the search, so they may lie outside the window."""
     vdd = spice.supply()
-    vbp = line.settled_vbp(vctrl, pathlib.Path(folder) / "bias")
+    vbp = BIAS.vbp(vctrl)
     timer.run("tuning", tuning_deck(band, vctrl, vbp), folder, "tuning")
     table = spice.read_columns(pathlib.Path(folder) / "tuning.txt", ["ref", "ref_b", "tap8", "tap8_b"])
     return dict(vctrl=vctrl, **tuning_figures(table, vdd, window))
@@ -228,27 +274,32 @@ def find_lock_point(folder, log, timer):
     """Band that holds both the start and the lock point inside the usable vctrl window, and its curve.
 
     The curve is read at the lock point, the start and halfway between, the
-    range that the settling run covers.
+    range that the settling run covers. The two ends of a band, and the two
+    secant searches, run side by side in folders of their own.
     """
     vdd = spice.supply()
     slow_end, fast_end = (share * vdd for share in line.VCTRL_WINDOW)
     start_ps = PERIOD_PS + START_ERROR_PS
-    for band in range(4):
-        fast = tune(folder, band, fast_end, timer, window=False)
-        log.append(f"tuning band {band}: {fast['delay_ps']:.2f} ps at vctrl {fast_end:.4f} V")
-        if fast["delay_ps"] > start_ps:
-            raise BenchError(f"band {band} starts at {fast['delay_ps']:.1f} ps, above the {start_ps} ps start")
-        slow = tune(folder, band, slow_end, timer, window=False)
-        log.append(f"tuning band {band}: {slow['delay_ps']:.2f} ps at vctrl {slow_end:.4f} V")
-        if slow["delay_ps"] < PERIOD_PS:
-            continue
+    folder = pathlib.Path(folder)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        for band in range(4):
+            fast_run = pool.submit(tune, folder / f"band{band}_fast", band, fast_end, timer, False)
+            slow_run = pool.submit(tune, folder / f"band{band}_slow", band, slow_end, timer, False)
+            fast, slow = fast_run.result(), slow_run.result()
+            log.append(f"tuning band {band}: {fast['delay_ps']:.2f} ps at vctrl {fast_end:.4f} V")
+            log.append(f"tuning band {band}: {slow['delay_ps']:.2f} ps at vctrl {slow_end:.4f} V")
+            if fast["delay_ps"] > start_ps:
+                raise BenchError(f"band {band} starts at {fast['delay_ps']:.1f} ps, above the {start_ps} ps start")
+            if slow["delay_ps"] < PERIOD_PS:
+                continue
 
-        points = [slow, fast]
-        lock = secant(folder, band, points, PERIOD_PS, TUNING_AGREEMENT, log, timer)
-        start = secant(folder, band, points, start_ps, 1.0, log, timer)
-        middle = tune(folder, band, 0.5 * (lock["vctrl"] + start["vctrl"]), timer)
-        log.append(f"tuning band {band}: vctrl {middle['vctrl']:.4f} V gives {middle['delay_ps']:.2f} ps")
-        return band, lock, [lock, middle, start]
+            lock_run = pool.submit(secant, folder / "lock", band, [slow, fast], PERIOD_PS, TUNING_AGREEMENT,
+                                   log, timer)
+            start_run = pool.submit(secant, folder / "start", band, [slow, fast], start_ps, 1.0, log, timer)
+            lock, start = lock_run.result(), start_run.result()
+            middle = tune(folder / "middle", band, 0.5 * (lock["vctrl"] + start["vctrl"]), timer)
+            log.append(f"tuning band {band}: vctrl {middle['vctrl']:.4f} V gives {middle['delay_ps']:.2f} ps")
+            return band, lock, [lock, middle, start]
     raise BenchError(f"no band holds {PERIOD_PS} ps at 5 GHz inside the usable vctrl window")
 
 
@@ -273,6 +324,52 @@ def solve_fit(coefficients, target_ps, low, high):
     if len(inside) != 1:
         raise BenchError(f"the fitted curve does not cross {target_ps:.1f} ps once inside the window")
     return inside[0]
+
+
+# ---------------------------------------------------------------- pump bench
+def pump_deck(vctrl, cycles):
+    """The macro's own bias, pump and monitor, with the bench's mismatch draw."""
+    stop_ps = len(cycles) * DETECTOR_PS + 200
+    enable, coarse, decision = ([c[i] for c in cycles] for i in range(3))
+    body = flat("replica_bias", "xdut.xbias", "vdd 0 vctrl vbn vbp bias_n pump_p pump_n".split())
+    body += flat("charge_pump", "xdut.xpump",
+                 "vdd 0 det_clk decision pump_enable coarse vctrl_reset pump_p pump_n vctrl".split())
+    body += flat("vctrl_monitor", "xdut.xmonitor", "vdd 0 det_clk vctrl vctrl_high vctrl_low".split())
+    offset = pump.DECISION_PS
+    return f"""* loop bench pump steps, vctrl {vctrl:.4f} V
+{spice.header()}
+vsupply vdd 0 pwl(0 0 50p {{vdd}})
+vclock clock_source 0 pulse(0 {{vdd}} 0 15p 15p {DETECTOR_PS / 2 - 15:.1f}p {DETECTOR_PS:.1f}p)
+rclock clock_source det_clk 200
+cclock det_clk 0 {{5f*cap_scale}}
+{pump.driven('pump_enable', enable, offset)}{pump.driven('coarse', coarse, offset)}{pump.driven('decision', decision, offset)}vreset reset_source 0 0
+rreset reset_source vctrl_reset 1k
+{body}
+.ic v(vctrl)={vctrl:.5f} v(vbp)={BIAS.vbp(vctrl):.4f}
+.control
+tran 2p {stop_ps:.1f}p 0 2p uic
+wrdata pump.txt v(det_clk) v(vctrl)
+.endc
+.end
+"""
+
+
+def pump_rows(folder, points, timer):
+    """Steps and hold leakage in mV a detector cycle at each vctrl, rows as the model takes them."""
+    vdd = spice.supply()
+    cycles = pump.schedule()
+    rows = dict(vctrl_v=[], fine_up_mv=[], fine_down_mv=[], coarse_up_mv=[], coarse_down_mv=[],
+                leak_mv_per_cycle=[])
+    for index, vctrl in enumerate(sorted(points)):
+        point = pathlib.Path(folder) / f"point_{index}"
+        timer.run("pump", pump_deck(vctrl, cycles), point, "pump")
+        levels = pump.cycle_levels(spice.read_columns(point / "pump.txt", ["det_clk", "vctrl"]), vdd)
+        figures = pump.steps(levels, cycles)
+        rows["vctrl_v"].append(float(numpy.mean(levels[pump.SETTLE + pump.HOLD:len(cycles)])))
+        for key in ("fine_up", "fine_down", "coarse_up", "coarse_down"):
+            rows[f"{key}_mv"].append(figures[key])
+        rows["leak_mv_per_cycle"].append(figures["hold"])
+    return rows
 
 
 # ---------------------------------------------------------------- trim bench
@@ -324,7 +421,7 @@ def decisions(table, vdd, after_ps=600.0):
 
 def vote(folder, code, band, vctrl, timer):
     vdd = spice.supply()
-    vbp = line.settled_vbp(vctrl, pathlib.Path(folder) / "bias")
+    vbp = BIAS.vbp(vctrl)
     timer.run("trim", trim_deck(code, VOTES + 1, band, vctrl, vbp), folder, "trim")
     table = spice.read_columns(pathlib.Path(folder) / "trim.txt", ["det_clk", "decision"])
     _, values = decisions(table, vdd)
@@ -340,7 +437,10 @@ def auto_zero(folder, band, vctrl, log, timer):
     half their decisions, the lower code when they exceed it or split exactly.
     The logic visits each code twice in turn to break its comparator's memory,
     but every deck here starts from rest and the transient has no noise, so
-    one deck a code gives the same counts and no code is run twice.
+    one deck a code gives the same counts and no code is run twice. Its
+    decisions after the first are all alike (seed 7 at tt, ss and ff: 0 or 8
+    of 8, or 1 of 8 from the second decision), so the majority of three
+    decisions is the majority of the logic's eight.
     """
     counts = {}
 
@@ -583,31 +683,44 @@ def closing_figures(table, vdd, enable_s):
 
 
 def run_macro(folder, band, code, vctrl, cycles, title, timer):
-    vbp = line.settled_vbp(vctrl, pathlib.Path(folder) / "bias")
+    vbp = BIAS.vbp(vctrl)
     timer.run(title, macro_deck(band, code, vctrl, cycles, title, vbp), folder, "macro")
     return spice.read_columns(pathlib.Path(folder) / "macro.txt", MACRO_COLUMNS)
 
 
 # ---------------------------------------------------------------- bench
-def block_benches(folder, log, timer):
-    """Band, lock point, fitted line, trim and fine step at this corner."""
+def block_benches(folder, log, timer, agreement=True):
+    """Band, lock point, fitted line, pump steps, trim and fine step at this corner.
+
+    The detector's own bench, which only the model's settling needs, runs
+    beside the trim search.
+    """
     band, lock, points = find_lock_point(folder / "tuning", log, timer)
     fit = dict(delay=delay_fit(points, "delay_ps"), complement=delay_fit(points, "complement_ps"))
     low, high = fit_span(points)
     start_vctrl = solve_fit(fit["delay"], PERIOD_PS + START_ERROR_PS, low, high)
     slope = numpy.polyval(numpy.polyder(fit["delay"]), lock["vctrl"])  # ps a volt
+
+    rows = pump_rows(folder / "pump", [lock["vctrl"], points[-1]["vctrl"]], timer)
+    at_lock = [abs(numpy.interp(lock["vctrl"], rows["vctrl_v"], rows[key])) for key in ("fine_up_mv", "fine_down_mv")]
+    step_ps = 0.5 * sum(at_lock) * abs(slope) / 1000
     log.append(f"lock point: band {band}, vctrl {lock['vctrl']:.4f} V, {lock['delay_ps']:.2f} ps, "
                f"{slope / 1000:.4f} ps/mV; start vctrl {start_vctrl:.4f} V")
+    log.append(f"fine step at the lock point: up {at_lock[0]:.3f} mV, down {at_lock[1]:.3f} mV, {step_ps:.3f} ps")
 
-    steps = pump.steps_at(lock["vctrl"], folder / "pump", timer=timer)
-    step_ps = 0.5 * (abs(steps["fine_up"]) + abs(steps["fine_down"])) * abs(slope) / 1000
-    log.append(f"fine step at the lock point: up {steps['fine_up']:.3f} mV, down {steps['fine_down']:.3f} mV, "
-               f"{step_ps:.3f} ps")
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        characterised = pool.submit(detector_figures, folder / "detector", timer) if agreement else None
+        code = auto_zero(folder / "trim", band, lock["vctrl"], log, timer)
+        found = characterised.result() if characterised else None
+    return dict(band=band, lock=lock, points=points, fit={k: v.tolist() for k, v in fit.items()},
+                start=points[-1], start_vctrl=start_vctrl, slope_ps_per_mv=slope / 1000, fine_step_ps=step_ps,
+                pump=rows, trim=code, detector=found)
 
-    code = auto_zero(folder / "trim", band, lock["vctrl"], log, timer)
-    return dict(band=band, lock=lock, start=points[-1], fit={k: v.tolist() for k, v in fit.items()},
-                start_vctrl=start_vctrl,
-                slope_ps_per_mv=slope / 1000, fine_step_ps=step_ps, fine_steps_mv=steps, trim=code)
+
+def detector_figures(folder, timer):
+    """The detector bench at this corner with the bench's draw."""
+    with spice.metered(lambda seconds: timer.add("detector", seconds)):
+        return detector.characterise(folder, None, seed=SEED)
 
 
 def settling(folder, blocks, code, vctrl, cycles, timer, name):
@@ -627,16 +740,41 @@ def model_figures(folder):
         print(line_text, flush=True)
 
 
-def model_agreement(folder, settled, log):
+def settling_set(blocks, folder, timer):
+    """Model parameters of the locked band from this bench's own block runs.
+
+    The line is the tuning fit that the settling run drives, the pump rows
+    are the macro's own at the lock point and the start, and the detector
+    is its block bench with the same draw. The monitor never acts in fine
+    tracking and takes its design thresholds.
+    """
+    vdd = spice.supply()
+    name = spice.corner_name()
+    points = sorted(blocks["points"], key=lambda point: point["vctrl"])
+    spice.run(pump.reset_deck(None if os.environ.get("SIGNOFF_HEADER") else name), folder / "reset", "reset",
+              spent=lambda seconds: timer.add("pump", seconds))
+    reset_v, reset_ps = pump.reset_figures(spice.read_columns(folder / "reset" / "reset.txt", ["vctrl"]))
+    rows = dict(blocks["pump"], reset_v=reset_v, reset_ps=reset_ps)
+    monitor = dict(high_threshold_v=line.VCTRL_HIGH_SHARE * vdd, high_sense=1,
+                   low_threshold_v=line.VCTRL_LOW_SHARE * vdd, low_sense=-1, delay_ps=0.0)
+    source = (f"fitted at {name} by the loop bench (schematic, mismatch seed {SEED}): band {blocks['band']} "
+              f"from its tuning runs, the pump from its own bias and pump, the detector bench, the monitor's "
+              f"design thresholds")
+    return model_bench.fit.assemble(name, vdd, spice.corners()[name]["params"], [p["vctrl"] for p in points],
+                                    [[p["delay_ps"] for p in points]], blocks["detector"], rows, monitor, source,
+                                    bands=None)
+
+
+def model_agreement(folder, blocks, settled, log, timer):
     """Model against the settling run on a 10 ps step, or None where it cannot be judged."""
-    if "cycle_times_ns" not in settled or len(settled["cycle_errors"]) < 2:
+    if len(settled.get("cycle_errors", [])) < 2:
         log.append("settle_error_pct not measured: the settling run gave no record")
         return None
-    corner = None if os.environ.get("SIGNOFF_HEADER") else spice.corner_name()
     try:
-        params = model_bench.fit.from_blocks(folder / "blocks", corner)
+        params = settling_set(blocks, folder, timer)
+        (folder / "params.json").write_text(json.dumps(params, indent=1))
         return model_bench.settle_error_pct(params, settled["cycle_times_ns"], settled["cycle_errors"],
-                                            PERIOD_PS, settled["cycle_errors"][0])
+                                            PERIOD_PS, settled["cycle_errors"][0], band=0)
     except model_bench.SettlingUnmeasured as error:
         log.append(f"settle_error_pct: {error}")
         return error.least_pct
@@ -652,8 +790,6 @@ def main(argv=None):
                         help="the full transistor run from 10 ps instead of the two-run form")
     parser.add_argument("--model", action="store_true",
                         help="the model bench: block benches, fit and the model's lock figures")
-    parser.add_argument("--agreement", action="store_true",
-                        help="also fit the model and compare its settling with the settling run")
     args = parser.parse_args(argv)
     folder = pathlib.Path(args.folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -663,10 +799,11 @@ def main(argv=None):
     log = Log()
     timer = Timer()
     started = time.time()
+    BIAS.folder = folder / "bias"
     log.append(f"corner {spice.corner_name()}, mismatch seed {SEED}")
 
     try:
-        blocks = block_benches(folder, log, timer)
+        blocks = block_benches(folder, log, timer, agreement=not args.closing)
     except (BenchError, measure.MeasurementError, spice.SimulationError) as error:
         log.append(f"FAIL: block benches: {error}")
         for name, seconds in timer.seconds.items():
@@ -691,29 +828,26 @@ def main(argv=None):
         if "lock_failure" in closing:
             log.append(f"closing run, no lock: {closing['lock_failure']}")
     else:
-        # settling run from 10 ps early, and again at mid-scale trim for the error before auto-zero
+        # settling runs from 10 ps early, at the searched trim and at mid-scale, beside ten transistor
+        # cycles from the lock point of the tuning runs
         cycles = settling_cycles(blocks["fine_step_ps"], START_ERROR_PS)
-        log.append(f"settling run: {cycles} detector cycles")
-        settled = settling(folder / "settling", blocks, code, blocks["start_vctrl"], cycles, timer, "settling")
-        raw = settling(folder / "settling_raw", blocks, TRIM_MIDDLE, blocks["lock"]["vctrl"], cycles, timer,
-                       "settling_raw")
+        balance = blocks["lock"]["vctrl"]
+        log.append(f"settling runs: {cycles} detector cycles; ten cycles from vctrl {balance:.4f} V")
+        with ThreadPoolExecutor(max_workers=3) as pool:
+            runs = dict(settling=pool.submit(settling, folder / "settling", blocks, code, blocks["start_vctrl"],
+                                             cycles, timer, "settling"),
+                        settling_raw=pool.submit(settling, folder / "settling_raw", blocks, TRIM_MIDDLE,
+                                                 blocks["lock"]["vctrl"], cycles, timer, "settling_raw"),
+                        ten_cycles=pool.submit(run_macro, folder / "ten_cycles", band, code, balance, TEN_CYCLES,
+                                               "ten_cycles", timer))
+            settled, raw, table = (runs[name].result() for name in ("settling", "settling_raw", "ten_cycles"))
         for name, figures in (("settling", settled), ("settling at trim 64", raw)):
             if "lock_failure" in figures:
                 log.append(f"{name}, no lock: {figures['lock_failure']}")
-
-        # ten cycles of the whole macro from the detector's balance point
-        balance = blocks["lock"]["vctrl"]
-        if "settling_static_ps" in settled:
-            low, high = fit_span([blocks["lock"], blocks["start"]])
-            balance = solve_fit(numpy.array(blocks["fit"]["delay"]), PERIOD_PS + settled["settling_static_ps"],
-                                low, high)
-        log.append(f"ten cycles from vctrl {balance:.4f} V")
-        table = run_macro(folder / "ten_cycles", band, code, balance, TEN_CYCLES, "ten_cycles", timer)
         ten = macro_figures(table, vdd, ENABLE_NS * 1e-9)
-        if args.agreement:
-            settle_error = model_agreement(folder / "model", settled, log)
-            if settle_error is not None:
-                printed["settle_error_pct"] = settle_error
+        settle_error = model_agreement(folder / "model", blocks, settled, log, timer)
+        if settle_error is not None:
+            printed["settle_error_pct"] = settle_error
         result.update(settling=settled, settling_raw=raw, ten_cycles=ten, run="settling",
                       cycle_errors=settled["cycle_errors"], decisions=settled["decisions"])
         for key, name in (("lock_failure", "lock_failure"), ("settling_static_ps", "static_ps")):

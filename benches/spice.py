@@ -11,7 +11,9 @@ of the project's locked limits file and the netlists under build/netlist.
 import os
 import pathlib
 import re
+import signal
 import subprocess
+import threading
 import tomllib
 
 import numpy
@@ -117,24 +119,69 @@ r{name}_n {name}_source_n {name}_n 50
 """
 
 
-def run(deck, folder, name="bench", timeout=3600):
-    """Runs one deck in its own folder on one thread and returns its log."""
+METER = threading.local()
+
+
+class metered:
+    """Within it, every run of this thread reports its CPU seconds to spent, and to any outer meter."""
+
+    def __init__(self, spent):
+        self.spent = spent
+
+    def __enter__(self):
+        self.previous = getattr(METER, "spent", None)
+        previous, spent = self.previous, self.spent
+
+        def both(seconds):
+            spent(seconds)
+            if previous is not None:
+                previous(seconds)
+
+        METER.spent = both
+
+    def __exit__(self, *exception):
+        METER.spent = self.previous
+
+
+def run(deck, folder, name="bench", timeout=3600, spent=None):
+    """Runs one deck in its own folder on one thread and returns its log.
+
+    spent, or the thread's meter, is called with the run's own CPU seconds,
+    which stay exact when several runs share the process.
+    """
+    spent = spent or getattr(METER, "spent", None)
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(
         f"osdi {PDK}/osdi/bsimcmg.osdi\nset num_threads=1\n")
     path = folder / f"{name}.sp"
     path.write_text(deck)
+    process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=subprocess.PIPE,
+                               stderr=subprocess.STDOUT, text=True, start_new_session=True)
+    expired = threading.Event()
+
+    def expire():
+        expired.set()
+        os.killpg(process.pid, signal.SIGKILL)
+
+    watchdog = threading.Timer(timeout, expire)
+    watchdog.start()
     try:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True,
-                                text=True, timeout=timeout)
-    except subprocess.TimeoutExpired as error:
-        raise SimulationError(f"{path}: ngspice ran past {timeout} s") from error
-    log = result.stdout + result.stderr
+        log = process.stdout.read()
+        process.stdout.close()
+        # wait4 reaps the child itself, so its CPU is its own and not the sum of all children
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    finally:
+        watchdog.cancel()
+    if spent is not None:
+        spent(usage.ru_utime + usage.ru_stime)
     (folder / f"{name}.log").write_text(log)
+    if expired.is_set():
+        raise SimulationError(f"{path}: ngspice ran past {timeout} s")
     found = FAILURES.search(log)
-    if result.returncode != 0 or found:
-        reason = found.group(0).strip() if found else f"exit code {result.returncode}"
+    if process.returncode != 0 or found:
+        reason = found.group(0).strip() if found else f"exit code {process.returncode}"
         raise SimulationError(f"{path}: {reason}")
     return log
 

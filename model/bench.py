@@ -55,21 +55,22 @@ def difference_pct(model_ns, transistor_ns):
     return 100.0 * abs(model_ns - transistor_ns) / transistor_ns
 
 
-def settle_error_pct(params, times_ns, errors_ps, period_ps, start_error_ps):
+def settle_error_pct(params, times_ns, errors_ps, period_ps, start_error_ps, band=None):
     """Model against transistors on the settling of a phase step, in %.
 
     Each side's figure is the time for tap 8's error to fall to 1/e of its
     first value, the same measure as the loop bench's tracking bandwidth, and
     the result is their difference in % of the transistor figure. The model
     runs fine tracking from start_error_ps, which should be the transistor
-    record's first error, for LEAST_SPAN times the record's length or more.
+    record's first error, for LEAST_SPAN times the record's length or more,
+    in the given band or the one that the model's own search picks.
     """
-    fit.check(params)
+    fit.check(params, bands=None if band is not None else 4)
     transistor = measure.decay_time(times_ns, errors_ps)
     span_ns = float(times_ns[-1] - times_ns[0])
     detector_ns = blocks.DIVIDE * period_ps / 1000
     cycles = max(64, math.ceil(LEAST_SPAN * span_ns / detector_ns))
-    modelled = settling(params, period_ps, start_error_ps, cycles=cycles)
+    modelled = settling(params, period_ps, start_error_ps, cycles=cycles, band=band)
     model_ns = measure.decay_time(modelled["times_ns"], modelled["errors_ps"])
     model_span = modelled["times_ns"][-1] - modelled["times_ns"][0]
     if model_ns is None and transistor is None:

@@ -5,6 +5,7 @@ import json
 import math
 import pathlib
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy
 
@@ -19,6 +20,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 # 295 ps period and 194.1 ps at 209 ps (line_curve, tt, schematic).
 CURVE_POINTS = 6
 GROUP_POINTS = 2
+WORKERS      = 4
 
 # ---------------------------------------------------------------- design values
 # The mixer filter is an ideal 10 kOhm and 75 fF, so its time constant follows
@@ -74,16 +76,22 @@ def _magnitudes(values, name):
 
 
 # ---------------------------------------------------------------- checks
-def check(params):
-    """Raises ModelError on a missing, garbled or inconsistent parameter set."""
+def check(params, bands=4):
+    """Raises ModelError on a missing, garbled or inconsistent parameter set.
+
+    bands is the number of line bands the set must hold, or None for one or
+    more, as in the loop bench's set of the band that it locks in.
+    """
     try:
         vdd = _number(params["vdd"], "vdd")
         line = params["line"]
         vctrl = _numbers(line["vctrl_v"], "line.vctrl_v")
         for band, delays in enumerate(line["delay_ps"]):
             blocks.LineCurve(vctrl, _numbers(delays, f"line.delay_ps[{band}]", len(vctrl)))
-        if len(line["delay_ps"]) != 4:
-            raise ModelError(f"the line needs 4 bands, found {len(line['delay_ps'])}")
+        if bands is not None and len(line["delay_ps"]) != bands:
+            raise ModelError(f"the line needs {bands} bands, found {len(line['delay_ps'])}")
+        if not line["delay_ps"]:
+            raise ModelError("the line holds no band")
 
         detector = params["detector"]
         for key in DETECTOR_KEYS:
@@ -148,7 +156,7 @@ def save(params, path):
 
 
 # ---------------------------------------------------------------- fit
-def assemble(corner, vdd, scales, vctrl_v, delays, detector, pump, monitor, source):
+def assemble(corner, vdd, scales, vctrl_v, delays, detector, pump, monitor, source, bands=4):
     """Parameter set from block figures, with the pump steps as magnitudes."""
     missing = ([key for key in DETECTOR_KEYS if key not in detector] + [key for key in PUMP_KEYS if key not in pump]
                + [key for key in MONITOR_KEYS if key not in monitor])
@@ -174,7 +182,7 @@ def assemble(corner, vdd, scales, vctrl_v, delays, detector, pump, monitor, sour
                   detector=detector, pump=dict({key: pump[key] for key in PUMP_KEYS}, reset_ps=reset_ps),
                   monitor={key: monitor[key] for key in MONITOR_KEYS},
                   mixer=mixer)
-    return check(params)
+    return check(params, bands)
 
 
 def from_blocks(folder, corner=None):
@@ -190,8 +198,8 @@ def from_blocks(folder, corner=None):
         starting = line.STARTING_DELAY_PS[name]
     except KeyError as error:
         raise ModelError(f"the line bench gives no expected delays at {name}") from error
-    delays = []
-    for band in range(4):
+
+    def curve(band):
         slow, fast = starting[band]
         expected = numpy.interp(vctrl_v, (vctrl_v[0], vctrl_v[-1]), (slow, fast))
         row = []
@@ -199,11 +207,17 @@ def from_blocks(folder, corner=None):
             group = slice(first, first + GROUP_POINTS)
             period = float(numpy.mean(expected[group]))
             row += line.line_curve(band, vctrl_v[group], period, folder / f"line_{band}_{first}", corner)
-        delays.append(row)
+        return row
 
-    detector_figures = detector.characterise(folder / "detector", corner, seed=7)
-    pump_figures = pump.characterise(folder / "pump", corner)
-    monitor_figures = monitor.characterise(folder / "monitor", corner)
+    # each bench in its own folder, four ngspice runs at a time
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        curves = [pool.submit(curve, band) for band in range(4)]
+        detector_run = pool.submit(detector.characterise, folder / "detector", corner, 7)
+        pump_run = pool.submit(pump.characterise, folder / "pump", corner)
+        monitor_run = pool.submit(monitor.characterise, folder / "monitor", corner)
+        delays = [run.result() for run in curves]
+        detector_figures, pump_figures, monitor_figures = (run.result() for run in (detector_run, pump_run,
+                                                                                      monitor_run))
     scales = spice.corners()[name]["params"]
     source = (f"fitted at {name} from the line, detector, pump and monitor block benches (schematic), "
               f"detector mismatch seed 7")

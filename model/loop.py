@@ -131,14 +131,21 @@ class Loop:
 
 
 # ---------------------------------------------------------------- settling
-def settling(params, period_ps, start_error_ps, cycles=None, seed=7):
+def settling(params, period_ps, start_error_ps, cycles=None, seed=7, band=None):
     """Fine tracking from a phase error, with the logic's outputs held.
 
-    Returns the detector-cycle times in ns from pump_enable, with tap 8's
-    error in ps and the decision at each of them.
+    The run starts in the given band, or else in the first band that reaches
+    the starting delay inside the vctrl window. Returns the detector-cycle
+    times in ns from pump_enable, with tap 8's error in ps and the decision
+    at each of them.
     """
     loop = Loop(params, period_ps, seed)
-    loop.band, loop.vctrl = loop.band_for(period_ps + start_error_ps)
+    if band is None:
+        loop.band, loop.vctrl = loop.band_for(period_ps + start_error_ps)
+    else:
+        if band not in range(len(loop.curves)):
+            raise ModelError(f"band {band} does not exist")
+        loop.band, loop.vctrl = band, loop.curves[band].vctrl_for(period_ps + start_error_ps)
     loop.autozero, loop.trim = 0, loop.balance_code()
     loop.difference_mv = loop.target_mv()
     if cycles is None:

@@ -222,24 +222,26 @@ def fake_votes(monkeypatch, count):
 
 
 def test_auto_zero_finds_the_balance_and_runs_each_code_once(monkeypatch):
-    runs = fake_votes(monkeypatch, lambda code: 0 if code <= 70 else (4 if code == 71 else 8))
+    half, votes = loop.VOTES // 2, loop.VOTES
+    runs = fake_votes(monkeypatch, lambda code: 0 if code <= 70 else (half if code == 71 else votes))
     assert loop.auto_zero("unused", 0, 0.3, loop.Log(), None) == 71
     assert len(runs) == len(set(runs))
-    runs = fake_votes(monkeypatch, lambda code: 0 if code < 40 else 8)
+    runs = fake_votes(monkeypatch, lambda code: 0 if code < 40 else votes)
     assert loop.auto_zero("unused", 0, 0.3, loop.Log(), None) == 39
 
 
 def test_auto_zero_vote_keeps_the_upper_code_when_both_read_low(monkeypatch):
-    fake_votes(monkeypatch, lambda code: 0 if code <= 71 else (5 if code == 72 else 8))
+    half, votes = loop.VOTES // 2, loop.VOTES
+    fake_votes(monkeypatch, lambda code: 0 if code <= 71 else (half + 1 if code == 72 else votes))
     assert loop.auto_zero("unused", 0, 0.3, loop.Log(), None) == 72
-    fake_votes(monkeypatch, lambda code: 0 if code <= 71 else (3 if code == 72 else 8))
+    fake_votes(monkeypatch, lambda code: 0 if code <= 71 else (half if code == 72 else votes))
     assert loop.auto_zero("unused", 0, 0.3, loop.Log(), None) == 72
-    fake_votes(monkeypatch, lambda code: 2 if code <= 71 else 7)
+    fake_votes(monkeypatch, lambda code: half if code <= 71 else votes - 1)
     assert loop.auto_zero("unused", 0, 0.3, loop.Log(), None) == 71
 
 
-@pytest.mark.parametrize("ones", [0, 8])
-def test_auto_zero_fails_at_either_end_of_the_range(monkeypatch, ones):
-    fake_votes(monkeypatch, lambda code: ones)
+@pytest.mark.parametrize("share", [0, 1])
+def test_auto_zero_fails_at_either_end_of_the_range(monkeypatch, share):
+    fake_votes(monkeypatch, lambda code: share * loop.VOTES)
     with pytest.raises(loop.BenchError):
         loop.auto_zero("unused", 0, 0.3, loop.Log(), None)

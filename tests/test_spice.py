@@ -63,3 +63,24 @@ def test_header_carries_the_corner(monkeypatch):
 def test_unknown_corner_fails():
     with pytest.raises(KeyError):
         spice.header("nokit")
+
+
+def test_run_reports_its_own_cpu(tmp_path):
+    seconds = []
+    spice.run(DIVIDER, tmp_path, spent=seconds.append)
+    assert len(seconds) == 1 and 0 <= seconds[0] < 60
+
+
+def test_run_fails_past_its_time_out(tmp_path):
+    slow = DIVIDER.replace(".control", ".control\nshell sleep 5")
+    with pytest.raises(spice.SimulationError, match="ran past"):
+        spice.run(slow, tmp_path, timeout=1)
+
+
+def test_meter_counts_the_runs_of_its_thread(tmp_path):
+    seconds = []
+    with spice.metered(seconds.append):
+        spice.run(DIVIDER, tmp_path / "first")
+        spice.run(DIVIDER, tmp_path / "second")
+    spice.run(DIVIDER, tmp_path / "third")
+    assert len(seconds) == 2

@@ -6,10 +6,12 @@ CELLS    := $(basename $(notdir $(wildcard cells/source/*.sp)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEM   := xschem --rcfile cells/xschemrc -n -s -q -x --tcl 'set undo_type memory'
 
-.PHONY: all netlist schematics test line loop agreement model closing logic signoff wires clean
+.PHONY: all netlist schematics test line loop agreement model closing params logic signoff wires clean
 .SECONDARY:
 
 CORNER   ?= tt
+CORNERS  := tt ss ff
+PARAMS   := $(CORNERS:%=params_%)
 
 # typical-corner loop and its lock transient
 all: netlist
@@ -49,6 +51,14 @@ model: netlist
 closing: netlist
 	MACKEREL_CORNER=tt $(PYTHON) benches/loop.py --closing --folder build/closing/tt
 	$(PYTHON) tools/plot_lock.py build/closing/tt/loop.json doc/closing_transient.png
+
+# fitted parameter sets of the logic bench, one job a corner
+params: $(PARAMS)
+
+.PHONY: $(PARAMS)
+$(PARAMS): params_%: netlist
+	$(PYTHON) -m model --folder build/params/$* --corner $* --save tests/cases/params_$*.json \
+		--note "Written by make params"
 
 # logic bench around the model, no analog corner
 logic:

@@ -72,10 +72,46 @@ def test_held_lock_fails_on_a_band_change():
 def test_guard_period_lies_in_band_zero_guard_at_tt():
     record = Record([0.0])
     band, period = cases.guard_period(record)
-    vdd = record.params["vdd"]
+    monitor, vdd = record.params["monitor"], record.params["vdd"]
+    low, high = monitor["low_threshold_v"], monitor["high_threshold_v"]
+    curves = record.loop.curves
     assert band == 0
-    assert period == pytest.approx(258.0 + (258.0 - 159.1) / (0.46 * vdd) * 0.02 * vdd, abs=0.05)
-    assert record.loop.curves[1](0.82 * vdd) < period < record.loop.curves[1](0.36 * vdd)
+    assert period == pytest.approx(curves[0](low - 0.02 * vdd), abs=0.05)
+    assert curves[0](low) < period < curves[0](low - 0.04 * vdd)
+    assert curves[1](high) < period < curves[1](low)
+
+
+def test_band_3_period_lies_between_the_reaches():
+    record = Record([0.0])
+    record.params = model.load(ROOT / "tests" / "cases" / "params_ff.json")
+    record.loop = model.Loop(record.params, cases.SLOWEST_PS)
+    period, band_2_reach, band_3_reach = cases.band_3_period(record)
+    low = record.params["monitor"]["low_threshold_v"]
+    assert band_2_reach == pytest.approx(record.loop.curves[2](low))
+    assert band_3_reach == pytest.approx(record.loop.curves[3](low))
+    assert period == pytest.approx((band_2_reach + min(cases.SLOWEST_PS, band_3_reach)) / 2)
+
+    record.params["line"]["delay_ps"][3] = [1.5 * delay for delay in record.params["line"]["delay_ps"][3]]
+    record.loop = model.Loop(record.params, cases.SLOWEST_PS)
+    period, band_2_reach, _ = cases.band_3_period(record)
+    assert period == pytest.approx((band_2_reach + cases.SLOWEST_PS) / 2)
+
+
+def test_band_3_period_fails_when_band_2_reaches_the_slowest_input():
+    record = Record([0.0])
+    record.params["line"]["delay_ps"][2] = [2 * delay for delay in record.params["line"]["delay_ps"][2]]
+    record.loop = model.Loop(record.params, cases.SLOWEST_PS)
+    with pytest.raises(CaseFailure):
+        cases.band_3_period(record)
+
+
+def test_saturated_end_follows_the_trim_direction():
+    line = dict(model.load(PARAMS)["detector"], trim_codes_mv=[96.0, -1.5], offset_mv=18.0)
+    assert cases.saturated_end(dict(line, offset_mv=268.0)) == 127
+    assert cases.saturated_end(dict(line, offset_mv=-232.0)) == 0
+    rising = dict(line, trim_codes_mv=[-96.0, 1.5])
+    assert cases.saturated_end(dict(rising, offset_mv=268.0)) == 0
+    assert cases.saturated_end(dict(rising, offset_mv=-232.0)) == 127
 
 
 def test_last_static_error_reads_the_last_span():
@@ -159,6 +195,6 @@ def test_figures_raise_on_a_broken_case(tmp_path, monkeypatch):
 
 
 def test_figures_note_a_lock_inside_a_guard(tmp_path):
-    found = model.figures(model.load(ROOT / "tests" / "cases" / "params_ss.json"), tmp_path)
-    assert "vctrl_high guard" in found["notes"]["lock_us_5g"]
-    assert "lock_us_2g5" not in found["notes"]
+    found = model.figures(model.load(ROOT / "tests" / "cases" / "params_ff.json"), tmp_path)
+    assert "vctrl_low guard" in found["notes"]["lock_us_2g5"]
+    assert "lock_us_5g" not in found["notes"]

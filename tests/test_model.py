@@ -89,12 +89,17 @@ def test_comparator_hysteresis_holds_the_last_decision():
 
 
 def test_trim_offset_from_table_and_from_line(params):
-    line = params["detector"]
+    table = params["detector"]
+    codes = table["trim_codes_mv"]
+    assert blocks.trim_offset(64, table) == pytest.approx(table["offset_mv"])
+    assert blocks.trim_offset(0, table) == pytest.approx(table["offset_mv"] + codes[0] - codes[64])
+    assert blocks.trim_offset(127, table) == pytest.approx(table["offset_mv"] + codes[127] - codes[64])
+    line = dict(table, trim_codes_mv=[96.0, -1.5], offset_mv=18.0)
     assert blocks.trim_offset(64, line) == pytest.approx(18.0)
     assert blocks.trim_offset(76, line) == pytest.approx(0.0)
     assert blocks.trim_offset(0, line) == pytest.approx(18.0 + 96.0)
-    table = dict(line, trim_codes_mv=[5.0 + 2.0 * code for code in range(128)], offset_mv=133.0)
-    assert blocks.trim_offset(65, table) == pytest.approx(135.0)
+    synthetic = dict(table, trim_codes_mv=[5.0 + 2.0 * code for code in range(128)], offset_mv=133.0)
+    assert blocks.trim_offset(65, synthetic) == pytest.approx(135.0)
     with pytest.raises(model.ModelError):
         blocks.trim_offset(128, line)
 
@@ -102,11 +107,15 @@ def test_trim_offset_from_table_and_from_line(params):
 # ---------------------------------------------------------------- pump and monitor
 def test_pump_steps_follow_decision_and_detector_period(params):
     pump = params["pump"]
-    assert blocks.pump_step(0.4, 1, 0, pump, 3200) == pytest.approx(-3.3e-3)
-    assert blocks.pump_step(0.4, 0, 0, pump, 3200) == pytest.approx(3.3e-3)
-    assert blocks.pump_step(0.4, 0, 1, pump, 3200) == pytest.approx(26.4e-3)
-    assert blocks.pump_step(0.4, 1, 0, pump, 6400) == pytest.approx(-6.6e-3)
-    assert blocks.pump_step(0.4, 0, 0, pump, 3200, 1.05) == pytest.approx(3.465e-3)
+    step = {key: float(numpy.interp(0.4, pump["vctrl_v"], pump[key])) / 1000
+            for key in ("fine_up_mv", "fine_down_mv", "coarse_up_mv", "coarse_down_mv")}
+    assert step["fine_up_mv"] != pytest.approx(step["fine_down_mv"])
+    assert blocks.pump_step(0.4, 1, 0, pump, 3200) == pytest.approx(-step["fine_down_mv"])
+    assert blocks.pump_step(0.4, 0, 0, pump, 3200) == pytest.approx(step["fine_up_mv"])
+    assert blocks.pump_step(0.4, 0, 1, pump, 3200) == pytest.approx(step["coarse_up_mv"])
+    assert blocks.pump_step(0.4, 1, 1, pump, 3200) == pytest.approx(-step["coarse_down_mv"])
+    assert blocks.pump_step(0.4, 1, 0, pump, 6400) == pytest.approx(-2 * step["fine_down_mv"])
+    assert blocks.pump_step(0.4, 0, 0, pump, 3200, 1.05) == pytest.approx(1.05 * step["fine_up_mv"])
 
 
 def test_reset_charges_vctrl_with_its_time_constant(params):
@@ -118,21 +127,29 @@ def test_reset_charges_vctrl_with_its_time_constant(params):
     assert loop.vctrl == pytest.approx(0.7 * (1 - numpy.exp(-3200 / 20000)))
 
 
+def monitor_points(monitor):
+    """vctrl above the high threshold, below the low one and between them."""
+    low, high = monitor["low_threshold_v"], monitor["high_threshold_v"]
+    return high + 0.05, low - 0.05, (low + high) / 2
+
+
 def test_monitor_flags_each_end(params):
     monitor = params["monitor"]
-    assert blocks.monitor(0.60, monitor) == (1, 0)
-    assert blocks.monitor(0.24, monitor) == (0, 1)
-    assert blocks.monitor(0.40, monitor) == (0, 0)
+    above, below, between = monitor_points(monitor)
+    assert blocks.monitor(above, monitor) == (1, 0)
+    assert blocks.monitor(below, monitor) == (0, 1)
+    assert blocks.monitor(between, monitor) == (0, 0)
 
 
 def test_monitor_honours_each_sense(params):
+    above, below, between = monitor_points(params["monitor"])
     swapped = dict(params["monitor"], low_sense=1)
-    assert blocks.monitor(0.40, swapped) == (0, 1)
-    assert blocks.monitor(0.24, swapped) == (0, 0)
-    assert blocks.monitor(0.60, swapped) == (1, 1)
+    assert blocks.monitor(between, swapped) == (0, 1)
+    assert blocks.monitor(below, swapped) == (0, 0)
+    assert blocks.monitor(above, swapped) == (1, 1)
     swapped = dict(params["monitor"], high_sense=-1)
-    assert blocks.monitor(0.40, swapped) == (1, 0)
-    assert blocks.monitor(0.60, swapped) == (0, 0)
+    assert blocks.monitor(between, swapped) == (1, 0)
+    assert blocks.monitor(above, swapped) == (0, 0)
 
 
 def test_check_rejects_a_garbled_monitor(params):
@@ -169,8 +186,9 @@ def test_line_curve_rejects_rising_or_garbled_points():
 def test_noise_is_reproducible_from_its_seed(params):
     def decisions(seed):
         loop = model.Loop(params, PERIOD, seed)
-        loop.autozero, loop.trim = 1, 76
-        return [loop.cycle(0, 1, 76, 0, 0, 0)[0] for _ in range(64)]
+        code = loop.balance_code()
+        loop.autozero, loop.trim = 1, code
+        return [loop.cycle(0, 1, code, 0, 0, 0)[0] for _ in range(64)]
     assert decisions(3) == decisions(3)
     assert decisions(3) != decisions(4)
 
@@ -187,8 +205,9 @@ def test_settling_converges_from_either_side(params):
 def test_loop_holds_a_true_lock_not_a_harmonic(params):
     run = model.settling(params, 400.0, 10.0)
     loop = model.Loop(params, 400.0)
-    loop.band, loop.vctrl = 2, loop.curves[2].vctrl_for(400.0)
-    assert run["band"] == 2
+    band, _ = loop.band_for(410.0)
+    loop.band, loop.vctrl = band, loop.curves[band].vctrl_for(400.0)
+    assert run["band"] == band
     assert abs(numpy.mean(run["errors_ps"][-32:])) < abs(loop.fine_step_ps())
 
 
@@ -262,7 +281,8 @@ def test_worst_refresh_error_needs_sixteen_refreshes():
 def test_case_parameter_sets_load(corner):
     params = model.load(CASES / f"params_{corner}.json")
     assert params["corner"] == corner
-    assert "README" in params["source"]
+    assert params["source"].startswith("Written by make params, fitted at " + corner)
+    assert "block benches (schematic)" in params["source"]
 
 
 def test_check_rejects_missing_and_garbled_sets(params):
@@ -275,7 +295,7 @@ def test_check_rejects_missing_and_garbled_sets(params):
     with pytest.raises(model.ModelError):
         model.check(broken)
     broken = copy.deepcopy(params)
-    broken["detector"]["trim_codes_mv"] = [-96.0, 1.5]
+    broken["detector"]["trim_codes_mv"] = [-value for value in params["detector"]["trim_codes_mv"]]
     with pytest.raises(model.ModelError):
         model.check(broken)
     broken = copy.deepcopy(params)

@@ -113,18 +113,31 @@ async def lock_5g(dut, params):
     return (await reset_lock(dut, params, 200.0))[1]
 
 
+def band_3_period(harness):
+    """A period that band 3 alone covers, with the reaches of bands 2 and 3 at vctrl_low.
+
+    The period lies midway between band 2's reach and the nearer of band 3's
+    reach and the slowest input, so a band 3 that falls short of 2.5 GHz still
+    gets a period inside its window.
+    """
+    low, _ = window_volts(harness.params)
+    band_2_reach, band_3_reach = reach(harness, 2, low), reach(harness, 3, low)
+    slowest = min(SLOWEST_PS, band_3_reach)
+    if not band_2_reach < slowest:
+        raise CaseFailure(f"band 2 reaches {band_2_reach:.1f} ps, beyond the {slowest:.1f} ps "
+                          f"that band 3 and the slowest input allow")
+    return (band_2_reach + slowest) / 2, band_2_reach, band_3_reach
+
+
 @case("band_3_only", "ff")
 async def band_3_only(dut, params):
-    """The slowest input at the corner where band 2 stops short of it."""
-    probe = Harness(dut, params, SLOWEST_PS)
-    low, _ = window_volts(params)
-    if not reach(probe, 2, low) < SLOWEST_PS < reach(probe, 3, low):
-        raise CaseFailure(f"band 2 reaches {reach(probe, 2, low):.1f} ps, so band 3 is not alone at 2.5 GHz")
-    period = (reach(probe, 2, low) + SLOWEST_PS) / 2
+    """An input that band 3 alone covers, at the corner where band 2 stops short of 2.5 GHz."""
+    period, band_2_reach, band_3_reach = band_3_period(Harness(dut, params, SLOWEST_PS))
     harness, details = await reset_lock(dut, params, period)
     if details["band"] != 3:
         raise CaseFailure(f"locked in band {details['band']} at {period:.1f} ps")
-    return dict(details, period_ps=round(period, 1))
+    return dict(details, period_ps=round(period, 1), band_2_reach_ps=round(band_2_reach, 1),
+                band_3_reach_ps=round(band_3_reach, 1))
 
 
 async def guard(dut, params):
@@ -268,14 +281,20 @@ async def retry_after_no_lock(dut, params):
     return dict(details, cycles_to_lock=waited)
 
 
+def saturated_end(detector):
+    """The trim end nearest balance, where auto-zero must stop for an offset beyond its range."""
+    return min((0, blocks.TRIM_CODES - 1), key=lambda code: abs(blocks.trim_offset(code, detector)))
+
+
 async def trim_beyond_range(dut, params, offset_mv):
     detector = dict(params["detector"], offset_mv=params["detector"]["offset_mv"] + offset_mv)
+    expected = saturated_end(detector)
     harness = Harness(dut, dict(params, detector=detector), 200.0)
     await harness.start()
     await harness.run_until(lambda row: row["az_fail"], 2000, "az_fail")
     code = harness.record[-1]["trim"]
-    if code not in (0, 127):
-        raise CaseFailure(f"az_fail with trim {code}")
+    if code != expected:
+        raise CaseFailure(f"az_fail with trim {code}, not at {expected}, the end nearest balance")
     return dict(trim=code)
 
 

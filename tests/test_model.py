@@ -2,6 +2,7 @@
 # test_model.py    known answers for the loop model and its measurements
 # ----------------------------------------------------------------------------
 import copy
+import importlib
 import pathlib
 import sys
 
@@ -302,3 +303,27 @@ def test_check_rejects_missing_and_garbled_sets(params):
     broken["line"]["delay_ps"] = broken["line"]["delay_ps"][:3]
     with pytest.raises(model.ModelError):
         model.check(broken)
+
+
+# ---------------------------------------------------------------- entry
+def test_entry_saves_the_set_with_its_note_before_the_figures(tmp_path, monkeypatch):
+    entry = importlib.import_module("model.__main__")
+    saved = tmp_path / "saved.json"
+
+    def broken_figures(params, folder):
+        raise model.ModelError("a broken case")
+
+    monkeypatch.setattr(entry, "figures", broken_figures)
+    with pytest.raises(model.ModelError):
+        entry.main(["--folder", str(tmp_path), "--params", str(CASES / "params_tt.json"), "--save", str(saved),
+                    "--note", "Copied by a test"])
+    source = model.load(saved)["source"]
+    assert source.startswith("Copied by a test, Written by make params, fitted at tt")
+
+
+def test_entry_keeps_the_source_without_a_note(tmp_path, monkeypatch):
+    entry = importlib.import_module("model.__main__")
+    saved = tmp_path / "saved.json"
+    monkeypatch.setattr(entry, "figures", lambda params, folder: dict(notes={}, failures={}, lock_us_5g=0.5))
+    assert entry.main(["--folder", str(tmp_path), "--params", str(CASES / "params_ss.json"), "--save", str(saved)]) == 0
+    assert model.load(saved)["source"] == model.load(CASES / "params_ss.json")["source"]

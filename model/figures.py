@@ -20,7 +20,7 @@ def figures(params, folder):
     which lies beyond the bar, and its reason is kept under failures so the
     caller prints it. A refresh figure whose case failed holds None, with its
     reason under failures. A lock inside a vctrl guard is kept under notes,
-    because the line curve is extended past its fitted points there. A case
+    because the line curve may be extended past its fitted points there. A case
     that breaks rather than fails raises ModelError.
     """
     if str(COSIM) not in sys.path:
@@ -58,8 +58,10 @@ def figures(params, folder):
             continue
         found[figure] = details["lock_us"]
         if details["guard"] != "none":
+            fitted = params["line"]["vctrl_v"]
+            where = ("on the line curve extended past its fitted points"
+                     if not min(fitted) <= details["vctrl"] <= max(fitted) else "within its fitted points")
             found["notes"][figure] = (f"locked in band {details['band']} inside the vctrl_{details['guard']} "
-                                      f"guard at {details['vctrl']:.3f} V, on the line curve extended past "
-                                      f"its fitted points")
+                                      f"guard at {details['vctrl']:.3f} V, {where}")
     (folder / "figures.json").write_text(json.dumps(found, indent=1))
     return found

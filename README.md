@@ -140,7 +140,8 @@ band 0, with mismatch on that stage and the buffer over seeds 1 to 20.
 The logic bench (`benches/logic.py`, no corners) runs `rtl/dll_control.sv` in Icarus under
 cocotb against the model with 27 self-checking cases, and an Icarus reset test. It reads
 0 failures of 27 cases and 0 unknown outputs after reset. Its parameter sets
-(`tests/cases/params_*.json`) are written by hand from block figures, and each file says so.
+(`tests/cases/params_*.json`) are the model's fit at tt, ss and ff, written by `make -j3 params`
+from the block benches (schematic), and each file says so.
 
 ### 2.6 Plan budgets not met yet
 

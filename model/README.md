@@ -72,11 +72,11 @@ The functions below are the model's interface.
 |-----------------------------------------------------|--------------------------------------------------------------|
 | `model.fit.from_blocks(folder, corner=None)`        | a checked parameter set                                      |
 | `model.load(path)`, `model.save(params, path)`      | a checked parameter set, or a file                           |
-| `model.settling(params, period_ps, start_error_ps)` | times_ns, errors_ps, decisions of fine tracking from an error |
+| `model.settling(params, period_ps, start_error_ps, band=None)` | times_ns, errors_ps, decisions of fine tracking from an error |
 | `model.figures(params, folder)`                     | lock_us_2g5, lock_us_5g, refresh_worst_spe_ps, failures, notes |
 | `model.bench.run(folder, corner=None)`              | the figures of a fit at one corner, with the set under params |
 | `model.bench.lines(found)`                          | the printed lines of those figures                            |
-| `model.bench.settle_error_pct(params, times_ns, errors_ps, period_ps, start_error_ps)` | model against transistors on a settling record, in % |
+| `model.bench.settle_error_pct(params, times_ns, errors_ps, period_ps, start_error_ps, band=None)` | model against transistors on a settling record, in % |
 
 Each lock figure runs from reset for up to 16 µs, twice the bar. Without a true lock by then
 the figure is the run length, and its reason is printed on its own line as "no lock within
@@ -107,7 +107,7 @@ within 2 ps plus one fine step. The bench then runs the Icarus reset test and pr
 | case                                  | set | checks                                                          |
 |---------------------------------------|-----|-----------------------------------------------------------------|
 | lock_2g5, lock_5g                     | tt  | lock from reset within 8 µs                                     |
-| band_3_only                           | ff  | lock in band 3 between band 2's reach and 2.5 GHz                |
+| band_3_only                           | ff  | lock in band 3 between band 2's reach and the nearer of band 3's reach and 2.5 GHz |
 | guard_ss, guard_ff                    | ss, ff | lock point 2 % of vdd inside a band's vctrl_low guard locks in the next band |
 | step_10ps                             | tt  | locked and the band held through a 10 ps step                   |
 | drift_to_slow_end, drift_to_fast_end  | tt  | line drift after lock moves one band and locks again            |
@@ -116,27 +116,26 @@ within 2 ps plus one fine step. The bench then runs the Icarus reset test and pr
 | no_lock_too_slow, no_lock_too_fast    | tt  | no_lock without a lock, then lock once the input is in range    |
 | retry_after_no_lock                   | tt  | a slow line sets no_lock, and the retry timer locks once it clears |
 | auto_zero_up_0p95_lsb, auto_zero_down_0p95_lsb | tt | balance 0.95 of a step from a code, residual within half a step and half the hysteresis |
-| az_fail_high, az_fail_low             | tt  | ±250 mV of offset sets az_fail at code 127 or 0                 |
+| az_fail_high, az_fail_low             | tt  | ±250 mV of offset sets az_fail at the end of the trim range nearest balance |
 | stop_and_double                       | tt  | 6 µs stop after lock at 2.5 GHz, true lock at 5 GHz              |
 | gapless and gap_100ns rate changes    | tt  | 2.5 to 5 GHz and 5 to 4 GHz, before and after lock, true lock   |
 | register_access                       | tt  | reset values, write and read back, status unchanged by a write  |
 
-With the hand-written case sets, noise seed 1 and the present dll_control, all 27 cases pass,
-in about 6.4 s of CPU.
+With the fitted case sets, noise seed 1 and the present dll_control, all 27 cases pass, in
+about 5.8 s of CPU.
 
 ## 5. Figures
 
-The figures below are from the model with dll_control under cocotb, on the case sets of
-`tests/cases/` (written by hand from the README band table and cell figures, not fitted),
-noise seed 1, about 3.1 s of CPU a corner.
+The case sets in `tests/cases/` are the model's own fit at each corner, written by
+`make -j3 params` from the line, detector, pump and monitor block benches (schematic, detector
+mismatch seed 7), about 21 CPU-minutes a corner. The figures below are from the model with
+dll_control under cocotb on those sets, noise seed 1.
 
 | corner | lock_us_2g5 | lock_us_5g | refresh_worst_spe_ps |
 |--------|-------------|------------|----------------------|
-| tt     | 1.744       | 0.677      | 0.133                |
-| ss     | 1.277       | 0.677      | -0.119               |
-| ff     | 1.648       | 0.667      | 0.079                |
+| tt     | 1.667       | 0.677      | -0.348               |
+| ss     | 1.462       | 0.677      | -0.090               |
+| ff     | 1.962       | 0.776      | -0.167               |
 
-The case sets put the comparator's balance exactly on code 76, so their refresh figure shows
-the effect of noise and hysteresis alone. At ss the 5 GHz lock lies in band 0 inside the
-vctrl_high guard (0.583 V against 0.545 V), where the line curve is extended past the line
-bench's points.
+At ff the 2.5 GHz lock lies in band 3 inside the vctrl_low guard at 0.310 V, within the fitted
+points, because band 3 reaches only 399.7 ps at the guard in the fit.

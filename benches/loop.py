@@ -358,17 +358,15 @@ def pump_rows(folder, points, timer):
     """Steps and hold leakage in mV a detector cycle at each vctrl, rows as the model takes them."""
     vdd = spice.supply()
     cycles = pump.schedule()
-    rows = dict(vctrl_v=[], fine_up_mv=[], fine_down_mv=[], coarse_up_mv=[], coarse_down_mv=[],
-                leak_mv_per_cycle=[])
+    rows = dict(vctrl_v=[], leak_mv_per_cycle=[], **{f"{key}_mv": [] for key in pump.STEPS if key != "hold"})
     for index, vctrl in enumerate(sorted(points)):
         point = pathlib.Path(folder) / f"point_{index}"
         timer.run("pump", pump_deck(vctrl, cycles), point, "pump")
         levels = pump.cycle_levels(spice.read_columns(point / "pump.txt", ["det_clk", "vctrl"]), vdd)
         figures = pump.steps(levels, cycles)
         rows["vctrl_v"].append(float(numpy.mean(levels[pump.SETTLE + pump.HOLD:len(cycles)])))
-        for key in ("fine_up", "fine_down", "coarse_up", "coarse_down"):
-            rows[f"{key}_mv"].append(figures[key])
-        rows["leak_mv_per_cycle"].append(figures["hold"])
+        for key in pump.STEPS:
+            rows["leak_mv_per_cycle" if key == "hold" else f"{key}_mv"].append(figures[key])
     return rows
 
 
@@ -555,12 +553,14 @@ def settling_figures(table, vdd, enable_s):
     except measure.MeasurementError as error:
         figures["bandwidth_failure"] = str(error)
     try:
+        figures["settling_static_ps"] = measure.dither_mean(errors, values)
+    except measure.MeasurementError as error:
+        figures["static_failure"] = str(error)
+    try:
         index = measure.lock_index(errors, values, LOCK_WINDOW_PS, HOLD_CYCLES, LEAST_REVERSALS)
-        static = measure.dither_mean(errors, values)
+        figures["lock_ns"] = (clock_edges[index] - enable_s) * 1e9
     except measure.MeasurementError as error:
         figures["lock_failure"] = str(error)
-        return figures
-    figures.update(lock_ns=(clock_edges[index] - enable_s) * 1e9, settling_static_ps=static)
     return figures
 
 
@@ -662,6 +662,10 @@ def macro_figures(table, vdd, enable_s):
         figures["static_ps"] = measure.dither_mean(means, values)
     except measure.MeasurementError as error:
         figures["static_failure"] = str(error)
+        try:
+            figures["static_bound_ps"] = measure.dither_bound(means, values)
+        except measure.MeasurementError as reason:
+            figures["static_failure"] += f"; no bound either: {reason}"
     return figures
 
 
@@ -751,8 +755,7 @@ def settling_set(blocks, folder, timer):
     vdd = spice.supply()
     name = spice.corner_name()
     points = sorted(blocks["points"], key=lambda point: point["vctrl"])
-    spice.run(pump.reset_deck(None if os.environ.get("SIGNOFF_HEADER") else name), folder / "reset", "reset",
-              spent=lambda seconds: timer.add("pump", seconds))
+    spice.run(pump.reset_deck(), folder / "reset", "reset", spent=lambda seconds: timer.add("pump", seconds))
     reset_v, reset_ps = pump.reset_figures(spice.read_columns(folder / "reset" / "reset.txt", ["vctrl"]))
     rows = dict(blocks["pump"], reset_v=reset_v, reset_ps=reset_ps)
     monitor = dict(high_threshold_v=line.VCTRL_HIGH_SHARE * vdd, high_sense=1,
@@ -861,15 +864,28 @@ def main(argv=None):
             failures.append(f"the error moved with the decision in only {ten['correction_agreement']:.0%} of cycles")
         if "static_failure" in ten:
             log.append(f"ten cycles, no static error: {ten['static_failure']}")
+        for name, figures in (("settling", settled), ("settling at trim 64", raw)):
+            if "static_failure" in figures:
+                log.append(f"{name}, no static error: {figures['static_failure']}")
 
         # static error before auto-zero, shifted from the settling runs onto the transistor run
         printed.update(lock_ns=settled.get("lock_ns"), track_bw_mhz=settled.get("track_bw_mhz"),
                        duty_error_pct=ten["duty_error_pct"], power_mw=ten["power_mw"])
+        shift = None
+        if "settling_static_ps" in raw and "settling_static_ps" in settled:
+            shift = raw["settling_static_ps"] - settled["settling_static_ps"]
         if "static_ps" in ten:
             printed["spe_ps"] = abs(ten["static_ps"])
-            if "settling_static_ps" in raw and "settling_static_ps" in settled:
-                shift = raw["settling_static_ps"] - settled["settling_static_ps"]
+            if shift is not None:
                 printed["spe_raw_ps"] = abs(ten["static_ps"] + shift)
+        elif "static_bound_ps" in ten:
+            # no whole dither cycle in ten, so the figure is the bound of the dither after its first reversal
+            printed["spe_ps"] = ten["static_bound_ps"]
+            log.append(f"spe_ps is a bound: the largest error after the first reversal, "
+                       f"{ten['static_bound_ps']:.3f} ps")
+            if shift is not None:
+                printed["spe_raw_ps"] = ten["static_bound_ps"] + abs(shift)
+                log.append("spe_raw_ps is that bound plus the settling runs' shift")
 
     result["cpu_seconds"] = timer.seconds
     result["wall_seconds"] = time.time() - started

@@ -161,6 +161,22 @@ def dither_mean(errors, decisions):
     return float(numpy.mean(errors[first:same[-1]]))
 
 
+def dither_bound(errors, decisions):
+    """Largest error magnitude from the first reversal on.
+
+    Once the decisions have reversed, the loop dithers about its balance, so
+    the mean of any whole dither cycle lies within this bound.
+    """
+    errors = numpy.asarray(errors, dtype=float)
+    decisions = numpy.asarray(decisions)
+    if errors.shape != decisions.shape:
+        raise MeasurementError("one error is needed for each decision")
+    flips = reversals(decisions)
+    if flips.size == 0:
+        raise MeasurementError("the decisions never reversed")
+    return float(numpy.max(numpy.abs(errors[flips[0]:])))
+
+
 def time_constant(times, errors):
     """Time for the error to fall to 1/e of its starting value."""
     times = numpy.asarray(times, dtype=float)

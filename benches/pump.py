@@ -31,15 +31,18 @@ SETTLE       = 2                             # cycles held while the bias settle
 HOLD         = 4                             # cycles of hold leakage
 FINE         = 6                             # alternating fine steps, down first
 COARSE       = 6                             # alternating coarse steps, down first
+RUN          = 4                             # then this many down and as many up steps in a row
 RESET_NS     = 40.0
 DECISION_PS  = 500.0                         # decision valid after det_clk rises
 
 
-def schedule(hold=HOLD, fine=FINE, coarse=COARSE):
+def schedule(hold=HOLD, fine=FINE, coarse=COARSE, run=RUN):
     """Per detector cycle: (pump_enable, coarse, decision)."""
     cycles = [(0, 0, 0)] * (SETTLE + hold)
-    cycles += [(1, 0, (k + 1) % 2) for k in range(fine)]
-    cycles += [(1, 1, (k + 1) % 2) for k in range(coarse)]
+    for size, count in ((0, fine), (1, coarse)):
+        if count:
+            cycles += [(1, size, (k + 1) % 2) for k in range(count)]
+            cycles += [(1, size, 1)] * run + [(1, size, 0)] * run
     return cycles
 
 
@@ -116,41 +119,50 @@ def cycle_levels(table, vdd):
     return numpy.interp(edges, table["time"], table["vctrl"])
 
 
-def steps(levels, cycles, required=("hold", "fine_up", "fine_down", "coarse_up", "coarse_down")):
+STEPS = ("hold", "fine_up", "fine_down", "coarse_up", "coarse_down",
+         "fine_up_run", "fine_down_run", "coarse_up_run", "coarse_down_run")
+
+
+def steps(levels, cycles, required=STEPS):
     """Fine, coarse and hold changes of vctrl in mV a cycle, from the per-cycle levels.
 
     levels[k] is read at the start of cycle k, so cycle k moved vctrl by
-    levels[k + 1] - levels[k], and one more level than cycles is needed. The first cycle of each mode is left out,
-    because the coarse mirror gate and the pump bias settle in it.
+    levels[k + 1] - levels[k], and one more level than cycles is needed. The
+    first cycle of each mode is left out, because the coarse mirror gate and
+    the pump bias settle in it. A step that repeats the decision before it is
+    kept apart (the _run keys), because the switch nodes of the pump then start
+    where the last step left them and the step grows: 1.12 mV in a row against
+    0.91 mV alternating (fine down, ss, seed 7, vctrl 0.27 V, schematic).
     """
     levels = numpy.asarray(levels, dtype=float)
     if levels.size < len(cycles) + 1 or not numpy.all(numpy.isfinite(levels)):
         raise measure.MeasurementError(f"{levels.size} cycle levels for {len(cycles)} cycles")
     change = numpy.diff(levels[:len(cycles) + 1]) * 1e3
-    result = dict(hold=[], fine_up=[], fine_down=[], coarse_up=[], coarse_down=[])
+    result = {key: [] for key in STEPS}
     previous = None
     for k, (enable, coarse, decision) in enumerate(cycles):
         mode = (enable, coarse)
-        first = mode != previous
-        previous = mode
+        first = previous is None or mode != previous[:2]
+        repeat = not first and decision == previous[2]
+        previous = (enable, coarse, decision)
         if first or k < SETTLE:
             continue
         if not enable:
             result["hold"].append(change[k])
             continue
         size = "coarse" if coarse else "fine"
-        result[f"{size}_{'down' if decision else 'up'}"].append(change[k])
+        result[f"{size}_{'down' if decision else 'up'}{'_run' if repeat else ''}"].append(change[k])
     for key in required:
         if not result[key]:
             raise measure.MeasurementError(f"no {key} cycle to measure")
     figures = {key: float(numpy.mean(result[key])) for key in required}
 
     # decision 1 adds delay, so it must lower vctrl
-    for size in sorted({key.split("_")[0] for key in required} - {"hold"}):
-        if not (figures[f"{size}_up"] > 0 > figures[f"{size}_down"]):
-            raise measure.MeasurementError(
-                f"{size} steps have the wrong sign: up {figures[size + '_up']:.3f} mV, "
-                f"down {figures[size + '_down']:.3f} mV")
+    for up in (key for key in required if "_up" in key):
+        down = up.replace("_up", "_down")
+        if down in figures and not figures[up] > 0 > figures[down]:
+            raise measure.MeasurementError(f"{up} and {down} have the wrong sign: "
+                                           f"{figures[up]:.3f} mV and {figures[down]:.3f} mV")
     return figures
 
 
@@ -159,8 +171,7 @@ def characterise(folder, corner=None):
     folder = pathlib.Path(folder)
     vdd = spice.supply(corner)
     cycles = schedule()
-    rows = dict(vctrl_v=[], fine_up_mv=[], fine_down_mv=[], coarse_up_mv=[], coarse_down_mv=[],
-                leak_mv_per_cycle=[])
+    rows = dict(vctrl_v=[], leak_mv_per_cycle=[], **{f"{key}_mv": [] for key in STEPS if key != "hold"})
     for share in VCTRL_SHARES:
         point = folder / f"vctrl_{share:.2f}"
         spice.run(step_deck(share * vdd, cycles, corner), point, "pump")
@@ -168,11 +179,8 @@ def characterise(folder, corner=None):
         levels = cycle_levels(table, vdd)
         figures = steps(levels, cycles)
         rows["vctrl_v"].append(float(numpy.mean(levels[SETTLE + HOLD:len(cycles)])))
-        rows["fine_up_mv"].append(figures["fine_up"])
-        rows["fine_down_mv"].append(figures["fine_down"])
-        rows["coarse_up_mv"].append(figures["coarse_up"])
-        rows["coarse_down_mv"].append(figures["coarse_down"])
-        rows["leak_mv_per_cycle"].append(figures["hold"])
+        for key in STEPS:
+            rows["leak_mv_per_cycle" if key == "hold" else f"{key}_mv"].append(figures[key])
 
     spice.run(reset_deck(corner), folder / "reset", "reset")
     table = spice.read_columns(folder / "reset" / "reset.txt", ["vctrl"])
@@ -191,31 +199,19 @@ def reset_figures(table):
     return final, float(rises[0]) * 1e12
 
 
-def steps_at(vctrl, folder, corner=None, timer=None):
-    """Fine steps in mV a cycle at one vctrl, for the loop bench's run length."""
-    folder = pathlib.Path(folder)
-    vdd = spice.supply(corner)
-    cycles = schedule(hold=1, coarse=0)
-    deck = step_deck(vctrl, cycles, corner)
-    if timer is None:
-        spice.run(deck, folder, "pump")
-    else:
-        timer.run("pump", deck, folder, "pump")
-    table = spice.read_columns(folder / "pump.txt", ["det_clk", "vctrl"])
-    return steps(cycle_levels(table, vdd), cycles, required=("fine_up", "fine_down"))
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--corner", help="design corner when run outside signoff")
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "build/pump"))
     args = parser.parse_args(argv)
     rows = characterise(args.folder, args.corner)
-    print(" vctrl  fine up  fine down  coarse up  coarse down   hold")
+    print(" vctrl  fine up  fine down  coarse up  coarse down   hold   in a row: fine up  down  coarse up  down")
     for k, vctrl in enumerate(rows["vctrl_v"]):
         print(f"{vctrl:6.3f} {rows['fine_up_mv'][k]:8.3f} {rows['fine_down_mv'][k]:10.3f} "
               f"{rows['coarse_up_mv'][k]:10.3f} {rows['coarse_down_mv'][k]:12.3f} "
-              f"{rows['leak_mv_per_cycle'][k]:6.3f}")
+              f"{rows['leak_mv_per_cycle'][k]:6.3f} {rows['fine_up_run_mv'][k]:17.3f} "
+              f"{rows['fine_down_run_mv'][k]:5.3f} {rows['coarse_up_run_mv'][k]:10.3f} "
+              f"{rows['coarse_down_run_mv'][k]:5.3f}")
     print(f"reset_v = {rows['reset_v']:.4f}")
     print(f"reset_ps = {rows['reset_ps']:.1f}")
     pathlib.Path(args.folder, "pump.json").write_text(json.dumps(rows, indent=1))

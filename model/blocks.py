@@ -121,14 +121,16 @@ def comparator(difference_mv, offset_mv, slope_sign, last_decision, hysteresis_m
 
 
 # ---------------------------------------------------------------- pump
-def pump_step(vctrl, decision, coarse, pump, detector_ps, mismatch=1.0):
-    """Change of vctrl in one pumping cycle, in V."""
-    points = pump["vctrl_v"]
-    if decision:
-        step = -numpy.interp(vctrl, points, pump["coarse_down_mv" if coarse else "fine_down_mv"])
-    else:
-        step = mismatch * numpy.interp(vctrl, points, pump["coarse_up_mv" if coarse else "fine_up_mv"])
-    return float(step) * detector_ps / PUMP_CYCLE_PS / 1000
+def pump_step(vctrl, decision, coarse, pump, detector_ps, mismatch=1.0, repeat=False):
+    """Change of vctrl in one pumping cycle, in V.
+
+    A step that repeats the pump's last step, same size and direction, is
+    larger, because the switch nodes start where that step left them.
+    """
+    key = f"{'coarse' if coarse else 'fine'}_{'down' if decision else 'up'}{'_run' if repeat else ''}_mv"
+    size = float(numpy.interp(vctrl, pump["vctrl_v"], pump[key]))
+    step = -size if decision else mismatch * size
+    return step * detector_ps / PUMP_CYCLE_PS / 1000
 
 
 def hold_leak(vctrl, pump, time_ps):

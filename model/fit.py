@@ -35,8 +35,10 @@ REFERENCE_DUTY  = 0.5
 DETECTOR_KEYS = ("slope_mv_per_ps", "offset_mv", "trim_step_mv", "trim_codes_mv", "hysteresis_mv",
                  "noise_mv_rms", "decision_delay_ps")
 PUMP_KEYS     = ("vctrl_v", "fine_up_mv", "fine_down_mv", "coarse_up_mv", "coarse_down_mv",
+                 "fine_up_run_mv", "fine_down_run_mv", "coarse_up_run_mv", "coarse_down_run_mv",
                  "leak_mv_per_cycle", "reset_v")
-STEP_KEYS     = ("fine_up_mv", "fine_down_mv", "coarse_up_mv", "coarse_down_mv")
+STEP_KEYS     = ("fine_up_mv", "fine_down_mv", "coarse_up_mv", "coarse_down_mv",
+                 "fine_up_run_mv", "fine_down_run_mv", "coarse_up_run_mv", "coarse_down_run_mv")
 MONITOR_KEYS  = ("high_threshold_v", "high_sense", "low_threshold_v", "low_sense", "delay_ps")
 
 

@@ -40,6 +40,7 @@ class Loop:
         self.trim = blocks.TRIM_MIDDLE
         self.vctrl = 0.0
         self.last_decision = 0
+        self.last_step = None
         self.difference_mv = self.target_mv()
         self.time_ps = 0.0
 
@@ -85,13 +86,15 @@ class Loop:
 
     def second_half(self, decision, pump_enable, coarse, vctrl_reset):
         """The pump's step in the low half of det_clk, then the filters settle."""
+        step = (decision, coarse) if pump_enable and not vctrl_reset else None
         if vctrl_reset:
             self.vctrl = blocks.reset_settle(self.vctrl, self.pump, self.detector_ps)
         elif pump_enable:
             self.vctrl += blocks.pump_step(self.vctrl, decision, coarse, self.pump, self.detector_ps,
-                                           self.pump_mismatch)
+                                           self.pump_mismatch, repeat=step == self.last_step)
         else:
             self.vctrl += blocks.hold_leak(self.vctrl, self.pump, self.detector_ps)
+        self.last_step = step
         self.vctrl = min(max(self.vctrl, 0.0), self.vdd)
         self.settle(self.detector_ps / 2)
         self.time_ps += self.detector_ps
@@ -125,7 +128,7 @@ class Loop:
         raise ModelError(f"no band reaches {delay_ps:.1f} ps inside the vctrl window")
 
     def fine_step_ps(self):
-        """Delay change of one fine down step at the present vctrl."""
+        """Delay change of one fine down step after an up step, as in the dither, at the present vctrl."""
         step = blocks.pump_step(self.vctrl, 1, 0, self.pump, self.detector_ps)
         return self.curves[self.band](self.vctrl + step) - self.curves[self.band](self.vctrl)
 

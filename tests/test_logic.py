@@ -12,6 +12,7 @@ sys.path[:0] = [str(ROOT / "benches" / "cosim"), str(ROOT / "benches"), str(ROOT
 import cases
 import logic
 import model
+from model import blocks
 import run
 from harness import CaseFailure
 
@@ -195,6 +196,14 @@ def test_figures_raise_on_a_broken_case(tmp_path, monkeypatch):
 
 
 def test_figures_note_a_lock_inside_a_guard(tmp_path):
-    found = model.figures(model.load(ROOT / "tests" / "cases" / "params_ff.json"), tmp_path)
-    assert "vctrl_low guard" in found["notes"]["lock_us_2g5"]
-    assert "lock_us_5g" not in found["notes"]
+    params = model.load(ROOT / "tests" / "cases" / "params_ff.json")
+
+    # band 0 moved so that 5 GHz locks 5 mV inside its vctrl_high guard
+    line = params["line"]
+    curve = blocks.LineCurve(line["vctrl_v"], line["delay_ps"][0])
+    shift = 200.0 - curve(params["monitor"]["high_threshold_v"] + 0.005)
+    line["delay_ps"][0] = [delay + shift for delay in line["delay_ps"][0]]
+    found = model.figures(params, tmp_path)
+    assert "vctrl_high guard" in found["notes"]["lock_us_5g"]
+    assert "extended past" in found["notes"]["lock_us_5g"]
+    assert "lock_us_2g5" not in found["notes"]

@@ -201,3 +201,18 @@ def test_band_overlap_negative_for_a_gap_and_fails_on_bad_ranges():
         measure.band_overlap([(3.0, 5.0)])
     with pytest.raises(measure.MeasurementError):
         measure.band_overlap([(5.0, 3.0), (2.0, 4.0)])
+
+
+def test_dither_bound_is_the_largest_error_after_the_first_reversal():
+    errors = [-3.0, -2.0, -1.0, 0.5, 1.4, 1.1, 0.6]
+    decisions = [1, 1, 1, 1, 0, 0, 1]
+    assert measure.dither_bound(errors, decisions) == pytest.approx(1.4)
+    assert measure.dither_bound([-e for e in errors], [1 - d for d in decisions]) == pytest.approx(1.4)
+    assert measure.dither_bound([0.2, 0.9, -1.6, 0.4], [1, 0, 0, 1]) == pytest.approx(1.6)
+
+
+def test_dither_bound_fails_without_a_reversal_or_on_garbled_input():
+    with pytest.raises(measure.MeasurementError):
+        measure.dither_bound([-3.0, -2.0, -1.0], [1, 1, 1])
+    with pytest.raises(measure.MeasurementError):
+        measure.dither_bound([-3.0, -2.0], [1, 0, 1])

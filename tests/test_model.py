@@ -119,6 +119,32 @@ def test_pump_steps_follow_decision_and_detector_period(params):
     assert blocks.pump_step(0.4, 0, 0, pump, 3200, 1.05) == pytest.approx(1.05 * step["fine_up_mv"])
 
 
+def test_a_pump_step_in_a_row_takes_its_own_size(params):
+    pump = params["pump"]
+    for coarse, size in ((0, "fine"), (1, "coarse")):
+        for decision, direction, sign in ((0, "up", 1), (1, "down", -1)):
+            alone = float(numpy.interp(0.4, pump["vctrl_v"], pump[f"{size}_{direction}_mv"])) / 1000
+            in_row = float(numpy.interp(0.4, pump["vctrl_v"], pump[f"{size}_{direction}_run_mv"])) / 1000
+            assert in_row != pytest.approx(alone)
+            assert blocks.pump_step(0.4, decision, coarse, pump, 3200) == pytest.approx(sign * alone)
+            assert blocks.pump_step(0.4, decision, coarse, pump, 3200, repeat=True) == pytest.approx(sign * in_row)
+
+
+def test_loop_takes_the_step_in_a_row_only_after_the_same_step(params):
+    loop = model.Loop(params, PERIOD)
+    loop.band, loop.vctrl = loop.band_for(PERIOD)
+    pump = params["pump"]
+    steps = []
+    for decision, coarse in ((1, 0), (1, 0), (0, 0), (0, 1), (0, 1)):
+        before = loop.vctrl
+        loop.second_half(decision, 1, coarse, 0)
+        steps.append(loop.vctrl - before)
+    keys = ["fine_down_mv", "fine_down_run_mv", "fine_up_mv", "coarse_up_mv", "coarse_up_run_mv"]
+    signs = [-1, -1, 1, 1, 1]
+    for step, key, sign in zip(steps, keys, signs):
+        assert step == pytest.approx(sign * float(numpy.interp(loop.vctrl, pump["vctrl_v"], pump[key])) / 1000, rel=0.05)
+
+
 def test_reset_charges_vctrl_with_its_time_constant(params):
     pump = dict(params["pump"], reset_v=0.7, reset_ps=20000.0)
     assert blocks.reset_settle(0.2, pump, 20000.0) == pytest.approx(0.7 - 0.5 * numpy.exp(-1))

@@ -13,7 +13,8 @@ import measure
 import pump
 
 VDD = 0.7
-SIZES = dict(hold=-0.02, fine_up=3.0, fine_down=-2.5, coarse_up=24.0, coarse_down=-20.0)
+SIZES = dict(hold=-0.02, fine_up=3.0, fine_down=-2.5, coarse_up=24.0, coarse_down=-20.0,
+             fine_up_run=3.6, fine_down_run=-3.1, coarse_up_run=29.0, coarse_down_run=-25.0)
 
 
 def levels_for(cycles, sizes, first=0.0):
@@ -21,13 +22,14 @@ def levels_for(cycles, sizes, first=0.0):
     levels, previous = [0.3], None
     for k, (enable, coarse, decision) in enumerate(cycles):
         mode = (enable, coarse)
-        if mode != previous or k < pump.SETTLE:
+        if previous is None or mode != previous[:2] or k < pump.SETTLE:
             change = first
         elif not enable:
             change = sizes["hold"]
         else:
-            change = sizes[f"{'coarse' if coarse else 'fine'}_{'down' if decision else 'up'}"]
-        previous = mode
+            repeat = "_run" if decision == previous[2] else ""
+            change = sizes[f"{'coarse' if coarse else 'fine'}_{'down' if decision else 'up'}{repeat}"]
+        previous = (enable, coarse, decision)
         levels.append(levels[-1] + change / 1000)
     return numpy.array(levels)
 
@@ -39,11 +41,22 @@ def test_steps_are_read_per_mode():
         assert figures[key] == pytest.approx(value, abs=1e-9)
 
 
-def test_swapped_pump_fails():
+@pytest.mark.parametrize("size", ["fine", "coarse", "fine_run", "coarse_run"])
+def test_swapped_pump_fails(size):
     cycles = pump.schedule()
-    swapped = dict(SIZES, fine_up=-2.5, fine_down=3.0)
+    up, down = f"{size.split('_')[0]}_up", f"{size.split('_')[0]}_down"
+    if size.endswith("_run"):
+        up, down = up + "_run", down + "_run"
+    swapped = dict(SIZES, **{up: SIZES[down], down: SIZES[up]})
     with pytest.raises(measure.MeasurementError):
         pump.steps(levels_for(cycles, swapped), cycles)
+
+
+def test_schedule_holds_steps_in_a_row_of_each_size():
+    cycles = pump.schedule()
+    fine = [decision for enable, coarse, decision in cycles if enable and not coarse]
+    assert fine[-2 * pump.RUN:] == [1] * pump.RUN + [0] * pump.RUN
+    assert fine[:pump.FINE] == [1, 0] * (pump.FINE // 2)
 
 
 def test_short_or_garbled_levels_fail():

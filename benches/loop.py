@@ -42,6 +42,7 @@ START_ERROR_PS   = -10.0      # tap 8 early
 DIVIDE           = 16
 TUNING_START_PS  = 2000.0     # the clock starts once the bias and bands have settled
 TUNING_CYCLES    = 40         # the buffer duty loops settle within 25 cycles at ss
+BRACKET_CYCLES   = 20         # a band's fast end, a few ps long at ss, only brackets the search
 STARTING_EDGES   = 3          # the line's first edges from rest run fast
 TUNING_AGREEMENT = 0.3        # ps from the lock point
 ENABLE_NS        = 5.0        # bias, ladder, filters and buffer duty loops settle before pump_enable
@@ -201,7 +202,7 @@ BIAS = BiasPoint()
 
 
 # ---------------------------------------------------------------- tuning bench
-def tuning_deck(band, vctrl, vbp):
+def tuning_deck(band, vctrl, vbp, cycles=TUNING_CYCLES):
     """Receiver, bias, line and detector loads of the macro at a forced vctrl."""
     body = flat("replica_bias", "xdut.xbias", "vdd 0 vctrl vbn vbp bias_n pump_p pump_n".split())
     body += flat("clock_receiver", "xdut.xreceiver", "vdd 0 clk_p clk_n bias_n line_p line_n".split())
@@ -210,7 +211,7 @@ def tuning_deck(band, vctrl, vbp):
                   "tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap8_b").split())
     body += flat("phase_detector", "xdut.xdetector",
                  "vdd 0 ref_b tap8_b 0 0 0 0 0 0 0 0 0 decision bias_n".split())
-    stop_ps = TUNING_START_PS + TUNING_CYCLES * PERIOD_PS
+    stop_ps = TUNING_START_PS + cycles * PERIOD_PS
     return f"""* loop bench tuning, band {band}, vctrl {vctrl:.4f} V
 {spice.header()}{spice.cells(['tap_load'])}
 vsupply vdd 0 pwl(0 0 50p {{vdd}})
@@ -226,7 +227,7 @@ wrdata tuning.txt v(ref) v(ref_b) v(tap8) v(tap8_b)
 """
 
 
-def tuning_figures(table, vdd, window=True):
+def tuning_figures(table, vdd, window=True, cycles=TUNING_CYCLES):
     """Delays of true and complement taps, and the complement edges for the fit."""
     time = table["time"]
     period = PERIOD_PS * 1e-12
@@ -237,7 +238,7 @@ def tuning_figures(table, vdd, window=True):
     complement = absolute_delay(falls["ref_b"], falls["tap8_b"], period, start, window)
 
     # edges and duty over the last half of the run
-    late = time > start + TUNING_CYCLES * period / 2
+    late = time > start + cycles * period / 2
     shape = {}
     for name in ("ref_b", "tap8_b"):
         shape[f"{name}_fall_ps"] = edge_time(time[late], table[name][late], vdd, "fall") * 1e12
@@ -246,13 +247,13 @@ def tuning_figures(table, vdd, window=True):
     return dict(delay_ps=delay * 1e12, complement_ps=complement * 1e12, **shape)
 
 
-def tune(folder, band, vctrl, timer, window=True):
+def tune(folder, band, vctrl, timer, window=True, cycles=TUNING_CYCLES):
     """One tuning point. The band ends only bracket the search, so they may lie outside the window."""
     vdd = spice.supply()
     vbp = BIAS.vbp(vctrl)
-    timer.run("tuning", tuning_deck(band, vctrl, vbp), folder, "tuning")
+    timer.run("tuning", tuning_deck(band, vctrl, vbp, cycles), folder, "tuning")
     table = spice.read_columns(pathlib.Path(folder) / "tuning.txt", ["ref", "ref_b", "tap8", "tap8_b"])
-    return dict(vctrl=vctrl, **tuning_figures(table, vdd, window))
+    return dict(vctrl=vctrl, **tuning_figures(table, vdd, window, cycles))
 
 
 def secant(folder, band, points, target_ps, agreement_ps, log, timer):
@@ -273,33 +274,35 @@ def secant(folder, band, points, target_ps, agreement_ps, log, timer):
 def find_lock_point(folder, log, timer):
     """Band that holds both the start and the lock point inside the usable vctrl window, and its curve.
 
-    The curve is read at the lock point, the start and halfway between, the
-    range that the settling run covers. The two ends of a band, and the two
-    secant searches, run side by side in folders of their own.
+    A band is tried on its slow end first, and only the band that reaches
+    the period there is run at its fast end. The fast end only brackets the
+    searches, so it runs BRACKET_CYCLES. The curve is read at the lock point,
+    the start and halfway between, the range that the settling run covers,
+    and the two secant searches run side by side in folders of their own.
     """
     vdd = spice.supply()
     slow_end, fast_end = (share * vdd for share in line.VCTRL_WINDOW)
     start_ps = PERIOD_PS + START_ERROR_PS
     folder = pathlib.Path(folder)
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        for band in range(4):
-            fast_run = pool.submit(tune, folder / f"band{band}_fast", band, fast_end, timer, False)
-            slow_run = pool.submit(tune, folder / f"band{band}_slow", band, slow_end, timer, False)
-            fast, slow = fast_run.result(), slow_run.result()
-            log.append(f"tuning band {band}: {fast['delay_ps']:.2f} ps at vctrl {fast_end:.4f} V")
-            log.append(f"tuning band {band}: {slow['delay_ps']:.2f} ps at vctrl {slow_end:.4f} V")
-            if fast["delay_ps"] > start_ps:
-                raise BenchError(f"band {band} starts at {fast['delay_ps']:.1f} ps, above the {start_ps} ps start")
-            if slow["delay_ps"] < PERIOD_PS:
-                continue
+    for band in range(4):
+        slow = tune(folder / f"band{band}_slow", band, slow_end, timer, window=False)
+        log.append(f"tuning band {band}: {slow['delay_ps']:.2f} ps at vctrl {slow_end:.4f} V")
+        if slow["delay_ps"] < PERIOD_PS:
+            continue
+        fast = tune(folder / f"band{band}_fast", band, fast_end, timer, window=False, cycles=BRACKET_CYCLES)
+        log.append(f"tuning band {band}: {fast['delay_ps']:.2f} ps at vctrl {fast_end:.4f} V, "
+                   f"{BRACKET_CYCLES} cycles")
+        if fast["delay_ps"] > start_ps:
+            raise BenchError(f"band {band} starts at {fast['delay_ps']:.1f} ps, above the {start_ps} ps start")
 
+        with ThreadPoolExecutor(max_workers=2) as pool:
             lock_run = pool.submit(secant, folder / "lock", band, [slow, fast], PERIOD_PS, TUNING_AGREEMENT,
                                    log, timer)
             start_run = pool.submit(secant, folder / "start", band, [slow, fast], start_ps, 1.0, log, timer)
             lock, start = lock_run.result(), start_run.result()
-            middle = tune(folder / "middle", band, 0.5 * (lock["vctrl"] + start["vctrl"]), timer)
-            log.append(f"tuning band {band}: vctrl {middle['vctrl']:.4f} V gives {middle['delay_ps']:.2f} ps")
-            return band, lock, [lock, middle, start]
+        middle = tune(folder / "middle", band, 0.5 * (lock["vctrl"] + start["vctrl"]), timer)
+        log.append(f"tuning band {band}: vctrl {middle['vctrl']:.4f} V gives {middle['delay_ps']:.2f} ps")
+        return band, lock, [lock, middle, start]
     raise BenchError(f"no band holds {PERIOD_PS} ps at 5 GHz inside the usable vctrl window")
 
 

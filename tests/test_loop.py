@@ -245,3 +245,40 @@ def test_auto_zero_fails_at_either_end_of_the_range(monkeypatch, share):
     fake_votes(monkeypatch, lambda code: share * loop.VOTES)
     with pytest.raises(loop.BenchError):
         loop.auto_zero("unused", 0, 0.3, loop.Log(), None)
+
+
+# ---------------------------------------------------------------- band and lock point search
+def fake_line(monkeypatch, slow_ends, fast_ps=130.0, corner="tt"):
+    """Each band falls linearly from its slow end at 0.36 of vdd to fast_ps at 0.82 of vdd."""
+    monkeypatch.setenv("MACKEREL_CORNER", corner)
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    vdd = loop.spice.supply()
+    low, high = (share * vdd for share in loop.line.VCTRL_WINDOW)
+    visited = []
+
+    def tune(folder, band, vctrl, timer, window=True, cycles=loop.TUNING_CYCLES):
+        visited.append((band, round(vctrl, 4), cycles))
+        delay = slow_ends[band] + (fast_ps - slow_ends[band]) * (vctrl - low) / (high - low)
+        return dict(vctrl=vctrl, delay_ps=delay, complement_ps=delay)
+
+    monkeypatch.setattr(loop, "tune", tune)
+    return visited
+
+
+def test_lock_point_is_found_in_the_first_band_that_reaches_the_period(monkeypatch, tmp_path):
+    visited = fake_line(monkeypatch, [180.0, 260.0, 340.0, 420.0])
+    band, lock, points = loop.find_lock_point(tmp_path, loop.Log(), None)
+    assert band == 1
+    assert lock["delay_ps"] == pytest.approx(200.0, abs=loop.TUNING_AGREEMENT)
+    assert points[-1]["delay_ps"] == pytest.approx(190.0, abs=1.0)
+    assert {entry[0] for entry in visited} == {0, 1}
+    assert sum(1 for entry in visited if entry[2] == loop.BRACKET_CYCLES) == 1
+
+
+def test_lock_point_search_fails_where_no_band_reaches_or_a_band_starts_late(monkeypatch, tmp_path):
+    fake_line(monkeypatch, [150.0, 160.0, 170.0, 180.0])
+    with pytest.raises(loop.BenchError):
+        loop.find_lock_point(tmp_path, loop.Log(), None)
+    fake_line(monkeypatch, [260.0, 300.0, 340.0, 420.0], fast_ps=195.0)
+    with pytest.raises(loop.BenchError):
+        loop.find_lock_point(tmp_path, loop.Log(), None)

@@ -14,16 +14,16 @@ C {opin.sym} -300 150 0 0 {name=p6 lab=bias_n}
 C {opin.sym} -300 180 0 0 {name=p7 lab=pump_p}
 C {opin.sym} -300 210 0 0 {name=p8 lab=pump_n}
 T {reference current} 0 -70 0 0 0.3 0.3 {}
-C {resistor.sym} 0 0 0 0 {name=Rref value="\{40k*res_scale\}"}
+C {resistor.sym} 0 0 0 0 {name=Rref value="\{10k*res_scale\}"}
 C {lab_pin.sym} 0 -30 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} 0 30 0 1 {name=l2 lab=bias_n}
-T {about 10 uA at tt} 40 30 0 0 0.2 0.2 {layer=8}
-C {nfet.sym} 360 0 0 0 {name=Nref model=nmos_lvt l=20n nfin=20}
+T {about 46 uA at tt} 40 30 0 0 0.2 0.2 {layer=8}
+C {nfet.sym} 360 0 0 0 {name=Nref model=nmos_lvt l=20n nfin=80}
 C {lab_pin.sym} 380 -30 0 1 {name=l3 lab=bias_n}
 C {lab_pin.sym} 340 0 0 0 {name=l4 lab=bias_n}
 C {lab_pin.sym} 380 30 0 1 {name=l5 lab=vss}
 C {lab_pin.sym} 380 0 0 1 {name=l6 lab=vss}
-T {0.5 uA a fin} 400 30 0 0 0.2 0.2 {layer=8}
+T {0.58 uA a fin, as the blocks on bias_n expect} 400 30 0 0 0.2 0.2 {layer=8}
 T {swing reference} 0 130 0 0 0.3 0.3 {}
 C {resistor.sym} 0 200 0 0 {name=Rtop value="\{21k*res_scale\}"}
 C {lab_pin.sym} 0 170 0 1 {name=l7 lab=vdd}
@@ -42,125 +42,126 @@ C {resistor.sym} 360 400 0 0 {name=Rcentre_bottom value="\{41k*res_scale\}"}
 C {lab_pin.sym} 360 370 0 1 {name=l13 lab=center}
 C {lab_pin.sym} 360 430 0 1 {name=l14 lab=vss}
 T {tuning pair} 0 530 0 0 0.3 0.3 {}
-C {nfet.sym} 0 600 0 0 {name=Nfix model=nmos_lvt l=20n nfin=16}
+C {nfet.sym} 0 600 0 0 {name=Nfix model=nmos_lvt l=20n nfin=64}
 C {lab_pin.sym} 20 570 0 1 {name=l15 lab=sum}
 C {lab_pin.sym} -20 600 0 0 {name=l16 lab=bias_n}
 C {lab_pin.sym} 20 630 0 1 {name=l17 lab=vss}
 C {lab_pin.sym} 20 600 0 1 {name=l18 lab=vss}
-T {band minimum current} 40 630 0 0 0.2 0.2 {layer=8}
-C {nfet.sym} 360 600 0 0 {name=Nsteer model=nmos_lvt l=20n nfin=48}
+T {band minimum current, offset 3.1 mV} 40 630 0 0 0.2 0.2 {layer=8}
+C {nfet.sym} 360 600 0 0 {name=Nsteer model=nmos_lvt l=20n nfin=192}
 C {lab_pin.sym} 380 570 0 1 {name=l19 lab=steer}
 C {lab_pin.sym} 340 600 0 0 {name=l20 lab=bias_n}
 C {lab_pin.sym} 380 630 0 1 {name=l21 lab=vss}
 C {lab_pin.sym} 380 600 0 1 {name=l22 lab=vss}
 T {3 x Nfix sets the band span} 400 630 0 0 0.2 0.2 {layer=8}
-C {nfet.sym} 720 600 0 0 {name=Ntune_a model=nmos_slvt l=20n nfin=8}
+C {nfet.sym} 720 600 0 0 {name=Ntune_a model=nmos_slvt l=20n nfin=32}
 C {lab_pin.sym} 740 570 0 1 {name=l23 lab=sum}
 C {lab_pin.sym} 700 600 0 0 {name=l24 lab=vctrl}
 C {lab_pin.sym} 740 630 0 1 {name=l25 lab=src_a}
 C {lab_pin.sym} 740 600 0 1 {name=l26 lab=vss}
 T {wide for a low Vgs, keeps steer above 0.1 V} 760 630 0 0 0.2 0.2 {layer=8}
-C {nfet.sym} 1080 600 0 0 {name=Ntune_b model=nmos_slvt l=20n nfin=8}
+C {nfet.sym} 1080 600 0 0 {name=Ntune_b model=nmos_slvt l=20n nfin=32}
 C {lab_pin.sym} 1100 570 0 1 {name=l27 lab=vdd}
 C {lab_pin.sym} 1060 600 0 0 {name=l28 lab=center}
 C {lab_pin.sym} 1100 630 0 1 {name=l29 lab=src_b}
 C {lab_pin.sym} 1100 600 0 1 {name=l30 lab=vss}
 T {matches Ntune_a} 1120 630 0 0 0.2 0.2 {layer=8}
-C {resistor.sym} 0 800 0 0 {name=Rdeg_a value="\{5k*res_scale\}"}
+C {resistor.sym} 0 800 0 0 {name=Rdeg_a value="\{1.25k*res_scale\}"}
 C {lab_pin.sym} 0 770 0 1 {name=l31 lab=src_a}
 C {lab_pin.sym} 0 830 0 1 {name=l32 lab=steer}
 T {spreads the steering over the window} 40 830 0 0 0.2 0.2 {layer=8}
-C {resistor.sym} 360 800 0 0 {name=Rdeg_b value="\{5k*res_scale\}"}
+C {resistor.sym} 360 800 0 0 {name=Rdeg_b value="\{1.25k*res_scale\}"}
 C {lab_pin.sym} 360 770 0 1 {name=l33 lab=src_b}
 C {lab_pin.sym} 360 830 0 1 {name=l34 lab=steer}
 T {matches Rdeg_a} 400 830 0 0 0.2 0.2 {layer=8}
-C {pfet.sym} 720 800 0 0 {name=Nsum_load model=pmos_slvt l=20n nfin=16}
+C {pfet.sym} 720 800 0 0 {name=Nsum_load model=pmos_slvt l=20n nfin=64}
 C {lab_pin.sym} 740 770 0 1 {name=l35 lab=sum}
 C {lab_pin.sym} 700 800 0 0 {name=l36 lab=sum}
 C {lab_pin.sym} 740 830 0 1 {name=l37 lab=vdd}
 C {lab_pin.sym} 740 800 0 1 {name=l38 lab=vdd}
 T {slvt holds sum near 0.46 V, Ntune_a stays saturated} 760 830 0 0 0.2 0.2 {layer=8}
 T {tail bias} 0 930 0 0 0.3 0.3 {}
-C {pfet.sym} 0 1000 0 0 {name=Nmirror model=pmos_slvt l=20n nfin=16}
+C {pfet.sym} 0 1000 0 0 {name=Nmirror model=pmos_slvt l=20n nfin=64}
 C {lab_pin.sym} 20 970 0 1 {name=l39 lab=tail_d}
 C {lab_pin.sym} -20 1000 0 0 {name=l40 lab=sum}
 C {lab_pin.sym} 20 1030 0 1 {name=l41 lab=vdd}
 C {lab_pin.sym} 20 1000 0 1 {name=l42 lab=vdd}
-T {copies the summed current} 40 1030 0 0 0.2 0.2 {layer=8}
-C {nfet.sym} 360 1000 0 0 {name=Nbias model=nmos_lvt l=20n nfin=14}
+T {copies the summed current, offset 3.1 mV} 40 1030 0 0 0.2 0.2 {layer=8}
+C {nfet.sym} 360 1000 0 0 {name=Nbias model=nmos_lvt l=20n nfin=56}
 C {lab_pin.sym} 380 970 0 1 {name=l43 lab=tail_d}
 C {lab_pin.sym} 340 1000 0 0 {name=l44 lab=tail_d}
 C {lab_pin.sym} 380 1030 0 1 {name=l45 lab=vss}
 C {lab_pin.sym} 380 1000 0 1 {name=l46 lab=vss}
-T {stage tails are 3.9 times this} 400 1030 0 0 0.2 0.2 {layer=8}
+T {stage tails are 0.96 times this} 400 1030 0 0 0.2 0.2 {layer=8}
 C {resistor.sym} 720 1000 0 0 {name=Rtie value="\{1k*res_scale\}"}
 C {lab_pin.sym} 720 970 0 1 {name=l47 lab=tail_d}
 C {lab_pin.sym} 720 1030 0 1 {name=l48 lab=vbn}
 T {filters the tail gates} 760 1030 0 0 0.2 0.2 {layer=8}
-T {swing replica, half a stage} 0 1130 0 0 0.3 0.3 {}
-C {nfet.sym} 0 1200 0 0 {name=Nrep_tail model=nmos_lvt l=20n nfin=18}
+T {swing replica, two stages} 0 1130 0 0 0.3 0.3 {}
+C {nfet.sym} 0 1200 0 0 {name=Nrep_tail model=nmos_lvt l=20n nfin=72}
 C {lab_pin.sym} 20 1170 0 1 {name=l49 lab=rep_t}
 C {lab_pin.sym} -20 1200 0 0 {name=l50 lab=vbn}
 C {lab_pin.sym} 20 1230 0 1 {name=l51 lab=vss}
 C {lab_pin.sym} 20 1200 0 1 {name=l52 lab=vss}
-T {half of Ntail} 40 1230 0 0 0.2 0.2 {layer=8}
-C {nfet.sym} 360 1200 0 0 {name=Nrep_in model=nmos_slvt l=20n nfin=12}
+T {twice Ntail, offset 2.9 mV against the stages} 40 1230 0 0 0.2 0.2 {layer=8}
+C {nfet.sym} 360 1200 0 0 {name=Nrep_in model=nmos_slvt l=20n nfin=48}
 C {lab_pin.sym} 380 1170 0 1 {name=l53 lab=rep_o}
 C {lab_pin.sym} 340 1200 0 0 {name=l54 lab=vdd}
 C {lab_pin.sym} 380 1230 0 1 {name=l55 lab=rep_t}
 C {lab_pin.sym} 380 1200 0 1 {name=l56 lab=vss}
-T {half of Nin_p} 400 1230 0 0 0.2 0.2 {layer=8}
-C {nfet.sym} 720 1200 0 0 {name=Nrep_xtail model=nmos_lvt l=20n nfin=9}
+T {twice Nin_p} 400 1230 0 0 0.2 0.2 {layer=8}
+C {nfet.sym} 720 1200 0 0 {name=Nrep_xtail model=nmos_lvt l=20n nfin=36}
 C {lab_pin.sym} 740 1170 0 1 {name=l57 lab=rep_x}
 C {lab_pin.sym} 700 1200 0 0 {name=l58 lab=vbn}
 C {lab_pin.sym} 740 1230 0 1 {name=l59 lab=vss}
 C {lab_pin.sym} 740 1200 0 1 {name=l60 lab=vss}
-T {half of Naux} 760 1230 0 0 0.2 0.2 {layer=8}
-C {nfet.sym} 1080 1200 0 0 {name=Nrep_x model=nmos_slvt l=20n nfin=6}
+T {twice Naux} 760 1230 0 0 0.2 0.2 {layer=8}
+C {nfet.sym} 1080 1200 0 0 {name=Nrep_x model=nmos_slvt l=20n nfin=24}
 C {lab_pin.sym} 1100 1170 0 1 {name=l61 lab=rep_o}
 C {lab_pin.sym} 1060 1200 0 0 {name=l62 lab=vdd}
 C {lab_pin.sym} 1100 1230 0 1 {name=l63 lab=rep_x}
 C {lab_pin.sym} 1100 1200 0 1 {name=l64 lab=vss}
-T {half of Nx_p} 1120 1230 0 0 0.2 0.2 {layer=8}
-C {pfet.sym} 0 1400 0 0 {name=Nrep_load model=pmos_slvt l=20n nfin=6}
+T {twice Nx_p} 1120 1230 0 0 0.2 0.2 {layer=8}
+C {pfet.sym} 0 1400 0 0 {name=Nrep_load model=pmos_slvt l=20n nfin=24}
 C {lab_pin.sym} 20 1370 0 1 {name=l65 lab=rep_o}
 C {lab_pin.sym} -20 1400 0 0 {name=l66 lab=vbp}
 C {lab_pin.sym} 20 1430 0 1 {name=l67 lab=vdd}
 C {lab_pin.sym} 20 1400 0 1 {name=l68 lab=vdd}
-T {half of Nload_p} 40 1430 0 0 0.2 0.2 {layer=8}
+T {twice Nload_p, offset 5.1 mV} 40 1430 0 0 0.2 0.2 {layer=8}
 T {swing amplifier} 0 1530 0 0 0.3 0.3 {}
-C {nfet.sym} 0 1600 0 0 {name=Namp_tail model=nmos_lvt l=20n nfin=10}
+C {nfet.sym} 0 1600 0 0 {name=Namp_tail model=nmos_lvt l=20n nfin=40}
 C {lab_pin.sym} 20 1570 0 1 {name=l69 lab=amp_t}
 C {lab_pin.sym} -20 1600 0 0 {name=l70 lab=bias_n}
 C {lab_pin.sym} 20 1630 0 1 {name=l71 lab=vss}
 C {lab_pin.sym} 20 1600 0 1 {name=l72 lab=vss}
-T {5 uA} 40 1630 0 0 0.2 0.2 {layer=8}
-C {nfet.sym} 360 1600 0 0 {name=Namp_a model=nmos_rvt l=20n nfin=4}
+T {22 uA keeps amp_t where the 4-fin pair had it} 40 1630 0 0 0.2 0.2 {layer=8}
+C {nfet.sym} 360 1600 0 0 {name=Namp_a model=nmos_rvt l=20n nfin=16}
 C {lab_pin.sym} 380 1570 0 1 {name=l73 lab=amp_d}
 C {lab_pin.sym} 340 1600 0 0 {name=l74 lab=rep_o}
 C {lab_pin.sym} 380 1630 0 1 {name=l75 lab=amp_t}
 C {lab_pin.sym} 380 1600 0 1 {name=l76 lab=vss}
-C {nfet.sym} 720 1600 0 0 {name=Namp_b model=nmos_rvt l=20n nfin=4}
+T {6.3 mV offset, a 3 mV share of the swing} 400 1630 0 0 0.2 0.2 {layer=8}
+C {nfet.sym} 720 1600 0 0 {name=Namp_b model=nmos_rvt l=20n nfin=16}
 C {lab_pin.sym} 740 1570 0 1 {name=l77 lab=vbp}
 C {lab_pin.sym} 700 1600 0 0 {name=l78 lab=vmid}
 C {lab_pin.sym} 740 1630 0 1 {name=l79 lab=amp_t}
 C {lab_pin.sym} 740 1600 0 1 {name=l80 lab=vss}
 T {matches Namp_a} 760 1630 0 0 0.2 0.2 {layer=8}
-C {pfet.sym} 1080 1600 0 0 {name=Namp_load model=pmos_lvt l=20n nfin=4}
+C {pfet.sym} 1080 1600 0 0 {name=Namp_load model=pmos_lvt l=20n nfin=16}
 C {lab_pin.sym} 1100 1570 0 1 {name=l81 lab=amp_d}
 C {lab_pin.sym} 1060 1600 0 0 {name=l82 lab=amp_d}
 C {lab_pin.sym} 1100 1630 0 1 {name=l83 lab=vdd}
 C {lab_pin.sym} 1100 1600 0 1 {name=l84 lab=vdd}
-C {pfet.sym} 0 1800 0 0 {name=Namp_out model=pmos_lvt l=20n nfin=4}
+C {pfet.sym} 0 1800 0 0 {name=Namp_out model=pmos_lvt l=20n nfin=16}
 C {lab_pin.sym} 20 1770 0 1 {name=l85 lab=vbp}
 C {lab_pin.sym} -20 1800 0 0 {name=l86 lab=amp_d}
 C {lab_pin.sym} 20 1830 0 1 {name=l87 lab=vdd}
 C {lab_pin.sym} 20 1800 0 1 {name=l88 lab=vdd}
 T {matches Namp_load} 40 1830 0 0 0.2 0.2 {layer=8}
-C {capacitor.sym} 360 1800 0 0 {name=Ccomp value="\{50f*cap_scale\}"}
+C {capacitor.sym} 360 1800 0 0 {name=Ccomp value="\{200f*cap_scale\}"}
 C {lab_pin.sym} 360 1770 0 1 {name=l89 lab=vbp}
 C {lab_pin.sym} 360 1830 0 1 {name=l90 lab=vss}
-T {dominant pole of the swing loop} 400 1830 0 0 0.2 0.2 {layer=8}
+T {dominant pole of the swing loop, scaled with its gm} 400 1830 0 0 0.2 0.2 {layer=8}
 T {pump bias} 0 1930 0 0 0.3 0.3 {}
 C {nfet.sym} 0 2000 0 0 {name=Npump_sink model=nmos_lvt l=20n nfin=5}
 C {lab_pin.sym} 20 1970 0 1 {name=l91 lab=pump_p}

@@ -23,7 +23,7 @@ C {lab_pin.sym} 380 -30 0 1 {name=l3 lab=bias_n}
 C {lab_pin.sym} 340 0 0 0 {name=l4 lab=bias_n}
 C {lab_pin.sym} 380 30 0 1 {name=l5 lab=vss}
 C {lab_pin.sym} 380 0 0 1 {name=l6 lab=vss}
-T {0.58 uA a fin, as the blocks on bias_n expect} 400 30 0 0 0.2 0.2 {layer=8}
+T {0.58 uA a fin, the density the bias_n blocks use} 400 30 0 0 0.2 0.2 {layer=8}
 T {swing reference} 0 130 0 0 0.3 0.3 {}
 C {resistor.sym} 0 200 0 0 {name=Rtop value="\{21k*res_scale\}"}
 C {lab_pin.sym} 0 170 0 1 {name=l7 lab=vdd}
@@ -47,7 +47,7 @@ C {lab_pin.sym} 20 570 0 1 {name=l15 lab=sum}
 C {lab_pin.sym} -20 600 0 0 {name=l16 lab=bias_n}
 C {lab_pin.sym} 20 630 0 1 {name=l17 lab=vss}
 C {lab_pin.sym} 20 600 0 1 {name=l18 lab=vss}
-T {band minimum current, offset 3.1 mV} 40 630 0 0 0.2 0.2 {layer=8}
+T {band minimum current, 3.1 mV offset} 40 630 0 0 0.2 0.2 {layer=8}
 C {nfet.sym} 360 600 0 0 {name=Nsteer model=nmos_lvt l=20n nfin=192}
 C {lab_pin.sym} 380 570 0 1 {name=l19 lab=steer}
 C {lab_pin.sym} 340 600 0 0 {name=l20 lab=bias_n}
@@ -86,13 +86,13 @@ C {lab_pin.sym} 20 970 0 1 {name=l39 lab=tail_d}
 C {lab_pin.sym} -20 1000 0 0 {name=l40 lab=sum}
 C {lab_pin.sym} 20 1030 0 1 {name=l41 lab=vdd}
 C {lab_pin.sym} 20 1000 0 1 {name=l42 lab=vdd}
-T {copies the summed current, offset 3.1 mV} 40 1030 0 0 0.2 0.2 {layer=8}
+T {copies the summed current, 3.1 mV offset} 40 1030 0 0 0.2 0.2 {layer=8}
 C {nfet.sym} 360 1000 0 0 {name=Nbias model=nmos_lvt l=20n nfin=56}
 C {lab_pin.sym} 380 970 0 1 {name=l43 lab=tail_d}
 C {lab_pin.sym} 340 1000 0 0 {name=l44 lab=tail_d}
 C {lab_pin.sym} 380 1030 0 1 {name=l45 lab=vss}
 C {lab_pin.sym} 380 1000 0 1 {name=l46 lab=vss}
-T {stage tails are 0.96 times this} 400 1030 0 0 0.2 0.2 {layer=8}
+T {stage tails are 0.96 times this, 3.3 mV offset} 400 1030 0 0 0.2 0.2 {layer=8}
 C {resistor.sym} 720 1000 0 0 {name=Rtie value="\{1k*res_scale\}"}
 C {lab_pin.sym} 720 970 0 1 {name=l47 lab=tail_d}
 C {lab_pin.sym} 720 1030 0 1 {name=l48 lab=vbn}
@@ -103,7 +103,7 @@ C {lab_pin.sym} 20 1170 0 1 {name=l49 lab=rep_t}
 C {lab_pin.sym} -20 1200 0 0 {name=l50 lab=vbn}
 C {lab_pin.sym} 20 1230 0 1 {name=l51 lab=vss}
 C {lab_pin.sym} 20 1200 0 1 {name=l52 lab=vss}
-T {twice Ntail, offset 2.9 mV against the stages} 40 1230 0 0 0.2 0.2 {layer=8}
+T {twice Ntail, 2.9 mV offset against the stages} 40 1230 0 0 0.2 0.2 {layer=8}
 C {nfet.sym} 360 1200 0 0 {name=Nrep_in model=nmos_slvt l=20n nfin=48}
 C {lab_pin.sym} 380 1170 0 1 {name=l53 lab=rep_o}
 C {lab_pin.sym} 340 1200 0 0 {name=l54 lab=vdd}
@@ -127,20 +127,20 @@ C {lab_pin.sym} 20 1370 0 1 {name=l65 lab=rep_o}
 C {lab_pin.sym} -20 1400 0 0 {name=l66 lab=vbp}
 C {lab_pin.sym} 20 1430 0 1 {name=l67 lab=vdd}
 C {lab_pin.sym} 20 1400 0 1 {name=l68 lab=vdd}
-T {twice Nload_p, offset 5.1 mV} 40 1430 0 0 0.2 0.2 {layer=8}
+T {twice Nload_p, 5.1 mV offset} 40 1430 0 0 0.2 0.2 {layer=8}
 T {swing amplifier} 0 1530 0 0 0.3 0.3 {}
 C {nfet.sym} 0 1600 0 0 {name=Namp_tail model=nmos_lvt l=20n nfin=40}
 C {lab_pin.sym} 20 1570 0 1 {name=l69 lab=amp_t}
 C {lab_pin.sym} -20 1600 0 0 {name=l70 lab=bias_n}
 C {lab_pin.sym} 20 1630 0 1 {name=l71 lab=vss}
 C {lab_pin.sym} 20 1600 0 1 {name=l72 lab=vss}
-T {22 uA keeps amp_t where the 4-fin pair had it} 40 1630 0 0 0.2 0.2 {layer=8}
+T {22 uA, the pair's density holds amp_t} 40 1630 0 0 0.2 0.2 {layer=8}
 C {nfet.sym} 360 1600 0 0 {name=Namp_a model=nmos_rvt l=20n nfin=16}
 C {lab_pin.sym} 380 1570 0 1 {name=l73 lab=amp_d}
 C {lab_pin.sym} 340 1600 0 0 {name=l74 lab=rep_o}
 C {lab_pin.sym} 380 1630 0 1 {name=l75 lab=amp_t}
 C {lab_pin.sym} 380 1600 0 1 {name=l76 lab=vss}
-T {6.3 mV offset, a 3 mV share of the swing} 400 1630 0 0 0.2 0.2 {layer=8}
+T {6.3 mV offset, 3 % of the swing} 400 1630 0 0 0.2 0.2 {layer=8}
 C {nfet.sym} 720 1600 0 0 {name=Namp_b model=nmos_rvt l=20n nfin=16}
 C {lab_pin.sym} 740 1570 0 1 {name=l77 lab=vbp}
 C {lab_pin.sym} 700 1600 0 0 {name=l78 lab=vmid}
@@ -152,6 +152,7 @@ C {lab_pin.sym} 1100 1570 0 1 {name=l81 lab=amp_d}
 C {lab_pin.sym} 1060 1600 0 0 {name=l82 lab=amp_d}
 C {lab_pin.sym} 1100 1630 0 1 {name=l83 lab=vdd}
 C {lab_pin.sym} 1100 1600 0 1 {name=l84 lab=vdd}
+T {same offset as the pair} 1120 1630 0 0 0.2 0.2 {layer=8}
 C {pfet.sym} 0 1800 0 0 {name=Namp_out model=pmos_lvt l=20n nfin=16}
 C {lab_pin.sym} 20 1770 0 1 {name=l85 lab=vbp}
 C {lab_pin.sym} -20 1800 0 0 {name=l86 lab=amp_d}

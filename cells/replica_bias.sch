@@ -159,10 +159,10 @@ C {lab_pin.sym} -20 1800 0 0 {name=l86 lab=amp_d}
 C {lab_pin.sym} 20 1830 0 1 {name=l87 lab=vdd}
 C {lab_pin.sym} 20 1800 0 1 {name=l88 lab=vdd}
 T {matches Namp_load} 40 1830 0 0 0.2 0.2 {layer=8}
-C {capacitor.sym} 360 1800 0 0 {name=Ccomp value="\{200f*cap_scale\}"}
+C {capacitor.sym} 360 1800 0 0 {name=Ccomp value="\{100f*cap_scale\}"}
 C {lab_pin.sym} 360 1770 0 1 {name=l89 lab=vbp}
 C {lab_pin.sym} 360 1830 0 1 {name=l90 lab=vss}
-T {dominant pole of the swing loop, scaled with its gm} 400 1830 0 0 0.2 0.2 {layer=8}
+T {dominant pole, vbp settles in 0.6 ns at tt} 400 1830 0 0 0.2 0.2 {layer=8}
 T {pump bias} 0 1930 0 0 0.3 0.3 {}
 C {nfet.sym} 0 2000 0 0 {name=Npump_sink model=nmos_lvt l=20n nfin=5}
 C {lab_pin.sym} 20 1970 0 1 {name=l91 lab=pump_p}

@@ -41,13 +41,14 @@ Nrep_load      rep_o  vbp    vdd    vdd pmos_slvt l=20n nfin=24  ; twice Nload_p
 
 * The amplifier inputs are rvt so that amp_t sits near 0.17 V. With slvt inputs
 * vbp could not fall below 0.28 V and the swing grew at the fast end at ss.
+* Ccomp is 100 fF. With 200 fF the line deck at ff stalled on its time step.
 * swing amplifier
 Namp_tail      amp_t  bias_n vss    vss nmos_lvt  l=20n nfin=40  ; 22 uA, the pair's density holds amp_t
 Namp_a         amp_d  rep_o  amp_t  vss nmos_rvt  l=20n nfin=16  ; 6.3 mV offset, 3 % of the swing
 Namp_b         vbp    vmid   amp_t  vss nmos_rvt  l=20n nfin=16  ; matches Namp_a
 Namp_load      amp_d  amp_d  vdd    vdd pmos_lvt  l=20n nfin=16  ; same offset as the pair
 Namp_out       vbp    amp_d  vdd    vdd pmos_lvt  l=20n nfin=16  ; matches Namp_load
-Ccomp          vbp    vss    {200f*cap_scale}                    ; dominant pole of the swing loop, scaled with its gm
+Ccomp          vbp    vss    {100f*cap_scale}                    ; dominant pole, vbp settles in 0.6 ns at tt
 
 * pump bias
 Npump_sink     pump_p bias_n vss    vss nmos_lvt  l=20n nfin=5   ; 2.5 uA

@@ -98,13 +98,27 @@ ripple of about 1 mV peak to peak from the stages with either bias, which is mor
 the step. There vbp comes within 1 mV of its final value about 1 ns after the step, against
 2 ns before, and does not ring. Ccomp was first scaled to 200 fF with the amplifier's gm, but
 the line bench's deck of band 3 at ff then stopped with "Timestep too small" on vctrl at
-5.64 ns, with the tuning device split in four or behind a 1 kOhm gate resistor as well. The
-same deck ran with 50 and 100 fF and with the earlier bias, so Ccomp is 100 fF.
+5.64 ns. It stopped at the same time with the tuning device split in four or behind a
+1 kOhm gate resistor. The same deck ran with 50 and 100 fF and with the earlier bias, so
+Ccomp is 100 fF.
 
 At ss the stage tail current still rises from 122.5 uA at 0.80 of vdd to 124.8 uA at 0.82
 and 126.9 uA at 0.84 (operating point, bias and one stage), exactly as before.
 
-LINE_FIGURES
+The line bench (`signoff sim signoff/mackerel_phase.toml line`, schematic, no mismatch) passes
+at every corner with the present bias, and its band table and starting periods need no
+change. At ff, fmin lies 0.7 % inside its limit, as it did with the earlier bias.
+
+| corner | fmin (GHz) | fmax (GHz) | least overlap | band 0 (ps) | band 3 (ps) | ngspice CPU |
+|---|---|---|---|---|---|---|
+| tt | 1.7504 | 7.700 | 35.67 % | 129.9 to 204.2 | 347.3 to 571.3 | 768 s |
+| ss | 1.4165 | 5.876 | 20.48 % | 170.2 to 248.0 | 458.3 to 706.0 | 554 s |
+| ff | 2.4825 | 10.589 | 40.18 % | 94.4 to 150.9 | 242.3 to 402.8 | 696 s |
+
+The same bench printed a least stage 8 swing of 1.49 times the full-steering voltage at ss
+and 1.58 times at ff, and 1.82 times at tt in a run with Ccomp at 200 fF, against the 2.5
+times of the plan. That check only prints, and the swing does not depend on these sizes,
+since every bias voltage is unchanged.
 
 The pump currents come from bias_n, which keeps its voltage, so the pump bench reads the
 same steps as before (for example 1.94 mV up and 1.67 mV down at 0.313 V at tt). The fine
@@ -117,14 +131,15 @@ line's slope there, from two line decks at the corner.
 | ss | 0 | 0.385 V | 0.269 ps/mV | 1.48, 1.36 mV | 0.382 ps | 0.18 ps or more |
 | ff | 1 | 0.325 V | 0.316 ps/mV | 2.83, 2.52 mV | 0.844 ps | |
 
-Each pump bench run took about 3.5 minutes of CPU (`benches/pump.py --corner`, schematic,
-with the bias's earlier 200 fF Ccomp, which does not reach the pump). The coarse step is
-7.8, 7.7 and 8.0 times the fine step at the three lock points.
+Each pump bench run took about 3.5 minutes of CPU (`benches/pump.py --corner`, schematic).
+The tt and ss runs with the present bias read the same steps to 1 uV as the runs with Ccomp
+at 200 fF, and the ff figures are from the run with 200 fF. The coarse step is 7.8, 7.7
+and 8.0 times the fine step at the three lock points.
 
 ## Still open
 
 The spread is 8.6 % a sigma at tt against the 3 % aimed at. Because the sigma falls only as
-the square root of the area, 3 % by sizing alone needs about eleven times the present
+the square root of the area, 3 % by sizing alone needs eight to eleven times the present
 devices and currents, which the power allocation does not allow. A smaller spread needs a
 bias in which these offsets do not set the stage current directly. No such bias has been
 designed or reviewed yet. Until then the loop bench searches the whole usable vctrl window

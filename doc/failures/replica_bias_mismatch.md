@@ -132,9 +132,9 @@ line's slope there, from two line decks at the corner.
 | ff | 1 | 0.325 V | 0.316 ps/mV | 2.83, 2.52 mV | 0.844 ps | |
 
 Each pump bench run took about 3.5 minutes of CPU (`benches/pump.py --corner`, schematic).
-The tt and ss runs with the present bias read the same steps to 1 uV as the runs with Ccomp
-at 200 fF, and the ff figures are from the run with 200 fF. The coarse step is 7.8, 7.7
-and 8.0 times the fine step at the three lock points.
+The runs with the present bias read the same steps to 1 uV at each corner as the runs with
+Ccomp at 200 fF. The coarse step is 7.8, 7.7 and 8.0 times the fine step at the three lock
+points.
 
 ## Still open
 

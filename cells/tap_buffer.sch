@@ -18,7 +18,7 @@ C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=tail}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=bias_n}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
-T {45 uA, with the correction tail the diodes carry 80 uA} 40 30 0 0 0.2 0.2 {layer=8}
+T {45 uA, with the correction tail the diodes carry 105 uA} 40 30 0 0 0.2 0.2 {layer=8}
 C {nfet.sym} 360 0 0 0 {name=Nin_p model=nmos_slvt l=20n nfin=20}
 C {lab_pin.sym} 380 -30 0 1 {name=l5 lab=load_p}
 C {lab_pin.sym} 340 0 0 0 {name=l6 lab=in_p}
@@ -45,12 +45,12 @@ C {lab_pin.sym} 380 230 0 1 {name=l19 lab=vdd}
 C {lab_pin.sym} 380 200 0 1 {name=l20 lab=vdd}
 T {matches Nload_p} 400 230 0 0 0.2 0.2 {layer=8}
 T {correction pair} 0 330 0 0 0.3 0.3 {}
-C {nfet.sym} 0 400 0 0 {name=Ncorr_tail model=nmos_lvt l=20n nfin=70}
+C {nfet.sym} 0 400 0 0 {name=Ncorr_tail model=nmos_lvt l=20n nfin=120}
 C {lab_pin.sym} 20 370 0 1 {name=l21 lab=corr_t}
 C {lab_pin.sym} -20 400 0 0 {name=l22 lab=bias_n}
 C {lab_pin.sym} 20 430 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 20 400 0 1 {name=l24 lab=vss}
-T {35 uA, the correction range} 40 430 0 0 0.2 0.2 {layer=8}
+T {60 uA, tap 8 needs about 45 uA at ff with seed 7 (schematic)} 40 430 0 0 0.2 0.2 {layer=8}
 C {nfet.sym} 360 400 0 0 {name=Ncorr_p model=nmos_lvt l=20n nfin=48}
 C {lab_pin.sym} 380 370 0 1 {name=l25 lab=load_n}
 C {lab_pin.sym} 340 400 0 0 {name=l26 lab=hold}
@@ -169,10 +169,10 @@ C {lab_pin.sym} -20 1600 0 0 {name=l96 lab=err_d}
 C {lab_pin.sym} 20 1630 0 1 {name=l97 lab=vdd}
 C {lab_pin.sym} 20 1600 0 1 {name=l98 lab=vdd}
 T {matches Nerr_load} 40 1630 0 0 0.2 0.2 {layer=8}
-C {capacitor.sym} 360 1600 0 0 {name=Chold value="\{50f*cap_scale\}"}
+C {capacitor.sym} 360 1600 0 0 {name=Chold value="\{100f*cap_scale\}"}
 C {lab_pin.sym} 360 1570 0 1 {name=l99 lab=hold}
 C {lab_pin.sym} 360 1630 0 1 {name=l100 lab=vss}
-T {integrator, settles in 4 ns from power-up} 400 1630 0 0 0.2 0.2 {layer=8}
+T {at 50 fF the larger correction gain rang and dropped edges (buffer bench, ff, seed 3)} 400 1630 0 0 0.2 0.2 {layer=8}
 T {wire loads} 0 1730 0 0 0.3 0.3 {}
 C {capacitor.sym} 0 1800 0 0 {name=Cwire_in_p value="\{0.15f*wire_scale\}"}
 C {lab_pin.sym} 0 1770 0 1 {name=l101 lab=in_p}

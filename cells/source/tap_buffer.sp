@@ -4,7 +4,7 @@
 .subckt tap_buffer vdd vss in_p in_n bias_n tap tap_b
 *.PININFO vdd:B vss:B in_p:I in_n:I bias_n:I tap:O tap_b:O
 * input pair
-Ntail        tail    bias_n  vss     vss nmos_lvt  l=20n nfin=90  ; 45 uA, with the correction tail the diodes carry 80 uA
+Ntail        tail    bias_n  vss     vss nmos_lvt  l=20n nfin=90  ; 45 uA, with the correction tail the diodes carry 105 uA
 Nin_p        load_p  in_p    tail    vss nmos_slvt l=20n nfin=20  ; steers fully at 0.2 V, 1.2 fF a side with wire
 Nin_n        load_n  in_n    tail    vss nmos_slvt l=20n nfin=20  ; matches Nin_p
 
@@ -12,10 +12,11 @@ Nin_n        load_n  in_n    tail    vss nmos_slvt l=20n nfin=20  ; matches Nin_
 Nload_p      load_p  load_p  vdd     vdd pmos_slvt l=20n nfin=16  ; low drop keeps both pairs saturated
 Nload_n      load_n  load_n  vdd     vdd pmos_slvt l=20n nfin=16  ; matches Nload_p
 
-* The correction pair can steer all of its 35 uA into either load, because the
-* driving stage's offset alone can move the tap by 12 % of duty.
+* The correction pair can steer all of its 60 uA into either load. At -40 C the
+* offsets of the converter mirrors and the duty error of the stage ahead can
+* together need 45 uA, which is more than the 35 uA tail of the first design.
 * correction pair
-Ncorr_tail   corr_t  bias_n  vss     vss nmos_lvt  l=20n nfin=70  ; 35 uA, the correction range
+Ncorr_tail   corr_t  bias_n  vss     vss nmos_lvt  l=20n nfin=120 ; 60 uA, tap 8 needs about 45 uA at ff with seed 7 (schematic)
 Ncorr_p      load_n  hold    corr_t  vss nmos_lvt  l=20n nfin=48  ; weak inversion for the most steering a volt
 Ncorr_n      load_p  err_d   corr_t  vss nmos_lvt  l=20n nfin=48  ; matches Ncorr_p
 
@@ -48,5 +49,5 @@ Nerr_p       err_d   sense_p err_t   vss nmos_slvt l=20n nfin=96  ; 3.6 mV sigma
 Nerr_n       hold    sense_n err_t   vss nmos_slvt l=20n nfin=96  ; matches Nerr_p
 Nerr_load    err_d   err_d   vdd     vdd pmos_lvt  l=20n nfin=72  ; err_d is the resting level of hold
 Nerr_mirror  hold    err_d   vdd     vdd pmos_lvt  l=20n nfin=72  ; matches Nerr_load
-Chold        hold    vss     {50f*cap_scale}                      ; integrator, settles in 4 ns from power-up
+Chold        hold    vss     {100f*cap_scale}                     ; at 50 fF the larger correction gain rang and dropped edges (buffer bench, ff, seed 3)
 .ends

@@ -12,9 +12,9 @@ Nin_n        load_n  in_n    tail    vss nmos_slvt l=20n nfin=20  ; matches Nin_
 Nload_p      load_p  load_p  vdd     vdd pmos_slvt l=20n nfin=16  ; low drop keeps both pairs saturated
 Nload_n      load_n  load_n  vdd     vdd pmos_slvt l=20n nfin=16  ; matches Nload_p
 
-* The correction pair can steer all of its 60 uA into either load. At -40 C the
-* offsets of the converter mirrors and the duty error of the stage ahead can
-* together need 45 uA, which is more than the 35 uA tail of the first design.
+* The correction pair can steer all of its 60 uA into either load, because at
+* -40 C the offsets of the converter mirrors and the duty error of the stage
+* ahead can together need 45 uA.
 * correction pair
 Ncorr_tail   corr_t  bias_n  vss     vss nmos_lvt  l=20n nfin=120 ; 60 uA, tap 8 needs about 45 uA at ff with seed 7 (schematic)
 Ncorr_p      load_n  hold    corr_t  vss nmos_lvt  l=20n nfin=48  ; weak inversion for the most steering a volt
@@ -43,11 +43,13 @@ Rsense_p     tap     sense_p {25k*res_scale}                      ; 0.5 ns diffe
 Rsense_n     tap_b   sense_n {25k*res_scale}                      ; matches Rsense_p
 Csense       sense_p sense_n {10f*cap_scale}                      ; keeps the ripple inside the amplifier's linear range
 
+* Chold goes to vdd so that hold starts near err_d at power-up, because from vss
+* it slewed for 5 ns at ss. At 50 fF the 60 uA correction rang and dropped edges.
 * error amplifier
 Nerr_tail    err_t   bias_n  vss     vss nmos_lvt  l=20n nfin=20  ; 10 uA
 Nerr_p       err_d   sense_p err_t   vss nmos_slvt l=20n nfin=96  ; 3.6 mV sigma, 0.25 % of duty
 Nerr_n       hold    sense_n err_t   vss nmos_slvt l=20n nfin=96  ; matches Nerr_p
 Nerr_load    err_d   err_d   vdd     vdd pmos_lvt  l=20n nfin=72  ; err_d is the resting level of hold
 Nerr_mirror  hold    err_d   vdd     vdd pmos_lvt  l=20n nfin=72  ; matches Nerr_load
-Chold        hold    vss     {100f*cap_scale}                     ; at 50 fF the larger correction gain rang and dropped edges (buffer bench, ff, seed 3)
+Chold        hold    vdd     {100f*cap_scale}                     ; integrator
 .ends

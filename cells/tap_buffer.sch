@@ -171,8 +171,8 @@ C {lab_pin.sym} 20 1600 0 1 {name=l98 lab=vdd}
 T {matches Nerr_load} 40 1630 0 0 0.2 0.2 {layer=8}
 C {capacitor.sym} 360 1600 0 0 {name=Chold value="\{100f*cap_scale\}"}
 C {lab_pin.sym} 360 1570 0 1 {name=l99 lab=hold}
-C {lab_pin.sym} 360 1630 0 1 {name=l100 lab=vdd}
-T {integrator} 400 1630 0 0 0.2 0.2 {layer=8}
+C {lab_pin.sym} 360 1630 0 1 {name=l100 lab=vss}
+T {integrator, settles about 5.5 ns after power-up at ss} 400 1630 0 0 0.2 0.2 {layer=8}
 T {wire loads} 0 1730 0 0 0.3 0.3 {}
 C {capacitor.sym} 0 1800 0 0 {name=Cwire_in_p value="\{0.15f*wire_scale\}"}
 C {lab_pin.sym} 0 1770 0 1 {name=l101 lab=in_p}

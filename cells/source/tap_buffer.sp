@@ -43,13 +43,13 @@ Rsense_p     tap     sense_p {25k*res_scale}                      ; 0.5 ns diffe
 Rsense_n     tap_b   sense_n {25k*res_scale}                      ; matches Rsense_p
 Csense       sense_p sense_n {10f*cap_scale}                      ; keeps the ripple inside the amplifier's linear range
 
-* Chold goes to vdd so that hold starts near err_d at power-up, because from vss
-* it slewed for 5 ns at ss. At 50 fF the 60 uA correction rang and dropped edges.
+* At 50 fF the 60 uA correction rang and dropped edges. Chold stays on vss,
+* because from vdd the ss start left tap 8 at a third of the clock rate.
 * error amplifier
 Nerr_tail    err_t   bias_n  vss     vss nmos_lvt  l=20n nfin=20  ; 10 uA
 Nerr_p       err_d   sense_p err_t   vss nmos_slvt l=20n nfin=96  ; 3.6 mV sigma, 0.25 % of duty
 Nerr_n       hold    sense_n err_t   vss nmos_slvt l=20n nfin=96  ; matches Nerr_p
 Nerr_load    err_d   err_d   vdd     vdd pmos_lvt  l=20n nfin=72  ; err_d is the resting level of hold
 Nerr_mirror  hold    err_d   vdd     vdd pmos_lvt  l=20n nfin=72  ; matches Nerr_load
-Chold        hold    vdd     {100f*cap_scale}                     ; integrator
+Chold        hold    vss     {100f*cap_scale}                     ; integrator, settles about 5.5 ns after power-up at ss
 .ends

@@ -127,13 +127,16 @@ The hysteresis lies within the ramp's resolution at every corner. The noise figu
 estimate from `.noise` of the comparator's input and trim pairs alone.
 
 The buffer bench (`benches/buffer.py`) drives one tap buffer from a real stage at 5 GHz in
-band 0, with mismatch on that stage and the buffer over seeds 1 to 20.
+band 0, with mismatch on that stage and the buffer over seeds 1 to 20. The figures below are
+from the present buffer (60 uA correction range, 100 fF hold). At ss the bench stops on its
+settling check, because seeds 17 and 20 still drift 5 ns after power-up, and its row is read
+from the other 18 seeds.
 
 | corner | duty mean | duty sigma | worst duty error | tap to complement sigma | stage and buffer delay sigma | ten buffers |
 |---|---|---|---|---|---|---|
-| tt | 50.08 % | 0.38 % | 1.00 % | 0.12 ps | 3.71 ps | 2.73 mW |
-| ss | 50.18 % | 0.39 % | 1.17 % | 0.19 ps | 2.01 ps | 2.38 mW |
-| ff | 50.08 % | 0.49 % | 1.21 % | 0.08 ps | 4.49 ps | 3.24 mW |
+| tt | 50.01 % | 0.35 % | 0.82 % | 0.12 ps | 4.32 ps | 3.26 mW |
+| ss | 50.16 % | 0.39 % | 1.19 % | 0.17 ps | 2.07 ps | 2.84 mW |
+| ff | 49.92 % | 0.45 % | 0.87 % | 0.08 ps | 4.37 ps | 3.89 mW |
 
 ### 2.5 Logic
 
@@ -154,9 +157,10 @@ specification by itself, and each has a note in `doc/failures/`.
 | CML swing 2.5 times full steering | 1.50 times at ss, 1.85 at tt, 1.59 at ff | line bench, `line_span_at_ss.md` |
 | band 3 at vctrl_low 420 ps or more | 405.7 ps at ff | line bench |
 | line passes the clock down to the vctrl_low guard | not at vctrl = 0 in band 0 at ss | `line_clock_at_ss.md` |
-| line delay against one draw of the bias | 28 % faster at tt, seed 7 | `replica_bias_mismatch.md` |
+| line delay against the bias's own mismatch | 8.6 % sigma at tt, seeds 1 to 10 | `replica_bias_mismatch.md` |
 | stage and buffer delay 0.38 ps sigma each | 2.07 ps for a buffer, 2.70 ps for a stage, tt | `tap_buffer_mismatch.md` |
-| ten tap buffers 3.0 mW | 3.24 mW at ff | buffer bench |
+| ten tap buffers 3.0 mW | 3.26 mW at tt, 3.89 mW at ff | buffer bench, `tap8_duty_at_ff.md` |
+| buffer duty loop settled 5 ns after power-up | not for seeds 17 and 20 at ss | buffer bench, `tap8_duty_at_ff.md` |
 | mixer gains matched | 5.1 % sigma | `mixer_gain_match.md` |
 | auto-zero in 64 detector cycles | 112 cycles | `auto_zero_cycles.md` |
 

@@ -21,7 +21,8 @@ as the buffer's, so an open-loop buffer of any sensible size cannot hold 1 % sig
 
 The tap buffer now corrects its own duty. Two 25 kOhm resistors and a 10 fF capacitor
 average the tap against its complement, an error amplifier integrates the difference onto
-`hold`, and a correction pair steers up to 35 uA between the diode loads of the input pair.
+`hold`, and a correction pair steers up to 35 uA (60 uA since the ff fix in `tap8_duty_at_ff.md`)
+between the diode loads of the input pair.
 The reference is the tap's own inversion, so 1 % of duty gives 14 mV at the amplifier and no
 divider is needed. The loop settles within about 4 ns of power-up at tt (seed 6).
 
@@ -40,6 +41,11 @@ the bench passed its check that the duty moves by less than 0.2 % across the mea
 cycles, which start 5 ns after power-up. The same loop holds at 2.5 GHz, where the ripple
 at the amplifier doubles. A single run at tt with a 400 ps period read 50.05 % without
 mismatch and 51.23 % with seed 6.
+
+The table above was read with the 35 uA correction range and a 50 fF hold capacitor. The
+present buffer (60 uA, 100 fF) gives 0.35 % sigma at tt, 0.45 % at ff and 0.39 % at ss, the ss
+figure over 18 seeds, because seeds 17 and 20 still drift by 0.23 and 0.31 % after 5 ns there
+and the bench stops on that check (`tap8_duty_at_ff.md`).
 
 ## Still open
 

@@ -223,6 +223,7 @@ project's tests. The other targets are listed below.
 | `make loop CORNER=ss` | loop bench at one corner |
 | `make model CORNER=ss` | model bench at one corner |
 | `make logic` | logic bench, no corner |
+| `make -j3 params` | the model's fitted sets for the logic bench, at tt, ss and ff |
 | `make closing` | full transistor closing run from 10 ps at tt, outside CI |
 | `make signoff` | `signoff run signoff/mackerel_phase.toml` |
 | `make wires` | every row again with doubled wire loads |

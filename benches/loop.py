@@ -43,7 +43,7 @@ DIVIDE           = 16
 TUNING_START_PS  = 2000.0     # the clock starts once the bias and bands have settled
 TUNING_CYCLES    = 40         # the buffer duty loops settle within 25 cycles at ss
 BRACKET_CYCLES   = 20         # a band's fast end, a few ps long at ss, only brackets the search
-STARTING_EDGES   = 3          # the line's first edges from rest run fast
+SETTLED_EDGES    = 6          # edges at the end of a run that its delays are read on
 TUNING_AGREEMENT = 0.3        # ps from the lock point
 ENABLE_NS        = 5.0        # bias, ladder, filters and buffer duty loops settle before pump_enable
 SETTLING_ENABLE  = 5.0
@@ -128,28 +128,39 @@ def edge_time(time, signal, vdd, edge):
     return float(numpy.mean(spans))
 
 
-def absolute_delay(reference_rises, tap_rises, period_s, start_s, window=True):
-    """Line delay from edges counted after a clock that starts at start_s.
+def chain_delay(rises, period_s, start_s):
+    """Line delay as the sum of the delays between successive taps of rises, in order.
 
-    The delay is read on the settled edges within one period, and the count of
-    edges since the start tells a delay below half a period from one above.
-    The line can swallow its first edge from rest, which adds a period to the
-    count, so a count above the settled reading is taken as a swallowed edge
-    and a delay beyond one and a half periods is not told apart. With window
-    set, a delay outside half to one and a half periods fails, because the
-    detector would lock to another edge.
+    Each step of the chain is well under a period, so it is read from the next
+    edge alone. The sum needs no count of edges from the start, which the
+    line and its buffers can swallow or add while they settle.
+    """
+    total = 0.0
+    for before, after in zip(rises[:-1], rises[1:]):
+        before = numpy.asarray(before, dtype=float)
+        after = numpy.asarray(after, dtype=float)
+        before = before[before > start_s][-SETTLED_EDGES:]
+        if before.size < SETTLED_EDGES:
+            raise measure.MeasurementError("the line did not pass the clock")
+        steps = measure.following(before, after[after > start_s])
+        if steps.size < SETTLED_EDGES - 1 or numpy.any(steps > period_s):
+            raise measure.MeasurementError("a quarter of the line took over a period")
+        total += float(numpy.mean(steps))
+    return total
+
+
+def absolute_delay(reference_rises, tap_rises, period_s, chain_s, window=True):
+    """Line delay read on the settled edges, taken to the period turn that chain_s gives.
+
+    With window set, a delay outside half to one and a half periods fails,
+    because the detector would lock to another edge.
     """
     reference = numpy.asarray(reference_rises, dtype=float)
     taps = numpy.asarray(tap_rises, dtype=float)
-    reference = reference[reference > start_s]
-    taps = taps[taps > start_s]
-    if reference.size < STARTING_EDGES + 3 or taps.size < STARTING_EDGES + 3:
+    if reference.size < SETTLED_EDGES or taps.size < SETTLED_EDGES:
         raise measure.MeasurementError("the line did not pass the clock")
-    settled = measure.line_delay(reference[-STARTING_EDGES - 3:], taps, period_s)
-    count = min(reference.size, taps.size)
-    counted = float(numpy.mean((taps[:count] - reference[:count])[-3:]))
-    turns = round((counted - settled) / period_s)
-    delay = settled + min(turns, 0) * period_s
+    settled = measure.line_delay(reference[-SETTLED_EDGES:], taps, period_s)
+    delay = settled + round((chain_s - settled) / period_s) * period_s
     if window and not 0.5 * period_s < delay < 1.5 * period_s:
         raise measure.MeasurementError(
             f"line delay {delay * 1e12:.1f} ps lies outside half to one and a half periods")
@@ -221,10 +232,13 @@ rcontrol vctrl_source vctrl 1k
 .ic v(vbp)={vbp:.4f}
 .control
 tran 1p {stop_ps:.1f}p 0 1p uic
-wrdata tuning.txt v(ref) v(ref_b) v(tap8) v(tap8_b)
+wrdata tuning.txt v(ref) v(ref_b) v(tap2) v(tap4) v(tap6) v(tap8) v(tap8_b)
 .endc
 .end
 """
+
+
+TUNING_COLUMNS = ["ref", "ref_b", "tap2", "tap4", "tap6", "tap8", "tap8_b"]
 
 
 def tuning_figures(table, vdd, window=True, cycles=TUNING_CYCLES):
@@ -232,10 +246,12 @@ def tuning_figures(table, vdd, window=True, cycles=TUNING_CYCLES):
     time = table["time"]
     period = PERIOD_PS * 1e-12
     start = TUNING_START_PS * 1e-12
-    rises = {name: measure.crossings(time, table[name], vdd / 2, "rise") for name in ("ref", "tap8")}
+    rises = {name: measure.crossings(time, table[name], vdd / 2, "rise") for name in ("ref", "tap2", "tap4", "tap6",
+                                                                                     "tap8")}
     falls = {name: measure.crossings(time, table[name], vdd / 2, "fall") for name in ("ref_b", "tap8_b")}
-    delay = absolute_delay(rises["ref"], rises["tap8"], period, start, window)
-    complement = absolute_delay(falls["ref_b"], falls["tap8_b"], period, start, window)
+    chain = chain_delay([rises[name] for name in ("ref", "tap2", "tap4", "tap6", "tap8")], period, start)
+    delay = absolute_delay(rises["ref"], rises["tap8"], period, chain, window)
+    complement = absolute_delay(falls["ref_b"], falls["tap8_b"], period, delay, window)
 
     # edges and duty over the last half of the run
     late = time > start + cycles * period / 2
@@ -252,7 +268,7 @@ def tune(folder, band, vctrl, timer, window=True, cycles=TUNING_CYCLES):
     vdd = spice.supply()
     vbp = BIAS.vbp(vctrl)
     timer.run("tuning", tuning_deck(band, vctrl, vbp, cycles), folder, "tuning")
-    table = spice.read_columns(pathlib.Path(folder) / "tuning.txt", ["ref", "ref_b", "tap8", "tap8_b"])
+    table = spice.read_columns(pathlib.Path(folder) / "tuning.txt", TUNING_COLUMNS)
     return dict(vctrl=vctrl, **tuning_figures(table, vdd, window, cycles))
 
 

@@ -60,34 +60,52 @@ def edges_from_rest(delay, count=12, start=1e-9):
     return reference, reference + delay
 
 
-def test_absolute_delay_counts_edges_beyond_one_period():
-    reference, taps = edges_from_rest(1.3 * PERIOD)
-    assert loop.absolute_delay(reference, taps, PERIOD, 0.9e-9) == pytest.approx(1.3 * PERIOD, rel=1e-9)
-    reference, taps = edges_from_rest(0.6 * PERIOD)
-    assert loop.absolute_delay(reference, taps, PERIOD, 0.9e-9) == pytest.approx(0.6 * PERIOD, rel=1e-9)
+def quarter_taps(delay, count=12, start=1e-9, missing=0):
+    """Rises of ref and taps 2, 4, 6 and 8 of a line whose quarters are equal, the first edges missing."""
+    reference = start + PERIOD * numpy.arange(count)
+    return [reference[missing:] + k * delay / 4 for k in range(5)]
 
 
-@pytest.mark.parametrize("share", [0.3, 0.45])
-def test_absolute_delay_fails_below_the_window(share):
+def test_chain_delay_adds_the_quarters_whatever_edges_were_swallowed():
+    for delay in (0.6 * PERIOD, 1.3 * PERIOD, 2.2 * PERIOD):
+        for missing in (0, 3):
+            assert loop.chain_delay(quarter_taps(delay, missing=missing), PERIOD, 0.0) == pytest.approx(delay)
+
+
+def test_chain_delay_fails_without_a_clock_or_with_a_lost_edge():
+    rises = quarter_taps(PERIOD)
+    with pytest.raises(measure.MeasurementError):
+        loop.chain_delay([edges[:3] for edges in rises], PERIOD, 0.0)
+    rises[2] = numpy.delete(rises[2], -3)
+    with pytest.raises(measure.MeasurementError):
+        loop.chain_delay(rises, PERIOD, 0.0)
+
+
+def test_absolute_delay_takes_its_turn_from_the_chain():
+    for share in (0.6, 1.3):
+        reference, taps = edges_from_rest(share * PERIOD)
+        for chain in (share * PERIOD - 0.3 * PERIOD, share * PERIOD + 0.3 * PERIOD):
+            assert loop.absolute_delay(reference, taps, PERIOD, chain) == pytest.approx(share * PERIOD, rel=1e-9)
+
+
+@pytest.mark.parametrize("share", [0.3, 0.45, 1.6])
+def test_absolute_delay_fails_outside_the_window(share):
     reference, taps = edges_from_rest(share * PERIOD)
     with pytest.raises(measure.MeasurementError):
-        loop.absolute_delay(reference, taps, PERIOD, 0.9e-9)
+        loop.absolute_delay(reference, taps, PERIOD, share * PERIOD)
 
 
 def test_absolute_delay_without_window_reads_a_band_end():
     reference, taps = edges_from_rest(0.45 * PERIOD)
-    assert loop.absolute_delay(reference, taps, PERIOD, 0.9e-9, window=False) == pytest.approx(0.45 * PERIOD)
-
-
-def test_absolute_delay_reads_through_a_swallowed_first_edge():
-    reference, taps = edges_from_rest(1.1 * PERIOD)
-    assert loop.absolute_delay(reference, taps[1:], PERIOD, 0.9e-9) == pytest.approx(1.1 * PERIOD)
+    assert loop.absolute_delay(reference, taps, PERIOD, 0.45 * PERIOD, window=False) == pytest.approx(0.45 * PERIOD)
+    reference, taps = edges_from_rest(2.2 * PERIOD)
+    assert loop.absolute_delay(reference, taps, PERIOD, 2.2 * PERIOD, window=False) == pytest.approx(2.2 * PERIOD)
 
 
 def test_absolute_delay_fails_without_a_clock():
     reference, taps = edges_from_rest(PERIOD)
     with pytest.raises(measure.MeasurementError):
-        loop.absolute_delay(reference, taps[:4], PERIOD, 0.9e-9)
+        loop.absolute_delay(reference, taps[:4], PERIOD, PERIOD)
 
 
 # ---------------------------------------------------------------- edges and fitted sources

@@ -37,7 +37,7 @@ module dll_control (
     localparam logic [3:0] ADDRESS_UNLOCK_WINDOW     = 4'd2;
     localparam logic [3:0] ADDRESS_UNLOCK_COUNT      = 4'd3;
     localparam logic [3:0] ADDRESS_BAND_END_HOLD     = 4'd4;
-    localparam logic [3:0] ADDRESS_TOO_FAST_COUNT    = 4'd5;
+    localparam logic [3:0] ADDRESS_BAND_END_VOTES    = 4'd5;
     localparam logic [3:0] ADDRESS_SETTLE_CYCLES     = 4'd6;
     localparam logic [3:0] ADDRESS_RETRY_INTERVAL    = 4'd7;
     localparam logic [3:0] ADDRESS_CLOCK_TIMEOUT     = 4'd8;
@@ -111,7 +111,7 @@ module dll_control (
     logic [5:0]  unlock_window;
     logic [3:0]  unlock_count;
     logic [5:0]  band_end_hold;
-    logic [5:0]  too_fast_count;
+    logic [5:0]  band_end_votes;
     logic [3:0]  settle_cycles;
     logic [15:0] retry_interval;
     logic [15:0] clock_timeout;
@@ -125,7 +125,7 @@ module dll_control (
             unlock_window    <= 6'd12;
             unlock_count     <= 4'd4;
             band_end_hold    <= 6'd8;
-            too_fast_count   <= 6'd24;
+            band_end_votes   <= 6'd24;
             settle_cycles    <= 4'd1;
             retry_interval   <= 16'd1024;
             clock_timeout    <= 16'd1024;
@@ -138,7 +138,7 @@ module dll_control (
                 ADDRESS_UNLOCK_WINDOW:    unlock_window    <= cfg_write_data[5:0];
                 ADDRESS_UNLOCK_COUNT:     unlock_count     <= cfg_write_data[3:0];
                 ADDRESS_BAND_END_HOLD:    band_end_hold    <= cfg_write_data[5:0];
-                ADDRESS_TOO_FAST_COUNT:   too_fast_count   <= cfg_write_data[5:0];
+                ADDRESS_BAND_END_VOTES:   band_end_votes   <= cfg_write_data[5:0];
                 ADDRESS_SETTLE_CYCLES:    settle_cycles    <= cfg_write_data[3:0];
                 ADDRESS_RETRY_INTERVAL:   retry_interval   <= cfg_write_data;
                 ADDRESS_CLOCK_TIMEOUT:    clock_timeout    <= cfg_write_data;
@@ -279,7 +279,7 @@ module dll_control (
             ADDRESS_UNLOCK_WINDOW:     cfg_read_data = {10'd0, unlock_window};
             ADDRESS_UNLOCK_COUNT:      cfg_read_data = {12'd0, unlock_count};
             ADDRESS_BAND_END_HOLD:     cfg_read_data = {10'd0, band_end_hold};
-            ADDRESS_TOO_FAST_COUNT:    cfg_read_data = {10'd0, too_fast_count};
+            ADDRESS_BAND_END_VOTES:    cfg_read_data = {10'd0, band_end_votes};
             ADDRESS_SETTLE_CYCLES:     cfg_read_data = {12'd0, settle_cycles};
             ADDRESS_RETRY_INTERVAL:    cfg_read_data = retry_interval;
             ADDRESS_CLOCK_TIMEOUT:     cfg_read_data = clock_timeout;
@@ -358,6 +358,9 @@ module dll_control (
     logic        window_noisy;
     logic [5:0]  too_fast_tally;
     logic [5:0]  too_fast_next;
+    logic [5:0]  too_slow_tally;
+    logic [5:0]  too_slow_next;
+    logic        too_slow;
     logic [5:0]  low_run;
     logic [5:0]  high_run;
     logic [5:0]  low_run_next;
@@ -405,12 +408,17 @@ module dll_control (
     assign window_quiet     = window_distance <= lock_window;
     assign window_noisy     = window_distance > unlock_window;
     assign too_fast_next    = too_fast_tally + {5'd0, vctrl_high_held & ~decision_held};
+    assign too_slow_next    = too_slow_tally + {5'd0, vctrl_low_held & decision_held};
 
     // band ends
     assign low_run_next  = !vctrl_low_held  ? 6'd0 : (low_run  == 6'd63) ? low_run  : low_run  + 6'd1;
     assign high_run_next = !vctrl_high_held ? 6'd0 : (high_run == 6'd63) ? high_run : high_run + 6'd1;
     assign low_held      = tracking && low_run_next  >= band_end_hold;
     assign high_held     = tracking && high_run_next >= band_end_hold && drift_armed && band != 2'd0;
+
+    // A lock point inside band 3's vctrl_low guard has no band beyond it, so band 3 ends
+    // only when the decisions keep asking for more delay there, as band 0 ends when too fast.
+    assign too_slow      = tracking && band == BAND_LAST && window_end && too_slow_next >= band_end_votes;
 
     always_ff @(posedge det_clk or negedge det_reset_n) begin
         if (!det_reset_n) begin
@@ -443,6 +451,7 @@ module dll_control (
             window_count     <= '0;
             window_ones      <= '0;
             too_fast_tally   <= '0;
+            too_slow_tally   <= '0;
             low_run          <= '0;
             high_run         <= '0;
             bad_windows      <= '0;
@@ -463,12 +472,13 @@ module dll_control (
                 window_count   <= window_count + 5'd1;
                 window_ones    <= window_end ? 6'd0 : window_ones_next;
                 too_fast_tally <= window_end ? 6'd0 : too_fast_next;
+                too_slow_tally <= window_end ? 6'd0 : too_slow_next;
                 low_run        <= low_run_next;
                 high_run       <= high_run_next;
             end
 
-            // band end, too slow at the last band
-            if (low_held && band == BAND_LAST) begin
+            // too slow at the last band
+            if (too_slow) begin
                 state       <= STATE_NO_LOCK;
                 no_lock     <= 1'b1;
                 locked      <= 1'b0;
@@ -476,7 +486,7 @@ module dll_control (
                 retry_timer <= '0;
 
             // band end or drift
-            end else if (low_held || high_held) begin
+            end else if ((low_held && band != BAND_LAST) || high_held) begin
                 state        <= STATE_BAND_ENTRY;
                 band         <= low_held ? band + 2'd1 : band - 2'd1;
                 vctrl_reset  <= 1'b1;
@@ -570,6 +580,7 @@ module dll_control (
                             window_count   <= '0;
                             window_ones    <= '0;
                             too_fast_tally <= '0;
+                            too_slow_tally <= '0;
                             low_run        <= '0;
                             high_run       <= '0;
                             state          <= STATE_COARSE;
@@ -585,7 +596,7 @@ module dll_control (
                                 bad_windows      <= '0;
                                 state            <= STATE_FINE;
                             end else if (band == 2'd0 && !coarse_lock_seen &&
-                                         too_fast_next >= too_fast_count) begin
+                                         too_fast_next >= band_end_votes) begin
                                 state       <= STATE_NO_LOCK;
                                 no_lock     <= 1'b1;
                                 pump_enable <= 1'b0;
@@ -671,6 +682,7 @@ module dll_control (
                             window_count   <= '0;
                             window_ones    <= '0;
                             too_fast_tally <= '0;
+                            too_slow_tally <= '0;
                             low_run        <= '0;
                             high_run       <= '0;
                             state          <= STATE_LOCKED;

@@ -172,7 +172,8 @@ def test_figures_give_the_whole_run_for_a_lock_that_does_not_hold(tmp_path):
     params["detector"]["noise_mv_rms"] = 300.0
     found = model.figures(params, tmp_path)
     assert found["lock_us_2g5"] >= cases.FIGURE_LIMIT_NS / 1000
-    assert found["failures"]["lock_us_2g5"].startswith("no lock within 16 us at 2.5 GHz")
+    assert found["failures"]["lock_us_2g5"].startswith("no lock within 16")
+    assert "at 2.5 GHz" in found["failures"]["lock_us_2g5"]
 
 
 def test_figures_fail_the_5g_lock_with_vctrl_low_asserted_above(tmp_path):

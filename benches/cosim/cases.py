@@ -20,7 +20,7 @@ SLOWEST_PS      = 400.0
 DETECT_CYCLES   = 3 * 64    # three heartbeats for the logic to see a rate change
 
 REGISTERS = {1: ("lock_window", 6, 0x3f), 2: ("unlock_window", 12, 0x3f), 3: ("unlock_count", 4, 0xf),
-             4: ("band_end_hold", 8, 0x3f), 5: ("too_fast_count", 24, 0x3f), 6: ("settle_cycles", 1, 0xf),
+             4: ("band_end_hold", 8, 0x3f), 5: ("band_end_votes", 24, 0x3f), 6: ("settle_cycles", 1, 0xf),
              7: ("retry_interval", 1024, 0xffff), 8: ("clock_timeout", 1024, 0xffff),
              9: ("refresh_interval", 256, 0xffff), 13: ("control", 0, 0x1), 14: ("rate_tolerance", 3, 0x7)}
 
@@ -159,6 +159,18 @@ async def guard_ff(dut, params):
     return await guard(dut, params)
 
 
+@case("guard_last_band", "ff")
+async def guard_last_band(dut, params):
+    """An input whose lock point lies inside band 3's vctrl_low guard, where no band lies beyond."""
+    probe = Harness(dut, params, SLOWEST_PS)
+    low, _ = window_volts(params)
+    period = reach(probe, 3, low - GUARD_DEPTH * params["vdd"])
+    harness, details = await reset_lock(dut, params, period)
+    if details["band"] != 3:
+        raise CaseFailure(f"locked in band {details['band']}, not 3, at {period:.1f} ps")
+    return dict(details, period_ps=round(period, 1))
+
+
 # ---------------------------------------------------------------- tracking disturbances
 @case("step_10ps")
 async def step_10ps(dut, params):
@@ -250,9 +262,9 @@ async def no_lock(dut, params, period_ps, return_ps):
 
 @case("no_lock_too_slow")
 async def no_lock_too_slow(dut, params):
+    """An input beyond band 3's reach with vctrl at the floor, as too fast is beyond band 0's at reset."""
     probe = Harness(dut, params, 400.0)
-    low, _ = window_volts(params)
-    return await no_lock(dut, params, 1.15 * reach(probe, 3, low), 400.0)
+    return await no_lock(dut, params, 1.15 * reach(probe, 3, 0.0), 400.0)
 
 
 @case("no_lock_too_fast")

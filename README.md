@@ -141,8 +141,8 @@ from the other 18 seeds.
 ### 2.5 Logic
 
 The logic bench (`benches/logic.py`, no corners) runs `rtl/dll_control.sv` in Icarus under
-cocotb against the model with 27 self-checking cases, and an Icarus reset test. It reads
-0 failures of 27 cases and 0 unknown outputs after reset. Its parameter sets
+cocotb against the model with 28 self-checking cases, and an Icarus reset test. It reads
+0 failures of 28 cases and 0 unknown outputs after reset. Its parameter sets
 (`tests/cases/params_*.json`) are the model's fit at tt, ss and ff, written by `make -j3 params`
 from the block benches (schematic), and each file says so.
 
@@ -200,7 +200,7 @@ Its registers are listed below. Configuration should be written while `hold` kee
 | 2 | unlock_window | read, write | 12 | net count beyond which a window counts against lock |
 | 3 | unlock_count | read, write | 4 | consecutive such windows that clear `locked` |
 | 4 | band_end_hold | read, write | 8 | cycles of `vctrl_low` or `vctrl_high` that end a band |
-| 5 | too_fast_count | read, write | 24 | decisions of a window that mean the input is too fast |
+| 5 | band_end_votes | read, write | 24 | decisions of a window that mean the input is too fast for band 0 or too slow for band 3 |
 | 6 | settle_cycles | read, write | 1 | cycles discarded after a change, besides the one in flight |
 | 7 | retry_interval | read, write | 1024 | detector cycles from `no_lock` to the retry |
 | 8 | clock_timeout | read, write | 1024 | cfg_clk cycles without a heartbeat that reset the loop |

@@ -109,11 +109,12 @@ within 2 ps plus one fine step. The bench then runs the Icarus reset test and pr
 | lock_2g5, lock_5g                     | tt  | lock from reset within 8 µs                                     |
 | band_3_only                           | ff  | lock in band 3 between band 2's reach and the nearer of band 3's reach and 2.5 GHz |
 | guard_ss, guard_ff                    | ss, ff | lock point 2 % of vdd inside a band's vctrl_low guard locks in the next band |
+| guard_last_band                       | ff  | lock point 2 % of vdd inside band 3's vctrl_low guard locks in band 3 |
 | step_10ps                             | tt  | locked and the band held through a 10 ps step                   |
 | drift_to_slow_end, drift_to_fast_end  | tt  | line drift after lock moves one band and locks again            |
 | offset_drift_3mv                      | tt  | refreshes follow 3 mV of offset to within one trim step         |
 | pump_mismatch_5pct                    | tt  | 5 % up-step excess for 20 µs keeps lock, band and static error  |
-| no_lock_too_slow, no_lock_too_fast    | tt  | no_lock without a lock, then lock once the input is in range    |
+| no_lock_too_slow, no_lock_too_fast    | tt  | 15 % beyond band 3's reach at vctrl 0 or band 0's at reset: no_lock, then lock once the input is in range |
 | retry_after_no_lock                   | tt  | a slow line sets no_lock, and the retry timer locks once it clears |
 | auto_zero_up_0p95_lsb, auto_zero_down_0p95_lsb | tt | balance 0.95 of a step from a code, residual within half a step and half the hysteresis |
 | az_fail_high, az_fail_low             | tt  | ±250 mV of offset sets az_fail at the end of the trim range nearest balance |
@@ -121,8 +122,8 @@ within 2 ps plus one fine step. The bench then runs the Icarus reset test and pr
 | gapless and gap_100ns rate changes    | tt  | 2.5 to 5 GHz and 5 to 4 GHz, before and after lock, true lock   |
 | register_access                       | tt  | reset values, write and read back, status unchanged by a write  |
 
-With the fitted case sets, noise seed 1 and the present dll_control, all 27 cases pass, in
-about 5.8 s of CPU.
+With the fitted case sets, noise seed 1 and the present dll_control, all 28 cases pass, in
+about 8.5 s of CPU.
 
 ## 5. Figures
 
@@ -133,9 +134,10 @@ dll_control under cocotb on those sets, noise seed 1.
 
 | corner | lock_us_2g5 | lock_us_5g | refresh_worst_spe_ps |
 |--------|-------------|------------|----------------------|
-| tt     | 1.667       | 0.677      | -0.348               |
-| ss     | 1.462       | 0.677      | -0.090               |
-| ff     | 1.962       | 0.776      | -0.167               |
+| tt     | 1.654       | 0.677      | -0.230               |
+| ss     | 1.450       | 0.677      | 0.065                |
+| ff     | 1.757       | 0.875      | -0.404               |
 
-At ff the 2.5 GHz lock lies in band 3 inside the vctrl_low guard at 0.310 V, within the fitted
-points, because band 3 reaches only 399.7 ps at the guard in the fit.
+The fitted band 3 reaches only 399.2 ps at the vctrl_low threshold at ff, so the 2.5 GHz lock
+point lies inside band 3's guard there. Band 3 therefore ends only when the decisions also keep
+asking for more delay (`band_end_votes`), and the case guard_last_band holds that lock.

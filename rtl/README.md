@@ -22,9 +22,11 @@ Every band entry asserts `vctrl_reset` and clears the counts. Decisions are coun
 of 32. A window whose net count lies within `lock_window` ends coarse acquisition, and a second
 one asserts `locked`. Lock is lost after `unlock_count` consecutive windows beyond
 `unlock_window`, and the loop returns to coarse in the same band. `vctrl_low` held for
-`band_end_hold` cycles takes the next band, and beyond band 3 it means the input is too slow.
-In band 0 before the first coarse lock, `too_fast_count` decisions of a window that ask for less
-delay with `vctrl_high` set mean the input is too fast. Either case sets `no_lock`, holds the pump
+`band_end_hold` cycles takes the next band below band 3. In band 3, `band_end_votes` decisions
+of a window that ask for more delay with `vctrl_low` set mean the input is too slow, so a lock
+point inside band 3's guard still locks. In band 0 before the first coarse lock,
+`band_end_votes` decisions of a window that ask for less delay with `vctrl_high` set mean the
+input is too fast. Either case sets `no_lock`, holds the pump
 and restarts from auto-zero after `retry_interval` cycles. Once locked, `vctrl_high` held for
 `band_end_hold` cycles takes the band before, never below band 0. A band change clears `locked`
 and disarms that rule until `locked` rises again.
@@ -76,7 +78,7 @@ written while the control bit `hold` keeps the `det_clk` domain in reset. Status
 | 2 | unlock_window | read, write | 12 | net count beyond which a window counts against lock |
 | 3 | unlock_count | read, write | 4 | consecutive such windows that clear `locked` |
 | 4 | band_end_hold | read, write | 8 | cycles of `vctrl_low` or `vctrl_high` that end a band |
-| 5 | too_fast_count | read, write | 24 | decisions of a window that mean the input is too fast |
+| 5 | band_end_votes | read, write | 24 | decisions of a window that mean the input is too fast for band 0 or too slow for band 3 |
 | 6 | settle_cycles | read, write | 1 | cycles discarded after a change, besides the one in flight |
 | 7 | retry_interval | read, write | 1024 | detector cycles from `no_lock` to the retry |
 | 8 | clock_timeout | read, write | 1024 | cfg_clk cycles without a heartbeat that reset the loop |

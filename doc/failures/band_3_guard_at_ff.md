@@ -7,9 +7,8 @@ every band, set `no_lock` and retried, and the model locked from reset only afte
 2.5 GHz (the fitted ff set of `make params`, noise seed 1).
 
 The plan's band table gives band 3 420 ps at the threshold, so that 2.5 GHz never lies in the
-guard. The line bench reads 402.6 ps there at ff, which misses that budget (`README`, plan
-budgets). Moving band 3 alone would close the band 2 to 3 overlap at ss, so the band table
-stays as it is for now.
+guard. The line bench reads 402.6 ps there at ff, which misses that budget. Moving band 3 alone
+would close the band 2 to 3 overlap at ss, so the band table stays as it is for now.
 
 The logic now ends band 3 as it ends band 0. `band_end_votes` of a window's decisions must ask
 for more delay while `vctrl_low` is set before the input counts as too slow, so a lock point

@@ -269,3 +269,42 @@ plan and covered as follows.
      - settling netlist holds only detector, pump, bias and monitor, each run
        timed on a 10 ns slice at ss
      - loop bench settling run CPU at ss
+
+5. Changes after the second loop
+================================
+
+Later changes to the plan's logic and benches were worked through the same way. Each row gives
+the case that failed and the change that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 16
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - C1
+     - Band 3 reaches 399 to 403 ps at its vctrl_low threshold at ff, so the
+       2.5 GHz lock point lies in its guard, and the logic took the guard for an
+       input too slow for every band (lock from reset 10.2 µs, model, ff)
+     - high
+     - band 3 ends only when band_end_votes decisions of a window ask for more
+       delay with vctrl_low set, as band 0 ends when too fast
+     - logic bench guard_last_band and no_lock_too_slow; model bench
+       lock_us_2g5 at ff
+   * - C2
+     - The loop bench's tuning runs counted edges from the clock's start, and
+       buffers that start from rest swallow edges, so a delay read a period off
+     - high
+     - the period turn is read from the sum of the quarter-line delays
+     - ``tests/test_loop.py`` chain and absolute delay tests
+   * - C3
+     - A pump step that repeats the last one is 23 % larger than an alternating
+       one, and the model took the alternating size for all (settling 22 % off
+       at ss)
+     - medium
+     - the pump bench reads both sizes and the model takes the repeated size for
+       a repeated step
+     - loop bench settle_error_pct at every corner; ``tests/test_pump.py``

@@ -278,9 +278,9 @@ the case that failed and the change that covers it.
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 40 8 30 16
+   :widths: 4 40 8 24 24
 
-   * - Case
+   * - #
      - Failing case
      - Severity
      - Fix

@@ -273,12 +273,25 @@ def tune(folder, band, vctrl, timer, window=True, cycles=TUNING_CYCLES):
 
 
 def secant(folder, band, points, target_ps, agreement_ps, log, timer):
-    """Tuning point within agreement_ps of target_ps, by the secant on vctrl."""
+    """Tuning point within agreement_ps of target_ps, by the secant on vctrl.
+
+    The step is taken through the bracket's inner points, or through the two
+    points nearest the target once three are known, which converges on a
+    curved line where a fixed bracket end would hold it back. A step is kept
+    inside the bracket.
+    """
     for _ in range(8):
         below = max((p for p in points if p["delay_ps"] <= target_ps), key=lambda p: p["delay_ps"])
         above = min((p for p in points if p["delay_ps"] > target_ps), key=lambda p: p["delay_ps"])
-        slope = (above["delay_ps"] - below["delay_ps"]) / (above["vctrl"] - below["vctrl"])
-        guess = below["vctrl"] + (target_ps - below["delay_ps"]) / slope
+        first, second = sorted(points, key=lambda p: abs(p["delay_ps"] - target_ps))[:2]
+        if len(points) < 3 or first["vctrl"] == second["vctrl"]:
+            first, second = below, above
+        slope = (second["delay_ps"] - first["delay_ps"]) / (second["vctrl"] - first["vctrl"])
+        guess = first["vctrl"] + (target_ps - first["delay_ps"]) / slope
+        low, high = sorted((below["vctrl"], above["vctrl"]))
+        if not low < guess < high:
+            guess = below["vctrl"] + (target_ps - below["delay_ps"]) * (above["vctrl"] - below["vctrl"]) / (
+                above["delay_ps"] - below["delay_ps"])
         point = tune(folder, band, guess, timer)
         log.append(f"tuning band {band}: vctrl {guess:.4f} V gives {point['delay_ps']:.2f} ps")
         points.append(point)

@@ -300,3 +300,19 @@ def test_lock_point_search_fails_where_no_band_reaches_or_a_band_starts_late(mon
     fake_line(monkeypatch, [260.0, 300.0, 340.0, 420.0], fast_ps=195.0)
     with pytest.raises(loop.BenchError):
         loop.find_lock_point(tmp_path, loop.Log(), None)
+
+
+def test_secant_converges_on_a_curved_line_in_few_runs(monkeypatch, tmp_path):
+    runs = []
+
+    def tune(folder, band, vctrl, timer, window=True, cycles=loop.TUNING_CYCLES):
+        runs.append(vctrl)
+        delay = 120.0 + 3000.0 * (0.62 - vctrl) ** 2
+        return dict(vctrl=vctrl, delay_ps=delay, complement_ps=delay)
+
+    monkeypatch.setattr(loop, "tune", tune)
+    ends = [tune(None, 1, 0.25, None), tune(None, 1, 0.57, None)]
+    runs.clear()
+    point = loop.secant(tmp_path, 1, ends, 200.0, 0.3, loop.Log(), None)
+    assert point["delay_ps"] == pytest.approx(200.0, abs=0.3)
+    assert len(runs) <= 5

@@ -64,53 +64,55 @@ made the ff line bench take 750 s of ngspice CPU, over its 5-minute budget.
 
 ### 2.2 Closed loop at 5 GHz
 
-The loop bench (`benches/loop.py`, run through `signoff sim signoff/mackerel_phase.toml loop`
-at each corner, mismatch seed 7) takes the two-run form. Its block benches find the band, the
-trim code (the logic's binary search with its closing vote, on the detector alone) and the
-lock point. The settling run starts tap 8 10 ps early, with the line, its buffers and the
-divider behavioural and fitted to the tuning points, and the detector, pump, replica bias and
-vctrl_monitor on transistors. Ten detector cycles of the whole macro on transistors then start
-at the balance point of the settling run.
+The loop bench (`benches/loop.py`, mismatch seed 7) takes the two-run form. Its block benches
+find the band and the lock point from tuning runs of the macro's receiver, bias and line, the
+pump steps of the macro's own bias and pump, and the trim code (the logic's binary search with
+its closing vote, on the detector fed by the macro's receiver, stage 0 and buffers). The
+settling run starts tap 8 10 ps early, with the line, its buffers and the divider behavioural
+and fitted to the tuning runs, and the detector, pump, replica bias and vctrl_monitor on
+transistors. A second settling run at trim 64 gives the error before auto-zero. Ten detector
+cycles of the whole macro on transistors start at the lock point of the tuning runs. The
+model, fitted to the same block runs and the detector bench with the same draw, settles from
+the same error for settle_error_pct.
+
+The figures below come from a local `signoff run signoff/mackerel_phase.toml` of the schematic
+on 21 December 2026.
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| band, trim code | 1, 60 | 0, 57 | 2, 62 | |
-| fine step at the lock point | 0.498 ps | 0.472 ps | 0.871 ps | |
-| lock_ns (settling run) | 72.8 | 98.4 | not held 10 cycles in 34 | 250 |
-| track_bw_mhz (settling run) | 3.63 | 2.85 | 4.88 | 15 |
-| spe_ps (ten cycles) | 1.05 | no whole dither cycle | 0.46 | 2 |
-| duty_error_pct (ten cycles) | 0.66 | 0.62 | 5.31 | 3 |
-| power_mw (ten cycles) | 4.04 | 3.44 | 5.15 | 12 at tt |
+| band, trim code | 1, 59 | 0, 55 | 2, 61 | |
+| fine step at the lock point | 0.292 ps | 0.278 ps | 0.357 ps | |
+| lock_ns (settling run) | 95.2 | 108.0 | 76.0 | 250 |
+| track_bw_mhz (settling run) | 3.13 | 2.60 | 4.16 | 15 |
+| settle_error_pct (model against the settling run) | 0.30 | 0.45 | 0.37 | 20 |
+| spe_ps (ten cycles) | 0.95 | 0.77 | 0.83 | 2 |
+| spe_raw_ps (ten cycles and the settling runs) | 3.23 | 5.60 | 2.32 | stretch, printed |
+| duty_error_pct (ten cycles) | 0.68 | 0.68 | 0.97 | 3 |
+| power_mw (ten cycles) | 4.83 | 4.10 | 6.05 | 12 at tt |
 | divide count and correction sign | 16, right | 16, right | 16, right | |
-| CPU of the bench | 38 min | 35 min | 40 min | |
+| CPU of the bench | 62 min | 57 min | 61 min | |
 
-At ss the ten-cycle run started 2.7 ps early and was still slewing towards the balance point
-at its end. At ff the settling run ended before ten held cycles, because the fine step there
-is 0.87 ps. The static error before auto-zero (a stretch row) is not printed at any corner,
-because the settling run at trim 64 did not hold lock within its length.
+The bench's CPU is split as tuning 21 to 26 min, pump 2, detector 4, trim 7, the two settling
+runs 5 each and the ten cycles 11 to 12 min. The runs after the tuning run side by side, so
+the bench took 52 minutes of wall time with the whole sign-off sharing the machine. spe_raw_ps
+is the ten-cycle static error moved by the difference of the two settling runs.
 
 The full transistor closing run from 10 ps at tt is a make target outside CI (`make
-closing`). It has not been run on the present cells. `doc/lock_transient.png` shows the tt
-settling run.
+closing`). `doc/lock_transient.png` shows a tt settling run.
 
 ### 2.3 Model
 
 The model bench (`benches/loop.py --model`) runs its own line, detector, pump and monitor
-block benches at the corner, fits the model, and runs it from reset with `dll_control` under
-cocotb. The figures below are from the model, fitted to the schematic block benches, with
-noise seed 1, in runs of `benches/loop.py --model` made before every line deck moved to the
-gear method (the tt and ss line curves were then trapezoidal). At ff and 2.5 GHz the model locks in band 3 inside its vctrl_low guard, on
-the line curve extended past its fitted points.
+block benches at the corner, four at a time, fits the model, and runs it from reset with
+`dll_control` under cocotb. The pump bench reads a step that repeats the last one apart from an
+alternating one, because it is about a quarter larger. The figures below are from the model,
+fitted to the schematic block benches, with noise seed 1, in the same sign-off run.
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| lock_us_2g5 | 1.667 | 1.462 | 1.962 | 8 |
-| lock_us_5g | 0.677 | 0.677 | 0.776 | 8 |
-| worst static error over 16 refreshes | 0.35 ps | 0.09 ps | 0.17 ps | |
-
-The model's settling of a 10 ps step against the settling run differs by 37.6 % at tt,
-13.8 % at ss and 45.5 % at ff, from the time to fall to 1/e on each side. That comparison is
-made by `make agreement` outside CI, and the row model_agreement is pending.
+| lock_us_2g5 | 1.654 | 1.450 | 1.757 | 8 |
+| lock_us_5g | 0.677 | 0.677 | 0.875 | 8 |
+| worst static error over 16 refreshes | 0.23 ps | 0.06 ps | 0.40 ps | |
 
 ### 2.4 Blocks
 

@@ -32,8 +32,10 @@ def main(argv=None):
     if "lock_ns" in result:
         top.axvline(result["lock_ns"], color="0.4", linestyle="--", linewidth=1)
         title = f"lock in {result['lock_ns']:.0f} ns, static error {result['static_ps']:+.2f} ps"
+    elif "static_ps" in result:
+        title = f"lock not held ten cycles, static error {result['static_ps']:+.2f} ps"
     else:
-        title = f"no lock: {result['lock_failure']}"
+        title = "lock not held ten cycles"
     top.set_title(f"{result['corner']} {result['run']} run: {title} (schematic)", fontsize=10)
     bottom.step(times, decisions, where="post", linewidth=1)
     bottom.set_yticks([0, 1])

@@ -98,7 +98,13 @@ the bench took 52 minutes of wall time with the whole sign-off sharing the machi
 is the ten-cycle static error moved by the difference of the two settling runs.
 
 The full transistor closing run from 10 ps at tt is a make target outside CI (`make
-closing`). `doc/lock_transient.png` shows a tt settling run.
+closing`). Its run of 21 December (40 detector cycles, the whole macro on transistors, seed 7)
+slewed from 9.4 ps early at 0.37 ps a cycle and dithered between +0.39 and +1.40 ps from cycle
+28 on, with a static error of +0.89 ps, 3.16 MHz of tracking bandwidth, 0.68 % duty error and
+4.86 mW. The run ended three cycles before ten cycles were held after the third reversal, so it
+gave no lock_ns, and the target now runs 50 cycles. It took 2604 s of CPU for the macro run.
+`doc/lock_transient.png` shows the tt settling run and `doc/closing_transient.png` the closing
+run.
 
 ### 2.3 Model
 

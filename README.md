@@ -50,16 +50,16 @@ mismatch. The table is from the line bench runs made while the bands were set.
 | ff | 95.6 to 151.9 | 126.6 to 211.2 | 173.4 to 290.9 | 243.5 to 405.7 | 2.47 | 10.46 | 40.8 % |
 
 The table above was made before the tap buffer with its duty loop and the gear method of the
-line decks went in. The line bench on the present cells reads the figures below, each from
-one run.
+line decks went in. The line bench on the present cells reads the figures below, from the
+same clean-clone sign-off run as the loop figures of section 2.2.
 
-| corner | run | fmin (GHz) | fmax (GHz) | least overlap |
-|---|---|---|---|---|
-| tt | `benches/line.py --corner tt`, trapezoidal | 1.745 | 7.714 | 35.2 % |
-| ss | `signoff sim ... line --corner ss`, trapezoidal | 1.417 | 5.863 | 20.2 % |
-| ff | `benches/line.py --corner ff`, gear | 2.484 | 10.59 | 40.5 % |
+| corner | fmin (GHz) | fmax (GHz) | least overlap |
+|---|---|---|---|
+| tt | 1.759 | 7.683 | 35.7 % |
+| ss | 1.429 | 5.865 | 20.4 % |
+| ff | 2.483 | 10.55 | 40.3 % |
 
-At ff, fmin lies 0.6 % inside its limit, with band 3 at 242.6 to 402.6 ps. The gear method
+At ff, fmin lies 0.7 % inside its limit, with band 3 reaching 402.7 ps at its vctrl_low threshold. The gear method
 made the ff line bench take 750 s of ngspice CPU, over its 5-minute budget.
 
 ### 2.2 Closed loop at 5 GHz
@@ -75,27 +75,27 @@ cycles of the whole macro on transistors start at the lock point of the tuning r
 model, fitted to the same block runs and the detector bench with the same draw, settles from
 the same error for settle_error_pct.
 
-The figures below come from a local `signoff run signoff/mackerel_phase.toml` of the schematic
-on 21 December 2026.
+The figures below come from the `signoff run` of a clean-clone `.ci/run` of 21 December 2026
+(schematic).
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
 | band, trim code | 1, 59 | 0, 55 | 2, 61 | |
-| fine step at the lock point | 0.292 ps | 0.278 ps | 0.357 ps | |
+| fine step at the lock point | 0.293 ps | 0.279 ps | 0.358 ps | |
 | lock_ns (settling run) | 95.2 | 108.0 | 76.0 | 250 |
 | track_bw_mhz (settling run) | 3.13 | 2.60 | 4.16 | 15 |
-| settle_error_pct (model against the settling run) | 0.30 | 0.45 | 0.37 | 20 |
-| spe_ps (ten cycles) | 0.95 | 0.77 | 0.83 | 2 |
-| spe_raw_ps (ten cycles and the settling runs) | 3.23 | 5.60 | 2.32 | stretch, printed |
+| settle_error_pct (model against the settling run) | 0.33 | 0.50 | 0.39 | 20 |
+| spe_ps (ten cycles) | 0.96 | 0.71 | 0.79 | 2 |
+| spe_raw_ps (ten cycles and the settling runs) | 3.29 | 5.62 | 2.28 | stretch, printed |
 | duty_error_pct (ten cycles) | 0.68 | 0.68 | 0.97 | 3 |
 | power_mw (ten cycles) | 4.83 | 4.10 | 6.05 | 12 at tt |
 | divide count and correction sign | 16, right | 16, right | 16, right | |
-| CPU of the bench | 62 min | 57 min | 61 min | |
+| CPU of the bench | 63 min | 61 min | 66 min | |
 
-The bench's CPU is split as tuning 21 to 26 min, pump 2, detector 4, trim 7, the two settling
-runs 5 each and the ten cycles 11 to 12 min. The runs after the tuning run side by side, so
-the bench took 52 minutes of wall time with the whole sign-off sharing the machine. spe_raw_ps
-is the ten-cycle static error moved by the difference of the two settling runs.
+The bench's CPU is split as tuning 23 to 29 min, pump 2 to 3, detector 4 to 5, trim 7 to 8,
+the two settling runs 5 to 6 each and the ten cycles 11 min. The runs after the tuning runs go
+side by side, so the whole sign-off's spec rows took 45 minutes of wall time. spe_raw_ps is
+the ten-cycle static error moved by the difference of the two settling runs.
 
 The full transistor closing run from 10 ps at tt is a make target outside CI (`make
 closing`). Its run of 21 December (40 detector cycles, the whole macro on transistors, seed 7)

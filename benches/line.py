@@ -168,14 +168,16 @@ wrdata line.txt {probes}
 """
 
 
-def bias_deck(vctrl, corner=None):
-    """Replica bias alone, to find where vbp settles."""
+BIAS_INSTANCE = "xbias vdd 0 vctrl vbn vbp bias_n pump_p pump_n replica_bias\n"
+
+
+def bias_deck(vctrl, corner=None, instance=BIAS_INSTANCE):
+    """Replica bias alone, to find where vbp settles; instance may be a flattened bias with mismatch."""
     return f"""* replica bias at vctrl {vctrl:.3f} V
 {spice.header(corner)}{spice.cells(["replica_bias"], corner)}
 vsupply vdd 0 pwl(0 0 50p {{vdd}})
 vcontrol vctrl 0 {vctrl}
-xbias vdd 0 vctrl vbn vbp bias_n pump_p pump_n replica_bias
-
+{instance}
 .control
 tran 0.1n 40n 30n 0.5n uic
 wrdata bias.txt v(vbp)
@@ -231,16 +233,16 @@ wrdata monitor.txt v(det_clk) v(vctrl) v(vctrl_high) v(vctrl_low)
 
 
 # ---------------------------------------------------------------- measurements
-def settled_vbp(vctrl, folder, corner=None):
+def settled_vbp(vctrl, folder, corner=None, instance=BIAS_INSTANCE):
     """vbp of the replica bias at an absolute vctrl.
 
     The line decks start vbp here, because from 0 V the swing amplifier's 5 uA
     takes several ns to charge vbp at the slow end and 2.5 ns read 4 % fast at ss.
     """
-    spice.run(bias_deck(vctrl, corner), folder, "bias")
+    spice.run(bias_deck(vctrl, corner, instance), folder, "bias")
     table = spice.read_columns(pathlib.Path(folder) / "bias.txt", ["vbp"])
     if numpy.ptp(table["vbp"]) > 0.005:
-        raise measure.MeasurementError("vbp did not settle in the bias deck")
+        raise measure.MeasurementError(f"vbp did not settle in the bias deck at vctrl {vctrl:.5f} V")
     return float(table["vbp"][-1])
 
 

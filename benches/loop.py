@@ -182,30 +182,13 @@ class BiasPoint:
         self.points = {}
         self.lock = threading.Lock()
 
-    def deck(self, vctrl):
-        body = flat("replica_bias", "xdut.xbias", "vdd 0 vctrl vbn vbp bias_n pump_p pump_n".split())
-        return f"""* loop bench replica bias at vctrl {vctrl:.5f} V
-{spice.header()}
-vsupply vdd 0 pwl(0 0 50p {{vdd}})
-vcontrol vctrl 0 {vctrl:.5f}
-{body}
-.control
-tran 0.1n 40n 30n 0.5n uic
-wrdata bias.txt v(vbp)
-.endc
-.end
-"""
-
     def vbp(self, vctrl):
         key = f"{vctrl:.5f}"
         with self.lock:
             if key not in self.points:
+                instance = flat("replica_bias", "xdut.xbias", "vdd 0 vctrl vbn vbp bias_n pump_p pump_n".split())
                 folder = pathlib.Path(self.folder) / f"bias_{len(self.points)}"
-                spice.run(self.deck(vctrl), folder, "bias")
-                table = spice.read_columns(folder / "bias.txt", ["vbp"])
-                if numpy.ptp(table["vbp"]) > 0.005:
-                    raise measure.MeasurementError(f"vbp did not settle in the bias deck at vctrl {key} V")
-                self.points[key] = float(table["vbp"][-1])
+                self.points[key] = line.settled_vbp(vctrl, folder, instance=instance)
             return self.points[key]
 
 
@@ -359,46 +342,20 @@ def solve_fit(coefficients, target_ps, low, high):
 
 
 # ---------------------------------------------------------------- pump bench
-def pump_deck(vctrl, cycles):
-    """The macro's own bias, pump and monitor, with the bench's mismatch draw."""
-    stop_ps = len(cycles) * DETECTOR_PS + 200
-    enable, coarse, decision = ([c[i] for c in cycles] for i in range(3))
-    body = flat("replica_bias", "xdut.xbias", "vdd 0 vctrl vbn vbp bias_n pump_p pump_n".split())
-    body += flat("charge_pump", "xdut.xpump",
-                 "vdd 0 det_clk decision pump_enable coarse vctrl_reset pump_p pump_n vctrl".split())
-    body += flat("vctrl_monitor", "xdut.xmonitor", "vdd 0 det_clk vctrl vctrl_high vctrl_low".split())
-    offset = pump.DECISION_PS
-    return f"""* loop bench pump steps, vctrl {vctrl:.4f} V
-{spice.header()}
-vsupply vdd 0 pwl(0 0 50p {{vdd}})
-vclock clock_source 0 pulse(0 {{vdd}} 0 15p 15p {DETECTOR_PS / 2 - 15:.1f}p {DETECTOR_PS:.1f}p)
-rclock clock_source det_clk 200
-cclock det_clk 0 {{5f*cap_scale}}
-{pump.driven('pump_enable', enable, offset)}{pump.driven('coarse', coarse, offset)}{pump.driven('decision', decision, offset)}vreset reset_source 0 0
-rreset reset_source vctrl_reset 1k
-{body}
-.ic v(vctrl)={vctrl:.5f} v(vbp)={BIAS.vbp(vctrl):.4f}
-.control
-tran 2p {stop_ps:.1f}p 0 2p uic
-wrdata pump.txt v(det_clk) v(vctrl)
-.endc
-.end
-"""
-
-
 def pump_rows(folder, points, timer):
-    """Steps and hold leakage in mV a detector cycle at each vctrl, rows as the model takes them."""
+    """Steps and leakage of the macro's own bias, pump and monitor, with the bench's draw, at each vctrl."""
     vdd = spice.supply()
     cycles = pump.schedule()
-    rows = dict(vctrl_v=[], leak_mv_per_cycle=[], **{f"{key}_mv": [] for key in pump.STEPS if key != "hold"})
+    blocks = flat("replica_bias", "xdut.xbias", "vdd 0 vctrl vbn vbp bias_n pump_p pump_n".split())
+    blocks += flat("charge_pump", "xdut.xpump",
+                   "vdd 0 det_clk decision pump_enable coarse vctrl_reset pump_p pump_n vctrl".split())
+    blocks += flat("vctrl_monitor", "xdut.xmonitor", "vdd 0 det_clk vctrl vctrl_high vctrl_low".split())
+    rows = pump.empty_rows()
     for index, vctrl in enumerate(sorted(points)):
         point = pathlib.Path(folder) / f"point_{index}"
-        timer.run("pump", pump_deck(vctrl, cycles), point, "pump")
-        levels = pump.cycle_levels(spice.read_columns(point / "pump.txt", ["det_clk", "vctrl"]), vdd)
-        figures = pump.steps(levels, cycles)
-        rows["vctrl_v"].append(float(numpy.mean(levels[pump.SETTLE + pump.HOLD:len(cycles)])))
-        for key in pump.STEPS:
-            rows["leak_mv_per_cycle" if key == "hold" else f"{key}_mv"].append(figures[key])
+        timer.run("pump", pump.step_deck(vctrl, cycles, blocks=blocks, vbp=BIAS.vbp(vctrl)), point, "pump")
+        pump.add_row(rows, pump.cycle_levels(spice.read_columns(point / "pump.txt", ["det_clk", "vctrl"]), vdd),
+                     cycles)
     return rows
 
 

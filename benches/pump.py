@@ -57,10 +57,18 @@ def driven(net, values, offset_ps):
     return f"v{net} {net}_source 0 pwl({' '.join(points)})\nr{net} {net}_source {net} 1k\n"
 
 
-def step_deck(vctrl, cycles, corner=None):
+BLOCKS = """xbias vdd 0 vctrl vbn vbp bias_n pump_p pump_n replica_bias
+xpump vdd 0 det_clk decision pump_enable coarse vctrl_reset pump_p pump_n vctrl charge_pump
+xmonitor vdd 0 det_clk vctrl vctrl_high vctrl_low vctrl_monitor
+"""
+
+
+def step_deck(vctrl, cycles, corner=None, blocks=BLOCKS, vbp=None):
+    """Pump steps on a schedule; blocks may be flattened instances with mismatch, started at vbp."""
     stop_ps = len(cycles) * DETECTOR_PS + 200
     half = DETECTOR_PS / 2
     enable, coarse, decision = ([c[i] for c in cycles] for i in range(3))
+    start = f" v(vbp)={vbp:.4f}" if vbp is not None else ""
     return f"""* pump bench, vctrl {vctrl:.4f} V
 {spice.header(corner)}{spice.cells(LEAVES, corner)}
 vsupply vdd 0 pwl(0 0 50p {{vdd}})
@@ -69,10 +77,7 @@ rclock clock_source det_clk 200
 cclock det_clk 0 {{5f*cap_scale}}
 {driven('pump_enable', enable, DECISION_PS)}{driven('coarse', coarse, DECISION_PS)}{driven('decision', decision, DECISION_PS)}vreset reset_source 0 0
 rreset reset_source vctrl_reset 1k
-xbias vdd 0 vctrl vbn vbp bias_n pump_p pump_n replica_bias
-xpump vdd 0 det_clk decision pump_enable coarse vctrl_reset pump_p pump_n vctrl charge_pump
-xmonitor vdd 0 det_clk vctrl vctrl_high vctrl_low vctrl_monitor
-.ic v(vctrl)={vctrl:.5f}
+{blocks}.ic v(vctrl)={vctrl:.5f}{start}
 .control
 tran 2p {stop_ps:.1f}p 0 2p uic
 wrdata pump.txt v(det_clk) v(vctrl)
@@ -166,21 +171,28 @@ def steps(levels, cycles, required=STEPS):
     return figures
 
 
+def empty_rows():
+    return dict(vctrl_v=[], leak_mv_per_cycle=[], **{f"{key}_mv": [] for key in STEPS if key != "hold"})
+
+
+def add_row(rows, levels, cycles):
+    """One vctrl point's steps and leakage, as the model takes them."""
+    figures = steps(levels, cycles)
+    rows["vctrl_v"].append(float(numpy.mean(levels[SETTLE + HOLD:len(cycles)])))
+    for key in STEPS:
+        rows["leak_mv_per_cycle" if key == "hold" else f"{key}_mv"].append(figures[key])
+
+
 def characterise(folder, corner=None):
     """Steps and leakage in mV a detector cycle at 5 GHz, at points across the window."""
     folder = pathlib.Path(folder)
     vdd = spice.supply(corner)
     cycles = schedule()
-    rows = dict(vctrl_v=[], leak_mv_per_cycle=[], **{f"{key}_mv": [] for key in STEPS if key != "hold"})
+    rows = empty_rows()
     for share in VCTRL_SHARES:
         point = folder / f"vctrl_{share:.2f}"
         spice.run(step_deck(share * vdd, cycles, corner), point, "pump")
-        table = spice.read_columns(point / "pump.txt", ["det_clk", "vctrl"])
-        levels = cycle_levels(table, vdd)
-        figures = steps(levels, cycles)
-        rows["vctrl_v"].append(float(numpy.mean(levels[SETTLE + HOLD:len(cycles)])))
-        for key in STEPS:
-            rows["leak_mv_per_cycle" if key == "hold" else f"{key}_mv"].append(figures[key])
+        add_row(rows, cycle_levels(spice.read_columns(point / "pump.txt", ["det_clk", "vctrl"]), vdd), cycles)
 
     spice.run(reset_deck(corner), folder / "reset", "reset")
     table = spice.read_columns(folder / "reset" / "reset.txt", ["vctrl"])

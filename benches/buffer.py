@@ -70,7 +70,7 @@ def deck(seed, corner=None, mismatch=PARTS):
     files = spice.netlist_files(LEAVES)
     table = netlist.read_subcircuits(path.read_text() for path in files)
     vdd = spice.supply(corner)
-    vctrl = VCTRL_SHARE[corner or spice.corner_name()] * vdd
+    vctrl = VCTRL_SHARE[spice.base_corner(corner)] * vdd
 
     # lead stages, each with a tap buffer and its sampler
     lead = ""

@@ -265,8 +265,7 @@ def line_delay(band, share, period_ps, folder, corner=None):
 
 def locked_delay(band, share, folder, corner=None, iterations=6):
     """Line delay at the period equal to it, to within AGREEMENT (secant on delay - period)."""
-    name = corner or spice.corner_name()
-    start = STARTING_DELAY_PS.get(name, STARTING_DELAY_PS["tt"])[band]
+    start = STARTING_DELAY_PS[spice.base_corner(corner)][band]
     period = start[0] if share < 0.6 else start[1]
     points = []
     for _ in range(iterations):

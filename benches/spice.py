@@ -20,6 +20,7 @@ import numpy
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "mackerel_phase.limits.toml"
+CROSSINGS = ROOT / "benches" / "crossings.toml"
 NETLISTS = ROOT / "build" / "netlist"
 PDK = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7" / "models"
 
@@ -37,9 +38,21 @@ class SimulationError(RuntimeError):
 
 
 def corners():
-    with open(LIMITS, "rb") as handle:
-        table = tomllib.load(handle)
-    return {corner["name"]: corner for corner in table["corner"]}
+    """The specification's corners and the crossings run outside CI."""
+    table = {}
+    for path in (LIMITS, CROSSINGS):
+        with open(path, "rb") as handle:
+            table.update({corner["name"]: corner for corner in tomllib.load(handle)["corner"]})
+    return table
+
+
+def base_corner(corner=None):
+    """The design corner whose starting guesses a corner takes."""
+    name = corner or corner_name()
+    entry = corners().get(name)
+    if entry is None:
+        raise SimulationError(f"no corner named {name}")
+    return entry.get("base", name)
 
 
 def corner_name():

@@ -197,7 +197,7 @@ def from_blocks(folder, corner=None):
     vctrl_v = list(numpy.linspace(shares[1], shares[0], CURVE_POINTS) * vdd)
 
     try:
-        starting = line.STARTING_DELAY_PS[name]
+        starting = line.STARTING_DELAY_PS[spice.base_corner(name)]
     except KeyError as error:
         raise ModelError(f"the line bench gives no expected delays at {name}") from error
 

@@ -6,7 +6,7 @@ CELLS    := $(basename $(notdir $(wildcard cells/source/*.sp)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEM   := xschem --rcfile cells/xschemrc -n -s -q -x --tcl 'set undo_type memory'
 
-.PHONY: all netlist schematics test line loop model closing params logic signoff wires clean
+.PHONY: all netlist schematics test line loop model closing params logic signoff wires crossings clean
 .SECONDARY:
 
 CORNER   ?= tt
@@ -55,6 +55,27 @@ params: $(PARAMS)
 $(PARAMS): params_%: netlist
 	$(PYTHON) -m model --folder build/params/$* --corner $* --save tests/cases/params_$*.json \
 		--note "Written by make params"
+
+# shortest bench of each block at the crossings, outside CI; a failed bench is logged, not fatal
+CROSSINGS        := ss_cold ff_hot_low ss_fast_passives ff_slow_passives
+CROSSING_line     = benches/line.py
+CROSSING_buffer   = benches/buffer.py --seeds 3
+CROSSING_detector = benches/detector.py characterise --seed 7
+CROSSING_pump     = benches/pump.py
+CROSSING_monitor  = benches/monitor.py
+CROSSING_divider  = benches/divider.py
+CROSSING_RUNS    := $(foreach corner,$(CROSSINGS),$(foreach bench,line buffer detector pump monitor divider,\
+                    crossing.$(corner).$(bench)))
+
+crossings: $(CROSSING_RUNS)
+
+.PHONY: $(CROSSING_RUNS)
+$(CROSSING_RUNS): crossing.%: netlist
+	@mkdir -p build/crossings
+	$(eval corner := $(word 1,$(subst ., ,$*)))
+	$(eval bench := $(word 2,$(subst ., ,$*)))
+	-$(PYTHON) $(CROSSING_$(bench)) --corner $(corner) --folder build/crossings/$(corner)/$(bench) \
+		> build/crossings/$(corner).$(bench).log 2>&1; echo "exit $$?" >> build/crossings/$(corner).$(bench).log
 
 # logic bench around the model, no analog corner
 logic:

@@ -77,6 +77,10 @@ $(CROSSING_RUNS): crossing.%: netlist
 	-$(PYTHON) $(CROSSING_$(bench)) --corner $(corner) --folder build/crossings/$(corner)/$(bench) \
 		> build/crossings/$(corner).$(bench).log 2>&1; echo "exit $$?" >> build/crossings/$(corner).$(bench).log
 
+# tuning curves from the fitted parameter sets
+doc/tuning_curves.png: tools/plot_tuning.py $(PARAMS:%=tests/cases/%.json)
+	$(PYTHON) tools/plot_tuning.py $@
+
 # logic bench around the model, no analog corner
 logic:
 	$(PYTHON) benches/logic.py

@@ -7,15 +7,15 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -100 -20 100 40 {}
-B 5 117.5 -2.5 122.5 2.5 {name=vdd dir=inout}
-B 5 117.5 17.5 122.5 22.5 {name=vss dir=inout}
-B 5 -122.5 -2.5 -117.5 2.5 {name=clock dir=in}
-L 4 120 0 100 0 {}
-T {vdd} 95 -5 0 1 0.15 0.15 {}
-L 4 120 20 100 20 {}
-T {vss} 95 15 0 1 0.15 0.15 {}
-L 4 -120 0 -100 0 {}
-T {clock} -95 -5 0 0 0.15 0.15 {}
-T {@symname} -30 45 0 0 0.2 0.2 {}
-T {@name} -30 -35 0 0 0.2 0.2 {}
+B 4 -60 -40 60 40 {fill=false}
+B 5 -2.5 -62.5 2.5 -57.5 {name=vdd dir=inout}
+B 5 -2.5 57.5 2.5 62.5 {name=vss dir=inout}
+B 5 -82.5 -2.5 -77.5 2.5 {name=clock dir=in}
+L 4 0 -60 0 -40 {}
+L 4 0 40 0 60 {}
+L 4 -80 0 -60 0 {}
+T {vdd} 0 -36 0 0 0.15 0.15 {hcenter=true}
+T {vss} 0 24 0 0 0.15 0.15 {hcenter=true}
+T {clock} -55 -6 0 0 0.15 0.15 {}
+T {@symname} 20 -6 0 0 0.2 0.2 {hcenter=true}
+T {@name} 65 -60 0 0 0.2 0.2 {}

@@ -7,18 +7,21 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -100 -20 100 60 {}
-B 5 117.5 -2.5 122.5 2.5 {name=vdd dir=inout}
-B 5 117.5 17.5 122.5 22.5 {name=vss dir=inout}
-B 5 -122.5 -2.5 -117.5 2.5 {name=clk dir=in}
-B 5 117.5 37.5 122.5 42.5 {name=out dir=out}
-L 4 120 0 100 0 {}
-T {vdd} 95 -5 0 1 0.15 0.15 {}
-L 4 120 20 100 20 {}
-T {vss} 95 15 0 1 0.15 0.15 {}
-L 4 -120 0 -100 0 {}
-T {clk} -95 -5 0 0 0.15 0.15 {}
-L 4 120 40 100 40 {}
-T {out} 95 35 0 1 0.15 0.15 {}
-T {@symname} -30 65 0 0 0.2 0.2 {}
-T {@name} -30 -35 0 0 0.2 0.2 {}
+L 4 -80 -60 80 -60 {}
+L 4 80 -60 80 60 {}
+L 4 80 60 -80 60 {}
+L 4 -80 60 -80 -60 {}
+B 5 -2.5 -82.5 2.5 -77.5 {name=vdd dir=inout}
+B 5 -2.5 77.5 2.5 82.5 {name=vss dir=inout}
+B 5 -102.5 -2.5 -97.5 2.5 {name=clk dir=in}
+B 5 97.5 -2.5 102.5 2.5 {name=out dir=out}
+L 4 0 -80 0 -60 {}
+L 4 0 60 0 80 {}
+L 4 -100 0 -80 0 {}
+L 4 80 0 100 0 {}
+T {vdd}  -9 -56 0 0 0.15 0.15 {}
+T {vss}  -9 44 0 0 0.15 0.15 {}
+T {clk} -75 -5 0 0 0.15 0.15 {}
+T {out}  75 -5 0 1 0.15 0.15 {}
+T {@symname} -32 -35 0 0 0.2 0.2 {}
+T {@name}      5 -80 0 0 0.2 0.2 {}

@@ -7,27 +7,30 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -100 -20 100 80 {}
-B 5 117.5 -2.5 122.5 2.5 {name=vdd dir=inout}
-B 5 117.5 17.5 122.5 22.5 {name=vss dir=inout}
-B 5 -122.5 -2.5 -117.5 2.5 {name=in_p dir=in}
-B 5 -122.5 17.5 -117.5 22.5 {name=in_n dir=in}
-B 5 -122.5 37.5 -117.5 42.5 {name=bias_n dir=in}
-B 5 117.5 37.5 122.5 42.5 {name=tap dir=out}
-B 5 117.5 57.5 122.5 62.5 {name=tap_b dir=out}
-L 4 120 0 100 0 {}
-T {vdd} 95 -5 0 1 0.15 0.15 {}
-L 4 120 20 100 20 {}
-T {vss} 95 15 0 1 0.15 0.15 {}
-L 4 -120 0 -100 0 {}
-T {in_p} -95 -5 0 0 0.15 0.15 {}
-L 4 -120 20 -100 20 {}
-T {in_n} -95 15 0 0 0.15 0.15 {}
-L 4 -120 40 -100 40 {}
-T {bias_n} -95 35 0 0 0.15 0.15 {}
-L 4 120 40 100 40 {}
-T {tap} 95 35 0 1 0.15 0.15 {}
-L 4 120 60 100 60 {}
-T {tap_b} 95 55 0 1 0.15 0.15 {}
-T {@symname} -30 85 0 0 0.2 0.2 {}
-T {@name} -30 -35 0 0 0.2 0.2 {}
+L 4 -80 -60 80 -60 {}
+L 4 80 -60 80 60 {}
+L 4 80 60 -80 60 {}
+L 4 -80 60 -80 -60 {}
+B 5 -2.5 -82.5 2.5 -77.5 {name=vdd dir=inout}
+B 5 -2.5 77.5 2.5 82.5 {name=vss dir=inout}
+B 5 -102.5 -22.5 -97.5 -17.5 {name=in_p dir=in}
+B 5 -102.5 -2.5 -97.5 2.5 {name=in_n dir=in}
+B 5 -102.5 37.5 -97.5 42.5 {name=bias_n dir=in}
+B 5 97.5 -22.5 102.5 -17.5 {name=tap dir=out}
+B 5 97.5 -2.5 102.5 2.5 {name=tap_b dir=out}
+L 4 0 -80 0 -60 {}
+L 4 0 60 0 80 {}
+L 4 -100 -20 -80 -20 {}
+L 4 -100 0 -80 0 {}
+L 4 -100 40 -80 40 {}
+L 4 80 -20 100 -20 {}
+L 4 80 0 100 0 {}
+T {vdd}     -9 -56 0 0 0.15 0.15 {}
+T {vss}     -9 44 0 0 0.15 0.15 {}
+T {in_p}   -75 -25 0 0 0.15 0.15 {}
+T {in_n}   -75 -5 0 0 0.15 0.15 {}
+T {bias_n} -75 35 0 0 0.15 0.15 {}
+T {tap}     75 -25 0 1 0.15 0.15 {}
+T {tap_b}   75 -5 0 1 0.15 0.15 {}
+T {@symname} -27 15 0 0 0.2 0.2 {}
+T {@name}      5 -80 0 0 0.2 0.2 {}

@@ -2,11 +2,11 @@
 # Makefile    netlists, benches, tests and sign-off
 # ----------------------------------------------------------------------------
 PYTHON   ?= python3
-CELLS    := $(basename $(notdir $(wildcard cells/source/*.sp)))
+CELLS    := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEM   := xschem --rcfile cells/xschemrc -n -s -q -x --tcl 'set undo_type memory'
 
-.PHONY: all netlist schematics test line loop model closing params logic signoff wires crossings clean
+.PHONY: all netlist test line loop model closing params logic signoff wires crossings clean
 .SECONDARY:
 
 CORNER   ?= tt
@@ -18,20 +18,15 @@ all: netlist
 	MACKEREL_CORNER=tt $(PYTHON) benches/loop.py --folder build/loop/tt
 	$(PYTHON) tools/plot_lock.py build/loop/tt/loop.json doc/lock_transient.png
 
-# schematics are drawn from their sources, netlists from the schematics
-schematics: $(CELLS:%=cells/%.sch)
-
-cells/%.sch cells/%.sym: cells/source/%.sp tools/draw_schematic.py
-	$(PYTHON) tools/draw_schematic.py $<
-
+# netlists from the drawn schematics, then a wire load on every net
 netlist: $(NETLISTS)
 
-build/netlist/%.spice: cells/%.sch cells/%.sym | build/home/.xschem
-	HOME=$(CURDIR)/build/home $(XSCHEM) -o build/netlist $<
-	test -s $@
+build/netlist/%.spice: cells/%.sch cells/%.sym tools/wire_load.py | build/home/.xschem
+	HOME=$(CURDIR)/build/home $(XSCHEM) -o build/netlist/drawn $<
+	$(PYTHON) tools/wire_load.py build/netlist/drawn/$*.spice $@
 
 build/home/.xschem:
-	mkdir -p $@ build/netlist
+	mkdir -p $@ build/netlist/drawn
 
 # benches at one design corner
 line: netlist
@@ -85,7 +80,7 @@ doc/tuning_curves.png: tools/plot_tuning.py $(PARAMS:%=tests/cases/%.json)
 logic:
 	$(PYTHON) benches/logic.py
 
-test:
+test: netlist
 	$(PYTHON) -m pytest -q tests
 
 signoff: netlist

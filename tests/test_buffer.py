@@ -152,9 +152,7 @@ def test_bound_ports_by_name_and_missing_net():
         buffer.bound(table, "offset_delay", "xoffset", {})
 
 
-def test_deck_draws_mismatch_on_the_driving_stage_and_buffer_only(monkeypatch):
-    sources = lambda names: [ROOT / "cells" / "source" / f"{name}.sp" for name in names]
-    monkeypatch.setattr(spice, "netlist_files", sources)
+def test_deck_draws_mismatch_on_the_driving_stage_and_buffer_only():
     text = buffer.deck(3, "tt")
     mismatched = [line.split()[0] for line in text.splitlines() if "delvtrand" in line]
     assert mismatched

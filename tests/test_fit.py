@@ -34,6 +34,7 @@ def fake_benches(monkeypatch, answers, calls):
     pump = types.SimpleNamespace(characterise=lambda folder, corner=None: copy.deepcopy(answers["pump"]))
     monitor = types.SimpleNamespace(characterise=lambda folder, corner=None: dict(answers["monitor"]))
     spice = types.SimpleNamespace(corner_name=lambda: "tt", supply=lambda corner=None: 0.7,
+                                  base_corner=lambda corner=None: corner or "tt",
                                   corners=lambda: {"tt": {"params": {"res_scale": 1.0, "cap_scale": 1.0}},
                                                    "ss": {"params": {"res_scale": 1.15, "cap_scale": 1.15}}})
     for name, module in (("line", line), ("detector", detector), ("pump", pump), ("monitor", monitor),

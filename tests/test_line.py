@@ -119,9 +119,9 @@ def test_switching_level_fails_on_a_stuck_or_chattering_output():
 
 
 def test_exported_shares_equal_the_monitor_divider():
-    text = (ROOT / "cells" / "source" / "vctrl_monitor.sp").read_text()
+    text = (ROOT / "cells" / "vctrl_monitor.sch").read_text()
     values = {name: float(value) for name, value in
-              re.findall(r"^(Rtop|Rmiddle|Rbottom)\s+\S+\s+\S+\s+\{([\d.]+)k", text, re.MULTILINE)}
+              re.findall(r"name=(Rtop|Rmiddle|Rbottom) value=\"\\\{([\d.]+)k", text)}
     total = sum(values.values())
     assert len(values) == 3
     assert line.VCTRL_LOW_SHARE == pytest.approx(values["Rbottom"] / total, abs=1e-9)

@@ -218,7 +218,8 @@ listed with its fix and the run that now covers it.
        by labels
      - medium
      - hand-drawn xschem schematics as the source, no schematic writer
-     - pending (``hand_drawn_schematics``)
+     - ``make netlist`` from the drawn schematics, ``tools/wire_load.py`` and
+       ``tests/test_wire_load.py``
 
 4. Faults of the revised plan
 =============================

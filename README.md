@@ -236,9 +236,10 @@ project's tests. The other targets are listed below.
 | `make signoff` | `signoff run signoff/mackerel_phase.toml` |
 | `make wires` | every row again with doubled wire loads |
 
-Leaf cells are written as `cells/source/<cell>.sp` and drawn into xschem schematics and
-symbols (`cells/<cell>.sch`, `cells/<cell>.sym`) by `tools/draw_schematic.py`. The netlists
-that every bench simulates are made from the schematics by xschem. The levels above the
+Leaf cells are xschem schematics and symbols (`cells/<cell>.sch`, `cells/<cell>.sym`),
+drawn and edited by hand, with the reason for each size beside the device. `make netlist`
+netlists them with xschem, and `tools/wire_load.py` then adds the 0.15 fF wire estimate, scaled
+by `wire_scale`, to every net but vdd and vss, so that no net can be missed. The levels above the
 leaves are hand-written SPICE in `spice/`, and the logic is in `rtl/`. The loop model is the
 package `model/`, described in `model/README.md`.
 

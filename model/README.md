@@ -56,7 +56,7 @@ their design values (35 ps and 21.5 ns) when the block benches give none, and th
 line says so.
 
 The monitor bench (`benches/monitor.py`) steps vctrl up through both thresholds and back down,
-in the low half of det_clk, onto the pump's 1.5 pF control capacitor through 1 kOhm. det_clk
+in the low half of det_clk, onto the pump's 2.4 pF control capacitor through 1 kOhm. det_clk
 comes from a 200 ohm source with 20 ps edges and carries 5 fF for the comparator, pump and
 logic that share it, and each output drives one logic input. Steps
 are 2 mV within 20 mV of the divider's nominal shares and 20 mV elsewhere. A threshold is the

@@ -1,0 +1,1411 @@
+.. ----------------------------------------------------------------------------
+.. datasheet.rst    datasheet of the eight-phase DLL
+.. ----------------------------------------------------------------------------
+
+========================
+mackerel_phase datasheet
+========================
+
+1. Description
+==============
+
+mackerel_phase is an eight-phase delay-locked loop that supplies the receive
+clock of a four-lane 10 to 20 Gb/s serial macro. It takes one 2.5 to 5.0 GHz
+differential CML clock from the lane-shared PLL and returns eight CMOS taps
+spaced an eighth of a period apart (25 ps at 5 GHz). Each tap drives one
+transistor sampler and 20 fF for the other lanes and the wiring. The macro is
+a pre-layout design on the ASAP7 predictive FinFET models at 0.70 V ±5 % and
+-40 to 125 °C. Every figure in this datasheet comes from the schematic, the RTL
+or the Python model of the loop, and each table says which.
+
+The clock is squared by a CML receiver and enters stage 0, whose buffer gives
+the reference. Stages 1 to 8 follow, and a ninth stage is a dummy load on stage
+8. Stages 0 to 8 each drive the next stage and one CML-to-CMOS tap buffer, so
+the reference and tap 8 see the same edges and the same load. Four coarse bands of
+switched load capacitance cover the range, and the control voltage ``vctrl``
+tunes the delay within a band through a replica bias that holds the CML swing
+constant. In lock, tap 8 rises one period after the reference.
+
+An edge-by-edge phase-frequency detector and pump run out of speed at 5 GHz, so
+the loop uses a mixing phase detector. Two NMOS AND mixers with matched tails
+average their inputs to DC through an RC filter. The track mixer takes the
+complementary tap 8 output (``tap8_b``) against the complementary reference
+(``ref_b``) delayed by the offset delay TD (35 ps by design). The replica mixer
+takes ``ref_b`` against the same delayed reference. The difference of the two
+outputs equals the rising-edge error of tap 8 whatever the duty cycle, and TD
+cancels. A StrongARM comparator with a 7-bit offset trim compares the two
+outputs once a detector cycle, and a current pump steps ``vctrl`` by a fine or
+a coarse step. The loop is a first-order bang-bang loop.
+
+For auto-zero, a multiplexer in front of the track mixer swaps its input from
+``tap8_b`` to ``ref_b``, so both mixers see the same signal, and the control
+logic trims the comparator until its decisions balance. The trim is held as a
+digital code and is refreshed while the loop is locked, so it follows the
+comparator's drift with temperature. A TSPC divide-by-16 clocks the comparator,
+the pump and the logic at 156 to 312 MHz. Two clocked comparators in
+``vctrl_monitor`` tell the logic when ``vctrl`` lies in a guard at either end of
+its window.
+
+The detector curve has a stable zero at a line delay D equal to the period T
+and an unstable one at D = 2·TD, so a start anywhere between 2·TD and T + 2·TD
+ends at D = T. Each band is entered with ``vctrl`` at its minimum-delay end,
+each band's minimum delay exceeds 2·TD, and its maximum delay stays below two
+periods. Acquisition therefore covers a full period without false or harmonic
+lock.
+
+2. Block diagram and operation
+==============================
+
+2.1 Block diagram
+-----------------
+
+The macro and its control logic are arranged as shown below.
+
+::
+
+   clk_p, clk_n
+        |
+        v
+    receiver --> stage 0 --> stage 1 --> ... --> stage 8 --> dummy stage
+        |           |           |                   |
+     buffer      buffer 0    buffers 1 to 7      buffer 8
+        |           |           |                   |
+    divide by 16  ref, ref_b  tap1 ... tap7        tap8, tap8_b
+        |           |                                    |
+        |           +--> TD ---+-----------+             |
+        |           |          |           |             |
+        |           |          v           v             v
+        |           +---> replica mixer  track mixer <-- mux <-- ref_b in auto-zero
+        |                      |           |
+     det_clk ---------> comparator with 7-bit trim --> decision
+        |                                                 |
+        |                      vctrl <-- charge pump <----+
+        |                        |
+        |                        +--> replica bias --> stages 0 to 8 and dummy
+        |                        |
+        +------------------> vctrl_monitor --> vctrl_high, vctrl_low
+
+   dll_control (det_clk, cfg_clk)
+     in:  decision, vctrl_high, vctrl_low, register port
+     out: band, autozero, trim, coarse, pump_enable, vctrl_reset, status
+
+The decision drives the pump directly, so the loop tracks without the logic in
+its path. The logic sets the band, the trim and the pump step, and supervises
+lock.
+
+2.2 Start-up
+------------
+
+After reset the logic runs the sequence below on ``det_clk``.
+
+#. Auto-zero. The track mixer is switched to the reference and the trim is
+   found by a 7-bit binary search from code 64, with a majority of eight
+   decisions for each bit. A closing vote then compares the final code with the
+   next one and keeps the code nearer balance. Auto-zero takes 112 detector
+   cycles.
+#. Band search. The search starts in band 0. Every band entry asserts
+   ``vctrl_reset``, which puts ``vctrl`` at the minimum-delay end, and clears
+   the decision counts. The pump then runs with the coarse step. When
+   ``vctrl_low`` is asserted for ``band_end_hold`` cycles, the loop has reached
+   the maximum-delay guard, and the next band is entered. Band 3 ends as
+   described in section 2.4.
+#. Acquisition. Decisions are counted in windows of 32. A window whose net
+   count lies within ``lock_window`` ends coarse acquisition, and the pump
+   changes to the fine step.
+#. Lock. A second quiet window asserts ``locked``.
+#. Refresh. Every ``refresh_interval`` locked cycles the pump is held, the
+   multiplexer is switched to the reference, and eight decisions are counted at
+   the present code and eight at its neighbour on the side the first count
+   leans to. The refresh ends with the closing vote over both codes, 16
+   decisions a code. ``locked`` stays asserted through it.
+
+The lock times from reset are given in section 7.
+
+2.3 Tracking
+------------
+
+In fine tracking the decisions dither about the lock point by one fine step.
+A 10 ps input step costs 25 to 50 decisions of one sign, which the logic treats
+as ordinary slewing. ``locked`` is deasserted only after ``unlock_count``
+consecutive windows whose net count exceeds ``unlock_window``, and the loop
+then returns to the coarse step in the same band without a reset.
+
+When ``vctrl`` drifts into a guard after lock, the band is changed. ``vctrl_low``
+held for ``band_end_hold`` cycles takes the next band, and ``vctrl_high`` held
+as long takes the band before it, except in band 0. A band change clears
+``locked``, selects the coarse step and disables both drift rules until
+``locked`` is asserted again, so the two rules cannot trigger each other.
+
+2.4 Faults and retries
+----------------------
+
+An input too slow for band 3 or too fast for band 0 sets ``no_lock``. In band 3,
+``band_end_votes`` decisions of a window that ask for more delay while
+``vctrl_low`` is asserted mean the input is too slow. A lock point inside band
+3's guard therefore still locks. In band 0 before the first coarse lock,
+``band_end_votes`` decisions of a window that ask for less delay while
+``vctrl_high`` is asserted mean the input is too fast. ``no_lock`` holds the pump,
+and the whole start-up is retried after ``retry_interval`` detector cycles.
+
+A trim that ends at code 0 or 127 sets ``az_fail``.
+
+A heartbeat (``det_clk`` divided by 64) is timed in ``cfg_clk`` cycles. No
+heartbeat for ``clock_timeout`` cycles, or an interval that differs from the one
+stored at the end of auto-zero by more than the stored interval shifted right by
+``rate_tolerance``, resets the ``det_clk`` domain at once. ``locked`` and
+``pump_enable`` go low and ``vctrl_reset`` is asserted. The release is
+synchronised to ``det_clk``, and the start-up runs again. A rate change without
+a gap, before or after lock, is caught in this way and cannot leave the line
+locked at two periods.
+
+3. Operating conditions
+=======================
+
+The rows of the specification are judged at the three design corners, and the
+shortest bench of each block is also run once at the four crossing corners
+outside CI. Resistors and capacitors are ideal and scaled with the corner. The
+corners are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 10 10 14 34
+
+   * - Corner
+     - Process
+     - vdd (V)
+     - Temp (°C)
+     - R and C scale
+     - Use
+   * - tt
+     - tt
+     - 0.700
+     - 25
+     - 1.00
+     - sign-off
+   * - ss
+     - ss
+     - 0.665
+     - 125
+     - 1.15
+     - sign-off
+   * - ff
+     - ff
+     - 0.735
+     - -40
+     - 0.85
+     - sign-off
+   * - ss_cold
+     - ss
+     - 0.665
+     - -40
+     - 1.15
+     - crossing, slow and cold
+   * - ff_hot_low
+     - ff
+     - 0.665
+     - 125
+     - 0.85
+     - crossing, fast and hot at low supply
+   * - ss_fast_passives
+     - ss
+     - 0.665
+     - 125
+     - 0.85
+     - crossing, fast passives on slow transistors
+   * - ff_slow_passives
+     - ff
+     - 0.735
+     - -40
+     - 1.15
+     - crossing, slow passives on fast transistors
+
+The figures of this datasheet were measured under the conditions below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Condition
+     - Value
+   * - Input clock
+     - 2.5 to 5.0 GHz, 400 mV peak-to-peak differential, common mode 0.15 V
+       below vdd, 20 ps edges, through 50 Ω on each side
+   * - Tap load
+     - one ``tap_load`` cell on each tap (one transistor sampler and 20 fF)
+   * - Wire load
+     - 0.15 fF on every net but vdd and vss, scaled by ``wire_scale``
+   * - Mismatch, where applied
+     - threshold offset of 25 mV σ on one fin, divided by the square root of
+       the fin count, as ``delvtrand`` with fixed seeds
+   * - ``cfg_clk``
+     - 156 MHz or more (the logic bench uses 200 MHz)
+
+4. Ports of the macro
+=====================
+
+The analog top ``mackerel_phase`` has the ports listed below. The control
+inputs come from ``dll_control``, and the decision and monitor outputs go to
+it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 12 56
+
+   * - Port
+     - Direction
+     - Level
+     - Description
+   * - vdd, vss
+     - supply
+     - 0.70 V
+     - supply and ground
+   * - clk_p, clk_n
+     - in
+     - CML
+     - input clock, 2.5 to 5.0 GHz
+   * - tap1 to tap8
+     - out
+     - CMOS
+     - taps, each loaded by one transistor sampler and 20 fF
+   * - det_clk
+     - out
+     - CMOS
+     - detector clock, the input divided by 16 (156 to 312 MHz)
+   * - decision
+     - out
+     - CMOS
+     - comparator decision, 1 adds delay, valid within 0.5 ns of the rising
+       edge of ``det_clk``
+   * - vctrl_high, vctrl_low
+     - out
+     - CMOS
+     - ``vctrl`` above 0.76 of vdd (minimum-delay guard) or below 0.42 of vdd
+       (maximum-delay guard), valid with ``decision``
+   * - band0, band1
+     - in
+     - CMOS
+     - coarse band, band1 is the more significant bit, 0 is the fastest
+   * - autozero
+     - in
+     - CMOS
+     - 1 switches the track mixer input to the reference
+   * - trim0 to trim6
+     - in
+     - CMOS
+     - comparator offset trim, trim6 is the most significant bit, 64 is
+       mid-scale
+   * - coarse
+     - in
+     - CMOS
+     - 1 selects the coarse pump step
+   * - pump_enable
+     - in
+     - CMOS
+     - 0 holds ``vctrl``
+   * - vctrl_reset
+     - in
+     - CMOS
+     - 1 sets ``vctrl`` to the minimum-delay end
+   * - vctrl
+     - inout
+     - analog
+     - control voltage on the pump's 2.4 pF capacitor, brought out for test
+
+5. dll_control ports and registers
+==================================
+
+``dll_control`` is the SystemVerilog control logic. It runs on ``det_clk`` and
+keeps its register block on the host clock ``cfg_clk``. The two clocks are
+asynchronous. ``decision``, ``vctrl_high`` and ``vctrl_low`` are each captured
+in one flop on the falling edge of ``det_clk``, because they resolve within the
+capture window of the rising edge that launches them. These three half-cycle
+paths are the only ones in the design. Status crosses to ``cfg_clk`` through
+two-flop synchronisers.
+
+5.1 Ports
+---------
+
+The ports of ``dll_control`` are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 10 8 56
+
+   * - Port
+     - Direction
+     - Width
+     - Description
+   * - det_clk
+     - in
+     - 1
+     - detector clock, 156 to 312 MHz
+   * - rst_n
+     - in
+     - 1
+     - asynchronous reset, active low, released through synchronisers
+   * - cfg_clk
+     - in
+     - 1
+     - host clock of the register block, 156 MHz or more
+   * - decision
+     - in
+     - 1
+     - comparator decision, 1 adds delay
+   * - vctrl_high, vctrl_low
+     - in
+     - 1 each
+     - ``vctrl`` within the guard of its minimum-delay or maximum-delay end
+   * - band
+     - out
+     - 2
+     - coarse band, 0 is the fastest
+   * - autozero
+     - out
+     - 1
+     - 1 switches the track mixer to the reference
+   * - trim
+     - out
+     - 7
+     - comparator offset trim, 64 is mid-scale
+   * - coarse
+     - out
+     - 1
+     - 1 selects the coarse pump step
+   * - pump_enable
+     - out
+     - 1
+     - 0 holds ``vctrl``
+   * - vctrl_reset
+     - out
+     - 1
+     - 1 sets ``vctrl`` to the minimum-delay end
+   * - locked, no_lock, az_fail
+     - out
+     - 1 each
+     - status
+   * - cfg_write
+     - in
+     - 1
+     - write strobe, sampled on the rising edge of ``cfg_clk``
+   * - cfg_address
+     - in
+     - 4
+     - register address
+   * - cfg_write_data
+     - in
+     - 16
+     - write data
+   * - cfg_read_data
+     - out
+     - 16
+     - read data of ``cfg_address``, combinational
+
+5.2 Registers
+-------------
+
+The registers are listed below. Configuration is quasi-static and is read by
+the ``det_clk`` logic without synchronisers. It should therefore be written
+while the ``hold`` bit keeps the ``det_clk`` domain in reset. Unused bits read
+as 0.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 18 10 7 7 50
+
+   * - Address
+     - Name
+     - Access
+     - Bits
+     - Reset
+     - Meaning
+   * - 0
+     - status
+     - read
+     - [14:0]
+     -
+     - [0] locked, [1] no_lock, [2] az_fail, [3] clock fault, [5:4] band,
+       [6] interval stored, [14:8] trim
+   * - 1
+     - lock_window
+     - read, write
+     - [5:0]
+     - 6
+     - net count of a quiet 32-decision window
+   * - 2
+     - unlock_window
+     - read, write
+     - [5:0]
+     - 12
+     - net count beyond which a window counts against lock
+   * - 3
+     - unlock_count
+     - read, write
+     - [3:0]
+     - 4
+     - consecutive such windows that clear ``locked``
+   * - 4
+     - band_end_hold
+     - read, write
+     - [5:0]
+     - 8
+     - cycles of ``vctrl_low`` or ``vctrl_high`` that end a band
+   * - 5
+     - band_end_votes
+     - read, write
+     - [5:0]
+     - 24
+     - decisions of a window that mean the input is too fast for band 0 or
+       too slow for band 3
+   * - 6
+     - settle_cycles
+     - read, write
+     - [3:0]
+     - 1
+     - cycles discarded after a trim, multiplexer or band change, besides the
+       one in flight
+   * - 7
+     - retry_interval
+     - read, write
+     - [15:0]
+     - 1024
+     - detector cycles from ``no_lock`` to the retry
+   * - 8
+     - clock_timeout
+     - read, write
+     - [15:0]
+     - 1024
+     - ``cfg_clk`` cycles without a heartbeat that reset the loop
+   * - 9
+     - refresh_interval
+     - read, write
+     - [15:0]
+     - 256
+     - locked cycles between refreshes, 0 stops them
+   * - 10
+     - interval_measured
+     - read
+     - [15:0]
+     - 0
+     - last heartbeat interval in ``cfg_clk`` cycles
+   * - 11
+     - interval_stored
+     - read
+     - [15:0]
+     - 0
+     - interval stored at the end of auto-zero
+   * - 12
+     - sequencer
+     - read
+     - [3:0]
+     - 0
+     - sequencer state, table below
+   * - 13
+     - control
+     - read, write
+     - [0]
+     - 0
+     - [0] hold, 1 keeps the ``det_clk`` domain in reset
+   * - 14
+     - rate_tolerance
+     - read, write
+     - [2:0]
+     - 3
+     - allowed interval change, as a right shift of the stored interval
+
+The sequencer states read at address 12 are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 40 10 40
+
+   * - Code
+     - State
+     - Code
+     - State
+   * - 0
+     - auto-zero start
+     - 6
+     - locked
+   * - 1
+     - binary search
+     - 7
+     - refresh at the present code
+   * - 2
+     - closing vote
+     - 8
+     - refresh at the neighbour
+   * - 3
+     - band entry
+     - 9
+     - refresh end
+   * - 4
+     - coarse
+     - 10
+     - no lock, waiting to retry
+   * - 5
+     - fine
+     -
+     -
+
+6. Band table at each corner
+============================
+
+The line bench reads the delay from the reference to tap 8, at the period equal
+to it, at the ``vctrl_high`` and ``vctrl_low`` thresholds of the monitor (0.76
+and 0.42 of vdd), without mismatch. These thresholds bound the delay that the
+loop can hold, so fmin and fmax are judged there.
+
+The band table below comes from the line bench runs made while the bands were
+set (schematic). Those runs preceded the present tap buffer with its duty loop
+and the gear integration of the line decks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 14 14 14 14 9 9 10
+
+   * - Corner
+     - Band 0 (ps)
+     - Band 1 (ps)
+     - Band 2 (ps)
+     - Band 3 (ps)
+     - fmin (GHz)
+     - fmax (GHz)
+     - Least overlap
+   * - tt
+     - 130.9 to 207.7
+     - 173.9 to 293.7
+     - 243.3 to 405.5
+     - 348.1 to 575.9
+     - 1.74
+     - 7.64
+     - 35.8 %
+   * - ss
+     - 173.3 to 249.7
+     - 222.6 to 347.9
+     - 315.2 to 492.8
+     - 460.7 to 707.9
+     - 1.41
+     - 5.77
+     - 18.7 %
+   * - ff
+     - 95.6 to 151.9
+     - 126.6 to 211.2
+     - 173.4 to 290.9
+     - 243.5 to 405.7
+     - 2.47
+     - 10.46
+     - 40.8 %
+
+The line bench on the present cells, in the sign-off run of a clean clone of
+21 December 2026 (schematic), gives the range below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 25 25 30
+
+   * - Corner
+     - fmin (GHz)
+     - fmax (GHz)
+     - Least overlap
+   * - tt
+     - 1.759
+     - 7.683
+     - 35.7 %
+   * - ss
+     - 1.429
+     - 5.865
+     - 20.4 %
+   * - ff
+     - 2.483
+     - 10.55
+     - 40.3 %
+
+At ff, fmin lies 0.7 % inside its 2.5 GHz limit, with band 3 reaching 402.7 ps
+at its ``vctrl_low`` threshold. The model fitted at ff reaches only 399.2 ps
+there, so it places the 2.5 GHz lock point inside band 3's guard, where the
+band 3 rule of section 2.4 holds the lock.
+
+The tuning curves below are the line points of the model's fitted parameter
+sets at each corner, from the line block bench (schematic).
+
+.. figure:: tuning_curves.png
+
+   Delay from the reference to tap 8 against ``vctrl``, every band and corner
+   (schematic block bench points).
+
+7. Specification rows
+=====================
+
+7.1 Figures
+-----------
+
+The table below gives every row of the specification with its figure at each
+corner. The figures of the line, loop and model benches are from the sign-off
+run of a clean clone of 21 December 2026. The loop bench uses mismatch seed 7
+and the model noise seed 1. A row with a figure at tt alone is judged at tt
+alone, because the specification states it there or because no analog corner
+reaches the RTL and its flow. The stretch rows are printed and gate nothing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 17 10 11 8 8 8 22 16
+
+   * - Row
+     - Unit
+     - Limit
+     - tt
+     - ss
+     - ff
+     - Run
+     - Source
+   * - fmin
+     - GHz
+     - 2.5 or less
+     - 1.759
+     - 1.429
+     - 2.483
+     - line bench
+     - schematic
+   * - fmax
+     - GHz
+     - 5.0 or more
+     - 7.683
+     - 5.865
+     - 10.55
+     - line bench
+     - schematic
+   * - band_overlap
+     - %
+     - 10 or more
+     - 35.7
+     - 20.4
+     - 40.3
+     - line bench
+     - schematic
+   * - lock_typical
+     - ns
+     - 250 or less
+     - 95.2
+     -
+     -
+     - loop bench, settling run
+     - schematic
+   * - lock_corners
+     - ns
+     - 250 or less
+     - 95.2
+     - 108.0
+     - 76.0
+     - loop bench, settling run
+     - schematic
+   * - static_phase_error
+     - ps
+     - 2.0 or less
+     - 0.96
+     - 0.71
+     - 0.79
+     - loop bench, ten cycles
+     - schematic
+   * - static_phase_error_raw
+     - ps
+     - printed (stretch)
+     - 3.29
+     - 5.62
+     - 2.28
+     - loop bench, ten cycles and both settling runs
+     - schematic
+   * - duty_cycle
+     - %
+     - 3.0 or less
+     - 0.68
+     - 0.68
+     - 0.97
+     - loop bench, ten cycles
+     - schematic
+   * - power
+     - mW
+     - 12 or less at tt
+     - 4.83
+     - 4.10
+     - 6.05
+     - loop bench, ten cycles
+     - schematic
+   * - tracking_bandwidth
+     - MHz
+     - 15 or less
+     - 3.13
+     - 2.60
+     - 4.16
+     - loop bench, settling run
+     - schematic
+   * - model_agreement
+     - %
+     - 20 or less
+     - 0.33
+     - 0.50
+     - 0.39
+     - loop bench, model against the settling run
+     - model and schematic
+   * - tap_sigma
+     - ps
+     - 1.0 or less at tt
+     - see section 8
+     -
+     -
+     - taps bench
+     - schematic
+   * - tap_sigma_stretch
+     - ps
+     - 0.6 or less at tt (stretch)
+     - see section 8
+     -
+     -
+     - taps bench
+     - schematic
+   * - random_jitter
+     - ps rms
+     - 0.5 or less
+     - see section 9
+     - see section 9
+     - see section 9
+     - model bench, noise estimate
+     - model
+   * - lock_time_2g5
+     - µs
+     - 8 or less
+     - 1.654
+     - 1.450
+     - 1.757
+     - model bench
+     - model
+   * - lock_time_5g
+     - µs
+     - 8 or less
+     - 0.677
+     - 0.677
+     - 0.875
+     - model bench
+     - model
+   * - supply_ripple_jitter
+     - ps pp
+     - 1.0 or less (stretch)
+     - see section 9
+     - see section 9
+     - see section 9
+     - ripple bench
+     - schematic
+   * - logic_failures
+     -
+     - 0
+     - 0
+     -
+     -
+     - logic bench
+     - RTL with the model
+   * - logic_cases
+     -
+     - 6 or more
+     - 28
+     -
+     -
+     - logic bench
+     - RTL with the model
+   * - reset_unknowns
+     -
+     - 0
+     - 0
+     -
+     -
+     - Icarus reset test of the logic bench
+     - RTL
+   * - setup_slack
+     - ns
+     - 0 or more
+     - see section 11
+     -
+     -
+     - flow bench
+     - routed logic
+   * - hold_slack
+     - ns
+     - 0 or more
+     - see section 11
+     -
+     -
+     - flow bench
+     - routed logic
+   * - route_violations
+     -
+     - 0
+     - see section 11
+     -
+     -
+     - flow bench
+     - routed logic
+
+The settling run starts tap 8 10 ps early with the line, its buffers and the
+divider behavioural and fitted to the tuning runs of the same bench, and the
+detector, pump, replica bias and ``vctrl_monitor`` on transistors. The ten-cycle
+run holds the whole macro on transistors for ten detector cycles, started at the
+lock point found by the tuning runs. It counted 16 input periods a detector
+cycle and a correction of the right sign at every corner.
+``static_phase_error_raw`` is the ten-cycle error moved by the difference
+between the settling run at the auto-zero trim and a second settling run at
+trim 64. The loop bench took 63, 61 and 66 minutes of CPU at tt, ss and ff. The
+loop locked in band 1 at tt, band 0 at ss and band 2 at ff, with trim codes 59,
+55 and 61. The fine step at the lock point was 0.293, 0.279 and 0.358 ps.
+
+7.2 Lock transients
+-------------------
+
+The tt settling run of the loop bench is shown below. It locks 95 ns after
+``pump_enable`` rises.
+
+.. figure:: lock_transient.png
+
+   Error of tap 8 and decisions in the tt settling run (schematic, seed 7).
+
+The full transistor closing run from 10 ps at tt (``make closing``, outside CI)
+is shown below. Its run of 21 December 2026 (40 detector cycles, whole macro on
+transistors, seed 7) slewed from 9.4 ps early at 0.37 ps a cycle and dithered
+between +0.39 and +1.40 ps from cycle 28 on. It read a static error of
++0.89 ps, 3.16 MHz of tracking bandwidth, 0.68 % duty error and 4.86 mW, and
+took 2604 s of CPU for the macro run. It ended three cycles before ten cycles
+were held after the third reversal, so it gave no lock time. The target now
+runs 50 cycles.
+
+.. figure:: closing_transient.png
+
+   Error of tap 8 and decisions in the tt closing run (schematic, seed 7).
+
+8. Tap position error
+=====================
+
+The position error of tap k is the time from the rising edge of the reference
+to that of tap k, less k/8 of the period. The taps bench draws mismatch on every
+device of the line and its buffers for 30 fixed seeds at 5 GHz and tt, with the
+loop's lock condition imposed on each draw. The figure at each tap is the
+standard deviation of its error over the 30 draws. ``tap_sigma`` is judged at
+the worst tap against 1.0 ps, and ``tap_sigma_stretch`` against 0.6 ps.
+
+The design budget allows 0.38 ps σ for each stage and each buffer, which gives
+0.71 ps at the worst tap (tap 4). The buffer bench reads 4.32 ps σ of delay for
+one stage with its buffer at tt (seeds 1 to 20, schematic), far above the
+0.54 ps that this budget allows for the pair. The present cells are therefore
+expected to miss ``tap_sigma`` until the stage and buffer are resized.
+
+The taps bench is not built yet. Its figures will fill the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Tap
+     - Ideal position at 5 GHz (ps)
+     - Position error σ at tt (ps)
+   * - 1
+     - 25
+     - pending
+   * - 2
+     - 50
+     - pending
+   * - 3
+     - 75
+     - pending
+   * - 4
+     - 100
+     - pending
+   * - 5
+     - 125
+     - pending
+   * - 6
+     - 150
+     - pending
+   * - 7
+     - 175
+     - pending
+   * - 8
+     - 200
+     - pending
+
+9. Noise budget and phase noise
+===============================
+
+9.1 Random jitter
+-----------------
+
+ngspice has no periodic noise analysis, and its devices are silent in transient,
+so the random jitter added at tap 8 is an estimate. Device noise comes from
+``.noise`` at the bias points of the cycle, and the sensitivity of tap 8's edge
+to each node comes from 20 to 50 small charge kicks in one transient. The
+comparator's and mixers' input-referred noise acts through the bang-bang loop,
+where the delay variance is about 0.63 times the fine step times the detector
+noise, both in ps. This term sets a ceiling on the fine step at each corner.
+
+The detector bench estimates the comparator's input-referred noise at 0.68 mV
+rms at tt, 0.86 mV at ss and 0.60 mV at ff, from ``.noise`` of its input and
+trim pairs alone (schematic). The mixers are not yet included.
+
+The budget for ``random_jitter`` (0.5 ps rms from 1 MHz to 2.5 GHz at 5 GHz) is
+split as shown below. The estimate is not written yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 22 12 12 12 12
+
+   * - Part
+     - Sources
+     - Budget (ps rms)
+     - tt
+     - ss
+     - ff
+   * - device noise of the line
+     - delay stages, reference and tap 8 buffers, ``vctrl``
+     - 0.30
+     - pending
+     - pending
+     - pending
+   * - decision noise
+     - comparator and mixers through the bang-bang loop
+     - 0.30
+     - pending
+     - pending
+     - pending
+   * - total
+     - root sum of squares
+     - 0.42
+     - pending
+     - pending
+     - pending
+
+9.2 Phase noise by source
+-------------------------
+
+The jitter that each source adds at tap 8 from 1 MHz to 2.5 GHz will be given
+in the table below (model bench estimate).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Source
+     - tt (ps rms)
+     - ss (ps rms)
+     - ff (ps rms)
+   * - receiver
+     - pending
+     - pending
+     - pending
+   * - delay stages
+     - pending
+     - pending
+     - pending
+   * - reference and tap 8 buffers
+     - pending
+     - pending
+     - pending
+   * - replica bias and ``vctrl``
+     - pending
+     - pending
+     - pending
+   * - comparator
+     - pending
+     - pending
+     - pending
+   * - mixers
+     - pending
+     - pending
+     - pending
+
+The phase noise added at tap 8 by each source is plotted below.
+
+.. figure:: phase_noise.png
+
+   Phase noise added at tap 8 by source (estimate).
+
+9.3 Supply ripple
+-----------------
+
+The ripple bench starts the transistor loop in lock and applies three periods of
+10 mV at 50 MHz on vdd. The figure is the peak-to-peak deterministic jitter at
+tap 8, held against 1.0 ps as a stretch row. The bench is not built yet, and
+its figures will fill the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - deterministic jitter at tap 8 (ps pp)
+     - pending
+     - pending
+     - pending
+
+10. Power by block
+==================
+
+The ten-cycle run of the loop bench gives the supply power of the whole macro
+at 5 GHz with a ``tap_load`` on every tap (schematic, seed 7). Its split by
+block and the allocation of the design are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 16 16 16 16
+
+   * - Block
+     - Allocation (mW)
+     - tt (mW)
+     - ss (mW)
+     - ff (mW)
+   * - receiver and ten delay stages
+     - 3.5
+     - pending
+     - pending
+     - pending
+   * - ten tap buffers with their loads
+     - 3.0
+     - pending
+     - pending
+     - pending
+   * - detector, pump and bias
+     - 0.5
+     - pending
+     - pending
+     - pending
+   * - divider
+     - 0.3
+     - pending
+     - pending
+     - pending
+   * - margin
+     - 4.7
+     -
+     -
+     -
+   * - total
+     - 12
+     - 4.83
+     - 4.10
+     - 6.05
+
+The buffer bench, which drives one tap buffer from a real stage, reads 3.26 mW
+for ten buffers with their loads at tt, 2.84 mW at ss and 3.89 mW at ff
+(schematic, seeds 1 to 20). The buffers exceed their allocation at tt and ff.
+
+11. Area
+========
+
+11.1 Analog cells
+-----------------
+
+The analog part has no layout, so its area is not given. The table below gives
+the transistors and fins of one instance of each leaf cell, counted in the
+netlists drawn from the schematics, with the number of instances in the macro.
+Ideal resistors and capacitors are counted apart, and the wire loads are left
+out.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 14 12 10 12 18
+
+   * - Cell
+     - Instances
+     - Transistors
+     - Fins
+     - Ideal R
+     - Ideal C
+     - Fins in the macro
+   * - clock_receiver
+     - 1
+     - 3
+     - 260
+     - 2
+     - 0
+     - 260
+   * - band_select
+     - 1
+     - 10
+     - 28
+     - 0
+     - 0
+     - 28
+   * - delay_stage
+     - 10
+     - 14
+     - 176
+     - 0
+     - 8
+     - 1760
+   * - tap_buffer
+     - 10
+     - 23
+     - 966
+     - 2
+     - 2
+     - 9660
+   * - tap_load
+     - 1
+     - 3
+     - 8
+     - 0
+     - 1
+     - 8
+   * - offset_delay
+     - 10
+     - 4
+     - 19
+     - 1
+     - 0
+     - 190
+   * - mixer
+     - 10
+     - 11
+     - 288
+     - 1
+     - 1
+     - 2880
+   * - comparator
+     - 1
+     - 55
+     - 259
+     - 34
+     - 4
+     - 259
+   * - charge_pump
+     - 1
+     - 30
+     - 250
+     - 0
+     - 2
+     - 250
+   * - replica_bias
+     - 1
+     - 22
+     - 909
+     - 8
+     - 1
+     - 909
+   * - vctrl_monitor
+     - 1
+     - 46
+     - 96
+     - 3
+     - 2
+     - 96
+   * - tspc_divide2
+     - 4
+     - 13
+     - 27
+     - 0
+     - 0
+     - 108
+   * - macro
+     -
+     - 741
+     -
+     - 87
+     - 120
+     - 16408
+
+Ten tap buffers serve the reference, the eight taps and the divider. Two
+offset delays and two mixers form the detector. The other eight of each load
+the complements of taps 1 to 7 and of the divider's buffer, so that every buffer
+sees the same load as ``ref_b`` and ``tap8_b``. The ``tap_load`` cells of taps
+1 to 8 belong to the lanes and are not counted, while the one on the reference
+is counted.
+
+11.2 Logic
+----------
+
+The logic is placed and routed by the kit's stock OpenROAD flow. The flow
+script is not written yet, and its figures will fill the table below. Slack is
+taken at the slow and fast corners of the kit's libraries with a 5 % derate.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Figure
+     - Limit
+     - Value
+   * - placed area of ``dll_control`` (µm²)
+     -
+     - pending
+   * - worst setup slack (ns)
+     - 0 or more
+     - pending
+   * - worst hold slack (ns)
+     - 0 or more
+     - pending
+   * - routing and DRC violations
+     - 0
+     - pending
+
+12. Doubled wire loads
+======================
+
+``make wires`` runs the whole sign-off again with ``wire_scale`` = 2, so every
+net but vdd and vss carries 0.30 fF instead of 0.15 fF. Each figure of section
+7 is read again, failures included, and its shift from the figure with normal
+wire loads is recorded. The logic rows simulate RTL and do not move. The
+figures and shifts will fill the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Row
+     - tt, figure and shift
+     - ss, figure and shift
+     - ff, figure and shift
+   * - fmin
+     - pending
+     - pending
+     - pending
+   * - fmax
+     - pending
+     - pending
+     - pending
+   * - band_overlap
+     - pending
+     - pending
+     - pending
+   * - lock_corners
+     - pending
+     - pending
+     - pending
+   * - static_phase_error
+     - pending
+     - pending
+     - pending
+   * - static_phase_error_raw
+     - pending
+     - pending
+     - pending
+   * - duty_cycle
+     - pending
+     - pending
+     - pending
+   * - power
+     - pending
+     - pending
+     - pending
+   * - tracking_bandwidth
+     - pending
+     - pending
+     - pending
+   * - model_agreement
+     - pending
+     - pending
+     - pending
+   * - lock_time_2g5
+     - pending
+     - pending
+     - pending
+   * - lock_time_5g
+     - pending
+     - pending
+     - pending
+
+13. Crossing corners
+====================
+
+``make crossings`` runs the shortest bench of each block once at each crossing
+corner of section 3, outside CI. A bench that fails is logged and the others
+still run. A block that stops working or misses a row at a crossing is mended
+and the case kept as a row, or it is listed here. The results will fill the
+table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 19 19 19 19
+
+   * - Bench
+     - ss_cold
+     - ff_hot_low
+     - ss_fast_passives
+     - ff_slow_passives
+   * - line
+     - pending
+     - pending
+     - pending
+     - pending
+   * - buffer, three seeds
+     - pending
+     - pending
+     - pending
+     - pending
+   * - detector, seed 7
+     - pending
+     - pending
+     - pending
+     - pending
+   * - pump
+     - pending
+     - pending
+     - pending
+     - pending
+   * - monitor
+     - pending
+     - pending
+     - pending
+     - pending
+   * - divider
+     - pending
+     - pending
+     - pending
+     - pending
+
+14. Open items
+==============
+
+The items below stand in ``signoff/pending`` and are printed by every sign-off
+run. No release is made while one stands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 76
+
+   * - Item
+     - Reason
+   * - tap_sigma
+     - The mismatch bench of the line and tap buffers is not built yet. The
+       buffer bench already shows one stage with its buffer far outside the
+       budget (section 8).
+   * - random_jitter
+     - The noise estimate of the model bench is not written yet. It combines
+       ``.noise`` with the stage sensitivity, and the comparator and mixer
+       noise through the bang-bang loop.
+   * - setup_slack, hold_slack, route_violations
+     - The flow script of ``dll_control`` is not written yet.
+   * - flow
+     - The flow bench, which runs the kit's stock OpenROAD flow on
+       ``dll_control`` with one short script, is not written yet.
+   * - ripple
+     - The supply ripple bench for the stretch row ``supply_ripple_jitter`` is
+       not built yet.
+   * - taps
+     - The mismatch bench for ``tap_sigma`` and the stretch row
+       ``tap_sigma_stretch`` is not built yet.
+   * - crossings
+     - The shortest bench of each block has not yet been run at the crossing
+       corners.
+   * - wire_doubling
+     - The doubled-wire run has not yet been run and recorded in section 12.
+   * - datasheet
+     - This datasheet still has pending figures in sections 8 to 13.
+   * - fault_circuit
+     - The planted circuit fault on a transistor row, to be caught by the line
+       or taps bench, is not written yet.
+   * - fault_flow
+     - The planted flow fault comes with the flow script.
+   * - trim_drift
+     - A loop trimmed at one temperature and measured at the other has not
+       been run. The refresh in lock is built, and its 3 mV drift case passes
+       in the logic bench.
+   * - decision_noise
+     - The comparator and mixer noise through the bang-bang loop comes with
+       the noise estimate of ``random_jitter``.

@@ -218,16 +218,16 @@ def allocation_rows(block_mw):
 # ---------------------------------------------------------------- bench
 def table_lines(figures, counts):
     lines = [f"{'block':<32}{'devices':>8}{'mW':>9}"]
-    lines += [f"{name:<32}{counts[name]:>8}{figures['block_mw'][name]:>9.3f}" for name, _ in BLOCKS]
-    lines.append(f"{'sum of blocks':<32}{sum(counts.values()):>8}{figures['sum_mw']:>9.3f}")
-    lines.append(f"{'bench supply':<32}{'':>8}{figures['total_mw']:>9.3f}")
+    lines += [f"{name:<32}{counts[name]:>8}{figures['block_mw'][name]:>9.4f}" for name, _ in BLOCKS]
+    lines.append(f"{'sum of blocks':<32}{sum(counts.values()):>8}{figures['sum_mw']:>9.4f}")
+    lines.append(f"{'bench supply':<32}{'':>8}{figures['total_mw']:>9.4f}")
     lines.append(f"{'gap':<32}{'':>8}{100 * figures['gap']:>8.3f}%")
     lines.append("")
     lines.append(f"{'allocation group':<32}{'mW':>8}{'budget':>9}")
     for row in figures["allocations"]:
         flag = "  over" if row["mw"] > row["allocation_mw"] else ""
-        lines.append(f"{row['group']:<32}{row['mw']:>8.3f}{row['allocation_mw']:>9.3f}{flag}")
-    lines.append(f"{'whole macro':<32}{figures['total_mw']:>8.3f}{BAR_MW:>9.3f}")
+        lines.append(f"{row['group']:<32}{row['mw']:>8.4f}{row['allocation_mw']:>9.3f}{flag}")
+    lines.append(f"{'whole macro':<32}{figures['total_mw']:>8.4f}{BAR_MW:>9.3f}")
     return lines
 
 

@@ -192,3 +192,15 @@ def test_a_record_with_the_wrong_columns_fails(tmp_path):
     numpy.savetxt(path, numpy.zeros((4, 2 * (len(power.COLUMNS) - 1))))
     with pytest.raises(spice.SimulationError):
         spice.read_columns(path, power.COLUMNS)
+
+
+def test_the_table_flags_a_group_over_its_allocation():
+    block_mw = {name: 0.01 for name, _ in power.BLOCKS}
+    block_mw["buffers"] = 3.2
+    counts = {name: 1 for name, _ in power.BLOCKS}
+    figures = dict(block_mw=block_mw, sum_mw=3.28, total_mw=3.28, gap=0.0,
+                   allocations=power.allocation_rows(block_mw))
+    lines = power.table_lines(figures, counts)
+    flagged = [line for line in lines if line.endswith("over")]
+    assert len(flagged) == 1 and flagged[0].startswith("10 tap buffers")
+    assert all(any(line.startswith(name) for line in lines) for name, _ in power.BLOCKS)

@@ -38,10 +38,10 @@ BLOCKS = [
 
 # plan allocation at 5 GHz, mW
 ALLOCATIONS = [
-    ("receiver and 10 delay stages",  ("receiver", "stages"),                   3.5),
-    ("10 tap buffers and their loads", ("buffers", "buffer_loads"),              3.0),
-    ("detector, pump, bias, monitor", ("detector", "pump", "bias", "monitor"), 0.5),
-    ("divider",                       ("divider",),                             0.3),
+    ("receiver and 10 delay stages",   ("receiver", "stages"),                    3.5),
+    ("10 tap buffers and their loads", ("buffers", "buffer_loads"),               3.0),
+    ("detector, pump, bias, monitor",  ("detector", "pump", "bias", "monitor"),   0.5),
+    ("divider",                        ("divider",),                              0.3),
 ]
 
 # ---------------------------------------------------------------- settings
@@ -51,7 +51,7 @@ AVERAGED_CYCLES = 2         # whole detector cycles
 RUN_CYCLES      = 3         # detector cycles after the settling time, so two whole ones follow the first edge
 TRIM            = loop.TRIM_MIDDLE
 NODE_COUNTS     = {"N": 4, "R": 2, "C": 2}
-MASTER          = "vsupply"
+BENCH_SUPPLY    = "vsupply"
 
 
 class PowerError(RuntimeError):
@@ -131,8 +131,8 @@ def supplies():
     The block sources hang from the bench supply, so the bench supply carries
     the total and anything still on vdd shows as a gap against the blocks' sum.
     """
-    lines = [f"{MASTER} vdd 0 pwl(0 0 50p {{vdd}})"]
-    lines += [f"{MASTER}_{name} {supply_net(name)} vdd 0" for name, _ in BLOCKS]
+    lines = [f"{BENCH_SUPPLY} vdd 0 pwl(0 0 50p {{vdd}})"]
+    lines += [f"{BENCH_SUPPLY}_{name} {supply_net(name)} vdd 0" for name, _ in BLOCKS]
     return "\n".join(lines) + "\n"
 
 
@@ -144,13 +144,15 @@ def power_deck(band, vctrl, vbp):
                     for k in range(1, 9))
     devices, counts = split_supplies(body + loads)
 
+    # The tap loads are flattened without mismatch, as the loop bench's instances have none.
+
     deck = replace_once(deck, r"^\* loop bench power", "* power bench")
     deck = replace_once(deck, r"^vsupply vdd 0 .*\n", supplies())
     deck = replace_once(deck, re.escape(loop.tap_loads()), "")
     deck = replace_once(deck, re.escape(body), devices)
     deck = replace_once(deck, r"^venable .*$", "venable enable_source 0 0")
-    currents = " ".join(f"i({MASTER}_{name})" for name, _ in BLOCKS)
-    deck = replace_once(deck, r"^wrdata .*$", f"wrdata power.txt v(det_clk) i({MASTER}) {currents}")
+    currents = " ".join(f"i({BENCH_SUPPLY}_{name})" for name, _ in BLOCKS)
+    deck = replace_once(deck, r"^wrdata .*$", f"wrdata power.txt v(det_clk) i({BENCH_SUPPLY}) {currents}")
     return deck, counts
 
 

@@ -89,9 +89,14 @@ test: netlist
 signoff: netlist
 	signoff run signoff/mackerel_phase.toml
 
-# every row again with doubled wire loads, recorded in the datasheet
+# every row again with doubled wire loads, recorded in the datasheet; the benches may run in parts
+WIRE_BENCHES ?= line loop model logic taps ripple flow
+WIRE_RUN     ?= wires
+
 wires: netlist
-	signoff run signoff/mackerel_phase.toml -D wire=2
+	mkdir -p build/signoff
+	signoff sim signoff/mackerel_phase.toml $(WIRE_BENCHES) -D wire=2 --out build/signoff/$(WIRE_RUN) \
+		2>&1 | tee build/signoff/$(WIRE_RUN).log
 
 clean:
 	rm -rf build

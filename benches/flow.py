@@ -1,0 +1,164 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# flow.py    dll_control through the stock OpenROAD flow
+# ----------------------------------------------------------------------------
+import argparse
+import os
+import pathlib
+import re
+import resource
+import shutil
+import subprocess
+import sys
+import time
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CONFIG = ROOT / "flow" / "config.mk"
+SDC = ROOT / "flow" / "constraint.sdc"
+TIMING = ROOT / "flow" / "timing.tcl"
+
+CORNERS = ("slow", "fast")
+CORES = 2
+FLOW_FOLDERS = ("logs", "objects", "reports", "results")
+
+
+class FlowError(RuntimeError):
+    pass
+
+
+# ---------------------------------------------------------------- report readers
+def time_unit_ps(text):
+    """Picoseconds in the time unit that report_units prints."""
+    found = re.findall(r"^\s*time\s+1(ps|ns)\s*$", text, re.MULTILINE)
+    if len(found) != 1:
+        raise FlowError("no single time unit in the timing report")
+    return {"ps": 1.0, "ns": 1000.0}[found[0]]
+
+
+def worst_slack(text, check):
+    """Worst slack of one check ('max' or 'min') in the report's time unit."""
+    found = re.findall(rf"^worst slack {check}\s+(\S+)\s*$", text, re.MULTILINE)
+    if len(found) != 1:
+        raise FlowError(f"no single 'worst slack {check}' line in the timing report")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise FlowError(f"'worst slack {check} {found[0]}' is not a number") from None
+    if value != value or abs(value) == float("inf"):
+        raise FlowError(f"worst slack {check} is {found[0]}, so nothing is timed")
+    return value
+
+
+def corner_slacks(text):
+    """Setup and hold slack of one corner's report, in ns."""
+    scale = time_unit_ps(text) / 1000.0
+    return worst_slack(text, "max") * scale, worst_slack(text, "min") * scale
+
+
+def worst_over(values):
+    if not values:
+        raise FlowError("no corner was timed")
+    return min(values)
+
+
+def violation_count(text):
+    """Markers of the detailed router's DRC report."""
+    markers = len(re.findall(r"^\s*violation type:", text, re.MULTILINE))
+    stray = [line for line in text.splitlines()
+             if line.strip() and not re.match(r"\s*(violation type:|srcs:|comment:|bbox\s*=)", line)]
+    if stray:
+        raise FlowError(f"unread line in the DRC report: {stray[0].strip()!r}")
+    return markers
+
+
+def design_area(text):
+    found = re.findall(r"^Design area ([0-9.]+) um\^2 ([0-9.]+)% utilization", text, re.MULTILINE)
+    if len(found) != 1:
+        raise FlowError("no single design area in the timing report")
+    return float(found[0][0])
+
+
+def unconstrained(text):
+    """Lines of check_setup that name an untimed point."""
+    return re.findall(r"^Warning: There (?:is|are) \d+ .*$", text, re.MULTILINE)
+
+
+# ---------------------------------------------------------------- flow runs
+def make(folder, goal, log, extra=None):
+    command = ["make", "-C", os.environ["FLOW_HOME"], f"DESIGN_CONFIG={CONFIG}",
+               f"WORK_HOME={folder}", f"NUM_CORES={CORES}", goal]
+    environment = dict(os.environ, **(extra or {}))
+    with open(log, "w") as handle:
+        result = subprocess.run(command, stdout=handle, stderr=subprocess.STDOUT, env=environment)
+    if result.returncode != 0:
+        raise FlowError(f"make {goal} failed with exit code {result.returncode}, see {log}")
+    return log.read_text()
+
+
+def run_flow(folder):
+    for name in FLOW_FOLDERS:
+        shutil.rmtree(folder / name, ignore_errors=True)
+    folder.mkdir(parents=True, exist_ok=True)
+    make(folder, "finish", folder / "flow.log")
+
+
+def time_corner(folder, corner):
+    extra = {"TIMING_CORNER": corner, "TIMING_SDC": str(SDC)}
+    make(folder, "run", folder / f"make_timing_{corner}.log",
+         dict(extra, RUN_SCRIPT=str(TIMING), RUN_LOG_NAME_STEM=f"timing_{corner}"))
+    report = folder / "logs" / "asap7" / "dll_control" / "base" / f"timing_{corner}.log"
+    if not report.is_file():
+        raise FlowError(f"no timing report {report}")
+    return report.read_text()
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="dll_control through the stock OpenROAD flow")
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", str(ROOT / "build" / "flow")))
+    args = parser.parse_args(argv)
+    folder = pathlib.Path(args.folder).resolve()
+    start = time.monotonic()
+
+    try:
+        if "FLOW_HOME" not in os.environ:
+            raise FlowError("FLOW_HOME is not set")
+        run_flow(folder)
+
+        setups, holds = [], []
+        for corner in CORNERS:
+            text = time_corner(folder, corner)
+            untimed = unconstrained(text)
+            if untimed:
+                raise FlowError(f"check_setup at {corner}: {untimed[0]}")
+            setup, hold = corner_slacks(text)
+            print(f"setup_slack_{corner}_ns = {setup:.3f}")
+            print(f"hold_slack_{corner}_ns = {hold:.3f}")
+            setups.append(setup)
+            holds.append(hold)
+            if corner == "slow":
+                area = design_area(text)
+
+        drc = folder / "reports" / "asap7" / "dll_control" / "base" / "5_route_drc.rpt"
+        if not drc.is_file():
+            raise FlowError(f"no DRC report {drc}")
+        violations = violation_count(drc.read_text())
+    except FlowError as error:
+        print(f"flow bench failed: {error}", file=sys.stderr)
+        return 1
+
+    print(f"setup_slack_ns = {worst_over(setups):.3f}")
+    print(f"hold_slack_ns = {worst_over(holds):.3f}")
+    print(f"violations = {violations}")
+    print(f"area_um2 = {area:.1f}")
+    print(f"wall_s = {time.monotonic() - start:.0f}")
+    print(f"cpu_s = {cpu_seconds():.0f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,117 @@
+# ----------------------------------------------------------------------------
+# test_flow.py    report readers of the flow bench
+# ----------------------------------------------------------------------------
+import pathlib
+import sys
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import flow
+from flow import FlowError
+
+UNITS = """ time 1ps
+ capacitance 1fF
+ resistance 1kohm
+"""
+
+
+def timing_report(setup, hold, units=UNITS):
+    return f"""{units}Startpoint: decision_held$_DFF_NN0_
+         258.14   slack (MET)
+corner slow
+worst slack max {setup}
+worst slack min {hold}
+tns max 0.00
+Design area 413 um^2 46% utilization.
+"""
+
+
+DRC_REPORT = """violation type: Short
+	srcs: net:net12 net:net40
+	comment: same layer
+	bbox = ( 10.512, 4.32 ) - ( 10.548, 4.356 ) on Layer M2
+violation type: Metal Spacing
+	srcs: net:net7 inst:_0123_
+	bbox = ( 3.1, 7.02 ) - ( 3.136, 7.056 ) on Layer M3
+violation type: Cut Spacing
+	srcs: net:net9
+	bbox = ( 20.0, 1.0 ) - ( 20.1, 1.1 ) on Layer V2
+"""
+
+
+# ---------------------------------------------------------------- slack
+def test_slacks_are_read_in_ns():
+    setup, hold = flow.corner_slacks(timing_report("258.14", "50.21"))
+    assert setup == pytest.approx(0.25814)
+    assert hold == pytest.approx(0.05021)
+
+
+def test_negative_slack_keeps_its_sign():
+    setup, hold = flow.corner_slacks(timing_report("-1409.50", "-3.20"))
+    assert setup == pytest.approx(-1.4095)
+    assert hold == pytest.approx(-0.0032)
+
+
+def test_ns_units_are_not_scaled_again():
+    setup, _ = flow.corner_slacks(timing_report("0.258", "0.05", units=" time 1ns\n"))
+    assert setup == pytest.approx(0.258)
+
+
+@pytest.mark.parametrize("values", [[0.258, 0.101], [0.101, 0.258]])
+def test_worst_over_corners_picks_the_least(values):
+    assert flow.worst_over(values) == pytest.approx(0.101)
+
+
+@pytest.mark.parametrize("values", [[-0.2, 0.3], [0.3, -0.2]])
+def test_worst_over_corners_picks_the_negative(values):
+    assert flow.worst_over(values) == pytest.approx(-0.2)
+
+
+def test_no_corner_fails():
+    with pytest.raises(FlowError):
+        flow.worst_over([])
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    timing_report("258.14", "50.21", units=""),
+    timing_report("258.14", "50.21").replace("worst slack min 50.21\n", ""),
+    timing_report("n/a", "50.21"),
+    timing_report("258.14", "INF"),
+    timing_report("258.14", "50.21") + "worst slack max 12.00\n",
+])
+def test_missing_or_garbled_timing_report_fails(text):
+    with pytest.raises(FlowError):
+        flow.corner_slacks(text)
+
+
+def test_untimed_points_are_found():
+    text = "Warning: There is 1 input port missing set_input_delay.\n  rst_n\n"
+    assert flow.unconstrained(text) == ["Warning: There is 1 input port missing set_input_delay."]
+    assert flow.unconstrained(timing_report("1", "1")) == []
+
+
+# ---------------------------------------------------------------- DRC and area
+def test_drc_markers_are_counted():
+    assert flow.violation_count(DRC_REPORT) == 3
+
+
+def test_clean_drc_report_counts_zero():
+    assert flow.violation_count("") == 0
+
+
+def test_garbled_drc_report_fails():
+    with pytest.raises(FlowError):
+        flow.violation_count(DRC_REPORT + "Segmentation fault\n")
+
+
+def test_design_area_is_read():
+    assert flow.design_area(timing_report("1", "1")) == pytest.approx(413.0)
+
+
+def test_missing_design_area_fails():
+    with pytest.raises(FlowError):
+        flow.design_area("worst slack max 1\n")

@@ -104,7 +104,8 @@ The sequencer states read at address 12 are these.
 
 The half-cycle paths from the three falling-edge flops to the rising-edge logic are the only
 ones in the design. The inputs `decision`, `vctrl_high` and `vctrl_low` arrive up to 0.5 ns
-after `det_clk` rises. The two clocks are asynchronous. Status, the heartbeat and the
+after `det_clk` rises. The schematic block benches put them at 179 ps and 61 ps at ss, and
+section 6 constrains them there. The two clocks are asynchronous. Status, the heartbeat and the
 sequencer reset request cross through synchronisers, and the configuration registers are read
 by the `det_clk` logic without them.
 
@@ -113,3 +114,63 @@ by the `det_clk` logic without them.
 `tests/test_rtl.py` runs the Verilator lint, the directed checks of `rtl/check/` around a toy
 loop, and the Icarus reset test of `benches/reset_test/`, which prints `reset_unknowns`. The
 logic bench (`benches/logic.py`) closes the loop around the fitted model.
+
+## 6. Implementation
+
+The flow bench (`benches/flow.py`) takes the logic through the kit's stock OpenROAD flow
+under `$FLOW_HOME` to the routed and filled layout, with its work folders under `build/flow/`,
+and skips the flow's LVS. It then times `6_final.odb` with the flow's extracted parasitics
+and `flow/constraint.sdc` in one OpenROAD session a corner (`flow/timing.tcl`), so that each
+session holds one corner's Liberty alone. It counts the markers of the detailed router's DRC
+report and prints `setup_slack_ns`, `hold_slack_ns`, `violations` and `area_um2`.
+
+The flow settings of `flow/config.mk` are these.
+
+| setting | value | reason |
+|---|---|---|
+| front end | read_slang | SystemVerilog as written |
+| synthesis library | WC (ASAP7 SS NLDM, 0.63 V, 100 °C) | slow corner |
+| repair and timing corners | slow (WC NLDM), fast (BC NLDM, 0.77 V, 0 °C) | both ends of the kit's libraries |
+| synthesis target | 1600 ps | the half-cycle paths |
+| die, core | 34 µm square, 30 µm square | 46 % of the core filled after repair |
+| place density | 0.60 | |
+| setup and hold margin | 20 ps | repairs made with both corners loaded |
+| threads | 2 | |
+
+The kit's libraries are not the analog corners of the macro (0.665 V at 125 °C and 0.735 V
+at -40 °C). They are the slow and fast views that the kit gives.
+
+The constraints of `flow/constraint.sdc` are in ps and fF.
+
+| clock or port | constraint | reason |
+|---|---|---|
+| det_clk | 3200 ps | 5 GHz divided by 16, the fastest detector clock |
+| cfg_clk | 5000 ps | 200 MHz, the logic bench's host clock, above the 156 MHz least |
+| every path | derate 0.95 early, 1.05 late | the specification's derate |
+| decision | 85 ps min, 180 ps max after det_clk rises | the comparator decides 87.7 ps (ff) to 178.6 ps (ss) after det_clk |
+| vctrl_high, vctrl_low | 35 ps min, 65 ps max after det_clk rises | the monitor resolves 36.2 ps (ff) to 60.6 ps (ss) after det_clk |
+| band, autozero, trim, coarse, pump_enable, vctrl_reset, status | 640 ps max (20 % of det_clk), 0 min | valid well before the next detector cycle |
+| cfg_write, cfg_address, cfg_write_data | 1000 ps max (20 % of cfg_clk), 0 min | host flops on cfg_clk |
+| cfg_read_data | 1000 ps max (20 % of cfg_clk), 0 min | read back combinationally |
+| rst_n | false path | reaches the reset pins of synchronisers alone |
+| cfg_clk to det_clk and back | 3200 ps max, no hold check | synchronised, or quasi-static while `hold` is set |
+| inputs, outputs | BUFx2 drive, 5 fF load | |
+
+The comparator and monitor delays are the schematic figures of the detector and monitor block
+benches held in the model's parameter sets (`tests/cases/params_*.json`). The comparator's
+slowest decision in the detector bench's ramp case is 177 ps at ss.
+
+The run of 21 December 2026 (`python3 benches/flow.py`, routed layout, extracted parasitics)
+gave the figures below. It took 585 s of wall time and 893 s of CPU on two threads, 395 s of
+them in detailed routing.
+
+| figure | slow | fast |
+|---|---|---|
+| setup slack | 0.258 ns | 0.957 ns |
+| hold slack | 0.050 ns | 0.023 ns |
+| routing DRC markers | 0 | |
+| cell area | 413 µm² | |
+| cells besides fill and tap cells | 3379, of them 341 flops | |
+
+The worst setup path at slow is a half-cycle path through the trim search, 1285 ps from the
+clock pin of `decision_held`, on the falling edge, to the data pin of `trim[1]`.

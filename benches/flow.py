@@ -78,6 +78,11 @@ def design_area(text):
     return float(found[0][0])
 
 
+def tool_errors(text):
+    """Error lines of an OpenROAD log, whose exit code the flow's run target loses."""
+    return re.findall(r"^(?:\[ERROR .*|Error: .*)$", text, re.MULTILINE)
+
+
 def unconstrained(text):
     """Lines of check_setup that name an untimed point."""
     return re.findall(r"^Warning: There (?:is|are) \d+ .*$", text, re.MULTILINE)
@@ -103,13 +108,17 @@ def run_flow(folder):
 
 
 def time_corner(folder, corner):
-    extra = {"TIMING_CORNER": corner, "TIMING_SDC": str(SDC)}
-    make(folder, "run", folder / f"make_timing_{corner}.log",
-         dict(extra, RUN_SCRIPT=str(TIMING), RUN_LOG_NAME_STEM=f"timing_{corner}"))
+    extra = {"TIMING_CORNER": corner, "TIMING_SDC": str(SDC),
+             "RUN_SCRIPT": str(TIMING), "RUN_LOG_NAME_STEM": f"timing_{corner}"}
+    make(folder, "run", folder / f"make_timing_{corner}.log", extra)
     report = folder / "logs" / "asap7" / "dll_control" / "base" / f"timing_{corner}.log"
     if not report.is_file():
         raise FlowError(f"no timing report {report}")
-    return report.read_text()
+    text = report.read_text()
+    errors = tool_errors(text)
+    if errors:
+        raise FlowError(f"timing session at {corner}: {errors[0]}")
+    return text
 
 
 def cpu_seconds():

@@ -94,6 +94,12 @@ def test_untimed_points_are_found():
     assert flow.unconstrained(timing_report("1", "1")) == []
 
 
+def test_tool_errors_are_found():
+    text = timing_report("1", "1") + "[ERROR ORD-0001] read_spef failed\n"
+    assert flow.tool_errors(text) == ["[ERROR ORD-0001] read_spef failed"]
+    assert flow.tool_errors(timing_report("1", "1")) == []
+
+
 # ---------------------------------------------------------------- DRC and area
 def test_drc_markers_are_counted():
     assert flow.violation_count(DRC_REPORT) == 3

@@ -6,7 +6,7 @@ CELLS    := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEM   := xschem --rcfile cells/xschemrc -n -s -q -x --tcl 'set undo_type memory'
 
-.PHONY: all netlist test line loop model power closing params logic signoff wires crossings clean
+.PHONY: all netlist test line loop model power closing params logic flow signoff wires crossings clean
 .SECONDARY:
 
 CORNER   ?= tt
@@ -82,6 +82,10 @@ doc/tuning_curves.png: tools/plot_tuning.py $(PARAMS:%=tests/cases/%.json)
 # logic bench around the model, no analog corner
 logic:
 	$(PYTHON) benches/logic.py
+
+# dll_control through the kit's OpenROAD flow, timed at the slow and fast corners
+flow:
+	$(PYTHON) benches/flow.py
 
 test: netlist
 	$(PYTHON) -m pytest -q tests

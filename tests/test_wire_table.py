@@ -1,0 +1,86 @@
+# ----------------------------------------------------------------------------
+# test_wire_table.py    doubled-wire table against known runs
+# ----------------------------------------------------------------------------
+import pathlib
+import sys
+
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "tools"))
+
+import wire_table
+
+LIMITS = {"spec": [
+    dict(name="fmin", figure="line.fmin_ghz", max=2.5, unit="GHz"),
+    dict(name="fmax", figure="line.fmax_ghz", min=5.0, unit="GHz"),
+    dict(name="ripple", figure="ripple.dj_pp_ps", max=1.0, unit="ps", stretch=True),
+    dict(name="tap_sigma", figure="taps.tap_sigma_ps", max=1.0, unit="ps"),
+]}
+
+
+def write(path, lines):
+    path.write_text("row,where,value,unit,netlist\n" + "".join(f"{line}\n" for line in lines))
+    return path
+
+
+# ---------------------------------------------------------------- known answers
+def test_shift_is_doubled_minus_nominal():
+    nominal = {("fmin", "ss"): 1.40, ("fmax", "ss"): 5.80}
+    doubled = {("fmin", "ss"): 1.30, ("fmax", "ss"): 5.90}
+    lines = wire_table.rows(LIMITS, nominal, doubled)
+    assert [(line["row"], line["shift"]) for line in lines] == [("fmin", "-0.1"), ("fmax", "+0.1")]
+
+
+@pytest.mark.parametrize("name, value, answer", [
+    ("fmin", 2.4, "yes"), ("fmin", 2.6, "no"),
+    ("fmax", 5.1, "yes"), ("fmax", 4.9, "no"),
+    ("ripple", 0.5, "stretch, yes"), ("ripple", 2.0, "stretch, no"),
+])
+def test_within_limit_on_both_sides(name, value, answer):
+    row = next(row for row in LIMITS["spec"] if row["name"] == name)
+    assert wire_table.within(value, row) == answer
+
+
+def test_corners_in_order_and_unmeasured_rows_named():
+    doubled = {("fmin", "ff"): 2.4, ("fmin", "tt"): 1.7}
+    lines = wire_table.rows(LIMITS, {}, doubled)
+    assert [line["corner"] for line in lines] == ["tt", "ff"]
+    assert lines[0]["shift"] == ""
+    assert wire_table.missing(LIMITS, doubled) == ["fmax", "ripple", "tap_sigma"]
+
+
+def test_whole_table_from_files(tmp_path):
+    nominal = write(tmp_path / "nominal.csv", ["fmin,tt,1.7592,GHz,configured"])
+    doubled = write(tmp_path / "doubled.csv", ["fmin,tt,1.6000,GHz,configured"])
+    output = tmp_path / "table.md"
+    assert wire_table.main(["--nominal", str(nominal), "--doubled", str(doubled), "--output", str(output)]) == 0
+    text = output.read_text()
+    assert "| fmin | tt | 1.759 GHz | 1.6 GHz | -0.1592 | yes |" in text
+
+
+# ---------------------------------------------------------------- bad input
+def test_garbled_value_fails(tmp_path):
+    with pytest.raises(wire_table.TableError):
+        wire_table.read_values(write(tmp_path / "values.csv", ["fmin,tt,fast,GHz,configured"]))
+
+
+def test_empty_or_foreign_table_fails(tmp_path):
+    with pytest.raises(wire_table.TableError):
+        wire_table.read_values(write(tmp_path / "values.csv", []))
+    other = tmp_path / "other.csv"
+    other.write_text("name,value\nfmin,1.7\n")
+    with pytest.raises(wire_table.TableError):
+        wire_table.read_values(other)
+
+
+def test_missing_run_fails(tmp_path):
+    nominal = write(tmp_path / "nominal.csv", ["fmin,tt,1.7592,GHz,configured"])
+    output = tmp_path / "table.md"
+    assert wire_table.main(["--nominal", str(nominal), "--doubled", str(tmp_path / "absent.csv"),
+                            "--output", str(output)]) == 1
+    assert not output.exists()
+
+
+def test_run_without_a_row_of_the_specification_fails():
+    with pytest.raises(wire_table.TableError):
+        wire_table.rows(LIMITS, {}, {("power", "tt"): 4.8})

@@ -1,0 +1,113 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# wire_table.py    doubled-wire figures against the nominal run
+# ----------------------------------------------------------------------------
+"""Writes the doubled-wire table of the README and the datasheet.
+
+Each figure of a doubled-wire run is set beside the same row and corner of a
+nominal run, with its shift and whether it still lies within the row's limit.
+The runs are the values.csv files that signoff writes in its spec folder.
+"""
+
+import argparse
+import csv
+import pathlib
+import sys
+import tomllib
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "mackerel_phase.limits.toml"
+CORNERS = ("tt", "ss", "ff")
+
+
+class TableError(ValueError):
+    pass
+
+
+def read_values(path):
+    """Figures by (row, corner) from a values.csv."""
+    table = {}
+    with open(path, newline="") as handle:
+        reader = csv.DictReader(handle)
+        if not reader.fieldnames or not {"row", "where", "value"} <= set(reader.fieldnames):
+            raise TableError(f"{path}: not a values table")
+        for line in reader:
+            try:
+                table[(line["row"], line["where"])] = float(line["value"])
+            except ValueError as error:
+                raise TableError(f"{path}: {line['row']} at {line['where']}: {line['value']!r}") from error
+    if not table:
+        raise TableError(f"{path}: no figures")
+    return table
+
+
+def within(value, row):
+    """'yes' or 'no' against the row's bounds, 'stretch, yes' or 'stretch, no' for a stretch row."""
+    inside = ("min" not in row or value >= row["min"]) and ("max" not in row or value <= row["max"])
+    answer = "yes" if inside else "no"
+    return f"stretch, {answer}" if row.get("stretch") else answer
+
+
+def rows(limits, nominal, doubled):
+    """One line a row and corner that the doubled run measured."""
+    lines = []
+    for row in limits["spec"]:
+        for corner in CORNERS:
+            key = (row["name"], corner)
+            if key not in doubled:
+                continue
+            value = doubled[key]
+            base = nominal.get(key)
+            shift = "" if base is None else f"{value - base:+.4g}"
+            lines.append(dict(row=row["name"], unit=row.get("unit", ""), corner=corner,
+                              nominal="" if base is None else f"{base:.4g}", doubled=f"{value:.4g}",
+                              shift=shift, meets=within(value, row)))
+    if not lines:
+        raise TableError("the doubled-wire runs hold no row of the specification")
+    return lines
+
+
+def missing(limits, doubled):
+    """Rows of the specification that no doubled-wire run measured."""
+    measured = {name for name, _ in doubled}
+    return [row["name"] for row in limits["spec"] if row["name"] not in measured]
+
+
+def markdown(lines):
+    text = ["| row | corner | nominal | doubled wires | shift | within limit |",
+            "|---|---|---|---|---|---|"]
+    for line in lines:
+        unit = f" {line['unit']}" if line["unit"] else ""
+        text.append(f"| {line['row']} | {line['corner']} | {line['nominal']}{unit if line['nominal'] else ''} "
+                    f"| {line['doubled']}{unit} | {line['shift']} | {line['meets']} |")
+    return "\n".join(text) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--nominal", type=pathlib.Path, required=True, help="values.csv of the nominal run")
+    parser.add_argument("--doubled", type=pathlib.Path, nargs="+", required=True,
+                        help="values.csv of each doubled-wire run")
+    parser.add_argument("--output", type=pathlib.Path, required=True)
+    args = parser.parse_args(argv)
+    try:
+        with open(LIMITS, "rb") as handle:
+            limits = tomllib.load(handle)
+        nominal = read_values(args.nominal)
+        doubled = {}
+        for path in args.doubled:
+            doubled.update(read_values(path))
+        lines = rows(limits, nominal, doubled)
+    except (OSError, TableError) as error:
+        print(f"wire_table: {error}", file=sys.stderr)
+        return 1
+    text = markdown(lines)
+    left = missing(limits, doubled)
+    if left:
+        text += f"\nNot measured with doubled wires: {', '.join(left)}.\n"
+    args.output.write_text(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

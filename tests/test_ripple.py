@@ -1,0 +1,179 @@
+# ----------------------------------------------------------------------------
+# test_ripple.py    ripple fit and tap 8 edge errors
+# ----------------------------------------------------------------------------
+import pathlib
+import sys
+
+import numpy
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
+
+import measure
+import ripple
+
+PERIOD = 200e-12
+RIPPLE = 50e6
+START = 6e-9
+DETECTOR = 16 * PERIOD
+
+
+def edge_times(start=START, periods=3):
+    return numpy.arange(start, start + periods / RIPPLE, PERIOD) + 37e-12
+
+
+def dither(times, period=6e-9):
+    """Triangle of 0.6 ps peak to peak, ten whole turns in three ripple periods."""
+    phase = numpy.mod((times - START) / period, 1.0)
+    return 0.6e-12 * (2 * numpy.abs(2 * phase - 1) - 1) / 2
+
+
+def series(amplitude, frequency=RIPPLE, second=0.0, phase=0.7, dither_period=6e-9):
+    times = edge_times()
+    elapsed = times - START
+    errors = (2.5e-12 + 0.03e-12 * elapsed / 1e-9 + dither(times, dither_period)
+              + amplitude * numpy.sin(2 * numpy.pi * frequency * elapsed + phase)
+              + second * numpy.cos(4 * numpy.pi * RIPPLE * elapsed))
+    return times, errors
+
+
+# ---------------------------------------------------------------- ripple fit
+def test_a_sine_gives_twice_its_amplitude():
+    figures = ripple.ripple_jitter(*series(0.8e-12), START)
+    assert figures["dj_pp_ps"] == pytest.approx(1.6, abs=0.03)
+    assert figures["fundamental_ps"] == pytest.approx(0.8, abs=0.02)
+
+
+def test_drift_and_constant_are_separated():
+    figures = ripple.ripple_jitter(*series(0.8e-12), START)
+    assert figures["drift_ps_per_ns"] == pytest.approx(0.03, abs=0.005)
+    assert figures["constant_ps"] == pytest.approx(2.5, abs=0.05)
+    assert figures["residual_rms_ps"] == pytest.approx(0.6 / 2 / numpy.sqrt(3), abs=0.05)
+
+
+def test_second_harmonic_joins_the_periodic_part():
+    figures = ripple.ripple_jitter(*series(0.5e-12, second=0.3e-12, phase=0.0), START)
+    phase = numpy.linspace(0, 2 * numpy.pi, 4000)
+    expected = numpy.ptp(0.5 * numpy.sin(phase) + 0.3 * numpy.cos(2 * phase))
+    assert figures["dj_pp_ps"] == pytest.approx(expected, abs=0.03)
+    assert figures["second_ps"] == pytest.approx(0.3, abs=0.02)
+
+
+@pytest.mark.parametrize("frequency", [150e6, 250e6])
+def test_another_frequency_is_not_picked_up(frequency):
+    figures = ripple.ripple_jitter(*series(1.0e-12, frequency=frequency), START)
+    assert figures["dj_pp_ps"] < 0.1
+
+
+def test_bang_bang_dither_leaks_little():
+    """Four detector cycles a turn, which three ripple periods do not hold whole."""
+    clean = ripple.ripple_jitter(*series(0.8e-12, dither_period=4 * DETECTOR), START)
+    assert clean["dj_pp_ps"] == pytest.approx(1.6, abs=0.2)
+
+
+def test_the_sign_of_the_ripple_does_not_change_the_figure():
+    up = ripple.ripple_jitter(*series(0.8e-12, phase=0.0), START)
+    down = ripple.ripple_jitter(*series(0.8e-12, phase=numpy.pi), START)
+    assert up["dj_pp_ps"] == pytest.approx(down["dj_pp_ps"], abs=0.01)
+
+
+def test_fewer_than_three_periods_fail():
+    times, errors = series(0.8e-12)
+    short = times < START + 2.5 / RIPPLE
+    with pytest.raises(measure.MeasurementError, match="three|3"):
+        ripple.ripple_jitter(times[short], errors[short], START)
+
+
+def test_a_late_start_fails():
+    times, errors = series(0.8e-12)
+    with pytest.raises(measure.MeasurementError):
+        ripple.ripple_jitter(times, errors, START - 5e-9)
+
+
+def test_a_gap_fails():
+    times, errors = series(0.8e-12)
+    keep = (times < 30e-9) | (times > 32e-9)
+    with pytest.raises(measure.MeasurementError, match="gap"):
+        ripple.ripple_jitter(times[keep], errors[keep], START)
+
+
+@pytest.mark.parametrize("times, errors", [([], []), ([1e-9, 2e-9], [0.0]), (None, None)])
+def test_missing_input_fails(times, errors):
+    with pytest.raises((measure.MeasurementError, TypeError, ValueError)):
+        ripple.ripple_jitter(times, errors, START)
+
+
+def test_garbled_input_fails():
+    times, errors = series(0.8e-12)
+    errors[100] = numpy.nan
+    with pytest.raises(measure.MeasurementError, match="NaN"):
+        ripple.ripple_jitter(times, errors, START)
+
+
+# ---------------------------------------------------------------- pin ripple
+def test_pin_amplitude_on_uneven_time_points():
+    fine = numpy.arange(0, 70e-9, 1e-12)
+    time = numpy.unique(numpy.concatenate((fine[::7], fine[numpy.mod(fine, PERIOD) < 20e-12])))
+    elapsed = time - START
+    voltage = 0.7 - 0.0015 + 0.010 * numpy.sin(2 * numpy.pi * RIPPLE * elapsed) * (elapsed >= 0)
+    voltage += 0.0003 * numpy.sin(2 * numpy.pi * time / PERIOD)
+    pin = ripple.pin_ripple(time, voltage, START)
+    assert pin["amplitude_mv"] == pytest.approx(10.0, abs=0.05)
+    assert pin["mean_mv"] == pytest.approx(698.5, abs=0.05)
+
+
+# ---------------------------------------------------------------- edge errors
+def test_a_late_tap_reads_positive_and_an_early_one_negative():
+    reference = numpy.arange(0, 40) * PERIOD
+    for shift in (3e-12, -3e-12):
+        taps = reference[1:] + PERIOD + shift
+        _, errors = ripple.edge_errors(reference, taps, PERIOD, 0.0)
+        assert errors == pytest.approx(numpy.full(errors.size, shift), abs=1e-15)
+
+
+def test_errors_near_the_wrap_stay_whole():
+    reference = numpy.arange(0, 40) * PERIOD
+    taps = reference[1:] + PERIOD / 2 + numpy.where(numpy.arange(39) % 2, 1e-12, -1e-12)
+    _, errors = ripple.edge_errors(reference, taps, PERIOD, 0.0)
+    assert numpy.ptp(errors) == pytest.approx(2e-12, abs=1e-15)
+
+
+def test_a_missing_tap_edge_is_a_lost_clock():
+    reference = numpy.arange(0, 40) * PERIOD
+    taps = numpy.delete(reference[1:] + PERIOD + 1e-12, 20)
+    with pytest.raises(measure.MeasurementError, match="lost"):
+        ripple.edge_errors(reference, taps, PERIOD, 0.0)
+
+
+def test_a_missing_reference_edge_is_a_lost_clock():
+    reference = numpy.delete(numpy.arange(0, 40) * PERIOD, [20, 21])
+    taps = numpy.arange(1, 40) * PERIOD + 1e-12
+    with pytest.raises(measure.MeasurementError, match="reference"):
+        ripple.edge_errors(reference, taps, PERIOD, 0.0)
+
+
+# ---------------------------------------------------------------- whole table
+def square(time, rises, high):
+    """Clock whose rising edges cross half of high at the given times, 10 ps edges, 50 % duty."""
+    index = numpy.clip(numpy.searchsorted(rises - 10e-12, time, side="right") - 1, 0, rises.size - 1)
+    since = time - rises[index]
+    rise = numpy.clip(since / 10e-12 + 0.5, 0, 1)
+    fall = numpy.clip((since - PERIOD / 2) / 10e-12 + 0.5, 0, 1)
+    return high * (rise - fall) * (time >= rises[0] - 5e-12)
+
+
+def test_the_table_gives_the_tap_ripple_against_the_input_clock():
+    time = numpy.arange(0, START + 60.5e-9, 0.5e-12)
+    clock_rises = numpy.arange(10e-12, time[-1], PERIOD)
+    modulation = 0.9e-12 * numpy.sin(2 * numpy.pi * RIPPLE * numpy.clip(clock_rises - START, 0, None))
+    tap_rises = clock_rises + 150e-12 + 0.5 * modulation
+    ref_rises = clock_rises + 150e-12 - 0.5 * modulation
+    clock = square(time, clock_rises, 0.2)
+    table = dict(time=time, clk_p=0.6 + clock - 0.1, clk_n=0.6 - clock + 0.1,
+                 tap8=square(time, tap_rises, 0.7), ref=square(time, ref_rises, 0.7),
+                 det_clk=square(time, numpy.arange(1e-9, time[-1], DETECTOR), 0.7), decision=numpy.zeros_like(time),
+                 vdd=numpy.full_like(time, 0.7))
+    figures = ripple.ripple_figures(table, 0.7, START)
+    assert figures["input"]["dj_pp_ps"] == pytest.approx(0.9, abs=0.03)
+    assert figures["ref"]["dj_pp_ps"] == pytest.approx(1.8, abs=0.05)
+    assert figures["ref"]["constant_ps"] == pytest.approx(0.0, abs=0.05)

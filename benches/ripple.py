@@ -177,7 +177,7 @@ def ripple_figures(table, vdd, start):
 
 
 # ---------------------------------------------------------------- decks
-def ripple_deck(band, vctrl, vbp, stop_ns, step_ps, ripple_start_ns, code=loop.TRIM_MIDDLE):
+def ripple_deck(band, vctrl, vbp, stop_ns, step_ps, ripple_start_ns, ripple_mv=RIPPLE_MV, code=loop.TRIM_MIDDLE):
     """The whole macro in closed loop, its vdd pin fed through the grid."""
     body = loop.flat("mackerel_phase", "xdut", loop.TOP_PORTS)
     enable_ps = loop.ENABLE_NS * 1000
@@ -189,7 +189,7 @@ def ripple_deck(band, vctrl, vbp, stop_ns, step_ps, ripple_start_ns, code=loop.T
 * The supply ramps over more than the grid's ring period, so vdd does not
 * overshoot at power-up.
 vsupply supply_dc 0 pwl(0 0 {SUPPLY_RAMP_PS:.1f}p {{vdd}})
-vripple supply_source supply_dc sin(0 {RIPPLE_MV * 1e-3:.6f} {RIPPLE_MHZ * 1e6:.6e} {ripple_start_ns * 1e-9:.6e})
+vripple supply_source supply_dc sin(0 {ripple_mv * 1e-3:.6f} {RIPPLE_MHZ * 1e6:.6e} {ripple_start_ns * 1e-9:.6e})
 rgrid supply_source grid {{{GRID_OHM}*res_scale}}
 lgrid grid vdd {GRID_PH}p
 cdecoupling vdd 0 {{{DECOUPLING_PF}p*cap_scale}}
@@ -206,6 +206,79 @@ wrdata ripple.txt v(clk_p) v(clk_n) v(xdut.ref) v(tap8) v(det_clk) v(decision) v
 .endc
 .end
 """
+
+
+# ---------------------------------------------------------------- supply sensitivity
+PATH_NODES = [("input", "clk_p", "clk_n"), ("receiver", "line_p", "line_n"),
+              ("stage 0", "xdut.xline.s0_p", "xdut.xline.s0_n"), ("stages 1 to 8", "xdut.xline.s8_p", "xdut.xline.s8_n"),
+              ("buffer 0", "ref", None), ("buffer 8", "tap8", None)]
+PATH_FROM = {"receiver": "input", "stage 0": "receiver", "stages 1 to 8": "stage 0", "buffer 0": "stage 0",
+             "buffer 8": "stages 1 to 8"}
+
+
+def offset_deck(band, vctrl, vbp, offset_mv):
+    """The tuning deck with vdd moved by offset_mv, recording every point of the clock path."""
+    deck = loop.tuning_deck(band, vctrl, vbp, TUNING_CYCLES)
+    supply = "vsupply vdd 0 pwl(0 0 50p {vdd})"
+    probes = " ".join(f"v({node})" + (f" v({negative})" if negative else "") for _, node, negative in PATH_NODES)
+    lines = deck.splitlines()
+    written = [index for index, text in enumerate(lines) if text.startswith("wrdata ")]
+    if supply not in lines or len(written) != 1:
+        raise BenchError("the tuning deck has no supply line or wrdata line to replace")
+    lines[lines.index(supply)] = f"vsupply vdd 0 pwl(0 0 50p {{vdd+{offset_mv * 1e-3:.6f}}})"
+    lines[written[0]] = f"wrdata path.txt {probes}"
+    return "\n".join(lines) + "\n"
+
+
+def path_times(table, supply_v, start):
+    """Mean crossing of every point of the clock path, modulo the period, against the input.
+
+    The taps are read at half the supply that the deck applies.
+    """
+    period = loop.PERIOD_PS * 1e-12
+    clock = differential_rises(table["time"], table["clk_p"], table["clk_n"])
+    times = {}
+    for name, node, negative in PATH_NODES:
+        if negative:
+            rises = differential_rises(table["time"], table[node], table[negative])
+        else:
+            rises = measure.crossings(table["time"], table[node], supply_v / 2, "rise")
+        _, errors = edge_errors(clock, rises[-loop.SETTLED_EDGES:], period, start)
+        times[name] = float(numpy.mean(errors))
+    return times
+
+
+def block_shifts(low, high, period_s):
+    """Change of each block's delay from low to high path times, in ps.
+
+    Each change is kept within half a period, because the times are read
+    modulo the period.
+    """
+    shifts = {}
+    for name, before in PATH_FROM.items():
+        change = (high[name] - high[before]) - (low[name] - low[before])
+        shifts[name] = float(numpy.mod(change + period_s / 2, period_s) - period_s / 2) * 1e12
+    shifts["input to tap 8"] = sum(shifts[name] for name in ("receiver", "stage 0", "stages 1 to 8", "buffer 8"))
+    shifts["ref to tap 8"] = shifts["stages 1 to 8"] + shifts["buffer 8"] - shifts["buffer 0"]
+    return shifts
+
+
+def sensitivity(folder, band, vctrl, log, timer):
+    """Delay of each block of the clock path against a static vdd step of twice the ripple amplitude."""
+    vdd = spice.supply()
+    vbp = loop.BIAS.vbp(vctrl)
+    columns = [column for _, node, negative in PATH_NODES for column in ([node, negative] if negative else [node])]
+    times = {}
+    for offset in (-RIPPLE_MV, RIPPLE_MV):
+        run = pathlib.Path(folder) / f"offset_{offset:+.0f}mv"
+        timer.run("sensitivity", offset_deck(band, vctrl, vbp, offset), run, "path")
+        table = spice.read_columns(run / "path.txt", columns)
+        times[offset] = path_times(table, vdd + offset * 1e-3, loop.TUNING_START_PS * 1e-12)
+    shifts = block_shifts(times[-RIPPLE_MV], times[RIPPLE_MV], loop.PERIOD_PS * 1e-12)
+    log.append(f"delay change for a static vdd step of {2 * RIPPLE_MV:.0f} mV at vctrl {vctrl:.4f} V:")
+    for name, shift in shifts.items():
+        log.append(f"  {name:<16} {shift:+7.3f} ps")
+    return shifts
 
 
 # ---------------------------------------------------------------- lock point
@@ -252,6 +325,10 @@ def report(folder, result, log, timer, failure=None):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--step", type=float, default=LARGEST_STEP_PS, help="largest time step in ps")
+    parser.add_argument("--ripple", type=float, default=RIPPLE_MV, help="ripple amplitude at the source in mV")
+    parser.add_argument("--sensitivity", action="store_true",
+                        help="block delays at vdd plus and minus the ripple amplitude instead of the ripple run")
     args = parser.parse_args(argv)
     corner = spice.corner_name()
     folder = pathlib.Path(args.folder or f"build/ripple/{corner}")
@@ -276,11 +353,16 @@ def main(argv=None):
             point = lock_point(folder / "tuning", band, log, timer)
             vbp = loop.BIAS.vbp(point["vctrl"])
 
+        if args.sensitivity:
+            result["sensitivity_ps"] = sensitivity(folder / "sensitivity", band, point["vctrl"], log, timer)
+            report(folder, result, log, timer)
+            return
+
         # lead-in, then exactly the ripple periods
         stop_ns = LEAD_IN_NS + RIPPLE_PERIODS * 1e3 / RIPPLE_MHZ + 0.2
         log.append(f"ripple run: band {band}, vctrl {point['vctrl']:.4f} V, {LEAD_IN_NS} ns lead-in, "
-                   f"{RIPPLE_PERIODS} periods of {RIPPLE_MV} mV at {RIPPLE_MHZ} MHz, {LARGEST_STEP_PS} ps step")
-        deck = ripple_deck(band, point["vctrl"], vbp, stop_ns, LARGEST_STEP_PS, LEAD_IN_NS)
+                   f"{RIPPLE_PERIODS} periods of {args.ripple} mV at {RIPPLE_MHZ} MHz, {args.step} ps step")
+        deck = ripple_deck(band, point["vctrl"], vbp, stop_ns, args.step, LEAD_IN_NS, args.ripple)
         timer.run("ripple", deck, folder / "ripple", "ripple")
         table = spice.read_columns(folder / "ripple" / "ripple.txt", RIPPLE_COLUMNS)
         figures = ripple_figures(table, vdd, LEAD_IN_NS * 1e-9)

@@ -177,3 +177,48 @@ def test_the_table_gives_the_tap_ripple_against_the_input_clock():
     assert figures["input"]["dj_pp_ps"] == pytest.approx(0.9, abs=0.03)
     assert figures["ref"]["dj_pp_ps"] == pytest.approx(1.8, abs=0.05)
     assert figures["ref"]["constant_ps"] == pytest.approx(0.0, abs=0.05)
+
+
+# ---------------------------------------------------------------- block sensitivity
+def path_table(delays_ps, supply=0.7):
+    """Clock path whose points cross delays_ps after the input, as ripple.PATH_NODES names them."""
+    time = numpy.arange(0, 4e-9, 0.5e-12)
+    clock_rises = numpy.arange(10e-12, time[-1] + PERIOD, PERIOD)
+    table = dict(time=time)
+    for name, node, negative in ripple.PATH_NODES:
+        wave = square(time, clock_rises + delays_ps[name] * 1e-12, 0.3 if negative else supply)
+        if negative:
+            table[node], table[negative] = 0.5 + wave - 0.15, 0.5 - wave + 0.15
+        else:
+            table[node] = wave
+    return table
+
+
+NOMINAL = {"input": 0.0, "receiver": 21.0, "stage 0": 46.0, "stages 1 to 8": 243.0, "buffer 0": 61.0,
+           "buffer 8": 261.0}
+
+
+def test_path_times_read_each_point_against_the_input():
+    times = ripple.path_times(path_table(NOMINAL), 0.7, 1e-9)
+    assert times["receiver"] * 1e12 == pytest.approx(21.0, abs=0.01)
+    assert times["stages 1 to 8"] * 1e12 == pytest.approx(43.0, abs=0.01)
+    assert times["buffer 8"] * 1e12 == pytest.approx(61.0, abs=0.01)
+
+
+def test_block_shifts_follow_each_block_across_the_wrap():
+    slow = dict(NOMINAL, **{"stages 1 to 8": 300.4, "buffer 0": 61.2, "buffer 8": 318.6})
+    low = ripple.path_times(path_table(NOMINAL), 0.7, 1e-9)
+    high = ripple.path_times(path_table(slow), 0.7, 1e-9)
+    shifts = ripple.block_shifts(low, high, PERIOD)
+    assert shifts["stages 1 to 8"] == pytest.approx(57.4, abs=0.02)
+    assert shifts["buffer 8"] == pytest.approx(0.2, abs=0.02)
+    assert shifts["buffer 0"] == pytest.approx(0.2, abs=0.02)
+    assert shifts["ref to tap 8"] == pytest.approx(57.4, abs=0.03)
+    assert ripple.block_shifts(high, low, PERIOD)["stages 1 to 8"] == pytest.approx(-57.4, abs=0.02)
+
+
+def test_a_path_without_a_clock_fails():
+    table = path_table(NOMINAL)
+    table["tap8"] = numpy.zeros_like(table["time"])
+    with pytest.raises(measure.MeasurementError):
+        ripple.path_times(table, 0.7, 1e-9)

@@ -22,6 +22,8 @@ import spice
 
 # ---------------------------------------------------------------- settings
 RIPPLE_MV       = 10.0       # amplitude at the vdd pin, 20 mV peak to peak
+SOURCE_MV       = 10.025     # the macro's current takes 0.25 % across the grid
+PIN_TOLERANCE   = 0.02
 RIPPLE_MHZ      = 50.0
 RIPPLE_PERIODS  = 3
 GRID_OHM        = 0.2        # package and grid to the macro
@@ -30,8 +32,8 @@ DECOUPLING_PF   = 200.0      # grid decoupling beside the macro
 SUPPLY_RAMP_PS  = 500.0
 LEAD_IN_NS      = 6.0        # pump enabled at 5 ns, then one detector cycle of tracking
 LARGEST_STEP_PS = 2.0
-BANDS           = {"tt": 1, "ss": 0, "ff": 2}
-LOCK_GUESS      = {"tt": 0.63, "ss": 0.55, "ff": 0.58}    # share of vdd
+BANDS           = {"tt": 1, "ss": 0, "ff": 2}                # the loop bench's bands at 5 GHz
+LOCK_GUESS      = {"tt": 0.63, "ss": 0.55, "ff": 0.58}       # first tuning point, share of vdd
 SLOPE_GUESS     = -0.3       # ps a mV, only for the first secant step
 TUNING_CYCLES   = 20
 AGREEMENT_PS    = 0.5
@@ -177,7 +179,7 @@ def ripple_figures(table, vdd, start):
 
 
 # ---------------------------------------------------------------- decks
-def ripple_deck(band, vctrl, vbp, stop_ns, step_ps, ripple_start_ns, ripple_mv=RIPPLE_MV, code=loop.TRIM_MIDDLE):
+def ripple_deck(band, vctrl, vbp, stop_ns, step_ps, ripple_start_ns, ripple_mv=SOURCE_MV, code=loop.TRIM_MIDDLE):
     """The whole macro in closed loop, its vdd pin fed through the grid."""
     body = loop.flat("mackerel_phase", "xdut", loop.TOP_PORTS)
     enable_ps = loop.ENABLE_NS * 1000
@@ -326,7 +328,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--step", type=float, default=LARGEST_STEP_PS, help="largest time step in ps")
-    parser.add_argument("--ripple", type=float, default=RIPPLE_MV, help="ripple amplitude at the source in mV")
+    parser.add_argument("--ripple", type=float, default=SOURCE_MV, help="ripple amplitude at the source in mV")
     parser.add_argument("--sensitivity", action="store_true",
                         help="block delays at vdd plus and minus the ripple amplitude instead of the ripple run")
     args = parser.parse_args(argv)
@@ -366,6 +368,10 @@ def main(argv=None):
         timer.run("ripple", deck, folder / "ripple", "ripple")
         table = spice.read_columns(folder / "ripple" / "ripple.txt", RIPPLE_COLUMNS)
         figures = ripple_figures(table, vdd, LEAD_IN_NS * 1e-9)
+        wanted = RIPPLE_MV * args.ripple / SOURCE_MV
+        if abs(figures["pin"]["amplitude_mv"] - wanted) > PIN_TOLERANCE * RIPPLE_MV:
+            raise BenchError(f"the vdd pin carries {figures['pin']['amplitude_mv']:.3f} mV of ripple, "
+                             f"not {wanted:.3f} mV")
     except (BenchError, ValueError, OSError, spice.SimulationError) as error:
         report(folder, result, log, timer, str(error))
         sys.exit(1)

@@ -30,7 +30,7 @@ GRID_OHM        = 0.2        # package and grid to the macro
 GRID_PH         = 20.0
 DECOUPLING_PF   = 200.0      # grid decoupling beside the macro
 SUPPLY_RAMP_PS  = 500.0
-LEAD_IN_NS      = 6.0        # pump enabled at 5 ns, then one detector cycle of tracking
+LEAD_IN_NS      = 6.0        # pump enabled at 5 ns, ripple from 6 ns
 LARGEST_STEP_PS = 2.0
 BANDS           = {"tt": 1, "ss": 0, "ff": 2}                # the loop bench's bands at 5 GHz
 LOCK_GUESS      = {"tt": 0.63, "ss": 0.55, "ff": 0.58}       # first tuning point, share of vdd
@@ -92,7 +92,8 @@ def ripple_jitter(times, errors, start, frequency=RIPPLE_MHZ * 1e6, periods=RIPP
 
     Times and errors are in seconds. The fit holds a constant and a linear
     drift beside the fundamental and second harmonic, so the loop's slow
-    drift and its dither stay out of the figure.
+    drift stays out of the figure. Its bang-bang dither stays in the
+    residual, apart from the part that leaks into the harmonics.
     """
     if largest_gap is None:
         largest_gap = 0.05 / frequency
@@ -128,8 +129,9 @@ def edge_errors(reference_rises, tap_rises, period_s, start):
     """Error of each tap rise after start against the reference edges, taken modulo the period.
 
     The errors lie within half a period of their circular mean, which lies
-    within half a period of zero, so a series near the wrap stays whole. Every tap interval after start must lie
-    within a quarter period of the period, or the clock counts as lost.
+    within half a period of zero, so a series near the wrap stays whole.
+    Every tap interval after start must lie within a quarter period of the
+    period, or the clock counts as lost.
     """
     reference = numpy.asarray(reference_rises, dtype=float)
     taps = numpy.asarray(tap_rises, dtype=float)
@@ -186,8 +188,8 @@ def ripple_deck(band, vctrl, vbp, stop_ns, step_ps, ripple_start_ns, ripple_mv=S
     return f"""* ripple bench, band {band}, trim {code}, vctrl {vctrl:.4f} V
 {spice.header()}{spice.cells(['tap_load'])}
 * supply and grid
-* The grid's inductance rings with the macro's own capacitance near 30 GHz
-* unless the grid decoupling is there, and 200 pF leaves 50 MHz untouched.
+* Without the grid decoupling the grid's inductance would ring with the
+* macro's own capacitance at tens of GHz, and 200 pF leaves 50 MHz untouched.
 * The supply ramps over more than the grid's ring period, so vdd does not
 * overshoot at power-up.
 vsupply supply_dc 0 pwl(0 0 {SUPPLY_RAMP_PS:.1f}p {{vdd}})

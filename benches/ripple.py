@@ -185,6 +185,11 @@ def ripple_deck(band, vctrl, vbp, stop_ns, step_ps, ripple_start_ns, ripple_mv=S
     """The whole macro in closed loop, its vdd pin fed through the grid."""
     body = loop.flat("mackerel_phase", "xdut", loop.TOP_PORTS)
     enable_ps = loop.ENABLE_NS * 1000
+    controls = spice.clock_source("clk", loop.PERIOD_PS)
+    controls += loop.logic_level("band0", band & 1) + loop.logic_level("band1", band >> 1)
+    controls += loop.logic_level("autozero", 0) + loop.trim_levels(code)
+    controls += loop.logic_level("coarse", 0) + loop.logic_level("vctrl_reset", 0)
+    controls += f"venable enable_source 0 pwl(0 0 {enable_ps:.1f}p 0 {enable_ps + 20:.1f}p {{vdd}})\n"
     return f"""* ripple bench, band {band}, trim {code}, vctrl {vctrl:.4f} V
 {spice.header()}{spice.cells(['tap_load'])}
 * supply and grid
@@ -199,8 +204,7 @@ lgrid grid vdd {GRID_PH}p
 cdecoupling vdd 0 {{{DECOUPLING_PF}p*cap_scale}}
 
 * clock and controls
-{spice.clock_source('clk', loop.PERIOD_PS)}{loop.logic_level('band0', band & 1)}{loop.logic_level('band1', band >> 1)}{loop.logic_level('autozero', 0)}{loop.trim_levels(code)}{loop.logic_level('coarse', 0)}{loop.logic_level('vctrl_reset', 0)}venable enable_source 0 pwl(0 0 {enable_ps:.1f}p 0 {enable_ps + 20:.1f}p {{vdd}})
-renable enable_source pump_enable 1k
+{controls}renable enable_source pump_enable 1k
 
 {loop.tap_loads()}{body}
 .ic v(vctrl)={vctrl:.5f} v(xdut.vbp)={vbp:.4f}

@@ -154,7 +154,62 @@ cocotb against the model with 28 self-checking cases, and an Icarus reset test. 
 (`tests/cases/params_*.json`) are the model's fit at tt, ss and ff, written by `make -j3 params`
 from the block benches (schematic), and each file says so.
 
-### 2.6 Plan budgets not met yet
+The flow bench (`benches/flow.py`, no corners) takes `dll_control` through the kit's stock
+OpenROAD flow and times the routed layout at the kit's slow and fast libraries with a 5 %
+derate, one corner a session. Its run of 21 December 2026 gave 0.258 ns of setup slack (slow)
+and 0.023 ns of hold slack (fast), no routing DRC marker, 413 µm² of cells on a 30 µm core,
+and took 585 s of wall time on two threads. `rtl/README.md` section 6 gives its settings and
+constraints.
+
+### 2.6 Supply ripple
+
+The ripple bench (`benches/ripple.py`) runs the whole macro on transistors in closed loop at
+5 GHz, without mismatch and at trim 64, with 10 mV of 50 MHz ripple (amplitude) on the vdd
+pin through 0.2 Ω and 20 pH of grid and 200 pF of decoupling. Its figure is the peak-to-peak
+of the ripple's first two harmonics fitted to tap 8's rising-edge error against the input
+clock over three ripple periods. The stretch row (1 ps) is missed at every corner, because
+each tap buffer moves about 2 ps for 20 mV of supply (`doc/failures/supply_ripple.md`).
+The figures below are from its `signoff sim` runs of 21 December 2026 (schematic).
+
+| corner | dj_pp_ps against the input | against ref | CPU |
+|---|---|---|---|
+| tt | 3.43 | 1.99 | 698 s |
+| ss | 4.49 | 2.68 | 652 s |
+| ff | 3.14 | 2.01 | 878 s |
+
+### 2.7 Power by block
+
+The power bench (`benches/power.py`, `make power`, outside CI) runs the whole macro at 5 GHz
+with a supply source for each block, at the lock point that the line table gives, the pump
+held and trim 64, and averages over two whole detector cycles. The figures below are from
+its runs of 21 December 2026 (schematic, mismatch seed 7), in mW. The sum of the blocks equals
+the bench supply at every corner.
+
+| block | tt | ss | ff | allocation |
+|---|---|---|---|---|
+| receiver and 10 delay stages | 0.804 | 0.829 | 1.078 | 3.5 |
+| 10 tap buffers and their loads | 3.436 | 3.020 | 4.249 | 3.0 |
+| detector, pump, replica bias, monitor | 0.438 | 0.417 | 0.575 | 0.5 |
+| divider | 0.009 | 0.008 | 0.011 | 0.3 |
+| whole macro | 4.687 | 4.274 | 5.913 | 12 |
+
+The tap buffers exceed their allocation at every corner and the bias group at ff
+(`doc/failures/power_by_block.md`). The loop bench's ten cycles read 3 to 4 % more in all.
+
+### 2.8 Crossing corners
+
+`make -j2 crossings` runs the shortest bench of each block (line, buffer, detector, pump,
+monitor and divider) at the four crossings of `benches/crossings.toml`: ss at -40 °C, ff at
+125 °C and 0.665 V, and each of ss and ff with the passives at the other end of their spread.
+Its run of 21 December 2026 passed every bench at ss_cold. At ff_hot_low band 3 reaches only
+369.1 ps at its vctrl_low threshold, so fmin is 2.709 GHz against the specification's 2.5,
+and band 2 stops a 5 GHz clock at that threshold. At ss_fast_passives band 1 stops a 5 GHz
+clock at vctrl_low, and at ff_slow_passives the line bench's band search and the monitor
+bench stop. The pump, detector, buffer and divider benches pass at every crossing. These cases
+are not mended and are listed in `doc/failures/crossing_corners.md`, with the comparator's
+offset drift of 5.8 mV from -40 to 125 °C at ss.
+
+### 2.9 Plan budgets not met yet
 
 These budgets of the plan are missed by the present cells. None of them is a row of the
 specification by itself, and each has a note in `doc/failures/`.
@@ -167,7 +222,8 @@ specification by itself, and each has a note in `doc/failures/`.
 | line passes the clock down to the vctrl_low guard | not at vctrl = 0 in band 0 at ss | `line_clock_at_ss.md` |
 | line delay against the bias's own mismatch | 8.6 % sigma at tt, seeds 1 to 10 | `replica_bias_mismatch.md` |
 | stage and buffer delay 0.38 ps sigma each | 2.07 ps for a buffer, 2.70 ps for a stage, tt | `tap_buffer_mismatch.md` |
-| ten tap buffers 3.0 mW | 3.26 mW at tt, 3.89 mW at ff | buffer bench, `tap8_duty_at_ff.md` |
+| ten tap buffers with their loads 3.0 mW | 3.44 mW at tt, 4.25 mW at ff | power bench, `power_by_block.md` |
+| detector, pump, bias and monitor 0.5 mW | 0.58 mW at ff | power bench, `power_by_block.md` |
 | buffer duty loop settled 5 ns after power-up | not for seeds 17 and 20 at ss | buffer bench, `tap8_duty_at_ff.md` |
 | mixer gains matched | 5.1 % sigma | `mixer_gain_match.md` |
 | auto-zero in 64 detector cycles | 112 cycles | `auto_zero_cycles.md` |
@@ -190,10 +246,15 @@ project's tests. The other targets are listed below.
 | `make loop CORNER=ss` | loop bench at one corner |
 | `make model CORNER=ss` | model bench at one corner |
 | `make logic` | logic bench, no corner |
+| `make ripple CORNER=ss` | supply ripple bench at one corner |
+| `make power CORNER=ss` | supply power of each block at one corner, outside CI |
+| `make flow` | `dll_control` through the OpenROAD flow, timed at slow and fast |
 | `make -j3 params` | the model's fitted sets for the logic bench, at tt, ss and ff |
+| `make doc/tuning_curves.png` | tuning curves from the fitted sets |
 | `make closing` | full transistor closing run from 10 ps at tt, outside CI |
+| `make -j2 crossings` | the shortest bench of each block at the four crossings, outside CI |
 | `make signoff` | `signoff run signoff/mackerel_phase.toml` |
-| `make wires` | every row again with doubled wire loads |
+| `make wires` | every bench again with doubled wire loads through `signoff sim`; `WIRE_BENCHES` runs a part |
 
 Leaf cells are xschem schematics and symbols (`cells/<cell>.sch`, `cells/<cell>.sym`),
 drawn and edited by hand, with the reason for each size beside the device. `make netlist`

@@ -1026,10 +1026,14 @@ The phase noise added at tap 8 by each source is plotted below.
 9.3 Supply ripple
 -----------------
 
-The ripple bench starts the transistor loop in lock and applies three periods of
-10 mV at 50 MHz on vdd. The figure is the peak-to-peak deterministic jitter at
-tap 8, held against 1.0 ps as a stretch row. The bench is not built yet, and
-its figures will fill the table below.
+The ripple bench runs the whole macro on transistors in closed loop at 5 GHz,
+started at its lock point without mismatch and at trim 64, with a ripple of
+10 mV amplitude at 50 MHz on the vdd pin through 0.2 Ω and 20 pH of grid and
+200 pF of grid decoupling. The figure is the peak-to-peak of the ripple's first
+two harmonics, fitted with a constant and a linear drift to tap 8's rising-edge
+error against the input clock over three ripple periods. The table below gives
+the figures of its sign-off simulation runs of 21 December 2026 (schematic). The
+stretch row of 1.0 ps is missed at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -1039,17 +1043,32 @@ its figures will fill the table below.
      - tt
      - ss
      - ff
-   * - deterministic jitter at tap 8 (ps pp)
-     - pending
-     - pending
-     - pending
+   * - jitter at tap 8 against the input clock (ps pp)
+     - 3.43
+     - 4.49
+     - 3.14
+   * - jitter at tap 8 against ref (ps pp)
+     - 1.99
+     - 2.68
+     - 2.01
+   * - ngspice CPU of the run (s)
+     - 698
+     - 652
+     - 878
+
+Each tap buffer moves its edge by about 2 ps for a 20 mV step of vdd, against
+0.2 to 0.8 ps for the eight stages together, so the buffers carry most of the
+supply sensitivity. The loop's decisions also lock to the ripple, and vctrl
+carries 1.8 to 3.8 mV of it.
 
 10. Power by block
 ==================
 
-The ten-cycle run of the loop bench gives the supply power of the whole macro
-at 5 GHz with a ``tap_load`` on every tap (schematic, seed 7). Its split by
-block and the allocation of the design are given below.
+The power bench runs the whole macro at 5 GHz with its own supply source on
+each block, the pump held at the lock point that the line table gives and
+trim 64, and averages each supply over two whole detector cycles. The table
+below gives its runs of 21 December 2026 (schematic, mismatch seed 7). The sum
+of the blocks equals the bench supply at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -1062,38 +1081,34 @@ block and the allocation of the design are given below.
      - ff (mW)
    * - receiver and ten delay stages
      - 3.5
-     - pending
-     - pending
-     - pending
+     - 0.804
+     - 0.829
+     - 1.078
    * - ten tap buffers with their loads
      - 3.0
-     - pending
-     - pending
-     - pending
-   * - detector, pump and bias
+     - 3.436
+     - 3.020
+     - 4.249
+   * - detector, pump, replica bias and monitor
      - 0.5
-     - pending
-     - pending
-     - pending
+     - 0.438
+     - 0.417
+     - 0.575
    * - divider
      - 0.3
-     - pending
-     - pending
-     - pending
-   * - margin
-     - 4.7
-     -
-     -
-     -
-   * - total
+     - 0.009
+     - 0.008
+     - 0.011
+   * - whole macro
      - 12
-     - 4.83
-     - 4.10
-     - 6.05
+     - 4.687
+     - 4.274
+     - 5.913
 
-The buffer bench, which drives one tap buffer from a real stage, reads 3.26 mW
-for ten buffers with their loads at tt, 2.84 mW at ss and 3.89 mW at ff
-(schematic, seeds 1 to 20). The buffers exceed their allocation at tt and ff.
+The tap buffers exceed their allocation at every corner, and the detector group
+exceeds its own at ff, where the replica bias draws 0.50 mW. The whole macro
+stays under 6 mW. The loop bench's ten-cycle run, with the pump acting at the
+lock point of its tuning runs, reads 3 to 4 % more in all (section 7).
 
 11. Area
 ========
@@ -1220,9 +1235,12 @@ is counted.
 11.2 Logic
 ----------
 
-The logic is placed and routed by the kit's stock OpenROAD flow. The flow
-script is not written yet, and its figures will fill the table below. Slack is
-taken at the slow and fast corners of the kit's libraries with a 5 % derate.
+``dll_control`` is placed and routed by the kit's stock OpenROAD flow on a
+30 µm square core, and timed on the routed layout with its extracted
+parasitics at the kit's slow (0.63 V, 100 °C) and fast (0.77 V, 0 °C) libraries
+with a 5 % derate, one corner a session. The decision input is constrained
+85 to 180 ps after det_clk, as the comparator delivers it. The table below
+gives the flow bench's run of 21 December 2026.
 
 .. list-table::
    :header-rows: 1
@@ -1231,18 +1249,21 @@ taken at the slow and fast corners of the kit's libraries with a 5 % derate.
    * - Figure
      - Limit
      - Value
-   * - placed area of ``dll_control`` (µm²)
+   * - cell area of ``dll_control`` (µm²)
      -
-     - pending
+     - 413
+   * - cells besides fill and tap cells
+     -
+     - 3379, of them 341 flops
    * - worst setup slack (ns)
      - 0 or more
-     - pending
+     - 0.258 (slow)
    * - worst hold slack (ns)
      - 0 or more
-     - pending
-   * - routing and DRC violations
+     - 0.023 (fast)
+   * - routing DRC markers
      - 0
-     - pending
+     - 0
 
 12. Doubled wire loads
 ======================

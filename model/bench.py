@@ -3,13 +3,15 @@
 # ----------------------------------------------------------------------------
 import math
 import pathlib
+from concurrent.futures import ThreadPoolExecutor
 
-from . import blocks, fit, measure
+from . import blocks, fit, measure, noise
 from .blocks import ModelError
 from .figures import figures
 from .loop import settling
 
 LEAST_SPAN = 4      # model run against the transistor record's length
+JITTER     = ("rj_ps", "rj_line_ps", "rj_buffer_ps", "rj_vctrl_ps", "rj_decision_ps")
 
 
 class SettlingUnmeasured(ModelError):
@@ -24,20 +26,38 @@ class SettlingUnmeasured(ModelError):
 def run(folder, corner=None):
     """Block benches, fit and model figures at one corner.
 
-    Returns the figures of model.figures with the fitted set under params.
+    Returns the figures of model.figures and the random jitter estimate,
+    with the fitted set under params.
     Garbled block figures or a broken case raise ModelError.
     """
     folder = pathlib.Path(folder)
     params = fit.from_blocks(folder / "blocks", corner)
-    found = figures(params, folder / "model")
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        jitter = pool.submit(random_jitter, params, folder / "noise")
+        found = figures(params, folder / "model")
+        estimate, details = jitter.result()
     found["params"] = params
+    found.update(estimate)
+    found["noise"] = details
+    found["notes"]["rj_ps"] = "rj_ps is an estimate from .noise and impulse sensitivity, not a noise transient"
+    found["notes"]["rj_cpu"] = f"the noise runs took {details['cpu_s']:.0f} s of ngspice CPU"
     return found
+
+
+def random_jitter(params, folder):
+    """The random jitter estimate, with a run that cannot finish raised as ModelError."""
+    try:
+        return noise.estimate(params, folder)
+    except ModelError:
+        raise
+    except (RuntimeError, ValueError, OSError) as error:
+        raise ModelError(f"the random jitter estimate did not finish: {error}") from error
 
 
 def lines(found):
     """Printed lines of the model figures, each failure on its own line."""
     printed = []
-    for name in ("lock_us_2g5", "lock_us_5g", "refresh_worst_spe_ps"):
+    for name in ("lock_us_2g5", "lock_us_5g", "refresh_worst_spe_ps") + JITTER:
         if found.get(name) is not None:
             printed.append(f"{name} = {found[name]:.4f}")
     for name, note in found["notes"].items():

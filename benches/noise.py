@@ -20,7 +20,7 @@ LEVELS = ["delay_line", "phase_detector"]
 # ---------------------------------------------------------------- settings
 START_PS          = 1000.0     # clock starts once vbp, started at its settled level, has steadied
 SETTLE_CYCLES     = 17         # the buffers' duty loops settle in about 4 ns
-TRAIL_CYCLES      = 2          # kick-free cycles after the last kick
+TRAIL_CYCLES      = 3          # kick-free cycles after the last kick
 STEP_PS           = 1.0        # 200 steps a cycle at 5 GHz
 KICK_PS           = 2.0        # half base of the triangular kick
 NOISE_FREQUENCIES = (1e6, 2.5e9)
@@ -30,14 +30,14 @@ NOISE_POINTS      = 8          # a decade
 # the kick charge in fC and the expected lead of the crossing on tap 8 in periods,
 # which picks the tap 8 edge the crossing becomes.
 NODES = {
-    "receiver": ("line_p", "rise", 0.05, 1.2),
-    "stage":    ("xline.s4_p", "rise", 0.05, 0.6),
-    "load_p":   ("xline.xbuffer8.load_p", "fall", 0.05, 0.1),
-    "load_n":   ("xline.xbuffer8.load_n", "rise", 0.05, 0.1),
-    "fold":     ("xline.xbuffer8.fold", "fall", 0.05, 0.1),
-    "conv":     ("xline.xbuffer8.conv", "rise", 0.05, 0.05),
-    "drive":    ("xline.xbuffer8.drive", "fall", 0.1, 0.0),
-    "tap":      ("tap8", "rise", 0.3, 0.0),
+    "receiver": ("line_p", "rise", 0.03, 1.2),
+    "stage":    ("xline.s4_p", "rise", 0.03, 0.6),
+    "load_p":   ("xline.xbuffer8.load_p", "fall", 0.025, 0.1),
+    "load_n":   ("xline.xbuffer8.load_n", "rise", 0.025, 0.1),
+    "fold":     ("xline.xbuffer8.fold", "fall", 0.025, 0.1),
+    "conv":     ("xline.xbuffer8.conv", "rise", 0.025, 0.05),
+    "drive":    ("xline.xbuffer8.drive", "fall", 0.05, 0.0),
+    "tap":      ("tap8", "rise", 0.2, 0.0),
 }
 
 # Nets whose voltages set the bias points of the .noise decks.
@@ -122,17 +122,19 @@ def run_kicks(folder, band, vctrl, vbp, period_ps, count, kicks=()):
 # Number of dense kicks on each node, their leads in ps after and before the node's
 # crossing lead, and whether one further kick goes SPARSE ps beyond them, where
 # Gamma should be near zero. CML nodes sit at a rail through a load of tens of ps,
-# so a kick well before the crossing still moves it.
+# so a kick well before the crossing still moves it. The buffer's converter nodes
+# keep a charge from the falling edge before, so they are kicked at both edges.
 DENSE = {
-    "receiver": (3, 6.0, 30.0, True),
-    "stage":    (8, 12.0, 60.0, True),
-    "load_p":   (2, 10.0, 30.0, True),
-    "load_n":   (3, 12.0, 36.0, True),
-    "fold":     (3, 10.0, 32.0, True),
-    "conv":     (3, 10.0, 26.0, True),
+    "receiver": (3, 8.0, 24.0, True),
+    "stage":    (8, 12.0, 96.0, True),
+    "load_p":   (0, 0.0, 0.0, False),
+    "load_n":   (0, 0.0, 0.0, False),
+    "fold":     (0, 0.0, 0.0, False),
+    "conv":     (0, 0.0, 0.0, False),
     "drive":    (2, 4.0, 12.0, False),
     "tap":      (1, 0.0, 6.0, False),
 }
+BOTH_EDGES = (-5.0, 20.0, 90.0, 115.0)    # leads after the crossing lead, for the converter nodes
 SPARSE        = 75.0
 LINEARITY     = ("stage", "load_n")
 LEAST_LEAD_PS = 2 * KICK_PS
@@ -150,7 +152,12 @@ def plan(leads):
     for node, (count, after, before, sparse) in DENSE.items():
         net, _, charge, _ = NODES[node]
         centre = leads[node]
-        grid = list(numpy.linspace(centre - after, centre + before, count) if count > 1 else [centre + before])
+        if count == 0:
+            grid = [centre + lead for lead in BOTH_EDGES]
+        elif count == 1:
+            grid = [centre + before]
+        else:
+            grid = list(numpy.linspace(centre - after, centre + before, count))
         if sparse:
             grid.append(centre + before + SPARSE)
         grid = sorted({round(max(lead, LEAST_LEAD_PS), 3) for lead in grid})
@@ -169,11 +176,11 @@ def kick_count():
 
 
 def place(kicks, reference_rises_s, period_ps):
-    """Kick times from the reference run's tap 8 rises."""
+    """Kick times from the kick-free run's tap 8 rises."""
     rises = edges_after_settling(reference_rises_s, period_ps)
+    if rises.size <= max(kick["edge"] for kick in kicks):
+        raise measure.MeasurementError("the kick-free run ended before the last kicked edge")
     for kick in kicks:
-        if kick["edge"] >= rises.size:
-            raise measure.MeasurementError("the reference run ended before a kicked edge")
         kick["time_ps"] = rises[kick["edge"]] - kick["lead_ps"]
     return kicks
 
@@ -208,7 +215,7 @@ def lead_ps(table, vdd, node, period_ps):
     """
     net, edge, _, expected = NODES[node]
     time = table["time"]
-    late = (time > (settled_ps(period_ps) - 4 * period_ps) * 1e-12) & (time < settled_ps(period_ps) * 1e-12)
+    late = time > (settled_ps(period_ps) - period_ps) * 1e-12
     rises = tap_rises(table, vdd)
     crossings = measure.crossings(time[late], table[net][late], mid_level(table[net][late]), edge)
     if crossings.size < 2:
@@ -225,8 +232,9 @@ def bias_point(table, time_s):
 def edge_shifts(reference, kicked, vdd, period_ps, kicks):
     """Shift in ps of each kick's own tap 8 rise against the kick-free run.
 
-    Also returns the largest shift of the trailing edges after the last kick,
-    which bounds what a kick leaves on later edges.
+    Also returns the largest shift of the edge before the first kick and of
+    the trailing edges after the last, which bounds what a kick leaves on
+    later edges.
     """
     before = edges_after_settling(tap_rises(reference, vdd), period_ps)
     after = edges_after_settling(tap_rises(kicked, vdd), period_ps)
@@ -235,8 +243,8 @@ def edge_shifts(reference, kicked, vdd, period_ps, kicks):
     if count < last + 2:
         raise measure.MeasurementError("a run ended before the last kicked edge")
     shifts = after[:count] - before[:count]
-    trailing = float(numpy.max(numpy.abs(shifts[last + 1:count])))
-    return [float(shifts[kick["edge"]]) for kick in kicks], trailing
+    untouched = numpy.concatenate([shifts[:1], shifts[last + 1:]])
+    return [float(shifts[kick["edge"]]) for kick in kicks], float(numpy.max(numpy.abs(untouched)))
 
 
 # ---------------------------------------------------------------- .noise decks

@@ -224,7 +224,7 @@ def lock_point(params, period_ps=PERIOD_PS):
 
 def sources(decks, reference, kicks, band, vctrl, folder):
     """White level and flicker coefficient at each kick's bias point, the pump's and the bias's spectra."""
-    last = float(decks.edges_after_settling(decks.tap_rises(reference, decks.spice.supply()), PERIOD_PS)[0]) * 1e-12
+    last = float(decks.edges_after_settling(decks.tap_rises(reference, decks.spice.supply()), PERIOD_PS)[-1]) * 1e-12
     groups = {}
     for index, kick in enumerate(kicks):
         if not kick.get("large"):
@@ -386,7 +386,7 @@ def estimate(params, folder, period_ps=PERIOD_PS):
     details = dict(band=band, vctrl=vctrl, bandwidth_mhz=bandwidth / 1e6, gain_ps_per_mv=gain * 1e9,
                    fine_step_ps=loop.fine_step_ps(), detector_noise_ps=detector_ps,
                    decision_budget_relation_ps=budget, noiseless_dither_ps=dither, noisy_wander_ps=noisy, leads_ps=leads,
-                   trailing_shift_ps=trailing, linearity=checked, nodes=by_node, cpu_s=sum(cpu), cpu_runs_s=cpu,
+                   untouched_shift_ps=trailing, linearity=checked, nodes=by_node, cpu_s=sum(cpu), cpu_runs_s=cpu,
                    kicks=[dict({key: kick[key] for key in ("node", "lead_ps", "charge_fc", "shift_ps", "gamma")},
                                sources=node_sources.get(k)) for k, kick in enumerate(kicks)])
     phase = dict(corner=params["corner"], carrier_hz=edge_hz, frequency_hz=list(frequency),

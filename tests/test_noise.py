@@ -167,33 +167,34 @@ def tap_table(rises_ps, stop_ps):
 
 
 def kick_runs(moved):
+    """A kick-free run and a kicked one of the same length."""
     settled = decks.settled_ps(PERIOD_PS)
     rises = numpy.arange(settled - 3 * PERIOD_PS + 37.0, settled + 12 * PERIOD_PS, PERIOD_PS)
-    stop = rises[-1] + PERIOD_PS
     shifted = rises.copy()
     first = numpy.nonzero(rises > settled - PERIOD_PS / 2)[0][0]
     for edge, shift in moved.items():
         shifted[first + edge] += shift
-    return tap_table(rises, stop), tap_table(shifted, stop)
+    return tap_table(rises, rises[-1] + PERIOD_PS), tap_table(shifted, rises[-1] + PERIOD_PS)
 
 
 def test_edge_shifts_read_each_kick_on_its_own_edge():
     reference, kicked = kick_runs({1: -0.8, 2: 0.3, 3: 0.02, 6: 0.01})
     kicks = [dict(edge=1), dict(edge=2), dict(edge=3)]
-    shifts, trailing = decks.edge_shifts(reference, kicked, VDD, PERIOD_PS, kicks)
+    shifts, untouched = decks.edge_shifts(reference, kicked, VDD, PERIOD_PS, kicks)
     assert shifts == pytest.approx([-0.8, 0.3, 0.02], abs=1e-3)
-    assert trailing == pytest.approx(0.01, abs=1e-3)
+    assert untouched == pytest.approx(0.01, abs=1e-3)
 
 
 def test_edge_shifts_fail_on_a_lost_edge():
     reference, kicked = kick_runs({})
-    kicked["tap8"][(kicked["time"] > 2.95e-9) & (kicked["time"] < 3.3e-9)] = 0
+    start = (decks.settled_ps(PERIOD_PS) + 2 * PERIOD_PS) * 1e-12
+    kicked["tap8"][(kicked["time"] > start) & (kicked["time"] < start + 1.5 * PERIOD_PS * 1e-12)] = 0
     with pytest.raises(measure.MeasurementError):
         decks.edge_shifts(reference, kicked, VDD, PERIOD_PS, [dict(edge=1)])
 
 
 def test_lead_picks_the_edge_the_crossing_becomes():
-    time = numpy.arange(0, decks.settled_ps(PERIOD_PS) + 600, 0.5) * 1e-12
+    time = numpy.arange(0, decks.settled_ps(PERIOD_PS) + 900, 0.5) * 1e-12
     tap = tap_table(numpy.arange(37.0, time[-1] * 1e12 + PERIOD_PS, PERIOD_PS), time[-1] * 1e12 + 0.5)
     table = {"time": time, "tap8": tap["tap8"][:time.size]}
     # the receiver crosses 270 ps ahead of its own tap 8 rise, 70 ps ahead of the next one

@@ -74,7 +74,8 @@ The functions below are the model's interface.
 | `model.load(path)`, `model.save(params, path)`      | a checked parameter set, or a file                           |
 | `model.settling(params, period_ps, start_error_ps, band=None)` | times_ns, errors_ps, decisions of fine tracking from an error |
 | `model.figures(params, folder)`                     | lock_us_2g5, lock_us_5g, refresh_worst_spe_ps, failures, notes |
-| `model.bench.run(folder, corner=None)`              | the figures of a fit at one corner, with the set under params |
+| `model.bench.run(folder, corner=None)`              | the figures of a fit at one corner with rj_ps and its parts, the set under params |
+| `model.noise.estimate(params, folder)`              | rj_ps and its parts, and the details behind them (section 6)  |
 | `model.bench.lines(found)`                          | the printed lines of those figures                            |
 | `model.bench.settle_error_pct(params, times_ns, errors_ps, period_ps, start_error_ps, band=None)` | model against transistors on a settling record, in % |
 
@@ -141,3 +142,104 @@ dll_control under cocotb on those sets, noise seed 1.
 The fitted band 3 reaches only 399.2 ps at the vctrl_low threshold at ff, so the 2.5 GHz lock
 point lies inside band 3's guard there. Band 3 therefore ends only when the decisions also keep
 asking for more delay (`band_end_votes`), and the case guard_last_band holds that lock.
+
+## 6. Random jitter
+
+ngspice has no periodic noise analysis and its devices are silent in a transient, so the
+jitter of a transient is never random jitter. `rj_ps` is therefore an estimate from `.noise`
+and simulated impulse sensitivities, and the model bench prints a note line that says so.
+`model.noise.estimate(params, folder)` makes it at the 5 GHz lock point of the fitted set,
+the band and vctrl that the model's band search picks, with the decks of `benches/noise.py`.
+It runs beside the lock figures, once the block benches have finished.
+
+### 6.1 Impulse sensitivity
+
+The kick deck is the loop bench's tuning deck without mismatch, as the line curves of the fit
+are. It holds the replica bias, receiver, line and detector of the macro and the eight tap
+loads, with the clock from 50 ohm and 20 ps edges, and vctrl held through 1 kOhm. A short
+kick-free run gives each node's crossing lead on tap 8's rising edge and the node voltages of
+the cycle. A second run injects a triangular current pulse of 4 ps base into one node on each
+tap 8 edge after settling, at leads spread around that node's crossing. Gamma(u), in s/C, is
+the shift of the kicked edge from the kick-free edge divided by the charge, where u is the
+kick's lead on the edge.
+
+The kick-free rises are carried on by whole periods from the settled end of the short run.
+Successive kicks change sign, because a kick also moves later edges by a small amount through
+vbn and vbp, and alternate signs keep that remainder from building up. The edge before the
+first kick and the three after the last show what is left. The stage and load_n nodes are
+kicked once more at twice the charge to check linearity.
+
+| node     | net in the deck           | charge (fC) | kicks |
+|----------|---------------------------|-------------|-------|
+| receiver | line_p                    | 0.03        | 6     |
+| stage    | xline.s4_p                | 0.03        | 10    |
+| load_p   | xline.xbuffer8.load_p     | 0.025       | 6     |
+| load_n   | xline.xbuffer8.load_n     | 0.025       | 7     |
+| fold     | xline.xbuffer8.fold       | 0.025       | 6     |
+| conv     | xline.xbuffer8.conv       | 0.025       | 6     |
+| drive    | xline.xbuffer8.drive      | 0.05        | 3     |
+| tap      | tap8                      | 0.2         | 1     |
+
+The buffer's converter holds a memory of the falling edge before, so its nodes are kicked
+over half a period ahead of their crossing.
+
+### 6.2 Sources
+
+At the instant of each kick, the kick-free run's voltages give a bias point. Stage 4, the
+receiver or the tap 8 buffer is set there by DC sources on its inputs, and the kicked node
+and its neighbours are held by DC sources, so `.noise` gives the node's short-circuit noise
+current S(f) in A²/Hz, one-sided, from 1 MHz to 2.5 GHz. The buffer's duty integrator and
+its amplifier output are held too, because at a DC point they rail. A fit of
+S(f) = W + K/f gives the white level W and the flicker coefficient K.
+
+### 6.3 Jitter of one edge
+
+The code reads these equations, for one node with kicks at leads u, loop bandwidth b, edge
+rate f_e = 5 GHz and the band f1 = 1 MHz to f2 = 2.5 GHz.
+
+    sigma_w^2 = share * integral of Gamma(u)^2 * W(u) / 2 du
+    share     = [(f2 - f1) - b * (atan(f2 / b) - atan(f1 / b))] / (f_e / 2)
+    sigma_f^2 = (integral of Gamma(u) * sqrt(K(u)) du)^2 * ln((f2^2 + b^2) / (f1^2 + b^2)) / 2
+
+W/2 is the two-sided level of the one-sided W. Each edge samples the white noise once, so
+its jitter spreads evenly up to half the edge rate, which is the band's top. The loop follows
+any delay change below its bandwidth, so every source is weighted by f²/(f² + b²), where
+b = 1/(2π·tau) and tau is the model's decay time from a 10 ps step. The integrals are
+trapezoids over the kicks' leads.
+
+Stage 4's output stands for all nine stages and both sides of each, 18 nodes, since the two
+sides are alike half a cycle apart. The receiver's output counts twice and each buffer node
+once. The noise currents of the two sides are taken as independent, which overstates the
+share of the tail, whose noise is common to both.
+
+### 6.4 vctrl and bias
+
+The pump's noise current into a held vctrl comes from `.noise` of the pump with its replica
+bias, with det_clk high (hold) and low with the decision at 0 (up) and 1 (down), weighted
+1/2, 1/4 and 1/4. It integrates on the control capacitor C, and the line turns vctrl into
+delay by the fitted curve's slope G.
+
+    S_t(f) = G^2 * S_i(f) / (2 pi f C)^2 * f^2 / (f^2 + b^2)
+
+The replica bias is loaded by ten stages held at stage 4's inputs. Its vbn output noise,
+divided by its low-frequency gain from vctrl, is the vctrl change that moves vbn alike. It
+reaches the edge through G, the loop's weight and sinc²(f·T), because an edge takes one
+period to cross the line and averages the bias over it. The vbp output, taken the same way,
+is kept in the details.
+
+### 6.5 Decisions
+
+The model tracks at the lock point for 8192 detector cycles with the detector's measured
+noise (`noise_mv_rms` of `detector.characterise`) drawn at each decision, and again without
+it. Each error record loses everything below 1 MHz before its rms is taken. The noiseless run
+holds a fixed dither, which is deterministic, so the decision part is the increase that the
+noise brings, sqrt(noisy² - quiet²). The budget's relation, sqrt(0.63 × step × detector
+noise), is kept in the details for comparison.
+
+### 6.6 Output
+
+`rj_ps` is the root sum of squares of `rj_line_ps` (receiver and stages), `rj_buffer_ps`
+(tap 8 buffer), `rj_vctrl_ps` (pump and replica bias) and `rj_decision_ps`. The model bench
+prints each as `name = value` and writes them, with the kicks, sources and CPU, under `noise`
+in model.json. `noise/phase_noise.json` holds the timing PSD of each part, from which
+`tools/plot_phase_noise.py` draws `doc/phase_noise.png`.

@@ -61,12 +61,18 @@ def flat(top, instance, nets):
     return netlist.flat_instance(files(), top, instance, nets)
 
 
+# The complementary loads of taps 1 to 7 are left out, because they hang on buffers
+# that do not drive tap 8, and they are a fifth of the deck's devices.
+UNUSED = ("xline.xoffset", "xline.xlegs")
+
+
 def line_body():
     """Bias, receiver, line and detector loads of the macro, as in the loop bench's tuning deck."""
     body = flat("replica_bias", "xbias", "vdd 0 vctrl vbn vbp bias_n pump_p pump_n".split())
     body += flat("clock_receiver", "xreceiver", "vdd 0 clk_p clk_n bias_n line_p line_n".split())
-    body += flat("delay_line", "xline", ("vdd 0 line_p line_n vbn vbp band0 band1 bias_n ref ref_b "
-                                         "tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap8_b").split())
+    line = flat("delay_line", "xline", ("vdd 0 line_p line_n vbn vbp band0 band1 bias_n ref ref_b "
+                                        "tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap8_b").split())
+    body += "".join(f"{text}\n" for text in line.splitlines() if not text[1:].lower().startswith(UNUSED))
     body += flat("phase_detector", "xdetector", "vdd 0 ref_b tap8_b 0 0 0 0 0 0 0 0 0 decision bias_n".split())
     return body
 
@@ -126,7 +132,7 @@ def run_kicks(folder, band, vctrl, vbp, period_ps, count, kicks=()):
 # keep a charge from the falling edge before, so they are kicked at both edges.
 DENSE = {
     "receiver": (3, 8.0, 24.0, True),
-    "stage":    (8, 12.0, 96.0, True),
+    "stage":    (8, 12.0, 96.0, False),
     "load_p":   (0, 0.0, 0.0, False),
     "load_n":   (0, 0.0, 0.0, False),
     "fold":     (0, 0.0, 0.0, False),
@@ -136,7 +142,7 @@ DENSE = {
 }
 BOTH_EDGES = (-5.0, 20.0, 90.0, 115.0)    # leads after the crossing lead, for the converter nodes
 SPARSE        = 75.0
-LINEARITY     = ("stage", "load_n")
+LINEARITY     = ("stage", "conv")
 LEAST_LEAD_PS = 2 * KICK_PS
 
 
@@ -346,11 +352,13 @@ def buffer_deck(points, outputs):
         values.update({f"vhold_{name}": point[net] for name, net in probe.items()})
         return values
 
-    # The duty loop's integrator and its amplifier are held too, because at a DC point
-    # the integrator rails and its sense nodes leave the matrix singular.
+    # The duty loop's integrator, amplifier and sense nodes are held too, because at a
+    # DC point the integrator rails and the sense nodes leave the matrix singular.
     return f"""* tap buffer at bias points of the cycle
 {spice.header()}{spice.cells(['tap_buffer'])}
 vsupply vdd 0 {{vdd}}
+vsense_p xbuffer.sense_p 0 {{vdd/2}}
+vsense_n xbuffer.sense_n 0 {{vdd/2}}
 vdrive in_p 0 {points[0]['xline.s8_p']:.6f} ac 1
 vin_n in_n 0 {points[0]['xline.s8_n']:.6f}
 vbias bias_n 0 {points[0]['bias_n']:.6f}

@@ -24,7 +24,7 @@ BUDGET_LINE_PS = 0.3
 BUDGET_LOOP_PS = 0.3
 LIMIT_PS       = 0.5
 CONTROL_F      = 2.4e-12      # Cctrl of the charge pump before its corner scale
-SEGMENT        = 1024         # detector cycles in one segment of the decision spectrum
+SEGMENT        = 512          # detector cycles in one segment of the decision spectrum
 
 # Noise of each kicked node stands for these copies of it in the path to tap 8. The
 # two sides of a differential node are alike half a cycle apart, so both sides count.
@@ -158,8 +158,9 @@ def high_passed_rms(errors_ps, sample_hz, low_hz=LOW_HZ):
 def decision_jitter(params, period_ps=PERIOD_PS, band=None, cycles=DECISION_RUNS, seed=1):
     """Wander of tap 8 in the model's own tracking with the detector's measured noise, in ps rms.
 
-    Returns the figure with and without the noise. Without it the loop holds a
-    fixed dither, which is deterministic and reported for comparison only.
+    Returns the figure with and without the noise. The noise turns the loop's
+    dither into a random walk, so the first holds both. The second, a fixed
+    dither, is deterministic and is reported for comparison only.
     """
     detector_hz = 1e12 / (blocks.DIVIDE * period_ps)
     found = {}
@@ -170,17 +171,23 @@ def decision_jitter(params, period_ps=PERIOD_PS, band=None, cycles=DECISION_RUNS
     return found["noisy"], found["quiet"]
 
 
-def decision_spectrum(params, period_ps, band, frequency_hz, cycles=DECISION_RUNS, seed=1):
-    """One-sided PSD in s^2/Hz of the noisy tracking error, None above half the detector rate."""
-    detector_hz = 1e12 / (blocks.DIVIDE * period_ps)
-    run = settling(params, period_ps, 0.0, cycles=cycles + DECISION_SKIP, seed=seed, band=band)
-    errors = numpy.asarray(run["errors_ps"][DECISION_SKIP:]) * 1e-12
+def welch_psd(errors_ps, sample_hz):
+    """One-sided PSD in s^2/Hz of an error record in ps, Hann segments overlapped by half."""
+    errors = _finite(errors_ps, "errors") * 1e-12
+    if errors.size < SEGMENT:
+        raise NoiseEstimateError(f"a spectrum needs {SEGMENT} samples or more")
     window = numpy.hanning(SEGMENT)
     segments = [errors[start:start + SEGMENT] for start in range(0, errors.size - SEGMENT + 1, SEGMENT // 2)]
     power = numpy.mean([numpy.abs(numpy.fft.rfft((segment - segment.mean()) * window)) ** 2
                         for segment in segments], axis=0)
-    psd = 2 * power / (detector_hz * numpy.sum(window ** 2))
-    grid = numpy.fft.rfftfreq(SEGMENT, 1 / detector_hz)
+    return numpy.fft.rfftfreq(SEGMENT, 1 / sample_hz), 2 * power / (sample_hz * numpy.sum(window ** 2))
+
+
+def decision_spectrum(params, period_ps, band, frequency_hz, cycles=DECISION_RUNS, seed=1):
+    """PSD in s^2/Hz of the noisy tracking error, None above half the detector rate."""
+    detector_hz = 1e12 / (blocks.DIVIDE * period_ps)
+    run = settling(params, period_ps, 0.0, cycles=cycles + DECISION_SKIP, seed=seed, band=band)
+    grid, psd = welch_psd(run["errors_ps"][DECISION_SKIP:], detector_hz)
     return [float(numpy.interp(f, grid, psd)) if f <= detector_hz / 2 else None for f in frequency_hz]
 
 
@@ -373,8 +380,7 @@ def estimate(params, folder, period_ps=PERIOD_PS):
                            vbp_ps=math.sqrt(band_variance(frequency, referred["vbp"])) * 1e12)
 
     # decisions through the bang-bang loop
-    noisy, dither = decision_jitter(params, period_ps, band)
-    decision = math.sqrt(max(noisy ** 2 - dither ** 2, 0.0))
+    decision, dither = decision_jitter(params, period_ps, band)
     loop = Loop(params, period_ps)
     loop.band, loop.vctrl = band, vctrl
     detector_ps = params["detector"]["noise_mv_rms"] / abs(params["detector"]["slope_mv_per_ps"])
@@ -385,7 +391,7 @@ def estimate(params, folder, period_ps=PERIOD_PS):
     result = dict(rj_ps=root_sum(parts), **parts)
     details = dict(band=band, vctrl=vctrl, bandwidth_mhz=bandwidth / 1e6, gain_ps_per_mv=gain * 1e9,
                    fine_step_ps=loop.fine_step_ps(), detector_noise_ps=detector_ps,
-                   decision_budget_relation_ps=budget, noiseless_dither_ps=dither, noisy_wander_ps=noisy, leads_ps=leads,
+                   decision_budget_relation_ps=budget, noiseless_dither_ps=dither, leads_ps=leads,
                    untouched_shift_ps=trailing, linearity=checked, nodes=by_node, cpu_s=sum(cpu), cpu_runs_s=cpu,
                    kicks=[dict({key: kick[key] for key in ("node", "lead_ps", "charge_fc", "shift_ps", "gamma")},
                                sources=node_sources.get(k)) for k, kick in enumerate(kicks)])

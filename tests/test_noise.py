@@ -210,3 +210,12 @@ def test_plan_alternates_signs_on_successive_edges():
     assert all(a["charge_fc"] * b["charge_fc"] < 0 for a, b in zip(kicks, kicks[1:]))
     assert {kick["node"] for kick in kicks if kick.get("large")} == set(decks.LINEARITY)
     assert len(kicks) == decks.kick_count()
+
+
+def test_welch_psd_integrates_to_the_variance():
+    rate = 312.5e6
+    record = numpy.random.default_rng(3).normal(0.0, 0.2, 8192)
+    grid, psd = noise.welch_psd(record, rate)
+    assert numpy.trapezoid(psd, grid) == pytest.approx((0.2e-12) ** 2, rel=0.1)
+    with pytest.raises(ModelError):
+        noise.welch_psd(record[:100], rate)

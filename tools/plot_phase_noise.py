@@ -39,11 +39,8 @@ def main(argv=None):
     if set(spectra) != set(LABELS) or any(len(values) != len(frequency) for values in spectra.values()):
         raise SystemExit(f"{args.run}: expected spectra of {sorted(LABELS)} on {len(frequency)} frequencies")
 
-    # total where every part is defined
-    total = []
-    for index in range(len(frequency)):
-        values = [spectra[name][index] for name in LABELS]
-        total.append(None if None in values else sum(values))
+    # sum, with the decisions' part taken as none above half the detector rate
+    total = [sum(spectra[name][index] or 0.0 for name in LABELS) for index in range(len(frequency))]
 
     figure, axes = pyplot.subplots(figsize=(6.4, 4.0))
     for name, label in LABELS.items():

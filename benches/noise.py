@@ -138,7 +138,7 @@ DENSE = {
     "fold":     (0, 0.0, 0.0, False),
     "conv":     (0, 0.0, 0.0, False),
     "drive":    (2, 4.0, 12.0, False),
-    "tap":      (1, 0.0, 6.0, False),
+    "tap":      (2, 2.0, 8.0, False),
 }
 BOTH_EDGES = (-5.0, 20.0, 90.0, 115.0)    # leads after the crossing lead, for the converter nodes
 SPARSE        = 75.0

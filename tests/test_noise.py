@@ -99,6 +99,8 @@ def test_node_variance_refuses_mismatched_inputs():
     lead, gamma, white, flicker = flat_node()
     with pytest.raises(ModelError):
         noise.node_variance(lead, gamma[:-1], white, flicker, 6e6, EDGE_HZ)
+    with pytest.raises(ModelError):
+        noise.node_variance(lead[:1], gamma[:1], white[:1], flicker[:1], 6e6, EDGE_HZ)
     white[3] = -1e-23
     with pytest.raises(ModelError):
         noise.node_variance(lead, gamma, white, flicker, 6e6, EDGE_HZ)

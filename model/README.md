@@ -150,7 +150,8 @@ jitter of a transient is never random jitter. `rj_ps` is therefore an estimate f
 and simulated impulse sensitivities, and the model bench prints a note line that says so.
 `model.noise.estimate(params, folder)` makes it at the 5 GHz lock point of the fitted set,
 the band and vctrl that the model's band search picks, with the decks of `benches/noise.py`.
-It runs beside the lock figures, once the block benches have finished.
+It runs beside the lock figures, once the block benches have finished, and takes about
+200 s of ngspice CPU a corner.
 
 ### 6.1 Impulse sensitivity
 
@@ -163,25 +164,27 @@ tap 8 edge after settling, at leads spread around that node's crossing. Gamma(u)
 the shift of the kicked edge from the kick-free edge divided by the charge, where u is the
 kick's lead on the edge.
 
-The kick-free rises are carried on by whole periods from the settled end of the short run.
-Successive kicks change sign, because a kick also moves later edges by a small amount through
-vbn and vbp, and alternate signs keep that remainder from building up. The edge before the
-first kick and the three after the last show what is left. The stage and load_n nodes are
-kicked once more at twice the charge to check linearity.
+Successive kicks change sign, because a kick also moves later edges by a few hundredths of a
+ps through the bias lines and the buffer's duty loop, and alternate signs keep that remainder
+from building up. The edge before the first kick and the three after the last show what is
+left, and the details keep it as `untouched_shift_ps`. The stage and conv nodes are kicked
+once more at twice the charge, and the details keep the change of Gamma as `linearity`.
 
 | node     | net in the deck           | charge (fC) | kicks |
 |----------|---------------------------|-------------|-------|
-| receiver | line_p                    | 0.03        | 6     |
-| stage    | xline.s4_p                | 0.03        | 10    |
-| load_p   | xline.xbuffer8.load_p     | 0.025       | 6     |
-| load_n   | xline.xbuffer8.load_n     | 0.025       | 7     |
-| fold     | xline.xbuffer8.fold       | 0.025       | 6     |
-| conv     | xline.xbuffer8.conv       | 0.025       | 6     |
-| drive    | xline.xbuffer8.drive      | 0.05        | 3     |
-| tap      | tap8                      | 0.2         | 1     |
+| receiver | line_p                    | 0.03        | 4     |
+| stage    | xline.s4_p                | 0.03        | 9     |
+| load_p   | xline.xbuffer8.load_p     | 0.025       | 4     |
+| load_n   | xline.xbuffer8.load_n     | 0.025       | 4     |
+| fold     | xline.xbuffer8.fold       | 0.025       | 4     |
+| conv     | xline.xbuffer8.conv       | 0.025       | 5     |
+| drive    | xline.xbuffer8.drive      | 0.05        | 2     |
+| tap      | tap8                      | 0.2         | 2     |
 
-The buffer's converter holds a memory of the falling edge before, so its nodes are kicked
-over half a period ahead of their crossing.
+The buffer's converter nodes keep a charge from the falling edge before, which moves the
+next rising edge almost as much as a kick at the rising edge itself. They are kicked twice
+near each of the two edges. The complementary loads of taps 1 to 7 are left out of the deck,
+since they hang on buffers that do not drive tap 8, which saves a fifth of its devices.
 
 ### 6.2 Sources
 
@@ -225,16 +228,18 @@ The replica bias is loaded by ten stages held at stage 4's inputs. Its vbn outpu
 divided by its low-frequency gain from vctrl, is the vctrl change that moves vbn alike. It
 reaches the edge through G, the loop's weight and sinc²(f·T), because an edge takes one
 period to cross the line and averages the bias over it. The vbp output, taken the same way,
-is kept in the details.
+is kept in the details. As in A High-Speed Delay-Locked Loop for RF Applications, section 6.5,
+the pump's noise is shaped by the control capacitor and matters little, and the delay
+elements set the line's own noise.
 
 ### 6.5 Decisions
 
 The model tracks at the lock point for 8192 detector cycles with the detector's measured
-noise (`noise_mv_rms` of `detector.characterise`) drawn at each decision, and again without
-it. Each error record loses everything below 1 MHz before its rms is taken. The noiseless run
-holds a fixed dither, which is deterministic, so the decision part is the increase that the
-noise brings, sqrt(noisy² - quiet²). The budget's relation, sqrt(0.63 × step × detector
-noise), is kept in the details for comparison.
+noise (`noise_mv_rms` of `detector.characterise`) drawn at each decision. The error record
+loses everything below 1 MHz, and its rms is `rj_decision_ps`. The noise turns the loop's
+dither into a random walk, so this figure holds both. The details keep the same run without
+noise, whose fixed dither is deterministic jitter and is not counted, and the budget's
+relation sqrt(0.63 × step × detector noise) for comparison.
 
 ### 6.6 Output
 
@@ -242,4 +247,5 @@ noise), is kept in the details for comparison.
 (tap 8 buffer), `rj_vctrl_ps` (pump and replica bias) and `rj_decision_ps`. The model bench
 prints each as `name = value` and writes them, with the kicks, sources and CPU, under `noise`
 in model.json. `noise/phase_noise.json` holds the timing PSD of each part, from which
-`tools/plot_phase_noise.py` draws `doc/phase_noise.png`.
+`tools/plot_phase_noise.py` draws `doc/phase_noise.png`. The decisions' PSD is a Welch
+estimate of the record, sampled once a detector cycle, so it ends at half that rate.

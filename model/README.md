@@ -249,3 +249,14 @@ prints each as `name = value` and writes them, with the kicks, sources and CPU, 
 in model.json. `noise/phase_noise.json` holds the timing PSD of each part, from which
 `tools/plot_phase_noise.py` draws `doc/phase_noise.png`. The decisions' PSD is a Welch
 estimate of the record, sampled once a detector cycle, so it ends at half that rate.
+
+### 6.7 Figures
+
+The figures below are from the model bench at each corner (`signoff sim
+signoff/mackerel_phase.toml model --corner CORNER`), with the kick and `.noise` decks on the
+schematic and the model fitted to its block benches. All are over the bar of 0.5 ps, and
+`doc/failures/random_jitter.md` gives the causes.
+
+| corner | rj_ps | rj_line_ps | rj_buffer_ps | rj_vctrl_ps | rj_decision_ps | noise CPU (s) |
+|--------|-------|------------|--------------|-------------|----------------|---------------|
+| tt     | 1.984 | 1.445      | 0.809        | 0.933       | 0.568          | 220           |

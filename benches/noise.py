@@ -1,7 +1,6 @@
 # ----------------------------------------------------------------------------
 # noise.py    charge kick and .noise decks of the jitter estimate
 # ----------------------------------------------------------------------------
-import math
 import pathlib
 import sys
 
@@ -88,8 +87,8 @@ def kick_sources(kicks):
     return "\n".join(lines) + "\n" if lines else ""
 
 
-def kick_deck(band, vctrl, vbp, period_ps, stop_ps, kicks=()):
-    vdd_levels = "".join(f"v{name} {name}_source 0 {{{value}*vdd}}\nr{name} {name}_source {name} 1k\n"
+def kick_deck(band, vctrl, vbp, period_ps, stop, kicks=()):
+    band_levels = "".join(f"v{name} {name}_source 0 {{{value}*vdd}}\nr{name} {name}_source {name} 1k\n"
                          for name, value in (("band0", band & 1), ("band1", band >> 1)))
     loads = "".join(f"xload{k} vdd 0 tap{k} tap_load\n" for k in range(1, 9))
     probes = " ".join(f"v({net})" for net in PROBES)
@@ -98,10 +97,10 @@ def kick_deck(band, vctrl, vbp, period_ps, stop_ps, kicks=()):
 vsupply vdd 0 pwl(0 0 50p {{vdd}})
 vcontrol vctrl_source 0 {vctrl:.5f}
 rcontrol vctrl_source vctrl 1k
-{vdd_levels}{spice.clock_source('clk', period_ps, START_PS)}{loads}{line_body()}{kick_sources(kicks)}
+{band_levels}{spice.clock_source('clk', period_ps, START_PS)}{loads}{line_body()}{kick_sources(kicks)}
 .ic v(vbp)={vbp:.4f}
 .control
-tran {STEP_PS}p {stop_ps:.1f}p 0 {STEP_PS}p uic
+tran {STEP_PS}p {stop:.1f}p 0 {STEP_PS}p uic
 wrdata kick.txt {probes}
 .endc
 .end
@@ -125,23 +124,22 @@ def run_kicks(folder, band, vctrl, vbp, period_ps, count, kicks=()):
 
 
 # ---------------------------------------------------------------- kick plan
-# Number of dense kicks on each node, their leads in ps after and before the node's
-# crossing lead, and whether one further kick goes SPARSE ps beyond them, where
-# Gamma should be near zero. CML nodes sit at a rail through a load of tens of ps,
-# so a kick well before the crossing still moves it. The buffer's converter nodes
-# keep a charge from the falling edge before, so they are kicked at both edges.
-DENSE = {
+# Kicks of a node spread from its crossing lead: their number, their leads in ps after
+# and before the crossing, and whether one further kick goes SPARSE ps beyond them,
+# where Gamma should be near zero. CML nodes sit at a rail through a load of tens of
+# ps, so a kick well before the crossing still moves it.
+SPREAD = {
     "receiver": (3, 8.0, 24.0, True),
     "stage":    (8, 12.0, 96.0, False),
-    "load_p":   (0, 0.0, 0.0, False),
-    "load_n":   (0, 0.0, 0.0, False),
-    "fold":     (0, 0.0, 0.0, False),
-    "conv":     (0, 0.0, 0.0, False),
     "drive":    (2, 4.0, 12.0, False),
     "tap":      (2, 2.0, 8.0, False),
 }
-BOTH_EDGES = (-5.0, 20.0, 90.0, 115.0)    # leads after the crossing lead, for the converter nodes
-SPARSE        = 75.0
+SPARSE = 75.0
+
+# The buffer's converter nodes keep a charge from the falling edge before, so they are
+# kicked near both edges, at these leads from their crossing lead.
+BOTH_EDGES = (-5.0, 20.0, 90.0, 115.0)
+
 LINEARITY     = ("stage", "conv")
 LEAST_LEAD_PS = 2 * KICK_PS
 
@@ -155,17 +153,15 @@ def plan(leads):
     the bias lines, largely cancels on the next.
     """
     kicks = []
-    for node, (count, after, before, sparse) in DENSE.items():
-        net, _, charge, _ = NODES[node]
+    for node, (net, _, charge, _) in NODES.items():
         centre = leads[node]
-        if count == 0:
-            grid = [centre + lead for lead in BOTH_EDGES]
-        elif count == 1:
-            grid = [centre + before]
-        else:
+        if node in SPREAD:
+            count, after, before, sparse = SPREAD[node]
             grid = list(numpy.linspace(centre - after, centre + before, count))
-        if sparse:
-            grid.append(centre + before + SPARSE)
+            if sparse:
+                grid.append(centre + before + SPARSE)
+        else:
+            grid = [centre + lead for lead in BOTH_EDGES]
         grid = sorted({round(max(lead, LEAST_LEAD_PS), 3) for lead in grid})
         kicks += [dict(node=node, net=net, lead_ps=lead, charge_fc=charge) for lead in grid]
         if node in LINEARITY:
@@ -178,7 +174,7 @@ def plan(leads):
 
 
 def kick_count():
-    return len(plan({node: 100.0 for node in DENSE}))
+    return len(plan({node: 100.0 for node in NODES}))
 
 
 def place(kicks, reference_rises_s, period_ps):
@@ -445,10 +441,10 @@ xpump vdd 0 det_clk decision pump_enable coarse vctrl_reset pump_p pump_n vctrl 
 """
 
 
-def run_noise(deck, folder, outputs, count, spent=None):
+def run_noise(deck, folder, outputs, count):
     """Runs one .noise deck and returns, by output, count spectra of (frequency, A^2/Hz)."""
     folder = pathlib.Path(folder)
-    spice.run(deck, folder, "noise", spent=spent)
+    spice.run(deck, folder, "noise")
     spectra = {}
     for output in outputs:
         spectra[output] = []

@@ -271,7 +271,7 @@ def sensitivities(decks, line, band, vctrl, folder):
     vbp = line.settled_vbp(vctrl, folder / "vbp")
     count = decks.kick_count()
     reference = decks.run_kicks(folder / "reference", band, vctrl, vbp, PERIOD_PS, count)
-    leads = {node: decks.lead_ps(reference, vdd, node, PERIOD_PS) for node in decks.DENSE}
+    leads = {node: decks.lead_ps(reference, vdd, node, PERIOD_PS) for node in decks.NODES}
     kicks = decks.plan(leads)
     decks.place(kicks, decks.tap_rises(reference, vdd), PERIOD_PS)
     kicked = decks.run_kicks(folder / "kicks", band, vctrl, vbp, PERIOD_PS, count, kicks)

@@ -207,7 +207,7 @@ def test_lead_picks_the_edge_the_crossing_becomes():
 
 
 def test_plan_alternates_signs_on_successive_edges():
-    kicks = decks.plan({node: 100.0 for node in decks.DENSE})
+    kicks = decks.plan({node: 100.0 for node in decks.NODES})
     assert [kick["edge"] for kick in kicks] == list(range(1, len(kicks) + 1))
     assert all(a["charge_fc"] * b["charge_fc"] < 0 for a, b in zip(kicks, kicks[1:]))
     assert {kick["node"] for kick in kicks if kick.get("large")} == set(decks.LINEARITY)

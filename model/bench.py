@@ -41,6 +41,7 @@ def run(folder, corner=None):
     found["noise"] = details
     found["notes"]["rj_ps"] = "rj_ps is an estimate from .noise and impulse sensitivity, not a noise transient"
     found["notes"]["rj_cpu"] = f"the noise runs took {details['cpu_s']:.0f} s of ngspice CPU"
+    found["notes"].update(noise.notes(estimate, details))
     return found
 
 

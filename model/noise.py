@@ -22,7 +22,6 @@ STEP_ERROR_PS  = -10.0        # step whose decay gives the loop bandwidth
 LINEARITY      = 0.05         # largest relative change of Gamma from q to 2q
 BUDGET_LINE_PS = 0.3
 BUDGET_LOOP_PS = 0.3
-LIMIT_PS       = 0.5
 CONTROL_F      = 2.4e-12      # Cctrl of the charge pump before its corner scale
 SEGMENT        = 512          # detector cycles in one segment of the decision spectrum
 
@@ -208,6 +207,23 @@ def loop_bandwidth_hz(params, period_ps=PERIOD_PS, band=None):
 
 
 # ---------------------------------------------------------------- sum
+def notes(result, details):
+    """Note lines on the budget's parts over their allocations and on kicks out of their linear range."""
+    found = {}
+    line = math.sqrt(sum(result[name] ** 2 for name in ("rj_line_ps", "rj_buffer_ps", "rj_vctrl_ps")))
+    if line > BUDGET_LINE_PS:
+        found["rj_budget_line"] = (f"stages, buffer and vctrl give {line:.3f} ps together, over their budget of "
+                                   f"{BUDGET_LINE_PS} ps")
+    if result["rj_decision_ps"] > BUDGET_LOOP_PS:
+        found["rj_budget_decision"] = (f"decisions through the loop give {result['rj_decision_ps']:.3f} ps, over "
+                                       f"their budget of {BUDGET_LOOP_PS} ps")
+    for node, change in details["linearity"].items():
+        if change > LINEARITY:
+            found[f"rj_linearity_{node}"] = (f"Gamma of {node} changed by {100 * change:.0f} % from one kick size "
+                                             f"to twice it")
+    return found
+
+
 def root_sum(parts):
     values = [float(value) for value in parts.values()]
     if not values or any(not math.isfinite(value) or value < 0 for value in values):

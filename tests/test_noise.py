@@ -221,3 +221,11 @@ def test_welch_psd_integrates_to_the_variance():
     assert numpy.trapezoid(psd, grid) == pytest.approx((0.2e-12) ** 2, rel=0.1)
     with pytest.raises(ModelError):
         noise.welch_psd(record[:100], rate)
+
+
+def test_notes_name_each_part_over_its_budget():
+    result = dict(rj_line_ps=0.2, rj_buffer_ps=0.2, rj_vctrl_ps=0.1, rj_decision_ps=0.25)
+    found = noise.notes(result, dict(linearity=dict(stage=0.01, conv=0.3)))
+    assert set(found) == {"rj_budget_line", "rj_linearity_conv"}
+    result.update(rj_line_ps=0.1, rj_buffer_ps=0.1, rj_decision_ps=0.35)
+    assert set(noise.notes(result, dict(linearity={}))) == {"rj_budget_decision"}

@@ -246,7 +246,9 @@ relation sqrt(0.63 × step × detector noise) for comparison.
 `rj_ps` is the root sum of squares of `rj_line_ps` (receiver and stages), `rj_buffer_ps`
 (tap 8 buffer), `rj_vctrl_ps` (pump and replica bias) and `rj_decision_ps`. The model bench
 prints each as `name = value` and writes them, with the kicks, sources and CPU, under `noise`
-in model.json. `noise/phase_noise.json` holds the timing PSD of each part, from which
+in model.json. Note lines say that the figure is an estimate, give the CPU of the noise runs,
+and name each budget part over its 0.3 ps and each node whose Gamma changed by over 5 % from
+one kick size to twice it. `noise/phase_noise.json` holds the timing PSD of each part, from which
 `tools/plot_phase_noise.py` draws `doc/phase_noise.png`. The decisions' PSD is a Welch
 estimate of the record, sampled once a detector cycle, so it ends at half that rate.
 

@@ -262,3 +262,4 @@ schematic and the model fitted to its block benches. All are over the bar of 0.5
 | corner | rj_ps | rj_line_ps | rj_buffer_ps | rj_vctrl_ps | rj_decision_ps | noise CPU (s) |
 |--------|-------|------------|--------------|-------------|----------------|---------------|
 | tt     | 1.984 | 1.445      | 0.809        | 0.933       | 0.568          | 220           |
+| ss     | 2.263 | 1.534      | 1.356        | 0.869       | 0.416          | 158           |

@@ -263,3 +263,15 @@ schematic and the model fitted to its block benches. All are over the bar of 0.5
 |--------|-------|------------|--------------|-------------|----------------|---------------|
 | tt     | 1.984 | 1.445      | 0.809        | 0.933       | 0.568          | 220           |
 | ss     | 2.263 | 1.534      | 1.356        | 0.869       | 0.416          | 158           |
+| ff     | 1.879 | 1.409      | 0.519        | 0.850       | 0.745          | 263           |
+
+The same runs give the checks below. The loop bandwidth and fine step are the model's at the
+lock point, linearity is the change of Gamma from one kick size to twice it, and the
+untouched shift is the largest on an edge that no kick owns. The conv node is past 5 % at tt
+and ff, and the noise runs at ff are over 4 CPU-minutes.
+
+| corner | band, vctrl (V) | bandwidth (MHz) | fine step (ps) | noiseless dither (ps) | budget relation (ps) | linearity stage, conv | untouched (ps) |
+|--------|-----------------|-----------------|----------------|-----------------------|----------------------|-----------------------|----------------|
+| tt     | 0, 0.306        | 6.2             | 0.73           | 0.50                  | 0.32                 | 1 %, 30 %             | 0.054          |
+| ss     | 0, 0.394        | 3.7             | 0.46           | 0.31                  | 0.28                 | 1 %, 7 %              | 0.022          |
+| ff     | 1, 0.328        | 9.2             | 1.10           | 0.71                  | 0.37                 | 6 %, 32 %             | 0.008          |

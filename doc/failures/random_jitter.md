@@ -1,18 +1,18 @@
 # Random jitter over its bar
 
 The model bench's estimate of the random jitter added at tap 8 (`signoff sim
-signoff/mackerel_phase.toml model --corner tt`, schematic, no mismatch in the kick deck,
-detector mismatch seed 7, model noise seed 1) reads 1.984 ps against the bar of 0.5 ps. Three
-of its four parts are each over the budget of 0.3 ps that the plan gives the stages, the
-buffer and vctrl together.
+signoff/mackerel_phase.toml model --corner CORNER`, schematic, no mismatch in the kick deck,
+detector mismatch seed 7, model noise seed 1) reads 2.263 ps at its worst corner, ss, against
+the bar of 0.5 ps. Every part is over its budget at every corner. The stages, the buffer and
+vctrl have 0.3 ps together, and the decisions 0.3 ps.
 
-| part           | tt (ps) | budget (ps)              |
-|----------------|---------|--------------------------|
-| rj_line_ps     | 1.445   | 0.3 with buffer and vctrl |
-| rj_buffer_ps   | 0.809   |                          |
-| rj_vctrl_ps    | 0.933   |                          |
-| rj_decision_ps | 0.568   | 0.3                      |
-| rj_ps          | 1.984   | 0.42, bar 0.5            |
+| part           | tt (ps) | ss (ps) | ff (ps) |
+|----------------|---------|---------|---------|
+| rj_line_ps     | 1.445   | 1.534   | 1.409   |
+| rj_buffer_ps   | 0.809   | 1.356   | 0.519   |
+| rj_vctrl_ps    | 0.933   | 0.869   | 0.850   |
+| rj_decision_ps | 0.568   | 0.416   | 0.745   |
+| rj_ps          | 1.984   | 2.263   | 1.879   |
 
 ## Causes
 
@@ -28,13 +28,14 @@ its load. Through the line's 0.43 ps/mV, the loop's high-pass at 6.2 MHz and the
 average, that is 0.93 ps. The pump's own noise, integrated on the 2.4 pF capacitor, is only
 0.015 ps.
 
-The buffer's converter nodes (load_p, load_n, fold and conv) add 0.29 to 0.45 ps each. Their
-kicks at the falling edge move the next rising edge nearly as much as kicks at the rising
-edge, so both edges count.
+The buffer's converter nodes (load_p, load_n, fold and conv) add 0.29 to 0.45 ps each at tt
+and 0.39 to 0.84 ps at ss. Their kicks at the falling edge move the next rising edge nearly
+as much as kicks at the rising edge, so both edges count.
 
-The decision part is the model's tracking with the detector's 0.23 ps of input noise. The
-fine step at this lock point is 0.73 ps, above the 0.3 to 0.5 ps that the plan allows at tt,
-and the noiseless dither alone is 0.50 ps. The budget's relation gives 0.32 ps.
+The decision part is the model's tracking with the detector's 0.23 ps of input noise at tt.
+The fine step at this lock point is 0.73 ps, above the 0.3 to 0.5 ps that the plan allows at
+tt, and the noiseless dither alone is 0.50 ps. The budget's relation gives 0.32 ps. At ff the
+fine step is 1.10 ps and the decision part 0.745 ps.
 
 ## Fix
 

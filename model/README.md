@@ -150,8 +150,8 @@ jitter of a transient is never random jitter. `rj_ps` is therefore an estimate f
 and simulated impulse sensitivities, and the model bench prints a note line that says so.
 `model.noise.estimate(params, folder)` makes it at the 5 GHz lock point of the fitted set,
 the band and vctrl that the model's band search picks, with the decks of `benches/noise.py`.
-It runs beside the lock figures, once the block benches have finished, and takes about
-200 s of ngspice CPU a corner.
+It runs beside the lock figures, once the block benches have finished, and takes 160 to
+260 s of ngspice CPU a corner.
 
 ### 6.1 Impulse sensitivity
 
@@ -261,7 +261,7 @@ schematic and the model fitted to its block benches. All are over the bar of 0.5
 
 | corner | rj_ps | rj_line_ps | rj_buffer_ps | rj_vctrl_ps | rj_decision_ps | noise CPU (s) |
 |--------|-------|------------|--------------|-------------|----------------|---------------|
-| tt     | 1.984 | 1.445      | 0.809        | 0.933       | 0.568          | 220           |
+| tt     | 1.984 | 1.445      | 0.809        | 0.933       | 0.568          | 179           |
 | ss     | 2.263 | 1.534      | 1.356        | 0.869       | 0.416          | 158           |
 | ff     | 1.879 | 1.409      | 0.519        | 0.850       | 0.745          | 263           |
 
@@ -272,6 +272,6 @@ and ff, and the noise runs at ff are over 4 CPU-minutes.
 
 | corner | band, vctrl (V) | bandwidth (MHz) | fine step (ps) | noiseless dither (ps) | budget relation (ps) | linearity stage, conv | untouched (ps) |
 |--------|-----------------|-----------------|----------------|-----------------------|----------------------|-----------------------|----------------|
-| tt     | 0, 0.306        | 6.2             | 0.73           | 0.50                  | 0.32                 | 1 %, 30 %             | 0.054          |
+| tt     | 0, 0.306        | 6.2             | 0.73           | 0.50                  | 0.32                 | 1 %, 30 %             | 0.016          |
 | ss     | 0, 0.394        | 3.7             | 0.46           | 0.31                  | 0.28                 | 1 %, 7 %              | 0.022          |
 | ff     | 1, 0.328        | 9.2             | 1.10           | 0.71                  | 0.37                 | 6 %, 32 %             | 0.008          |

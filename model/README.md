@@ -74,7 +74,8 @@ The functions below are the model's interface.
 | `model.load(path)`, `model.save(params, path)`      | a checked parameter set, or a file                           |
 | `model.settling(params, period_ps, start_error_ps, band=None)` | times_ns, errors_ps, decisions of fine tracking from an error |
 | `model.figures(params, folder)`                     | lock_us_2g5, lock_us_5g, refresh_worst_spe_ps, failures, notes |
-| `model.bench.run(folder, corner=None)`              | the figures of a fit at one corner, with the set under params |
+| `model.bench.run(folder, corner=None)`              | the figures of a fit at one corner with rj_ps and its parts, the set under params |
+| `model.noise.estimate(params, folder)`              | rj_ps and its parts, and the details behind them (section 6)  |
 | `model.bench.lines(found)`                          | the printed lines of those figures                            |
 | `model.bench.settle_error_pct(params, times_ns, errors_ps, period_ps, start_error_ps, band=None)` | model against transistors on a settling record, in % |
 
@@ -141,3 +142,136 @@ dll_control under cocotb on those sets, noise seed 1.
 The fitted band 3 reaches only 399.2 ps at the vctrl_low threshold at ff, so the 2.5 GHz lock
 point lies inside band 3's guard there. Band 3 therefore ends only when the decisions also keep
 asking for more delay (`band_end_votes`), and the case guard_last_band holds that lock.
+
+## 6. Random jitter
+
+ngspice has no periodic noise analysis and its devices are silent in a transient, so the
+jitter of a transient is never random jitter. `rj_ps` is therefore an estimate from `.noise`
+and simulated impulse sensitivities, and the model bench prints a note line that says so.
+`model.noise.estimate(params, folder)` makes it at the 5 GHz lock point of the fitted set,
+the band and vctrl that the model's band search picks, with the decks of `benches/noise.py`.
+It runs beside the lock figures, once the block benches have finished, and takes 160 to
+260 s of ngspice CPU a corner.
+
+### 6.1 Impulse sensitivity
+
+The kick deck is the loop bench's tuning deck without mismatch, as the line curves of the fit
+are. It holds the replica bias, receiver, line and detector of the macro and the eight tap
+loads, with the clock from 50 ohm and 20 ps edges, and vctrl held through 1 kOhm. A short
+kick-free run gives each node's crossing lead on tap 8's rising edge and the node voltages of
+the cycle. A second run injects a triangular current pulse of 4 ps base into one node on each
+tap 8 edge after settling, at leads spread around that node's crossing. Gamma(u), in s/C, is
+the shift of the kicked edge from the kick-free edge divided by the charge, where u is the
+kick's lead on the edge.
+
+Successive kicks change sign, because a kick also moves later edges by a few hundredths of a
+ps through the bias lines and the buffer's duty loop, and alternate signs keep that remainder
+from building up. The edge before the first kick and the three after the last show what is
+left, and the details keep it as `untouched_shift_ps`. The stage and conv nodes are kicked
+once more at twice the charge, and the details keep the change of Gamma as `linearity`.
+
+| node     | net in the deck           | charge (fC) | kicks |
+|----------|---------------------------|-------------|-------|
+| receiver | line_p                    | 0.03        | 4     |
+| stage    | xline.s4_p                | 0.03        | 9     |
+| load_p   | xline.xbuffer8.load_p     | 0.025       | 4     |
+| load_n   | xline.xbuffer8.load_n     | 0.025       | 4     |
+| fold     | xline.xbuffer8.fold       | 0.025       | 4     |
+| conv     | xline.xbuffer8.conv       | 0.025       | 5     |
+| drive    | xline.xbuffer8.drive      | 0.05        | 2     |
+| tap      | tap8                      | 0.2         | 2     |
+
+The buffer's converter nodes keep a charge from the falling edge before, which moves the
+next rising edge almost as much as a kick at the rising edge itself. They are kicked twice
+near each of the two edges. The complementary loads of taps 1 to 7 are left out of the deck,
+since they hang on buffers that do not drive tap 8, which saves a fifth of its devices.
+
+### 6.2 Sources
+
+At the instant of each kick, the kick-free run's voltages give a bias point. Stage 4, the
+receiver or the tap 8 buffer is set there by DC sources on its inputs, and the kicked node
+and its neighbours are held by DC sources, so `.noise` gives the node's short-circuit noise
+current S(f) in A²/Hz, one-sided, from 1 MHz to 2.5 GHz. The buffer's duty integrator and
+its amplifier output are held too, because at a DC point they rail. A fit of
+S(f) = W + K/f gives the white level W and the flicker coefficient K.
+
+### 6.3 Jitter of one edge
+
+The code reads these equations, for one node with kicks at leads u, loop bandwidth b, edge
+rate f_e = 5 GHz and the band f1 = 1 MHz to f2 = 2.5 GHz.
+
+    sigma_w^2 = share * integral of Gamma(u)^2 * W(u) / 2 du
+    share     = [(f2 - f1) - b * (atan(f2 / b) - atan(f1 / b))] / (f_e / 2)
+    sigma_f^2 = (integral of Gamma(u) * sqrt(K(u)) du)^2 * ln((f2^2 + b^2) / (f1^2 + b^2)) / 2
+
+W/2 is the two-sided level of the one-sided W. Each edge samples the white noise once, so
+its jitter spreads evenly up to half the edge rate, which is the band's top. The loop follows
+any delay change below its bandwidth, so every source is weighted by f²/(f² + b²), where
+b = 1/(2π·tau) and tau is the model's decay time from a 10 ps step. The integrals are
+trapezoids over the kicks' leads.
+
+Stage 4's output stands for all nine stages and both sides of each, 18 nodes, since the two
+sides are alike half a cycle apart. The receiver's output counts twice and each buffer node
+once. The noise currents of the two sides are taken as independent, which overstates the
+share of the tail, whose noise is common to both.
+
+### 6.4 vctrl and bias
+
+The pump's noise current into a held vctrl comes from `.noise` of the pump with its replica
+bias, with det_clk high (hold) and low with the decision at 0 (up) and 1 (down), weighted
+1/2, 1/4 and 1/4. It integrates on the control capacitor C, and the line turns vctrl into
+delay by the fitted curve's slope G.
+
+    S_t(f) = G^2 * S_i(f) / (2 pi f C)^2 * f^2 / (f^2 + b^2)
+
+The replica bias is loaded by ten stages held at stage 4's inputs. Its vbn output noise,
+divided by its low-frequency gain from vctrl, is the vctrl change that moves vbn alike. It
+reaches the edge through G, the loop's weight and sinc²(f·T), because an edge takes one
+period to cross the line and averages the bias over it. The vbp output, taken the same way,
+is kept in the details. As in A High-Speed Delay-Locked Loop for RF Applications, section 6.5,
+the pump's noise is shaped by the control capacitor and matters little, and the delay
+elements set the line's own noise.
+
+### 6.5 Decisions
+
+The model tracks at the lock point for 8192 detector cycles with the detector's measured
+noise (`noise_mv_rms` of `detector.characterise`) drawn at each decision. The error record
+loses everything below 1 MHz, and its rms is `rj_decision_ps`. The noise turns the loop's
+dither into a random walk, so this figure holds both. The details keep the same run without
+noise, whose fixed dither is deterministic jitter and is not counted, and the budget's
+relation sqrt(0.63 × step × detector noise) for comparison.
+
+### 6.6 Output
+
+`rj_ps` is the root sum of squares of `rj_line_ps` (receiver and stages), `rj_buffer_ps`
+(tap 8 buffer), `rj_vctrl_ps` (pump and replica bias) and `rj_decision_ps`. The model bench
+prints each as `name = value` and writes them, with the kicks, sources and CPU, under `noise`
+in model.json. Note lines say that the figure is an estimate, give the CPU of the noise runs,
+and name each budget part over its 0.3 ps and each node whose Gamma changed by over 5 % from
+one kick size to twice it. `noise/phase_noise.json` holds the timing PSD of each part, from which
+`tools/plot_phase_noise.py` draws `doc/phase_noise.png`. The decisions' PSD is a Welch
+estimate of the record, sampled once a detector cycle, so it ends at half that rate.
+
+### 6.7 Figures
+
+The figures below are from the model bench at each corner (`signoff sim
+signoff/mackerel_phase.toml model --corner CORNER`), with the kick and `.noise` decks on the
+schematic and the model fitted to its block benches. All are over the bar of 0.5 ps, and
+`doc/failures/random_jitter.md` gives the causes.
+
+| corner | rj_ps | rj_line_ps | rj_buffer_ps | rj_vctrl_ps | rj_decision_ps | noise CPU (s) |
+|--------|-------|------------|--------------|-------------|----------------|---------------|
+| tt     | 1.984 | 1.445      | 0.809        | 0.933       | 0.568          | 179           |
+| ss     | 2.263 | 1.534      | 1.356        | 0.869       | 0.416          | 158           |
+| ff     | 1.879 | 1.409      | 0.519        | 0.850       | 0.745          | 263           |
+
+The same runs give the checks below. The loop bandwidth and fine step are the model's at the
+lock point, linearity is the change of Gamma from one kick size to twice it, and the
+untouched shift is the largest on an edge that no kick owns. The conv node is past 5 % at tt
+and ff, and the noise runs at ff are over 4 CPU-minutes.
+
+| corner | band, vctrl (V) | bandwidth (MHz) | fine step (ps) | noiseless dither (ps) | budget relation (ps) | linearity stage, conv | untouched (ps) |
+|--------|-----------------|-----------------|----------------|-----------------------|----------------------|-----------------------|----------------|
+| tt     | 0, 0.306        | 6.2             | 0.73           | 0.50                  | 0.32                 | 1 %, 30 %             | 0.016          |
+| ss     | 0, 0.394        | 3.7             | 0.46           | 0.31                  | 0.28                 | 1 %, 7 %              | 0.022          |
+| ff     | 1, 0.328        | 9.2             | 1.10           | 0.71                  | 0.37                 | 6 %, 32 %             | 0.008          |

@@ -104,7 +104,7 @@ def line_parts(table):
     parts["buffers"] += netlist.flatten(table, "tap_buffer", "xdut.xdivider_buffer",
                                         "vdd 0 line_p line_n bias_n divider_clock divider_clock_b".split())
 
-    # loads of the divider buffer and the detector inputs, as in the macro
+    # bias and loads as in the macro, outside the draw
     loads = [("offset_delay", "xdut.xdivider_offset", "vdd 0 divider_clock_b divider_offset"),
              ("mixer", "xdut.xdivider_legs", "vdd 0 divider_clock_b divider_clock_b 0 0 divider_legs bias_n"),
              ("tspc_divide2", "xdut.xdivider.xdivide1", "vdd 0 divider_clock half"),
@@ -365,7 +365,7 @@ class Runner:
                 break
             except (BenchError, measure.MeasurementError) as error:
                 if start == "power_up":
-                    raise BenchError(f"{name}: {error}") from error
+                    raise BenchError(str(error)) from error
         power = {key: -1e3 * self.vdd * float(numpy.mean(table[column]))
                  for key, column in (("line_mw", "line_current"), ("buffers_mw", "buffer_current"))}
         return dict(delays_ps=delays.tolist(), start=f"{start} {settle_ns:g} ns", **power)
@@ -457,8 +457,7 @@ def main(argv=None):
                     failures.append(f"seed {seed}: {error}")
                     log(f"FAIL: seed {seed}: {error}")
         record["draws"] = rows
-        if failures:
-            raise BenchError(f"{len(failures)} of {len(futures)} draws failed")
+        record["failures"] = failures
 
         # first-order move checked on the draws that moved furthest
         checked = sorted(rows, key=lambda row: -abs(row["vctrl_move_v"]))[:args.check]
@@ -473,7 +472,7 @@ def main(argv=None):
             log(f"seed {row['seed']} rerun at {vctrl + row['vctrl_move_v']:.4f} V: tap 8 at "
                 f"{rerun['delays_ps'][-1]:.2f} ps, errors differ by {change:.3f} ps at most")
         record["linear_check_ps"] = worst_linear
-        if worst_linear > LINEAR_PS:
+        if checked and worst_linear > LINEAR_PS:
             raise BenchError(f"the first-order vctrl move is off by {worst_linear:.3f} ps")
 
         # time step
@@ -485,6 +484,8 @@ def main(argv=None):
             log(f"nominal errors at half the step differ by {change:.3f} ps at most")
             if change > STEP_PS:
                 raise BenchError(f"the tap errors move {change:.3f} ps at half the time step")
+        if failures:
+            raise BenchError(f"{len(failures)} of {len(futures)} draws failed")
     except (BenchError, measure.MeasurementError, spice.SimulationError) as error:
         log(f"FAIL: {error}")
         save()

@@ -292,16 +292,6 @@ def tap_sigmas(errors):
     return sigma, int(numpy.argmax(sigma)) + 1
 
 
-def bridge_sigma(stage_ps, buffer_ps):
-    """Brownian bridge of the stages plus the buffer term, at each tap, in ps."""
-    k = numpy.arange(1, len(TAPS) + 1)
-    share = k / len(TAPS)
-    stages = k * (len(TAPS) - k) / len(TAPS) * stage_ps ** 2
-    buffers = (1 + (1 - share) ** 2 + share ** 2) * buffer_ps ** 2
-    buffers[-1] = 0.0
-    return numpy.sqrt(stages + buffers)
-
-
 # ---------------------------------------------------------------- runs
 class Runner:
     """Checked runs of one bench, with their CPU seconds by name."""
@@ -488,6 +478,10 @@ def main(argv=None):
             raise BenchError(f"{len(failures)} of {len(futures)} draws failed")
     except (BenchError, measure.MeasurementError, spice.SimulationError) as error:
         log(f"FAIL: {error}")
+        passing = record.get("draws", [])
+        if len(passing) > 1:
+            sigma, worst = tap_sigmas([row["errors_ps"] for row in passing])
+            log(f"no figure; the {len(passing)} draws that pass give {sigma[worst - 1]:.2f} ps sigma at tap {worst}")
         save()
         sys.exit(1)
 

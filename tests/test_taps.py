@@ -181,14 +181,6 @@ def test_tap_sigmas_reject_bad_input():
         taps.tap_sigmas(errors)
 
 
-def test_bridge_sigma_of_the_plan():
-    sigma = taps.bridge_sigma(0.38, 0.38)
-    assert sigma[3] == pytest.approx(0.711, abs=0.001)
-    assert sigma[7] == pytest.approx(0.0)
-    assert taps.bridge_sigma(0.38, 0.0)[3] == pytest.approx(0.38 * numpy.sqrt(2))
-    assert taps.bridge_sigma(0.0, 0.38)[0] == pytest.approx(0.38 * numpy.sqrt(1 + (7 / 8) ** 2 + (1 / 8) ** 2))
-
-
 # ---------------------------------------------------------------- state and deck
 RAW = """Title: * taps bench
 Plotname: Transient Analysis

@@ -54,8 +54,9 @@ MAX_STEP_PS    = 2.0
 DRIFT_PCT      = 0.2          # duty change of any tap across the measured cycles
 DUTY_ERROR_PCT = 3.0          # duty of any tap from 50 %, the loop run's limit
 DRIFT_PS       = 0.05         # delay change of any tap across the measured cycles
-CHECKED_SEEDS  = 2            # seeds rerun at their corrected vctrl
-LINEAR_PS      = 0.1          # largest error change on that rerun
+DRAW_AGREEMENT = 0.3          # ps of tap 8 error left for a move on the nominal slope
+OWN_AGREEMENT  = 1.0          # ps left for a move on the draw's own slope
+DRAW_STEPS     = 4
 STEP_PS        = 0.05         # largest error change at half the time step
 WORKERS        = 2
 
@@ -392,8 +393,6 @@ def main(argv=None):
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "build/taps"))
     parser.add_argument("--seeds", type=int, default=len(SEEDS), help="first seeds only")
     parser.add_argument("--mismatch", default=",".join(PARTS), help="parts that get the draw: stages, buffers or both")
-    parser.add_argument("--check", type=int, default=CHECKED_SEEDS,
-                        help="seeds with the largest vctrl move rerun at their corrected vctrl")
     parser.add_argument("--step-check", action="store_true", help="rerun the nominal lock point at half the step")
     args = parser.parse_args(argv)
     corner = args.corner or spice.corner_name()
@@ -427,15 +426,38 @@ def main(argv=None):
             f"ten buffers {found['nominal']['buffers_mw']:.3f} mW, nominal errors "
             + " ".join(f"{value * 1e12:+.2f}" for value in nominal) + " ps")
 
-        # draws
+        # draws, each brought to its own lock point
         def draw(seed):
-            row = runner.run_draw(seed, vctrl, state, f"seed{seed}")
-            errors, move = position_errors(numpy.array(row["delays_ps"]) * 1e-12, slope * 1e-12, period)
-            row.update(seed=seed, errors_ps=(errors * 1e12).tolist(), vctrl_move_v=move,
-                       cpu_s=runner.seconds[f"seed{seed}"])
-            log(f"seed {seed}: tap 8 at {row['delays_ps'][-1]:.2f} ps, vctrl move {1e3 * move:+.1f} mV, errors "
-                + " ".join(f"{value:+.2f}" for value in row["errors_ps"]) + f" ps, {row['cpu_s']:.0f} s")
-            return row
+            """The draw's errors once its own tap 8 lies near a period, with the last small move.
+
+            The nominal slope takes the first step from the nominal lock point,
+            and the draw's own slope between its last two runs every later step,
+            because a draw's slope can differ from the nominal one by a third.
+            """
+            own, runs = slope, []
+            vctrl_draw = vctrl
+            for step in range(DRAW_STEPS):
+                row = runner.run_draw(seed, vctrl_draw, state, f"seed{seed}/step{step}")
+                row["vctrl"] = vctrl_draw
+                runs.append(row)
+                if len(runs) > 1:
+                    low, high = sorted(runs[-2:], key=lambda run: run["vctrl"])
+                    own = slopes(numpy.array(low["delays_ps"]), numpy.array(high["delays_ps"]),
+                                 (high["vctrl"] - low["vctrl"]) / 2)
+                errors, move = position_errors(numpy.array(row["delays_ps"]) * 1e-12, own * 1e-12, period)
+                if abs(row["delays_ps"][-1] - PERIOD_PS) < (OWN_AGREEMENT if len(runs) > 1 else DRAW_AGREEMENT):
+                    break
+                vctrl_draw += move
+            else:
+                raise BenchError(f"tap 8 still {row['delays_ps'][-1] - PERIOD_PS:+.2f} ps from a period "
+                                 f"after {DRAW_STEPS} runs")
+            cpu = sum(seconds for name, seconds in runner.seconds.items() if name.startswith(f"seed{seed}/"))
+            result = dict(seed=seed, runs=runs, errors_ps=(errors * 1e12).tolist(), vctrl_v=vctrl_draw + move,
+                          cpu_s=cpu)
+            log(f"seed {seed}: tap 8 at {runs[0]['delays_ps'][-1]:.2f} ps at the nominal lock point, locked at "
+                f"{result['vctrl_v']:.4f} V after {len(runs)} runs, errors "
+                + " ".join(f"{value:+.2f}" for value in result["errors_ps"]) + f" ps, {cpu:.0f} s")
+            return result
 
         rows, failures = [], []
         with ThreadPoolExecutor(max_workers=WORKERS) as pool:
@@ -448,22 +470,6 @@ def main(argv=None):
                     log(f"FAIL: seed {seed}: {error}")
         record["draws"] = rows
         record["failures"] = failures
-
-        # first-order move checked on the draws that moved furthest
-        checked = sorted(rows, key=lambda row: -abs(row["vctrl_move_v"]))[:args.check]
-        with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-            reruns = list(pool.map(lambda row: runner.run_draw(row["seed"], vctrl + row["vctrl_move_v"], state,
-                                                              f"check{row['seed']}"), checked))
-        worst_linear = 0.0
-        for row, rerun in zip(checked, reruns):
-            errors, move = position_errors(numpy.array(rerun["delays_ps"]) * 1e-12, slope * 1e-12, period)
-            change = float(numpy.max(numpy.abs(errors * 1e12 - numpy.array(row["errors_ps"]))))
-            worst_linear = max(worst_linear, change)
-            log(f"seed {row['seed']} rerun at {vctrl + row['vctrl_move_v']:.4f} V: tap 8 at "
-                f"{rerun['delays_ps'][-1]:.2f} ps, errors differ by {change:.3f} ps at most")
-        record["linear_check_ps"] = worst_linear
-        if checked and worst_linear > LINEAR_PS:
-            raise BenchError(f"the first-order vctrl move is off by {worst_linear:.3f} ps")
 
         # time step
         if args.step_check:

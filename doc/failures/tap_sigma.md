@@ -16,7 +16,10 @@ from the schematic.
 | stages only | 9 of 30 | 2.25 | 2.12 | 3.11 | 3.63 | 3.95 | 4.59 | 3.95 | 2112 s |
 | buffers only | none | 2.51 | 2.65 | 2.15 | 1.77 | 2.27 | 2.64 | 3.15 | 1217 s |
 
-Sigmas are in ps, over the draws that pass. Tap 8 is zero by construction. In the first two
+Sigmas are in ps, over the draws that pass. Tap 8 is zero by construction. These three runs
+moved each draw to its lock point to first order on the nominal line's slope, which is off by
+up to about 1 ps on a draw, as the section on the bench explains. The bench now locks each
+draw on its own slope. In the first two
 runs nine draws stop the clock at tap 5, 6, 7 or 8 (seeds 105, 110, 111, 112, 115, 120, 121,
 123 in both, and 101). Seed 117 with the full draw and seed 101 with the stages alone still
 move by 2.6 % and 1.0 % of duty 10 ns after power-up. With the buffers alone every draw
@@ -52,8 +55,8 @@ differential input (one stage loaded by the next, vctrl 0.446 V, tt, transfer de
 line bench). Each stage's offset is therefore amplified by every stage after it. Late in
 the line the output offset is a large part of the swing, which is itself smaller there, so
 the crossings move by picoseconds and in some draws the signal no longer crosses zero. At
-seed 101 with the stages alone, stage 8 swings from +20 to +184 mV differential at the
-nominal lock point and buffer 8 passes two edges in three.
+seed 101 and vctrl 0.44 V, stage 8 swings from +20 to +184 mV differential with the stages'
+draw alone, and with the full draw tap 8 passes two edges in three.
 
 The buffer part is the converter's spread described in `tap_buffer_mismatch.md`. Driven by
 the line, its 1.96 ps agrees with the 2.07 ps that the buffer bench reads for the buffer's
@@ -66,16 +69,65 @@ power-up, and measures four cycles after 2.5 ns. A draw whose taps still move by
 0.05 ps or 0.2 % of duty across those cycles, or whose clock stops, is run again after 5 ns
 and then from power-up with 10 ns to settle, and only the power-up run can fail it. A restart
 far from the nominal state can leave a duty loop stuck for some nanoseconds (seed 102 stopped
-tap 2 after a restart and passed from power-up). The lock is imposed to first order, through
-each tap's slope against vctrl on the nominal line, measured 10 mV either side.
+tap 2 after a restart and passed from power-up).
+
+The lock was first imposed to first order, through each tap's slope against vctrl on the
+nominal line, measured 10 mV either side. A rerun at the corrected vctrl showed that a
+draw's own slope differs from the nominal one by up to a third. At seed 102 (38 mV move, the
+doubled stage of the attempts below) the errors moved by up to 1.1 ps, and at seed 105 (a
+100 mV move) tap 8 came out at 180.5 ps and the errors moved by 18.7 ps. On the present cells
+seeds 104 and 113 moved by 0.5 and 0.8 ps. Each draw is therefore now run again at its
+corrected vctrl until tap 8 lies within 0.3 ps of a period on the nominal slope or 1.0 ps on
+the draw's own slope between its last two runs, and that small remainder is moved on the
+draw's own slope. A draw takes two or three runs.
 
 The bench runs at a 2 ps maximum step. At 1 ps the nominal errors move by 0.02 ps at most,
 inside the 0.05 ps allowed, and a 4 ps step stops on a time step too small. A restart
 settled 2.5 ns after a 40 mV vctrl step agrees with an 8 ns power-up to 0.02 ps. A draw that
 settles within 2.5 ns costs about 20 s of CPU, and one that needs the power-up about 115 s.
-A 10 ns slice at ss costs 91 s. On the present cells the whole bench takes 37 minutes of CPU
-at tt, above the 15 minutes aimed at, because most draws need a second run.
+A 10 ns slice at ss costs 91 s. With the first-order lock the bench took 37 minutes of CPU at
+tt on the present cells, above the 15 minutes aimed at, because most draws need a longer
+restart, and each draw's own lock adds one or two runs to that.
 
 ## Attempts
 
+Sizing alone cannot close the gap. Both parts must shrink four to six times, and at 1/sqrt of
+the area that is 16 to 36 times the area of the stages and of the buffers' converters. At the
+same current density the stages would draw 16 to 36 times their 0.90 mW against a 3.5 mW
+allocation, and the buffers already exceed theirs. One attempt was run to measure how the stage part
+scales.
+
+The attempt doubled every device and capacitor of delay_stage at the same current density
+(Ntail 72, Nin_p and Nin_n 48, Naux 36, Nx_p and Nx_n 24, Nload_p and Nload_n 24 fins, Cfix
+10.6 fF, switches 6, 8 and 12 fins, Cs1 9.4 fF, Cs2 10.0 fF, Cs3 14.2 fF), with the replica
+bias unchanged. The replica then sets each stage to twice its earlier current at the same
+swing. It was run on the taps bench with the first-order lock, so its figures carry the error
+described above.
+
+| cells | lock vctrl | tap 8 at vctrl 0.446 V | line | ten buffers | draws that fail | worst tap over the 20 draws both pass |
+|---|---|---|---|---|---|---|
+| present | 0.446 V | 200.4 ps | 0.90 mW | 3.13 mW | 10 of 30 | 4.94 ps (tap 6) |
+| stage doubled | 0.413 V | 191.8 ps | 1.60 mW | 3.13 mW | 5 of 30 | 4.13 ps (tap 6) |
+
+Over its own 25 passing draws the doubled stage reads 6.77 ps at tap 7, where seed 105 moves
+by 100 mV and its first-order errors reach 23.8 ps. The doubled stage halves the draws that
+stop the clock and cuts the spread by 16 %, close to the 3.9 ps that halving the variance of
+the stage part at tap 6 predicts. It misses the row by four times, so it is not adopted and delay_stage keeps its
+present sizes. The line bench was therefore not rerun. No buffer sizing attempt was run here,
+since `tap_buffer_mismatch.md` records that wider loads, mirrors and sinks at the same
+currents gave no better spread.
+
 ## Still open
+
+The row is not met. The bench fails at tt, and the 20 draws that pass give 4.94 ps at the
+worst tap (first-order lock), against 1.0 ps. The next steps are these.
+
+- Keep a stage's offset from reaching the next stage. The stages need a DC gain below one for
+  an offset, while keeping their gain at the clock frequency, for example an offset servo on
+  each stage's output average, as the buffers' duty loops do on the taps.
+- A buffer whose delay spread is a fifth of today's, such as a converter with gain ahead of
+  its mirrors.
+- The per-tap servo named as later work in the specification, which equalises the stage
+  delays against the eighths of the period, would take out both parts.
+- The bench's CPU falls with the spread, since a draw near the nominal state settles within
+  the first restart and locks in one or two runs.

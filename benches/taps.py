@@ -8,14 +8,15 @@ Each seed draws a threshold offset of 25 mV / sqrt(nfin) (delvtrand, through
 netlist.py) on every device of the receiver, the band select, the ten delay
 stages and the ten tap buffers, nine on the line and one for the divider.
 The replica bias, the detector's input loads, the divider stage and the tap
-loads are not part of the draw.
+loads are not part of the draw. The line runs in the band of the loop bench's
+5 GHz lock point, band 1 at tt.
 """
 
 import argparse
 import json
 import os
-import re
 import pathlib
+import re
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor

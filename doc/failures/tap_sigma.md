@@ -6,20 +6,21 @@ The taps bench (`benches/taps.py`) draws threshold mismatch on the receiver, ban
 delay stages and ten tap buffers over seeds 101 to 130, and imposes the detector's lock on
 each draw at 5 GHz in band 1 at tt. The specification allows 1.0 ps sigma at the worst tap
 (0.6 ps stretch). At the present sizes the bench fails. Ten of the 30 draws stop the clock
-at a late tap or never settle, and the 20 draws that pass give 4.94 ps sigma at tap 6. That
-figure leaves out the worst draws, so the true spread is larger still. The figures below are
-from the schematic.
+at a late tap or never settle, and the 20 draws that pass give 4.66 ps sigma at tap 6
+(`signoff sim` of the taps bench at tt). That figure leaves out the worst draws, so the true
+spread is larger still. The figures below are from the schematic.
 
 | run | draws that fail | tap 1 | tap 2 | tap 3 | tap 4 | tap 5 | tap 6 | tap 7 | CPU |
 |---|---|---|---|---|---|---|---|---|---|
+| stages and buffers, each draw locked | 10 of 30 | 3.41 | 3.82 | 3.70 | 4.21 | 4.03 | 4.66 | 4.44 | 3369 s |
 | stages and buffers | 10 of 30 | 3.47 | 3.99 | 3.93 | 4.44 | 4.15 | 4.94 | 4.64 | 2195 s |
 | stages only | 9 of 30 | 2.25 | 2.12 | 3.11 | 3.63 | 3.95 | 4.59 | 3.95 | 2112 s |
 | buffers only | none | 2.51 | 2.65 | 2.15 | 1.77 | 2.27 | 2.64 | 3.15 | 1217 s |
 
-Sigmas are in ps, over the draws that pass. Tap 8 is zero by construction. These three runs
-moved each draw to its lock point to first order on the nominal line's slope, which is off by
-up to about 1 ps on a draw, as the section on the bench explains. The bench now locks each
-draw on its own slope. In the first two
+Sigmas are in ps, over the draws that pass. Tap 8 is zero by construction. The first run
+brought each draw to its own lock point, as the bench now does. The other three moved each
+draw to its lock point to first order on the nominal line's slope, which is off by up to
+about 1 ps on a draw, as the section on the bench explains. In the first two
 runs nine draws stop the clock at tap 5, 6, 7 or 8 (seeds 105, 110, 111, 112, 115, 120, 121,
 123 in both, and 101). Seed 117 with the full draw and seed 101 with the stages alone still
 move by 2.6 % and 1.0 % of duty 10 ns after power-up. With the buffers alone every draw
@@ -85,9 +86,11 @@ The bench runs at a 2 ps maximum step. At 1 ps the nominal errors move by 0.02 p
 inside the 0.05 ps allowed, and a 4 ps step stops on a time step too small. A restart
 settled 2.5 ns after a 40 mV vctrl step agrees with an 8 ns power-up to 0.02 ps. A draw that
 settles within 2.5 ns costs about 20 s of CPU, and one that needs the power-up about 115 s.
-A 10 ns slice at ss costs 91 s. With the first-order lock the bench took 37 minutes of CPU at
-tt on the present cells, above the 15 minutes aimed at, because most draws need a longer
-restart, and each draw's own lock adds one or two runs to that.
+A 10 ns slice at ss costs 91 s. On the present cells the bench takes 56 minutes of CPU at tt
+(29 minutes of wall time under `signoff sim`), far above the 15 minutes aimed at. A passing
+draw takes 33 to 166 s, 94 s on average, because most need the longer restart and every one
+needs a second run for its own lock. The ten failing draws take 1403 s together, since each
+ends in a run from power-up. With the first-order lock the bench took 37 minutes.
 
 ## Attempts
 
@@ -119,8 +122,8 @@ currents gave no better spread.
 
 ## Still open
 
-The row is not met. The bench fails at tt, and the 20 draws that pass give 4.94 ps at the
-worst tap (first-order lock), against 1.0 ps. The next steps are these.
+The row is not met. The bench fails at tt, and the 20 draws that pass give 4.66 ps at the
+worst tap, against 1.0 ps. The next steps are these.
 
 - Keep a stage's offset from reaching the next stage. The stages need a DC gain below one for
   an offset, while keeping their gain at the clock frequency, for example an offset servo on

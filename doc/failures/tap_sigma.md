@@ -20,22 +20,22 @@ spread is larger still. The figures below are from the schematic.
 Sigmas are in ps, over the draws that pass. Tap 8 is zero by construction. The first run
 brought each draw to its own lock point, as the bench now does. The other three moved each
 draw to its lock point to first order on the nominal line's slope, which is off by up to
-about 1 ps on a draw, as the section on the bench explains. In the first two
-runs nine draws stop the clock at tap 5, 6, 7 or 8 (seeds 105, 110, 111, 112, 115, 120, 121,
-123 in both, and 101). Seed 117 with the full draw and seed 101 with the stages alone still
-move by 2.6 % and 1.0 % of duty 10 ns after power-up. With the buffers alone every draw
+about 1 ps on a draw, as the section on the bench explains. With the stages in the draw, the
+clock stops at tap 5, 6, 7 or 8 for seeds 105, 110, 111, 112, 115, 120, 121 and 123, and for
+seed 101 when the buffers are drawn too. Seed 117 with the full draw and seed 101 with the
+stages alone still move by 2.6 % and 1.0 % of duty 10 ns after power-up. With the buffers alone every draw
 passes and the worst tap reads 3.15 ps. The stage mismatch therefore both stops the clock and
 gives the larger part of the spread, and the buffers by themselves are three times the row.
 
 Without mismatch the line locks at vctrl 0.446 V. Its taps already sit off their eighths by
-+0.39, -0.68, -0.66, -0.57, -1.69, -1.35 and -0.07 ps (taps 1 to 7), because the stage swing
-falls along the line and the later buffers switch later. The line draws 0.90 mW and the ten
++0.39, -0.68, -0.66, -0.57, -1.69, -1.35 and -0.07 ps (taps 1 to 7). The line draws 0.90 mW and the ten
 buffers 3.13 mW there, against 3.5 mW and 3.0 mW in the power budget.
 
 ## Cause
 
 The plan expects 0.38 ps sigma a stage and 0.38 ps a buffer, which would give 0.71 ps at tap
-4. The table below compares the runs with the plan's Brownian bridge fitted to them. The
+4. The table below compares the first-order runs with the plan's Brownian bridge fitted to
+them. The
 buffer-only run fits a buffer sigma of 1.96 ps, and the stage-only run a stage sigma of
 2.76 ps, seven and five times the plan's figures.
 
@@ -50,7 +50,7 @@ buffer-only run fits a buffer sigma of 1.96 ps, and the stage-only run a stage s
 | 7 | 4.64 | 5.05 | 3.68 | 0.47 |
 
 The stage part does not follow the bridge. It grows toward the end of the line and peaks at
-tap 6, and the taps that stop the clock are all at the end of the line. The stages are DC
+tap 6, and the taps that stop the clock all lie in the second half of the line. The stages are DC
 coupled, and the phase aligner raises the small-signal gain of a stage to 3.1 at zero
 differential input (one stage loaded by the next, vctrl 0.446 V, tt, transfer deck of the
 line bench). Each stage's offset is therefore amplified by every stage after it. Late in
@@ -97,8 +97,8 @@ ends in a run from power-up. With the first-order lock the bench took 37 minutes
 Sizing alone cannot close the gap. Both parts must shrink four to six times, and at 1/sqrt of
 the area that is 16 to 36 times the area of the stages and of the buffers' converters. At the
 same current density the stages would draw 16 to 36 times their 0.90 mW against a 3.5 mW
-allocation, and the buffers already exceed theirs. One attempt was run to measure how the stage part
-scales.
+allocation, and the buffers already exceed theirs. One attempt was run to measure how the
+stage part scales.
 
 The attempt doubled every device and capacitor of delay_stage at the same current density
 (Ntail 72, Nin_p and Nin_n 48, Naux 36, Nx_p and Nx_n 24, Nload_p and Nload_n 24 fins, Cfix
@@ -115,8 +115,8 @@ described above.
 Over its own 25 passing draws the doubled stage reads 6.77 ps at tap 7, where seed 105 moves
 by 100 mV and its first-order errors reach 23.8 ps. The doubled stage halves the draws that
 stop the clock and cuts the spread by 16 %, close to the 3.9 ps that halving the variance of
-the stage part at tap 6 predicts. It misses the row by four times, so it is not adopted and delay_stage keeps its
-present sizes. The line bench was therefore not rerun. No buffer sizing attempt was run here,
+the stage part at tap 6 predicts. It misses the row by four times, so it is not adopted and
+delay_stage keeps its present sizes. The line bench was therefore not rerun. No buffer sizing attempt was run here,
 since `tap_buffer_mismatch.md` records that wider loads, mirrors and sinks at the same
 currents gave no better spread.
 

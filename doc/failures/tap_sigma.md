@@ -5,10 +5,10 @@
 The taps bench (`benches/taps.py`) draws threshold mismatch on the receiver, band select, ten
 delay stages and ten tap buffers over seeds 101 to 130, and imposes the detector's lock on
 each draw at 5 GHz in band 1 at tt. The specification allows 1.0 ps sigma at the worst tap
-(0.6 ps stretch). At the present sizes the bench fails. Ten of the 30 draws stop the clock
-at a late tap or never settle, and the 20 draws that pass give 4.66 ps sigma at tap 6
-(`signoff sim` of the taps bench at tt). That figure leaves out the worst draws, so the true
-spread is larger still. The figures below are from the schematic.
+(0.6 ps stretch). At the present sizes the bench fails. Ten of the 30 draws stop the clock at
+a late tap or never settle, and the 20 draws that pass give 4.66 ps sigma at tap 6 (`signoff
+sim` of the taps bench at tt). That figure leaves out the worst draws, so the true spread is
+larger still. The figures below are from the schematic.
 
 | run | draws that fail | tap 1 | tap 2 | tap 3 | tap 4 | tap 5 | tap 6 | tap 7 | CPU |
 |---|---|---|---|---|---|---|---|---|---|
@@ -19,25 +19,25 @@ spread is larger still. The figures below are from the schematic.
 
 Sigmas are in ps, over the draws that pass. Tap 8 is zero by construction. The first run
 brought each draw to its own lock point, as the bench now does. The other three moved each
-draw to its lock point to first order on the nominal line's slope, which is off by up to
-about 1 ps on a draw, as the section on the bench explains. With the stages in the draw, the
-clock stops at tap 5, 6, 7 or 8 for seeds 105, 110, 111, 112, 115, 120, 121 and 123, and for
-seed 101 when the buffers are drawn too. Seed 117 with the full draw and seed 101 with the
-stages alone still move by 2.6 % and 1.0 % of duty 10 ns after power-up. With the buffers alone every draw
-passes and the worst tap reads 3.15 ps. The stage mismatch therefore both stops the clock and
-gives the larger part of the spread, and the buffers by themselves are three times the row.
+draw to its lock point to first order on the nominal line's slope, which is off by up to about
+1 ps on a draw, as the section on the bench explains. With the stages in the draw, the clock
+stops at tap 5, 6, 7 or 8 for seeds 105, 110, 111, 112, 115, 120, 121 and 123, and for seed
+101 when the buffers are drawn too. Seed 117 with the full draw and seed 101 with the stages
+alone still move by 2.6 % and 1.0 % of duty 10 ns after power-up. With the buffers alone every
+draw passes and the worst tap reads 3.15 ps. The stage mismatch therefore both stops the clock
+and gives the larger part of the spread, and the buffers by themselves are three times the
+row.
 
 Without mismatch the line locks at vctrl 0.446 V. Its taps already sit off their eighths by
-+0.39, -0.68, -0.66, -0.57, -1.69, -1.35 and -0.07 ps (taps 1 to 7). The line draws 0.90 mW and the ten
-buffers 3.13 mW there, against 3.5 mW and 3.0 mW in the power budget.
++0.39, -0.68, -0.66, -0.57, -1.69, -1.35 and -0.07 ps (taps 1 to 7). The line draws 0.90 mW
+and the ten buffers 3.13 mW there, against 3.5 mW and 3.0 mW in the power budget.
 
 ## Cause
 
 The plan expects 0.38 ps sigma a stage and 0.38 ps a buffer, which would give 0.71 ps at tap
 4. The table below compares the first-order runs with the plan's Brownian bridge fitted to
-them. The
-buffer-only run fits a buffer sigma of 1.96 ps, and the stage-only run a stage sigma of
-2.76 ps, seven and five times the plan's figures.
+them. The buffer-only run fits a buffer sigma of 1.96 ps, and the stage-only run a stage sigma
+of 2.76 ps, seven and five times the plan's figures.
 
 | tap | full draw | root sum of the two parts | bridge with 2.76 and 1.96 ps | bridge with 0.38 and 0.38 ps |
 |---|---|---|---|---|
@@ -50,47 +50,47 @@ buffer-only run fits a buffer sigma of 1.96 ps, and the stage-only run a stage s
 | 7 | 4.64 | 5.05 | 3.68 | 0.47 |
 
 The stage part does not follow the bridge. It grows toward the end of the line and peaks at
-tap 6, and the taps that stop the clock all lie in the second half of the line. The stages are DC
-coupled, and the phase aligner raises the small-signal gain of a stage to 3.1 at zero
-differential input (one stage loaded by the next, vctrl 0.446 V, tt, transfer deck of the
-line bench). Each stage's offset is therefore amplified by every stage after it. Late in
-the line the output offset is a large part of the swing, which is itself smaller there, so
-the crossings move by picoseconds and in some draws the signal no longer crosses zero. At
-seed 101 and vctrl 0.44 V, stage 8 swings from +20 to +184 mV differential with the stages'
-draw alone, and with the full draw tap 8 passes two edges in three.
+tap 6, and the taps that stop the clock all lie in the second half of the line. The stages are
+DC coupled, and the phase aligner raises the small-signal gain of a stage to 3.1 at zero
+differential input (one stage loaded by the next, vctrl 0.446 V, tt, transfer deck of the line
+bench). Each stage's offset is therefore amplified by every stage after it. Late in the line
+the output offset is a large part of the swing, which is itself smaller there, so the
+crossings move by picoseconds and in some draws the signal no longer crosses zero. At seed 101
+and vctrl 0.44 V, stage 8 swings from +20 to +184 mV differential with the stages' draw alone,
+and with the full draw tap 8 passes two edges in three.
 
-The buffer part is the converter's spread described in `tap_buffer_mismatch.md`. Driven by
-the line, its 1.96 ps agrees with the 2.07 ps that the buffer bench reads for the buffer's
-own draw.
+The buffer part is the converter's spread described in `tap_buffer_mismatch.md`. Driven by the
+line, its 1.96 ps agrees with the 2.07 ps that the buffer bench reads for the buffer's own
+draw.
 
 ## Bench
 
-Each draw restarts from the nominal line's state at the lock point, saved from an 8 ns
-power-up, and measures four cycles after 2.5 ns. A draw whose taps still move by more than
-0.05 ps or 0.2 % of duty across those cycles, or whose clock stops, is run again after 5 ns
-and then from power-up with 10 ns to settle, and only the power-up run can fail it. A restart
-far from the nominal state can leave a duty loop stuck for some nanoseconds (seed 102 stopped
-tap 2 after a restart and passed from power-up).
+Each draw restarts from the nominal line's state at the lock point, saved from an 8 ns power-
+up, and measures four cycles after 2.5 ns. A draw whose taps still move by more than 0.05 ps
+or 0.2 % of duty across those cycles, or whose clock stops, is run again after 5 ns and then
+from power-up with 10 ns to settle, and only the power-up run can fail it. A restart far from
+the nominal state can leave a duty loop stuck for some nanoseconds (seed 102 stopped tap 2
+after a restart and passed from power-up).
 
 The lock was first imposed to first order, through each tap's slope against vctrl on the
-nominal line, measured 10 mV either side. A rerun at the corrected vctrl showed that a
-draw's own slope differs from the nominal one by up to a third. At seed 102 (38 mV move, the
-doubled stage of the attempts below) the errors moved by up to 1.1 ps, and at seed 105 (a
-100 mV move) tap 8 came out at 180.5 ps and the errors moved by 18.7 ps. On the present cells
-seeds 104 and 113 moved by 0.5 and 0.8 ps. Each draw is therefore now run again at its
-corrected vctrl until tap 8 lies within 0.3 ps of a period on the nominal slope or 1.0 ps on
-the draw's own slope between its last two runs, and that small remainder is moved on the
-draw's own slope. A draw takes two or three runs.
+nominal line, measured 10 mV either side. A rerun at the corrected vctrl showed that a draw's
+own slope differs from the nominal one by up to a third. At seed 102 (38 mV move, the doubled
+stage of the attempts below) the errors moved by up to 1.1 ps, and at seed 105 (a 100 mV move)
+tap 8 came out at 180.5 ps and the errors moved by 18.7 ps. On the present cells seeds 104 and
+113 moved by 0.5 and 0.8 ps. Each draw is therefore now run again at its corrected vctrl until
+tap 8 lies within 0.3 ps of a period on the nominal slope or 1.0 ps on the draw's own slope
+between its last two runs, and that small remainder is moved on the draw's own slope. A draw
+takes two or three runs.
 
 The bench runs at a 2 ps maximum step. At 1 ps the nominal errors move by 0.02 ps at most,
-inside the 0.05 ps allowed, and a 4 ps step stops on a time step too small. A restart
-settled 2.5 ns after a 40 mV vctrl step agrees with an 8 ns power-up to 0.02 ps. A draw that
-settles within 2.5 ns costs about 20 s of CPU, and one that needs the power-up about 115 s.
-A 10 ns slice at ss costs 91 s. On the present cells the bench takes 56 minutes of CPU at tt
-(29 minutes of wall time under `signoff sim`), far above the 15 minutes aimed at. A passing
-draw takes 33 to 166 s, 94 s on average, because most need the longer restart and every one
-needs a second run for its own lock. The ten failing draws take 1403 s together, since each
-ends in a run from power-up. With the first-order lock the bench took 37 minutes.
+inside the 0.05 ps allowed, and a 4 ps step stops on a time step too small. A restart settled
+2.5 ns after a 40 mV vctrl step agrees with an 8 ns power-up to 0.02 ps. A draw that settles
+within 2.5 ns costs about 20 s of CPU, and one that needs the power-up about 115 s. A 10 ns
+slice at ss costs 91 s. On the present cells the bench takes 56 minutes of CPU at tt (29
+minutes of wall time under `signoff sim`), far above the 15 minutes aimed at. A passing draw
+takes 33 to 166 s, 94 s on average, because most need the longer restart and every one needs a
+second run for its own lock. The ten failing draws take 1403 s together, since each ends in a
+run from power-up. With the first-order lock the bench took 37 minutes.
 
 ## Attempts
 
@@ -116,9 +116,9 @@ Over its own 25 passing draws the doubled stage reads 6.77 ps at tap 7, where se
 by 100 mV and its first-order errors reach 23.8 ps. The doubled stage halves the draws that
 stop the clock and cuts the spread by 16 %, close to the 3.9 ps that halving the variance of
 the stage part at tap 6 predicts. It misses the row by four times, so it is not adopted and
-delay_stage keeps its present sizes. The line bench was therefore not rerun. No buffer sizing attempt was run here,
-since `tap_buffer_mismatch.md` records that wider loads, mirrors and sinks at the same
-currents gave no better spread.
+delay_stage keeps its present sizes. The line bench was therefore not rerun. No buffer sizing
+attempt was run here, since `tap_buffer_mismatch.md` records that wider loads, mirrors and
+sinks at the same currents gave no better spread.
 
 ## Still open
 

@@ -6,7 +6,7 @@ CELLS    := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEM   := xschem --rcfile cells/xschemrc -n -s -q -x --tcl 'set undo_type memory'
 
-.PHONY: all netlist test line loop model power ripple closing params logic flow signoff wires crossings clean
+.PHONY: all netlist test line loop model taps power ripple closing params logic flow signoff wires crossings clean
 .SECONDARY:
 
 CORNER   ?= tt
@@ -40,6 +40,10 @@ model: netlist
 
 power: netlist
 	MACKEREL_CORNER=$(CORNER) $(PYTHON) benches/power.py --folder build/power/$(CORNER)
+
+# every draw of the taps bench, also after one fails, at tt
+taps: netlist
+	MACKEREL_CORNER=tt $(PYTHON) benches/taps.py --every-draw --folder build/taps/tt
 
 ripple: netlist
 	MACKEREL_CORNER=$(CORNER) $(PYTHON) benches/ripple.py --folder build/ripple/$(CORNER)

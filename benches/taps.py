@@ -393,6 +393,8 @@ def main(argv=None):
     parser.add_argument("--corner", help="design corner when run outside signoff")
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "build/taps"))
     parser.add_argument("--seeds", type=int, default=len(SEEDS), help="first seeds only")
+    parser.add_argument("--every-draw", action="store_true",
+                        help="run every draw after one fails, for the spread of the others")
     parser.add_argument("--mismatch", default=",".join(PARTS), help="parts that get the draw: stages, buffers or both")
     parser.add_argument("--step-check", action="store_true", help="rerun the nominal lock point at half the step")
     args = parser.parse_args(argv)
@@ -464,13 +466,22 @@ def main(argv=None):
         with ThreadPoolExecutor(max_workers=WORKERS) as pool:
             futures = {seed: pool.submit(draw, seed) for seed in SEEDS[:args.seeds]}
             for seed, future in futures.items():
+                if future.cancelled():
+                    continue
                 try:
                     rows.append(future.result())
                 except (BenchError, measure.MeasurementError, spice.SimulationError) as error:
                     failures.append(f"seed {seed}: {error}")
                     log(f"FAIL: seed {seed}: {error}")
+                    if not args.every_draw:
+                        for other in futures.values():
+                            other.cancel()
+        skipped = sum(future.cancelled() for future in futures.values())
+        if skipped:
+            log(f"{skipped} draws not run after the first failing draw")
         record["draws"] = rows
         record["failures"] = failures
+        record["not_run"] = skipped
 
         # time step
         if args.step_check:
@@ -482,7 +493,7 @@ def main(argv=None):
             if change > STEP_PS:
                 raise BenchError(f"the tap errors move {change:.3f} ps at half the time step")
         if failures:
-            raise BenchError(f"{len(failures)} of {len(futures)} draws failed")
+            raise BenchError(f"{len(failures)} of {len(futures) - skipped} draws run failed")
     except (BenchError, measure.MeasurementError, spice.SimulationError) as error:
         log(f"FAIL: {error}")
         passing = record.get("draws", [])

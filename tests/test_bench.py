@@ -115,9 +115,13 @@ def test_run_fits_then_returns_figures_and_parameters(params, monkeypatch, tmp_p
     monkeypatch.setattr(bench, "figures", lambda found, folder: dict(lock_us_2g5=1.5, lock_us_5g=0.6,
                                                                       refresh_worst_spe_ps=0.1, failures={},
                                                                       notes={}))
+    estimate = dict(rj_ps=0.4, rj_line_ps=0.3, rj_buffer_ps=0.1, rj_vctrl_ps=0.2, rj_decision_ps=0.1)
+    monkeypatch.setattr(bench, "random_jitter", lambda params, folder: (estimate, dict(cpu_s=1.0)))
+    monkeypatch.setattr(bench.noise, "notes", lambda estimate, details: {})
     found = bench.run(tmp_path, "ss")
     assert calls == [(tmp_path / "blocks", "ss")]
     assert found["params"] is params and found["lock_us_5g"] == 0.6
+    assert found["rj_ps"] == 0.4
 
 
 def test_run_fails_on_garbled_block_figures(monkeypatch, tmp_path):

@@ -228,9 +228,9 @@ def test_on_supply_moves_only_supply_terminals():
 
 
 @pytest.fixture
-def sources(monkeypatch):
-    monkeypatch.setattr(spice, "netlist_files",
-                        lambda names: [ROOT / "cells" / "source" / f"{name}.sp" for name in names])
+def sources():
+    """The cells' netlists from the drawn schematics, which make test builds first."""
+    return spice.NETLISTS
 
 
 def mismatched(text):

@@ -103,10 +103,11 @@ signoff: netlist
 # every row again with doubled wire loads, recorded in the datasheet; the benches may run in parts
 WIRE_BENCHES ?= line loop model logic taps ripple flow
 WIRE_RUN     ?= wires
+WIRE_FLAGS   ?=
 
 wires: netlist
 	mkdir -p build/signoff
-	signoff sim signoff/mackerel_phase.toml $(WIRE_BENCHES) -D wire=2 --out build/signoff/$(WIRE_RUN) \
+	signoff sim signoff/mackerel_phase.toml $(WIRE_BENCHES) -D wire=2 $(WIRE_FLAGS) --out build/signoff/$(WIRE_RUN) \
 		2>&1 | tee build/signoff/$(WIRE_RUN).log
 
 clean:

@@ -889,44 +889,81 @@ standard deviation of its error over the 30 draws. ``tap_sigma`` is judged at
 the worst tap against 1.0 ps, and ``tap_sigma_stretch`` against 0.6 ps.
 
 The design budget allows 0.38 ps σ for each stage and each buffer, which gives
-0.71 ps at the worst tap (tap 4). The buffer bench reads 4.32 ps σ of delay for
-one stage with its buffer at tt (seeds 1 to 20, schematic), far above the
-0.54 ps that this budget allows for the pair. The present cells are therefore
-expected to miss ``tap_sigma`` until the stage and buffer are resized.
+0.71 ps at the worst tap (tap 4). The present cells miss the row by four to five
+times. At tt, 10 of the 30 draws stop the clock at tap 5 to 8, and the 20 draws
+that pass give 4.66 ps σ at tap 6 with each draw at its own lock point (run of
+21 December 2026, schematic). In CI the bench stops at its first failing draw
+(seed 101) and prints no figure, and ``make taps`` runs every draw.
 
-The taps bench is not built yet. Its figures will fill the table below.
+The table below gives the nominal position of each tap without mismatch and the
+spread over the passing draws of three runs that imposed the lock to first order
+through the nominal line's slope, which moves a draw's errors by up to 1 ps. The
+runs draw mismatch on stages and buffers together (20 draws pass), on the stages
+alone (21 pass) and on the buffers alone (all 30 pass). Tap 8 is held at one
+period by the lock condition. Figures are in ps, from the schematic.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 40 40
+   :widths: 10 18 18 18 18 18
 
    * - Tap
-     - Ideal position at 5 GHz (ps)
-     - Position error σ at tt (ps)
+     - Ideal position
+     - Nominal error
+     - σ, stages and buffers
+     - σ, stages alone
+     - σ, buffers alone
    * - 1
      - 25
-     - pending
+     - +0.39
+     - 3.47
+     - 2.25
+     - 2.51
    * - 2
      - 50
-     - pending
+     - -0.68
+     - 3.99
+     - 2.12
+     - 2.65
    * - 3
      - 75
-     - pending
+     - -0.66
+     - 3.93
+     - 3.11
+     - 2.15
    * - 4
      - 100
-     - pending
+     - -0.57
+     - 4.44
+     - 3.63
+     - 1.77
    * - 5
      - 125
-     - pending
+     - -1.69
+     - 4.15
+     - 3.95
+     - 2.27
    * - 6
      - 150
-     - pending
+     - -1.35
+     - 4.94
+     - 4.59
+     - 2.64
    * - 7
      - 175
-     - pending
-   * - 8
-     - 200
-     - pending
+     - -0.07
+     - 4.64
+     - 3.95
+     - 3.15
+
+The stage part grows toward the end of the line instead of following the
+Brownian bridge of independent stages. The stages are DC coupled and a stage's
+gain at zero differential input is 3.1, so each stage's offset is amplified by
+the stages after it, and in some draws a late stage no longer crosses zero.
+Fitted to the bridge, the runs give 2.76 ps σ a stage and 1.96 ps a buffer. A
+stage of twice the width at the same current density cut the worst tap by 16 %
+and halved the failing draws, so sizing alone would need 16 to 36 times the
+area and the stage power. An offset servo on each stage, a buffer converter
+with gain ahead of its mirrors, or the per-tap servo of later work is needed.
 
 9. Noise budget and phase noise
 ===============================
@@ -942,12 +979,21 @@ comparator's and mixers' input-referred noise acts through the bang-bang loop,
 where the delay variance is about 0.63 times the fine step times the detector
 noise, both in ps. This term sets a ceiling on the fine step at each corner.
 
-The detector bench estimates the comparator's input-referred noise at 0.68 mV
-rms at tt, 0.86 mV at ss and 0.60 mV at ff, from ``.noise`` of its input and
-trim pairs alone (schematic). The mixers are not yet included.
+The model bench makes the estimate at each corner at the 5 GHz lock point of
+its own fit, without mismatch in the kick deck. Stage 4's output stands for the
+18 output nodes of the nine stages, and six nodes of the tap 8 buffer and the
+receiver's output are kicked too. The loop follows every source below its
+bandwidth, so each is weighted by f²/(f² + b²). The bias part is the replica
+bias's output noise referred to vctrl and the pump's noise integrated on the
+control capacitor, through the line's delay gain. The decision part is the
+model's own tracking run with the detector's measured input noise, which also
+makes the bang-bang dither random. ``model/README.md`` section 6 gives the
+equations.
 
-The budget for ``random_jitter`` (0.5 ps rms from 1 MHz to 2.5 GHz at 5 GHz) is
-split as shown below. The estimate is not written yet.
+The estimate misses the row by about four times at every corner. The table
+below gives the model bench's runs of 21 December 2026 (model fitted to the
+schematic block benches, detector mismatch seed 7, model noise seed 1), in ps
+rms from 1 MHz to 2.5 GHz, against the budget.
 
 .. list-table::
    :header-rows: 1
@@ -959,69 +1005,55 @@ split as shown below. The estimate is not written yet.
      - tt
      - ss
      - ff
-   * - device noise of the line
-     - delay stages, reference and tap 8 buffers, ``vctrl``
-     - 0.30
-     - pending
-     - pending
-     - pending
-   * - decision noise
+   * - line (``rj_line_ps``)
+     - receiver and the nine stages
+     - 0.30 with the next two
+     - 1.445
+     - 1.534
+     - 1.409
+   * - buffer (``rj_buffer_ps``)
+     - tap 8 buffer and its load
+     -
+     - 0.809
+     - 1.356
+     - 0.519
+   * - bias (``rj_vctrl_ps``)
+     - replica bias, pump and control capacitor
+     -
+     - 0.933
+     - 0.869
+     - 0.850
+   * - decision (``rj_decision_ps``)
      - comparator and mixers through the bang-bang loop
      - 0.30
-     - pending
-     - pending
-     - pending
-   * - total
+     - 0.568
+     - 0.416
+     - 0.745
+   * - total (``rj_ps``)
      - root sum of squares
-     - 0.42
-     - pending
-     - pending
-     - pending
+     - 0.42, bar 0.5
+     - 1.984
+     - 2.263
+     - 1.879
+
+Each stage output node adds about 0.34 ps, because the CML output slews only a
+few mV a ps and a kick stays effective for about 60 ps of the cycle. The replica
+bias gives 51 nV/√Hz referred to vctrl, flat beyond 1 GHz, against 0.015 ps from
+the pump itself. The fine step at the model's 5 GHz lock point (0.73 ps at tt
+and 1.10 ps at ff) is above the design's 0.3 to 0.5 ps, which enlarges the
+decision part. A filter on vbn and vbp above the loop bandwidth, more stage
+current at the same delay and a faster buffer converter are the next steps.
 
 9.2 Phase noise by source
 -------------------------
 
-The jitter that each source adds at tap 8 from 1 MHz to 2.5 GHz will be given
-in the table below (model bench estimate).
-
-.. list-table::
-   :header-rows: 1
-   :widths: 40 20 20 20
-
-   * - Source
-     - tt (ps rms)
-     - ss (ps rms)
-     - ff (ps rms)
-   * - receiver
-     - pending
-     - pending
-     - pending
-   * - delay stages
-     - pending
-     - pending
-     - pending
-   * - reference and tap 8 buffers
-     - pending
-     - pending
-     - pending
-   * - replica bias and ``vctrl``
-     - pending
-     - pending
-     - pending
-   * - comparator
-     - pending
-     - pending
-     - pending
-   * - mixers
-     - pending
-     - pending
-     - pending
-
-The phase noise added at tap 8 by each source is plotted below.
+The phase noise added at tap 8 by each source at tt is plotted below, from the
+same estimate (``tools/plot_phase_noise.py``).
 
 .. figure:: phase_noise.png
 
-   Phase noise added at tap 8 by source (estimate).
+   Phase noise added at tap 8 by source at tt, estimated from .noise and impulse
+   sensitivity (model).
 
 9.3 Supply ripple
 -----------------

@@ -1366,15 +1366,16 @@ figures and shifts will fill the table below.
 13. Crossing corners
 ====================
 
-``make crossings`` runs the shortest bench of each block once at each crossing
-corner of section 3, outside CI. A bench that fails is logged and the others
-still run. A block that stops working or misses a row at a crossing is mended
-and the case kept as a row, or it is listed here. The results will fill the
-table below.
+``make -j2 crossings`` runs the shortest bench of each block once at each
+crossing corner of section 3, outside CI. A bench that fails is logged and the
+others still run. The table below gives its run of 21 December 2026
+(schematic, no mismatch except the detector's seed 7 and the buffer bench's
+seeds 1 to 3). None of the failing cases is mended, and each is listed here and
+in section 14.
 
 .. list-table::
    :header-rows: 1
-   :widths: 24 19 19 19 19
+   :widths: 20 20 20 20 20
 
    * - Bench
      - ss_cold
@@ -1382,35 +1383,43 @@ table below.
      - ss_fast_passives
      - ff_slow_passives
    * - line
-     - pending
-     - pending
-     - pending
-     - pending
+     - passes, fmin 1.135 GHz, fmax 5.738 GHz, overlap 44.5 %
+     - fails, band 3 reaches 369.1 ps (fmin 2.709 GHz), band 2 stops a 5 GHz clock at vctrl_low
+     - fails, band 1 stops a 5 GHz clock at vctrl_low
+     - fails, band 2 passes no clock at vctrl_high in the band search
    * - buffer, three seeds
-     - pending
-     - pending
-     - pending
-     - pending
+     - passes, delay σ 2.54 ps
+     - passes, delay σ 2.67 ps
+     - passes, delay σ 2.15 ps
+     - passes, delay σ 3.11 ps
    * - detector, seed 7
-     - pending
-     - pending
-     - pending
-     - pending
+     - passes, offset 6.86 mV, slope -2.40 mV/ps
+     - passes, offset 13.51 mV, slope -3.40 mV/ps
+     - passes, offset 13.35 mV, slope -2.83 mV/ps
+     - passes, offset 4.87 mV, slope -3.34 mV/ps
    * - pump
-     - pending
-     - pending
-     - pending
-     - pending
+     - passes
+     - passes
+     - passes
+     - passes
    * - monitor
-     - pending
-     - pending
-     - pending
-     - pending
+     - passes, 0.759 and 0.420 of vdd
+     - passes, 0.760 and 0.420 of vdd
+     - passes, 0.759 and 0.420 of vdd
+     - stops on a time step too small
    * - divider
-     - pending
-     - pending
-     - pending
-     - pending
+     - passes, 16 at 5 and 2.5 GHz
+     - passes
+     - passes
+     - passes
+
+At ff and 125 °C with the low supply, band 3 spans only 48 % and falls 8 %
+short of 400 ps, so 2.5 GHz is not covered there. At the vctrl_low threshold
+a stage's current at that crossing, and at ss with fast passives, no longer
+gives the next stage a swing it can steer at 5 GHz. Both lie beyond the lock
+point of the band that holds 5 GHz. The detector's offset at trim 64 moves
+5.8 mV between -40 and 125 °C at ss (seed 7), about four trim steps or 2 ps,
+which the auto-zero refresh every 256 locked cycles removes.
 
 14. Open items
 ==============

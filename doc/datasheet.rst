@@ -1424,50 +1424,28 @@ which the auto-zero refresh every 256 locked cycles removes.
 14. Open items
 ==============
 
-The items below stand in ``signoff/pending`` and are printed by every sign-off
-run. No release is made while one stands.
+The two rows below stand unmet in ``signoff/pending`` and are printed by every
+sign-off run. No release is made while either stands, and neither has yet the
+three recorded attempts that would let it stand at a release as out of reach.
 
 .. list-table::
    :header-rows: 1
    :widths: 24 76
 
-   * - Item
+   * - Row
      - Reason
    * - tap_sigma
-     - The mismatch bench of the line and tap buffers is not built yet. The
-       buffer bench already shows one stage with its buffer far outside the
-       budget (section 8).
+     - At tt, 10 of 30 seeded draws stop the clock at tap 5 to 8, and the 20
+       that pass give 4.66 ps σ at tap 6 against 1.0 ps (section 8). Stage
+       offsets grow along the DC-coupled line and the buffer converters spread
+       about five times the budget. One sizing attempt is recorded.
    * - random_jitter
-     - The noise estimate of the model bench is not written yet. It combines
-       ``.noise`` with the stage sensitivity, and the comparator and mixer
-       noise through the bang-bang loop.
-   * - setup_slack, hold_slack, route_violations
-     - The flow script of ``dll_control`` is not written yet.
-   * - flow
-     - The flow bench, which runs the kit's stock OpenROAD flow on
-       ``dll_control`` with one short script, is not written yet.
-   * - ripple
-     - The supply ripple bench for the stretch row ``supply_ripple_jitter`` is
-       not built yet.
-   * - taps
-     - The mismatch bench for ``tap_sigma`` and the stretch row
-       ``tap_sigma_stretch`` is not built yet.
-   * - crossings
-     - The shortest bench of each block has not yet been run at the crossing
-       corners.
-   * - wire_doubling
-     - The doubled-wire run has not yet been run and recorded in section 12.
-   * - datasheet
-     - This datasheet still has pending figures in sections 8 to 13.
-   * - fault_circuit
-     - The planted circuit fault on a transistor row, to be caught by the line
-       or taps bench, is not written yet.
-   * - fault_flow
-     - The planted flow fault comes with the flow script.
-   * - trim_drift
-     - A loop trimmed at one temperature and measured at the other has not
-       been run. The refresh in lock is built, and its 3 mV drift case passes
-       in the logic bench.
-   * - decision_noise
-     - The comparator and mixer noise through the bang-bang loop comes with
-       the noise estimate of ``random_jitter``.
+     - The estimate reads 1.98, 2.26 and 1.88 ps at tt, ss and ff against
+       0.5 ps (section 9.1). The stages and the replica bias's noise on vctrl
+       dominate.
+
+The stretch rows ``tap_sigma_stretch`` and ``supply_ripple_jitter`` are missed
+(sections 8 and 9.3). These cases are listed and not mended: the line at three
+crossing corners (section 13), the doubled-wire loop bench at ss
+(section 12), and the budgets of the design that the present cells miss, which
+the README lists with their notes in ``doc/failures``.

@@ -161,7 +161,36 @@ and 0.023 ns of hold slack (fast), no routing DRC marker, 413 µm² of cells on 
 and took 585 s of wall time on two threads. `rtl/README.md` section 6 gives its settings and
 constraints.
 
-### 2.6 Supply ripple
+### 2.6 Tap position error
+
+The taps bench (`benches/taps.py`, tt) draws mismatch on the receiver, band select, ten stages
+and ten tap buffers for seeds 101 to 130 and brings each draw to its own lock point at 5 GHz in
+band 1. The row is missed by far. In the run of 21 December 2026 with every draw (`make taps`,
+schematic), 10 of the 30 draws stop the clock at tap 5 to 8, and the 20 that pass give 4.66 ps
+sigma at tap 6 against 1.0 ps. In CI the bench stops at its first failing draw (seed 101) and
+prints no figure. Fitted to the plan's Brownian bridge, stages and buffers spread 2.76 and
+1.96 ps each, against 0.38 ps. The stage part grows along the line, because the DC-coupled
+stages amplify each other's offsets (`doc/failures/tap_sigma.md`).
+
+### 2.7 Random jitter
+
+The model bench estimates the random jitter added at tap 8 from `.noise` at the bias points of
+the cycle and the impulse sensitivity of charge kicks in one transient, with the decision
+noise acting through the model's own bang-bang tracking (`model/README.md` section 6). It is
+an estimate, and the bench says so. The figures below are from its `signoff sim` runs of
+21 December 2026 (model fitted to schematic block benches), in ps rms from 1 MHz to 2.5 GHz.
+The row (0.5 ps) is missed by about four times (`doc/failures/random_jitter.md`).
+`doc/phase_noise.png` shows the phase noise by source at tt.
+
+| part | tt | ss | ff |
+|---|---|---|---|
+| line (receiver and stages) | 1.445 | 1.534 | 1.409 |
+| tap 8 buffer | 0.809 | 1.356 | 0.519 |
+| vctrl (replica bias and pump) | 0.933 | 0.869 | 0.850 |
+| decisions through the loop | 0.568 | 0.416 | 0.745 |
+| rj_ps | 1.984 | 2.263 | 1.879 |
+
+### 2.8 Supply ripple
 
 The ripple bench (`benches/ripple.py`) runs the whole macro on transistors in closed loop at
 5 GHz, without mismatch and at trim 64, with 10 mV of 50 MHz ripple (amplitude) on the vdd
@@ -177,7 +206,7 @@ The figures below are from its `signoff sim` runs of 21 December 2026 (schematic
 | ss | 4.49 | 2.68 | 652 s |
 | ff | 3.14 | 2.01 | 878 s |
 
-### 2.7 Power by block
+### 2.9 Power by block
 
 The power bench (`benches/power.py`, `make power`, outside CI) runs the whole macro at 5 GHz
 with a supply source for each block, at the lock point that the line table gives, the pump
@@ -196,7 +225,7 @@ the bench supply at every corner.
 The tap buffers exceed their allocation at every corner and the bias group at ff
 (`doc/failures/power_by_block.md`). The loop bench's ten cycles read 3 to 4 % more in all.
 
-### 2.8 Crossing corners
+### 2.10 Crossing corners
 
 `make -j2 crossings` runs the shortest bench of each block (line, buffer, detector, pump,
 monitor and divider) at the four crossings of `benches/crossings.toml`: ss at -40 °C, ff at
@@ -209,7 +238,7 @@ bench stop. The pump, detector, buffer and divider benches pass at every crossin
 are not mended and are listed in `doc/failures/crossing_corners.md`, with the comparator's
 offset drift of 5.8 mV from -40 to 125 °C at ss.
 
-### 2.9 Plan budgets not met yet
+### 2.11 Plan budgets not met yet
 
 These budgets of the plan are missed by the present cells. None of them is a row of the
 specification by itself, and each has a note in `doc/failures/`.

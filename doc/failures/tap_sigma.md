@@ -123,7 +123,8 @@ sinks at the same currents gave no better spread.
 ## Still open
 
 The row is not met. The bench fails at tt, and the 20 draws that pass give 4.66 ps at the
-worst tap, against 1.0 ps. The next steps are these.
+worst tap, against 1.0 ps. To keep CI short, the bench now stops at its first failing draw
+(seed 101) unless `--every-draw` is given, as `make taps` does. The next steps are these.
 
 - Keep a stage's offset from reaching the next stage. The stages need a DC gain below one for
   an offset, while keeping their gain at the clock frequency, for example an offset servo on

@@ -144,7 +144,7 @@ Each is answered in the plan and covered as follows.
        the jitter estimate
      - high
      - second term of the jitter budget, ceiling on the fine step
-     - pending (``random_jitter``)
+     - model bench ``rj_decision_ps`` (the row ``random_jitter`` is unmet)
 
 3. Findings of the first transistor loop
 ========================================

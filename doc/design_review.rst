@@ -83,8 +83,8 @@ stands in until that part exists.
      - decision sampled on the det_clk edge that launches it
      - medium
      - one falling-edge capture flop feeds every counter
-     - logic bench with the model's decision delay; flow hold slack pending
-       (``flow``)
+     - logic bench with the model's decision delay; flow bench hold slack
+       with the comparator's delay as input delay
    * - 11
      - Transistor lock at ss reached 254 ns with a 0.2 ps step
      - medium
@@ -94,7 +94,7 @@ stands in until that part exists.
      - Tap position budget understated, pass depended on seeds
      - medium
      - sigma_stage = sigma_buffer = 0.38 ps
-     - pending (``tap_sigma``)
+     - taps bench, 30 seeds (the row ``tap_sigma`` is unmet, pending)
 
 2. Cases of the second reading
 ==============================

@@ -424,9 +424,12 @@ def pump_deck(vctrl, states):
     def sources(point):
         return {"vclock": point[0], "vdecision": point[1]}
 
+    # A 1 TOhm shunt on every node lets the replica bias's operating point converge at ff, where
+    # gmin stepping passed through a singular matrix; its noise is far below the pump's.
     return f"""* charge pump noise current into vctrl
 {spice.header()}{spice.cells(['replica_bias', 'charge_pump'])}
 vsupply vdd 0 {{vdd}}
+.options rshunt=1e12
 vdrive bias_vctrl 0 {vctrl:.6f} ac 1
 vclock det_clk 0 {points[0][0]:.6f}
 vdecision decision 0 {points[0][1]:.6f}

@@ -14,13 +14,15 @@ LIMITS = {"spec": [
     dict(name="fmin", figure="line.fmin_ghz", max=2.5, unit="GHz"),
     dict(name="fmax", figure="line.fmax_ghz", min=5.0, unit="GHz"),
     dict(name="ripple", figure="ripple.dj_pp_ps", max=1.0, unit="ps", stretch=True),
-    dict(name="tap_sigma", figure="taps.tap_sigma_ps", max=1.0, unit="ps"),
+    dict(name="tap_sigma", figure="taps.tap_sigma_ps", max=1.0, unit="ps", corners=["tt"]),
 ]}
 
 
-def write(path, lines):
-    path.write_text("row,where,value,unit,netlist\n" + "".join(f"{line}\n" for line in lines))
-    return path
+def write(folder, bench, corner, lines):
+    log = folder / bench / corner / "command.log"
+    log.parent.mkdir(parents=True, exist_ok=True)
+    log.write_text("".join(f"{line}\n" for line in lines))
+    return folder
 
 
 # ---------------------------------------------------------------- known answers
@@ -49,34 +51,44 @@ def test_corners_in_order_and_unmeasured_rows_named():
     assert wire_table.missing(LIMITS, doubled) == ["fmax", "ripple", "tap_sigma"]
 
 
-def test_whole_table_from_files(tmp_path):
-    nominal = write(tmp_path / "nominal.csv", ["fmin,tt,1.7592,GHz,configured"])
-    doubled = write(tmp_path / "doubled.csv", ["fmin,tt,1.6000,GHz,configured"])
+def test_run_read_from_command_logs(tmp_path):
+    write(tmp_path, "line", "tt", ["band 0: D 130.9 to 207.7 ps", "fmin_ghz = 1.8000", "fmin_ghz = 1.7592",
+                                   "fmax_ghz = 7.6834"])
+    write(tmp_path, "line", "ss", ["FAIL: the line stops the clock"])
+    write(tmp_path, "taps", "tt", ["tap_sigma_ps = 0.9000"])
+    found = wire_table.read_run(tmp_path, LIMITS)
+    assert found == {("fmin", "tt"): 1.7592, ("fmax", "tt"): 7.6834, ("tap_sigma", "tt"): 0.9}
+
+
+def test_whole_table_from_runs(tmp_path):
+    nominal = write(tmp_path / "nominal", "line", "tt", ["fmin_ghz = 1.7592"])
+    doubled = write(tmp_path / "doubled", "line", "tt", ["fmin_ghz = 1.6000"])
     output = tmp_path / "table.md"
     assert wire_table.main(["--nominal", str(nominal), "--doubled", str(doubled), "--output", str(output)]) == 0
     text = output.read_text()
     assert "| fmin | tt | 1.759 GHz | 1.6 GHz | -0.1592 | yes |" in text
+    assert "Not measured with doubled wires: fmax, band_overlap," in text
 
 
 # ---------------------------------------------------------------- bad input
 def test_garbled_value_fails(tmp_path):
+    write(tmp_path, "line", "tt", ["fmin_ghz = fast"])
     with pytest.raises(wire_table.TableError):
-        wire_table.read_values(write(tmp_path / "values.csv", ["fmin,tt,fast,GHz,configured"]))
+        wire_table.read_run(tmp_path, LIMITS)
 
 
-def test_empty_or_foreign_table_fails(tmp_path):
+def test_empty_or_missing_run_fails(tmp_path):
+    write(tmp_path, "line", "tt", ["no figures here"])
     with pytest.raises(wire_table.TableError):
-        wire_table.read_values(write(tmp_path / "values.csv", []))
-    other = tmp_path / "other.csv"
-    other.write_text("name,value\nfmin,1.7\n")
+        wire_table.read_run(tmp_path, LIMITS)
     with pytest.raises(wire_table.TableError):
-        wire_table.read_values(other)
+        wire_table.read_run(tmp_path / "absent", LIMITS)
 
 
 def test_missing_run_fails(tmp_path):
-    nominal = write(tmp_path / "nominal.csv", ["fmin,tt,1.7592,GHz,configured"])
+    nominal = write(tmp_path / "nominal", "line", "tt", ["fmin_ghz = 1.7592"])
     output = tmp_path / "table.md"
-    assert wire_table.main(["--nominal", str(nominal), "--doubled", str(tmp_path / "absent.csv"),
+    assert wire_table.main(["--nominal", str(nominal), "--doubled", str(tmp_path / "absent"),
                             "--output", str(output)]) == 1
     assert not output.exists()
 

@@ -6,11 +6,12 @@
 
 Each figure of a doubled-wire run is set beside the same row and corner of a
 nominal run, with its shift and whether it still lies within the row's limit.
-The runs are the values.csv files that signoff writes in its spec folder.
+A run is a spec folder that signoff writes, and each figure is the last
+"name = number" line of its bench's command log at that corner, so a corner
+is read even where another corner of the same row gave no value.
 """
 
 import argparse
-import csv
 import pathlib
 import sys
 import tomllib
@@ -24,20 +25,30 @@ class TableError(ValueError):
     pass
 
 
-def read_values(path):
-    """Figures by (row, corner) from a values.csv."""
+def read_run(folder, limits):
+    """Figures by (row, corner) from the command logs of a spec folder."""
+    folder = pathlib.Path(folder)
+    if not folder.is_dir():
+        raise TableError(f"{folder}: no such run")
     table = {}
-    with open(path, newline="") as handle:
-        reader = csv.DictReader(handle)
-        if not reader.fieldnames or not {"row", "where", "value"} <= set(reader.fieldnames):
-            raise TableError(f"{path}: not a values table")
-        for line in reader:
-            try:
-                table[(line["row"], line["where"])] = float(line["value"])
-            except ValueError as error:
-                raise TableError(f"{path}: {line['row']} at {line['where']}: {line['value']!r}") from error
+    for row in limits["spec"]:
+        bench, name = row["figure"].split(".", 1)
+        for corner in row.get("corners", CORNERS):
+            log = folder / bench / corner / "command.log"
+            if not log.is_file():
+                continue
+            found = None
+            for line in log.read_text().splitlines():
+                words = line.split()
+                if len(words) == 3 and words[0] == name and words[1] == "=":
+                    try:
+                        found = float(words[2])
+                    except ValueError as error:
+                        raise TableError(f"{log}: {line!r}") from error
+            if found is not None:
+                table[(row["name"], corner)] = found
     if not table:
-        raise TableError(f"{path}: no figures")
+        raise TableError(f"{folder}: no figures")
     return table
 
 
@@ -85,18 +96,18 @@ def markdown(lines):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--nominal", type=pathlib.Path, required=True, help="values.csv of the nominal run")
+    parser.add_argument("--nominal", type=pathlib.Path, required=True, help="spec folder of the nominal run")
     parser.add_argument("--doubled", type=pathlib.Path, nargs="+", required=True,
-                        help="values.csv of each doubled-wire run")
+                        help="spec folder of each doubled-wire run")
     parser.add_argument("--output", type=pathlib.Path, required=True)
     args = parser.parse_args(argv)
     try:
         with open(LIMITS, "rb") as handle:
             limits = tomllib.load(handle)
-        nominal = read_values(args.nominal)
+        nominal = read_run(args.nominal, limits)
         doubled = {}
         for path in args.doubled:
-            doubled.update(read_values(path))
+            doubled.update(read_run(path, limits))
         lines = rows(limits, nominal, doubled)
     except (OSError, TableError) as error:
         print(f"wire_table: {error}", file=sys.stderr)

@@ -48,7 +48,7 @@ def test_corners_in_order_and_unmeasured_rows_named():
     lines = wire_table.rows(LIMITS, {}, doubled)
     assert [line["corner"] for line in lines] == ["tt", "ff"]
     assert lines[0]["shift"] == ""
-    assert wire_table.missing(LIMITS, doubled) == ["fmax", "ripple", "tap_sigma"]
+    assert wire_table.missing(LIMITS, doubled) == ["fmin at ss", "fmax", "ripple", "tap_sigma"]
 
 
 def test_run_read_from_command_logs(tmp_path):

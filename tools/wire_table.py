@@ -79,9 +79,15 @@ def rows(limits, nominal, doubled):
 
 
 def missing(limits, doubled):
-    """Rows of the specification that no doubled-wire run measured."""
-    measured = {name for name, _ in doubled}
-    return [row["name"] for row in limits["spec"] if row["name"] not in measured]
+    """Rows of the specification, with the corners that no doubled-wire run measured."""
+    left = []
+    for row in limits["spec"]:
+        corners = [corner for corner in row.get("corners", CORNERS) if (row["name"], corner) not in doubled]
+        if len(corners) == len(row.get("corners", CORNERS)):
+            left.append(row["name"])
+        elif corners:
+            left.append(f"{row['name']} at {' and '.join(corners)}")
+    return left
 
 
 def markdown(lines):

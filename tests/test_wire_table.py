@@ -67,7 +67,7 @@ def test_whole_table_from_runs(tmp_path):
     assert wire_table.main(["--nominal", str(nominal), "--doubled", str(doubled), "--output", str(output)]) == 0
     text = output.read_text()
     assert "| fmin | tt | 1.759 GHz | 1.6 GHz | -0.1592 | yes |" in text
-    assert "Not measured with doubled wires: fmax, band_overlap," in text
+    assert "Not measured with doubled wires: fmin at ss and ff, fmax, band_overlap," in text
 
 
 # ---------------------------------------------------------------- bad input

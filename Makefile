@@ -6,7 +6,7 @@ CELLS    := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEM   := xschem --rcfile cells/xschemrc -n -s -q -x --tcl 'set undo_type memory'
 
-.PHONY: all netlist test line loop model taps power ripple closing params logic flow signoff wires crossings clean
+.PHONY: all netlist test line loop model taps power ripple closing wire_table params logic flow signoff wires crossings clean
 .SECONDARY:
 
 CORNER   ?= tt
@@ -99,6 +99,12 @@ test: netlist
 
 signoff: netlist
 	signoff run signoff/mackerel_phase.toml
+
+# doubled-wire figures against the last sign-off run
+WIRE_NOTE ?=
+wire_table:
+	$(PYTHON) tools/wire_table.py --nominal build/signoff/mackerel_phase/spec \
+		--doubled $(wildcard build/signoff/wires*/spec) --output doc/wire_table.md --note "$(WIRE_NOTE)"
 
 # every row again with doubled wire loads, recorded in the datasheet; the benches may run in parts
 WIRE_BENCHES ?= line loop model logic taps ripple flow

@@ -106,6 +106,7 @@ def main(argv=None):
     parser.add_argument("--doubled", type=pathlib.Path, nargs="+", required=True,
                         help="spec folder of each doubled-wire run")
     parser.add_argument("--output", type=pathlib.Path, required=True)
+    parser.add_argument("--note", default="", help="sentence naming the runs, written above the table")
     args = parser.parse_args(argv)
     try:
         with open(LIMITS, "rb") as handle:
@@ -118,7 +119,7 @@ def main(argv=None):
     except (OSError, TableError) as error:
         print(f"wire_table: {error}", file=sys.stderr)
         return 1
-    text = markdown(lines)
+    text = f"Written by tools/wire_table.py. {args.note}".rstrip() + "\n\n" + markdown(lines)
     left = missing(limits, doubled)
     if left:
         text += f"\nNot measured with doubled wires: {', '.join(left)}.\n"

@@ -104,7 +104,8 @@ signoff: netlist
 WIRE_NOTE ?=
 wire_table:
 	$(PYTHON) tools/wire_table.py --nominal build/signoff/mackerel_phase/spec \
-		--doubled $(wildcard build/signoff/wires*/spec) --output doc/wire_table.md --note "$(WIRE_NOTE)"
+		--doubled $(wildcard build/signoff/wires*/spec) --output doc/wire_table.md --rst doc/wire_table.rst \
+		--note "$(WIRE_NOTE)"
 
 # every row again with doubled wire loads, recorded in the datasheet; the benches may run in parts
 WIRE_BENCHES ?= line loop model logic taps ripple flow

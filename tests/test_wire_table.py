@@ -70,6 +70,14 @@ def test_whole_table_from_runs(tmp_path):
     assert "Not measured with doubled wires: fmin at ss and ff, fmax, band_overlap," in text
 
 
+def test_datasheet_table_holds_the_same_lines(tmp_path):
+    lines = wire_table.rows(LIMITS, {("fmin", "tt"): 1.7592}, {("fmin", "tt"): 1.6})
+    text = wire_table.restructured(lines, ["fmax"], "Runs of 21 December.")
+    assert text.startswith(".. Written by tools/wire_table.py. Runs of 21 December.")
+    assert "   * - fmin\n     - tt\n     - 1.759 GHz\n     - 1.6 GHz\n     - -0.1592\n     - yes" in text
+    assert text.rstrip().endswith("Not measured with doubled wires: fmax.")
+
+
 # ---------------------------------------------------------------- bad input
 def test_garbled_value_fails(tmp_path):
     write(tmp_path, "line", "tt", ["fmin_ghz = fast"])

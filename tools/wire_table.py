@@ -100,6 +100,20 @@ def markdown(lines):
     return "\n".join(text) + "\n"
 
 
+def restructured(lines, left, note):
+    """The same table as a list-table for the datasheet."""
+    text = [f".. Written by tools/wire_table.py. {note}".rstrip(), "",
+            ".. list-table::", "   :header-rows: 1", "   :widths: 24 10 18 18 14 16", ""]
+    for cells in [("Row", "Corner", "Nominal", "Doubled wires", "Shift", "Within limit")] + [
+            (line["row"], line["corner"], f"{line['nominal']} {line['unit']}".strip() if line["nominal"] else "",
+             f"{line['doubled']} {line['unit']}".strip(), line["shift"], line["meets"]) for line in lines]:
+        text.append(f"   * - {cells[0]}")
+        text += [f"     - {cell}" if cell else "     -" for cell in cells[1:]]
+    if left:
+        text += ["", f"Not measured with doubled wires: {', '.join(left)}."]
+    return "\n".join(text) + "\n"
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--nominal", type=pathlib.Path, required=True, help="spec folder of the nominal run")
@@ -107,6 +121,7 @@ def main(argv=None):
                         help="spec folder of each doubled-wire run")
     parser.add_argument("--output", type=pathlib.Path, required=True)
     parser.add_argument("--note", default="", help="sentence naming the runs, written above the table")
+    parser.add_argument("--rst", type=pathlib.Path, help="the same table as a list-table for the datasheet")
     args = parser.parse_args(argv)
     try:
         with open(LIMITS, "rb") as handle:
@@ -124,6 +139,8 @@ def main(argv=None):
     if left:
         text += f"\nNot measured with doubled wires: {', '.join(left)}.\n"
     args.output.write_text(text)
+    if args.rst:
+        args.rst.write_text(restructured(lines, left, args.note))
     return 0
 
 

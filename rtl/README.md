@@ -44,61 +44,15 @@ so it must run at 156 MHz or more. The logic bench uses 200 MHz.
 
 ## 2. Ports
 
-The ports are listed in the table below.
-
-| port | direction | width | description |
-|---|---|---|---|
-| det_clk | in | 1 | detector clock, 156 to 312 MHz |
-| rst_n | in | 1 | asynchronous reset, active low, released through synchronisers |
-| cfg_clk | in | 1 | host clock of the register block, 156 MHz or more |
-| decision | in | 1 | comparator decision, 1 = add delay |
-| vctrl_high, vctrl_low | in | 1 each | vctrl within the guard of its minimum-delay or maximum-delay end |
-| band | out | 2 | coarse band, 0 is the fastest |
-| autozero | out | 1 | 1 swaps the track mixer to the reference |
-| trim | out | 7 | comparator offset trim, 64 is mid-scale |
-| coarse | out | 1 | 1 selects the coarse pump step |
-| pump_enable | out | 1 | 0 holds vctrl |
-| vctrl_reset | out | 1 | 1 sets vctrl to the minimum-delay end |
-| locked, no_lock, az_fail | out | 1 each | status |
-| cfg_write | in | 1 | write strobe, sampled on the rising edge of cfg_clk |
-| cfg_address | in | 4 | register address |
-| cfg_write_data | in | 16 | write data |
-| cfg_read_data | out | 16 | read data of cfg_address, combinational |
+The ports, with their directions, widths and meanings, are listed in section 5.1 of the
+datasheet (`doc/datasheet.rst`).
 
 ## 3. Registers
 
-The registers are listed in the table below. Configuration is quasi-static. It should be
-written while the control bit `hold` keeps the `det_clk` domain in reset. Status crosses to
-`cfg_clk` through two-flop synchronisers.
-
-| address | name | access | reset | meaning |
-|---|---|---|---|---|
-| 0 | status | read | | [0] locked, [1] no_lock, [2] az_fail, [3] clock fault, [5:4] band, [6] interval stored, [14:8] trim |
-| 1 | lock_window | read, write | 6 | net count of a quiet window |
-| 2 | unlock_window | read, write | 12 | net count beyond which a window counts against lock |
-| 3 | unlock_count | read, write | 4 | consecutive such windows that clear `locked` |
-| 4 | band_end_hold | read, write | 8 | cycles of `vctrl_low` or `vctrl_high` that end a band |
-| 5 | band_end_votes | read, write | 24 | decisions of a window that mean the input is too fast for band 0 or too slow for band 3 |
-| 6 | settle_cycles | read, write | 1 | cycles discarded after a change, besides the one in flight |
-| 7 | retry_interval | read, write | 1024 | detector cycles from `no_lock` to the retry |
-| 8 | clock_timeout | read, write | 1024 | cfg_clk cycles without a heartbeat that reset the loop |
-| 9 | refresh_interval | read, write | 256 | detector cycles between refreshes, 0 stops them |
-| 10 | interval_measured | read | 0 | last heartbeat interval in cfg_clk cycles |
-| 11 | interval_stored | read | 0 | interval stored at the end of auto-zero |
-| 12 | sequencer | read | 0 | sequencer state, table below |
-| 13 | control | read, write | 0 | [0] hold, 1 keeps the det_clk domain in reset |
-| 14 | rate_tolerance | read, write | 3 | interval change allowed, as a right shift of the stored interval |
-
-The sequencer states read at address 12 are these.
-
-| code | state | code | state |
-|---|---|---|---|
-| 0 | auto-zero start | 6 | locked |
-| 1 | binary search | 7 | refresh at the present code |
-| 2 | closing vote | 8 | refresh at the neighbour |
-| 3 | band entry | 9 | refresh end |
-| 4 | coarse | 10 | no lock, waiting to retry |
-| 5 | fine | | |
+The registers and the sequencer states read at address 12 are listed in section 5.2 of the
+datasheet. Configuration is quasi-static. It should be written while the control bit `hold`
+keeps the `det_clk` domain in reset. Status crosses to `cfg_clk` through two-flop
+synchronisers. `refresh_interval` counts locked detector cycles.
 
 ## 4. Timing
 

@@ -640,8 +640,9 @@ sets at each corner, from the line block bench (schematic).
 -----------
 
 The table below gives every row of the specification with its figure at each
-corner. The figures of the line, loop and model benches are from the sign-off
-run of a clean clone of 21 December 2026. The loop bench uses mismatch seed 7
+corner. Every figure is from the sign-off run of a clean clone of 21 December
+2026 (commit 058b2cb), except the taps bench's spread over the draws that pass,
+which ``make taps`` gave the same day. The loop bench uses mismatch seed 7
 and the model noise seed 1. A row with a figure at tt alone is judged at tt
 alone, because the specification states it there or because no analog corner
 reaches the RTL and its flow. The stretch rows are printed and gate nothing.
@@ -749,7 +750,7 @@ reaches the RTL and its flow. The stretch rows are printed and gate nothing.
    * - tap_sigma
      - ps
      - 1.0 or less at tt
-     - see section 8
+     - no figure, 10 of 30 draws stop the clock, 4.66 over the others (section 8)
      -
      -
      - taps bench
@@ -757,7 +758,7 @@ reaches the RTL and its flow. The stretch rows are printed and gate nothing.
    * - tap_sigma_stretch
      - ps
      - 0.6 or less at tt (stretch)
-     - see section 8
+     - no figure (section 8)
      -
      -
      - taps bench
@@ -765,9 +766,9 @@ reaches the RTL and its flow. The stretch rows are printed and gate nothing.
    * - random_jitter
      - ps rms
      - 0.5 or less
-     - see section 9
-     - see section 9
-     - see section 9
+     - 1.984
+     - 2.263
+     - 1.879
      - model bench, noise estimate
      - model
    * - lock_time_2g5
@@ -789,9 +790,9 @@ reaches the RTL and its flow. The stretch rows are printed and gate nothing.
    * - supply_ripple_jitter
      - ps pp
      - 1.0 or less (stretch)
-     - see section 9
-     - see section 9
-     - see section 9
+     - 3.43
+     - 4.48
+     - 3.14
      - ripple bench
      - schematic
    * - logic_failures
@@ -821,7 +822,7 @@ reaches the RTL and its flow. The stretch rows are printed and gate nothing.
    * - setup_slack
      - ns
      - 0 or more
-     - see section 11
+     - 0.258
      -
      -
      - flow bench
@@ -829,7 +830,7 @@ reaches the RTL and its flow. The stretch rows are printed and gate nothing.
    * - hold_slack
      - ns
      - 0 or more
-     - see section 11
+     - 0.023
      -
      -
      - flow bench
@@ -837,7 +838,7 @@ reaches the RTL and its flow. The stretch rows are printed and gate nothing.
    * - route_violations
      -
      - 0
-     - see section 11
+     - 0
      -
      -
      - flow bench
@@ -1077,7 +1078,7 @@ stretch row of 1.0 ps is missed at every corner.
      - ff
    * - jitter at tap 8 against the input clock (ps pp)
      - 3.43
-     - 4.49
+     - 4.48
      - 3.14
    * - jitter at tap 8 against ref (ps pp)
      - 1.99
@@ -1300,68 +1301,17 @@ gives the flow bench's run of 21 December 2026.
 12. Doubled wire loads
 ======================
 
-``make wires`` runs the whole sign-off again with ``wire_scale`` = 2, so every
-net but vdd and vss carries 0.30 fF instead of 0.15 fF. Each figure of section
-7 is read again, failures included, and its shift from the figure with normal
-wire loads is recorded. The logic rows simulate RTL and do not move. The
-figures and shifts will fill the table below.
+``make wires`` runs the benches again through ``signoff sim`` with
+``wire_scale`` = 2, so every net but vdd and vss carries 0.30 fF instead of
+0.15 fF, and ``make wire_table`` sets each figure beside the last sign-off run
+with its shift. Failures are kept. The table below comes from the runs named in
+its first line. The loop bench stops at ss with doubled wires, because band 0's
+slow end no longer passes the clock in its first tuning run, and the model bench
+stops at ff, because its monitor block run ends on a time step too small. The
+taps bench gives no figure with or without them (section 8). Every figure that
+was measured still meets its limit, and the rows missed before are missed still.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 34 22 22 22
-
-   * - Row
-     - tt, figure and shift
-     - ss, figure and shift
-     - ff, figure and shift
-   * - fmin
-     - pending
-     - pending
-     - pending
-   * - fmax
-     - pending
-     - pending
-     - pending
-   * - band_overlap
-     - pending
-     - pending
-     - pending
-   * - lock_corners
-     - pending
-     - pending
-     - pending
-   * - static_phase_error
-     - pending
-     - pending
-     - pending
-   * - static_phase_error_raw
-     - pending
-     - pending
-     - pending
-   * - duty_cycle
-     - pending
-     - pending
-     - pending
-   * - power
-     - pending
-     - pending
-     - pending
-   * - tracking_bandwidth
-     - pending
-     - pending
-     - pending
-   * - model_agreement
-     - pending
-     - pending
-     - pending
-   * - lock_time_2g5
-     - pending
-     - pending
-     - pending
-   * - lock_time_5g
-     - pending
-     - pending
-     - pending
+.. include:: wire_table.rst
 
 13. Crossing corners
 ====================
@@ -1446,6 +1396,6 @@ three recorded attempts that would let it stand at a release as out of reach.
 
 The stretch rows ``tap_sigma_stretch`` and ``supply_ripple_jitter`` are missed
 (sections 8 and 9.3). These cases are listed and not mended: the line at three
-crossing corners (section 13), the doubled-wire loop bench at ss
-(section 12), and the budgets of the design that the present cells miss, which
+crossing corners (section 13), the doubled-wire loop bench at ss and model
+bench at ff (section 12), and the budgets of the design that the present cells miss, which
 the README lists with their notes in ``doc/failures``.

@@ -374,12 +374,13 @@ def passing_cases(rows, period_ps, vdd):
 
     Every band whose delays all lie below the period is checked at vctrl = 0,
     and the first band that holds the lock point at its vctrl_low threshold.
+    A period that no band holds has no lock point to check, and the fmin or
+    fmax figure reports the gap.
     """
     cases = [(row["band"], 0.0) for row in rows if row["dmax_ps"] < period_ps]
     holding = [row["band"] for row in rows if row["dmin_ps"] <= period_ps <= row["dmax_ps"]]
-    if not holding:
-        raise measure.MeasurementError(f"no band holds a {period_ps:.0f} ps period")
-    cases.append((min(holding), VCTRL_LOW_SHARE * vdd))
+    if holding:
+        cases.append((min(holding), VCTRL_LOW_SHARE * vdd))
     return cases
 
 
@@ -415,6 +416,8 @@ def main(argv=None):
 
     # clock passing where the search can take vctrl
     for period in (LOCK_PERIOD_PS, SLOW_PERIOD_PS):
+        if not any(row["dmin_ps"] <= period <= row["dmax_ps"] for row in rows):
+            print(f"no band holds a {period:.0f} ps period")
         for band, vctrl in passing_cases(rows, period, vdd):
             passed = clock_passes(band, vctrl, period, folder / "passing", args.corner)
             print(f"band {band} at vctrl {vctrl:.3f} V and {period:.0f} ps: "

@@ -140,7 +140,7 @@ def test_passing_cases_pick_fast_bands_and_the_holding_band():
     assert line.passing_cases(rows[::-1], 400, 0.7)[-1] == (2, line.VCTRL_LOW_SHARE * 0.7)
 
 
-def test_passing_cases_fail_when_no_band_holds_the_period():
+def test_passing_cases_without_a_band_that_holds_the_period():
     rows = [dict(band=0, dmin_ps=130, dmax_ps=180), dict(band=1, dmin_ps=220, dmax_ps=290)]
-    with pytest.raises(measure.MeasurementError):
-        line.passing_cases(rows, 200, 0.7)
+    assert line.passing_cases(rows, 200, 0.7) == [(0, 0.0)]
+    assert line.passing_cases(rows, 400, 0.7) == [(0, 0.0), (1, 0.0)]

@@ -369,6 +369,11 @@ def monitor_shares(folder, corner=None):
     return (switching_level(control, high, vdd) / vdd, switching_level(control, low, vdd) / vdd)
 
 
+def holding_bands(rows, period_ps):
+    """Bands whose delay range holds the period."""
+    return [row["band"] for row in rows if row["dmin_ps"] <= period_ps <= row["dmax_ps"]]
+
+
 def passing_cases(rows, period_ps, vdd):
     """Band and vctrl pairs at which the line must pass a clock of this period.
 
@@ -378,7 +383,7 @@ def passing_cases(rows, period_ps, vdd):
     fmax figure reports the gap.
     """
     cases = [(row["band"], 0.0) for row in rows if row["dmax_ps"] < period_ps]
-    holding = [row["band"] for row in rows if row["dmin_ps"] <= period_ps <= row["dmax_ps"]]
+    holding = holding_bands(rows, period_ps)
     if holding:
         cases.append((min(holding), VCTRL_LOW_SHARE * vdd))
     return cases
@@ -416,7 +421,7 @@ def main(argv=None):
 
     # clock passing where the search can take vctrl
     for period in (LOCK_PERIOD_PS, SLOW_PERIOD_PS):
-        if not any(row["dmin_ps"] <= period <= row["dmax_ps"] for row in rows):
+        if not holding_bands(rows, period):
             print(f"no band holds a {period:.0f} ps period")
         for band, vctrl in passing_cases(rows, period, vdd):
             passed = clock_passes(band, vctrl, period, folder / "passing", args.corner)

@@ -113,7 +113,7 @@ def node_variance(lead_s, gamma, white, flicker, bandwidth_hz, edge_hz, low_hz=L
     if not lead.shape == gamma.shape == white.shape == flicker.shape:
         raise NoiseEstimateError("leads, Gamma and sources must match")
     if lead.size < 2:
-        raise NoiseEstimateError("an integral over the leads needs two kicks or more")
+        raise NoiseEstimateError("an integral over the kick times needs two kicks or more")
     if numpy.any(white < 0) or numpy.any(flicker < 0):
         raise NoiseEstimateError("a noise source is negative")
     order = numpy.argsort(lead)

@@ -12,6 +12,8 @@ import subprocess
 import sys
 import time
 
+import slots
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "flow" / "config.mk"
 SDC = ROOT / "flow" / "constraint.sdc"
@@ -93,7 +95,7 @@ def make(folder, goal, log, extra=None):
     command = ["make", "-C", os.environ["FLOW_HOME"], f"DESIGN_CONFIG={CONFIG}",
                f"WORK_HOME={folder}", f"NUM_CORES={CORES}", goal]
     environment = dict(os.environ, **(extra or {}))
-    with open(log, "w") as handle:
+    with open(log, "w") as handle, slots.held(CORES):
         result = subprocess.run(command, stdout=handle, stderr=subprocess.STDOUT, env=environment)
     if result.returncode != 0:
         raise FlowError(f"make {goal} failed with exit code {result.returncode}, see {log}")
@@ -132,6 +134,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     folder = pathlib.Path(args.folder).resolve()
     start = time.monotonic()
+    print(f"processor: {slots.processor()}", flush=True)
 
     try:
         if "FLOW_HOME" not in os.environ:

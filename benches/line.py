@@ -7,7 +7,6 @@
 import argparse
 import os
 import pathlib
-import resource
 import sys
 
 import numpy
@@ -395,6 +394,7 @@ def main(argv=None):
     parser.add_argument("--corner", help="design corner when run outside signoff")
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "build/line"))
     args = parser.parse_args(argv)
+    spice.report_cpu()
     folder = pathlib.Path(args.folder)
     vdd = spice.supply(args.corner)
 
@@ -432,8 +432,6 @@ def main(argv=None):
 
     # figures
     ranges = [(row["fmin_ghz"], row["fmax_ghz"]) for row in rows]
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"ngspice CPU {usage.ru_utime + usage.ru_stime:.0f} s")
     print(f"fmin_ghz = {min(r[0] for r in ranges):.4f}")
     print(f"fmax_ghz = {max(r[1] for r in ranges):.4f}")
     print(f"overlap_pct = {measure.band_overlap(ranges):.2f}")

@@ -15,6 +15,7 @@ sys.path[:0] = [str(HERE / "cosim"), str(HERE), str(ROOT)]
 
 import cases
 import run
+import slots
 from reset_test import reset_unknowns
 
 CASES = ROOT / "tests" / "cases"
@@ -62,12 +63,15 @@ def main(argv=None):
     args = parser.parse_args(argv)
     folder = pathlib.Path(args.folder)
 
-    results = run.run_plan(plan(args.cases), folder / "cases")
+    print(f"processor: {slots.processor()}", flush=True)
+    with slots.held():
+        results = run.run_plan(plan(args.cases), folder / "cases")
+        unknowns = reset_unknowns(folder / "reset")
     for line in summary(results):
         print(line, flush=True)
     (folder / "logic.json").write_text(json.dumps(results, indent=1))
 
-    print(f"reset_unknowns = {reset_unknowns(folder / 'reset')}")
+    print(f"reset_unknowns = {unknowns}")
     print(f"cpu_s = {cpu_seconds():.1f}")
 
 

@@ -783,6 +783,7 @@ def main(argv=None):
     parser.add_argument("--model", action="store_true",
                         help="the model bench: block benches, fit and the model's lock figures")
     args = parser.parse_args(argv)
+    spice.report_cpu()
     folder = pathlib.Path(args.folder)
     folder.mkdir(parents=True, exist_ok=True)
     if args.model:

@@ -338,6 +338,7 @@ def main(argv=None):
     parser.add_argument("--sensitivity", action="store_true",
                         help="block delays at vdd plus and minus the ripple amplitude instead of the ripple run")
     args = parser.parse_args(argv)
+    spice.report_cpu()
     corner = spice.corner_name()
     folder = pathlib.Path(args.folder or f"build/ripple/{corner}")
     folder.mkdir(parents=True, exist_ok=True)

@@ -8,15 +8,19 @@ SIGNOFF_NETLIST. While designing, the same header is built from the corners
 of the project's locked limits file and the netlists under build/netlist.
 """
 
+import atexit
 import os
 import pathlib
 import re
+import resource
 import signal
 import subprocess
 import threading
 import tomllib
 
 import numpy
+
+import slots
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "mackerel_phase.limits.toml"
@@ -156,6 +160,31 @@ class metered:
         METER.spent = self.previous
 
 
+RUNS_CPU = {}
+RUNS_LOCK = threading.Lock()
+
+
+def print_cpu():
+    """Prints the bench's CPU seconds by deck name and in all, as figures.
+
+    The total is this process and every simulator it ran, waited for.
+    """
+    with RUNS_LOCK:
+        runs = dict(RUNS_CPU)
+    for name, seconds in sorted(runs.items()):
+        label = re.sub(r"\W", "_", name)
+        print(f"cpu_{label}_s = {seconds:.1f}")
+    total = sum(getattr(resource.getrusage(who), field)
+                for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN) for field in ("ru_utime", "ru_stime"))
+    print(f"cpu_s = {total:.1f}", flush=True)
+
+
+def report_cpu():
+    """At the bench's start: names the processor now, and prints the CPU figures at its exit."""
+    print(f"processor: {slots.processor()}", flush=True)
+    atexit.register(print_cpu)
+
+
 def yield_to_others(pid):
     """Gives a run of a niced bench the same nice value for its own scheduling group.
 
@@ -173,7 +202,7 @@ def yield_to_others(pid):
 
 
 def run(deck, folder, name="bench", timeout=3600, spent=None):
-    """Runs one deck in its own folder on one thread and returns its log.
+    """Runs one deck in its own folder on one thread, in a slot of slots.py, and returns its log.
 
     spent, or the thread's meter, is called with the run's own CPU seconds,
     which stay exact when several runs share the process.
@@ -185,27 +214,32 @@ def run(deck, folder, name="bench", timeout=3600, spent=None):
         f"osdi {PDK}/osdi/bsimcmg.osdi\nset num_threads=1\n")
     path = folder / f"{name}.sp"
     path.write_text(deck)
-    process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=subprocess.PIPE,
-                               stderr=subprocess.STDOUT, text=True, start_new_session=True)
-    yield_to_others(process.pid)
-    expired = threading.Event()
+    with slots.held() as held:
+        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=subprocess.PIPE,
+                                   stderr=subprocess.STDOUT, text=True, start_new_session=True,
+                                   pass_fds=[handle.fileno() for handle in held])
+        yield_to_others(process.pid)
+        expired = threading.Event()
 
-    def expire():
-        expired.set()
-        os.killpg(process.pid, signal.SIGKILL)
+        def expire():
+            expired.set()
+            os.killpg(process.pid, signal.SIGKILL)
 
-    watchdog = threading.Timer(timeout, expire)
-    watchdog.start()
-    try:
-        log = process.stdout.read()
-        process.stdout.close()
-        # wait4 reaps the child itself, so its CPU is its own and not the sum of all children
-        _, status, usage = os.wait4(process.pid, 0)
-        process.returncode = os.waitstatus_to_exitcode(status)
-    finally:
-        watchdog.cancel()
+        watchdog = threading.Timer(timeout, expire)
+        watchdog.start()
+        try:
+            log = process.stdout.read()
+            process.stdout.close()
+            # wait4 reaps the child itself, so its CPU is its own and not the sum of all children
+            _, status, usage = os.wait4(process.pid, 0)
+            process.returncode = os.waitstatus_to_exitcode(status)
+        finally:
+            watchdog.cancel()
+    seconds = usage.ru_utime + usage.ru_stime
+    with RUNS_LOCK:
+        RUNS_CPU[name] = RUNS_CPU.get(name, 0.0) + seconds
     if spent is not None:
-        spent(usage.ru_utime + usage.ru_stime)
+        spent(seconds)
     (folder / f"{name}.log").write_text(log)
     if expired.is_set():
         raise SimulationError(f"{path}: ngspice ran past {timeout} s")

@@ -398,6 +398,7 @@ def main(argv=None):
     parser.add_argument("--mismatch", default=",".join(PARTS), help="parts that get the draw: stages, buffers or both")
     parser.add_argument("--step-check", action="store_true", help="rerun the nominal lock point at half the step")
     args = parser.parse_args(argv)
+    spice.report_cpu()
     corner = args.corner or spice.corner_name()
     mismatch = tuple(args.mismatch.split(","))
     folder = pathlib.Path(args.folder)

@@ -1,0 +1,92 @@
+# ----------------------------------------------------------------------------
+# slots.py    simulator slots shared by every bench
+# ----------------------------------------------------------------------------
+"""One slot a core for every simulator run on the machine.
+
+signoff starts every bench at every corner at once, and each bench runs its
+own pool of simulator runs, so without a shared count the machine holds
+several times more runs than cores, and each run's CPU grows with the
+crowding. A slot is an exclusive flock on a file named after one of the
+cores that this process may run on (os.sched_getaffinity, so taskset is
+honoured), in a folder that every bench of every copy of the project shares.
+Runs confined to other cores take other slots. The lock goes with the open
+file, so a run that dies frees its slot.
+"""
+
+import contextlib
+import fcntl
+import os
+import pathlib
+import tempfile
+import time
+
+FOLDER = pathlib.Path(os.environ.get("MACKEREL_SLOTS") or pathlib.Path(tempfile.gettempdir()) / "mackerel_phase.slots")
+
+# a niced bench looks for a free slot less often, so the loop bench's runs come first
+POLL_S        = 0.1
+NICED_POLL_S  = 0.5
+
+
+def cores():
+    """Cores this process may run on."""
+    return sorted(os.sched_getaffinity(0))
+
+
+def processor():
+    """The machine's processor model and the cores that this process may use."""
+    model = "unknown processor"
+    try:
+        for text in pathlib.Path("/proc/cpuinfo").read_text().splitlines():
+            if text.startswith("model name"):
+                model = text.split(":", 1)[1].strip()
+                break
+    except OSError:
+        pass
+    return f"{model}, {len(cores())} cores"
+
+
+def _try_slot(core):
+    handle = open(FOLDER / f"core_{core}", "a")
+    try:
+        fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+    except BlockingIOError:
+        handle.close()
+        return None
+    return handle
+
+
+@contextlib.contextmanager
+def held(count=1):
+    """Holds count slots (at most the cores) and yields their open files.
+
+    A run started inside passes the files on (Popen's pass_fds), so the
+    slots stay taken while the run lives, even past this process.
+    """
+    own = cores()
+    count = max(1, min(int(count), len(own)))
+    FOLDER.mkdir(parents=True, exist_ok=True)
+    try:
+        FOLDER.chmod(0o1777)
+    except PermissionError:
+        pass
+    poll = NICED_POLL_S if os.nice(0) > 0 else POLL_S
+    handles = []
+    try:
+        while len(handles) < count:
+            for core in own:
+                handle = _try_slot(core)
+                if handle is not None:
+                    handles.append(handle)
+                    if len(handles) == count:
+                        break
+            else:
+                # hold none while waiting, so two runs that each want several cannot block each other
+                if count > 1:
+                    for handle in handles:
+                        handle.close()
+                    handles = []
+                time.sleep(poll)
+        yield handles
+    finally:
+        for handle in handles:
+            handle.close()

@@ -1,0 +1,113 @@
+# ----------------------------------------------------------------------------
+# test_slots.py    simulator slots shared across processes
+# ----------------------------------------------------------------------------
+import os
+import pathlib
+import subprocess
+import sys
+import threading
+import time
+
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
+
+import slots
+
+
+@pytest.fixture
+def two_cores(tmp_path, monkeypatch):
+    """Slots in a folder of the test's own, for cores 0 and 1 whatever the machine has."""
+    monkeypatch.setattr(slots, "FOLDER", tmp_path / "slots")
+    monkeypatch.setattr(slots, "cores", lambda: [0, 1])
+
+
+def most_at_once(workers, count=1, hold_s=0.3):
+    inside, most = [0], [0]
+    lock = threading.Lock()
+
+    def work():
+        with slots.held(count):
+            with lock:
+                inside[0] += count
+                most[0] = max(most[0], inside[0])
+            time.sleep(hold_s)
+            with lock:
+                inside[0] -= count
+
+    threads = [threading.Thread(target=work) for _ in range(workers)]
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join()
+    return most[0]
+
+
+def test_cores_follow_the_affinity():
+    before = os.sched_getaffinity(0)
+    first = min(before)
+    try:
+        os.sched_setaffinity(0, {first})
+        assert slots.cores() == [first]
+    finally:
+        os.sched_setaffinity(0, before)
+    assert slots.cores() == sorted(before)
+
+
+def test_runs_on_other_cores_take_other_slots(two_cores, monkeypatch):
+    """A holder of cores 2 and 3 leaves both slots of cores 0 and 1 free."""
+    monkeypatch.setattr(slots, "cores", lambda: [2, 3])
+    with slots.held(2):
+        monkeypatch.setattr(slots, "cores", lambda: [0, 1])
+        started = time.monotonic()
+        with slots.held(2) as handles:
+            assert len(handles) == 2
+        assert time.monotonic() - started < 0.05
+
+
+def test_runs_wait_for_a_slot(two_cores):
+    started = time.monotonic()
+    assert most_at_once(5) == 2
+    # five runs of 0.3 s on two slots take three turns
+    assert 0.85 < time.monotonic() - started < 2.0
+
+
+def test_a_run_of_several_slots_holds_them_all(two_cores):
+    assert most_at_once(3, count=2) == 2
+
+
+def test_a_request_beyond_the_cores_takes_all_of_them(two_cores):
+    with slots.held(5) as handles:
+        assert len(handles) == 2
+
+
+def test_a_child_keeps_its_slot_after_the_parent_lets_go(two_cores):
+    with slots.held() as handles:
+        child = subprocess.Popen(["sleep", "1"], pass_fds=[handle.fileno() for handle in handles])
+    try:
+        with slots.held():
+            # the child and this hold both slots, so another run waits for the child
+            started = time.monotonic()
+            with slots.held():
+                waited = time.monotonic() - started
+    finally:
+        child.wait()
+    assert 0.3 < waited < 1.5
+
+
+def test_other_processes_share_the_slots(two_cores):
+    """Two holders in other processes leave this one waiting until they end."""
+    code = ("import sys, time; sys.path.insert(0, sys.argv[1]); import slots; "
+            "slots.FOLDER = __import__('pathlib').Path(sys.argv[2]); slots.cores = lambda: [0, 1]; "
+            "h = slots.held(); h.__enter__(); print('held', flush=True); time.sleep(1)")
+    benches = str(pathlib.Path(slots.__file__).parent)
+    holders = [subprocess.Popen([sys.executable, "-c", code, benches, str(slots.FOLDER)], stdout=subprocess.PIPE,
+                                text=True) for _ in range(2)]
+    for holder in holders:
+        assert holder.stdout.readline().strip() == "held"
+    started = time.monotonic()
+    with slots.held():
+        waited = time.monotonic() - started
+    for holder in holders:
+        holder.wait()
+    assert 0.5 < waited < 2.0

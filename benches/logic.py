@@ -64,8 +64,8 @@ def main(argv=None):
     folder = pathlib.Path(args.folder)
 
     print(f"processor: {slots.processor()}", flush=True)
+    results = run.run_plan(plan(args.cases), folder / "cases")
     with slots.held():
-        results = run.run_plan(plan(args.cases), folder / "cases")
         unknowns = reset_unknowns(folder / "reset")
     for line in summary(results):
         print(line, flush=True)

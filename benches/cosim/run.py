@@ -26,16 +26,19 @@ def run_plan(cases, folder, traces=False):
     plan.write_text(json.dumps(dict(results=str(results), traces=traces, cases=[
         dict(name=name, corner=corner, params=str(pathlib.Path(params).resolve())) for name, corner, params in cases]), indent=1))
 
-    runner = get_runner("icarus")
-    runner.build(sources=SOURCES, hdl_toplevel="dll_control", build_dir=folder / "build", always=True,
-                 log_file=folder / "build.log")
     # cocotb hands the simulator this process's sys.path as PYTHONPATH
-    for folder_on_path in (str(HERE), str(ROOT)):
+    for folder_on_path in (str(HERE), str(ROOT), str(HERE.parent)):
         if folder_on_path not in sys.path:
             sys.path.insert(0, folder_on_path)
-    runner.test(test_module="closed_loop", hdl_toplevel="dll_control", build_dir=folder / "build",
-                test_dir=folder, extra_env=dict(MACKEREL_PLAN=str(plan)),
-                results_xml=str(folder / "results.xml"), log_file=folder / "cocotb.log")
+    import slots
+
+    runner = get_runner("icarus")
+    with slots.held():
+        runner.build(sources=SOURCES, hdl_toplevel="dll_control", build_dir=folder / "build", always=True,
+                     log_file=folder / "build.log")
+        runner.test(test_module="closed_loop", hdl_toplevel="dll_control", build_dir=folder / "build",
+                    test_dir=folder, extra_env=dict(MACKEREL_PLAN=str(plan)),
+                    results_xml=str(folder / "results.xml"), log_file=folder / "cocotb.log")
 
     if not results.is_file():
         raise HarnessError(f"the cocotb run wrote no results, see {folder / 'cocotb.log'}")

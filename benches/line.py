@@ -35,8 +35,14 @@ STARTING_DELAY_PS = {
 }
 
 AGREEMENT         = 0.03
+# delay gained per ps of period on the way to the lock, 0.19 to 0.32 in line bench
+# searches at tt, ss and ff (schematic)
+PERIOD_SLOPE      = 0.25
 # the tap buffers' duty loops settle in about 4 ns from power-up
 SETTLE_NS         = 5.0
+# Band table and clock runs measure from here. At tt and ff every line bench run reads
+# within 0.1 ps of its delay after 5 ns (schematic, no mismatch). The ss runs keep 5 ns.
+TABLE_SETTLE_NS   = {"tt": 4.5, "ff": 4.0}
 CYCLES            = 4
 STEP_SETTLE_NS    = 1.0
 STEP_CYCLES       = 3
@@ -121,7 +127,7 @@ def switching_level(control, output, vdd):
 
 # ---------------------------------------------------------------- decks
 def deck(band, control, period_ps, stop_ps, corner=None, probes="v(ref) v(tap4) v(tap8)",
-         vbp=None):
+         vbp=None, settle_ns=SETTLE_NS):
     """One line run. control is the vctrl source value or a pwl()."""
     half = period_ps / 2
     start = "" if vbp is None else f".ic v(vbp)={vbp:.4f}\n"
@@ -160,7 +166,7 @@ xload8 vdd 0 tap8 tap_load
 xdetector vdd 0 ref_b tap8_b 0 0 0 0 0 0 0 0 0 decision bias_n phase_detector
 
 {start}.control
-tran 1p {stop_ps:.1f}p {SETTLE_NS}n 2p uic
+tran 1p {stop_ps:.1f}p {settle_ns}n 2p uic
 wrdata line.txt {probes}
 .endc
 .end
@@ -245,14 +251,22 @@ def settled_vbp(vctrl, folder, corner=None, instance=BIAS_INSTANCE):
     return float(table["vbp"][-1])
 
 
+def table_settle_ns(corner=None):
+    """Settling time of the band table and clock runs at a corner."""
+    name = corner or spice.corner_name()
+    spice.base_corner(name)
+    return TABLE_SETTLE_NS.get(name, SETTLE_NS)
+
+
 def line_delay(band, share, period_ps, folder, corner=None):
     """Delay from ref to tap8, supply current and stage 8 swing of one run."""
     vdd = spice.supply(corner)
-    stop_ps = SETTLE_NS * 1000 + CYCLES * period_ps
+    settle_ns = table_settle_ns(corner)
+    stop_ps = settle_ns * 1000 + CYCLES * period_ps
     probes = "v(ref) v(tap4) v(tap8) i(vsupply) v(xline.s8_p) v(xline.s8_n)"
     vbp = settled_vbp(share * vdd, folder, corner)
-    spice.run(deck(band, f"{share * vdd:.4f}", period_ps, stop_ps, corner, probes, vbp),
-              folder, "line")
+    spice.run(deck(band, f"{share * vdd:.4f}", period_ps, stop_ps, corner, probes, vbp,
+                   settle_ns), folder, "line")
     table = spice.read_columns(pathlib.Path(folder) / "line.txt",
                                ["ref", "tap4", "tap8", "current", "stage_p", "stage_n"])
     delay = checked_delay(table["time"], table["ref"], table["tap4"], table["tap8"], vdd,
@@ -260,6 +274,22 @@ def line_delay(band, share, period_ps, folder, corner=None):
     swing = differential_swing(table["stage_p"], table["stage_n"])
     return dict(delay_ps=delay * 1e12, current_ma=float(-table["current"].mean()) * 1e3,
                 swing_mv=swing * 1e3)
+
+
+def next_period(points):
+    """Next period of the search, from (period, delay - period) pairs of the runs so far."""
+    if not points:
+        raise measure.MeasurementError("the period search has no runs")
+    period, error = points[-1]
+    if len(points) > 1 and error != points[-2][1]:
+        previous, previous_error = points[-2]
+        return period - error * (period - previous) / (error - previous_error)
+
+    # Setting the period to the delay leaves about PERIOD_SLOPE of the error, so a start
+    # too far off for that to agree steps along the slope instead.
+    if PERIOD_SLOPE * abs(error) < AGREEMENT * (period + error):
+        return period + error
+    return period + error / (1 - PERIOD_SLOPE)
 
 
 def locked_delay(band, share, folder, corner=None, iterations=6):
@@ -275,11 +305,7 @@ def locked_delay(band, share, folder, corner=None, iterations=6):
         if abs(delay - period) < AGREEMENT * period:
             return result
         points.append((period, delay - period))
-        if len(points) < 2 or points[-1][1] == points[-2][1]:
-            period = delay
-        else:
-            (p0, f0), (p1, f1) = points[-2], points[-1]
-            period = p1 - f1 * (p1 - p0) / (f1 - f0)
+        period = next_period(points)
     raise measure.MeasurementError(f"band {band}: the delay did not settle against the period")
 
 
@@ -298,9 +324,11 @@ def band_table(folder, corner=None):
 def clock_passes(band, vctrl, period_ps, folder, corner=None):
     """True when tap 8 follows the clock at an absolute vctrl and period."""
     vdd = spice.supply(corner)
-    stop_ps = SETTLE_NS * 1000 + CYCLES * period_ps
+    settle_ns = table_settle_ns(corner)
+    stop_ps = settle_ns * 1000 + CYCLES * period_ps
     vbp = settled_vbp(vctrl, folder, corner)
-    spice.run(deck(band, f"{vctrl:.4f}", period_ps, stop_ps, corner, vbp=vbp), folder, "line")
+    spice.run(deck(band, f"{vctrl:.4f}", period_ps, stop_ps, corner, vbp=vbp, settle_ns=settle_ns),
+              folder, "line")
     table = spice.read_columns(pathlib.Path(folder) / "line.txt", ["ref", "tap4", "tap8"])
     return passes_clock(table["time"], table["ref"], table["tap8"], vdd)
 

@@ -144,3 +144,39 @@ def test_passing_cases_without_a_band_that_holds_the_period():
     rows = [dict(band=0, dmin_ps=130, dmax_ps=180), dict(band=1, dmin_ps=220, dmax_ps=290)]
     assert line.passing_cases(rows, 200, 0.7) == [(0, 0.0)]
     assert line.passing_cases(rows, 400, 0.7) == [(0, 0.0), (1, 0.0)]
+
+
+# ---------------------------------------------------------------- period search
+def test_near_start_takes_the_delay_as_its_next_period():
+    # delay = 100 + 0.25 period, locked at 133.3 ps
+    assert line.next_period([(140.0, -5.0)]) == pytest.approx(135.0)
+
+
+@pytest.mark.parametrize("start", [200.0, 80.0])
+def test_far_start_steps_along_the_slope_to_the_lock(start):
+    error = 100 + 0.25 * start - start
+    assert line.next_period([(start, error)]) == pytest.approx(400 / 3, abs=1e-9)
+
+
+def test_secant_finds_the_lock_of_a_straight_delay():
+    assert line.next_period([(200.0, -50.0), (150.0, -12.5)]) == pytest.approx(400 / 3, abs=1e-9)
+    assert line.next_period([(150.0, -12.5), (200.0, -50.0)]) == pytest.approx(400 / 3, abs=1e-9)
+
+
+def test_period_search_without_runs_fails():
+    with pytest.raises(measure.MeasurementError):
+        line.next_period([])
+
+
+# ---------------------------------------------------------------- settling
+def test_table_runs_settle_by_corner():
+    assert line.table_settle_ns("ff") == pytest.approx(4.0)
+    assert line.table_settle_ns("tt") == pytest.approx(4.5)
+    assert line.table_settle_ns("ss") == pytest.approx(line.SETTLE_NS) == pytest.approx(5.0)
+    with pytest.raises(line.spice.SimulationError):
+        line.table_settle_ns("fast_corner")
+
+
+def test_deck_measures_from_its_settling_time():
+    assert "tran 1p 5800.0p 5.0n 2p uic" in line.deck(0, "0.3", 200, 5800, "tt")
+    assert "tran 1p 4800.0p 4.0n 2p uic" in line.deck(0, "0.3", 200, 4800, "ff", settle_ns=4.0)

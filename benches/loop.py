@@ -9,6 +9,7 @@ import json
 import math
 import os
 import pathlib
+import re
 import sys
 import threading
 import time
@@ -42,14 +43,20 @@ START_ERROR_PS   = -10.0      # tap 8 early
 DIVIDE           = 16
 TUNING_START_PS  = 2000.0     # the clock starts once the bias and bands have settled
 TUNING_CYCLES    = 40         # the buffer duty loops settle within 25 cycles at ss
+RESTART_CYCLES   = 24         # from the end state of an earlier run
 BRACKET_CYCLES   = 20         # a band's fast end, a few ps long at ss, only brackets the search
 SETTLED_EDGES    = 6          # edges at the end of a run that its delays are read on
 TUNING_AGREEMENT = 0.3        # ps from the lock point
 ENABLE_NS        = 5.0        # bias, ladder, filters and buffer duty loops settle before pump_enable
 SETTLING_ENABLE  = 5.0
-SETTLING_MARGIN  = 1.5        # run length over the slewing time
+# The slews took 0.68 to 0.81 of the time at the alternating fine step at tt, ss and ff (loop bench,
+# seed 7, schematic), because steps in a row are larger, so no margin is added to it.
+SETTLING_MARGIN  = 1.0        # run length over the slewing time
 TEN_CYCLES       = 10
 CLOSING_CYCLES   = 50         # full transistor run from 10 ps, three reversals and ten held cycles
+TRIM_STEP_PS     = 2.0        # largest time steps
+MACRO_STEP_PS    = 2.0
+CLOSING_STEP_PS  = 1.0
 LOCK_WINDOW_PS   = 2.0
 HOLD_CYCLES      = 10
 LEAST_REVERSALS  = 3
@@ -196,8 +203,14 @@ BIAS = BiasPoint()
 
 
 # ---------------------------------------------------------------- tuning bench
-def tuning_deck(band, vctrl, vbp, cycles=TUNING_CYCLES):
-    """Receiver, bias, line and detector loads of the macro at a forced vctrl."""
+def tuning_deck(band, vctrl, vbp, cycles=TUNING_CYCLES, state=None):
+    """Receiver, bias, line and detector loads of the macro at a forced vctrl.
+
+    Without a state the deck powers up and the clock starts at
+    TUNING_START_PS. With the node voltages of an earlier run, which ended
+    on a whole clock period, every node starts there and the clock starts at
+    once in phase with it. Every run writes its own end state.
+    """
     body = flat("replica_bias", "xdut.xbias", "vdd 0 vctrl vbn vbp bias_n pump_p pump_n".split())
     body += flat("clock_receiver", "xdut.xreceiver", "vdd 0 clk_p clk_n bias_n line_p line_n".split())
     body += flat("delay_line", "xdut.xline",
@@ -205,30 +218,60 @@ def tuning_deck(band, vctrl, vbp, cycles=TUNING_CYCLES):
                   "tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap8_b").split())
     body += flat("phase_detector", "xdut.xdetector",
                  "vdd 0 ref_b tap8_b 0 0 0 0 0 0 0 0 0 decision bias_n".split())
-    stop_ps = TUNING_START_PS + cycles * PERIOD_PS
+    if state is None:
+        supply = "pwl(0 0 50p {vdd})"
+        start_ps = TUNING_START_PS
+        initial = f".ic v(vbp)={vbp:.4f}\n"
+    else:
+        supply = "{vdd}"
+        start_ps = 0.0
+        nodes = dict(state, vctrl_source=vctrl, vctrl=vctrl, vbp=vbp)
+        initial = "".join(f".ic v({node})={value:.6e}\n" for node, value in sorted(nodes.items()))
+    stop_ps = start_ps + cycles * PERIOD_PS
     return f"""* loop bench tuning, band {band}, vctrl {vctrl:.4f} V
 {spice.header()}{spice.cells(['tap_load'])}
-vsupply vdd 0 pwl(0 0 50p {{vdd}})
+vsupply vdd 0 {supply}
 vcontrol vctrl_source 0 {vctrl:.5f}
 rcontrol vctrl_source vctrl 1k
-{logic_level('band0', band & 1)}{logic_level('band1', band >> 1)}{spice.clock_source('clk', PERIOD_PS, TUNING_START_PS)}{tap_loads()}{body}
-.ic v(vbp)={vbp:.4f}
-.control
+{logic_level('band0', band & 1)}{logic_level('band1', band >> 1)}{spice.clock_source('clk', PERIOD_PS, start_ps)}{tap_loads()}{body}
+{initial}.control
 tran 1p {stop_ps:.1f}p 0 1p uic
 wrdata tuning.txt v(ref) v(ref_b) v(tap2) v(tap4) v(tap6) v(tap8) v(tap8_b)
+wrnodev state.ic
 .endc
 .end
 """
 
 
+def read_state(path):
+    """Node voltages that ngspice's wrnodev wrote at the end of a run."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path}: no state file")
+    state = {}
+    for text in path.read_text().splitlines():
+        if not text.strip() or text.startswith("*"):
+            continue
+        found = re.fullmatch(r"\.ic v\(([^()\s]+)\) = (\S+)", text.strip())
+        if not found:
+            raise BenchError(f"{path}: unreadable line {text!r}")
+        value = float(found.group(2))
+        if not math.isfinite(value):
+            raise BenchError(f"{path}: {found.group(1)} is {value}")
+        state[found.group(1)] = value
+    if not state:
+        raise BenchError(f"{path}: no node voltages in the state file")
+    return state
+
+
 TUNING_COLUMNS = ["ref", "ref_b", "tap2", "tap4", "tap6", "tap8", "tap8_b"]
 
 
-def tuning_figures(table, vdd, window=True, cycles=TUNING_CYCLES):
+def tuning_figures(table, vdd, window=True, cycles=TUNING_CYCLES, start_ps=TUNING_START_PS):
     """Delays of true and complement taps, and the complement edges for the fit."""
     time = table["time"]
     period = PERIOD_PS * 1e-12
-    start = TUNING_START_PS * 1e-12
+    start = start_ps * 1e-12
     rises = {name: measure.crossings(time, table[name], vdd / 2, "rise") for name in ("ref", "tap2", "tap4", "tap6",
                                                                                      "tap8")}
     falls = {name: measure.crossings(time, table[name], vdd / 2, "fall") for name in ("ref_b", "tap8_b")}
@@ -246,13 +289,34 @@ def tuning_figures(table, vdd, window=True, cycles=TUNING_CYCLES):
     return dict(delay_ps=delay * 1e12, complement_ps=complement * 1e12, **shape)
 
 
-def tune(folder, band, vctrl, timer, window=True, cycles=TUNING_CYCLES):
-    """One tuning point. The band ends only bracket the search, so they may lie outside the window."""
+def tune(folder, band, vctrl, timer, window=True, cycles=TUNING_CYCLES, seed=None):
+    """One tuning point. The band ends only bracket the search, so they may lie outside the window.
+
+    With seed, a settled point, the run restarts from that point's end state
+    for RESTART_CYCLES. That settles tap 8 to 0.01 ps of a run from power-up
+    after a 32 ps step from the slow end (ss, band 0) and after a change from
+    band 0 to band 1 (tt).
+    """
     vdd = spice.supply()
     vbp = BIAS.vbp(vctrl)
-    timer.run("tuning", tuning_deck(band, vctrl, vbp, cycles), folder, "tuning")
-    table = spice.read_columns(pathlib.Path(folder) / "tuning.txt", TUNING_COLUMNS)
-    return dict(vctrl=vctrl, **tuning_figures(table, vdd, window, cycles))
+    folder = pathlib.Path(folder)
+    if seed is None:
+        deck, start_ps = tuning_deck(band, vctrl, vbp, cycles), TUNING_START_PS
+    else:
+        cycles = RESTART_CYCLES
+        deck, start_ps = tuning_deck(band, vctrl, vbp, cycles, read_state(seed["state"])), 0.0
+    timer.run("tuning", deck, folder, "tuning")
+    table = spice.read_columns(folder / "tuning.txt", TUNING_COLUMNS)
+    point = dict(vctrl=vctrl, **tuning_figures(table, vdd, window, cycles, start_ps))
+    if seed is not None or cycles == TUNING_CYCLES:
+        point["state"] = str(folder / "state.ic")
+    return point
+
+
+def nearest_seed(points, vctrl):
+    """The settled point nearest vctrl, or None."""
+    settled = [point for point in points if point.get("state")]
+    return min(settled, key=lambda point: abs(point["vctrl"] - vctrl), default=None)
 
 
 def secant(folder, band, points, target_ps, agreement_ps, log, timer):
@@ -275,7 +339,8 @@ def secant(folder, band, points, target_ps, agreement_ps, log, timer):
         if not low < guess < high:
             guess = below["vctrl"] + (target_ps - below["delay_ps"]) * (above["vctrl"] - below["vctrl"]) / (
                 above["delay_ps"] - below["delay_ps"])
-        point = tune(folder, band, guess, timer)
+        point = tune(pathlib.Path(folder) / f"step_{len(points)}", band, guess, timer,
+                     seed=nearest_seed(points, guess))
         log.append(f"tuning band {band}: vctrl {guess:.4f} V gives {point['delay_ps']:.2f} ps")
         points.append(point)
         if abs(point["delay_ps"] - target_ps) < agreement_ps:
@@ -286,18 +351,20 @@ def secant(folder, band, points, target_ps, agreement_ps, log, timer):
 def find_lock_point(folder, log, timer):
     """Band that holds both the start and the lock point inside the usable vctrl window, and its curve.
 
-    A band is tried on its slow end first, and only the band that reaches
-    the period there is run at its fast end. The fast end only brackets the
-    searches, so it runs BRACKET_CYCLES. The curve is read at the lock point,
-    the start and halfway between, the range that the settling run covers,
-    and the two secant searches run side by side in folders of their own.
+    A band is tried on its slow end first, from where the band before it
+    ended, and only the band that reaches the period there is run at its
+    fast end. The fast end only brackets the searches, so it runs
+    BRACKET_CYCLES from power-up. The curve is read at the lock point, the
+    start and halfway between, the range that the settling run covers, and
+    the two secant searches run side by side in folders of their own.
     """
     vdd = spice.supply()
     slow_end, fast_end = (share * vdd for share in line.VCTRL_WINDOW)
     start_ps = PERIOD_PS + START_ERROR_PS
     folder = pathlib.Path(folder)
+    slow = None
     for band in range(4):
-        slow = tune(folder / f"band{band}_slow", band, slow_end, timer, window=False)
+        slow = tune(folder / f"band{band}_slow", band, slow_end, timer, window=False, seed=slow)
         log.append(f"tuning band {band}: {slow['delay_ps']:.2f} ps at vctrl {slow_end:.4f} V")
         if slow["delay_ps"] < PERIOD_PS:
             continue
@@ -312,7 +379,8 @@ def find_lock_point(folder, log, timer):
                                    log, timer)
             start_run = pool.submit(secant, folder / "start", band, [slow, fast], start_ps, 1.0, log, timer)
             lock, start = lock_run.result(), start_run.result()
-        middle = tune(folder / "middle", band, 0.5 * (lock["vctrl"] + start["vctrl"]), timer)
+        halfway = 0.5 * (lock["vctrl"] + start["vctrl"])
+        middle = tune(folder / "middle", band, halfway, timer, seed=nearest_seed([lock, start], halfway))
         log.append(f"tuning band {band}: vctrl {middle['vctrl']:.4f} V gives {middle['delay_ps']:.2f} ps")
         return band, lock, [lock, middle, start]
     raise BenchError(f"no band holds {PERIOD_PS} ps at 5 GHz inside the usable vctrl window")
@@ -350,13 +418,24 @@ def pump_rows(folder, points, timer):
     blocks += flat("charge_pump", "xdut.xpump",
                    "vdd 0 det_clk decision pump_enable coarse vctrl_reset pump_p pump_n vctrl".split())
     blocks += flat("vctrl_monitor", "xdut.xmonitor", "vdd 0 det_clk vctrl vctrl_high vctrl_low".split())
-    rows = pump.empty_rows()
-    for index, vctrl in enumerate(sorted(points)):
+
+    def levels(index, vctrl):
         point = pathlib.Path(folder) / f"point_{index}"
         timer.run("pump", pump.step_deck(vctrl, cycles, blocks=blocks, vbp=BIAS.vbp(vctrl)), point, "pump")
-        pump.add_row(rows, pump.cycle_levels(spice.read_columns(point / "pump.txt", ["det_clk", "vctrl"]), vdd),
-                     cycles)
+        return pump.cycle_levels(spice.read_columns(point / "pump.txt", ["det_clk", "vctrl"]), vdd)
+
+    with ThreadPoolExecutor(max_workers=len(points)) as pool:
+        runs = [pool.submit(levels, index, vctrl) for index, vctrl in enumerate(sorted(points))]
+        rows = pump.empty_rows()
+        for run in runs:
+            pump.add_row(rows, run.result(), cycles)
     return rows
+
+
+def reset_figures(folder, timer):
+    """Final vctrl and time constant of the pump's reset from vss, for the model."""
+    spice.run(pump.reset_deck(), folder, "reset", spent=lambda seconds: timer.add("pump", seconds))
+    return pump.reset_figures(spice.read_columns(pathlib.Path(folder) / "reset.txt", ["vctrl"]))
 
 
 # ---------------------------------------------------------------- trim bench
@@ -378,7 +457,8 @@ def trim_deck(code, cycles, band, vctrl, vbp):
     body += flat("phase_detector", "xdut.xdetector",
                  ("vdd 0 ref_b tap8_b autozero det_clk trim0 trim1 trim2 trim3 trim4 trim5 "
                   "trim6 decision bias_n").split())
-    stop_ps = ENABLE_NS * 1000 + cycles * DETECTOR_PS
+    # the last decision is read in the high phase of the last cycle
+    stop_ps = ENABLE_NS * 1000 + (cycles - 0.5) * DETECTOR_PS
     return f"""* loop bench trim, code {code}
 {spice.header()}{spice.cells(['tap_load'])}
 vsupply vdd 0 pwl(0 0 50p {{vdd}})
@@ -391,7 +471,7 @@ rdetector det_source det_clk 200
 {logic_level('autozero', 1)}{trim_levels(code)}{body}
 .ic v(vbp)={vbp:.4f}
 .control
-tran 2p {stop_ps:.1f}p 0 1p uic
+tran 2p {stop_ps:.1f}p 0 {TRIM_STEP_PS:g}p uic
 wrdata trim.txt v(det_clk) v(decision)
 .endc
 .end
@@ -561,8 +641,16 @@ def settling_cycles(step_ps, start_error_ps):
     return int(math.ceil(SETTLING_MARGIN * slewing)) + LEAST_REVERSALS * 2 + HOLD_CYCLES
 
 
+def trim_offset_ps(found, code):
+    """Balance shift in ps from the searched trim code to mid-scale, by the detector bench's trim step and slope."""
+    step_mv, slope = found["trim_step_mv"], found["slope_mv_per_ps"]
+    if not (math.isfinite(step_mv) and math.isfinite(slope) and step_mv != 0 and slope != 0):
+        raise BenchError(f"no trim offset from a trim step of {step_mv} mV and a slope of {slope} mV/ps")
+    return abs((code - TRIM_MIDDLE) * step_mv / slope)
+
+
 # ---------------------------------------------------------------- whole macro
-def macro_deck(band, code, vctrl, cycles, title, vbp):
+def macro_deck(band, code, vctrl, cycles, title, vbp, step_ps=MACRO_STEP_PS):
     body = flat("mackerel_phase", "xdut", TOP_PORTS)
     enable_ps = ENABLE_NS * 1000
     stop_ps = enable_ps + cycles * DETECTOR_PS
@@ -574,7 +662,7 @@ renable enable_source pump_enable 1k
 {tap_loads()}{body}
 .ic v(vctrl)={vctrl:.5f} v(xdut.vbp)={vbp:.4f}
 .control
-tran 2p {stop_ps:.1f}p 0 1p uic
+tran 2p {stop_ps:.1f}p 0 {step_ps:g}p uic
 wrdata macro.txt v(xdut.ref) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6) v(tap7) v(tap8) v(det_clk) v(decision) v(vctrl) i(vsupply)
 .endc
 .end
@@ -675,36 +763,35 @@ def closing_figures(table, vdd, enable_s):
     return figures
 
 
-def run_macro(folder, band, code, vctrl, cycles, title, timer):
+def run_macro(folder, band, code, vctrl, cycles, title, timer, step_ps=MACRO_STEP_PS):
     vbp = BIAS.vbp(vctrl)
-    timer.run(title, macro_deck(band, code, vctrl, cycles, title, vbp), folder, "macro")
+    timer.run(title, macro_deck(band, code, vctrl, cycles, title, vbp, step_ps), folder, "macro")
     return spice.read_columns(pathlib.Path(folder) / "macro.txt", MACRO_COLUMNS)
 
 
 # ---------------------------------------------------------------- bench
-def block_benches(folder, log, timer, agreement=True):
+def block_benches(folder, log, timer, characterised=None):
     """Band, lock point, fitted line, pump steps, trim and fine step at this corner.
 
-    The detector's own bench, which only the model's settling needs, runs
-    beside the trim search.
+    The pump runs beside the trim search. characterised, the detector's own
+    bench, which only the model's settling needs, is waited for at the end.
     """
     band, lock, points = find_lock_point(folder / "tuning", log, timer)
     fit = dict(delay=delay_fit(points, "delay_ps"), complement=delay_fit(points, "complement_ps"))
     low, high = fit_span(points)
     start_vctrl = solve_fit(fit["delay"], PERIOD_PS + START_ERROR_PS, low, high)
     slope = numpy.polyval(numpy.polyder(fit["delay"]), lock["vctrl"])  # ps a volt
-
-    rows = pump_rows(folder / "pump", [lock["vctrl"], points[-1]["vctrl"]], timer)
-    at_lock = [abs(numpy.interp(lock["vctrl"], rows["vctrl_v"], rows[key])) for key in ("fine_up_mv", "fine_down_mv")]
-    step_ps = 0.5 * sum(at_lock) * abs(slope) / 1000
     log.append(f"lock point: band {band}, vctrl {lock['vctrl']:.4f} V, {lock['delay_ps']:.2f} ps, "
                f"{slope / 1000:.4f} ps/mV; start vctrl {start_vctrl:.4f} V")
-    log.append(f"fine step at the lock point: up {at_lock[0]:.3f} mV, down {at_lock[1]:.3f} mV, {step_ps:.3f} ps")
 
     with ThreadPoolExecutor(max_workers=1) as pool:
-        characterised = pool.submit(detector_figures, folder / "detector", timer) if agreement else None
+        pumped = pool.submit(pump_rows, folder / "pump", [lock["vctrl"], points[-1]["vctrl"]], timer)
         code = auto_zero(folder / "trim", band, lock["vctrl"], log, timer)
-        found = characterised.result() if characterised else None
+        rows = pumped.result()
+    at_lock = [abs(numpy.interp(lock["vctrl"], rows["vctrl_v"], rows[key])) for key in ("fine_up_mv", "fine_down_mv")]
+    step_ps = 0.5 * sum(at_lock) * abs(slope) / 1000
+    log.append(f"fine step at the lock point: up {at_lock[0]:.3f} mV, down {at_lock[1]:.3f} mV, {step_ps:.3f} ps")
+    found = characterised.result() if characterised else None
     return dict(band=band, lock=lock, points=points, fit={k: v.tolist() for k, v in fit.items()},
                 start=points[-1], start_vctrl=start_vctrl, slope_ps_per_mv=slope / 1000, fine_step_ps=step_ps,
                 pump=rows, trim=code, detector=found)
@@ -733,7 +820,7 @@ def model_figures(folder):
         print(line_text, flush=True)
 
 
-def settling_set(blocks, folder, timer):
+def settling_set(blocks, reset):
     """Model parameters of the locked band from this bench's own block runs.
 
     The line is the tuning fit that the settling run drives, the pump rows
@@ -744,8 +831,7 @@ def settling_set(blocks, folder, timer):
     vdd = spice.supply()
     name = spice.corner_name()
     points = sorted(blocks["points"], key=lambda point: point["vctrl"])
-    spice.run(pump.reset_deck(), folder / "reset", "reset", spent=lambda seconds: timer.add("pump", seconds))
-    reset_v, reset_ps = pump.reset_figures(spice.read_columns(folder / "reset" / "reset.txt", ["vctrl"]))
+    reset_v, reset_ps = reset
     rows = dict(blocks["pump"], reset_v=reset_v, reset_ps=reset_ps)
     monitor = dict(high_threshold_v=line.VCTRL_HIGH_SHARE * vdd, high_sense=1,
                    low_threshold_v=line.VCTRL_LOW_SHARE * vdd, low_sense=-1, delay_ps=0.0)
@@ -757,13 +843,16 @@ def settling_set(blocks, folder, timer):
                                     bands=None)
 
 
-def model_agreement(folder, blocks, settled, log, timer):
-    """Model against the settling run on a 10 ps step, or None where it cannot be judged."""
+def model_agreement(folder, blocks, settled, reset, log):
+    """Model against the settling run on a 10 ps step, or None where it cannot be judged.
+
+    reset is the running pump reset, whose figures the model takes.
+    """
     if len(settled.get("cycle_errors", [])) < 2:
         log.append("settle_error_pct not measured: the settling run gave no record")
         return None
     try:
-        params = settling_set(blocks, folder, timer)
+        params = settling_set(blocks, reset.result())
         (folder / "params.json").write_text(json.dumps(params, indent=1))
         return model_bench.settle_error_pct(params, settled["cycle_times_ns"], settled["cycle_errors"],
                                             PERIOD_PS, settled["cycle_errors"][0], band=0)
@@ -795,8 +884,14 @@ def main(argv=None):
     BIAS.folder = folder / "bias"
     log.append(f"corner {spice.corner_name()}, mismatch seed {SEED}")
 
+    # the detector bench and the pump's reset need no lock point, so they start at once
+    background = ThreadPoolExecutor(max_workers=2)
+    reset = characterised = None
+    if not args.closing:
+        reset = background.submit(reset_figures, folder / "model" / "reset", timer)
+        characterised = background.submit(detector_figures, folder / "detector", timer)
     try:
-        blocks = block_benches(folder, log, timer, agreement=not args.closing)
+        blocks = block_benches(folder, log, timer, characterised)
     except (BenchError, measure.MeasurementError, spice.SimulationError) as error:
         log.append(f"FAIL: block benches: {error}")
         for name, seconds in timer.seconds.items():
@@ -810,7 +905,8 @@ def main(argv=None):
     printed = {}
 
     if args.closing:
-        table = run_macro(folder / "closing", band, code, blocks["start_vctrl"], CLOSING_CYCLES, "closing", timer)
+        table = run_macro(folder / "closing", band, code, blocks["start_vctrl"], CLOSING_CYCLES, "closing", timer,
+                          CLOSING_STEP_PS)
         closing = closing_figures(table, vdd, ENABLE_NS * 1e-9)
         result["closing"] = closing
         result.update(run="closing", cycle_errors=closing["cycle_errors"], decisions=closing["decisions"])
@@ -821,16 +917,18 @@ def main(argv=None):
         if "lock_failure" in closing:
             log.append(f"closing run, no lock: {closing['lock_failure']}")
     else:
-        # settling runs from 10 ps early, at the searched trim and at mid-scale, beside ten transistor
-        # cycles from the lock point of the tuning runs
+        # settling runs from 10 ps early at the searched trim and from the lock point at mid-scale, beside
+        # ten transistor cycles from the lock point of the tuning runs
         cycles = settling_cycles(blocks["fine_step_ps"], START_ERROR_PS)
+        raw_cycles = settling_cycles(blocks["fine_step_ps"], trim_offset_ps(blocks["detector"], code))
         balance = blocks["lock"]["vctrl"]
-        log.append(f"settling runs: {cycles} detector cycles; ten cycles from vctrl {balance:.4f} V")
+        log.append(f"settling runs: {cycles} detector cycles, {raw_cycles} at trim {TRIM_MIDDLE}; "
+                   f"ten cycles from vctrl {balance:.4f} V")
         with ThreadPoolExecutor(max_workers=3) as pool:
             runs = dict(settling=pool.submit(settling, folder / "settling", blocks, code, blocks["start_vctrl"],
                                              cycles, timer, "settling"),
                         settling_raw=pool.submit(settling, folder / "settling_raw", blocks, TRIM_MIDDLE,
-                                                 blocks["lock"]["vctrl"], cycles, timer, "settling_raw"),
+                                                 blocks["lock"]["vctrl"], raw_cycles, timer, "settling_raw"),
                         ten_cycles=pool.submit(run_macro, folder / "ten_cycles", band, code, balance, TEN_CYCLES,
                                                "ten_cycles", timer))
             settled, raw, table = (runs[name].result() for name in ("settling", "settling_raw", "ten_cycles"))
@@ -838,7 +936,7 @@ def main(argv=None):
             if "lock_failure" in figures:
                 log.append(f"{name}, no lock: {figures['lock_failure']}")
         ten = macro_figures(table, vdd, ENABLE_NS * 1e-9)
-        settle_error = model_agreement(folder / "model", blocks, settled, log, timer)
+        settle_error = model_agreement(folder / "model", blocks, settled, reset, log)
         if settle_error is not None:
             printed["settle_error_pct"] = settle_error
         result.update(settling=settled, settling_raw=raw, ten_cycles=ten, run="settling",
@@ -877,6 +975,7 @@ def main(argv=None):
                 printed["spe_raw_ps"] = ten["static_bound_ps"] + abs(shift)
                 log.append("spe_raw_ps is that bound plus the settling runs' shift")
 
+    background.shutdown()
     result["cpu_seconds"] = timer.seconds
     result["wall_seconds"] = time.time() - started
     for name, seconds in timer.seconds.items():

@@ -180,6 +180,76 @@ def test_delay_fit_needs_three_distinct_points():
         loop.delay_fit(points[:2], "delay_ps")
 
 
+# ---------------------------------------------------------------- restarts from a saved state
+STATE = """* Intermediate Transient Solution
+* Circuit: * loop bench tuning, band 1, vctrl 0.3725 v
+* Recorded at simulation time: 1e-08
+.ic v(vdd) = 0.7
+.ic v(vctrl) = 0.372341
+.ic v(xdut.xline.s0_p) = 0.512
+.ic v(vbp) = 0.2875
+.ic v(tap8) = -1.5e-06
+"""
+
+
+def test_read_state_gives_every_node(tmp_path):
+    path = tmp_path / "state.ic"
+    path.write_text(STATE)
+    state = loop.read_state(path)
+    assert state == {"vdd": 0.7, "vctrl": 0.372341, "xdut.xline.s0_p": 0.512, "vbp": 0.2875, "tap8": -1.5e-06}
+
+
+@pytest.mark.parametrize("text", ["", "* Intermediate Transient Solution\n", STATE + ".ic v(tap7) = \n",
+                                  STATE + ".ic v(tap7) = nan\n", STATE + "garbage\n"])
+def test_read_state_fails_on_a_missing_or_garbled_file(tmp_path, text):
+    path = tmp_path / "state.ic"
+    with pytest.raises(loop.BenchError):
+        loop.read_state(path)
+    path.write_text(text)
+    with pytest.raises(loop.BenchError):
+        loop.read_state(path)
+
+
+def test_restart_deck_starts_every_node_and_the_clock_at_once(monkeypatch):
+    monkeypatch.setattr(loop, "flat", lambda top, instance, nets: "")
+    monkeypatch.setenv("MACKEREL_CORNER", "tt")
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    state = {"vdd": 0.7, "vctrl": 0.372341, "vctrl_source": 0.3725, "xdut.xline.s0_p": 0.512, "vbp": 0.2875}
+    deck = loop.tuning_deck(1, 0.4, 0.31, 24, state)
+    assert ".ic v(vctrl)=4.000000e-01" in deck and ".ic v(vctrl_source)=4.000000e-01" in deck
+    assert ".ic v(vbp)=3.100000e-01" in deck and ".ic v(xdut.xline.s0_p)=5.120000e-01" in deck
+    assert "pulse({vdd-0.25} {vdd-0.05} 0.000p" in deck
+    assert "vsupply vdd 0 {vdd}" in deck
+    assert f"tran 1p {24 * loop.PERIOD_PS:.1f}p 0 1p uic" in deck
+    assert "wrnodev state.ic" in deck
+    cold = loop.tuning_deck(1, 0.4, 0.31, 40)
+    assert ".ic v(vbp)=0.3100" in cold and "xdut.xline.s0_p" not in cold
+    assert f"tran 1p {loop.TUNING_START_PS + 40 * loop.PERIOD_PS:.1f}p 0 1p uic" in cold
+    assert f"pulse({{vdd-0.25}} {{vdd-0.05}} {loop.TUNING_START_PS:.3f}p" in cold
+
+
+def test_nearest_seed_takes_the_closest_settled_point():
+    points = [dict(vctrl=0.25, state="slow"), dict(vctrl=0.57), dict(vctrl=0.40, state="step")]
+    assert loop.nearest_seed(points, 0.52)["state"] == "step"
+    assert loop.nearest_seed(points, 0.30)["state"] == "slow"
+    assert loop.nearest_seed([dict(vctrl=0.57)], 0.5) is None
+
+
+def test_secant_restarts_each_step_from_the_nearest_settled_point(monkeypatch, tmp_path):
+    seeds = []
+
+    def tune(folder, band, vctrl, timer, window=True, cycles=loop.TUNING_CYCLES, seed=None):
+        seeds.append(None if seed is None else seed["vctrl"])
+        delay = 120.0 + 3000.0 * (0.62 - vctrl) ** 2
+        return dict(vctrl=vctrl, delay_ps=delay, complement_ps=delay, state=str(folder))
+
+    monkeypatch.setattr(loop, "tune", tune)
+    ends = [dict(vctrl=0.25, delay_ps=530.7, state="slow"), dict(vctrl=0.57, delay_ps=127.5)]
+    loop.secant(tmp_path, 1, ends, 200.0, 0.3, loop.Log(), None)
+    assert seeds[0] == 0.25 and None not in seeds
+
+
 # ---------------------------------------------------------------- run length
 def test_settling_cycles_follow_the_step():
     short = loop.settling_cycles(0.4, -10.0)
@@ -189,6 +259,22 @@ def test_settling_cycles_follow_the_step():
     assert long - fixed == pytest.approx(2 * (short - fixed), abs=1)
     with pytest.raises(loop.BenchError):
         loop.settling_cycles(0.0, -10.0)
+
+
+def test_trim_offset_follows_the_distance_from_mid_scale():
+    found = dict(trim_step_mv=1.5, slope_mv_per_ps=-3.0)
+    assert loop.trim_offset_ps(found, 59) == pytest.approx(2.5)
+    assert loop.trim_offset_ps(found, 70) == pytest.approx(3.0)
+    assert loop.trim_offset_ps(found, loop.TRIM_MIDDLE) == 0.0
+
+
+@pytest.mark.parametrize("found", [dict(trim_step_mv=1.5, slope_mv_per_ps=0.0),
+                                   dict(trim_step_mv=float("nan"), slope_mv_per_ps=-3.0)])
+def test_trim_offset_fails_without_a_step_or_slope(found):
+    with pytest.raises(loop.BenchError):
+        loop.trim_offset_ps(found, 59)
+    with pytest.raises(KeyError):
+        loop.trim_offset_ps(dict(trim_step_mv=1.5), 59)
 
 
 # ---------------------------------------------------------------- ten-cycle checks
@@ -274,7 +360,7 @@ def fake_line(monkeypatch, slow_ends, fast_ps=130.0, corner="tt"):
     low, high = (share * vdd for share in loop.line.VCTRL_WINDOW)
     visited = []
 
-    def tune(folder, band, vctrl, timer, window=True, cycles=loop.TUNING_CYCLES):
+    def tune(folder, band, vctrl, timer, window=True, cycles=loop.TUNING_CYCLES, seed=None):
         visited.append((band, round(vctrl, 4), cycles))
         delay = slow_ends[band] + (fast_ps - slow_ends[band]) * (vctrl - low) / (high - low)
         return dict(vctrl=vctrl, delay_ps=delay, complement_ps=delay)
@@ -305,7 +391,7 @@ def test_lock_point_search_fails_where_no_band_reaches_or_a_band_starts_late(mon
 def test_secant_converges_on_a_curved_line_in_few_runs(monkeypatch, tmp_path):
     runs = []
 
-    def tune(folder, band, vctrl, timer, window=True, cycles=loop.TUNING_CYCLES):
+    def tune(folder, band, vctrl, timer, window=True, cycles=loop.TUNING_CYCLES, seed=None):
         runs.append(vctrl)
         delay = 120.0 + 3000.0 * (0.62 - vctrl) ** 2
         return dict(vctrl=vctrl, delay_ps=delay, complement_ps=delay)

@@ -293,9 +293,10 @@ def tune(folder, band, vctrl, timer, window=True, cycles=TUNING_CYCLES, seed=Non
     """One tuning point. The band ends only bracket the search, so they may lie outside the window.
 
     With seed, a settled point, the run restarts from that point's end state
-    for RESTART_CYCLES. That settles tap 8 to 0.01 ps of a run from power-up
-    after a 32 ps step from the slow end (ss, band 0) and after a change from
-    band 0 to band 1 (tt).
+    for RESTART_CYCLES. That read tap 8 within 0.01 ps of a run from
+    power-up after a 32 ps step from the slow end (ss, band 0) and after a
+    change from band 0 to band 1 (tt), both with the bench's draw on the
+    schematic.
     """
     vdd = spice.supply()
     vbp = BIAS.vbp(vctrl)

@@ -14,6 +14,7 @@ import os
 import pathlib
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy
 
@@ -33,8 +34,13 @@ SAMPLE_AHEAD_PS = 10.0      # input read this long before the clock crosses vdd/
 TRIM_BITS       = 7
 MID_CODE        = 64
 
-# A 4 ps limit ended one ff ramp with a timestep error at a clock edge.
+# A 4 ps limit ended one ff ramp with a timestep error at a clock edge, so the step is
+# held short by breakpoints after each det_clk edge and only grows between them.
 MAX_STEP_PS     = 2.0
+LONG_STEP_PS    = 40.0
+EDGE_SPACING_PS = 8.0
+RISE_WINDOW_PS  = 300.0     # past the slowest decision, 177 ps at ss
+FALL_WINDOW_PS  = 300.0
 
 COMPARATOR_LEAVES = ["comparator", "charge_pump", "replica_bias"]
 
@@ -170,6 +176,66 @@ def trim_line(codes, thresholds):
     return step, [step * (code - MID_CODE) for code in range(2 ** TRIM_BITS)]
 
 
+# ---------------------------------------------------------------- time steps
+def breakpoints(windows, stop_ps, spacing_ps):
+    """A source with corners every spacing_ps through each (start_ps, length_ps) window, and at 0.
+
+    ngspice ends a step on each corner and starts the next at a tenth of the
+    gap to the corner after, so a step inside a window stays near half the
+    spacing or below (4.2 ps at most with 8 ps in the ramp deck at tt). The source
+    drives only its own resistor.
+    """
+    if not (spacing_ps > 0 and stop_ps > 0):
+        raise BenchError("breakpoints need a positive spacing and stop")
+    corners = {0.0}
+    for start, length in windows:
+        for k in range(int(length // spacing_ps) + 1):
+            time = round(start + k * spacing_ps, 1)
+            if 0 < time < stop_ps:
+                corners.add(time)
+    points = " ".join(f"{time:.1f}p 0" for time in sorted(corners))
+    return f"vsteps steps 0 pwl({points})\nrsteps steps 0 1k\n"
+
+
+def clock_windows(stop_ps, first_rise_ps, after_rise_ps, after_fall_ps, period_ps=DETECTOR_PS):
+    """Windows after each det_clk edge, with the start-up counted as a fall."""
+    windows = []
+    for start in numpy.arange(0.0, stop_ps, period_ps / 2):
+        rise = abs((start - first_rise_ps) % period_ps) < 1e-6
+        windows.append((float(start), after_rise_ps if rise else after_fall_ps))
+    return windows
+
+
+def run_stepped(deck, fallback, folder, name):
+    """Runs deck, and fallback in its place when ngspice stops on a too-small step.
+
+    The long step between breakpoints only saves time. The fallback holds the
+    short step throughout, as these decks did before.
+    """
+    try:
+        return spice.run(deck, folder, name)
+    except spice.SimulationError as error:
+        if "timestep too small" not in str(error).lower():
+            raise
+        print(f"{error}, rerun at the short step", file=sys.stderr, flush=True)
+    log = pathlib.Path(folder) / f"{name}.log"
+    log.replace(log.with_suffix(".stopped.log"))
+    return spice.run(fallback, folder, name)
+
+
+def submit(pool, function, *args):
+    """Submits function to pool with its simulator runs on this thread's CPU meter."""
+    meter = getattr(spice.METER, "spent", None)
+
+    def call():
+        if meter is None:
+            return function(*args)
+        with spice.metered(meter):
+            return function(*args)
+
+    return pool.submit(call)
+
+
 # ---------------------------------------------------------------- decks
 def logic_level(net, value):
     """A logic input held by a driver of 1 kOhm."""
@@ -275,17 +341,23 @@ def comparator_body(seed):
     return flat_parts(parts, COMPARATOR_LEAVES, seed)
 
 
-def ramp_deck(segments, corner=None, seed=None):
+def ramp_deck(segments, corner=None, seed=None, stepped=False):
     vdd = spice.supply(corner)
     points, codes, _, stop_ps = ramp_plan(segments)
+    steps = ""
+    limit = MAX_STEP_PS
+    if stepped:
+        windows = clock_windows(stop_ps, DETECTOR_PS / 2, RISE_WINDOW_PS, FALL_WINDOW_PS)
+        steps = breakpoints(windows, stop_ps, EDGE_SPACING_PS)
+        limit = LONG_STEP_PS
     return f"""* detector bench ramp
 {spice.header(corner)}
 vsupply vdd 0 pwl(0 0 50p {{vdd}})
 {detector_clock()}{ramp_sources(points, COMMON_SHARE * vdd)}{trim_sources(codes)}{logic_level('pump_enable', 1)}{logic_level('coarse', 0)}{logic_level('vctrl_reset', 0)}
-{comparator_body(seed)}
+{comparator_body(seed)}{steps}
 .ic v(vctrl)={0.55 * vdd:.4f}
 .control
-tran 1p {stop_ps:.1f}p 0 {MAX_STEP_PS}p uic
+tran 1p {stop_ps:.1f}p 0 {limit:g}p uic
 wrdata ramp.txt v(det_clk) v(in_p) v(in_n) v(decision) v({COMPARATOR}.out_p) v({COMPARATOR}.out_n)
 .endc
 .end
@@ -299,7 +371,7 @@ def run_ramp(folder, segments, corner=None, seed=None, name="ramp"):
     """Runs one ramp deck and returns each segment's samples and the delays."""
     vdd = spice.supply(corner)
     started = time.time()
-    spice.run(ramp_deck(segments, corner, seed), folder, name)
+    run_stepped(ramp_deck(segments, corner, seed, stepped=True), ramp_deck(segments, corner, seed), folder, name)
     seconds = time.time() - started
     table = spice.read_columns(pathlib.Path(folder) / "ramp.txt", RAMP_COLUMNS)
     edges, inputs, decisions = sampled(table, vdd)
@@ -571,6 +643,21 @@ def characterise(folder, corner=None, seed=7):
 
 
 def _characterise(folder, corner, seed, spent):
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        slope_run = submit(pool, run_slope, folder / "slope", corner, seed)
+        figures = _ramps(folder, corner, seed)
+        slope = slope_run.result()
+    return dict(slope_mv_per_ps=slope["slope_mv_per_ps"], offset_mv=slope["autozero_mv"] - figures["threshold_mv"],
+                trim_step_mv=figures["trim_step_mv"], trim_codes_mv=figures["trim_codes_mv"],
+                hysteresis_mv=figures["hysteresis_mv"], noise_mv_rms=figures["noise_mv_rms"],
+                decision_delay_ps=figures["decision_delay_ps"], threshold_mv=figures["threshold_mv"],
+                autozero_mv=slope["autozero_mv"], track_v=slope["track_v"], replica_v=slope["replica_v"],
+                td_rise_ps=slope["td_rise_ps"], td_fall_ps=slope["td_fall_ps"],
+                integration_ps=figures["integration_ps"], corner=corner or spice.corner_name(), seed=seed,
+                cpu_seconds=sum(spent))
+
+
+def _ramps(folder, corner, seed):
     centre, coarse = locate(folder / "coarse", MID_CODE, corner, seed)
 
     # hysteresis at mid-scale, then one code group either side
@@ -585,16 +672,10 @@ def _characterise(folder, corner, seed, spent):
     codes = [MID_CODE - TRIM_REACH, MID_CODE, MID_CODE + TRIM_REACH]
     step, shifts = trim_line(codes, [threshold(*records[2]), loop["mean"], threshold(*records[3])])
 
-    slope = run_slope(folder / "slope", corner, seed)
     noise = run_noise(folder / "noise", fine["integration_ps"] * 1e-12, corner, seed)
     delays = numpy.concatenate([coarse["delays"], fine["delays"]])
-    return dict(slope_mv_per_ps=slope["slope_mv_per_ps"], offset_mv=slope["autozero_mv"] - loop["mean"],
-                trim_step_mv=step, trim_codes_mv=shifts, hysteresis_mv=loop["hysteresis"],
-                noise_mv_rms=noise, decision_delay_ps=float(delays.max()),
-                threshold_mv=loop["mean"], autozero_mv=slope["autozero_mv"], track_v=slope["track_v"],
-                replica_v=slope["replica_v"], td_rise_ps=slope["td_rise_ps"], td_fall_ps=slope["td_fall_ps"],
-                integration_ps=fine["integration_ps"],
-                corner=corner or spice.corner_name(), seed=seed, cpu_seconds=sum(spent))
+    return dict(threshold_mv=loop["mean"], trim_step_mv=step, trim_codes_mv=shifts, hysteresis_mv=loop["hysteresis"],
+                noise_mv_rms=noise, decision_delay_ps=float(delays.max()), integration_ps=fine["integration_ps"])
 
 
 def main(argv=None):

@@ -20,6 +20,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
 import measure
 import spice
+from detector import breakpoints, clock_windows, run_stepped
 
 LEAVES = ["vctrl_monitor"]
 
@@ -36,7 +37,15 @@ HIGHEST_SHARE   = 0.9
 FINE_MV         = 2.0       # staircase step near a nominal threshold
 COARSE_MV       = 20.0
 FINE_SPAN_MV    = 20.0      # fine steps this far either side of a nominal threshold
+
+# The latches stop ngspice on a too-small step at det_clk's edges once the step passes
+# about 3 ps at ff, so breakpoints hold it short after each edge and it grows between.
+# Breakpoints 8 ps apart still stopped the ff run 44 ps after a rising edge.
 MAX_STEP_PS     = 2.0
+LONG_STEP_PS    = 40.0
+EDGE_SPACING_PS = 4.0
+RISE_WINDOW_PS  = 300.0
+FALL_WINDOW_PS  = 80.0
 OUTPUTS         = ("vctrl_high", "vctrl_low")
 
 
@@ -135,7 +144,7 @@ def staircase(vdd, shares):
     return levels + levels[-2:SETTLE_CYCLES - 2:-1]
 
 
-def deck(levels, corner=None):
+def deck(levels, corner=None, stepped=False):
     vdd = spice.supply(corner)
     half = DETECTOR_PS / 2
     points = [f"0 {levels[0]:.5f}"]
@@ -143,6 +152,10 @@ def deck(levels, corner=None):
         start = (index - 1) * DETECTOR_PS + STEP_AFTER_PS
         points.append(f"{start:.1f}p {levels[index - 1]:.5f} {start + STEP_PS:.1f}p {levels[index]:.5f}")
     stop_ps = len(levels) * DETECTOR_PS
+    steps, limit = "", MAX_STEP_PS
+    if stepped:
+        steps = breakpoints(clock_windows(stop_ps, 0.0, RISE_WINDOW_PS, FALL_WINDOW_PS), stop_ps, EDGE_SPACING_PS)
+        limit = LONG_STEP_PS
     return f"""* monitor bench, vctrl up then down over {len(levels)} detector cycles
 {spice.header(corner)}{spice.cells(LEAVES, corner)}
 vsupply vdd 0 pwl(0 0 50p {{vdd}})
@@ -162,9 +175,9 @@ Nhigh_n high_input vctrl_high 0   0   nmos_lvt l=20n nfin=2
 Nhigh_p high_input vctrl_high vdd vdd pmos_lvt l=20n nfin=2
 Nlow_n  low_input  vctrl_low  0   0   nmos_lvt l=20n nfin=2
 Nlow_p  low_input  vctrl_low  vdd vdd pmos_lvt l=20n nfin=2
-
+{steps}
 .control
-tran 2p {stop_ps:.1f}p 0 {MAX_STEP_PS:g}p
+tran 2p {stop_ps:.1f}p 0 {limit:g}p
 wrdata monitor.txt v(det_clk) v(vctrl) v(vctrl_high) v(vctrl_low)
 .endc
 .end
@@ -199,7 +212,7 @@ def characterise(folder, corner=None):
     """Thresholds in volts, senses and worst resolve delay of vctrl_monitor at one corner."""
     vdd = spice.supply(corner)
     levels = staircase(vdd, nominal_shares())
-    spice.run(deck(levels, corner), folder, "monitor")
+    run_stepped(deck(levels, corner, stepped=True), deck(levels, corner), folder, "monitor")
     table = spice.read_columns(pathlib.Path(folder) / "monitor.txt", ["det_clk", "vctrl"] + list(OUTPUTS))
     found = figures(table, vdd)
     (pathlib.Path(folder) / "monitor.json").write_text(json.dumps(found, indent=1))

@@ -14,6 +14,7 @@ import json
 import os
 import pathlib
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy
 
@@ -21,6 +22,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
 import measure
 import spice
+from detector import breakpoints, clock_windows, run_stepped, submit
 
 LEAVES = ["charge_pump", "replica_bias", "vctrl_monitor"]
 
@@ -35,6 +37,15 @@ RUN          = 4                             # then this many down and as many u
 RESET_NS     = 40.0
 DECISION_PS  = 500.0                         # decision valid after det_clk rises
 
+# The monitor's latches stop ngspice on a too-small step at det_clk's edges once the
+# step passes about 3 ps at ff, and a fine up step reads 1 % low at ff unless the step
+# stays short after the decision changes. Both are held short by breakpoints.
+MAX_STEP_PS     = 2.0
+LONG_STEP_PS    = 40.0
+EDGE_SPACING_PS = 4.0
+EDGE_WINDOW_PS  = 80.0
+RESET_WINDOW_PS = 2000.0    # vctrl slews through the monitor's thresholds, stopped at 0.5 ns at ss and ff
+
 
 def schedule(hold=HOLD, fine=FINE, coarse=COARSE, run=RUN):
     """Per detector cycle: (pump_enable, coarse, decision)."""
@@ -44,6 +55,23 @@ def schedule(hold=HOLD, fine=FINE, coarse=COARSE, run=RUN):
             cycles += [(1, size, (k + 1) % 2) for k in range(count)]
             cycles += [(1, size, 1)] * run + [(1, size, 0)] * run
     return cycles
+
+
+def input_edges(cycles, offset_ps=DECISION_PS):
+    """Times at which any driven input changes."""
+    return [k * DETECTOR_PS + offset_ps for k in range(1, len(cycles)) if cycles[k] != cycles[k - 1]]
+
+
+def stepping(stop_ps, cycles, stepped, start_ps=EDGE_WINDOW_PS):
+    """Breakpoint source and largest step of a deck, or none and the short step throughout.
+
+    The first window lasts start_ps.
+    """
+    if not stepped:
+        return "", MAX_STEP_PS
+    windows = clock_windows(stop_ps, 0.0, EDGE_WINDOW_PS, EDGE_WINDOW_PS) + [(0.0, start_ps)]
+    windows += [(time, EDGE_WINDOW_PS) for time in input_edges(cycles)]
+    return breakpoints(windows, stop_ps, EDGE_SPACING_PS), LONG_STEP_PS
 
 
 def driven(net, values, offset_ps):
@@ -63,12 +91,16 @@ xmonitor vdd 0 det_clk vctrl vctrl_high vctrl_low vctrl_monitor
 """
 
 
-def step_deck(vctrl, cycles, corner=None, blocks=BLOCKS, vbp=None):
-    """Pump steps on a schedule; blocks may be flattened instances with mismatch, started at vbp."""
+def step_deck(vctrl, cycles, corner=None, blocks=BLOCKS, vbp=None, stepped=False):
+    """Pump steps on a schedule; blocks may be flattened instances with mismatch, started at vbp.
+
+    stepped lets the step grow between det_clk and input edges.
+    """
     stop_ps = len(cycles) * DETECTOR_PS + 200
     half = DETECTOR_PS / 2
     enable, coarse, decision = ([c[i] for c in cycles] for i in range(3))
     start = f" v(vbp)={vbp:.4f}" if vbp is not None else ""
+    steps, limit = stepping(stop_ps, cycles, stepped)
     return f"""* pump bench, vctrl {vctrl:.4f} V
 {spice.header(corner)}{spice.cells(LEAVES, corner)}
 vsupply vdd 0 pwl(0 0 50p {{vdd}})
@@ -77,17 +109,18 @@ rclock clock_source det_clk 200
 cclock det_clk 0 {{5f*cap_scale}}
 {driven('pump_enable', enable, DECISION_PS)}{driven('coarse', coarse, DECISION_PS)}{driven('decision', decision, DECISION_PS)}vreset reset_source 0 0
 rreset reset_source vctrl_reset 1k
-{blocks}.ic v(vctrl)={vctrl:.5f}{start}
+{blocks}{steps}.ic v(vctrl)={vctrl:.5f}{start}
 .control
-tran 2p {stop_ps:.1f}p 0 2p uic
+tran 2p {stop_ps:.1f}p 0 {limit:g}p uic
 wrdata pump.txt v(det_clk) v(vctrl)
 .endc
 .end
 """
 
 
-def reset_deck(corner=None):
+def reset_deck(corner=None, stepped=False):
     stop_ps = RESET_NS * 1000
+    steps, limit = stepping(stop_ps, [], stepped, RESET_WINDOW_PS)
     return f"""* pump bench, reset from vss
 {spice.header(corner)}{spice.cells(LEAVES, corner)}
 vsupply vdd 0 pwl(0 0 50p {{vdd}})
@@ -105,10 +138,10 @@ rreset reset_source vctrl_reset 1k
 xbias vdd 0 vctrl vbn vbp bias_n pump_p pump_n replica_bias
 xpump vdd 0 det_clk decision pump_enable coarse vctrl_reset pump_p pump_n vctrl charge_pump
 xmonitor vdd 0 det_clk vctrl vctrl_high vctrl_low vctrl_monitor
-.ic v(vctrl)=0
+{steps}.ic v(vctrl)=0
 * A 5 ps step stalled on det_clk's edges at ff.
 .control
-tran 2p {stop_ps:.1f}p 0 2p uic
+tran 2p {stop_ps:.1f}p 0 {limit:g}p uic
 wrdata reset.txt v(vctrl)
 .endc
 .end
@@ -188,15 +221,25 @@ def characterise(folder, corner=None):
     folder = pathlib.Path(folder)
     vdd = spice.supply(corner)
     cycles = schedule()
-    rows = empty_rows()
-    for share in VCTRL_SHARES:
-        point = folder / f"vctrl_{share:.2f}"
-        spice.run(step_deck(share * vdd, cycles, corner), point, "pump")
-        add_row(rows, cycle_levels(spice.read_columns(point / "pump.txt", ["det_clk", "vctrl"]), vdd), cycles)
 
-    spice.run(reset_deck(corner), folder / "reset", "reset")
-    table = spice.read_columns(folder / "reset" / "reset.txt", ["vctrl"])
-    rows["reset_v"], rows["reset_ps"] = reset_figures(table)
+    def point(share):
+        path = folder / f"vctrl_{share:.2f}"
+        run_stepped(step_deck(share * vdd, cycles, corner, stepped=True), step_deck(share * vdd, cycles, corner),
+                    path, "pump")
+        return cycle_levels(spice.read_columns(path / "pump.txt", ["det_clk", "vctrl"]), vdd)
+
+    def reset():
+        run_stepped(reset_deck(corner, stepped=True), reset_deck(corner), folder / "reset", "reset")
+        return reset_figures(spice.read_columns(folder / "reset" / "reset.txt", ["vctrl"]))
+
+    # every point in its own run, all at once
+    with ThreadPoolExecutor(max_workers=len(VCTRL_SHARES) + 1) as pool:
+        levels = [submit(pool, point, share) for share in VCTRL_SHARES]
+        reset_run = submit(pool, reset)
+        rows = empty_rows()
+        for run in levels:
+            add_row(rows, run.result(), cycles)
+        rows["reset_v"], rows["reset_ps"] = reset_run.result()
     return rows
 
 

@@ -231,3 +231,80 @@ def test_ramp_plan_and_trim_sources_refuse_bad_input():
         detector.ramp_plan([(64, 0.0, 1.0, 1)])
     with pytest.raises(detector.BenchError):
         detector.trim_sources([(0.0, 128)])
+
+
+# ---------------------------------------------------------------- time steps
+def corners_of(source):
+    values = source.split("pwl(")[1].split(")")[0].split()
+    return [float(value.rstrip("p")) for value in values[::2]], [float(value) for value in values[1::2]]
+
+
+def test_breakpoints_fill_each_window_and_stop_inside_the_run():
+    source = detector.breakpoints([(100.0, 20.0), (1000.0, 8.0), (1990.0, 40.0)], 2000.0, 8.0)
+    times, values = corners_of(source)
+    assert times == [0.0, 100.0, 108.0, 116.0, 1000.0, 1008.0, 1990.0, 1998.0]
+    assert set(values) == {0.0}
+    assert source.startswith("vsteps steps 0 pwl(") and "rsteps steps 0 1k" in source
+
+
+def test_breakpoints_refuse_a_garbled_spacing():
+    for spacing, stop in ((0.0, 100.0), (-4.0, 100.0), (4.0, 0.0)):
+        with pytest.raises(detector.BenchError):
+            detector.breakpoints([(0.0, 20.0)], stop, spacing)
+
+
+def test_clock_windows_follow_the_first_rise():
+    windows = detector.clock_windows(8000.0, 1600.0, 300.0, 80.0)
+    assert windows == [(0.0, 80.0), (1600.0, 300.0), (3200.0, 80.0), (4800.0, 300.0), (6400.0, 80.0)]
+    windows = detector.clock_windows(4000.0, 0.0, 300.0, 80.0)
+    assert windows == [(0.0, 300.0), (1600.0, 80.0), (3200.0, 300.0)]
+
+
+def test_stepped_ramp_deck_grows_the_step_only_between_breakpoints():
+    segments = [(64, -5.0, 5.0, 4)]
+    short = detector.ramp_deck(segments, "tt")
+    stepped = detector.ramp_deck(segments, "tt", stepped=True)
+    assert "vsteps" not in short and f"0 {detector.MAX_STEP_PS:g}p uic" in short
+    assert "vsteps" in stepped and f"0 {detector.LONG_STEP_PS:g}p uic" in stepped
+    times, _ = corners_of(stepped[stepped.index("vsteps"):])
+    window = [time for time in times if 1600.0 <= time <= 1600.0 + detector.RISE_WINDOW_PS]
+    assert window[0] == 1600.0 and window[-1] > 1600.0 + detector.RISE_WINDOW_PS - detector.EDGE_SPACING_PS
+    assert numpy.diff(window) == pytest.approx(detector.EDGE_SPACING_PS)
+    assert max(numpy.diff(times)) > detector.LONG_STEP_PS
+
+
+def test_run_stepped_falls_back_only_on_a_too_small_step(monkeypatch, tmp_path):
+    calls = []
+
+    def run(deck, folder, name):
+        calls.append(deck)
+        (folder / f"{name}.log").write_text(deck)
+        if deck == "stalls":
+            raise detector.spice.SimulationError("x.sp: Timestep too small")
+        if deck == "broken":
+            raise detector.spice.SimulationError("x.sp: singular matrix")
+        return "log"
+
+    monkeypatch.setattr(detector.spice, "run", run)
+    assert detector.run_stepped("runs", "short", tmp_path, "ramp") == "log" and calls == ["runs"]
+    calls.clear()
+    assert detector.run_stepped("stalls", "short", tmp_path, "ramp") == "log" and calls == ["stalls", "short"]
+    assert (tmp_path / "ramp.stopped.log").read_text() == "stalls" and (tmp_path / "ramp.log").read_text() == "short"
+    with pytest.raises(detector.spice.SimulationError):
+        detector.run_stepped("broken", "short", tmp_path, "ramp")
+    with pytest.raises(detector.spice.SimulationError):
+        detector.run_stepped("stalls", "stalls", tmp_path, "ramp")
+
+
+def test_submitted_runs_report_to_the_callers_meter():
+    spent = []
+
+    def run():
+        detector.spice.METER.spent(2.5)
+        return "done"
+
+    with detector.spice.metered(spent.append), detector.ThreadPoolExecutor(max_workers=1) as pool:
+        assert detector.submit(pool, run).result() == "done"
+    assert spent == [2.5]
+    with detector.ThreadPoolExecutor(max_workers=1) as pool:
+        assert detector.submit(pool, lambda: "alone").result() == "alone"

@@ -102,3 +102,51 @@ def test_reset_that_never_rises_fails():
         pump.reset_figures(dict(time=time, vctrl=numpy.zeros(time.size)))
     with pytest.raises(measure.MeasurementError):
         pump.reset_figures(dict(time=time, vctrl=0.7 * numpy.exp(-time / 2e-9)))
+
+
+# ---------------------------------------------------------------- time steps
+def test_input_edges_come_where_a_driven_input_changes():
+    cycles = [(0, 0, 0), (0, 0, 0), (1, 0, 1), (1, 0, 0), (1, 0, 0), (1, 1, 0)]
+    assert pump.input_edges(cycles) == [k * pump.DETECTOR_PS + pump.DECISION_PS for k in (2, 3, 5)]
+    assert pump.input_edges([(0, 0, 0)]) == []
+
+
+def test_stepped_decks_hold_short_steps_at_every_edge():
+    cycles = pump.schedule()
+    deck = pump.step_deck(0.3, cycles, "tt", stepped=True)
+    assert f"0 {pump.LONG_STEP_PS:g}p uic" in deck
+    corners = deck[deck.index("vsteps"):].split("pwl(")[1].split(")")[0].split()[::2]
+    times = {float(value.rstrip("p")) for value in corners}
+    for edge in [0.0, pump.DETECTOR_PS / 2] + pump.input_edges(cycles):
+        assert {edge, edge + pump.EDGE_WINDOW_PS} <= times
+    assert "vsteps" not in pump.step_deck(0.3, cycles, "tt") and "0 2p uic" in pump.step_deck(0.3, cycles, "tt")
+    assert "vsteps" in pump.reset_deck("tt", stepped=True) and "vsteps" not in pump.reset_deck("tt")
+
+
+def test_points_run_together_keep_their_order(monkeypatch, tmp_path):
+    cycles = pump.schedule()
+
+    def read_columns(path, names):
+        if path.parent.name == "reset":
+            time = numpy.linspace(0, 40e-9, 401)
+            return {"time": time, "vctrl": 0.3 * (1 - numpy.exp(-time / 10e-9))}
+        share = float(path.parent.name.split("_")[1])
+        return levels_for(cycles, {key: value * share for key, value in SIZES.items()}) + share
+
+    monkeypatch.setattr(pump, "run_stepped", lambda deck, fallback, folder, name: "")
+    monkeypatch.setattr(pump.spice, "read_columns", read_columns)
+    monkeypatch.setattr(pump, "cycle_levels", lambda table, vdd: table)
+    rows = pump.characterise(tmp_path, "tt")
+    assert rows["fine_up_mv"] == pytest.approx([SIZES["fine_up"] * share for share in pump.VCTRL_SHARES])
+    assert numpy.all(numpy.diff(rows["vctrl_v"]) > 0)
+    assert rows["reset_v"] == pytest.approx(0.3 * (1 - numpy.exp(-4)))
+    assert rows["reset_ps"] == pytest.approx(10e3, rel=0.05)
+
+
+def test_reset_deck_holds_short_steps_while_vctrl_slews():
+    deck = pump.reset_deck("tt", stepped=True)
+    corners = deck[deck.index("vsteps"):].split("pwl(")[1].split(")")[0].split()[::2]
+    times = sorted(float(value.rstrip("p")) for value in corners)
+    start = [time for time in times if time <= pump.RESET_WINDOW_PS]
+    assert numpy.diff(start) == pytest.approx(pump.EDGE_SPACING_PS)
+    assert start[-1] > pump.RESET_WINDOW_PS - pump.EDGE_SPACING_PS

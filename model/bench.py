@@ -31,11 +31,14 @@ def run(folder, corner=None):
     Garbled block figures or a broken case raise ModelError.
     """
     folder = pathlib.Path(folder)
-    params = fit.from_blocks(folder / "blocks", corner)
-    with ThreadPoolExecutor(max_workers=1) as pool:
-        jitter = pool.submit(random_jitter, params, folder / "noise")
+
+    # the noise decks need only the line and monitor, so they start while the other block benches run
+    with ThreadPoolExecutor(max_workers=fit.WORKERS) as pool, ThreadPoolExecutor(max_workers=1) as side:
+        runs = fit.start_blocks(pool, folder / "blocks", corner)
+        decks = side.submit(noise_runs, runs, folder / "noise")
+        params = fit.fit_blocks(runs)
         found = figures(params, folder / "model")
-        estimate, details = jitter.result()
+        estimate, details = random_jitter(params, folder / "noise", decks)
     found["params"] = params
     found.update(estimate)
     found["noise"] = details
@@ -45,10 +48,19 @@ def run(folder, corner=None):
     return found
 
 
-def random_jitter(params, folder):
-    """The random jitter estimate, with a run that cannot finish raised as ModelError."""
+def noise_runs(runs, folder):
+    """The kick and .noise decks at the lock point that the line and monitor block benches give."""
+    band, vctrl = noise.block_lock_point(runs["vctrl_v"], fit.line_delays(runs), runs["monitor"].result())
+    return noise.transistor_runs(band, vctrl, folder)
+
+
+def random_jitter(params, folder, decks=None):
+    """The random jitter estimate, with a run that cannot finish raised as ModelError.
+
+    decks is the future of noise_runs, or None to run the decks here.
+    """
     try:
-        return noise.estimate(params, folder)
+        return noise.estimate(params, folder, runs=None if decks is None else decks.result())
     except ModelError:
         raise
     except (RuntimeError, ValueError, OSError) as error:

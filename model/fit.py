@@ -20,7 +20,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 # 295 ps period and 194.1 ps at 209 ps (line_curve, tt, schematic).
 CURVE_POINTS = 6
 GROUP_POINTS = 2
-WORKERS      = 4
+WORKERS      = 16       # a thread for each line run and bench, which wait for their simulator slots
 
 # ---------------------------------------------------------------- design values
 # The mixer filter is an ideal 10 kOhm and 75 fF, so its time constant follows
@@ -187,8 +187,12 @@ def assemble(corner, vdd, scales, vctrl_v, delays, detector, pump, monitor, sour
     return check(params, bands)
 
 
-def from_blocks(folder, corner=None):
-    """Runs the line, detector, pump and monitor block benches at one corner and fits the model."""
+def start_blocks(pool, folder, corner=None):
+    """Submits the line, detector, pump and monitor block benches of one corner to pool.
+
+    Each line run and each bench goes in on its own, so the pool should hold
+    a thread for each. Returns the futures and what the fit needs besides.
+    """
     line, detector, pump, monitor, spice = _benches()
     folder = pathlib.Path(folder)
     name = corner or spice.corner_name()
@@ -201,26 +205,41 @@ def from_blocks(folder, corner=None):
     except KeyError as error:
         raise ModelError(f"the line bench gives no expected delays at {name}") from error
 
-    def curve(band):
+    # the detector's chain of runs is the longest, so it goes in first
+    runs = dict(name=name, vdd=vdd, vctrl_v=vctrl_v, scales=spice.corners()[name]["params"])
+    runs["detector"] = pool.submit(detector.characterise, folder / "detector", corner, 7)
+    runs["curves"] = []
+    for band in range(4):
         slow, fast = starting[band]
         expected = numpy.interp(vctrl_v, (vctrl_v[0], vctrl_v[-1]), (slow, fast))
-        row = []
+        groups = []
         for first in range(0, CURVE_POINTS, GROUP_POINTS):
             group = slice(first, first + GROUP_POINTS)
             period = float(numpy.mean(expected[group]))
-            row += line.line_curve(band, vctrl_v[group], period, folder / f"line_{band}_{first}", corner)
-        return row
+            groups.append(pool.submit(line.line_curve, band, vctrl_v[group], period,
+                                      folder / f"line_{band}_{first}", corner))
+        runs["curves"].append(groups)
+    runs["monitor"] = pool.submit(monitor.characterise, folder / "monitor", corner)
+    runs["pump"] = pool.submit(pump.characterise, folder / "pump", corner)
+    return runs
 
-    # each bench in its own folder, four ngspice runs at a time
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        curves = [pool.submit(curve, band) for band in range(4)]
-        detector_run = pool.submit(detector.characterise, folder / "detector", corner, 7)
-        pump_run = pool.submit(pump.characterise, folder / "pump", corner)
-        monitor_run = pool.submit(monitor.characterise, folder / "monitor", corner)
-        delays = [run.result() for run in curves]
-        detector_figures, pump_figures, monitor_figures = (run.result() for run in (detector_run, pump_run,
-                                                                                      monitor_run))
-    scales = spice.corners()[name]["params"]
-    source = (f"fitted at {name} from the line, detector, pump and monitor block benches (schematic), "
+
+def line_delays(runs):
+    """Delay of each band at the fit's vctrl points, once its line runs have ended."""
+    return [[delay for group in groups for delay in group.result()] for groups in runs["curves"]]
+
+
+def fit_blocks(runs):
+    """The checked parameter set, once every block bench of start_blocks has ended."""
+    delays = line_delays(runs)
+    detector_figures, pump_figures, monitor_figures = (runs[key].result() for key in ("detector", "pump", "monitor"))
+    source = (f"fitted at {runs['name']} from the line, detector, pump and monitor block benches (schematic), "
               f"detector mismatch seed 7")
-    return assemble(name, vdd, scales, vctrl_v, delays, detector_figures, pump_figures, monitor_figures, source)
+    return assemble(runs["name"], runs["vdd"], runs["scales"], runs["vctrl_v"], delays, detector_figures,
+                    pump_figures, monitor_figures, source)
+
+
+def from_blocks(folder, corner=None):
+    """Runs the line, detector, pump and monitor block benches at one corner and fits the model."""
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        return fit_blocks(start_blocks(pool, folder, corner))

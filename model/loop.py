@@ -121,16 +121,21 @@ class Loop:
 
     def band_for(self, delay_ps):
         """First band that reaches delay_ps inside the monitor's window, with its vctrl."""
-        low, high = self.window()
-        for band, curve in enumerate(self.curves):
-            if curve(high) <= delay_ps <= curve(low):
-                return band, curve.vctrl_for(delay_ps)
-        raise ModelError(f"no band reaches {delay_ps:.1f} ps inside the vctrl window")
+        return band_for(self.curves, self.window(), delay_ps)
 
     def fine_step_ps(self):
         """Delay change of one fine down step after an up step, as in the dither, at the present vctrl."""
         step = blocks.pump_step(self.vctrl, 1, 0, self.pump, self.detector_ps)
         return self.curves[self.band](self.vctrl + step) - self.curves[self.band](self.vctrl)
+
+
+def band_for(curves, window, delay_ps):
+    """First of the line curves that reaches delay_ps between the window's low and high vctrl, with its vctrl."""
+    low, high = window
+    for band, curve in enumerate(curves):
+        if curve(high) <= delay_ps <= curve(low):
+            return band, curve.vctrl_for(delay_ps)
+    raise ModelError(f"no band reaches {delay_ps:.1f} ps inside the vctrl window")
 
 
 # ---------------------------------------------------------------- settling

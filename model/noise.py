@@ -11,7 +11,7 @@ import numpy
 from . import blocks, fit
 from . import measure as model_measure
 from .blocks import ModelError
-from .loop import Loop, settling
+from .loop import Loop, band_for, settling
 
 PERIOD_PS      = 200.0
 LOW_HZ         = 1e6
@@ -247,6 +247,12 @@ def lock_point(params, period_ps=PERIOD_PS):
     return Loop(params, period_ps).band_for(period_ps)
 
 
+def block_lock_point(vctrl_v, delays, monitor, period_ps=PERIOD_PS):
+    """lock_point from the line and monitor block figures alone, before the rest of the fit."""
+    curves = [blocks.LineCurve(vctrl_v, row) for row in delays]
+    return band_for(curves, (monitor["low_threshold_v"], monitor["high_threshold_v"]), period_ps)
+
+
 def sources(decks, reference, kicks, band, vctrl, folder):
     """White level and flicker coefficient at each kick's bias point, the pump's and the bias's spectra."""
     last = float(decks.edges_after_settling(decks.tap_rises(reference, decks.spice.supply()), PERIOD_PS)[-1]) * 1e-12
@@ -339,27 +345,46 @@ def band_variance(frequency_hz, psd):
     return float(numpy.trapezoid(numpy.interp(grid, frequency, spectrum), grid))
 
 
-def estimate(params, folder, period_ps=PERIOD_PS):
-    """rj_ps, its parts and the details behind them at the 5 GHz lock point of a fitted set.
+def transistor_runs(band, vctrl, folder):
+    """The kick and .noise decks of benches/noise.py at a lock point, at the corner of the environment.
 
-    Runs the kick and .noise decks of benches/noise.py at the corner of the
-    environment, which must be the set's own. Writes noise.json and the
-    timing spectra by part, phase_noise.json, into folder.
+    Returns what estimate takes from them, with the CPU seconds of each run.
     """
     decks, line, spice = _bench()
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     cpu = []
+    with spice.metered(cpu.append):
+        kicks, leads, trailing, reference = sensitivities(decks, line, band, vctrl, folder)
+        node_sources, pump, bias = sources(decks, reference, kicks, band, vctrl, folder / "noise")
+    return dict(band=band, vctrl=vctrl, kicks=kicks, leads=leads, trailing=trailing, sources=node_sources,
+                pump=pump, bias=bias, cpu=cpu)
+
+
+def estimate(params, folder, period_ps=PERIOD_PS, runs=None):
+    """rj_ps, its parts and the details behind them at the 5 GHz lock point of a fitted set.
+
+    runs holds transistor_runs at that lock point, which run here when it is
+    None, at the corner of the environment, which must be the set's own.
+    Writes noise.json and the timing spectra by part, phase_noise.json, into
+    folder.
+    """
+    _, _, spice = _bench()
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
     band, vctrl = lock_point(params, period_ps)
+    if runs is None:
+        runs = transistor_runs(band, vctrl, folder)
+    elif (runs["band"], runs["vctrl"]) != (band, vctrl):
+        raise NoiseEstimateError(f"the noise runs are at band {runs['band']}, vctrl {runs['vctrl']:.4f} V, and the "
+                                 f"fitted set locks in band {band} at {vctrl:.4f} V")
+    kicks, leads, trailing = runs["kicks"], runs["leads"], runs["trailing"]
+    node_sources, pump, bias, cpu = runs["sources"], runs["pump"], runs["bias"], runs["cpu"]
     curve = blocks.LineCurve(params["line"]["vctrl_v"], params["line"]["delay_ps"][band])
     edge_hz = 1e12 / period_ps
     bandwidth = loop_bandwidth_hz(params, period_ps, band)
     frequency = numpy.logspace(math.log10(LOW_HZ), math.log10(HIGH_HZ), 121)
     passed = frequency ** 2 / (frequency ** 2 + bandwidth ** 2)
-
-    with spice.metered(cpu.append):
-        kicks, leads, trailing, reference = sensitivities(decks, line, band, vctrl, folder)
-        node_sources, pump, bias = sources(decks, reference, kicks, band, vctrl, folder / "noise")
     checked = linearity_check(kicks)
 
     # stage, receiver and buffer nodes

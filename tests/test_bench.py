@@ -109,14 +109,26 @@ def test_settling_rejects_garbled_input(params):
 
 
 # ---------------------------------------------------------------- model bench
+def fake_blocks(monkeypatch, params, calls):
+    monkeypatch.setattr(bench.fit, "start_blocks",
+                        lambda pool, folder, corner=None: calls.append((folder, corner)) or dict(started=True))
+    monkeypatch.setattr(bench.fit, "fit_blocks", lambda runs: params)
+
+
 def test_run_fits_then_returns_figures_and_parameters(params, monkeypatch, tmp_path):
     calls = []
-    monkeypatch.setattr(bench.fit, "from_blocks", lambda folder, corner=None: calls.append((folder, corner)) or params)
+    fake_blocks(monkeypatch, params, calls)
+    monkeypatch.setattr(bench, "noise_runs", lambda runs, folder: dict(runs, folder=folder))
     monkeypatch.setattr(bench, "figures", lambda found, folder: dict(lock_us_2g5=1.5, lock_us_5g=0.6,
                                                                       refresh_worst_spe_ps=0.1, failures={},
                                                                       notes={}))
     estimate = dict(rj_ps=0.4, rj_line_ps=0.3, rj_buffer_ps=0.1, rj_vctrl_ps=0.2, rj_decision_ps=0.1)
-    monkeypatch.setattr(bench, "random_jitter", lambda params, folder: (estimate, dict(cpu_s=1.0)))
+
+    def jitter(found, folder, decks):
+        assert decks.result() == dict(started=True, folder=tmp_path / "noise")
+        return estimate, dict(cpu_s=1.0)
+
+    monkeypatch.setattr(bench, "random_jitter", jitter)
     monkeypatch.setattr(bench.noise, "notes", lambda estimate, details: {})
     found = bench.run(tmp_path, "ss")
     assert calls == [(tmp_path / "blocks", "ss")]
@@ -125,11 +137,24 @@ def test_run_fits_then_returns_figures_and_parameters(params, monkeypatch, tmp_p
 
 
 def test_run_fails_on_garbled_block_figures(monkeypatch, tmp_path):
-    def garbled(folder, corner=None):
+    def garbled(runs):
         raise model.ModelError("block figures missing: ['hysteresis_mv']")
 
-    monkeypatch.setattr(bench.fit, "from_blocks", garbled)
+    fake_blocks(monkeypatch, None, [])
+    monkeypatch.setattr(bench.fit, "fit_blocks", garbled)
+    monkeypatch.setattr(bench, "noise_runs", lambda runs, folder: None)
     with pytest.raises(model.ModelError):
+        bench.run(tmp_path)
+
+
+def test_run_fails_when_a_noise_deck_fails(params, monkeypatch, tmp_path):
+    def stopped(runs, folder):
+        raise RuntimeError("kick.sp: Timestep too small")
+
+    fake_blocks(monkeypatch, params, [])
+    monkeypatch.setattr(bench, "noise_runs", stopped)
+    monkeypatch.setattr(bench, "figures", lambda found, folder: dict(failures={}, notes={}))
+    with pytest.raises(model.ModelError, match="Timestep too small"):
         bench.run(tmp_path)
 
 

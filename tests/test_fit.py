@@ -19,7 +19,7 @@ ANSWERS = json.loads((pathlib.Path(__file__).resolve().parent / "cases" / "block
 
 def fake_benches(monkeypatch, answers, calls):
     def line_curve(band, vctrl_volts, period_ps, folder, corner=None):
-        calls.append((band, period_ps))
+        calls.append((band, vctrl_volts[0], period_ps))
         indices = [min(range(len(answers["vctrl_v"])), key=lambda k: abs(answers["vctrl_v"][k] - volts))
                    for volts in vctrl_volts]
         assert vctrl_volts == pytest.approx([answers["vctrl_v"][k] for k in indices], abs=1e-4)
@@ -46,7 +46,7 @@ def test_fit_builds_a_checked_parameter_set(monkeypatch, tmp_path):
     calls = []
     fake_benches(monkeypatch, ANSWERS, calls)
     params = fit.from_blocks(tmp_path, "tt")
-    assert [band for band, _ in calls] == [0, 0, 0, 1, 1, 1, 2, 2, 2, 3, 3, 3]
+    assert sorted(band for band, _, _ in calls) == [0, 0, 0, 1, 1, 1, 2, 2, 2, 3, 3, 3]
     assert params["line"]["delay_ps"][3] == ANSWERS["line_curve"]["3"]
     assert params["pump"]["fine_down_mv"][0] == pytest.approx(2.9)
     assert params["pump"]["fine_up_mv"][0] == pytest.approx(3.6)
@@ -136,7 +136,7 @@ def test_fit_runs_each_pair_of_points_at_its_expected_delay(monkeypatch, tmp_pat
     fake_benches(monkeypatch, ANSWERS, calls)
     fit.from_blocks(tmp_path, "tt")
     slow, fast = ANSWERS["line_curve"]["1"][0], ANSWERS["line_curve"]["1"][-1]
-    periods = [period for band, period in calls if band == 1]
+    periods = [period for band, _, period in sorted(calls) if band == 1]
     assert periods[0] == pytest.approx(slow - (slow - fast) / 10)
     assert periods[-1] == pytest.approx(fast + (slow - fast) / 10)
     assert periods[0] > periods[1] > periods[2]

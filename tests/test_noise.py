@@ -229,3 +229,23 @@ def test_notes_name_each_part_over_its_budget():
     assert set(found) == {"rj_budget_line", "rj_linearity_conv"}
     result.update(rj_line_ps=0.1, rj_buffer_ps=0.1, rj_decision_ps=0.35)
     assert set(noise.notes(result, dict(linearity={}))) == {"rj_budget_decision"}
+
+
+# ---------------------------------------------------------------- lock point before the fit
+def test_block_lock_point_is_the_fitted_sets():
+    from model import fit
+    for corner in ("tt", "ss", "ff"):
+        params = fit.load(ROOT / "tests" / "cases" / f"params_{corner}.json")
+        found = noise.block_lock_point(params["line"]["vctrl_v"], params["line"]["delay_ps"], params["monitor"])
+        assert found == noise.lock_point(params)
+    params = fit.load(ROOT / "tests" / "cases" / "params_tt.json")
+    with pytest.raises(ModelError):
+        noise.block_lock_point(params["line"]["vctrl_v"], params["line"]["delay_ps"][:1], params["monitor"], 100.0)
+
+
+def test_estimate_refuses_runs_at_another_lock_point(tmp_path):
+    from model import fit
+    params = fit.load(ROOT / "tests" / "cases" / "params_tt.json")
+    band, vctrl = noise.lock_point(params)
+    with pytest.raises(ModelError, match="noise runs"):
+        noise.estimate(params, tmp_path, runs=dict(band=band, vctrl=vctrl + 0.01))

@@ -180,10 +180,9 @@ def trim_line(codes, thresholds):
 def breakpoints(windows, stop_ps, spacing_ps):
     """A source with corners every spacing_ps through each (start_ps, length_ps) window, and at 0.
 
-    ngspice ends a step on each corner and starts the next at a tenth of the
-    gap to the corner after, so a step inside a window stays near half the
-    spacing or below (4.2 ps at most with 8 ps in the ramp deck at tt). The source
-    drives only its own resistor.
+    ngspice ends a step on each corner and starts the next one short, so a
+    step inside a window stays near half the spacing or below (4.2 ps at
+    most with 8 ps, ramp deck at tt). The source drives only its own resistor.
     """
     if not (spacing_ps > 0 and stop_ps > 0):
         raise BenchError("breakpoints need a positive spacing and stop")

@@ -38,13 +38,14 @@ RESET_NS     = 40.0
 DECISION_PS  = 500.0                         # decision valid after det_clk rises
 
 # The monitor's latches stop ngspice on a too-small step at det_clk's edges once the
-# step passes about 3 ps at ff, and a fine up step reads 1 % low at ff unless the step
-# stays short after the decision changes. Both are held short by breakpoints.
+# step passes about 3 ps at ff. The step is held short there and after each input
+# change by breakpoints, since without them after the inputs the fine up step read
+# 0.8 % low (ff, vctrl 0.36 of vdd, schematic).
 MAX_STEP_PS     = 2.0
 LONG_STEP_PS    = 40.0
 EDGE_SPACING_PS = 4.0
 EDGE_WINDOW_PS  = 80.0
-RESET_WINDOW_PS = 2000.0    # vctrl slews through the monitor's thresholds, stopped at 0.5 ns at ss and ff
+RESET_WINDOW_PS = 2000.0    # without it the reset run stopped 0.5 ns in at ss and ff
 
 
 def schedule(hold=HOLD, fine=FINE, coarse=COARSE, run=RUN):

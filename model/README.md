@@ -64,6 +64,19 @@ mean of the switching points of the two ramps, and its sense is +1 when the outp
 above it. The delay is the worst time from det_clk crossing vdd/2 to an output edge. The bench
 runs without mismatch and fails when an output does not switch exactly once on each ramp.
 
+The detector ramps, the pump runs and the monitor bench let ngspice's step grow to 40 ps between
+det_clk edges. At ff a clocked latch that regenerates during a step of more than about 3 ps stops
+ngspice on a too-small step, so a source of breakpoints holds the step short after each edge,
+as the table below gives. A run that stops anyway is repeated with a 2 ps step throughout,
+and its first log is kept beside the second as `*.stopped.log`.
+
+| deck           | breakpoints | after a det_clk rise | after a det_clk fall | also                           |
+|----------------|-------------|----------------------|----------------------|--------------------------------|
+| detector ramps | every 8 ps  | 300 ps               | 300 ps               |                                |
+| pump steps     | every 4 ps  | 80 ps                | 80 ps                | 80 ps after each input change  |
+| pump reset     | every 4 ps  | 80 ps                | 80 ps                | the first 2 ns                 |
+| monitor        | every 4 ps  | 300 ps               | 80 ps                |                                |
+
 ## 3. Use
 
 The functions below are the model's interface.
@@ -150,8 +163,9 @@ jitter of a transient is never random jitter. `rj_ps` is therefore an estimate f
 and simulated impulse sensitivities, and the model bench prints a note line that says so.
 `model.noise.estimate(params, folder)` makes it at the 5 GHz lock point of the fitted set,
 the band and vctrl that the model's band search picks, with the decks of `benches/noise.py`.
-It runs beside the lock figures, once the block benches have finished, and takes 160 to
-260 s of ngspice CPU a corner.
+Its kick and `.noise` decks need only that band and vctrl, which the line curves and the
+monitor thresholds fix, so they start as soon as the line and monitor block benches have
+ended, beside the detector and pump benches. The rest of the estimate waits for the fitted set.
 
 ### 6.1 Impulse sensitivity
 
@@ -261,14 +275,14 @@ schematic and the model fitted to its block benches. All are over the bar of 0.5
 
 | corner | rj_ps | rj_line_ps | rj_buffer_ps | rj_vctrl_ps | rj_decision_ps | noise CPU (s) |
 |--------|-------|------------|--------------|-------------|----------------|---------------|
-| tt     | 1.984 | 1.445      | 0.809        | 0.933       | 0.568          | 179           |
-| ss     | 2.263 | 1.534      | 1.356        | 0.869       | 0.416          | 158           |
-| ff     | 1.879 | 1.409      | 0.519        | 0.850       | 0.745          | 263           |
+| tt     | 1.984 | 1.445      | 0.809        | 0.933       | 0.568          | 57            |
+| ss     | 2.263 | 1.534      | 1.356        | 0.869       | 0.416          | 56            |
+| ff     | 1.879 | 1.409      | 0.519        | 0.850       | 0.745          | 52            |
 
 The same runs give the checks below. The loop bandwidth and fine step are the model's at the
 lock point, linearity is the change of Gamma from one kick size to twice it, and the
 untouched shift is the largest on an edge that no kick owns. The conv node is past 5 % at tt
-and ff, and the noise runs at ff are over 4 CPU-minutes.
+and ff.
 
 | corner | band, vctrl (V) | bandwidth (MHz) | fine step (ps) | noiseless dither (ps) | budget relation (ps) | linearity stage, conv | untouched (ps) |
 |--------|-----------------|-----------------|----------------|-----------------------|----------------------|-----------------------|----------------|

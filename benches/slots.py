@@ -45,6 +45,16 @@ def processor():
     return f"{model}, {len(cores())} cores"
 
 
+def _gathering():
+    """True while a run of several slots gathers them, when single runs stand back."""
+    with open(FOLDER / "gather", "a") as gate:
+        try:
+            fcntl.flock(gate, fcntl.LOCK_SH | fcntl.LOCK_NB)
+        except BlockingIOError:
+            return True
+    return False
+
+
 def _try_slot(core):
     handle = open(FOLDER / f"core_{core}", "a")
     try:
@@ -60,7 +70,10 @@ def held(count=1):
     """Holds count slots (at most the cores) and yields their open files.
 
     A run started inside passes the files on (Popen's pass_fds), so the
-    slots stay taken while the run lives, even past this process.
+    slots stay taken while the run lives, even past this process. Runs of
+    several slots gather one at a time, so two of them cannot hold part each
+    and wait for the other, and single runs take no slot while one gathers,
+    so they cannot starve it.
     """
     own = cores()
     count = max(1, min(int(count), len(own)))
@@ -71,8 +84,15 @@ def held(count=1):
         pass
     poll = NICED_POLL_S if os.nice(0) > 0 else POLL_S
     handles = []
+    gate = None
     try:
+        if count > 1:
+            gate = open(FOLDER / "gather", "a")
+            fcntl.flock(gate, fcntl.LOCK_EX)
         while len(handles) < count:
+            if gate is None and _gathering():
+                time.sleep(poll)
+                continue
             for core in own:
                 handle = _try_slot(core)
                 if handle is not None:
@@ -80,13 +100,13 @@ def held(count=1):
                     if len(handles) == count:
                         break
             else:
-                # hold none while waiting, so two runs that each want several cannot block each other
-                if count > 1:
-                    for handle in handles:
-                        handle.close()
-                    handles = []
                 time.sleep(poll)
+        if gate is not None:
+            gate.close()
+            gate = None
         yield handles
     finally:
+        if gate is not None:
+            gate.close()
         for handle in handles:
             handle.close()

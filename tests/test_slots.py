@@ -76,6 +76,45 @@ def test_a_run_of_several_slots_holds_them_all(two_cores):
     assert most_at_once(3, count=2) == 2
 
 
+def test_runs_of_several_slots_never_block_each_other(tmp_path, monkeypatch):
+    """Four runs of two slots each on three cores, beside single runs, all finish."""
+    monkeypatch.setattr(slots, "FOLDER", tmp_path / "slots")
+    monkeypatch.setattr(slots, "cores", lambda: [0, 1, 2])
+    threads = [threading.Thread(target=most_at_once, args=(1, 2, 0.1)) for _ in range(4)]
+    threads += [threading.Thread(target=most_at_once, args=(3, 1, 0.1)) for _ in range(2)]
+    started = time.monotonic()
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join(timeout=10)
+    assert not any(thread.is_alive() for thread in threads)
+    assert time.monotonic() - started < 5
+
+
+def test_a_run_of_several_slots_is_not_starved(two_cores):
+    """Single runs that follow each other without a gap still let a run of two slots in."""
+    stop = threading.Event()
+
+    def single():
+        while not stop.is_set():
+            with slots.held():
+                time.sleep(0.05)
+
+    singles = [threading.Thread(target=single) for _ in range(2)]
+    for thread in singles:
+        thread.start()
+    try:
+        started = time.monotonic()
+        with slots.held(2) as handles:
+            assert len(handles) == 2
+        waited = time.monotonic() - started
+    finally:
+        stop.set()
+        for thread in singles:
+            thread.join()
+    assert waited < 2.0
+
+
 def test_a_request_beyond_the_cores_takes_all_of_them(two_cores):
     with slots.held(5) as handles:
         assert len(handles) == 2

@@ -22,6 +22,11 @@ TIMING = ROOT / "flow" / "timing.tcl"
 CORNERS = ("slow", "fast")
 CORES = 2
 FLOW_FOLDERS = ("logs", "objects", "reports", "results")
+LOG_FOLDER = pathlib.Path("logs") / "asap7" / "dll_control" / "base"
+
+# step log prefixes of the stock flow, by stage
+STAGES = (("1_", "synth"), ("2_", "floorplan"), ("3_", "place"), ("4_", "cts"),
+          ("5_1_", "grt"), ("5_2_", "route"), ("5_3_", "finish"), ("6_", "finish"))
 
 
 class FlowError(RuntimeError):
@@ -90,6 +95,41 @@ def unconstrained(text):
     return re.findall(r"^Warning: There (?:is|are) \d+ .*$", text, re.MULTILINE)
 
 
+def step_cpu(text):
+    """User and system seconds of one flow step, from its log's time line."""
+    found = re.findall(r"^Elapsed time: \S+ CPU time: user ([0-9.]+) sys ([0-9.]+) ", text, re.MULTILINE)
+    if len(found) != 1:
+        raise FlowError("no single time line in a flow step log")
+    return float(found[0][0]) + float(found[0][1])
+
+
+def stage_of(name):
+    for prefix, stage in STAGES:
+        if name.startswith(prefix):
+            return stage
+    return None
+
+
+def stage_cpu(logs):
+    """CPU seconds by flow stage, from a mapping of step log name to text."""
+    seconds = {}
+    for name, text in logs.items():
+        stage = stage_of(name)
+        if stage is None:
+            continue
+        try:
+            spent = step_cpu(text)
+        except FlowError:
+            raise FlowError(f"no single time line in {name}") from None
+        seconds[stage] = seconds.get(stage, 0.0) + spent
+    ordered = {}
+    for _, stage in STAGES:
+        if stage not in seconds:
+            raise FlowError(f"no step log of stage {stage}")
+        ordered[stage] = seconds[stage]
+    return ordered
+
+
 # ---------------------------------------------------------------- flow runs
 def make(folder, goal, log, extra=None):
     command = ["make", "-C", os.environ["FLOW_HOME"], f"DESIGN_CONFIG={CONFIG}",
@@ -140,8 +180,11 @@ def main(argv=None):
         if "FLOW_HOME" not in os.environ:
             raise FlowError("FLOW_HOME is not set")
         run_flow(folder)
+        logs = {path.name: path.read_text() for path in (folder / LOG_FOLDER).glob("*.log")}
+        stages = stage_cpu(logs)
 
         setups, holds = [], []
+        timing_start = cpu_seconds()
         for corner in CORNERS:
             text = time_corner(folder, corner)
             untimed = unconstrained(text)
@@ -154,6 +197,7 @@ def main(argv=None):
             holds.append(hold)
             if corner == "slow":
                 area = design_area(text)
+        stages["timing"] = cpu_seconds() - timing_start
 
         drc = folder / "reports" / "asap7" / "dll_control" / "base" / "5_route_drc.rpt"
         if not drc.is_file():
@@ -167,6 +211,8 @@ def main(argv=None):
     print(f"hold_slack_ns = {worst_over(holds):.3f}")
     print(f"violations = {violations}")
     print(f"area_um2 = {area:.1f}")
+    for stage, seconds in stages.items():
+        print(f"cpu_{stage}_s = {seconds:.0f}")
     print(f"wall_s = {time.monotonic() - start:.0f}")
     print(f"cpu_s = {cpu_seconds():.0f}")
     return 0

@@ -121,3 +121,55 @@ def test_design_area_is_read():
 def test_missing_design_area_fails():
     with pytest.raises(FlowError):
         flow.design_area("worst slack max 1\n")
+
+
+# ---------------------------------------------------------------- CPU by stage
+def time_line(user, system):
+    return (f"Elapsed time: 0:20.00[h:]min:sec. CPU time: user {user} sys {system} (110%). "
+            "Peak memory: 300000KB.\n")
+
+
+def step_logs():
+    logs = {name: f"OpenROAD 26Q2\n{time_line(1, 0)}" for name in (
+        "1_2_yosys.log", "2_1_floorplan.log", "3_3_place_gp.log", "4_1_cts.log",
+        "5_1_grt.log", "5_2_route.log", "5_3_fillcell.log", "6_report.log")}
+    logs["timing_slow.log"] = "worst slack max 1\n"
+    return logs
+
+
+def test_step_cpu_adds_user_and_system():
+    text = "Elapsed time: 6:37.43[h:]min:sec. CPU time: user 717.46 sys 27.67 (187%). Peak memory: 1898128KB.\n"
+    assert flow.step_cpu("detailed_route\n" + text) == pytest.approx(745.13)
+
+
+@pytest.mark.parametrize("text", ["", "Elapsed time: 0:01.00[h:]min:sec.\n", time_line(1, 0) * 2])
+def test_missing_or_doubled_time_line_fails(text):
+    with pytest.raises(FlowError):
+        flow.step_cpu(text)
+
+
+def test_stage_cpu_sums_steps_by_stage():
+    logs = step_logs()
+    logs["5_2_route.log"] = time_line(400.5, 20)
+    logs["5_1_grt.log"] = time_line(50, 5)
+    logs["2_4_floorplan_pdn.log"] = time_line(4, 1)
+    seconds = flow.stage_cpu(logs)
+    assert list(seconds) == ["synth", "floorplan", "place", "cts", "grt", "route", "finish"]
+    assert seconds["route"] == pytest.approx(420.5)
+    assert seconds["grt"] == pytest.approx(55)
+    assert seconds["floorplan"] == pytest.approx(6)
+    assert seconds["finish"] == pytest.approx(2)
+
+
+def test_stage_without_log_fails():
+    logs = step_logs()
+    del logs["5_2_route.log"]
+    with pytest.raises(FlowError, match="route"):
+        flow.stage_cpu(logs)
+
+
+def test_step_log_without_time_line_fails():
+    logs = step_logs()
+    logs["5_2_route.tmp.log"] = "[INFO DRT-0195] Start 0th optimization iteration.\n"
+    with pytest.raises(FlowError, match="5_2_route.tmp.log"):
+        flow.stage_cpu(logs)

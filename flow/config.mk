@@ -34,6 +34,9 @@ export PLACE_DENSITY          = 0.65
 export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
+# ---------------------------------------------------------------- routing
+export FASTROUTE_TCL          = $(FLOW_DIR)/fastroute.tcl
+
 # ---------------------------------------------------------------- repair
 export HOLD_SLACK_MARGIN      = 20
 export SETUP_SLACK_MARGIN     = 20

@@ -95,11 +95,11 @@ def unconstrained(text):
     return re.findall(r"^Warning: There (?:is|are) \d+ .*$", text, re.MULTILINE)
 
 
-def step_cpu(text):
+def step_cpu(text, name="a flow step log"):
     """User and system seconds of one flow step, from its log's time line."""
     found = re.findall(r"^Elapsed time: \S+ CPU time: user ([0-9.]+) sys ([0-9.]+) ", text, re.MULTILINE)
     if len(found) != 1:
-        raise FlowError("no single time line in a flow step log")
+        raise FlowError(f"no single time line in {name}")
     return float(found[0][0]) + float(found[0][1])
 
 
@@ -117,11 +117,7 @@ def stage_cpu(logs):
         stage = stage_of(name)
         if stage is None:
             continue
-        try:
-            spent = step_cpu(text)
-        except FlowError:
-            raise FlowError(f"no single time line in {name}") from None
-        seconds[stage] = seconds.get(stage, 0.0) + spent
+        seconds[stage] = seconds.get(stage, 0.0) + step_cpu(text, name)
     ordered = {}
     for _, stage in STAGES:
         if stage not in seconds:

@@ -20,6 +20,7 @@ SDC = ROOT / "flow" / "constraint.sdc"
 TIMING = ROOT / "flow" / "timing.tcl"
 
 CORNERS = ("slow", "fast")
+# The router's result can depend on its thread count, so every machine runs two, in two slots.
 CORES = 2
 FLOW_FOLDERS = ("logs", "objects", "reports", "results")
 LOG_FOLDER = pathlib.Path("logs") / "asap7" / "dll_control" / "base"

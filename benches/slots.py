@@ -22,9 +22,7 @@ import time
 
 FOLDER = pathlib.Path(os.environ.get("MACKEREL_SLOTS") or pathlib.Path(tempfile.gettempdir()) / "mackerel_phase.slots")
 
-# a niced bench looks for a free slot less often, so the loop bench's runs come first
-POLL_S        = 0.1
-NICED_POLL_S  = 0.5
+POLL_S = 0.1
 
 
 def cores():
@@ -82,7 +80,6 @@ def held(count=1):
         FOLDER.chmod(0o1777)
     except PermissionError:
         pass
-    poll = NICED_POLL_S if os.nice(0) > 0 else POLL_S
     handles = []
     gate = None
     try:
@@ -91,7 +88,7 @@ def held(count=1):
             fcntl.flock(gate, fcntl.LOCK_EX)
         while len(handles) < count:
             if gate is None and _gathering():
-                time.sleep(poll)
+                time.sleep(POLL_S)
                 continue
             for core in own:
                 handle = _try_slot(core)
@@ -100,7 +97,7 @@ def held(count=1):
                     if len(handles) == count:
                         break
             else:
-                time.sleep(poll)
+                time.sleep(POLL_S)
         if gate is not None:
             gate.close()
             gate = None

@@ -185,22 +185,6 @@ def report_cpu():
     atexit.register(print_cpu)
 
 
-def yield_to_others(pid):
-    """Gives a run of a niced bench the same nice value for its own scheduling group.
-
-    Each run starts a session of its own, and with the kernel's autogroups a
-    session's nice value, not the process's, sets its share against other
-    sessions. A kernel without autogroups leaves the process's nice value to
-    act alone.
-    """
-    niceness = os.nice(0)
-    if niceness > 0:
-        try:
-            pathlib.Path(f"/proc/{pid}/autogroup").write_text(f"{niceness}\n")
-        except OSError:
-            pass
-
-
 def run(deck, folder, name="bench", timeout=3600, spent=None):
     """Runs one deck in its own folder on one thread, in a slot of slots.py, and returns its log.
 
@@ -218,7 +202,6 @@ def run(deck, folder, name="bench", timeout=3600, spent=None):
         process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=subprocess.PIPE,
                                    stderr=subprocess.STDOUT, text=True, start_new_session=True,
                                    pass_fds=[handle.fileno() for handle in held])
-        yield_to_others(process.pid)
         expired = threading.Event()
 
         def expire():

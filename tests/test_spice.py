@@ -84,19 +84,3 @@ def test_meter_counts_the_runs_of_its_thread(tmp_path):
         spice.run(DIVIDER, tmp_path / "second")
     spice.run(DIVIDER, tmp_path / "third")
     assert len(seconds) == 2
-
-
-def test_a_niced_bench_gives_its_run_its_nice_value(tmp_path):
-    script = (
-        "import os, pathlib, subprocess, sys\n"
-        f"sys.path.insert(0, {str(pathlib.Path(spice.__file__).parent)!r})\n"
-        "import spice\n"
-        "os.nice(10)\n"
-        "child = subprocess.Popen(['sleep', '1'], start_new_session=True)\n"
-        "spice.yield_to_others(child.pid)\n"
-        "group = pathlib.Path(f'/proc/{child.pid}/autogroup')\n"
-        "print(group.read_text() if group.exists() else 'none')\n"
-        "child.wait()\n")
-    import subprocess
-    found = subprocess.run([sys.executable, "-c", script], capture_output=True, text=True, check=True).stdout
-    assert found.strip() == "none" or found.strip().endswith("nice 10")

@@ -6,7 +6,7 @@ CELLS    := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEM   := xschem --rcfile cells/xschemrc -n -s -q -x --tcl 'set undo_type memory'
 
-.PHONY: all netlist test line loop model taps power ripple closing wire_table params logic flow signoff wires crossings clean
+.PHONY: all netlist test line loop model taps power ripple closing wire_table params logic flow signoff cpu_table wires crossings clean
 .SECONDARY:
 
 CORNER   ?= tt
@@ -99,6 +99,10 @@ test: netlist
 
 signoff: netlist
 	signoff run signoff/mackerel_phase.toml
+
+# CPU of every bench, corner and fault of the last sign-off run
+cpu_table:
+	$(PYTHON) tools/cpu_table.py build/signoff/mackerel_phase
 
 # doubled-wire figures against the last sign-off run
 WIRE_NOTE ?=

@@ -87,9 +87,12 @@ The flow settings of `flow/config.mk` are these.
 | repair and timing corners | slow (WC NLDM), fast (BC NLDM, 0.77 V, 0 °C) | both ends of the kit's libraries |
 | synthesis target | 1600 ps | the half-cycle paths |
 | die, core | 34 µm square, 30 µm square | 46 % of the core filled after repair |
-| place density | 0.60 | |
+| place density | 0.65 | the padded cells fill 58.5 % of the core |
+| cell padding | one site each side, global and detailed placement | pin access of neighbouring cells kept apart |
+| global routing | M2 adjusted by 0.8, the other layers by 0.25 (`flow/fastroute.tcl`) | fewer pin access conflicts left to the detailed router |
 | setup and hold margin | 20 ps | repairs made with both corners loaded |
-| threads | 2 | |
+| stage metrics and drop analysis | skipped | the bench times the routed layout in its own sessions |
+| threads | 2 | the router's result can depend on the thread count |
 
 The kit's libraries are not the analog corners of the macro (0.665 V at 125 °C and 0.735 V
 at -40 °C). They are the slow and fast views that the kit gives.

@@ -125,6 +125,18 @@ def switching_level(control, output, vdd):
     return float(numpy.mean(levels))
 
 
+def switching_sense(control, output, vdd):
+    """+1 for a monitor output asserted above its switching level, -1 for one asserted below it."""
+    control = numpy.asarray(control, dtype=float)
+    state = numpy.asarray(output, dtype=float) > vdd / 2
+    if control.size < 3 or control.shape != state.shape:
+        raise measure.MeasurementError("monitor samples are missing")
+    low, high = state[numpy.argmin(control)], state[numpy.argmax(control)]
+    if low == high:
+        raise measure.MeasurementError("the monitor output is the same at both ends of the ramp")
+    return 1 if high else -1
+
+
 # ---------------------------------------------------------------- decks
 def deck(band, control, period_ps, stop_ps, corner=None, probes="v(ref) v(tap4) v(tap8)",
          vbp=None, settle_ns=SETTLE_NS):
@@ -377,7 +389,7 @@ def full_steering(share, folder, corner=None):
 
 
 def monitor_shares(folder, corner=None):
-    """Measured switching shares of vdd of vctrl_high and vctrl_low."""
+    """Measured switching shares of vdd of vctrl_high and vctrl_low, and their senses."""
     vdd = spice.supply(corner)
     spice.run(monitor_deck(corner), folder, "monitor")
     table = spice.read_columns(pathlib.Path(folder) / "monitor.txt",
@@ -393,7 +405,8 @@ def monitor_shares(folder, corner=None):
     control = numpy.interp(before, time, table["vctrl"])
     high = numpy.interp(sample_times, time, table["high"])
     low = numpy.interp(sample_times, time, table["low"])
-    return (switching_level(control, high, vdd) / vdd, switching_level(control, low, vdd) / vdd)
+    shares = (switching_level(control, high, vdd) / vdd, switching_level(control, low, vdd) / vdd)
+    return shares, (switching_sense(control, high, vdd), switching_sense(control, low, vdd))
 
 
 def holding_bands(rows, period_ps):
@@ -427,10 +440,15 @@ def main(argv=None):
     vdd = spice.supply(args.corner)
 
     # monitor thresholds
-    high, low = monitor_shares(folder / "monitor", args.corner)
+    (high, low), senses = monitor_shares(folder / "monitor", args.corner)
     print(f"vctrl_high at {high:.3f} of vdd, vctrl_low at {low:.3f} of vdd")
     if abs(high - VCTRL_HIGH_SHARE) > MONITOR_ERROR or abs(low - VCTRL_LOW_SHARE) > MONITOR_ERROR:
         raise measure.MeasurementError("vctrl_monitor thresholds are off the divider shares")
+
+    # the band search reads vctrl_high above its threshold and vctrl_low below it
+    for name, sense, wanted in (("vctrl_high", senses[0], 1), ("vctrl_low", senses[1], -1)):
+        if sense != wanted:
+            raise measure.MeasurementError(f"{name} is asserted {'above' if sense > 0 else 'below'} its threshold")
 
     # band table
     rows = band_table(folder / "table", args.corner)

@@ -173,3 +173,46 @@ def test_step_log_without_time_line_fails():
     logs["5_2_route.tmp.log"] = "[INFO DRT-0195] Start 0th optimization iteration.\n"
     with pytest.raises(FlowError, match="5_2_route.tmp.log"):
         flow.stage_cpu(logs)
+
+
+# ---------------------------------------------------------------- constraint check
+LIBRARY = 'library (cells) {\n  time_unit : "1ps";\n  capacitive_load_unit (1,ff);\n}\n'
+
+
+def test_library_time_unit_is_read():
+    assert flow.library_time_unit_ps([LIBRARY, LIBRARY]) == 1.0
+    assert flow.library_time_unit_ps([LIBRARY.replace("1ps", "1ns")]) == 1000.0
+
+
+@pytest.mark.parametrize("texts", [[], ["library (cells) {}"], [LIBRARY, LIBRARY.replace("1ps", "1ns")]])
+def test_missing_or_mixed_time_units_fail(texts):
+    with pytest.raises(FlowError):
+        flow.library_time_unit_ps(texts)
+
+
+def test_project_sdc_clocks_the_detector_period():
+    flow.check_period(flow.SDC.read_text(), 1.0)
+
+
+def test_period_in_the_wrong_unit_fails():
+    text = flow.SDC.read_text()
+    with pytest.raises(FlowError, match="3.2 ps"):
+        flow.check_period(text.replace("set det_period 3200", "set det_period 3.2"), 1.0)
+    with pytest.raises(FlowError):
+        flow.check_period(text, 1000.0)
+    with pytest.raises(FlowError):
+        flow.check_period(text.replace("set det_period 3200", "set det_period 6400"), 1.0)
+
+
+@pytest.mark.parametrize("change", [("set det_period 3200", "set det_period"),
+                                    ("set det_period 3200", "set det_period x3200"),
+                                    ("-period $det_period [get_ports det_clk]", "-period 3200 [get_ports det_clk]")])
+def test_garbled_period_fails(change):
+    with pytest.raises(FlowError):
+        flow.check_period(flow.SDC.read_text().replace(*change), 1.0)
+
+
+def test_kit_libraries_are_in_ps():
+    if "FLOW_HOME" not in flow.os.environ:
+        pytest.fail("FLOW_HOME is not set")
+    assert flow.library_time_unit_ps(flow.libraries()) == 1.0

@@ -118,6 +118,22 @@ def test_switching_level_fails_on_a_stuck_or_chattering_output():
         line.switching_level(control, chatter, VDD)
 
 
+def test_switching_sense_reads_either_side():
+    control = numpy.concatenate([numpy.linspace(0.2, 0.6, 41), numpy.linspace(0.6, 0.2, 41)])
+    above = numpy.where(control > 0.45, VDD, 0.0)
+    assert line.switching_sense(control, above, VDD) == 1
+    assert line.switching_sense(control, VDD - above, VDD) == -1
+    assert line.switching_sense(control[::-1], above[::-1], VDD) == 1
+
+
+def test_switching_sense_fails_on_a_stuck_or_missing_output():
+    control = numpy.linspace(0.2, 0.6, 41)
+    with pytest.raises(measure.MeasurementError):
+        line.switching_sense(control, numpy.full_like(control, VDD), VDD)
+    with pytest.raises(measure.MeasurementError):
+        line.switching_sense(control, control[:10], VDD)
+
+
 def test_exported_shares_equal_the_monitor_divider():
     text = (ROOT / "cells" / "vctrl_monitor.sch").read_text()
     values = {name: float(value) for name, value in

@@ -8,6 +8,7 @@ import argparse
 import os
 import pathlib
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy
 
@@ -53,6 +54,7 @@ STEERED           = 0.9
 MONITOR_PERIOD_NS = 3.2
 MONITOR_CYCLES    = 60
 MONITOR_ERROR     = 0.015
+WORKERS           = 2 * BANDS
 
 
 # ---------------------------------------------------------------- waveform checks
@@ -310,10 +312,19 @@ def locked_delay(band, share, folder, corner=None, iterations=6):
 
 
 def band_table(folder, corner=None):
+    """Band table rows, from eight period searches run side by side in folders of their own."""
+    folder = pathlib.Path(folder)
+    with ThreadPoolExecutor(max_workers=2 * BANDS) as pool:
+        searches = [(pool.submit(locked_delay, band, VCTRL_LOW_SHARE, folder / f"band{band}_low", corner),
+                     pool.submit(locked_delay, band, VCTRL_HIGH_SHARE, folder / f"band{band}_high", corner))
+                    for band in range(BANDS)]
+        try:
+            results = [(slow.result(), fast.result()) for slow, fast in searches]
+        except BaseException:
+            pool.shutdown(cancel_futures=True)
+            raise
     rows = []
-    for band in range(BANDS):
-        slow = locked_delay(band, VCTRL_LOW_SHARE, folder, corner)
-        fast = locked_delay(band, VCTRL_HIGH_SHARE, folder, corner)
+    for band, (slow, fast) in enumerate(results):
         rows.append(dict(band=band, dmin_ps=fast["delay_ps"], dmax_ps=slow["delay_ps"],
                          fmin_ghz=1000 / slow["delay_ps"], fmax_ghz=1000 / fast["delay_ps"],
                          current_ma=fast["current_ma"], swing_fast_mv=fast["swing_mv"],
@@ -426,37 +437,51 @@ def main(argv=None):
     folder = pathlib.Path(args.folder)
     vdd = spice.supply(args.corner)
 
-    # monitor thresholds
-    high, low = monitor_shares(folder / "monitor", args.corner)
-    print(f"vctrl_high at {high:.3f} of vdd, vctrl_low at {low:.3f} of vdd")
-    if abs(high - VCTRL_HIGH_SHARE) > MONITOR_ERROR or abs(low - VCTRL_LOW_SHARE) > MONITOR_ERROR:
-        raise measure.MeasurementError("vctrl_monitor thresholds are off the divider shares")
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        try:
+            table = pool.submit(band_table, folder / "table", args.corner)
+            monitor = pool.submit(monitor_shares, folder / "monitor", args.corner)
+            steering = [(share, key, pool.submit(full_steering, share, folder / f"transfer_{name}", args.corner))
+                        for share, key, name in ((VCTRL_HIGH_SHARE, "swing_fast_mv", "high"),
+                                                 (VCTRL_LOW_SHARE, "swing_slow_mv", "low"))]
 
-    # band table
-    rows = band_table(folder / "table", args.corner)
-    for row in rows:
-        print(f"band {row['band']}: D {row['dmin_ps']:.1f} to {row['dmax_ps']:.1f} ps, "
-              f"{row['fmin_ghz']:.3f} to {row['fmax_ghz']:.3f} GHz, "
-              f"span {100 * (row['dmax_ps'] / row['dmin_ps'] - 1):.1f} %, "
-              f"stage 8 swing {row['swing_fast_mv']:.0f} and {row['swing_slow_mv']:.0f} mV pp")
+            # monitor thresholds
+            high, low = monitor.result()
+            print(f"vctrl_high at {high:.3f} of vdd, vctrl_low at {low:.3f} of vdd")
+            if abs(high - VCTRL_HIGH_SHARE) > MONITOR_ERROR or abs(low - VCTRL_LOW_SHARE) > MONITOR_ERROR:
+                raise measure.MeasurementError("vctrl_monitor thresholds are off the divider shares")
 
-    # swing against full steering
-    for share, key in ((VCTRL_HIGH_SHARE, "swing_fast_mv"), (VCTRL_LOW_SHARE, "swing_slow_mv")):
-        steering = full_steering(share, folder / "transfer", args.corner)
-        ratio = min(row[key] for row in rows) / 1e3 / steering
-        print(f"full steering at {share:.2f} of vdd {1e3 * steering:.0f} mV, least stage 8 swing "
-              f"{ratio:.2f} times it ({SWING_MARGIN} needed)")
+            # band table
+            rows = table.result()
+            passing = {period: [(band, vctrl, pool.submit(clock_passes, band, vctrl, period,
+                                                          folder / f"passing_{period:.0f}_{band}", args.corner))
+                                for band, vctrl in passing_cases(rows, period, vdd)]
+                       for period in (LOCK_PERIOD_PS, SLOW_PERIOD_PS)}
+            for row in rows:
+                print(f"band {row['band']}: D {row['dmin_ps']:.1f} to {row['dmax_ps']:.1f} ps, "
+                      f"{row['fmin_ghz']:.3f} to {row['fmax_ghz']:.3f} GHz, "
+                      f"span {100 * (row['dmax_ps'] / row['dmin_ps'] - 1):.1f} %, "
+                      f"stage 8 swing {row['swing_fast_mv']:.0f} and {row['swing_slow_mv']:.0f} mV pp")
 
-    # clock passing where the search can take vctrl
-    for period in (LOCK_PERIOD_PS, SLOW_PERIOD_PS):
-        if not holding_bands(rows, period):
-            print(f"no band holds a {period:.0f} ps period")
-        for band, vctrl in passing_cases(rows, period, vdd):
-            passed = clock_passes(band, vctrl, period, folder / "passing", args.corner)
-            print(f"band {band} at vctrl {vctrl:.3f} V and {period:.0f} ps: "
-                  f"{'passes' if passed else 'does not pass'} the clock")
-            if not passed:
-                raise measure.MeasurementError("the line stops the clock where the search can go")
+            # swing against full steering
+            for share, key, voltage in steering:
+                ratio = min(row[key] for row in rows) / 1e3 / voltage.result()
+                print(f"full steering at {share:.2f} of vdd {1e3 * voltage.result():.0f} mV, least stage 8 swing "
+                      f"{ratio:.2f} times it ({SWING_MARGIN} needed)")
+
+            # clock passing where the search can take vctrl
+            for period, cases in passing.items():
+                if not holding_bands(rows, period):
+                    print(f"no band holds a {period:.0f} ps period")
+                for band, vctrl, run in cases:
+                    passed = run.result()
+                    print(f"band {band} at vctrl {vctrl:.3f} V and {period:.0f} ps: "
+                          f"{'passes' if passed else 'does not pass'} the clock")
+                    if not passed:
+                        raise measure.MeasurementError("the line stops the clock where the search can go")
+        except BaseException:
+            pool.shutdown(cancel_futures=True)
+            raise
 
     # figures
     ranges = [(row["fmin_ghz"], row["fmax_ghz"]) for row in rows]

@@ -56,6 +56,13 @@ MONITOR_CYCLES    = 60
 MONITOR_ERROR     = 0.015
 WORKERS           = 2 * BANDS
 
+# Trap at 2 ps reads within 0.1 % of trap at 1 ps where gear at 2 ps reads 0.3 % long, and
+# takes 6 to 22 % less CPU (line bench runs, tt and ff, bands 0 and 3, schematic). Trap once
+# stalled at ff, before vctrl had its capacitor, so a run whose step fails is rerun with gear.
+METHOD            = "trap"
+FALLBACK_METHOD   = "gear"
+STEP_FAILURES     = ("timestep too small", "singular matrix")
+
 
 # ---------------------------------------------------------------- waveform checks
 def passes_clock(time, reference, tap, vdd):
@@ -129,12 +136,11 @@ def switching_level(control, output, vdd):
 
 # ---------------------------------------------------------------- decks
 def deck(band, control, period_ps, stop_ps, corner=None, probes="v(ref) v(tap4) v(tap8)",
-         vbp=None, settle_ns=SETTLE_NS):
+         vbp=None, settle_ns=SETTLE_NS, method=METHOD):
     """One line run. control is the vctrl source value or a pwl()."""
     half = period_ps / 2
     start = "" if vbp is None else f".ic v(vbp)={vbp:.4f}\n"
-    # Trapezoidal steps stalled on vctrl at ff, with or without a load on it.
-    start += ".options method=gear\n"
+    start += f".options method={method}\n"
     return f"""* line bench, band {band}, period {period_ps:.1f} ps
 {spice.header(corner)}{spice.cells(LEAVES, corner)}{spice.levels(LEVELS)}
 * supply and controls
@@ -240,6 +246,17 @@ wrdata monitor.txt v(det_clk) v(vctrl) v(vctrl_high) v(vctrl_low)
 
 
 # ---------------------------------------------------------------- measurements
+def run_line(folder, name, *args, **options):
+    """Runs a line deck with METHOD, and again with FALLBACK_METHOD if its time step fails."""
+    try:
+        return spice.run(deck(*args, **options, method=METHOD), folder, name)
+    except spice.SimulationError as error:
+        if not any(failure in str(error).lower() for failure in STEP_FAILURES):
+            raise
+        print(f"{folder}: {error}, rerun with {FALLBACK_METHOD}", file=sys.stderr, flush=True)
+    return spice.run(deck(*args, **options, method=FALLBACK_METHOD), folder, name)
+
+
 def settled_vbp(vctrl, folder, corner=None, instance=BIAS_INSTANCE):
     """vbp of the replica bias at an absolute vctrl.
 
@@ -267,8 +284,8 @@ def line_delay(band, share, period_ps, folder, corner=None):
     stop_ps = settle_ns * 1000 + CYCLES * period_ps
     probes = "v(ref) v(tap4) v(tap8) i(vsupply) v(xline.s8_p) v(xline.s8_n)"
     vbp = settled_vbp(share * vdd, folder, corner)
-    spice.run(deck(band, f"{share * vdd:.4f}", period_ps, stop_ps, corner, probes, vbp,
-                   settle_ns), folder, "line")
+    run_line(folder, "line", band, f"{share * vdd:.4f}", period_ps, stop_ps, corner, probes, vbp,
+             settle_ns)
     table = spice.read_columns(pathlib.Path(folder) / "line.txt",
                                ["ref", "tap4", "tap8", "current", "stage_p", "stage_n"])
     delay = checked_delay(table["time"], table["ref"], table["tap4"], table["tap8"], vdd,
@@ -338,8 +355,8 @@ def clock_passes(band, vctrl, period_ps, folder, corner=None):
     settle_ns = table_settle_ns(corner)
     stop_ps = settle_ns * 1000 + CYCLES * period_ps
     vbp = settled_vbp(vctrl, folder, corner)
-    spice.run(deck(band, f"{vctrl:.4f}", period_ps, stop_ps, corner, vbp=vbp, settle_ns=settle_ns),
-              folder, "line")
+    run_line(folder, "line", band, f"{vctrl:.4f}", period_ps, stop_ps, corner, vbp=vbp,
+             settle_ns=settle_ns)
     table = spice.read_columns(pathlib.Path(folder) / "line.txt", ["ref", "tap4", "tap8"])
     return passes_clock(table["time"], table["ref"], table["tap8"], vdd)
 
@@ -365,7 +382,7 @@ def line_curve(band, vctrl_volts, period_ps, folder, corner=None):
     control = "pwl(" + " ".join(corners) + ")"
     stop_ps = start_ps + len(vctrl_volts) * hold_ps
     vbp = settled_vbp(vctrl_volts[0], folder, corner)
-    spice.run(deck(band, control, period_ps, stop_ps, corner, vbp=vbp), folder, "curve")
+    run_line(folder, "curve", band, control, period_ps, stop_ps, corner, vbp=vbp)
     table = spice.read_columns(pathlib.Path(folder) / "line.txt", ["ref", "tap4", "tap8"])
     time = table["time"]
     delays = []

@@ -180,3 +180,47 @@ def test_table_runs_settle_by_corner():
 def test_deck_measures_from_its_settling_time():
     assert "tran 1p 5800.0p 5.0n 2p uic" in line.deck(0, "0.3", 200, 5800, "tt")
     assert "tran 1p 4800.0p 4.0n 2p uic" in line.deck(0, "0.3", 200, 4800, "ff", settle_ns=4.0)
+
+
+# ---------------------------------------------------------------- integration method
+def recording_runs(monkeypatch, failures):
+    """Replaces spice.run with one that fails with each given message in turn."""
+    methods = []
+
+    def run(deck, folder, name):
+        methods.append(re.search(r"\.options method=(\w+)", deck).group(1))
+        failure = failures.pop(0) if failures else None
+        if failure:
+            raise line.spice.SimulationError(f"{folder}/{name}.sp: {failure}")
+        return "log"
+
+    monkeypatch.setattr(line.spice, "run", run)
+    return methods
+
+
+def test_line_runs_use_trap_first(monkeypatch):
+    methods = recording_runs(monkeypatch, [])
+    assert line.run_line("x", "line", 0, "0.3", 200, 4800, "tt") == "log"
+    assert methods == ["trap"]
+
+
+@pytest.mark.parametrize("failure", ["Timestep too small", "singular matrix"])
+def test_a_failed_trap_step_is_rerun_with_gear(monkeypatch, failure):
+    methods = recording_runs(monkeypatch, [failure])
+    assert line.run_line("x", "line", 0, "0.3", 200, 4800, "tt") == "log"
+    assert methods == ["trap", "gear"]
+
+
+def test_a_failed_gear_rerun_fails(monkeypatch):
+    methods = recording_runs(monkeypatch, ["Timestep too small", "Timestep too small"])
+    with pytest.raises(line.spice.SimulationError):
+        line.run_line("x", "line", 0, "0.3", 200, 4800, "tt")
+    assert methods == ["trap", "gear"]
+
+
+def test_other_failures_are_not_rerun(monkeypatch):
+    methods = recording_runs(monkeypatch, ["unknown subckt"])
+    with pytest.raises(line.spice.SimulationError):
+        line.run_line("x", "line", 0, "0.3", 200, 4800, "tt")
+    assert methods == ["trap"]
+

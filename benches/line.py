@@ -41,8 +41,10 @@ AGREEMENT         = 0.03
 PERIOD_SLOPE      = 0.25
 # the tap buffers' duty loops settle in about 4 ns from power-up
 SETTLE_NS         = 5.0
-# Band table and clock runs measure from here. At tt and ff every line bench run reads
-# within 0.1 ps of its delay after 5 ns (schematic, no mismatch). The ss runs keep 5 ns.
+# Band table, clock and curve runs measure from here. At tt and ff every line bench run
+# reads within 0.1 ps of its delay after 5 ns (schematic, no mismatch). The ss runs keep
+# 5 ns. Curve points measured from here read within 0.2 % of the earlier 6 ns, no further
+# off than the points after a step (twelve line_curve runs, tt, schematic).
 TABLE_SETTLE_NS   = {"tt": 4.5, "ff": 4.0}
 CYCLES            = 4
 STEP_SETTLE_NS    = 1.0
@@ -364,32 +366,36 @@ def clock_passes(band, vctrl, period_ps, folder, corner=None):
 def line_curve(band, vctrl_volts, period_ps, folder, corner=None):
     """Ref rise to tap 8 rise in ps at each vctrl, at one input period.
 
-    vctrl is stepped within one transient, STEP_SETTLE_NS for the bias and
-    then STEP_CYCLES measured periods at each value.
+    The first value is measured over STEP_CYCLES periods from half a period
+    after the band table's settling time. Each later value is stepped within the same transient and
+    measured over STEP_CYCLES periods after STEP_SETTLE_NS for the bias.
     """
     vctrl_volts = [float(v) for v in vctrl_volts]
     if not vctrl_volts or not period_ps > 0:
         raise measure.MeasurementError("line_curve needs vctrl values and a period")
     vdd = spice.supply(corner)
-    hold_ps = STEP_SETTLE_NS * 1000 + STEP_CYCLES * period_ps
-    start_ps = SETTLE_NS * 1000
+    settle_ns = table_settle_ns(corner)
+    measured_ps = STEP_CYCLES * period_ps
+    hold_ps = STEP_SETTLE_NS * 1000 + measured_ps
+
+    # measuring windows, and the steps between them
+    first = settle_ns * 1000 + period_ps / 2
+    windows = [(first, first + measured_ps)]
     corners = [f"0 {vctrl_volts[0]:.4f}"]
-    for index, value in enumerate(vctrl_volts):
-        begin = start_ps + index * hold_ps
-        if index:
-            corners.append(f"{begin:.1f}p {vctrl_volts[index - 1]:.4f} "
-                           f"{begin + 20:.1f}p {value:.4f}")
+    for index, value in enumerate(vctrl_volts[1:], 1):
+        step = windows[-1][1]
+        corners.append(f"{step:.1f}p {vctrl_volts[index - 1]:.4f} {step + 20:.1f}p {value:.4f}")
+        windows.append((step + STEP_SETTLE_NS * 1000, step + hold_ps))
     control = "pwl(" + " ".join(corners) + ")"
-    stop_ps = start_ps + len(vctrl_volts) * hold_ps
+
     vbp = settled_vbp(vctrl_volts[0], folder, corner)
-    run_line(folder, "curve", band, control, period_ps, stop_ps, corner, vbp=vbp)
+    run_line(folder, "curve", band, control, period_ps, windows[-1][1], corner, vbp=vbp,
+             settle_ns=settle_ns)
     table = spice.read_columns(pathlib.Path(folder) / "line.txt", ["ref", "tap4", "tap8"])
     time = table["time"]
     delays = []
-    for index in range(len(vctrl_volts)):
-        begin = (start_ps + index * hold_ps + STEP_SETTLE_NS * 1000) * 1e-12
-        end = (start_ps + (index + 1) * hold_ps) * 1e-12
-        keep = (time >= begin - period_ps * 1e-12 / 2) & (time <= end)
+    for begin, end in windows:
+        keep = (time >= (begin - period_ps / 2) * 1e-12) & (time <= end * 1e-12)
         delay = checked_delay(time[keep], table["ref"][keep], table["tap4"][keep],
                               table["tap8"][keep], vdd, period_ps * 1e-12)
         delays.append(delay * 1e12)

@@ -224,3 +224,29 @@ def test_other_failures_are_not_rerun(monkeypatch):
         line.run_line("x", "line", 0, "0.3", 200, 4800, "tt")
     assert methods == ["trap"]
 
+
+# ---------------------------------------------------------------- line curve
+def test_line_curve_steps_after_each_window(monkeypatch, tmp_path):
+    decks = []
+
+    def run(deck, folder, name):
+        decks.append(deck)
+        return "log"
+
+    def read(path, names):
+        time = numpy.arange(4.5e-9, 12e-9, 0.25e-12)
+        return dict(time=time, ref=square(time, PERIOD), tap4=square(time, PERIOD, 0.5 * PERIOD),
+                    tap8=square(time, PERIOD, 1.05 * PERIOD))
+
+    monkeypatch.setattr(line.spice, "run", run)
+    monkeypatch.setattr(line.spice, "read_columns", read)
+    monkeypatch.setattr(line, "settled_vbp", lambda *args: 0.3)
+    delays = line.line_curve(0, [0.3, 0.5], 200, tmp_path, "tt")
+    assert delays == pytest.approx([210, 210], abs=0.5)
+    assert "pwl(0 0.3000 5200.0p 0.3000 5220.0p 0.5000)" in decks[0]
+    assert "tran 1p 6800.0p 4.5n 2p uic" in decks[0]
+
+
+def test_line_curve_fails_without_values():
+    with pytest.raises(measure.MeasurementError):
+        line.line_curve(0, [], 200, "x", "tt")

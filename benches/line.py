@@ -41,11 +41,13 @@ AGREEMENT         = 0.03
 PERIOD_SLOPE      = 0.25
 # the tap buffers' duty loops settle in about 4 ns from power-up
 SETTLE_NS         = 5.0
-# Band table, clock and curve runs measure from here. At tt and ff every line bench run
-# reads within 0.1 ps of its delay after 5 ns (schematic, no mismatch). The ss runs keep
-# 5 ns. Curve points measured from here read within 0.2 % of the earlier 6 ns, no further
-# off than the points after a step (twelve line_curve runs, tt, schematic).
-TABLE_SETTLE_NS   = {"tt": 4.5, "ff": 4.0}
+# Band table, clock and curve runs measure from here. At tt every line bench run reads within
+# 0.1 ps of its delay after 5 ns (schematic, no mismatch), and 4 ns read band 3 at vctrl_low
+# 0.8 ps long. At ff every run at 3.5 ns reads within 0.2 ps of 4 ns. The ss runs keep 5 ns,
+# where band 3 at vctrl_low still moves by 10 ps at 4.4 ns. Curve points measured from here
+# read within 0.2 % of the earlier 6 ns, no further off than the points after a step (twelve
+# line_curve runs, tt, schematic).
+TABLE_SETTLE_NS   = {"tt": 4.5, "ff": 3.5}
 CYCLES            = 4
 STEP_SETTLE_NS    = 1.0
 STEP_CYCLES       = 3

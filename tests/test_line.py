@@ -170,7 +170,7 @@ def test_period_search_without_runs_fails():
 
 # ---------------------------------------------------------------- settling
 def test_table_runs_settle_by_corner():
-    assert line.table_settle_ns("ff") == pytest.approx(4.0)
+    assert line.table_settle_ns("ff") == pytest.approx(3.5)
     assert line.table_settle_ns("tt") == pytest.approx(4.5)
     assert line.table_settle_ns("ss") == pytest.approx(line.SETTLE_NS) == pytest.approx(5.0)
     with pytest.raises(line.spice.SimulationError):

@@ -8,6 +8,7 @@ import argparse
 import os
 import pathlib
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy
 
@@ -40,9 +41,13 @@ AGREEMENT         = 0.03
 PERIOD_SLOPE      = 0.25
 # the tap buffers' duty loops settle in about 4 ns from power-up
 SETTLE_NS         = 5.0
-# Band table and clock runs measure from here. At tt and ff every line bench run reads
-# within 0.1 ps of its delay after 5 ns (schematic, no mismatch). The ss runs keep 5 ns.
-TABLE_SETTLE_NS   = {"tt": 4.5, "ff": 4.0}
+# Band table, clock and curve runs measure from here. At tt every line bench run reads within
+# 0.1 ps of its delay after 5 ns (schematic, no mismatch), and 4 ns read band 3 at vctrl_low
+# 0.8 ps long. At ff every run at 3.5 ns reads within 0.2 ps of 4 ns. The ss runs keep 5 ns,
+# where band 3 at vctrl_low still moves by 10 ps at 4.4 ns. Curve points measured from here
+# read within 0.2 % of the earlier 6 ns, no further off than the points after a step (twelve
+# line_curve runs, tt, schematic).
+TABLE_SETTLE_NS   = {"tt": 4.5, "ff": 3.5}
 CYCLES            = 4
 STEP_SETTLE_NS    = 1.0
 STEP_CYCLES       = 3
@@ -53,6 +58,14 @@ STEERED           = 0.9
 MONITOR_PERIOD_NS = 3.2
 MONITOR_CYCLES    = 60
 MONITOR_ERROR     = 0.015
+WORKERS           = 2 * BANDS
+
+# Trap at 2 ps reads within 0.1 % of trap at 1 ps where gear at 2 ps reads 0.3 % long, and
+# takes 6 to 22 % less CPU (line bench runs, tt and ff, bands 0 and 3, schematic). Trap once
+# stalled at ff, before vctrl had its capacitor, so a run whose step fails is rerun with gear.
+METHOD            = "trap"
+FALLBACK_METHOD   = "gear"
+STEP_FAILURES     = ("timestep too small", "singular matrix")
 
 
 # ---------------------------------------------------------------- waveform checks
@@ -139,12 +152,11 @@ def switching_sense(control, output, vdd):
 
 # ---------------------------------------------------------------- decks
 def deck(band, control, period_ps, stop_ps, corner=None, probes="v(ref) v(tap4) v(tap8)",
-         vbp=None, settle_ns=SETTLE_NS):
+         vbp=None, settle_ns=SETTLE_NS, method=METHOD):
     """One line run. control is the vctrl source value or a pwl()."""
     half = period_ps / 2
     start = "" if vbp is None else f".ic v(vbp)={vbp:.4f}\n"
-    # Trapezoidal steps stalled on vctrl at ff, with or without a load on it.
-    start += ".options method=gear\n"
+    start += f".options method={method}\n"
     return f"""* line bench, band {band}, period {period_ps:.1f} ps
 {spice.header(corner)}{spice.cells(LEAVES, corner)}{spice.levels(LEVELS)}
 * supply and controls
@@ -250,6 +262,17 @@ wrdata monitor.txt v(det_clk) v(vctrl) v(vctrl_high) v(vctrl_low)
 
 
 # ---------------------------------------------------------------- measurements
+def run_line(folder, name, *args, **options):
+    """Runs a line deck with METHOD, and again with FALLBACK_METHOD if its time step fails."""
+    try:
+        return spice.run(deck(*args, **options, method=METHOD), folder, name)
+    except spice.SimulationError as error:
+        if not any(failure in str(error).lower() for failure in STEP_FAILURES):
+            raise
+        print(f"{folder}: {error}, rerun with {FALLBACK_METHOD}", file=sys.stderr, flush=True)
+    return spice.run(deck(*args, **options, method=FALLBACK_METHOD), folder, name)
+
+
 def settled_vbp(vctrl, folder, corner=None, instance=BIAS_INSTANCE):
     """vbp of the replica bias at an absolute vctrl.
 
@@ -277,8 +300,8 @@ def line_delay(band, share, period_ps, folder, corner=None):
     stop_ps = settle_ns * 1000 + CYCLES * period_ps
     probes = "v(ref) v(tap4) v(tap8) i(vsupply) v(xline.s8_p) v(xline.s8_n)"
     vbp = settled_vbp(share * vdd, folder, corner)
-    spice.run(deck(band, f"{share * vdd:.4f}", period_ps, stop_ps, corner, probes, vbp,
-                   settle_ns), folder, "line")
+    run_line(folder, "line", band, f"{share * vdd:.4f}", period_ps, stop_ps, corner, probes, vbp,
+             settle_ns)
     table = spice.read_columns(pathlib.Path(folder) / "line.txt",
                                ["ref", "tap4", "tap8", "current", "stage_p", "stage_n"])
     delay = checked_delay(table["time"], table["ref"], table["tap4"], table["tap8"], vdd,
@@ -322,10 +345,19 @@ def locked_delay(band, share, folder, corner=None, iterations=6):
 
 
 def band_table(folder, corner=None):
+    """Band table rows, from eight period searches run side by side in folders of their own."""
+    folder = pathlib.Path(folder)
+    with ThreadPoolExecutor(max_workers=2 * BANDS) as pool:
+        searches = [(pool.submit(locked_delay, band, VCTRL_LOW_SHARE, folder / f"band{band}_low", corner),
+                     pool.submit(locked_delay, band, VCTRL_HIGH_SHARE, folder / f"band{band}_high", corner))
+                    for band in range(BANDS)]
+        try:
+            results = [(slow.result(), fast.result()) for slow, fast in searches]
+        except BaseException:
+            pool.shutdown(cancel_futures=True)
+            raise
     rows = []
-    for band in range(BANDS):
-        slow = locked_delay(band, VCTRL_LOW_SHARE, folder, corner)
-        fast = locked_delay(band, VCTRL_HIGH_SHARE, folder, corner)
+    for band, (slow, fast) in enumerate(results):
         rows.append(dict(band=band, dmin_ps=fast["delay_ps"], dmax_ps=slow["delay_ps"],
                          fmin_ghz=1000 / slow["delay_ps"], fmax_ghz=1000 / fast["delay_ps"],
                          current_ma=fast["current_ma"], swing_fast_mv=fast["swing_mv"],
@@ -339,8 +371,8 @@ def clock_passes(band, vctrl, period_ps, folder, corner=None):
     settle_ns = table_settle_ns(corner)
     stop_ps = settle_ns * 1000 + CYCLES * period_ps
     vbp = settled_vbp(vctrl, folder, corner)
-    spice.run(deck(band, f"{vctrl:.4f}", period_ps, stop_ps, corner, vbp=vbp, settle_ns=settle_ns),
-              folder, "line")
+    run_line(folder, "line", band, f"{vctrl:.4f}", period_ps, stop_ps, corner, vbp=vbp,
+             settle_ns=settle_ns)
     table = spice.read_columns(pathlib.Path(folder) / "line.txt", ["ref", "tap4", "tap8"])
     return passes_clock(table["time"], table["ref"], table["tap8"], vdd)
 
@@ -348,32 +380,36 @@ def clock_passes(band, vctrl, period_ps, folder, corner=None):
 def line_curve(band, vctrl_volts, period_ps, folder, corner=None):
     """Ref rise to tap 8 rise in ps at each vctrl, at one input period.
 
-    vctrl is stepped within one transient, STEP_SETTLE_NS for the bias and
-    then STEP_CYCLES measured periods at each value.
+    The first value is measured over STEP_CYCLES periods from half a period
+    after the band table's settling time. Each later value is stepped within the same transient and
+    measured over STEP_CYCLES periods after STEP_SETTLE_NS for the bias.
     """
     vctrl_volts = [float(v) for v in vctrl_volts]
     if not vctrl_volts or not period_ps > 0:
         raise measure.MeasurementError("line_curve needs vctrl values and a period")
     vdd = spice.supply(corner)
-    hold_ps = STEP_SETTLE_NS * 1000 + STEP_CYCLES * period_ps
-    start_ps = SETTLE_NS * 1000
+    settle_ns = table_settle_ns(corner)
+    measured_ps = STEP_CYCLES * period_ps
+    hold_ps = STEP_SETTLE_NS * 1000 + measured_ps
+
+    # measuring windows, and the steps between them
+    first = settle_ns * 1000 + period_ps / 2
+    windows = [(first, first + measured_ps)]
     corners = [f"0 {vctrl_volts[0]:.4f}"]
-    for index, value in enumerate(vctrl_volts):
-        begin = start_ps + index * hold_ps
-        if index:
-            corners.append(f"{begin:.1f}p {vctrl_volts[index - 1]:.4f} "
-                           f"{begin + 20:.1f}p {value:.4f}")
+    for index, value in enumerate(vctrl_volts[1:], 1):
+        step = windows[-1][1]
+        corners.append(f"{step:.1f}p {vctrl_volts[index - 1]:.4f} {step + 20:.1f}p {value:.4f}")
+        windows.append((step + STEP_SETTLE_NS * 1000, step + hold_ps))
     control = "pwl(" + " ".join(corners) + ")"
-    stop_ps = start_ps + len(vctrl_volts) * hold_ps
+
     vbp = settled_vbp(vctrl_volts[0], folder, corner)
-    spice.run(deck(band, control, period_ps, stop_ps, corner, vbp=vbp), folder, "curve")
+    run_line(folder, "curve", band, control, period_ps, windows[-1][1], corner, vbp=vbp,
+             settle_ns=settle_ns)
     table = spice.read_columns(pathlib.Path(folder) / "line.txt", ["ref", "tap4", "tap8"])
     time = table["time"]
     delays = []
-    for index in range(len(vctrl_volts)):
-        begin = (start_ps + index * hold_ps + STEP_SETTLE_NS * 1000) * 1e-12
-        end = (start_ps + (index + 1) * hold_ps) * 1e-12
-        keep = (time >= begin - period_ps * 1e-12 / 2) & (time <= end)
+    for begin, end in windows:
+        keep = (time >= (begin - period_ps / 2) * 1e-12) & (time <= end * 1e-12)
         delay = checked_delay(time[keep], table["ref"][keep], table["tap4"][keep],
                               table["tap8"][keep], vdd, period_ps * 1e-12)
         delays.append(delay * 1e12)
@@ -439,7 +475,7 @@ def main(argv=None):
     folder = pathlib.Path(args.folder)
     vdd = spice.supply(args.corner)
 
-    # monitor thresholds
+    # monitor thresholds, first, since a wrong monitor voids the band table
     (high, low), senses = monitor_shares(folder / "monitor", args.corner)
     print(f"vctrl_high at {high:.3f} of vdd, vctrl_low at {low:.3f} of vdd")
     if abs(high - VCTRL_HIGH_SHARE) > MONITOR_ERROR or abs(low - VCTRL_LOW_SHARE) > MONITOR_ERROR:
@@ -450,31 +486,44 @@ def main(argv=None):
         if sense != wanted:
             raise measure.MeasurementError(f"{name} is asserted {'above' if sense > 0 else 'below'} its threshold")
 
-    # band table
-    rows = band_table(folder / "table", args.corner)
-    for row in rows:
-        print(f"band {row['band']}: D {row['dmin_ps']:.1f} to {row['dmax_ps']:.1f} ps, "
-              f"{row['fmin_ghz']:.3f} to {row['fmax_ghz']:.3f} GHz, "
-              f"span {100 * (row['dmax_ps'] / row['dmin_ps'] - 1):.1f} %, "
-              f"stage 8 swing {row['swing_fast_mv']:.0f} and {row['swing_slow_mv']:.0f} mV pp")
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        try:
+            table = pool.submit(band_table, folder / "table", args.corner)
+            steering = [(share, key, pool.submit(full_steering, share, folder / f"transfer_{name}", args.corner))
+                        for share, key, name in ((VCTRL_HIGH_SHARE, "swing_fast_mv", "high"),
+                                                 (VCTRL_LOW_SHARE, "swing_slow_mv", "low"))]
 
-    # swing against full steering
-    for share, key in ((VCTRL_HIGH_SHARE, "swing_fast_mv"), (VCTRL_LOW_SHARE, "swing_slow_mv")):
-        steering = full_steering(share, folder / "transfer", args.corner)
-        ratio = min(row[key] for row in rows) / 1e3 / steering
-        print(f"full steering at {share:.2f} of vdd {1e3 * steering:.0f} mV, least stage 8 swing "
-              f"{ratio:.2f} times it ({SWING_MARGIN} needed)")
+            # band table
+            rows = table.result()
+            passing = {period: [(band, vctrl, pool.submit(clock_passes, band, vctrl, period,
+                                                          folder / f"passing_{period:.0f}_{band}", args.corner))
+                                for band, vctrl in passing_cases(rows, period, vdd)]
+                       for period in (LOCK_PERIOD_PS, SLOW_PERIOD_PS)}
+            for row in rows:
+                print(f"band {row['band']}: D {row['dmin_ps']:.1f} to {row['dmax_ps']:.1f} ps, "
+                      f"{row['fmin_ghz']:.3f} to {row['fmax_ghz']:.3f} GHz, "
+                      f"span {100 * (row['dmax_ps'] / row['dmin_ps'] - 1):.1f} %, "
+                      f"stage 8 swing {row['swing_fast_mv']:.0f} and {row['swing_slow_mv']:.0f} mV pp")
 
-    # clock passing where the search can take vctrl
-    for period in (LOCK_PERIOD_PS, SLOW_PERIOD_PS):
-        if not holding_bands(rows, period):
-            print(f"no band holds a {period:.0f} ps period")
-        for band, vctrl in passing_cases(rows, period, vdd):
-            passed = clock_passes(band, vctrl, period, folder / "passing", args.corner)
-            print(f"band {band} at vctrl {vctrl:.3f} V and {period:.0f} ps: "
-                  f"{'passes' if passed else 'does not pass'} the clock")
-            if not passed:
-                raise measure.MeasurementError("the line stops the clock where the search can go")
+            # swing against full steering
+            for share, key, voltage in steering:
+                ratio = min(row[key] for row in rows) / 1e3 / voltage.result()
+                print(f"full steering at {share:.2f} of vdd {1e3 * voltage.result():.0f} mV, least stage 8 swing "
+                      f"{ratio:.2f} times it ({SWING_MARGIN} needed)")
+
+            # clock passing where the search can take vctrl
+            for period, cases in passing.items():
+                if not holding_bands(rows, period):
+                    print(f"no band holds a {period:.0f} ps period")
+                for band, vctrl, run in cases:
+                    passed = run.result()
+                    print(f"band {band} at vctrl {vctrl:.3f} V and {period:.0f} ps: "
+                          f"{'passes' if passed else 'does not pass'} the clock")
+                    if not passed:
+                        raise measure.MeasurementError("the line stops the clock where the search can go")
+        except BaseException:
+            pool.shutdown(cancel_futures=True)
+            raise
 
     # figures
     ranges = [(row["fmin_ghz"], row["fmax_ghz"]) for row in rows]

@@ -186,7 +186,7 @@ def test_period_search_without_runs_fails():
 
 # ---------------------------------------------------------------- settling
 def test_table_runs_settle_by_corner():
-    assert line.table_settle_ns("ff") == pytest.approx(4.0)
+    assert line.table_settle_ns("ff") == pytest.approx(3.5)
     assert line.table_settle_ns("tt") == pytest.approx(4.5)
     assert line.table_settle_ns("ss") == pytest.approx(line.SETTLE_NS) == pytest.approx(5.0)
     with pytest.raises(line.spice.SimulationError):
@@ -196,3 +196,73 @@ def test_table_runs_settle_by_corner():
 def test_deck_measures_from_its_settling_time():
     assert "tran 1p 5800.0p 5.0n 2p uic" in line.deck(0, "0.3", 200, 5800, "tt")
     assert "tran 1p 4800.0p 4.0n 2p uic" in line.deck(0, "0.3", 200, 4800, "ff", settle_ns=4.0)
+
+
+# ---------------------------------------------------------------- integration method
+def recording_runs(monkeypatch, failures):
+    """Replaces spice.run with one that fails with each given message in turn."""
+    methods = []
+
+    def run(deck, folder, name):
+        methods.append(re.search(r"\.options method=(\w+)", deck).group(1))
+        failure = failures.pop(0) if failures else None
+        if failure:
+            raise line.spice.SimulationError(f"{folder}/{name}.sp: {failure}")
+        return "log"
+
+    monkeypatch.setattr(line.spice, "run", run)
+    return methods
+
+
+def test_line_runs_use_trap_first(monkeypatch):
+    methods = recording_runs(monkeypatch, [])
+    assert line.run_line("x", "line", 0, "0.3", 200, 4800, "tt") == "log"
+    assert methods == ["trap"]
+
+
+@pytest.mark.parametrize("failure", ["Timestep too small", "singular matrix"])
+def test_a_failed_trap_step_is_rerun_with_gear(monkeypatch, failure):
+    methods = recording_runs(monkeypatch, [failure])
+    assert line.run_line("x", "line", 0, "0.3", 200, 4800, "tt") == "log"
+    assert methods == ["trap", "gear"]
+
+
+def test_a_failed_gear_rerun_fails(monkeypatch):
+    methods = recording_runs(monkeypatch, ["Timestep too small", "Timestep too small"])
+    with pytest.raises(line.spice.SimulationError):
+        line.run_line("x", "line", 0, "0.3", 200, 4800, "tt")
+    assert methods == ["trap", "gear"]
+
+
+def test_other_failures_are_not_rerun(monkeypatch):
+    methods = recording_runs(monkeypatch, ["unknown subckt"])
+    with pytest.raises(line.spice.SimulationError):
+        line.run_line("x", "line", 0, "0.3", 200, 4800, "tt")
+    assert methods == ["trap"]
+
+
+# ---------------------------------------------------------------- line curve
+def test_line_curve_steps_after_each_window(monkeypatch, tmp_path):
+    decks = []
+
+    def run(deck, folder, name):
+        decks.append(deck)
+        return "log"
+
+    def read(path, names):
+        time = numpy.arange(4.5e-9, 12e-9, 0.25e-12)
+        return dict(time=time, ref=square(time, PERIOD), tap4=square(time, PERIOD, 0.5 * PERIOD),
+                    tap8=square(time, PERIOD, 1.05 * PERIOD))
+
+    monkeypatch.setattr(line.spice, "run", run)
+    monkeypatch.setattr(line.spice, "read_columns", read)
+    monkeypatch.setattr(line, "settled_vbp", lambda *args: 0.3)
+    delays = line.line_curve(0, [0.3, 0.5], 200, tmp_path, "tt")
+    assert delays == pytest.approx([210, 210], abs=0.5)
+    assert "pwl(0 0.3000 5200.0p 0.3000 5220.0p 0.5000)" in decks[0]
+    assert "tran 1p 6800.0p 4.5n 2p uic" in decks[0]
+
+
+def test_line_curve_fails_without_values():
+    with pytest.raises(measure.MeasurementError):
+        line.line_curve(0, [], 200, "x", "tt")

@@ -326,8 +326,12 @@ def secant(folder, band, points, target_ps, agreement_ps, log, timer):
     The step is taken through the bracket's inner points, or through the two
     points nearest the target once three are known, which converges on a
     curved line where a fixed bracket end would hold it back. A step is kept
-    inside the bracket.
+    inside the bracket. A settled point already within agreement_ps of the
+    target is taken without a run.
     """
+    near = [p for p in points if p.get("state") and abs(p["delay_ps"] - target_ps) < agreement_ps]
+    if near:
+        return min(near, key=lambda p: abs(p["delay_ps"] - target_ps))
     for _ in range(8):
         below = max((p for p in points if p["delay_ps"] <= target_ps), key=lambda p: p["delay_ps"])
         above = min((p for p in points if p["delay_ps"] > target_ps), key=lambda p: p["delay_ps"])
@@ -356,8 +360,12 @@ def find_lock_point(folder, log, timer):
     ended, and only the band that reaches the period there is run at its
     fast end. The fast end only brackets the searches, so it runs
     BRACKET_CYCLES from power-up. The curve is read at the lock point, the
-    start and halfway between, the range that the settling run covers, and
-    the two secant searches run side by side in folders of their own.
+    start and halfway between, the range that the settling run covers.
+
+    The start search follows the lock search and begins from every point
+    that search ran, because those points lie near the start on the band's
+    curve and one of them often holds the start already (tt, seed 7,
+    schematic: the lock search's first step, 189.2 ps).
     """
     vdd = spice.supply()
     slow_end, fast_end = (share * vdd for share in line.VCTRL_WINDOW)
@@ -375,11 +383,10 @@ def find_lock_point(folder, log, timer):
         if fast["delay_ps"] > start_ps:
             raise BenchError(f"band {band} starts at {fast['delay_ps']:.1f} ps, above the {start_ps} ps start")
 
-        with ThreadPoolExecutor(max_workers=2) as pool:
-            lock_run = pool.submit(secant, folder / "lock", band, [slow, fast], PERIOD_PS, TUNING_AGREEMENT,
-                                   log, timer)
-            start_run = pool.submit(secant, folder / "start", band, [slow, fast], start_ps, 1.0, log, timer)
-            lock, start = lock_run.result(), start_run.result()
+        tried = [slow, fast]
+        lock = secant(folder / "lock", band, tried, PERIOD_PS, TUNING_AGREEMENT, log, timer)
+        start = secant(folder / "start", band, list(tried), start_ps, 1.0, log, timer)
+        log.append(f"tuning band {band}: start at vctrl {start['vctrl']:.4f} V, {start['delay_ps']:.2f} ps")
         halfway = 0.5 * (lock["vctrl"] + start["vctrl"])
         middle = tune(folder / "middle", band, halfway, timer, seed=nearest_seed([lock, start], halfway))
         log.append(f"tuning band {band}: vctrl {middle['vctrl']:.4f} V gives {middle['delay_ps']:.2f} ps")

@@ -402,3 +402,54 @@ def test_secant_converges_on_a_curved_line_in_few_runs(monkeypatch, tmp_path):
     point = loop.secant(tmp_path, 1, ends, 200.0, 0.3, loop.Log(), None)
     assert point["delay_ps"] == pytest.approx(200.0, abs=0.3)
     assert len(runs) <= 5
+
+
+def curve_runs(monkeypatch):
+    runs = []
+
+    def tune(folder, band, vctrl, timer, window=True, cycles=loop.TUNING_CYCLES, seed=None):
+        runs.append(vctrl)
+        delay = 120.0 + 3000.0 * (0.62 - vctrl) ** 2
+        return dict(vctrl=vctrl, delay_ps=delay, complement_ps=delay, state=str(folder))
+
+    monkeypatch.setattr(loop, "tune", tune)
+    return runs
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_secant_takes_the_nearest_settled_point_within_agreement_without_a_run(monkeypatch, tmp_path, order):
+    runs = curve_runs(monkeypatch)
+    points = [dict(vctrl=0.25, delay_ps=530.7, state="slow"), dict(vctrl=0.57, delay_ps=127.5),
+              dict(vctrl=0.4681, delay_ps=189.2, state="a"), dict(vctrl=0.4668, delay_ps=190.4, state="b")]
+    point = loop.secant(tmp_path, 1, points[:2] + points[2:][::order], 190.0, 1.0, loop.Log(), None)
+    assert point["state"] == "b" and runs == []
+
+
+def test_secant_runs_where_the_near_point_is_not_settled(monkeypatch, tmp_path):
+    runs = curve_runs(monkeypatch)
+    points = [dict(vctrl=0.25, delay_ps=530.7, state="slow"), dict(vctrl=0.57, delay_ps=127.5),
+              dict(vctrl=0.4674, delay_ps=189.9)]
+    point = loop.secant(tmp_path, 1, points, 190.0, 1.0, loop.Log(), None)
+    assert runs and point["delay_ps"] == pytest.approx(190.0, abs=1.0)
+
+
+def test_secant_fails_on_a_point_without_a_delay(monkeypatch, tmp_path):
+    curve_runs(monkeypatch)
+    points = [dict(vctrl=0.25, delay_ps=530.7, state="slow"), dict(vctrl=0.57, state="fast")]
+    with pytest.raises(KeyError):
+        loop.secant(tmp_path, 1, points, 190.0, 1.0, loop.Log(), None)
+
+
+def test_start_search_begins_from_the_lock_search_points(monkeypatch, tmp_path):
+    runs = curve_runs(monkeypatch)
+    lock_only = []
+    ends = [dict(vctrl=0.25, delay_ps=530.7, state="slow"), dict(vctrl=0.57, delay_ps=127.5)]
+    loop.secant(tmp_path, 1, list(ends), 190.0, 1.0, loop.Log(), None)
+    alone = len(runs)
+    runs.clear()
+    tried = list(ends)
+    loop.secant(tmp_path / "lock", 1, tried, 200.0, 0.3, loop.Log(), None)
+    lock_only.extend(runs)
+    start = loop.secant(tmp_path / "start", 1, list(tried), 190.0, 1.0, loop.Log(), None)
+    assert start["delay_ps"] == pytest.approx(190.0, abs=1.0)
+    assert len(runs) - len(lock_only) < alone

@@ -442,14 +442,13 @@ def test_secant_fails_on_a_point_without_a_delay(monkeypatch, tmp_path):
 
 def test_start_search_begins_from_the_lock_search_points(monkeypatch, tmp_path):
     runs = curve_runs(monkeypatch)
-    lock_only = []
     ends = [dict(vctrl=0.25, delay_ps=530.7, state="slow"), dict(vctrl=0.57, delay_ps=127.5)]
-    loop.secant(tmp_path, 1, list(ends), 190.0, 1.0, loop.Log(), None)
+    loop.secant(tmp_path / "alone", 1, list(ends), 190.0, 1.0, loop.Log(), None)
     alone = len(runs)
-    runs.clear()
+
     tried = list(ends)
     loop.secant(tmp_path / "lock", 1, tried, 200.0, 0.3, loop.Log(), None)
-    lock_only.extend(runs)
+    before = len(runs)
     start = loop.secant(tmp_path / "start", 1, list(tried), 190.0, 1.0, loop.Log(), None)
     assert start["delay_ps"] == pytest.approx(190.0, abs=1.0)
-    assert len(runs) - len(lock_only) < alone
+    assert len(runs) - before < alone

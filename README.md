@@ -196,15 +196,18 @@ The ripple bench (`benches/ripple.py`) runs the whole macro on transistors in cl
 5 GHz, without mismatch and at trim 64, with 10 mV of 50 MHz ripple (amplitude) on the vdd
 pin through 0.2 Ω and 20 pH of grid and 200 pF of decoupling. Its figure is the peak-to-peak
 of the ripple's first two harmonics fitted to tap 8's rising-edge error against the input
-clock over three ripple periods. The stretch row (1 ps) is missed at every corner, because
-each tap buffer moves about 2 ps for 20 mV of supply (`doc/failures/supply_ripple.md`).
-The figures below are from its `signoff sim` runs of 21 December 2026 (schematic).
+clock over three ripple periods. The stretch row (1 ps) is judged at tt, as the specification
+states its rows at the typical corner unless it names others, and is missed there, because
+each tap buffer moves about 2 ps for 20 mV of supply (`doc/failures/supply_ripple.md`). The
+ss and ff runs are make targets outside CI (`make ripple CORNER=ss`, `CORNER=ff`). The tt
+figure below is from the sign-off run named in section 2.2, and the ss and ff figures from the
+make targets' runs of 21 December 2026 (schematic).
 
-| corner | dj_pp_ps against the input | against ref | CPU |
+| corner | dj_pp_ps against the input | against ref | run |
 |---|---|---|---|
-| tt | 3.43 | 1.99 | 698 s |
-| ss | 4.48 | 2.68 | 652 s |
-| ff | 3.14 | 2.01 | 878 s |
+| tt | 3.43 | 1.99 | sign-off |
+| ss | 4.48 | 2.68 | `make ripple CORNER=ss` |
+| ff | 3.14 | 2.01 | `make ripple CORNER=ff` |
 
 ### 2.9 Power by block
 

@@ -29,6 +29,7 @@ import line
 import loop
 import measure
 import netlist
+import slots
 import spice
 
 LEAVES = ["clock_receiver", "band_select", "delay_stage", "tap_buffer", "tap_load", "offset_delay", "mixer",
@@ -59,7 +60,7 @@ DRAW_AGREEMENT = 0.3          # ps of tap 8 error left for a move on the nominal
 OWN_AGREEMENT  = 1.0          # ps left for a move on the draw's own slope
 DRAW_STEPS     = 4
 STEP_PS        = 0.05         # largest error change at half the time step
-WORKERS        = 2
+WORKERS        = len(slots.cores())
 
 COLUMNS = ["ref"] + TAPS + ["line_current", "buffer_current"]
 
@@ -411,6 +412,15 @@ def main(argv=None):
         print(text, flush=True)
         record["log"].append(text)
 
+    def log_draw_cpu():
+        spent = [sum(seconds for name, seconds in runner.seconds.items() if name.startswith(f"seed{seed}/"))
+                 for seed in SEEDS[:args.seeds]]
+        spent = [seconds for seconds in spent if seconds > 0]
+        if spent:
+            log(f"ngspice CPU {sum(runner.seconds.values()):.0f} s, {numpy.mean(spent):.0f} s a draw "
+                f"over the {len(spent)} draws run")
+            print(f"draw_cpu_s = {numpy.mean(spent):.1f}")
+
     def save():
         record["cpu_seconds"] = runner.seconds
         record["wall_seconds"] = time.time() - started
@@ -501,19 +511,18 @@ def main(argv=None):
         if len(passing) > 1:
             sigma, worst = tap_sigmas([row["errors_ps"] for row in passing])
             log(f"no figure; the {len(passing)} draws that pass give {sigma[worst - 1]:.2f} ps sigma at tap {worst}")
+        log_draw_cpu()
         save()
         sys.exit(1)
 
     # figures
     errors = numpy.array([row["errors_ps"] for row in rows])
     sigma, worst = tap_sigmas(errors)
-    cpu = sum(runner.seconds.values())
     record.update(sigma_ps=sigma.tolist(), worst_tap=worst, mean_ps=errors.mean(axis=0).tolist())
     save()
     for k in range(1, len(TAPS) + 1):
         log(f"tap {k}: mean {errors[:, k - 1].mean():+.3f} ps, sigma {sigma[k - 1]:.3f} ps")
-    seeds_cpu = [row["cpu_s"] for row in rows]
-    log(f"ngspice CPU {cpu:.0f} s, {numpy.mean(seeds_cpu):.0f} s a draw")
+    log_draw_cpu()
     for k in range(1, len(TAPS) + 1):
         print(f"tap{k}_sigma_ps = {sigma[k - 1]:.4f}")
     print(f"worst_tap = {worst}")

@@ -49,6 +49,7 @@ LOCK_TRIES     = 4
 CLOCK_START_PS = 2000.0
 POWER_UP_NS    = 8.0          # a whole number of periods after the clock starts
 SETTLE_NS      = 2.5          # from the nominal state to the first measured cycle
+NEAR_SETTLE_NS = 1.4          # from a solved start at the end of the draw's previous run
 LONG_SETTLE_NS = 5.0          # for a draw still settling after SETTLE_NS
 FULL_SETTLE_NS = 10.0         # from power-up, for a draw that a restart does not settle
 CYCLES         = 4
@@ -123,17 +124,23 @@ def line_parts(table):
 
 
 def read_state(path):
-    """Node voltages at the last point of an ascii raw file, without the models' internal nodes."""
-    text = pathlib.Path(path).read_text()
-    if "Values:" not in text or "Variables:" not in text:
+    """Node voltages at the last point of an ascii or binary raw file, without the models' internal nodes."""
+    data = pathlib.Path(path).read_bytes()
+    marks = [mark for mark in (b"Values:\n", b"Binary:\n") if mark in data]
+    if not marks or b"Variables:" not in data:
         raise BenchError(f"{path}: no values in the state file")
-    head, values = text.split("Values:", 1)
+    head, values = data.split(marks[0], 1)
+    head = head.decode(errors="replace")
     names = re.findall(r"^\s*\d+\s+(\S+)\s+\S+\s*$", head.split("Variables:", 1)[1], re.MULTILINE)
-    numbers = values.split()
-    width = len(names) + 1
+    if marks[0] == b"Values:\n":
+        numbers, width, skip = values.split(), len(names) + 1, 1
+    else:
+        if "Flags: real" not in head or len(values) % 8:
+            raise BenchError(f"{path}: the state file is not a real binary raw file or is cut short")
+        numbers, width, skip = numpy.frombuffer(values, dtype="<f8"), len(names), 0
     if not names or len(numbers) < width or len(numbers) % width:
         raise BenchError(f"{path}: the state file is cut short")
-    last = [float(word) for word in numbers[-width:][1:]]
+    last = [float(word) for word in numbers[-width:][skip:]]
     state = {}
     for name, value in zip(names, last):
         found = re.fullmatch(r"v\(([^)#]+)\)", name)
@@ -145,13 +152,17 @@ def read_state(path):
 
 
 def deck(seed, vctrl, corner=None, mismatch=PARTS, state=None, vbp=None, max_step_ps=MAX_STEP_PS,
-         settle_ns=SETTLE_NS, save_state=False):
+         settle_ns=SETTLE_NS, save_state=False, phase=0.0, end_state=False, solve_start=False):
     """The line, its buffers and their loads at a forced vctrl, for one seed or none.
 
     Without a state the deck powers up from vbp alone. With one, every node
-    starts from that point and the clock starts in phase with it. The deck
+    starts from that point and the clock starts in phase with it, the state
+    being taken phase periods (0 or a half) into a clock cycle. The deck
     writes the CYCLES periods after settle_ns, or with save_state the last
-    point of a POWER_UP_NS run.
+    point of a POWER_UP_NS run. With end_state it also writes the measured
+    window as a binary raw file, for its last point. With solve_start the
+    run starts from an operating point with the state's nodes held, not
+    from the state as given (uic).
     """
     unknown = set(mismatch) - set(PARTS)
     if unknown or not mismatch:
@@ -172,6 +183,13 @@ def deck(seed, vctrl, corner=None, mismatch=PARTS, state=None, vbp=None, max_ste
     else:
         supply = "{vdd}"
         clock = spice.clock_source("clk", PERIOD_PS)
+        if phase == 0.5:
+            # half a cycle into the symmetric pulse, each side runs as the other side from zero
+            clock = re.sub(r"^(vclk_\w) clk_source_(\w)",
+                           lambda found: f"{found[1]} clk_source_{dict(p='n', n='p')[found[2]]}",
+                           clock, flags=re.MULTILINE)
+        elif phase != 0.0:
+            raise BenchError(f"a restart starts whole or half clock cycles from its state, not {phase}")
         initial = "".join(f".ic v({node})={value:.6e}\n" for node, value in sorted(state.items()))
     if save_state:
         stop_ps = POWER_UP_NS * 1000
@@ -180,8 +198,12 @@ def deck(seed, vctrl, corner=None, mismatch=PARTS, state=None, vbp=None, max_ste
     else:
         stop_ps = settle_ns * 1000 + CYCLES * PERIOD_PS
         probes = " ".join(f"v({name})" for name in ["ref"] + TAPS)
-        analysis = (f"tran 1p {stop_ps:.1f}p {settle_ns * 1000 - PERIOD_PS:.1f}p {max_step_ps}p uic\n"
+        # from uic the models' internal nodes start at 0 V and the line needs about 1.3 ns to recover
+        start = "" if solve_start and state is not None else " uic"
+        analysis = (f"tran 1p {stop_ps:.1f}p {settle_ns * 1000 - PERIOD_PS:.1f}p {max_step_ps}p{start}\n"
                     f"wrdata taps.txt {probes} i(vline) i(vbuffers)\n")
+        if end_state:
+            analysis += "set filetype=binary\nwrite end.raw\n"
     return f"""* taps bench, seed {seed}, band {band}, vctrl {vctrl:.5f} V
 {spice.header(corner)}
 * supplies and controls
@@ -326,22 +348,27 @@ class Runner:
         spice.run(text, folder, "taps", spent=self.spend(name))
         return read_state(folder / "state.raw")
 
-    def run_draw(self, seed, vctrl, state, name, max_step_ps=None):
-        """Tap delays in ps and supply powers in mW of one draw.
+    def run_draw(self, seed, vctrl, state, name, max_step_ps=None, near=None, keep_end=False):
+        """Tap delays in ps and supply powers in mW of one draw, and with keep_end its end state.
 
-        The draw restarts from the nominal state, and again with a longer
-        settling time when its taps still move or one stops. A draw far from
-        the nominal state can leave a duty loop stuck for a while after the
-        restart, so only a run from power-up can fail the draw.
+        With near, a state and the phase of the clock cycle at which it was
+        taken, the draw first starts from an operating point with near's
+        nodes held. Then, or without near, it restarts from the nominal
+        state, and again with a longer settling time when its taps still
+        move or one stops. A draw far from the nominal state can leave a duty
+        loop stuck for a while after the restart, so only a run from power-up
+        can fail the draw.
         """
         step = max_step_ps or self.max_step_ps
         period = PERIOD_PS * 1e-12
-        tries = [("restart", SETTLE_NS, state), ("restart", LONG_SETTLE_NS, state),
-                 ("power_up", FULL_SETTLE_NS, None)]
-        for start, settle_ns, initial in tries:
+        tries = [("restart", SETTLE_NS, state, 0.0), ("restart", LONG_SETTLE_NS, state, 0.0),
+                 ("power_up", FULL_SETTLE_NS, None, 0.0)]
+        if near is not None:
+            tries.insert(0, ("solved", NEAR_SETTLE_NS, near["state"], near["phase"]))
+        for start, settle_ns, initial, phase in tries:
             folder = self.folder / name / f"{start}_{settle_ns:g}ns"
             text = deck(seed, vctrl, self.corner, self.mismatch, initial, self.settled_vbp(vctrl), step,
-                        settle_ns)
+                        settle_ns, phase=phase, end_state=keep_end, solve_start=start == "solved")
             spice.run(text, folder, "taps", spent=self.spend(name))
             table = spice.read_columns(folder / "taps.txt", COLUMNS)
             try:
@@ -357,11 +384,21 @@ class Runner:
                                      f"{settle_ns:g} ns after {start.replace('_', ' ')}")
                 break
             except (BenchError, measure.MeasurementError) as error:
+                (folder / "end.raw").unlink(missing_ok=True)
                 if start == "power_up":
                     raise BenchError(str(error)) from error
+
+        # end state, the last point only because every node's window takes several MB
+        end = None
+        if keep_end:
+            clock_ps = CLOCK_START_PS if initial is None else 0.0
+            cycles = (settle_ns * 1000 + CYCLES * PERIOD_PS - clock_ps) / PERIOD_PS
+            end = dict(state=read_state(folder / "end.raw"), phase=cycles % 1.0)
+            (folder / "end.raw").unlink()
         power = {key: -1e3 * self.vdd * float(numpy.mean(table[column]))
                  for key, column in (("line_mw", "line_current"), ("buffers_mw", "buffer_current"))}
-        return dict(delays_ps=delays.tolist(), start=f"{start} {settle_ns:g} ns", **power)
+        return dict(delays_ps=delays.tolist(), start=f"{start} {settle_ns:g} ns", duty_drift_pct=duty,
+                    delay_drift_ps=moved * 1e12, **power), end
 
 
 def lock_point(runner, log):
@@ -375,8 +412,8 @@ def lock_point(runner, log):
         state = runner.power_up(vctrl, f"power_up_{attempt}")
         points = [vctrl, vctrl - SLOPE_STEP, vctrl + SLOPE_STEP]
         with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-            runs = list(pool.map(lambda pair: runner.run_draw(None, pair[1], state, f"nominal_{attempt}_{pair[0]}"),
-                                 enumerate(points)))
+            runs = [row for row, _ in pool.map(
+                lambda pair: runner.run_draw(None, pair[1], state, f"nominal_{attempt}_{pair[0]}"), enumerate(points))]
         centre, low, high = runs
         slope = slopes(numpy.array(low["delays_ps"]), numpy.array(high["delays_ps"]), SLOPE_STEP)
         error = centre["delays_ps"][-1] - PERIOD_PS
@@ -447,11 +484,13 @@ def main(argv=None):
             The nominal slope takes the first step from the nominal lock point,
             and the draw's own slope between its last two runs every later step,
             because a draw's slope can differ from the nominal one by a third.
+            Every later run first starts from the end of the draw's previous run.
             """
-            own, runs = slope, []
+            own, runs, end = slope, [], None
             vctrl_draw = vctrl
             for step in range(DRAW_STEPS):
-                row = runner.run_draw(seed, vctrl_draw, state, f"seed{seed}/step{step}")
+                row, end = runner.run_draw(seed, vctrl_draw, state, f"seed{seed}/step{step}", near=end,
+                                           keep_end=step < DRAW_STEPS - 1)
                 row["vctrl"] = vctrl_draw
                 runs.append(row)
                 if len(runs) > 1:
@@ -496,7 +535,7 @@ def main(argv=None):
 
         # time step
         if args.step_check:
-            fine = runner.run_draw(None, vctrl, state, "nominal_half_step", max_step_ps=MAX_STEP_PS / 2)
+            fine, _ = runner.run_draw(None, vctrl, state, "nominal_half_step", max_step_ps=MAX_STEP_PS / 2)
             errors, _ = position_errors(numpy.array(fine["delays_ps"]) * 1e-12, slope * 1e-12, period)
             change = float(numpy.max(numpy.abs(errors - nominal))) * 1e12
             record["step_check_ps"] = change

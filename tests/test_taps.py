@@ -221,6 +221,26 @@ def test_read_state_fails_on_a_cut_or_empty_file(tmp_path):
         taps.read_state(tmp_path / "missing.raw")
 
 
+def binary_raw(points):
+    head = RAW.split("Values:")[0].replace("Plotname: Transient Analysis", "Plotname: Transient Analysis\nFlags: real")
+    return head.encode() + b"Binary:\n" + numpy.asarray(points, dtype="<f8").tobytes()
+
+
+def test_read_state_takes_the_last_point_of_a_binary_file(tmp_path):
+    path = tmp_path / "end.raw"
+    path.write_bytes(binary_raw([[1.0e-9, 0.5, 0.1, -1e-4], [1.002e-9, 0.55, 0.2, -2e-4]]))
+    assert taps.read_state(path) == {"xdut.xline.s0_p": 0.55}
+
+
+def test_read_state_fails_on_a_cut_binary_file(tmp_path):
+    path = tmp_path / "end.raw"
+    whole = binary_raw([[1.0e-9, 0.5, 0.1, -1e-4], [1.002e-9, 0.55, 0.2, -2e-4]])
+    for cut in (whole[:-8], whole[:-3], whole.replace(b"Flags: real", b"Flags: complex")):
+        path.write_bytes(cut)
+        with pytest.raises(taps.BenchError):
+            taps.read_state(path)
+
+
 def test_on_supply_moves_only_supply_terminals():
     lines = ["Nx.a d vdd s vdd pmos_lvt l=20n nfin=2", "Rx.b vdd out {1k*res_scale}"]
     moved = taps.on_supply(lines, "vdd_line")
@@ -270,6 +290,25 @@ def test_deck_restart_sets_every_node_and_the_clock_in_phase(sources):
     assert ".ic v(xdut.xline.s0_p)=5.500000e-01" in text
     assert re.search(r"pulse\(\S+ \S+ 0\.000p", text)
     assert "write state.raw" not in text and "wrdata taps.txt" in text
+
+
+def test_deck_restart_half_a_cycle_in_swaps_the_clock_sides_and_can_solve_its_start(sources):
+    state = {"xdut.xline.s0_p": 0.55}
+    whole = taps.deck(105, 0.45, "tt", state=state)
+    half = taps.deck(105, 0.45, "tt", state=state, phase=0.5, end_state=True)
+    source = {line.split()[0]: line.split()[1] for line in whole.splitlines() if line.startswith("vclk_")}
+    swapped = {line.split()[0]: line.split()[1] for line in half.splitlines() if line.startswith("vclk_")}
+    assert source == {"vclk_p": "clk_source_p", "vclk_n": "clk_source_n"}
+    assert swapped == {"vclk_p": "clk_source_n", "vclk_n": "clk_source_p"}
+    assert [line for line in half.splitlines() if line.startswith("rclk_")] == \
+        [line for line in whole.splitlines() if line.startswith("rclk_")]
+    assert "write end.raw" in half and "write end.raw" not in whole
+    solved = taps.deck(105, 0.45, "tt", state=state, solve_start=True)
+    assert re.search(r"^tran .* uic$", whole, re.MULTILINE)
+    assert re.search(r"^tran \S+ \S+ \S+ \S+$", solved, re.MULTILINE)
+    assert re.search(r"^tran .* uic$", taps.deck(105, 0.45, "tt", vbp=0.3, solve_start=True), re.MULTILINE)
+    with pytest.raises(taps.BenchError):
+        taps.deck(105, 0.45, "tt", state=state, phase=0.25)
 
 
 def test_worst_duty_error_in_either_order():

@@ -72,6 +72,15 @@ from power-up with 10 ns to settle, and only the power-up run can fail it. A res
 the nominal state can leave a duty loop stuck for some nanoseconds (seed 102 stopped tap 2
 after a restart and passed from power-up).
 
+A draw's later runs first start from the end of its own previous run and measure after 1.4 ns,
+with the same drift check and the same chain of longer runs behind it. That start is solved as
+an operating point with every node held at the saved state, because a start taken as given
+(uic) leaves the models' internal nodes at 0 V and the line needs about 1.3 ns to recover from
+that. Over seeds 101 to 108 at tt, the later run of four of the six passing draws settled within
+1.4 ns, and seeds 104 and 107 fell back to the 5 ns restart. The errors moved by 0.02 ps at most,
+and the six passing draws took 91 s of CPU on average instead of 112 s. The draws run side by
+side on every core of the machine's simulator slots.
+
 The lock was first imposed to first order, through each tap's slope against vctrl on the
 nominal line, measured 10 mV either side. A rerun at the corrected vctrl showed that a draw's
 own slope differs from the nominal one by up to a third. At seed 102 (38 mV move, the doubled

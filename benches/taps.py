@@ -49,7 +49,7 @@ LOCK_TRIES     = 4
 CLOCK_START_PS = 2000.0
 POWER_UP_NS    = 8.0          # a whole number of periods after the clock starts
 SETTLE_NS      = 2.5          # from the nominal state to the first measured cycle
-NEAR_SETTLE_NS = 1.4          # from a solved start at the end of the draw's previous run
+NEAR_SETTLE_NS = 2.0          # from a solved start at the draw's previous end, seeds 101 to 108 at tt
 LONG_SETTLE_NS = 5.0          # for a draw still settling after SETTLE_NS
 FULL_SETTLE_NS = 10.0         # from power-up, for a draw that a restart does not settle
 CYCLES         = 4
@@ -222,6 +222,12 @@ rcontrol vctrl_source vctrl 1k
 """
 
 
+def end_phase(phase, settle_ns, power_up=False):
+    """Phase of the clock cycle at the end of a measured run that started phase periods into one."""
+    clock_ps = CLOCK_START_PS if power_up else 0.0
+    return (phase + (settle_ns * 1000 + CYCLES * PERIOD_PS - clock_ps) / PERIOD_PS) % 1.0
+
+
 # ---------------------------------------------------------------- measurements
 def tap_delays(table, vdd, period_s, cycles=CYCLES):
     """Delay of each tap from ref over the measured cycles, in s.
@@ -391,9 +397,7 @@ class Runner:
         # end state, the last point only because every node's window takes several MB
         end = None
         if keep_end:
-            clock_ps = CLOCK_START_PS if initial is None else 0.0
-            cycles = (settle_ns * 1000 + CYCLES * PERIOD_PS - clock_ps) / PERIOD_PS
-            end = dict(state=read_state(folder / "end.raw"), phase=cycles % 1.0)
+            end = dict(state=read_state(folder / "end.raw"), phase=end_phase(phase, settle_ns, initial is None))
             (folder / "end.raw").unlink()
         power = {key: -1e3 * self.vdd * float(numpy.mean(table[column]))
                  for key, column in (("line_mw", "line_current"), ("buffers_mw", "buffer_current"))}

@@ -311,6 +311,15 @@ def test_deck_restart_half_a_cycle_in_swaps_the_clock_sides_and_can_solve_its_st
         taps.deck(105, 0.45, "tt", state=state, phase=0.25)
 
 
+def test_end_phase_carries_the_start_phase_and_the_power_up_delay():
+    assert taps.end_phase(0.0, 2.5) == 0.5
+    assert taps.end_phase(0.5, 2.5) == 0.0
+    assert taps.end_phase(0.5, 1.4) == 0.5
+    assert taps.end_phase(0.0, 5.0) == 0.0
+    assert taps.end_phase(0.0, 10.0, power_up=True) == 0.0
+    assert taps.end_phase(0.0, 10.1, power_up=True) == 0.5
+
+
 def test_worst_duty_error_in_either_order():
     duties = (0.5, 0.5, 0.46, 0.5, 0.5, 0.5, 0.52, 0.5)
     assert taps.worst_duty_error(waveforms(duties=duties), VDD) == pytest.approx(4.0, abs=0.01)

@@ -72,14 +72,16 @@ from power-up with 10 ns to settle, and only the power-up run can fail it. A res
 the nominal state can leave a duty loop stuck for some nanoseconds (seed 102 stopped tap 2
 after a restart and passed from power-up).
 
-A draw's later runs first start from the end of its own previous run and measure after 1.4 ns,
+A draw's later runs first start from the end of its own previous run and measure after 2 ns,
 with the same drift check and the same chain of longer runs behind it. That start is solved as
 an operating point with every node held at the saved state, because a start taken as given
 (uic) leaves the models' internal nodes at 0 V and the line needs about 1.3 ns to recover from
-that. Over seeds 101 to 108 at tt, the later run of four of the six passing draws settled within
-1.4 ns, and seeds 104 and 107 fell back to the 5 ns restart. The errors moved by 0.02 ps at most,
-and the six passing draws took 91 s of CPU on average instead of 112 s. The draws run side by
-side on every core of the machine's simulator slots.
+that. Over seeds 101 to 108 at tt, the later run of each of the six passing draws settled
+within 2 ns, with 0.013 ps of drift at most. After 1.4 ns two of them still drifted by 0.07 ps
+and fell back to the 5 ns restart. The errors moved by 0.004 ps at most, and the six passing
+draws took 81 s of CPU on average instead of 112 s. A solved start from the nominal state
+does not help a draw's first run, which still drifted by 0.19 to 0.45 ps after 1.4 ns, so the
+first run keeps the 2.5 ns restart. The draws run side by side, one a simulator slot.
 
 The lock was first imposed to first order, through each tap's slope against vctrl on the
 nominal line, measured 10 mV either side. A rerun at the corrected vctrl showed that a draw's

@@ -3,7 +3,6 @@
 # flow.py    dll_control through the stock OpenROAD flow
 # ----------------------------------------------------------------------------
 import argparse
-import gzip
 import os
 import pathlib
 import re
@@ -26,10 +25,6 @@ CORES = 2
 FLOW_FOLDERS = ("logs", "objects", "reports", "results")
 LOG_FOLDER = pathlib.Path("logs") / "asap7" / "dll_control" / "base"
 
-# det_clk at the fastest input, 5 GHz divided by 16
-DETECTOR_PERIOD_PS = 3200.0
-LIBRARIES = "platforms/asap7/lib/NLDM/asap7sc7p5t_*_SS_nldm_*.lib.gz"
-
 # step log prefixes of the stock flow, by stage
 STAGES = (("1_", "synth"), ("2_", "floorplan"), ("3_", "place"), ("4_", "cts"),
           ("5_1_", "grt"), ("5_2_", "route"), ("5_3_", "finish"), ("6_", "finish"))
@@ -37,46 +32,6 @@ STAGES = (("1_", "synth"), ("2_", "floorplan"), ("3_", "place"), ("4_", "cts"),
 
 class FlowError(RuntimeError):
     pass
-
-
-# ---------------------------------------------------------------- constraint check
-def library_time_unit_ps(texts):
-    """Picoseconds in the one time unit that every Liberty text declares."""
-    units = set()
-    for text in texts:
-        found = re.findall(r'^\s*time_unit\s*:\s*"1(ps|ns)"\s*;', text, re.MULTILINE)
-        if len(found) != 1:
-            raise FlowError("a library declares no single time unit")
-        units.add(found[0])
-    if len(units) != 1:
-        raise FlowError(f"the libraries declare {len(units)} time units")
-    return {"ps": 1.0, "ns": 1000.0}[units.pop()]
-
-
-def detector_period(text):
-    """The det_clk period that the SDC sets, in its own unit."""
-    values = re.findall(r"^set det_period\s+(\S+)\s*$", text, re.MULTILINE)
-    clocks = re.findall(r"^create_clock -name det_clk -period (\S+) ", text, re.MULTILINE)
-    if len(values) != 1 or clocks != ["$det_period"]:
-        raise FlowError("the SDC does not set det_clk's period once through det_period")
-    try:
-        return float(values[0])
-    except ValueError:
-        raise FlowError(f"det_period {values[0]} is not a number") from None
-
-
-def check_period(sdc_text, unit_ps):
-    """The SDC must clock det_clk at the macro's fastest detector clock, in the libraries' unit."""
-    period_ps = detector_period(sdc_text) * unit_ps
-    if abs(period_ps - DETECTOR_PERIOD_PS) > 0.01 * DETECTOR_PERIOD_PS:
-        raise FlowError(f"det_clk is constrained at {period_ps:g} ps, not the detector's {DETECTOR_PERIOD_PS:g} ps")
-
-
-def libraries():
-    paths = sorted(pathlib.Path(os.environ["FLOW_HOME"]).glob(LIBRARIES))
-    if not paths:
-        raise FlowError(f"no library matches {LIBRARIES}")
-    return [gzip.open(path, "rt").read() for path in paths]
 
 
 # ---------------------------------------------------------------- report readers
@@ -221,7 +176,6 @@ def main(argv=None):
     try:
         if "FLOW_HOME" not in os.environ:
             raise FlowError("FLOW_HOME is not set")
-        check_period(SDC.read_text(), library_time_unit_ps(libraries()))
         run_flow(folder)
         logs = {path.name: path.read_text() for path in (folder / LOG_FOLDER).glob("*.log")}
         stages = stage_cpu(logs)

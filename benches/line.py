@@ -61,9 +61,10 @@ MONITOR_ERROR     = 0.015
 WORKERS           = 2 * BANDS
 
 # Trap at 2 ps reads within 0.1 % of trap at 1 ps where gear at 2 ps reads 0.3 % long, and
-# takes 6 to 22 % less CPU (line bench runs, tt and ff, bands 0 and 3, schematic). Trap once
-# stalled at ff, before vctrl had its capacitor, so a run whose step fails is rerun with gear.
-METHOD            = "trap"
+# takes 6 to 22 % less CPU (line bench runs, tt and ff, bands 0 and 3, schematic). At ff trap
+# stalls on its step in some band 2 curve runs and in band 3 with the band step a decade
+# small, so ff keeps gear, and a trap run whose step fails is rerun with gear.
+METHODS           = {"tt": "trap", "ss": "trap", "ff": "gear"}
 FALLBACK_METHOD   = "gear"
 STEP_FAILURES     = ("timestep too small", "singular matrix")
 
@@ -152,11 +153,11 @@ def switching_sense(control, output, vdd):
 
 # ---------------------------------------------------------------- decks
 def deck(band, control, period_ps, stop_ps, corner=None, probes="v(ref) v(tap4) v(tap8)",
-         vbp=None, settle_ns=SETTLE_NS, method=METHOD):
+         vbp=None, settle_ns=SETTLE_NS, method=None):
     """One line run. control is the vctrl source value or a pwl()."""
     half = period_ps / 2
     start = "" if vbp is None else f".ic v(vbp)={vbp:.4f}\n"
-    start += f".options method={method}\n"
+    start += f".options method={method or METHODS[spice.base_corner(corner)]}\n"
     return f"""* line bench, band {band}, period {period_ps:.1f} ps
 {spice.header(corner)}{spice.cells(LEAVES, corner)}{spice.levels(LEVELS)}
 * supply and controls
@@ -263,10 +264,14 @@ wrdata monitor.txt v(det_clk) v(vctrl) v(vctrl_high) v(vctrl_low)
 
 # ---------------------------------------------------------------- measurements
 def run_line(folder, name, *args, **options):
-    """Runs a line deck with METHOD, and again with FALLBACK_METHOD if its time step fails."""
+    """Runs a line deck with its corner's method, and again with FALLBACK_METHOD if a trap step fails."""
+    corner = args[4] if len(args) > 4 else options.get("corner")
+    method = METHODS[spice.base_corner(corner)]
     try:
-        return spice.run(deck(*args, **options, method=METHOD), folder, name)
+        return spice.run(deck(*args, **options, method=method), folder, name)
     except spice.SimulationError as error:
+        if method == FALLBACK_METHOD:
+            raise
         if not any(failure in str(error).lower() for failure in STEP_FAILURES):
             raise
         print(f"{folder}: {error}, rerun with {FALLBACK_METHOD}", file=sys.stderr, flush=True)

@@ -24,6 +24,11 @@ STEP_PS           = 1.0        # 200 steps a cycle at 5 GHz
 KICK_PS           = 2.0        # half base of the triangular kick
 NOISE_FREQUENCIES = (1e6, 2.5e9)
 NOISE_POINTS      = 8          # a decade
+# Deck whose operating point fails is rerun with a shunt on every node. The bias deck at ff met a
+# singular matrix in gmin stepping, and the shunt moved its spectra by 0.1 % or less (model
+# bench at ff, schematic).
+SHUNT_OHM         = 1e12
+OPERATING_POINT_FAILURES = ("singular matrix", "operating point could not be simulated")
 
 # Kicked nodes: net in the flat deck, the edge of it that leads tap 8's rising edge,
 # the kick charge in fC and the expected lead of the crossing on tap 8 in periods,
@@ -365,6 +370,16 @@ vbias bias_n 0 {points[0]['bias_n']:.6f}
 """
 
 
+def bias_start(point):
+    """A .nodeset of the replica bias at the lock point's levels.
+
+    The bias's operating point at ff can fail in gmin and source stepping and
+    in the transient operating point from ngspice's own start, and converges
+    from the levels that the lock point's transient holds.
+    """
+    return ".nodeset " + " ".join(f"v({net})={point[net]:.6f}" for net in ("vbn", "vbp", "bias_n")) + "\n"
+
+
 def bias_deck(point, band):
     """Replica bias at the lock point, loaded by the line's ten stages, with vctrl as the noise input.
 
@@ -384,7 +399,7 @@ vstep1 step1_b 0 {{{steps[0]}*vdd}}
 vstep2 step2_b 0 {{{steps[1]}*vdd}}
 vstep3 step3_b 0 {{{steps[2]}*vdd}}
 xbias vdd 0 vctrl vbn vbp bias_n pump_p pump_n replica_bias
-{stages}.control
+{stages}{bias_start(point)}.control
 noise v(vbn) vdrive {noise_sweep()}
 setplot noise1
 wrdata vbn_out.txt onoise_spectrum
@@ -401,7 +416,7 @@ wrdata vbp_in.txt inoise_spectrum
 def run_bias(point, band, folder):
     """Output noise of vbn and vbp in V^2/Hz, each over its low-frequency gain from vctrl squared."""
     folder = pathlib.Path(folder)
-    spice.run(bias_deck(point, band), folder, "noise")
+    run_deck(bias_deck(point, band), folder)
     referred = {}
     for name in ("vbn", "vbp"):
         output = numpy.loadtxt(folder / f"{name}_out.txt", ndmin=2)
@@ -414,22 +429,20 @@ def run_bias(point, band, folder):
     return referred
 
 
-def pump_deck(vctrl, states):
+def pump_deck(vctrl, states, point):
     """Bias and charge pump with vctrl held, one .noise for each pump state.
 
-    states maps a name to the levels of det_clk and decision.
+    states maps a name to the levels of det_clk and decision, and point holds
+    the lock point's bias levels.
     """
     points = list(states.values())
 
     def sources(point):
         return {"vclock": point[0], "vdecision": point[1]}
 
-    # A 1 TOhm shunt on every node lets the replica bias's operating point converge at ff, where
-    # gmin stepping passed through a singular matrix; its noise is far below the pump's.
     return f"""* charge pump noise current into vctrl
 {spice.header()}{spice.cells(['replica_bias', 'charge_pump'])}
 vsupply vdd 0 {{vdd}}
-.options rshunt=1e12
 vdrive bias_vctrl 0 {vctrl:.6f} ac 1
 vclock det_clk 0 {points[0][0]:.6f}
 vdecision decision 0 {points[0][1]:.6f}
@@ -438,16 +451,31 @@ vcoarse coarse 0 0
 vreset vctrl_reset 0 0
 {held({'vctrl': 'vctrl'}, {'vctrl': vctrl})}xbias vdd 0 bias_vctrl vbn vbp bias_n pump_p pump_n replica_bias
 xpump vdd 0 det_clk decision pump_enable coarse vctrl_reset pump_p pump_n vctrl charge_pump
-.control
+{bias_start(point)}.control
 {noise_control(points, sources, ['vctrl'])}.endc
 .end
 """
 
 
+def run_deck(deck, folder):
+    """Runs one .noise deck, and again with SHUNT_OHM on every node if its operating point fails."""
+    try:
+        return spice.run(deck, folder, "noise")
+    except spice.SimulationError as error:
+        log = pathlib.Path(folder) / "noise.log"
+        text = log.read_text(errors="replace") if log.is_file() else ""
+        if not any(failure in text for failure in OPERATING_POINT_FAILURES):
+            raise
+        log.replace(log.with_suffix(".failed.log"))
+        print(f"{folder}: the operating point failed ({error}), rerun with {SHUNT_OHM:.0e} ohm on every node",
+              file=sys.stderr, flush=True)
+    return spice.run(deck.replace(".control\n", f".options rshunt={SHUNT_OHM:.0e}\n.control\n", 1), folder, "noise")
+
+
 def run_noise(deck, folder, outputs, count):
     """Runs one .noise deck and returns, by output, count spectra of (frequency, A^2/Hz)."""
     folder = pathlib.Path(folder)
-    spice.run(deck, folder, "noise")
+    run_deck(deck, folder)
     spectra = {}
     for output in outputs:
         spectra[output] = []

@@ -280,7 +280,7 @@ def sources(decks, reference, kicks, band, vctrl, folder):
     bias = decks.run_bias(mean, band, folder / "bias")
     vdd = decks.spice.supply()
     states = {"hold": (vdd, 0.0), "up": (0.0, 0.0), "down": (0.0, vdd)}
-    pump = decks.run_noise(decks.pump_deck(vctrl, states), folder / "pump", ["vctrl"], len(states))["vctrl"]
+    pump = decks.run_noise(decks.pump_deck(vctrl, states, mean), folder / "pump", ["vctrl"], len(states))["vctrl"]
     # the pump steps in the low half of det_clk, up or down as the dither goes
     average = 0.5 * pump[0][1] + 0.25 * pump[1][1] + 0.25 * pump[2][1]
     return found, (pump[0][0], average), bias

@@ -234,6 +234,21 @@ def test_a_failed_gear_rerun_fails(monkeypatch):
     assert methods == ["trap", "gear"]
 
 
+def test_ff_runs_gear_alone(monkeypatch):
+    methods = recording_runs(monkeypatch, [])
+    assert line.run_line("x", "line", 0, "0.3", 96, 4800, "ff") == "log"
+    assert methods == ["gear"]
+    methods = recording_runs(monkeypatch, ["Timestep too small"])
+    with pytest.raises(line.spice.SimulationError):
+        line.run_line("x", "line", 0, "0.3", 96, 4800, corner="ff")
+    assert methods == ["gear"]
+
+
+def test_deck_takes_its_corner_method():
+    assert ".options method=trap" in line.deck(0, "0.3", 200, 5800, "ss")
+    assert ".options method=gear" in line.deck(0, "0.3", 96, 4800, "ff")
+
+
 def test_other_failures_are_not_rerun(monkeypatch):
     methods = recording_runs(monkeypatch, ["unknown subckt"])
     with pytest.raises(line.spice.SimulationError):

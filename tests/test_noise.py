@@ -249,3 +249,48 @@ def test_estimate_refuses_runs_at_another_lock_point(tmp_path):
     band, vctrl = noise.lock_point(params)
     with pytest.raises(ModelError, match="noise runs"):
         noise.estimate(params, tmp_path, runs=dict(band=band, vctrl=vctrl + 0.01))
+
+
+# ---------------------------------------------------------------- failed operating points
+def failing_runs(monkeypatch, logs):
+    """Replaces spice.run with one that writes each given log in turn and fails on it, and records the decks."""
+    decks_run = []
+
+    def run(deck, folder, name):
+        decks_run.append(deck)
+        if logs:
+            text = logs.pop(0)
+            pathlib.Path(folder).mkdir(parents=True, exist_ok=True)
+            (pathlib.Path(folder) / f"{name}.log").write_text(text)
+            raise decks.spice.SimulationError(f"{folder}/{name}.sp: {text.splitlines()[0]}")
+        return "ok"
+
+    monkeypatch.setattr(decks.spice, "run", run)
+    return decks_run
+
+
+@pytest.mark.parametrize("log", ["Warning: singular matrix:  check node n1\n",
+                                 "Error: Transient op failed, timestep too small\n"
+                                 "Error: The operating point could not be simulated successfully.\n"])
+def test_failed_operating_point_is_rerun_with_a_shunt(monkeypatch, tmp_path, log):
+    decks_run = failing_runs(monkeypatch, [log])
+    assert decks.run_deck("* deck\n.control\nnoise v(a) vin dec 8 1e6 1e9\n.endc\n", tmp_path) == "ok"
+    assert len(decks_run) == 2
+    assert ".options rshunt=1e+12\n.control\n" in decks_run[1]
+    assert ".options rshunt" not in decks_run[0]
+    assert (tmp_path / "noise.failed.log").read_text() == log
+
+
+@pytest.mark.parametrize("logs", [["Error: unknown subckt x\n"],
+                                  ["Warning: singular matrix\n", "Warning: singular matrix\n"]])
+def test_other_or_repeated_failures_are_raised(monkeypatch, tmp_path, logs):
+    failing_runs(monkeypatch, logs)
+    with pytest.raises(decks.spice.SimulationError):
+        decks.run_deck("* deck\n.control\n.endc\n", tmp_path)
+
+
+def test_bias_start_sets_the_bias_levels():
+    text = decks.bias_start({"vbn": 0.28, "vbp": 0.386, "bias_n": 0.2564, "vctrl": 0.33})
+    assert text == ".nodeset v(vbn)=0.280000 v(vbp)=0.386000 v(bias_n)=0.256400\n"
+    with pytest.raises(KeyError):
+        decks.bias_start({"vbn": 0.28, "vbp": 0.386})

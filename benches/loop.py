@@ -25,6 +25,7 @@ import line
 import measure
 import netlist
 import pump
+import slots
 import spice
 from model import bench as model_bench
 from model.blocks import ModelError
@@ -881,6 +882,7 @@ def main(argv=None):
                         help="the model bench: block benches, fit and the model's lock figures")
     args = parser.parse_args(argv)
     spice.report_cpu()
+    slots.PRIORITY = slots.MODEL if args.model else slots.CHAIN
     folder = pathlib.Path(args.folder)
     folder.mkdir(parents=True, exist_ok=True)
     if args.model:

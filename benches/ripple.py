@@ -18,6 +18,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import line
 import loop
 import measure
+import slots
 import spice
 
 # ---------------------------------------------------------------- settings
@@ -339,6 +340,7 @@ def main(argv=None):
                         help="block delays at vdd plus and minus the ripple amplitude instead of the ripple run")
     args = parser.parse_args(argv)
     spice.report_cpu()
+    slots.PRIORITY = slots.CHAIN
     corner = spice.corner_name()
     folder = pathlib.Path(args.folder or f"build/ripple/{corner}")
     folder.mkdir(parents=True, exist_ok=True)

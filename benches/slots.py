@@ -11,18 +11,33 @@ cores that this process may run on (os.sched_getaffinity, so taskset is
 honoured), in a folder that every bench of every copy of the project shares.
 Runs confined to other cores take other slots. The lock goes with the open
 file, so a run that dies frees its slot.
+
+A bench whose runs form one long chain sets a higher PRIORITY, so that its
+next run takes the next free slot and the wide pools of the other benches
+fill the cores around it. A waiting run leaves a file that names its
+priority and process, and a run of lower priority takes no slot while a live
+one of higher priority waits.
 """
 
 import contextlib
 import fcntl
 import os
 import pathlib
+import re
 import tempfile
+import threading
 import time
 
 FOLDER = pathlib.Path(os.environ.get("MACKEREL_SLOTS") or pathlib.Path(tempfile.gettempdir()) / "mackerel_phase.slots")
 
 POLL_S = 0.1
+
+# ---------------------------------------------------------------- priorities
+WIDE     = 0        # line, taps and logic benches, whose runs go side by side
+MODEL    = 1        # the model bench, whose noise runs wait for its line curves
+CHAIN    = 2        # loop and ripple benches, one run after another
+PRIORITY = WIDE
+WAITING  = re.compile(r"waiting_(\d+)_(\d+)_\d+")
 
 
 def cores():
@@ -53,6 +68,25 @@ def _gathering():
     return False
 
 
+def _alive(pid):
+    try:
+        os.kill(pid, 0)
+    except ProcessLookupError:
+        return False
+    except PermissionError:
+        return True
+    return True
+
+
+def _outranked(priority):
+    """True while a live run of higher priority waits for a slot."""
+    for path in FOLDER.iterdir():
+        found = WAITING.fullmatch(path.name)
+        if found and int(found.group(1)) > priority and _alive(int(found.group(2))):
+            return True
+    return False
+
+
 def _try_slot(core):
     handle = open(FOLDER / f"core_{core}", "a")
     try:
@@ -64,15 +98,16 @@ def _try_slot(core):
 
 
 @contextlib.contextmanager
-def held(count=1):
+def held(count=1, priority=None):
     """Holds count slots (at most the cores) and yields their open files.
 
     A run started inside passes the files on (Popen's pass_fds), so the
     slots stay taken while the run lives, even past this process. Runs of
     several slots gather one at a time, so two of them cannot hold part each
     and wait for the other, and single runs take no slot while one gathers,
-    so they cannot starve it.
+    so they cannot starve it. priority defaults to the module's PRIORITY.
     """
+    priority = PRIORITY if priority is None else int(priority)
     own = cores()
     count = max(1, min(int(count), len(own)))
     FOLDER.mkdir(parents=True, exist_ok=True)
@@ -82,12 +117,14 @@ def held(count=1):
         pass
     handles = []
     gate = None
+    waiting = FOLDER / f"waiting_{priority}_{os.getpid()}_{threading.get_ident()}"
     try:
+        waiting.touch()
         if count > 1:
             gate = open(FOLDER / "gather", "a")
             fcntl.flock(gate, fcntl.LOCK_EX)
         while len(handles) < count:
-            if gate is None and _gathering():
+            if gate is None and (_gathering() or _outranked(priority)):
                 time.sleep(POLL_S)
                 continue
             for core in own:
@@ -101,8 +138,10 @@ def held(count=1):
         if gate is not None:
             gate.close()
             gate = None
+        waiting.unlink(missing_ok=True)
         yield handles
     finally:
+        waiting.unlink(missing_ok=True)
         if gate is not None:
             gate.close()
         for handle in handles:

@@ -150,3 +150,71 @@ def test_other_processes_share_the_slots(two_cores):
     for holder in holders:
         holder.wait()
     assert 0.5 < waited < 2.0
+
+
+# ---------------------------------------------------------------- priorities
+@pytest.fixture
+def one_core(tmp_path, monkeypatch):
+    monkeypatch.setattr(slots, "FOLDER", tmp_path / "slots")
+    monkeypatch.setattr(slots, "cores", lambda: [0])
+
+
+@pytest.mark.parametrize("first, second", [(0, 2), (2, 0)])
+def test_waiting_run_of_higher_priority_goes_first(one_core, first, second):
+    order = []
+
+    def wait(priority):
+        with slots.held(priority=priority):
+            order.append(priority)
+            time.sleep(0.05)
+
+    with slots.held(priority=5):
+        threads = [threading.Thread(target=wait, args=(first,))]
+        threads[0].start()
+        time.sleep(0.3)
+        threads.append(threading.Thread(target=wait, args=(second,)))
+        threads[1].start()
+        time.sleep(0.3)
+    for thread in threads:
+        thread.join(10)
+    assert order == [2, 0]
+
+
+def test_module_priority_is_the_default(one_core, monkeypatch):
+    monkeypatch.setattr(slots, "PRIORITY", slots.CHAIN)
+    with slots.held():
+        names = [path.name for path in slots.FOLDER.iterdir()]
+    assert not any(name.startswith("waiting_") for name in names)
+    order = []
+
+    def wait(priority=None):
+        with slots.held(priority=priority):
+            order.append("chain" if priority is None else "wide")
+
+    with slots.held(priority=9):
+        low = threading.Thread(target=wait, args=(slots.WIDE,))
+        low.start()
+        time.sleep(0.2)
+        high = threading.Thread(target=wait)
+        high.start()
+        time.sleep(0.3)
+    low.join(10)
+    high.join(10)
+    assert order == ["chain", "wide"]
+
+
+def test_dead_or_garbled_waiters_block_nothing(one_core):
+    done = subprocess.run([sys.executable, "-c", "import os; print(os.getpid())"], capture_output=True, text=True)
+    slots.FOLDER.mkdir(parents=True)
+    (slots.FOLDER / f"waiting_9_{int(done.stdout)}_1").touch()
+    (slots.FOLDER / "waiting_x_y_z").touch()
+    start = time.monotonic()
+    with slots.held(priority=0):
+        pass
+    assert time.monotonic() - start < 1.0
+
+
+def test_waiting_file_goes_with_the_run(one_core):
+    with slots.held(priority=1):
+        pass
+    assert not list(slots.FOLDER.glob("waiting_*"))

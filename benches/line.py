@@ -15,6 +15,7 @@ import numpy
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
 import measure
+import slots
 import spice
 
 # ---------------------------------------------------------------- settings
@@ -477,6 +478,7 @@ def main(argv=None):
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "build/line"))
     args = parser.parse_args(argv)
     spice.report_cpu()
+    slots.PRIORITY = slots.LINE
     folder = pathlib.Path(args.folder)
     vdd = spice.supply(args.corner)
 

@@ -33,9 +33,12 @@ FOLDER = pathlib.Path(os.environ.get("MACKEREL_SLOTS") or pathlib.Path(tempfile.
 POLL_S = 0.1
 
 # ---------------------------------------------------------------- priorities
-WIDE     = 0        # line, taps and logic benches, whose runs go side by side
+# The line benches go before the model bench because the ripple bench and the model's other
+# corners start only once sign-off jobs end, and the line benches are the first of those jobs.
+WIDE     = 0        # taps and logic benches, whose runs go side by side
 MODEL    = 1        # the model bench, whose noise runs wait for its line curves
-CHAIN    = 2        # loop and ripple benches, one run after another
+LINE     = 2        # the line bench, short and wide
+CHAIN    = 3        # loop and ripple benches, one run after another
 PRIORITY = WIDE
 WAITING  = re.compile(r"waiting_(\d+)_(\d+)_\d+")
 

@@ -852,7 +852,8 @@ lock point found by the tuning runs. It counted 16 input periods a detector
 cycle and a correction of the right sign at every corner.
 ``static_phase_error_raw`` is the ten-cycle error moved by the difference
 between the settling run at the auto-zero trim and a second settling run at
-trim 64. The loop bench took 63, 61 and 66 minutes of CPU at tt, ss and ff. The
+trim 64. The loop bench took 1516, 1491 and 1666 s of CPU at tt, ss and ff in the
+sign-off of 22 December 2026. The
 loop locked in band 1 at tt, band 0 at ss and band 2 at ff, with trim codes 59,
 55 and 61. The fine step at the lock point was 0.293, 0.279 and 0.358 ps.
 
@@ -1064,9 +1065,10 @@ started at its lock point without mismatch and at trim 64, with a ripple of
 10 mV amplitude at 50 MHz on the vdd pin through 0.2 Ω and 20 pH of grid and
 200 pF of grid decoupling. The figure is the peak-to-peak of the ripple's first
 two harmonics, fitted with a constant and a linear drift to tap 8's rising-edge
-error against the input clock over three ripple periods. The table below gives
-the figures of its sign-off simulation runs of 21 December 2026 (schematic). The
-stretch row of 1.0 ps is missed at every corner.
+error against the input clock over three ripple periods. The row is judged at
+tt. The table below gives the tt figures of the sign-off of 22 December 2026 and
+the ss and ff figures of the ``make ripple`` runs of 21 December 2026, outside
+CI (schematic). The stretch row of 1.0 ps is missed at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -1084,10 +1086,6 @@ stretch row of 1.0 ps is missed at every corner.
      - 1.99
      - 2.68
      - 2.01
-   * - ngspice CPU of the run (s)
-     - 698
-     - 652
-     - 878
 
 Each tap buffer moves its edge by about 2 ps for a 20 mV step of vdd, against
 0.2 to 0.8 ps for the eight stages together, so the buffers carry most of the
@@ -1273,7 +1271,7 @@ is counted.
 parasitics at the kit's slow (0.63 V, 100 °C) and fast (0.77 V, 0 °C) libraries
 with a 5 % derate, one corner a session. The decision input is constrained
 85 to 180 ps after det_clk, as the comparator delivers it. The table below
-gives the flow bench's run of 21 December 2026.
+gives the flow bench's run in the sign-off of 22 December 2026.
 
 .. list-table::
    :header-rows: 1
@@ -1284,16 +1282,16 @@ gives the flow bench's run of 21 December 2026.
      - Value
    * - cell area of ``dll_control`` (µm²)
      -
-     - 413
+     - 412
    * - cells besides fill and tap cells
      -
-     - 3379, of them 341 flops
+     - 3382, of them 341 flops
    * - worst setup slack (ns)
      - 0 or more
-     - 0.258 (slow)
+     - 0.256 (slow)
    * - worst hold slack (ns)
      - 0 or more
-     - 0.023 (fast)
+     - 0.024 (fast)
    * - routing DRC markers
      - 0
      - 0

@@ -49,18 +49,18 @@ mismatch. The table is from the line bench runs made while the bands were set.
 | ss | 173.3 to 249.7 | 222.6 to 347.9 | 315.2 to 492.8 | 460.7 to 707.9 | 1.41 | 5.77 | 18.7 % |
 | ff | 95.6 to 151.9 | 126.6 to 211.2 | 173.4 to 290.9 | 243.5 to 405.7 | 2.47 | 10.46 | 40.8 % |
 
-The table above was made before the tap buffer with its duty loop and the gear method of the
-line decks went in. The line bench on the present cells reads the figures below, from the
-same clean-clone sign-off run as the loop figures of section 2.2.
+The table above was made before the tap buffer with its duty loop went in. The line bench on
+the present cells reads the figures below, from the same clean-clone sign-off run as the loop
+figures of section 2.2. Its decks integrate with trap at 2 ps at tt and ss and with gear at ff,
+where trap stalls in some runs (`doc/failures/line_curve_timestep.md`).
 
-| corner | fmin (GHz) | fmax (GHz) | least overlap |
-|---|---|---|---|
-| tt | 1.759 | 7.683 | 35.7 % |
-| ss | 1.429 | 5.865 | 20.4 % |
-| ff | 2.483 | 10.55 | 40.3 % |
+| corner | fmin (GHz) | fmax (GHz) | least overlap | CPU of the bench |
+|---|---|---|---|---|
+| tt | 1.760 | 7.702 | 35.7 % | 541 s |
+| ss | 1.429 | 5.871 | 20.4 % | 517 s |
+| ff | 2.483 | 10.55 | 40.3 % | 458 s |
 
-At ff, fmin lies 0.7 % inside its limit, with band 3 reaching 402.7 ps at its vctrl_low threshold. The gear method
-made the ff line bench take 750 s of ngspice CPU, over its 5-minute budget.
+At ff, fmin lies 0.7 % inside its limit, with band 3 reaching 402.7 ps at its vctrl_low threshold.
 
 ### 2.2 Closed loop at 5 GHz
 
@@ -75,27 +75,27 @@ cycles of the whole macro on transistors start at the lock point of the tuning r
 model, fitted to the same block runs and the detector bench with the same draw, settles from
 the same error for settle_error_pct.
 
-The figures below come from the `signoff run` of a clean-clone `.ci/run` of 21 December 2026
-(schematic).
+The figures below come from the `signoff run` of a clean-clone `.ci/run` of 22 December 2026
+on 8 cores (schematic).
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
 | band, trim code | 1, 59 | 0, 55 | 2, 61 | |
-| fine step at the lock point | 0.293 ps | 0.279 ps | 0.358 ps | |
+| fine step at the lock point | 0.292 ps | 0.278 ps | 0.358 ps | |
 | lock_ns (settling run) | 95.2 | 108.0 | 76.0 | 250 |
-| track_bw_mhz (settling run) | 3.13 | 2.60 | 4.16 | 15 |
-| settle_error_pct (model against the settling run) | 0.33 | 0.50 | 0.39 | 20 |
-| spe_ps (ten cycles) | 0.96 | 0.71 | 0.79 | 2 |
-| spe_raw_ps (ten cycles and the settling runs) | 3.29 | 5.62 | 2.28 | stretch, printed |
-| duty_error_pct (ten cycles) | 0.68 | 0.68 | 0.97 | 3 |
+| track_bw_mhz (settling run) | 3.14 | 2.60 | 4.17 | 15 |
+| settle_error_pct (model against the settling run) | 0.26 | 0.49 | 0.57 | 20 |
+| spe_ps (ten cycles) | 1.00 | 0.74 | 1.02 | 2 |
+| spe_raw_ps (ten cycles and the settling runs) | 3.28 | 5.60 | 2.40 | stretch, printed |
+| duty_error_pct (ten cycles) | 0.68 | 0.67 | 0.97 | 3 |
 | power_mw (ten cycles) | 4.83 | 4.10 | 6.05 | 12 at tt |
 | divide count and correction sign | 16, right | 16, right | 16, right | |
-| CPU of the bench | 63 min | 61 min | 66 min | |
+| CPU of the bench | 1516 s | 1491 s | 1666 s | |
 
-The bench's CPU is split as tuning 23 to 29 min, pump 2 to 3, detector 4 to 5, trim 7 to 8,
-the two settling runs 5 to 6 each and the ten cycles 11 min. The runs after the tuning runs go
-side by side, so the whole sign-off's spec rows took 45 minutes of wall time. spe_raw_ps is
-the ten-cycle static error moved by the difference of the two settling runs.
+The bench's CPU is split as tuning 400 to 483 s, ten cycles 325 to 450 s, the two settling runs
+319 to 354 s together, trim about 190 s, and the pump, detector and reset runs the rest. The
+runs after the tuning runs go side by side. spe_raw_ps is the ten-cycle static error moved by
+the difference of the two settling runs.
 
 The full transistor closing run from 10 ps at tt is a make target outside CI (`make
 closing`). Its run of 21 December (40 detector cycles, the whole macro on transistors, seed 7)
@@ -118,7 +118,11 @@ fitted to the schematic block benches, with noise seed 1, in the same sign-off r
 |---|---|---|---|---|
 | lock_us_2g5 | 1.654 | 1.450 | 1.757 | 8 |
 | lock_us_5g | 0.677 | 0.677 | 0.875 | 8 |
-| worst static error over 16 refreshes | 0.23 ps | 0.06 ps | 0.40 ps | |
+| worst static error over 16 refreshes | -0.21 ps | 0.07 ps | -0.42 ps | |
+| CPU of the bench | 1045 s | 1120 s | 973 s | |
+
+The bench's CPU is spent mostly in its twelve line-curve runs (510 to 644 s a corner) and its
+charge-kick runs (about 200 s).
 
 ### 2.4 Blocks
 
@@ -132,7 +136,10 @@ Hysteresis comes from a slow ramp up and then down, with the pump attached and e
 | ff | -0.07 mV | 1.66 mV | -104.8 to +106.2 mV | 93 ps | -3.10 mV/ps | 0.60 mV rms |
 
 The hysteresis lies within the ramp's resolution at every corner. The noise figure is an
-estimate from `.noise` of the comparator's input and trim pairs alone.
+estimate from `.noise` of the comparator's input and trim pairs alone. The table predates the
+detector decks that step long between their breakpoints. With those decks the model bench's
+detector runs of the sign-off of 22 December (seed 7) read decisions 123.8, 176.5 and 88.6 ps
+after det_clk at tt, ss and ff.
 
 The buffer bench (`benches/buffer.py`) drives one tap buffer from a real stage at 5 GHz in
 band 0, with mismatch on that stage and the buffer over seeds 1 to 20. The figures below are
@@ -156,9 +163,9 @@ from the block benches (schematic), and each file says so.
 
 The flow bench (`benches/flow.py`, no corners) takes `dll_control` through the kit's stock
 OpenROAD flow and times the routed layout at the kit's slow and fast libraries with a 5 %
-derate, one corner a session. Its run of 21 December 2026 gave 0.258 ns of setup slack (slow)
-and 0.023 ns of hold slack (fast), no routing DRC marker, 413 µm² of cells on a 30 µm core,
-and took 585 s of wall time on two threads. `rtl/README.md` section 6 gives its settings and
+derate, one corner a session. In the sign-off of 22 December 2026 it gave 0.256 ns of setup
+slack (slow) and 0.024 ns of hold slack (fast), no routing DRC marker and 412 µm² of cells on
+a 30 µm core, and took 569 s of CPU on two threads, 368 s of them in detailed routing. `rtl/README.md` section 6 gives its settings and
 constraints.
 
 ### 2.6 Tap position error
@@ -167,8 +174,9 @@ The taps bench (`benches/taps.py`, tt) draws mismatch on the receiver, band sele
 and ten tap buffers for seeds 101 to 130 and brings each draw to its own lock point at 5 GHz in
 band 1. The row is missed by far. In the run of 21 December 2026 with every draw (`make taps`,
 schematic), 10 of the 30 draws stop the clock at tap 5 to 8, and the 20 that pass give 4.66 ps
-sigma at tap 6 against 1.0 ps. In CI the bench stops at its first failing draw (seed 101) and
-prints no figure. Fitted to the plan's Brownian bridge, stages and buffers spread 2.76 and
+sigma at tap 6 against 1.0 ps. In CI the bench runs its draws side by side, one a simulator
+slot, and stops at its first failing draw, so it prints no figure. In the sign-off of
+22 December it ran 19 draws, 7 of which failed, at 105 CPU-s a draw. Fitted to the plan's Brownian bridge, stages and buffers spread 2.76 and
 1.96 ps each, against 0.38 ps. The stage part grows along the line, because the DC-coupled
 stages amplify each other's offsets (`doc/failures/tap_sigma.md`).
 
@@ -177,18 +185,18 @@ stages amplify each other's offsets (`doc/failures/tap_sigma.md`).
 The model bench estimates the random jitter added at tap 8 from `.noise` at the bias points of
 the cycle and the impulse sensitivity of charge kicks in one transient, with the decision
 noise acting through the model's own bang-bang tracking (`model/README.md` section 6). It is
-an estimate, and the bench says so. The figures below are from its `signoff sim` runs of
-21 December 2026 (model fitted to schematic block benches), in ps rms from 1 MHz to 2.5 GHz.
+an estimate, and the bench says so. The figures below are from the sign-off of 22 December
+2026 (model fitted to schematic block benches), in ps rms from 1 MHz to 2.5 GHz.
 The row (0.5 ps) is missed by about four times (`doc/failures/random_jitter.md`).
 `doc/phase_noise.png` shows the phase noise by source at tt.
 
 | part | tt | ss | ff |
 |---|---|---|---|
-| line (receiver and stages) | 1.445 | 1.534 | 1.409 |
-| tap 8 buffer | 0.809 | 1.356 | 0.519 |
-| vctrl (replica bias and pump) | 0.933 | 0.869 | 0.850 |
-| decisions through the loop | 0.568 | 0.416 | 0.745 |
-| rj_ps | 1.984 | 2.263 | 1.879 |
+| line (receiver and stages) | 1.441 | 1.536 | 1.409 |
+| tap 8 buffer | 0.809 | 1.358 | 0.519 |
+| vctrl (replica bias and pump) | 0.936 | 0.869 | 0.850 |
+| decisions through the loop | 0.574 | 0.411 | 0.743 |
+| rj_ps | 1.984 | 2.265 | 1.879 |
 
 ### 2.8 Supply ripple
 
@@ -361,3 +369,13 @@ among them), and `signoff`, the sign-off command of this machine.
 `signoff run signoff/mackerel_phase.toml` judges every row of the specification, and its last
 line is the verdict: only SIGNOFF PASS is signed off. Rows that are not met yet are listed
 with their reasons in `signoff/pending`, which CI prints.
+
+`.ci/run` installs the Python packages, builds the netlists, runs `make test` and then the
+sign-off, and prints the CPU of every bench, corner and fault at its end. Every ngspice run
+waits for one of the machine's simulator slots (`benches/slots.py`), one a core of the
+process's affinity set, so a sign-off never runs more simulator processes than cores, also
+under `taskset`. The loop and ripple benches, whose runs follow one another, take a free slot
+first, the line bench next, then the model bench, and the wide pools of the taps and logic
+benches fill the rest. A clean-clone run of 22 December 2026 took 45 minutes 22 s of wall
+time and 301 CPU-minutes on 8 cores (`doc/failures/ci_cpu.md`). No run under
+`taskset -c 0,1` has been made to its end.

@@ -268,16 +268,15 @@ estimate of the record, sampled once a detector cycle, so it ends at half that r
 
 ### 6.7 Figures
 
-The figures below are from the model bench at each corner (`signoff sim
-signoff/mackerel_phase.toml model --corner CORNER`), with the kick and `.noise` decks on the
-schematic and the model fitted to its block benches. All are over the bar of 0.5 ps, and
-`doc/failures/random_jitter.md` gives the causes.
+The figures below are from the model bench at each corner in the sign-off of 22 December
+2026, with the kick and `.noise` decks on the schematic and the model fitted to its block
+benches. All are over the bar of 0.5 ps, and `doc/failures/random_jitter.md` gives the causes.
 
 | corner | rj_ps | rj_line_ps | rj_buffer_ps | rj_vctrl_ps | rj_decision_ps | noise CPU (s) |
 |--------|-------|------------|--------------|-------------|----------------|---------------|
-| tt     | 1.984 | 1.445      | 0.809        | 0.933       | 0.568          | 57            |
-| ss     | 2.263 | 1.534      | 1.356        | 0.869       | 0.416          | 56            |
-| ff     | 1.879 | 1.409      | 0.519        | 0.850       | 0.745          | 52            |
+| tt     | 1.984 | 1.441      | 0.809        | 0.936       | 0.574          | 205           |
+| ss     | 2.265 | 1.536      | 1.358        | 0.869       | 0.411          | 213           |
+| ff     | 1.879 | 1.409      | 0.519        | 0.850       | 0.743          | 211           |
 
 The same runs give the checks below. The loop bandwidth and fine step are the model's at the
 lock point, linearity is the change of Gamma from one kick size to twice it, and the
@@ -286,6 +285,6 @@ and ff.
 
 | corner | band, vctrl (V) | bandwidth (MHz) | fine step (ps) | noiseless dither (ps) | budget relation (ps) | linearity stage, conv | untouched (ps) |
 |--------|-----------------|-----------------|----------------|-----------------------|----------------------|-----------------------|----------------|
-| tt     | 0, 0.306        | 6.2             | 0.73           | 0.50                  | 0.32                 | 1 %, 30 %             | 0.016          |
+| tt     | 0, 0.306        | 6.2             | 0.73           | 0.50                  | 0.32                 | 1 %, 29 %             | 0.016          |
 | ss     | 0, 0.394        | 3.7             | 0.46           | 0.31                  | 0.28                 | 1 %, 7 %              | 0.022          |
 | ff     | 1, 0.328        | 9.2             | 1.10           | 0.71                  | 0.37                 | 6 %, 32 %             | 0.008          |

@@ -117,17 +117,17 @@ The comparator and monitor delays are the schematic figures of the detector and 
 benches held in the model's parameter sets (`tests/cases/params_*.json`). The comparator's
 slowest decision in the detector bench's ramp case is 177 ps at ss.
 
-The run of 21 December 2026 (`python3 benches/flow.py`, routed layout, extracted parasitics)
-gave the figures below. It took 585 s of wall time and 893 s of CPU on two threads, 395 s of
-them in detailed routing.
+The flow bench's run in the sign-off of 22 December 2026 (`python3 benches/flow.py`, routed
+layout, extracted parasitics) gave the figures below. It took 388 s of wall time and 569 s of
+CPU on two threads, 368 s of them in detailed routing.
 
 | figure | slow | fast |
 |---|---|---|
-| setup slack | 0.258 ns | 0.957 ns |
-| hold slack | 0.050 ns | 0.023 ns |
+| setup slack | 0.256 ns | 0.955 ns |
+| hold slack | 0.053 ns | 0.024 ns |
 | routing DRC markers | 0 | |
-| cell area | 413 µm² | |
-| cells besides fill and tap cells | 3379, of them 341 flops | |
+| cell area | 412 µm² | |
+| cells besides fill and tap cells | 3382, of them 341 flops | |
 
 The worst setup path at slow is a half-cycle path through the trim search, 1285 ps from the
 clock pin of `decision_held`, on the falling edge, to the data pin of `trim[1]`.

@@ -1,0 +1,123 @@
+# Sign-off CPU and wall time
+
+A clean-clone `.ci/run` of 21 December 2026 on 8 cores took 108 minutes of wall time (the
+specification's rows 4422 s, the four planted faults 2019 s) and 672 CPU-minutes, against the
+120 minutes that a landing allows. Its CPU by bench and corner, in CPU-seconds, was as follows.
+
+| bench | tt | ss | ff |
+|---|---|---|---|
+| loop: tuning runs | 1756 | 1630 | 1881 |
+| loop: trim search | 508 | 510 | 603 |
+| loop: ten cycles | 1021 | 910 | 1017 |
+| loop: two settling runs | 868 | 894 | 764 |
+| loop: pump and detector | 434 | 457 | 459 |
+| line | 1069 | 878 | 1052 |
+| ripple | 1186 | 1027 | 1388 |
+| model: noise decks | 376 | 326 | 313 |
+| flow | 1093 | | |
+
+## Causes
+
+- Crowding. signoff starts a bench a core, and each bench ran its own pool of ngspice runs,
+  so several times more simulator runs than cores shared the machine. The ten-cycle deck at tt took 141 CPU-s
+  alone on the same machine and 1021 s inside the sign-off.
+- The ripple bench was niced, so it ran alone at the end for about 20 minutes, at three
+  corners.
+- The session machines of 21 December ran a faster ngspice build than CI's. One tuning deck
+  took 17.3 CPU-s there and 87.0 s with CI's build, so the bench budgets set there were about
+  five times short. The machine of 22 December runs CI's build.
+- Bench costs: every line run was a fresh power-up with the gear method and the band-table
+  searches ran one after another; the loop bench ran its tuning points from power-up; the
+  model bench's twelve line-curve runs each waited 6 ns before their first point; the taps
+  bench ran two draws at a time, each run restarting 2.5 ns before its measured cycles; the
+  planted monitor fault reran the whole model bench at three corners.
+
+## Changes
+
+- Machine-wide simulator slots (`benches/slots.py`): one lock file for each core of the
+  process's affinity set, so `taskset` is honoured. Every ngspice run waits for a slot, and
+  the flow holds two, so a sign-off never runs more simulator processes than cores. No bench
+  is niced.
+- Slot priority: a waiting run of a higher priority takes the next free slot first. The
+  loop and ripple benches, whose runs form one long chain, rank first, the line bench
+  second, the model bench third and the wide pools of the taps and logic benches last.
+- Every bench prints its CPU by deck (`cpu_<deck>_s`) and in all (`cpu_s`), the model bench
+  its block runs too, and `tools/cpu_table.py` prints the table at the end of CI.
+- The supply-ripple row is judged at tt only. `make ripple CORNER=ss` and `CORNER=ff` stay.
+- Line bench: trap at 2 ps at tt and ss, which reads within 0.1 % of a 1 ps step where gear at
+  2 ps read 0.3 % long, and gear at ff, where trap stalls in some band 2 curve runs and in the
+  planted band fault (`doc/failures/line_curve_timestep.md`). The eight band-table searches
+  run side by side. The band table measures from 4.5 ns at tt and 3.5 ns at ff. The model's
+  line curves measure their first point from the same settling time.
+- Loop bench: tuning points restart from an earlier run's end state, and the start search
+  begins from the lock search's points. The trim and ten-cycle runs take 2 ps steps, the
+  settling runs are sized from the slewing time, and the pump, detector and reset runs go
+  side by side.
+- Model bench: the detector, pump and monitor decks step long between their breakpoints and
+  fall back to the short step (`doc/failures/monitor_bench_timestep.md`), every block run
+  goes in at once, and the noise decks start as soon as the line curves and monitor end.
+- Taps bench: draws run side by side, one a slot, and a draw's later runs start from an
+  operating point solved at the end state of its previous run, 2.0 ns before the measured
+  cycles, with the drift check and the longer restarts behind them.
+- Flow: one free site beside every cell, 0.65 placement density, a lighter M2 adjustment in
+  global routing, and no metrics report.
+
+Tried and dropped: the monitor and period faults were first caught by checks that stop the
+line and flow benches early. A planted fault must move its row from pass to fail, and a bench
+that stops gives no value, so signoff counted neither as caught (sign-off run of 22 December,
+02:00). The faults are judged by their own rows again. The line bench keeps its check of the
+monitor's senses.
+
+## Result
+
+Three clean-clone `.ci/run` runs of 22 December 2026 on 8 cores were green, with only the two
+pending rows open. They differ in the slot priority alone, and are listed below.
+
+| commit | slots | wall time | rows | faults | CPU |
+|---|---|---|---|---|---|
+| d2f841c | equal | 48 min 55 s | 1928 s | 983 s | 313 min |
+| de4d5f6 | loop and ripple first, model second | 47 min 13 s | 1962 s | 843 s | 312 min |
+| 3fc33f3 | loop and ripple, line, model, the rest | 45 min 22 s | 1687 s | 1009 s | 301 min |
+
+Every figure that was met before is met in each, and each moved by less than its resolution
+against the sign-off of 21 December (line delays 0.75 %, lock_ns one detector cycle, spe
+0.1 ps): fmax at tt read 7.702 against 7.683 GHz, settle_error_pct at ff 0.57 against 0.39 %,
+spe_raw_ps at tt 3.28 against 3.33 ps, and the rest within their last printed digit or two.
+The CPU of each bench and corner of the last run, in CPU-seconds, is given below.
+
+| bench | tt | ss | ff |
+|---|---|---|---|
+| line | 541 | 517 | 458 |
+| loop | 1516 | 1491 | 1666 |
+| model | 1045 | 1120 | 973 |
+| taps (19 draws) | 2132 | | |
+| ripple | 759 | | |
+| flow | 569 | | |
+| logic | 8 | | |
+| fault band_step_decade, line | 561 | 557 | 492 |
+| fault monitor_low_swapped, model | 909 | 939 | 901 |
+| fault flow_period_ns, flow | 880 | | |
+| fault lock_window_sign, logic | 13 | | |
+
+The taps bench ran 19 of its 30 draws before it stopped at its first failing draw, at
+105 CPU-s a draw, so all 30 draws add about 19 CPU-minutes and the sign-off counts about
+320 CPU-minutes. The wall time is 22 s over the 45 minutes and the CPU about 7 % over the 300
+CPU-minutes. A run under `taskset -c 0,1` of d2f841c was started and stopped after
+11 minutes, when its line benches at tt and ss had taken 645 and 558 CPU-s, as many as on
+8 cores. At about 300 CPU-minutes a two-core run needs some 2.5 hours, so none was run to
+its end.
+
+With the priorities, the loop benches ended after 17 to 22 minutes instead of 25 to 32, and
+the ripple bench started after 6 minutes instead of 20, because the line benches are the
+first jobs that signoff starts and end early. The taps and model benches now end last among
+the rows. The faults took longer, because the line benches of the band fault now go before
+the model bench of the monitor fault, and signoff gives each of the four faults a quarter of
+the cores, so that model bench runs at two corners and then at the third, 17 minutes in all.
+A bench's CPU changes by 10 to 20 % with the load around it (the line bench at tt took 541,
+545 and 613 CPU-s in three sign-off runs of 22 December). The model bench's twelve line-curve
+runs are its largest part at every corner and in that fault, 470 to 650 CPU-s a corner.
+
+A line-curve deck that steps the clock period within one run, with 2 ns after each period step,
+read the six delays of band 1 at tt within 0.02 ps of the three separate runs with about a
+quarter fewer time points. With 1 ns after the step the first delay of a period read 0.26 ps
+long (experiment of 22 December, schematic, not part of the benches).

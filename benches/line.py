@@ -264,9 +264,9 @@ wrdata monitor.txt v(det_clk) v(vctrl) v(vctrl_high) v(vctrl_low)
 
 
 # ---------------------------------------------------------------- measurements
-def run_line(folder, name, *args, **options):
+def run_line(folder, name, band, control, period_ps, stop_ps, corner=None, **options):
     """Runs a line deck with its corner's method, and again with FALLBACK_METHOD if a trap step fails."""
-    corner = args[4] if len(args) > 4 else options.get("corner")
+    args = (band, control, period_ps, stop_ps, corner)
     method = METHODS[spice.base_corner(corner)]
     try:
         return spice.run(deck(*args, **options, method=method), folder, name)
@@ -306,8 +306,8 @@ def line_delay(band, share, period_ps, folder, corner=None):
     stop_ps = settle_ns * 1000 + CYCLES * period_ps
     probes = "v(ref) v(tap4) v(tap8) i(vsupply) v(xline.s8_p) v(xline.s8_n)"
     vbp = settled_vbp(share * vdd, folder, corner)
-    run_line(folder, "line", band, f"{share * vdd:.4f}", period_ps, stop_ps, corner, probes, vbp,
-             settle_ns)
+    run_line(folder, "line", band, f"{share * vdd:.4f}", period_ps, stop_ps, corner, probes=probes, vbp=vbp,
+             settle_ns=settle_ns)
     table = spice.read_columns(pathlib.Path(folder) / "line.txt",
                                ["ref", "tap4", "tap8", "current", "stage_p", "stage_n"])
     delay = checked_delay(table["time"], table["ref"], table["tap4"], table["tap8"], vdd,
@@ -353,7 +353,7 @@ def locked_delay(band, share, folder, corner=None, iterations=6):
 def band_table(folder, corner=None):
     """Band table rows, from eight period searches run side by side in folders of their own."""
     folder = pathlib.Path(folder)
-    with ThreadPoolExecutor(max_workers=2 * BANDS) as pool:
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         searches = [(pool.submit(locked_delay, band, VCTRL_LOW_SHARE, folder / f"band{band}_low", corner),
                      pool.submit(locked_delay, band, VCTRL_HIGH_SHARE, folder / f"band{band}_high", corner))
                     for band in range(BANDS)]

@@ -853,7 +853,7 @@ cycle and a correction of the right sign at every corner.
 ``static_phase_error_raw`` is the ten-cycle error moved by the difference
 between the settling run at the auto-zero trim and a second settling run at
 trim 64. The loop bench took 1516, 1491 and 1666 s of CPU at tt, ss and ff in the
-sign-off of 22 December 2026. The
+sign-off of 22 December 2026 (commit 3fc33f3). The
 loop locked in band 1 at tt, band 0 at ss and band 2 at ff, with trim codes 59,
 55 and 61. The fine step at the lock point was 0.293, 0.279 and 0.358 ps.
 
@@ -1066,7 +1066,7 @@ started at its lock point without mismatch and at trim 64, with a ripple of
 200 pF of grid decoupling. The figure is the peak-to-peak of the ripple's first
 two harmonics, fitted with a constant and a linear drift to tap 8's rising-edge
 error against the input clock over three ripple periods. The row is judged at
-tt. The table below gives the tt figures of the sign-off of 22 December 2026 and
+tt. The table below gives the tt figures of the sign-off of 22 December 2026 (commit 3fc33f3) and
 the ss and ff figures of the ``make ripple`` runs of 21 December 2026, outside
 CI (schematic). The stretch row of 1.0 ps is missed at every corner.
 
@@ -1271,7 +1271,7 @@ is counted.
 parasitics at the kit's slow (0.63 V, 100 °C) and fast (0.77 V, 0 °C) libraries
 with a 5 % derate, one corner a session. The decision input is constrained
 85 to 180 ps after det_clk, as the comparator delivers it. The table below
-gives the flow bench's run in the sign-off of 22 December 2026.
+gives the flow bench's run in the sign-off of 22 December 2026 (commit 3fc33f3).
 
 .. list-table::
    :header-rows: 1

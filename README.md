@@ -76,7 +76,7 @@ model, fitted to the same block runs and the detector bench with the same draw, 
 the same error for settle_error_pct.
 
 The figures below come from the `signoff run` of a clean-clone `.ci/run` of 22 December 2026
-on 8 cores (schematic).
+on 8 cores, commit 3fc33f3 (schematic).
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
@@ -138,7 +138,7 @@ Hysteresis comes from a slow ramp up and then down, with the pump attached and e
 The hysteresis lies within the ramp's resolution at every corner. The noise figure is an
 estimate from `.noise` of the comparator's input and trim pairs alone. The table predates the
 detector decks that step long between their breakpoints. With those decks the model bench's
-detector runs of the sign-off of 22 December (seed 7) read decisions 123.8, 176.5 and 88.6 ps
+detector runs of the sign-off of 22 December (commit 3fc33f3, seed 7) read decisions 123.8, 176.5 and 88.6 ps
 after det_clk at tt, ss and ff.
 
 The buffer bench (`benches/buffer.py`) drives one tap buffer from a real stage at 5 GHz in
@@ -163,7 +163,7 @@ from the block benches (schematic), and each file says so.
 
 The flow bench (`benches/flow.py`, no corners) takes `dll_control` through the kit's stock
 OpenROAD flow and times the routed layout at the kit's slow and fast libraries with a 5 %
-derate, one corner a session. In the sign-off of 22 December 2026 it gave 0.256 ns of setup
+derate, one corner a session. In the sign-off of 22 December 2026 (commit 3fc33f3) it gave 0.256 ns of setup
 slack (slow) and 0.024 ns of hold slack (fast), no routing DRC marker and 412 µm² of cells on
 a 30 µm core, and took 569 s of CPU on two threads, 368 s of them in detailed routing. `rtl/README.md` section 6 gives its settings and
 constraints.
@@ -176,7 +176,7 @@ band 1. The row is missed by far. In the run of 21 December 2026 with every draw
 schematic), 10 of the 30 draws stop the clock at tap 5 to 8, and the 20 that pass give 4.66 ps
 sigma at tap 6 against 1.0 ps. In CI the bench runs its draws side by side, one a simulator
 slot, and stops at its first failing draw, so it prints no figure. In the sign-off of
-22 December it ran 19 draws, 7 of which failed, at 105 CPU-s a draw. Fitted to the plan's Brownian bridge, stages and buffers spread 2.76 and
+22 December (commit 3fc33f3) it ran 19 draws, 7 of which failed, at 105 CPU-s a draw. Fitted to the plan's Brownian bridge, stages and buffers spread 2.76 and
 1.96 ps each, against 0.38 ps. The stage part grows along the line, because the DC-coupled
 stages amplify each other's offsets (`doc/failures/tap_sigma.md`).
 
@@ -185,7 +185,7 @@ stages amplify each other's offsets (`doc/failures/tap_sigma.md`).
 The model bench estimates the random jitter added at tap 8 from `.noise` at the bias points of
 the cycle and the impulse sensitivity of charge kicks in one transient, with the decision
 noise acting through the model's own bang-bang tracking (`model/README.md` section 6). It is
-an estimate, and the bench says so. The figures below are from the sign-off of 22 December
+an estimate, and the bench says so. The figures below are from the sign-off of 22 December (commit 3fc33f3)
 2026 (model fitted to schematic block benches), in ps rms from 1 MHz to 2.5 GHz.
 The row (0.5 ps) is missed by about four times (`doc/failures/random_jitter.md`).
 `doc/phase_noise.png` shows the phase noise by source at tt.
@@ -376,6 +376,6 @@ waits for one of the machine's simulator slots (`benches/slots.py`), one a core 
 process's affinity set, so a sign-off never runs more simulator processes than cores, also
 under `taskset`. The loop and ripple benches, whose runs follow one another, take a free slot
 first, the line bench next, then the model bench, and the wide pools of the taps and logic
-benches fill the rest. A clean-clone run of 22 December 2026 took 45 minutes 22 s of wall
+benches fill the rest. A clean-clone run of 22 December 2026 (commit 3fc33f3) took 45 minutes 22 s of wall
 time and 301 CPU-minutes on 8 cores (`doc/failures/ci_cpu.md`). No run under
 `taskset -c 0,1` has been made to its end.

@@ -268,7 +268,7 @@ estimate of the record, sampled once a detector cycle, so it ends at half that r
 
 ### 6.7 Figures
 
-The figures below are from the model bench at each corner in the sign-off of 22 December
+The figures below are from the model bench at each corner in the sign-off of 22 December (commit 3fc33f3)
 2026, with the kick and `.noise` decks on the schematic and the model fitted to its block
 benches. All are over the bar of 0.5 ps, and `doc/failures/random_jitter.md` gives the causes.
 

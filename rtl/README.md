@@ -117,7 +117,7 @@ The comparator and monitor delays are the schematic figures of the detector and 
 benches held in the model's parameter sets (`tests/cases/params_*.json`). The comparator's
 slowest decision in the detector bench's ramp case is 177 ps at ss.
 
-The flow bench's run in the sign-off of 22 December 2026 (`python3 benches/flow.py`, routed
+The flow bench's run in the sign-off of 22 December 2026 (commit 3fc33f3, `python3 benches/flow.py`, routed
 layout, extracted parasitics) gave the figures below. It took 388 s of wall time and 569 s of
 CPU on two threads, 368 s of them in detailed routing.
 

@@ -9,14 +9,14 @@ several times more runs than cores, and each run's CPU grows with the
 crowding. A slot is an exclusive flock on a file named after one of the
 cores that this process may run on (os.sched_getaffinity, so taskset is
 honoured), in a folder that every bench of every copy of the project shares.
-Runs confined to other cores take other slots. The lock goes with the open
-file, so a run that dies frees its slot.
+Runs confined to other cores take other slots, and neither wait on the
+other. The lock goes with the open file, so a run that dies frees its slot.
 
 A bench whose runs form one long chain sets a higher PRIORITY, so that its
 next run takes the next free slot and the wide pools of the other benches
 fill the cores around it. A waiting run leaves a file that names its
-priority and process, and a run of lower priority takes no slot while a live
-one of higher priority waits.
+priority and process and holds its cores, and a run of lower priority takes
+no slot while a live one of higher priority waits for any of the same cores.
 """
 
 import contextlib
@@ -61,9 +61,14 @@ def processor():
     return f"{model}, {len(cores())} cores"
 
 
-def _gathering():
+def _gate(own):
+    """Lock file of the runs of several slots on one set of cores."""
+    return FOLDER / ("gather_" + "_".join(str(core) for core in own))
+
+
+def _gathering(own):
     """True while a run of several slots gathers them, when single runs stand back."""
-    with open(FOLDER / "gather", "a") as gate:
+    with open(_gate(own), "a") as gate:
         try:
             fcntl.flock(gate, fcntl.LOCK_SH | fcntl.LOCK_NB)
         except BlockingIOError:
@@ -81,11 +86,21 @@ def _alive(pid):
     return True
 
 
-def _outranked(priority):
-    """True while a live run of higher priority waits for a slot."""
+def _shares(path, own):
+    """True unless a waiting file names cores that are all outside own; unreadable counts as shared."""
+    try:
+        named = {int(word) for word in path.read_text().split()}
+    except (OSError, ValueError):
+        return True
+    return not named or bool(named & set(own))
+
+
+def _outranked(priority, own):
+    """True while a live run of higher priority waits for a slot of these cores."""
     for path in FOLDER.iterdir():
         found = WAITING.fullmatch(path.name)
-        if found and int(found.group(1)) > priority and _alive(int(found.group(2))):
+        if (found and int(found.group(1)) > priority and _alive(int(found.group(2)))
+                and _shares(path, own)):
             return True
     return False
 
@@ -122,12 +137,12 @@ def held(count=1, priority=None):
     gate = None
     waiting = FOLDER / f"waiting_{priority}_{os.getpid()}_{threading.get_ident()}"
     try:
-        waiting.touch()
+        waiting.write_text(" ".join(str(core) for core in own) + "\n")
         if count > 1:
-            gate = open(FOLDER / "gather", "a")
+            gate = open(_gate(own), "a")
             fcntl.flock(gate, fcntl.LOCK_EX)
         while len(handles) < count:
-            if gate is None and (_gathering() or _outranked(priority)):
+            if gate is None and (_gathering(own) or _outranked(priority, own)):
                 time.sleep(POLL_S)
                 continue
             for core in own:

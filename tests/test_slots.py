@@ -214,6 +214,47 @@ def test_dead_or_garbled_waiters_block_nothing(one_core):
     assert time.monotonic() - start < 1.0
 
 
+@pytest.mark.parametrize("named, waits", [("2 3\n", False), ("0 3\n", True), ("", True)])
+def test_higher_waiters_hold_back_only_their_own_cores(one_core, named, waits):
+    """A live waiter of priority 9 on cores 2 and 3 leaves core 0 free; on core 0, or unnamed, it does not."""
+    slots.FOLDER.mkdir(parents=True)
+    waiter = slots.FOLDER / f"waiting_9_{os.getpid()}_1"
+    waiter.write_text(named)
+    entered = threading.Event()
+
+    def run():
+        with slots.held(priority=0):
+            entered.set()
+
+    thread = threading.Thread(target=run)
+    thread.start()
+    assert entered.wait(0.5) is not waits
+    waiter.unlink()
+    thread.join(10)
+    assert entered.is_set()
+
+
+def test_waiting_file_names_its_cores(one_core):
+    seen = []
+
+    def look():
+        while not seen:
+            seen.extend(path.read_text() for path in slots.FOLDER.glob("waiting_*"))
+
+    def wait():
+        with slots.held(priority=1):
+            pass
+
+    with slots.held(priority=5):
+        watcher = threading.Thread(target=look)
+        watcher.start()
+        waiter = threading.Thread(target=wait)
+        waiter.start()
+        watcher.join(5)
+    waiter.join(5)
+    assert seen and seen[0].split() == ["0"]
+
+
 def test_waiting_file_goes_with_the_run(one_core):
     with slots.held(priority=1):
         pass

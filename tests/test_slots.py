@@ -239,7 +239,13 @@ def test_waiting_file_names_its_cores(one_core):
 
     def look():
         while not seen:
-            seen.extend(path.read_text() for path in slots.FOLDER.glob("waiting_*"))
+            for path in slots.FOLDER.glob("waiting_*"):
+                try:
+                    text = path.read_text()
+                except FileNotFoundError:
+                    continue
+                if text.strip():
+                    seen.append(text)
 
     def wait():
         with slots.held(priority=1):

@@ -39,29 +39,32 @@ TAPS = [f"tap{k}" for k in range(1, 9)]
 PARTS = ("stages", "buffers")
 
 # ---------------------------------------------------------------- settings
-SEEDS          = tuple(range(101, 131))
-PERIOD_PS      = 200.0
-BAND           = {"tt": 1, "ss": 0, "ff": 2}     # bands of the loop bench's 5 GHz lock points
-VCTRL_GUESS    = {"tt": 0.446, "ss": 0.300, "ff": 0.400}
-SLOPE_STEP     = 0.010        # V either side of the nominal lock point
-LOCK_AGREEMENT = 0.5          # ps of tap 8 error left at the nominal lock point
-LOCK_TRIES     = 4
-CLOCK_START_PS = 2000.0
-POWER_UP_NS    = 8.0          # a whole number of periods after the clock starts
-SETTLE_NS      = 2.5          # from the nominal state to the first measured cycle
-NEAR_SETTLE_NS = 2.0          # from a solved start at the draw's previous end, seeds 101 to 108 at tt
-LONG_SETTLE_NS = 5.0          # for a draw still settling after SETTLE_NS
-FULL_SETTLE_NS = 10.0         # from power-up, for a draw that a restart does not settle
-CYCLES         = 4
-MAX_STEP_PS    = 2.0
-DRIFT_PCT      = 0.2          # duty change of any tap across the measured cycles
-DUTY_ERROR_PCT = 3.0          # duty of any tap from 50 %, the loop run's limit
-DRIFT_PS       = 0.05         # delay change of any tap across the measured cycles
-DRAW_AGREEMENT = 0.3          # ps of tap 8 error left for a move on the nominal slope
-OWN_AGREEMENT  = 1.0          # ps left for a move on the draw's own slope
-DRAW_STEPS     = 4
-STEP_PS        = 0.05         # largest error change at half the time step
-WORKERS        = len(slots.cores())
+SEEDS           = tuple(range(101, 131))
+PERIOD_PS       = 200.0
+BAND            = {"tt": 1, "ss": 0, "ff": 2}     # bands of the loop bench's 5 GHz lock points
+VCTRL_GUESS     = {"tt": 0.446, "ss": 0.300, "ff": 0.400}
+SLOPE_STEP      = 0.010        # V either side of the nominal lock point
+LOCK_AGREEMENT  = 0.5          # ps of tap 8 error left at the nominal lock point
+LOCK_TRIES      = 4
+CLOCK_START_PS  = 2000.0
+POWER_UP_NS     = 8.0          # a whole number of periods after the clock starts
+SETTLE_NS       = 2.5          # from the nominal state to the first measured cycle
+NEAR_SETTLE_NS  = 2.0          # from a solved start at the draw's previous end, seeds 101 to 108 at tt
+# From a solved start at the nominal end state, the passing draws of seeds 101 to 108 at tt moved
+# by up to 0.13 ps across the cycles measured after 2 ns, and by up to 0.014 ps after 3 ns.
+FIRST_SETTLE_NS = 3.0
+LONG_SETTLE_NS  = 5.0          # for a draw still settling after SETTLE_NS
+FULL_SETTLE_NS  = 10.0         # from power-up, for a draw that a restart does not settle
+CYCLES          = 4
+MAX_STEP_PS     = 2.0
+DRIFT_PCT       = 0.2          # duty change of any tap across the measured cycles
+DUTY_ERROR_PCT  = 3.0          # duty of any tap from 50 %, the loop run's limit
+DRIFT_PS        = 0.05         # delay change of any tap across the measured cycles
+DRAW_AGREEMENT  = 0.3          # ps of tap 8 error left for a move on the nominal slope
+OWN_AGREEMENT   = 1.0          # ps left for a move on the draw's own slope
+DRAW_STEPS      = 4
+STEP_PS         = 0.05         # largest error change at half the time step
+WORKERS         = len(slots.cores())
 
 COLUMNS = ["ref"] + TAPS + ["line_current", "buffer_current"]
 
@@ -124,27 +127,24 @@ def line_parts(table):
 
 
 def read_state(path):
-    """Node voltages at the last point of an ascii or binary raw file, without the models' internal nodes."""
-    data = pathlib.Path(path).read_bytes()
-    marks = [mark for mark in (b"Values:\n", b"Binary:\n") if mark in data]
-    if not marks or b"Variables:" not in data:
-        raise BenchError(f"{path}: no values in the state file")
-    head, values = data.split(marks[0], 1)
-    head = head.decode(errors="replace")
-    names = re.findall(r"^\s*\d+\s+(\S+)\s+\S+\s*$", head.split("Variables:", 1)[1], re.MULTILINE)
-    if marks[0] == b"Values:\n":
-        numbers, width, skip = values.split(), len(names) + 1, 1
-    else:
-        if "Flags: real" not in head or len(values) % 8:
-            raise BenchError(f"{path}: the state file is not a real binary raw file or is cut short")
-        numbers, width, skip = numpy.frombuffer(values, dtype="<f8"), len(names), 0
-    if not names or len(numbers) < width or len(numbers) % width:
-        raise BenchError(f"{path}: the state file is cut short")
-    last = [float(word) for word in numbers[-width:][skip:]]
+    """Node voltages that ngspice's wrnodev wrote at the end of a run, without the models' internal nodes."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path}: no state file")
     state = {}
-    for name, value in zip(names, last):
-        found = re.fullmatch(r"v\(([^)#]+)\)", name)
-        if found:
+    for text in path.read_text().splitlines():
+        if not text.strip() or text.startswith("*"):
+            continue
+        found = re.fullmatch(r"\.ic v\(([^()\s]+)\) = (\S+)", text.strip())
+        if not found:
+            raise BenchError(f"{path}: unreadable line {text!r}")
+        try:
+            value = float(found.group(2))
+        except ValueError as error:
+            raise BenchError(f"{path}: unreadable value {found.group(2)!r}") from error
+        if not numpy.isfinite(value):
+            raise BenchError(f"{path}: {found.group(1)} is {value}")
+        if "#" not in found.group(1):
             state[found.group(1)] = value
     if not state:
         raise BenchError(f"{path}: no node voltages in the state file")
@@ -159,10 +159,9 @@ def deck(seed, vctrl, corner=None, mismatch=PARTS, state=None, vbp=None, max_ste
     starts from that point and the clock starts in phase with it, the state
     being taken phase periods (0 or a half) into a clock cycle. The deck
     writes the CYCLES periods after settle_ns, or with save_state the last
-    point of a POWER_UP_NS run. With end_state it also writes the measured
-    window as a binary raw file, for its last point. With solve_start the
-    run starts from an operating point with the state's nodes held, not
-    from the state as given (uic).
+    point of a POWER_UP_NS run. With end_state it also writes its own last
+    point. With solve_start the run starts from an operating point with the
+    state's nodes held, not from the state as given (uic).
     """
     unknown = set(mismatch) - set(PARTS)
     if unknown or not mismatch:
@@ -193,17 +192,17 @@ def deck(seed, vctrl, corner=None, mismatch=PARTS, state=None, vbp=None, max_ste
         initial = "".join(f".ic v({node})={value:.6e}\n" for node, value in sorted(state.items()))
     if save_state:
         stop_ps = POWER_UP_NS * 1000
-        analysis = (f"tran 1p {stop_ps:.1f}p {stop_ps - 2:.1f}p {max_step_ps}p uic\n"
-                    f"set filetype=ascii\nwrite state.raw\n")
+        analysis = f"tran 1p {stop_ps:.1f}p {stop_ps - 2:.1f}p {max_step_ps}p uic\nwrnodev state.ic\n"
     else:
         stop_ps = settle_ns * 1000 + CYCLES * PERIOD_PS
         probes = " ".join(f"v({name})" for name in ["ref"] + TAPS)
         # from uic the models' internal nodes start at 0 V and the line needs about 1.3 ns to recover
         start = "" if solve_start and state is not None else " uic"
-        analysis = (f"tran 1p {stop_ps:.1f}p {settle_ns * 1000 - PERIOD_PS:.1f}p {max_step_ps}p{start}\n"
+        analysis = (f"save {probes} i(vline) i(vbuffers)\n"
+                    f"tran 1p {stop_ps:.1f}p {settle_ns * 1000 - PERIOD_PS:.1f}p {max_step_ps}p{start}\n"
                     f"wrdata taps.txt {probes} i(vline) i(vbuffers)\n")
         if end_state:
-            analysis += "set filetype=binary\nwrite end.raw\n"
+            analysis += "wrnodev end.ic\n"
     return f"""* taps bench, seed {seed}, band {band}, vctrl {vctrl:.5f} V
 {spice.header(corner)}
 * supplies and controls
@@ -352,29 +351,38 @@ class Runner:
         text = deck(None, vctrl, self.corner, vbp=self.settled_vbp(vctrl), max_step_ps=self.max_step_ps,
                     save_state=True)
         spice.run(text, folder, "taps", spent=self.spend(name))
-        return read_state(folder / "state.raw")
+        return read_state(folder / "state.ic")
 
-    def run_draw(self, seed, vctrl, state, name, max_step_ps=None, near=None, keep_end=False):
+    def run_draw(self, seed, vctrl, state, name, max_step_ps=None, near=None, keep_end=False,
+                 near_settle_ns=NEAR_SETTLE_NS):
         """Tap delays in ps and supply powers in mW of one draw, and with keep_end its end state.
 
         With near, a state and the phase of the clock cycle at which it was
         taken, the draw first starts from an operating point with near's
-        nodes held. Then, or without near, it restarts from the nominal
-        state, and again with a longer settling time when its taps still
-        move or one stops. A draw far from the nominal state can leave a duty
-        loop stuck for a while after the restart, so only a run from power-up
-        can fail the draw.
+        nodes held, near_settle_ns before its measured cycles. A draw still
+        settling there goes on once from the end of that run, NEAR_SETTLE_NS
+        before a second window. Then, or without near, it restarts from the
+        nominal state, and again with a longer settling time when its taps
+        still move or one stops. A draw far from the nominal state can leave a
+        duty loop stuck for a while after the restart, so only a run from
+        power-up can fail the draw. Every draw whose tap stopped after the
+        first restart stopped again after the second (seeds 101, 102 and 105
+        at tt), so a tap that stops after a solved start sends the draw
+        straight to power-up.
         """
         step = max_step_ps or self.max_step_ps
         period = PERIOD_PS * 1e-12
         tries = [("restart", SETTLE_NS, state, 0.0), ("restart", LONG_SETTLE_NS, state, 0.0),
                  ("power_up", FULL_SETTLE_NS, None, 0.0)]
         if near is not None:
-            tries.insert(0, ("solved", NEAR_SETTLE_NS, near["state"], near["phase"]))
-        for start, settle_ns, initial, phase in tries:
+            tries[:1] = [("solved", near_settle_ns, near["state"], near["phase"])]
+        failed = []
+        while tries:
+            start, settle_ns, initial, phase = tries.pop(0)
             folder = self.folder / name / f"{start}_{settle_ns:g}ns"
+            solved = start in ("solved", "continued")
             text = deck(seed, vctrl, self.corner, self.mismatch, initial, self.settled_vbp(vctrl), step,
-                        settle_ns, phase=phase, end_state=keep_end, solve_start=start == "solved")
+                        settle_ns, phase=phase, end_state=keep_end or start == "solved", solve_start=solved)
             spice.run(text, folder, "taps", spent=self.spend(name))
             table = spice.read_columns(folder / "taps.txt", COLUMNS)
             try:
@@ -389,24 +397,34 @@ class Runner:
                     raise BenchError(f"a tap's duty cycle lies {error:.2f} % from 50 % "
                                      f"{settle_ns:g} ns after {start.replace('_', ' ')}")
                 break
-            except (BenchError, measure.MeasurementError) as error:
-                (folder / "end.raw").unlink(missing_ok=True)
+            except BenchError as error:
+                if start == "power_up":
+                    raise
+                failed.append(str(error))
+                if start == "solved":
+                    end = read_state(folder / "end.ic")
+                    tries.insert(0, ("continued", NEAR_SETTLE_NS, end, end_phase(phase, settle_ns)))
+            except measure.MeasurementError as error:
                 if start == "power_up":
                     raise BenchError(str(error)) from error
+                failed.append(str(error))
+                if solved:
+                    tries = tries[-1:]
 
-        # end state, the last point only because every node's window takes several MB
         end = None
         if keep_end:
-            end = dict(state=read_state(folder / "end.raw"), phase=end_phase(phase, settle_ns, initial is None))
-            (folder / "end.raw").unlink()
+            end = dict(state=read_state(folder / "end.ic"), phase=end_phase(phase, settle_ns, initial is None))
         power = {key: -1e3 * self.vdd * float(numpy.mean(table[column]))
                  for key, column in (("line_mw", "line_current"), ("buffers_mw", "buffer_current"))}
-        return dict(delays_ps=delays.tolist(), start=f"{start} {settle_ns:g} ns", duty_drift_pct=duty,
-                    delay_drift_ps=moved * 1e12, **power), end
+        return dict(delays_ps=delays.tolist(), start=f"{start} {settle_ns:g} ns", failed_starts=failed,
+                    duty_drift_pct=duty, delay_drift_ps=moved * 1e12, **power), end
 
 
 def lock_point(runner, log):
-    """Nominal state, lock vctrl and tap slopes where nominal tap 8 lies within LOCK_AGREEMENT of a period."""
+    """Nominal state, lock vctrl and tap slopes where nominal tap 8 lies within LOCK_AGREEMENT of a period.
+
+    end is the nominal line's state at the end of its run at the lock point.
+    """
     vdd = runner.vdd
     low_end, high_end = (share * vdd for share in line.VCTRL_WINDOW)
     vctrl = VCTRL_GUESS[runner.corner or spice.corner_name()]
@@ -416,15 +434,15 @@ def lock_point(runner, log):
         state = runner.power_up(vctrl, f"power_up_{attempt}")
         points = [vctrl, vctrl - SLOPE_STEP, vctrl + SLOPE_STEP]
         with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-            runs = [row for row, _ in pool.map(
-                lambda pair: runner.run_draw(None, pair[1], state, f"nominal_{attempt}_{pair[0]}"), enumerate(points))]
-        centre, low, high = runs
+            runs = list(pool.map(lambda pair: runner.run_draw(None, pair[1], state, f"nominal_{attempt}_{pair[0]}",
+                                                              keep_end=pair[0] == 0), enumerate(points)))
+        (centre, end), (low, _), (high, _) = runs
         slope = slopes(numpy.array(low["delays_ps"]), numpy.array(high["delays_ps"]), SLOPE_STEP)
         error = centre["delays_ps"][-1] - PERIOD_PS
         log(f"nominal line at vctrl {vctrl:.4f} V: tap 8 at {centre['delays_ps'][-1]:.2f} ps, "
             f"{slope[-1] / 1e3:.4f} ps/mV")
         if abs(error) < LOCK_AGREEMENT:
-            return dict(vctrl=vctrl, state=state, slope=slope, nominal=centre)
+            return dict(vctrl=vctrl, state=state, end=end, slope=slope, nominal=centre)
         vctrl -= error / slope[-1]
     raise BenchError(f"the nominal line did not reach {PERIOD_PS} ps within {LOCK_TRIES} power-ups")
 
@@ -488,13 +506,15 @@ def main(argv=None):
             The nominal slope takes the first step from the nominal lock point,
             and the draw's own slope between its last two runs every later step,
             because a draw's slope can differ from the nominal one by a third.
-            Every later run first starts from the end of the draw's previous run.
+            The first run first starts from the nominal line's end state, and
+            every later run from the end of the draw's previous run.
             """
-            own, runs, end = slope, [], None
+            own, runs, end = slope, [], found["end"]
             vctrl_draw = vctrl
             for step in range(DRAW_STEPS):
                 row, end = runner.run_draw(seed, vctrl_draw, state, f"seed{seed}/step{step}", near=end,
-                                           keep_end=step < DRAW_STEPS - 1)
+                                           keep_end=step < DRAW_STEPS - 1,
+                                           near_settle_ns=NEAR_SETTLE_NS if step else FIRST_SETTLE_NS)
                 row["vctrl"] = vctrl_draw
                 runs.append(row)
                 if len(runs) > 1:

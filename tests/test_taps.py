@@ -182,63 +182,33 @@ def test_tap_sigmas_reject_bad_input():
 
 
 # ---------------------------------------------------------------- state and deck
-RAW = """Title: * taps bench
-Plotname: Transient Analysis
-No. Variables: 4
-No. Points: 2
-Variables:
-\t0\ttime\ttime
-\t1\tv(xdut.xline.s0_p)\tvoltage
-\t2\tv(nxdut.xbias.namp_a#di)\tvoltage
-\t3\ti(vline)\tcurrent
-Values:
- 0\t1.0e-09
-\t0.5
-\t0.1
-\t-1e-4
- 1\t1.002e-09
-\t0.55
-\t0.2
-\t-2e-4
+STATE = """* Intermediate Transient Solution
+* Circuit: * taps bench
+* Recorded at simulation time: 3.3e-09
+.ic v(xdut.xline.s0_p) = 0.55
+.ic v(nxdut.xbias.namp_a#di) = 0.2
+.ic v(vbp) = 0
 """
 
 
-def test_read_state_keeps_the_last_node_voltages(tmp_path):
-    path = tmp_path / "state.raw"
-    path.write_text(RAW)
-    assert taps.read_state(path) == {"xdut.xline.s0_p": 0.55}
+def test_read_state_keeps_the_node_voltages(tmp_path):
+    path = tmp_path / "end.ic"
+    path.write_text(STATE)
+    assert taps.read_state(path) == {"xdut.xline.s0_p": 0.55, "vbp": 0.0}
 
 
-def test_read_state_fails_on_a_cut_or_empty_file(tmp_path):
-    path = tmp_path / "state.raw"
-    path.write_text(RAW[:-10])
+@pytest.mark.parametrize("text", [STATE[:-10], STATE.replace("0.55", "nan"), STATE.replace("0.55", "0.5x"),
+                                  "* Intermediate Transient Solution\n"])
+def test_read_state_fails_on_a_cut_garbled_or_empty_file(tmp_path, text):
+    path = tmp_path / "end.ic"
+    path.write_text(text)
     with pytest.raises(taps.BenchError):
         taps.read_state(path)
-    path.write_text("Title: nothing\n")
+
+
+def test_read_state_fails_without_a_file(tmp_path):
     with pytest.raises(taps.BenchError):
-        taps.read_state(path)
-    with pytest.raises(FileNotFoundError):
-        taps.read_state(tmp_path / "missing.raw")
-
-
-def binary_raw(points):
-    head = RAW.split("Values:")[0].replace("Plotname: Transient Analysis", "Plotname: Transient Analysis\nFlags: real")
-    return head.encode() + b"Binary:\n" + numpy.asarray(points, dtype="<f8").tobytes()
-
-
-def test_read_state_takes_the_last_point_of_a_binary_file(tmp_path):
-    path = tmp_path / "end.raw"
-    path.write_bytes(binary_raw([[1.0e-9, 0.5, 0.1, -1e-4], [1.002e-9, 0.55, 0.2, -2e-4]]))
-    assert taps.read_state(path) == {"xdut.xline.s0_p": 0.55}
-
-
-def test_read_state_fails_on_a_cut_binary_file(tmp_path):
-    path = tmp_path / "end.raw"
-    whole = binary_raw([[1.0e-9, 0.5, 0.1, -1e-4], [1.002e-9, 0.55, 0.2, -2e-4]])
-    for cut in (whole[:-8], whole[:-3], whole.replace(b"Flags: real", b"Flags: complex")):
-        path.write_bytes(cut)
-        with pytest.raises(taps.BenchError):
-            taps.read_state(path)
+        taps.read_state(tmp_path / "missing.ic")
 
 
 def test_on_supply_moves_only_supply_terminals():
@@ -289,7 +259,8 @@ def test_deck_restart_sets_every_node_and_the_clock_in_phase(sources):
     assert ".ic v(vbp)=3.100000e-01" in text
     assert ".ic v(xdut.xline.s0_p)=5.500000e-01" in text
     assert re.search(r"pulse\(\S+ \S+ 0\.000p", text)
-    assert "write state.raw" not in text and "wrdata taps.txt" in text
+    assert "wrnodev state.ic" not in text and "wrdata taps.txt" in text
+    assert re.search(r"^save v\(ref\) v\(tap1\) .* i\(vline\) i\(vbuffers\)$", text, re.MULTILINE)
 
 
 def test_deck_restart_half_a_cycle_in_swaps_the_clock_sides_and_can_solve_its_start(sources):
@@ -302,7 +273,7 @@ def test_deck_restart_half_a_cycle_in_swaps_the_clock_sides_and_can_solve_its_st
     assert swapped == {"vclk_p": "clk_source_n", "vclk_n": "clk_source_p"}
     assert [line for line in half.splitlines() if line.startswith("rclk_")] == \
         [line for line in whole.splitlines() if line.startswith("rclk_")]
-    assert "write end.raw" in half and "write end.raw" not in whole
+    assert "wrnodev end.ic" in half and "wrnodev end.ic" not in whole
     solved = taps.deck(105, 0.45, "tt", state=state, solve_start=True)
     assert re.search(r"^tran .* uic$", whole, re.MULTILINE)
     assert re.search(r"^tran \S+ \S+ \S+ \S+$", solved, re.MULTILINE)
@@ -328,3 +299,70 @@ def test_worst_duty_error_in_either_order():
     table["tap1"] = numpy.zeros_like(table["tap1"])
     with pytest.raises(measure.MeasurementError):
         taps.worst_duty_error(table, VDD)
+
+
+# ---------------------------------------------------------------- starts of a draw
+def fake_runs(monkeypatch, tmp_path, outcomes):
+    """A runner whose runs read as outcomes gives for each start in turn: ok, settling or stopped."""
+    starts = []
+
+    def run(text, folder, name, spent=None):
+        starts.append(pathlib.Path(folder).name)
+        (pathlib.Path(folder)).mkdir(parents=True, exist_ok=True)
+        (pathlib.Path(folder) / "end.ic").write_text(STATE)
+        return "log"
+
+    def delays(table, vdd, period_s):
+        if outcomes[len(starts) - 1] == "stopped":
+            raise measure.MeasurementError("tap3 does not pass the clock")
+        return numpy.arange(1, 9) * 25e-12
+
+    def moved(table, vdd, period_s):
+        return (0.0, 0.2e-12 if outcomes[len(starts) - 1] == "settling" else 0.0)
+
+    monkeypatch.setattr(taps.spice, "run", run)
+    monkeypatch.setattr(taps.spice, "read_columns", lambda path, names: {column: numpy.zeros(4) for column in names})
+    monkeypatch.setattr(taps, "deck", lambda *args, **options: "deck")
+    monkeypatch.setattr(taps, "tap_delays", delays)
+    monkeypatch.setattr(taps, "drift", moved)
+    monkeypatch.setattr(taps, "worst_duty_error", lambda table, vdd: 0.5)
+    runner = taps.Runner(tmp_path, "tt", taps.PARTS)
+    runner.settled_vbp = lambda vctrl: 0.3
+    return runner, starts
+
+
+NEAR = dict(state={"vbp": 0.3}, phase=0.5)
+
+
+def test_a_settled_solved_start_is_the_only_run(monkeypatch, tmp_path):
+    runner, starts = fake_runs(monkeypatch, tmp_path, ["ok"])
+    row, end = runner.run_draw(105, 0.45, {}, "draw", near=NEAR, keep_end=True)
+    assert starts == ["solved_2ns"] and row["start"] == "solved 2 ns" and row["failed_starts"] == []
+    assert end["state"] == {"xdut.xline.s0_p": 0.55, "vbp": 0.0}
+
+
+def test_a_solved_start_still_settling_goes_on_from_its_own_end(monkeypatch, tmp_path):
+    runner, starts = fake_runs(monkeypatch, tmp_path, ["settling", "ok"])
+    row, _ = runner.run_draw(105, 0.45, {}, "draw", near=NEAR, near_settle_ns=3.0)
+    assert starts == ["solved_3ns", "continued_2ns"] and "still settling" in row["failed_starts"][0]
+    runner, starts = fake_runs(monkeypatch, tmp_path, ["settling", "settling", "ok"])
+    assert runner.run_draw(105, 0.45, {}, "draw", near=NEAR)[0]["start"] == "restart 5 ns"
+    assert starts == ["solved_2ns", "continued_2ns", "restart_5ns"]
+
+
+def test_a_tap_that_stops_after_a_solved_start_goes_to_power_up(monkeypatch, tmp_path):
+    runner, starts = fake_runs(monkeypatch, tmp_path, ["stopped", "ok"])
+    assert runner.run_draw(105, 0.45, {}, "draw", near=NEAR)[0]["start"] == "power_up 10 ns"
+    assert starts == ["solved_2ns", "power_up_10ns"]
+    runner, starts = fake_runs(monkeypatch, tmp_path, ["stopped", "stopped"])
+    with pytest.raises(taps.BenchError):
+        runner.run_draw(105, 0.45, {}, "draw", near=NEAR)
+
+
+def test_without_a_near_state_the_restarts_come_first(monkeypatch, tmp_path):
+    runner, starts = fake_runs(monkeypatch, tmp_path, ["stopped", "settling", "ok"])
+    assert runner.run_draw(None, 0.45, {}, "nominal")[0]["start"] == "power_up 10 ns"
+    assert starts == ["restart_2.5ns", "restart_5ns", "power_up_10ns"]
+    runner, starts = fake_runs(monkeypatch, tmp_path, ["settling", "settling", "settling"])
+    with pytest.raises(taps.BenchError):
+        runner.run_draw(None, 0.45, {}, "nominal")

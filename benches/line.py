@@ -29,10 +29,21 @@ VCTRL_WINDOW     = (0.36, 0.82)
 VCTRL_LOW_SHARE  = 0.42
 VCTRL_HIGH_SHARE = 0.76
 
-# Starting periods in ps at the low and high thresholds, near each corner's locked delay.
+# Expected delays in ps at the low and high thresholds, for the model fit's curve periods and
+# the power bench's lock point
 STARTING_DELAY_PS = {
     "tt": {0: (214, 132), 1: (300, 175), 2: (423, 246), 3: (601, 352)},
     "ss": {0: (250, 173), 1: (352, 223), 2: (505, 318), 3: (745, 464)},
+    "ff": {0: (154, 96),  1: (213, 127), 2: (296, 175), 3: (411, 245)},
+}
+
+# First periods of the band table's searches. Each agrees with the delay it reads at the first
+# run (line bench, tt, ss and ff, schematic). Bands 0, 2 and 3 at the low threshold at tt and
+# band 3 there at ss start from the delays that the searches found, where the expected delays
+# above lay 4 to 6 % long and took a second run.
+SEARCH_START_PS = {
+    "tt": {0: (205, 132), 1: (300, 175), 2: (403, 246), 3: (568, 352)},
+    "ss": {0: (250, 173), 1: (352, 223), 2: (505, 318), 3: (700, 464)},
     "ff": {0: (154, 96),  1: (213, 127), 2: (296, 175), 3: (411, 245)},
 }
 
@@ -335,7 +346,7 @@ def next_period(points):
 
 def locked_delay(band, share, folder, corner=None, iterations=6):
     """Line delay at the period equal to it, to within AGREEMENT (secant on delay - period)."""
-    start = STARTING_DELAY_PS[spice.base_corner(corner)][band]
+    start = SEARCH_START_PS[spice.base_corner(corner)][band]
     period = start[0] if share < 0.6 else start[1]
     points = []
     for _ in range(iterations):

@@ -179,6 +179,39 @@ def test_secant_finds_the_lock_of_a_straight_delay():
     assert line.next_period([(150.0, -12.5), (200.0, -50.0)]) == pytest.approx(400 / 3, abs=1e-9)
 
 
+def test_search_starts_cover_every_corner_and_band():
+    assert line.SEARCH_START_PS.keys() == line.STARTING_DELAY_PS.keys()
+    for corner, table in line.SEARCH_START_PS.items():
+        assert sorted(table) == list(range(line.BANDS))
+        assert all(slow > fast > 0 for slow, fast in table.values()), corner
+
+
+@pytest.mark.parametrize("share, index", [(line.VCTRL_LOW_SHARE, 0), (line.VCTRL_HIGH_SHARE, 1)])
+def test_search_starts_from_its_own_table(monkeypatch, share, index):
+    periods = []
+    start = line.SEARCH_START_PS["tt"][2][index]
+
+    def line_delay(band, share, period_ps, folder, corner=None):
+        periods.append(period_ps)
+        return dict(delay_ps=0.75 * start + 0.25 * period_ps + 1.0)
+
+    monkeypatch.setattr(line, "line_delay", line_delay)
+    assert line.locked_delay(2, share, "x", "tt")["delay_ps"] == pytest.approx(start + 1.0)
+    assert periods == [start]
+
+
+def test_search_steps_on_from_a_far_start(monkeypatch):
+    periods = []
+
+    def line_delay(band, share, period_ps, folder, corner=None):
+        periods.append(period_ps)
+        return dict(delay_ps=300.0 + 0.25 * (period_ps - 300.0))
+
+    monkeypatch.setattr(line, "line_delay", line_delay)
+    assert abs(line.locked_delay(3, line.VCTRL_LOW_SHARE, "x", "tt")["delay_ps"] - 300.0) < 0.03 * 300.0
+    assert len(periods) == 2
+
+
 def test_period_search_without_runs_fails():
     with pytest.raises(measure.MeasurementError):
         line.next_period([])

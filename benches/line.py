@@ -14,7 +14,9 @@ import numpy
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
+import detector
 import measure
+import monitor
 import slots
 import spice
 
@@ -70,6 +72,10 @@ STEERED           = 0.9
 MONITOR_PERIOD_NS = 3.2
 MONITOR_CYCLES    = 60
 MONITOR_ERROR     = 0.015
+# The monitor deck steps up to 40 ps between det_clk edges and about 2 ps after them. It reads
+# both thresholds within 0.000003 of vdd of the plain 2 ps deck in 30 to 45 % of its CPU (line
+# bench, tt, ss and ff, schematic). A run that stops on a too-small step is rerun at 2 ps.
+MONITOR_STEP_PS   = 2.0
 WORKERS           = 2 * BANDS
 
 # Trap at 2 ps reads within 0.1 % of trap at 1 ps where gear at 2 ps reads 0.3 % long, and
@@ -248,14 +254,22 @@ wrdata transfer.txt v(in_p,in_n) v(out_p,out_n)
 """
 
 
-def monitor_deck(corner=None):
+def monitor_deck(corner=None, stepped=False):
     """vctrl ramped up and down through both thresholds under a real det_clk.
 
     This deck starts from an operating point, since uic stalls the first
-    evaluation on the vctrl node.
+    evaluation on the vctrl node. stepped lets the step grow between the
+    breakpoints that the monitor bench sets after each det_clk edge.
     """
     period = MONITOR_PERIOD_NS
     ramp = MONITOR_CYCLES * period / 2
+    steps, limit = "", MONITOR_STEP_PS
+    if stepped:
+        stop_ps = 2 * ramp * 1000
+        windows = detector.clock_windows(stop_ps, period * 500, monitor.RISE_WINDOW_PS, monitor.FALL_WINDOW_PS,
+                                         period * 1000)
+        steps = detector.breakpoints(windows, stop_ps, monitor.EDGE_SPACING_PS)
+        limit = monitor.LONG_STEP_PS
     return f"""* vctrl_monitor thresholds
 {spice.header(corner)}{spice.cells(["vctrl_monitor"], corner)}
 vsupply vdd 0 pwl(0 0 50p {{vdd}})
@@ -265,9 +279,9 @@ cpump vctrl 0 {{1.5p*cap_scale}}
 vclock clock_source 0 pulse(0 {{vdd}} {period / 2:.2f}n 20p 20p {period / 2 - 0.02:.2f}n {period:.2f}n)
 rclock clock_source det_clk 200
 xmonitor vdd 0 det_clk vctrl vctrl_high vctrl_low vctrl_monitor
-
+{steps}
 .control
-tran 2p {2 * ramp:.2f}n 0 2p
+tran 2p {2 * ramp:.2f}n 0 {limit:g}p
 wrdata monitor.txt v(det_clk) v(vctrl) v(vctrl_high) v(vctrl_low)
 .endc
 .end
@@ -444,7 +458,7 @@ def full_steering(share, folder, corner=None):
 def monitor_shares(folder, corner=None):
     """Measured switching shares of vdd of vctrl_high and vctrl_low, and their senses."""
     vdd = spice.supply(corner)
-    spice.run(monitor_deck(corner), folder, "monitor")
+    detector.run_stepped(monitor_deck(corner, stepped=True), monitor_deck(corner), folder, "monitor")
     table = spice.read_columns(pathlib.Path(folder) / "monitor.txt",
                                ["clock", "vctrl", "high", "low"])
     time = table["time"]

@@ -231,6 +231,18 @@ def test_deck_measures_from_its_settling_time():
     assert "tran 1p 4800.0p 4.0n 2p uic" in line.deck(0, "0.3", 200, 4800, "ff", settle_ns=4.0)
 
 
+# ---------------------------------------------------------------- monitor deck
+def test_stepped_monitor_deck_holds_the_step_short_after_each_clock_edge():
+    plain = line.monitor_deck("tt")
+    stepped = line.monitor_deck("tt", stepped=True)
+    assert "tran 2p 192.00n 0 2p" in plain and "vsteps" not in plain
+    assert "tran 2p 192.00n 0 40p" in stepped
+    corners = [float(value) for value in re.findall(r"([\d.]+)p 0", stepped.split("vsteps steps 0 pwl(")[1])]
+    assert {1600.0, 1604.0, 1896.0, 3200.0, 3280.0, 4800.0} <= set(corners)
+    assert not {1904.0, 3284.0} & set(corners)
+    assert plain == re.sub(r"vsteps.*\nrsteps.*\n", "", stepped).replace(" 0 40p", " 0 2p")
+
+
 # ---------------------------------------------------------------- integration method
 def recording_runs(monkeypatch, failures):
     """Replaces spice.run with one that fails with each given message in turn."""

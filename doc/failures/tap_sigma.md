@@ -65,23 +65,27 @@ draw.
 
 ## Bench
 
-Each draw restarts from the nominal line's state at the lock point, saved from an 8 ns power-
-up, and measures four cycles after 2.5 ns. A draw whose taps still move by more than 0.05 ps
-or 0.2 % of duty across those cycles, or whose clock stops, is run again after 5 ns and then
-from power-up with 10 ns to settle, and only the power-up run can fail it. A restart far from
-the nominal state can leave a duty loop stuck for some nanoseconds (seed 102 stopped tap 2
-after a restart and passed from power-up).
+The nominal line is powered up for 8 ns at the lock point and restarted there for 2.5 ns, and
+the end state of that restart is kept. Each draw's first run starts from an operating point
+solved with every node held at that end state, and measures four cycles after 3 ns. A draw's
+later runs start in the same way from the end of its own previous run and measure after 2 ns.
+The start is solved because a start taken as given (uic) leaves the models' internal nodes at
+0 V, and the line needs about 1.3 ns to recover from that.
 
-A draw's later runs first start from the end of its own previous run and measure after 2 ns,
-with the same drift check and the same chain of longer runs behind it. That start is solved as
-an operating point with every node held at the saved state, because a start taken as given
-(uic) leaves the models' internal nodes at 0 V and the line needs about 1.3 ns to recover from
-that. Over seeds 101 to 108 at tt, the later run of each of the six passing draws settled
-within 2 ns, with 0.013 ps of drift at most. After 1.4 ns two of them still drifted by 0.07 ps
-and fell back to the 5 ns restart. The errors moved by 0.004 ps at most, and the six passing
-draws took 81 s of CPU on average instead of 112 s. A solved start from the nominal state
-does not help a draw's first run, which still drifted by 0.19 to 0.45 ps after 1.4 ns, so the
-first run keeps the 2.5 ns restart. The draws run side by side, one a simulator slot.
+A run whose taps still move by more than 0.05 ps or 0.2 % of duty across its cycles goes on
+once from its own end for another 2 ns, and then restarts from the nominal power-up state with
+5 ns to settle. A run in which a tap stops goes straight to a power-up with 10 ns to settle, and
+only the power-up run can fail a draw. A restart far from the nominal state can leave a duty
+loop stuck for some nanoseconds. Seeds 101, 102 and 105 stopped a tap after both restarts, and
+seed 102 passed from power-up and from the solved start.
+
+Over seeds 101 to 108 at tt, the first runs of the six passing draws drifted by 0.03 to 0.13 ps
+after 2 ns and by 0.014 ps at most after 3 ns, and their later runs by 0.022 ps at most after
+2 ns. Against the earlier first run, a uic restart from the power-up state after which five of
+the six draws needed the 5 ns restart or the power-up, the errors moved by 0.011 ps at most,
+the same two draws failed, and a draw took 46 s of CPU instead of 100 s. An earlier solved
+start from the power-up state, measured after 1.4 ns, still drifted by 0.19 to 0.45 ps. The
+draws run side by side, one a simulator slot.
 
 The lock was first imposed to first order, through each tap's slope against vctrl on the
 nominal line, measured 10 mV either side. A rerun at the corrected vctrl showed that a draw's
@@ -95,13 +99,16 @@ takes two or three runs.
 
 The bench runs at a 2 ps maximum step. At 1 ps the nominal errors move by 0.02 ps at most,
 inside the 0.05 ps allowed, and a 4 ps step stops on a time step too small. A restart settled
-2.5 ns after a 40 mV vctrl step agrees with an 8 ns power-up to 0.02 ps. A draw that settles
-within 2.5 ns costs about 20 s of CPU, and one that needs the power-up about 115 s. A 10 ns
-slice at ss costs 91 s. On the present cells the bench takes 56 minutes of CPU at tt (29
-minutes of wall time under `signoff sim`), far above the 15 minutes aimed at. A passing draw
-takes 33 to 166 s, 94 s on average, because most need the longer restart and every one needs a
-second run for its own lock. The ten failing draws take 1403 s together, since each ends in a
-run from power-up. With the first-order lock the bench took 37 minutes.
+2.5 ns after a 40 mV vctrl step agrees with an 8 ns power-up to 0.02 ps. A 10 ns slice at ss
+costs 91 s. Over all 30 draws at tt (`--every-draw`, two cores) the bench took 34 minutes of
+CPU, against 49 minutes with the earlier first run. A passing draw takes 36 to 70 s, 49 s on
+average, since every one needs a second run for its own lock and one a third. The ten failing
+draws take 962 s together, since each ends in a run from power-up. The same ten draws fail as
+before, the sigmas moved by 0.004 ps at most, and the errors of 19 of the 20 passing draws by
+0.011 ps at most. Seed 113 moved by 0.11 ps, because its second run read tap 8 at 200.999 ps
+against 201.002 ps before, on either side of the 1.0 ps agreement, so it now stops there where
+it took a third run before. That is the resolution that the agreement gives a draw's errors.
+With the first-order lock the bench took 37 minutes.
 
 ## Attempts
 

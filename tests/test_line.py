@@ -179,6 +179,39 @@ def test_secant_finds_the_lock_of_a_straight_delay():
     assert line.next_period([(150.0, -12.5), (200.0, -50.0)]) == pytest.approx(400 / 3, abs=1e-9)
 
 
+def test_search_starts_cover_every_corner_and_band():
+    assert line.SEARCH_START_PS.keys() == line.STARTING_DELAY_PS.keys()
+    for corner, table in line.SEARCH_START_PS.items():
+        assert sorted(table) == list(range(line.BANDS))
+        assert all(slow > fast > 0 for slow, fast in table.values()), corner
+
+
+@pytest.mark.parametrize("share, index", [(line.VCTRL_LOW_SHARE, 0), (line.VCTRL_HIGH_SHARE, 1)])
+def test_search_starts_from_its_own_table(monkeypatch, share, index):
+    periods = []
+    start = line.SEARCH_START_PS["tt"][2][index]
+
+    def line_delay(band, share, period_ps, folder, corner=None):
+        periods.append(period_ps)
+        return dict(delay_ps=0.75 * start + 0.25 * period_ps + 1.0)
+
+    monkeypatch.setattr(line, "line_delay", line_delay)
+    assert line.locked_delay(2, share, "x", "tt")["delay_ps"] == pytest.approx(start + 1.0)
+    assert periods == [start]
+
+
+def test_search_steps_on_from_a_far_start(monkeypatch):
+    periods = []
+
+    def line_delay(band, share, period_ps, folder, corner=None):
+        periods.append(period_ps)
+        return dict(delay_ps=300.0 + 0.25 * (period_ps - 300.0))
+
+    monkeypatch.setattr(line, "line_delay", line_delay)
+    assert abs(line.locked_delay(3, line.VCTRL_LOW_SHARE, "x", "tt")["delay_ps"] - 300.0) < 0.03 * 300.0
+    assert len(periods) == 2
+
+
 def test_period_search_without_runs_fails():
     with pytest.raises(measure.MeasurementError):
         line.next_period([])
@@ -196,6 +229,18 @@ def test_table_runs_settle_by_corner():
 def test_deck_measures_from_its_settling_time():
     assert "tran 1p 5800.0p 5.0n 2p uic" in line.deck(0, "0.3", 200, 5800, "tt")
     assert "tran 1p 4800.0p 4.0n 2p uic" in line.deck(0, "0.3", 200, 4800, "ff", settle_ns=4.0)
+
+
+# ---------------------------------------------------------------- monitor deck
+def test_stepped_monitor_deck_holds_the_step_short_after_each_clock_edge():
+    plain = line.monitor_deck("tt")
+    stepped = line.monitor_deck("tt", stepped=True)
+    assert "tran 2p 192.00n 0 2p" in plain and "vsteps" not in plain
+    assert "tran 2p 192.00n 0 40p" in stepped
+    corners = [float(value) for value in re.findall(r"([\d.]+)p 0", stepped.split("vsteps steps 0 pwl(")[1])]
+    assert {1600.0, 1604.0, 1896.0, 3200.0, 3280.0, 4800.0} <= set(corners)
+    assert not {1904.0, 3284.0} & set(corners)
+    assert plain == re.sub(r"vsteps.*\nrsteps.*\n", "", stepped).replace(" 0 40p", " 0 2p")
 
 
 # ---------------------------------------------------------------- integration method

@@ -44,7 +44,14 @@ START_ERROR_PS   = -10.0      # tap 8 early
 DIVIDE           = 16
 TUNING_START_PS  = 2000.0     # the clock starts once the bias and bands have settled
 TUNING_CYCLES    = 40         # the buffer duty loops settle within 25 cycles at ss
-RESTART_CYCLES   = 24         # from the end state of an earlier run
+# Restarts solve their operating point. After 16 cycles that read tap 8 and its complement
+# within 0.001 ps of the former 24-cycle restarts with uic for steps of up to 30 mV, and within
+# 0.01 ps after the 158 mV step from the slow end of band 1 (tt, seed 7, schematic). Those had
+# read within 0.01 ps of runs from power-up. A run that still drifts is continued.
+RESTART_CYCLES   = 16         # from the end state of an earlier run
+CONTINUED_CYCLES = 8          # from its own end state, where the drift check fails
+DRIFT_CYCLES     = 2          # the drift is read against the run this much shorter
+DRIFT_PS         = 0.01
 BRACKET_CYCLES   = 20         # a band's fast end, a few ps long at ss, only brackets the search
 SETTLED_EDGES    = 6          # edges at the end of a run that its delays are read on
 TUNING_AGREEMENT = 0.3        # ps from the lock point
@@ -209,8 +216,9 @@ def tuning_deck(band, vctrl, vbp, cycles=TUNING_CYCLES, state=None):
 
     Without a state the deck powers up and the clock starts at
     TUNING_START_PS. With the node voltages of an earlier run, which ended
-    on a whole clock period, every node starts there and the clock starts at
-    once in phase with it. Every run writes its own end state.
+    on a whole clock period, the operating point is solved with every node
+    held there and the clock starts at once in phase with it. That settles
+    in fewer cycles than uic. Every run writes its own end state.
     """
     body = flat("replica_bias", "xdut.xbias", "vdd 0 vctrl vbn vbp bias_n pump_p pump_n".split())
     body += flat("clock_receiver", "xdut.xreceiver", "vdd 0 clk_p clk_n bias_n line_p line_n".split())
@@ -223,11 +231,13 @@ def tuning_deck(band, vctrl, vbp, cycles=TUNING_CYCLES, state=None):
         supply = "pwl(0 0 50p {vdd})"
         start_ps = TUNING_START_PS
         initial = f".ic v(vbp)={vbp:.4f}\n"
+        start = " uic"
     else:
         supply = "{vdd}"
         start_ps = 0.0
         nodes = dict(state, vctrl_source=vctrl, vctrl=vctrl, vbp=vbp)
         initial = "".join(f".ic v({node})={value:.6e}\n" for node, value in sorted(nodes.items()))
+        start = ""
     stop_ps = start_ps + cycles * PERIOD_PS
     return f"""* loop bench tuning, band {band}, vctrl {vctrl:.4f} V
 {spice.header()}{spice.cells(['tap_load'])}
@@ -236,7 +246,7 @@ vcontrol vctrl_source 0 {vctrl:.5f}
 rcontrol vctrl_source vctrl 1k
 {logic_level('band0', band & 1)}{logic_level('band1', band >> 1)}{spice.clock_source('clk', PERIOD_PS, start_ps)}{tap_loads()}{body}
 {initial}.control
-tran 1p {stop_ps:.1f}p 0 1p uic
+tran 1p {stop_ps:.1f}p 0 1p{start}
 wrdata tuning.txt v(ref) v(ref_b) v(tap2) v(tap4) v(tap6) v(tap8) v(tap8_b)
 wrnodev state.ic
 .endc
@@ -293,26 +303,57 @@ def tuning_figures(table, vdd, window=True, cycles=TUNING_CYCLES, start_ps=TUNIN
 def tune(folder, band, vctrl, timer, window=True, cycles=TUNING_CYCLES, seed=None):
     """One tuning point. The band ends only bracket the search, so they may lie outside the window.
 
-    With seed, a settled point, the run restarts from that point's end state
-    for RESTART_CYCLES. That read tap 8 within 0.01 ps of a run from
-    power-up after a 32 ps step from the slow end (ss, band 0) and after a
-    change from band 0 to band 1 (tt), both with the bench's draw on the
-    schematic.
+    With seed, a settled point, the run restarts from that point's end state.
     """
     vdd = spice.supply()
     vbp = BIAS.vbp(vctrl)
     folder = pathlib.Path(folder)
-    if seed is None:
-        deck, start_ps = tuning_deck(band, vctrl, vbp, cycles), TUNING_START_PS
-    else:
-        cycles = RESTART_CYCLES
-        deck, start_ps = tuning_deck(band, vctrl, vbp, cycles, read_state(seed["state"])), 0.0
-    timer.run("tuning", deck, folder, "tuning")
+    if seed is not None:
+        return restart(folder, band, vctrl, vbp, seed["state"], timer, window)
+    timer.run("tuning", tuning_deck(band, vctrl, vbp, cycles), folder, "tuning")
     table = spice.read_columns(folder / "tuning.txt", TUNING_COLUMNS)
-    point = dict(vctrl=vctrl, **tuning_figures(table, vdd, window, cycles, start_ps))
-    if seed is not None or cycles == TUNING_CYCLES:
+    point = dict(vctrl=vctrl, **tuning_figures(table, vdd, window, cycles))
+    if cycles == TUNING_CYCLES:
         point["state"] = str(folder / "state.ic")
     return point
+
+
+def restart(folder, band, vctrl, vbp, state, timer, window=True):
+    """A tuning point run for RESTART_CYCLES from the end state of another, with its drift checked.
+
+    Where tap 8 or its complement moved by more than DRIFT_PS over the last
+    DRIFT_CYCLES, the run goes on from its own end state for
+    CONTINUED_CYCLES, the length that every restart ran before, and that
+    run gives the point.
+    """
+    vdd = spice.supply()
+    timer.run("tuning", tuning_deck(band, vctrl, vbp, RESTART_CYCLES, read_state(state)), folder, "tuning")
+    table = spice.read_columns(folder / "tuning.txt", TUNING_COLUMNS)
+    figures = tuning_figures(table, vdd, window, RESTART_CYCLES, 0.0)
+    drift = restart_drift(table, vdd, window, RESTART_CYCLES)
+    if drift > DRIFT_PS:
+        state, folder = folder / "state.ic", folder / "continued"
+        deck = tuning_deck(band, vctrl, vbp, CONTINUED_CYCLES, read_state(state))
+        timer.run("tuning", deck, folder, "tuning")
+        table = spice.read_columns(folder / "tuning.txt", TUNING_COLUMNS)
+        figures = tuning_figures(table, vdd, window, CONTINUED_CYCLES, 0.0)
+    return dict(vctrl=vctrl, **figures, drift_ps=drift, state=str(folder / "state.ic"))
+
+
+def restart_drift(table, vdd, window, cycles):
+    """Largest change of the delay or complement over the last DRIFT_CYCLES of a restart, in ps.
+
+    A shorter record that reads no delay counts as an infinite drift, so the
+    run is continued.
+    """
+    figures = tuning_figures(table, vdd, window, cycles, 0.0)
+    shorter = cycles - DRIFT_CYCLES
+    keep = table["time"] <= (shorter * PERIOD_PS + 0.5) * 1e-12
+    try:
+        earlier = tuning_figures({name: values[keep] for name, values in table.items()}, vdd, window, shorter, 0.0)
+    except measure.MeasurementError:
+        return math.inf
+    return max(abs(figures[key] - earlier[key]) for key in ("delay_ps", "complement_ps"))
 
 
 def nearest_seed(points, vctrl):
@@ -420,7 +461,13 @@ def solve_fit(coefficients, target_ps, low, high):
 
 # ---------------------------------------------------------------- pump bench
 def pump_rows(folder, points, timer):
-    """Steps and leakage of the macro's own bias, pump and monitor, with the bench's draw, at each vctrl."""
+    """Steps and leakage of the macro's own bias, pump and monitor, with the bench's draw, at each vctrl.
+
+    The decks step long between the det_clk and input edges, as the pump
+    bench does, and fall back to the short step throughout. Every step read
+    within 0.01 % and the leakage within 0.5 % of the short-step decks (tt,
+    seed 7, schematic).
+    """
     vdd = spice.supply()
     cycles = pump.schedule()
     blocks = flat("replica_bias", "xdut.xbias", "vdd 0 vctrl vbn vbp bias_n pump_p pump_n".split())
@@ -430,7 +477,10 @@ def pump_rows(folder, points, timer):
 
     def levels(index, vctrl):
         point = pathlib.Path(folder) / f"point_{index}"
-        timer.run("pump", pump.step_deck(vctrl, cycles, blocks=blocks, vbp=BIAS.vbp(vctrl)), point, "pump")
+        vbp = BIAS.vbp(vctrl)
+        decks = [pump.step_deck(vctrl, cycles, blocks=blocks, vbp=vbp, stepped=stepped) for stepped in (True, False)]
+        with spice.metered(lambda seconds: timer.add("pump", seconds)):
+            detector.run_stepped(*decks, point, "pump")
         return pump.cycle_levels(spice.read_columns(point / "pump.txt", ["det_clk", "vctrl"]), vdd)
 
     with ThreadPoolExecutor(max_workers=len(points)) as pool:
@@ -442,8 +492,12 @@ def pump_rows(folder, points, timer):
 
 
 def reset_figures(folder, timer):
-    """Final vctrl and time constant of the pump's reset from vss, for the model."""
-    spice.run(pump.reset_deck(), folder, "reset", spent=lambda seconds: timer.add("pump", seconds))
+    """Final vctrl and time constant of the pump's reset from vss, for the model.
+
+    Stepped as the pump decks, it read both within 0.001 % of the short step.
+    """
+    with spice.metered(lambda seconds: timer.add("pump", seconds)):
+        detector.run_stepped(pump.reset_deck(stepped=True), pump.reset_deck(), folder, "reset")
     return pump.reset_figures(spice.read_columns(pathlib.Path(folder) / "reset.txt", ["vctrl"]))
 
 

@@ -221,12 +221,90 @@ def test_restart_deck_starts_every_node_and_the_clock_at_once(monkeypatch):
     assert ".ic v(vbp)=3.100000e-01" in deck and ".ic v(xdut.xline.s0_p)=5.120000e-01" in deck
     assert "pulse({vdd-0.25} {vdd-0.05} 0.000p" in deck
     assert "vsupply vdd 0 {vdd}" in deck
-    assert f"tran 1p {24 * loop.PERIOD_PS:.1f}p 0 1p uic" in deck
+    assert f"tran 1p {24 * loop.PERIOD_PS:.1f}p 0 1p\n" in deck
     assert "wrnodev state.ic" in deck
     cold = loop.tuning_deck(1, 0.4, 0.31, 40)
     assert ".ic v(vbp)=0.3100" in cold and "xdut.xline.s0_p" not in cold
     assert f"tran 1p {loop.TUNING_START_PS + 40 * loop.PERIOD_PS:.1f}p 0 1p uic" in cold
     assert f"pulse({{vdd-0.25}} {{vdd-0.05}} {loop.TUNING_START_PS:.3f}p" in cold
+
+
+def square(time, delay_s, vdd=VDD, edge_s=10e-12, invert=False):
+    """A clock of the bench's period rising at delay_s, with linear edges of edge_s."""
+    phase = numpy.mod(time - delay_s, PERIOD)
+    value = numpy.clip(numpy.minimum(phase / edge_s, (PERIOD / 2 + edge_s - phase) / edge_s), 0, 1)
+    value[phase > PERIOD - edge_s] = 0.0
+    return vdd * (1 - value if invert else value)
+
+
+def restart_table(delay_ps, complement_ps, cycles=loop.RESTART_CYCLES):
+    """Tuning record whose tap 8 and complement delays follow functions of time in ps."""
+    time = numpy.arange(0, cycles * PERIOD + 0.05e-12, 0.25e-12)
+    delay = delay_ps(time * 1e12) * 1e-12
+    complement = complement_ps(time * 1e12) * 1e-12
+    table = dict(time=time, ref=square(time, 0.0), ref_b=square(time, 0.0, invert=True))
+    for k in (2, 4, 6, 8):
+        table[f"tap{k}"] = square(time, delay * k / 8)
+    table["tap8_b"] = square(time, complement, invert=True)
+    return table
+
+
+def test_restart_drift_reads_a_settled_run_as_still():
+    table = restart_table(lambda t: 200.3 + 0 * t, lambda t: 199.8 + 0 * t)
+    assert loop.restart_drift(table, VDD, True, loop.RESTART_CYCLES) < 1e-3
+
+
+@pytest.mark.parametrize("moving", ["delay", "complement"])
+def test_restart_drift_takes_the_larger_change_of_either_tap(moving):
+    # 0.05 ps a cycle reads as about 0.1 ps over the last two cycles
+    ramp = lambda t: 200.0 + 0.05 * t / loop.PERIOD_PS
+    still = lambda t: 199.5 + 0 * t
+    table = restart_table(ramp, still) if moving == "delay" else restart_table(still, ramp)
+    drift = loop.restart_drift(table, VDD, True, loop.RESTART_CYCLES)
+    assert drift == pytest.approx(loop.DRIFT_CYCLES * 0.05, rel=0.2)
+    assert drift > loop.DRIFT_PS
+
+
+def test_restart_drift_is_infinite_where_the_shorter_record_reads_nothing():
+    table = restart_table(lambda t: 200.0 + 0 * t, lambda t: 200.0 + 0 * t, cycles=loop.SETTLED_EDGES + 1)
+    assert loop.restart_drift(table, VDD, True, loop.SETTLED_EDGES + 1) == math.inf
+    with pytest.raises(measure.MeasurementError):
+        loop.restart_drift(restart_table(lambda t: 200.0 + 0 * t, lambda t: 200.0 + 0 * t, cycles=3), VDD, True, 3)
+    del table["tap8_b"]
+    with pytest.raises(KeyError):
+        loop.restart_drift(table, VDD, True, loop.SETTLED_EDGES + 1)
+
+
+def fake_restarts(monkeypatch, tmp_path, drifts):
+    """tune with a seed, where each run reads the next of drifts and writes its own state."""
+    runs = []
+    monkeypatch.setattr(loop.BIAS, "vbp", lambda vctrl: 0.3)
+    monkeypatch.setattr(loop, "tuning_deck", lambda band, vctrl, vbp, cycles, state=None: cycles)
+    monkeypatch.setattr(loop, "read_state", lambda path: {"path": str(path)})
+    monkeypatch.setattr(loop.spice, "read_columns", lambda path, names: dict(path=str(path)))
+    monkeypatch.setattr(loop, "tuning_figures", lambda table, vdd, window, cycles, start: dict(delay_ps=cycles))
+    monkeypatch.setattr(loop, "restart_drift", lambda table, vdd, window, cycles: drifts[len(runs) - 1])
+
+    class Timer:
+        def run(self, name, deck, folder, tag):
+            runs.append((deck, pathlib.Path(folder)))
+
+    point = loop.tune(tmp_path, 1, 0.4, Timer(), seed=dict(state="seed.ic"))
+    return point, runs
+
+
+def test_a_still_restart_gives_its_point_at_once(monkeypatch, tmp_path):
+    point, runs = fake_restarts(monkeypatch, tmp_path, [loop.DRIFT_PS / 2])
+    assert runs == [(loop.RESTART_CYCLES, tmp_path)]
+    assert point["delay_ps"] == loop.RESTART_CYCLES and point["state"] == str(tmp_path / "state.ic")
+
+
+def test_a_drifting_restart_goes_on_from_its_own_end_state(monkeypatch, tmp_path):
+    point, runs = fake_restarts(monkeypatch, tmp_path, [2 * loop.DRIFT_PS])
+    assert runs == [(loop.RESTART_CYCLES, tmp_path), (loop.CONTINUED_CYCLES, tmp_path / "continued")]
+    assert point["delay_ps"] == loop.CONTINUED_CYCLES
+    assert point["state"] == str(tmp_path / "continued" / "state.ic")
+    assert loop.RESTART_CYCLES + loop.CONTINUED_CYCLES >= 24
 
 
 def test_nearest_seed_takes_the_closest_settled_point():

@@ -71,6 +71,7 @@ LEAST_REVERSALS  = 3
 TRIM_BITS        = 7
 TRIM_MIDDLE      = 64
 VOTES            = 3          # decisions a trim code, after one to clear the latch
+DECISION_PS      = 600.0      # decisions are read this long after det_clk rises
 SIGN_AGREEMENT   = 0.8        # share of cycles whose error moves with the decision
 
 DETECTOR_PS = PERIOD_PS * DIVIDE
@@ -520,8 +521,8 @@ def trim_deck(code, cycles, band, vctrl, vbp):
     body += flat("phase_detector", "xdut.xdetector",
                  ("vdd 0 ref_b tap8_b autozero det_clk trim0 trim1 trim2 trim3 trim4 trim5 "
                   "trim6 decision bias_n").split())
-    # the last decision is read in the high phase of the last cycle
-    stop_ps = ENABLE_NS * 1000 + (cycles - 0.5) * DETECTOR_PS
+    # the run ends just after the last decision is read
+    stop_ps = ENABLE_NS * 1000 + (cycles - 1) * DETECTOR_PS + DECISION_PS + 200
     return f"""* loop bench trim, code {code}
 {spice.header()}{spice.cells(['tap_load'])}
 vsupply vdd 0 pwl(0 0 50p {{vdd}})
@@ -541,7 +542,7 @@ wrdata trim.txt v(det_clk) v(decision)
 """
 
 
-def decisions(table, vdd, after_ps=600.0):
+def decisions(table, vdd, after_ps=DECISION_PS):
     """Decision sampled a set time after each rising edge of det_clk."""
     edges = measure.crossings(table["time"], table["det_clk"], vdd / 2, "rise")
     samples = numpy.interp(edges + after_ps * 1e-12, table["time"], table["decision"])

@@ -307,6 +307,17 @@ def test_a_drifting_restart_goes_on_from_its_own_end_state(monkeypatch, tmp_path
     assert loop.RESTART_CYCLES + loop.CONTINUED_CYCLES >= 24
 
 
+def test_trim_deck_ends_just_after_its_last_decision_is_read(monkeypatch):
+    monkeypatch.setattr(loop, "flat", lambda top, instance, nets: "")
+    monkeypatch.setenv("MACKEREL_CORNER", "tt")
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    deck = loop.trim_deck(59, loop.VOTES + 1, 1, 0.4, 0.31)
+    stop = float(deck.split("\ntran 2p ")[1].split("p")[0])
+    last = loop.ENABLE_NS * 1000 + loop.VOTES * loop.DETECTOR_PS
+    assert last + loop.DECISION_PS < stop < last + loop.DETECTOR_PS / 2
+
+
 def test_nearest_seed_takes_the_closest_settled_point():
     points = [dict(vctrl=0.25, state="slow"), dict(vctrl=0.57), dict(vctrl=0.40, state="step")]
     assert loop.nearest_seed(points, 0.52)["state"] == "step"

@@ -5,6 +5,7 @@
 """Line bench: band table at the vctrl_monitor thresholds."""
 
 import argparse
+import math
 import os
 import pathlib
 import sys
@@ -51,6 +52,17 @@ SETTLE_NS         = 5.0
 TABLE_SETTLE_NS   = {"tt": 4.5, "ff": 3.5}
 CYCLES            = 4
 STEP_SETTLE_NS    = 1.0
+# A curve point after a period step waits PERIOD_SETTLE_NS or PERIOD_SETTLE_CYCLES of the new
+# period, whichever is longer, and then to the clock phase of the first point after power-up,
+# so that the next vctrl step meets the line's ringing as it does there. After a period step
+# the delay came within 0.01 ps of its settled value in 8 to 10 cycles, and 1 ns read 0.26 ps
+# long. Every point then read within 0.04 ps of a separate run for each period at tt. The
+# cycles after a period step spread by 0.005 ps or less at tt and ff and up to 0.08 ps at ss,
+# where the points after power-up spread by up to 2 ps and read up to 0.7 ps long (line_curve,
+# all bands, tt, ss and ff, schematic).
+PERIOD_SETTLE_NS  = 2.0
+PERIOD_SETTLE_CYCLES = 8
+PERIOD_SPREAD_PS  = 0.1
 STEP_CYCLES       = 3
 LOCK_PERIOD_PS    = 200.0
 SLOW_PERIOD_PS    = 400.0
@@ -154,9 +166,15 @@ def switching_sense(control, output, vdd):
 
 # ---------------------------------------------------------------- decks
 def deck(band, control, period_ps, stop_ps, corner=None, probes="v(ref) v(tap4) v(tap8)",
-         vbp=None, settle_ns=SETTLE_NS, method=None):
-    """One line run. control is the vctrl source value or a pwl()."""
+         vbp=None, settle_ns=SETTLE_NS, method=None, clock=None):
+    """One line run. control is the vctrl source value or a pwl().
+
+    clock is a pwl() pair for the two clock sides, or None for pulses of period_ps.
+    """
     half = period_ps / 2
+    if clock is None:
+        clock = tuple(f"pulse({{vdd-{first}}} {{vdd-{second}}} 0 20p 20p {half - 20:.3f}p {period_ps:.3f}p)"
+                      for first, second in ((0.25, 0.05), (0.05, 0.25)))
     start = "" if vbp is None else f".ic v(vbp)={vbp:.4f}\n"
     start += f".options method={method or METHODS[spice.base_corner(corner)]}\n"
     return f"""* line bench, band {band}, period {period_ps:.1f} ps
@@ -171,8 +189,8 @@ vband0 band0 0 {{{band & 1}*vdd}}
 vband1 band1 0 {{{band >> 1}*vdd}}
 
 * CML clock through 50 ohm, 400 mV differential, 20 ps edges
-vclock_p clock_p 0 pulse({{vdd-0.25}} {{vdd-0.05}} 0 20p 20p {half - 20:.3f}p {period_ps:.3f}p)
-vclock_n clock_n 0 pulse({{vdd-0.05}} {{vdd-0.25}} 0 20p 20p {half - 20:.3f}p {period_ps:.3f}p)
+vclock_p clock_p 0 {clock[0]}
+vclock_n clock_n 0 {clock[1]}
 rclock_p clock_p clk_p 50
 rclock_n clock_n clk_n 50
 
@@ -383,42 +401,114 @@ def clock_passes(band, vctrl, period_ps, folder, corner=None):
     return passes_clock(table["time"], table["ref"], table["tap8"], vdd)
 
 
-def line_curve(band, vctrl_volts, period_ps, folder, corner=None):
-    """Ref rise to tap 8 rise in ps at each vctrl, at one input period.
+def stepped_clock(changes, stop_ps):
+    """Clock pwl() pair whose period steps, from (time, period) pairs that each start a whole cycle.
+
+    Each deck line holds one cycle.
+    """
+    edges = []
+    for index, (begin, period) in enumerate(changes):
+        until = changes[index + 1][0] if index + 1 < len(changes) else stop_ps + period
+        cycle = begin
+        while cycle < until - period / 1000:
+            edges.append((cycle, period))
+            cycle += period
+    sides = []
+    for low, high in ((0.25, 0.05), (0.05, 0.25)):
+        cycles = []
+        for cycle, period in edges:
+            corners = ((cycle, low), (cycle + 20, high), (cycle + period / 2, high), (cycle + period / 2 + 20, low))
+            cycles.append(" ".join(f"{time:.3f}p {{vdd-{level}}}" for time, level in corners))
+        sides.append("pwl(" + "\n+ ".join(cycles) + ")")
+    return tuple(sides)
+
+
+def cycle_delays(time, reference, tap, vdd, period_s):
+    """Delay from each reference rise to its tap rise, one a cycle, as line_delay pairs them."""
+    reference_rises = measure.crossings(time, reference, vdd / 2, "rise")
+    tap_rises = measure.crossings(time, tap, vdd / 2, "rise")
+    return measure.following(reference_rises + period_s / 2, tap_rises) + period_s / 2
+
+
+def first_window_ps(settle_ns, period_ps):
+    """Start of the first measuring window after power-up."""
+    return settle_ns * 1000 + period_ps / 2
+
+
+def same_phase(least_ps, phase_ps, period_ps):
+    """The shortest wait of least_ps or more that ends at phase_ps within a clock cycle."""
+    return phase_ps + math.ceil((least_ps - phase_ps) / period_ps - 1e-9) * period_ps
+
+
+def curve_plan(vctrl_volts, periods_ps, settle_ns):
+    """Measuring windows, vctrl pwl() corners and clock period changes of one curve run.
+
+    Also returns the indices of the points that follow a period step.
+    """
+    first = first_window_ps(settle_ns, periods_ps[0])
+    windows = [(first, first + STEP_CYCLES * periods_ps[0])]
+    corners = [f"0 {vctrl_volts[0]:.4f}"]
+    changes = [(0.0, periods_ps[0])]
+    stepped = []
+    for index in range(1, len(vctrl_volts)):
+        step = windows[-1][1]
+        settle_ps = STEP_SETTLE_NS * 1000
+        if periods_ps[index] != periods_ps[index - 1]:
+            begin, period = changes[-1]
+            step = begin + math.ceil((step - begin) / period - 1e-6) * period
+            changes.append((step, periods_ps[index]))
+            settle_ps = same_phase(max(PERIOD_SETTLE_NS * 1000, PERIOD_SETTLE_CYCLES * periods_ps[index]),
+                                   first_window_ps(settle_ns, periods_ps[index]), periods_ps[index])
+            stepped.append(index)
+        corners.append(f"{step:.1f}p {vctrl_volts[index - 1]:.4f} {step + 20:.1f}p {vctrl_volts[index]:.4f}")
+        windows.append((step + settle_ps, step + settle_ps + STEP_CYCLES * periods_ps[index]))
+    return windows, "pwl(" + " ".join(corners) + ")", changes, stepped
+
+
+def line_curve(band, vctrl_volts, periods_ps, folder, corner=None):
+    """Ref rise to tap 8 rise in ps at each vctrl and its own input period, from one run.
 
     The first value is measured over STEP_CYCLES periods from half a period
-    after the band table's settling time. Each later value is stepped within the same transient and
-    measured over STEP_CYCLES periods after STEP_SETTLE_NS for the bias.
+    after the band table's settling time. Each later value is stepped within
+    the same transient and measured over STEP_CYCLES periods, STEP_SETTLE_NS
+    after a vctrl step, or after a longer wait when the period steps too. A
+    period step waits for the end of the clock cycle. A point after a period
+    step whose cycles spread by more than PERIOD_SPREAD_PS is run again from
+    power-up with the rest of its period, in a run of its own.
     """
     vctrl_volts = [float(v) for v in vctrl_volts]
-    if not vctrl_volts or not period_ps > 0:
-        raise measure.MeasurementError("line_curve needs vctrl values and a period")
+    periods_ps = [float(p) for p in periods_ps]
+    if not vctrl_volts or len(periods_ps) != len(vctrl_volts) or not all(p > 0 for p in periods_ps):
+        raise measure.MeasurementError("line_curve needs vctrl values, each with a positive period")
+    folder = pathlib.Path(folder)
     vdd = spice.supply(corner)
     settle_ns = table_settle_ns(corner)
-    measured_ps = STEP_CYCLES * period_ps
-    hold_ps = STEP_SETTLE_NS * 1000 + measured_ps
-
-    # measuring windows, and the steps between them
-    first = settle_ns * 1000 + period_ps / 2
-    windows = [(first, first + measured_ps)]
-    corners = [f"0 {vctrl_volts[0]:.4f}"]
-    for index, value in enumerate(vctrl_volts[1:], 1):
-        step = windows[-1][1]
-        corners.append(f"{step:.1f}p {vctrl_volts[index - 1]:.4f} {step + 20:.1f}p {value:.4f}")
-        windows.append((step + STEP_SETTLE_NS * 1000, step + hold_ps))
-    control = "pwl(" + " ".join(corners) + ")"
+    windows, control, changes, stepped = curve_plan(vctrl_volts, periods_ps, settle_ns)
+    clock = None if len(changes) == 1 else stepped_clock(changes, windows[-1][1])
 
     vbp = settled_vbp(vctrl_volts[0], folder, corner)
-    run_line(folder, "curve", band, control, period_ps, windows[-1][1], corner, vbp=vbp,
-             settle_ns=settle_ns)
-    table = spice.read_columns(pathlib.Path(folder) / "line.txt", ["ref", "tap4", "tap8"])
+    run_line(folder, "curve", band, control, periods_ps[0], windows[-1][1], corner, vbp=vbp,
+             settle_ns=settle_ns, clock=clock)
+    table = spice.read_columns(folder / "line.txt", ["ref", "tap4", "tap8"])
     time = table["time"]
-    delays = []
-    for begin, end in windows:
-        keep = (time >= (begin - period_ps / 2) * 1e-12) & (time <= end * 1e-12)
+    delays, spreads = [], []
+    for (begin, end), period in zip(windows, periods_ps):
+        keep = (time >= (begin - period / 2) * 1e-12) & (time <= end * 1e-12)
         delay = checked_delay(time[keep], table["ref"][keep], table["tap4"][keep],
-                              table["tap8"][keep], vdd, period_ps * 1e-12)
+                              table["tap8"][keep], vdd, period * 1e-12)
         delays.append(delay * 1e12)
+        spreads.append(float(numpy.ptp(cycle_delays(time[keep], table["ref"][keep], table["tap8"][keep], vdd,
+                                                    period * 1e-12))) * 1e12)
+
+    # a period step still settling reads its points from a run of their own
+    for index in stepped:
+        if spreads[index] <= PERIOD_SPREAD_PS:
+            continue
+        last = next((later for later in stepped if later > index), len(vctrl_volts))
+        print(f"{folder}: band {band} at {periods_ps[index]:.1f} ps spread {spreads[index]:.3f} ps over its "
+              f"cycles after the period step, run again from power-up", file=sys.stderr, flush=True)
+        delays[index:last] = line_curve(band, vctrl_volts[index:last], periods_ps[index:last],
+                                        folder / f"period_{index}", corner)
     return delays
 
 

@@ -22,6 +22,14 @@ CURVE_POINTS = 6
 GROUP_POINTS = 2
 WORKERS      = 16       # a thread for each line run and bench, which wait for their simulator slots
 
+# Expected delays in ps of each band at the low and high vctrl shares, near the line
+# bench's locked delays at each corner, which set the periods of the points
+EXPECTED_DELAY_PS = {
+    "tt": {0: (214, 132), 1: (300, 175), 2: (423, 246), 3: (601, 352)},
+    "ss": {0: (250, 173), 1: (352, 223), 2: (505, 318), 3: (745, 464)},
+    "ff": {0: (154, 96),  1: (213, 127), 2: (296, 175), 3: (411, 245)},
+}
+
 # ---------------------------------------------------------------- design values
 # The mixer filter is an ideal 10 kOhm and 75 fF, so its time constant follows
 # the corner's scales exactly. TD and the reset switch have no block figures
@@ -201,32 +209,34 @@ def start_blocks(pool, folder, corner=None):
     vctrl_v = list(numpy.linspace(shares[1], shares[0], CURVE_POINTS) * vdd)
 
     try:
-        starting = line.STARTING_DELAY_PS[spice.base_corner(name)]
+        expected_ends = EXPECTED_DELAY_PS[spice.base_corner(name)]
     except KeyError as error:
-        raise ModelError(f"the line bench gives no expected delays at {name}") from error
+        raise ModelError(f"no expected line delays at {name}") from error
 
     # the detector's chain of runs is the longest, so it goes in first
     runs = dict(name=name, vdd=vdd, vctrl_v=vctrl_v, scales=spice.corners()[name]["params"])
     runs["detector"] = pool.submit(detector.characterise, folder / "detector", corner, 7)
-    runs["curves"] = []
-    for band in range(4):
-        slow, fast = starting[band]
-        expected = numpy.interp(vctrl_v, (vctrl_v[0], vctrl_v[-1]), (slow, fast))
-        groups = []
-        for first in range(0, CURVE_POINTS, GROUP_POINTS):
-            group = slice(first, first + GROUP_POINTS)
-            period = float(numpy.mean(expected[group]))
-            groups.append(pool.submit(line.line_curve, band, vctrl_v[group], period,
-                                      folder / f"line_{band}_{first}", corner))
-        runs["curves"].append(groups)
+    runs["curves"] = [pool.submit(line.line_curve, band, vctrl_v, curve_periods(vctrl_v, expected_ends[band]),
+                                  folder / f"line_{band}", corner)
+                      for band in range(4)]
     runs["monitor"] = pool.submit(monitor.characterise, folder / "monitor", corner)
     runs["pump"] = pool.submit(pump.characterise, folder / "pump", corner)
     return runs
 
 
+def curve_periods(vctrl_v, ends):
+    """Period of each point, the mean expected delay of its pair, from the delays at the two ends."""
+    expected = numpy.interp(vctrl_v, (vctrl_v[0], vctrl_v[-1]), ends)
+    periods = []
+    for first in range(0, len(vctrl_v), GROUP_POINTS):
+        group = expected[first:first + GROUP_POINTS]
+        periods += [float(numpy.mean(group))] * len(group)
+    return periods
+
+
 def line_delays(runs):
     """Delay of each band at the fit's vctrl points, once its line runs have ended."""
-    return [[delay for group in groups for delay in group.result()] for groups in runs["curves"]]
+    return [list(curve.result()) for curve in runs["curves"]]
 
 
 def fit_blocks(runs):

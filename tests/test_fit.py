@@ -18,18 +18,18 @@ ANSWERS = json.loads((pathlib.Path(__file__).resolve().parent / "cases" / "block
 
 
 def fake_benches(monkeypatch, answers, calls):
-    def line_curve(band, vctrl_volts, period_ps, folder, corner=None):
-        calls.append((band, vctrl_volts[0], period_ps))
+    def line_curve(band, vctrl_volts, periods_ps, folder, corner=None):
+        assert len(periods_ps) == len(vctrl_volts)
+        calls.append((band, list(vctrl_volts), list(periods_ps)))
         indices = [min(range(len(answers["vctrl_v"])), key=lambda k: abs(answers["vctrl_v"][k] - volts))
                    for volts in vctrl_volts]
         assert vctrl_volts == pytest.approx([answers["vctrl_v"][k] for k in indices], abs=1e-4)
         return [answers["line_curve"][str(band)][k] for k in indices]
 
-    starting = {str(band): (curve[0], curve[-1]) for band, curve in answers["line_curve"].items()}
+    starting = {int(band): (curve[0], curve[-1]) for band, curve in answers["line_curve"].items()}
+    monkeypatch.setattr(fit, "EXPECTED_DELAY_PS", {corner: starting for corner in ("tt", "ss")})
     line = types.SimpleNamespace(line_curve=line_curve, VCTRL_HIGH_SHARE=answers["vctrl_high_share"],
-                                 VCTRL_LOW_SHARE=answers["vctrl_low_share"],
-                                 STARTING_DELAY_PS={corner: {int(band): ends for band, ends in starting.items()}
-                                                    for corner in ("tt", "ss")})
+                                 VCTRL_LOW_SHARE=answers["vctrl_low_share"])
     detector = types.SimpleNamespace(characterise=lambda folder, corner=None, seed=7: dict(answers["detector"]))
     pump = types.SimpleNamespace(characterise=lambda folder, corner=None: copy.deepcopy(answers["pump"]))
     monitor = types.SimpleNamespace(characterise=lambda folder, corner=None: dict(answers["monitor"]))
@@ -46,7 +46,8 @@ def test_fit_builds_a_checked_parameter_set(monkeypatch, tmp_path):
     calls = []
     fake_benches(monkeypatch, ANSWERS, calls)
     params = fit.from_blocks(tmp_path, "tt")
-    assert sorted(band for band, _, _ in calls) == [0, 0, 0, 1, 1, 1, 2, 2, 2, 3, 3, 3]
+    assert sorted(band for band, _, _ in calls) == [0, 1, 2, 3]
+    assert all(len(volts) == 6 for _, volts, _ in calls)
     assert params["line"]["delay_ps"][3] == ANSWERS["line_curve"]["3"]
     assert params["pump"]["fine_down_mv"][0] == pytest.approx(2.9)
     assert params["pump"]["fine_up_mv"][0] == pytest.approx(3.6)
@@ -136,10 +137,22 @@ def test_fit_runs_each_pair_of_points_at_its_expected_delay(monkeypatch, tmp_pat
     fake_benches(monkeypatch, ANSWERS, calls)
     fit.from_blocks(tmp_path, "tt")
     slow, fast = ANSWERS["line_curve"]["1"][0], ANSWERS["line_curve"]["1"][-1]
-    periods = [period for band, _, period in sorted(calls) if band == 1]
-    assert periods[0] == pytest.approx(slow - (slow - fast) / 10)
-    assert periods[-1] == pytest.approx(fast + (slow - fast) / 10)
-    assert periods[0] > periods[1] > periods[2]
+    periods = [periods for band, _, periods in calls if band == 1][0]
+    assert periods[0] == periods[1] == pytest.approx(slow - (slow - fast) / 10)
+    assert periods[4] == periods[5] == pytest.approx(fast + (slow - fast) / 10)
+    assert periods[1] > periods[2] == periods[3] > periods[4]
+
+
+def test_curve_periods_pair_the_points():
+    assert fit.curve_periods([0.3, 0.4, 0.5, 0.6], (300.0, 240.0)) == pytest.approx([290.0, 290.0, 250.0, 250.0])
+    assert fit.curve_periods([0.3, 0.4, 0.5], (300.0, 240.0)) == pytest.approx([285.0, 285.0, 240.0])
+
+
+def test_fit_keeps_its_own_expected_delays():
+    assert sorted(fit.EXPECTED_DELAY_PS) == ["ff", "ss", "tt"]
+    for corner in fit.EXPECTED_DELAY_PS.values():
+        assert sorted(corner) == [0, 1, 2, 3]
+        assert all(slow > fast > 0 for slow, fast in corner.values())
 
 
 def test_fit_fails_without_expected_delays_at_the_corner(monkeypatch, tmp_path):

@@ -272,12 +272,112 @@ def test_line_curve_steps_after_each_window(monkeypatch, tmp_path):
     monkeypatch.setattr(line.spice, "run", run)
     monkeypatch.setattr(line.spice, "read_columns", read)
     monkeypatch.setattr(line, "settled_vbp", lambda *args: 0.3)
-    delays = line.line_curve(0, [0.3, 0.5], 200, tmp_path, "tt")
+    delays = line.line_curve(0, [0.3, 0.5], [200, 200], tmp_path, "tt")
     assert delays == pytest.approx([210, 210], abs=0.5)
     assert "pwl(0 0.3000 5200.0p 0.3000 5220.0p 0.5000)" in decks[0]
     assert "tran 1p 6800.0p 4.5n 2p uic" in decks[0]
+    assert "pulse({vdd-0.25} {vdd-0.05} 0 20p 20p 80.000p 200.000p)" in decks[0]
+
+
+def test_line_curve_steps_the_period_at_the_end_of_a_cycle(monkeypatch, tmp_path):
+    decks = []
+    slow, fast, change = 210e-12, 250e-12, 6930e-12
+
+    def run(deck, folder, name):
+        decks.append(deck)
+        return "log"
+
+    def read(path, names):
+        time = numpy.arange(4.5e-9, 10e-9, 0.25e-12)
+        after = time >= change
+        waves = {}
+        for name, share in (("ref", 0.0), ("tap4", 0.5), ("tap8", 1.0)):
+            waves[name] = numpy.where(after, square(time - change, fast, share * 260e-12),
+                                      square(time, slow, share * 220e-12))
+        return dict(time=time, **waves)
+
+    monkeypatch.setattr(line.spice, "run", run)
+    monkeypatch.setattr(line.spice, "read_columns", read)
+    monkeypatch.setattr(line, "settled_vbp", lambda *args: 0.3)
+    delays = line.line_curve(1, [0.3, 0.5, 0.6], [210, 210, 250], tmp_path, "tt")
+    assert delays == pytest.approx([220, 220, 260], abs=0.5)
+    assert "pwl(0 0.3000 5235.0p 0.3000 5255.0p 0.5000 6930.0p 0.5000 6950.0p 0.6000)" in decks[0]
+    assert "tran 1p 9805.0p 4.5n 2p uic" in decks[0]
+    assert "6720.000p {vdd-0.25} 6740.000p {vdd-0.05} 6825.000p {vdd-0.05} 6845.000p {vdd-0.25} " \
+           "6930.000p {vdd-0.25}" in decks[0].replace("\n+ ", " ")
+    assert "7055.000p {vdd-0.05} 7075.000p {vdd-0.25} 7180.000p {vdd-0.25}" in decks[0].replace("\n+ ", " ")
+    assert "pulse(" not in decks[0]
+    assert len(decks) == 1
+
+
+@pytest.mark.parametrize("drift", [0.001, -0.001])
+def test_line_curve_reruns_a_period_step_that_still_moves(monkeypatch, tmp_path, drift):
+    decks = []
+    slow, fast, change = 210e-12, 250e-12, 6930e-12
+
+    def run(deck, folder, name):
+        decks.append((pathlib.Path(folder).name, deck))
+        return "log"
+
+    def read(path, names):
+        time = numpy.arange(4.5e-9, 10e-9, 0.25e-12)
+        if path.parent.name == "period_2":
+            return {"time": time, **{name: square(time, fast, share * 261e-12)
+                                     for name, share in (("ref", 0.0), ("tap4", 0.5), ("tap8", 1.0))}}
+        after = time >= change
+        drifting = 260e-12 + drift * (time - change)
+        waves = {}
+        for name, share in (("ref", 0.0), ("tap4", 0.5), ("tap8", 1.0)):
+            waves[name] = numpy.where(after, square(time - change, fast, share * drifting),
+                                      square(time, slow, share * 220e-12))
+        return dict(time=time, **waves)
+
+    monkeypatch.setattr(line.spice, "run", run)
+    monkeypatch.setattr(line.spice, "read_columns", read)
+    monkeypatch.setattr(line, "settled_vbp", lambda *args: 0.3)
+    delays = line.line_curve(1, [0.3, 0.5, 0.6], [210, 210, 250], tmp_path, "tt")
+    assert delays == pytest.approx([220, 220, 261], abs=0.5)
+    assert [folder for folder, _ in decks] == [tmp_path.name, "period_2"]
+    assert "pulse({vdd-0.25} {vdd-0.05} 0 20p 20p 105.000p 250.000p)" in decks[1][1]
+    assert "tran 1p 5375.0p 4.5n 2p uic" in decks[1][1]
+
+
+def test_cycle_delays_read_each_cycle(time):
+    reference = square(time, PERIOD)
+    tap = square(time, PERIOD, 1.1 * PERIOD)
+    delays = line.cycle_delays(time, reference, tap, VDD, PERIOD)
+    assert delays.size >= 18
+    assert delays == pytest.approx(numpy.full(delays.size, 1.1 * PERIOD), abs=0.05e-12)
+
+
+def test_cycle_delays_fail_without_tap_edges(time):
+    with pytest.raises(measure.MeasurementError):
+        line.cycle_delays(time, square(time, PERIOD), numpy.zeros_like(time), VDD, PERIOD)
+
+
+def test_same_phase_waits_for_the_phase_of_the_first_window():
+    assert line.same_phase(2000, 4625, 250) == pytest.approx(2125)
+    assert line.same_phase(2125, 4625, 250) == pytest.approx(2125)
+    assert line.same_phase(3812, 4738.25, 476.5) == pytest.approx(4261.75)
+    assert line.same_phase(5000, 4625, 250) == pytest.approx(5125)
+
+
+def test_stepped_clock_holds_whole_cycles_of_each_period():
+    positive, negative = (side.replace("\n+ ", " ") for side in line.stepped_clock([(0.0, 250.0), (500.0, 200.0)], 900))
+    times = [float(word[:-1]) for word in positive[4:-1].split()[0::2]]
+    assert times[:4] == [0, 20, 125, 145]
+    assert [times[k] for k in range(0, len(times), 4)] == [0, 250, 500, 700, 900]
+    assert [times[k] for k in range(2, len(times), 4)] == [125, 375, 600, 800, 1000]
+    assert positive.split()[1] == negative.split()[3] == "{vdd-0.25}"
+    assert negative.split()[1] == "{vdd-0.05}"
+
+
+def test_line_curve_fails_on_garbled_periods():
+    for periods in ([200], [200, 0], [200, -5]):
+        with pytest.raises(measure.MeasurementError):
+            line.line_curve(0, [0.3, 0.5], periods, "x", "tt")
 
 
 def test_line_curve_fails_without_values():
     with pytest.raises(measure.MeasurementError):
-        line.line_curve(0, [], 200, "x", "tt")
+        line.line_curve(0, [], [], "x", "tt")

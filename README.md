@@ -121,8 +121,9 @@ fitted to the schematic block benches, with noise seed 1, in the same sign-off r
 | worst static error over 16 refreshes | -0.21 ps | 0.07 ps | -0.42 ps | |
 | CPU of the bench | 1045 s | 1120 s | 973 s | |
 
-The bench's CPU is spent mostly in its twelve line-curve runs (510 to 644 s a corner) and its
-charge-kick runs (about 200 s).
+In that run the bench's CPU was spent mostly in its twelve line-curve runs (510 to 644 s a
+corner) and its charge-kick runs (about 200 s). The line curves now take one run a band, with
+the clock period stepped within it, and simulate 15 to 16 % less time.
 
 ### 2.4 Blocks
 

@@ -46,8 +46,13 @@ groups are listed below.
 | mixer    | offset_delay_ps, filter_ps, reference_duty                                | cell design values                   |
 
 The line points are six vctrl values spread evenly between the monitor divider's two shares.
-They run in pairs, each pair at the input period that equals its expected delay from the line
-bench's `STARTING_DELAY_PS`, because the delay at one vctrl moves with the period.
+They run in pairs, each pair at the input period that equals its expected delay from the fit's
+`EXPECTED_DELAY_PS`, because the delay at one vctrl moves with the period. Each band's six
+points are read in one run of `line.line_curve`. vctrl steps after each point, and between
+pairs the clock period steps with it at the end of a cycle. A point is read 1 ns after a vctrl
+step, or at least 2 ns and eight cycles after a period step, at the clock phase of the first
+point after power-up. A point after a period step whose cycles spread by more than 0.1 ps is
+read again, with the rest of its pair, in a run of its own from power-up.
 
 Offsets are referred to the track minus replica difference, so a higher trim code must give
 more decisions of 1, as the auto-zero search of dll_control expects. The fit refuses a set in

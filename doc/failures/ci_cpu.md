@@ -121,3 +121,15 @@ A line-curve deck that steps the clock period within one run, with 2 ns after ea
 read the six delays of band 1 at tt within 0.02 ps of the three separate runs with about a
 quarter fewer time points. With 1 ns after the step the first delay of a period read 0.26 ps
 long (experiment of 22 December, schematic, not part of the benches).
+
+The model's line curves now run that way, one run a band (`line.line_curve`). A point after a
+period step waits 2 ns or eight cycles of the new period, whichever is longer, and then to the
+clock phase of the first point after power-up, because a vctrl step met at another phase of
+the line's ringing read band 3 at its fast end 0.07 ps long. The runs simulate 15 to 16 % less
+time at every corner (75.7 against 89.8 ns at tt). At tt the curve decks took 425 CPU-s against
+506 s when both ran side by side on two cores, and every delay read within 0.04 ps of the
+twelve runs. At ss the points after a period step read 0.1 to 0.7 ps shorter than the twelve
+runs, whose first points after 5 ns of power-up were still falling by up to 0.56 ps a cycle.
+The model figures at tt and ff were unchanged to the printed digit, and at ss lock_us_2g5 and
+lock_us_5g were unchanged and rj_ps read 2.2676 against 2.2645 ps (model bench, schematic,
+22 December).

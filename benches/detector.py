@@ -216,7 +216,8 @@ def run_stepped(deck, fallback, folder, name):
     except spice.SimulationError as error:
         if "timestep too small" not in str(error).lower():
             raise
-        print(f"{error}, rerun at the short step", file=sys.stderr, flush=True)
+        print(f"{folder}: {name} stopped on its long step (log kept as {name}.stopped.log), rerun at the short step",
+              file=sys.stderr, flush=True)
     log = pathlib.Path(folder) / f"{name}.log"
     log.replace(log.with_suffix(".stopped.log"))
     return spice.run(fallback, folder, name)

@@ -318,7 +318,7 @@ def run_line(folder, name, band, control, period_ps, stop_ps, corner=None, **opt
             raise
         if not any(failure in str(error).lower() for failure in STEP_FAILURES):
             raise
-        print(f"{folder}: {error}, rerun with {FALLBACK_METHOD}", file=sys.stderr, flush=True)
+        print(f"{folder}: {name} stopped on a step failure with {method}, rerun with {FALLBACK_METHOD}", file=sys.stderr, flush=True)
     return spice.run(deck(*args, **options, method=FALLBACK_METHOD), folder, name)
 
 

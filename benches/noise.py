@@ -461,13 +461,13 @@ def run_deck(deck, folder):
     """Runs one .noise deck, and again with SHUNT_OHM on every node if its operating point fails."""
     try:
         return spice.run(deck, folder, "noise")
-    except spice.SimulationError as error:
+    except spice.SimulationError:
         log = pathlib.Path(folder) / "noise.log"
         text = log.read_text(errors="replace") if log.is_file() else ""
         if not any(failure in text for failure in OPERATING_POINT_FAILURES):
             raise
         log.replace(log.with_suffix(".failed.log"))
-        print(f"{folder}: the operating point failed ({error}), rerun with {SHUNT_OHM:.0e} ohm on every node",
+        print(f"{folder}: the operating point failed (log kept as noise.failed.log), rerun with {SHUNT_OHM:.0e} ohm on every node",
               file=sys.stderr, flush=True)
     return spice.run(deck.replace(".control\n", f".options rshunt={SHUNT_OHM:.0e}\n.control\n", 1), folder, "noise")
 

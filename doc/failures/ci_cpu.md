@@ -133,3 +133,39 @@ runs, whose first points after 5 ns of power-up were still falling by up to 0.56
 The model figures at tt and ff were unchanged to the printed digit, and at ss lock_us_2g5 and
 lock_us_5g were unchanged and rj_ps read 2.2676 against 2.2645 ps (model bench, schematic,
 22 December).
+
+## Result of the second round
+
+The clean-clone `.ci/run` of ade58e3 on 8 cores (22 December 2026, 10:05) was green with only
+the two pending rows open. It took 35 min 29 s of wall time (rows 1225 s, faults 876 s) and
+226 CPU-minutes. The taps bench ran 10 of its 30 draws at 54 CPU-s a draw, so all 30 draws add
+about 18 CPU-minutes and the sign-off counts about 244 CPU-minutes. The changes of that round
+were the model's line curves in one run a band, the line bench's own search starts and a
+monitor deck that steps long between clock edges, the taps bench's first run of a draw from an
+operating point solved at the nominal end state, the loop bench's solved tuning restarts of
+16 cycles with a drift check, its pump and reset decks stepping long between edges, and
+shorter trim decks. Slots now hold back lower priorities only on shared cores.
+
+The CPU of every bench and corner of that run, in CPU-seconds, is given below.
+
+| bench | tt | ss | ff |
+|---|---|---|---|
+| line | 374 | 416 | 389 |
+| loop | 1275 | 1205 | 1281 |
+| model | 868 | 848 | 786 |
+| taps (10 draws) | 654 | | |
+| ripple | 671 | | |
+| flow | 481 | | |
+| logic | 5 | | |
+| fault band_step_decade, line | 402 | 427 | 399 |
+| fault monitor_low_swapped, model | 735 | 751 | 783 |
+| fault flow_period_ns, flow | 776 | | |
+| fault lock_window_sign, logic | 11 | | |
+
+The worst figures against 3fc33f3: band_overlap 20.62 against 20.43 %, static_phase_error
+1.0256 against 1.0229 ps, model_agreement 0.55 against 0.57 %, tracking_bandwidth 4.152
+against 4.166 MHz and random_jitter 2.2676 against 2.2645 ps; the rest are unchanged.
+
+A clean-clone run under `taskset -c 0,1` of 81e06d9 (before this round) took 2 h 27 min of wall
+time and 270 CPU-minutes, green, while other work ran on cores 2 to 7, whose waiting runs
+could then hold back its lower-priority runs. The present commit was not run on two cores.

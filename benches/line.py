@@ -318,7 +318,8 @@ def run_line(folder, name, band, control, period_ps, stop_ps, corner=None, **opt
             raise
         if not any(failure in str(error).lower() for failure in STEP_FAILURES):
             raise
-        print(f"{folder}: {name} stopped on a step failure with {method}, rerun with {FALLBACK_METHOD}", file=sys.stderr, flush=True)
+        print(f"{folder}: {name} stopped on a step failure with {method}, rerun with {FALLBACK_METHOD}",
+              file=sys.stderr, flush=True)
     return spice.run(deck(*args, **options, method=FALLBACK_METHOD), folder, name)
 
 
@@ -450,9 +451,8 @@ def stepped_clock(changes, stop_ps):
 
 def cycle_delays(time, reference, tap, vdd, period_s):
     """Delay from each reference rise to its tap rise, one a cycle, as line_delay pairs them."""
-    reference_rises = measure.crossings(time, reference, vdd / 2, "rise")
-    tap_rises = measure.crossings(time, tap, vdd / 2, "rise")
-    return measure.following(reference_rises + period_s / 2, tap_rises) + period_s / 2
+    return measure.cycle_delays(measure.crossings(time, reference, vdd / 2, "rise"),
+                                measure.crossings(time, tap, vdd / 2, "rise"), period_s)
 
 
 def first_window_ps(settle_ns, period_ps):

@@ -255,8 +255,11 @@ wrnodev state.ic
 """
 
 
-def read_state(path):
-    """Node voltages that ngspice's wrnodev wrote at the end of a run."""
+def read_state(path, internal=True):
+    """Node voltages that ngspice's wrnodev wrote at the end of a run.
+
+    The models' internal nodes, whose names hold '#', are left out unless internal.
+    """
     path = pathlib.Path(path)
     if not path.is_file():
         raise BenchError(f"{path}: no state file")
@@ -267,10 +270,14 @@ def read_state(path):
         found = re.fullmatch(r"\.ic v\(([^()\s]+)\) = (\S+)", text.strip())
         if not found:
             raise BenchError(f"{path}: unreadable line {text!r}")
-        value = float(found.group(2))
+        try:
+            value = float(found.group(2))
+        except ValueError as error:
+            raise BenchError(f"{path}: unreadable value {found.group(2)!r}") from error
         if not math.isfinite(value):
             raise BenchError(f"{path}: {found.group(1)} is {value}")
-        state[found.group(1)] = value
+        if internal or "#" not in found.group(1):
+            state[found.group(1)] = value
     if not state:
         raise BenchError(f"{path}: no node voltages in the state file")
     return state

@@ -54,10 +54,15 @@ def following(starts, ends):
     return ends[index[keep]] - starts[keep]
 
 
-def line_delay(reference_rises, tap_rises, period_s):
-    """Mean delay from each reference rise to its tap rise, for delays of 0.5 to 1.5 periods."""
+def cycle_delays(reference_rises, tap_rises, period_s):
+    """Delay from each reference rise to its tap rise, for delays of 0.5 to 1.5 periods."""
     half = period_s / 2
-    return float(numpy.mean(following(numpy.asarray(reference_rises) + half, tap_rises) + half))
+    return following(numpy.asarray(reference_rises) + half, tap_rises) + half
+
+
+def line_delay(reference_rises, tap_rises, period_s):
+    """Mean of cycle_delays."""
+    return float(numpy.mean(cycle_delays(reference_rises, tap_rises, period_s)))
 
 
 def period(edges):

@@ -128,27 +128,10 @@ def line_parts(table):
 
 def read_state(path):
     """Node voltages that ngspice's wrnodev wrote at the end of a run, without the models' internal nodes."""
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise BenchError(f"{path}: no state file")
-    state = {}
-    for text in path.read_text().splitlines():
-        if not text.strip() or text.startswith("*"):
-            continue
-        found = re.fullmatch(r"\.ic v\(([^()\s]+)\) = (\S+)", text.strip())
-        if not found:
-            raise BenchError(f"{path}: unreadable line {text!r}")
-        try:
-            value = float(found.group(2))
-        except ValueError as error:
-            raise BenchError(f"{path}: unreadable value {found.group(2)!r}") from error
-        if not numpy.isfinite(value):
-            raise BenchError(f"{path}: {found.group(1)} is {value}")
-        if "#" not in found.group(1):
-            state[found.group(1)] = value
-    if not state:
-        raise BenchError(f"{path}: no node voltages in the state file")
-    return state
+    try:
+        return loop.read_state(path, internal=False)
+    except loop.BenchError as error:
+        raise BenchError(str(error)) from error
 
 
 def deck(seed, vctrl, corner=None, mismatch=PARTS, state=None, vbp=None, max_step_ps=MAX_STEP_PS,

@@ -199,8 +199,17 @@ def test_read_state_gives_every_node(tmp_path):
     assert state == {"vdd": 0.7, "vctrl": 0.372341, "xdut.xline.s0_p": 0.512, "vbp": 0.2875, "tap8": -1.5e-06}
 
 
+def test_read_state_leaves_out_internal_nodes_when_asked(tmp_path):
+    path = tmp_path / "state.ic"
+    path.write_text(STATE + ".ic v(xdut.xline.m1#dnode) = 0.3\n")
+    assert "xdut.xline.m1#dnode" in loop.read_state(path)
+    assert "xdut.xline.m1#dnode" not in loop.read_state(path, internal=False)
+    assert len(loop.read_state(path, internal=False)) == 5
+
+
 @pytest.mark.parametrize("text", ["", "* Intermediate Transient Solution\n", STATE + ".ic v(tap7) = \n",
-                                  STATE + ".ic v(tap7) = nan\n", STATE + "garbage\n"])
+                                  STATE + ".ic v(tap7) = nan\n", STATE + ".ic v(tap7) = 0.5x\n",
+                                  STATE + "garbage\n"])
 def test_read_state_fails_on_a_missing_or_garbled_file(tmp_path, text):
     path = tmp_path / "state.ic"
     with pytest.raises(loop.BenchError):

@@ -123,7 +123,9 @@ fitted to the schematic block benches, with noise seed 1, in the same sign-off r
 
 In that run the bench's CPU was spent mostly in its twelve line-curve runs (510 to 644 s a
 corner) and its charge-kick runs (about 200 s). The line curves now take one run a band, with
-the clock period stepped within it, and simulate 15 to 16 % less time.
+the clock period stepped within it, and simulate 15 to 16 % less time (model bench at tt, ss and
+ff, schematic, 22 December). In the sign-off run of ade58e3 they took 452, 469 and 393 CPU-s at
+tt, ss and ff, and rj_ps at ss read 2.2676 ps.
 
 ### 2.4 Blocks
 

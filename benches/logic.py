@@ -62,6 +62,7 @@ def main(argv=None):
     parser.add_argument("cases", nargs="*", help="case names, all by default")
     args = parser.parse_args(argv)
     folder = pathlib.Path(args.folder)
+    slots.PRIORITY = slots.SHORT
 
     print(f"processor: {slots.processor()}", flush=True)
     results = run.run_plan(plan(args.cases), folder / "cases")

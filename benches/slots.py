@@ -12,11 +12,15 @@ honoured), in a folder that every bench of every copy of the project shares.
 Runs confined to other cores take other slots, and neither wait on the
 other. The lock goes with the open file, so a run that dies frees its slot.
 
-A bench whose runs form one long chain sets a higher PRIORITY, so that its
-next run takes the next free slot and the wide pools of the other benches
-fill the cores around it. A waiting run leaves a file that names its
-priority and process and holds its cores, and a run of lower priority takes
-no slot while a live one of higher priority waits for any of the same cores.
+Waiting runs are served in the order of their arrival, less a lead of
+LEAD_S seconds for each level of PRIORITY. The short logic bench ranks
+first, so that it never waits out its own time-out behind long benches, and
+the chains of the loop and ripple benches next, so that their next run takes
+the next free slot while the wide pools fill the cores around them. A run
+that has waited longer than the lead of the runs behind it goes first, so no
+run starves. A waiting run leaves a file that names its place in that order
+and its process and holds its cores, and takes no slot while a live run that
+stands before it waits for any of the same cores.
 """
 
 import contextlib
@@ -35,12 +39,23 @@ POLL_S = 0.1
 # ---------------------------------------------------------------- priorities
 # The line benches go before the model bench because the ripple bench and the model's other
 # corners start only once sign-off jobs end, and the line benches are the first of those jobs.
-WIDE     = 0        # taps and logic benches, whose runs go side by side
+WIDE     = 0        # taps bench, whose runs go side by side
 MODEL    = 1        # the model bench, whose noise runs wait for its line curves
 LINE     = 2        # the line bench, short and wide
 CHAIN    = 3        # loop and ripple benches, one run after another
+SHORT    = 4        # the logic bench, a few runs under a ten-minute time-out
 PRIORITY = WIDE
-WAITING  = re.compile(r"waiting_(\d+)_(\d+)_\d+")
+LEAD_S   = 180.0    # head start of one priority level, in seconds of waiting
+WAITING  = re.compile(r"waiting_(\d+(?:\.\d+)?)_(\d+)_\d+")
+
+
+def now():
+    return time.time()
+
+
+def place(priority, arrival):
+    """Place of a waiting run in the order of service: earlier goes first."""
+    return arrival - priority * LEAD_S
 
 
 def cores():
@@ -95,11 +110,11 @@ def _shares(path, own):
     return not named or bool(named & set(own))
 
 
-def _outranked(priority, own):
-    """True while a live run of higher priority waits for a slot of these cores."""
+def _outranked(order, own):
+    """True while a live run placed before this one waits for a slot of these cores."""
     for path in FOLDER.iterdir():
         found = WAITING.fullmatch(path.name)
-        if (found and int(found.group(1)) > priority and _alive(int(found.group(2)))
+        if (found and float(found.group(1)) < order and _alive(int(found.group(2)))
                 and _shares(path, own)):
             return True
     return False
@@ -126,6 +141,8 @@ def held(count=1, priority=None):
     so they cannot starve it. priority defaults to the module's PRIORITY.
     """
     priority = PRIORITY if priority is None else int(priority)
+    # rounded as the waiting file names it, so that the run's own file never stands before it
+    order = round(place(priority, now()), 3)
     own = cores()
     count = max(1, min(int(count), len(own)))
     FOLDER.mkdir(parents=True, exist_ok=True)
@@ -135,14 +152,14 @@ def held(count=1, priority=None):
         pass
     handles = []
     gate = None
-    waiting = FOLDER / f"waiting_{priority}_{os.getpid()}_{threading.get_ident()}"
+    waiting = FOLDER / f"waiting_{order:.3f}_{os.getpid()}_{threading.get_ident()}"
     try:
         waiting.write_text(" ".join(str(core) for core in own) + "\n")
         if count > 1:
             gate = open(_gate(own), "a")
             fcntl.flock(gate, fcntl.LOCK_EX)
         while len(handles) < count:
-            if gate is None and (_gathering(own) or _outranked(priority, own)):
+            if gate is None and (_gathering(own) or _outranked(order, own)):
                 time.sleep(POLL_S)
                 continue
             for core in own:

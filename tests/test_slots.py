@@ -180,6 +180,75 @@ def test_waiting_run_of_higher_priority_goes_first(one_core, first, second):
     assert order == [2, 0]
 
 
+def test_a_short_bench_goes_before_every_waiting_run(one_core):
+    """The logic bench's run, asked for last, takes the slot before runs of every other level."""
+    order = []
+
+    def wait(priority):
+        with slots.held(priority=priority):
+            order.append(priority)
+
+    levels = [slots.WIDE, slots.MODEL, slots.LINE, slots.CHAIN, slots.SHORT]
+    with slots.held(priority=9):
+        threads = []
+        for level in levels:
+            threads.append(threading.Thread(target=wait, args=(level,)))
+            threads[-1].start()
+            time.sleep(0.2)
+    for thread in threads:
+        thread.join(10)
+    assert order == sorted(levels, reverse=True)
+
+
+def test_a_long_waiting_run_goes_before_fresh_higher_ones(one_core, monkeypatch):
+    """A wide run that has waited past the chains' lead takes the slot while two chain runs queue."""
+    order = []
+
+    def wait(name, priority):
+        with slots.held(priority=priority):
+            order.append(name)
+            time.sleep(0.05)
+
+    with slots.held(priority=9):
+        monkeypatch.setattr(slots, "now", lambda: time.time() - (slots.CHAIN + 1) * slots.LEAD_S)
+        threads = [threading.Thread(target=wait, args=("wide", slots.WIDE))]
+        threads[0].start()
+        time.sleep(0.3)
+        monkeypatch.setattr(slots, "now", time.time)
+        for name in ("chain 1", "chain 2"):
+            threads.append(threading.Thread(target=wait, args=(name, slots.CHAIN)))
+            threads[-1].start()
+        time.sleep(0.3)
+        assert order == []
+    for thread in threads:
+        thread.join(10)
+    assert order[0] == "wide" and sorted(order[1:]) == ["chain 1", "chain 2"]
+
+
+@pytest.mark.parametrize("waited_s, first", [(0.5, "chain"), (2.5, "wide")])
+def test_lead_decides_between_levels(one_core, monkeypatch, waited_s, first):
+    """A wide run goes first only once it has waited longer than the chain's lead over it."""
+    monkeypatch.setattr(slots, "LEAD_S", 1.0)
+    order = []
+
+    def wait(name, priority):
+        with slots.held(priority=priority):
+            order.append(name)
+
+    with slots.held(priority=9):
+        monkeypatch.setattr(slots, "now", lambda: time.time() - waited_s)
+        wide = threading.Thread(target=wait, args=("wide", slots.WIDE))
+        wide.start()
+        time.sleep(0.2)
+        monkeypatch.setattr(slots, "now", time.time)
+        chain = threading.Thread(target=wait, args=("chain", slots.CHAIN - 1))
+        chain.start()
+        time.sleep(0.3)
+    wide.join(10)
+    chain.join(10)
+    assert order[0] == first
+
+
 def test_module_priority_is_the_default(one_core, monkeypatch):
     monkeypatch.setattr(slots, "PRIORITY", slots.CHAIN)
     with slots.held():

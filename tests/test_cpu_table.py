@@ -37,8 +37,30 @@ def test_every_bench_and_fault_is_a_row(run):
     assert [(name, bench, corner) for name, bench, corner, _, _ in rows] == [
         ("spec", "loop", "ss"), ("spec", "loop", "tt"), ("band", "line", "ff")]
     text = cpu_table.table(rows)
-    assert "| spec | loop | tt | 1653 | tuning 624, macro 304 |" in text
-    assert "| all | | | 2183 (36 min) | |" in text
+    assert "| spec | loop | tt | 1653 | 1080, over | tuning 624, macro 304 |" in text
+    assert "| spec | loop | ss | 40 | 1080 | settling 12 |" in text
+    assert "| faults | | | 490 | 1200 | |" in text
+    assert "| all | | | 2183 (36 min) | 10800 less the build | |" in text
+
+
+def test_a_fault_command_and_its_clean_run_are_rows(run):
+    write(run / "faults" / "period" / "command.log", ["setup_slack_ns = -3.1", "cpu_s = 30.5"])
+    write(run / "faults" / "clean-1a2b3c4d.log", ["setup_slack_ns = 0.25", "cpu_s = 28.0"])
+    rows = cpu_table.read_run(run)
+    assert [(name, bench, total) for name, bench, _, total, _ in rows][-2:] == [
+        ("period", "command", pytest.approx(30.5)), ("clean copy", "command", pytest.approx(28.0))]
+    assert "| faults | | | 548 | 1200 | |" in cpu_table.table(rows)
+
+
+def test_faults_over_their_share_are_marked(run):
+    write(run / "faults" / "model" / "run" / "spec" / "model" / "tt" / "command.log", ["cpu_s = 900"])
+    assert "| faults | | | 1390 | 1200, over | |" in cpu_table.table(cpu_table.read_run(run))
+
+
+def test_a_fault_command_without_its_total_fails(run):
+    write(run / "faults" / "period" / "command.log", ["setup_slack_ns = -3.1"])
+    with pytest.raises(cpu_table.TableError, match="no cpu_s"):
+        cpu_table.read_run(run)
 
 
 def test_a_log_without_its_total_fails(run):

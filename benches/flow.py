@@ -3,6 +3,7 @@
 # flow.py    dll_control through the stock OpenROAD flow
 # ----------------------------------------------------------------------------
 import argparse
+import concurrent.futures
 import os
 import pathlib
 import re
@@ -19,11 +20,21 @@ CONFIG = ROOT / "flow" / "config.mk"
 SDC = ROOT / "flow" / "constraint.sdc"
 TIMING = ROOT / "flow" / "timing.tcl"
 
+# The routed result stays in the project's build folder, outside any sign-off run folder, so
+# that the timing-only mode finds it in a copy of the project.
+FOLDER = ROOT / "build" / "flow"
+
 CORNERS = ("slow", "fast")
 # The router's result can depend on its thread count, so every machine runs two, in two slots.
 CORES = 2
+# Each timing session holds one slot and one thread, and the two corners run side by side.
+SESSION_CORES = 1
 FLOW_FOLDERS = ("logs", "objects", "reports", "results")
 LOG_FOLDER = pathlib.Path("logs") / "asap7" / "dll_control" / "base"
+RESULT_FOLDER = pathlib.Path("results") / "asap7" / "dll_control" / "base"
+ROUTED = ("6_final.odb", "6_final.spef")
+
+NEGATIVE_SLACK = "negative slack in the routed logic"
 
 # step log prefixes of the stock flow, by stage
 STAGES = (("1_", "synth"), ("2_", "floorplan"), ("3_", "place"), ("4_", "cts"),
@@ -128,11 +139,13 @@ def stage_cpu(logs):
 
 
 # ---------------------------------------------------------------- flow runs
-def make(folder, goal, log, extra=None):
+def make(folder, goal, log, cores, extra=None):
+    if "FLOW_HOME" not in os.environ:
+        raise FlowError("FLOW_HOME is not set")
     command = ["make", "-C", os.environ["FLOW_HOME"], f"DESIGN_CONFIG={CONFIG}",
-               f"WORK_HOME={folder}", f"NUM_CORES={CORES}", goal]
+               f"WORK_HOME={folder}", f"NUM_CORES={cores}", goal]
     environment = dict(os.environ, **(extra or {}))
-    with open(log, "w") as handle, slots.held(CORES):
+    with open(log, "w") as handle, slots.held(cores):
         result = subprocess.run(command, stdout=handle, stderr=subprocess.STDOUT, env=environment)
     if result.returncode != 0:
         raise FlowError(f"make {goal} failed with exit code {result.returncode}, see {log}")
@@ -143,14 +156,22 @@ def run_flow(folder):
     for name in FLOW_FOLDERS:
         shutil.rmtree(folder / name, ignore_errors=True)
     folder.mkdir(parents=True, exist_ok=True)
-    make(folder, "finish", folder / "flow.log")
+    make(folder, "finish", folder / "flow.log", CORES)
+
+
+def check_routed(folder):
+    for name in ROUTED:
+        path = folder / RESULT_FOLDER / name
+        if not path.is_file() or path.stat().st_size == 0:
+            raise FlowError(f"no routed result {path}, so the flow bench has to run first")
 
 
 def time_corner(folder, corner):
+    report = folder / LOG_FOLDER / f"timing_{corner}.log"
+    report.unlink(missing_ok=True)
     extra = {"TIMING_CORNER": corner, "TIMING_SDC": str(SDC),
              "RUN_SCRIPT": str(TIMING), "RUN_LOG_NAME_STEM": f"timing_{corner}"}
-    make(folder, "run", folder / f"make_timing_{corner}.log", extra)
-    report = folder / "logs" / "asap7" / "dll_control" / "base" / f"timing_{corner}.log"
+    make(folder, "run", folder / f"make_timing_{corner}.log", SESSION_CORES, extra)
     if not report.is_file():
         raise FlowError(f"no timing report {report}")
     text = report.read_text()
@@ -160,59 +181,97 @@ def time_corner(folder, corner):
     return text
 
 
+def corner_results(corner, text):
+    """Setup slack, hold slack and area of one corner's report, failing on an untimed point."""
+    untimed = unconstrained(text)
+    if untimed:
+        raise FlowError(f"check_setup at {corner}: {untimed[0]}")
+    setup, hold = corner_slacks(text)
+    return setup, hold, design_area(text)
+
+
+def time_corners(folder):
+    """Setup slack, hold slack and area by corner, the corners timed side by side."""
+    with concurrent.futures.ThreadPoolExecutor(len(CORNERS)) as pool:
+        futures = {corner: pool.submit(time_corner, folder, corner) for corner in CORNERS}
+    return {corner: corner_results(corner, futures[corner].result()) for corner in CORNERS}
+
+
+def print_slacks(results):
+    for corner, (setup, hold, _) in results.items():
+        print(f"setup_slack_{corner}_ns = {setup:.3f}")
+        print(f"hold_slack_{corner}_ns = {hold:.3f}")
+    print(f"setup_slack_ns = {worst_over([setup for setup, _, _ in results.values()]):.3f}")
+    print(f"hold_slack_ns = {worst_over([hold for _, hold, _ in results.values()]):.3f}")
+
+
+def negative_slacks(results):
+    """Names of the negative slacks, as check and corner."""
+    found = []
+    for corner, (setup, hold, _) in results.items():
+        found += [f"{check} at {corner}" for check, value in (("setup", setup), ("hold", hold)) if value < 0]
+    return found
+
+
 def cpu_seconds():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description="dll_control through the stock OpenROAD flow")
-    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", str(ROOT / "build" / "flow")))
-    args = parser.parse_args(argv)
-    folder = pathlib.Path(args.folder).resolve()
-    start = time.monotonic()
-    print(f"processor: {slots.processor()}", flush=True)
+def flow_bench(folder, start):
+    run_flow(folder)
+    logs = {path.name: path.read_text() for path in (folder / LOG_FOLDER).glob("*.log")}
+    stages = stage_cpu(logs)
 
-    try:
-        if "FLOW_HOME" not in os.environ:
-            raise FlowError("FLOW_HOME is not set")
-        run_flow(folder)
-        logs = {path.name: path.read_text() for path in (folder / LOG_FOLDER).glob("*.log")}
-        stages = stage_cpu(logs)
+    timing_start = cpu_seconds()
+    results = time_corners(folder)
+    stages["timing"] = cpu_seconds() - timing_start
 
-        setups, holds = [], []
-        timing_start = cpu_seconds()
-        for corner in CORNERS:
-            text = time_corner(folder, corner)
-            untimed = unconstrained(text)
-            if untimed:
-                raise FlowError(f"check_setup at {corner}: {untimed[0]}")
-            setup, hold = corner_slacks(text)
-            print(f"setup_slack_{corner}_ns = {setup:.3f}")
-            print(f"hold_slack_{corner}_ns = {hold:.3f}")
-            setups.append(setup)
-            holds.append(hold)
-            if corner == "slow":
-                area = design_area(text)
-        stages["timing"] = cpu_seconds() - timing_start
+    drc = folder / "reports" / "asap7" / "dll_control" / "base" / "5_route_drc.rpt"
+    if not drc.is_file():
+        raise FlowError(f"no DRC report {drc}")
+    violations = violation_count(drc.read_text())
 
-        drc = folder / "reports" / "asap7" / "dll_control" / "base" / "5_route_drc.rpt"
-        if not drc.is_file():
-            raise FlowError(f"no DRC report {drc}")
-        violations = violation_count(drc.read_text())
-    except FlowError as error:
-        print(f"flow bench failed: {error}", file=sys.stderr)
-        return 1
-
-    print(f"setup_slack_ns = {worst_over(setups):.3f}")
-    print(f"hold_slack_ns = {worst_over(holds):.3f}")
+    print_slacks(results)
     print(f"violations = {violations}")
-    print(f"area_um2 = {area:.1f}")
+    print(f"area_um2 = {results['slow'][2]:.1f}")
     for stage, seconds in stages.items():
         print(f"cpu_{stage}_s = {seconds:.0f}")
     print(f"wall_s = {time.monotonic() - start:.0f}")
     print(f"cpu_s = {cpu_seconds():.0f}")
     return 0
+
+
+def timing_only(folder, start):
+    check_routed(folder)
+    results = time_corners(folder)
+    print_slacks(results)
+    print(f"wall_s = {time.monotonic() - start:.0f}")
+    print(f"cpu_s = {cpu_seconds():.0f}")
+    negative = negative_slacks(results)
+    if negative:
+        print(f"{NEGATIVE_SLACK}: {', '.join(negative)}", flush=True)
+        return 1
+    return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="dll_control through the stock OpenROAD flow")
+    parser.add_argument("--folder", default=str(FOLDER))
+    parser.add_argument("--timing", action="store_true",
+                        help="time the routed result already in the folder again, with the present constraints")
+    args = parser.parse_args(argv)
+    folder = pathlib.Path(args.folder).absolute()
+    start = time.monotonic()
+    print(f"processor: {slots.processor()}", flush=True)
+
+    try:
+        if args.timing:
+            return timing_only(folder, start)
+        return flow_bench(folder, start)
+    except FlowError as error:
+        print(f"flow bench failed: {error}", file=sys.stderr)
+        return 1
 
 
 if __name__ == "__main__":

@@ -173,3 +173,132 @@ def test_step_log_without_time_line_fails():
     logs["5_2_route.tmp.log"] = "[INFO DRT-0195] Start 0th optimization iteration.\n"
     with pytest.raises(FlowError, match="5_2_route.tmp.log"):
         flow.stage_cpu(logs)
+
+
+# ---------------------------------------------------------------- timing-only mode
+def routed_folder(tmp_path):
+    results = tmp_path / flow.RESULT_FOLDER
+    results.mkdir(parents=True)
+    for name in flow.ROUTED:
+        (results / name).write_text("routed\n")
+    return tmp_path
+
+
+def fake_timer(reports):
+    def timer(folder, corner):
+        return reports[corner]
+    return timer
+
+
+def run_timing(monkeypatch, folder, reports, capsys):
+    monkeypatch.setattr(flow, "time_corner", fake_timer(reports))
+    code = flow.main(["--timing", "--folder", str(folder)])
+    captured = capsys.readouterr()
+    return code, captured.out + captured.err
+
+
+def test_routed_result_is_found(tmp_path):
+    flow.check_routed(routed_folder(tmp_path))
+
+
+@pytest.mark.parametrize("name", flow.ROUTED)
+def test_missing_or_empty_routed_result_fails(tmp_path, name):
+    folder = routed_folder(tmp_path)
+    (folder / flow.RESULT_FOLDER / name).write_text("")
+    with pytest.raises(FlowError, match=name):
+        flow.check_routed(folder)
+    (folder / flow.RESULT_FOLDER / name).unlink()
+    with pytest.raises(FlowError, match=name):
+        flow.check_routed(folder)
+
+
+@pytest.mark.parametrize("order", [("slow", "fast"), ("fast", "slow")])
+def test_corners_keep_their_own_slacks(monkeypatch, order):
+    reports = {order[0]: timing_report("258.14", "53.00"), order[1]: timing_report("955.00", "-24.00")}
+    monkeypatch.setattr(flow, "time_corner", fake_timer(reports))
+    results = flow.time_corners(pathlib.Path("unused"))
+    assert list(results) == list(flow.CORNERS)
+    assert results[order[0]][:2] == pytest.approx((0.25814, 0.053))
+    assert results[order[1]][:2] == pytest.approx((0.955, -0.024))
+    assert flow.negative_slacks(results) == [f"hold at {order[1]}"]
+
+
+def test_untimed_point_fails_the_corner(monkeypatch):
+    reports = {"slow": timing_report("1", "1"),
+               "fast": "Warning: There are 2 unclocked register/latch pins.\n" + timing_report("1", "1")}
+    monkeypatch.setattr(flow, "time_corner", fake_timer(reports))
+    with pytest.raises(FlowError, match="check_setup at fast"):
+        flow.time_corners(pathlib.Path("unused"))
+
+
+@pytest.mark.parametrize("values, found", [
+    ((0.256, 0.053, 0.955, 0.024), []),
+    ((-1.409, 0.053, 0.955, 0.024), ["setup at slow"]),
+    ((0.256, 0.053, 0.955, -0.001), ["hold at fast"]),
+    ((0.256, -0.2, -0.3, 0.024), ["hold at slow", "setup at fast"]),
+])
+def test_negative_slacks_are_named(values, found):
+    results = {"slow": (values[0], values[1], 412.0), "fast": (values[2], values[3], 412.0)}
+    assert flow.negative_slacks(results) == found
+
+
+def test_timing_only_passes_on_positive_slack(monkeypatch, tmp_path, capsys):
+    reports = {"slow": timing_report("256.00", "53.00"), "fast": timing_report("955.00", "24.00")}
+    code, text = run_timing(monkeypatch, routed_folder(tmp_path), reports, capsys)
+    assert code == 0
+    assert "setup_slack_ns = 0.256" in text
+    assert "hold_slack_ns = 0.024" in text
+    assert flow.NEGATIVE_SLACK not in text
+
+
+@pytest.mark.parametrize("setup, hold", [("-1409.50", "53.00"), ("256.00", "-3.20")])
+def test_timing_only_fails_on_negative_slack(monkeypatch, tmp_path, capsys, setup, hold):
+    reports = {"slow": timing_report(setup, "53.00"), "fast": timing_report("955.00", hold)}
+    code, text = run_timing(monkeypatch, routed_folder(tmp_path), reports, capsys)
+    assert code != 0
+    assert flow.NEGATIVE_SLACK in text
+
+
+@pytest.mark.parametrize("fast", ["", timing_report("955.00", "nan"), timing_report("955.00", "24.00", units="")])
+def test_timing_only_fails_on_garbled_report(monkeypatch, tmp_path, capsys, fast):
+    reports = {"slow": timing_report("256.00", "53.00"), "fast": fast}
+    code, text = run_timing(monkeypatch, routed_folder(tmp_path), reports, capsys)
+    assert code != 0
+    assert "flow bench failed" in text
+    assert flow.NEGATIVE_SLACK not in text
+
+
+def test_timing_only_fails_without_routed_result(monkeypatch, tmp_path, capsys):
+    reports = {"slow": timing_report("256.00", "53.00"), "fast": timing_report("955.00", "24.00")}
+    code, text = run_timing(monkeypatch, tmp_path, reports, capsys)
+    assert code != 0
+    assert "no routed result" in text
+
+
+def test_missing_timing_report_fails(monkeypatch, tmp_path):
+    monkeypatch.setenv("FLOW_HOME", str(tmp_path))
+    monkeypatch.setattr(flow, "make", lambda *args, **kwargs: "")
+    with pytest.raises(FlowError, match="no timing report"):
+        flow.time_corner(tmp_path, "slow")
+
+
+def test_stale_timing_report_is_not_read(monkeypatch, tmp_path):
+    report = tmp_path / flow.LOG_FOLDER / "timing_slow.log"
+    report.parent.mkdir(parents=True)
+    report.write_text(timing_report("256.00", "53.00"))
+    monkeypatch.setattr(flow, "make", lambda *args, **kwargs: "")
+    with pytest.raises(FlowError, match="no timing report"):
+        flow.time_corner(tmp_path, "slow")
+
+
+def test_routed_result_stays_in_the_project(monkeypatch, tmp_path):
+    seen = []
+
+    def check(folder):
+        seen.append(folder)
+        raise FlowError("stop")
+
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(flow, "check_routed", check)
+    assert flow.main(["--timing"]) == 1
+    assert seen == [ROOT / "build" / "flow"]

@@ -78,6 +78,15 @@ and `flow/constraint.sdc` in one OpenROAD session a corner (`flow/timing.tcl`), 
 session holds one corner's Liberty alone. It counts the markers of the detailed router's DRC
 report and prints `setup_slack_ns`, `hold_slack_ns`, `violations` and `area_um2`.
 
+The bench keeps its work folders in the project's `build/flow/` whatever run folder the
+sign-off gives it, so that a copy of the project carries the routed layout. With `--timing`
+it only times the layout already there again, at slow and fast with `flow/constraint.sdc` as
+it now stands, and prints the slacks. A negative setup or hold slack ends it with a non-zero
+code and the phrase `negative slack in the routed logic`. A missing routed layout, a missing
+or garbled report and an untimed point fail with their own messages. The planted fault of a
+detector period written in ns runs this mode on a clean and on a planted copy, instead of the
+whole flow.
+
 The flow settings of `flow/config.mk` are these.
 
 | setting | value | reason |
@@ -93,6 +102,7 @@ The flow settings of `flow/config.mk` are these.
 | setup and hold margin | 20 ps | repairs made with both corners loaded |
 | stage metrics and drop analysis | skipped | the bench times the routed layout in its own sessions |
 | threads | 2 | the router's result can depend on the thread count |
+| timing sessions | one thread each, slow and fast side by side in their own slots | the corners share nothing |
 
 The kit's libraries are not the analog corners of the macro (0.665 V at 125 °C and 0.735 V
 at -40 °C). They are the slow and fast views that the kit gives.

@@ -85,7 +85,8 @@ it now stands, and prints the slacks. A negative setup or hold slack ends it wit
 code and the phrase `negative slack in the routed logic`. A missing routed layout, a missing
 or garbled report and an untimed point fail with their own messages. The planted fault of a
 detector period written in ns runs this mode on a clean and on a planted copy, instead of the
-whole flow.
+whole flow. On two cores it takes about 9 s of CPU and 5 s of wall time, and the planted copy
+reads -1.407 ns of setup slack at slow.
 
 The flow settings of `flow/config.mk` are these.
 
@@ -103,6 +104,11 @@ The flow settings of `flow/config.mk` are these.
 | stage metrics and drop analysis | skipped | the bench times the routed layout in its own sessions |
 | threads | 2 | the router's result can depend on the thread count |
 | timing sessions | one thread each, slow and fast side by side in their own slots | the corners share nothing |
+
+On two cores (6 and 7, commit d88a3b8) the flow ran at 1.56 cores on average. Detailed
+routing took 194 s of the 328 s at 1.86 cores and global routing ran at 1.57. Sixteen other
+steps ran at about one core for 82 s, and about 3.4 s of each OpenROAD step went into reading
+both corners' Liberty, which no thread setting of the stock flow spreads.
 
 The kit's libraries are not the analog corners of the macro (0.665 V at 125 °C and 0.735 V
 at -40 °C). They are the slow and fast views that the kit gives.

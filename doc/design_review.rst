@@ -309,3 +309,69 @@ the case that failed and the change that covers it.
      - the pump bench reads both sizes and the model takes the repeated size for
        a repeated step
      - loop bench settle_error_pct at every corner; ``tests/test_pump.py``
+
+6. Review of the sign-off's CPU
+===============================
+
+The sign-off's CPU was reviewed against two machines and two core counts. Each row gives the
+case that failed and the change that covers it. The runs named here are listed with their wall
+and CPU times in README section 5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 24 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - U6
+     - A clean clone took 261 CPU-minutes on 8 cores, 35 % of it in the four
+       faults, and ended red after 182.5 minutes on two cores
+     - high
+     - the whole ``.ci/run`` within 180 CPU-minutes as a two-core run counts
+       them, each bench within its share, the faults within 20
+     - the clean-clone ``.ci/run`` under ``taskset -c 0,1`` with an empty HOME;
+       ``tools/cpu_table.py`` prints each bench's CPU beside its share at its end
+   * - U8
+     - The logic bench of the lock-window fault waited its whole 10-minute
+       time-out for a simulator slot behind the other faults' runs of higher
+       priority
+     - high
+     - waiting runs are served by arrival less a lead of 180 s a priority
+       level, so none starves, and the logic bench ranks first
+     - ``tests/test_slots.py`` (a short bench before every other level, a long
+       waiter before fresh higher ones, the lead in both orders); the faults
+       phase of the two-core run
+   * - V1
+     - A fault share of 15 CPU-minutes could not hold while the model fault
+       reran the model bench at three corners and the other faults their
+       benches whole
+     - high
+     - the monitor fault aims at the own row lock_time_5g_typical (model bench
+       at tt alone), the band fault at fmin_fast (line bench at ff alone), the
+       period fault is a command that times the routed logic again
+     - the faults check of the two-core run, with the faults' CPU beside their
+       share of 20 CPU-minutes
+   * - V3
+     - The later work orders still asked for 45 minutes on 8 cores and 300
+       CPU-minutes, which take about 164 minutes on two cores
+     - high
+     - the budget of the plan's verification section holds for them, a bench
+       added to CI names its share
+     - the CPU table of every CI run, each bench beside its share
+   * - V4
+     - The taps share of 25 CPU-minutes cannot be met on the present line,
+       whose failing draws cost more than draws that settle
+     - medium
+     - the 30-draw cost on the present line is recorded, and the share binds the
+       offset-free line
+     - ``make taps`` on the present line, two cores (README section 5)
+   * - V5
+     - Chopped duty sensing reads whole chop periods of 6.4 ns, so a taps draw
+       would take 170 to 210 CPU-s
+     - medium
+     - one taps draw is timed with each sensing option before the choice
+     - not run yet: the timed draws come with the offset-free tap buffer, before
+       its sensing is chosen

@@ -377,8 +377,21 @@ with their reasons in `signoff/pending`, which CI prints.
 sign-off, and prints the CPU of every bench, corner and fault at its end. Every ngspice run
 waits for one of the machine's simulator slots (`benches/slots.py`), one a core of the
 process's affinity set, so a sign-off never runs more simulator processes than cores, also
-under `taskset`. The loop and ripple benches, whose runs follow one another, take a free slot
-first, the line bench next, then the model bench, and the wide pools of the taps and logic
-benches fill the rest. A clean-clone run of 22 December 2026 (commit 3fc33f3) took 45 minutes 22 s of wall
-time and 301 CPU-minutes on 8 cores (`doc/failures/ci_cpu.md`). No run under
-`taskset -c 0,1` has been made to its end.
+under `taskset`. Waiting runs are served in the order of their arrival, less a lead of three
+minutes for each priority level. The logic bench ranks first, so that its few runs never wait
+out its ten-minute time-out, then the loop and ripple benches, whose runs follow one another,
+then the line bench, the model bench and the wide pool of the taps bench. A run that has waited
+longer than the lead of the runs behind it goes first, so no run starves.
+
+Each planted fault reruns one bench at one corner, or runs a command of its own, so that the
+four together stay within their share of 20 CPU-minutes. The monitor fault is judged by the
+row lock_time_5g_typical (lock_time_5g at tt alone) and the band-step fault by fmin_fast (fmin
+at ff alone), two rows of the configuration's own with the specification's limits. The period
+fault runs `python3 benches/flow.py --timing`, which times the routed logic of the flow bench
+again with the constraints as they stand, once on a clean copy and once with the fault.
+
+The sign-off's CPU is held to 180 CPU-minutes as a run on two cores counts them, so that two
+cores end `.ci/run` within 100 minutes. Each bench has a share, in CPU-minutes: line 6 a corner,
+loop 18 a corner, model 12 a corner, taps 25 with all 30 draws, ripple 10, logic 2, flow 10, the
+four faults 20 together, and the build and unit tests 3. `tools/cpu_table.py` prints each
+bench's CPU beside its share at the end of CI.

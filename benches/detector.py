@@ -357,6 +357,7 @@ vsupply vdd 0 pwl(0 0 50p {{vdd}})
 {comparator_body(seed)}{steps}
 .ic v(vctrl)={0.55 * vdd:.4f}
 .control
+save v(det_clk) v(in_p) v(in_n) v(decision) v({COMPARATOR}.out_p) v({COMPARATOR}.out_n)
 tran 1p {stop_ps:.1f}p 0 {limit:g}p uic
 wrdata ramp.txt v(det_clk) v(in_p) v(in_n) v(decision) v({COMPARATOR}.out_p) v({COMPARATOR}.out_n)
 .endc

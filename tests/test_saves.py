@@ -1,0 +1,56 @@
+# ----------------------------------------------------------------------------
+# test_saves.py    decks keep only the vectors they write
+# ----------------------------------------------------------------------------
+import pathlib
+import re
+import sys
+
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
+
+import detector
+import line
+import monitor
+import pump
+
+
+def saved_and_written(deck):
+    """Vectors of the save line and of the wrdata line, with the save line checked to come before tran."""
+    control = deck[deck.index(".control"):]
+    save = re.search(r"^save (.+)$", control, re.MULTILINE)
+    write = re.search(r"^wrdata \S+ (.+)$", control, re.MULTILINE)
+    analysis = re.search(r"^tran ", control, re.MULTILINE)
+    if not (save and write and analysis) or save.start() > analysis.start():
+        raise AssertionError("the deck has no save line before its transient")
+    return save.group(1).split(), write.group(1).split()
+
+
+DECKS = {
+    "pump step":       lambda stepped: pump.step_deck(0.4, pump.schedule(), "tt", stepped=stepped),
+    "pump reset":      lambda stepped: pump.reset_deck("tt", stepped=stepped),
+    "monitor":         lambda stepped: monitor.deck(monitor.staircase(0.7, monitor.nominal_shares()), "tt",
+                                                    stepped=stepped),
+    "line monitor":    lambda stepped: line.monitor_deck("tt", stepped=stepped),
+    "detector ramp":   lambda stepped: detector.ramp_deck([(64, -5.0, 5.0, 4)], "tt", stepped=stepped),
+}
+
+
+@pytest.mark.parametrize("stepped", [True, False])
+@pytest.mark.parametrize("name", DECKS)
+def test_deck_saves_exactly_what_it_writes(name, stepped):
+    saved, written = saved_and_written(DECKS[name](stepped))
+    assert saved == written
+    assert len(written) >= 1
+
+
+def test_a_save_line_after_the_transient_or_short_of_a_vector_is_caught():
+    deck = pump.reset_deck("tt")
+    late = deck.replace("save v(vctrl)\n", "").replace("wrdata reset.txt", "save v(vctrl)\nwrdata reset.txt")
+    with pytest.raises(AssertionError):
+        saved_and_written(late)
+    with pytest.raises(AssertionError):
+        saved_and_written(deck.replace("save v(vctrl)\n", ""))
+    short = pump.step_deck(0.4, pump.schedule(), "tt").replace("save v(det_clk) v(vctrl)", "save v(vctrl)")
+    saved, written = saved_and_written(short)
+    assert saved != written

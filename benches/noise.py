@@ -8,6 +8,7 @@ import numpy
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
+import loop
 import measure
 import netlist
 import spice
@@ -19,6 +20,10 @@ LEVELS = ["delay_line", "phase_detector"]
 # ---------------------------------------------------------------- settings
 START_PS          = 1000.0     # clock starts once vbp, started at its settled level, has steadied
 SETTLE_CYCLES     = 17         # the buffers' duty loops settle in about 4 ns
+# The reference and kicked runs both restart from the end state of one settling run, so
+# the power-up is simulated once. The restart holds every node, the models' internal
+# ones too, for its operating point, and is left alone for these cycles before edge 0.
+RESTART_CYCLES    = 3
 TRAIL_CYCLES      = 3          # kick-free cycles after the last kick
 STEP_PS           = 1.0        # 200 steps a cycle at 5 GHz
 KICK_PS           = 2.0        # half base of the triangular kick
@@ -92,38 +97,62 @@ def kick_sources(kicks):
     return "\n".join(lines) + "\n" if lines else ""
 
 
-def kick_deck(band, vctrl, vbp, period_ps, stop, kicks=()):
+def kick_deck(band, vctrl, vbp, period_ps, stop, kicks=(), state=None):
+    """The line at its lock point. Without a state it powers up and writes its end state.
+
+    With the node voltages of a settling run, which ended on a whole clock
+    period, the run restarts from them with the clock in phase and writes the
+    probes.
+    """
     band_levels = "".join(f"v{name} {name}_source 0 {{{value}*vdd}}\nr{name} {name}_source {name} 1k\n"
                          for name, value in (("band0", band & 1), ("band1", band >> 1)))
     loads = "".join(f"xload{k} vdd 0 tap{k} tap_load\n" for k in range(1, 9))
     probes = " ".join(f"v({net})" for net in PROBES)
+    if state is None:
+        supply, clock_ps = "pwl(0 0 50p {vdd})", START_PS
+        initial = f".ic v(vbp)={vbp:.4f}\n"
+        analysis = (f"tran {STEP_PS}p {stop:.1f}p {stop - 2 * STEP_PS:.1f}p {STEP_PS}p uic\n"
+                    f"wrnodev state.ic\n")
+    else:
+        supply, clock_ps = "{vdd}", 0.0
+        initial = "".join(f".ic v({node})={value:.6e}\n" for node, value in sorted(state.items()))
+        analysis = f"tran {STEP_PS}p {stop:.1f}p 0 {STEP_PS}p\nwrdata kick.txt {probes}\n"
     return f"""* line at its lock point with charge kicks, band {band}, vctrl {vctrl:.4f} V
 {spice.header()}{spice.cells(['tap_load'])}
-vsupply vdd 0 pwl(0 0 50p {{vdd}})
+vsupply vdd 0 {supply}
 vcontrol vctrl_source 0 {vctrl:.5f}
 rcontrol vctrl_source vctrl 1k
-{band_levels}{spice.clock_source('clk', period_ps, START_PS)}{loads}{line_body()}{kick_sources(kicks)}
-.ic v(vbp)={vbp:.4f}
-.control
-tran {STEP_PS}p {stop:.1f}p 0 {STEP_PS}p uic
-wrdata kick.txt {probes}
-.endc
+{band_levels}{spice.clock_source('clk', period_ps, clock_ps)}{loads}{line_body()}{kick_sources(kicks)}
+{initial}.control
+{analysis}.endc
 .end
 """
 
 
-def settled_ps(period_ps):
+def settling_ps(period_ps):
+    """End of the power-up run, a whole number of clock periods after the clock starts."""
     return START_PS + SETTLE_CYCLES * period_ps
 
 
+def settled_ps(period_ps):
+    """Time in a restarted run from which its tap 8 edges are counted."""
+    return RESTART_CYCLES * period_ps
+
+
 def stop_ps(period_ps, count):
-    """End of a run that kicks count edges, one after another, after settling."""
+    """End of a restarted run that kicks count edges, one after another."""
     return settled_ps(period_ps) + (count + 1 + TRAIL_CYCLES) * period_ps
 
 
-def run_kicks(folder, band, vctrl, vbp, period_ps, count, kicks=()):
-    """One run of the line at its lock point, long enough for count kicks, and its waveforms."""
-    deck = kick_deck(band, vctrl, vbp, period_ps, stop_ps(period_ps, count), kicks)
+def settle(folder, band, vctrl, vbp, period_ps):
+    """Powers the line up at its lock point and returns its end state."""
+    spice.run(kick_deck(band, vctrl, vbp, period_ps, settling_ps(period_ps)), folder, "kick")
+    return loop.read_state(pathlib.Path(folder) / "state.ic")
+
+
+def run_kicks(folder, state, band, vctrl, period_ps, count, kicks=()):
+    """One run from the settled state, long enough for count kicks, and its waveforms."""
+    deck = kick_deck(band, vctrl, None, period_ps, stop_ps(period_ps, count), kicks, state)
     spice.run(deck, folder, "kick")
     return spice.read_columns(pathlib.Path(folder) / "kick.txt", PROBES)
 

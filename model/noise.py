@@ -292,11 +292,12 @@ def sensitivities(decks, line, band, vctrl, folder):
     vdd = spice.supply()
     vbp = line.settled_vbp(vctrl, folder / "vbp")
     count = decks.kick_count()
-    reference = decks.run_kicks(folder / "reference", band, vctrl, vbp, PERIOD_PS, count)
+    state = decks.settle(folder / "settling", band, vctrl, vbp, PERIOD_PS)
+    reference = decks.run_kicks(folder / "reference", state, band, vctrl, PERIOD_PS, count)
     leads = {node: decks.lead_ps(reference, vdd, node, PERIOD_PS) for node in decks.NODES}
     kicks = decks.plan(leads)
     decks.place(kicks, decks.tap_rises(reference, vdd), PERIOD_PS)
-    kicked = decks.run_kicks(folder / "kicks", band, vctrl, vbp, PERIOD_PS, count, kicks)
+    kicked = decks.run_kicks(folder / "kicks", state, band, vctrl, PERIOD_PS, count, kicks)
     shifts, trailing = decks.edge_shifts(reference, kicked, vdd, PERIOD_PS, kicks)
     for kick, moved in zip(kicks, shifts):
         kick["shift_ps"] = moved

@@ -2,6 +2,7 @@
 # test_noise.py    known answers for the random jitter estimate
 # ----------------------------------------------------------------------------
 import math
+import re
 import pathlib
 import sys
 
@@ -294,3 +295,49 @@ def test_bias_start_sets_the_bias_levels():
     assert text == ".nodeset v(vbn)=0.280000 v(vbp)=0.386000 v(bias_n)=0.256400\n"
     with pytest.raises(KeyError):
         decks.bias_start({"vbn": 0.28, "vbp": 0.386})
+
+
+# ---------------------------------------------------------------- power-up and restarts
+def test_power_up_deck_writes_its_state_on_a_whole_clock_period():
+    stop = decks.settling_ps(PERIOD_PS)
+    deck = decks.kick_deck(1, 0.4, 0.31, PERIOD_PS, stop)
+    assert stop == 1000.0 + 17 * PERIOD_PS
+    assert ((stop - decks.START_PS) / PERIOD_PS).is_integer()
+    assert re.search(r"^tran 1\.0p 4400\.0p 4398\.0p 1\.0p uic\nwrnodev state\.ic$", deck, re.MULTILINE)
+    assert "wrdata" not in deck and ".ic v(vbp)=0.3100" in deck
+    assert "pulse({vdd-0.25} {vdd-0.05} 1000.000p" in deck
+
+
+def test_restarted_deck_holds_every_node_and_starts_the_clock_at_once():
+    state = {"vbp": 0.31, "xline.s4_p": 0.52, "xline.xbuffer8.n#dbody": 0.1}
+    deck = decks.kick_deck(1, 0.4, None, PERIOD_PS, decks.stop_ps(PERIOD_PS, 34), state=state)
+    for node, value in state.items():
+        assert f".ic v({node})={value:.6e}" in deck
+    assert "uic" not in deck and "wrnodev" not in deck and "wrdata kick.txt" in deck
+    assert re.search(r"^tran 1\.0p 8200\.0p 0 1\.0p$", deck, re.MULTILINE)
+    assert "pulse({vdd-0.25} {vdd-0.05} 0.000p" in deck and "vsupply vdd 0 {vdd}\n" in deck
+
+
+def test_restarted_runs_count_edges_after_their_quiet_cycles():
+    assert decks.settled_ps(PERIOD_PS) == pytest.approx(3 * PERIOD_PS)
+    assert decks.stop_ps(PERIOD_PS, 10) - decks.settled_ps(PERIOD_PS) == pytest.approx(14 * PERIOD_PS)
+    rises = numpy.arange(37.0, 3000.0, PERIOD_PS) * 1e-12
+    assert decks.edges_after_settling(rises, PERIOD_PS)[0] == pytest.approx(637.0)
+
+
+@pytest.mark.parametrize("text", [None, "", ".ic v(vbp) = nan\n", ".ic v(vbp) 0.3\n"])
+def test_settle_fails_on_a_missing_or_garbled_state(monkeypatch, tmp_path, text):
+    def run(deck, folder, name):
+        if text is not None:
+            (pathlib.Path(folder) / "state.ic").write_text(text)
+    monkeypatch.setattr(decks.spice, "run", run)
+    with pytest.raises(decks.loop.BenchError):
+        decks.settle(tmp_path, 1, 0.4, 0.31, PERIOD_PS)
+
+
+def test_settle_returns_every_node_of_the_state(monkeypatch, tmp_path):
+    def run(deck, folder, name):
+        assert "wrnodev state.ic" in deck
+        (pathlib.Path(folder) / "state.ic").write_text("* state\n.ic v(vbp) = 3.1e-01\n.ic v(xline.n#dbody) = -2e-02\n")
+    monkeypatch.setattr(decks.spice, "run", run)
+    assert decks.settle(tmp_path, 1, 0.4, 0.31, PERIOD_PS) == {"vbp": 0.31, "xline.n#dbody": -0.02}

@@ -176,7 +176,10 @@ ended, beside the detector and pump benches. The rest of the estimate waits for 
 
 The kick deck is the loop bench's tuning deck without mismatch, as the line curves of the fit
 are. It holds the replica bias, receiver, line and detector of the macro and the eight tap
-loads, with the clock from 50 ohm and 20 ps edges, and vctrl held through 1 kOhm. A short
+loads, with the clock from 50 ohm and 20 ps edges, and vctrl held through 1 kOhm. One run
+powers the deck up, lets the clock run for 17 cycles and writes its end state. The two runs
+below both restart from that state, with every node held for the operating point and three
+quiet cycles before the first edge they count, so the power-up is simulated once. A short
 kick-free run gives each node's crossing lead on tap 8's rising edge and the node voltages of
 the cycle. A second run injects a triangular current pulse of 4 ps base into one node on each
 tap 8 edge after settling, at leads spread around that node's crossing. Gamma(u), in s/C, is

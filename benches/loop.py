@@ -90,18 +90,22 @@ class Log(list):
 
 
 class Timer:
-    """CPU seconds of the ngspice runs, by run name, safe across threads."""
+    """CPU seconds of the ngspice runs, by run name, safe across threads.
 
-    def __init__(self):
+    With written set, its runs keep only the vectors that their decks write.
+    """
+
+    def __init__(self, written=False):
         self.seconds = {}
         self.lock = threading.Lock()
+        self.written = written
 
     def add(self, name, seconds):
         with self.lock:
             self.seconds[name] = self.seconds.get(name, 0.0) + seconds
 
     def run(self, name, deck, folder, tag):
-        return spice.run(deck, folder, tag, spent=lambda seconds: self.add(name, seconds))
+        return spice.run(deck, folder, tag, spent=lambda seconds: self.add(name, seconds), written=self.written)
 
 
 # ---------------------------------------------------------------- netlists
@@ -951,7 +955,7 @@ def main(argv=None):
         return model_figures(folder)
     vdd = spice.supply()
     log = Log()
-    timer = Timer()
+    timer = Timer(written=True)
     started = time.time()
     BIAS.folder = folder / "bias"
     log.append(f"corner {spice.corner_name()}, mismatch seed {SEED}")

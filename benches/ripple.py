@@ -346,7 +346,7 @@ def main(argv=None):
     folder.mkdir(parents=True, exist_ok=True)
     vdd = spice.supply()
     log = loop.Log()
-    timer = loop.Timer()
+    timer = loop.Timer(written=True)
     started = time.time()
     result = dict(corner=corner)
 

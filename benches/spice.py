@@ -136,6 +136,56 @@ r{name}_n {name}_source_n {name}_n 50
 """
 
 
+# ---------------------------------------------------------------- saved vectors
+# ngspice keeps every node and branch of a transient unless the deck saves a few, which costs
+# memory and CPU on the whole-macro decks. Only these control commands are read for the vectors
+# they use, so a deck that reads vectors any other way fails instead of losing one.
+CONTROL_COMMANDS = {"tran", "wrdata", "wrnodev"}
+DOT_READERS      = re.compile(r"^\s*\.(save|meas\w*|print|probe|plot|four\w*)\b", re.IGNORECASE | re.MULTILINE)
+VECTOR           = re.compile(r"[vi]\([^()\s,]+\)", re.IGNORECASE)
+
+
+def only_written(deck):
+    """The deck with a save line before its transient for exactly the vectors its wrdata lines write.
+
+    wrnodev reads the simulator's node state, not saved vectors, so it is unaffected.
+    """
+    lines = deck.splitlines()
+    starts = [index for index, text in enumerate(lines) if text.strip().lower() == ".control"]
+    ends = [index for index, text in enumerate(lines) if text.strip().lower() == ".endc"]
+    if len(starts) != 1 or len(ends) != 1 or ends[0] < starts[0]:
+        raise SimulationError("saved vectors: the deck needs one .control block")
+    if DOT_READERS.search(deck):
+        raise SimulationError("saved vectors: the deck reads vectors outside its control block")
+
+    analysis = None
+    vectors = []
+    for index in range(starts[0] + 1, ends[0]):
+        words = lines[index].split()
+        if not words:
+            continue
+        command = words[0].lower()
+        if command not in CONTROL_COMMANDS:
+            raise SimulationError(f"saved vectors: the control command {words[0]!r} is not read")
+        if command == "tran":
+            if analysis is not None:
+                raise SimulationError("saved vectors: the deck runs more than one transient")
+            analysis = index
+        elif command == "wrdata":
+            if analysis is None or len(words) < 3:
+                raise SimulationError("saved vectors: wrdata needs a file and vectors after the transient")
+            for word in words[2:]:
+                if not VECTOR.fullmatch(word):
+                    raise SimulationError(f"saved vectors: {word!r} is not a node voltage or branch current")
+                if word.lower() not in (vector.lower() for vector in vectors):
+                    vectors.append(word)
+    if analysis is None or not vectors:
+        raise SimulationError("saved vectors: the deck writes no vector of a transient")
+
+    lines.insert(analysis, "save " + " ".join(vectors))
+    return "\n".join(lines) + "\n"
+
+
 METER = threading.local()
 
 
@@ -185,13 +235,16 @@ def report_cpu():
     atexit.register(print_cpu)
 
 
-def run(deck, folder, name="bench", timeout=3600, spent=None):
+def run(deck, folder, name="bench", timeout=3600, spent=None, written=False):
     """Runs one deck in its own folder on one thread, in a slot of slots.py, and returns its log.
 
     spent, or the thread's meter, is called with the run's own CPU seconds,
-    which stay exact when several runs share the process.
+    which stay exact when several runs share the process. With written set,
+    the simulator keeps only the vectors that the deck writes.
     """
     spent = spent or getattr(METER, "spent", None)
+    if written:
+        deck = only_written(deck)
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(

@@ -84,3 +84,59 @@ def test_meter_counts_the_runs_of_its_thread(tmp_path):
         spice.run(DIVIDER, tmp_path / "second")
     spice.run(DIVIDER, tmp_path / "third")
     assert len(seconds) == 2
+
+
+# ---------------------------------------------------------------- saved vectors
+LADDER = """* ladder
+vsupply top 0 pwl(0 0 1n 1)
+r1 top middle 1k
+c1 middle 0 1p
+r2 middle bottom 1k
+c2 bottom 0 1p
+.control
+tran 10p 5n
+wrdata ladder.txt v(bottom) i(vsupply)
+wrnodev state.ic
+.endc
+.end
+"""
+
+
+def test_only_written_saves_exactly_the_written_vectors_before_the_transient():
+    lines = spice.only_written(LADDER).splitlines()
+    assert lines[lines.index("tran 10p 5n") - 1] == "save v(bottom) i(vsupply)"
+    assert sum(text.startswith("save") for text in lines) == 1
+
+
+def test_only_written_keeps_the_output_and_the_state(tmp_path):
+    spice.run(LADDER, tmp_path / "all")
+    spice.run(LADDER, tmp_path / "written", written=True)
+    for name in ("ladder.txt", "state.ic"):
+        assert (tmp_path / "all" / name).read_bytes() == (tmp_path / "written" / name).read_bytes()
+    table = spice.read_columns(tmp_path / "written" / "ladder.txt", ["bottom", "current"])
+    assert table["bottom"][-1] > 0.5
+    assert table["current"][-1] < 0
+    assert "v(middle)" in (tmp_path / "written" / "state.ic").read_text()
+
+
+def test_a_saved_run_without_its_other_vectors_cannot_read_them(tmp_path):
+    deck = LADDER.replace("wrnodev state.ic", "wrdata other.txt v(middle)")
+    spice.run(deck, tmp_path, written=True)
+    assert "save v(bottom) i(vsupply) v(middle)" in (tmp_path / "bench.sp").read_text()
+
+
+@pytest.mark.parametrize("change", [
+    ("wrdata ladder.txt v(bottom) i(vsupply)", "wrdata ladder.txt v(bottom)-v(middle)"),
+    ("wrdata ladder.txt v(bottom) i(vsupply)", "meas tran top max v(bottom)"),
+    ("wrdata ladder.txt v(bottom) i(vsupply)", "let gap = v(middle) - v(bottom)"),
+    ("wrdata ladder.txt v(bottom) i(vsupply)", "wrdata ladder.txt"),
+    ("wrdata ladder.txt v(bottom) i(vsupply)", ""),
+    ("tran 10p 5n", "save v(top)\ntran 10p 5n"),
+    ("tran 10p 5n", "tran 10p 5n\ntran 10p 6n"),
+    ("tran 10p 5n\n", ""),
+    (".control", ".meas tran top max v(bottom)\n.control"),
+    (".endc\n", ""),
+])
+def test_only_written_fails_on_a_deck_it_cannot_read(change):
+    with pytest.raises(spice.SimulationError, match="saved vectors"):
+        spice.only_written(LADDER.replace(*change))

@@ -169,3 +169,27 @@ against 4.166 MHz and random_jitter 2.2676 against 2.2645 ps; the rest are uncha
 A clean-clone run under `taskset -c 0,1` of 81e06d9 (before this round) took 2 h 27 min of wall
 time and 270 CPU-minutes, green, while other work ran on cores 2 to 7, whose waiting runs
 could then hold back its lower-priority runs. The present commit was not run on two cores.
+
+## Saved vectors in the loop and ripple decks
+
+The loop and ripple benches now keep only the vectors that their decks write (`spice.run`
+with `written`), and their wrdata and state files are byte-identical to those of the decks
+that kept every vector. At tt the loop bench wrote 35 identical files and printed identical
+figures, and the ripple bench wrote 7 identical files and printed dj_pp_ps = 3.4320 both
+times. Each bench's CPU on cores 2 and 3 of the second machine is given below, in CPU-seconds,
+before (d88a3b8) and after (2376d24), while other work ran on the machine's other cores.
+
+| run | tuning | trim | settling | ten cycles or ripple | detector, pump, reset | cpu_s |
+|---|---|---|---|---|---|---|
+| loop at tt, before | 353.5 | 197.6 | 328.8 | 336.8 | 127.1 | 1349.7 |
+| loop at tt, after  | 424.8 | 234.3 | 322.6 | 314.0 | 127.0 | 1431.1 |
+| ripple at tt, before | 115.5 | | | 523.7 | | 639.9 |
+| ripple at tt, after  | 118.1 | | | 682.7 | | 802.8 |
+
+The after runs shared the two cores with unit tests and each other, and the load on the rest
+of the machine changed between the runs, so the totals move by more than the change itself.
+Runs of the same deck side by side, one a core, measure the change alone. A 5 ns whole-macro
+deck took 32.2 and 31.9 CPU-s with saved vectors against 32.5 and 34.1 s without, and a
+15-cycle tuning deck 40.6 and 45.1 s against 40.9 and 47.0 s, a gain of 1 to 6 %. The loop
+bench at tt stays over its 18-minute share on two cores, with its tuning runs, ten-cycle
+run and two settling runs a quarter of its CPU each.

@@ -332,8 +332,9 @@ and CPU times in README section 5.
      - high
      - the whole ``.ci/run`` within 180 CPU-minutes as a two-core run counts
        them, each bench within its share, the faults within 20
-     - the clean-clone ``.ci/run`` under ``taskset -c 0,1`` with an empty HOME;
-       ``tools/cpu_table.py`` prints each bench's CPU beside its share at its end
+     - the clean-clone ``.ci/run`` of ee55865 under ``taskset -c 0,1`` with an
+       empty HOME (90.5 minutes, 168 CPU-minutes, green); ``tools/cpu_table.py``
+       prints each bench's CPU beside its share at its end
    * - U8
      - The logic bench of the lock-window fault waited its whole 10-minute
        time-out for a simulator slot behind the other faults' runs of higher
@@ -343,7 +344,7 @@ and CPU times in README section 5.
        level, so none starves, and the logic bench ranks first
      - ``tests/test_slots.py`` (a short bench before every other level, a long
        waiter before fresh higher ones, the lead in both orders); the faults
-       phase of the two-core run
+       phase of the two-core run of ee55865, whose logic fault took 9 CPU-s
    * - V1
      - A fault share of 15 CPU-minutes could not hold while the model fault
        reran the model bench at three corners and the other faults their
@@ -352,8 +353,8 @@ and CPU times in README section 5.
      - the monitor fault aims at the own row lock_time_5g_typical (model bench
        at tt alone), the band fault at fmin_fast (line bench at ff alone), the
        period fault is a command that times the routed logic again
-     - the faults check of the two-core run, with the faults' CPU beside their
-       share of 20 CPU-minutes
+     - the faults check of the two-core run of ee55865, all four caught in
+       1168 CPU-s against the share of 1200
    * - V3
      - The later work orders still asked for 45 minutes on 8 cores and 300
        CPU-minutes, which take about 164 minutes on two cores
@@ -367,7 +368,8 @@ and CPU times in README section 5.
      - medium
      - the 30-draw cost on the present line is recorded, and the share binds the
        offset-free line
-     - ``make taps`` on the present line, two cores (README section 5)
+     - ``make taps`` on the present line under ``taskset -c 0,1`` (commit
+       d88a3b8, 2149 CPU-s, README section 2.6)
    * - V5
      - Chopped duty sensing reads whole chop periods of 6.4 ns, so a taps draw
        would take 170 to 210 CPU-s

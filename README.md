@@ -179,8 +179,11 @@ band 1. The row is missed by far. In the run of 21 December 2026 with every draw
 schematic), 10 of the 30 draws stop the clock at tap 5 to 8, and the 20 that pass give 4.66 ps
 sigma at tap 6 against 1.0 ps. In CI the bench runs its draws side by side, one a simulator
 slot, and stops at its first failing draw, so it prints no figure. In the sign-off of
-22 December (commit 3fc33f3) it ran 19 draws, 7 of which failed, at 105 CPU-s a draw. Fitted to the plan's Brownian bridge, stages and buffers spread 2.76 and
-1.96 ps each, against 0.38 ps. The stage part grows along the line, because the DC-coupled
+22 December (commit 3fc33f3) it ran 19 draws, 7 of which failed, at 105 CPU-s a draw. All 30
+draws on two cores (`make taps` under `taskset -c 0,1`, commit d88a3b8, 22 December) took
+2149 CPU-s, 68 s a draw and 36 CPU-minutes against the bench's share of 25, with the same 10
+failing draws and 4.66 ps over the other 20. Fitted to the plan's Brownian bridge, stages and
+buffers spread 2.76 and 1.96 ps each, against 0.38 ps. The stage part grows along the line, because the DC-coupled
 stages amplify each other's offsets (`doc/failures/tap_sigma.md`).
 
 ### 2.7 Random jitter
@@ -395,3 +398,22 @@ cores end `.ci/run` within 100 minutes. Each bench has a share, in CPU-minutes: 
 loop 18 a corner, model 12 a corner, taps 25 with all 30 draws, ripple 10, logic 2, flow 10, the
 four faults 20 together, and the build and unit tests 3. `tools/cpu_table.py` prints each
 bench's CPU beside its share at the end of CI.
+
+A clean clone of commit ee55865 ran `.ci/run` under `taskset -c 0,1` with an empty HOME on
+22 December 2026. It was green, with SIGNOFF OPEN and only tap_sigma and random_jitter pending,
+in 90 min 30 s of wall time and 168 CPU-minutes, and caught all four faults. The CPU of each
+bench in that run is given below, in CPU-seconds, beside its share.
+
+| bench | tt | ss | ff | share a corner |
+|---|---|---|---|---|
+| line | 380 | 405 | 421 | 360 |
+| loop | 1264 | 1214 | 1325 | 1080 |
+| model | 847 | 752 | 747 | 720 |
+| taps (stops at its first failing draw) | 309 | | | 1500 |
+| ripple | 681 | | | 600 |
+| logic | 6 | | | 120 |
+| flow | 512 | | | 600 |
+| four faults together | 1168 | | | 1200 |
+
+The line, loop, model and ripple benches lie over their shares by 4 to 23 %, while the whole
+run and the faults lie within theirs (`doc/failures/ci_cpu.md`).

@@ -176,7 +176,7 @@ The loop and ripple benches now keep only the vectors that their decks write (`s
 with `written`), and their wrdata and state files are byte-identical to those of the decks
 that kept every vector. At tt the loop bench wrote 35 identical files and printed identical
 figures, and the ripple bench wrote 7 identical files and printed dj_pp_ps = 3.4320 both
-times. Each bench's CPU on cores 2 and 3 of the second machine is given below, in CPU-seconds,
+times. Each bench's CPU on cores 2 and 3 of the 8-core machine of 22 December (evening) is given below, in CPU-seconds,
 before (d88a3b8) and after (2376d24), while other work ran on the machine's other cores.
 
 | run | tuning | trim | settling | ten cycles or ripple | detector, pump, reset | cpu_s |
@@ -193,3 +193,84 @@ deck took 32.2 and 31.9 CPU-s with saved vectors against 32.5 and 34.1 s without
 15-cycle tuning deck 40.6 and 45.1 s against 40.9 and 47.0 s, a gain of 1 to 6 %. The loop
 bench at tt stays over its 18-minute share on two cores, with its tuning runs, ten-cycle
 run and two settling runs a quarter of its CPU each.
+
+## Third round: faults on short benches and slots that serve every run
+
+The clean clone of d88a3b8 ended red on two cores of another machine after 182.5 minutes, and
+on 8 cores of that machine after 68.7 minutes. The four faults took 35 % of the CPU, because
+the monitor fault reran the model bench at three corners and the band and period faults reran
+the line bench at three corners and the whole flow. On 8 cores the logic bench of the
+lock-window fault waited its whole ten-minute time-out for a simulator slot, because the runs
+of the three other faults held every slot at higher priority.
+
+The changes of this round were as follows.
+
+- The monitor fault is judged by lock_time_5g_typical and the band-step fault by fmin_fast,
+  rows of the configuration's own that hold the specification's limits for lock_time_5g at tt
+  and for fmin at ff. Each fault reruns one bench at one corner. With the monitor fault the
+  model bench at tt read lock_us_5g = 16.0 (no lock within 16 µs) in 814 CPU-s on two cores
+  (run by hand on a patched clone of d88a3b8, 22 December).
+- The period fault runs `python3 benches/flow.py --timing`, which times the flow bench's routed
+  logic in `build/flow` again with the constraints as they stand. It took 9 CPU-s on a clean
+  copy and on a patched one, where it read a setup slack of -1.407 ns at slow.
+- Waiting runs are served by their arrival less a lead of 180 s a priority level, and the
+  logic bench ranks first. A run that has waited longer than the lead of those behind it goes
+  first, so none starves.
+- The loop and ripple decks keep only the vectors that they write (section above), and the
+  pump, monitor and detector ramp decks likewise, each with identical output. The model
+  bench's kick runs restart from one power-up run's end state instead of each powering up,
+  which moved rj_ps at tt from 1.9838 to 1.9840 ps.
+- The flow bench times its two corners side by side, which saves a few seconds of wall time.
+  Its CPU is set by detailed routing (6 to 7 CPU-minutes), and the stock flow offers no thread
+  setting that shortens its single-threaded steps.
+- `patience` is 1.5, so that a fault's own run has 90 minutes.
+
+The taps bench with all 30 draws on the present line (`make taps` under `taskset -c 0,1`,
+commit d88a3b8, 22 December) took 2149 CPU-s, 68 s a draw, and 23 minutes of wall time, with
+the same 10 failing draws and 4.66 ps over the other 20. That is 36 CPU-minutes against the
+25 that bind the offset-free line.
+
+## Result of the third round
+
+A clean clone of ee55865 ran `.ci/run` under `taskset -c 0,1` with an empty HOME on the 8-core
+machine of 22 December, with the other six cores idle. It was green, with SIGNOFF OPEN and only
+tap_sigma and random_jitter in `signoff/pending`, in 90 min 30 s of wall time and 167.9
+CPU-minutes (user and system time of the whole run). The rows took 4723 s and the faults 671 s.
+Wall time was 1.08 times half the CPU. The faults were caught as follows.
+
+| fault | caught by | figure |
+|---|---|---|
+| lock_window_sign | logic_failures | 2 failed cases |
+| band_step_decade | fmin_fast | 3.2402 GHz at ff |
+| flow_period_ns | its own command | exit 1 with the phrase |
+| monitor_low_swapped | lock_time_5g_typical | 16 µs at tt |
+
+Every bench's CPU in that run, in CPU-seconds beside its share, is given below.
+
+| bench | tt | ss | ff | share a corner |
+|---|---|---|---|---|
+| line | 380 | 405 | 421 | 360 |
+| loop | 1264 | 1214 | 1325 | 1080 |
+| model | 847 | 752 | 747 | 720 |
+| taps (stops at its first failing draw) | 309 | | | 1500 |
+| ripple | 681 | | | 600 |
+| logic | 6 | | | 120 |
+| flow | 512 | | | 600 |
+| faults: band_step_decade (line, ff) | | | 427 | |
+| faults: monitor_low_swapped (model, tt) | 720 | | | |
+| faults: lock_window_sign (logic) | 9 | | | |
+| faults: flow_period_ns (command, clean and planted) | 6 and 6 | | | |
+| faults together | 1168 | | | 1200 |
+
+The whole run lies within its 180 CPU-minutes, and the faults within their 20. The line, loop,
+model and ripple benches still lie over their shares, by 5 to 17 %, 12 to 23 %, 4 to 18 % and
+13 %. The loop bench's CPU goes to its tuning runs (317 to 365 s), its settling runs (309 to
+355 s), its ten-cycle run (257 to 356 s) and its trim search (161 to 177 s). The model bench's
+goes to its line curves (357 to 472 s) and its kick runs (147 to 178 s), and the line bench's to
+twelve line runs that each spend 4.5 ns of their 5 to 7 ns on power-up. The settling runs and
+trim decks are due to change with the run lengths that follow each draw and the trim decks
+that step from the search's previous code, so these benches are timed again with them.
+
+Every worst figure equals that of the run of ade58e3 but random_jitter, 2.2653 against
+2.2676 ps at ss, which moved with the kick runs' shared power-up, and model_agreement, 0.5525
+against 0.55 %, which moved within its resolution.

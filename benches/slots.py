@@ -12,13 +12,13 @@ honoured), in a folder that every bench of every copy of the project shares.
 Runs confined to other cores take other slots, and neither wait on the
 other. The lock goes with the open file, so a run that dies frees its slot.
 
-Waiting runs are served in the order of their arrival, less a lead of
-LEAD_S seconds for each level of PRIORITY. The short logic bench ranks
-first, so that it never waits out its own time-out behind long benches, and
-the chains of the loop and ripple benches next, so that their next run takes
-the next free slot while the wide pools fill the cores around them. A run
-that has waited longer than the lead of the runs behind it goes first, so no
-run starves. A waiting run leaves a file that names its place in that order
+Waiting runs are served in the order of their arrival, less a head start
+of HEAD_START_S seconds for each level of PRIORITY. The short logic bench
+ranks first, so that it never waits out its own time-out behind long
+benches, and the chains of the loop and ripple benches next, so that their
+next run takes the next free slot while the wide pools fill the cores around
+them. A run that has waited longer than the head start of the runs behind it
+goes first, so no run starves. A waiting run leaves a file that names its place in that order
 and its process and holds its cores, and takes no slot while a live run that
 stands before it waits for any of the same cores.
 """
@@ -39,14 +39,14 @@ POLL_S = 0.1
 # ---------------------------------------------------------------- priorities
 # The line benches go before the model bench because the ripple bench and the model's other
 # corners start only once sign-off jobs end, and the line benches are the first of those jobs.
-WIDE     = 0        # taps bench, whose runs go side by side
-MODEL    = 1        # the model bench, whose noise runs wait for its line curves
-LINE     = 2        # the line bench, short and wide
-CHAIN    = 3        # loop and ripple benches, one run after another
-SHORT    = 4        # the logic bench, a few runs under a ten-minute time-out
-PRIORITY = WIDE
-LEAD_S   = 180.0    # head start of one priority level, in seconds of waiting
-WAITING  = re.compile(r"waiting_(\d+(?:\.\d+)?)_(\d+)_\d+")
+WIDE         = 0        # taps bench, whose runs go side by side
+MODEL        = 1        # the model bench, whose noise runs wait for its line curves
+LINE         = 2        # the line bench, short and wide
+CHAIN        = 3        # loop and ripple benches, one run after another
+SHORT        = 4        # the logic bench, a few runs under a ten-minute time-out
+PRIORITY     = WIDE
+HEAD_START_S = 180.0    # of one priority level, in seconds of waiting
+WAITING      = re.compile(r"waiting_(\d+(?:\.\d+)?)_(\d+)_\d+")
 
 
 def now():
@@ -55,7 +55,7 @@ def now():
 
 def place(priority, arrival):
     """Place of a waiting run in the order of service: earlier goes first."""
-    return arrival - priority * LEAD_S
+    return arrival - priority * HEAD_START_S
 
 
 def cores():

@@ -340,10 +340,10 @@ and CPU times in README section 5.
        time-out for a simulator slot behind the other faults' runs of higher
        priority
      - high
-     - waiting runs are served by arrival less a lead of 180 s a priority
+     - waiting runs are served by arrival less a head start of 180 s a
        level, so none starves, and the logic bench ranks first
      - ``tests/test_slots.py`` (a short bench before every other level, a long
-       waiter before fresh higher ones, the lead in both orders); the faults
+       waiter before fresh higher ones, the head start in both orders); the faults
        phase of the two-core run of ee55865, whose logic fault took 9 CPU-s
    * - V1
      - A fault share of 15 CPU-minutes could not hold while the model fault

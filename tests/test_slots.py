@@ -201,7 +201,7 @@ def test_a_short_bench_goes_before_every_waiting_run(one_core):
 
 
 def test_a_long_waiting_run_goes_before_fresh_higher_ones(one_core, monkeypatch):
-    """A wide run that has waited past the chains' lead takes the slot while two chain runs queue."""
+    """A wide run that has waited past the chains' head start takes the slot while two chain runs queue."""
     order = []
 
     def wait(name, priority):
@@ -210,7 +210,7 @@ def test_a_long_waiting_run_goes_before_fresh_higher_ones(one_core, monkeypatch)
             time.sleep(0.05)
 
     with slots.held(priority=9):
-        monkeypatch.setattr(slots, "now", lambda: time.time() - (slots.CHAIN + 1) * slots.LEAD_S)
+        monkeypatch.setattr(slots, "now", lambda: time.time() - (slots.CHAIN + 1) * slots.HEAD_START_S)
         threads = [threading.Thread(target=wait, args=("wide", slots.WIDE))]
         threads[0].start()
         time.sleep(0.3)
@@ -227,8 +227,8 @@ def test_a_long_waiting_run_goes_before_fresh_higher_ones(one_core, monkeypatch)
 
 @pytest.mark.parametrize("waited_s, first", [(0.5, "chain"), (2.5, "wide")])
 def test_lead_decides_between_levels(one_core, monkeypatch, waited_s, first):
-    """A wide run goes first only once it has waited longer than the chain's lead over it."""
-    monkeypatch.setattr(slots, "LEAD_S", 1.0)
+    """A wide run goes first only once it has waited longer than the chain's head start over it."""
+    monkeypatch.setattr(slots, "HEAD_START_S", 1.0)
     order = []
 
     def wait(name, priority):

@@ -380,11 +380,11 @@ with their reasons in `signoff/pending`, which CI prints.
 sign-off, and prints the CPU of every bench, corner and fault at its end. Every ngspice run
 waits for one of the machine's simulator slots (`benches/slots.py`), one a core of the
 process's affinity set, so a sign-off never runs more simulator processes than cores, also
-under `taskset`. Waiting runs are served in the order of their arrival, less a lead of three
-minutes for each priority level. The logic bench ranks first, so that its few runs never wait
+under `taskset`. Waiting runs are served in the order of their arrival, less a head start of
+three minutes for each priority level. The logic bench ranks first, so that its few runs never wait
 out its ten-minute time-out, then the loop and ripple benches, whose runs follow one another,
 then the line bench, the model bench and the wide pool of the taps bench. A run that has waited
-longer than the lead of the runs behind it goes first, so no run starves.
+longer than the head start of the runs behind it goes first, so no run starves.
 
 Each planted fault reruns one bench at one corner, or runs a command of its own, so that the
 four together stay within their share of 20 CPU-minutes. The monitor fault is judged by the

@@ -213,8 +213,8 @@ The changes of this round were as follows.
 - The period fault runs `python3 benches/flow.py --timing`, which times the flow bench's routed
   logic in `build/flow` again with the constraints as they stand. It took 9 CPU-s on a clean
   copy and on a patched one, where it read a setup slack of -1.407 ns at slow.
-- Waiting runs are served by their arrival less a lead of 180 s a priority level, and the
-  logic bench ranks first. A run that has waited longer than the lead of those behind it goes
+- Waiting runs are served by their arrival less a head start of 180 s a level, and the
+  logic bench ranks first. A run that has waited longer than the head start of those behind it goes
   first, so none starves.
 - The loop and ripple decks keep only the vectors that they write (section above), and the
   pump, monitor and detector ramp decks likewise, each with identical output. The model

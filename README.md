@@ -416,4 +416,6 @@ bench in that run is given below, in CPU-seconds, beside its share.
 | four faults together | 1168 | | | 1200 |
 
 The line, loop, model and ripple benches lie over their shares by 4 to 23 %, while the whole
-run and the faults lie within theirs (`doc/failures/ci_cpu.md`).
+run and the faults lie within theirs (`doc/failures/ci_cpu.md`). A clean clone of the following commit,
+56546f7, which changes documents and one constant's name, ran `.ci/run` green on 8 cores in
+28 min 27 s and 193 CPU-minutes.

@@ -274,3 +274,9 @@ that step from the search's previous code, so these benches are timed again with
 Every worst figure equals that of the run of ade58e3 but random_jitter, 2.2653 against
 2.2676 ps at ss, which moved with the kick runs' shared power-up, and model_agreement, 0.5525
 against 0.55 %, which moved within its resolution.
+
+A clean clone of 56546f7, which differs from ee55865 in documents and one constant's name,
+ran `.ci/run` on all 8 cores with an empty HOME. It was green, with the same two rows open and
+all four faults caught, in 28 min 27 s of wall time and 193 CPU-minutes. On 8 cores the taps
+bench runs more draws before its first failure is read (1117 CPU-s), the benches crowd each
+other, and the faults took 1437 CPU-s, so the CPU is counted on two cores.

@@ -209,10 +209,11 @@ def run_stepped(deck, fallback, folder, name):
     """Runs deck, and fallback in its place when ngspice stops on a too-small step.
 
     The long step between breakpoints only saves time. The fallback holds the
-    short step throughout, as these decks did before.
+    short step throughout, as these decks did before. Both keep only the
+    vectors that they write.
     """
     try:
-        return spice.run(deck, folder, name)
+        return spice.run(deck, folder, name, written=True)
     except spice.SimulationError as error:
         if "timestep too small" not in str(error).lower():
             raise
@@ -220,7 +221,7 @@ def run_stepped(deck, fallback, folder, name):
               file=sys.stderr, flush=True)
     log = pathlib.Path(folder) / f"{name}.log"
     log.replace(log.with_suffix(".stopped.log"))
-    return spice.run(fallback, folder, name)
+    return spice.run(fallback, folder, name, written=True)
 
 
 def submit(pool, function, *args):
@@ -357,7 +358,6 @@ vsupply vdd 0 pwl(0 0 50p {{vdd}})
 {comparator_body(seed)}{steps}
 .ic v(vctrl)={0.55 * vdd:.4f}
 .control
-save v(det_clk) v(in_p) v(in_n) v(decision) v({COMPARATOR}.out_p) v({COMPARATOR}.out_n)
 tran 1p {stop_ps:.1f}p 0 {limit:g}p uic
 wrdata ramp.txt v(det_clk) v(in_p) v(in_n) v(decision) v({COMPARATOR}.out_p) v({COMPARATOR}.out_n)
 .endc

@@ -299,7 +299,6 @@ rclock clock_source det_clk 200
 xmonitor vdd 0 det_clk vctrl vctrl_high vctrl_low vctrl_monitor
 {steps}
 .control
-save v(det_clk) v(vctrl) v(vctrl_high) v(vctrl_low)
 tran 2p {2 * ramp:.2f}n 0 {limit:g}p
 wrdata monitor.txt v(det_clk) v(vctrl) v(vctrl_high) v(vctrl_low)
 .endc

@@ -177,7 +177,6 @@ Nlow_n  low_input  vctrl_low  0   0   nmos_lvt l=20n nfin=2
 Nlow_p  low_input  vctrl_low  vdd vdd pmos_lvt l=20n nfin=2
 {steps}
 .control
-save v(det_clk) v(vctrl) v(vctrl_high) v(vctrl_low)
 tran 2p {stop_ps:.1f}p 0 {limit:g}p
 wrdata monitor.txt v(det_clk) v(vctrl) v(vctrl_high) v(vctrl_low)
 .endc

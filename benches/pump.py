@@ -112,7 +112,6 @@ cclock det_clk 0 {{5f*cap_scale}}
 rreset reset_source vctrl_reset 1k
 {blocks}{steps}.ic v(vctrl)={vctrl:.5f}{start}
 .control
-save v(det_clk) v(vctrl)
 tran 2p {stop_ps:.1f}p 0 {limit:g}p uic
 wrdata pump.txt v(det_clk) v(vctrl)
 .endc
@@ -143,7 +142,6 @@ xmonitor vdd 0 det_clk vctrl vctrl_high vctrl_low vctrl_monitor
 {steps}.ic v(vctrl)=0
 * A 5 ps step stalled on det_clk's edges at ff.
 .control
-save v(vctrl)
 tran 2p {stop_ps:.1f}p 0 {limit:g}p uic
 wrdata reset.txt v(vctrl)
 .endc

@@ -276,7 +276,7 @@ def test_stepped_ramp_deck_grows_the_step_only_between_breakpoints():
 def test_run_stepped_falls_back_only_on_a_too_small_step(monkeypatch, tmp_path):
     calls = []
 
-    def run(deck, folder, name):
+    def run(deck, folder, name, **options):
         calls.append(deck)
         (folder / f"{name}.log").write_text(deck)
         if deck == "stalls":

@@ -149,7 +149,7 @@ def test_staircase_goes_up_then_down_finely_near_each_threshold():
 
 
 def test_characterise_fails_on_a_garbled_record(tmp_path, monkeypatch):
-    def garbled(deck, folder, name="bench", timeout=3600):
+    def garbled(deck, folder, name="bench", timeout=3600, **options):
         pathlib.Path(folder).mkdir(parents=True, exist_ok=True)
         (pathlib.Path(folder) / "monitor.txt").write_text("0 0.1 0 0.2\n1e-12 0.1 1e-12 0.2\n")
         return ""

@@ -13,6 +13,7 @@ import detector
 import line
 import monitor
 import pump
+import spice
 
 
 def saved_and_written(deck):
@@ -39,18 +40,36 @@ DECKS = {
 @pytest.mark.parametrize("stepped", [True, False])
 @pytest.mark.parametrize("name", DECKS)
 def test_deck_saves_exactly_what_it_writes(name, stepped):
-    saved, written = saved_and_written(DECKS[name](stepped))
+    saved, written = saved_and_written(spice.only_written(DECKS[name](stepped)))
     assert saved == written
     assert len(written) >= 1
 
 
+@pytest.mark.parametrize("stalls", [False, True])
+def test_stepped_runs_and_their_fallback_keep_only_written_vectors(tmp_path, monkeypatch, stalls):
+    runs = []
+
+    def run(deck, folder, name, **options):
+        runs.append((deck, options))
+        if stalls and len(runs) == 1:
+            (tmp_path / f"{name}.log").write_text("doAnalyses: TRAN:  Timestep too small\n")
+            raise spice.SimulationError("ngspice stopped: timestep too small")
+        return ""
+
+    monkeypatch.setattr(detector.spice, "run", run)
+    detector.run_stepped("long step deck", "short step deck", tmp_path, "reset")
+    assert [deck for deck, _ in runs] == ["long step deck", "short step deck"][:1 + stalls]
+    assert all(options == {"written": True} for _, options in runs)
+
+
 def test_a_save_line_after_the_transient_or_short_of_a_vector_is_caught():
-    deck = pump.reset_deck("tt")
+    deck = spice.only_written(pump.reset_deck("tt"))
     late = deck.replace("save v(vctrl)\n", "").replace("wrdata reset.txt", "save v(vctrl)\nwrdata reset.txt")
     with pytest.raises(AssertionError):
         saved_and_written(late)
     with pytest.raises(AssertionError):
         saved_and_written(deck.replace("save v(vctrl)\n", ""))
-    short = pump.step_deck(0.4, pump.schedule(), "tt").replace("save v(det_clk) v(vctrl)", "save v(vctrl)")
+    short = spice.only_written(pump.step_deck(0.4, pump.schedule(), "tt")).replace("save v(det_clk) v(vctrl)",
+                                                                                  "save v(vctrl)")
     saved, written = saved_and_written(short)
     assert saved != written

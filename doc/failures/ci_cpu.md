@@ -212,14 +212,16 @@ The changes of this round were as follows.
   (run by hand on a patched clone of d88a3b8, 22 December).
 - The period fault runs `python3 benches/flow.py --timing`, which times the flow bench's routed
   logic in `build/flow` again with the constraints as they stand. It took 9 CPU-s on a clean
-  copy and on a patched one, where it read a setup slack of -1.407 ns at slow.
+  copy and on a patched one of ef826a6 (by hand, cores 6 and 7), where it read a setup slack of
+  -1.407 ns at slow.
 - Waiting runs are served by their arrival less a head start of 180 s a level, and the
   logic bench ranks first. A run that has waited longer than the head start of those behind it goes
   first, so none starves.
 - The loop and ripple decks keep only the vectors that they write (section above), and the
   pump, monitor and detector ramp decks likewise, each with identical output. The model
   bench's kick runs restart from one power-up run's end state instead of each powering up,
-  which moved rj_ps at tt from 1.9838 to 1.9840 ps.
+  which moved rj_ps at tt from 1.9838 to 1.9840 ps (model bench at tt, d88a3b8 and 8fdd182 side by
+  side on cores 4 and 5, schematic).
 - The flow bench times its two corners side by side, which saves a few seconds of wall time.
   Its CPU is set by detailed routing (6 to 7 CPU-minutes), and the stock flow offers no thread
   setting that shortens its single-threaded steps.

@@ -27,10 +27,10 @@ LEAVES = ["clock_receiver", "band_select", "delay_stage", "tap_buffer", "tap_loa
 LEVELS = ["delay_line", "phase_detector"]
 BANDS = 4
 
-# Shares of vdd. The thresholds are the vctrl_monitor divider (24k, 34k, 42k).
+# Shares of vdd, the thresholds from the vctrl_monitor bench
 VCTRL_WINDOW     = (0.36, 0.82)
-VCTRL_LOW_SHARE  = 0.42
-VCTRL_HIGH_SHARE = 0.76
+VCTRL_LOW_SHARE  = monitor.VCTRL_LOW_SHARE
+VCTRL_HIGH_SHARE = monitor.VCTRL_HIGH_SHARE
 
 # Expected delays in ps at the low and high thresholds, for the model fit's curve periods and
 # the power bench's lock point

@@ -24,6 +24,10 @@ from detector import breakpoints, clock_windows, run_stepped
 
 LEAVES = ["vctrl_monitor"]
 
+# Shares of vdd. The thresholds are the vctrl_monitor divider (24k, 34k, 42k).
+VCTRL_LOW_SHARE  = 0.42
+VCTRL_HIGH_SHARE = 0.76
+
 # ---------------------------------------------------------------- settings
 DETECTOR_PS     = 3200.0    # det_clk at 312.5 MHz
 CLOCK_EDGE_PS   = 20.0
@@ -129,8 +133,7 @@ def worst_delay(delays):
 
 # ---------------------------------------------------------------- deck
 def nominal_shares():
-    import line
-    return line.VCTRL_HIGH_SHARE, line.VCTRL_LOW_SHARE
+    return VCTRL_HIGH_SHARE, VCTRL_LOW_SHARE
 
 
 def staircase(vdd, shares):

@@ -22,7 +22,7 @@ import numpy
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
-import loop
+import macro
 import measure
 import netlist
 import spice
@@ -104,7 +104,7 @@ vsupply vdd 0 pwl(0 0 50p {{vdd}})
 vbuffer vdd_buffer 0 pwl(0 0 50p {{vdd}})
 vcontrol vctrl_source 0 {vctrl:.5f}
 rcontrol vctrl_source vctrl 1k
-{loop.logic_level('band0', 0)}{loop.logic_level('band1', 0)}{spice.clock_source('clk', PERIOD_PS)}
+{macro.logic_level('band0', 0)}{macro.logic_level('band1', 0)}{spice.clock_source('clk', PERIOD_PS)}
 * receiver, bias and lead stages
 xbias vdd 0 vctrl vbn vbp bias_n pump_p pump_n replica_bias
 xselect vdd 0 band0 band1 step1_b step2_b step3_b band_select

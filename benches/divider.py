@@ -21,7 +21,7 @@ import numpy
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
-import loop
+import macro
 import measure
 import spice
 
@@ -46,7 +46,7 @@ class BenchError(RuntimeError):
 def deck(period_ps, corner=None):
     vdd = spice.supply(corner)
     stop_ps = (SETTLE + COUNTED + 0.5) * RATIO * period_ps
-    trims = "".join(loop.logic_level(f"trim{bit}", 0) for bit in range(7))
+    trims = "".join(macro.logic_level(f"trim{bit}", 0) for bit in range(7))
     return f"""* divider bench, {period_ps:.0f} ps input
 {spice.header(corner)}{spice.cells(LEAVES, corner)}{spice.levels(['divider'])}
 * supplies and controls
@@ -54,7 +54,7 @@ vsupply vdd 0 pwl(0 0 50p {{vdd}})
 vdivider vdd_divider 0 pwl(0 0 50p {{vdd}})
 vcontrol vctrl_source 0 {VCTRL_SHARE * vdd:.5f}
 rcontrol vctrl_source vctrl 1k
-{loop.logic_level('band0', 0)}{loop.logic_level('band1', 0)}{trims}{loop.logic_level('pump_enable', 0)}{loop.logic_level('coarse', 0)}{loop.logic_level('vctrl_reset', 0)}{loop.logic_level('decision', 0)}{spice.clock_source('clk', period_ps)}vinput_p input_p_source 0 {INPUT_V + 0.005}
+{macro.logic_level('band0', 0)}{macro.logic_level('band1', 0)}{trims}{macro.logic_level('pump_enable', 0)}{macro.logic_level('coarse', 0)}{macro.logic_level('vctrl_reset', 0)}{macro.logic_level('decision', 0)}{spice.clock_source('clk', period_ps)}vinput_p input_p_source 0 {INPUT_V + 0.005}
 rinput_p input_p_source input_p 1k
 vinput_n input_n_source 0 {INPUT_V}
 rinput_n input_n_source input_n 1k

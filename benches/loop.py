@@ -9,9 +9,7 @@ import json
 import math
 import os
 import pathlib
-import re
 import sys
-import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 
@@ -22,40 +20,20 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 import detector
 import line
+import macro
 import measure
-import netlist
 import pump
 import slots
 import spice
+from macro import DECISION_PS, DETECTOR_PS, DIVIDE, ENABLE_NS, PERIOD_PS, TRIM_BITS, TRIM_MIDDLE, BenchError
 from model import bench as model_bench
 from model.blocks import ModelError
 
-LEAVES = ["clock_receiver", "band_select", "delay_stage", "tap_buffer", "tap_load", "offset_delay", "mixer",
-          "comparator", "charge_pump", "replica_bias", "tspc_divide2", "vctrl_monitor"]
-LEVELS = ["delay_line", "phase_detector", "divider", "mackerel_phase"]
-TOP_PORTS = ("vdd 0 clk_p clk_n tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 det_clk decision "
-             "band0 band1 autozero trim0 trim1 trim2 trim3 trim4 trim5 trim6 "
-             "coarse pump_enable vctrl_reset vctrl vctrl_high vctrl_low").split()
 
 # ---------------------------------------------------------------- settings
-SEED             = 7          # the one fixed mismatch draw
-PERIOD_PS        = 200.0      # 5 GHz input
 START_ERROR_PS   = -10.0      # tap 8 early
-DIVIDE           = 16
-TUNING_START_PS  = 2000.0     # the clock starts once the bias and bands have settled
-TUNING_CYCLES    = 40         # the buffer duty loops settle within 25 cycles at ss
-# Restarts solve their operating point. After 16 cycles that read tap 8 and its complement
-# within 0.001 ps of the former 24-cycle restarts with uic for steps of up to 30 mV, and within
-# 0.01 ps after the 158 mV step from the slow end of band 1 (tt, seed 7, schematic). Those had
-# read within 0.01 ps of runs from power-up. A run that still drifts is continued.
-RESTART_CYCLES   = 16         # from the end state of an earlier run
-CONTINUED_CYCLES = 8          # from its own end state, where the drift check fails
-DRIFT_CYCLES     = 2          # the drift is read against the run this much shorter
-DRIFT_PS         = 0.01
 BRACKET_CYCLES   = 20         # a band's fast end, a few ps long at ss, only brackets the search
-SETTLED_EDGES    = 6          # edges at the end of a run that its delays are read on
 TUNING_AGREEMENT = 0.3        # ps from the lock point
-ENABLE_NS        = 5.0        # bias, ladder, filters and buffer duty loops settle before pump_enable
 SETTLING_ENABLE  = 5.0
 # The slews took 0.68 to 0.81 of the time at the alternating fine step at tt, ss and ff (loop bench,
 # seed 7, schematic), because steps in a row are larger, so no margin is added to it.
@@ -63,311 +41,15 @@ SETTLING_MARGIN  = 1.0        # run length over the slewing time
 TEN_CYCLES       = 10
 CLOSING_CYCLES   = 50         # full transistor run from 10 ps, three reversals and ten held cycles
 TRIM_STEP_PS     = 2.0        # largest time steps
-MACRO_STEP_PS    = 2.0
 CLOSING_STEP_PS  = 1.0
 LOCK_WINDOW_PS   = 2.0
 HOLD_CYCLES      = 10
 LEAST_REVERSALS  = 3
-TRIM_BITS        = 7
-TRIM_MIDDLE      = 64
 VOTES            = 3          # decisions a trim code, after one to clear the latch
-DECISION_PS      = 600.0      # decisions are read this long after det_clk rises
 SIGN_AGREEMENT   = 0.8        # share of cycles whose error moves with the decision
 
-DETECTOR_PS = PERIOD_PS * DIVIDE
 
-
-class BenchError(RuntimeError):
-    pass
-
-
-class Log(list):
-    """Bench log lines, printed as they come."""
-
-    def append(self, line):
-        print(line, flush=True)
-        super().append(line)
-
-
-class Timer:
-    """CPU seconds of the ngspice runs, by run name, safe across threads.
-
-    With written set, its runs keep only the vectors that their decks write.
-    """
-
-    def __init__(self, written=False):
-        self.seconds = {}
-        self.lock = threading.Lock()
-        self.written = written
-
-    def add(self, name, seconds):
-        with self.lock:
-            self.seconds[name] = self.seconds.get(name, 0.0) + seconds
-
-    def run(self, name, deck, folder, tag):
-        return spice.run(deck, folder, tag, spent=lambda seconds: self.add(name, seconds), written=self.written)
-
-
-# ---------------------------------------------------------------- netlists
-def files():
-    return spice.netlist_files(LEAVES) + spice.level_files(LEVELS)
-
-
-def flat(top, instance, nets):
-    return netlist.flat_instance(files(), top, instance, nets, seed=SEED)
-
-
-def logic_level(net, value):
-    """A logic input held by a driver of 1 kOhm."""
-    return f"v{net} {net}_source 0 {{{int(value)}*vdd}}\nr{net} {net}_source {net} 1k\n"
-
-
-def trim_levels(code):
-    return "".join(logic_level(f"trim{bit}", (code >> bit) & 1) for bit in range(TRIM_BITS))
-
-
-def tap_loads():
-    return "".join(f"xload{k} vdd 0 tap{k} tap_load\n" for k in range(1, 9))
-
-
-# ---------------------------------------------------------------- edge measurements
-def edge_time(time, signal, vdd, edge):
-    """Mean 20 to 80 % time of the given edge."""
-    low, high = 0.2 * vdd, 0.8 * vdd
-    if edge == "rise":
-        starts = measure.crossings(time, signal, low, "rise")
-        ends = measure.crossings(time, signal, high, "rise")
-    else:
-        starts = measure.crossings(time, signal, high, "fall")
-        ends = measure.crossings(time, signal, low, "fall")
-    spans = measure.following(starts, ends)
-    period = measure.period(starts)
-    spans = spans[spans < period / 2]
-    if spans.size == 0:
-        raise measure.MeasurementError(f"no whole {edge} edge")
-    return float(numpy.mean(spans))
-
-
-def chain_delay(rises, period_s, start_s):
-    """Line delay as the sum of the delays between successive taps of rises, in order.
-
-    Each step of the chain is well under a period, so it is read from the next
-    edge alone. The sum needs no count of edges from the start, which the
-    line and its buffers can swallow or add while they settle.
-    """
-    total = 0.0
-    for before, after in zip(rises[:-1], rises[1:]):
-        before = numpy.asarray(before, dtype=float)
-        after = numpy.asarray(after, dtype=float)
-        before = before[before > start_s][-SETTLED_EDGES:]
-        if before.size < SETTLED_EDGES:
-            raise measure.MeasurementError("the line did not pass the clock")
-        steps = measure.following(before, after[after > start_s])
-        if steps.size < SETTLED_EDGES - 1 or numpy.any(steps > period_s):
-            raise measure.MeasurementError("a quarter of the line took over a period")
-        total += float(numpy.mean(steps))
-    return total
-
-
-def absolute_delay(reference_rises, tap_rises, period_s, chain_s, window=True):
-    """Line delay read on the settled edges, taken to the period turn that chain_s gives.
-
-    With window set, a delay outside half to one and a half periods fails,
-    because the detector would lock to another edge.
-    """
-    reference = numpy.asarray(reference_rises, dtype=float)
-    taps = numpy.asarray(tap_rises, dtype=float)
-    if reference.size < SETTLED_EDGES or taps.size < SETTLED_EDGES:
-        raise measure.MeasurementError("the line did not pass the clock")
-    settled = measure.line_delay(reference[-SETTLED_EDGES:], taps, period_s)
-    delay = settled + round((chain_s - settled) / period_s) * period_s
-    if window and not 0.5 * period_s < delay < 1.5 * period_s:
-        raise measure.MeasurementError(
-            f"line delay {delay * 1e12:.1f} ps lies outside half to one and a half periods")
-    return delay
-
-
-# ---------------------------------------------------------------- bias point
-class BiasPoint:
-    """Settled vbp of the macro's own replica bias, once a vctrl.
-
-    The decks start vbp here, because from 0 V vbp takes several ns at the
-    slow end. The bias carries the bench's mismatch draw, which moves vbp by
-    54 mV at ss (seed 7, vctrl 0.261 V), so the unmatched bias of the line
-    bench would start every deck far from its own point.
-    """
-
-    def __init__(self):
-        self.folder = None
-        self.points = {}
-        self.lock = threading.Lock()
-
-    def vbp(self, vctrl):
-        key = f"{vctrl:.5f}"
-        with self.lock:
-            if key not in self.points:
-                instance = flat("replica_bias", "xdut.xbias", "vdd 0 vctrl vbn vbp bias_n pump_p pump_n".split())
-                folder = pathlib.Path(self.folder) / f"bias_{len(self.points)}"
-                self.points[key] = line.settled_vbp(vctrl, folder, instance=instance)
-            return self.points[key]
-
-
-BIAS = BiasPoint()
-
-
-# ---------------------------------------------------------------- tuning bench
-def tuning_deck(band, vctrl, vbp, cycles=TUNING_CYCLES, state=None):
-    """Receiver, bias, line and detector loads of the macro at a forced vctrl.
-
-    Without a state the deck powers up and the clock starts at
-    TUNING_START_PS. With the node voltages of an earlier run, which ended
-    on a whole clock period, the operating point is solved with every node
-    held there and the clock starts at once in phase with it. That settles
-    in fewer cycles than uic. Every run writes its own end state.
-    """
-    body = flat("replica_bias", "xdut.xbias", "vdd 0 vctrl vbn vbp bias_n pump_p pump_n".split())
-    body += flat("clock_receiver", "xdut.xreceiver", "vdd 0 clk_p clk_n bias_n line_p line_n".split())
-    body += flat("delay_line", "xdut.xline",
-                 ("vdd 0 line_p line_n vbn vbp band0 band1 bias_n ref ref_b "
-                  "tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap8_b").split())
-    body += flat("phase_detector", "xdut.xdetector",
-                 "vdd 0 ref_b tap8_b 0 0 0 0 0 0 0 0 0 decision bias_n".split())
-    if state is None:
-        supply = "pwl(0 0 50p {vdd})"
-        start_ps = TUNING_START_PS
-        initial = f".ic v(vbp)={vbp:.4f}\n"
-        start = " uic"
-    else:
-        supply = "{vdd}"
-        start_ps = 0.0
-        nodes = dict(state, vctrl_source=vctrl, vctrl=vctrl, vbp=vbp)
-        initial = "".join(f".ic v({node})={value:.6e}\n" for node, value in sorted(nodes.items()))
-        start = ""
-    stop_ps = start_ps + cycles * PERIOD_PS
-    return f"""* loop bench tuning, band {band}, vctrl {vctrl:.4f} V
-{spice.header()}{spice.cells(['tap_load'])}
-vsupply vdd 0 {supply}
-vcontrol vctrl_source 0 {vctrl:.5f}
-rcontrol vctrl_source vctrl 1k
-{logic_level('band0', band & 1)}{logic_level('band1', band >> 1)}{spice.clock_source('clk', PERIOD_PS, start_ps)}{tap_loads()}{body}
-{initial}.control
-tran 1p {stop_ps:.1f}p 0 1p{start}
-wrdata tuning.txt v(ref) v(ref_b) v(tap2) v(tap4) v(tap6) v(tap8) v(tap8_b)
-wrnodev state.ic
-.endc
-.end
-"""
-
-
-def read_state(path, internal=True):
-    """Node voltages that ngspice's wrnodev wrote at the end of a run.
-
-    The models' internal nodes, whose names hold '#', are left out unless internal.
-    """
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise BenchError(f"{path}: no state file")
-    state = {}
-    for text in path.read_text().splitlines():
-        if not text.strip() or text.startswith("*"):
-            continue
-        found = re.fullmatch(r"\.ic v\(([^()\s]+)\) = (\S+)", text.strip())
-        if not found:
-            raise BenchError(f"{path}: unreadable line {text!r}")
-        try:
-            value = float(found.group(2))
-        except ValueError as error:
-            raise BenchError(f"{path}: unreadable value {found.group(2)!r}") from error
-        if not math.isfinite(value):
-            raise BenchError(f"{path}: {found.group(1)} is {value}")
-        if internal or "#" not in found.group(1):
-            state[found.group(1)] = value
-    if not state:
-        raise BenchError(f"{path}: no node voltages in the state file")
-    return state
-
-
-TUNING_COLUMNS = ["ref", "ref_b", "tap2", "tap4", "tap6", "tap8", "tap8_b"]
-
-
-def tuning_figures(table, vdd, window=True, cycles=TUNING_CYCLES, start_ps=TUNING_START_PS):
-    """Delays of true and complement taps, and the complement edges for the fit."""
-    time = table["time"]
-    period = PERIOD_PS * 1e-12
-    start = start_ps * 1e-12
-    rises = {name: measure.crossings(time, table[name], vdd / 2, "rise") for name in ("ref", "tap2", "tap4", "tap6",
-                                                                                     "tap8")}
-    falls = {name: measure.crossings(time, table[name], vdd / 2, "fall") for name in ("ref_b", "tap8_b")}
-    chain = chain_delay([rises[name] for name in ("ref", "tap2", "tap4", "tap6", "tap8")], period, start)
-    delay = absolute_delay(rises["ref"], rises["tap8"], period, chain, window)
-    complement = absolute_delay(falls["ref_b"], falls["tap8_b"], period, delay, window)
-
-    # edges and duty over the last half of the run
-    late = time > start + cycles * period / 2
-    shape = {}
-    for name in ("ref_b", "tap8_b"):
-        shape[f"{name}_fall_ps"] = edge_time(time[late], table[name][late], vdd, "fall") * 1e12
-        shape[f"{name}_rise_ps"] = edge_time(time[late], table[name][late], vdd, "rise") * 1e12
-        shape[f"{name}_duty"] = measure.duty_cycle(time[late], table[name][late], vdd / 2)
-    return dict(delay_ps=delay * 1e12, complement_ps=complement * 1e12, **shape)
-
-
-def tune(folder, band, vctrl, timer, window=True, cycles=TUNING_CYCLES, seed=None):
-    """One tuning point. The band ends only bracket the search, so they may lie outside the window.
-
-    With seed, a settled point, the run restarts from that point's end state.
-    """
-    vdd = spice.supply()
-    vbp = BIAS.vbp(vctrl)
-    folder = pathlib.Path(folder)
-    if seed is not None:
-        return restart(folder, band, vctrl, vbp, seed["state"], timer, window)
-    timer.run("tuning", tuning_deck(band, vctrl, vbp, cycles), folder, "tuning")
-    table = spice.read_columns(folder / "tuning.txt", TUNING_COLUMNS)
-    point = dict(vctrl=vctrl, **tuning_figures(table, vdd, window, cycles))
-    if cycles == TUNING_CYCLES:
-        point["state"] = str(folder / "state.ic")
-    return point
-
-
-def restart(folder, band, vctrl, vbp, state, timer, window=True):
-    """A tuning point run for RESTART_CYCLES from the end state of another, with its drift checked.
-
-    Where tap 8 or its complement moved by more than DRIFT_PS over the last
-    DRIFT_CYCLES, the run goes on from its own end state for
-    CONTINUED_CYCLES, the length that every restart ran before, and that
-    run gives the point.
-    """
-    vdd = spice.supply()
-    timer.run("tuning", tuning_deck(band, vctrl, vbp, RESTART_CYCLES, read_state(state)), folder, "tuning")
-    table = spice.read_columns(folder / "tuning.txt", TUNING_COLUMNS)
-    figures = tuning_figures(table, vdd, window, RESTART_CYCLES, 0.0)
-    drift = restart_drift(table, vdd, window, RESTART_CYCLES)
-    if drift > DRIFT_PS:
-        state, folder = folder / "state.ic", folder / "continued"
-        deck = tuning_deck(band, vctrl, vbp, CONTINUED_CYCLES, read_state(state))
-        timer.run("tuning", deck, folder, "tuning")
-        table = spice.read_columns(folder / "tuning.txt", TUNING_COLUMNS)
-        figures = tuning_figures(table, vdd, window, CONTINUED_CYCLES, 0.0)
-    return dict(vctrl=vctrl, **figures, drift_ps=drift, state=str(folder / "state.ic"))
-
-
-def restart_drift(table, vdd, window, cycles):
-    """Largest change of the delay or complement over the last DRIFT_CYCLES of a restart, in ps.
-
-    A shorter record that reads no delay counts as an infinite drift, so the
-    run is continued.
-    """
-    figures = tuning_figures(table, vdd, window, cycles, 0.0)
-    shorter = cycles - DRIFT_CYCLES
-    keep = table["time"] <= (shorter * PERIOD_PS + 0.5) * 1e-12
-    try:
-        earlier = tuning_figures({name: values[keep] for name, values in table.items()}, vdd, window, shorter, 0.0)
-    except measure.MeasurementError:
-        return math.inf
-    return max(abs(figures[key] - earlier[key]) for key in ("delay_ps", "complement_ps"))
-
-
+# ---------------------------------------------------------------- tuning search
 def nearest_seed(points, vctrl):
     """The settled point nearest vctrl, or None."""
     settled = [point for point in points if point.get("state")]
@@ -398,7 +80,7 @@ def secant(folder, band, points, target_ps, agreement_ps, log, timer):
         if not low < guess < high:
             guess = below["vctrl"] + (target_ps - below["delay_ps"]) * (above["vctrl"] - below["vctrl"]) / (
                 above["delay_ps"] - below["delay_ps"])
-        point = tune(pathlib.Path(folder) / f"step_{len(points)}", band, guess, timer,
+        point = macro.tune(pathlib.Path(folder) / f"step_{len(points)}", band, guess, timer,
                      seed=nearest_seed(points, guess))
         log.append(f"tuning band {band}: vctrl {guess:.4f} V gives {point['delay_ps']:.2f} ps")
         points.append(point)
@@ -427,11 +109,11 @@ def find_lock_point(folder, log, timer):
     folder = pathlib.Path(folder)
     slow = None
     for band in range(4):
-        slow = tune(folder / f"band{band}_slow", band, slow_end, timer, window=False, seed=slow)
+        slow = macro.tune(folder / f"band{band}_slow", band, slow_end, timer, window=False, seed=slow)
         log.append(f"tuning band {band}: {slow['delay_ps']:.2f} ps at vctrl {slow_end:.4f} V")
         if slow["delay_ps"] < PERIOD_PS:
             continue
-        fast = tune(folder / f"band{band}_fast", band, fast_end, timer, window=False, cycles=BRACKET_CYCLES)
+        fast = macro.tune(folder / f"band{band}_fast", band, fast_end, timer, window=False, cycles=BRACKET_CYCLES)
         log.append(f"tuning band {band}: {fast['delay_ps']:.2f} ps at vctrl {fast_end:.4f} V, "
                    f"{BRACKET_CYCLES} cycles")
         if fast["delay_ps"] > start_ps:
@@ -442,7 +124,7 @@ def find_lock_point(folder, log, timer):
         start = secant(folder / "start", band, list(tried), start_ps, 1.0, log, timer)
         log.append(f"tuning band {band}: start at vctrl {start['vctrl']:.4f} V, {start['delay_ps']:.2f} ps")
         halfway = 0.5 * (lock["vctrl"] + start["vctrl"])
-        middle = tune(folder / "middle", band, halfway, timer, seed=nearest_seed([lock, start], halfway))
+        middle = macro.tune(folder / "middle", band, halfway, timer, seed=nearest_seed([lock, start], halfway))
         log.append(f"tuning band {band}: vctrl {middle['vctrl']:.4f} V gives {middle['delay_ps']:.2f} ps")
         return band, lock, [lock, middle, start]
     raise BenchError(f"no band holds {PERIOD_PS} ps at 5 GHz inside the usable vctrl window")
@@ -482,14 +164,14 @@ def pump_rows(folder, points, timer):
     """
     vdd = spice.supply()
     cycles = pump.schedule()
-    blocks = flat("replica_bias", "xdut.xbias", "vdd 0 vctrl vbn vbp bias_n pump_p pump_n".split())
-    blocks += flat("charge_pump", "xdut.xpump",
+    blocks = macro.flat("replica_bias", "xdut.xbias", "vdd 0 vctrl vbn vbp bias_n pump_p pump_n".split())
+    blocks += macro.flat("charge_pump", "xdut.xpump",
                    "vdd 0 det_clk decision pump_enable coarse vctrl_reset pump_p pump_n vctrl".split())
-    blocks += flat("vctrl_monitor", "xdut.xmonitor", "vdd 0 det_clk vctrl vctrl_high vctrl_low".split())
+    blocks += macro.flat("vctrl_monitor", "xdut.xmonitor", "vdd 0 det_clk vctrl vctrl_high vctrl_low".split())
 
     def levels(index, vctrl):
         point = pathlib.Path(folder) / f"point_{index}"
-        vbp = BIAS.vbp(vctrl)
+        vbp = macro.BIAS.vbp(vctrl)
         decks = [pump.step_deck(vctrl, cycles, blocks=blocks, vbp=vbp, stepped=stepped) for stepped in (True, False)]
         with spice.metered(lambda seconds: timer.add("pump", seconds)):
             detector.run_stepped(*decks, point, "pump")
@@ -520,16 +202,16 @@ def trim_deck(code, cycles, band, vctrl, vbp):
     Stage 1 and buffer 8 give tap8_b from the same draw, so both mixer inputs
     carry their loads from the macro.
     """
-    body = flat("replica_bias", "xdut.xbias", "vdd 0 vctrl vbn vbp bias_n pump_p pump_n".split())
-    body += flat("clock_receiver", "xdut.xreceiver", "vdd 0 clk_p clk_n bias_n line_p line_n".split())
-    body += flat("band_select", "xdut.xline.xselect", "vdd 0 band0 band1 step1_b step2_b step3_b".split())
-    body += flat("delay_stage", "xdut.xline.xstage0",
+    body = macro.flat("replica_bias", "xdut.xbias", "vdd 0 vctrl vbn vbp bias_n pump_p pump_n".split())
+    body += macro.flat("clock_receiver", "xdut.xreceiver", "vdd 0 clk_p clk_n bias_n line_p line_n".split())
+    body += macro.flat("band_select", "xdut.xline.xselect", "vdd 0 band0 band1 step1_b step2_b step3_b".split())
+    body += macro.flat("delay_stage", "xdut.xline.xstage0",
                  "vdd 0 line_p line_n s0_p s0_n vbn vbp step1_b step2_b step3_b".split())
-    body += flat("delay_stage", "xdut.xline.xstage1",
+    body += macro.flat("delay_stage", "xdut.xline.xstage1",
                  "vdd 0 s0_p s0_n s1_p s1_n vbn vbp step1_b step2_b step3_b".split())
-    body += flat("tap_buffer", "xdut.xline.xbuffer0", "vdd 0 s0_p s0_n bias_n ref ref_b".split())
-    body += flat("tap_buffer", "xdut.xline.xbuffer8", "vdd 0 s1_p s1_n bias_n tap8 tap8_b".split())
-    body += flat("phase_detector", "xdut.xdetector",
+    body += macro.flat("tap_buffer", "xdut.xline.xbuffer0", "vdd 0 s0_p s0_n bias_n ref ref_b".split())
+    body += macro.flat("tap_buffer", "xdut.xline.xbuffer8", "vdd 0 s1_p s1_n bias_n tap8 tap8_b".split())
+    body += macro.flat("phase_detector", "xdut.xdetector",
                  ("vdd 0 ref_b tap8_b autozero det_clk trim0 trim1 trim2 trim3 trim4 trim5 "
                   "trim6 decision bias_n").split())
     # the run ends just after the last decision is read
@@ -539,11 +221,11 @@ def trim_deck(code, cycles, band, vctrl, vbp):
 vsupply vdd 0 pwl(0 0 50p {{vdd}})
 vcontrol vctrl_source 0 {vctrl:.5f}
 rcontrol vctrl_source vctrl 1k
-{logic_level('band0', band & 1)}{logic_level('band1', band >> 1)}{spice.clock_source('clk', PERIOD_PS)}xload_ref vdd 0 ref tap_load
+{macro.logic_level('band0', band & 1)}{macro.logic_level('band1', band >> 1)}{spice.clock_source('clk', PERIOD_PS)}xload_ref vdd 0 ref tap_load
 xload_tap vdd 0 tap8 tap_load
 vdetector det_source 0 pulse(0 {{vdd}} {ENABLE_NS * 1000:.1f}p 15p 15p {DETECTOR_PS / 2 - 15:.1f}p {DETECTOR_PS:.1f}p)
 rdetector det_source det_clk 200
-{logic_level('autozero', 1)}{trim_levels(code)}{body}
+{macro.logic_level('autozero', 1)}{macro.trim_levels(code)}{body}
 .ic v(vbp)={vbp:.4f}
 .control
 tran 2p {stop_ps:.1f}p 0 {TRIM_STEP_PS:g}p uic
@@ -553,20 +235,12 @@ wrdata trim.txt v(det_clk) v(decision)
 """
 
 
-def decisions(table, vdd, after_ps=DECISION_PS):
-    """Decision sampled a set time after each rising edge of det_clk."""
-    edges = measure.crossings(table["time"], table["det_clk"], vdd / 2, "rise")
-    samples = numpy.interp(edges + after_ps * 1e-12, table["time"], table["decision"])
-    keep = edges + after_ps * 1e-12 < table["time"][-1]
-    return edges[keep], (samples[keep] > vdd / 2).astype(int)
-
-
 def vote(folder, code, band, vctrl, timer):
     vdd = spice.supply()
-    vbp = BIAS.vbp(vctrl)
+    vbp = macro.BIAS.vbp(vctrl)
     timer.run("trim", trim_deck(code, VOTES + 1, band, vctrl, vbp), folder, "trim")
     table = spice.read_columns(pathlib.Path(folder) / "trim.txt", ["det_clk", "decision"])
-    _, values = decisions(table, vdd)
+    _, values = macro.decisions(table, vdd)
     if values.size < VOTES:
         raise BenchError(f"trim code {code}: only {values.size} decisions")
     return int(values[-VOTES:].sum())
@@ -643,13 +317,13 @@ def settling_deck(band, code, vctrl, cycles, fit, shape):
     tap = waveform(vdd, period, f"{line_start:.6e}+{polynomial(fit['complement'], 'v(vctrl)')}",
                    shape["tap8_b_fall_ps"] * 1e-12 * convert, shape["tap8_b_rise_ps"] * 1e-12 * convert,
                    shape["tap8_b_duty"])
-    body = flat("replica_bias", "xdut.xbias", "vdd 0 vctrl vbn vbp bias_n pump_p pump_n".split())
-    body += flat("phase_detector", "xdut.xdetector",
+    body = macro.flat("replica_bias", "xdut.xbias", "vdd 0 vctrl vbn vbp bias_n pump_p pump_n".split())
+    body += macro.flat("phase_detector", "xdut.xdetector",
                  ("vdd 0 ref_b tap8_b 0 det_clk trim0 trim1 trim2 trim3 trim4 trim5 "
                   "trim6 decision bias_n").split())
-    body += flat("charge_pump", "xdut.xpump",
+    body += macro.flat("charge_pump", "xdut.xpump",
                  "vdd 0 det_clk decision pump_enable coarse vctrl_reset pump_p pump_n vctrl".split())
-    body += flat("vctrl_monitor", "xdut.xmonitor", "vdd 0 det_clk vctrl vctrl_high vctrl_low".split())
+    body += macro.flat("vctrl_monitor", "xdut.xmonitor", "vdd 0 det_clk vctrl vctrl_high vctrl_low".split())
     return f"""* loop bench settling run, band {band}, trim {code}, vctrl {vctrl:.4f} V
 {spice.header()}
 vsupply vdd 0 pwl(0 0 50p {{vdd}})
@@ -666,7 +340,7 @@ vdetector det_source 0 pulse(0 {{vdd}} {line_start * 1e12:.1f}p 15p 15p {DETECTO
 rdetector det_source det_clk 200
 
 * controls held at preset codes
-{trim_levels(code)}{logic_level('coarse', 0)}{logic_level('vctrl_reset', 0)}venable enable_source 0 pwl(0 0 {enable_ps:.1f}p 0 {enable_ps + 20:.1f}p {{vdd}})
+{macro.trim_levels(code)}{macro.logic_level('coarse', 0)}{macro.logic_level('vctrl_reset', 0)}venable enable_source 0 pwl(0 0 {enable_ps:.1f}p 0 {enable_ps + 20:.1f}p {{vdd}})
 renable enable_source pump_enable 1k
 
 {body}
@@ -681,7 +355,7 @@ wrdata settling.txt v(det_clk) v(decision) v(vctrl) v(error)
 
 def settling_figures(table, vdd, enable_s):
     """Lock, static error and bandwidth of one settling run."""
-    clock_edges, values = decisions(table, vdd)
+    clock_edges, values = macro.decisions(table, vdd)
     keep = clock_edges > enable_s
     clock_edges, values = clock_edges[keep], values[keep]
     if clock_edges.size < 2:
@@ -723,28 +397,6 @@ def trim_offset_ps(found, code):
         raise BenchError(f"no trim offset from a trim step of {step_mv} mV and a slope of {slope} mV/ps")
     return abs((code - TRIM_MIDDLE) * step_mv / slope)
 
-
-# ---------------------------------------------------------------- whole macro
-def macro_deck(band, code, vctrl, cycles, title, vbp, step_ps=MACRO_STEP_PS):
-    body = flat("mackerel_phase", "xdut", TOP_PORTS)
-    enable_ps = ENABLE_NS * 1000
-    stop_ps = enable_ps + cycles * DETECTOR_PS
-    return f"""* loop bench {title}, band {band}, trim {code}, vctrl {vctrl:.4f} V
-{spice.header()}{spice.cells(['tap_load'])}
-vsupply vdd 0 pwl(0 0 50p {{vdd}})
-{spice.clock_source('clk', PERIOD_PS)}{logic_level('band0', band & 1)}{logic_level('band1', band >> 1)}{logic_level('autozero', 0)}{trim_levels(code)}{logic_level('coarse', 0)}{logic_level('vctrl_reset', 0)}venable enable_source 0 pwl(0 0 {enable_ps:.1f}p 0 {enable_ps + 20:.1f}p {{vdd}})
-renable enable_source pump_enable 1k
-{tap_loads()}{body}
-.ic v(vctrl)={vctrl:.5f} v(xdut.vbp)={vbp:.4f}
-.control
-tran 2p {stop_ps:.1f}p 0 {step_ps:g}p uic
-wrdata macro.txt v(xdut.ref) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6) v(tap7) v(tap8) v(det_clk) v(decision) v(vctrl) i(vsupply)
-.endc
-.end
-"""
-
-
-MACRO_COLUMNS = ["ref"] + [f"tap{k}" for k in range(1, 9)] + ["det_clk", "decision", "vctrl", "current"]
 
 
 def cycle_errors(edge_times, errors, clock_edges):
@@ -797,7 +449,7 @@ def macro_figures(table, vdd, enable_s):
     edge_times, errors = measure.phase_errors(reference, tap8, PERIOD_PS * 1e-12)
     clock_rises = measure.crossings(time, table["det_clk"], vdd / 2, "rise")
 
-    clock_edges, values = decisions(table, vdd)
+    clock_edges, values = macro.decisions(table, vdd)
     keep = clock_edges > enable_s
     clock_edges, values = clock_edges[keep], values[keep]
     means = cycle_errors(edge_times, errors, clock_edges) * 1e12
@@ -826,7 +478,7 @@ def closing_figures(table, vdd, enable_s):
     figures = macro_figures(table, vdd, enable_s)
     errors = numpy.array(figures["cycle_errors"])
     values = numpy.array(figures["decisions"])
-    clock_edges, _ = decisions(table, vdd)
+    clock_edges, _ = macro.decisions(table, vdd)
     clock_edges = clock_edges[clock_edges > enable_s]
     try:
         tau = measure.time_constant(clock_edges - clock_edges[0], errors)
@@ -836,12 +488,6 @@ def closing_figures(table, vdd, enable_s):
     except measure.MeasurementError as error:
         figures["lock_failure"] = str(error)
     return figures
-
-
-def run_macro(folder, band, code, vctrl, cycles, title, timer, step_ps=MACRO_STEP_PS):
-    vbp = BIAS.vbp(vctrl)
-    timer.run(title, macro_deck(band, code, vctrl, cycles, title, vbp, step_ps), folder, "macro")
-    return spice.read_columns(pathlib.Path(folder) / "macro.txt", MACRO_COLUMNS)
 
 
 # ---------------------------------------------------------------- bench
@@ -875,7 +521,7 @@ def block_benches(folder, log, timer, characterised=None):
 def detector_figures(folder, timer):
     """The detector bench at this corner with the bench's draw."""
     with spice.metered(lambda seconds: timer.add("detector", seconds)):
-        return detector.characterise(folder, None, seed=SEED)
+        return detector.characterise(folder, None, seed=macro.SEED)
 
 
 def settling(folder, blocks, code, vctrl, cycles, timer, name):
@@ -910,7 +556,7 @@ def settling_set(blocks, reset):
     rows = dict(blocks["pump"], reset_v=reset_v, reset_ps=reset_ps)
     monitor = dict(high_threshold_v=line.VCTRL_HIGH_SHARE * vdd, high_sense=1,
                    low_threshold_v=line.VCTRL_LOW_SHARE * vdd, low_sense=-1, delay_ps=0.0)
-    source = (f"fitted at {name} by the loop bench (schematic, mismatch seed {SEED}): band {blocks['band']} "
+    source = (f"fitted at {name} by the loop bench (schematic, mismatch seed {macro.SEED}): band {blocks['band']} "
               f"from its tuning runs, the pump from its own bias and pump, the detector bench, the monitor's "
               f"design thresholds")
     return model_bench.fit.assemble(name, vdd, spice.corners()[name]["params"], [p["vctrl"] for p in points],
@@ -954,11 +600,11 @@ def main(argv=None):
     if args.model:
         return model_figures(folder)
     vdd = spice.supply()
-    log = Log()
-    timer = Timer(written=True)
+    log = macro.Log()
+    timer = macro.Timer(written=True)
     started = time.time()
-    BIAS.folder = folder / "bias"
-    log.append(f"corner {spice.corner_name()}, mismatch seed {SEED}")
+    macro.BIAS.folder = folder / "bias"
+    log.append(f"corner {spice.corner_name()}, mismatch seed {macro.SEED}")
 
     # the detector bench and the pump's reset need no lock point, so they start at once
     background = ThreadPoolExecutor(max_workers=2)
@@ -981,7 +627,7 @@ def main(argv=None):
     printed = {}
 
     if args.closing:
-        table = run_macro(folder / "closing", band, code, blocks["start_vctrl"], CLOSING_CYCLES, "closing", timer,
+        table = macro.run_macro(folder / "closing", band, code, blocks["start_vctrl"], CLOSING_CYCLES, "closing", timer,
                           CLOSING_STEP_PS)
         closing = closing_figures(table, vdd, ENABLE_NS * 1e-9)
         result["closing"] = closing
@@ -1005,7 +651,7 @@ def main(argv=None):
                                              cycles, timer, "settling"),
                         settling_raw=pool.submit(settling, folder / "settling_raw", blocks, TRIM_MIDDLE,
                                                  blocks["lock"]["vctrl"], raw_cycles, timer, "settling_raw"),
-                        ten_cycles=pool.submit(run_macro, folder / "ten_cycles", band, code, balance, TEN_CYCLES,
+                        ten_cycles=pool.submit(macro.run_macro, folder / "ten_cycles", band, code, balance, TEN_CYCLES,
                                                "ten_cycles", timer))
             settled, raw, table = (runs[name].result() for name in ("settling", "settling_raw", "ten_cycles"))
         for name, figures in (("settling", settled), ("settling at trim 64", raw)):

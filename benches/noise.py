@@ -8,7 +8,7 @@ import numpy
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
-import loop
+import macro
 import measure
 import netlist
 import spice
@@ -147,7 +147,7 @@ def stop_ps(period_ps, count):
 def settle(folder, band, vctrl, vbp, period_ps):
     """Powers the line up at its lock point and returns its end state."""
     spice.run(kick_deck(band, vctrl, vbp, period_ps, settling_ps(period_ps)), folder, "kick")
-    return loop.read_state(pathlib.Path(folder) / "state.ic")
+    return macro.read_state(pathlib.Path(folder) / "state.ic")
 
 
 def run_kicks(folder, state, band, vctrl, period_ps, count, kicks=()):

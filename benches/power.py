@@ -18,7 +18,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 import line
-import loop
+import macro
 import measure
 import netlist
 import spice
@@ -49,7 +49,7 @@ BAR_MW          = 12.0
 AGREEMENT       = 0.005     # total against the sum of the blocks
 AVERAGED_CYCLES = 2         # whole detector cycles
 RUN_CYCLES      = 3         # detector cycles after the settling time, so two whole ones follow the first edge
-TRIM            = loop.TRIM_MIDDLE
+TRIM            = macro.TRIM_MIDDLE
 NODE_COUNTS     = {"N": 4, "R": 2, "C": 2}
 BENCH_SUPPLY    = "vsupply"
 
@@ -106,14 +106,14 @@ def lock_point(corner=None):
     table = line.STARTING_DELAY_PS[spice.base_corner(corner)]
     for band in sorted(table):
         slow_ps, fast_ps = table[band]
-        if slow_ps < loop.PERIOD_PS:
+        if slow_ps < macro.PERIOD_PS:
             continue
-        if fast_ps > loop.PERIOD_PS:
+        if fast_ps > macro.PERIOD_PS:
             raise PowerError(f"band {band} starts at {fast_ps} ps, above the period")
-        share = line.VCTRL_LOW_SHARE + (slow_ps - loop.PERIOD_PS) / (slow_ps - fast_ps) * (
+        share = line.VCTRL_LOW_SHARE + (slow_ps - macro.PERIOD_PS) / (slow_ps - fast_ps) * (
             line.VCTRL_HIGH_SHARE - line.VCTRL_LOW_SHARE)
         return band, share * vdd
-    raise PowerError(f"no band reaches {loop.PERIOD_PS} ps")
+    raise PowerError(f"no band reaches {macro.PERIOD_PS} ps")
 
 
 # ---------------------------------------------------------------- deck
@@ -138,9 +138,9 @@ def supplies():
 
 def power_deck(band, vctrl, vbp):
     """The loop bench's whole-macro deck with block supplies and the pump held."""
-    deck = loop.macro_deck(band, TRIM, vctrl, RUN_CYCLES, "power", vbp)
-    body = loop.flat("mackerel_phase", "xdut", loop.TOP_PORTS)
-    loads = "".join(netlist.flat_instance(loop.files(), "tap_load", f"xload{k}", ["vdd", "0", f"tap{k}"])
+    deck = macro.macro_deck(band, TRIM, vctrl, RUN_CYCLES, "power", vbp)
+    body = macro.flat("mackerel_phase", "xdut", macro.TOP_PORTS)
+    loads = "".join(netlist.flat_instance(macro.files(), "tap_load", f"xload{k}", ["vdd", "0", f"tap{k}"])
                     for k in range(1, 9))
     devices, counts = split_supplies(body + loads)
 
@@ -148,7 +148,7 @@ def power_deck(band, vctrl, vbp):
 
     deck = replace_once(deck, r"^\* loop bench power", "* power bench")
     deck = replace_once(deck, r"^vsupply vdd 0 .*\n", supplies())
-    deck = replace_once(deck, re.escape(loop.tap_loads()), "")
+    deck = replace_once(deck, re.escape(macro.tap_loads()), "")
     deck = replace_once(deck, re.escape(body), devices)
     deck = replace_once(deck, r"^venable .*$", "venable enable_source 0 0")
     currents = " ".join(f"i({BENCH_SUPPLY}_{name})" for name, _ in BLOCKS)
@@ -167,8 +167,8 @@ def whole_cycles(clock_rises, after_s, count=AVERAGED_CYCLES):
     if rises.size < count + 1:
         raise PowerError(f"{rises.size} det_clk rises after {after_s * 1e9:.2f} ns, {count + 1} needed")
     start, end = rises[0], rises[count]
-    expected = count * loop.DETECTOR_PS * 1e-12
-    if abs(end - start - expected) > loop.PERIOD_PS * 1e-12 / 2:
+    expected = count * macro.DETECTOR_PS * 1e-12
+    if abs(end - start - expected) > macro.PERIOD_PS * 1e-12 / 2:
         raise PowerError(f"{count} detector cycles took {(end - start) * 1e9:.3f} ns, "
                          f"{expected * 1e9:.3f} ns expected")
     return start, end
@@ -243,29 +243,29 @@ def main(argv=None):
     folder = pathlib.Path(args.folder or f"build/power/{corner}")
     folder.mkdir(parents=True, exist_ok=True)
     vdd = spice.supply()
-    timer = loop.Timer()
+    timer = macro.Timer()
     started = time.time()
 
     # operating point
     band, vctrl = lock_point()
-    loop.BIAS.folder = folder / "bias"
+    macro.BIAS.folder = folder / "bias"
     with spice.metered(lambda seconds: timer.add("bias", seconds)):
-        vbp = loop.BIAS.vbp(vctrl)
-    print(f"corner {corner}, mismatch seed {loop.SEED}: band {band}, vctrl {vctrl:.4f} V, vbp {vbp:.4f} V, "
+        vbp = macro.BIAS.vbp(vctrl)
+    print(f"corner {corner}, mismatch seed {macro.SEED}: band {band}, vctrl {vctrl:.4f} V, vbp {vbp:.4f} V, "
           f"trim {TRIM}, pump held", flush=True)
 
     # whole macro
     deck, counts = power_deck(band, vctrl, vbp)
     timer.run("macro", deck, folder / "macro", "power")
     table = spice.read_columns(folder / "macro" / "power.txt", COLUMNS)
-    figures = block_powers(table, vdd, loop.ENABLE_NS * 1e-9)
+    figures = block_powers(table, vdd, macro.ENABLE_NS * 1e-9)
     figures["allocations"] = allocation_rows(figures["block_mw"])
 
     for text in table_lines(figures, counts):
         print(text)
     for name, seconds in timer.seconds.items():
         print(f"cpu {name}: {seconds:.0f} s")
-    result = dict(corner=corner, seed=loop.SEED, band=band, vctrl_v=vctrl, vbp_v=vbp, trim=TRIM,
+    result = dict(corner=corner, seed=macro.SEED, band=band, vctrl_v=vctrl, vbp_v=vbp, trim=TRIM,
                   devices=counts, cpu_seconds=timer.seconds, wall_seconds=time.time() - started, **figures)
     (folder / "power.json").write_text(json.dumps(result, indent=1))
     if abs(figures["gap"]) > AGREEMENT:

@@ -16,7 +16,7 @@ import numpy
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
 import line
-import loop
+import macro
 import measure
 import slots
 import spice
@@ -163,7 +163,7 @@ def differential_rises(time, positive, negative):
 def ripple_figures(table, vdd, start):
     """Jitter of tap 8 against the input clock and against ref, and the ripple at the pin."""
     time_axis = table["time"]
-    period = loop.PERIOD_PS * 1e-12
+    period = macro.PERIOD_PS * 1e-12
     clock = differential_rises(time_axis, table["clk_p"], table["clk_n"])
 
     # tap edges at half the pin's own supply, which the lanes' samplers share
@@ -175,21 +175,21 @@ def ripple_figures(table, vdd, start):
                    ref=ripple_jitter(ref_times, ref_errors, start),
                    pin=pin_ripple(time_axis, table["vdd"], start))
 
-    edges, values = loop.decisions(table, vdd)
+    edges, values = macro.decisions(table, vdd)
     inside = edges >= start
     figures["decisions"] = values[inside].tolist()
     return figures
 
 
 # ---------------------------------------------------------------- decks
-def ripple_deck(band, vctrl, vbp, stop_ns, step_ps, ripple_start_ns, ripple_mv=SOURCE_MV, code=loop.TRIM_MIDDLE):
+def ripple_deck(band, vctrl, vbp, stop_ns, step_ps, ripple_start_ns, ripple_mv=SOURCE_MV, code=macro.TRIM_MIDDLE):
     """The whole macro in closed loop, its vdd pin fed through the grid."""
-    body = loop.flat("mackerel_phase", "xdut", loop.TOP_PORTS)
-    enable_ps = loop.ENABLE_NS * 1000
-    controls = spice.clock_source("clk", loop.PERIOD_PS)
-    controls += loop.logic_level("band0", band & 1) + loop.logic_level("band1", band >> 1)
-    controls += loop.logic_level("autozero", 0) + loop.trim_levels(code)
-    controls += loop.logic_level("coarse", 0) + loop.logic_level("vctrl_reset", 0)
+    body = macro.flat("mackerel_phase", "xdut", macro.TOP_PORTS)
+    enable_ps = macro.ENABLE_NS * 1000
+    controls = spice.clock_source("clk", macro.PERIOD_PS)
+    controls += macro.logic_level("band0", band & 1) + macro.logic_level("band1", band >> 1)
+    controls += macro.logic_level("autozero", 0) + macro.trim_levels(code)
+    controls += macro.logic_level("coarse", 0) + macro.logic_level("vctrl_reset", 0)
     controls += f"venable enable_source 0 pwl(0 0 {enable_ps:.1f}p 0 {enable_ps + 20:.1f}p {{vdd}})\n"
     return f"""* ripple bench, band {band}, trim {code}, vctrl {vctrl:.4f} V
 {spice.header()}{spice.cells(['tap_load'])}
@@ -207,7 +207,7 @@ cdecoupling vdd 0 {{{DECOUPLING_PF}p*cap_scale}}
 * clock and controls
 {controls}renable enable_source pump_enable 1k
 
-{loop.tap_loads()}{body}
+{macro.tap_loads()}{body}
 .ic v(vctrl)={vctrl:.5f} v(xdut.vbp)={vbp:.4f}
 .control
 tran 1p {stop_ns * 1000:.1f}p 0 {step_ps:g}p uic
@@ -227,7 +227,7 @@ PATH_FROM = {"receiver": "input", "stage 0": "receiver", "stages 1 to 8": "stage
 
 def offset_deck(band, vctrl, vbp, offset_mv):
     """The tuning deck with vdd moved by offset_mv, recording every point of the clock path."""
-    deck = loop.tuning_deck(band, vctrl, vbp, TUNING_CYCLES)
+    deck = macro.tuning_deck(band, vctrl, vbp, TUNING_CYCLES)
     supply = "vsupply vdd 0 pwl(0 0 50p {vdd})"
     probes = " ".join(f"v({node})" + (f" v({negative})" if negative else "") for _, node, negative in PATH_NODES)
     lines = deck.splitlines()
@@ -244,7 +244,7 @@ def path_times(table, supply_v, start):
 
     The taps are read at half the supply that the deck applies.
     """
-    period = loop.PERIOD_PS * 1e-12
+    period = macro.PERIOD_PS * 1e-12
     clock = differential_rises(table["time"], table["clk_p"], table["clk_n"])
     times = {}
     for name, node, negative in PATH_NODES:
@@ -252,7 +252,7 @@ def path_times(table, supply_v, start):
             rises = differential_rises(table["time"], table[node], table[negative])
         else:
             rises = measure.crossings(table["time"], table[node], supply_v / 2, "rise")
-        _, errors = edge_errors(clock, rises[-loop.SETTLED_EDGES:], period, start)
+        _, errors = edge_errors(clock, rises[-macro.SETTLED_EDGES:], period, start)
         times[name] = float(numpy.mean(errors))
     return times
 
@@ -275,15 +275,15 @@ def block_shifts(low, high, period_s):
 def sensitivity(folder, band, vctrl, log, timer):
     """Delay of each block of the clock path against a static vdd step of twice the ripple amplitude."""
     vdd = spice.supply()
-    vbp = loop.BIAS.vbp(vctrl)
+    vbp = macro.BIAS.vbp(vctrl)
     columns = [column for _, node, negative in PATH_NODES for column in ([node, negative] if negative else [node])]
     times = {}
     for offset in (-RIPPLE_MV, RIPPLE_MV):
         run = pathlib.Path(folder) / f"offset_{offset:+.0f}mv"
         timer.run("sensitivity", offset_deck(band, vctrl, vbp, offset), run, "path")
         table = spice.read_columns(run / "path.txt", columns)
-        times[offset] = path_times(table, vdd + offset * 1e-3, loop.TUNING_START_PS * 1e-12)
-    shifts = block_shifts(times[-RIPPLE_MV], times[RIPPLE_MV], loop.PERIOD_PS * 1e-12)
+        times[offset] = path_times(table, vdd + offset * 1e-3, macro.TUNING_START_PS * 1e-12)
+    shifts = block_shifts(times[-RIPPLE_MV], times[RIPPLE_MV], macro.PERIOD_PS * 1e-12)
     log.append(f"delay change for a static vdd step of {2 * RIPPLE_MV:.0f} mV at vctrl {vctrl:.4f} V:")
     for name, shift in shifts.items():
         log.append(f"  {name:<16} {shift:+7.3f} ps")
@@ -298,10 +298,10 @@ def lock_point(folder, band, log, timer):
     vctrl = LOCK_GUESS[spice.corner_name()] * vdd
     points = []
     for attempt in range(TUNING_RUNS):
-        point = loop.tune(pathlib.Path(folder) / f"point_{attempt}", band, vctrl, timer, cycles=TUNING_CYCLES)
+        point = macro.tune(pathlib.Path(folder) / f"point_{attempt}", band, vctrl, timer, cycles=TUNING_CYCLES)
         points.append(point)
         log.append(f"tuning band {band}: vctrl {vctrl:.4f} V gives {point['delay_ps']:.2f} ps")
-        error = point["delay_ps"] - loop.PERIOD_PS
+        error = point["delay_ps"] - macro.PERIOD_PS
         if abs(error) < AGREEMENT_PS:
             return point
 
@@ -309,7 +309,7 @@ def lock_point(folder, band, log, timer):
         if len(points) == 1:
             slope = SLOPE_GUESS * 1000
         else:
-            first, second = sorted(points, key=lambda p: abs(p["delay_ps"] - loop.PERIOD_PS))[:2]
+            first, second = sorted(points, key=lambda p: abs(p["delay_ps"] - macro.PERIOD_PS))[:2]
             slope = (second["delay_ps"] - first["delay_ps"]) / (second["vctrl"] - first["vctrl"])
         if not slope < 0:
             raise BenchError(f"band {band}: the delay does not fall with vctrl near {vctrl:.4f} V")
@@ -317,7 +317,7 @@ def lock_point(folder, band, log, timer):
         if abs(guess - vctrl) < 1e-5:
             raise BenchError(f"band {band}: the period lies outside the usable vctrl window")
         vctrl = guess
-    raise BenchError(f"band {band}: vctrl for {loop.PERIOD_PS} ps not found in {TUNING_RUNS} tuning runs")
+    raise BenchError(f"band {band}: vctrl for {macro.PERIOD_PS} ps not found in {TUNING_RUNS} tuning runs")
 
 
 # ---------------------------------------------------------------- bench
@@ -345,16 +345,16 @@ def main(argv=None):
     folder = pathlib.Path(args.folder or f"build/ripple/{corner}")
     folder.mkdir(parents=True, exist_ok=True)
     vdd = spice.supply()
-    log = loop.Log()
-    timer = loop.Timer(written=True)
+    log = macro.Log()
+    timer = macro.Timer(written=True)
     started = time.time()
     result = dict(corner=corner)
 
     # The macro draws no mismatch, so the comparator balances at mid-scale trim
     # and the loop starts in lock without an auto-zero search.
-    loop.SEED = None
-    loop.BIAS.folder = folder / "bias"
-    log.append(f"corner {corner}, no mismatch, trim {loop.TRIM_MIDDLE}")
+    macro.SEED = None
+    macro.BIAS.folder = folder / "bias"
+    log.append(f"corner {corner}, no mismatch, trim {macro.TRIM_MIDDLE}")
 
     try:
         if corner not in BANDS:
@@ -362,7 +362,7 @@ def main(argv=None):
         band = BANDS[corner]
         with spice.metered(lambda seconds: timer.add("bias", seconds)):
             point = lock_point(folder / "tuning", band, log, timer)
-            vbp = loop.BIAS.vbp(point["vctrl"])
+            vbp = macro.BIAS.vbp(point["vctrl"])
 
         if args.sensitivity:
             result["sensitivity_ps"] = sensitivity(folder / "sensitivity", band, point["vctrl"], log, timer)

@@ -26,7 +26,7 @@ import numpy
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
 import line
-import loop
+import macro
 import measure
 import netlist
 import slots
@@ -129,8 +129,8 @@ def line_parts(table):
 def read_state(path):
     """Node voltages that ngspice's wrnodev wrote at the end of a run, without the models' internal nodes."""
     try:
-        return loop.read_state(path, internal=False)
-    except loop.BenchError as error:
+        return macro.read_state(path, internal=False)
+    except macro.BenchError as error:
         raise BenchError(str(error)) from error
 
 
@@ -194,7 +194,7 @@ vline vdd_line 0 {supply}
 vbuffers vdd_buffers 0 {supply}
 vcontrol vctrl_source 0 {vctrl:.5f}
 rcontrol vctrl_source vctrl 1k
-{loop.logic_level('band0', band & 1)}{loop.logic_level('band1', band >> 1)}{clock}
+{macro.logic_level('band0', band & 1)}{macro.logic_level('band1', band >> 1)}{clock}
 * line, buffers and loads
 {chr(10).join(body)}
 

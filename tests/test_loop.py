@@ -11,6 +11,7 @@ import pytest
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
 
 import loop
+import macro
 import measure
 
 VDD = 0.7
@@ -18,7 +19,7 @@ VDD = 0.7
 
 def clock_and_decisions(values, delay_ps):
     """det_clk with a decision that settles delay_ps after each rising edge."""
-    period = loop.DETECTOR_PS * 1e-12
+    period = macro.DETECTOR_PS * 1e-12
     time = numpy.arange(0, (len(values) + 1) * period, 10e-12)
     clock = numpy.where(numpy.mod(time, period) < period / 2, VDD, 0.0)
     clock[0] = 0.0
@@ -31,28 +32,28 @@ def clock_and_decisions(values, delay_ps):
 
 def test_decisions_are_read_after_they_settle():
     values = [1, 0, 0, 1, 1, 0, 1]
-    edges, read = loop.decisions(clock_and_decisions(values, 300), VDD)
+    edges, read = macro.decisions(clock_and_decisions(values, 300), VDD)
     assert list(read[:len(values)]) == values
-    assert numpy.diff(edges) == pytest.approx(loop.DETECTOR_PS * 1e-12, abs=20e-12)
+    assert numpy.diff(edges) == pytest.approx(macro.DETECTOR_PS * 1e-12, abs=20e-12)
 
 
 def test_a_decision_later_than_the_sample_point_is_read_a_cycle_late():
     values = [1, 0, 1, 0, 1, 0]
-    _, read_early = loop.decisions(clock_and_decisions(values, 300), VDD)
-    _, read_late = loop.decisions(clock_and_decisions(values, 900), VDD)
+    _, read_early = macro.decisions(clock_and_decisions(values, 300), VDD)
+    _, read_late = macro.decisions(clock_and_decisions(values, 900), VDD)
     assert list(read_early) != list(read_late)
 
 
 def test_decisions_fail_without_a_clock():
     table = dict(time=numpy.linspace(0, 1e-8, 100), det_clk=numpy.zeros(100), decision=numpy.zeros(100))
-    edges, read = loop.decisions(table, VDD)
+    edges, read = macro.decisions(table, VDD)
     assert edges.size == 0 and read.size == 0
     with pytest.raises(measure.MeasurementError):
         measure.reversals(read)
 
 
 # ---------------------------------------------------------------- line delay from rest
-PERIOD = loop.PERIOD_PS * 1e-12
+PERIOD = macro.PERIOD_PS * 1e-12
 
 
 def edges_from_rest(delay, count=12, start=1e-9):
@@ -69,43 +70,43 @@ def quarter_taps(delay, count=12, start=1e-9, missing=0):
 def test_chain_delay_adds_the_quarters_whatever_edges_were_swallowed():
     for delay in (0.6 * PERIOD, 1.3 * PERIOD, 2.2 * PERIOD):
         for missing in (0, 3):
-            assert loop.chain_delay(quarter_taps(delay, missing=missing), PERIOD, 0.0) == pytest.approx(delay)
+            assert macro.chain_delay(quarter_taps(delay, missing=missing), PERIOD, 0.0) == pytest.approx(delay)
 
 
 def test_chain_delay_fails_without_a_clock_or_with_a_lost_edge():
     rises = quarter_taps(PERIOD)
     with pytest.raises(measure.MeasurementError):
-        loop.chain_delay([edges[:3] for edges in rises], PERIOD, 0.0)
+        macro.chain_delay([edges[:3] for edges in rises], PERIOD, 0.0)
     rises[2] = numpy.delete(rises[2], -3)
     with pytest.raises(measure.MeasurementError):
-        loop.chain_delay(rises, PERIOD, 0.0)
+        macro.chain_delay(rises, PERIOD, 0.0)
 
 
 def test_absolute_delay_takes_its_turn_from_the_chain():
     for share in (0.6, 1.3):
         reference, taps = edges_from_rest(share * PERIOD)
         for chain in (share * PERIOD - 0.3 * PERIOD, share * PERIOD + 0.3 * PERIOD):
-            assert loop.absolute_delay(reference, taps, PERIOD, chain) == pytest.approx(share * PERIOD, rel=1e-9)
+            assert macro.absolute_delay(reference, taps, PERIOD, chain) == pytest.approx(share * PERIOD, rel=1e-9)
 
 
 @pytest.mark.parametrize("share", [0.3, 0.45, 1.6])
 def test_absolute_delay_fails_outside_the_window(share):
     reference, taps = edges_from_rest(share * PERIOD)
     with pytest.raises(measure.MeasurementError):
-        loop.absolute_delay(reference, taps, PERIOD, share * PERIOD)
+        macro.absolute_delay(reference, taps, PERIOD, share * PERIOD)
 
 
 def test_absolute_delay_without_window_reads_a_band_end():
     reference, taps = edges_from_rest(0.45 * PERIOD)
-    assert loop.absolute_delay(reference, taps, PERIOD, 0.45 * PERIOD, window=False) == pytest.approx(0.45 * PERIOD)
+    assert macro.absolute_delay(reference, taps, PERIOD, 0.45 * PERIOD, window=False) == pytest.approx(0.45 * PERIOD)
     reference, taps = edges_from_rest(2.2 * PERIOD)
-    assert loop.absolute_delay(reference, taps, PERIOD, 2.2 * PERIOD, window=False) == pytest.approx(2.2 * PERIOD)
+    assert macro.absolute_delay(reference, taps, PERIOD, 2.2 * PERIOD, window=False) == pytest.approx(2.2 * PERIOD)
 
 
 def test_absolute_delay_fails_without_a_clock():
     reference, taps = edges_from_rest(PERIOD)
     with pytest.raises(measure.MeasurementError):
-        loop.absolute_delay(reference, taps[:4], PERIOD, PERIOD)
+        macro.absolute_delay(reference, taps[:4], PERIOD, PERIOD)
 
 
 # ---------------------------------------------------------------- edges and fitted sources
@@ -121,16 +122,16 @@ def trapezoid(rise_s, fall_s, period_s=PERIOD, cycles=4, step=0.1e-12):
 
 def test_edge_time_reads_each_edge():
     time, signal = trapezoid(10e-12, 16e-12)
-    assert loop.edge_time(time, signal, VDD, "rise") == pytest.approx(10e-12, rel=0.02)
-    assert loop.edge_time(time, signal, VDD, "fall") == pytest.approx(16e-12, rel=0.02)
+    assert macro.edge_time(time, signal, VDD, "rise") == pytest.approx(10e-12, rel=0.02)
+    assert macro.edge_time(time, signal, VDD, "fall") == pytest.approx(16e-12, rel=0.02)
     time, signal = trapezoid(16e-12, 10e-12)
-    assert loop.edge_time(time, signal, VDD, "rise") == pytest.approx(16e-12, rel=0.02)
+    assert macro.edge_time(time, signal, VDD, "rise") == pytest.approx(16e-12, rel=0.02)
 
 
 def test_edge_time_fails_on_a_flat_signal():
     time = numpy.linspace(0, 1e-9, 1000)
     with pytest.raises(measure.MeasurementError):
-        loop.edge_time(time, numpy.full(time.size, VDD), VDD, "rise")
+        macro.edge_time(time, numpy.full(time.size, VDD), VDD, "rise")
 
 
 def evaluate(expression, time, control=0.0):
@@ -148,7 +149,7 @@ def test_waveform_falls_at_its_delay_and_holds_its_duty():
     assert falls[0] == pytest.approx(30e-12, abs=0.2e-12)
     assert numpy.diff(falls) == pytest.approx(PERIOD, abs=0.2e-12)
     assert rises[0] - falls[0] == pytest.approx(0.4 * PERIOD, abs=0.2e-12)
-    assert loop.edge_time(time, signal, VDD, "fall") == pytest.approx(0.6 * 20e-12, rel=0.02)
+    assert macro.edge_time(time, signal, VDD, "fall") == pytest.approx(0.6 * 20e-12, rel=0.02)
 
 
 def test_polynomial_gives_seconds_from_picoseconds():
@@ -161,7 +162,7 @@ def test_fit_is_solved_inside_the_window_only():
     vctrl = loop.solve_fit(coefficients, 190.0, 0.25, 0.57)
     assert numpy.polyval(coefficients, vctrl) == pytest.approx(190.0)
     assert 0.25 < vctrl < 0.35
-    with pytest.raises(loop.BenchError):
+    with pytest.raises(macro.BenchError):
         loop.solve_fit(coefficients, 230.0, 0.25, 0.57)
 
 
@@ -174,9 +175,9 @@ def test_delay_fit_passes_through_its_points():
 
 def test_delay_fit_needs_three_distinct_points():
     points = [dict(vctrl=0.3, delay_ps=190.0), dict(vctrl=0.3002, delay_ps=189.9), dict(vctrl=0.4, delay_ps=170.0)]
-    with pytest.raises(loop.BenchError):
+    with pytest.raises(macro.BenchError):
         loop.delay_fit(points, "delay_ps")
-    with pytest.raises(loop.BenchError):
+    with pytest.raises(macro.BenchError):
         loop.delay_fit(points[:2], "delay_ps")
 
 
@@ -195,16 +196,16 @@ STATE = """* Intermediate Transient Solution
 def test_read_state_gives_every_node(tmp_path):
     path = tmp_path / "state.ic"
     path.write_text(STATE)
-    state = loop.read_state(path)
+    state = macro.read_state(path)
     assert state == {"vdd": 0.7, "vctrl": 0.372341, "xdut.xline.s0_p": 0.512, "vbp": 0.2875, "tap8": -1.5e-06}
 
 
 def test_read_state_leaves_out_internal_nodes_when_asked(tmp_path):
     path = tmp_path / "state.ic"
     path.write_text(STATE + ".ic v(xdut.xline.m1#dnode) = 0.3\n")
-    assert "xdut.xline.m1#dnode" in loop.read_state(path)
-    assert "xdut.xline.m1#dnode" not in loop.read_state(path, internal=False)
-    assert len(loop.read_state(path, internal=False)) == 5
+    assert "xdut.xline.m1#dnode" in macro.read_state(path)
+    assert "xdut.xline.m1#dnode" not in macro.read_state(path, internal=False)
+    assert len(macro.read_state(path, internal=False)) == 5
 
 
 @pytest.mark.parametrize("text", ["", "* Intermediate Transient Solution\n", STATE + ".ic v(tap7) = \n",
@@ -212,30 +213,30 @@ def test_read_state_leaves_out_internal_nodes_when_asked(tmp_path):
                                   STATE + "garbage\n"])
 def test_read_state_fails_on_a_missing_or_garbled_file(tmp_path, text):
     path = tmp_path / "state.ic"
-    with pytest.raises(loop.BenchError):
-        loop.read_state(path)
+    with pytest.raises(macro.BenchError):
+        macro.read_state(path)
     path.write_text(text)
-    with pytest.raises(loop.BenchError):
-        loop.read_state(path)
+    with pytest.raises(macro.BenchError):
+        macro.read_state(path)
 
 
 def test_restart_deck_starts_every_node_and_the_clock_at_once(monkeypatch):
-    monkeypatch.setattr(loop, "flat", lambda top, instance, nets: "")
+    monkeypatch.setattr(macro, "flat", lambda top, instance, nets: "")
     monkeypatch.setenv("MACKEREL_CORNER", "tt")
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
     state = {"vdd": 0.7, "vctrl": 0.372341, "vctrl_source": 0.3725, "xdut.xline.s0_p": 0.512, "vbp": 0.2875}
-    deck = loop.tuning_deck(1, 0.4, 0.31, 24, state)
+    deck = macro.tuning_deck(1, 0.4, 0.31, 24, state)
     assert ".ic v(vctrl)=4.000000e-01" in deck and ".ic v(vctrl_source)=4.000000e-01" in deck
     assert ".ic v(vbp)=3.100000e-01" in deck and ".ic v(xdut.xline.s0_p)=5.120000e-01" in deck
     assert "pulse({vdd-0.25} {vdd-0.05} 0.000p" in deck
     assert "vsupply vdd 0 {vdd}" in deck
-    assert f"tran 1p {24 * loop.PERIOD_PS:.1f}p 0 1p\n" in deck
+    assert f"tran 1p {24 * macro.PERIOD_PS:.1f}p 0 1p\n" in deck
     assert "wrnodev state.ic" in deck
-    cold = loop.tuning_deck(1, 0.4, 0.31, 40)
+    cold = macro.tuning_deck(1, 0.4, 0.31, 40)
     assert ".ic v(vbp)=0.3100" in cold and "xdut.xline.s0_p" not in cold
-    assert f"tran 1p {loop.TUNING_START_PS + 40 * loop.PERIOD_PS:.1f}p 0 1p uic" in cold
-    assert f"pulse({{vdd-0.25}} {{vdd-0.05}} {loop.TUNING_START_PS:.3f}p" in cold
+    assert f"tran 1p {macro.TUNING_START_PS + 40 * macro.PERIOD_PS:.1f}p 0 1p uic" in cold
+    assert f"pulse({{vdd-0.25}} {{vdd-0.05}} {macro.TUNING_START_PS:.3f}p" in cold
 
 
 def square(time, delay_s, vdd=VDD, edge_s=10e-12, invert=False):
@@ -246,7 +247,7 @@ def square(time, delay_s, vdd=VDD, edge_s=10e-12, invert=False):
     return vdd * (1 - value if invert else value)
 
 
-def restart_table(delay_ps, complement_ps, cycles=loop.RESTART_CYCLES):
+def restart_table(delay_ps, complement_ps, cycles=macro.RESTART_CYCLES):
     """Tuning record whose tap 8 and complement delays follow functions of time in ps."""
     time = numpy.arange(0, cycles * PERIOD + 0.05e-12, 0.25e-12)
     delay = delay_ps(time * 1e12) * 1e-12
@@ -260,71 +261,71 @@ def restart_table(delay_ps, complement_ps, cycles=loop.RESTART_CYCLES):
 
 def test_restart_drift_reads_a_settled_run_as_still():
     table = restart_table(lambda t: 200.3 + 0 * t, lambda t: 199.8 + 0 * t)
-    assert loop.restart_drift(table, VDD, True, loop.RESTART_CYCLES) < 1e-3
+    assert macro.restart_drift(table, VDD, True, macro.RESTART_CYCLES) < 1e-3
 
 
 @pytest.mark.parametrize("moving", ["delay", "complement"])
 def test_restart_drift_takes_the_larger_change_of_either_tap(moving):
     # 0.05 ps a cycle reads as about 0.1 ps over the last two cycles
-    ramp = lambda t: 200.0 + 0.05 * t / loop.PERIOD_PS
+    ramp = lambda t: 200.0 + 0.05 * t / macro.PERIOD_PS
     still = lambda t: 199.5 + 0 * t
     table = restart_table(ramp, still) if moving == "delay" else restart_table(still, ramp)
-    drift = loop.restart_drift(table, VDD, True, loop.RESTART_CYCLES)
-    assert drift == pytest.approx(loop.DRIFT_CYCLES * 0.05, rel=0.2)
-    assert drift > loop.DRIFT_PS
+    drift = macro.restart_drift(table, VDD, True, macro.RESTART_CYCLES)
+    assert drift == pytest.approx(macro.DRIFT_CYCLES * 0.05, rel=0.2)
+    assert drift > macro.DRIFT_PS
 
 
 def test_restart_drift_is_infinite_where_the_shorter_record_reads_nothing():
-    table = restart_table(lambda t: 200.0 + 0 * t, lambda t: 200.0 + 0 * t, cycles=loop.SETTLED_EDGES + 1)
-    assert loop.restart_drift(table, VDD, True, loop.SETTLED_EDGES + 1) == math.inf
+    table = restart_table(lambda t: 200.0 + 0 * t, lambda t: 200.0 + 0 * t, cycles=macro.SETTLED_EDGES + 1)
+    assert macro.restart_drift(table, VDD, True, macro.SETTLED_EDGES + 1) == math.inf
     with pytest.raises(measure.MeasurementError):
-        loop.restart_drift(restart_table(lambda t: 200.0 + 0 * t, lambda t: 200.0 + 0 * t, cycles=3), VDD, True, 3)
+        macro.restart_drift(restart_table(lambda t: 200.0 + 0 * t, lambda t: 200.0 + 0 * t, cycles=3), VDD, True, 3)
     del table["tap8_b"]
     with pytest.raises(KeyError):
-        loop.restart_drift(table, VDD, True, loop.SETTLED_EDGES + 1)
+        macro.restart_drift(table, VDD, True, macro.SETTLED_EDGES + 1)
 
 
 def fake_restarts(monkeypatch, tmp_path, drifts):
     """tune with a seed, where each run reads the next of drifts and writes its own state."""
     runs = []
-    monkeypatch.setattr(loop.BIAS, "vbp", lambda vctrl: 0.3)
-    monkeypatch.setattr(loop, "tuning_deck", lambda band, vctrl, vbp, cycles, state=None: cycles)
-    monkeypatch.setattr(loop, "read_state", lambda path: {"path": str(path)})
+    monkeypatch.setattr(macro.BIAS, "vbp", lambda vctrl: 0.3)
+    monkeypatch.setattr(macro, "tuning_deck", lambda band, vctrl, vbp, cycles, state=None: cycles)
+    monkeypatch.setattr(macro, "read_state", lambda path: {"path": str(path)})
     monkeypatch.setattr(loop.spice, "read_columns", lambda path, names: dict(path=str(path)))
-    monkeypatch.setattr(loop, "tuning_figures", lambda table, vdd, window, cycles, start: dict(delay_ps=cycles))
-    monkeypatch.setattr(loop, "restart_drift", lambda table, vdd, window, cycles: drifts[len(runs) - 1])
+    monkeypatch.setattr(macro, "tuning_figures", lambda table, vdd, window, cycles, start: dict(delay_ps=cycles))
+    monkeypatch.setattr(macro, "restart_drift", lambda table, vdd, window, cycles: drifts[len(runs) - 1])
 
     class Timer:
         def run(self, name, deck, folder, tag):
             runs.append((deck, pathlib.Path(folder)))
 
-    point = loop.tune(tmp_path, 1, 0.4, Timer(), seed=dict(state="seed.ic"))
+    point = macro.tune(tmp_path, 1, 0.4, Timer(), seed=dict(state="seed.ic"))
     return point, runs
 
 
 def test_a_still_restart_gives_its_point_at_once(monkeypatch, tmp_path):
-    point, runs = fake_restarts(monkeypatch, tmp_path, [loop.DRIFT_PS / 2])
-    assert runs == [(loop.RESTART_CYCLES, tmp_path)]
-    assert point["delay_ps"] == loop.RESTART_CYCLES and point["state"] == str(tmp_path / "state.ic")
+    point, runs = fake_restarts(monkeypatch, tmp_path, [macro.DRIFT_PS / 2])
+    assert runs == [(macro.RESTART_CYCLES, tmp_path)]
+    assert point["delay_ps"] == macro.RESTART_CYCLES and point["state"] == str(tmp_path / "state.ic")
 
 
 def test_a_drifting_restart_goes_on_from_its_own_end_state(monkeypatch, tmp_path):
-    point, runs = fake_restarts(monkeypatch, tmp_path, [2 * loop.DRIFT_PS])
-    assert runs == [(loop.RESTART_CYCLES, tmp_path), (loop.CONTINUED_CYCLES, tmp_path / "continued")]
-    assert point["delay_ps"] == loop.CONTINUED_CYCLES
+    point, runs = fake_restarts(monkeypatch, tmp_path, [2 * macro.DRIFT_PS])
+    assert runs == [(macro.RESTART_CYCLES, tmp_path), (macro.CONTINUED_CYCLES, tmp_path / "continued")]
+    assert point["delay_ps"] == macro.CONTINUED_CYCLES
     assert point["state"] == str(tmp_path / "continued" / "state.ic")
-    assert loop.RESTART_CYCLES + loop.CONTINUED_CYCLES >= 24
+    assert macro.RESTART_CYCLES + macro.CONTINUED_CYCLES >= 24
 
 
 def test_trim_deck_ends_just_after_its_last_decision_is_read(monkeypatch):
-    monkeypatch.setattr(loop, "flat", lambda top, instance, nets: "")
+    monkeypatch.setattr(macro, "flat", lambda top, instance, nets: "")
     monkeypatch.setenv("MACKEREL_CORNER", "tt")
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
     deck = loop.trim_deck(59, loop.VOTES + 1, 1, 0.4, 0.31)
     stop = float(deck.split("\ntran 2p ")[1].split("p")[0])
-    last = loop.ENABLE_NS * 1000 + loop.VOTES * loop.DETECTOR_PS
-    assert last + loop.DECISION_PS < stop < last + loop.DETECTOR_PS / 2
+    last = macro.ENABLE_NS * 1000 + loop.VOTES * macro.DETECTOR_PS
+    assert last + macro.DECISION_PS < stop < last + macro.DETECTOR_PS / 2
 
 
 def test_nearest_seed_takes_the_closest_settled_point():
@@ -337,14 +338,14 @@ def test_nearest_seed_takes_the_closest_settled_point():
 def test_secant_restarts_each_step_from_the_nearest_settled_point(monkeypatch, tmp_path):
     seeds = []
 
-    def tune(folder, band, vctrl, timer, window=True, cycles=loop.TUNING_CYCLES, seed=None):
+    def tune(folder, band, vctrl, timer, window=True, cycles=macro.TUNING_CYCLES, seed=None):
         seeds.append(None if seed is None else seed["vctrl"])
         delay = 120.0 + 3000.0 * (0.62 - vctrl) ** 2
         return dict(vctrl=vctrl, delay_ps=delay, complement_ps=delay, state=str(folder))
 
-    monkeypatch.setattr(loop, "tune", tune)
+    monkeypatch.setattr(macro, "tune", tune)
     ends = [dict(vctrl=0.25, delay_ps=530.7, state="slow"), dict(vctrl=0.57, delay_ps=127.5)]
-    loop.secant(tmp_path, 1, ends, 200.0, 0.3, loop.Log(), None)
+    loop.secant(tmp_path, 1, ends, 200.0, 0.3, macro.Log(), None)
     assert seeds[0] == 0.25 and None not in seeds
 
 
@@ -355,7 +356,7 @@ def test_settling_cycles_follow_the_step():
     fixed = loop.LEAST_REVERSALS * 2 + loop.HOLD_CYCLES
     assert short == math.ceil(loop.SETTLING_MARGIN * 25) + fixed
     assert long - fixed == pytest.approx(2 * (short - fixed), abs=1)
-    with pytest.raises(loop.BenchError):
+    with pytest.raises(macro.BenchError):
         loop.settling_cycles(0.0, -10.0)
 
 
@@ -363,13 +364,13 @@ def test_trim_offset_follows_the_distance_from_mid_scale():
     found = dict(trim_step_mv=1.5, slope_mv_per_ps=-3.0)
     assert loop.trim_offset_ps(found, 59) == pytest.approx(2.5)
     assert loop.trim_offset_ps(found, 70) == pytest.approx(3.0)
-    assert loop.trim_offset_ps(found, loop.TRIM_MIDDLE) == 0.0
+    assert loop.trim_offset_ps(found, macro.TRIM_MIDDLE) == 0.0
 
 
 @pytest.mark.parametrize("found", [dict(trim_step_mv=1.5, slope_mv_per_ps=0.0),
                                    dict(trim_step_mv=float("nan"), slope_mv_per_ps=-3.0)])
 def test_trim_offset_fails_without_a_step_or_slope(found):
-    with pytest.raises(loop.BenchError):
+    with pytest.raises(macro.BenchError):
         loop.trim_offset_ps(found, 59)
     with pytest.raises(KeyError):
         loop.trim_offset_ps(dict(trim_step_mv=1.5), 59)
@@ -403,7 +404,7 @@ def test_correction_sign_fails_on_garbled_input():
 
 
 def test_cycle_errors_use_the_idle_half_of_each_cycle():
-    clock = 1e-9 + loop.DETECTOR_PS * 1e-12 * numpy.arange(3)
+    clock = 1e-9 + macro.DETECTOR_PS * 1e-12 * numpy.arange(3)
     edge_times = 1e-9 + PERIOD * numpy.arange(48)
     errors = numpy.where(numpy.mod(numpy.arange(48), 16) < 8, 1e-12, 5e-12)
     assert loop.cycle_errors(edge_times, errors, clock) == pytest.approx([1e-12] * 3)
@@ -426,27 +427,27 @@ def fake_votes(monkeypatch, count):
 def test_auto_zero_finds_the_balance_and_runs_each_code_once(monkeypatch):
     half, votes = loop.VOTES // 2, loop.VOTES
     runs = fake_votes(monkeypatch, lambda code: 0 if code <= 70 else (half if code == 71 else votes))
-    assert loop.auto_zero("unused", 0, 0.3, loop.Log(), None) == 71
+    assert loop.auto_zero("unused", 0, 0.3, macro.Log(), None) == 71
     assert len(runs) == len(set(runs))
     runs = fake_votes(monkeypatch, lambda code: 0 if code < 40 else votes)
-    assert loop.auto_zero("unused", 0, 0.3, loop.Log(), None) == 39
+    assert loop.auto_zero("unused", 0, 0.3, macro.Log(), None) == 39
 
 
 def test_auto_zero_vote_keeps_the_upper_code_when_both_read_low(monkeypatch):
     half, votes = loop.VOTES // 2, loop.VOTES
     fake_votes(monkeypatch, lambda code: 0 if code <= 71 else (half + 1 if code == 72 else votes))
-    assert loop.auto_zero("unused", 0, 0.3, loop.Log(), None) == 72
+    assert loop.auto_zero("unused", 0, 0.3, macro.Log(), None) == 72
     fake_votes(monkeypatch, lambda code: 0 if code <= 71 else (half if code == 72 else votes))
-    assert loop.auto_zero("unused", 0, 0.3, loop.Log(), None) == 72
+    assert loop.auto_zero("unused", 0, 0.3, macro.Log(), None) == 72
     fake_votes(monkeypatch, lambda code: half if code <= 71 else votes - 1)
-    assert loop.auto_zero("unused", 0, 0.3, loop.Log(), None) == 71
+    assert loop.auto_zero("unused", 0, 0.3, macro.Log(), None) == 71
 
 
 @pytest.mark.parametrize("share", [0, 1])
 def test_auto_zero_fails_at_either_end_of_the_range(monkeypatch, share):
     fake_votes(monkeypatch, lambda code: share * loop.VOTES)
-    with pytest.raises(loop.BenchError):
-        loop.auto_zero("unused", 0, 0.3, loop.Log(), None)
+    with pytest.raises(macro.BenchError):
+        loop.auto_zero("unused", 0, 0.3, macro.Log(), None)
 
 
 # ---------------------------------------------------------------- band and lock point search
@@ -458,18 +459,18 @@ def fake_line(monkeypatch, slow_ends, fast_ps=130.0, corner="tt"):
     low, high = (share * vdd for share in loop.line.VCTRL_WINDOW)
     visited = []
 
-    def tune(folder, band, vctrl, timer, window=True, cycles=loop.TUNING_CYCLES, seed=None):
+    def tune(folder, band, vctrl, timer, window=True, cycles=macro.TUNING_CYCLES, seed=None):
         visited.append((band, round(vctrl, 4), cycles))
         delay = slow_ends[band] + (fast_ps - slow_ends[band]) * (vctrl - low) / (high - low)
         return dict(vctrl=vctrl, delay_ps=delay, complement_ps=delay)
 
-    monkeypatch.setattr(loop, "tune", tune)
+    monkeypatch.setattr(macro, "tune", tune)
     return visited
 
 
 def test_lock_point_is_found_in_the_first_band_that_reaches_the_period(monkeypatch, tmp_path):
     visited = fake_line(monkeypatch, [180.0, 260.0, 340.0, 420.0])
-    band, lock, points = loop.find_lock_point(tmp_path, loop.Log(), None)
+    band, lock, points = loop.find_lock_point(tmp_path, macro.Log(), None)
     assert band == 1
     assert lock["delay_ps"] == pytest.approx(200.0, abs=loop.TUNING_AGREEMENT)
     assert points[-1]["delay_ps"] == pytest.approx(190.0, abs=1.0)
@@ -479,25 +480,25 @@ def test_lock_point_is_found_in_the_first_band_that_reaches_the_period(monkeypat
 
 def test_lock_point_search_fails_where_no_band_reaches_or_a_band_starts_late(monkeypatch, tmp_path):
     fake_line(monkeypatch, [150.0, 160.0, 170.0, 180.0])
-    with pytest.raises(loop.BenchError):
-        loop.find_lock_point(tmp_path, loop.Log(), None)
+    with pytest.raises(macro.BenchError):
+        loop.find_lock_point(tmp_path, macro.Log(), None)
     fake_line(monkeypatch, [260.0, 300.0, 340.0, 420.0], fast_ps=195.0)
-    with pytest.raises(loop.BenchError):
-        loop.find_lock_point(tmp_path, loop.Log(), None)
+    with pytest.raises(macro.BenchError):
+        loop.find_lock_point(tmp_path, macro.Log(), None)
 
 
 def test_secant_converges_on_a_curved_line_in_few_runs(monkeypatch, tmp_path):
     runs = []
 
-    def tune(folder, band, vctrl, timer, window=True, cycles=loop.TUNING_CYCLES, seed=None):
+    def tune(folder, band, vctrl, timer, window=True, cycles=macro.TUNING_CYCLES, seed=None):
         runs.append(vctrl)
         delay = 120.0 + 3000.0 * (0.62 - vctrl) ** 2
         return dict(vctrl=vctrl, delay_ps=delay, complement_ps=delay)
 
-    monkeypatch.setattr(loop, "tune", tune)
+    monkeypatch.setattr(macro, "tune", tune)
     ends = [tune(None, 1, 0.25, None), tune(None, 1, 0.57, None)]
     runs.clear()
-    point = loop.secant(tmp_path, 1, ends, 200.0, 0.3, loop.Log(), None)
+    point = loop.secant(tmp_path, 1, ends, 200.0, 0.3, macro.Log(), None)
     assert point["delay_ps"] == pytest.approx(200.0, abs=0.3)
     assert len(runs) <= 5
 
@@ -505,12 +506,12 @@ def test_secant_converges_on_a_curved_line_in_few_runs(monkeypatch, tmp_path):
 def curve_runs(monkeypatch):
     runs = []
 
-    def tune(folder, band, vctrl, timer, window=True, cycles=loop.TUNING_CYCLES, seed=None):
+    def tune(folder, band, vctrl, timer, window=True, cycles=macro.TUNING_CYCLES, seed=None):
         runs.append(vctrl)
         delay = 120.0 + 3000.0 * (0.62 - vctrl) ** 2
         return dict(vctrl=vctrl, delay_ps=delay, complement_ps=delay, state=str(folder))
 
-    monkeypatch.setattr(loop, "tune", tune)
+    monkeypatch.setattr(macro, "tune", tune)
     return runs
 
 
@@ -519,7 +520,7 @@ def test_secant_takes_the_nearest_settled_point_within_agreement_without_a_run(m
     runs = curve_runs(monkeypatch)
     points = [dict(vctrl=0.25, delay_ps=530.7, state="slow"), dict(vctrl=0.57, delay_ps=127.5),
               dict(vctrl=0.4681, delay_ps=189.2, state="a"), dict(vctrl=0.4668, delay_ps=190.4, state="b")]
-    point = loop.secant(tmp_path, 1, points[:2] + points[2:][::order], 190.0, 1.0, loop.Log(), None)
+    point = loop.secant(tmp_path, 1, points[:2] + points[2:][::order], 190.0, 1.0, macro.Log(), None)
     assert point["state"] == "b" and runs == []
 
 
@@ -527,7 +528,7 @@ def test_secant_runs_where_the_near_point_is_not_settled(monkeypatch, tmp_path):
     runs = curve_runs(monkeypatch)
     points = [dict(vctrl=0.25, delay_ps=530.7, state="slow"), dict(vctrl=0.57, delay_ps=127.5),
               dict(vctrl=0.4674, delay_ps=189.9)]
-    point = loop.secant(tmp_path, 1, points, 190.0, 1.0, loop.Log(), None)
+    point = loop.secant(tmp_path, 1, points, 190.0, 1.0, macro.Log(), None)
     assert runs and point["delay_ps"] == pytest.approx(190.0, abs=1.0)
 
 
@@ -535,18 +536,18 @@ def test_secant_fails_on_a_point_without_a_delay(monkeypatch, tmp_path):
     curve_runs(monkeypatch)
     points = [dict(vctrl=0.25, delay_ps=530.7, state="slow"), dict(vctrl=0.57, state="fast")]
     with pytest.raises(KeyError):
-        loop.secant(tmp_path, 1, points, 190.0, 1.0, loop.Log(), None)
+        loop.secant(tmp_path, 1, points, 190.0, 1.0, macro.Log(), None)
 
 
 def test_start_search_begins_from_the_lock_search_points(monkeypatch, tmp_path):
     runs = curve_runs(monkeypatch)
     ends = [dict(vctrl=0.25, delay_ps=530.7, state="slow"), dict(vctrl=0.57, delay_ps=127.5)]
-    loop.secant(tmp_path / "alone", 1, list(ends), 190.0, 1.0, loop.Log(), None)
+    loop.secant(tmp_path / "alone", 1, list(ends), 190.0, 1.0, macro.Log(), None)
     alone = len(runs)
 
     tried = list(ends)
-    loop.secant(tmp_path / "lock", 1, tried, 200.0, 0.3, loop.Log(), None)
+    loop.secant(tmp_path / "lock", 1, tried, 200.0, 0.3, macro.Log(), None)
     before = len(runs)
-    start = loop.secant(tmp_path / "start", 1, list(tried), 190.0, 1.0, loop.Log(), None)
+    start = loop.secant(tmp_path / "start", 1, list(tried), 190.0, 1.0, macro.Log(), None)
     assert start["delay_ps"] == pytest.approx(190.0, abs=1.0)
     assert len(runs) - before < alone

@@ -331,7 +331,7 @@ def test_settle_fails_on_a_missing_or_garbled_state(monkeypatch, tmp_path, text)
         if text is not None:
             (pathlib.Path(folder) / "state.ic").write_text(text)
     monkeypatch.setattr(decks.spice, "run", run)
-    with pytest.raises(decks.loop.BenchError):
+    with pytest.raises(decks.macro.BenchError):
         decks.settle(tmp_path, 1, 0.4, 0.31, PERIOD_PS)
 
 

@@ -9,13 +9,13 @@ import pytest
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
 
-import loop
+import macro
 import measure
 import power
 import spice
 
 VDD = 0.7
-CYCLE = loop.DETECTOR_PS * 1e-12
+CYCLE = macro.DETECTOR_PS * 1e-12
 
 SMALL = """Nxdut.xreceiver.nin_p xdut.line_n clk_p xdut.tail 0 nmos_lvt l=20n nfin=4
 Rxdut.xreceiver.rload_p vdd xdut.line_n {1.55k*res_scale}

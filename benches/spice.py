@@ -28,13 +28,20 @@ CROSSINGS = ROOT / "benches" / "crossings.toml"
 NETLISTS = ROOT / "build" / "netlist"
 PDK = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7" / "models"
 
-# ngspice can end an aborted transient with exit code 0
+# ngspice can end an aborted transient with exit code 0, so its log is read for the fatal forms.
+# Warnings on the way to a converged operating point ("singular matrix: check node", "gmin
+# stepping failed", "source stepping failed") are not fatal: the run goes on from the point found.
 FAILURES = re.compile(
-    r"(timestep too small|simulation\(s\) aborted|singular matrix|"
-    r"^\s*error\b|no such vector|circuit not parsed|unknown subckt|"
+    r"(timestep too small|simulation\(s\) aborted|transient solution failed|"
+    r"^\s*error\b.*|no such vector|circuit not parsed|unknown subckt|"
     r"could not find a valid modelname|measure .* failed)",
     re.IGNORECASE | re.MULTILINE,
 )
+
+
+def fatal_lines(log):
+    """The log's lines that hold a fatal simulator message, in order."""
+    return [text.strip() for text in log.splitlines() if FAILURES.search(text)]
 
 
 class SimulationError(RuntimeError):
@@ -279,9 +286,9 @@ def run(deck, folder, name="bench", timeout=3600, spent=None, written=False):
     (folder / f"{name}.log").write_text(log)
     if expired.is_set():
         raise SimulationError(f"{path}: ngspice ran past {timeout} s")
-    found = FAILURES.search(log)
-    if process.returncode != 0 or found:
-        reason = found.group(0).strip() if found else f"exit code {process.returncode}"
+    fatal = fatal_lines(log)
+    if process.returncode != 0 or fatal:
+        reason = "; ".join(dict.fromkeys(fatal[:4])) if fatal else f"exit code {process.returncode}"
         raise SimulationError(f"{path}: {reason}")
     return log
 

@@ -43,6 +43,77 @@ def test_run_fails_on_an_unknown_subcircuit(tmp_path):
         spice.run(DIVIDER.replace("r2 middle 0 1k", "x2 middle 0 missing_cell"), tmp_path)
 
 
+# node c has no DC path, so the operating point meets a singular matrix and gmin stepping
+FLOATING = """* floating node
+v1 a 0 1
+r1 a b 1k
+c1 b c 1p
+c2 c 0 1p
+.control
+tran 1n 10n
+wrdata floating.txt v(c)
+.endc
+.end
+"""
+
+# the operating point of this source cannot converge in two iterations without stepping
+DIVERGING = """* diverging operating point
+v1 a 0 1
+b1 b 0 v = 1e6*v(b)*v(b) + v(a)
+r1 b 0 1
+.options itl1=2 itl6=0 gminsteps=0 srcsteps=0 noopiter
+.control
+tran 1p 10p
+wrdata diverging.txt v(b)
+.endc
+.end
+"""
+
+CONVERGED_LOG = """Warning: singular matrix:  check node c
+Note: Starting dynamic gmin stepping
+Warning: Dynamic gmin stepping failed
+Note: Starting true gmin stepping
+Warning: True gmin stepping failed
+Note: Starting source stepping
+Warning: source stepping failed
+Note: Transient op started
+Note: Transient op finished successfully
+"""
+
+FAILED_LOG = """Note: Transient op started
+Error: Transient op failed, timestep too small
+Error: The operating point could not be simulated successfully.
+Transient solution failed -
+doAnalyses: TRAN:  Timestep too small; initial timepoint: trouble with node "b"
+tran simulation(s) aborted
+"""
+
+ABORTED_LOG = """Initial Transient Solution
+doAnalyses: TRAN:  Timestep too small; time = 1.2e-09, timestep = 1.25e-22: trouble with node "xdut.s3_p"
+tran simulation(s) aborted
+"""
+
+
+def test_gmin_stepping_warnings_are_not_fatal():
+    assert spice.fatal_lines(CONVERGED_LOG) == []
+
+
+@pytest.mark.parametrize("log, count", [(FAILED_LOG, 5), (ABORTED_LOG, 2)])
+def test_fatal_messages_are_found(log, count):
+    assert len(spice.fatal_lines(log)) == count
+
+
+def test_run_passes_a_deck_that_converges_by_gmin_stepping(tmp_path):
+    log = spice.run(FLOATING, tmp_path)
+    assert "singular matrix" in log.lower()
+    assert spice.read_columns(tmp_path / "floating.txt", ["c"])["c"].size > 1
+
+
+def test_run_fails_a_deck_whose_operating_point_fails(tmp_path):
+    with pytest.raises(spice.SimulationError, match="(?i)timestep too small"):
+        spice.run(DIVERGING, tmp_path)
+
+
 def test_read_columns_fails_on_a_wrong_or_missing_file(tmp_path):
     spice.run(DIVIDER, tmp_path)
     with pytest.raises(spice.SimulationError):

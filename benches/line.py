@@ -5,9 +5,11 @@
 """Line bench: band table at the vctrl_monitor thresholds."""
 
 import argparse
+import json
 import math
 import os
 import pathlib
+import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
@@ -65,6 +67,16 @@ SETTLE_NS         = 5.0
 TABLE_SETTLE_NS   = {"tt": 4.5, "ff": 3.5}
 CYCLES            = 4
 STEP_SETTLE_NS    = 1.0
+# A band-table point is read only once its delay moves by DRIFT_PS or less from each cycle to
+# the next. A run that moves more continues from its own end state for CYCLES, at most
+# CONTINUATIONS times. A band's fast end, later runs of a search and the clock passing runs
+# start from the end state of an earlier table run and read after RESTART_CYCLES. The four
+# passing runs started so read tap 8 within 0.03 ps of the same runs from power-up (line
+# bench, tt, schematic). At ff a passing run stalled its gear step after the step to vctrl 0,
+# so a run from a state that stalls is run again from power-up.
+DRIFT_PS          = 0.01
+CONTINUATIONS     = 6
+RESTART_CYCLES    = 8
 # A curve point after a period step waits PERIOD_SETTLE_NS or PERIOD_SETTLE_CYCLES of the new
 # period, whichever is longer, and then to the clock phase of the first point after power-up,
 # so that the next vctrl step meets the line's ringing as it does there. After a period step
@@ -183,21 +195,30 @@ def switching_sense(control, output, vdd):
 
 # ---------------------------------------------------------------- decks
 def deck(band, control, period_ps, stop_ps, corner=None, probes="v(ref) v(tap4) v(tap8)",
-         vbp=None, settle_ns=SETTLE_NS, method=None, clock=None):
+         vbp=None, settle_ns=SETTLE_NS, method=None, clock=None, state=None, keep_state=False):
     """One line run. control is the vctrl source value or a pwl().
 
     clock is a pwl() pair for the two clock sides, or None for pulses of period_ps.
+    With state, the node voltages of an earlier run that ended on a whole clock
+    period, the operating point is solved with every node held there and the
+    supply and clock run from the start. keep_state writes the end state.
     """
     half = period_ps / 2
     if clock is None:
         clock = tuple(f"pulse({{vdd-{first}}} {{vdd-{second}}} 0 20p 20p {half - 20:.3f}p {period_ps:.3f}p)"
                       for first, second in ((0.25, 0.05), (0.05, 0.25)))
-    start = "" if vbp is None else f".ic v(vbp)={vbp:.4f}\n"
+    if state is None:
+        supply, uic = "pwl(0 0 50p {vdd})", " uic"
+        start = "" if vbp is None else f".ic v(vbp)={vbp:.4f}\n"
+    else:
+        supply, uic = "{vdd}", ""
+        start = "".join(f".ic v({node})={value:.6e}\n" for node, value in sorted(state.items()))
     start += f".options method={method or METHODS[spice.base_corner(corner)]}\n"
+    end = "wrnodev state.ic\n" if keep_state else ""
     return f"""* line bench, band {band}, period {period_ps:.1f} ps
 {spice.header(corner)}{spice.cells(LEAVES, corner)}{spice.levels(LEVELS)}
 * supply and controls
-vsupply vdd 0 pwl(0 0 50p {{vdd}})
+vsupply vdd 0 {supply}
 vcontrol vctrl_source 0 {control}
 rcontrol vctrl_source vctrl 1k
 * The ff corner stalled its time step on a bare vctrl after a step of control.
@@ -227,9 +248,9 @@ xload8 vdd 0 tap8 tap_load
 xdetector vdd 0 ref_b tap8_b 0 0 0 0 0 0 0 0 0 decision bias_n phase_detector
 
 {start}.control
-tran 1p {stop_ps:.1f}p {settle_ns}n 2p uic
+tran 1p {stop_ps:.1f}p {settle_ns}n 2p{uic}
 wrdata line.txt {probes}
-.endc
+{end}.endc
 .end
 """
 
@@ -307,6 +328,11 @@ wrdata monitor.txt v(det_clk) v(vctrl) v(vctrl_high) v(vctrl_low)
 
 
 # ---------------------------------------------------------------- measurements
+def stalled(error):
+    """True for a run that stopped on its time step."""
+    return any(failure in str(error).lower() for failure in STEP_FAILURES)
+
+
 def run_line(folder, name, band, control, period_ps, stop_ps, corner=None, **options):
     """Runs a line deck with its corner's method, and again with FALLBACK_METHOD if a trap step fails."""
     args = (band, control, period_ps, stop_ps, corner)
@@ -343,22 +369,104 @@ def table_settle_ns(corner=None):
     return TABLE_SETTLE_NS.get(name, SETTLE_NS)
 
 
-def line_delay(band, share, period_ps, folder, corner=None):
-    """Delay from ref to tap8, supply current and stage 8 swing of one run."""
+def read_state(path):
+    """Node voltages that ngspice's wrnodev wrote at the end of a run."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise measure.MeasurementError(f"{path}: no state file")
+    state = {}
+    for text in path.read_text().splitlines():
+        if not text.strip() or text.startswith("*"):
+            continue
+        found = re.fullmatch(r"\.ic v\(([^()\s]+)\) = (\S+)", text.strip())
+        if not found:
+            raise measure.MeasurementError(f"{path}: unreadable line {text!r}")
+        try:
+            value = float(found.group(2))
+        except ValueError as error:
+            raise measure.MeasurementError(f"{path}: unreadable value {found.group(2)!r}") from error
+        if not math.isfinite(value):
+            raise measure.MeasurementError(f"{path}: {found.group(1)} is {value}")
+        state[found.group(1)] = value
+    if not state:
+        raise measure.MeasurementError(f"{path}: no node voltages in the state file")
+    return state
+
+
+def delay_drift(delays_ps):
+    """Largest change of the delay from one cycle to the next, in ps."""
+    delays = numpy.asarray(delays_ps, dtype=float)
+    if delays.ndim != 1 or delays.size < 2:
+        raise measure.MeasurementError("a drift needs two or more cycle delays")
+    if not numpy.all(numpy.isfinite(delays)):
+        raise measure.MeasurementError("a cycle delay is not finite")
+    return float(numpy.max(numpy.abs(numpy.diff(delays))))
+
+
+def whole_cycles_ps(least_ps, period_ps):
+    """The shortest whole number of clock periods that lasts least_ps or more."""
+    return math.ceil(least_ps / period_ps - 1e-9) * period_ps
+
+
+def line_delay(band, share, period_ps, folder, corner=None, state=None, settle_cycles=0):
+    """Delay from ref to tap8, its drift, supply current and stage 8 swing of one run.
+
+    Without state the run powers up and reads CYCLES periods after the
+    band table's settling time. With state it starts from that end state
+    and reads CYCLES periods after settle_cycles. Every run ends on a whole
+    clock period and writes its own end state.
+    """
     vdd = spice.supply(corner)
-    settle_ns = table_settle_ns(corner)
-    stop_ps = settle_ns * 1000 + CYCLES * period_ps
+    folder = pathlib.Path(folder)
+    if state is None:
+        read_ps = whole_cycles_ps(table_settle_ns(corner) * 1000, period_ps)
+        vbp = settled_vbp(share * vdd, folder, corner)
+        nodes = None
+    else:
+        read_ps = settle_cycles * period_ps
+        vbp = None
+        nodes = read_state(state)
+
+    # a restart takes its own vctrl, a continuation its state as it stands
+    if state is not None and settle_cycles:
+        vbp = settled_vbp(share * vdd, folder, corner)
+        nodes.update(vctrl_source=share * vdd, vctrl=share * vdd, vbp=vbp)
+    stop_ps = read_ps + CYCLES * period_ps
     probes = "v(ref) v(tap4) v(tap8) i(vsupply) v(xline.s8_p) v(xline.s8_n)"
-    vbp = settled_vbp(share * vdd, folder, corner)
     run_line(folder, "line", band, f"{share * vdd:.4f}", period_ps, stop_ps, corner, probes=probes, vbp=vbp,
-             settle_ns=settle_ns)
-    table = spice.read_columns(pathlib.Path(folder) / "line.txt",
-                               ["ref", "tap4", "tap8", "current", "stage_p", "stage_n"])
+             settle_ns=round(read_ps / 1000, 6), state=nodes, keep_state=True)
+    table = spice.read_columns(folder / "line.txt", ["ref", "tap4", "tap8", "current", "stage_p", "stage_n"])
     delay = checked_delay(table["time"], table["ref"], table["tap4"], table["tap8"], vdd,
                           period_ps * 1e-12)
+    drift = delay_drift(cycle_delays(table["time"], table["ref"], table["tap8"], vdd, period_ps * 1e-12) * 1e12)
     swing = differential_swing(table["stage_p"], table["stage_n"])
-    return dict(delay_ps=delay * 1e12, current_ma=float(-table["current"].mean()) * 1e3,
-                swing_mv=swing * 1e3)
+    return dict(delay_ps=delay * 1e12, drift_ps=drift, current_ma=float(-table["current"].mean()) * 1e3,
+                swing_mv=swing * 1e3, state=str(folder / "state.ic"))
+
+
+def settled_delay(band, share, period_ps, folder, corner=None, state=None, settle_cycles=0):
+    """A line_delay run continued from its own end state until it drifts by DRIFT_PS a cycle or less."""
+    folder = pathlib.Path(folder)
+    try:
+        result = line_delay(band, share, period_ps, folder, corner, state, settle_cycles)
+    except spice.SimulationError as error:
+        if state is None or not stalled(error):
+            raise
+        print(f"{folder}: band {band} stalled on its step from an earlier state, run again from power-up",
+              file=sys.stderr, flush=True)
+        result = line_delay(band, share, period_ps, folder / "power_up", corner)
+    for continuation in range(1, CONTINUATIONS + 1):
+        if result["drift_ps"] <= DRIFT_PS:
+            return result
+        print(f"{folder}: band {band} at {period_ps:.2f} ps drifts {result['drift_ps']:.3f} ps a cycle, "
+              f"continued", file=sys.stderr, flush=True)
+        result = line_delay(band, share, period_ps, folder / f"continued_{continuation}", corner,
+                            result["state"])
+    if result["drift_ps"] <= DRIFT_PS:
+        return result
+    raise measure.MeasurementError(
+        f"band {band} at vctrl {share:.2f} of vdd still drifts {result['drift_ps']:.3f} ps a cycle "
+        f"after {CONTINUATIONS} continuations")
 
 
 def next_period(points):
@@ -377,32 +485,42 @@ def next_period(points):
     return period + error / (1 - PERIOD_SLOPE)
 
 
-def locked_delay(band, share, folder, corner=None, iterations=6):
-    """Line delay at the period equal to it, to within AGREEMENT (secant on delay - period)."""
+def locked_delay(band, share, folder, corner=None, iterations=6, state=None):
+    """Line delay at the period equal to it, to within AGREEMENT (secant on delay - period).
+
+    The first run powers up, or starts from state, the end state of another table run.
+    """
     start = SEARCH_START_PS[spice.base_corner(corner)][band]
     period = start[0] if share < 0.6 else start[1]
-    points = []
-    for _ in range(iterations):
-        result = line_delay(band, share, period, folder, corner)
-        delay = result["delay_ps"]
-        print(f"band {band}, vctrl {share:.2f} of vdd: {delay:.2f} ps at a {period:.2f} ps period",
-              file=sys.stderr, flush=True)
+    folder = pathlib.Path(folder)
+    points, drift = [], 0.0
+    for iteration in range(iterations):
+        result = settled_delay(band, share, period, folder / f"run_{iteration}" if iteration else folder,
+                               corner, state, RESTART_CYCLES)
+        delay, state, drift = result["delay_ps"], result["state"], max(drift, result["drift_ps"])
+        print(f"band {band}, vctrl {share:.2f} of vdd: {delay:.2f} ps at a {period:.2f} ps period, "
+              f"drift {result['drift_ps']:.4f} ps a cycle", file=sys.stderr, flush=True)
         if abs(delay - period) < AGREEMENT * period:
-            return result
+            return dict(result, drift_ps=drift)
         points.append((period, delay - period))
         period = next_period(points)
     raise measure.MeasurementError(f"band {band}: the delay did not settle against the period")
 
 
+def band_ends(band, folder, corner=None):
+    """Slow and fast ends of a band. The fast end starts from the slow end's end state."""
+    slow = locked_delay(band, VCTRL_LOW_SHARE, folder / f"band{band}_low", corner)
+    fast = locked_delay(band, VCTRL_HIGH_SHARE, folder / f"band{band}_high", corner, state=slow["state"])
+    return slow, fast
+
+
 def band_table(folder, corner=None):
-    """Band table rows, from eight period searches run side by side in folders of their own."""
+    """Band table rows, from the period searches of the four bands run side by side in folders of their own."""
     folder = pathlib.Path(folder)
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        searches = [(pool.submit(locked_delay, band, VCTRL_LOW_SHARE, folder / f"band{band}_low", corner),
-                     pool.submit(locked_delay, band, VCTRL_HIGH_SHARE, folder / f"band{band}_high", corner))
-                    for band in range(BANDS)]
+        searches = [pool.submit(band_ends, band, folder, corner) for band in range(BANDS)]
         try:
-            results = [(slow.result(), fast.result()) for slow, fast in searches]
+            results = [search.result() for search in searches]
         except BaseException:
             pool.shutdown(cancel_futures=True)
             raise
@@ -411,18 +529,36 @@ def band_table(folder, corner=None):
         rows.append(dict(band=band, dmin_ps=fast["delay_ps"], dmax_ps=slow["delay_ps"],
                          fmin_ghz=1000 / slow["delay_ps"], fmax_ghz=1000 / fast["delay_ps"],
                          current_ma=fast["current_ma"], swing_fast_mv=fast["swing_mv"],
-                         swing_slow_mv=slow["swing_mv"]))
+                         swing_slow_mv=slow["swing_mv"], drift_ps=max(slow["drift_ps"], fast["drift_ps"]),
+                         slow_state=slow["state"]))
     return rows
 
 
-def clock_passes(band, vctrl, period_ps, folder, corner=None):
-    """True when tap 8 follows the clock at an absolute vctrl and period."""
+def clock_passes(band, vctrl, period_ps, folder, corner=None, state=None):
+    """True when tap 8 follows the clock at an absolute vctrl and period.
+
+    With state, the end state of a band-table run, the run starts there with
+    vctrl and vbp set to their new values and reads CYCLES periods after
+    RESTART_CYCLES. Without it the run powers up.
+    """
     vdd = spice.supply(corner)
-    settle_ns = table_settle_ns(corner)
-    stop_ps = settle_ns * 1000 + CYCLES * period_ps
     vbp = settled_vbp(vctrl, folder, corner)
-    run_line(folder, "line", band, f"{vctrl:.4f}", period_ps, stop_ps, corner, vbp=vbp,
-             settle_ns=settle_ns)
+    if state is None:
+        settle_ns = table_settle_ns(corner)
+        nodes = None
+    else:
+        settle_ns = round(RESTART_CYCLES * period_ps / 1000, 6)
+        nodes = dict(read_state(state), vctrl_source=vctrl, vctrl=vctrl, vbp=vbp)
+    stop_ps = settle_ns * 1000 + CYCLES * period_ps
+    try:
+        run_line(folder, "line", band, f"{vctrl:.4f}", period_ps, stop_ps, corner, vbp=vbp,
+                 settle_ns=settle_ns, state=nodes)
+    except spice.SimulationError as error:
+        if state is None or not stalled(error):
+            raise
+        print(f"{folder}: band {band} stalled on its step from the table state, run again from power-up",
+              file=sys.stderr, flush=True)
+        return clock_passes(band, vctrl, period_ps, pathlib.Path(folder) / "power_up", corner)
     table = spice.read_columns(pathlib.Path(folder) / "line.txt", ["ref", "tap4", "tap8"])
     return passes_clock(table["time"], table["ref"], table["tap8"], vdd)
 
@@ -566,6 +702,14 @@ def monitor_shares(folder, corner=None):
     return shares, (switching_sense(control, high, vdd), switching_sense(control, low, vdd))
 
 
+def worst_drift(rows):
+    """Largest drift a cycle read at any band-table point, in ps."""
+    drifts = [row.get("drift_ps") for row in rows]
+    if not drifts or any(drift is None or not math.isfinite(drift) or drift < 0 for drift in drifts):
+        raise measure.MeasurementError("a band-table row has no drift")
+    return max(drifts)
+
+
 def holding_bands(rows, period_ps):
     """Bands whose delay range holds the period."""
     return [row["band"] for row in rows if row["dmin_ps"] <= period_ps <= row["dmax_ps"]]
@@ -618,7 +762,8 @@ def main(argv=None):
             # band table
             rows = table.result()
             passing = {period: [(band, vctrl, pool.submit(clock_passes, band, vctrl, period,
-                                                          folder / f"passing_{period:.0f}_{band}", args.corner))
+                                                          folder / f"passing_{period:.0f}_{band}", args.corner,
+                                                          rows[band]["slow_state"]))
                                 for band, vctrl in passing_cases(rows, period, vdd)]
                        for period in (LOCK_PERIOD_PS, SLOW_PERIOD_PS)}
             for row in rows:
@@ -649,9 +794,14 @@ def main(argv=None):
 
     # figures
     ranges = [(row["fmin_ghz"], row["fmax_ghz"]) for row in rows]
-    print(f"fmin_ghz = {min(r[0] for r in ranges):.4f}")
-    print(f"fmax_ghz = {max(r[1] for r in ranges):.4f}")
-    print(f"overlap_pct = {measure.band_overlap(ranges):.2f}")
+    figures = dict(fmin_ghz=min(r[0] for r in ranges), fmax_ghz=max(r[1] for r in ranges),
+                   overlap_pct=measure.band_overlap(ranges), table_drift_ps=worst_drift(rows))
+    print(f"line.table_drift_ps = {figures['table_drift_ps']:.4f}")
+    print(f"fmin_ghz = {figures['fmin_ghz']:.4f}")
+    print(f"fmax_ghz = {figures['fmax_ghz']:.4f}")
+    print(f"overlap_pct = {figures['overlap_pct']:.2f}")
+    table = [{key: value for key, value in row.items() if key != "slow_state"} for row in rows]
+    (folder / "line.json").write_text(json.dumps(dict(figures, bands=table), indent=1))
 
 
 if __name__ == "__main__":

@@ -191,9 +191,9 @@ def test_search_starts_from_its_own_table(monkeypatch, share, index):
     periods = []
     start = line.SEARCH_START_PS["tt"][2][index]
 
-    def line_delay(band, share, period_ps, folder, corner=None):
+    def line_delay(band, share, period_ps, folder, corner=None, state=None, settle_cycles=0):
         periods.append(period_ps)
-        return dict(delay_ps=0.75 * start + 0.25 * period_ps + 1.0)
+        return dict(delay_ps=0.75 * start + 0.25 * period_ps + 1.0, drift_ps=0.0, state="state.ic")
 
     monkeypatch.setattr(line, "line_delay", line_delay)
     assert line.locked_delay(2, share, "x", "tt")["delay_ps"] == pytest.approx(start + 1.0)
@@ -203,13 +203,15 @@ def test_search_starts_from_its_own_table(monkeypatch, share, index):
 def test_search_steps_on_from_a_far_start(monkeypatch):
     periods = []
 
-    def line_delay(band, share, period_ps, folder, corner=None):
-        periods.append(period_ps)
-        return dict(delay_ps=300.0 + 0.25 * (period_ps - 300.0))
+    def line_delay(band, share, period_ps, folder, corner=None, state=None, settle_cycles=0):
+        periods.append((period_ps, state))
+        return dict(delay_ps=300.0 + 0.25 * (period_ps - 300.0), drift_ps=0.0, state=f"{folder}/state.ic")
 
     monkeypatch.setattr(line, "line_delay", line_delay)
     assert abs(line.locked_delay(3, line.VCTRL_LOW_SHARE, "x", "tt")["delay_ps"] - 300.0) < 0.03 * 300.0
     assert len(periods) == 2
+    assert periods[0][1] is None
+    assert periods[1][1] == "x/state.ic"
 
 
 def test_period_search_without_runs_fails():
@@ -426,3 +428,158 @@ def test_line_curve_fails_on_garbled_periods():
 def test_line_curve_fails_without_values():
     with pytest.raises(measure.MeasurementError):
         line.line_curve(0, [], [], "x", "tt")
+
+
+# ---------------------------------------------------------------- drift check
+def test_a_settled_delay_reads_its_largest_cycle_step():
+    assert line.delay_drift([300.004, 300.001, 300.007]) == pytest.approx(0.006, abs=1e-9)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_a_drifting_delay_of_either_sign(sign):
+    delays = 400 + sign * numpy.array([0.0, 0.3, 0.45, 0.5])
+    assert line.delay_drift(delays) == pytest.approx(0.3, abs=1e-9)
+    assert line.delay_drift(delays[::-1]) == pytest.approx(0.3, abs=1e-9)
+
+
+@pytest.mark.parametrize("delays", [[], [300.0], [300.0, float("nan"), 300.0], [[300.0, 300.1]]])
+def test_drift_fails_on_a_short_or_garbled_record(delays):
+    with pytest.raises(measure.MeasurementError):
+        line.delay_drift(delays)
+
+
+def test_worst_drift_picks_the_largest_in_either_order():
+    rows = [dict(drift_ps=0.002), dict(drift_ps=0.008)]
+    assert line.worst_drift(rows) == pytest.approx(0.008)
+    assert line.worst_drift(rows[::-1]) == pytest.approx(0.008)
+
+
+@pytest.mark.parametrize("rows", [[], [dict(drift_ps=0.002), dict()], [dict(drift_ps=float("nan"))]])
+def test_worst_drift_fails_without_a_drift_for_every_row(rows):
+    with pytest.raises(measure.MeasurementError):
+        line.worst_drift(rows)
+
+
+def drifting_runs(monkeypatch, drifts):
+    runs = []
+
+    def line_delay(band, share, period_ps, folder, corner=None, state=None, settle_cycles=0):
+        runs.append((str(folder), state))
+        return dict(delay_ps=300.0, drift_ps=drifts[len(runs) - 1], state=f"{folder}/state.ic")
+
+    monkeypatch.setattr(line, "line_delay", line_delay)
+    return runs
+
+
+def test_a_drifting_point_continues_from_its_own_end_state(monkeypatch):
+    runs = drifting_runs(monkeypatch, [0.3, 0.02, 0.004])
+    result = line.settled_delay(1, line.VCTRL_LOW_SHARE, 300.0, "x", "tt")
+    assert result["drift_ps"] == pytest.approx(0.004)
+    assert runs == [("x", None), ("x/continued_1", "x/state.ic"), ("x/continued_2", "x/continued_1/state.ic")]
+
+
+def test_a_settled_point_is_read_at_once(monkeypatch):
+    runs = drifting_runs(monkeypatch, [0.009])
+    assert line.settled_delay(1, line.VCTRL_LOW_SHARE, 300.0, "x", "tt")["drift_ps"] == pytest.approx(0.009)
+    assert len(runs) == 1
+
+
+def test_a_point_that_never_settles_fails_naming_band_and_share(monkeypatch):
+    drifting_runs(monkeypatch, [0.05] * (line.CONTINUATIONS + 1))
+    with pytest.raises(measure.MeasurementError, match=r"band 2 at vctrl 0\.42 of vdd"):
+        line.settled_delay(2, 0.42, 300.0, "x", "tt")
+
+
+def test_the_search_reports_its_worst_drift(monkeypatch):
+    periods = iter([0.004, 0.009])
+
+    def line_delay(band, share, period_ps, folder, corner=None, state=None, settle_cycles=0):
+        return dict(delay_ps=300.0 + 0.25 * (period_ps - 300.0), drift_ps=next(periods), state="state.ic")
+
+    monkeypatch.setattr(line, "line_delay", line_delay)
+    assert line.locked_delay(3, line.VCTRL_LOW_SHARE, "x", "tt")["drift_ps"] == pytest.approx(0.009)
+
+
+def write_state(tmp_path, text):
+    path = tmp_path / "state.ic"
+    path.write_text(text)
+    return path
+
+
+def test_state_reads_every_node(tmp_path):
+    path = write_state(tmp_path, "* end state\n.ic v(vbp) = 3.64e-01\n.ic v(xline.s8_p) = 6.1e-01\n")
+    assert line.read_state(path) == {"vbp": pytest.approx(0.364), "xline.s8_p": pytest.approx(0.61)}
+
+
+@pytest.mark.parametrize("text", ["", "* only a title\n", ".ic v(vbp) = high\n", ".ic v(vbp) = nan\n",
+                                  "v(vbp) 0.36\n"])
+def test_a_garbled_state_fails(tmp_path, text):
+    with pytest.raises(measure.MeasurementError):
+        line.read_state(write_state(tmp_path, text))
+
+
+def test_a_missing_state_fails(tmp_path):
+    with pytest.raises(measure.MeasurementError):
+        line.read_state(tmp_path / "state.ic")
+
+
+def test_a_restart_solves_its_operating_point_from_the_state():
+    text = line.deck(0, "0.2940", 200, 2400, "tt", settle_ns=1.6, state={"vbp": 0.364, "xline.s8_p": 0.61},
+                     keep_state=True)
+    assert ".ic v(vbp)=3.640000e-01" in text and ".ic v(xline.s8_p)=6.100000e-01" in text
+    assert "tran 1p 2400.0p 1.6n 2p\n" in text
+    assert "vsupply vdd 0 {vdd}" in text
+    assert "wrnodev state.ic" in text
+    power_up = line.deck(0, "0.2940", 200, 5400, "tt", settle_ns=4.5, vbp=0.364)
+    assert "uic" in power_up and "wrnodev" not in power_up
+
+
+def test_runs_end_on_a_whole_clock_period():
+    assert line.whole_cycles_ps(4500.0, 205.0) == pytest.approx(22 * 205.0)
+    assert line.whole_cycles_ps(4100.0, 205.0) == pytest.approx(20 * 205.0)
+
+
+@pytest.mark.parametrize("step", [0.3e-12, -0.3e-12])
+def test_a_table_run_reads_the_drift_of_its_tap(monkeypatch, tmp_path, step):
+    period = 250e-12
+    time = numpy.arange(0, 6 * period, 0.1e-12)
+
+    def run_line(folder, name, band, control, period_ps, stop_ps, corner=None, **options):
+        assert options["state"] == {"vbp": 0.36}
+        delay = 1.0 * period + step * numpy.floor(time / period)
+        reference = square(time, period, 20e-12)
+        columns = [reference, square(time, period, 20e-12 + delay / 2), square(time, period, 20e-12 + delay),
+                   -numpy.full(time.size, 1e-3), reference, VDD - reference]
+        numpy.savetxt(pathlib.Path(folder) / "line.txt", numpy.column_stack(
+            [value for column in columns for value in (time, column)]))
+
+    (tmp_path / "earlier.ic").write_text(".ic v(vbp) = 0.36\n")
+    monkeypatch.setattr(line, "run_line", run_line)
+    result = line.line_delay(1, line.VCTRL_LOW_SHARE, period * 1e12, tmp_path, "tt", tmp_path / "earlier.ic")
+    assert result["drift_ps"] == pytest.approx(0.3, abs=0.02)
+    assert result["delay_ps"] == pytest.approx(250.0 + 2 * step * 1e12, abs=0.6)
+    assert result["current_ma"] == pytest.approx(1.0)
+    assert result["state"] == str(tmp_path / "state.ic")
+
+
+def test_a_restart_that_stalls_runs_again_from_power_up(monkeypatch):
+    runs = []
+
+    def line_delay(band, share, period_ps, folder, corner=None, state=None, settle_cycles=0):
+        runs.append((str(folder), state))
+        if state is not None:
+            raise line.spice.SimulationError("line.sp: Timestep too small")
+        return dict(delay_ps=300.0, drift_ps=0.002, state=f"{folder}/state.ic")
+
+    monkeypatch.setattr(line, "line_delay", line_delay)
+    assert line.settled_delay(1, 0.76, 300.0, "x", "ff", "earlier.ic", 8)["drift_ps"] == pytest.approx(0.002)
+    assert runs == [("x", "earlier.ic"), ("x/power_up", None)]
+
+
+def test_a_restart_that_fails_otherwise_fails(monkeypatch):
+    def line_delay(band, share, period_ps, folder, corner=None, state=None, settle_cycles=0):
+        raise line.spice.SimulationError("line.sp: unknown subckt")
+
+    monkeypatch.setattr(line, "line_delay", line_delay)
+    with pytest.raises(line.spice.SimulationError):
+        line.settled_delay(1, 0.76, 300.0, "x", "ff", "earlier.ic", 8)

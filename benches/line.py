@@ -75,6 +75,9 @@ STEP_SETTLE_NS    = 1.0
 # bench, tt, schematic). At ff a passing run stalled its gear step after the step to vctrl 0,
 # so a run from a state that stalls is run again from power-up.
 DRIFT_PS          = 0.01
+# The first cycle after a continuation read 0.02 ps short in every one of six continuations of
+# band 0 at vctrl_high at ff, whose later cycles agreed within 0.001 ps, so it is not read.
+CONTINUED_SKIP    = 1
 CONTINUATIONS     = 6
 RESTART_CYCLES    = 8
 # A curve point after a period step waits PERIOD_SETTLE_NS or PERIOD_SETTLE_CYCLES of the new
@@ -408,7 +411,7 @@ def whole_cycles_ps(least_ps, period_ps):
     return math.ceil(least_ps / period_ps - 1e-9) * period_ps
 
 
-def line_delay(band, share, period_ps, folder, corner=None, state=None, settle_cycles=0):
+def line_delay(band, share, period_ps, folder, corner=None, state=None, settle_cycles=0, moved=True):
     """Delay from ref to tap8, its drift, supply current and stage 8 swing of one run.
 
     Without state the run powers up and reads CYCLES periods after the
@@ -428,7 +431,7 @@ def line_delay(band, share, period_ps, folder, corner=None, state=None, settle_c
         nodes = read_state(state)
 
     # a restart takes its own vctrl, a continuation its state as it stands
-    if state is not None and settle_cycles:
+    if state is not None and moved:
         vbp = settled_vbp(share * vdd, folder, corner)
         nodes.update(vctrl_source=share * vdd, vctrl=share * vdd, vbp=vbp)
     stop_ps = read_ps + CYCLES * period_ps
@@ -461,7 +464,7 @@ def settled_delay(band, share, period_ps, folder, corner=None, state=None, settl
         print(f"{folder}: band {band} at {period_ps:.2f} ps drifts {result['drift_ps']:.3f} ps a cycle, "
               f"continued", file=sys.stderr, flush=True)
         result = line_delay(band, share, period_ps, folder / f"continued_{continuation}", corner,
-                            result["state"])
+                            result["state"], CONTINUED_SKIP, moved=False)
     if result["drift_ps"] <= DRIFT_PS:
         return result
     raise measure.MeasurementError(

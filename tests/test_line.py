@@ -191,7 +191,7 @@ def test_search_starts_from_its_own_table(monkeypatch, share, index):
     periods = []
     start = line.SEARCH_START_PS["tt"][2][index]
 
-    def line_delay(band, share, period_ps, folder, corner=None, state=None, settle_cycles=0):
+    def line_delay(band, share, period_ps, folder, corner=None, state=None, settle_cycles=0, moved=True):
         periods.append(period_ps)
         return dict(delay_ps=0.75 * start + 0.25 * period_ps + 1.0, drift_ps=0.0, state="state.ic")
 
@@ -203,7 +203,7 @@ def test_search_starts_from_its_own_table(monkeypatch, share, index):
 def test_search_steps_on_from_a_far_start(monkeypatch):
     periods = []
 
-    def line_delay(band, share, period_ps, folder, corner=None, state=None, settle_cycles=0):
+    def line_delay(band, share, period_ps, folder, corner=None, state=None, settle_cycles=0, moved=True):
         periods.append((period_ps, state))
         return dict(delay_ps=300.0 + 0.25 * (period_ps - 300.0), drift_ps=0.0, state=f"{folder}/state.ic")
 
@@ -463,7 +463,7 @@ def test_worst_drift_fails_without_a_drift_for_every_row(rows):
 def drifting_runs(monkeypatch, drifts):
     runs = []
 
-    def line_delay(band, share, period_ps, folder, corner=None, state=None, settle_cycles=0):
+    def line_delay(band, share, period_ps, folder, corner=None, state=None, settle_cycles=0, moved=True):
         runs.append((str(folder), state))
         return dict(delay_ps=300.0, drift_ps=drifts[len(runs) - 1], state=f"{folder}/state.ic")
 
@@ -493,7 +493,7 @@ def test_a_point_that_never_settles_fails_naming_band_and_share(monkeypatch):
 def test_the_search_reports_its_worst_drift(monkeypatch):
     periods = iter([0.004, 0.009])
 
-    def line_delay(band, share, period_ps, folder, corner=None, state=None, settle_cycles=0):
+    def line_delay(band, share, period_ps, folder, corner=None, state=None, settle_cycles=0, moved=True):
         return dict(delay_ps=300.0 + 0.25 * (period_ps - 300.0), drift_ps=next(periods), state="state.ic")
 
     monkeypatch.setattr(line, "line_delay", line_delay)
@@ -555,7 +555,8 @@ def test_a_table_run_reads_the_drift_of_its_tap(monkeypatch, tmp_path, step):
 
     (tmp_path / "earlier.ic").write_text(".ic v(vbp) = 0.36\n")
     monkeypatch.setattr(line, "run_line", run_line)
-    result = line.line_delay(1, line.VCTRL_LOW_SHARE, period * 1e12, tmp_path, "tt", tmp_path / "earlier.ic")
+    result = line.line_delay(1, line.VCTRL_LOW_SHARE, period * 1e12, tmp_path, "tt", tmp_path / "earlier.ic",
+                              moved=False)
     assert result["drift_ps"] == pytest.approx(0.3, abs=0.02)
     assert result["delay_ps"] == pytest.approx(250.0 + 2 * step * 1e12, abs=0.6)
     assert result["current_ma"] == pytest.approx(1.0)
@@ -565,7 +566,7 @@ def test_a_table_run_reads_the_drift_of_its_tap(monkeypatch, tmp_path, step):
 def test_a_restart_that_stalls_runs_again_from_power_up(monkeypatch):
     runs = []
 
-    def line_delay(band, share, period_ps, folder, corner=None, state=None, settle_cycles=0):
+    def line_delay(band, share, period_ps, folder, corner=None, state=None, settle_cycles=0, moved=True):
         runs.append((str(folder), state))
         if state is not None:
             raise line.spice.SimulationError("line.sp: Timestep too small")
@@ -577,7 +578,7 @@ def test_a_restart_that_stalls_runs_again_from_power_up(monkeypatch):
 
 
 def test_a_restart_that_fails_otherwise_fails(monkeypatch):
-    def line_delay(band, share, period_ps, folder, corner=None, state=None, settle_cycles=0):
+    def line_delay(band, share, period_ps, folder, corner=None, state=None, settle_cycles=0, moved=True):
         raise line.spice.SimulationError("line.sp: unknown subckt")
 
     monkeypatch.setattr(line, "line_delay", line_delay)

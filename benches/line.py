@@ -775,11 +775,13 @@ def main(argv=None):
                       f"span {100 * (row['dmax_ps'] / row['dmin_ps'] - 1):.1f} %, "
                       f"stage 8 swing {row['swing_fast_mv']:.0f} and {row['swing_slow_mv']:.0f} mV pp")
 
-            # swing against full steering
+            # Swing against full steering, a target of the offset-free stage (design review T7) that the
+            # present stage misses; it is printed as met or not met and does not fail the bench.
             for share, key, voltage in steering:
                 ratio = min(row[key] for row in rows) / 1e3 / voltage.result()
+                verdict = "met" if ratio >= SWING_MARGIN else "not met"
                 print(f"full steering at {share:.2f} of vdd {1e3 * voltage.result():.0f} mV, least stage 8 swing "
-                      f"{ratio:.2f} times it ({SWING_MARGIN} needed)")
+                      f"{ratio:.2f} times it ({SWING_MARGIN} needed, {verdict})")
 
             # clock passing where the search can take vctrl
             for period, cases in passing.items():

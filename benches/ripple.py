@@ -34,7 +34,9 @@ SUPPLY_RAMP_PS  = 500.0
 LEAD_IN_NS      = 6.0        # pump enabled at 5 ns, ripple from 6 ns
 LARGEST_STEP_PS = 2.0
 BANDS           = {"tt": 1, "ss": 0, "ff": 2}                # the loop bench's bands at 5 GHz
-LOCK_GUESS      = {"tt": 0.63, "ss": 0.55, "ff": 0.58}       # first tuning point, share of vdd
+# First tuning points at the lock points that the tuning runs found on the schematic
+# (0.44683, 0.3850 and 0.4653 V at tt, ss and ff), so that one tuning run usually agrees.
+LOCK_GUESS      = {"tt": 0.63833, "ss": 0.5789, "ff": 0.6331}  # share of vdd
 SLOPE_GUESS     = -0.3       # ps a mV, only for the first secant step
 TUNING_CYCLES   = 20
 AGREEMENT_PS    = 0.5
@@ -298,7 +300,13 @@ def lock_point(folder, band, log, timer):
     vctrl = LOCK_GUESS[spice.corner_name()] * vdd
     points = []
     for attempt in range(TUNING_RUNS):
-        point = macro.tune(pathlib.Path(folder) / f"point_{attempt}", band, vctrl, timer, cycles=TUNING_CYCLES)
+        run = pathlib.Path(folder) / f"point_{attempt}"
+        if points:
+            nearest = min(points, key=lambda p: abs(p["vctrl"] - vctrl))
+            point = macro.tune(run, band, vctrl, timer, seed=nearest)
+        else:
+            point = macro.tune(run, band, vctrl, timer, cycles=TUNING_CYCLES)
+            point["state"] = str(run / "state.ic")
         points.append(point)
         log.append(f"tuning band {band}: vctrl {vctrl:.4f} V gives {point['delay_ps']:.2f} ps")
         error = point["delay_ps"] - macro.PERIOD_PS

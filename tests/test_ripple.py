@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_ripple.py    ripple fit and tap 8 edge errors
+# test_ripple.py    ripple fit, tap 8 edge errors and lock point
 # ----------------------------------------------------------------------------
 import pathlib
 import sys
@@ -222,3 +222,59 @@ def test_a_path_without_a_clock_fails():
     table["tap8"] = numpy.zeros_like(table["time"])
     with pytest.raises(measure.MeasurementError):
         ripple.path_times(table, 0.7, 1e-9)
+
+
+# ---------------------------------------------------------------- lock point
+def fake_tuning(monkeypatch, lock_v, slope_ps_per_v=-260.0):
+    """Tuning runs whose delay falls through the period at lock_v, recorded in order."""
+    calls = []
+
+    def tune(folder, band, vctrl, timer, window=True, cycles=ripple.TUNING_CYCLES, seed=None):
+        calls.append(dict(folder=pathlib.Path(folder), vctrl=vctrl, cycles=cycles, seed=seed))
+        point = dict(vctrl=vctrl, delay_ps=200.0 + slope_ps_per_v * (vctrl - lock_v))
+        if seed is not None:
+            point["state"] = str(pathlib.Path(folder) / "state.ic")
+        return point
+
+    monkeypatch.setattr(ripple.macro, "tune", tune)
+    monkeypatch.setenv("MACKEREL_CORNER", "tt")
+    return calls
+
+
+def test_a_first_guess_in_agreement_takes_one_tuning_run(monkeypatch, tmp_path):
+    guess = ripple.LOCK_GUESS["tt"] * 0.7
+    calls = fake_tuning(monkeypatch, guess + 0.001)
+    point = ripple.lock_point(tmp_path, 1, [], None)
+    assert len(calls) == 1
+    assert calls[0]["seed"] is None and calls[0]["cycles"] == ripple.TUNING_CYCLES
+    assert calls[0]["vctrl"] == pytest.approx(guess, abs=1e-6)
+    assert point["delay_ps"] == pytest.approx(200.26, abs=0.01)
+    assert point["state"] == str(tmp_path / "point_0" / "state.ic")
+
+
+@pytest.mark.parametrize("offset_v", [0.02, -0.02])
+def test_later_tuning_runs_restart_from_the_nearest_point(monkeypatch, tmp_path, offset_v):
+    guess = ripple.LOCK_GUESS["tt"] * 0.7
+    calls = fake_tuning(monkeypatch, guess + offset_v, slope_ps_per_v=-200.0)
+    point = ripple.lock_point(tmp_path, 1, [], None)
+    assert abs(point["delay_ps"] - 200.0) < ripple.AGREEMENT_PS
+    assert len(calls) >= 2
+    assert calls[1]["seed"]["state"] == str(tmp_path / "point_0" / "state.ic")
+    for index, call in enumerate(calls[2:], start=2):
+        earlier = [dict(vctrl=c["vctrl"]) for c in calls[:index]]
+        nearest = min(earlier, key=lambda p: abs(p["vctrl"] - call["vctrl"]))
+        assert call["seed"]["vctrl"] == nearest["vctrl"]
+
+
+def test_a_delay_that_rises_with_vctrl_fails(monkeypatch, tmp_path):
+    fake_tuning(monkeypatch, ripple.LOCK_GUESS["tt"] * 0.7 + 0.02, slope_ps_per_v=+200.0)
+    with pytest.raises(ripple.BenchError, match="does not fall"):
+        ripple.lock_point(tmp_path, 1, [], None)
+
+
+def test_a_lock_point_outside_the_window_fails(monkeypatch, tmp_path):
+    fake_tuning(monkeypatch, 5.0)
+    with pytest.raises(ripple.BenchError, match="window|not found"):
+        ripple.lock_point(tmp_path, 1, [], None)
+
+

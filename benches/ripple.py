@@ -34,8 +34,9 @@ SUPPLY_RAMP_PS  = 500.0
 LEAD_IN_NS      = 6.0        # pump enabled at 5 ns, ripple from 6 ns
 LARGEST_STEP_PS = 2.0
 BANDS           = {"tt": 1, "ss": 0, "ff": 2}                # the loop bench's bands at 5 GHz
-# First tuning points at the lock points that the tuning runs found on the schematic
-# (0.44683, 0.3850 and 0.4653 V at tt, ss and ff), so that one tuning run usually agrees.
+# The lock points that the tuning runs found on the schematic (0.44683, 0.3850 and 0.4653 V
+# at tt, ss and ff). At tt the lead-in of a run from 0.44683 V read 200.235 ps against the
+# tuning run's 200.22 ps (7acb231, cores 0 and 1), so the first run needs no tuning run.
 LOCK_GUESS      = {"tt": 0.63833, "ss": 0.5789, "ff": 0.6331}  # share of vdd
 SLOPE_GUESS     = -0.3       # ps a mV, only for the first secant step
 TUNING_CYCLES   = 20
@@ -328,6 +329,39 @@ def lock_point(folder, band, log, timer):
     raise BenchError(f"band {band}: vctrl for {macro.PERIOD_PS} ps not found in {TUNING_RUNS} tuning runs")
 
 
+# ---------------------------------------------------------------- lead-in
+def lead_in_delay(table, enable_ns=macro.ENABLE_NS):
+    """Delay from ref to tap 8 on the last settled edges before the pump starts, in ps.
+
+    Until the pump starts, vctrl rests where the deck set it, so this is the
+    line's delay at that vctrl on the whole macro. Each edge pair must end
+    before the pump starts.
+    """
+    time_axis = table["time"]
+    period = macro.PERIOD_PS * 1e-12
+    half = numpy.asarray(table["vdd"]) / 2
+    ref = measure.crossings(time_axis, table["ref"] - half, 0.0, "rise")
+    tap8 = measure.crossings(time_axis, table["tap8"] - half, 0.0, "rise")
+    reference = ref[ref + 1.5 * period < enable_ns * 1e-9]
+    return macro.absolute_delay(reference, tap8, period, period) * 1e12
+
+
+def ripple_run(folder, band, vctrl, args, log, timer):
+    """The lead-in and exactly the ripple periods, with the ripple figures and the lead-in's delay."""
+    vdd = spice.supply()
+    with spice.metered(lambda seconds: timer.add("bias", seconds)):
+        vbp = macro.BIAS.vbp(vctrl)
+    stop_ns = LEAD_IN_NS + RIPPLE_PERIODS * 1e3 / RIPPLE_MHZ + 0.2
+    log.append(f"ripple run: band {band}, vctrl {vctrl:.4f} V, {LEAD_IN_NS} ns lead-in, "
+               f"{RIPPLE_PERIODS} periods of {args.ripple} mV at {RIPPLE_MHZ} MHz, {args.step} ps step")
+    deck = ripple_deck(band, vctrl, vbp, stop_ns, args.step, LEAD_IN_NS, args.ripple)
+    timer.run("ripple", deck, folder, "ripple")
+    table = spice.read_columns(pathlib.Path(folder) / "ripple.txt", RIPPLE_COLUMNS)
+    delay = lead_in_delay(table)
+    log.append(f"lead-in: the line delays {delay:.2f} ps before the pump starts")
+    return ripple_figures(table, vdd, LEAD_IN_NS * 1e-9), delay
+
+
 # ---------------------------------------------------------------- bench
 def report(folder, result, log, timer, failure=None):
     for name, seconds in timer.seconds.items():
@@ -368,23 +402,24 @@ def main(argv=None):
         if corner not in BANDS:
             raise BenchError(f"no band is set for corner {corner}")
         band = BANDS[corner]
-        with spice.metered(lambda seconds: timer.add("bias", seconds)):
-            point = lock_point(folder / "tuning", band, log, timer)
-            vbp = macro.BIAS.vbp(point["vctrl"])
-
         if args.sensitivity:
+            with spice.metered(lambda seconds: timer.add("bias", seconds)):
+                point = lock_point(folder / "tuning", band, log, timer)
             result["sensitivity_ps"] = sensitivity(folder / "sensitivity", band, point["vctrl"], log, timer)
             report(folder, result, log, timer)
             return
 
-        # lead-in, then exactly the ripple periods
-        stop_ns = LEAD_IN_NS + RIPPLE_PERIODS * 1e3 / RIPPLE_MHZ + 0.2
-        log.append(f"ripple run: band {band}, vctrl {point['vctrl']:.4f} V, {LEAD_IN_NS} ns lead-in, "
-                   f"{RIPPLE_PERIODS} periods of {args.ripple} mV at {RIPPLE_MHZ} MHz, {args.step} ps step")
-        deck = ripple_deck(band, point["vctrl"], vbp, stop_ns, args.step, LEAD_IN_NS, args.ripple)
-        timer.run("ripple", deck, folder / "ripple", "ripple")
-        table = spice.read_columns(folder / "ripple" / "ripple.txt", RIPPLE_COLUMNS)
-        figures = ripple_figures(table, vdd, LEAD_IN_NS * 1e-9)
+        # The first run starts at the corner's lock guess, and its lead-in checks the
+        # start in lock. Only a run whose lead-in misses is repeated at a tuned vctrl.
+        point = dict(vctrl=LOCK_GUESS[corner] * vdd)
+        figures, point["lead_in_ps"] = ripple_run(folder / "ripple", band, point["vctrl"], args, log, timer)
+        if abs(point["lead_in_ps"] - macro.PERIOD_PS) >= AGREEMENT_PS:
+            with spice.metered(lambda seconds: timer.add("bias", seconds)):
+                point = lock_point(folder / "tuning", band, log, timer)
+            figures, point["lead_in_ps"] = ripple_run(folder / "tuned", band, point["vctrl"], args, log, timer)
+            if abs(point["lead_in_ps"] - macro.PERIOD_PS) >= AGREEMENT_PS:
+                raise BenchError(f"the line delays {point['lead_in_ps']:.2f} ps in the lead-in at the tuned "
+                                 f"vctrl {point['vctrl']:.4f} V, so the loop does not start in lock")
         wanted = RIPPLE_MV * args.ripple / SOURCE_MV
         if abs(figures["pin"]["amplitude_mv"] - wanted) > PIN_TOLERANCE * RIPPLE_MV:
             raise BenchError(f"the vdd pin carries {figures['pin']['amplitude_mv']:.3f} mV of ripple, "

@@ -278,3 +278,83 @@ def test_a_lock_point_outside_the_window_fails(monkeypatch, tmp_path):
         ripple.lock_point(tmp_path, 1, [], None)
 
 
+
+# ---------------------------------------------------------------- lead-in
+def lead_in_table(delay_ps, late_ps=0.0, enable_ns=5.0):
+    """ref and tap 8 with the given delay until the pump starts, and late_ps more after it."""
+    time = numpy.arange(0, 8e-9, 0.5e-12)
+    ref_rises = numpy.arange(1e-9 + 10e-12, time[-1], PERIOD)
+    tap_rises = ref_rises + delay_ps * 1e-12
+    tap_rises[tap_rises > enable_ns * 1e-9] += late_ps * 1e-12
+    return dict(time=time, ref=square(time, ref_rises, 0.7), tap8=square(time, tap_rises, 0.7),
+                vdd=numpy.full_like(time, 0.7))
+
+
+@pytest.mark.parametrize("delay_ps", [200.3, 199.6])
+def test_the_lead_in_reads_the_line_delay(delay_ps):
+    assert ripple.lead_in_delay(lead_in_table(delay_ps)) == pytest.approx(delay_ps, abs=0.01)
+
+
+def test_the_lead_in_ignores_edges_after_the_pump_starts():
+    assert ripple.lead_in_delay(lead_in_table(200.3, late_ps=3.0)) == pytest.approx(200.3, abs=0.01)
+    assert ripple.lead_in_delay(lead_in_table(200.3, late_ps=3.0), enable_ns=7.0) > 201.0
+
+
+def test_a_lead_in_without_a_tap_clock_fails():
+    table = lead_in_table(200.3)
+    table["tap8"] = numpy.zeros_like(table["time"])
+    with pytest.raises(measure.MeasurementError):
+        ripple.lead_in_delay(table)
+
+
+def test_a_garbled_lead_in_fails():
+    table = lead_in_table(200.3)
+    table["ref"][100] = numpy.nan
+    with pytest.raises(measure.MeasurementError):
+        ripple.lead_in_delay(table)
+
+
+# ---------------------------------------------------------------- start in lock
+def fake_bench(monkeypatch, lead_in_ps):
+    """Ripple runs whose lead-ins read lead_in_ps in turn, and tuning that records its calls."""
+    runs, tunings = [], []
+    clock = dict(dj_pp_ps=3.4, edges=300, drift_ps_per_ns=0.0, fundamental_ps=1.7, second_ps=0.1,
+                 residual_rms_ps=0.2, constant_ps=0.0)
+    figures = dict(input=clock, ref=dict(clock, dj_pp_ps=2.0),
+                   pin=dict(amplitude_mv=10.0, mean_mv=698.7, ptp_mv=20.1), decisions=[0, 1])
+
+    def ripple_run(folder, band, vctrl, args, log, timer):
+        runs.append(dict(folder=pathlib.Path(folder), vctrl=vctrl))
+        return figures, lead_in_ps[len(runs) - 1]
+
+    def lock_point(folder, band, log, timer):
+        tunings.append(folder)
+        return dict(vctrl=0.45, delay_ps=200.1)
+
+    monkeypatch.setattr(ripple, "ripple_run", ripple_run)
+    monkeypatch.setattr(ripple, "lock_point", lock_point)
+    monkeypatch.setattr(ripple.spice, "report_cpu", lambda: None)
+    monkeypatch.setenv("MACKEREL_CORNER", "tt")
+    return runs, tunings
+
+
+def test_a_lead_in_in_agreement_takes_no_tuning_run(monkeypatch, tmp_path):
+    runs, tunings = fake_bench(monkeypatch, [200.23])
+    ripple.main(["--folder", str(tmp_path)])
+    assert len(runs) == 1 and not tunings
+    assert runs[0]["vctrl"] == pytest.approx(ripple.LOCK_GUESS["tt"] * 0.7, abs=1e-6)
+
+
+@pytest.mark.parametrize("lead_in_ps", [200.6, 199.4])
+def test_a_lead_in_that_misses_is_tuned_and_run_again(monkeypatch, tmp_path, lead_in_ps):
+    runs, tunings = fake_bench(monkeypatch, [lead_in_ps, 200.1])
+    ripple.main(["--folder", str(tmp_path)])
+    assert len(tunings) == 1 and len(runs) == 2
+    assert runs[1]["vctrl"] == 0.45 and runs[1]["folder"] != runs[0]["folder"]
+
+
+def test_a_tuned_run_whose_lead_in_misses_fails(monkeypatch, tmp_path):
+    fake_bench(monkeypatch, [200.6, 200.7])
+    with pytest.raises(SystemExit):
+        ripple.main(["--folder", str(tmp_path)])
+    assert "does not start in lock" in (tmp_path / "ripple.json").read_text()

@@ -208,7 +208,10 @@ The row (0.5 ps) is missed by about four times (`doc/failures/random_jitter.md`)
 
 The ripple bench (`benches/ripple.py`) runs the whole macro on transistors in closed loop at
 5 GHz, without mismatch and at trim 64, with 10 mV of 50 MHz ripple (amplitude) on the vdd
-pin through 0.2 Ω and 20 pH of grid and 200 pF of decoupling. Its figure is the peak-to-peak
+pin through 0.2 Ω and 20 pH of grid and 200 pF of decoupling. The run starts at the lock point
+that the tuning runs found at its corner, and the line's delay on the last edges of the
+lead-in, before the pump starts, must lie within 0.5 ps of the period. A run that misses is
+tuned and run again, and a tuned run that still misses fails. The figure is the peak-to-peak
 of the ripple's first two harmonics fitted to tap 8's rising-edge error against the input
 clock over three ripple periods. The stretch row (1 ps) is judged at tt, as the specification
 states its rows at the typical corner unless it names others, and is missed there, because
@@ -416,6 +419,9 @@ bench in that run is given below, in CPU-seconds, beside its share.
 | four faults together | 1168 | | | 1200 |
 
 The line, loop, model and ripple benches lie over their shares by 4 to 23 %, while the whole
-run and the faults lie within theirs (`doc/failures/ci_cpu.md`). A clean clone of the following commit,
-56546f7, which changes documents and one constant's name, ran `.ci/run` green on 8 cores in
-28 min 27 s and 193 CPU-minutes.
+run and the faults lie within theirs (`doc/failures/ci_cpu.md`). The ripple bench has since
+dropped its tuning run where its lead-in agrees, and took 441 CPU-s at tt on two cores against
+659 before, with the same dj_pp_ps of 3.4320 ps (Sign-off CPU and wall time, section Ripple
+bench at its lock point). A clean clone of the following commit, 56546f7, which changes
+documents and one constant's name, ran `.ci/run` green on 8 cores in 28 min 27 s and 193
+CPU-minutes.

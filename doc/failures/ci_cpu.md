@@ -282,3 +282,38 @@ ran `.ci/run` on all 8 cores with an empty HOME. It was green, with the same two
 all four faults caught, in 28 min 27 s of wall time and 193 CPU-minutes. On 8 cores the taps
 bench runs more draws before its first failure is read (1117 CPU-s), the benches crowd each
 other, and the faults took 1437 CPU-s, so the CPU is counted on two cores.
+
+## Ripple bench at its lock point
+
+The ripple bench took 681 CPU-s at tt in the two-core run above, against its share of 600.
+Its tuning runs took 111 s of that, two runs from power-up, and the ripple run 569 s. The
+first 8 ns of the ripple deck took 52.5 CPU-s on one core, so its 6 ns lead-in costs about
+40 s. The bench now starts its ripple run at the lock point that its tuning runs found at
+each corner, and checks the start in lock on the lead-in itself. Over the last six edges
+before the pump starts the line delayed 200.235 ps at tt, against 200.22 ps in the tuning
+run at the same vctrl. Only a run whose lead-in misses the period by 0.5 ps or more is tuned
+and run again, and its tuning runs after the first restart from the nearest earlier point's
+end state.
+
+The runs below were made under `taskset -c 0,1` on the 8-core machine of 23 December, with
+other work on cores 2 to 7, and are given in CPU-seconds. The ripple deck is identical in
+all three, and the last run wrote the same waveforms byte for byte as the first, so the
+spread of the ripple column is the machine's load. The first run shared its cores for about
+three minutes with two short trial decks.
+
+| run | commit | tuning | ripple | cpu_s | dj_pp_ps |
+|---|---|---|---|---|---|
+| before | 7acb231 | 116.1 | 542.2 | 659.1 | 3.4320 |
+| one tuning run | a613b15 | 48.5 | 467.9 | 517.0 | 3.4320 |
+| lead-in check | this section's | | 440.2 | 440.9 | 3.4320 |
+
+A lead-in from a tuning run's end state saves little. Each output of the comparator's trim
+ladder sees about 80 kΩ and 25 fF and starts from 0 V in either start. From the end state
+(uic, with the line, bias, receiver and mixers held) the two outputs came within 0.024 mV
+of each other, as close as at the pump's start after power-up, about 0.5 ns sooner than
+after power-up. Both outputs still rose by 25 to 33 mV between 6 and 8 ns in both starts. A
+start that solves the operating point with the end state held did not converge on the whole
+macro, as gmin and source stepping both failed. The lead-in therefore stays at 6 ns.
+
+The bench at tt now lies 27 % inside its share in these runs, and the full CI run on two
+cores is still to be timed with it.

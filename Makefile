@@ -6,7 +6,7 @@ CELLS    := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEM   := xschem --rcfile cells/xschemrc -n -s -q -x --tcl 'set undo_type memory'
 
-.PHONY: all netlist test line loop model taps power ripple closing wire_table params logic flow signoff cpu_table wires crossings clean
+.PHONY: all netlist test line loop trim model taps power ripple closing wire_table params logic flow signoff cpu_table wires crossings clean
 .SECONDARY:
 
 CORNER   ?= tt
@@ -34,6 +34,10 @@ line: netlist
 
 loop: netlist
 	MACKEREL_CORNER=$(CORNER) $(PYTHON) benches/loop.py --folder build/loop/$(CORNER)
+
+# trim ladder settling against the logic's wait, outside CI
+trim: netlist
+	MACKEREL_CORNER=$(CORNER) $(PYTHON) benches/trim.py --folder build/trim/$(CORNER)
 
 model: netlist
 	MACKEREL_CORNER=$(CORNER) $(PYTHON) benches/loop.py --model --folder build/model/$(CORNER)

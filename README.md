@@ -348,6 +348,7 @@ project's tests. The other targets are listed below.
 |---|---|
 | `make line CORNER=ss` | line bench at one corner |
 | `make loop CORNER=ss` | loop bench at one corner |
+| `make trim CORNER=ss` | trim ladder settling against the logic's wait at one corner, outside CI |
 | `make model CORNER=ss` | model bench at one corner |
 | `make logic` | logic bench, no corner |
 | `make ripple CORNER=ss` | supply ripple bench at one corner |

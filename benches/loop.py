@@ -25,6 +25,7 @@ import measure
 import pump
 import slots
 import spice
+import trim
 from macro import DECISION_PS, DETECTOR_PS, DIVIDE, ENABLE_NS, PERIOD_PS, TRIM_BITS, TRIM_MIDDLE, BenchError
 from model import bench as model_bench
 from model.blocks import ModelError
@@ -45,7 +46,7 @@ CLOSING_STEP_PS  = 1.0
 LOCK_WINDOW_PS   = 2.0
 HOLD_CYCLES      = 10
 LEAST_REVERSALS  = 3
-VOTES            = 3          # decisions a trim code, after one to clear the latch
+VOTES            = 3          # decisions read a trim visit after the logic's wait
 SIGN_AGREEMENT   = 0.8        # share of cycles whose error moves with the decision
 
 
@@ -196,11 +197,16 @@ def reset_figures(folder, timer):
 
 
 # ---------------------------------------------------------------- trim bench
-def trim_deck(code, cycles, band, vctrl, vbp):
+def trim_deck(code, band, vctrl, vbp, state=None):
     """Detector in auto-zero, fed by the macro's own receiver, stage 0 and buffer 0.
 
     Stage 1 and buffer 8 give tap8_b from the same draw, so both mixer inputs
-    carry their loads from the macro.
+    carry their loads from the macro. Without a state the deck powers up and
+    det_clk starts at ENABLE_NS. With the node voltages of the previous code's
+    run, which ended on a rising det_clk edge, the operating point is solved
+    with every node held there, the trim drivers switch to the new code and
+    det_clk rises at once, as the logic's register changes on that edge. The
+    run lasts the logic's wait and VOTES decisions, and writes its end state.
     """
     body = macro.flat("replica_bias", "xdut.xbias", "vdd 0 vctrl vbn vbp bias_n pump_p pump_n".split())
     body += macro.flat("clock_receiver", "xdut.xreceiver", "vdd 0 clk_p clk_n bias_n line_p line_n".split())
@@ -214,68 +220,96 @@ def trim_deck(code, cycles, band, vctrl, vbp):
     body += macro.flat("phase_detector", "xdut.xdetector",
                  ("vdd 0 ref_b tap8_b autozero det_clk trim0 trim1 trim2 trim3 trim4 trim5 "
                   "trim6 decision bias_n").split())
-    # the run ends just after the last decision is read
-    stop_ps = ENABLE_NS * 1000 + (cycles - 1) * DETECTOR_PS + DECISION_PS + 200
-    return f"""* loop bench trim, code {code}
+    if state is None:
+        supply = "pwl(0 0 50p {vdd})"
+        start_ps = ENABLE_NS * 1000
+        initial = f".ic v(vbp)={vbp:.4f}\n"
+        start = " uic"
+    else:
+        # The trim drivers' own nodes take the new code, the trim nets start at the old one.
+        supply = "{vdd}"
+        start_ps = 0.0
+        held = {node: value for node, value in state.items() if not node.startswith("trim") or "_source" not in node}
+        nodes = dict(held, vctrl_source=vctrl, vctrl=vctrl)
+        initial = "".join(f".ic v({node})={value:.6e}\n" for node, value in sorted(nodes.items()))
+        start = ""
+    stop_ps = start_ps + (trim.wait_cycles() + VOTES) * DETECTOR_PS
+    return f"""* trim, code {code}
 {spice.header()}{spice.cells(['tap_load'])}
-vsupply vdd 0 pwl(0 0 50p {{vdd}})
+vsupply vdd 0 {supply}
 vcontrol vctrl_source 0 {vctrl:.5f}
 rcontrol vctrl_source vctrl 1k
 {macro.logic_level('band0', band & 1)}{macro.logic_level('band1', band >> 1)}{spice.clock_source('clk', PERIOD_PS)}xload_ref vdd 0 ref tap_load
 xload_tap vdd 0 tap8 tap_load
-vdetector det_source 0 pulse(0 {{vdd}} {ENABLE_NS * 1000:.1f}p 15p 15p {DETECTOR_PS / 2 - 15:.1f}p {DETECTOR_PS:.1f}p)
+vdetector det_source 0 pulse(0 {{vdd}} {start_ps:.1f}p 15p 15p {DETECTOR_PS / 2 - 15:.1f}p {DETECTOR_PS:.1f}p)
 rdetector det_source det_clk 200
 {macro.logic_level('autozero', 1)}{macro.trim_levels(code)}{body}
-.ic v(vbp)={vbp:.4f}
-.control
-tran 2p {stop_ps:.1f}p 0 {TRIM_STEP_PS:g}p uic
+{initial}.control
+tran 2p {stop_ps:.1f}p 0 {TRIM_STEP_PS:g}p{start}
 wrdata trim.txt v(det_clk) v(decision)
+wrnodev state.ic
 .endc
 .end
 """
 
 
-def vote(folder, code, band, vctrl, timer):
+def vote(folder, code, band, vctrl, timer, state=None):
+    """Ones among the VOTES decisions after the logic's wait, and the run's end state."""
     vdd = spice.supply()
     vbp = macro.BIAS.vbp(vctrl)
-    timer.run("trim", trim_deck(code, VOTES + 1, band, vctrl, vbp), folder, "trim")
-    table = spice.read_columns(pathlib.Path(folder) / "trim.txt", ["det_clk", "decision"])
+    folder = pathlib.Path(folder)
+    held = None if state is None else macro.read_state(state)
+    timer.run("trim", trim_deck(code, band, vctrl, vbp, held), folder, "trim")
+    table = spice.read_columns(folder / "trim.txt", ["det_clk", "decision"])
     _, values = macro.decisions(table, vdd)
-    if values.size < VOTES:
-        raise BenchError(f"trim code {code}: only {values.size} decisions")
-    return int(values[-VOTES:].sum())
+    wait = trim.wait_cycles()
+    if values.size != wait + VOTES:
+        raise BenchError(f"trim code {code}: {values.size} decisions, {wait + VOTES} expected")
+    return int(values[wait:].sum()), str(folder / "state.ic")
 
 
 def auto_zero(folder, band, vctrl, log, timer):
     """The logic's binary search from code 64, then its closing vote.
 
-    The vote keeps the upper code when the ones of both codes fall short of
-    half their decisions, the lower code when they exceed it or split exactly.
-    The logic visits each code twice in turn to break its comparator's memory,
-    but every deck here starts from rest and the transient has no noise, so
-    one deck a code gives the same counts and no code is run twice. Its
-    decisions after the first are all alike (seed 7 at tt, ss and ff: 0 or 8
-    of 8, or 1 of 8 from the second decision), so the majority of three
-    decisions is the majority of the logic's eight.
+    Each code runs from the previous code's end state, as the logic steps its
+    register, and only code 64 from power-up. The vote visits the lower code
+    and the next in turn, twice each, and keeps the upper code when their ones
+    together fall short of half their decisions, the lower code when they
+    exceed it or split exactly. The logic counts eight decisions a visit, the
+    bench the first VOTES of them, made on the same edges after the same wait.
+    A visit reads high on a majority of its VOTES, as the logic's on more than
+    four of eight, and the vote's half is VOTES of the 4 VOTES decisions, as
+    the logic's 16 of 32. The transient has no noise, so a visit's decisions
+    past the first few repeat, and VOTES of them stand for the logic's eight.
     """
-    counts = {}
+    folder = pathlib.Path(folder)
+    visits = []
+    state = None
 
-    def ones(trial):
-        if trial not in counts:
-            counts[trial] = vote(folder, trial, band, vctrl, timer)
-        return counts[trial]
+    def ones(code):
+        nonlocal state
+        count, state = vote(folder / f"visit_{len(visits)}", code, band, vctrl, timer, state)
+        visits.append((code, count))
+        return count
 
+    # binary search
     code = 0
     for bit in reversed(range(TRIM_BITS)):
         trial = code | (1 << bit)
-        log.append(f"trim search: code {trial} gives {ones(trial)} of {VOTES} ones")
-        if ones(trial) <= VOTES // 2:
+        count = ones(trial)
+        log.append(f"trim search: code {trial} gives {count} of {VOTES} ones")
+        if count <= VOTES // 2:
             code = trial
     if code == 2 ** TRIM_BITS - 1:
         raise BenchError(f"auto-zero ended at code {code}")
-    low, high = ones(code), ones(code + 1)
-    log.append(f"trim vote: code {code} gives {low}, code {code + 1} gives {high} ones")
-    choice = code + 1 if low + high < VOTES else code
+
+    # closing vote, the codes in turn
+    low = high = 0
+    for _ in range(2):
+        low += ones(code)
+        high += ones(code + 1)
+    log.append(f"trim vote: code {code} gives {low}, code {code + 1} gives {high} of {2 * VOTES} ones")
+    choice = code + 1 if low + high < 2 * VOTES else code
     if choice in (0, 2 ** TRIM_BITS - 1):
         raise BenchError(f"auto-zero ended at code {choice}")
     return choice

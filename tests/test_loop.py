@@ -13,6 +13,8 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches
 import loop
 import macro
 import measure
+import spice
+import trim
 
 VDD = 0.7
 
@@ -317,15 +319,33 @@ def test_a_drifting_restart_goes_on_from_its_own_end_state(monkeypatch, tmp_path
     assert macro.RESTART_CYCLES + macro.CONTINUED_CYCLES >= 24
 
 
-def test_trim_deck_ends_just_after_its_last_decision_is_read(monkeypatch):
+def trim_deck_text(monkeypatch, state=None):
     monkeypatch.setattr(macro, "flat", lambda top, instance, nets: "")
     monkeypatch.setenv("MACKEREL_CORNER", "tt")
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
-    deck = loop.trim_deck(59, loop.VOTES + 1, 1, 0.4, 0.31)
+    return loop.trim_deck(59, 1, 0.4, 0.31, state)
+
+
+def test_trim_deck_ends_on_the_edge_after_its_last_counted_decision(monkeypatch):
+    deck = trim_deck_text(monkeypatch)
     stop = float(deck.split("\ntran 2p ")[1].split("p")[0])
-    last = macro.ENABLE_NS * 1000 + loop.VOTES * macro.DETECTOR_PS
-    assert last + macro.DECISION_PS < stop < last + macro.DETECTOR_PS / 2
+    assert stop == macro.ENABLE_NS * 1000 + (trim.wait_cycles() + loop.VOTES) * macro.DETECTOR_PS
+    assert " uic" in deck and "wrnodev state.ic" in deck
+
+
+def test_a_restarted_trim_deck_switches_the_code_on_its_first_edge(monkeypatch):
+    state = {"trim0_source": 0.0, "trim0": 0.0, "trim3_source": 0.7, "trim3": 0.7, "det_clk": 0.0,
+             "xdut.xdetector.xcompare.trim0_b": 0.7, "vctrl": 0.1, "vbp": 0.2}
+    deck = trim_deck_text(monkeypatch, state)
+    stop = float(deck.split("\ntran 2p ")[1].split("p")[0])
+    assert stop == (trim.wait_cycles() + loop.VOTES) * macro.DETECTOR_PS
+    assert "pulse(0 {vdd} 0.0p" in deck and " uic" not in deck
+    assert "vtrim0 trim0_source 0 {1*vdd}" in deck and "vtrim3 trim3_source 0 {1*vdd}" in deck
+    assert ".ic v(trim0)=0.000000e+00" in deck and ".ic v(trim3)=7.000000e-01" in deck
+    assert "trim0_source)" not in deck and "trim3_source)" not in deck
+    assert ".ic v(xdut.xdetector.xcompare.trim0_b)=7.000000e-01" in deck
+    assert ".ic v(vctrl)=4.000000e-01" in deck and ".ic v(vbp)=2.000000e-01" in deck
 
 
 def test_nearest_seed_takes_the_closest_settled_point():
@@ -416,24 +436,26 @@ def test_cycle_errors_use_the_idle_half_of_each_cycle():
 def fake_votes(monkeypatch, count):
     runs = []
 
-    def vote(folder, code, band, vctrl, timer):
-        runs.append(code)
-        return count(code)
+    def vote(folder, code, band, vctrl, timer, state=None):
+        runs.append((code, state))
+        return count(code), f"end of {code}"
 
     monkeypatch.setattr(loop, "vote", vote)
     return runs
 
 
-def test_auto_zero_finds_the_balance_and_runs_each_code_once(monkeypatch):
+def test_auto_zero_visits_the_codes_in_the_logics_order_each_from_the_last(monkeypatch):
     half, votes = loop.VOTES // 2, loop.VOTES
     runs = fake_votes(monkeypatch, lambda code: 0 if code <= 70 else (half if code == 71 else votes))
     assert loop.auto_zero("unused", 0, 0.3, macro.Log(), None) == 71
-    assert len(runs) == len(set(runs))
+    assert [code for code, _ in runs] == [64, 96, 80, 72, 68, 70, 71, 71, 72, 71, 72]
+    assert [state for _, state in runs] == [None] + [f"end of {code}" for code, _ in runs[:-1]]
     runs = fake_votes(monkeypatch, lambda code: 0 if code < 40 else votes)
     assert loop.auto_zero("unused", 0, 0.3, macro.Log(), None) == 39
+    assert [code for code, _ in runs] == [64, 32, 48, 40, 36, 38, 39, 39, 40, 39, 40]
 
 
-def test_auto_zero_vote_keeps_the_upper_code_when_both_read_low(monkeypatch):
+def test_auto_zero_vote_sums_both_visits_of_each_code(monkeypatch):
     half, votes = loop.VOTES // 2, loop.VOTES
     fake_votes(monkeypatch, lambda code: 0 if code <= 71 else (half + 1 if code == 72 else votes))
     assert loop.auto_zero("unused", 0, 0.3, macro.Log(), None) == 72
@@ -441,6 +463,17 @@ def test_auto_zero_vote_keeps_the_upper_code_when_both_read_low(monkeypatch):
     assert loop.auto_zero("unused", 0, 0.3, macro.Log(), None) == 72
     fake_votes(monkeypatch, lambda code: half if code <= 71 else votes - 1)
     assert loop.auto_zero("unused", 0, 0.3, macro.Log(), None) == 71
+    fake_votes(monkeypatch, lambda code: half if code <= 71 else half + 1)
+    assert loop.auto_zero("unused", 0, 0.3, macro.Log(), None) == 71
+
+
+def test_auto_zero_vote_counts_all_four_visits(monkeypatch):
+    search = [loop.VOTES, 0, loop.VOTES, loop.VOTES, loop.VOTES, 0, 0]
+    for votes, choice in (([1, 1, 1, 2], 36), ([1, 1, 2, 2], 35), ([2, 2, 1, 0], 36)):
+        visits = iter(search + votes)
+        runs = fake_votes(monkeypatch, lambda code: next(visits))
+        assert loop.auto_zero("unused", 0, 0.3, macro.Log(), None) == choice
+        assert [code for code, _ in runs] == [64, 32, 48, 40, 36, 34, 35, 35, 36, 35, 36]
 
 
 @pytest.mark.parametrize("share", [0, 1])
@@ -448,6 +481,22 @@ def test_auto_zero_fails_at_either_end_of_the_range(monkeypatch, share):
     fake_votes(monkeypatch, lambda code: share * loop.VOTES)
     with pytest.raises(macro.BenchError):
         loop.auto_zero("unused", 0, 0.3, macro.Log(), None)
+
+
+def test_a_trim_run_counts_after_the_wait_and_fails_on_a_missing_decision(monkeypatch, tmp_path):
+    table = clock_and_decisions([1] * (trim.wait_cycles() + loop.VOTES - 2), 100)
+    monkeypatch.setattr(macro.BIAS, "vbp", lambda vctrl: 0.3)
+    monkeypatch.setattr(loop, "trim_deck", lambda *args: "")
+    monkeypatch.setattr(spice, "read_columns", lambda path, names: table)
+
+    class Timer:
+        def run(self, *args):
+            pass
+
+    with pytest.raises(macro.BenchError):
+        loop.vote(tmp_path, 64, 0, 0.3, Timer())
+    table.update(clock_and_decisions([1] * trim.wait_cycles() + [0] + [1] * (loop.VOTES - 2), 100))
+    assert loop.vote(tmp_path, 64, 0, 0.3, Timer()) == (loop.VOTES - 1, str(tmp_path / "state.ic"))
 
 
 # ---------------------------------------------------------------- band and lock point search

@@ -67,8 +67,9 @@ At ff, fmin lies 0.7 % inside its limit, with band 3 reaching 402.7 ps at its vc
 The loop bench (`benches/loop.py`, mismatch seed 7) takes the two-run form. Its block benches
 find the band and the lock point from tuning runs of the macro's receiver, bias and line, the
 pump steps of the macro's own bias and pump, and the trim code (the logic's binary search with
-its closing vote, on the detector fed by the macro's receiver, stage 0 and buffers). The
-settling run starts tap 8 10 ps early, with the line, its buffers and the divider behavioural
+its closing vote, on the detector fed by the macro's receiver, stage 0 and buffers). Each
+code of the search and the vote restarts from the previous code's end state and reads three
+decisions after the logic's wait, and only code 64 starts from power-up. The settling run starts tap 8 10 ps early, with the line, its buffers and the divider behavioural
 and fitted to the tuning runs, and the detector, pump, replica bias and vctrl_monitor on
 transistors. A second settling run at trim 64 gives the error before auto-zero. Ten detector
 cycles of the whole macro on transistors start at the lock point of the tuning runs. The

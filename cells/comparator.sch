@@ -462,77 +462,77 @@ N 700 1000 2080 1000 {}
 C {lab_pin.sym} 700 1000 0 0 {name=l60 lab=vdd}
 N 700 1360 2200 1360 {}
 C {lab_pin.sym} 700 1360 0 0 {name=l61 lab=vss}
-C {resistor.sym} 820 1250 0 0 {name=Rend_t value="\{400k*res_scale\}"}
-T {2R of an R-2R ladder} 840 1300 0 0 0.2 0.2 {layer=8}
+C {resistor.sym} 820 1250 0 0 {name=Rend_t value="\{160k*res_scale\}"}
+T {2R of an R-2R ladder, 0.4 of the first ladder's so it settles inside the logic's wait} 840 1300 0 0 0.2 0.2 {layer=8}
 N 820 1180 820 1220 {}
 N 820 1280 820 1360 {}
-C {resistor.sym} 820 1110 0 0 {name=Rbit0_t value="\{400k*res_scale\}"}
+C {resistor.sym} 820 1110 0 0 {name=Rbit0_t value="\{160k*res_scale\}"}
 N 820 1080 820 1050 {}
 C {lab_pin.sym} 820 1050 0 1 {name=l62 lab=trim0_t}
 N 820 1140 820 1180 {}
 N 820 1180 880 1180 {}
 C {lab_wire.sym} 850 1180 0 0 {name=l69 lab=true0}
-C {resistor.sym} 910 1180 3 0 {name=Rstep0_t value="\{200k*res_scale\}"}
+C {resistor.sym} 910 1180 3 0 {name=Rstep0_t value="\{80k*res_scale\}"}
 T {R of the ladder} 870 1200 0 0 0.2 0.2 {layer=8}
 N 940 1180 1000 1180 {}
-C {resistor.sym} 1000 1110 0 0 {name=Rbit1_t value="\{400k*res_scale\}"}
+C {resistor.sym} 1000 1110 0 0 {name=Rbit1_t value="\{160k*res_scale\}"}
 N 1000 1080 1000 1050 {}
 C {lab_pin.sym} 1000 1050 0 1 {name=l63 lab=trim1_t}
 N 1000 1140 1000 1180 {}
 N 1000 1180 1060 1180 {}
 C {lab_wire.sym} 1030 1180 0 0 {name=l70 lab=true1}
-C {resistor.sym} 1090 1180 3 0 {name=Rstep1_t value="\{200k*res_scale\}"}
+C {resistor.sym} 1090 1180 3 0 {name=Rstep1_t value="\{80k*res_scale\}"}
 N 1120 1180 1180 1180 {}
-C {resistor.sym} 1180 1110 0 0 {name=Rbit2_t value="\{400k*res_scale\}"}
+C {resistor.sym} 1180 1110 0 0 {name=Rbit2_t value="\{160k*res_scale\}"}
 N 1180 1080 1180 1050 {}
 C {lab_pin.sym} 1180 1050 0 1 {name=l64 lab=trim2_t}
 N 1180 1140 1180 1180 {}
 N 1180 1180 1240 1180 {}
 C {lab_wire.sym} 1210 1180 0 0 {name=l71 lab=true2}
-C {resistor.sym} 1270 1180 3 0 {name=Rstep2_t value="\{200k*res_scale\}"}
+C {resistor.sym} 1270 1180 3 0 {name=Rstep2_t value="\{80k*res_scale\}"}
 N 1300 1180 1360 1180 {}
-C {resistor.sym} 1360 1110 0 0 {name=Rbit3_t value="\{400k*res_scale\}"}
+C {resistor.sym} 1360 1110 0 0 {name=Rbit3_t value="\{160k*res_scale\}"}
 N 1360 1080 1360 1050 {}
 C {lab_pin.sym} 1360 1050 0 1 {name=l65 lab=trim3_t}
 N 1360 1140 1360 1180 {}
 N 1360 1180 1420 1180 {}
 C {lab_wire.sym} 1390 1180 0 0 {name=l72 lab=true3}
-C {resistor.sym} 1450 1180 3 0 {name=Rstep3_t value="\{200k*res_scale\}"}
+C {resistor.sym} 1450 1180 3 0 {name=Rstep3_t value="\{80k*res_scale\}"}
 N 1480 1180 1540 1180 {}
-C {resistor.sym} 1540 1110 0 0 {name=Rbit4_t value="\{400k*res_scale\}"}
+C {resistor.sym} 1540 1110 0 0 {name=Rbit4_t value="\{160k*res_scale\}"}
 N 1540 1080 1540 1050 {}
 C {lab_pin.sym} 1540 1050 0 1 {name=l66 lab=trim4_t}
 N 1540 1140 1540 1180 {}
 N 1540 1180 1600 1180 {}
 C {lab_wire.sym} 1570 1180 0 0 {name=l73 lab=true4}
-C {resistor.sym} 1630 1180 3 0 {name=Rstep4_t value="\{200k*res_scale\}"}
+C {resistor.sym} 1630 1180 3 0 {name=Rstep4_t value="\{80k*res_scale\}"}
 N 1660 1180 1720 1180 {}
-C {resistor.sym} 1720 1110 0 0 {name=Rbit5_t value="\{400k*res_scale\}"}
+C {resistor.sym} 1720 1110 0 0 {name=Rbit5_t value="\{160k*res_scale\}"}
 N 1720 1080 1720 1050 {}
 C {lab_pin.sym} 1720 1050 0 1 {name=l67 lab=trim5_t}
 N 1720 1140 1720 1180 {}
 N 1720 1180 1780 1180 {}
 C {lab_wire.sym} 1750 1180 0 0 {name=l74 lab=true5}
-C {resistor.sym} 1810 1180 3 0 {name=Rstep5_t value="\{200k*res_scale\}"}
+C {resistor.sym} 1810 1180 3 0 {name=Rstep5_t value="\{80k*res_scale\}"}
 N 1840 1180 1900 1180 {}
-C {resistor.sym} 1900 1110 0 0 {name=Rbit6_t value="\{400k*res_scale\}"}
+C {resistor.sym} 1900 1110 0 0 {name=Rbit6_t value="\{160k*res_scale\}"}
 N 1900 1080 1900 1050 {}
 C {lab_pin.sym} 1900 1050 0 1 {name=l68 lab=trim6_t}
 N 1900 1140 1900 1180 {}
 N 1900 1180 1960 1180 {}
 C {lab_wire.sym} 1930 1180 0 0 {name=l75 lab=true6}
-C {resistor.sym} 1990 1180 3 0 {name=Rscale_v value="\{384k*res_scale\}"}
+C {resistor.sym} 1990 1180 3 0 {name=Rscale_v value="\{153.6k*res_scale\}"}
 T {0.137 of the ladder swing, 1.5 mV a code} 1800 1210 0 0 0.2 0.2 {layer=8}
 N 2020 1180 2080 1180 {}
-C {resistor.sym} 2080 1090 0 0 {name=Rup_v value="\{116k*res_scale\}"}
+C {resistor.sym} 2080 1090 0 0 {name=Rup_v value="\{46.4k*res_scale\}"}
 T {centres the gate at 0.76 vdd with the mixer outputs} 2110 1020 0 0 0.2 0.2 {layer=8}
 N 2080 1060 2080 1000 {}
 N 2080 1120 2080 1180 {}
-C {resistor.sym} 2080 1270 0 0 {name=Rdown_v value="\{468k*res_scale\}"}
+C {resistor.sym} 2080 1270 0 0 {name=Rdown_v value="\{187.2k*res_scale\}"}
 N 2080 1180 2080 1240 {}
 N 2080 1300 2080 1360 {}
 C {capacitor.sym} 2200 1270 0 0 {name=Cfilter_v value="\{25f*cap_scale\}"}
-T {2 ns with the dividers, settles within a code step} 2230 1300 0 0 0.2 0.2 {layer=8}
+T {0.8 ns with the dividers, half a code 4.6 ns after a 32-code step at ss} 2230 1300 0 0 0.2 0.2 {layer=8}
 N 2200 1240 2200 1180 {}
 N 2200 1300 2200 1360 {}
 N 2080 1180 2200 1180 {}
@@ -546,70 +546,70 @@ N 700 1500 2080 1500 {}
 C {lab_pin.sym} 700 1500 0 0 {name=l77 lab=vdd}
 N 700 1860 2200 1860 {}
 C {lab_pin.sym} 700 1860 0 0 {name=l78 lab=vss}
-C {resistor.sym} 820 1590 2 0 {name=Rend_c value="\{400k*res_scale\}"}
+C {resistor.sym} 820 1590 2 0 {name=Rend_c value="\{160k*res_scale\}"}
 N 820 1620 820 1680 {}
 N 820 1560 820 1500 {}
-C {resistor.sym} 820 1750 2 0 {name=Rbit0_c value="\{400k*res_scale\}"}
+C {resistor.sym} 820 1750 2 0 {name=Rbit0_c value="\{160k*res_scale\}"}
 N 820 1720 820 1680 {}
 N 820 1780 820 1810 {}
 C {lab_pin.sym} 820 1810 0 1 {name=l79 lab=trim0_b}
 N 820 1680 880 1680 {}
 C {lab_wire.sym} 850 1680 0 0 {name=l86 lab=comp0}
-C {resistor.sym} 910 1680 3 0 {name=Rstep0_c value="\{200k*res_scale\}"}
+C {resistor.sym} 910 1680 3 0 {name=Rstep0_c value="\{80k*res_scale\}"}
 N 940 1680 1000 1680 {}
-C {resistor.sym} 1000 1750 2 0 {name=Rbit1_c value="\{400k*res_scale\}"}
+C {resistor.sym} 1000 1750 2 0 {name=Rbit1_c value="\{160k*res_scale\}"}
 N 1000 1720 1000 1680 {}
 N 1000 1780 1000 1810 {}
 C {lab_pin.sym} 1000 1810 0 1 {name=l80 lab=trim1_b}
 N 1000 1680 1060 1680 {}
 C {lab_wire.sym} 1030 1680 0 0 {name=l87 lab=comp1}
-C {resistor.sym} 1090 1680 3 0 {name=Rstep1_c value="\{200k*res_scale\}"}
+C {resistor.sym} 1090 1680 3 0 {name=Rstep1_c value="\{80k*res_scale\}"}
 N 1120 1680 1180 1680 {}
-C {resistor.sym} 1180 1750 2 0 {name=Rbit2_c value="\{400k*res_scale\}"}
+C {resistor.sym} 1180 1750 2 0 {name=Rbit2_c value="\{160k*res_scale\}"}
 N 1180 1720 1180 1680 {}
 N 1180 1780 1180 1810 {}
 C {lab_pin.sym} 1180 1810 0 1 {name=l81 lab=trim2_b}
 N 1180 1680 1240 1680 {}
 C {lab_wire.sym} 1210 1680 0 0 {name=l88 lab=comp2}
-C {resistor.sym} 1270 1680 3 0 {name=Rstep2_c value="\{200k*res_scale\}"}
+C {resistor.sym} 1270 1680 3 0 {name=Rstep2_c value="\{80k*res_scale\}"}
 N 1300 1680 1360 1680 {}
-C {resistor.sym} 1360 1750 2 0 {name=Rbit3_c value="\{400k*res_scale\}"}
+C {resistor.sym} 1360 1750 2 0 {name=Rbit3_c value="\{160k*res_scale\}"}
 N 1360 1720 1360 1680 {}
 N 1360 1780 1360 1810 {}
 C {lab_pin.sym} 1360 1810 0 1 {name=l82 lab=trim3_b}
 N 1360 1680 1420 1680 {}
 C {lab_wire.sym} 1390 1680 0 0 {name=l89 lab=comp3}
-C {resistor.sym} 1450 1680 3 0 {name=Rstep3_c value="\{200k*res_scale\}"}
+C {resistor.sym} 1450 1680 3 0 {name=Rstep3_c value="\{80k*res_scale\}"}
 N 1480 1680 1540 1680 {}
-C {resistor.sym} 1540 1750 2 0 {name=Rbit4_c value="\{400k*res_scale\}"}
+C {resistor.sym} 1540 1750 2 0 {name=Rbit4_c value="\{160k*res_scale\}"}
 N 1540 1720 1540 1680 {}
 N 1540 1780 1540 1810 {}
 C {lab_pin.sym} 1540 1810 0 1 {name=l83 lab=trim4_b}
 N 1540 1680 1600 1680 {}
 C {lab_wire.sym} 1570 1680 0 0 {name=l90 lab=comp4}
-C {resistor.sym} 1630 1680 3 0 {name=Rstep4_c value="\{200k*res_scale\}"}
+C {resistor.sym} 1630 1680 3 0 {name=Rstep4_c value="\{80k*res_scale\}"}
 N 1660 1680 1720 1680 {}
-C {resistor.sym} 1720 1750 2 0 {name=Rbit5_c value="\{400k*res_scale\}"}
+C {resistor.sym} 1720 1750 2 0 {name=Rbit5_c value="\{160k*res_scale\}"}
 N 1720 1720 1720 1680 {}
 N 1720 1780 1720 1810 {}
 C {lab_pin.sym} 1720 1810 0 1 {name=l84 lab=trim5_b}
 N 1720 1680 1780 1680 {}
 C {lab_wire.sym} 1750 1680 0 0 {name=l91 lab=comp5}
-C {resistor.sym} 1810 1680 3 0 {name=Rstep5_c value="\{200k*res_scale\}"}
+C {resistor.sym} 1810 1680 3 0 {name=Rstep5_c value="\{80k*res_scale\}"}
 N 1840 1680 1900 1680 {}
-C {resistor.sym} 1900 1750 2 0 {name=Rbit6_c value="\{400k*res_scale\}"}
+C {resistor.sym} 1900 1750 2 0 {name=Rbit6_c value="\{160k*res_scale\}"}
 N 1900 1720 1900 1680 {}
 N 1900 1780 1900 1810 {}
 C {lab_pin.sym} 1900 1810 0 1 {name=l85 lab=trim6_b}
 N 1900 1680 1960 1680 {}
 C {lab_wire.sym} 1930 1680 0 0 {name=l92 lab=comp6}
-C {resistor.sym} 1990 1680 3 0 {name=Rscale_m value="\{384k*res_scale\}"}
+C {resistor.sym} 1990 1680 3 0 {name=Rscale_m value="\{153.6k*res_scale\}"}
 T {matches the true side} 1930 1700 0 0 0.2 0.2 {layer=8}
 N 2020 1680 2080 1680 {}
-C {resistor.sym} 2080 1590 0 0 {name=Rup_m value="\{116k*res_scale\}"}
+C {resistor.sym} 2080 1590 0 0 {name=Rup_m value="\{46.4k*res_scale\}"}
 N 2080 1560 2080 1500 {}
 N 2080 1620 2080 1680 {}
-C {resistor.sym} 2080 1770 0 0 {name=Rdown_m value="\{468k*res_scale\}"}
+C {resistor.sym} 2080 1770 0 0 {name=Rdown_m value="\{187.2k*res_scale\}"}
 N 2080 1680 2080 1740 {}
 N 2080 1800 2080 1860 {}
 C {capacitor.sym} 2200 1770 0 0 {name=Cfilter_m value="\{25f*cap_scale\}"}

@@ -46,7 +46,9 @@ CLOSING_STEP_PS  = 1.0
 LOCK_WINDOW_PS   = 2.0
 HOLD_CYCLES      = 10
 LEAST_REVERSALS  = 3
-VOTES            = 3          # decisions read a trim visit after the logic's wait
+# Decisions 2 to 4 of every visit agreed at tt (seed 7, schematic, ladder of 400 kOhm legs), and
+# three a visit took 264 CPU-s against 160 for the former decks from rest, so one is read.
+VOTES            = 1          # decisions read a trim visit after the logic's wait
 SIGN_AGREEMENT   = 0.8        # share of cycles whose error moves with the decision
 
 
@@ -278,9 +280,10 @@ def auto_zero(folder, band, vctrl, log, timer):
     exceed it or split exactly. The logic counts eight decisions a visit, the
     bench the first VOTES of them, made on the same edges after the same wait.
     A visit reads high on a majority of its VOTES, as the logic's on more than
-    four of eight, and the vote's half is VOTES of the 4 VOTES decisions, as
-    the logic's 16 of 32. The transient has no noise, so a visit's decisions
-    past the first few repeat, and VOTES of them stand for the logic's eight.
+    four of eight, and the vote's half is 2 VOTES of the 4 VOTES decisions, as
+    the logic's 16 of 32. The transient has no noise, and once the ladder has
+    settled a visit's decisions repeat, so VOTES of them stand for the logic's
+    eight.
     """
     folder = pathlib.Path(folder)
     visits = []

@@ -455,23 +455,13 @@ def test_auto_zero_visits_the_codes_in_the_logics_order_each_from_the_last(monke
     assert [code for code, _ in runs] == [64, 32, 48, 40, 36, 38, 39, 39, 40, 39, 40]
 
 
-def test_auto_zero_vote_sums_both_visits_of_each_code(monkeypatch):
-    half, votes = loop.VOTES // 2, loop.VOTES
-    fake_votes(monkeypatch, lambda code: 0 if code <= 71 else (half + 1 if code == 72 else votes))
-    assert loop.auto_zero("unused", 0, 0.3, macro.Log(), None) == 72
-    fake_votes(monkeypatch, lambda code: 0 if code <= 71 else (half if code == 72 else votes))
-    assert loop.auto_zero("unused", 0, 0.3, macro.Log(), None) == 72
-    fake_votes(monkeypatch, lambda code: half if code <= 71 else votes - 1)
-    assert loop.auto_zero("unused", 0, 0.3, macro.Log(), None) == 71
-    fake_votes(monkeypatch, lambda code: half if code <= 71 else half + 1)
-    assert loop.auto_zero("unused", 0, 0.3, macro.Log(), None) == 71
-
-
 def test_auto_zero_vote_counts_all_four_visits(monkeypatch):
-    search = [loop.VOTES, 0, loop.VOTES, loop.VOTES, loop.VOTES, 0, 0]
-    for votes, choice in (([1, 1, 1, 2], 36), ([1, 1, 2, 2], 35), ([2, 2, 1, 0], 36)):
-        visits = iter(search + votes)
-        runs = fake_votes(monkeypatch, lambda code: next(visits))
+    votes = loop.VOTES
+    search = [votes, 0, votes, votes, votes, 0, 0]
+    for visits, choice in (([0, votes, 0, 0], 36), ([0, votes, votes, 0], 35), ([votes, 0, 0, 0], 36),
+                           ([0, 0, votes, votes], 35), ([0, 0, 0, votes], 36)):
+        answers = iter(search + visits)
+        runs = fake_votes(monkeypatch, lambda code: next(answers))
         assert loop.auto_zero("unused", 0, 0.3, macro.Log(), None) == choice
         assert [code for code, _ in runs] == [64, 32, 48, 40, 36, 34, 35, 35, 36, 35, 36]
 
@@ -483,8 +473,15 @@ def test_auto_zero_fails_at_either_end_of_the_range(monkeypatch, share):
         loop.auto_zero("unused", 0, 0.3, macro.Log(), None)
 
 
+def visit_record(values):
+    """det_clk and decisions with one rising edge a value."""
+    table = clock_and_decisions(values, 100)
+    keep = table["time"] < (len(values) - 0.1) * macro.DETECTOR_PS * 1e-12
+    return {name: column[keep] for name, column in table.items()}
+
+
 def test_a_trim_run_counts_after_the_wait_and_fails_on_a_missing_decision(monkeypatch, tmp_path):
-    table = clock_and_decisions([1] * (trim.wait_cycles() + loop.VOTES - 2), 100)
+    table = {}
     monkeypatch.setattr(macro.BIAS, "vbp", lambda vctrl: 0.3)
     monkeypatch.setattr(loop, "trim_deck", lambda *args: "")
     monkeypatch.setattr(spice, "read_columns", lambda path, names: table)
@@ -493,10 +490,16 @@ def test_a_trim_run_counts_after_the_wait_and_fails_on_a_missing_decision(monkey
         def run(self, *args):
             pass
 
-    with pytest.raises(macro.BenchError):
-        loop.vote(tmp_path, 64, 0, 0.3, Timer())
-    table.update(clock_and_decisions([1] * trim.wait_cycles() + [0] + [1] * (loop.VOTES - 2), 100))
-    assert loop.vote(tmp_path, 64, 0, 0.3, Timer()) == (loop.VOTES - 1, str(tmp_path / "state.ic"))
+    wait = trim.wait_cycles()
+    table.update(visit_record([1] * wait + [0] * loop.VOTES))
+    assert loop.vote(tmp_path, 64, 0, 0.3, Timer()) == (0, str(tmp_path / "state.ic"))
+    table.update(visit_record([0] * wait + [1] * loop.VOTES))
+    assert loop.vote(tmp_path, 64, 0, 0.3, Timer()) == (loop.VOTES, str(tmp_path / "state.ic"))
+    for values in ([1] * (wait + loop.VOTES - 1), [1] * (wait + loop.VOTES + 1)):
+        table.clear()
+        table.update(visit_record(values))
+        with pytest.raises(macro.BenchError):
+            loop.vote(tmp_path, 64, 0, 0.3, Timer())
 
 
 # ---------------------------------------------------------------- band and lock point search

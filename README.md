@@ -68,12 +68,12 @@ The loop bench (`benches/loop.py`, mismatch seed 7) takes the two-run form. Its 
 find the band and the lock point from tuning runs of the macro's receiver, bias and line, the
 pump steps of the macro's own bias and pump, and the trim code (the logic's binary search with
 its closing vote, on the detector fed by the macro's receiver, stage 0 and buffers). Each
-code of the search and the vote restarts from the previous code's end state and reads three
-decisions after the logic's wait, and only code 64 starts from power-up. The settling run starts tap 8 10 ps early, with the line, its buffers and the divider behavioural
-and fitted to the tuning runs, and the detector, pump, replica bias and vctrl_monitor on
-transistors. A second settling run at trim 64 gives the error before auto-zero. Ten detector
-cycles of the whole macro on transistors start at the lock point of the tuning runs. The
-model, fitted to the same block runs and the detector bench with the same draw, settles from
+code of the search and the vote restarts from the previous code's end state and reads one
+decision after the logic's wait, and only code 64 starts from power-up. The settling run
+starts tap 8 10 ps early, with the line, its buffers and the divider behavioural and fitted
+to the tuning runs, and the detector, pump, replica bias and vctrl_monitor on transistors.
+A second settling run at trim 64 gives the error before auto-zero. Ten detector cycles of
+the whole macro on transistors start at the lock point of the tuning runs. The model, fitted to the same block runs and the detector bench with the same draw, settles from
 the same error for settle_error_pct.
 
 The figures below come from the `signoff run` of a clean-clone `.ci/run` of 22 December 2026

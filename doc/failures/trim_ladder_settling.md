@@ -1,0 +1,41 @@
+# Trim ladder settling
+
+The logic sets a trim code on a rising det_clk edge and loads `settle_count` with
+`settle_cycles` + 1. Each later edge counts the decision held from the edge before, once the
+count has reached zero. With the reset value of 1, the first counted decision is the one made
+on the second edge after the code, 6.4 ns later at 5 GHz, and a visit counts the decisions of
+edges 2 to 9 before it sets the next code on edge 10.
+
+The loop bench's trim decks started every code from rest and read three decisions 9 to 15 ns
+after power-up, so the search did not see the ladder as the logic sees it. The trim bench
+(`make trim`, seed 7, schematic, 5 GHz) holds codes 64, 32, 64 and 96 for eight det_clk cycles
+each on the phase detector behind the macro's tap buffers. It reads the trim gate difference
+at each rising det_clk edge, where the comparator starts to integrate, and places the last
+crossing of half a step between two edges on an exponential.
+
+The table gives the slowest of the three 32-code steps at each corner, on cores 6 and 7.
+
+| corner | 400 kOhm legs | 160 kOhm legs | logic's wait |
+|---|---|---|---|
+| tt | 8.69 ns | 3.49 ns | 6.40 ns |
+| ss | 11.34 ns | 4.57 ns | 6.40 ns |
+| ff | 6.37 ns, from a run of six cycles a code | 2.55 ns | 6.40 ns |
+
+With 400 kOhm legs and 25 fF on each trim gate, the ladder's time constant was about 2 ns at tt
+and 2.7 ns at ss. Half a step after a 32-code step takes 4.2 time constants.
+
+Fix: both ladders and both gate dividers are at 0.4 of their former resistance, with the same
+ratios and the same 25 fF, so the ladder settles within the wait at every corner. The
+`settle_cycles` reset value stays at 1, so auto-zero keeps its length.
+
+The step read at the edges moved from 1.510 to 1.497 mV at tt, from 1.430 to 1.419 mV at ss
+and from 1.590 to 1.572 mV at ff, although the ratios are unchanged. The edges read the gates
+with the comparator's kickback on them, and the faster ladder leaves a different share of it
+at the edge. This was not isolated further.
+
+The ladders' drivers now weigh 2.5 times more against a leg. An operating point at tt without
+mismatch reads a step of 1.03 mV from code 63 to 64 against a mean of 1.50 mV from 32 to 96,
+where the note on comparator trim steps read 1.31 mV with 400 kOhm legs. The trim stays
+monotonic, and the largest step near mid-scale (1.52 mV from 62 to 63) is unchanged, but the
+major carry's differential error has grown from 0.13 to 0.31 of a step. Not fixed yet. The
+next step is to size each bit leg with its driver's resistance counted in it.

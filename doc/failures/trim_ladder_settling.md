@@ -39,3 +39,19 @@ where the note on comparator trim steps read 1.31 mV with 400 kOhm legs. The tri
 monotonic, and the largest step near mid-scale (1.52 mV from 62 to 63) is unchanged, but the
 major carry's differential error has grown from 0.13 to 0.31 of a step. Not fixed yet. The
 next step is to size each bit leg with its driver's resistance counted in it.
+
+The loop bench's trim search now steps each code from the previous code's end state and reads
+the first decision after the wait. The table gives the searched code and the CPU of the trim
+search before and after, on cores 6 and 7 at the lock points found on main (seed 7). Before is
+main's search from rest with the 400 kOhm ladder, after is the restarted search with the 160
+kOhm ladder.
+
+| corner | code before | code after | trim CPU before | trim CPU after |
+|---|---|---|---|---|
+| tt | 59 | 59 | 159.9 s | 159.9 s |
+| ss | 55 | 56 | 154.5 s | 154.7 s |
+| ff | 61 | 61 | 167.8 s | 166.4 s |
+
+At ss, code 56 read 2 of 3 ones from rest and reads 0 of 1 after the wait, so the search moves
+up through 60, 58 and 57, and the vote splits exactly and keeps 56. The restarted search with the 400 kOhm ladder at tt also
+ended at 59, with code 59 reading 0 of 3 where it read 1 of 3 from rest.

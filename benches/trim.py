@@ -33,7 +33,9 @@ SEED          = 7            # the loop bench's mismatch draw
 PERIOD_PS     = 200.0        # 5 GHz, the shortest det_clk and so the shortest wait
 DETECTOR_PS   = detector.DETECTOR_PS
 HOLD_CYCLES   = 8            # six held 0.2 of a step apart at ss
-CODES         = (64, 32, 64, 96)
+# The search's 32-code steps both ways, and the retry after no lock, which sets 64 again from
+# wherever the trim stood (63 codes from code 1).
+CODES         = (64, 32, 1, 64, 96)
 VCTRL_SHARE   = 0.6
 MAX_STEP_PS   = 2.0
 SETTLED_SHARE = 0.1          # of a step, between the last two edges of a hold

@@ -33,6 +33,17 @@ and from 1.590 to 1.572 mV at ff, although the ratios are unchanged. The edges r
 with the comparator's kickback on them, and the faster ladder leaves a different share of it
 at the edge. This was not isolated further.
 
+The logic's retry after no lock sets code 64 again from wherever the search stood, a step of up
+to 63 codes. The trim bench now also steps from code 1 to 64 (codes 64, 32, 1, 64, 96, seed 7,
+160 kOhm legs, cores 6 and 7). The table gives each corner's slowest 32-code step and the 63-code
+step against the same wait.
+
+| corner | 32-code step | 63-code step | logic's wait | CPU |
+|---|---|---|---|---|
+| tt | 3.49 ns | 4.04 ns | 6.40 ns | 143 s |
+| ss | 4.57 ns | 5.30 ns | 6.40 ns | 137 s |
+| ff | 2.55 ns | 2.96 ns | 6.40 ns | 147 s |
+
 The ladders' drivers now weigh 2.5 times more against a leg. An operating point at tt without
 mismatch reads a step of 1.03 mV from code 63 to 64 against a mean of 1.50 mV from 32 to 96,
 where the note on comparator trim steps read 1.31 mV with 400 kOhm legs. The trim stays

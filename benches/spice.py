@@ -31,9 +31,10 @@ PDK = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7" / "models"
 # ngspice can end an aborted transient with exit code 0, so its log is read for the fatal forms.
 # Warnings on the way to a converged operating point ("singular matrix: check node", "gmin
 # stepping failed", "source stepping failed") are not fatal: the run goes on from the point found.
+# An error message starts "Error:" or "Error on line"; a node named error lists as "error  <value>".
 FAILURES = re.compile(
     r"(timestep too small|simulation\(s\) aborted|transient solution failed|"
-    r"^\s*error\b.*|no such vector|circuit not parsed|unknown subckt|"
+    r"^\s*error(\s*:|\s+on\s+line).*|no such vector|circuit not parsed|unknown subckt|"
     r"could not find a valid modelname|measure .* failed)",
     re.IGNORECASE | re.MULTILINE,
 )

@@ -89,6 +89,7 @@ tran simulation(s) aborted
 """
 
 ABORTED_LOG = """Initial Transient Solution
+error                              -1.0e-11
 doAnalyses: TRAN:  Timestep too small; time = 1.2e-09, timestep = 1.25e-22: trouble with node "xdut.s3_p"
 tran simulation(s) aborted
 """
@@ -96,6 +97,14 @@ tran simulation(s) aborted
 
 def test_gmin_stepping_warnings_are_not_fatal():
     assert spice.fatal_lines(CONVERGED_LOG) == []
+
+
+def test_a_node_named_error_is_not_fatal():
+    assert spice.fatal_lines("Initial Transient Solution\nerror        -1.0e-11\nvctrl   0.45\n") == []
+
+
+def test_an_error_on_a_netlist_line_is_fatal():
+    assert len(spice.fatal_lines("Error on line 12 or its substitute:\n  xdut a b missing\n")) == 1
 
 
 @pytest.mark.parametrize("log, count", [(FAILED_LOG, 5), (ABORTED_LOG, 2)])

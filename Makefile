@@ -6,7 +6,7 @@ CELLS    := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEM   := xschem --rcfile cells/xschemrc -n -s -q -x --tcl 'set undo_type memory'
 
-.PHONY: all netlist test line loop model taps power ripple closing wire_table params logic flow signoff cpu_table wires crossings clean
+.PHONY: all netlist test line loop model taps power ripple closing wire_table params logic flow signoff cpu_table wires crossings clean loop_draws step_check
 .SECONDARY:
 
 CORNER   ?= tt
@@ -52,6 +52,31 @@ ripple: netlist
 closing: netlist
 	MACKEREL_CORNER=tt $(PYTHON) benches/loop.py --closing --folder build/closing/tt
 	$(PYTHON) tools/plot_lock.py build/closing/tt/loop.json doc/closing_transient.png
+
+# loop bench at tt on five mismatch draws besides seed 7, one job a draw, outside CI; a failed draw is logged
+DRAW_SEEDS := 3 11 19 23 29
+DRAW_RUNS  := $(DRAW_SEEDS:%=loop_draw_%)
+
+loop_draws: $(DRAW_RUNS)
+
+.PHONY: $(DRAW_RUNS)
+$(DRAW_RUNS): loop_draw_%: netlist
+	@mkdir -p build/loop_draws
+	-MACKEREL_CORNER=tt $(PYTHON) benches/loop.py --seed $* --folder build/loop_draws/seed_$* \
+		> build/loop_draws/seed_$*.log 2>&1; echo "exit $$?" >> build/loop_draws/seed_$*.log
+
+# ten-cycle and settling decks at tt on seed 7 with a 1 ps largest time step beside the 2 ps runs
+STEP_RUNS := step_check_2 step_check_1
+
+step_check: $(STEP_RUNS)
+	@for step in 2 1; do echo "largest time step $$step ps"; grep -E "^(cpu|lock_ns|spe_|track_bw|duty_error|power_mw|settle_error|settling|ten cycles)" \
+		build/step_check/step_$$step.log; done
+
+.PHONY: $(STEP_RUNS)
+$(STEP_RUNS): step_check_%: netlist
+	@mkdir -p build/step_check
+	MACKEREL_CORNER=tt $(PYTHON) benches/loop.py --step-ps $* --folder build/step_check/step_$* \
+		> build/step_check/step_$*.log 2>&1
 
 # fitted parameter sets of the logic bench, one job a corner
 params: $(PARAMS)

@@ -38,6 +38,8 @@ SETTLING_ENABLE  = 5.0
 # The slews took 0.68 to 0.81 of the time at the alternating fine step at tt, ss and ff (loop bench,
 # seed 7, schematic), because steps in a row are larger, so no margin is added to it.
 SETTLING_MARGIN  = 1.0        # run length over the slewing time
+SETTLING_BLOCK   = 16         # detector cycles a continuation
+SETTLING_CAP     = 2          # whole run over its first length
 TEN_CYCLES       = 10
 CLOSING_CYCLES   = 50         # full transistor run from 10 ps, three reversals and ten held cycles
 TRIM_STEP_PS     = 2.0        # largest time steps
@@ -304,17 +306,42 @@ def polynomial(coefficients, variable):
     return f"({text})*1e-12"
 
 
-def settling_deck(band, code, vctrl, cycles, fit, shape):
-    """Detector, pump and bias on transistors behind a fitted line and divider."""
+def settling_deck(band, code, vctrl, cycles, fit, shape, state=None, origin_ps=0.0, step_ps=macro.MACRO_STEP_PS):
+    """Detector, pump and bias on transistors behind a fitted line and divider.
+
+    With a state, the node voltages of an earlier run that ended at
+    origin_ps, the deck goes on from there with its sources in phase.
+    """
     vdd = spice.supply()
     period = PERIOD_PS * 1e-12
     enable_ps = SETTLING_ENABLE * 1000
-    stop_ps = enable_ps + cycles * DETECTOR_PS
+    line_start_ps = 1000.0
     convert = 1 / 0.6  # 20 to 80 % edge to a whole linear ramp
-    line_start = 1e-9
-    reference = waveform(vdd, period, f"{line_start:.6e}", shape["ref_b_fall_ps"] * 1e-12 * convert,
+
+    # The first run ends half a detector cycle after its last decision, where det_clk is low, so that a
+    # continuation's clock pulse starts low and rises on the next edge of the one long run.
+    if state is None:
+        stop_ps = enable_ps + (cycles + 0.5) * DETECTOR_PS
+        supply = "pwl(0 0 50p {vdd})"
+        enable = f"pwl(0 0 {enable_ps:.1f}p 0 {enable_ps + 20:.1f}p {{vdd}})"
+        initial = f".ic v(vctrl)={vctrl:.5f}\n"
+        start = " uic"
+    else:
+        stop_ps = cycles * DETECTOR_PS
+        supply = enable = "{vdd}"
+        nodes = {node: value for node, value in state.items() if not held_node(node)}
+        initial = "".join(f".ic v({node})={value:.9e}\n" for node, value in sorted(nodes.items()))
+        # The solved start is not listed, because the line of node error in it reads as a simulator failure.
+        initial += ".option noinit\n"
+        start = ""
+    clock_delay_ps = (line_start_ps - origin_ps) % DETECTOR_PS
+    if state is not None and not DETECTOR_PS / 2 < DETECTOR_PS - clock_delay_ps < DETECTOR_PS - 30:
+        raise BenchError(f"a continuation from {origin_ps:.1f} ps starts while det_clk is high or moving")
+
+    line_start = f"{(line_start_ps - origin_ps) * 1e-12:.15e}"
+    reference = waveform(vdd, period, line_start, shape["ref_b_fall_ps"] * 1e-12 * convert,
                          shape["ref_b_rise_ps"] * 1e-12 * convert, shape["ref_b_duty"])
-    tap = waveform(vdd, period, f"{line_start:.6e}+{polynomial(fit['complement'], 'v(vctrl)')}",
+    tap = waveform(vdd, period, f"{line_start}+{polynomial(fit['complement'], 'v(vctrl)')}",
                    shape["tap8_b_fall_ps"] * 1e-12 * convert, shape["tap8_b_rise_ps"] * 1e-12 * convert,
                    shape["tap8_b_duty"])
     body = macro.flat("replica_bias", "xdut.xbias", "vdd 0 vctrl vbn vbp bias_n pump_p pump_n".split())
@@ -324,9 +351,9 @@ def settling_deck(band, code, vctrl, cycles, fit, shape):
     body += macro.flat("charge_pump", "xdut.xpump",
                  "vdd 0 det_clk decision pump_enable coarse vctrl_reset pump_p pump_n vctrl".split())
     body += macro.flat("vctrl_monitor", "xdut.xmonitor", "vdd 0 det_clk vctrl vctrl_high vctrl_low".split())
-    return f"""* loop bench settling run, band {band}, trim {code}, vctrl {vctrl:.4f} V
+    return f"""* loop bench settling run, band {band}, trim {code}, vctrl {vctrl:.4f} V, from {origin_ps:.1f} ps
 {spice.header()}
-vsupply vdd 0 pwl(0 0 50p {{vdd}})
+vsupply vdd 0 {supply}
 
 * fitted line and divider
 * The complement taps are driven through 200 ohm, near the tap buffer's output
@@ -336,33 +363,46 @@ rreference reference_source ref_b 200
 btap tap_source 0 v = {tap}
 rtap tap_source tap8_b 200
 berror error 0 v = {polynomial(fit['delay'], 'v(vctrl)')}*1e12-{PERIOD_PS}
-vdetector det_source 0 pulse(0 {{vdd}} {line_start * 1e12:.1f}p 15p 15p {DETECTOR_PS / 2 - 15:.1f}p {DETECTOR_PS:.1f}p)
+vdetector det_source 0 pulse(0 {{vdd}} {clock_delay_ps:.1f}p 15p 15p {DETECTOR_PS / 2 - 15:.1f}p {DETECTOR_PS:.1f}p)
 rdetector det_source det_clk 200
 
 * controls held at preset codes
-{macro.trim_levels(code)}{macro.logic_level('coarse', 0)}{macro.logic_level('vctrl_reset', 0)}venable enable_source 0 pwl(0 0 {enable_ps:.1f}p 0 {enable_ps + 20:.1f}p {{vdd}})
+{macro.trim_levels(code)}{macro.logic_level('coarse', 0)}{macro.logic_level('vctrl_reset', 0)}venable enable_source 0 {enable}
 renable enable_source pump_enable 1k
 
 {body}
-.ic v(vctrl)={vctrl:.5f}
-.control
-tran 2p {stop_ps:.1f}p 0 2p uic
+{initial}.control
+tran 2p {stop_ps:.1f}p 0 {step_ps:g}p{start}
 wrdata settling.txt v(det_clk) v(decision) v(vctrl) v(error)
+wrnodev state.ic
 .endc
 .end
 """
 
 
-def settling_figures(table, vdd, enable_s):
-    """Lock, static error and bandwidth of one settling run."""
+def held_node(node):
+    """Nodes that a source sets, which a continuation leaves to its sources."""
+    return node in ("vdd", "error") or node.endswith("_source")
+
+
+def settling_record(table, vdd, after_s, origin_s):
+    """Det_clk edges after after_s, their decisions and errors, on the time of the one long run."""
     clock_edges, values = macro.decisions(table, vdd)
-    keep = clock_edges > enable_s
+    keep = clock_edges > after_s
     clock_edges, values = clock_edges[keep], values[keep]
-    if clock_edges.size < 2:
-        raise measure.MeasurementError("the settling run holds fewer than two detector cycles")
 
     # error at each rising edge of det_clk, while the pump is idle
     errors = numpy.interp(clock_edges, table["time"], table["error"])
+    return clock_edges + origin_s, values, errors
+
+
+def settling_figures(clock_edges, values, errors, enable_s):
+    """Lock, static error and bandwidth of one settling record."""
+    if len(clock_edges) < 2 or not len(clock_edges) == len(values) == len(errors):
+        raise measure.MeasurementError("the settling run holds fewer than two detector cycles")
+    clock_edges = numpy.asarray(clock_edges, dtype=float)
+    errors = numpy.asarray(errors, dtype=float)
+    values = numpy.asarray(values)
     figures = dict(start_error_ps=float(errors[0]), cycle_errors=errors.tolist(), decisions=values.tolist(),
                    cycle_times_ns=((clock_edges - clock_edges[0]) * 1e9).tolist())
     try:
@@ -382,20 +422,88 @@ def settling_figures(table, vdd, enable_s):
     return figures
 
 
+def settled_outside(errors, values):
+    """Reason the record proves that more cycles cannot lock, or None.
+
+    A loop whose last whole dither cycle has its mean outside the window
+    balances there. An error that grew by a window without a reversal is
+    slewing away from its balance.
+    """
+    errors = numpy.asarray(errors, dtype=float)
+    values = numpy.asarray(values)
+    flips = measure.reversals(values)
+    if flips.size >= LEAST_REVERSALS:
+        same = flips[values[flips] == values[flips[-1]]]
+        if same.size >= 2:
+            balance = float(numpy.mean(errors[same[-2]:same[-1]]))
+            if abs(balance) > LOCK_WINDOW_PS:
+                return f"the last dither cycle balances at {balance:+.2f} ps, outside +-{LOCK_WINDOW_PS} ps"
+    if flips.size == 0 and abs(errors[-1]) > abs(errors[0]) + LOCK_WINDOW_PS:
+        return f"the error grew from {errors[0]:+.2f} to {errors[-1]:+.2f} ps without a reversal"
+    return None
+
+
+def continuation_blocks(first_cycles):
+    """Lengths of the continuations after a first run, up to SETTLING_CAP times its length."""
+    blocks, total = [], first_cycles
+    while total < SETTLING_CAP * first_cycles:
+        blocks.append(min(SETTLING_BLOCK, SETTLING_CAP * first_cycles - total))
+        total += blocks[-1]
+    return blocks
+
+
+def slewing_step_ps(rows, delay_fit, vctrl_span, start_error_ps):
+    """Smaller fine step in the slewing direction over vctrl_span, in ps a detector cycle.
+
+    The slope of the fitted delay at each end of the span turns the pump's
+    steps there into ps. Decision 1 adds delay, so a start error below zero
+    slews on the steps that add delay.
+    """
+    try:
+        vctrl = numpy.asarray(rows["vctrl_v"], dtype=float)
+        steps = dict(up=numpy.asarray(rows["fine_up_mv"], dtype=float),
+                     down=numpy.asarray(rows["fine_down_mv"], dtype=float))
+    except (KeyError, TypeError, ValueError) as error:
+        raise BenchError(f"no fine steps in the pump rows: {error!r}") from error
+    if vctrl.size == 0 or not vctrl.size == steps["up"].size == steps["down"].size:
+        raise BenchError("the pump rows need one up and one down step at each vctrl")
+    order = numpy.argsort(vctrl)
+    found = []
+    for end in vctrl_span:
+        slope = numpy.polyval(numpy.polyder(numpy.asarray(delay_fit, dtype=float)), end) / 1000  # ps a mV
+        if not (math.isfinite(slope) and slope != 0):
+            raise BenchError(f"the fitted delay has a slope of {slope} ps/mV at {end:.4f} V")
+        for name, sign in (("up", 1.0), ("down", -1.0)):
+            step_mv = float(numpy.interp(end, vctrl[order], steps[name][order]))
+            if not (math.isfinite(step_mv) and sign * step_mv > 0):
+                raise BenchError(f"fine {name} step of {step_mv} mV at {end:.4f} V")
+            adds_delay = sign * slope > 0
+            if start_error_ps == 0 or (start_error_ps < 0) == adds_delay:
+                found.append(abs(step_mv * slope))
+    return min(found)
+
+
 def settling_cycles(step_ps, start_error_ps):
-    """Detector cycles to slew from the start, reverse and hold, with margin."""
-    if not step_ps > 0:
+    """Detector cycles to slew from the start at step_ps, reverse and hold."""
+    if not (math.isfinite(step_ps) and step_ps > 0):
         raise BenchError(f"fine step {step_ps} ps cannot settle the loop")
+    if not math.isfinite(start_error_ps):
+        raise BenchError(f"start error {start_error_ps} ps")
     slewing = abs(start_error_ps) / step_ps
     return int(math.ceil(SETTLING_MARGIN * slewing)) + LEAST_REVERSALS * 2 + HOLD_CYCLES
 
 
 def trim_offset_ps(found, code):
-    """Balance shift in ps from the searched trim code to mid-scale, by the detector bench's trim step and slope."""
+    """Start error of a run at mid-scale from the searched code's balance, in ps.
+
+    A decision is 1 when slope * error + offset + trim_step * (code - 64) is
+    above zero, so mid-scale moves the balance by (code - 64) * trim_step /
+    slope, and the run starts that far on the other side of it.
+    """
     step_mv, slope = found["trim_step_mv"], found["slope_mv_per_ps"]
     if not (math.isfinite(step_mv) and math.isfinite(slope) and step_mv != 0 and slope != 0):
         raise BenchError(f"no trim offset from a trim step of {step_mv} mV and a slope of {slope} mV/ps")
-    return abs((code - TRIM_MIDDLE) * step_mv / slope)
+    return -(code - TRIM_MIDDLE) * step_mv / slope
 
 
 
@@ -524,13 +632,46 @@ def detector_figures(folder, timer):
         return detector.characterise(folder, None, seed=macro.SEED)
 
 
-def settling(folder, blocks, code, vctrl, cycles, timer, name):
+def settling(folder, blocks, code, vctrl, cycles, timer, name, step_ps=macro.MACRO_STEP_PS):
+    """A settling run, continued from its end state while its record is undecided.
+
+    The continuations' edges, decisions and errors join the first run's
+    record, and the lock rule reads the joined record. A record still
+    undecided at SETTLING_CAP times the first length reads as no lock.
+    """
     vdd = spice.supply()
     fit = {k: numpy.array(v) for k, v in blocks["fit"].items()}
-    deck = settling_deck(blocks["band"], code, vctrl, cycles, fit, blocks["lock"])
+    enable_s = SETTLING_ENABLE * 1e-9
+    columns = ["det_clk", "decision", "vctrl", "error"]
+    folder = pathlib.Path(folder)
+
+    deck = settling_deck(blocks["band"], code, vctrl, cycles, fit, blocks["lock"], step_ps=step_ps)
     timer.run(name, deck, folder, "settling")
-    table = spice.read_columns(pathlib.Path(folder) / "settling.txt", ["det_clk", "decision", "vctrl", "error"])
-    return settling_figures(table, vdd, SETTLING_ENABLE * 1e-9)
+    table = spice.read_columns(folder / "settling.txt", columns)
+    record = [list(part) for part in settling_record(table, vdd, enable_s, 0.0)]
+    origin_ps = SETTLING_ENABLE * 1000 + (cycles + 0.5) * DETECTOR_PS
+    figures = settling_figures(*record, enable_s)
+
+    continued = []
+    for index, block in enumerate(continuation_blocks(cycles)):
+        if "lock_ns" in figures or settled_outside(record[2], record[1]):
+            break
+        state = macro.read_state(folder / "state.ic")
+        folder = folder / f"continued_{index + 1}"
+        deck = settling_deck(blocks["band"], code, vctrl, block, fit, blocks["lock"], state, origin_ps, step_ps)
+        timer.run(name, deck, folder, "settling")
+        table = spice.read_columns(folder / "settling.txt", columns)
+        for whole, part in zip(record, settling_record(table, vdd, 0.0, origin_ps * 1e-12)):
+            whole.extend(part)
+        origin_ps += block * DETECTOR_PS
+        continued.append(block)
+        figures = settling_figures(*record, enable_s)
+
+    proof = settled_outside(record[2], record[1])
+    if "lock_failure" in figures and proof:
+        figures["lock_failure"] += f"; {proof}"
+    figures.update(first_cycles=cycles, continued_cycles=continued)
+    return figures
 
 
 def model_figures(folder):
@@ -592,7 +733,11 @@ def main(argv=None):
                         help="the full transistor run from 10 ps instead of the two-run form")
     parser.add_argument("--model", action="store_true",
                         help="the model bench: block benches, fit and the model's lock figures")
+    parser.add_argument("--seed", type=int, default=macro.SEED, help="mismatch draw of the macro's devices")
+    parser.add_argument("--step-ps", type=float, default=macro.MACRO_STEP_PS,
+                        help="largest time step of the settling and ten-cycle decks")
     args = parser.parse_args(argv)
+    macro.SEED = args.seed
     spice.report_cpu()
     slots.PRIORITY = slots.MODEL if args.model else slots.CHAIN
     folder = pathlib.Path(args.folder)
@@ -641,20 +786,29 @@ def main(argv=None):
     else:
         # settling runs from 10 ps early at the searched trim and from the lock point at mid-scale, beside
         # ten transistor cycles from the lock point of the tuning runs
-        cycles = settling_cycles(blocks["fine_step_ps"], START_ERROR_PS)
-        raw_cycles = settling_cycles(blocks["fine_step_ps"], trim_offset_ps(blocks["detector"], code))
         balance = blocks["lock"]["vctrl"]
-        log.append(f"settling runs: {cycles} detector cycles, {raw_cycles} at trim {TRIM_MIDDLE}; "
+        raw_error = trim_offset_ps(blocks["detector"], code)
+        step = slewing_step_ps(blocks["pump"], blocks["fit"]["delay"], [balance, blocks["start"]["vctrl"]],
+                               START_ERROR_PS)
+        raw_step = slewing_step_ps(blocks["pump"], blocks["fit"]["delay"], [balance], raw_error)
+        cycles = settling_cycles(step, START_ERROR_PS)
+        raw_cycles = settling_cycles(raw_step, raw_error)
+        log.append(f"settling runs: {cycles} detector cycles at a {step:.3f} ps step, {raw_cycles} at trim "
+                   f"{TRIM_MIDDLE} from {raw_error:+.2f} ps at a {raw_step:.3f} ps step; "
                    f"ten cycles from vctrl {balance:.4f} V")
         with ThreadPoolExecutor(max_workers=3) as pool:
             runs = dict(settling=pool.submit(settling, folder / "settling", blocks, code, blocks["start_vctrl"],
-                                             cycles, timer, "settling"),
+                                             cycles, timer, "settling", args.step_ps),
                         settling_raw=pool.submit(settling, folder / "settling_raw", blocks, TRIM_MIDDLE,
-                                                 blocks["lock"]["vctrl"], raw_cycles, timer, "settling_raw"),
+                                                 blocks["lock"]["vctrl"], raw_cycles, timer, "settling_raw",
+                                                 args.step_ps),
                         ten_cycles=pool.submit(macro.run_macro, folder / "ten_cycles", band, code, balance, TEN_CYCLES,
-                                               "ten_cycles", timer))
+                                               "ten_cycles", timer, args.step_ps))
             settled, raw, table = (runs[name].result() for name in ("settling", "settling_raw", "ten_cycles"))
         for name, figures in (("settling", settled), ("settling at trim 64", raw)):
+            if figures["continued_cycles"]:
+                log.append(f"{name}: {figures['first_cycles']} detector cycles, continued by "
+                           f"{' + '.join(str(block) for block in figures['continued_cycles'])}")
             if "lock_failure" in figures:
                 log.append(f"{name}, no lock: {figures['lock_failure']}")
         ten = macro_figures(table, vdd, ENABLE_NS * 1e-9)

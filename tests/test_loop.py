@@ -362,8 +362,9 @@ def test_settling_cycles_follow_the_step():
 
 def test_trim_offset_follows_the_distance_from_mid_scale():
     found = dict(trim_step_mv=1.5, slope_mv_per_ps=-3.0)
-    assert loop.trim_offset_ps(found, 59) == pytest.approx(2.5)
+    assert loop.trim_offset_ps(found, 59) == pytest.approx(-2.5)
     assert loop.trim_offset_ps(found, 70) == pytest.approx(3.0)
+    assert loop.trim_offset_ps(dict(found, slope_mv_per_ps=3.0), 59) == pytest.approx(2.5)
     assert loop.trim_offset_ps(found, macro.TRIM_MIDDLE) == 0.0
 
 

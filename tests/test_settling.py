@@ -212,3 +212,10 @@ def test_a_continuation_deck_starts_its_sources_in_phase(monkeypatch):
     assert f"{(1000 - origin) * 1e-12:.15e}" in later
     with pytest.raises(macro.BenchError):
         loop.settling_deck(1, 59, 0.3, 16, fit, shape, state, origin - DETECTOR / 2)
+
+
+def test_a_garbled_record_fails():
+    with pytest.raises(loop.measure.MeasurementError):
+        loop.settling_figures([1e-8, 2e-8, 3e-8], [1, 0], [-1.0, 0.5, 0.2], 5e-9)
+    with pytest.raises(loop.measure.MeasurementError):
+        loop.settling_figures([1e-8], [1], [-1.0], 5e-9)

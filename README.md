@@ -106,6 +106,73 @@ gave no lock_ns, and the target now runs 50 cycles. It took 2604 s of CPU for th
 `doc/lock_transient.png` shows the tt settling run and `doc/closing_transient.png` the closing
 run.
 
+Each settling run lasts the time to slew from its start error at the smaller fine step in the
+slewing direction, read from the bench's own pump rows at the lock point and the start and the
+slope of the fitted line there, plus six cycles for three reversals and ten held cycles. The
+run at trim 64 starts from the lock point, below its balance by the trim offset when the code
+lies under 64. A run that ends undecided goes on from the node voltages at its end in blocks of
+16 detector cycles, with its sources in phase, up to twice its first length, and the lock rule
+reads the joined record. A run whose last dither cycle balances outside the 2 ps window, or
+whose error grows without a reversal, is not continued.
+
+The loop bench was run at tt on two cores (`taskset -c 4,5`, seed 7, schematic) before this
+rule, at 7acb231, and after it, at 7bfbe78. The table below gives both runs.
+
+| figure | 7acb231 | 7bfbe78 |
+|---|---|---|
+| settling run length, detector cycles | 51 | 46 |
+| settling run at trim 64, detector cycles | 25 | 23 |
+| lock_ns | 95.2079 | 95.2079 |
+| track_bw_mhz | 3.1369 | 3.1369 |
+| settle_error_pct | 0.2652 | 0.2652 |
+| spe_ps | 0.9992 | 0.9992 |
+| spe_raw_ps | 3.2811 | 3.3062 |
+| duty_error_pct | 0.6821 | 0.6821 |
+| power_mw | 4.8315 | 4.8315 |
+| CPU of both settling runs | 309.0 s | 261.7 s |
+| CPU of the bench | 1282.9 s | 1087.9 s |
+
+spe_raw_ps moved by 0.025 ps because the shorter runs average fewer whole dither cycles. The
+static errors of the two settling runs read +0.140 and +2.422 ps before, and +0.130 and
++2.437 ps after. The settling runs hold 69 detector cycles against 76, 9 % fewer. The
+ten-cycle, tuning and trim decks are unchanged, yet their CPU fell by 7 to 18 % between the two
+runs, so most of the bench's fall is the load of the machine and not the shorter runs. The
+run at trim 64 balances at +2.42 ps, outside the window, so it reads no lock in both runs and
+is not continued. It gives only its static error.
+
+A continued run was checked against one long run at tt on seed 7. The settling run at the
+searched trim ran 24 detector cycles and was continued by 16, beside one run of 40 cycles. Over
+the 16 continued cycles the errors agreed within 0.0004 ps, the det_clk edges within 0.012 ps
+and every decision was the same.
+
+`make loop_draws` runs the loop bench at tt on seeds 3, 11, 19, 23 and 29, one job a draw,
+outside CI. The table below gives the draws run so far at 7bfbe78, seeds 3, 11 and 19 each on
+one core (`taskset -c 4` or `5`).
+
+| figure | seed 7 | seed 3 | seed 11 | seed 19 | seeds 23, 29 |
+|---|---|---|---|---|---|
+| band, trim code | 1, 59 | 0, 53 | | 0, 76 | |
+| fine step up and down at the lock point | 0.761, 1.191 mV | 1.516, 0.672 mV | | 1.842, 0.467 mV | |
+| settling runs, detector cycles | 46, 23 | 55, 44 | | 78, 32 | |
+| start error of the run at trim 64 | -2.46 ps | -7.32 ps | | +9.87 ps | |
+| lock_ns | 95.2 | 101.6 | none | 168.8 | not run |
+| spe_ps | 1.00 | 0.22 | none | 0.49 | not run |
+| spe_raw_ps | 3.31 | 6.70 | none | 5.68 | not run |
+| duty_error_pct | 0.68 | 0.73 | none | 1.86 | not run |
+| power_mw | 4.83 | 4.03 | none | 4.08 | not run |
+| track_bw_mhz | 3.14 | 2.76 | none | 1.84 | not run |
+| settle_error_pct | 0.27 | 1.23 | none | 1.84 | not run |
+| CPU of the bench | 1088 s | 1130 s | 164 s | 1193 s | |
+| CPU of the settling runs | 262 s | 363 s | | 429 s | |
+
+Seed 7 is the two-core run above. Seeds 3 and 19 met every row, and neither settling run at the
+searched trim needed a continuation. At the mean fine step, seed 3's run would have lasted 40
+detector cycles and ended one cycle before its lock at 101.6 ns was held for ten. Its run at trim 64 balances at +6.34 ps and that of
+seed 19 at -5.15 ps, so both read no lock there, as seed 7 does. Seed 11 stopped in its first
+tuning run, because the line passed no clock at the slow end of band 0, and gave no row. The
+note "Loop bench stopped by the line on mismatch seed 11" in `doc/failures/` gives the cause.
+Seeds 23 and 29 have not been run.
+
 ### 2.3 Model
 
 The model bench (`benches/loop.py --model`) runs its own line, detector, pump and monitor

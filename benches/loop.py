@@ -26,7 +26,7 @@ import pump
 import slots
 import spice
 import trim
-from macro import DECISION_PS, DETECTOR_PS, DIVIDE, ENABLE_NS, PERIOD_PS, TRIM_BITS, TRIM_MIDDLE, BenchError
+from macro import DETECTOR_PS, DIVIDE, ENABLE_NS, PERIOD_PS, TRIM_BITS, TRIM_MIDDLE, BenchError
 from model import bench as model_bench
 from model.blocks import ModelError
 

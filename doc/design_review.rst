@@ -377,3 +377,85 @@ and CPU times in README section 5.
      - one taps draw is timed with each sensing option before the choice
      - not run yet: the timed draws come with the offset-free tap buffer, before
        its sensing is chosen
+
+7. Benches that hold for every draw
+===================================
+
+The same review ran the loop bench with another mismatch draw and at a finer time step, and
+read the trim decks, the band table and the simulator's failure pattern. Each row gives the
+case that failed, the change that covers it and the test or run that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 24 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - U1
+     - The trim decks started each code from rest and read three votes 9 to
+       15 ns after it was set, while the trim ladder still moved, so the
+       bench's auto-zero was not the logic's
+     - medium
+     - both trim ladders and gate dividers at 0.4 of their resistance; the
+       trim decks step each code from the previous code's end state and read
+       the decision after the logic's wait, in the logic's order of visits
+     - ``make trim`` at tt, ss and ff: a 32-code step settles to half a
+       step in 3.49, 4.57 and 2.55 ns and the retry's 63-code step in 4.04,
+       5.30 and 2.96 ns, against the wait of 6.40 ns (note "Trim ladder
+       settling"); ``tests/test_trim.py``; ``tests/test_loop.py``
+       (``test_auto_zero_visits_the_codes_in_the_logics_order_each_from_the_last``,
+       ``test_a_trim_run_counts_after_the_wait_and_fails_on_a_missing_decision``)
+   * - U2
+     - The whole-macro and settling decks take a 2 ps step that was never
+       compared with 1 ps in the datasheet
+     - low
+     - ``make step_check`` runs the loop bench at tt with both steps
+     - STEP_CHECK_RUN
+   * - U3
+     - The settling run was sized from the mean fine step with no margin, so
+       a draw stepping 1.52 mV up and 0.67 mV down printed no lock
+     - high
+     - the run lasts the slew at the smaller step in the slewing direction,
+       plus the lock rule's reversals and hold, and an undecided run goes on
+       from its end state in blocks of 16 cycles up to twice its length
+     - ``tests/test_settling.py``; ``make loop_draws`` (README section 2.2),
+       where that draw (seed 3) locks at 101.6 ns
+   * - U4
+     - Band-table points at ss and ff still moved by up to 0.56 ps a cycle
+       when read
+     - medium
+     - every band-table point is read once it moves by 0.01 ps a cycle or
+       less, continuing from its own end state; the worst drift is printed
+     - ``tests/test_line.py`` (``test_a_drifting_point_continues_from_its_own_end_state``,
+       ``test_the_search_reports_its_worst_drift``); the line bench's
+       ``line.table_drift_ps`` in every CI run
+   * - U5
+     - The failure pattern matched the warning that gmin stepping prints on
+       its way to a converged operating point
+     - low
+     - only fatal messages fail a run: an aborted analysis, a timestep too
+       small, a failed transient solution and lines that start ``Error:``
+     - ``tests/test_spice.py`` (a converged, a failed and an aborted log, a
+       node named error, and two real decks)
+   * - U7
+     - The loop bench was the library of five other benches, and the line and
+       monitor benches imported each other
+     - low
+     - ``benches/macro.py`` holds the flattening, logic levels, state readers,
+       tuning and whole-macro decks; the monitor bench holds its thresholds
+       and imports no other bench
+     - the full pytest suite, and every bench of the CI run
+   * - V2
+     - A settling run at 1.5 times the slew at the slower step stacked two
+       margins and would take the whole loop share at a 0.10 ps step
+     - high
+     - the first run lasts the slew alone and continues in blocks of 16
+       cycles up to twice its length; the fine step's window at the 5 GHz
+       lock point is 0.12 to 0.27 ps, since below about 0.12 ps lock from
+       10 ps at the slower step no longer stays within 200 ns
+     - ``tests/test_settling.py`` (``test_continuations_stop_at_twice_the_first_length``);
+       the loop share is timed again at the smallest step before the finer
+       step is fixed, which has not been done yet

@@ -336,12 +336,16 @@ def stalled(error):
     return any(failure in str(error).lower() for failure in STEP_FAILURES)
 
 
-def run_line(folder, name, band, control, period_ps, stop_ps, corner=None, **options):
-    """Runs a line deck with its corner's method, and again with FALLBACK_METHOD if a trap step fails."""
+def run_line(folder, name, band, control, period_ps, stop_ps, corner=None, written=False, **options):
+    """Runs a line deck with its corner's method, and again with FALLBACK_METHOD if a trap step fails.
+
+    written keeps only the vectors that the deck writes, as spice.run does.
+    """
     args = (band, control, period_ps, stop_ps, corner)
     method = METHODS[spice.base_corner(corner)]
+    saves = {"written": True} if written else {}
     try:
-        return spice.run(deck(*args, **options, method=method), folder, name)
+        return spice.run(deck(*args, **options, method=method), folder, name, **saves)
     except spice.SimulationError as error:
         if method == FALLBACK_METHOD:
             raise
@@ -349,7 +353,7 @@ def run_line(folder, name, band, control, period_ps, stop_ps, corner=None, **opt
             raise
         print(f"{folder}: {name} stopped on a step failure with {method}, rerun with {FALLBACK_METHOD}",
               file=sys.stderr, flush=True)
-    return spice.run(deck(*args, **options, method=FALLBACK_METHOD), folder, name)
+    return spice.run(deck(*args, **options, method=FALLBACK_METHOD), folder, name, **saves)
 
 
 def settled_vbp(vctrl, folder, corner=None, instance=BIAS_INSTANCE):
@@ -651,7 +655,7 @@ def line_curve(band, vctrl_volts, periods_ps, folder, corner=None):
     clock = None if len(changes) == 1 else stepped_clock(changes, windows[-1][1])
 
     vbp = settled_vbp(vctrl_volts[0], folder, corner)
-    run_line(folder, "curve", band, control, periods_ps[0], windows[-1][1], corner, vbp=vbp,
+    run_line(folder, "curve", band, control, periods_ps[0], windows[-1][1], corner, written=True, vbp=vbp,
              settle_ns=settle_ns, clock=clock)
     table = spice.read_columns(folder / "line.txt", ["ref", "tap4", "tap8"])
     time = table["time"]

@@ -153,7 +153,7 @@ def settle(folder, band, vctrl, vbp, period_ps):
 def run_kicks(folder, state, band, vctrl, period_ps, count, kicks=()):
     """One run from the settled state, long enough for count kicks, and its waveforms."""
     deck = kick_deck(band, vctrl, None, period_ps, stop_ps(period_ps, count), kicks, state)
-    spice.run(deck, folder, "kick")
+    spice.run(deck, folder, "kick", written=True)
     return spice.read_columns(pathlib.Path(folder) / "kick.txt", PROBES)
 
 

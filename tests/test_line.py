@@ -250,8 +250,8 @@ def recording_runs(monkeypatch, failures):
     """Replaces spice.run with one that fails with each given message in turn."""
     methods = []
 
-    def run(deck, folder, name):
-        methods.append(re.search(r"\.options method=(\w+)", deck).group(1))
+    def run(deck, folder, name, written=False):
+        methods.append(re.search(r"\.options method=(\w+)", deck).group(1) + (" written" if written else ""))
         failure = failures.pop(0) if failures else None
         if failure:
             raise line.spice.SimulationError(f"{folder}/{name}.sp: {failure}")
@@ -272,6 +272,12 @@ def test_a_failed_trap_step_is_rerun_with_gear(monkeypatch, failure):
     methods = recording_runs(monkeypatch, [failure])
     assert line.run_line("x", "line", 0, "0.3", 200, 4800, "tt") == "log"
     assert methods == ["trap", "gear"]
+
+
+def test_a_written_run_keeps_its_saves_on_the_gear_rerun(monkeypatch):
+    methods = recording_runs(monkeypatch, ["Timestep too small"])
+    assert line.run_line("x", "curve", 0, "0.3", 200, 4800, "tt", written=True) == "log"
+    assert methods == ["trap written", "gear written"]
 
 
 def test_a_failed_gear_rerun_fails(monkeypatch):
@@ -305,10 +311,11 @@ def test_other_failures_are_not_rerun(monkeypatch):
 
 # ---------------------------------------------------------------- line curve
 def test_line_curve_steps_after_each_window(monkeypatch, tmp_path):
-    decks = []
+    decks, saves = [], []
 
-    def run(deck, folder, name):
+    def run(deck, folder, name, written=False):
         decks.append(deck)
+        saves.append(written)
         return "log"
 
     def read(path, names):
@@ -324,13 +331,15 @@ def test_line_curve_steps_after_each_window(monkeypatch, tmp_path):
     assert "pwl(0 0.3000 5200.0p 0.3000 5220.0p 0.5000)" in decks[0]
     assert "tran 1p 6800.0p 4.5n 2p uic" in decks[0]
     assert "pulse({vdd-0.25} {vdd-0.05} 0 20p 20p 80.000p 200.000p)" in decks[0]
+    assert saves == [True]
 
 
 def test_line_curve_steps_the_period_at_the_end_of_a_cycle(monkeypatch, tmp_path):
     decks = []
     slow, fast, change = 210e-12, 250e-12, 6930e-12
 
-    def run(deck, folder, name):
+    def run(deck, folder, name, written=False):
+        assert written
         decks.append(deck)
         return "log"
 
@@ -362,7 +371,8 @@ def test_line_curve_reruns_a_period_step_that_still_moves(monkeypatch, tmp_path,
     decks = []
     slow, fast, change = 210e-12, 250e-12, 6930e-12
 
-    def run(deck, folder, name):
+    def run(deck, folder, name, written=False):
+        assert written
         decks.append((pathlib.Path(folder).name, deck))
         return "log"
 

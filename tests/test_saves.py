@@ -12,6 +12,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches
 import detector
 import line
 import monitor
+import noise
 import pump
 import spice
 
@@ -43,6 +44,39 @@ def test_deck_saves_exactly_what_it_writes(name, stepped):
     saved, written = saved_and_written(spice.only_written(DECKS[name](stepped)))
     assert saved == written
     assert len(written) >= 1
+
+
+def test_curve_and_kick_decks_save_exactly_what_they_write():
+    curve = line.deck(1, "pwl(0 0.3 5200p 0.3 5220p 0.5)", 288.0, 9000.0, "tt", vbp=0.3, settle_ns=4.5)
+    kick = noise.kick_deck(1, 0.4, None, 200.0, noise.stop_ps(200.0, 34), state={"vbp": 0.31})
+    for deck in (curve, kick):
+        saved, written = saved_and_written(spice.only_written(deck))
+        assert saved == written
+    assert saved[:2] == ["v(ref)", "v(tap8)"] and len(saved) == len(noise.PROBES)
+
+
+def test_a_power_up_kick_deck_writes_no_vector_and_is_refused():
+    with pytest.raises(spice.SimulationError, match="writes no vector"):
+        spice.only_written(noise.kick_deck(1, 0.4, 0.31, 200.0, noise.settling_ps(200.0)))
+
+
+@pytest.mark.parametrize("state", [None, {"vbp": 0.31}])
+def test_only_the_restarted_kick_runs_keep_their_written_vectors(monkeypatch, tmp_path, state):
+    runs = []
+
+    def run(deck, folder, name, **options):
+        runs.append(options)
+        (pathlib.Path(folder) / "state.ic").write_text(".ic v(vbp) = 3.1e-01\n")
+
+    monkeypatch.setattr(noise.spice, "run", run)
+    monkeypatch.setattr(noise.spice, "read_columns", lambda path, names: {})
+    tmp_path.mkdir(exist_ok=True)
+    if state is None:
+        noise.settle(tmp_path, 1, 0.4, 0.31, 200.0)
+        assert runs == [{}]
+    else:
+        noise.run_kicks(tmp_path, state, 1, 0.4, 200.0, 34)
+        assert runs == [{"written": True}]
 
 
 @pytest.mark.parametrize("stalls", [False, True])

@@ -282,3 +282,49 @@ ran `.ci/run` on all 8 cores with an empty HOME. It was green, with the same two
 all four faults caught, in 28 min 27 s of wall time and 193 CPU-minutes. On 8 cores the taps
 bench runs more draws before its first failure is read (1117 CPU-s), the benches crowd each
 other, and the faults took 1437 CPU-s, so the CPU is counted on two cores.
+
+## Model bench alone on two cores
+
+The model bench ran alone on cores 2 and 3 of the 8-core machine on 23 December (`taskset -c 2,3`),
+at cceffa0 and at a98c34e, where the line-curve runs and the restarted kick runs keep only the
+vectors that they write. Its CPU by deck, in CPU-seconds, is given below.
+
+| run         | curve | kick  | pump | ramp | slope | monitor | reset | bias and noise | cpu_s |
+|-------------|-------|-------|------|------|-------|---------|-------|----------------|-------|
+| tt, cceffa0 | 354.4 | 139.9 | 66.9 | 49.1 | 30.8  | 25.5    | 5.1   | 0.7            | 677.8 |
+| tt, a98c34e | 351.6 | 139.2 | 67.1 | 47.7 | 31.9  | 26.1    | 5.0   | 0.7            | 676.1 |
+| ss, a98c34e | 382.2 | 142.4 | 69.6 | 48.8 | 30.9  | 22.1    | 5.3   | 0.8            | 708.2 |
+| ff, a98c34e | 325.9 | 139.9 | 70.6 | 45.9 | 30.9  | 22.4    | 5.4   | 6.0            | 653.0 |
+
+At tt the curve and kick waveform files are byte-identical and every printed figure is unchanged,
+so the saved vectors gain about 1 %. Alone on two cores the bench lies within its 720 CPU-s at
+every corner, with 2 % to spare at ss, and the clean-clone run of ee55865 took 6 to 25 % more. An
+earlier run at ss with the unit tests beside it took 740.5 CPU-s, 405.3 of them in the curves. The
+curve decks take 4.6 CPU-s a simulated ns at tt, 4.4 at ss and 5.5 at ff, which runs gear, and the
+kick decks 6.7. A 10 ns slice of band 1's curve deck at tt took 47 to 50 CPU-s.
+
+The following ways to shorten the curves were timed and dropped.
+
+- A curve that starts from an earlier run's end state. Bands 1, 2 and 3, restarted at their first
+  point from the end state of a band 0 run with vctrl, vbp and the band set anew, came within
+  0.01 ps a cycle after 12, 10 and 10 cycles (3.5, 4.1 and 5.8 ns), against 4.5 ns of power-up.
+  Band 0 restarted from its own state took 4 cycles, but no run of the bench ends at a band's
+  first point.
+- A shorter first settling. Held at each band's first point from power-up at tt, the delay moved
+  by 0.01 ps a cycle or less from 4.2 ns in band 0, 5.3 ns in band 1 and 5.0 ns in band 2, and
+  band 3 still moved by 0.16 ps a cycle at 6.4 ns. The first points of the curves drift by 0.002,
+  0.018, 0.095 and 0.363 ps a cycle at tt and by up to 1.5 ps at ss, so no band's first settling
+  is shortened.
+- The KLU solver. In three pairs of runs side by side it took 11, 5 and 2 % less CPU than Sparse
+  on the curve deck and 3 % more on a kick deck, within the spread between runs, so the decks
+  keep Sparse.
+
+No curve point ran again from power-up at any corner, so the curves hold no power-up run to save.
+The kick runs' power-up (about 29 CPU-s at tt) could restart from the end state of the lock
+band's curve instead, whose node names cover 322 of the kick deck's 326 nodes, with a drift check
+on the restart. That has not been tried.
+
+The points after a vctrl step are not settled when they are read. They drift by up to 0.33 ps a
+cycle at tt, 6.4 ps at ss (band 3, second point) and 0.13 ps at ff, where the points after a
+period step drift by 0.08 ps a cycle or less. Reading them as settled as the band table's points
+would lengthen the curves.

@@ -147,32 +147,36 @@ the 16 continued cycles the errors agreed within 0.0004 ps, the det_clk edges wi
 and every decision was the same.
 
 `make loop_draws` runs the loop bench at tt on seeds 3, 11, 19, 23 and 29, one job a draw,
-outside CI. The table below gives the draws run so far at 7bfbe78, seeds 3, 11 and 19 each on
-one core (`taskset -c 4` or `5`).
+outside CI. Its run at commit 4d48c23 (23 December, `taskset -c 4-7 make -j4 loop_draws`,
+one core a draw, schematic) is given below beside the two-core run of seed 7 above. That
+commit has the faster trim ladder of the note "Trim ladder settling".
 
-| figure | seed 7 | seed 3 | seed 11 | seed 19 | seeds 23, 29 |
-|---|---|---|---|---|---|
-| band, trim code | 1, 59 | 0, 53 | | 0, 76 | |
-| fine step up and down at the lock point | 0.761, 1.191 mV | 1.516, 0.672 mV | | 1.842, 0.467 mV | |
-| settling runs, detector cycles | 46, 23 | 55, 44 | | 78, 32 | |
-| start error of the run at trim 64 | -2.46 ps | -7.32 ps | | +9.87 ps | |
-| lock_ns | 95.2 | 101.6 | none | 168.8 | not run |
-| spe_ps | 1.00 | 0.22 | none | 0.49 | not run |
-| spe_raw_ps | 3.31 | 6.70 | none | 5.68 | not run |
-| duty_error_pct | 0.68 | 0.73 | none | 1.86 | not run |
-| power_mw | 4.83 | 4.03 | none | 4.08 | not run |
-| track_bw_mhz | 3.14 | 2.76 | none | 1.84 | not run |
-| settle_error_pct | 0.27 | 1.23 | none | 1.84 | not run |
-| CPU of the bench | 1088 s | 1130 s | 164 s | 1193 s | |
-| CPU of the settling runs | 262 s | 363 s | | 429 s | |
+| figure | seed 7 | seed 3 | seed 19 | seed 23 | seed 11 | seed 29 |
+|---|---|---|---|---|---|---|
+| band, trim code | 1, 59 | 0, 53 | 0, 76 | 0, 53 | | |
+| fine step up and down at the lock point | 0.761, 1.191 mV | 1.516, 0.672 mV | 1.842, 0.467 mV | 3.296, 2.562 mV | | |
+| settling runs, detector cycles | 46, 23 | 55, 42 | 78, 30 | 27 and 16 more, 22 | | |
+| start error of the run at trim 64 | -2.46 ps | -6.91 ps | +8.80 ps | -5.97 ps | | |
+| lock_ns | 95.2 | 101.6 | 159.2 | 98.4 | none | none |
+| spe_ps | 1.00 | 0.25 | 0.07 | 0.14 | none | none |
+| spe_raw_ps | 3.31 | 6.45 | 5.52 | 9.13 | none | none |
+| duty_error_pct | 0.68 | 0.73 | 1.86 | 0.52 | none | none |
+| power_mw | 4.83 | 4.04 | 4.09 | 4.82 | none | none |
+| track_bw_mhz | 3.14 | 2.76 | 1.84 | 9.48 | none | none |
+| settle_error_pct | 0.27 | 1.23 | 1.84 | 1.05 | none | none |
+| CPU of the bench | 1088 s | 1148 s | 1215 s | 1109 s | 164 s | 181 s |
+| CPU of the settling runs | 262 s | 360 s | 403 s | 255 s | | |
 
-Seed 7 is the two-core run above. Seeds 3 and 19 met every row, and neither settling run at the
-searched trim needed a continuation. At the mean fine step, seed 3's run would have lasted 40
-detector cycles and ended one cycle before its lock at 101.6 ns was held for ten. Its run at trim 64 balances at +6.34 ps and that of
-seed 19 at -5.15 ps, so both read no lock there, as seed 7 does. Seed 11 stopped in its first
+Seeds 3, 19 and 23 met every row. Seed 3 steps 1.52 mV up and 0.67 mV down, and at the mean
+fine step its run would have lasted 40 detector cycles and ended one cycle before its lock at
+101.6 ns was held for ten. Seed 23, whose fine step is 1.20 ps, ran 27 cycles undecided and
+locked in its first continuation of 16. Seed 19 locked at 159.2 ns, against 168.8 ns at
+7bfbe78 with the slower trim ladder and the same trim code. The runs at trim 64 of seeds 3, 19
+and 23 balance at +6.41, -5.15 and +8.86 ps, outside the 2 ps window, so they read no lock
+there, as seed 7 does, and give their static errors. Seeds 11 and 29 stopped in their first
 tuning run, because the line passed no clock at the slow end of band 0, and gave no row. The
-note "Loop bench stopped by the line on mismatch seed 11" in `doc/failures/` gives the cause.
-Seeds 23 and 29 have not been run.
+notes "Loop bench stopped by the line on mismatch seed 11" and "Loop bench stopped by the line
+on mismatch seed 29" in `doc/failures/` give the cause, which is the design.
 
 ### 2.3 Model
 

@@ -1,6 +1,6 @@
 # Loop bench stopped by the line on mismatch seed 11
 
-The loop bench at tt on mismatch seed 11 (`make loop_draws`, commit 7bfbe78, schematic, one
+The loop bench at tt on mismatch seed 11 (`make loop_draws`, commits 7bfbe78 and 4d48c23, schematic, one
 core) stopped in its first tuning run, band 0 at the slow end of the usable window (vctrl 0.252
 V), with "a quarter of the line took over a period". In that run tap 6 rose only every 400 ps
 and tap 8 stayed below 0.35 V after the first 4 ns, so the line passed no 5 GHz clock to its

@@ -153,7 +153,7 @@ commit has the faster trim ladder of the note "Trim ladder settling".
 
 | figure | seed 7 | seed 3 | seed 19 | seed 23 | seed 11 | seed 29 |
 |---|---|---|---|---|---|---|
-| band, trim code | 1, 59 | 0, 53 | 0, 76 | 0, 53 | | |
+| band, trim code | 1, 59 | 0, 53 | 0, 75 | 0, 52 | | |
 | fine step up and down at the lock point | 0.761, 1.191 mV | 1.516, 0.672 mV | 1.842, 0.467 mV | 3.296, 2.562 mV | | |
 | settling runs, detector cycles | 46, 23 | 55, 42 | 78, 30 | 27 and 16 more, 22 | | |
 | start error of the run at trim 64 | -2.46 ps | -6.91 ps | +8.80 ps | -5.97 ps | | |
@@ -171,7 +171,7 @@ Seeds 3, 19 and 23 met every row. Seed 3 steps 1.52 mV up and 0.67 mV down, and 
 fine step its run would have lasted 40 detector cycles and ended one cycle before its lock at
 101.6 ns was held for ten. Seed 23, whose fine step is 1.20 ps, ran 27 cycles undecided and
 locked in its first continuation of 16. Seed 19 locked at 159.2 ns, against 168.8 ns at
-7bfbe78 with the slower trim ladder and the same trim code. The runs at trim 64 of seeds 3, 19
+7bfbe78, where the slower trim ladder gave trim code 76 against 75 now. The runs at trim 64 of seeds 3, 19
 and 23 balance at +6.41, -5.15 and +8.86 ps, outside the 2 ps window, so they read no lock
 there, as seed 7 does, and give their static errors. Seeds 11 and 29 stopped in their first
 tuning run, because the line passed no clock at the slow end of band 0, and gave no row. The

@@ -32,7 +32,6 @@ from model.blocks import ModelError
 
 # ---------------------------------------------------------------- settings
 START_ERROR_PS   = -10.0      # tap 8 early
-BRACKET_CYCLES   = 20         # a band's fast end, a few ps long at ss, only brackets the search
 TUNING_AGREEMENT = 0.3        # ps from the lock point
 SETTLING_ENABLE  = 5.0
 # The slews took 0.68 to 0.81 of the time at the alternating fine step at tt, ss and ff (loop bench,
@@ -56,32 +55,47 @@ def nearest_seed(points, vctrl):
     return min(settled, key=lambda point: abs(point["vctrl"] - vctrl), default=None)
 
 
-def secant(folder, band, points, target_ps, agreement_ps, log, timer):
-    """Tuning point within agreement_ps of target_ps, by the secant on vctrl.
+def tune_near(folder, band, vctrl, points, timer):
+    """A tuning point restarted from the nearest settled point, for a length that follows its step."""
+    seed = nearest_seed(points, vctrl)
+    cycles = None if seed is None else macro.restart_cycles(abs(seed["vctrl"] - vctrl))
+    return macro.tune(folder, band, vctrl, timer, cycles=cycles, seed=seed)
 
-    The step is taken through the bracket's inner points, or through the two
-    points nearest the target once three are known, which converges on a
-    curved line where a fixed bracket end would hold it back. A step is kept
-    inside the bracket. A settled point already within agreement_ps of the
-    target is taken without a run.
+
+def next_vctrl(points, target_ps):
+    """vctrl of the next search step toward target_ps, inside the bracket of the points.
+
+    With three points or more, the step is taken on the quadratic through
+    the three nearest the target, which a band's convex curve follows closely.
+    With two, or where that quadratic crosses the target other than once
+    inside the bracket, the secant through the bracket's inner points.
+    """
+    below = max((p for p in points if p["delay_ps"] <= target_ps), key=lambda p: p["delay_ps"])
+    above = min((p for p in points if p["delay_ps"] > target_ps), key=lambda p: p["delay_ps"])
+    low, high = sorted((below["vctrl"], above["vctrl"]))
+    nearest = sorted(points, key=lambda p: abs(p["delay_ps"] - target_ps))[:3]
+    if len(nearest) == 3 and min(numpy.diff(sorted(p["vctrl"] for p in nearest))) > 0:
+        curve = numpy.polyfit([p["vctrl"] for p in nearest], [p["delay_ps"] for p in nearest], 2)
+        roots = numpy.roots(numpy.polysub(curve, [target_ps]))
+        inside = [r.real for r in roots if abs(r.imag) < 1e-12 and low < r.real < high]
+        if len(inside) == 1:
+            return float(inside[0])
+    slope = (above["delay_ps"] - below["delay_ps"]) / (above["vctrl"] - below["vctrl"])
+    return below["vctrl"] + (target_ps - below["delay_ps"]) / slope
+
+
+def secant(folder, band, points, target_ps, agreement_ps, log, timer):
+    """Tuning point within agreement_ps of target_ps, stepped on vctrl by next_vctrl.
+
+    A settled point already within agreement_ps of the target is taken
+    without a run.
     """
     near = [p for p in points if p.get("state") and abs(p["delay_ps"] - target_ps) < agreement_ps]
     if near:
         return min(near, key=lambda p: abs(p["delay_ps"] - target_ps))
     for _ in range(8):
-        below = max((p for p in points if p["delay_ps"] <= target_ps), key=lambda p: p["delay_ps"])
-        above = min((p for p in points if p["delay_ps"] > target_ps), key=lambda p: p["delay_ps"])
-        first, second = sorted(points, key=lambda p: abs(p["delay_ps"] - target_ps))[:2]
-        if len(points) < 3 or first["vctrl"] == second["vctrl"]:
-            first, second = below, above
-        slope = (second["delay_ps"] - first["delay_ps"]) / (second["vctrl"] - first["vctrl"])
-        guess = first["vctrl"] + (target_ps - first["delay_ps"]) / slope
-        low, high = sorted((below["vctrl"], above["vctrl"]))
-        if not low < guess < high:
-            guess = below["vctrl"] + (target_ps - below["delay_ps"]) * (above["vctrl"] - below["vctrl"]) / (
-                above["delay_ps"] - below["delay_ps"])
-        point = macro.tune(pathlib.Path(folder) / f"step_{len(points)}", band, guess, timer,
-                     seed=nearest_seed(points, guess))
+        guess = next_vctrl(points, target_ps)
+        point = tune_near(pathlib.Path(folder) / f"step_{len(points)}", band, guess, points, timer)
         log.append(f"tuning band {band}: vctrl {guess:.4f} V gives {point['delay_ps']:.2f} ps")
         points.append(point)
         if abs(point["delay_ps"] - target_ps) < agreement_ps:
@@ -94,14 +108,14 @@ def find_lock_point(folder, log, timer):
 
     A band is tried on its slow end first, from where the band before it
     ended, and only the band that reaches the period there is run at its
-    fast end. The fast end only brackets the searches, so it runs
-    BRACKET_CYCLES from power-up. The curve is read at the lock point, the
-    start and halfway between, the range that the settling run covers.
+    fast end, restarted from the slow end's end state. The curve is read at
+    the lock point, the start and halfway between, the range that the
+    settling run covers.
 
     The start search follows the lock search and begins from every point
     that search ran, because those points lie near the start on the band's
-    curve and one of them often holds the start already (tt, seed 7,
-    schematic: the lock search's first step, 189.2 ps).
+    curve (tt, seed 7, schematic: one run from the lock search's first step
+    at 187.99 ps to 190.03 ps).
     """
     vdd = spice.supply()
     slow_end, fast_end = (share * vdd for share in line.VCTRL_WINDOW)
@@ -113,9 +127,10 @@ def find_lock_point(folder, log, timer):
         log.append(f"tuning band {band}: {slow['delay_ps']:.2f} ps at vctrl {slow_end:.4f} V")
         if slow["delay_ps"] < PERIOD_PS:
             continue
-        fast = macro.tune(folder / f"band{band}_fast", band, fast_end, timer, window=False, cycles=BRACKET_CYCLES)
-        log.append(f"tuning band {band}: {fast['delay_ps']:.2f} ps at vctrl {fast_end:.4f} V, "
-                   f"{BRACKET_CYCLES} cycles")
+        # The fast end restarted across the 322 mV step read 155.62 ps after 24 cycles, where 20 cycles
+        # from power-up read 153.21 ps and still moved 1.7 ps from cycle 18 to 20 (tt, seed 7).
+        fast = macro.tune(folder / f"band{band}_fast", band, fast_end, timer, window=False, seed=slow)
+        log.append(f"tuning band {band}: {fast['delay_ps']:.2f} ps at vctrl {fast_end:.4f} V")
         if fast["delay_ps"] > start_ps:
             raise BenchError(f"band {band} starts at {fast['delay_ps']:.1f} ps, above the {start_ps} ps start")
 
@@ -124,7 +139,7 @@ def find_lock_point(folder, log, timer):
         start = secant(folder / "start", band, list(tried), start_ps, 1.0, log, timer)
         log.append(f"tuning band {band}: start at vctrl {start['vctrl']:.4f} V, {start['delay_ps']:.2f} ps")
         halfway = 0.5 * (lock["vctrl"] + start["vctrl"])
-        middle = macro.tune(folder / "middle", band, halfway, timer, seed=nearest_seed([lock, start], halfway))
+        middle = tune_near(folder / "middle", band, halfway, [lock, start], timer)
         log.append(f"tuning band {band}: vctrl {middle['vctrl']:.4f} V gives {middle['delay_ps']:.2f} ps")
         return band, lock, [lock, middle, start]
     raise BenchError(f"no band holds {PERIOD_PS} ps at 5 GHz inside the usable vctrl window")

@@ -31,12 +31,25 @@ SEED             = 7          # the one fixed mismatch draw
 PERIOD_PS        = 200.0      # 5 GHz input
 DIVIDE           = 16
 TUNING_START_PS  = 2000.0     # the clock starts once the bias and bands have settled
-TUNING_CYCLES    = 40         # the buffer duty loops settle within 25 cycles at ss
+# A run from power-up reads its delay after POWER_UP_CYCLES where its drift check passes, and
+# otherwise goes on from its own end state to TUNING_CYCLES in all. The slow end of band 0 read
+# its delay and complement within 0.003 ps of 40 cycles after 28 (loop bench, tt, seed 7,
+# schematic, 7daa190), where 26 to 28 cycles moved them by 0.008 ps. The buffer duty loops
+# settle within 25 cycles at ss.
+POWER_UP_CYCLES  = 28
+TUNING_CYCLES    = 40
 # Restarts solve their operating point. After 16 cycles that read tap 8 and its complement
 # within 0.001 ps of the former 24-cycle restarts with uic for steps of up to 30 mV, and within
 # 0.01 ps after the 158 mV step from the slow end of band 1 (tt, seed 7, schematic). Those had
 # read within 0.01 ps of runs from power-up. A run that still drifts is continued.
 RESTART_CYCLES   = 16         # from the end state of an earlier run
+# A restart within NEAR_STEP_V of its seed in the same band runs NEAR_RESTART_CYCLES. Steps of
+# 1.4 and 7.4 mV moved tap 8 and its complement by 0.002 ps or less over cycles 10 to 12 and
+# read within 0.002 ps of 16 cycles, while a 40 mV step still moved 0.034 ps there. The middle
+# point's 17.3 mV step read 0.007 ps off at 12 cycles, which moved the fitted slope at the lock
+# point by 0.0007 ps/mV, so it keeps 16 (loop bench, tt, seed 7, schematic).
+NEAR_STEP_V      = 0.01
+NEAR_RESTART_CYCLES = 12
 CONTINUED_CYCLES = 8          # from its own end state, where the drift check fails
 DRIFT_CYCLES     = 2          # the drift is read against the run this much shorter
 DRIFT_PS         = 0.01
@@ -189,7 +202,7 @@ BIAS = BiasPoint()
 
 
 # ---------------------------------------------------------------- tuning bench
-def tuning_deck(band, vctrl, vbp, cycles=TUNING_CYCLES, state=None):
+def tuning_deck(band, vctrl, vbp, cycles=POWER_UP_CYCLES, state=None):
     """Receiver, bias, line and detector loads of the macro at a forced vctrl.
 
     Without a state the deck powers up and the clock starts at
@@ -263,7 +276,7 @@ def read_state(path, internal=True):
 TUNING_COLUMNS = ["ref", "ref_b", "tap2", "tap4", "tap6", "tap8", "tap8_b"]
 
 
-def tuning_figures(table, vdd, window=True, cycles=TUNING_CYCLES, start_ps=TUNING_START_PS):
+def tuning_figures(table, vdd, window=True, cycles=POWER_UP_CYCLES, start_ps=TUNING_START_PS):
     """Delays of true and complement taps, and the complement edges for the fit."""
     time = table["time"]
     period = PERIOD_PS * 1e-12
@@ -285,37 +298,68 @@ def tuning_figures(table, vdd, window=True, cycles=TUNING_CYCLES, start_ps=TUNIN
     return dict(delay_ps=delay * 1e12, complement_ps=complement * 1e12, **shape)
 
 
-def tune(folder, band, vctrl, timer, window=True, cycles=TUNING_CYCLES, seed=None):
+def tune(folder, band, vctrl, timer, window=True, cycles=None, seed=None):
     """One tuning point. The band ends only bracket the search, so they may lie outside the window.
 
-    With seed, a settled point, the run restarts from that point's end state.
+    With seed, a settled point, the run restarts from that point's end state
+    for cycles, RESTART_CYCLES unless given. Without a seed and cycles, the
+    run powers up with its drift checked. A run from power-up given its
+    cycles runs that long and is taken as it ends.
     """
     vdd = spice.supply()
     vbp = BIAS.vbp(vctrl)
     folder = pathlib.Path(folder)
     if seed is not None:
-        return restart(folder, band, vctrl, vbp, seed["state"], timer, window)
-    timer.run("tuning", tuning_deck(band, vctrl, vbp, cycles), folder, "tuning")
+        return restart(folder, band, vctrl, vbp, seed["state"], timer, window, cycles or RESTART_CYCLES)
+    if cycles is not None:
+        timer.run("tuning", tuning_deck(band, vctrl, vbp, cycles), folder, "tuning")
+        table = spice.read_columns(folder / "tuning.txt", TUNING_COLUMNS)
+        return dict(vctrl=vctrl, **tuning_figures(table, vdd, window, cycles), state=str(folder / "state.ic"))
+    return power_up(folder, band, vctrl, vbp, timer, window)
+
+
+def power_up(folder, band, vctrl, vbp, timer, window=True):
+    """A tuning point run for POWER_UP_CYCLES from power-up, with its drift checked.
+
+    Where tap 8 or its complement moved by more than DRIFT_PS over the last
+    DRIFT_CYCLES, the run goes on from its own end state, held as it stands,
+    to TUNING_CYCLES in all, and that run gives the point.
+    """
+    vdd = spice.supply()
+    timer.run("tuning", tuning_deck(band, vctrl, vbp, POWER_UP_CYCLES), folder, "tuning")
     table = spice.read_columns(folder / "tuning.txt", TUNING_COLUMNS)
-    point = dict(vctrl=vctrl, **tuning_figures(table, vdd, window, cycles))
-    if cycles == TUNING_CYCLES:
-        point["state"] = str(folder / "state.ic")
-    return point
+    figures = tuning_figures(table, vdd, window, POWER_UP_CYCLES)
+    drift = restart_drift(table, vdd, window, POWER_UP_CYCLES, TUNING_START_PS)
+    if drift > DRIFT_PS:
+        held, folder = read_state(folder / "state.ic"), folder / "continued"
+        if "vbp" not in held:
+            raise BenchError(f"{folder.parent / 'state.ic'}: no vbp")
+        cycles = TUNING_CYCLES - POWER_UP_CYCLES
+        timer.run("tuning", tuning_deck(band, vctrl, held["vbp"], cycles, held), folder, "tuning")
+        table = spice.read_columns(folder / "tuning.txt", TUNING_COLUMNS)
+        figures = tuning_figures(table, vdd, window, cycles, 0.0)
+    return dict(vctrl=vctrl, **figures, drift_ps=drift, state=str(folder / "state.ic"))
 
 
-def restart(folder, band, vctrl, vbp, state, timer, window=True):
-    """A tuning point run for RESTART_CYCLES from the end state of another, with its drift checked.
+def restart_cycles(step_v):
+    """Length of a restart in the same band, from the vctrl step to its seed."""
+    if not math.isfinite(step_v) or step_v < 0:
+        raise BenchError(f"restart step {step_v} V")
+    return NEAR_RESTART_CYCLES if step_v <= NEAR_STEP_V else RESTART_CYCLES
+
+
+def restart(folder, band, vctrl, vbp, state, timer, window=True, cycles=RESTART_CYCLES):
+    """A tuning point run for cycles from the end state of another, with its drift checked.
 
     Where tap 8 or its complement moved by more than DRIFT_PS over the last
     DRIFT_CYCLES, the run goes on from its own end state for
-    CONTINUED_CYCLES, the length that every restart ran before, and that
-    run gives the point.
+    CONTINUED_CYCLES, and that run gives the point.
     """
     vdd = spice.supply()
-    timer.run("tuning", tuning_deck(band, vctrl, vbp, RESTART_CYCLES, read_state(state)), folder, "tuning")
+    timer.run("tuning", tuning_deck(band, vctrl, vbp, cycles, read_state(state)), folder, "tuning")
     table = spice.read_columns(folder / "tuning.txt", TUNING_COLUMNS)
-    figures = tuning_figures(table, vdd, window, RESTART_CYCLES, 0.0)
-    drift = restart_drift(table, vdd, window, RESTART_CYCLES)
+    figures = tuning_figures(table, vdd, window, cycles, 0.0)
+    drift = restart_drift(table, vdd, window, cycles)
     if drift > DRIFT_PS:
         state, folder = folder / "state.ic", folder / "continued"
         deck = tuning_deck(band, vctrl, vbp, CONTINUED_CYCLES, read_state(state))
@@ -325,17 +369,18 @@ def restart(folder, band, vctrl, vbp, state, timer, window=True):
     return dict(vctrl=vctrl, **figures, drift_ps=drift, state=str(folder / "state.ic"))
 
 
-def restart_drift(table, vdd, window, cycles):
+def restart_drift(table, vdd, window, cycles, start_ps=0.0):
     """Largest change of the delay or complement over the last DRIFT_CYCLES of a restart, in ps.
 
     A shorter record that reads no delay counts as an infinite drift, so the
     run is continued.
     """
-    figures = tuning_figures(table, vdd, window, cycles, 0.0)
+    figures = tuning_figures(table, vdd, window, cycles, start_ps)
     shorter = cycles - DRIFT_CYCLES
-    keep = table["time"] <= (shorter * PERIOD_PS + 0.5) * 1e-12
+    keep = table["time"] <= (start_ps + shorter * PERIOD_PS + 0.5) * 1e-12
     try:
-        earlier = tuning_figures({name: values[keep] for name, values in table.items()}, vdd, window, shorter, 0.0)
+        earlier = tuning_figures({name: values[keep] for name, values in table.items()}, vdd, window, shorter,
+                                 start_ps)
     except measure.MeasurementError:
         return math.inf
     return max(abs(figures[key] - earlier[key]) for key in ("delay_ps", "complement_ps"))

@@ -317,6 +317,76 @@ def test_a_drifting_restart_goes_on_from_its_own_end_state(monkeypatch, tmp_path
     assert macro.RESTART_CYCLES + macro.CONTINUED_CYCLES >= 24
 
 
+def test_restart_drift_of_a_power_up_reads_after_the_clock_starts():
+    start = macro.TUNING_START_PS
+    ramp = lambda t: 200.0 + 0.05 * numpy.maximum(t - start, 0) / macro.PERIOD_PS
+    still = lambda t: 199.5 + 0 * t
+    table = restart_table(ramp, still, cycles=start / macro.PERIOD_PS + macro.RESTART_CYCLES)
+    drift = macro.restart_drift(table, VDD, True, macro.RESTART_CYCLES, start)
+    assert drift == pytest.approx(macro.DRIFT_CYCLES * 0.05, rel=0.2)
+    table = restart_table(still, still, cycles=start / macro.PERIOD_PS + macro.RESTART_CYCLES)
+    assert macro.restart_drift(table, VDD, True, macro.RESTART_CYCLES, start) < 1e-3
+
+
+def fake_power_ups(monkeypatch, tmp_path, drifts, state=None):
+    """tune without a seed, where each run reads the next of drifts and writes its own state."""
+    runs = []
+    monkeypatch.setattr(macro.BIAS, "vbp", lambda vctrl: 0.3)
+    monkeypatch.setattr(macro, "tuning_deck",
+                        lambda band, vctrl, vbp, cycles, state=None: (cycles, vbp, state and state["path"]))
+    monkeypatch.setattr(macro, "read_state", lambda path: dict(path=str(path), vbp=0.31) if state is None else state)
+    monkeypatch.setattr(loop.spice, "read_columns", lambda path, names: dict(path=str(path)))
+    monkeypatch.setattr(macro, "tuning_figures",
+                        lambda table, vdd, window, cycles, start=macro.TUNING_START_PS: dict(delay_ps=start + cycles))
+    starts = []
+
+    def drift(table, vdd, window, cycles, start_ps=0.0):
+        starts.append(start_ps)
+        return drifts[len(runs) - 1]
+
+    monkeypatch.setattr(macro, "restart_drift", drift)
+
+    class Timer:
+        def run(self, name, deck, folder, tag):
+            runs.append((deck, pathlib.Path(folder)))
+
+    return lambda: macro.tune(tmp_path, 1, 0.4, Timer()), runs, starts
+
+
+def test_a_still_power_up_gives_its_point_at_once(monkeypatch, tmp_path):
+    tune, runs, starts = fake_power_ups(monkeypatch, tmp_path, [macro.DRIFT_PS / 2])
+    point = tune()
+    assert runs == [((macro.POWER_UP_CYCLES, 0.3, None), tmp_path)] and starts == [macro.TUNING_START_PS]
+    assert point["delay_ps"] == macro.TUNING_START_PS + macro.POWER_UP_CYCLES
+    assert point["state"] == str(tmp_path / "state.ic")
+    assert macro.POWER_UP_CYCLES < macro.TUNING_CYCLES
+
+
+def test_a_drifting_power_up_goes_on_from_its_own_end_state_as_it_stands(monkeypatch, tmp_path):
+    tune, runs, starts = fake_power_ups(monkeypatch, tmp_path, [2 * macro.DRIFT_PS])
+    point = tune()
+    rest = macro.TUNING_CYCLES - macro.POWER_UP_CYCLES
+    assert runs == [((macro.POWER_UP_CYCLES, 0.3, None), tmp_path),
+                    ((rest, 0.31, str(tmp_path / "state.ic")), tmp_path / "continued")]
+    assert starts == [macro.TUNING_START_PS]
+    assert point["delay_ps"] == rest and point["drift_ps"] == 2 * macro.DRIFT_PS
+    assert point["state"] == str(tmp_path / "continued" / "state.ic")
+
+
+def test_a_drifting_power_up_fails_on_a_state_without_vbp(monkeypatch, tmp_path):
+    tune, runs, _ = fake_power_ups(monkeypatch, tmp_path, [2 * macro.DRIFT_PS], state=dict(path="x", vctrl=0.4))
+    with pytest.raises(macro.BenchError, match="no vbp"):
+        tune()
+    assert len(runs) == 1
+
+
+def test_a_power_up_given_its_cycles_is_taken_as_it_ends(monkeypatch, tmp_path):
+    tune, runs, starts = fake_power_ups(monkeypatch, tmp_path, [2 * macro.DRIFT_PS])
+    point = macro.tune(tmp_path, 1, 0.4, type("Timer", (), {"run": lambda self, *args: runs.append(args)})(),
+                       cycles=20)
+    assert len(runs) == 1 and starts == [] and point["delay_ps"] == macro.TUNING_START_PS + 20
+
+
 def test_trim_deck_ends_just_after_its_last_decision_is_read(monkeypatch):
     monkeypatch.setattr(macro, "flat", lambda top, instance, nets: "")
     monkeypatch.setenv("MACKEREL_CORNER", "tt")
@@ -335,10 +405,72 @@ def test_nearest_seed_takes_the_closest_settled_point():
     assert loop.nearest_seed([dict(vctrl=0.57)], 0.5) is None
 
 
+def curve_point(vctrl, delay=lambda v: 120.0 + 3000.0 * (0.62 - v) ** 2):
+    return dict(vctrl=vctrl, delay_ps=delay(vctrl))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_next_vctrl_lands_on_a_quadratic_curve_through_three_points(order):
+    points = [curve_point(v) for v in (0.25, 0.57, 0.40)][::order]
+    guess = loop.next_vctrl(points, 200.0)
+    assert 120.0 + 3000.0 * (0.62 - guess) ** 2 == pytest.approx(200.0, abs=1e-9)
+    assert guess == pytest.approx(0.62 - math.sqrt(80.0 / 3000.0), abs=1e-9)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_next_vctrl_takes_the_secant_between_two_points(order):
+    points = [dict(vctrl=0.3, delay_ps=240.0), dict(vctrl=0.5, delay_ps=160.0)][::order]
+    assert loop.next_vctrl(points, 200.0) == pytest.approx(0.4)
+    assert loop.next_vctrl(points, 220.0) == pytest.approx(0.35)
+
+
+def test_next_vctrl_keeps_to_the_bracket_where_the_quadratic_leaves_it():
+    # the three nearest points lie below 200 ps on a concave arc that never reaches it
+    points = [dict(vctrl=0.30, delay_ps=230.0), dict(vctrl=0.40, delay_ps=199.0), dict(vctrl=0.42, delay_ps=198.5),
+              dict(vctrl=0.44, delay_ps=197.5)]
+    assert loop.next_vctrl(points, 200.0) == pytest.approx(0.30 + 0.1 * 30.0 / 31.0)
+    assert loop.next_vctrl(points[::-1], 200.0) == pytest.approx(0.30 + 0.1 * 30.0 / 31.0)
+
+
+@pytest.mark.parametrize("points", [[dict(vctrl=0.3, delay_ps=240.0), dict(vctrl=0.5, delay_ps=230.0)],
+                                    [dict(vctrl=0.3, delay_ps=180.0), dict(vctrl=0.5, delay_ps=160.0)],
+                                    [dict(vctrl=0.3, delay_ps=240.0), dict(vctrl=0.5)]])
+def test_next_vctrl_fails_without_a_bracket_or_a_delay(points):
+    with pytest.raises((ValueError, KeyError)):
+        loop.next_vctrl(points, 200.0)
+
+
+@pytest.mark.parametrize("step, cycles", [(0.0, "near"), (0.0074, "near"), (0.01, "near"), (0.0101, "full"),
+                                          (0.0173, "full")])
+def test_restart_cycles_follow_the_step(step, cycles):
+    expected = macro.NEAR_RESTART_CYCLES if cycles == "near" else macro.RESTART_CYCLES
+    assert macro.restart_cycles(step) == expected
+    assert macro.NEAR_RESTART_CYCLES < macro.RESTART_CYCLES
+
+
+@pytest.mark.parametrize("step", [-0.001, math.nan, math.inf])
+def test_restart_cycles_fail_on_a_garbled_step(step):
+    with pytest.raises(macro.BenchError):
+        macro.restart_cycles(step)
+
+
+def test_tune_near_restarts_from_the_nearest_point_for_the_length_of_its_step(monkeypatch, tmp_path):
+    calls = []
+    monkeypatch.setattr(macro, "tune", lambda folder, band, vctrl, timer, window=True, cycles=None, seed=None:
+                        calls.append((vctrl, cycles, seed and seed["state"])))
+    points = [dict(vctrl=0.25, state="slow"), dict(vctrl=0.57, state="fast"), dict(vctrl=0.40, state="step"),
+              dict(vctrl=0.42)]
+    for vctrl in (0.405, 0.42, 0.30):
+        loop.tune_near(tmp_path, 1, vctrl, points, None)
+    loop.tune_near(tmp_path, 1, 0.41, [dict(vctrl=0.41)], None)
+    assert calls == [(0.405, macro.NEAR_RESTART_CYCLES, "step"), (0.42, macro.RESTART_CYCLES, "step"),
+                     (0.30, macro.RESTART_CYCLES, "slow"), (0.41, None, None)]
+
+
 def test_secant_restarts_each_step_from_the_nearest_settled_point(monkeypatch, tmp_path):
     seeds = []
 
-    def tune(folder, band, vctrl, timer, window=True, cycles=macro.TUNING_CYCLES, seed=None):
+    def tune(folder, band, vctrl, timer, window=True, cycles=None, seed=None):
         seeds.append(None if seed is None else seed["vctrl"])
         delay = 120.0 + 3000.0 * (0.62 - vctrl) ** 2
         return dict(vctrl=vctrl, delay_ps=delay, complement_ps=delay, state=str(folder))
@@ -459,10 +591,10 @@ def fake_line(monkeypatch, slow_ends, fast_ps=130.0, corner="tt"):
     low, high = (share * vdd for share in loop.line.VCTRL_WINDOW)
     visited = []
 
-    def tune(folder, band, vctrl, timer, window=True, cycles=macro.TUNING_CYCLES, seed=None):
-        visited.append((band, round(vctrl, 4), cycles))
+    def tune(folder, band, vctrl, timer, window=True, cycles=None, seed=None):
+        visited.append((band, round(vctrl, 4), cycles, seed and seed["state"], str(folder)))
         delay = slow_ends[band] + (fast_ps - slow_ends[band]) * (vctrl - low) / (high - low)
-        return dict(vctrl=vctrl, delay_ps=delay, complement_ps=delay)
+        return dict(vctrl=vctrl, delay_ps=delay, complement_ps=delay, state=str(folder))
 
     monkeypatch.setattr(macro, "tune", tune)
     return visited
@@ -475,7 +607,11 @@ def test_lock_point_is_found_in_the_first_band_that_reaches_the_period(monkeypat
     assert lock["delay_ps"] == pytest.approx(200.0, abs=loop.TUNING_AGREEMENT)
     assert points[-1]["delay_ps"] == pytest.approx(190.0, abs=1.0)
     assert {entry[0] for entry in visited} == {0, 1}
-    assert sum(1 for entry in visited if entry[2] == loop.BRACKET_CYCLES) == 1
+    ends = [entry for entry in visited if "_slow" in entry[4] or "_fast" in entry[4]]
+    assert len(ends) == 3 and all(entry[2] is None for entry in ends)
+    fast = [entry for entry in visited if entry[4].endswith("band1_fast")]
+    assert len(fast) == 1 and fast[0][3].endswith("band1_slow")
+    assert visited[0][3] is None and visited[1][3].endswith("band0_slow")
 
 
 def test_lock_point_search_fails_where_no_band_reaches_or_a_band_starts_late(monkeypatch, tmp_path):
@@ -490,7 +626,7 @@ def test_lock_point_search_fails_where_no_band_reaches_or_a_band_starts_late(mon
 def test_secant_converges_on_a_curved_line_in_few_runs(monkeypatch, tmp_path):
     runs = []
 
-    def tune(folder, band, vctrl, timer, window=True, cycles=macro.TUNING_CYCLES, seed=None):
+    def tune(folder, band, vctrl, timer, window=True, cycles=None, seed=None):
         runs.append(vctrl)
         delay = 120.0 + 3000.0 * (0.62 - vctrl) ** 2
         return dict(vctrl=vctrl, delay_ps=delay, complement_ps=delay)
@@ -500,13 +636,13 @@ def test_secant_converges_on_a_curved_line_in_few_runs(monkeypatch, tmp_path):
     runs.clear()
     point = loop.secant(tmp_path, 1, ends, 200.0, 0.3, macro.Log(), None)
     assert point["delay_ps"] == pytest.approx(200.0, abs=0.3)
-    assert len(runs) <= 5
+    assert len(runs) <= 2
 
 
 def curve_runs(monkeypatch):
     runs = []
 
-    def tune(folder, band, vctrl, timer, window=True, cycles=macro.TUNING_CYCLES, seed=None):
+    def tune(folder, band, vctrl, timer, window=True, cycles=None, seed=None):
         runs.append(vctrl)
         delay = 120.0 + 3000.0 * (0.62 - vctrl) ** 2
         return dict(vctrl=vctrl, delay_ps=delay, complement_ps=delay, state=str(folder))

@@ -1,7 +1,6 @@
 # ----------------------------------------------------------------------------
 # test_settling.py    settling run length and continuations
 # ----------------------------------------------------------------------------
-import math
 import pathlib
 import sys
 
@@ -205,7 +204,7 @@ def test_a_continuation_deck_starts_its_sources_in_phase(monkeypatch):
     origin = 5000 + 40.5 * DETECTOR
     state = dict(vctrl=0.31, det_clk=0.0, det_source=0.0, vdd=VDD, error=-3.0)
     later = loop.settling_deck(1, 59, 0.3, 16, fit, shape, state, origin, step_ps=1.0)
-    assert f"pulse(0 {{vdd}} 800.0p" in later
+    assert "pulse(0 {vdd} 800.0p" in later
     assert f"tran 2p {16 * DETECTOR:.1f}p 0 1p\n" in later
     assert ".ic v(vctrl)=3.1" in later and ".ic v(det_clk)=" in later
     assert ".ic v(det_source)" not in later and ".ic v(vdd)" not in later and ".ic v(error)" not in later

@@ -15,3 +15,8 @@ Fixed in the loop bench. Every deck now starts vbp where the macro's own replica
 the bench's mismatch draw, settles at that vctrl, and the tuning runs last 40 cycles. The
 ten-cycle run starts at the lock point of the tuning runs, which no longer depends on the
 settling run's static error.
+
+Later, a run from power-up reads its delay after 28 cycles where its drift check passes (0.01
+ps a cycle over the last two), and otherwise goes on from its own end state to 40 cycles in all.
+At ss the slow end of band 0 still swings by about 0.5 ps over about eight cycles, so it takes
+the 40 cycles there.

@@ -880,6 +880,57 @@ runs 50 cycles.
 
    Error of tap 8 and decisions in the tt closing run (schematic, seed 7).
 
+7.3 Time step of the loop runs
+------------------------------
+
+The ten-cycle and settling decks take a largest time step of 2 ps. ``make
+step_check`` runs the loop bench at tt on seed 7 with 2 ps and with 1 ps. Its run
+of 23 December 2026 (commit 4d48c23, schematic, two jobs on four cores) is given
+below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - 2 ps
+     - 1 ps
+   * - ``lock_ns`` (settling run)
+     - 98.41
+     - 95.21
+   * - ``track_bw_mhz``
+     - 3.137
+     - 3.137
+   * - ``settle_error_pct``
+     - 0.265
+     - 0.256
+   * - ``spe_ps`` (ten cycles)
+     - 0.999
+     - 0.961
+   * - ``spe_raw_ps``
+     - 3.104
+     - 3.291
+   * - ``duty_error_pct``
+     - 0.682
+     - 0.684
+   * - ``power_mw``
+     - 4.840
+     - 4.839
+   * - ten-cycle errors, range
+     - +0.55 to +1.46 ps
+     - +0.51 to +1.43 ps
+   * - CPU of the ten-cycle run
+     - 265 s
+     - 457 s
+   * - CPU of both settling runs
+     - 285 s
+     - 515 s
+
+At 1 ps the ten-cycle errors read 0.03 to 0.04 ps lower, with the same decisions,
+and the settling run locked one detector cycle earlier, so ``lock_ns`` is given to
+two detector cycles (6.4 ns). The run at trim 64 balanced at +2.55 ps
+against +2.33 ps, which moved ``spe_raw_ps`` by 0.19 ps. The decks keep 2 ps,
+at about half the CPU.
+
 8. Tap position error
 =====================
 

@@ -413,7 +413,9 @@ case that failed, the change that covers it and the test or run that shows it.
        compared with 1 ps in the datasheet
      - low
      - ``make step_check`` runs the loop bench at tt with both steps
-     - STEP_CHECK_RUN
+     - ``make step_check`` at tt, commit 4d48c23 (datasheet section 7.3):
+       at 1 ps ``spe_ps`` 0.961 against 0.999 ps and ``lock_ns`` 95.2
+       against 98.4 ns, at 1.7 to 1.8 times the CPU of the two decks
    * - U3
      - The settling run was sized from the mean fine step with no margin, so
        a draw stepping 1.52 mV up and 0.67 mV down printed no lock

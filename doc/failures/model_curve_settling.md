@@ -17,7 +17,7 @@ cycles. The first point of each band drifts by 0.002 to 0.363 ps a cycle at tt a
 
 The cause is the bench. A step of 1 ns is short of the line's settling after a vctrl step at ss,
 where the tail current is least. The line bench's table now reads a point only once it moves by
-0.01 ps a cycle or less ("Line bench settling" and the design review's U4), but the model's
+0.01 ps a cycle or less (the design review's U4), but the model's
 curves do not, so its fitted delay can be off by a few ps at ss in band 3. The model's lock
 figures (lock_us_2g5, lock_us_5g) depend on those curves through the band search.
 

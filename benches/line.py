@@ -9,7 +9,6 @@ import json
 import math
 import os
 import pathlib
-import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
@@ -378,26 +377,10 @@ def table_settle_ns(corner=None):
 
 def read_state(path):
     """Node voltages that ngspice's wrnodev wrote at the end of a run."""
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise measure.MeasurementError(f"{path}: no state file")
-    state = {}
-    for text in path.read_text().splitlines():
-        if not text.strip() or text.startswith("*"):
-            continue
-        found = re.fullmatch(r"\.ic v\(([^()\s]+)\) = (\S+)", text.strip())
-        if not found:
-            raise measure.MeasurementError(f"{path}: unreadable line {text!r}")
-        try:
-            value = float(found.group(2))
-        except ValueError as error:
-            raise measure.MeasurementError(f"{path}: unreadable value {found.group(2)!r}") from error
-        if not math.isfinite(value):
-            raise measure.MeasurementError(f"{path}: {found.group(1)} is {value}")
-        state[found.group(1)] = value
-    if not state:
-        raise measure.MeasurementError(f"{path}: no node voltages in the state file")
-    return state
+    try:
+        return spice.read_state(path)
+    except spice.SimulationError as error:
+        raise measure.MeasurementError(str(error)) from error
 
 
 def delay_drift(delays_ps):

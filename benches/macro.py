@@ -6,7 +6,6 @@
 
 import math
 import pathlib
-import re
 import sys
 import threading
 
@@ -246,31 +245,11 @@ wrnodev state.ic
 
 
 def read_state(path, internal=True):
-    """Node voltages that ngspice's wrnodev wrote at the end of a run.
-
-    The models' internal nodes, whose names hold '#', are left out unless internal.
-    """
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise BenchError(f"{path}: no state file")
-    state = {}
-    for text in path.read_text().splitlines():
-        if not text.strip() or text.startswith("*"):
-            continue
-        found = re.fullmatch(r"\.ic v\(([^()\s]+)\) = (\S+)", text.strip())
-        if not found:
-            raise BenchError(f"{path}: unreadable line {text!r}")
-        try:
-            value = float(found.group(2))
-        except ValueError as error:
-            raise BenchError(f"{path}: unreadable value {found.group(2)!r}") from error
-        if not math.isfinite(value):
-            raise BenchError(f"{path}: {found.group(1)} is {value}")
-        if internal or "#" not in found.group(1):
-            state[found.group(1)] = value
-    if not state:
-        raise BenchError(f"{path}: no node voltages in the state file")
-    return state
+    """Node voltages that ngspice's wrnodev wrote at the end of a run, as spice.read_state."""
+    try:
+        return spice.read_state(path, internal)
+    except spice.SimulationError as error:
+        raise BenchError(str(error)) from error
 
 
 TUNING_COLUMNS = ["ref", "ref_b", "tap2", "tap4", "tap6", "tap8", "tap8_b"]

@@ -9,6 +9,7 @@ of the project's locked limits file and the netlists under build/netlist.
 """
 
 import atexit
+import math
 import os
 import pathlib
 import re
@@ -303,3 +304,31 @@ def read_columns(path, names):
     for index, name in enumerate(names):
         table[name] = data[:, 2 * index + 1]
     return table
+
+
+def read_state(path, internal=True):
+    """Node voltages that ngspice's wrnodev wrote at the end of a run.
+
+    The models' internal nodes, whose names hold '#', are left out unless internal.
+    """
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise SimulationError(f"{path}: no state file")
+    state = {}
+    for text in path.read_text().splitlines():
+        if not text.strip() or text.startswith("*"):
+            continue
+        found = re.fullmatch(r"\.ic v\(([^()\s]+)\) = (\S+)", text.strip())
+        if not found:
+            raise SimulationError(f"{path}: unreadable line {text!r}")
+        try:
+            value = float(found.group(2))
+        except ValueError as error:
+            raise SimulationError(f"{path}: unreadable value {found.group(2)!r}") from error
+        if not math.isfinite(value):
+            raise SimulationError(f"{path}: {found.group(1)} is {value}")
+        if internal or "#" not in found.group(1):
+            state[found.group(1)] = value
+    if not state:
+        raise SimulationError(f"{path}: no node voltages in the state file")
+    return state

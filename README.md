@@ -50,17 +50,24 @@ mismatch. The table is from the line bench runs made while the bands were set.
 | ff | 95.6 to 151.9 | 126.6 to 211.2 | 173.4 to 290.9 | 243.5 to 405.7 | 2.47 | 10.46 | 40.8 % |
 
 The table above was made before the tap buffer with its duty loop went in. The line bench on
-the present cells reads the figures below, from the same clean-clone sign-off run as the loop
-figures of section 2.2. Its decks integrate with trap at 2 ps at tt and ss and with gear at ff,
-where trap stalls in some runs (`doc/failures/line_curve_timestep.md`).
+the present cells reads the figures below, from the sign-off of the two-core clean-clone
+`.ci/run` of commit 92dee33 (23 December 2026, `taskset -c 0,1`). Its decks integrate with trap
+at 2 ps at tt and ss and with gear at ff, where trap stalls in some runs
+(`doc/failures/line_curve_timestep.md`). Every band-table point is read only once its delay moves
+by 0.01 ps a cycle or less, continuing from its own end state where it moves more, and the
+bench prints the worst drift that it read.
 
-| corner | fmin (GHz) | fmax (GHz) | least overlap | CPU of the bench |
-|---|---|---|---|---|
-| tt | 1.760 | 7.702 | 35.7 % | 541 s |
-| ss | 1.429 | 5.871 | 20.4 % | 517 s |
-| ff | 2.483 | 10.55 | 40.3 % | 458 s |
+| corner | fmin (GHz) | fmax (GHz) | least overlap | worst drift read | CPU of the bench |
+|---|---|---|---|---|---|
+| tt | 1.767 | 7.702 | 35.0 % | 0.0038 ps a cycle | 413 s |
+| ss | 1.439 | 5.875 | 20.7 % | 0.0049 ps a cycle | 400 s |
+| ff | 2.483 | 10.55 | 40.3 % | 0.0025 ps a cycle | 409 s |
 
-At ff, fmin lies 0.7 % inside its limit, with band 3 reaching 402.7 ps at its vctrl_low threshold.
+Before the drift check, band 3's slow end was read while it still moved, by up to 1.4 ps a
+cycle at ss, where it read 696.5 ps against 695.1 ps settled (fmin 1.4358 against 1.4387 GHz).
+At tt and ff fmin moved by less than 0.05 %.
+
+At ff, fmin lies 0.7 % inside its limit, with band 3 reaching 402.8 ps at its vctrl_low threshold.
 
 ### 2.2 Closed loop at 5 GHz
 
@@ -76,27 +83,32 @@ A second settling run at trim 64 gives the error before auto-zero. Ten detector 
 the whole macro on transistors start at the lock point of the tuning runs. The model, fitted to the same block runs and the detector bench with the same draw, settles from
 the same error for settle_error_pct.
 
-The figures below come from the `signoff run` of a clean-clone `.ci/run` of 22 December 2026
-on 8 cores, commit 3fc33f3 (schematic).
+The figures below come from the `signoff run` of the two-core clean-clone `.ci/run` of commit
+92dee33 (23 December 2026, `taskset -c 0,1`, schematic).
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| band, trim code | 1, 59 | 0, 55 | 2, 61 | |
-| fine step at the lock point | 0.292 ps | 0.278 ps | 0.358 ps | |
-| lock_ns (settling run) | 95.2 | 108.0 | 76.0 | 250 |
-| track_bw_mhz (settling run) | 3.14 | 2.60 | 4.17 | 15 |
-| settle_error_pct (model against the settling run) | 0.26 | 0.49 | 0.57 | 20 |
-| spe_ps (ten cycles) | 1.00 | 0.74 | 1.02 | 2 |
-| spe_raw_ps (ten cycles and the settling runs) | 3.28 | 5.60 | 2.40 | stretch, printed |
-| duty_error_pct (ten cycles) | 0.68 | 0.67 | 0.97 | 3 |
-| power_mw (ten cycles) | 4.83 | 4.10 | 6.05 | 12 at tt |
+| band, trim code | 1, 59 | 0, 56 | 2, 61 | |
+| fine step at the lock point | 0.292 ps | 0.277 ps | 0.359 ps | |
+| settling runs, detector cycles | 46, 23 | 54, 28 | 39, 20 | |
+| lock_ns (settling run) | 95.2 | 114.4 | 82.4 | 250 |
+| track_bw_mhz (settling run) | 3.13 | 2.60 | 4.15 | 15 |
+| settle_error_pct (model against the settling run) | 0.35 | 0.51 | 0.56 | 20 |
+| spe_ps (ten cycles) | 1.07 | 1.54, a bound | 0.91 | 2 |
+| spe_raw_ps (ten cycles and the settling runs) | 3.26 | 5.62 | 2.15 | stretch, printed |
+| duty_error_pct (ten cycles) | 0.68 | 0.68 | 0.97 | 3 |
+| power_mw (ten cycles) | 4.84 | 4.10 | 6.06 | 12 at tt |
 | divide count and correction sign | 16, right | 16, right | 16, right | |
-| CPU of the bench | 1516 s | 1491 s | 1666 s | |
+| CPU of the bench | 1332 s | 1244 s | 1290 s | 1080 s share |
 
-The bench's CPU is split as tuning 400 to 483 s, ten cycles 325 to 450 s, the two settling runs
-319 to 354 s together, trim about 190 s, and the pump, detector and reset runs the rest. The
-runs after the tuning runs go side by side. spe_raw_ps is the ten-cycle static error moved by
-the difference of the two settling runs.
+At ss the ten cycles hold no whole dither cycle, so spe_ps there is the bound of the dither
+after its first reversal, and spe_raw_ps that bound plus the settling runs' shift. Against the
+8-core sign-off of 3fc33f3 (22 December), the trim code at ss moved from 55 to 56 with the
+faster trim ladder and the trim search that waits as the logic does, lock_ns moved by two
+detector cycles at ss (108.0 to 114.4 ns) and ff (76.0 to 82.4 ns), spe_ps from 0.74 to a bound
+of 1.54 ps at ss and from 1.00 to 1.07 ps at tt, where the tuning search now lands the lock point
+at 200.00 against 200.11 ps. The bench's CPU in this run was split as tuning 299 to 361 s, ten
+cycles 292 to 330 s, the two settling runs 312 to 336 s together and trim 181 to 203 s.
 
 The full transistor closing run from 10 ps at tt is a make target outside CI (`make
 closing`). Its run of 21 December (40 detector cycles, the whole macro on transistors, seed 7)

@@ -441,15 +441,21 @@ def test_line_curve_fails_without_values():
 
 
 # ---------------------------------------------------------------- drift check
-def test_a_settled_delay_reads_its_largest_cycle_step():
-    assert line.delay_drift([300.004, 300.001, 300.007]) == pytest.approx(0.006, abs=1e-9)
+def test_a_settled_delay_reads_the_change_of_its_mean():
+    assert line.delay_drift([300.004, 300.001, 300.007, 300.002]) == pytest.approx(0.001, abs=1e-9)
+
+
+def test_a_delay_alternating_about_a_steady_mean_reads_still():
+    assert line.delay_drift([400.0, 400.026, 400.0, 400.026]) == pytest.approx(0.0, abs=1e-9)
+    assert line.delay_drift([400.026, 400.0, 400.026, 400.0, 400.026]) == pytest.approx(0.0, abs=1e-9)
 
 
 @pytest.mark.parametrize("sign", [1, -1])
 def test_a_drifting_delay_of_either_sign(sign):
-    delays = 400 + sign * numpy.array([0.0, 0.3, 0.45, 0.5])
-    assert line.delay_drift(delays) == pytest.approx(0.3, abs=1e-9)
-    assert line.delay_drift(delays[::-1]) == pytest.approx(0.3, abs=1e-9)
+    delays = 400 + sign * numpy.array([0.0, 0.1, 0.2, 0.3])
+    assert line.delay_drift(delays) == pytest.approx(0.1, abs=1e-9)
+    assert line.delay_drift(delays[::-1]) == pytest.approx(0.1, abs=1e-9)
+    assert line.delay_drift(400 + sign * numpy.array([0.0, 0.3])) == pytest.approx(0.3, abs=1e-9)
 
 
 @pytest.mark.parametrize("delays", [[], [300.0], [300.0, float("nan"), 300.0], [[300.0, 300.1]]])

@@ -640,9 +640,10 @@ sets at each corner, from the line block bench (schematic).
 -----------
 
 The table below gives every row of the specification with its figure at each
-corner. Every figure is from the sign-off run of a clean clone of 21 December
-2026 (commit 058b2cb), except the taps bench's spread over the draws that pass,
-which ``make taps`` gave the same day. The loop bench uses mismatch seed 7
+corner. Every figure is from the sign-off run of the two-core clean-clone
+``.ci/run`` of 23 December 2026 (commit 92dee33), except the supply ripple at ss
+and ff and the taps bench's spread over the draws that pass, which come from
+earlier runs named in sections 8 and 9.3. The loop bench uses mismatch seed 7
 and the model noise seed 1. A row with a figure at tt alone is judged at tt
 alone, because the specification states it there or because no analog corner
 reaches the RTL and its flow. The stretch rows are printed and gate nothing.
@@ -662,24 +663,24 @@ reaches the RTL and its flow. The stretch rows are printed and gate nothing.
    * - fmin
      - GHz
      - 2.5 or less
-     - 1.759
-     - 1.429
+     - 1.767
+     - 1.439
      - 2.483
      - line bench
      - schematic
    * - fmax
      - GHz
      - 5.0 or more
-     - 7.683
-     - 5.865
+     - 7.702
+     - 5.875
      - 10.55
      - line bench
      - schematic
    * - band_overlap
      - %
      - 10 or more
-     - 35.7
-     - 20.4
+     - 35.0
+     - 20.7
      - 40.3
      - line bench
      - schematic
@@ -695,24 +696,24 @@ reaches the RTL and its flow. The stretch rows are printed and gate nothing.
      - ns
      - 250 or less
      - 95.2
-     - 108.0
-     - 76.0
+     - 114.4
+     - 82.4
      - loop bench, settling run
      - schematic
    * - static_phase_error
      - ps
      - 2.0 or less
-     - 0.96
-     - 0.71
-     - 0.79
+     - 1.07
+     - 1.54, a bound
+     - 0.91
      - loop bench, ten cycles
      - schematic
    * - static_phase_error_raw
      - ps
      - printed (stretch)
-     - 3.29
+     - 3.26
      - 5.62
-     - 2.28
+     - 2.15
      - loop bench, ten cycles and both settling runs
      - schematic
    * - duty_cycle
@@ -726,9 +727,9 @@ reaches the RTL and its flow. The stretch rows are printed and gate nothing.
    * - power
      - mW
      - 12 or less at tt
-     - 4.83
+     - 4.84
      - 4.10
-     - 6.05
+     - 6.06
      - loop bench, ten cycles
      - schematic
    * - tracking_bandwidth
@@ -736,15 +737,15 @@ reaches the RTL and its flow. The stretch rows are printed and gate nothing.
      - 15 or less
      - 3.13
      - 2.60
-     - 4.16
+     - 4.15
      - loop bench, settling run
      - schematic
    * - model_agreement
      - %
      - 20 or less
-     - 0.33
-     - 0.50
-     - 0.39
+     - 0.35
+     - 0.51
+     - 0.56
      - loop bench, model against the settling run
      - model and schematic
    * - tap_sigma
@@ -766,9 +767,9 @@ reaches the RTL and its flow. The stretch rows are printed and gate nothing.
    * - random_jitter
      - ps rms
      - 0.5 or less
-     - 1.984
-     - 2.263
-     - 1.879
+     - 1.989
+     - 2.267
+     - 1.877
      - model bench, noise estimate
      - model
    * - lock_time_2g5
@@ -784,7 +785,7 @@ reaches the RTL and its flow. The stretch rows are printed and gate nothing.
      - 8 or less
      - 0.677
      - 0.677
-     - 0.875
+     - 0.773
      - model bench
      - model
    * - supply_ripple_jitter
@@ -822,7 +823,7 @@ reaches the RTL and its flow. The stretch rows are printed and gate nothing.
    * - setup_slack
      - ns
      - 0 or more
-     - 0.258
+     - 0.256
      -
      -
      - flow bench
@@ -830,7 +831,7 @@ reaches the RTL and its flow. The stretch rows are printed and gate nothing.
    * - hold_slack
      - ns
      - 0 or more
-     - 0.023
+     - 0.024
      -
      -
      - flow bench
@@ -852,10 +853,12 @@ lock point found by the tuning runs. It counted 16 input periods a detector
 cycle and a correction of the right sign at every corner.
 ``static_phase_error_raw`` is the ten-cycle error moved by the difference
 between the settling run at the auto-zero trim and a second settling run at
-trim 64. The loop bench took 1516, 1491 and 1666 s of CPU at tt, ss and ff in the
-sign-off of 22 December 2026 (commit 3fc33f3). The
+trim 64. The loop bench took 1332, 1244 and 1290 s of CPU at tt, ss and ff in the
+sign-off of 23 December 2026 (commit 92dee33). The
 loop locked in band 1 at tt, band 0 at ss and band 2 at ff, with trim codes 59,
-55 and 61. The fine step at the lock point was 0.293, 0.279 and 0.358 ps.
+56 and 61. The fine step at the lock point was 0.292, 0.277 and 0.359 ps. At ss
+the ten cycles hold no whole dither cycle, so ``static_phase_error`` there is the
+bound of the dither after its first reversal.
 
 7.2 Lock transients
 -------------------

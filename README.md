@@ -489,6 +489,33 @@ loop 18 a corner, model 12 a corner, taps 25 with all 30 draws, ripple 10, logic
 four faults 20 together, and the build and unit tests 3. `tools/cpu_table.py` prints each
 bench's CPU beside its share at the end of CI.
 
+A clean clone of commit 92dee33 ran `.ci/run` under `taskset -c 0,1` with an empty HOME on 23
+December 2026 in 87 min 31 s of wall time and 163 CPU-minutes (9757 CPU-s of benches), and ended
+red. Its rows ended SIGNOFF OPEN as before, 20 of 22 met with only tap_sigma and random_jitter
+pending, but the planted band fault was not caught. With the band capacitors a decade small,
+band 3 at its vctrl_low threshold at ff alternated by 0.026 ps from cycle to cycle, and the
+band table's drift check, which then read the largest step from one cycle to the next, continued
+it six times and stopped the bench without a figure. The check now reads the change of the mean
+delay a cycle, as the tuning runs' check does. The CPU of each bench in that run is given below,
+in CPU-seconds, beside its share.
+
+| bench | tt | ss | ff | share a corner |
+|---|---|---|---|---|
+| line | 413 | 400 | 409 | 360 |
+| loop | 1332 | 1244 | 1290 | 1080 |
+| model | 796 | 774 | 744 | 720 |
+| taps (stops at its first failing draw) | 261 | | | 1500 |
+| ripple | 560 | | | 600 |
+| logic | 5 | | | 120 |
+| flow | 478 | | | 600 |
+| four faults together | 1053 | | | 1200 |
+
+The line, loop and model benches lie over their shares by 3 to 23 % in this run. Alone on two
+cores the same benches took less: the line bench 300 to 346 CPU-s, the loop bench 1088 to 1102
+at tt and the model bench 653 to 708, so the two-core run adds 10 to 35 % to their decks (the
+tt ten-cycle deck took 265 CPU-s alone and 327 in the run). The ripple bench now lies within its
+share. The earlier runs follow.
+
 A clean clone of commit ee55865 ran `.ci/run` under `taskset -c 0,1` with an empty HOME on
 22 December 2026. It was green, with SIGNOFF OPEN and only tap_sigma and random_jitter pending,
 in 90 min 30 s of wall time and 168 CPU-minutes, and caught all four faults. The CPU of each

@@ -363,3 +363,23 @@ The points after a vctrl step are not settled when they are read. They drift by 
 cycle at tt, 6.4 ps at ss (band 3, second point) and 0.13 ps at ff, where the points after a
 period step drift by 0.08 ps a cycle or less. Reading them as settled as the band table's points
 would lengthen the curves.
+
+## Two-core run of 92dee33
+
+A clean clone of 92dee33 ran `.ci/run` under `taskset -c 0,1` with an empty HOME on 23 December,
+the other six cores idle for most of it. It took 87 min 31 s of wall time and 9757 CPU-s of
+benches (163 CPU-minutes), and its rows took 4589 s. It ended SIGNOFF FAIL, because the planted
+band fault gave no figure ("Planted band fault stopped by the drift check"). The table gives the
+benches over their shares, with their CPU alone on two cores in the runs of the same day.
+
+| bench | in the run | alone on two cores | share |
+|---|---|---|---|
+| line | 400 to 413 | 300 to 346 | 360 |
+| loop | 1244 to 1332 | 1088 to 1102 at tt | 1080 |
+| model | 744 to 796 | 653 to 708 | 720 |
+
+The same decks cost 10 to 35 % more in the run than alone. The tt ten-cycle deck took 265 CPU-s
+alone and 327 in the run, and the loop bench's tuning runs 278 and 361. A pair of small decks on
+cores 2 and 3, 2 and 4, and 4 and 5 took the same CPU as one alone, so the two cores are not
+siblings of one physical core, and the excess was not isolated. The ripple bench took 560 CPU-s,
+within its share of 600, and the faults 1053 of their 1200.

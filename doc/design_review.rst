@@ -429,9 +429,11 @@ case that failed, the change that covers it and the test or run that shows it.
      - Band-table points at ss and ff still moved by up to 0.56 ps a cycle
        when read
      - medium
-     - every band-table point is read once it moves by 0.01 ps a cycle or
-       less, continuing from its own end state; the worst drift is printed
+     - every band-table point is read once its mean delay moves by 0.01 ps a
+       cycle or less, continuing from its own end state; the worst drift is
+       printed
      - ``tests/test_line.py`` (``test_a_drifting_point_continues_from_its_own_end_state``,
+       ``test_a_delay_alternating_about_a_steady_mean_reads_still``,
        ``test_the_search_reports_its_worst_drift``); the line bench's
        ``line.table_drift_ps`` in every CI run
    * - U5

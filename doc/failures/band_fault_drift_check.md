@@ -16,3 +16,8 @@ Fix: the band table's drift check reads the change of the mean delay a cycle, th
 last half of the cycles read against the half before. A steady alternation reads as still, and
 a delay that moves steadily reads as before. Tests hold an alternating record, a drifting record
 of either sign and a short or garbled one.
+
+After the fix, the line bench at ff on a copy with the fault planted read fmin 3.2395 GHz, with
+the worst drift read 0.0057 ps a cycle (two cores, 424 CPU-s), and the clean bench at tt, ss and ff
+read the figures of the run of 92dee33 within 0.001 GHz. The whole faults check of signoff has
+not been run on the fix.

@@ -496,7 +496,7 @@ pending, but the planted band fault was not caught. With the band capacitors a d
 band 3 at its vctrl_low threshold at ff alternated by 0.026 ps from cycle to cycle, and the
 band table's drift check, which then read the largest step from one cycle to the next, continued
 it six times and stopped the bench without a figure. The check now reads the change of the mean
-delay a cycle, as the tuning runs' check does. On the following commit the line bench at ff
+delay a cycle, as the tuning runs' check does. At commit 9df2548, which makes that change, the line bench at ff
 on a copy with the fault planted read fmin 3.2395 GHz against the limit of 2.5 (its own run on two
 cores, 424 CPU-s), where the clean bench reads 2.4828 GHz, and the clean line bench read the same
 figures as this run at tt, ss and ff within 0.001 GHz. A whole `.ci/run` of that commit has not

@@ -17,7 +17,7 @@ last half of the cycles read against the half before. A steady alternation reads
 a delay that moves steadily reads as before. Tests hold an alternating record, a drifting record
 of either sign and a short or garbled one.
 
-After the fix, the line bench at ff on a copy with the fault planted read fmin 3.2395 GHz, with
+After the fix (commit 9df2548), the line bench at ff on a copy with the fault planted read fmin 3.2395 GHz, with
 the worst drift read 0.0057 ps a cycle (two cores, 424 CPU-s), and the clean bench at tt, ss and ff
 read the figures of the run of 92dee33 within 0.001 GHz. The whole faults check of signoff has
 not been run on the fix.

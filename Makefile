@@ -69,18 +69,22 @@ $(DRAW_RUNS): loop_draw_%: netlist
 	-MACKEREL_CORNER=tt $(PYTHON) benches/loop.py --seed $* --folder build/loop_draws/seed_$* \
 		> build/loop_draws/seed_$*.log 2>&1; echo "exit $$?" >> build/loop_draws/seed_$*.log
 
-# ten-cycle and settling decks at tt on seed 7 with a 1 ps largest time step beside the 2 ps runs
-STEP_RUNS := step_check_2 step_check_1
+# loop bench at tt on seed 7 with its own steps (settling 3 ps, ten cycles 2 ps) beside 1 ps in both
+STEP_RUNS := step_check_own step_check_1
 
 step_check: $(STEP_RUNS)
-	@for step in 2 1; do echo "largest time step $$step ps"; grep -E "^(cpu|lock_ns|spe_|track_bw|duty_error|power_mw|settle_error|settling|ten cycles)" \
+	@for step in own 1; do echo "largest time step: $$step"; grep -E "^(cpu|lock_ns|spe_|track_bw|duty_error|power_mw|settle_error|settling|ten cycles)" \
 		build/step_check/step_$$step.log; done
 
 .PHONY: $(STEP_RUNS)
-$(STEP_RUNS): step_check_%: netlist
+step_check_own: netlist
 	@mkdir -p build/step_check
-	MACKEREL_CORNER=tt $(PYTHON) benches/loop.py --step-ps $* --folder build/step_check/step_$* \
-		> build/step_check/step_$*.log 2>&1
+	MACKEREL_CORNER=tt $(PYTHON) benches/loop.py --folder build/step_check/step_own > build/step_check/step_own.log 2>&1
+
+step_check_1: netlist
+	@mkdir -p build/step_check
+	MACKEREL_CORNER=tt $(PYTHON) benches/loop.py --step-ps 1 --folder build/step_check/step_1 \
+		> build/step_check/step_1.log 2>&1
 
 # fitted parameter sets of the logic bench, one job a corner
 params: $(PARAMS)

@@ -104,12 +104,17 @@ MONITOR_ERROR     = 0.015
 MONITOR_STEP_PS   = 2.0
 WORKERS           = 2 * BANDS
 
-# Trap at 2 ps reads within 0.1 % of trap at 1 ps where gear at 2 ps reads 0.3 % long, and
-# takes 6 to 22 % less CPU (line bench runs, tt and ff, bands 0 and 3, schematic). At ff trap
-# stalls on its step in some band 2 curve runs and in band 3 with the band step a decade
-# small, so ff keeps gear, and a trap run whose step fails is rerun with gear.
-METHODS           = {"tt": "trap", "ss": "trap", "ff": "gear"}
-FALLBACK_METHOD   = "gear"
+# Method and largest step a corner. Trap at 2 ps reads within 0.1 % of trap at 1 ps where
+# gear at 2 ps reads 0.3 % long. Trap at 3 ps read band 1 at vctrl_low at tt 0.03 % long and
+# band 3 there at ss 0.004 % long against 2 ps, for 26 and 37 % less CPU. At ff a 3 ps step
+# stalled on vctrl with either method in band 2 at vctrl_low, where trap at 2 ps ran through,
+# read 0.03 % short of gear and took 13 % less CPU (line runs from power-up, schematic). Trap
+# at 2 ps also stalls at ff late in the band 2 and band 3 curves, after their vctrl steps, and
+# in band 3 with the band step a decade small, so the curves keep gear at ff, and a run whose
+# step fails is rerun with gear at 2 ps.
+INTEGRATION       = {"tt": ("trap", 3.0), "ss": ("trap", 3.0), "ff": ("trap", 2.0)}
+CURVE_INTEGRATION = {"tt": ("trap", 3.0), "ss": ("trap", 3.0), "ff": ("gear", 2.0)}
+FALLBACK          = ("gear", 2.0)
 STEP_FAILURES     = ("timestep too small", "singular matrix")
 
 
@@ -197,7 +202,7 @@ def switching_sense(control, output, vdd):
 
 # ---------------------------------------------------------------- decks
 def deck(band, control, period_ps, stop_ps, corner=None, probes="v(ref) v(tap4) v(tap8)",
-         vbp=None, settle_ns=SETTLE_NS, method=None, clock=None, state=None, keep_state=False):
+         vbp=None, settle_ns=SETTLE_NS, integration=None, clock=None, state=None, keep_state=False):
     """One line run. control is the vctrl source value or a pwl().
 
     clock is a pwl() pair for the two clock sides, or None for pulses of period_ps.
@@ -215,7 +220,8 @@ def deck(band, control, period_ps, stop_ps, corner=None, probes="v(ref) v(tap4) 
     else:
         supply, uic = "{vdd}", ""
         start = "".join(f".ic v({node})={value:.6e}\n" for node, value in sorted(state.items()))
-    start += f".options method={method or METHODS[spice.base_corner(corner)]}\n"
+    method, step_ps = integration or INTEGRATION[spice.base_corner(corner)]
+    start += f".options method={method}\n"
     end = "wrnodev state.ic\n" if keep_state else ""
     return f"""* line bench, band {band}, period {period_ps:.1f} ps
 {spice.header(corner)}{spice.cells(LEAVES, corner)}{spice.levels(LEVELS)}
@@ -250,7 +256,7 @@ xload8 vdd 0 tap8 tap_load
 xdetector vdd 0 ref_b tap8_b 0 0 0 0 0 0 0 0 0 decision bias_n phase_detector
 
 {start}.control
-tran 1p {stop_ps:.1f}p {settle_ns}n 2p{uic}
+tran 1p {stop_ps:.1f}p {settle_ns}n {step_ps:g}p{uic}
 wrdata line.txt {probes}
 {end}.endc
 .end
@@ -335,24 +341,25 @@ def stalled(error):
     return any(failure in str(error).lower() for failure in STEP_FAILURES)
 
 
-def run_line(folder, name, band, control, period_ps, stop_ps, corner=None, written=False, **options):
-    """Runs a line deck with its corner's method, and again with FALLBACK_METHOD if a trap step fails.
+def run_line(folder, name, band, control, period_ps, stop_ps, corner=None, written=False, table=None, **options):
+    """Runs a line deck with its corner's integration, and again with FALLBACK if its step fails.
 
-    written keeps only the vectors that the deck writes, as spice.run does.
+    table is the integration by corner, INTEGRATION unless given. written
+    keeps only the vectors that the deck writes, as spice.run does.
     """
     args = (band, control, period_ps, stop_ps, corner)
-    method = METHODS[spice.base_corner(corner)]
+    integration = (table or INTEGRATION)[spice.base_corner(corner)]
     saves = {"written": True} if written else {}
     try:
-        return spice.run(deck(*args, **options, method=method), folder, name, **saves)
+        return spice.run(deck(*args, **options, integration=integration), folder, name, **saves)
     except spice.SimulationError as error:
-        if method == FALLBACK_METHOD:
+        if integration == FALLBACK:
             raise
         if not any(failure in str(error).lower() for failure in STEP_FAILURES):
             raise
-        print(f"{folder}: {name} stopped on a step failure with {method}, rerun with {FALLBACK_METHOD}",
-              file=sys.stderr, flush=True)
-    return spice.run(deck(*args, **options, method=FALLBACK_METHOD), folder, name, **saves)
+        print(f"{folder}: {name} stopped on a step failure with {integration[0]} at {integration[1]:g} ps, "
+              f"rerun with {FALLBACK[0]} at {FALLBACK[1]:g} ps", file=sys.stderr, flush=True)
+    return spice.run(deck(*args, **options, integration=FALLBACK), folder, name, **saves)
 
 
 def settled_vbp(vctrl, folder, corner=None, instance=BIAS_INSTANCE):
@@ -646,8 +653,8 @@ def line_curve(band, vctrl_volts, periods_ps, folder, corner=None):
     clock = None if len(changes) == 1 else stepped_clock(changes, windows[-1][1])
 
     vbp = settled_vbp(vctrl_volts[0], folder, corner)
-    run_line(folder, "curve", band, control, periods_ps[0], windows[-1][1], corner, written=True, vbp=vbp,
-             settle_ns=settle_ns, clock=clock)
+    run_line(folder, "curve", band, control, periods_ps[0], windows[-1][1], corner, written=True,
+             table=CURVE_INTEGRATION, vbp=vbp, settle_ns=settle_ns, clock=clock)
     table = spice.read_columns(folder / "line.txt", ["ref", "tap4", "tap8"])
     time = table["time"]
     delays, spreads = [], []

@@ -42,7 +42,17 @@ SETTLING_BLOCK   = 16         # detector cycles a continuation
 SETTLING_CAP     = 2          # whole run over its first length
 TEN_CYCLES       = 10
 CLOSING_CYCLES   = 50         # full transistor run from 10 ps, three reversals and ten held cycles
-TRIM_STEP_PS     = 2.0        # largest time steps
+# Method and largest step of the settling runs and trim visits a corner. With trap at 3 ps the
+# settling run at tt made the same 36 decisions as at 2 ps through its slew and first reversals,
+# then dithered about the same lock point in another pattern, for 30 % less CPU, and a trim
+# visit made the same decisions for 28 % less (tt, seed 7, schematic). At ff every trim visit
+# and the settling run stalled with trap at 3 ps, and trim visits with gear at 2.5 and 3 ps,
+# while the settling run with gear at 3 ps slewed within 0.01 ps of trap at 2 ps and took 35 %
+# less CPU alone than that run took beside other runs. A run whose step stalls is run again
+# with the whole-macro decks' trap at 2 ps.
+SETTLING_INTEGRATION = {"tt": ("trap", 3.0), "ss": ("trap", 3.0), "ff": ("gear", 3.0)}
+TRIM_INTEGRATION     = {"tt": ("trap", 3.0), "ss": ("trap", 3.0), "ff": ("trap", 2.0)}
+MACRO_INTEGRATION    = ("trap", macro.MACRO_STEP_PS)
 CLOSING_STEP_PS  = 1.0
 LOCK_WINDOW_PS   = 2.0
 HOLD_CYCLES      = 10
@@ -216,7 +226,24 @@ def reset_figures(folder, timer):
 
 
 # ---------------------------------------------------------------- trim bench
-def trim_deck(code, band, vctrl, vbp, state=None):
+def corner_integration(table, corner=None):
+    """Method and largest step of a run at the corner, from a table by design corner."""
+    return table[spice.base_corner(corner)]
+
+
+def run_stepped(timer, name, deck_at, folder, tag, integration):
+    """Runs deck_at(integration), and again with MACRO_INTEGRATION where its step stalls."""
+    try:
+        return timer.run(name, deck_at(integration), folder, tag)
+    except spice.SimulationError as error:
+        if integration == MACRO_INTEGRATION or "timestep too small" not in str(error).lower():
+            raise
+        print(f"{folder}: {tag} stalled with {integration[0]} at {integration[1]:g} ps, run again with "
+              f"{MACRO_INTEGRATION[0]} at {MACRO_INTEGRATION[1]:g} ps", file=sys.stderr, flush=True)
+    return timer.run(name, deck_at(MACRO_INTEGRATION), folder, tag)
+
+
+def trim_deck(code, band, vctrl, vbp, state=None, integration=None):
     """Detector in auto-zero, fed by the macro's own receiver, stage 0 and buffer 0.
 
     Stage 1 and buffer 8 give tap8_b from the same draw, so both mixer inputs
@@ -253,6 +280,7 @@ def trim_deck(code, band, vctrl, vbp, state=None):
         initial = "".join(f".ic v({node})={value:.6e}\n" for node, value in sorted(nodes.items()))
         start = ""
     stop_ps = start_ps + (trim.wait_cycles() + VOTES) * DETECTOR_PS
+    method, step_ps = integration or corner_integration(TRIM_INTEGRATION)
     return f"""* trim, code {code}
 {spice.header()}{spice.cells(['tap_load'])}
 vsupply vdd 0 {supply}
@@ -263,8 +291,9 @@ xload_tap vdd 0 tap8 tap_load
 vdetector det_source 0 pulse(0 {{vdd}} {start_ps:.1f}p 15p 15p {DETECTOR_PS / 2 - 15:.1f}p {DETECTOR_PS:.1f}p)
 rdetector det_source det_clk 200
 {macro.logic_level('autozero', 1)}{macro.trim_levels(code)}{body}
-{initial}.control
-tran 2p {stop_ps:.1f}p 0 {TRIM_STEP_PS:g}p{start}
+{initial}.options method={method}
+.control
+tran 2p {stop_ps:.1f}p 0 {step_ps:g}p{start}
 wrdata trim.txt v(det_clk) v(decision)
 wrnodev state.ic
 .endc
@@ -278,7 +307,8 @@ def vote(folder, code, band, vctrl, timer, state=None):
     vbp = macro.BIAS.vbp(vctrl)
     folder = pathlib.Path(folder)
     held = None if state is None else macro.read_state(state)
-    timer.run("trim", trim_deck(code, band, vctrl, vbp, held), folder, "trim")
+    run_stepped(timer, "trim", lambda integration: trim_deck(code, band, vctrl, vbp, held, integration), folder,
+                "trim", corner_integration(TRIM_INTEGRATION))
     table = spice.read_columns(folder / "trim.txt", ["det_clk", "decision"])
     _, values = macro.decisions(table, vdd)
     wait = trim.wait_cycles()
@@ -358,13 +388,14 @@ def polynomial(coefficients, variable):
     return f"({text})*1e-12"
 
 
-def settling_deck(band, code, vctrl, cycles, fit, shape, state=None, origin_ps=0.0, step_ps=macro.MACRO_STEP_PS):
+def settling_deck(band, code, vctrl, cycles, fit, shape, state=None, origin_ps=0.0, integration=None):
     """Detector, pump and bias on transistors behind a fitted line and divider.
 
     With a state, the node voltages of an earlier run that ended at
     origin_ps, the deck goes on from there with its sources in phase.
     """
     vdd = spice.supply()
+    method, step_ps = integration or corner_integration(SETTLING_INTEGRATION)
     period = PERIOD_PS * 1e-12
     enable_ps = SETTLING_ENABLE * 1000
     line_start_ps = 1000.0
@@ -423,7 +454,8 @@ rdetector det_source det_clk 200
 renable enable_source pump_enable 1k
 
 {body}
-{initial}.control
+{initial}.options method={method}
+.control
 tran 2p {stop_ps:.1f}p 0 {step_ps:g}p{start}
 wrdata settling.txt v(det_clk) v(decision) v(vctrl) v(error)
 wrnodev state.ic
@@ -684,21 +716,25 @@ def detector_figures(folder, timer):
         return detector.characterise(folder, None, seed=macro.SEED)
 
 
-def settling(folder, blocks, code, vctrl, cycles, timer, name, step_ps=macro.MACRO_STEP_PS):
+def settling(folder, blocks, code, vctrl, cycles, timer, name, step_ps=None, wanted="lock_ns"):
     """A settling run, continued from its end state while its record is undecided.
 
     The continuations' edges, decisions and errors join the first run's
     record, and the lock rule reads the joined record. A record still
-    undecided at SETTLING_CAP times the first length reads as no lock.
+    undecided at SETTLING_CAP times the first length reads as no lock. The
+    run at trim 64 gives only its static error, so with wanted set to
+    settling_static_ps it is continued only while that is undecided. A
+    step_ps given runs trap at that step, else the corner's integration.
     """
     vdd = spice.supply()
+    integration = ("trap", step_ps) if step_ps else corner_integration(SETTLING_INTEGRATION)
     fit = {k: numpy.array(v) for k, v in blocks["fit"].items()}
     enable_s = SETTLING_ENABLE * 1e-9
     columns = ["det_clk", "decision", "vctrl", "error"]
     folder = pathlib.Path(folder)
 
-    deck = settling_deck(blocks["band"], code, vctrl, cycles, fit, blocks["lock"], step_ps=step_ps)
-    timer.run(name, deck, folder, "settling")
+    run_stepped(timer, name, lambda chosen: settling_deck(blocks["band"], code, vctrl, cycles, fit, blocks["lock"],
+                                                          integration=chosen), folder, "settling", integration)
     table = spice.read_columns(folder / "settling.txt", columns)
     record = [list(part) for part in settling_record(table, vdd, enable_s, 0.0)]
     origin_ps = SETTLING_ENABLE * 1000 + (cycles + 0.5) * DETECTOR_PS
@@ -706,12 +742,13 @@ def settling(folder, blocks, code, vctrl, cycles, timer, name, step_ps=macro.MAC
 
     continued = []
     for index, block in enumerate(continuation_blocks(cycles)):
-        if "lock_ns" in figures or settled_outside(record[2], record[1]):
+        if wanted in figures or settled_outside(record[2], record[1]):
             break
         state = macro.read_state(folder / "state.ic")
         folder = folder / f"continued_{index + 1}"
-        deck = settling_deck(blocks["band"], code, vctrl, block, fit, blocks["lock"], state, origin_ps, step_ps)
-        timer.run(name, deck, folder, "settling")
+        run_stepped(timer, name, lambda chosen: settling_deck(blocks["band"], code, vctrl, block, fit, blocks["lock"],
+                                                              state, origin_ps, chosen), folder, "settling",
+                    integration)
         table = spice.read_columns(folder / "settling.txt", columns)
         for whole, part in zip(record, settling_record(table, vdd, 0.0, origin_ps * 1e-12)):
             whole.extend(part)
@@ -786,8 +823,9 @@ def main(argv=None):
     parser.add_argument("--model", action="store_true",
                         help="the model bench: block benches, fit and the model's lock figures")
     parser.add_argument("--seed", type=int, default=macro.SEED, help="mismatch draw of the macro's devices")
-    parser.add_argument("--step-ps", type=float, default=macro.MACRO_STEP_PS,
-                        help="largest time step of the settling and ten-cycle decks")
+    parser.add_argument("--step-ps", type=float,
+                        help="largest time step of the settling and ten-cycle decks with trap, the corner's "
+                             f"SETTLING_INTEGRATION and {macro.MACRO_STEP_PS:g} ps unless set")
     args = parser.parse_args(argv)
     macro.SEED = args.seed
     spice.report_cpu()
@@ -853,9 +891,9 @@ def main(argv=None):
                                              cycles, timer, "settling", args.step_ps),
                         settling_raw=pool.submit(settling, folder / "settling_raw", blocks, TRIM_MIDDLE,
                                                  blocks["lock"]["vctrl"], raw_cycles, timer, "settling_raw",
-                                                 args.step_ps),
+                                                 args.step_ps, "settling_static_ps"),
                         ten_cycles=pool.submit(macro.run_macro, folder / "ten_cycles", band, code, balance, TEN_CYCLES,
-                                               "ten_cycles", timer, args.step_ps))
+                                               "ten_cycles", timer, args.step_ps or macro.MACRO_STEP_PS))
             settled, raw, table = (runs[name].result() for name in ("settling", "settling_raw", "ten_cycles"))
         for name, figures in (("settling", settled), ("settling at trim 64", raw)):
             if figures["continued_cycles"]:

@@ -55,6 +55,10 @@ DRIFT_PS         = 0.01
 SETTLED_EDGES    = 6          # edges at the end of a run that its delays are read on
 ENABLE_NS        = 5.0        # bias, ladder, filters and buffer duty loops settle before pump_enable
 MACRO_STEP_PS    = 2.0
+# The tuning runs take the whole-macro decks' step. At 2 ps the slow end of band 0 read tap 8
+# 0.03 ps (0.016 %) longer than at 1 ps, for 46 % less CPU (tuning run from power-up, tt,
+# seed 7, schematic).
+TUNING_STEP_PS   = MACRO_STEP_PS
 TRIM_BITS        = 7
 TRIM_MIDDLE      = 64
 DECISION_PS      = 600.0      # decisions are read this long after det_clk rises
@@ -236,7 +240,7 @@ vcontrol vctrl_source 0 {vctrl:.5f}
 rcontrol vctrl_source vctrl 1k
 {logic_level('band0', band & 1)}{logic_level('band1', band >> 1)}{spice.clock_source('clk', PERIOD_PS, start_ps)}{tap_loads()}{body}
 {initial}.control
-tran 1p {stop_ps:.1f}p 0 1p{start}
+tran 1p {stop_ps:.1f}p 0 {TUNING_STEP_PS:g}p{start}
 wrdata tuning.txt v(ref) v(ref_b) v(tap2) v(tap4) v(tap6) v(tap8) v(tap8_b)
 wrnodev state.ic
 .endc

@@ -26,6 +26,11 @@ SETTLE_CYCLES     = 17         # the buffers' duty loops settle in about 4 ns
 RESTART_CYCLES    = 3
 TRAIL_CYCLES      = 3          # kick-free cycles after the last kick
 STEP_PS           = 1.0        # 200 steps a cycle at 5 GHz
+# The power-up run steps up to 2 ps, with trap at tt and ss and gear at ff, where trap at 2 ps
+# stalled on vctrl. Its end state lay within 3 mV of a 1 ps run on every node at tt, for 40 % less
+# CPU, and within 25 mV at ff, on tap edges, where trap at 1.5 ps lay 27 mV off, for 36 % less
+# (schematic). The reference and kicked runs both restart from it at STEP_PS.
+POWER_UP = {"tt": ("trap", 2.0), "ss": ("trap", 2.0), "ff": ("gear", 2.0)}
 KICK_PS           = 2.0        # half base of the triangular kick
 NOISE_FREQUENCIES = (1e6, 2.5e9)
 NOISE_POINTS      = 8          # a decade
@@ -110,8 +115,9 @@ def kick_deck(band, vctrl, vbp, period_ps, stop, kicks=(), state=None):
     probes = " ".join(f"v({net})" for net in PROBES)
     if state is None:
         supply, clock_ps = "pwl(0 0 50p {vdd})", START_PS
-        initial = f".ic v(vbp)={vbp:.4f}\n"
-        analysis = (f"tran {STEP_PS}p {stop:.1f}p {stop - 2 * STEP_PS:.1f}p {STEP_PS}p uic\n"
+        method, step_ps = POWER_UP[spice.base_corner()]
+        initial = f".ic v(vbp)={vbp:.4f}\n.options method={method}\n"
+        analysis = (f"tran {STEP_PS}p {stop:.1f}p {stop - 2 * STEP_PS:.1f}p {step_ps}p uic\n"
                     f"wrnodev state.ic\n")
     else:
         supply, clock_ps = "{vdd}", 0.0

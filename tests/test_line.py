@@ -229,7 +229,7 @@ def test_table_runs_settle_by_corner():
 
 
 def test_deck_measures_from_its_settling_time():
-    assert "tran 1p 5800.0p 5.0n 2p uic" in line.deck(0, "0.3", 200, 5800, "tt")
+    assert "tran 1p 5800.0p 5.0n 3p uic" in line.deck(0, "0.3", 200, 5800, "tt")
     assert "tran 1p 4800.0p 4.0n 2p uic" in line.deck(0, "0.3", 200, 4800, "ff", settle_ns=4.0)
 
 
@@ -251,7 +251,9 @@ def recording_runs(monkeypatch, failures):
     methods = []
 
     def run(deck, folder, name, written=False):
-        methods.append(re.search(r"\.options method=(\w+)", deck).group(1) + (" written" if written else ""))
+        method = re.search(r"\.options method=(\w+)", deck).group(1)
+        step = re.search(r"^tran \S+ \S+ \S+ (\S+)", deck, re.MULTILINE).group(1)
+        methods.append(f"{method} {step}" + (" written" if written else ""))
         failure = failures.pop(0) if failures else None
         if failure:
             raise line.spice.SimulationError(f"{folder}/{name}.sp: {failure}")
@@ -261,52 +263,53 @@ def recording_runs(monkeypatch, failures):
     return methods
 
 
-def test_line_runs_use_trap_first(monkeypatch):
+def test_line_runs_use_trap_at_3_ps_first(monkeypatch):
     methods = recording_runs(monkeypatch, [])
     assert line.run_line("x", "line", 0, "0.3", 200, 4800, "tt") == "log"
-    assert methods == ["trap"]
+    assert methods == ["trap 3p"]
 
 
 @pytest.mark.parametrize("failure", ["Timestep too small", "singular matrix"])
-def test_a_failed_trap_step_is_rerun_with_gear(monkeypatch, failure):
+def test_a_failed_trap_step_is_rerun_with_gear_at_2_ps(monkeypatch, failure):
     methods = recording_runs(monkeypatch, [failure])
-    assert line.run_line("x", "line", 0, "0.3", 200, 4800, "tt") == "log"
-    assert methods == ["trap", "gear"]
+    assert line.run_line("x", "line", 0, "0.3", 200, 4800, "ss") == "log"
+    assert methods == ["trap 3p", "gear 2p"]
 
 
 def test_a_written_run_keeps_its_saves_on_the_gear_rerun(monkeypatch):
     methods = recording_runs(monkeypatch, ["Timestep too small"])
     assert line.run_line("x", "curve", 0, "0.3", 200, 4800, "tt", written=True) == "log"
-    assert methods == ["trap written", "gear written"]
+    assert methods == ["trap 3p written", "gear 2p written"]
 
 
 def test_a_failed_gear_rerun_fails(monkeypatch):
     methods = recording_runs(monkeypatch, ["Timestep too small", "Timestep too small"])
     with pytest.raises(line.spice.SimulationError):
         line.run_line("x", "line", 0, "0.3", 200, 4800, "tt")
-    assert methods == ["trap", "gear"]
+    assert methods == ["trap 3p", "gear 2p"]
 
 
-def test_ff_runs_gear_alone(monkeypatch):
+def test_ff_runs_trap_at_2_ps_then_gear(monkeypatch):
     methods = recording_runs(monkeypatch, [])
     assert line.run_line("x", "line", 0, "0.3", 96, 4800, "ff") == "log"
-    assert methods == ["gear"]
+    assert methods == ["trap 2p"]
     methods = recording_runs(monkeypatch, ["Timestep too small"])
-    with pytest.raises(line.spice.SimulationError):
-        line.run_line("x", "line", 0, "0.3", 96, 4800, corner="ff")
-    assert methods == ["gear"]
+    assert line.run_line("x", "line", 0, "0.3", 96, 4800, corner="ff") == "log"
+    assert methods == ["trap 2p", "gear 2p"]
 
 
-def test_deck_takes_its_corner_method():
+def test_deck_takes_its_corner_method_and_step():
     assert ".options method=trap" in line.deck(0, "0.3", 200, 5800, "ss")
-    assert ".options method=gear" in line.deck(0, "0.3", 96, 4800, "ff")
+    assert re.search(r"^tran 1p 5800.0p 5.0n 3p uic$", line.deck(0, "0.3", 200, 5800, "ss"), re.MULTILINE)
+    assert re.search(r"^tran 1p 4800.0p 5.0n 2p uic$", line.deck(0, "0.3", 96, 4800, "ff"), re.MULTILINE)
+    assert ".options method=gear" in line.deck(0, "0.3", 96, 4800, "ff", integration=line.FALLBACK)
 
 
 def test_other_failures_are_not_rerun(monkeypatch):
     methods = recording_runs(monkeypatch, ["unknown subckt"])
     with pytest.raises(line.spice.SimulationError):
         line.run_line("x", "line", 0, "0.3", 200, 4800, "tt")
-    assert methods == ["trap"]
+    assert methods == ["trap 3p"]
 
 
 # ---------------------------------------------------------------- line curve
@@ -329,7 +332,7 @@ def test_line_curve_steps_after_each_window(monkeypatch, tmp_path):
     delays = line.line_curve(0, [0.3, 0.5], [200, 200], tmp_path, "tt")
     assert delays == pytest.approx([210, 210], abs=0.5)
     assert "pwl(0 0.3000 5200.0p 0.3000 5220.0p 0.5000)" in decks[0]
-    assert "tran 1p 6800.0p 4.5n 2p uic" in decks[0]
+    assert "tran 1p 6800.0p 4.5n 3p uic" in decks[0]
     assert "pulse({vdd-0.25} {vdd-0.05} 0 20p 20p 80.000p 200.000p)" in decks[0]
     assert saves == [True]
 
@@ -358,7 +361,7 @@ def test_line_curve_steps_the_period_at_the_end_of_a_cycle(monkeypatch, tmp_path
     delays = line.line_curve(1, [0.3, 0.5, 0.6], [210, 210, 250], tmp_path, "tt")
     assert delays == pytest.approx([220, 220, 260], abs=0.5)
     assert "pwl(0 0.3000 5235.0p 0.3000 5255.0p 0.5000 6930.0p 0.5000 6950.0p 0.6000)" in decks[0]
-    assert "tran 1p 9805.0p 4.5n 2p uic" in decks[0]
+    assert "tran 1p 9805.0p 4.5n 3p uic" in decks[0]
     assert "6720.000p {vdd-0.25} 6740.000p {vdd-0.05} 6825.000p {vdd-0.05} 6845.000p {vdd-0.25} " \
            "6930.000p {vdd-0.25}" in decks[0].replace("\n+ ", " ")
     assert "7055.000p {vdd-0.05} 7075.000p {vdd-0.25} 7180.000p {vdd-0.25}" in decks[0].replace("\n+ ", " ")
@@ -396,7 +399,7 @@ def test_line_curve_reruns_a_period_step_that_still_moves(monkeypatch, tmp_path,
     assert delays == pytest.approx([220, 220, 261], abs=0.5)
     assert [folder for folder, _ in decks] == [tmp_path.name, "period_2"]
     assert "pulse({vdd-0.25} {vdd-0.05} 0 20p 20p 105.000p 250.000p)" in decks[1][1]
-    assert "tran 1p 5375.0p 4.5n 2p uic" in decks[1][1]
+    assert "tran 1p 5375.0p 4.5n 3p uic" in decks[1][1]
 
 
 def test_cycle_delays_read_each_cycle(time):
@@ -543,7 +546,7 @@ def test_a_restart_solves_its_operating_point_from_the_state():
     text = line.deck(0, "0.2940", 200, 2400, "tt", settle_ns=1.6, state={"vbp": 0.364, "xline.s8_p": 0.61},
                      keep_state=True)
     assert ".ic v(vbp)=3.640000e-01" in text and ".ic v(xline.s8_p)=6.100000e-01" in text
-    assert "tran 1p 2400.0p 1.6n 2p\n" in text
+    assert "tran 1p 2400.0p 1.6n 3p\n" in text
     assert "vsupply vdd 0 {vdd}" in text
     assert "wrnodev state.ic" in text
     power_up = line.deck(0, "0.2940", 200, 5400, "tt", settle_ns=4.5, vbp=0.364)
@@ -600,3 +603,12 @@ def test_a_restart_that_fails_otherwise_fails(monkeypatch):
     monkeypatch.setattr(line, "line_delay", line_delay)
     with pytest.raises(line.spice.SimulationError):
         line.settled_delay(1, 0.76, 300.0, "x", "ff", "earlier.ic", 8)
+
+
+def test_curves_at_ff_take_gear(monkeypatch):
+    methods = recording_runs(monkeypatch, [])
+    assert line.run_line("x", "curve", 0, "0.3", 96, 4800, "ff", written=True, table=line.CURVE_INTEGRATION) == "log"
+    assert methods == ["gear 2p written"]
+    methods = recording_runs(monkeypatch, [])
+    assert line.run_line("x", "curve", 0, "0.3", 200, 4800, "ss", written=True, table=line.CURVE_INTEGRATION) == "log"
+    assert methods == ["trap 3p written"]

@@ -233,11 +233,11 @@ def test_restart_deck_starts_every_node_and_the_clock_at_once(monkeypatch):
     assert ".ic v(vbp)=3.100000e-01" in deck and ".ic v(xdut.xline.s0_p)=5.120000e-01" in deck
     assert "pulse({vdd-0.25} {vdd-0.05} 0.000p" in deck
     assert "vsupply vdd 0 {vdd}" in deck
-    assert f"tran 1p {24 * macro.PERIOD_PS:.1f}p 0 1p\n" in deck
+    assert f"tran 1p {24 * macro.PERIOD_PS:.1f}p 0 2p\n" in deck
     assert "wrnodev state.ic" in deck
     cold = macro.tuning_deck(1, 0.4, 0.31, 40)
     assert ".ic v(vbp)=0.3100" in cold and "xdut.xline.s0_p" not in cold
-    assert f"tran 1p {macro.TUNING_START_PS + 40 * macro.PERIOD_PS:.1f}p 0 1p uic" in cold
+    assert f"tran 1p {macro.TUNING_START_PS + 40 * macro.PERIOD_PS:.1f}p 0 2p uic" in cold
     assert f"pulse({{vdd-0.25}} {{vdd-0.05}} {macro.TUNING_START_PS:.3f}p" in cold
 
 

@@ -298,14 +298,25 @@ def test_bias_start_sets_the_bias_levels():
 
 
 # ---------------------------------------------------------------- power-up and restarts
-def test_power_up_deck_writes_its_state_on_a_whole_clock_period():
+def test_power_up_deck_writes_its_state_on_a_whole_clock_period(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    monkeypatch.setenv("MACKEREL_CORNER", "tt")
     stop = decks.settling_ps(PERIOD_PS)
     deck = decks.kick_deck(1, 0.4, 0.31, PERIOD_PS, stop)
     assert stop == 1000.0 + 17 * PERIOD_PS
     assert ((stop - decks.START_PS) / PERIOD_PS).is_integer()
-    assert re.search(r"^tran 1\.0p 4400\.0p 4398\.0p 1\.0p uic\nwrnodev state\.ic$", deck, re.MULTILINE)
+    assert re.search(r"^\.options method=trap\n\.control\ntran 1\.0p 4400\.0p 4398\.0p 2\.0p uic\nwrnodev state\.ic$",
+                     deck, re.MULTILINE)
     assert "wrdata" not in deck and ".ic v(vbp)=0.3100" in deck
     assert "pulse({vdd-0.25} {vdd-0.05} 1000.000p" in deck
+
+
+def test_power_up_deck_at_ff_takes_gear(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    monkeypatch.setenv("MACKEREL_CORNER", "ff")
+    deck = decks.kick_deck(1, 0.4, 0.31, PERIOD_PS, decks.settling_ps(PERIOD_PS))
+    assert re.search(r"^\.options method=gear\n\.control\ntran 1\.0p 4400\.0p 4398\.0p 2\.0p uic$", deck,
+                     re.MULTILINE)
 
 
 def test_restarted_deck_holds_every_node_and_starts_the_clock_at_once():
@@ -314,7 +325,7 @@ def test_restarted_deck_holds_every_node_and_starts_the_clock_at_once():
     for node, value in state.items():
         assert f".ic v({node})={value:.6e}" in deck
     assert "uic" not in deck and "wrnodev" not in deck and "wrdata kick.txt" in deck
-    assert re.search(r"^tran 1\.0p 8200\.0p 0 1\.0p$", deck, re.MULTILINE)
+    assert re.search(r"^tran 1\.0p 8200\.0p 0 1\.0p$", deck, re.MULTILINE) and "method=" not in deck
     assert "pulse({vdd-0.25} {vdd-0.05} 0.000p" in deck and "vsupply vdd 0 {vdd}\n" in deck
 
 

@@ -2,6 +2,7 @@
 # test_settling.py    settling run length and continuations
 # ----------------------------------------------------------------------------
 import pathlib
+import re
 import sys
 
 import numpy
@@ -137,7 +138,7 @@ class Runs:
         monkeypatch.setattr(loop.spice, "read_columns", lambda path, columns: self.tables[pathlib.Path(path).parent])
         monkeypatch.setattr(macro, "read_state", lambda path: {"vctrl": 0.3})
 
-    def deck(self, band, code, vctrl, cycles, fit, shape, state=None, origin_ps=0.0, step_ps=2.0):
+    def deck(self, band, code, vctrl, cycles, fit, shape, state=None, origin_ps=0.0, integration=None):
         self.decks.append(dict(cycles=cycles, state=state, origin_ps=origin_ps))
         return self.decks[-1]
 
@@ -153,10 +154,10 @@ class Runs:
                                                       deck["cycles"] * DETECTOR)
 
 
-def settle(monkeypatch, tmp_path, at, cycles):
+def settle(monkeypatch, tmp_path, at, cycles, wanted="lock_ns"):
     runs = Runs(monkeypatch, at)
     blocks = dict(band=1, fit=dict(delay=FALLING, complement=FALLING), lock={})
-    figures = loop.settling(tmp_path / "settling", blocks, 59, 0.3, cycles, runs, "settling")
+    figures = loop.settling(tmp_path / "settling", blocks, 59, 0.3, cycles, runs, "settling", wanted=wanted)
     return figures, runs
 
 
@@ -185,6 +186,21 @@ def test_a_run_that_never_locks_stops_at_twice_its_first_length(monkeypatch, tmp
     assert "lock_ns" not in figures and "lock_failure" in figures
 
 
+def test_a_run_for_its_static_error_stops_once_that_is_read(monkeypatch, tmp_path):
+    figures, runs = settle(monkeypatch, tmp_path, loop_errors(24), 30, "settling_static_ps")
+    assert len(runs.decks) == 1 and figures["continued_cycles"] == []
+    assert figures["settling_static_ps"] == pytest.approx(0.0, abs=0.31)
+    assert "lock_ns" not in figures
+    figures, runs = settle(monkeypatch, tmp_path, loop_errors(24), 30)
+    assert figures["continued_cycles"] == [16] and "lock_ns" in figures
+
+
+def test_a_run_for_its_static_error_goes_on_while_it_slews(monkeypatch, tmp_path):
+    figures, runs = settle(monkeypatch, tmp_path, loop_errors(36), 30, "settling_static_ps")
+    assert figures["continued_cycles"] == [16]
+    assert "settling_static_ps" in figures
+
+
 def test_a_run_proven_unable_to_lock_is_not_continued(monkeypatch, tmp_path):
     figures, runs = settle(monkeypatch, tmp_path, loop_errors(10, balance=4.0), 40)
     assert len(runs.decks) == 1
@@ -193,6 +209,8 @@ def test_a_run_proven_unable_to_lock_is_not_continued(monkeypatch, tmp_path):
 
 # ---------------------------------------------------------------- decks
 def test_a_continuation_deck_starts_its_sources_in_phase(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    monkeypatch.setenv("MACKEREL_CORNER", "tt")
     monkeypatch.setattr(macro, "flat", lambda *args: "")
     monkeypatch.setattr(loop.spice, "supply", lambda *args: VDD)
     monkeypatch.setattr(loop.spice, "header", lambda *args: "")
@@ -200,10 +218,10 @@ def test_a_continuation_deck_starts_its_sources_in_phase(monkeypatch):
     shape = dict(ref_b_fall_ps=10.0, ref_b_rise_ps=10.0, ref_b_duty=0.5, tap8_b_fall_ps=10.0,
                  tap8_b_rise_ps=10.0, tap8_b_duty=0.5)
     first = loop.settling_deck(1, 59, 0.3, 40, fit, shape)
-    assert f"tran 2p {5000 + 40.5 * DETECTOR:.1f}p 0 2p uic" in first and "wrnodev state.ic" in first
+    assert f"tran 2p {5000 + 40.5 * DETECTOR:.1f}p 0 3p uic" in first and "wrnodev state.ic" in first
     origin = 5000 + 40.5 * DETECTOR
     state = dict(vctrl=0.31, det_clk=0.0, det_source=0.0, vdd=VDD, error=-3.0)
-    later = loop.settling_deck(1, 59, 0.3, 16, fit, shape, state, origin, step_ps=1.0)
+    later = loop.settling_deck(1, 59, 0.3, 16, fit, shape, state, origin, integration=("trap", 1.0))
     assert "pulse(0 {vdd} 800.0p" in later
     assert f"tran 2p {16 * DETECTOR:.1f}p 0 1p\n" in later
     assert ".ic v(vctrl)=3.1" in later and ".ic v(det_clk)=" in later
@@ -218,3 +236,77 @@ def test_a_garbled_record_fails():
         loop.settling_figures([1e-8, 2e-8, 3e-8], [1, 0], [-1.0, 0.5, 0.2], 5e-9)
     with pytest.raises(loop.measure.MeasurementError):
         loop.settling_figures([1e-8], [1], [-1.0], 5e-9)
+
+
+# ---------------------------------------------------------------- stalled steps
+class StalledRuns:
+    """A timer whose runs stall on their step at the listed steps."""
+
+    def __init__(self, stalls, message="doAnalyses: TRAN:  Timestep too small; trouble with node vctrl"):
+        self.stalls, self.message, self.steps = stalls, message, []
+
+    def run(self, name, deck, folder, tag):
+        self.steps.append(deck)
+        if deck in self.stalls:
+            raise loop.spice.SimulationError(f"{folder}/{tag}.sp: {self.message}")
+        return "log"
+
+
+TRAP_2, TRAP_3, GEAR_3 = ("trap", 2.0), ("trap", 3.0), ("gear", 3.0)
+
+
+@pytest.mark.parametrize("first", [TRAP_3, GEAR_3])
+def test_a_run_that_stalls_runs_again_with_trap_at_2_ps(tmp_path, first):
+    runs = StalledRuns({first})
+    assert loop.run_stepped(runs, "settling", lambda chosen: chosen, tmp_path, "settling", first) == "log"
+    assert runs.steps == [first, TRAP_2] and loop.MACRO_INTEGRATION == TRAP_2
+
+
+def test_a_run_that_stalls_with_trap_at_2_ps_fails(tmp_path):
+    runs = StalledRuns({TRAP_3, TRAP_2})
+    with pytest.raises(loop.spice.SimulationError):
+        loop.run_stepped(runs, "trim", lambda chosen: chosen, tmp_path, "trim", TRAP_3)
+    assert runs.steps == [TRAP_3, TRAP_2]
+    runs = StalledRuns({TRAP_2})
+    with pytest.raises(loop.spice.SimulationError):
+        loop.run_stepped(runs, "trim", lambda chosen: chosen, tmp_path, "trim", TRAP_2)
+    assert runs.steps == [TRAP_2]
+
+
+def test_a_run_that_fails_otherwise_is_not_run_again(tmp_path):
+    runs = StalledRuns({TRAP_3}, "unknown subckt: xstage")
+    with pytest.raises(loop.spice.SimulationError):
+        loop.run_stepped(runs, "trim", lambda chosen: chosen, tmp_path, "trim", TRAP_3)
+    assert runs.steps == [TRAP_3]
+
+
+def test_trim_and_settling_decks_take_their_steps(monkeypatch):
+    monkeypatch.setattr(macro, "flat", lambda *args: "")
+    monkeypatch.setattr(loop.spice, "header", lambda *args: "")
+    monkeypatch.setattr(loop.spice, "cells", lambda *args: "")
+    monkeypatch.setattr(loop.spice, "supply", lambda *args: VDD)
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    monkeypatch.setenv("MACKEREL_CORNER", "tt")
+    assert re.search(r"^tran 2p \S+ 0 3p uic$", loop.trim_deck(64, 1, 0.3, 0.4), re.MULTILINE)
+    assert re.search(r"^tran 2p \S+ 0 2p uic$", loop.trim_deck(64, 1, 0.3, 0.4, integration=("trap", 2.0)),
+                     re.MULTILINE)
+    assert ".options method=trap\n" in loop.trim_deck(64, 1, 0.3, 0.4)
+
+
+def test_ff_trim_visits_step_2_ps_and_settling_runs_take_gear(monkeypatch):
+    monkeypatch.setattr(macro, "flat", lambda *args: "")
+    monkeypatch.setattr(loop.spice, "header", lambda *args: "")
+    monkeypatch.setattr(loop.spice, "cells", lambda *args: "")
+    monkeypatch.setattr(loop.spice, "supply", lambda *args: VDD)
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    monkeypatch.setenv("MACKEREL_CORNER", "ff")
+    assert re.search(r"^\.options method=trap\n\.control\ntran 2p \S+ 0 2p uic$", loop.trim_deck(64, 1, 0.3, 0.4),
+                     re.MULTILINE)
+    fit = dict(delay=numpy.array(FALLING), complement=numpy.array(FALLING))
+    shape = dict(ref_b_fall_ps=10.0, ref_b_rise_ps=10.0, ref_b_duty=0.5, tap8_b_fall_ps=10.0,
+                 tap8_b_rise_ps=10.0, tap8_b_duty=0.5)
+    assert re.search(r"^\.options method=gear\n\.control\ntran 2p \S+ 0 3p uic$",
+                     loop.settling_deck(1, 59, 0.3, 40, fit, shape), re.MULTILINE)
+    monkeypatch.setenv("MACKEREL_CORNER", "ss")
+    assert re.search(r"^\.options method=trap\n\.control\ntran 2p \S+ 0 3p uic$",
+                     loop.settling_deck(1, 59, 0.3, 40, fit, shape), re.MULTILINE)

@@ -109,11 +109,12 @@ WORKERS           = 2 * BANDS
 # band 3 there at ss 0.004 % long against 2 ps, for 26 and 37 % less CPU. At ff a 3 ps step
 # stalled on vctrl with either method in band 2 at vctrl_low, where trap at 2 ps ran through,
 # read 0.03 % short of gear and took 13 % less CPU (line runs from power-up, schematic). Trap
-# at 2 ps also stalls at ff late in the band 2 and band 3 curves, after their vctrl steps, and
-# in band 3 with the band step a decade small, so the curves keep gear at ff, and a run whose
-# step fails is rerun with gear at 2 ps.
+# at 2 ps also stalls at ff late in the band 2 and band 3 curves, after their vctrl steps
+# (model bench, ff, schematic), and in band 3 with the band step a decade small, so those curves
+# keep gear at ff, and a run whose step fails is rerun with gear at 2 ps.
 INTEGRATION       = {"tt": ("trap", 3.0), "ss": ("trap", 3.0), "ff": ("trap", 2.0)}
-CURVE_INTEGRATION = {"tt": ("trap", 3.0), "ss": ("trap", 3.0), "ff": ("gear", 2.0)}
+CURVE_INTEGRATION = {"tt": [("trap", 3.0)] * 4, "ss": [("trap", 3.0)] * 4,
+                     "ff": [("trap", 2.0), ("trap", 2.0), ("gear", 2.0), ("gear", 2.0)]}
 FALLBACK          = ("gear", 2.0)
 STEP_FAILURES     = ("timestep too small", "singular matrix")
 
@@ -341,14 +342,15 @@ def stalled(error):
     return any(failure in str(error).lower() for failure in STEP_FAILURES)
 
 
-def run_line(folder, name, band, control, period_ps, stop_ps, corner=None, written=False, table=None, **options):
-    """Runs a line deck with its corner's integration, and again with FALLBACK if its step fails.
+def run_line(folder, name, band, control, period_ps, stop_ps, corner=None, written=False, integration=None,
+             **options):
+    """Runs a line deck with its integration, and again with FALLBACK if its step fails.
 
-    table is the integration by corner, INTEGRATION unless given. written
-    keeps only the vectors that the deck writes, as spice.run does.
+    integration is the corner's INTEGRATION unless given. written keeps only
+    the vectors that the deck writes, as spice.run does.
     """
     args = (band, control, period_ps, stop_ps, corner)
-    integration = (table or INTEGRATION)[spice.base_corner(corner)]
+    integration = integration or INTEGRATION[spice.base_corner(corner)]
     saves = {"written": True} if written else {}
     try:
         return spice.run(deck(*args, **options, integration=integration), folder, name, **saves)
@@ -654,7 +656,8 @@ def line_curve(band, vctrl_volts, periods_ps, folder, corner=None):
 
     vbp = settled_vbp(vctrl_volts[0], folder, corner)
     run_line(folder, "curve", band, control, periods_ps[0], windows[-1][1], corner, written=True,
-             table=CURVE_INTEGRATION, vbp=vbp, settle_ns=settle_ns, clock=clock)
+             integration=CURVE_INTEGRATION[spice.base_corner(corner)][band], vbp=vbp, settle_ns=settle_ns,
+             clock=clock)
     table = spice.read_columns(folder / "line.txt", ["ref", "tap4", "tap8"])
     time = table["time"]
     delays, spreads = [], []

@@ -26,11 +26,12 @@ SETTLE_CYCLES     = 17         # the buffers' duty loops settle in about 4 ns
 RESTART_CYCLES    = 3
 TRAIL_CYCLES      = 3          # kick-free cycles after the last kick
 STEP_PS           = 1.0        # 200 steps a cycle at 5 GHz
-# The power-up run steps up to 2 ps, with trap at tt and ss and gear at ff, where trap at 2 ps
-# stalled on vctrl. Its end state lay within 3 mV of a 1 ps run on every node at tt, for 40 % less
-# CPU, and within 25 mV at ff, on tap edges, where trap at 1.5 ps lay 27 mV off, for 36 % less
-# (schematic). The reference and kicked runs both restart from it at STEP_PS.
-POWER_UP = {"tt": ("trap", 2.0), "ss": ("trap", 2.0), "ff": ("gear", 2.0)}
+# The power-up run steps up to 2 ps at tt and ss. Its end state lay within 3 mV of a 1 ps run on
+# every node at tt, a tap edge the most, for 40 % less CPU (schematic). At ff trap at 2 ps stalled
+# on vctrl, and gear at 2 ps ran through at one lock point and stalled at another 0.4 mV away, so
+# ff keeps 1 ps, and a power-up whose step stalls runs again at 1 ps. The reference and kicked runs
+# both restart from its end state at STEP_PS.
+POWER_UP = {"tt": ("trap", 2.0), "ss": ("trap", 2.0), "ff": ("trap", STEP_PS)}
 KICK_PS           = 2.0        # half base of the triangular kick
 NOISE_FREQUENCIES = (1e6, 2.5e9)
 NOISE_POINTS      = 8          # a decade
@@ -102,7 +103,7 @@ def kick_sources(kicks):
     return "\n".join(lines) + "\n" if lines else ""
 
 
-def kick_deck(band, vctrl, vbp, period_ps, stop, kicks=(), state=None):
+def kick_deck(band, vctrl, vbp, period_ps, stop, kicks=(), state=None, power_up=None):
     """The line at its lock point. Without a state it powers up and writes its end state.
 
     With the node voltages of a settling run, which ended on a whole clock
@@ -115,7 +116,7 @@ def kick_deck(band, vctrl, vbp, period_ps, stop, kicks=(), state=None):
     probes = " ".join(f"v({net})" for net in PROBES)
     if state is None:
         supply, clock_ps = "pwl(0 0 50p {vdd})", START_PS
-        method, step_ps = POWER_UP[spice.base_corner()]
+        method, step_ps = power_up or POWER_UP[spice.base_corner()]
         initial = f".ic v(vbp)={vbp:.4f}\n.options method={method}\n"
         analysis = (f"tran {STEP_PS}p {stop:.1f}p {stop - 2 * STEP_PS:.1f}p {step_ps}p uic\n"
                     f"wrnodev state.ic\n")
@@ -152,7 +153,16 @@ def stop_ps(period_ps, count):
 
 def settle(folder, band, vctrl, vbp, period_ps):
     """Powers the line up at its lock point and returns its end state."""
-    spice.run(kick_deck(band, vctrl, vbp, period_ps, settling_ps(period_ps)), folder, "kick")
+    power_up = POWER_UP[spice.base_corner()]
+    try:
+        spice.run(kick_deck(band, vctrl, vbp, period_ps, settling_ps(period_ps), power_up=power_up), folder, "kick")
+    except spice.SimulationError as error:
+        if power_up[1] <= STEP_PS or "timestep too small" not in str(error).lower():
+            raise
+        print(f"{folder}: the power-up stalled at {power_up[1]:g} ps, run again at {STEP_PS:g} ps",
+              file=sys.stderr, flush=True)
+        spice.run(kick_deck(band, vctrl, vbp, period_ps, settling_ps(period_ps), power_up=("trap", STEP_PS)),
+                  folder, "kick")
     return macro.read_state(pathlib.Path(folder) / "state.ic")
 
 

@@ -311,12 +311,35 @@ def test_power_up_deck_writes_its_state_on_a_whole_clock_period(monkeypatch):
     assert "pulse({vdd-0.25} {vdd-0.05} 1000.000p" in deck
 
 
-def test_power_up_deck_at_ff_takes_gear(monkeypatch):
+def test_power_up_deck_at_ff_steps_1_ps(monkeypatch):
     monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
     monkeypatch.setenv("MACKEREL_CORNER", "ff")
     deck = decks.kick_deck(1, 0.4, 0.31, PERIOD_PS, decks.settling_ps(PERIOD_PS))
-    assert re.search(r"^\.options method=gear\n\.control\ntran 1\.0p 4400\.0p 4398\.0p 2\.0p uic$", deck,
+    assert re.search(r"^\.options method=trap\n\.control\ntran 1\.0p 4400\.0p 4398\.0p 1\.0p uic$", deck,
                      re.MULTILINE)
+
+
+@pytest.mark.parametrize("failure, runs", [("Timestep too small; trouble with node vctrl", ["2.0p", "1.0p"]),
+                                           ("unknown subckt: xline", ["2.0p"])])
+def test_a_stalled_power_up_runs_again_at_1_ps_and_nothing_else_does(monkeypatch, tmp_path, failure, runs):
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    monkeypatch.setenv("MACKEREL_CORNER", "tt")
+    steps = []
+
+    def run(deck, folder, name):
+        steps.append(re.search(r"^tran \S+ \S+ \S+ (\S+) uic$", deck, re.MULTILINE).group(1))
+        if len(steps) == 1:
+            raise decks.spice.SimulationError(f"{folder}/{name}.sp: {failure}")
+        return "log"
+
+    monkeypatch.setattr(decks.spice, "run", run)
+    monkeypatch.setattr(decks.macro, "read_state", lambda path: {"vbp": 0.31})
+    if len(runs) == 1:
+        with pytest.raises(decks.spice.SimulationError):
+            decks.settle(tmp_path, 1, 0.4, 0.31, PERIOD_PS)
+    else:
+        assert decks.settle(tmp_path, 1, 0.4, 0.31, PERIOD_PS) == {"vbp": 0.31}
+    assert steps == runs
 
 
 def test_restarted_deck_holds_every_node_and_starts_the_clock_at_once():

@@ -392,6 +392,10 @@ AUTOZERO_NS   = 5.0
 SWEEP_NS      = (8.5, 14.5)
 SWEEP_SPAN_PS = 12.0
 VCTRL_SHARE   = 0.6         # inside the usable window
+# At 1.5 ps the slope read 0.1 % steeper than at 1 ps at tt and 1.0 % less steep at ff, the
+# auto-zero level within 0.04 mV and the offset delay within 0.06 ps, for 38 % less CPU, where
+# 2 ps read the slope 1.4 and 2.7 % off (slope deck, tt and ff, seed 7, schematic).
+SLOPE_STEP_PS = 1.5
 
 SLOPE_LEAVES = ["tap_buffer", "tap_load", "offset_delay", "mixer", "comparator", "replica_bias"]
 
@@ -425,7 +429,7 @@ rcontrol vctrl_source vctrl 1k
 rautozero autozero_source autozero 1k
 {flat_parts(parts, SLOPE_LEAVES, seed)}
 .control
-tran 1p {stop_ps:.1f}p 0 1p uic
+tran 1p {stop_ps:.1f}p 0 {SLOPE_STEP_PS:g}p uic
 wrdata slope.txt v(ref) v(tap8) v(xdut.xdetector.track) v(xdut.xdetector.replica) v(ref_b) v(xdut.xdetector.td)
 .endc
 .end

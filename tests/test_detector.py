@@ -2,6 +2,7 @@
 # test_detector.py    known answers for the detector bench
 # ----------------------------------------------------------------------------
 import pathlib
+import re
 import sys
 
 import numpy
@@ -308,3 +309,8 @@ def test_submitted_runs_report_to_the_callers_meter():
     assert spent == [2.5]
     with detector.ThreadPoolExecutor(max_workers=1) as pool:
         assert detector.submit(pool, lambda: "alone").result() == "alone"
+
+
+def test_slope_deck_steps_1_5_ps():
+    deck = detector.slope_deck("tt")
+    assert re.search(r"^tran 1p \S+p 0 1\.5p uic$", deck, re.MULTILINE)

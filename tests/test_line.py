@@ -605,14 +605,19 @@ def test_a_restart_that_fails_otherwise_fails(monkeypatch):
         line.settled_delay(1, 0.76, 300.0, "x", "ff", "earlier.ic", 8)
 
 
-def test_curves_at_ff_take_gear_in_bands_2_and_3(monkeypatch):
-    for band, expected in ((0, "trap 2p written"), (1, "trap 2p written"), (2, "gear 2p written"),
-                           (3, "gear 2p written")):
-        methods = recording_runs(monkeypatch, [])
-        assert line.run_line("x", "curve", band, "0.3", 96, 4800, "ff", written=True,
-                             integration=line.CURVE_INTEGRATION["ff"][band]) == "log"
-        assert methods == [expected]
-    methods = recording_runs(monkeypatch, [])
+def test_curves_at_ff_take_damped_trap(monkeypatch):
+    decks = []
+
+    def run(deck, folder, name, written=False):
+        decks.append(deck)
+        return "log"
+
+    monkeypatch.setattr(line.spice, "run", run)
+    assert line.run_line("x", "curve", 3, "0.3", 96, 4800, "ff", written=True,
+                         integration=line.CURVE_INTEGRATION["ff"]) == "log"
+    assert ".options method=trap xmu=0.45\n" in decks[0]
+    assert re.search(r"^tran 1p 4800.0p 5.0n 2p uic$", decks[0], re.MULTILINE)
     assert line.run_line("x", "curve", 3, "0.3", 200, 4800, "ss", written=True,
-                         integration=line.CURVE_INTEGRATION["ss"][3]) == "log"
-    assert methods == ["trap 3p written"]
+                         integration=line.CURVE_INTEGRATION["ss"]) == "log"
+    assert ".options method=trap\n" in decks[1] and "xmu" not in decks[1]
+    assert "xmu" not in line.deck(0, "0.3", 96, 4800, "ff")

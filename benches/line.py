@@ -109,13 +109,15 @@ WORKERS           = 2 * BANDS
 # band 3 there at ss 0.004 % long against 2 ps, for 26 and 37 % less CPU. At ff a 3 ps step
 # stalled on vctrl with either method in band 2 at vctrl_low, where trap at 2 ps ran through,
 # read 0.03 % short of gear and took 13 % less CPU (line runs from power-up, schematic). Trap
-# at 2 ps stalls at ff late in the band 2 and band 3 curves, after their vctrl steps (model
-# bench, ff, schematic), and in band 3 with the band step a decade small. Trap with xmu at
-# 0.45, a little backward-Euler damping, ran the curves of bands 0, 2 and 3 at ff through,
-# read tap 8 in band 2 0.96 ps (0.3 %) earlier than gear, as trap does, and took 8 % less CPU,
-# so the curves at ff take it. A run whose step fails is rerun with gear at 2 ps.
+# at 2 ps stalls in band 3 with the band step a decade small. Of the model's curves at ff,
+# which are the same decks in every run, trap at 2 ps ran bands 0 and 1 through and stalled
+# late in bands 2 and 3, after their vctrl steps, where trap with xmu at 0.45 (a little
+# backward-Euler damping) ran through, read tap 8 in band 2 0.96 ps (0.3 %) earlier than gear,
+# as trap does, and took 8 % less CPU; with that damping band 1 stalled (model bench, ff,
+# schematic). A run whose step fails is rerun with gear at 2 ps.
 INTEGRATION       = {"tt": ("trap", 3.0), "ss": ("trap", 3.0), "ff": ("trap", 2.0)}
-CURVE_INTEGRATION = {"tt": ("trap", 3.0), "ss": ("trap", 3.0), "ff": ("trap", 2.0, 0.45)}
+CURVE_INTEGRATION = {"tt": [("trap", 3.0)] * 4, "ss": [("trap", 3.0)] * 4,
+                     "ff": [("trap", 2.0), ("trap", 2.0), ("trap", 2.0, 0.45), ("trap", 2.0, 0.45)]}
 FALLBACK          = ("gear", 2.0)
 STEP_FAILURES     = ("timestep too small", "singular matrix")
 
@@ -657,7 +659,8 @@ def line_curve(band, vctrl_volts, periods_ps, folder, corner=None):
 
     vbp = settled_vbp(vctrl_volts[0], folder, corner)
     run_line(folder, "curve", band, control, periods_ps[0], windows[-1][1], corner, written=True,
-             integration=CURVE_INTEGRATION[spice.base_corner(corner)], vbp=vbp, settle_ns=settle_ns, clock=clock)
+             integration=CURVE_INTEGRATION[spice.base_corner(corner)][band], vbp=vbp, settle_ns=settle_ns,
+             clock=clock)
     table = spice.read_columns(folder / "line.txt", ["ref", "tap4", "tap8"])
     time = table["time"]
     delays, spreads = [], []

@@ -605,7 +605,7 @@ def test_a_restart_that_fails_otherwise_fails(monkeypatch):
         line.settled_delay(1, 0.76, 300.0, "x", "ff", "earlier.ic", 8)
 
 
-def test_curves_at_ff_take_damped_trap(monkeypatch):
+def test_curves_at_ff_take_damped_trap_in_bands_2_and_3(monkeypatch):
     decks = []
 
     def run(deck, folder, name, written=False):
@@ -613,11 +613,13 @@ def test_curves_at_ff_take_damped_trap(monkeypatch):
         return "log"
 
     monkeypatch.setattr(line.spice, "run", run)
-    assert line.run_line("x", "curve", 3, "0.3", 96, 4800, "ff", written=True,
-                         integration=line.CURVE_INTEGRATION["ff"]) == "log"
-    assert ".options method=trap xmu=0.45\n" in decks[0]
-    assert re.search(r"^tran 1p 4800.0p 5.0n 2p uic$", decks[0], re.MULTILINE)
+    for band in range(4):
+        assert line.run_line("x", "curve", band, "0.3", 96, 4800, "ff", written=True,
+                             integration=line.CURVE_INTEGRATION["ff"][band]) == "log"
+        assert re.search(r"^tran 1p 4800.0p 5.0n 2p uic$", decks[-1], re.MULTILINE)
+    assert [".options method=trap xmu=0.45\n" in deck for deck in decks] == [False, False, True, True]
+    assert all(".options method=trap" in deck for deck in decks)
     assert line.run_line("x", "curve", 3, "0.3", 200, 4800, "ss", written=True,
-                         integration=line.CURVE_INTEGRATION["ss"]) == "log"
-    assert ".options method=trap\n" in decks[1] and "xmu" not in decks[1]
+                         integration=line.CURVE_INTEGRATION["ss"][3]) == "log"
+    assert ".options method=trap\n" in decks[-1] and re.search(r" 3p uic$", decks[-1], re.MULTILINE)
     assert "xmu" not in line.deck(0, "0.3", 96, 4800, "ff")

@@ -383,3 +383,87 @@ alone and 327 in the run, and the loop bench's tuning runs 278 and 361. A pair o
 cores 2 and 3, 2 and 4, and 4 and 5 took the same CPU as one alone, so the two cores are not
 siblings of one physical core, and the excess was not isolated. The ripple bench took 560 CPU-s,
 within its share of 600, and the faults 1053 of their 1200.
+
+## Steps that follow the corner
+
+In the run of 92dee33 the line bench's table and passing runs, the model bench's line curves
+and the loop bench's tuning runs, settling runs and trim visits all stepped at most 1 or 2 ps,
+and most of their time points lay at that limit (649 points over 1.2 ns of a tt table run).
+Each deck below was run alone from the decks of that run with only its method or largest step
+changed, two to six at a time on cores of their own of the 8-core machine of 23 December
+(schematic, seed 7 where the deck has mismatch). Pairs that are compared ran side by side.
+
+| deck | method and step | CPU-s | reading |
+|---|---|---|---|
+| line, band 1 at vctrl_low, tt, 8.1 ns | trap 2 ps | 51.0 | tap 8 292.236 ps |
+| | trap 3 ps | 37.9 | 292.315 ps |
+| line, band 3 at vctrl_low, ss, 8.4 ns | trap 2 ps | 52.9 | 694.914 ps |
+| | trap 3 ps | 33.2 | 694.939 ps |
+| line, band 2 at vctrl_low, ff, 6.7 ns | gear 2 ps | 49.6 | 289.031 ps |
+| | trap 2 ps | 43.0 | 288.945 ps |
+| | trap 3, gear 3, trap 2.5 ps | | stall on vctrl at 1.18, 1.28 and 2.89 ns |
+| line curve, band 2, ff, 15.5 ns | gear 2 ps | 89.7 | |
+| | trap 2 ps | | stall at 9.77 ns |
+| | trap 2 ps, xmu 0.45 | 82.8 | tap 8 0.96 ps earlier than gear |
+| tuning run from power-up, band 0 slow end, tt, 7.6 ns | trap 1 ps | 76.8 | tap 8 196.040 ps |
+| | trap 2 ps | 41.1 | 196.072 ps |
+| ten-cycle deck, tt, 37 ns | trap 3 ps | 270.4 | no gain: its step follows the truncation error |
+| ten-cycle deck, ff | trap 3 ps | | stall on clk_p at 0.25 ns |
+| settling run, tt, 153.8 ns | trap 2 ps | 220.9 | 48 decisions |
+| | trap 3 ps | 155.1 | the same first 36 decisions and slew |
+| settling run, ff, 131.4 ns | trap 3 ps | | stall at 17.1 ns |
+| | gear 3 ps | 138.7 | slew within 0.01 ps of trap at 2 ps |
+| trim visit, tt, 9.6 ns | trap 2 ps | 17.4 | decisions 0 0 0 |
+| | trap 3 ps | 12.5 | decisions 0 0 0 |
+| trim visit, ff | trap 3, trap 2.5, gear 3, gear 2.5 ps | | stalls at 0.17 to 3.37 ns |
+| kick power-up, tt, 4.4 ns | trap 1 ps | 41.2 | |
+| | trap 2 ps | 24.6 | end state within 3 mV |
+| kick power-up, ff | trap 1 ps | 41.5 | |
+| | gear 2 ps | 26.5 | within 25 mV, but a stall at another lock point 0.4 mV away |
+| slope deck, tt, 14.7 ns | trap 1 ps | 46.6 | -2.9975 mV/ps |
+| | trap 1.5 ps | 27.9 | -3.0005 mV/ps |
+| | trap 2 ps | 25.2 | -2.9545 mV/ps |
+| slope deck, ff | trap 1 ps | 45.0 | -3.041 mV/ps |
+| | trap 1.5 ps | 29.1 | -3.0096 mV/ps |
+| | trap 2 ps | 25.6 | -3.1225 mV/ps |
+
+At ff a step over 2 ps stalls on its first few nanoseconds in every deck with the line's cells
+or the detector. The trim visit stalled at 3 ps with the ff models also at 25 °C, with unscaled
+passives, at 0.70 V, and with 100 fF or 2.4 pF added on vctrl, so the stall comes with the ff
+model card and not with the temperature, the passives or the vctrl node that ngspice names.
+With xmu at 0.45 or 0.3 (backward-Euler damping of trap) it stalled later, but it stalled. With
+trap at 2 ps the supply current of the line changed the sign of its slope on 32 % of the steps
+at ff, against 10 % with gear and 14 % with trap at tt, so trap rings there.
+
+The benches now take the following steps.
+
+- Line bench: trap at 3 ps at tt and ss, trap at 2 ps at ff, gear at 2 ps where a step stalls.
+  Model line curves: the same at tt and ss, and trap at 2 ps with xmu 0.45 at ff.
+- Loop bench: tuning runs at 2 ps, as the whole-macro decks; settling runs with trap at 3 ps at
+  tt and ss and gear at 3 ps at ff; trim visits with trap at 3 ps at tt and ss and 2 ps at ff;
+  a run that stalls runs again with trap at 2 ps. The ten-cycle deck keeps 2 ps.
+- The settling run at trim 64 gives only its static error, so it goes on from its end state only
+  while that is undecided, not until a lock that it does not need. At ff it had run to twice its
+  first length (20, 16 and 4 cycles) for want of a lock, and now stops after its first 20.
+- Kick power-up at 2 ps at tt and ss and 1 ps at ff, again at 1 ps where it stalls; the detector's
+  slope deck at 1.5 ps.
+
+The benches were run with these steps at each corner on two cores of their own while other
+benches ran on the other six (schematic). Their figures against the run of 92dee33 are given
+below; the CPU of those runs is not comparable with a sign-off, since the load of the other
+cores moved the same decks by 10 to 45 %.
+
+| bench, corner | figures | 92dee33 |
+|---|---|---|
+| line, tt | fmin 1.7670, fmax 7.6952 GHz, overlap 35.02 % | 1.7670, 7.7026, 35.02 |
+| line, ss | 1.4387, 5.8716, 20.71 | 1.4387, 5.8745, 20.71 |
+| line, ff | 2.4833, 10.5876, 40.34 | 2.4828, 10.5523, 40.31 |
+| loop, tt | lock_ns 98.41, spe 1.052, spe_raw 3.370, track 3.125 MHz, settle error 0.351 % | 95.21, 1.069, 3.263, 3.134, 0.354 |
+| loop, ss | 114.41, 1.195, 5.262, 2.597, 0.507 | 114.41, 1.539 (a bound), 5.619, 2.596, 0.507 |
+| loop, ff | 82.41, 0.895, 2.402, 4.149, 0.576 | 82.41, 0.908, 2.150, 4.151, 0.560 |
+| model, tt | lock_us 1.654 and 0.677, rj 1.9880 ps | 1.654, 0.677, 1.9887 |
+| model, ss | 1.450, 0.677, 2.2622 | 1.450, 0.677, 2.2671 |
+
+The loop runs at tt and ss above ran before the run at trim 64 stopped on its static error, and
+the loop run at ff and the model runs before the slope deck took 1.5 ps, and the model runs
+with the line curves at ff in gear.

@@ -412,10 +412,12 @@ case that failed, the change that covers it and the test or run that shows it.
      - The whole-macro and settling decks take a 2 ps step that was never
        compared with 1 ps in the datasheet
      - low
-     - ``make step_check`` runs the loop bench at tt with both steps
+     - ``make step_check`` runs the loop bench at tt with its own steps
+       (settling runs 3 ps, ten cycles 2 ps) and with 1 ps in both
      - ``make step_check`` at tt, commit 4d48c23 (datasheet section 7.3):
-       at 1 ps ``spe_ps`` 0.961 against 0.999 ps and ``lock_ns`` 95.2
-       against 98.4 ns, at 1.7 to 1.8 times the CPU of the two decks
+       at 1 ps ``spe_ps`` 0.961 against 0.999 ps at 2 ps and ``lock_ns``
+       95.2 against 98.4 ns, at 1.7 to 1.8 times the CPU of the two decks;
+       its run with the bench's own steps is given beside them there
    * - U3
      - The settling run was sized from the mean fine step with no margin, so
        a draw stepping 1.52 mV up and 0.67 mV down printed no lock

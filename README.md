@@ -437,7 +437,7 @@ project's tests. The other targets are listed below.
 | `make loop CORNER=ss` | loop bench at one corner |
 | `make trim CORNER=ss` | trim ladder settling against the logic's wait at one corner, outside CI |
 | `make -j5 loop_draws` | loop bench at tt on five mismatch draws besides seed 7, outside CI |
-| `make -j2 step_check` | loop bench at tt with a 1 ps and a 2 ps largest time step, outside CI |
+| `make -j2 step_check` | loop bench at tt with its own largest time steps and with 1 ps in its settling and ten-cycle decks, outside CI |
 | `make model CORNER=ss` | model bench at one corner |
 | `make logic` | logic bench, no corner |
 | `make ripple CORNER=ss` | supply ripple bench at one corner |

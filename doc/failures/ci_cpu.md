@@ -405,6 +405,10 @@ changed, two to six at a time on cores of their own of the 8-core machine of 23 
 | line curve, band 2, ff, 15.5 ns | gear 2 ps | 89.7 | |
 | | trap 2 ps | | stall at 9.77 ns |
 | | trap 2 ps, xmu 0.45 | 82.8 | tap 8 0.96 ps earlier than gear |
+| | trap 2 ps, xmu 0.40 | 88.8 | 1.69 ps earlier than gear |
+| line curves, bands 0 and 3, ff | trap 2 ps, xmu 0.45 | 93.4 and 102.7 | run through |
+| line curve, band 1, ff | trap 2 ps | | runs through |
+| | trap 2 ps, xmu 0.45 | | stalls, rerun with gear |
 | tuning run from power-up, band 0 slow end, tt, 7.6 ns | trap 1 ps | 76.8 | tap 8 196.040 ps |
 | | trap 2 ps | 41.1 | 196.072 ps |
 | ten-cycle deck, tt, 37 ns | trap 3 ps | 270.4 | no gain: its step follows the truncation error |
@@ -438,7 +442,10 @@ at ff, against 10 % with gear and 14 % with trap at tt, so trap rings there.
 The benches now take the following steps.
 
 - Line bench: trap at 3 ps at tt and ss, trap at 2 ps at ff, gear at 2 ps where a step stalls.
-  Model line curves: the same at tt and ss, and trap at 2 ps with xmu 0.45 at ff.
+  Model line curves: the same at tt and ss, and at ff trap at 2 ps in bands 0 and 1 and trap at
+  2 ps with xmu 0.45 in bands 2 and 3, whose curves stalled with plain trap; band 1 stalled with
+  that damping. The curve decks are the same in every run at a corner, so these choices hold
+  for the present cells, and a curve that stalls runs again with gear.
 - Loop bench: tuning runs at 2 ps, as the whole-macro decks; settling runs with trap at 3 ps at
   tt and ss and gear at 3 ps at ff; trim visits with trap at 3 ps at tt and ss and 2 ps at ff;
   a run that stalls runs again with trap at 2 ps. The ten-cycle deck keeps 2 ps.

@@ -886,53 +886,81 @@ runs 50 cycles.
 7.3 Time step of the loop runs
 ------------------------------
 
-The ten-cycle and settling decks take a largest time step of 2 ps. ``make
-step_check`` runs the loop bench at tt on seed 7 with 2 ps and with 1 ps. Its run
-of 23 December 2026 (commit 4d48c23, schematic, two jobs on four cores) is given
-below.
+The ten-cycle deck takes a largest time step of 2 ps. The settling runs take
+trap at 3 ps at tt and ss and gear at 3 ps at ff, where trap stalls on that step,
+and the tuning runs 2 ps. ``make step_check`` runs the loop bench at tt on seed 7
+with its own steps and with 1 ps in the settling and ten-cycle decks. Its run of
+23 December 2026 (commit 2ce3c62, schematic, the two jobs on two cores each while
+other runs held four more) is given below, beside the run of commit 4d48c23,
+when the settling runs took 2 ps and the tuning runs 1 ps.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - 2 ps
-     - 1 ps
+     - own steps, 2ce3c62
+     - 1 ps, 2ce3c62
+     - 2 ps, 4d48c23
+     - 1 ps, 4d48c23
    * - ``lock_ns`` (settling run)
+     - 98.41
+     - 98.41
      - 98.41
      - 95.21
    * - ``track_bw_mhz``
+     - 3.125
+     - 3.124
      - 3.137
      - 3.137
    * - ``settle_error_pct``
+     - 0.351
+     - 0.341
      - 0.265
      - 0.256
    * - ``spe_ps`` (ten cycles)
+     - 1.052
+     - 1.013
      - 0.999
      - 0.961
    * - ``spe_raw_ps``
+     - 3.370
+     - 3.398
      - 3.104
      - 3.291
    * - ``duty_error_pct``
+     - 0.682
+     - 0.683
      - 0.682
      - 0.684
    * - ``power_mw``
      - 4.840
      - 4.839
+     - 4.840
+     - 4.839
    * - ten-cycle errors, range
+     - +0.51 to +1.54 ps
+     - +0.46 to +1.52 ps
      - +0.55 to +1.46 ps
      - +0.51 to +1.43 ps
    * - CPU of the ten-cycle run
+     - 314 s
+     - 505 s
      - 265 s
      - 457 s
    * - CPU of both settling runs
+     - 213 s
+     - 535 s
      - 285 s
      - 515 s
 
-At 1 ps the ten-cycle errors read 0.03 to 0.04 ps lower, with the same decisions,
-and the settling run locked one detector cycle earlier, so ``lock_ns`` is given to
-two detector cycles (6.4 ns). The run at trim 64 balanced at +2.55 ps
-against +2.33 ps, which moved ``spe_raw_ps`` by 0.19 ps. The decks keep 2 ps,
-at about half the CPU.
+At 1 ps the ten-cycle errors read 0.03 to 0.05 ps lower, with the same
+decisions, in both commits. In 2ce3c62 the settling run locked in the same
+detector cycle at both steps, and in 4d48c23 one detector cycle earlier at
+1 ps, so ``lock_ns`` is given to two detector cycles (6.4 ns). The run at trim
+64 balanced at +2.47 ps at its own step against +2.64 ps at 1 ps, which moved
+``spe_raw_ps`` by 0.03 ps. The ten-cycle deck keeps 2 ps and the settling runs
+3 ps, at 0.6 and 0.4 times the CPU of 1 ps. The CPU of the two commits' runs is
+not comparable, since the load on the machine's other cores differed.
 
 8. Tap position error
 =====================

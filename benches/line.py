@@ -79,6 +79,11 @@ DRIFT_PS          = 0.01
 CONTINUED_SKIP    = 1
 CONTINUATIONS     = 6
 RESTART_CYCLES    = 8
+# A clock passing run asks only whether tap 8 toggles rail to rail once a cycle, and waits
+# PASSING_CYCLES after its restart. Restarted at vctrl 0 with a 400 ps clock at ff, tap 8 in
+# bands 0 and 3 swung 0.747 and 0.744 V in every cycle from the first, and rose once a cycle,
+# within 0.4 ps of its settled place from the fourth (line bench, schematic).
+PASSING_CYCLES    = 4
 # A curve point after a period step waits PERIOD_SETTLE_NS or PERIOD_SETTLE_CYCLES of the new
 # period, whichever is longer, and then to the clock phase of the first point after power-up,
 # so that the next vctrl step meets the line's ringing as it does there. After a period step
@@ -549,7 +554,7 @@ def clock_passes(band, vctrl, period_ps, folder, corner=None, state=None):
 
     With state, the end state of a band-table run, the run starts there with
     vctrl and vbp set to their new values and reads CYCLES periods after
-    RESTART_CYCLES. Without it the run powers up.
+    PASSING_CYCLES. Without it the run powers up.
     """
     vdd = spice.supply(corner)
     vbp = settled_vbp(vctrl, folder, corner)
@@ -557,7 +562,7 @@ def clock_passes(band, vctrl, period_ps, folder, corner=None, state=None):
         settle_ns = table_settle_ns(corner)
         nodes = None
     else:
-        settle_ns = round(RESTART_CYCLES * period_ps / 1000, 6)
+        settle_ns = round(PASSING_CYCLES * period_ps / 1000, 6)
         nodes = dict(read_state(state), vctrl_source=vctrl, vctrl=vctrl, vbp=vbp)
     stop_ps = settle_ns * 1000 + CYCLES * period_ps
     try:

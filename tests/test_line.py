@@ -623,3 +623,23 @@ def test_curves_at_ff_take_damped_trap_in_bands_2_and_3(monkeypatch):
                          integration=line.CURVE_INTEGRATION["ss"][3]) == "log"
     assert ".options method=trap\n" in decks[-1] and re.search(r" 3p uic$", decks[-1], re.MULTILINE)
     assert "xmu" not in line.deck(0, "0.3", 96, 4800, "ff")
+
+
+def test_a_clock_passing_run_from_a_table_state_waits_passing_cycles(monkeypatch, tmp_path):
+    decks = []
+
+    def run(deck, folder, name, written=False):
+        decks.append(deck)
+        time = numpy.arange(0.0, 3.2e-9, 1e-12)
+        write = numpy.column_stack([time, square(time, 400e-12), time, square(time, 400e-12), time,
+                                    square(time, 400e-12, 100e-12)])
+        numpy.savetxt(pathlib.Path(folder) / "line.txt", write)
+        return "log"
+
+    monkeypatch.setattr(line.spice, "run", run)
+    monkeypatch.setattr(line, "settled_vbp", lambda *args: 0.3)
+    monkeypatch.setattr(line, "read_state", lambda path: {"vctrl": 0.294, "xline.s8_p": 0.6})
+    assert line.clock_passes(3, 0.0, 400.0, tmp_path, "ff", state="state.ic")
+    assert line.PASSING_CYCLES == 4
+    assert re.search(r"^tran 1p 3200.0p 1.6n 2p$", decks[0], re.MULTILINE)
+    assert ".ic v(vctrl)=0.000000e+00" in decks[0]

@@ -51,11 +51,12 @@ mismatch. The table is from the line bench runs made while the bands were set.
 
 The table above was made before the tap buffer with its duty loop went in. The line bench on
 the present cells reads the figures below, from the sign-off of the two-core clean-clone
-`.ci/run` of commit 92dee33 (23 December 2026, `taskset -c 0,1`). Its decks integrate with trap
-at 2 ps at tt and ss and with gear at ff, where trap stalls in some runs
-(`doc/failures/line_curve_timestep.md`). Every band-table point is read only once its delay moves
-by 0.01 ps a cycle or less, continuing from its own end state where it moves more, and the
-bench prints the worst drift that it read.
+`.ci/run` of commit COMMIT (23 December 2026, `taskset -c 0,1`). Its decks integrate with trap
+at 3 ps at tt and ss and at 2 ps at ff, where a longer step stalls, and a run whose step fails
+runs again with gear at 2 ps (note "Sign-off CPU and wall time", section "Steps that follow the
+corner"). Every band-table point is read only once its delay moves by 0.01 ps a cycle or less,
+continuing from its own end state where it moves more, and the bench prints the worst drift
+that it read.
 
 | corner | fmin (GHz) | fmax (GHz) | least overlap | worst drift read | CPU of the bench |
 |---|---|---|---|---|---|
@@ -126,7 +127,8 @@ run at trim 64 starts from the lock point, below its balance by the trim offset 
 lies under 64. A run that ends undecided goes on from the node voltages at its end in blocks of
 16 detector cycles, with its sources in phase, up to twice its first length, and the lock rule
 reads the joined record. A run whose last dither cycle balances outside the 2 ps window, or
-whose error grows without a reversal, is not continued.
+whose error grows without a reversal, is not continued. The run at trim 64 gives only its static
+error, so it goes on only while that is undecided.
 
 The loop bench was run at tt on two cores (`taskset -c 4,5`, seed 7, schematic) before this
 rule, at 7acb231, and after it, at 7bfbe78. The table below gives both runs.

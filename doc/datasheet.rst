@@ -641,7 +641,7 @@ sets at each corner, from the line block bench (schematic).
 
 The table below gives every row of the specification with its figure at each
 corner. Every figure is from the sign-off run of the two-core clean-clone
-``.ci/run`` of 23 December 2026 (commit 92dee33), except the supply ripple at ss
+``.ci/run`` of 23 December 2026 (commit 6f6844c), except the supply ripple at ss
 and ff and the taps bench's spread over the draws that pass, which come from
 earlier runs named in sections 8 and 9.3. The loop bench uses mismatch seed 7
 and the model noise seed 1. A row with a figure at tt alone is judged at tt
@@ -671,9 +671,9 @@ reaches the RTL and its flow. The stretch rows are printed and gate nothing.
    * - fmax
      - GHz
      - 5.0 or more
-     - 7.702
-     - 5.875
-     - 10.55
+     - 7.695
+     - 5.872
+     - 10.59
      - line bench
      - schematic
    * - band_overlap
@@ -687,7 +687,7 @@ reaches the RTL and its flow. The stretch rows are printed and gate nothing.
    * - lock_typical
      - ns
      - 250 or less
-     - 95.2
+     - 98.4
      -
      -
      - loop bench, settling run
@@ -695,7 +695,7 @@ reaches the RTL and its flow. The stretch rows are printed and gate nothing.
    * - lock_corners
      - ns
      - 250 or less
-     - 95.2
+     - 98.4
      - 114.4
      - 82.4
      - loop bench, settling run
@@ -703,17 +703,17 @@ reaches the RTL and its flow. The stretch rows are printed and gate nothing.
    * - static_phase_error
      - ps
      - 2.0 or less
-     - 1.07
-     - 1.54, a bound
-     - 0.91
+     - 1.05
+     - 1.20
+     - 0.89
      - loop bench, ten cycles
      - schematic
    * - static_phase_error_raw
      - ps
      - printed (stretch)
-     - 3.26
-     - 5.62
-     - 2.15
+     - 3.37
+     - 5.26
+     - 2.40
      - loop bench, ten cycles and both settling runs
      - schematic
    * - duty_cycle
@@ -745,7 +745,7 @@ reaches the RTL and its flow. The stretch rows are printed and gate nothing.
      - 20 or less
      - 0.35
      - 0.51
-     - 0.56
+     - 0.58
      - loop bench, model against the settling run
      - model and schematic
    * - tap_sigma
@@ -768,8 +768,8 @@ reaches the RTL and its flow. The stretch rows are printed and gate nothing.
      - ps rms
      - 0.5 or less
      - 1.989
-     - 2.267
-     - 1.877
+     - 2.263
+     - 1.888
      - model bench, noise estimate
      - model
    * - lock_time_2g5
@@ -785,7 +785,7 @@ reaches the RTL and its flow. The stretch rows are printed and gate nothing.
      - 8 or less
      - 0.677
      - 0.677
-     - 0.773
+     - 0.875
      - model bench
      - model
    * - supply_ripple_jitter
@@ -853,17 +853,23 @@ lock point found by the tuning runs. It counted 16 input periods a detector
 cycle and a correction of the right sign at every corner.
 ``static_phase_error_raw`` is the ten-cycle error moved by the difference
 between the settling run at the auto-zero trim and a second settling run at
-trim 64. The loop bench took 1332, 1244 and 1290 s of CPU at tt, ss and ff in the
-sign-off of 23 December 2026 (commit 92dee33). The
-loop locked in band 1 at tt, band 0 at ss and band 2 at ff, with trim codes 59,
-56 and 61. The fine step at the lock point was 0.292, 0.277 and 0.359 ps. At ss
-the ten cycles hold no whole dither cycle, so ``static_phase_error`` there is the
-bound of the dither after its first reversal.
+trim 64. The loop bench took 833, 840 and 899 s of CPU at tt, ss and ff in
+the same sign-off. The loop locked in band 1 at tt, band 0 at ss and band 2 at
+ff, with trim codes 59, 56 and 61. The fine step at the lock point was 0.293,
+0.276 and 0.362 ps. Against the sign-off of commit 92dee33, whose tuning runs
+stepped 1 ps and whose settling runs stepped 2 ps, ``lock_typical`` moved from
+95.2 to 98.4 ns (one detector cycle, with the tuning runs' step),
+``static_phase_error`` at ss from a bound of 1.54 ps to a static error of
+1.20 ps, since the ten cycles now hold a whole dither cycle, ``lock_time_5g``
+at ff from 0.773 to 0.875 µs (one lock-detector window later, with the line
+curves at ff in trap) and ``static_phase_error_raw`` at ff from 2.15 to
+2.40 ps; README section 2.2 gives every change.
 
 7.2 Lock transients
 -------------------
 
-The tt settling run of the loop bench is shown below. It locks 95 ns after
+The tt settling run of the loop bench in the sign-off of 6f6844c is shown below
+(written by tools/plot_lock.py from that run). It locks 98 ns after
 ``pump_enable`` rises.
 
 .. figure:: lock_transient.png

@@ -280,13 +280,18 @@ def test_a_run_that_fails_otherwise_is_not_run_again(tmp_path):
     assert runs.steps == [TRAP_3]
 
 
-def test_trim_and_settling_decks_take_their_steps(monkeypatch):
+def deck_corner(monkeypatch, corner):
+    """Trim and settling decks without netlists, at a design corner."""
     monkeypatch.setattr(macro, "flat", lambda *args: "")
     monkeypatch.setattr(loop.spice, "header", lambda *args: "")
     monkeypatch.setattr(loop.spice, "cells", lambda *args: "")
     monkeypatch.setattr(loop.spice, "supply", lambda *args: VDD)
     monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
-    monkeypatch.setenv("MACKEREL_CORNER", "tt")
+    monkeypatch.setenv("MACKEREL_CORNER", corner)
+
+
+def test_trim_and_settling_decks_take_their_steps(monkeypatch):
+    deck_corner(monkeypatch, "tt")
     assert re.search(r"^tran 2p \S+ 0 3p uic$", loop.trim_deck(64, 1, 0.3, 0.4), re.MULTILINE)
     assert re.search(r"^tran 2p \S+ 0 2p uic$", loop.trim_deck(64, 1, 0.3, 0.4, integration=("trap", 2.0)),
                      re.MULTILINE)
@@ -294,12 +299,7 @@ def test_trim_and_settling_decks_take_their_steps(monkeypatch):
 
 
 def test_ff_trim_visits_step_2_ps_and_settling_runs_take_gear(monkeypatch):
-    monkeypatch.setattr(macro, "flat", lambda *args: "")
-    monkeypatch.setattr(loop.spice, "header", lambda *args: "")
-    monkeypatch.setattr(loop.spice, "cells", lambda *args: "")
-    monkeypatch.setattr(loop.spice, "supply", lambda *args: VDD)
-    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
-    monkeypatch.setenv("MACKEREL_CORNER", "ff")
+    deck_corner(monkeypatch, "ff")
     assert re.search(r"^\.options method=trap\n\.control\ntran 2p \S+ 0 2p uic$", loop.trim_deck(64, 1, 0.3, 0.4),
                      re.MULTILINE)
     fit = dict(delay=numpy.array(FALLING), complement=numpy.array(FALLING))

@@ -51,7 +51,7 @@ mismatch. The table is from the line bench runs made while the bands were set.
 
 The table above was made before the tap buffer with its duty loop went in. The line bench on
 the present cells reads the figures below, from the sign-off of the two-core clean-clone
-`.ci/run` of commit COMMIT (23 December 2026, `taskset -c 0,1`). Its decks integrate with trap
+`.ci/run` of commit 6f6844c (23 December 2026, `taskset -c 0,1`). Its decks integrate with trap
 at 3 ps at tt and ss and at 2 ps at ff, where a longer step stalls, and a run whose step fails
 runs again with gear at 2 ps (note "Sign-off CPU and wall time", section "Steps that follow the
 corner"). Every band-table point is read only once its delay moves by 0.01 ps a cycle or less,
@@ -60,15 +60,21 @@ that it read.
 
 | corner | fmin (GHz) | fmax (GHz) | least overlap | worst drift read | CPU of the bench |
 |---|---|---|---|---|---|
-| tt | 1.767 | 7.702 | 35.0 % | 0.0038 ps a cycle | 413 s |
-| ss | 1.439 | 5.875 | 20.7 % | 0.0049 ps a cycle | 400 s |
-| ff | 2.483 | 10.55 | 40.3 % | 0.0025 ps a cycle | 409 s |
+| tt | 1.767 | 7.695 | 35.0 % | 0.0068 ps a cycle | 215 s |
+| ss | 1.439 | 5.872 | 20.7 % | 0.0089 ps a cycle | 235 s |
+| ff | 2.483 | 10.59 | 40.3 % | 0.0042 ps a cycle | 261 s |
+
+Against the run of 92dee33, whose decks took trap at 2 ps at tt and ss and gear at ff, fmax moved
+from 7.702 to 7.695 GHz at tt, from 5.875 to 5.872 at ss and from 10.552 to 10.588 at ff, where
+gear read the delays about 0.3 % long, and fmin at ff from 2.4828 to 2.4833 GHz; fmin at tt and
+ss and every overlap are unchanged to the printed digit. The worst drift differs because the
+continued points differ with the step.
 
 Before the drift check, band 3's slow end was read while it still moved, by up to 1.4 ps a
 cycle at ss, where it read 696.5 ps against 695.1 ps settled (fmin 1.4358 against 1.4387 GHz).
 At tt and ff fmin moved by less than 0.05 %.
 
-At ff, fmin lies 0.7 % inside its limit, with band 3 reaching 402.8 ps at its vctrl_low threshold.
+At ff, fmin lies 0.7 % inside its limit, with band 3 reaching 402.7 ps at its vctrl_low threshold.
 
 ### 2.2 Closed loop at 5 GHz
 
@@ -85,31 +91,41 @@ the whole macro on transistors start at the lock point of the tuning runs. The m
 the same error for settle_error_pct.
 
 The figures below come from the `signoff run` of the two-core clean-clone `.ci/run` of commit
-92dee33 (23 December 2026, `taskset -c 0,1`, schematic).
+6f6844c (23 December 2026, `taskset -c 0,1`, schematic). The tuning runs step 2 ps, as the
+whole-macro decks, the settling runs 3 ps (trap at tt and ss, gear at ff) and the trim visits 3 ps
+at tt and ss and 2 ps at ff, where longer steps stall; the ten-cycle deck keeps 2 ps (datasheet
+section 7.3).
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
 | band, trim code | 1, 59 | 0, 56 | 2, 61 | |
-| fine step at the lock point | 0.292 ps | 0.277 ps | 0.359 ps | |
+| fine step at the lock point | 0.293 ps | 0.276 ps | 0.362 ps | |
 | settling runs, detector cycles | 46, 23 | 54, 28 | 39, 20 | |
-| lock_ns (settling run) | 95.2 | 114.4 | 82.4 | 250 |
+| lock_ns (settling run) | 98.4 | 114.4 | 82.4 | 250 |
 | track_bw_mhz (settling run) | 3.13 | 2.60 | 4.15 | 15 |
-| settle_error_pct (model against the settling run) | 0.35 | 0.51 | 0.56 | 20 |
-| spe_ps (ten cycles) | 1.07 | 1.54, a bound | 0.91 | 2 |
-| spe_raw_ps (ten cycles and the settling runs) | 3.26 | 5.62 | 2.15 | stretch, printed |
+| settle_error_pct (model against the settling run) | 0.35 | 0.51 | 0.58 | 20 |
+| spe_ps (ten cycles) | 1.05 | 1.20 | 0.89 | 2 |
+| spe_raw_ps (ten cycles and the settling runs) | 3.37 | 5.26 | 2.40 | stretch, printed |
 | duty_error_pct (ten cycles) | 0.68 | 0.68 | 0.97 | 3 |
 | power_mw (ten cycles) | 4.84 | 4.10 | 6.06 | 12 at tt |
 | divide count and correction sign | 16, right | 16, right | 16, right | |
-| CPU of the bench | 1332 s | 1244 s | 1290 s | 1080 s share |
+| CPU of the bench | 833 s | 840 s | 899 s | 1080 s share |
 
-At ss the ten cycles hold no whole dither cycle, so spe_ps there is the bound of the dither
-after its first reversal, and spe_raw_ps that bound plus the settling runs' shift. Against the
-8-core sign-off of 3fc33f3 (22 December), the trim code at ss moved from 55 to 56 with the
-faster trim ladder and the trim search that waits as the logic does, lock_ns moved by two
-detector cycles at ss (108.0 to 114.4 ns) and ff (76.0 to 82.4 ns), spe_ps from 0.74 to a bound
-of 1.54 ps at ss and from 1.00 to 1.07 ps at tt, where the tuning search now lands the lock point
-at 200.00 against 200.11 ps. The bench's CPU in this run was split as tuning 299 to 361 s, ten
-cycles 292 to 330 s, the two settling runs 312 to 336 s together and trim 181 to 203 s.
+Against the run of 92dee33, whose tuning runs stepped 1 ps and whose settling runs and trim
+visits stepped 2 ps, the band and trim code are the same at every corner. lock_ns at tt moved
+by one detector cycle, from 95.2 to 98.4 ns, with the tuning runs' step: a loop run at tt with
+only that change read 98.4 ns too, and so did the settling runs at 1 ps (datasheet section
+7.3). At ss
+the ten cycles now hold a whole dither cycle, so spe_ps there is a static error of 1.20 ps and
+no longer the bound of 1.54 ps; the lock point of the tuning runs at 2 ps lies 0.2 mV from that
+at 1 ps (0.3277 against 0.3275 V) and the ten cycles from it reversed once more. spe_ps at tt
+moved from 1.07 to 1.05 ps and at ff from 0.91 to 0.89 ps. spe_raw_ps moved from 3.26 to 3.37 ps
+at tt, from 5.62 to 5.26 at ss (from the bound to a static error) and from 2.15 to 2.40 at ff.
+At ff the run at trim 64 now stops after its first 20 cycles, once its static error is read,
+instead of running to 40 for a lock that it does not need, which moved spe_raw_ps there by
+0.01 ps (2.392 against 2.402 ps, loop bench at ff on two cores beside other runs). The bench's CPU in this run was split
+as tuning 142 to 175 s, ten cycles 263 to 298 s, the two settling runs 161 to 214 s together and
+trim 114 to 166 s.
 
 The full transistor closing run from 10 ps at tt is a make target outside CI (`make
 closing`). Its run of 21 December (40 detector cycles, the whole macro on transistors, seed 7)
@@ -198,20 +214,24 @@ The model bench (`benches/loop.py --model`) runs its own line, detector, pump an
 block benches at the corner, four at a time, fits the model, and runs it from reset with
 `dll_control` under cocotb. The pump bench reads a step that repeats the last one apart from an
 alternating one, because it is about a quarter larger. The figures below are from the model,
-fitted to the schematic block benches, with noise seed 1, in the same sign-off run.
+fitted to the schematic block benches, with noise seed 1, in the sign-off run of 6f6844c named in
+section 2.2.
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
 | lock_us_2g5 | 1.654 | 1.450 | 1.757 | 8 |
 | lock_us_5g | 0.677 | 0.677 | 0.875 | 8 |
-| worst static error over 16 refreshes | -0.21 ps | 0.07 ps | -0.42 ps | |
-| CPU of the bench | 1045 s | 1120 s | 973 s | |
+| worst static error over 16 refreshes | +0.30 ps | -0.36 ps | +0.29 ps | |
+| CPU of the bench | 637 s | 605 s | 664 s | 720 s share |
 
-In that run the bench's CPU was spent mostly in its twelve line-curve runs (510 to 644 s a
-corner) and its charge-kick runs (about 200 s). The line curves now take one run a band, with
-the clock period stepped within it, and simulate 15 to 16 % less time (model bench at tt, ss and
-ff, schematic, 22 December). In the sign-off run of ade58e3 they took 452, 469 and 393 CPU-s at
-tt, ss and ff, and rj_ps at ss read 2.2676 ps.
+Against the run of 92dee33, lock_us_5g at ff moved from 0.773 to 0.875 µs, one lock-detector
+window of 32 detector cycles (0.102 µs) later, in the same band 1 and at the same trim code 60.
+The line curves at ff now integrate with trap at 2 ps, which reads their delays 0.1 to 0.6 ps
+shorter than gear did, as trap at 1 ps does, and the fitted lock point at 5 GHz moved from
+0.3269 to 0.3307 V. The curves step 3 ps at tt and ss, the charge kicks' power-up 2 ps there,
+and the detector's slope deck 1.5 ps (note "Sign-off CPU and wall time", section "Steps that
+follow the corner"); lock_us_2g5 at every corner and lock_us_5g at tt and ss are unchanged, and
+rj_ps moved by 0.011 ps or less.
 
 ### 2.4 Blocks
 
@@ -479,9 +499,9 @@ then the line bench, the model bench and the wide pool of the taps bench. A run 
 longer than the head start of the runs behind it goes first, so no run starves.
 
 Each planted fault reruns one bench at one corner, or runs a command of its own, so that the
-four together stay within their share of 20 CPU-minutes. The monitor fault is judged by the
-row lock_time_5g_typical (lock_time_5g at tt alone) and the band-step fault by fmin_fast (fmin
-at ff alone), two rows of the configuration's own with the specification's limits. The period
+four together aim at their share of 20 CPU-minutes (2 % over it in the run of 6f6844c below).
+The monitor fault is judged by the row lock_time_5g_typical (lock_time_5g at tt alone) and the
+band-step fault by fmin_fast (fmin at ff alone), two rows of the configuration's own with the specification's limits. The period
 fault runs `python3 benches/flow.py --timing`, which times the routed logic of the flow bench
 again with the constraints as they stand, once on a clean copy and once with the fault.
 
@@ -490,6 +510,37 @@ cores end `.ci/run` within 100 minutes. Each bench has a share, in CPU-minutes: 
 loop 18 a corner, model 12 a corner, taps 25 with all 30 draws, ripple 10, logic 2, flow 10, the
 four faults 20 together, and the build and unit tests 3. `tools/cpu_table.py` prints each
 bench's CPU beside its share at the end of CI.
+
+A clean clone of commit 6f6844c ran `.ci/run` under `taskset -c 0,1` with an empty HOME on 23
+December 2026, the other six cores idle, in 69 min 33 s of wall time and 128.5 CPU-minutes. It
+was green: SIGNOFF OPEN, with 20 of 22 rows met at every corner and only tap_sigma and
+random_jitter pending, and all four faults caught. The benches take steps that follow the corner
+(note "Sign-off CPU and wall time", section "Steps that follow the corner"). The CPU of each bench
+in that run is given below, in CPU-seconds, beside its share.
+
+| bench | tt | ss | ff | share a corner |
+|---|---|---|---|---|
+| line | 215 | 235 | 261 | 360 |
+| loop | 833 | 840 | 898 | 1080 |
+| model | 637 | 605 | 664 | 720 |
+| taps (stops at its first failing draw) | 245 | | | 1500 |
+| ripple | 532 | | | 600 |
+| logic | 5 | | | 120 |
+| flow | 477 | | | 600 |
+| four faults together | 1228 | | | 1200 |
+
+Every bench of the rows lies within its share, by 8 % (the model bench at ff) to 40 % (the line
+bench at tt), and the whole run within its 180 CPU-minutes. The four faults together lie 28 CPU-s,
+2 %, over their 20 CPU-minutes: the monitor fault's model bench at tt took 793 CPU-s, where the
+clean model bench at tt took 637 in the same run, and its line curves, the same decks as the clean
+bench's, 410 against 318; the band fault's line bench at ff took 412, where two of its band 3 runs
+stalled with trap at 2 ps and ran again with gear. Both faults were caught (lock_time_5g_typical
+16 µs, fmin_fast 3.2397 GHz).
+
+A clean clone of the commit before it, d45ee0f, ran the same way until its faults began and was
+then stopped: its line bench at ff took 360.1 CPU-s against its share of 360, and the clock passing
+runs of the line bench, which waited eight cycles after their restart, now wait four. Every row
+of that run read the figures of the run above.
 
 A clean clone of commit 92dee33 ran `.ci/run` under `taskset -c 0,1` with an empty HOME on 23
 December 2026 in 87 min 31 s of wall time and 163 CPU-minutes (9757 CPU-s of benches), and ended

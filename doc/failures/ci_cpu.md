@@ -474,3 +474,40 @@ cores moved the same decks by 10 to 45 %.
 The loop runs at tt and ss above ran before the run at trim 64 stopped on its static error, and
 the loop run at ff and the model runs before the slope deck took 1.5 ps, and the model runs
 with the line curves at ff in gear.
+
+## Two-core run with the corner's steps
+
+A clean clone of 6f6844c ran `.ci/run` under `taskset -c 0,1` with an empty HOME on 23 December,
+the other six cores idle. It took 69 min 33 s of wall time and 128.5 CPU-minutes, and its rows took
+3463 s. It was green: SIGNOFF OPEN, with 20 of 22 rows met at every corner and only
+tap_sigma and random_jitter pending, and all four faults caught. Every bench's CPU in that run, in
+CPU-seconds beside its share, is given below.
+
+| bench | tt | ss | ff | share a corner |
+|---|---|---|---|---|
+| line | 215 | 235 | 261 | 360 |
+| loop | 833 | 840 | 898 | 1080 |
+| model | 637 | 605 | 664 | 720 |
+| taps (stops at its first failing draw) | 245 | | | 1500 |
+| ripple | 532 | | | 600 |
+| logic | 5 | | | 120 |
+| flow | 477 | | | 600 |
+| four faults together | 1228 | | | 1200 |
+
+Every bench of the rows lies within its share, by 8 % (the model bench at ff) to 40 % (the line
+bench at tt), and the whole run within its 180 CPU-minutes. The four faults together lie 28 CPU-s,
+2 %, over their 20 CPU-minutes: the monitor fault's model bench at tt took 793 CPU-s, where the
+clean model bench at tt took 637 in the same run, and its line curves, the same decks as the clean
+bench's, 410 against 318; the band fault's line bench at ff took 412, where two of its band 3 runs
+stalled with trap at 2 ps and ran again with gear. Both faults were caught (lock_time_5g_typical
+16 µs, fmin_fast 3.2397 GHz).
+
+A clean clone of d45ee0f, the commit before it, ran the same way up to its faults and was then
+stopped, with the same figures at every row. Its line bench at ff took 360.1 CPU-s against the
+share of 360: 55.1 ns of line runs at 6.2 CPU-s a simulated ns, as gear had taken over 62.2 ns in
+the run of 92dee33, so in a sign-off trap at ff saved continuations and not time a step.
+Its six clock passing runs at ff, eight cycles after their restart and four read, were 24 of those
+55 ns. Restarted at vctrl 0 with a 400 ps clock at ff, tap 8 in bands 0 and 3 swung 0.747 and
+0.744 V from the first cycle on and rose once a cycle, within 0.4 ps of its settled place from
+the fourth, so the passing runs now wait four cycles, which takes 8 ns off the line bench at ff
+and 5.6 ns at tt and ss.

@@ -97,8 +97,12 @@ def filter_settle(value, target, time_ps, filter_ps):
 
 
 # ---------------------------------------------------------------- comparator
-def trim_offset(code, detector):
-    """Input-referred offset in auto-zero at one trim code, in mV."""
+def trim_offset(code, detector, fraction=1.0):
+    """Input-referred offset in auto-zero at one trim code, in mV.
+
+    The offset at mid-scale is taken in proportion to the bias reference's
+    fraction of its settled current, and the comparator's trim shift is not.
+    """
     if not 0 <= code < TRIM_CODES:
         raise ModelError(f"trim code {code} out of range")
     table = detector["trim_codes_mv"]
@@ -107,7 +111,7 @@ def trim_offset(code, detector):
     else:
         intercept, step = table
         shift = step * (code - TRIM_MIDDLE)
-    return detector["offset_mv"] + shift
+    return fraction * detector["offset_mv"] + shift
 
 
 def comparator(difference_mv, offset_mv, slope_sign, last_decision, hysteresis_mv, noise_mv):
@@ -118,6 +122,15 @@ def comparator(difference_mv, offset_mv, slope_sign, last_decision, hysteresis_m
     value = slope_sign * (difference_mv + offset_mv) + noise_mv
     threshold = hysteresis_mv / 2 if last_decision else -hysteresis_mv / 2
     return int(value < threshold)
+
+
+# ---------------------------------------------------------------- bias reference
+def reference_fraction(time_ps, reference):
+    """Mirrored bias current as a fraction of its settled value, time_ps after power-up."""
+    times = reference["time_ps"]
+    if time_ps >= times[-1]:
+        return 1.0
+    return float(numpy.interp(time_ps, times, reference["fraction"]))
 
 
 # ---------------------------------------------------------------- pump

@@ -25,9 +25,9 @@ WORKERS      = 16       # a thread for each line run and bench, which wait for t
 # Expected delays in ps of each band at the low and high vctrl shares, near the line
 # bench's locked delays at each corner, which set the periods of the points
 EXPECTED_DELAY_PS = {
-    "tt": {0: (214, 132), 1: (300, 175), 2: (423, 246), 3: (601, 352)},
-    "ss": {0: (250, 173), 1: (352, 223), 2: (505, 318), 3: (745, 464)},
-    "ff": {0: (154, 96),  1: (213, 127), 2: (296, 175), 3: (411, 245)},
+    "tt": {0: (204, 130), 1: (292, 173), 2: (402, 243), 3: (535, 328)},
+    "ss": {0: (208, 153), 1: (284, 191), 2: (399, 269), 3: (533, 376)},
+    "ff": {0: (185, 106), 1: (263, 145), 2: (361, 196), 3: (475, 262)},
 }
 
 # ---------------------------------------------------------------- design values
@@ -40,14 +40,19 @@ OFFSET_DELAY_PS = 35.0
 RESET_PS        = 21500.0
 REFERENCE_DUTY  = 0.5
 
-DETECTOR_KEYS = ("slope_mv_per_ps", "offset_mv", "trim_step_mv", "trim_codes_mv", "hysteresis_mv",
-                 "noise_mv_rms", "decision_delay_ps")
-PUMP_KEYS     = ("vctrl_v", "fine_up_mv", "fine_down_mv", "coarse_up_mv", "coarse_down_mv",
-                 "fine_up_run_mv", "fine_down_run_mv", "coarse_up_run_mv", "coarse_down_run_mv",
-                 "leak_mv_per_cycle", "reset_v")
-STEP_KEYS     = ("fine_up_mv", "fine_down_mv", "coarse_up_mv", "coarse_down_mv",
-                 "fine_up_run_mv", "fine_down_run_mv", "coarse_up_run_mv", "coarse_down_run_mv")
-MONITOR_KEYS  = ("high_threshold_v", "high_sense", "low_threshold_v", "low_sense", "delay_ps")
+DETECTOR_KEYS  = ("slope_mv_per_ps", "offset_mv", "trim_step_mv", "trim_codes_mv", "hysteresis_mv",
+                  "noise_mv_rms", "decision_delay_ps")
+PUMP_KEYS      = ("vctrl_v", "fine_up_mv", "fine_down_mv", "coarse_up_mv", "coarse_down_mv",
+                  "fine_up_run_mv", "fine_down_run_mv", "coarse_up_run_mv", "coarse_down_run_mv",
+                  "leak_mv_per_cycle", "reset_v")
+STEP_KEYS      = ("fine_up_mv", "fine_down_mv", "coarse_up_mv", "coarse_down_mv",
+                  "fine_up_run_mv", "fine_down_run_mv", "coarse_up_run_mv", "coarse_down_run_mv")
+MONITOR_KEYS   = ("high_threshold_v", "high_sense", "low_threshold_v", "low_sense", "delay_ps")
+REFERENCE_KEYS = ("time_ps", "fraction")
+
+# The reference bench's power-up curve ends within 1 % of the settled current,
+# and the model takes the current as settled after the curve.
+SETTLED_SHARE  = 0.01
 
 
 def _benches():
@@ -58,8 +63,9 @@ def _benches():
     import line
     import monitor
     import pump
+    import reference
     import spice
-    return line, detector, pump, monitor, spice
+    return line, detector, pump, monitor, reference, spice
 
 
 def _number(value, name):
@@ -152,6 +158,17 @@ def check(params, bands=4):
                 raise ModelError(f"mixer.{key} must be positive")
         if vdd <= 0:
             raise ModelError("vdd must be positive")
+
+        reference = params["reference"]
+        times = _numbers(reference["time_ps"], "reference.time_ps")
+        fractions = _numbers(reference["fraction"], "reference.fraction", len(times))
+        if len(times) < 2 or times[0] != 0 or any(b <= a for a, b in zip(times, times[1:])):
+            raise ModelError("reference.time_ps must rise from 0 in two or more points")
+        if any(value < 0 for value in fractions):
+            raise ModelError("reference.fraction holds a negative current")
+        if abs(fractions[-1] - 1) > SETTLED_SHARE:
+            raise ModelError(f"reference.fraction ends at {fractions[-1]:.4f}, not settled within "
+                             f"{100 * SETTLED_SHARE:g} %")
     except (KeyError, TypeError) as error:
         raise ModelError(f"parameter set is missing or garbles {error}") from error
     return params
@@ -166,10 +183,20 @@ def save(params, path):
 
 
 # ---------------------------------------------------------------- fit
-def assemble(corner, vdd, scales, vctrl_v, delays, detector, pump, monitor, source, bands=4):
-    """Parameter set from block figures, with the pump steps as magnitudes."""
+def assemble(corner, vdd, scales, vctrl_v, delays, detector, pump, monitor, source, bands=4, reference=None):
+    """Parameter set from block figures, with the pump steps as magnitudes.
+
+    Without the reference bench's power-up curve the bias reference is taken
+    as settled from the start, and the source says so.
+    """
+    settled = reference is None
+    if settled:
+        reference = dict(time_ps=[0.0, 1.0], fraction=[1.0, 1.0])
+    if not isinstance(reference, dict):
+        raise ModelError(f"the reference figures are a {type(reference).__name__}, not a mapping")
     missing = ([key for key in DETECTOR_KEYS if key not in detector] + [key for key in PUMP_KEYS if key not in pump]
-               + [key for key in MONITOR_KEYS if key not in monitor])
+               + [key for key in MONITOR_KEYS if key not in monitor]
+               + [f"reference.{key}" for key in REFERENCE_KEYS if key not in reference])
     if missing:
         raise ModelError(f"block figures missing: {missing}")
     pump = dict(pump)
@@ -183,6 +210,8 @@ def assemble(corner, vdd, scales, vctrl_v, delays, detector, pump, monitor, sour
     if reset_ps is None:
         reset_ps = RESET_PS
         source += f", the vctrl reset time constant the charge pump's design value of {RESET_PS / 1000:g} ns"
+    if settled:
+        source += ", the bias reference settled from the start"
     detector = {key: detector[key] for key in DETECTOR_KEYS}
     mixer = dict(offset_delay_ps=offset_delay,
                  filter_ps=FILTER_PS * scales["res_scale"] * scales["cap_scale"],
@@ -191,17 +220,17 @@ def assemble(corner, vdd, scales, vctrl_v, delays, detector, pump, monitor, sour
                   line=dict(vctrl_v=list(vctrl_v), delay_ps=[list(row) for row in delays]),
                   detector=detector, pump=dict({key: pump[key] for key in PUMP_KEYS}, reset_ps=reset_ps),
                   monitor={key: monitor[key] for key in MONITOR_KEYS},
-                  mixer=mixer)
+                  mixer=mixer, reference={key: reference[key] for key in REFERENCE_KEYS})
     return check(params, bands)
 
 
 def start_blocks(pool, folder, corner=None):
-    """Submits the line, detector, pump and monitor block benches of one corner to pool.
+    """Submits the line, detector, pump, monitor and reference block benches of one corner to pool.
 
     Each line run and each bench goes in on its own, so the pool should hold
     a thread for each. Returns the futures and what the fit needs besides.
     """
-    line, detector, pump, monitor, spice = _benches()
+    line, detector, pump, monitor, reference, spice = _benches()
     folder = pathlib.Path(folder)
     name = corner or spice.corner_name()
     vdd = spice.supply(corner)
@@ -221,6 +250,7 @@ def start_blocks(pool, folder, corner=None):
                       for band in range(4)]
     runs["monitor"] = pool.submit(monitor.characterise, folder / "monitor", corner)
     runs["pump"] = pool.submit(pump.characterise, folder / "pump", corner)
+    runs["reference"] = pool.submit(reference.characterise, folder / "reference", corner)
     return runs
 
 
@@ -242,14 +272,15 @@ def line_delays(runs):
 def fit_blocks(runs):
     """The checked parameter set, once every block bench of start_blocks has ended."""
     delays = line_delays(runs)
-    detector_figures, pump_figures, monitor_figures = (runs[key].result() for key in ("detector", "pump", "monitor"))
-    source = (f"fitted at {runs['name']} from the line, detector, pump and monitor block benches (schematic), "
-              f"detector mismatch seed 7")
+    detector_figures, pump_figures, monitor_figures, reference_figures = (
+        runs[key].result() for key in ("detector", "pump", "monitor", "reference"))
+    source = (f"fitted at {runs['name']} from the line, detector, pump, monitor and reference block benches "
+              f"(schematic), detector mismatch seed 7")
     return assemble(runs["name"], runs["vdd"], runs["scales"], runs["vctrl_v"], delays, detector_figures,
-                    pump_figures, monitor_figures, source)
+                    pump_figures, monitor_figures, source, reference=reference_figures)
 
 
 def from_blocks(folder, corner=None):
-    """Runs the line, detector, pump and monitor block benches at one corner and fits the model."""
+    """Runs the line, detector, pump, monitor and reference block benches at one corner and fits the model."""
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         return fit_blocks(start_blocks(pool, folder, corner))

@@ -33,6 +33,10 @@ class Loop:
         self.offset_drift_mv = 0.0
         self.pump_mismatch = 1.0
 
+        # Model time starts at reset release, and the bias reference powers up
+        # powered_ps before it, none by default as the worst case.
+        self.powered_ps = 0.0
+
         # state
         self.period_ps = float(period_ps)
         self.band = 0
@@ -41,8 +45,8 @@ class Loop:
         self.vctrl = 0.0
         self.last_decision = 0
         self.last_step = None
-        self.difference_mv = self.target_mv()
         self.time_ps = 0.0
+        self.difference_mv = self.target_mv()
 
     # ------------------------------------------------------------ line and detector
     @property
@@ -55,17 +59,21 @@ class Loop:
     def error_ps(self):
         return self.delay_ps() - self.period_ps
 
+    def reference_fraction(self):
+        """The mixers' tail current as a fraction of its settled value, from the bias reference."""
+        return blocks.reference_fraction(self.time_ps + self.powered_ps, self.params["reference"])
+
     def target_mv(self):
+        slope = self.reference_fraction() * self.detector["slope_mv_per_ps"]
         return blocks.mixer_difference(self.delay_ps(), self.autozero, self.mixer["offset_delay_ps"],
-                                       self.period_ps, self.mixer["reference_duty"],
-                                       self.detector["slope_mv_per_ps"])
+                                       self.period_ps, self.mixer["reference_duty"], slope)
 
     def settle(self, time_ps):
         self.difference_mv = blocks.filter_settle(self.difference_mv, self.target_mv(), time_ps,
                                                   self.mixer["filter_ps"])
 
     def offset_mv(self):
-        return blocks.trim_offset(self.trim, self.detector) + self.offset_drift_mv
+        return blocks.trim_offset(self.trim, self.detector, self.reference_fraction()) + self.offset_drift_mv
 
     # ------------------------------------------------------------ one cycle
     def sample(self):
@@ -140,7 +148,7 @@ def band_for(curves, window, delay_ps):
 
 # ---------------------------------------------------------------- settling
 def settling(params, period_ps, start_error_ps, cycles=None, seed=7, band=None):
-    """Fine tracking from a phase error, with the logic's outputs held.
+    """Fine tracking from a phase error, with the logic's outputs held and the bias reference settled.
 
     The run starts in the given band, or else in the first band that reaches
     the starting delay inside the vctrl window. Returns the detector-cycle
@@ -148,6 +156,7 @@ def settling(params, period_ps, start_error_ps, cycles=None, seed=7, band=None):
     at each of them.
     """
     loop = Loop(params, period_ps, seed)
+    loop.powered_ps = params["reference"]["time_ps"][-1]
     if band is None:
         loop.band, loop.vctrl = loop.band_for(period_ps + start_error_ps)
     else:

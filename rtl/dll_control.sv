@@ -47,6 +47,7 @@ module dll_control (
     localparam logic [3:0] ADDRESS_SEQUENCER         = 4'd12;
     localparam logic [3:0] ADDRESS_CONTROL           = 4'd13;
     localparam logic [3:0] ADDRESS_RATE_TOLERANCE    = 4'd14;
+    localparam logic [3:0] ADDRESS_BIAS_WAIT         = 4'd15;
 
     localparam logic [6:0] TRIM_MIDSCALE = 7'd64;
     localparam logic [6:0] TRIM_TOP      = 7'd127;
@@ -66,7 +67,8 @@ module dll_control (
         STATE_REFRESH_PRESENT   = 4'd7,
         STATE_REFRESH_NEIGHBOUR = 4'd8,
         STATE_REFRESH_END       = 4'd9,
-        STATE_NO_LOCK           = 4'd10
+        STATE_NO_LOCK           = 4'd10,
+        STATE_BIAS_WAIT         = 4'd11
     } sequencer_state;
 
     // ------------------------------------------------------------------------
@@ -117,6 +119,7 @@ module dll_control (
     logic [15:0] clock_timeout;
     logic [15:0] refresh_interval;
     logic [2:0]  rate_tolerance;
+    logic [9:0]  bias_wait;
     logic        sequencer_hold;
 
     always_ff @(posedge cfg_clk or negedge cfg_reset_n) begin
@@ -131,6 +134,7 @@ module dll_control (
             clock_timeout    <= 16'd1024;
             refresh_interval <= 16'd256;
             rate_tolerance   <= 3'd3;
+            bias_wait        <= 10'd320;
             sequencer_hold   <= 1'b0;
         end else if (cfg_write) begin
             case (cfg_address)
@@ -144,6 +148,7 @@ module dll_control (
                 ADDRESS_CLOCK_TIMEOUT:    clock_timeout    <= cfg_write_data;
                 ADDRESS_REFRESH_INTERVAL: refresh_interval <= cfg_write_data;
                 ADDRESS_RATE_TOLERANCE:   rate_tolerance   <= cfg_write_data[2:0];
+                ADDRESS_BIAS_WAIT:        bias_wait        <= cfg_write_data[9:0];
                 ADDRESS_CONTROL:          sequencer_hold   <= cfg_write_data[0];
                 default: ;
             endcase
@@ -289,6 +294,7 @@ module dll_control (
             ADDRESS_SEQUENCER:         cfg_read_data = {12'd0, status_state};
             ADDRESS_CONTROL:           cfg_read_data = {15'd0, sequencer_hold};
             ADDRESS_RATE_TOLERANCE:    cfg_read_data = {13'd0, rate_tolerance};
+            ADDRESS_BIAS_WAIT:         cfg_read_data = {6'd0, bias_wait};
             default:                   cfg_read_data = '0;
         endcase
     end
@@ -348,6 +354,7 @@ module dll_control (
     logic [6:0]  pair_nearer;
     logic [15:0] refresh_timer;
     logic [15:0] retry_timer;
+    logic [9:0]  bias_timer;
 
     logic [4:0]  window_count;
     logic [5:0]  window_ones;
@@ -422,7 +429,7 @@ module dll_control (
 
     always_ff @(posedge det_clk or negedge det_reset_n) begin
         if (!det_reset_n) begin
-            state            <= STATE_ZERO_START;
+            state            <= STATE_BIAS_WAIT;
             band             <= 2'd0;
             autozero         <= 1'b1;
             trim             <= TRIM_MIDSCALE;
@@ -448,6 +455,7 @@ module dll_control (
             refresh_ones     <= '0;
             refresh_timer    <= '0;
             retry_timer      <= '0;
+            bias_timer       <= '0;
             window_count     <= '0;
             window_ones      <= '0;
             too_fast_tally   <= '0;
@@ -499,6 +507,15 @@ module dll_control (
 
             end else begin
                 case (state)
+
+                    // The bias reference settles within 0.83 us of power-up at ss, so
+                    // auto-zero after a det_clk reset waits for settled mixer currents.
+                    STATE_BIAS_WAIT: begin
+                        if (bias_timer + 10'd1 >= bias_wait)
+                            state <= STATE_ZERO_START;
+                        else
+                            bias_timer <= bias_timer + 10'd1;
+                    end
 
                     // auto-zero search
                     STATE_ZERO_START: begin

@@ -33,12 +33,18 @@ def fake_benches(monkeypatch, answers, calls):
     detector = types.SimpleNamespace(characterise=lambda folder, corner=None, seed=7: dict(answers["detector"]))
     pump = types.SimpleNamespace(characterise=lambda folder, corner=None: copy.deepcopy(answers["pump"]))
     monitor = types.SimpleNamespace(characterise=lambda folder, corner=None: dict(answers["monitor"]))
+
+    def reference_curve(folder, corner=None):
+        calls.append(("reference", corner))
+        return copy.deepcopy(answers["reference"])
+
+    reference = types.SimpleNamespace(characterise=reference_curve)
     spice = types.SimpleNamespace(corner_name=lambda: "tt", supply=lambda corner=None: 0.7,
                                   base_corner=lambda corner=None: corner or "tt",
                                   corners=lambda: {"tt": {"params": {"res_scale": 1.0, "cap_scale": 1.0}},
                                                    "ss": {"params": {"res_scale": 1.15, "cap_scale": 1.15}}})
     for name, module in (("line", line), ("detector", detector), ("pump", pump), ("monitor", monitor),
-                         ("spice", spice)):
+                         ("reference", reference), ("spice", spice)):
         monkeypatch.setitem(sys.modules, name, module)
 
 
@@ -46,8 +52,9 @@ def test_fit_builds_a_checked_parameter_set(monkeypatch, tmp_path):
     calls = []
     fake_benches(monkeypatch, ANSWERS, calls)
     params = fit.from_blocks(tmp_path, "tt")
-    assert sorted(band for band, _, _ in calls) == [0, 1, 2, 3]
-    assert all(len(volts) == 6 for _, volts, _ in calls)
+    lines = [call for call in calls if call[0] != "reference"]
+    assert sorted(band for band, _, _ in lines) == [0, 1, 2, 3]
+    assert all(len(volts) == 6 for _, volts, _ in lines)
     assert params["line"]["delay_ps"][3] == ANSWERS["line_curve"]["3"]
     assert params["pump"]["fine_down_mv"][0] == pytest.approx(2.9)
     assert params["pump"]["fine_up_mv"][0] == pytest.approx(3.6)
@@ -137,7 +144,7 @@ def test_fit_runs_each_pair_of_points_at_its_expected_delay(monkeypatch, tmp_pat
     fake_benches(monkeypatch, ANSWERS, calls)
     fit.from_blocks(tmp_path, "tt")
     slow, fast = ANSWERS["line_curve"]["1"][0], ANSWERS["line_curve"]["1"][-1]
-    periods = [periods for band, _, periods in calls if band == 1][0]
+    periods = [call[2] for call in calls if call[0] == 1][0]
     assert periods[0] == periods[1] == pytest.approx(slow - (slow - fast) / 10)
     assert periods[4] == periods[5] == pytest.approx(fast + (slow - fast) / 10)
     assert periods[1] > periods[2] == periods[3] > periods[4]
@@ -159,3 +166,56 @@ def test_fit_fails_without_expected_delays_at_the_corner(monkeypatch, tmp_path):
     fake_benches(monkeypatch, ANSWERS, [])
     with pytest.raises(model.ModelError):
         fit.from_blocks(tmp_path, "ff")
+
+
+# ---------------------------------------------------------------- bias reference
+def test_fit_takes_the_reference_curve_at_its_corner(monkeypatch, tmp_path):
+    calls = []
+    fake_benches(monkeypatch, ANSWERS, calls)
+    params = fit.from_blocks(tmp_path, "tt")
+    assert ("reference", "tt") in calls
+    assert params["reference"] == {key: ANSWERS["reference"][key] for key in ("time_ps", "fraction")}
+    assert "reference block benches" in params["source"]
+    loop = model.Loop(params, 200.0)
+    loop.time_ps = 250000.0
+    assert loop.reference_fraction() == pytest.approx((0.43 + 0.76) / 2)
+
+
+@pytest.mark.parametrize("key, value", [
+    ("fraction", None),
+    ("time_ps", None),
+    ("fraction", "0.5"),
+    ("fraction", [0.02, 0.07]),
+    ("fraction", [-value for value in ANSWERS["reference"]["fraction"]]),
+    ("fraction", [0.5 * value for value in ANSWERS["reference"]["fraction"]]),
+    ("time_ps", ANSWERS["reference"]["time_ps"][::-1]),
+    ("time_ps", [value + 1000.0 for value in ANSWERS["reference"]["time_ps"]]),
+])
+def test_fit_fails_on_a_missing_or_garbled_reference(monkeypatch, tmp_path, key, value):
+    answers = copy.deepcopy(ANSWERS)
+    if value is None:
+        del answers["reference"][key]
+    else:
+        answers["reference"][key] = value
+    fake_benches(monkeypatch, answers, [])
+    with pytest.raises(model.ModelError):
+        fit.from_blocks(tmp_path, "tt")
+
+
+def test_fit_fails_on_reference_figures_that_are_not_a_mapping(monkeypatch, tmp_path):
+    answers = copy.deepcopy(ANSWERS)
+    answers["reference"] = [answers["reference"]["time_ps"], answers["reference"]["fraction"]]
+    fake_benches(monkeypatch, answers, [])
+    with pytest.raises(model.ModelError):
+        fit.from_blocks(tmp_path, "tt")
+
+
+def test_assemble_without_a_curve_takes_a_settled_reference_and_says_so(monkeypatch, tmp_path):
+    fake_benches(monkeypatch, ANSWERS, [])
+    params = fit.from_blocks(tmp_path, "tt")
+    again = fit.assemble("tt", params["vdd"], {"res_scale": 1.0, "cap_scale": 1.0}, params["line"]["vctrl_v"],
+                         params["line"]["delay_ps"], dict(ANSWERS["detector"]), copy.deepcopy(ANSWERS["pump"]),
+                         dict(ANSWERS["monitor"]), "fitted by a test")
+    assert again["source"].endswith(", the bias reference settled from the start")
+    loop = model.Loop(again, 200.0)
+    assert loop.reference_fraction() == 1.0

@@ -2,6 +2,7 @@
 # test_logic.py    checks of the logic bench and its harness
 # ----------------------------------------------------------------------------
 import pathlib
+import re
 import sys
 
 import pytest
@@ -123,6 +124,30 @@ def test_last_static_error_reads_the_last_span():
     assert cases.last_static_error(record, 0) == pytest.approx(1.0)
 
 
+def test_bias_wait_matches_the_logic_reset_value():
+    text = (ROOT / "rtl" / "dll_control.sv").read_text()
+    found = re.findall(r"^\s*bias_wait\s+<= 10'd(\d+);$", text, re.MULTILINE)
+    assert found == [str(cases.BIAS_WAIT)]
+    assert cases.REGISTERS[cases.ADDRESS_BIAS_WAIT] == ("bias_wait", cases.BIAS_WAIT, 0x3ff)
+
+
+def test_auto_zero_limit_adds_the_bias_wait_at_the_period():
+    record = Record([0.0])
+    assert cases.auto_zero_limit_ns(record) == pytest.approx(320 * 3.2 + cases.AUTO_ZERO_NS)
+    record.loop.period_ps = 400.0
+    assert cases.auto_zero_limit_ns(record) == pytest.approx(320 * 6.4 + cases.AUTO_ZERO_NS)
+
+
+def test_first_code_case_fails_where_the_offset_cannot_show(tmp_path):
+    params = model.load(ROOT / "tests" / "cases" / "params_ss.json")
+    params["detector"].update(offset_mv=0.0, noise_mv_rms=0.0)
+    quiet = tmp_path / "params_ss.json"
+    model.save(params, quiet)
+    results = run.run_plan([("bias_wait_first_code", "ss", quiet)], tmp_path / "run")
+    assert not results[0]["passed"] and not results[0]["broken"]
+    assert "without the bias wait also ended at code" in results[0]["reason"]
+
+
 # ---------------------------------------------------------------- bench output
 def test_summary_lists_failed_cases_by_name():
     results = [dict(name="lock_5g", corner="tt", passed=True, details=dict(band=0)),
@@ -167,9 +192,10 @@ def test_figures_keep_the_reason_of_a_missed_lock(tmp_path):
     assert found["lock_us_2g5"] < 8.0 and "lock_us_2g5" not in found["failures"]
 
 
-def test_figures_give_the_whole_run_for_a_lock_that_does_not_hold(tmp_path):
+def test_figures_give_the_whole_run_for_a_loop_that_never_settles(tmp_path):
     params = model.load(PARAMS)
-    params["detector"]["noise_mv_rms"] = 300.0
+    for key in ("fine_up_mv", "fine_up_run_mv", "coarse_up_mv", "coarse_up_run_mv"):
+        params["pump"][key] = [4 * step for step in params["pump"][key]]
     found = model.figures(params, tmp_path)
     assert found["lock_us_2g5"] >= cases.FIGURE_LIMIT_NS / 1000
     assert found["failures"]["lock_us_2g5"].startswith("no lock within 16")

@@ -105,6 +105,81 @@ def test_trim_offset_from_table_and_from_line(params):
         blocks.trim_offset(128, line)
 
 
+# ---------------------------------------------------------------- bias reference
+RISING = dict(time_ps=[0.0, 400000.0, 1000000.0], fraction=[0.2, 0.6, 1.0])
+
+
+def test_reference_fraction_interpolates_and_is_settled_after_the_curve():
+    assert blocks.reference_fraction(0.0, RISING) == pytest.approx(0.2)
+    assert blocks.reference_fraction(200000.0, RISING) == pytest.approx(0.4)
+    assert blocks.reference_fraction(700000.0, RISING) == pytest.approx(0.8)
+    assert blocks.reference_fraction(1000000.0, RISING) == 1.0
+    assert blocks.reference_fraction(5e6, dict(RISING, fraction=[0.2, 0.6, 0.995])) == 1.0
+
+
+def test_trim_offset_scales_the_offset_but_not_the_trim_shift():
+    line = dict(trim_codes_mv=[96.0, -1.5], offset_mv=18.0)
+    assert blocks.trim_offset(64, line, 0.25) == pytest.approx(4.5)
+    assert blocks.trim_offset(70, line, 0.25) == pytest.approx(4.5 - 9.0)
+    assert blocks.trim_offset(70, line) == pytest.approx(18.0 - 9.0)
+    assert blocks.trim_offset(64, dict(line, offset_mv=-18.0), 0.25) == pytest.approx(-4.5)
+
+
+def test_loop_offset_and_slope_follow_the_reference_from_reset(params):
+    params = dict(params, reference=RISING)
+    detector = params["detector"]
+    loop = model.Loop(params, PERIOD)
+    loop.band, loop.vctrl = loop.band_for(PERIOD + 4.0)
+    loop.autozero, loop.trim = 0, 70
+    shift = blocks.trim_offset(70, detector) - detector["offset_mv"]
+    settled_mv = blocks.mixer_difference(loop.delay_ps(), 0, loop.mixer["offset_delay_ps"], PERIOD,
+                                         loop.mixer["reference_duty"], detector["slope_mv_per_ps"])
+    assert loop.offset_mv() == pytest.approx(0.2 * detector["offset_mv"] + shift)
+    assert loop.target_mv() == pytest.approx(0.2 * settled_mv)
+    loop.time_ps = 200000.0
+    assert loop.offset_mv() == pytest.approx(0.4 * detector["offset_mv"] + shift)
+    assert loop.target_mv() == pytest.approx(0.4 * settled_mv)
+    loop.time_ps = 1200000.0
+    assert loop.offset_mv() == pytest.approx(blocks.trim_offset(70, detector))
+    assert loop.target_mv() == pytest.approx(settled_mv)
+
+
+def test_loop_time_and_a_stopped_clock_age_the_reference(params):
+    loop = model.Loop(dict(params, reference=RISING), PERIOD)
+    for _ in range(125):
+        loop.cycle(0, 1, 64, 0, 1, 1)
+    assert loop.time_ps == pytest.approx(400000.0)
+    assert loop.reference_fraction() == pytest.approx(0.6)
+    loop.stop(300000.0)
+    assert loop.reference_fraction() == pytest.approx(0.8)
+    loop.powered_ps = 300000.0
+    assert loop.reference_fraction() == 1.0
+
+
+def test_settling_runs_on_a_settled_reference(params):
+    settled = model.settling(params, PERIOD, -10.0, cycles=40)
+    starved = model.settling(dict(params, reference=dict(RISING, fraction=[0.01, 0.01, 1.0])), PERIOD, -10.0,
+                             cycles=40)
+    assert settled["errors_ps"] == pytest.approx(starved["errors_ps"])
+
+
+def test_check_rejects_a_missing_or_garbled_reference(params):
+    broken = copy.deepcopy(params)
+    del broken["reference"]
+    with pytest.raises(model.ModelError):
+        model.check(broken)
+    for key, value in (("time_ps", [0.0, 1000.0]), ("fraction", "1.0"), ("fraction", [0.5, float("nan"), 1.0]),
+                       ("fraction", [-0.2, -0.6, -1.0]), ("fraction", [0.1, 0.3, 0.5]),
+                       ("time_ps", [0.0, 0.0, 1000.0]), ("time_ps", [100.0, 400000.0, 1000000.0])):
+        broken = dict(params, reference=dict(RISING, **{key: value}))
+        with pytest.raises(model.ModelError):
+            model.check(broken)
+    broken = dict(params, reference=dict(time_ps=RISING["time_ps"]))
+    with pytest.raises(model.ModelError):
+        model.check(broken)
+    model.check(dict(params, reference=RISING))
+
+
 # ---------------------------------------------------------------- pump and monitor
 def test_pump_steps_follow_decision_and_detector_period(params):
     pump = params["pump"]
@@ -213,6 +288,7 @@ def test_line_curve_rejects_rising_or_garbled_points():
 def test_noise_is_reproducible_from_its_seed(params):
     def decisions(seed):
         loop = model.Loop(params, PERIOD, seed)
+        loop.powered_ps = params["reference"]["time_ps"][-1]
         code = loop.balance_code()
         loop.autozero, loop.trim = 1, code
         return [loop.cycle(0, 1, code, 0, 0, 0)[0] for _ in range(64)]

@@ -25,15 +25,38 @@ def test_lint_is_clean():
     assert "%Warning" not in done.stderr
 
 
-def test_directed_checks_pass(tmp_path):
-    image = tmp_path / "check.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(image), str(DESIGN), str(CHECK)], check=True)
+def directed_checks(folder, design=DESIGN):
+    """Cases and failures of the directed checks run against design."""
+    image = folder / "check.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(image), str(design), str(CHECK)], check=True)
     log = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, check=True).stdout
     cases = re.search(r"^cases = (\d+)$", log, re.MULTILINE)
     failures = re.search(r"^failures = (\d+)$", log, re.MULTILINE)
     assert cases and failures, log
-    assert int(cases.group(1)) == 37
-    assert int(failures.group(1)) == 0, log
+    return int(cases.group(1)), int(failures.group(1)), log
+
+
+def test_directed_checks_pass(tmp_path):
+    cases, failures, log = directed_checks(tmp_path)
+    assert cases == 48
+    assert failures == 0, log
+
+
+@pytest.mark.parametrize("original, changed, failed", [
+    ("            state            <= STATE_BIAS_WAIT;", "            state            <= STATE_ZERO_START;",
+     "reset waits 0 cycles"),
+    ("                            state            <= STATE_ZERO_START;",
+     "                            state            <= STATE_BIAS_WAIT;", "retry timer relocks without the bias wait"),
+    ("if (bias_timer + 10'd1 >= bias_wait)", "if (bias_timer >= bias_wait)", "reset waits 321 cycles"),
+], ids=["reset_into_auto_zero", "retry_through_the_wait", "wait_one_cycle_long"])
+def test_directed_checks_catch_a_wrong_bias_wait(tmp_path, original, changed, failed):
+    text = DESIGN.read_text()
+    assert text.count(original) == 1
+    design = tmp_path / "dll_control.sv"
+    design.write_text(text.replace(original, changed))
+    _, failures, log = directed_checks(tmp_path, design)
+    assert failures > 0
+    assert f"FAIL {failed}" in log
 
 
 def test_reset_leaves_no_unknown_output(tmp_path):

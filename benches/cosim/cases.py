@@ -6,7 +6,7 @@ import numpy
 from harness import CaseFailure, Harness
 from model import blocks, measure
 
-LOCK_LIMIT_NS   = 8000      # lock from reset, band search and auto-zero included
+LOCK_LIMIT_NS   = 8000      # lock from reset, bias wait, auto-zero and band search included
 FIGURE_LIMIT_NS = 16000     # twice the bar, so a late lock still reads as a time
 RETRY_LIMIT_NS  = 20000
 HOLD_CYCLES     = 64
@@ -18,11 +18,16 @@ REFRESHES       = 17
 REFRESH_CYCLES  = 300       # refresh interval of 256 cycles and the refresh itself
 SLOWEST_PS      = 400.0
 DETECT_CYCLES   = 3 * 64    # three heartbeats for the logic to see a rate change
+BIAS_WAIT       = 320       # detector cycles from reset to auto-zero, the reset default
+AUTO_ZERO_NS    = 2000      # from the end of the bias wait to the end of auto-zero at 5 GHz
 
 REGISTERS = {1: ("lock_window", 6, 0x3f), 2: ("unlock_window", 12, 0x3f), 3: ("unlock_count", 4, 0xf),
              4: ("band_end_hold", 8, 0x3f), 5: ("band_end_votes", 24, 0x3f), 6: ("settle_cycles", 1, 0xf),
              7: ("retry_interval", 1024, 0xffff), 8: ("clock_timeout", 1024, 0xffff),
-             9: ("refresh_interval", 256, 0xffff), 13: ("control", 0, 0x1), 14: ("rate_tolerance", 3, 0x7)}
+             9: ("refresh_interval", 256, 0xffff), 13: ("control", 0, 0x1), 14: ("rate_tolerance", 3, 0x7),
+             15: ("bias_wait", BIAS_WAIT, 0x3ff)}
+ADDRESS_CONTROL   = 13
+ADDRESS_BIAS_WAIT = 15
 
 CASES = {}
 FIGURE_CASES = ("lock_figure_2g5", "lock_figure_5g", "refresh")
@@ -52,6 +57,11 @@ def guard_period(harness):
         if reach(harness, band + 1, high) < period < reach(harness, band + 1, low):
             return band, period
     raise CaseFailure("no band has its guard inside the next band")
+
+
+def auto_zero_limit_ns(harness):
+    """Time from reset to the end of auto-zero with the bias wait at its reset default."""
+    return BIAS_WAIT * harness.loop.detector_ps / 1000 + AUTO_ZERO_NS
 
 
 # ---------------------------------------------------------------- checks
@@ -94,11 +104,20 @@ def last_static_error(harness, start):
                                 harness.column("decision", start)[first:last])
 
 
+def lock_us(harness, since_ns=0.0):
+    """Time from since_ns after reset to the last rise of locked, in us."""
+    return round((measure.lock_time(harness.column("time_ns"), harness.column("locked")) - since_ns) / 1000, 3)
+
+
+def since_reset_ns(harness):
+    return harness.now_ns() - harness.reset_time_ns
+
+
 async def reset_lock(dut, params, period_ps):
     harness = Harness(dut, params, period_ps)
     await harness.start()
     details = await lock(harness)
-    details["lock_us"] = round(measure.lock_time(harness.column("time_ns"), harness.column("locked")) / 1000, 3)
+    details["lock_us"] = lock_us(harness)
     return harness, details
 
 
@@ -252,12 +271,13 @@ async def pump_mismatch_5pct(dut, params):
 async def no_lock(dut, params, period_ps, return_ps):
     harness = Harness(dut, params, period_ps)
     await harness.start()
-    await harness.run_until(lambda row: row["no_lock"], RETRY_LIMIT_NS, "no_lock")
+    raised = await harness.run_until(lambda row: row["no_lock"], RETRY_LIMIT_NS, "no_lock")
     if any(row["locked"] for row in harness.record):
         raise CaseFailure("locked rose at a period no band covers")
     harness.set_period(return_ps)
     details = await lock(harness, RETRY_LIMIT_NS)
-    return dict(details, period_ps=round(period_ps, 1))
+    return dict(details, period_ps=round(period_ps, 1), no_lock_us=round(raised["time_ns"] / 1000, 3),
+                lock_us=lock_us(harness))
 
 
 @case("no_lock_too_slow")
@@ -283,14 +303,15 @@ async def retry_after_no_lock(dut, params):
     fastest = reach(harness, 0, params["pump"]["reset_v"])
     harness.loop.delay_offset_ps = 200.0 - fastest + 20.0
     await harness.start()
-    await harness.run_until(lambda row: row["no_lock"], RETRY_LIMIT_NS, "no_lock")
+    raised = await harness.run_until(lambda row: row["no_lock"], RETRY_LIMIT_NS, "no_lock")
     flagged = len(harness.record)
     harness.loop.delay_offset_ps = 0.0
     details = await lock(harness, RETRY_LIMIT_NS)
     waited = next(index for index in range(flagged, len(harness.record)) if harness.record[index]["locked"]) - flagged
     if waited < REGISTERS[7][1]:
         raise CaseFailure(f"locked {waited} cycles after no_lock, before the retry interval")
-    return dict(details, cycles_to_lock=waited)
+    return dict(details, cycles_to_lock=waited, no_lock_us=round(raised["time_ns"] / 1000, 3),
+                lock_us=lock_us(harness))
 
 
 def saturated_end(detector):
@@ -303,7 +324,7 @@ async def trim_beyond_range(dut, params, offset_mv):
     expected = saturated_end(detector)
     harness = Harness(dut, dict(params, detector=detector), 200.0)
     await harness.start()
-    await harness.run_until(lambda row: row["az_fail"], 2000, "az_fail")
+    await harness.run_until(lambda row: row["az_fail"], auto_zero_limit_ns(harness), "az_fail")
     code = harness.record[-1]["trim"]
     if code != expected:
         raise CaseFailure(f"az_fail with trim {code}, not at {expected}, the end nearest balance")
@@ -320,7 +341,7 @@ async def auto_zero_residual(dut, params, shift_lsb):
     shifted = dict(detector, offset_mv=offset)
     harness = Harness(dut, dict(params, detector=shifted), 200.0)
     await harness.start()
-    await harness.run_until(lambda row: not row["autozero"], 2000, "the end of auto-zero")
+    await harness.run_until(lambda row: not row["autozero"], auto_zero_limit_ns(harness), "the end of auto-zero")
     residual = harness.loop.offset_mv()
     allowed = step / 2 + detector["hysteresis_mv"] / 2
     if abs(residual) > allowed:
@@ -339,6 +360,60 @@ async def auto_zero_down(dut, params):
     return await auto_zero_residual(dut, params, -0.95)
 
 
+async def first_code(dut, params, bias_wait=None, settled=False):
+    """Runs from reset to the end of the first auto-zero at 5 GHz, and returns the harness and that row's index.
+
+    settled starts the model with its bias reference settled. A bias_wait
+    value is written under the hold bit before det_clk starts.
+    """
+    harness = Harness(dut, params, 200.0)
+    if settled:
+        harness.loop.powered_ps = params["reference"]["time_ps"][-1]
+    await harness.start()
+    if bias_wait is not None:
+        if await harness.read_register(ADDRESS_BIAS_WAIT) != BIAS_WAIT:
+            raise CaseFailure(f"bias_wait does not reset to {BIAS_WAIT}")
+        await harness.write_register(ADDRESS_CONTROL, 1)
+        await harness.write_register(ADDRESS_BIAS_WAIT, bias_wait)
+        await harness.write_register(ADDRESS_CONTROL, 0)
+    await harness.run_until(lambda row: not row["autozero"], auto_zero_limit_ns(harness), "the end of auto-zero")
+    return harness, len(harness.record) - 1
+
+
+def search_start(harness):
+    """Index of the first row whose trim leaves mid-scale, the binary search's first step."""
+    return next(index for index, row in enumerate(harness.record) if row["trim"] != blocks.TRIM_MIDDLE)
+
+
+# At ss the reference settles slowest and the detector offset is the largest of the three
+# fitted sets (11.7 mV, almost nine trim steps), so an auto-zero taken on the rising current
+# lands codes away from the settled balance.
+@case("bias_wait_first_code", "ss")
+async def bias_wait_first_code(dut, params):
+    """The first auto-zero after the bias wait gives the settled reference's code, and without the wait another."""
+    settled, settled_end = await first_code(dut, params, settled=True)
+    waited, waited_end = await first_code(dut, params)
+    hurried, hurried_end = await first_code(dut, params, bias_wait=0)
+    codes = [harness.record[end]["trim"] for harness, end in ((settled, settled_end), (waited, waited_end),
+                                                             (hurried, hurried_end))]
+
+    before = waited.record[:search_start(waited)]
+    if len(before) < BIAS_WAIT:
+        raise CaseFailure(f"the search began {len(before)} cycles after reset, inside the bias wait")
+    if any(row["pump_enable"] or not row["vctrl_reset"] or not row["autozero"] for row in before):
+        raise CaseFailure("the outputs moved during the bias wait")
+    if search_start(hurried) >= BIAS_WAIT:
+        raise CaseFailure("bias_wait written to 0 still waited")
+    if codes[1] != codes[0]:
+        raise CaseFailure(f"auto-zero after the bias wait ended at code {codes[1]}, the settled reference at {codes[0]}")
+    if codes[2] == codes[0]:
+        raise CaseFailure(f"auto-zero without the bias wait also ended at code {codes[0]}")
+    return dict(settled_trim=codes[0], trim=codes[1], no_wait_trim=codes[2],
+                fraction=round(waited.loop.reference_fraction(), 4),
+                no_wait_fraction=round(hurried.loop.reference_fraction(), 4),
+                search_cycle=search_start(waited), no_wait_search_cycle=search_start(hurried))
+
+
 @case("az_fail_high")
 async def az_fail_high(dut, params):
     return await trim_beyond_range(dut, params, +250.0)
@@ -355,8 +430,10 @@ async def stop_and_double(dut, params):
     harness, _ = await reset_lock(dut, params, 400.0)
     await harness.stop_clock(STOP_NS)
     harness.set_period(200.0)
+    returned = since_reset_ns(harness)
     await harness.run(DETECT_CYCLES)
-    return await lock(harness, LOCK_LIMIT_NS)
+    details = await lock(harness, LOCK_LIMIT_NS)
+    return dict(details, relock_us=lock_us(harness, returned))
 
 
 async def rate_change(dut, params, start_ps, end_ps, gap_ns, after_lock):
@@ -373,8 +450,10 @@ async def rate_change(dut, params, start_ps, end_ps, gap_ns, after_lock):
     if gap_ns:
         await harness.stop_clock(gap_ns)
     harness.set_period(end_ps)
+    changed = since_reset_ns(harness)
     await harness.run(DETECT_CYCLES)
-    return await lock(harness, LOCK_LIMIT_NS)
+    details = await lock(harness, LOCK_LIMIT_NS)
+    return dict(details, relock_us=lock_us(harness, changed))
 
 
 def rate_cases():

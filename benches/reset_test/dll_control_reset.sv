@@ -61,6 +61,7 @@ module dll_control_reset;
 
     // Run unreset from power-up so every flop starts unknown, then assert the
     // reset with both clocks running and watch through and after its release.
+    // The watch lasts 2000 ns beyond the 320-cycle bias wait of 1024 ns.
     initial begin
         int count;
         #100;
@@ -70,7 +71,7 @@ module dll_control_reset;
         sample();
         #60;
         rst_n = 1'b1;
-        #2000;
+        #3024;
         checking = 1'b0;
 
         count = 0;

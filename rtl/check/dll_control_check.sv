@@ -31,6 +31,9 @@ module dll_control_check;
     real period_ps  = 200.0;
     bit  det_running = 1'b1;
 
+    localparam logic [3:0] STATE_BIAS_WAIT = 4'd11;
+    localparam int         BIAS_WAIT       = 320;
+
     always #2.5 cfg_clk = ~cfg_clk;
 
     always begin
@@ -128,6 +131,20 @@ module dll_control_check;
         $display("lock after %0d detector cycles at %.0f ps", cycles, period_ps);
     endtask
 
+    // Sequencer cycles spent waiting for the bias reference after the next
+    // release of the det_clk reset, and whether the outputs held meanwhile.
+    task automatic measure_wait(output int cycles, output bit held);
+        cycles = 0;
+        held   = 1'b1;
+        wait (dut.det_reset_n);
+        @(negedge det_clk);
+        while (dut.state == STATE_BIAS_WAIT) begin
+            cycles++;
+            held &= autozero && vctrl_reset && !pump_enable && !locked && trim == 7'd64;
+            @(negedge det_clk);
+        end
+    endtask
+
     task automatic wait_no_lock(input int limit, output bit seen);
         seen = 1'b0;
         for (int k = 0; k < limit && !seen; k++) begin
@@ -157,13 +174,22 @@ module dll_control_check;
     // ------------------------------------------------------------------------
     initial begin
         bit          seen;
+        bit          held;
+        bit          waited;
+        int          cycles;
         int          autozero_rises;
         int          trim_seen;
         logic [15:0] value;
 
+        // bias wait before the first auto-zero
+        period_ps = 200.0;
+        restart();
+        measure_wait(cycles, held);
+        check(cycles == BIAS_WAIT, $sformatf("reset waits %0d cycles for the bias reference", cycles));
+        check(held, "outputs hold as at the auto-zero start during the wait");
+
         // auto-zero against a known offset, no noise
         offset_mv = -10.0 * lsb_mv - 0.3 * lsb_mv;
-        period_ps = 200.0;
         restart();
         wait_lock(4000, seen);
         check(seen, "lock at 5 GHz");
@@ -260,14 +286,29 @@ module dll_control_check;
         wait_lock(6000, seen);
         check(seen && !no_lock, "retry after no_lock locks at 5 GHz");
 
+        // retry timer at a steady rate, band 0 held slow until no_lock
+        minimum_ps[0] = 230.0;
+        restart();
+        wait_no_lock(BIAS_WAIT + 4000, seen);
+        check(seen, "a slow band 0 sets no_lock at 5 GHz");
+        minimum_ps[0] = 150.0;
+        seen          = 1'b0;
+        waited        = 1'b0;
+        for (int k = 0; k < 3000 && !seen; k++) begin
+            @(negedge det_clk);
+            waited |= dut.state == STATE_BIAS_WAIT;
+            seen    = locked;
+        end
+        check(seen && !waited, "retry timer relocks without the bias wait");
+
         // offset beyond the trim range
         offset_mv = 80.0 * lsb_mv;
         restart();
-        wait_cycles(200);
+        wait_cycles(BIAS_WAIT + 200);
         check(az_fail && trim == 0, "offset below the range sets az_fail");
         offset_mv = -80.0 * lsb_mv;
         restart();
-        wait_cycles(200);
+        wait_cycles(BIAS_WAIT + 200);
         check(az_fail && trim == 127, "offset above the range sets az_fail");
         offset_mv = 0.0;
 
@@ -282,6 +323,28 @@ module dll_control_check;
         write_register(4'd1, 16'd6);
         read_register(4'd9, value);
         check(value == 16'd256, "refresh interval resets to 256");
+        read_register(4'd15, value);
+        check(value == 16'd320, "bias wait resets to 320");
+        read_register(4'd12, value);
+        check(value == 16'd11, "sequencer reads the bias wait state");
+        write_register(4'd15, 16'hffff);
+        read_register(4'd15, value);
+        check(value == 16'd1023, "bias wait keeps ten bits");
+
+        // shorter bias waits, written under the hold bit
+        write_register(4'd13, 16'd1);
+        write_register(4'd15, 16'd5);
+        write_register(4'd13, 16'd0);
+        measure_wait(cycles, held);
+        check(cycles == 5 && held, "bias wait of 5 lasts 5 cycles");
+        write_register(4'd13, 16'd1);
+        write_register(4'd15, 16'd0);
+        write_register(4'd13, 16'd0);
+        measure_wait(cycles, held);
+        check(cycles == 1, "bias wait of 0 lasts one cycle");
+        write_register(4'd13, 16'd1);
+        write_register(4'd15, 16'd320);
+        write_register(4'd13, 16'd0);
         period_ps = 200.0;
         wait_lock(4000, seen);
         wait_cycles(4);
@@ -299,6 +362,8 @@ module dll_control_check;
         check(!locked && !pump_enable && vctrl_reset, "stopped clock clears lock and resets vctrl");
         period_ps   = 200.0;
         det_running = 1'b1;
+        measure_wait(cycles, held);
+        check(cycles == BIAS_WAIT && held, "returning clock waits again for the bias reference");
         wait_lock(6000, seen);
         check(seen && band == 0, "relock in band 0 at twice the rate");
 
@@ -358,6 +423,8 @@ module dll_control_check;
         wait_cycles(400);
         check(!locked && autozero, "hold bit keeps the sequencer in reset");
         write_register(4'd13, 16'd0);
+        measure_wait(cycles, held);
+        check(cycles == BIAS_WAIT, "release of the hold bit waits again for the bias reference");
         wait_lock(6000, seen);
         check(seen, "lock after the hold bit is cleared");
 

@@ -26,6 +26,13 @@ The comparator adds the input-referred offset of its trim code and a Gaussian no
 drawn from a seeded generator. Its threshold sits half the hysteresis on the side of its last
 decision. A decision of 1 adds delay.
 
+The mixers' tails mirror bias_n from the bias reference, which settles over about a
+microsecond after power-up. The model assumes that the detector slope and the offset at
+mid-scale both scale with the reference's fraction of its settled current at the model time,
+while the trim steps of the comparator's ladder do not. Model time starts at reset release with
+the reference just powered up, the worst case, and runs on through a stopped clock and any later
+reset of the logic. Fine tracking in `model.settling` starts with the reference settled.
+
 The pump steps vctrl down for a decision of 1 and up for 0 by the fine or coarse step at the
 present vctrl. A step lasts half a detector cycle, so it grows with the period from its 5 GHz
 value. A held vctrl drifts by the hold leakage, and vctrl_reset charges it towards the reset
@@ -34,16 +41,17 @@ voltage with the reset switch's time constant.
 ## 2. Parameters
 
 A parameter set is a JSON file that `model.fit.from_blocks(folder, corner)` writes from the
-line, detector, pump and monitor block benches, or one of the case sets in `tests/cases/`. Its
-groups are listed below.
+line, detector, pump, monitor and reference block benches, or one of the case sets in
+`tests/cases/`. Its groups are listed below.
 
-| group    | keys                                                                      | source                               |
-|----------|---------------------------------------------------------------------------|--------------------------------------|
-| line     | vctrl_v, delay_ps (4 bands)                                               | `line.line_curve`                    |
-| detector | slope_mv_per_ps, offset_mv, trim_step_mv, trim_codes_mv, hysteresis_mv, noise_mv_rms, decision_delay_ps | `detector.characterise` |
-| pump     | vctrl_v, fine_up_mv, fine_down_mv, coarse_up_mv, coarse_down_mv, leak_mv_per_cycle, reset_v, reset_ps | `pump.characterise` |
-| monitor  | high_threshold_v, high_sense, low_threshold_v, low_sense, delay_ps        | `monitor.characterise`               |
-| mixer    | offset_delay_ps, filter_ps, reference_duty                                | cell design values                   |
+| group     | keys                                                                      | source                               |
+|-----------|---------------------------------------------------------------------------|--------------------------------------|
+| line      | vctrl_v, delay_ps (4 bands)                                               | `line.line_curve`                    |
+| detector  | slope_mv_per_ps, offset_mv, trim_step_mv, trim_codes_mv, hysteresis_mv, noise_mv_rms, decision_delay_ps | `detector.characterise` |
+| pump      | vctrl_v, fine_up_mv, fine_down_mv, coarse_up_mv, coarse_down_mv, leak_mv_per_cycle, reset_v, reset_ps | `pump.characterise` |
+| monitor   | high_threshold_v, high_sense, low_threshold_v, low_sense, delay_ps        | `monitor.characterise`               |
+| mixer     | offset_delay_ps, filter_ps, reference_duty                                | cell design values                   |
+| reference | time_ps, fraction, which scale the detector slope and mid-scale offset (assumed) | `reference.characterise`       |
 
 The line points are six vctrl values spread evenly between the monitor divider's two shares.
 They run in pairs, each pair at the input period that equals its expected delay from the fit's
@@ -59,6 +67,13 @@ more decisions of 1, as the auto-zero search of dll_control expects. The fit ref
 which it does not. Pump steps are stored as magnitudes. TD and the reset time constant take
 their design values (35 ps and 21.5 ns) when the block benches give none, and the set's source
 line says so.
+
+The reference curve is the bias reference's mirrored current as a fraction of its settled value,
+sampled evenly over 2.5 µs from the end of a 1 ns supply ramp (schematic, without mismatch). The
+model interpolates it and takes 1.0 after its last point. The fit refuses a curve whose time
+does not rise from 0, whose fraction is negative, or whose last point lies more than 1 % from 1.
+A set assembled without a curve, as the loop bench's set of its locked band is, takes the
+reference as settled from the start, and its source line says so.
 
 The monitor bench (`benches/monitor.py`) steps vctrl up through both thresholds and back down,
 in the low half of det_clk, onto the pump's 2.4 pF control capacitor through 1 kOhm. det_clk
@@ -90,7 +105,7 @@ The functions below are the model's interface.
 |-----------------------------------------------------|--------------------------------------------------------------|
 | `model.fit.from_blocks(folder, corner=None)`        | a checked parameter set                                      |
 | `model.load(path)`, `model.save(params, path)`      | a checked parameter set, or a file                           |
-| `model.settling(params, period_ps, start_error_ps, band=None)` | times_ns, errors_ps, decisions of fine tracking from an error |
+| `model.settling(params, period_ps, start_error_ps, band=None)` | times_ns, errors_ps, decisions of fine tracking from an error, the reference settled |
 | `model.figures(params, folder)`                     | lock_us_2g5, lock_us_5g, refresh_worst_spe_ps, failures, notes |
 | `model.bench.run(folder, corner=None)`              | the figures of a fit at one corner with rj_ps and its parts, the set under params |
 | `model.noise.estimate(params, folder)`              | rj_ps and its parts, and the details behind them (section 6)  |
@@ -118,9 +133,10 @@ figures.
 `benches/logic.py` runs dll_control in Icarus under cocotb against the model, one model step
 for each det_clk cycle. The decision reaches the logic the comparator's decision delay after
 the rising edge, the monitor outputs the monitor's delay after it, and cfg_clk runs on its own
-at 200 MHz. Each case checks
-itself, and a lock counts only when `locked` holds with the mean error of the last 64 cycles
-within 2 ps plus one fine step. The bench then runs the Icarus reset test and prints
+at 200 MHz. Every case runs with `bias_wait` at its reset default of 320 detector cycles, so
+each lock from reset and each relock after a reset of the logic includes the wait. Each case
+checks itself, and a lock counts only when `locked` holds with the mean error of the last 64
+cycles within 2 ps plus one fine step. The bench then runs the Icarus reset test and prints
 `failures`, `cases` and `reset_unknowns`.
 
 | case                                  | set | checks                                                          |
@@ -136,26 +152,39 @@ within 2 ps plus one fine step. The bench then runs the Icarus reset test and pr
 | no_lock_too_slow, no_lock_too_fast    | tt  | 15 % beyond band 3's reach at vctrl 0 or band 0's at reset: no_lock, then lock once the input is in range |
 | retry_after_no_lock                   | tt  | a slow line sets no_lock, and the retry timer locks once it clears |
 | auto_zero_up_0p95_lsb, auto_zero_down_0p95_lsb | tt | balance 0.95 of a step from a code, residual within half a step and half the hysteresis |
+| bias_wait_first_code                  | ss  | first auto-zero after the bias wait ends at the code of a settled reference, and with `bias_wait` 0 at another code |
 | az_fail_high, az_fail_low             | tt  | ±250 mV of offset sets az_fail at the end of the trim range nearest balance |
 | stop_and_double                       | tt  | 6 µs stop after lock at 2.5 GHz, true lock at 5 GHz              |
 | gapless and gap_100ns rate changes    | tt  | 2.5 to 5 GHz and 5 to 4 GHz, before and after lock, true lock   |
 | register_access                       | tt  | reset values, write and read back, status unchanged by a write  |
 
-With the fitted case sets, noise seed 1 and the present dll_control, all 28 cases pass, in
-about 8.5 s of CPU.
+The case bias_wait_first_code runs at ss, where the reference settles slowest and the fitted
+offset is the largest of the three corners. It runs auto-zero three times from reset at 5 GHz:
+with the model's reference settled, from power-up after the default wait, and from power-up
+with `bias_wait` written to 0 under the hold bit. The first two must end on the same code and
+the third on another. With the ss set the codes are 55, 55 and 60, and the run without the wait
+ends auto-zero with the reference at 0.82 of its settled current.
+
+With the fitted case sets, noise seed 1 and the present dll_control, all 29 cases pass, in
+about 9 s of CPU.
 
 ## 5. Figures
 
 The case sets in `tests/cases/` are the model's own fit at each corner, written by
-`make -j3 params` from the line, detector, pump and monitor block benches (schematic, detector
-mismatch seed 7), about 21 CPU-minutes a corner. The figures below are from the model with
-dll_control under cocotb on those sets, noise seed 1.
+`make -j3 params` from the line, detector, pump, monitor and reference block benches (schematic,
+detector mismatch seed 7), about 21 CPU-minutes a corner. The ss set is such a fit. At tt and ff
+the last `make -j3 params` stopped in the line bench, whose replica bias deck ends with a time
+step too small at the bias reference's start node, so those two sets keep the fit made before
+the bias reference with the reference group of `reference.characterise` at their corner added,
+and their source lines say so. The figures below are from the model with dll_control under
+cocotb on these sets, noise seed 1, with `bias_wait` at its default. Each lock time includes the
+wait of 1.02 µs at 5 GHz and 2.05 µs at 2.5 GHz.
 
 | corner | lock_us_2g5 | lock_us_5g | refresh_worst_spe_ps |
 |--------|-------------|------------|----------------------|
-| tt     | 1.654       | 0.677      | -0.230               |
-| ss     | 1.450       | 0.677      | 0.065                |
-| ff     | 1.757       | 0.875      | -0.404               |
+| tt     | 3.907       | 1.701      | -0.203               |
+| ss     | 3.670       | 1.803      | 0.213                |
+| ff     | 3.805       | 1.899      | 0.323                |
 
 The fitted band 3 reaches only 399.2 ps at the vctrl_low threshold at ff, so the 2.5 GHz lock
 point lies inside band 3's guard there. Band 3 therefore ends only when the decisions also keep

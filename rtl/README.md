@@ -1,16 +1,27 @@
 # dll_control
 
 `dll_control` is the control logic of mackerel_phase. It runs on the detector clock `det_clk`
-and keeps its register block on a host clock `cfg_clk`. After reset it trims the comparator
-offset, searches the four bands for the one that holds the lock point, acquires lock with the
-coarse pump step and tracks with the fine step. While locked it refreshes the trim every 256
-detector cycles and moves to a neighbouring band when vctrl drifts into a guard.
+and keeps its register block on a host clock `cfg_clk`. After reset it waits for the bias
+reference to settle, trims the comparator offset, searches the four bands for the one that holds
+the lock point, acquires lock with the coarse pump step and tracks with the fine step. While
+locked it refreshes the trim every 256 detector cycles and moves to a neighbouring band when
+vctrl drifts into a guard.
 
 ## 1. Operation
 
 The comparator's `decision` and the monitor's `vctrl_high` and `vctrl_low` are each taken in one
 flop on the falling edge of `det_clk`, because they resolve inside the capture window of the
 rising edge that clocks them. Every counter works from these flops.
+
+Every release of the `det_clk` reset starts a wait of `bias_wait` detector cycles before
+auto-zero, so that the comparator offset is trimmed on settled currents. The mixers' tails and
+every other current of the macro mirror `bias_n` from the bias reference, whose filtered output
+comes within 1 % of its settled current 0.83 µs after power-up at ss (0.63 µs at tt, 0.48 µs at
+ff). The reset default of 320 cycles lasts 1.02 µs at 5 GHz (2.05 µs at 2.5 GHz), which also
+covers the 0.95 µs of ss at -40 °C. During the wait the outputs hold as at the start of auto-zero: the pump is disabled,
+`vctrl_reset` is asserted, the multiplexer is in auto-zero and the trim is 64. A value of 0 waits
+one cycle, as 1 does. A retry after `no_lock` starts at auto-zero without the wait, because the
+reference has settled by then.
 
 Auto-zero swaps the track mixer to the reference and runs a 7-bit binary search from code 64,
 with a majority of eight decisions a bit. A closing vote then visits the final code and the next
@@ -38,9 +49,10 @@ decisions a code. `locked` stays set through it.
 A heartbeat of `det_clk` divided by 64 is timed in `cfg_clk` cycles. No heartbeat for
 `clock_timeout` cycles, or an interval that differs from the one stored at the end of auto-zero
 by more than `stored >> rate_tolerance`, resets the `det_clk` domain at once (`locked` 0,
-`pump_enable` 0, `vctrl_reset` 1). The release is synchronised to `det_clk`, and the interval is
-taken again at the next auto-zero. `cfg_clk` must give at least 32 counts a heartbeat at 5 GHz,
-so it must run at 156 MHz or more. The logic bench uses 200 MHz.
+`pump_enable` 0, `vctrl_reset` 1). The release is synchronised to `det_clk`, the sequencer starts
+again with the bias wait, and the interval is taken again at the next auto-zero. `cfg_clk` must
+give at least 32 counts a heartbeat at 5 GHz, so it must run at 156 MHz or more. The logic bench
+uses 200 MHz.
 
 ## 2. Ports
 
@@ -52,7 +64,8 @@ datasheet (`doc/datasheet.rst`).
 The registers and the sequencer states read at address 12 are listed in section 5.2 of the
 datasheet. Configuration is quasi-static. It should be written while the control bit `hold`
 keeps the `det_clk` domain in reset. Status crosses to `cfg_clk` through two-flop
-synchronisers. `refresh_interval` counts locked detector cycles.
+synchronisers. `refresh_interval` counts locked detector cycles, and `bias_wait` counts detector
+cycles from the release of the `det_clk` reset.
 
 ## 4. Timing
 
@@ -147,3 +160,20 @@ CPU on two threads, 368 s of them in detailed routing.
 
 The worst setup path at slow is a half-cycle path through the trim search, 1285 ps from the
 clock pin of `decision_held`, on the falling edge, to the data pin of `trim[1]`.
+
+The logic with `bias_wait` and the wait state, not yet part of a sign-off run, was taken
+through the same bench once more (`python3 benches/flow.py`, two threads on cores 5 to 7). It
+took 304 s of wall time and 495 s of CPU, 357 s of them in detailed routing, and gave the
+figures below.
+
+| figure | slow | fast | change from the sign-off run |
+|---|---|---|---|
+| setup slack | 0.296 ns | 0.977 ns | +0.040 ns, +0.022 ns |
+| hold slack | 0.051 ns | 0.023 ns | -0.002 ns, -0.001 ns |
+| routing DRC markers | 0 | | none |
+| cell area | 420 µm² (47 % of the core) | | +8 µm² |
+| cells besides fill and tap cells | 3425, of them 361 flops | | +43, of them 20 flops |
+
+The 20 added flops are the `bias_wait` register and its counter. The worst setup path at slow
+is again a half-cycle path from `decision_held`, 1250 ps through the closing vote to the data
+pin of `az_fail`.

@@ -6,7 +6,7 @@ CELLS    := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEM   := xschem --rcfile cells/xschemrc -n -s -q -x --tcl 'set undo_type memory'
 
-.PHONY: all netlist test line loop trim model taps power ripple closing wire_table params logic flow signoff cpu_table wires crossings clean loop_draws step_check
+.PHONY: all netlist test line loop trim reference model taps power ripple closing wire_table params logic flow signoff cpu_table wires crossings clean loop_draws step_check
 .SECONDARY:
 
 CORNER   ?= tt
@@ -34,6 +34,17 @@ line: netlist
 
 loop: netlist
 	MACKEREL_CORNER=$(CORNER) $(PYTHON) benches/loop.py --folder build/loop/$(CORNER)
+
+# bias reference against supply, temperature and power-up, 20 draws a corner, outside CI
+REFERENCE_RUNS := $(CORNERS:%=reference_%)
+
+reference: $(REFERENCE_RUNS)
+
+.PHONY: $(REFERENCE_RUNS)
+$(REFERENCE_RUNS): reference_%: netlist
+	@mkdir -p build/reference
+	MACKEREL_CORNER=$* $(PYTHON) benches/reference.py --folder build/reference/$* > build/reference/$*.log 2>&1; \
+		status=$$?; tail -12 build/reference/$*.log; exit $$status
 
 # trim ladder settling against the logic's wait, outside CI
 trim: netlist

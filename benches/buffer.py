@@ -28,7 +28,7 @@ import netlist
 import spice
 
 LEAVES = ["clock_receiver", "band_select", "delay_stage", "tap_buffer", "tap_load",
-          "offset_delay", "mixer", "replica_bias"]
+          "offset_delay", "mixer", "bias_reference", "replica_bias"]
 
 # ---------------------------------------------------------------- settings
 PERIOD_PS    = 200.0
@@ -106,6 +106,7 @@ vcontrol vctrl_source 0 {vctrl:.5f}
 rcontrol vctrl_source vctrl 1k
 {macro.logic_level('band0', 0)}{macro.logic_level('band1', 0)}{spice.clock_source('clk', PERIOD_PS)}
 * receiver, bias and lead stages
+xreference vdd 0 bias_n bias_reference
 xbias vdd 0 vctrl vbn vbp bias_n pump_p pump_n replica_bias
 xselect vdd 0 band0 band1 step1_b step2_b step3_b band_select
 xreceiver vdd 0 clk_p clk_n bias_n line_p line_n clock_receiver

@@ -42,7 +42,7 @@ EDGE_SPACING_PS = 8.0
 RISE_WINDOW_PS  = 300.0     # past the slowest decision, 177 ps at ss
 FALL_WINDOW_PS  = 300.0
 
-COMPARATOR_LEAVES = ["comparator", "charge_pump", "replica_bias"]
+COMPARATOR_LEAVES = ["comparator", "charge_pump", "bias_reference", "replica_bias"]
 
 
 class BenchError(RuntimeError):
@@ -337,6 +337,7 @@ def comparator_body(seed):
          "comparator"),
         ("xdut.xpump", "vdd 0 det_clk decision pump_enable coarse vctrl_reset pump_p pump_n vctrl",
          "charge_pump"),
+        ("xdut.xreference", "vdd 0 bias_n", "bias_reference"),
         ("xdut.xbias", "vdd 0 vctrl vbn vbp bias_n pump_p pump_n", "replica_bias"),
     ]
     return flat_parts(parts, COMPARATOR_LEAVES, seed)
@@ -397,7 +398,7 @@ VCTRL_SHARE   = 0.6         # inside the usable window
 # 2 ps read the slope 1.4 and 2.7 % off (slope deck, tt and ff, seed 7, schematic).
 SLOPE_STEP_PS = 1.5
 
-SLOPE_LEAVES = ["tap_buffer", "tap_load", "offset_delay", "mixer", "comparator", "replica_bias"]
+SLOPE_LEAVES = ["tap_buffer", "tap_load", "offset_delay", "mixer", "comparator", "bias_reference", "replica_bias"]
 
 
 def slope_deck(corner=None, seed=None):
@@ -410,6 +411,7 @@ def slope_deck(corner=None, seed=None):
     start_error = -DRIFT_PS * middle_ps / PERIOD_PS
     delay_ps = start_error % PERIOD_PS
     parts = [
+        ("xdut.xreference", "vdd 0 bias_n", "bias_reference"),
         ("xdut.xbias", "vdd 0 vctrl vbn vbp bias_n pump_p pump_n", "replica_bias"),
         ("xdut.xline.xbuffer0", "vdd 0 ref_p ref_n bias_n ref ref_b", "tap_buffer"),
         ("xdut.xline.xbuffer8", "vdd 0 tap_p tap_n bias_n tap8 tap8_b", "tap_buffer"),

@@ -26,7 +26,7 @@ import measure
 import spice
 
 LEAVES = ["clock_receiver", "band_select", "delay_stage", "tap_buffer", "offset_delay", "mixer",
-          "comparator", "charge_pump", "replica_bias", "vctrl_monitor", "tspc_divide2"]
+          "comparator", "charge_pump", "bias_reference", "replica_bias", "vctrl_monitor", "tspc_divide2"]
 
 # ---------------------------------------------------------------- settings
 PERIODS_PS   = (200.0, 400.0)
@@ -59,6 +59,7 @@ rinput_p input_p_source input_p 1k
 vinput_n input_n_source 0 {INPUT_V}
 rinput_n input_n_source input_n 1k
 * receiver and its loads
+xreference vdd 0 bias_n bias_reference
 xbias vdd 0 vctrl vbn vbp bias_n pump_p pump_n replica_bias
 xselect vdd 0 band0 band1 step1_b step2_b step3_b band_select
 xreceiver vdd 0 clk_p clk_n bias_n line_p line_n clock_receiver

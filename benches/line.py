@@ -24,7 +24,7 @@ import spice
 
 # ---------------------------------------------------------------- settings
 LEAVES = ["clock_receiver", "band_select", "delay_stage", "tap_buffer", "tap_load",
-          "offset_delay", "mixer", "comparator", "replica_bias"]
+          "offset_delay", "mixer", "comparator", "bias_reference", "replica_bias"]
 LEVELS = ["delay_line", "phase_detector"]
 BANDS = 4
 
@@ -36,19 +36,17 @@ VCTRL_HIGH_SHARE = monitor.VCTRL_HIGH_SHARE
 # Expected delays in ps at the low and high thresholds, for the model fit's curve periods and
 # the power bench's lock point
 STARTING_DELAY_PS = {
-    "tt": {0: (214, 132), 1: (300, 175), 2: (423, 246), 3: (601, 352)},
-    "ss": {0: (250, 173), 1: (352, 223), 2: (505, 318), 3: (745, 464)},
-    "ff": {0: (154, 96),  1: (213, 127), 2: (296, 175), 3: (411, 245)},
+    "tt": {0: (204, 130), 1: (292, 173), 2: (402, 243), 3: (535, 328)},
+    "ss": {0: (208, 153), 1: (284, 191), 2: (399, 269), 3: (533, 376)},
+    "ff": {0: (185, 106), 1: (263, 145), 2: (361, 196), 3: (475, 262)},
 }
 
-# First periods of the band table's searches. Each agrees with the delay it reads at the first
-# run (line bench, tt, ss and ff, schematic). Bands 0, 2 and 3 at the low threshold at tt and
-# band 3 there at ss start from the delays that the searches found, where the expected delays
-# above lay 4 to 6 % long and took a second run.
+# First periods of the band table's searches, the delays that the searches found with the bias
+# reference and band step 3 at 5.4 fF (line bench, tt, ss and ff, schematic).
 SEARCH_START_PS = {
-    "tt": {0: (205, 132), 1: (300, 175), 2: (403, 246), 3: (568, 352)},
-    "ss": {0: (250, 173), 1: (352, 223), 2: (505, 318), 3: (700, 464)},
-    "ff": {0: (154, 96),  1: (213, 127), 2: (296, 175), 3: (411, 245)},
+    "tt": {0: (204, 130), 1: (292, 173), 2: (402, 243), 3: (535, 328)},
+    "ss": {0: (208, 153), 1: (284, 191), 2: (399, 269), 3: (533, 376)},
+    "ff": {0: (185, 106), 1: (263, 145), 2: (361, 196), 3: (475, 262)},
 }
 
 AGREEMENT         = 0.03
@@ -74,9 +72,10 @@ STEP_SETTLE_NS    = 1.0
 # bench, tt, schematic). At ff a passing run stalled its gear step after the step to vctrl 0,
 # so a run from a state that stalls is run again from power-up.
 DRIFT_PS          = 0.01
-# The first cycle after a continuation read 0.02 ps short in every one of six continuations of
-# band 0 at vctrl_high at ff, whose later cycles agreed within 0.001 ps, so it is not read.
-CONTINUED_SKIP    = 1
+# The cycles just after a continuation are not read. The first read 0.02 ps short in every one
+# of six continuations of band 0 at vctrl_high at ff, and band 1 at vctrl_high at ss moved by
+# 0.013 ps over the first three, while the later cycles agreed within 0.001 ps (schematic).
+CONTINUED_SKIP    = 3
 CONTINUATIONS     = 6
 RESTART_CYCLES    = 8
 # A clock passing run asks only whether tap 8 toggles rail to rail once a cycle, and waits
@@ -119,11 +118,15 @@ WORKERS           = 2 * BANDS
 # late in bands 2 and 3, after their vctrl steps, where trap with xmu at 0.45 (a little
 # backward-Euler damping) ran through, read tap 8 in band 2 0.96 ps (0.3 %) earlier than gear,
 # as trap does, and took 8 % less CPU; with that damping band 1 stalled (model bench, ff,
-# schematic). A run whose step fails is rerun with gear at 2 ps.
+# schematic). With the bias reference and band step 3 at 5.4 fF, band 3's curve at ff stalled at
+# 3.05 ns with that damping and with gear at 2 ps, and ran through with plain trap at 2 ps (model
+# bench, ff, schematic). A run whose step fails is rerun with gear at 2 ps, and then with trap at 1 ps: band 0
+# at vctrl_low at ff, powered up with the bias reference settled, stalled at 3.08 ns with both
+# at 2 ps and ran through at 1 ps (line bench, ff, schematic).
 INTEGRATION       = {"tt": ("trap", 3.0), "ss": ("trap", 3.0), "ff": ("trap", 2.0)}
 CURVE_INTEGRATION = {"tt": [("trap", 3.0)] * 4, "ss": [("trap", 3.0)] * 4,
-                     "ff": [("trap", 2.0), ("trap", 2.0), ("trap", 2.0, 0.45), ("trap", 2.0, 0.45)]}
-FALLBACK          = ("gear", 2.0)
+                     "ff": [("trap", 2.0), ("trap", 2.0), ("trap", 2.0, 0.45), ("trap", 2.0)]}
+FALLBACKS         = (("gear", 2.0), ("trap", 1.0))
 STEP_FAILURES     = ("timestep too small", "singular matrix")
 
 
@@ -250,6 +253,7 @@ rclock_p clock_p clk_p 50
 rclock_n clock_n clk_n 50
 
 * line with its loads
+xreference vdd 0 bias_n bias_reference
 xbias vdd 0 vctrl vbn vbp bias_n pump_p pump_n replica_bias
 xreceiver vdd 0 clk_p clk_n bias_n line_p line_n clock_receiver
 xline vdd 0 line_p line_n vbn vbp band0 band1 bias_n
@@ -272,18 +276,20 @@ wrdata line.txt {probes}
 """
 
 
-BIAS_INSTANCE = "xbias vdd 0 vctrl vbn vbp bias_n pump_p pump_n replica_bias\n"
+BIAS_INSTANCE = "xreference vdd 0 bias_n bias_reference\nxbias vdd 0 vctrl vbn vbp bias_n pump_p pump_n replica_bias\n"
 
 
 def bias_deck(vctrl, corner=None, instance=BIAS_INSTANCE):
     """Replica bias alone, to find where vbp settles; instance may be a flattened bias with mismatch."""
     return f"""* replica bias at vctrl {vctrl:.3f} V
-{spice.header(corner)}{spice.cells(["replica_bias"], corner)}
+{spice.header(corner)}{spice.cells(["bias_reference", "replica_bias"], corner)}
 vsupply vdd 0 pwl(0 0 50p {{vdd}})
 vcontrol vctrl 0 {vctrl}
 {instance}
+* Started from its held operating point, this deck and the transfer deck stalled at tt and ff
+* with a first step of 0.1 ns or a longest of 0.2 to 0.5 ns.
 .control
-tran 0.1n 40n 30n 0.5n uic
+tran 1p 40n 30n 0.05n uic
 wrdata bias.txt v(vbp)
 .endc
 .end
@@ -293,17 +299,18 @@ wrdata bias.txt v(vbp)
 def transfer_deck(vctrl, corner=None):
     """One stage swept through its differential input at a fixed vctrl."""
     return f"""* stage transfer at vctrl {vctrl:.3f} V
-{spice.header(corner)}{spice.cells(["replica_bias", "delay_stage"], corner)}
+{spice.header(corner)}{spice.cells(["bias_reference", "replica_bias", "delay_stage"], corner)}
 vsupply vdd 0 pwl(0 0 50p {{vdd}})
 vcontrol vctrl 0 {vctrl}
 vin_p in_p 0 pwl(0 {{vdd-0.4}} 5n {{vdd-0.4}} 105n {{vdd}})
 vin_n in_n 0 pwl(0 {{vdd}} 5n {{vdd}} 105n {{vdd-0.4}})
+xreference vdd 0 bias_n bias_reference
 xbias vdd 0 vctrl vbn vbp bias_n pump_p pump_n replica_bias
 xstage vdd 0 in_p in_n out_p out_n vbn vbp vdd vdd vdd delay_stage
 xnext vdd 0 out_p out_n next_p next_n vbn vbp vdd vdd vdd delay_stage
 
 .control
-tran 0.1n 105n 5.5n 0.5n uic
+tran 1p 105n 5.5n 0.05n uic
 wrdata transfer.txt v(in_p,in_n) v(out_p,out_n)
 .endc
 .end
@@ -352,7 +359,7 @@ def stalled(error):
 
 def run_line(folder, name, band, control, period_ps, stop_ps, corner=None, written=False, integration=None,
              **options):
-    """Runs a line deck with its integration, and again with FALLBACK if its step fails.
+    """Runs a line deck with its integration, and again with each of FALLBACKS while its step fails.
 
     integration is the corner's INTEGRATION unless given. written keeps only
     the vectors that the deck writes, as spice.run does.
@@ -360,16 +367,16 @@ def run_line(folder, name, band, control, period_ps, stop_ps, corner=None, writt
     args = (band, control, period_ps, stop_ps, corner)
     integration = integration or INTEGRATION[spice.base_corner(corner)]
     saves = {"written": True} if written else {}
-    try:
-        return spice.run(deck(*args, **options, integration=integration), folder, name, **saves)
-    except spice.SimulationError as error:
-        if integration == FALLBACK:
-            raise
-        if not any(failure in str(error).lower() for failure in STEP_FAILURES):
-            raise
-        print(f"{folder}: {name} stopped on a step failure with {integration[0]} at {integration[1]:g} ps, "
-              f"rerun with {FALLBACK[0]} at {FALLBACK[1]:g} ps", file=sys.stderr, flush=True)
-    return spice.run(deck(*args, **options, integration=FALLBACK), folder, name, **saves)
+    tries = [integration] + [fallback for fallback in FALLBACKS if fallback != integration]
+    for attempt, chosen in enumerate(tries):
+        try:
+            return spice.run(deck(*args, **options, integration=chosen), folder, name, **saves)
+        except spice.SimulationError as error:
+            if attempt == len(tries) - 1 or not stalled(error):
+                raise
+            following = tries[attempt + 1]
+            print(f"{folder}: {name} stopped on a step failure with {chosen[0]} at {chosen[1]:g} ps, "
+                  f"rerun with {following[0]} at {following[1]:g} ps", file=sys.stderr, flush=True)
 
 
 def settled_vbp(vctrl, folder, corner=None, instance=BIAS_INSTANCE):

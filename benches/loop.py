@@ -48,9 +48,11 @@ CLOSING_CYCLES   = 50         # full transistor run from 10 ps, three reversals 
 # visit made the same decisions for 28 % less (tt, seed 7, schematic). At ff every trim visit
 # and the settling run stalled with trap at 3 ps, and trim visits with gear at 2.5 and 3 ps,
 # while the settling run with gear at 3 ps slewed within 0.01 ps of trap at 2 ps and took 35 %
-# less CPU alone than that run took beside other runs. A run whose step stalls is run again
-# with the whole-macro decks' trap at 2 ps.
-SETTLING_INTEGRATION = {"tt": ("trap", 3.0), "ss": ("trap", 3.0), "ff": ("gear", 3.0)}
+# less CPU alone than that run took beside other runs. With the bias reference the settling
+# run at ff stalled 32 s in with gear at 3 ps and 55 s in with trap at 3 ps, and ran through with
+# trap or gear at 2 ps in 196 and 202 s (seed 7, schematic), so ff takes trap at 2 ps. A run whose
+# step stalls is run again with the whole-macro decks' trap at 2 ps.
+SETTLING_INTEGRATION = {"tt": ("trap", 3.0), "ss": ("trap", 3.0), "ff": ("trap", 2.0)}
 TRIM_INTEGRATION     = {"tt": ("trap", 3.0), "ss": ("trap", 3.0), "ff": ("trap", 2.0)}
 MACRO_INTEGRATION    = ("trap", macro.MACRO_STEP_PS)
 CLOSING_STEP_PS  = 1.0
@@ -194,7 +196,8 @@ def pump_rows(folder, points, timer):
     """
     vdd = spice.supply()
     cycles = pump.schedule()
-    blocks = macro.flat("replica_bias", "xdut.xbias", "vdd 0 vctrl vbn vbp bias_n pump_p pump_n".split())
+    blocks = macro.flat("bias_reference", "xdut.xreference", "vdd 0 bias_n".split())
+    blocks += macro.flat("replica_bias", "xdut.xbias", "vdd 0 vctrl vbn vbp bias_n pump_p pump_n".split())
     blocks += macro.flat("charge_pump", "xdut.xpump",
                    "vdd 0 det_clk decision pump_enable coarse vctrl_reset pump_p pump_n vctrl".split())
     blocks += macro.flat("vctrl_monitor", "xdut.xmonitor", "vdd 0 det_clk vctrl vctrl_high vctrl_low".split())
@@ -254,7 +257,8 @@ def trim_deck(code, band, vctrl, vbp, state=None, integration=None):
     det_clk rises at once, as the logic's register changes on that edge. The
     run lasts the logic's wait and VOTES decisions, and writes its end state.
     """
-    body = macro.flat("replica_bias", "xdut.xbias", "vdd 0 vctrl vbn vbp bias_n pump_p pump_n".split())
+    body = macro.flat("bias_reference", "xdut.xreference", "vdd 0 bias_n".split())
+    body += macro.flat("replica_bias", "xdut.xbias", "vdd 0 vctrl vbn vbp bias_n pump_p pump_n".split())
     body += macro.flat("clock_receiver", "xdut.xreceiver", "vdd 0 clk_p clk_n bias_n line_p line_n".split())
     body += macro.flat("band_select", "xdut.xline.xselect", "vdd 0 band0 band1 step1_b step2_b step3_b".split())
     body += macro.flat("delay_stage", "xdut.xline.xstage0",
@@ -427,7 +431,8 @@ def settling_deck(band, code, vctrl, cycles, fit, shape, state=None, origin_ps=0
     tap = waveform(vdd, period, f"{line_start}+{polynomial(fit['complement'], 'v(vctrl)')}",
                    shape["tap8_b_fall_ps"] * 1e-12 * convert, shape["tap8_b_rise_ps"] * 1e-12 * convert,
                    shape["tap8_b_duty"])
-    body = macro.flat("replica_bias", "xdut.xbias", "vdd 0 vctrl vbn vbp bias_n pump_p pump_n".split())
+    body = macro.flat("bias_reference", "xdut.xreference", "vdd 0 bias_n".split())
+    body += macro.flat("replica_bias", "xdut.xbias", "vdd 0 vctrl vbn vbp bias_n pump_p pump_n".split())
     body += macro.flat("phase_detector", "xdut.xdetector",
                  ("vdd 0 ref_b tap8_b 0 det_clk trim0 trim1 trim2 trim3 trim4 trim5 "
                   "trim6 decision bias_n").split())

@@ -19,7 +19,7 @@ import netlist
 import spice
 
 LEAVES = ["clock_receiver", "band_select", "delay_stage", "tap_buffer", "tap_load", "offset_delay", "mixer",
-          "comparator", "charge_pump", "replica_bias", "tspc_divide2", "vctrl_monitor"]
+          "comparator", "charge_pump", "bias_reference", "replica_bias", "tspc_divide2", "vctrl_monitor"]
 LEVELS = ["delay_line", "phase_detector", "divider", "mackerel_phase"]
 TOP_PORTS = ("vdd 0 clk_p clk_n tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 det_clk decision "
              "band0 band1 autozero trim0 trim1 trim2 trim3 trim4 trim5 trim6 "
@@ -195,7 +195,7 @@ class BiasPoint:
         key = f"{vctrl:.5f}"
         with self.lock:
             if key not in self.points:
-                instance = flat("replica_bias", "xdut.xbias", "vdd 0 vctrl vbn vbp bias_n pump_p pump_n".split())
+                instance = flat("bias_reference", "xdut.xreference", "vdd 0 bias_n".split()) + flat("replica_bias", "xdut.xbias", "vdd 0 vctrl vbn vbp bias_n pump_p pump_n".split())
                 folder = pathlib.Path(self.folder) / f"bias_{len(self.points)}"
                 self.points[key] = line.settled_vbp(vctrl, folder, instance=instance)
             return self.points[key]
@@ -214,7 +214,8 @@ def tuning_deck(band, vctrl, vbp, cycles=POWER_UP_CYCLES, state=None):
     held there and the clock starts at once in phase with it. That settles
     in fewer cycles than uic. Every run writes its own end state.
     """
-    body = flat("replica_bias", "xdut.xbias", "vdd 0 vctrl vbn vbp bias_n pump_p pump_n".split())
+    body = flat("bias_reference", "xdut.xreference", "vdd 0 bias_n".split())
+    body += flat("replica_bias", "xdut.xbias", "vdd 0 vctrl vbn vbp bias_n pump_p pump_n".split())
     body += flat("clock_receiver", "xdut.xreceiver", "vdd 0 clk_p clk_n bias_n line_p line_n".split())
     body += flat("delay_line", "xdut.xline",
                  ("vdd 0 line_p line_n vbn vbp band0 band1 bias_n ref ref_b "

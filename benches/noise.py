@@ -14,7 +14,7 @@ import netlist
 import spice
 
 LEAVES = ["clock_receiver", "band_select", "delay_stage", "tap_buffer", "tap_load", "offset_delay", "mixer",
-          "comparator", "charge_pump", "replica_bias"]
+          "comparator", "charge_pump", "bias_reference", "replica_bias"]
 LEVELS = ["delay_line", "phase_detector"]
 
 # ---------------------------------------------------------------- settings
@@ -83,7 +83,8 @@ UNUSED = ("xline.xoffset", "xline.xlegs")
 
 def line_body():
     """Bias, receiver, line and detector loads of the macro, as in the loop bench's tuning deck."""
-    body = flat("replica_bias", "xbias", "vdd 0 vctrl vbn vbp bias_n pump_p pump_n".split())
+    body = flat("bias_reference", "xreference", "vdd 0 bias_n".split())
+    body += flat("replica_bias", "xbias", "vdd 0 vctrl vbn vbp bias_n pump_p pump_n".split())
     body += flat("clock_receiver", "xreceiver", "vdd 0 clk_p clk_n bias_n line_p line_n".split())
     line = flat("delay_line", "xline", ("vdd 0 line_p line_n vbn vbp band0 band1 bias_n ref ref_b "
                                         "tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap8_b").split())
@@ -416,13 +417,15 @@ vbias bias_n 0 {points[0]['bias_n']:.6f}
 
 
 def bias_start(point):
-    """A .nodeset of the replica bias at the lock point's levels.
+    """A .nodeset of the reference and replica bias at the lock point's levels.
 
     The bias's operating point at ff can fail in gmin and source stepping and
     in the transient operating point from ngspice's own start, and converges
-    from the levels that the lock point's transient holds.
+    from the levels that the lock point's transient holds. The reference's own
+    nodes keep its operating point off the zero-current state.
     """
-    return ".nodeset " + " ".join(f"v({net})={point[net]:.6f}" for net in ("vbn", "vbp", "bias_n")) + "\n"
+    nets = ["vbn", "vbp", "bias_n"] + sorted(net for net in point if net.lower().startswith("xreference."))
+    return ".nodeset " + " ".join(f"v({net})={point[net]:.6f}" for net in nets) + "\n"
 
 
 def bias_deck(point, band):
@@ -435,7 +438,7 @@ def bias_deck(point, band):
     stages = "".join(f"xstage{k} vdd 0 in_p in_n out{k}_p out{k}_n vbn vbp step1_b step2_b step3_b delay_stage\n"
                      for k in range(10))
     return f"""* replica bias at the lock point with its stage loads
-{spice.header()}{spice.cells(['replica_bias', 'delay_stage'])}
+{spice.header()}{spice.cells(['bias_reference', 'replica_bias', 'delay_stage'])}
 vsupply vdd 0 {{vdd}}
 vdrive vctrl 0 {point['vctrl']:.6f} ac 1
 vin_p in_p 0 {point['xline.s3_p']:.6f}
@@ -443,6 +446,7 @@ vin_n in_n 0 {point['xline.s3_n']:.6f}
 vstep1 step1_b 0 {{{steps[0]}*vdd}}
 vstep2 step2_b 0 {{{steps[1]}*vdd}}
 vstep3 step3_b 0 {{{steps[2]}*vdd}}
+xreference vdd 0 bias_n bias_reference
 xbias vdd 0 vctrl vbn vbp bias_n pump_p pump_n replica_bias
 {stages}{bias_start(point)}.control
 noise v(vbn) vdrive {noise_sweep()}
@@ -486,7 +490,7 @@ def pump_deck(vctrl, states, point):
         return {"vclock": point[0], "vdecision": point[1]}
 
     return f"""* charge pump noise current into vctrl
-{spice.header()}{spice.cells(['replica_bias', 'charge_pump'])}
+{spice.header()}{spice.cells(['bias_reference', 'replica_bias', 'charge_pump'])}
 vsupply vdd 0 {{vdd}}
 vdrive bias_vctrl 0 {vctrl:.6f} ac 1
 vclock det_clk 0 {points[0][0]:.6f}
@@ -494,7 +498,8 @@ vdecision decision 0 {points[0][1]:.6f}
 venable pump_enable 0 {{vdd}}
 vcoarse coarse 0 0
 vreset vctrl_reset 0 0
-{held({'vctrl': 'vctrl'}, {'vctrl': vctrl})}xbias vdd 0 bias_vctrl vbn vbp bias_n pump_p pump_n replica_bias
+{held({'vctrl': 'vctrl'}, {'vctrl': vctrl})}xreference vdd 0 bias_n bias_reference
+xbias vdd 0 bias_vctrl vbn vbp bias_n pump_p pump_n replica_bias
 xpump vdd 0 det_clk decision pump_enable coarse vctrl_reset pump_p pump_n vctrl charge_pump
 {bias_start(point)}.control
 {noise_control(points, sources, ['vctrl'])}.endc

@@ -31,7 +31,7 @@ BLOCKS = [
     ("buffer_loads", r"(xload\d|xdut\.xline\.(xref_load|xoffset\d|xlegs\d)|xdut\.xdivider_(offset|legs))\."),
     ("detector",     r"xdut\.xdetector\."),
     ("pump",         r"xdut\.xpump\."),
-    ("bias",         r"xdut\.xbias\."),
+    ("bias",         r"xdut\.(xbias|xreference)\."),
     ("monitor",      r"xdut\.xmonitor\."),
     ("divider",      r"xdut\.xdivider\."),
 ]

@@ -24,7 +24,7 @@ import measure
 import spice
 from detector import breakpoints, clock_windows, run_stepped, submit
 
-LEAVES = ["charge_pump", "replica_bias", "vctrl_monitor"]
+LEAVES = ["charge_pump", "bias_reference", "replica_bias", "vctrl_monitor"]
 
 # ---------------------------------------------------------------- settings
 DETECTOR_PS  = 3200.0                        # 5 GHz divided by 16
@@ -86,7 +86,8 @@ def driven(net, values, offset_ps):
     return f"v{net} {net}_source 0 pwl({' '.join(points)})\nr{net} {net}_source {net} 1k\n"
 
 
-BLOCKS = """xbias vdd 0 vctrl vbn vbp bias_n pump_p pump_n replica_bias
+BLOCKS = """xreference vdd 0 bias_n bias_reference
+xbias vdd 0 vctrl vbn vbp bias_n pump_p pump_n replica_bias
 xpump vdd 0 det_clk decision pump_enable coarse vctrl_reset pump_p pump_n vctrl charge_pump
 xmonitor vdd 0 det_clk vctrl vctrl_high vctrl_low vctrl_monitor
 """
@@ -136,6 +137,7 @@ vdecision decision_source 0 0
 rdecision decision_source decision 1k
 vreset reset_source 0 {{vdd}}
 rreset reset_source vctrl_reset 1k
+xreference vdd 0 bias_n bias_reference
 xbias vdd 0 vctrl vbn vbp bias_n pump_p pump_n replica_bias
 xpump vdd 0 det_clk decision pump_enable coarse vctrl_reset pump_p pump_n vctrl charge_pump
 xmonitor vdd 0 det_clk vctrl vctrl_high vctrl_low vctrl_monitor

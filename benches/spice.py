@@ -16,6 +16,7 @@ import re
 import resource
 import signal
 import subprocess
+import sys
 import threading
 import tomllib
 
@@ -244,16 +245,56 @@ def report_cpu():
     atexit.register(print_cpu)
 
 
-def run(deck, folder, name="bench", timeout=3600, spent=None, written=False):
+def run(deck, folder, name="bench", timeout=3600, spent=None, written=False, settled_reference=True):
     """Runs one deck in its own folder on one thread, in a slot of slots.py, and returns its log.
 
     spent, or the thread's meter, is called with the run's own CPU seconds,
     which stay exact when several runs share the process. With written set,
-    the simulator keeps only the vectors that the deck writes.
+    the simulator keeps only the vectors that the deck writes. A deck that
+    powers up with uic starts the bias reference at its settled point, unless
+    settled_reference is cleared.
     """
     spent = spent or getattr(METER, "spent", None)
+    held = settled_reference and powers_up_reference(deck)
+    if held:
+        deck = settled_reference_start(deck, folder, name, timeout, spent)
     if written:
         deck = only_written(deck)
+    try:
+        return simulate(deck, folder, name, timeout, spent)
+    except SimulationError as error:
+        if not (held or starts_held(deck)) or "timestep too small" not in str(error).lower():
+            raise
+        shorter = halved_step(deck)
+        print(f"{folder}: {name} stalled on its step from a held start, run again at half its longest step",
+              file=sys.stderr, flush=True)
+    return simulate(shorter, folder, name, timeout, spent)
+
+
+# A deck started from its held operating point powers everything but the reference up at once,
+# and some that ran from a 50 ps supply ramp stalled (the line bench's bias deck at ff). Restarts
+# from the held end state of an earlier run stalled too with the reference in place (the loop
+# bench's tuning restart at ff, trap at 2 ps, 0.56 ns in). Such a deck runs once more at half its
+# longest step.
+TRAN_LINE = re.compile(r"^([ \t]*tran\s+\S+\s+\S+\s+\S+\s+)([0-9.]+)(p|n)(.*)$", re.IGNORECASE | re.MULTILINE)
+
+
+def starts_held(deck):
+    """True for a transient started from .ic node voltages without uic."""
+    return bool(IC_LINE.search(deck)) and bool(re.search(r"^[ \t]*tran\s", deck, re.IGNORECASE | re.MULTILINE)) \
+        and not TRAN_UIC.search(deck)
+
+
+def halved_step(deck):
+    """The deck with the longest step of its transient halved."""
+    found = TRAN_LINE.search(deck)
+    if not found:
+        raise SimulationError("the deck's transient gives no longest step")
+    return TRAN_LINE.sub(lambda match: f"{match.group(1)}{float(match.group(2)) / 2:g}{match.group(3)}{match.group(4)}",
+                         deck, count=1)
+
+
+def simulate(deck, folder, name, timeout, spent):
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(
@@ -293,6 +334,158 @@ def run(deck, folder, name="bench", timeout=3600, spent=None, written=False):
         reason = "; ".join(dict.fromkeys(fatal[:4])) if fatal else f"exit code {process.returncode}"
         raise SimulationError(f"{path}: {reason}")
     return log
+
+
+# ---------------------------------------------------------------- settled bias reference
+# The reference is filtered at 1.6 MHz, so a deck that powered it up with everything else would
+# spend a microsecond on its settling. uic cannot start the reference at its settled point either:
+# the models' internal nodes start at 0 V and pull the core's small nodes with them, and the core's
+# recovery then moved bias_n through the filter by 1.9 mV (tt, schematic). A deck that powers up
+# with uic is therefore started from an operating point with every node held: the reference's nodes
+# where an operating point of the reference alone puts them, and every other node where uic would.
+# The supply is on from the start.
+REFERENCE_LINE = re.compile(r"^(x\S*reference\s.*\sbias_reference|[NRC](\S*\.)?xreference\.\S+\s.*)$",
+                            re.IGNORECASE | re.MULTILINE)
+SUPPLY_RAMP    = re.compile(r"^(v\w+\s+(\S+)\s+0\s+)pwl\(0 0 \S+ \{vdd\}\)[ \t]*$", re.IGNORECASE | re.MULTILINE)
+TRAN_UIC       = re.compile(r"^([ \t]*tran\s.*?)\s+uic[ \t]*$", re.IGNORECASE | re.MULTILINE)
+IC_LINE        = re.compile(r"^\.ic\s+(.*)$", re.IGNORECASE | re.MULTILINE)
+IC_PAIR        = re.compile(r"v\(([^()\s]+)\)\s*=\s*(\S+)", re.IGNORECASE)
+HEADER_LINE    = re.compile(r"^\.(include|lib|param|temp|options?)\b.*$", re.IGNORECASE | re.MULTILINE)
+SUPPLY_PARAM   = re.compile(r"^\.param\s.*?\bvdd\s*=\s*([0-9.eE+-]+)", re.IGNORECASE | re.MULTILINE)
+SOURCE_LINE    = re.compile(r"^[vl]\S*\s+(\S+)\s+(\S+)", re.IGNORECASE | re.MULTILINE)
+CONTROL_BLOCK  = re.compile(r"^\.control\b.*?^\.endc\b", re.IGNORECASE | re.MULTILINE | re.DOTALL)
+
+# Starting guesses of the reference's own operating point, off the zero-current state
+REFERENCE_GUESS = {"diode": 0.20, "ratio": 0.20, "start": 0.0}
+GATE_GUESS_BELOW_SUPPLY = 0.23
+GATES = ("gate_p", "gate_filtered")
+
+
+def powers_up_reference(deck):
+    return bool(TRAN_UIC.search(deck)) and bool(REFERENCE_LINE.search(deck))
+
+
+def reference_prefixes(deck):
+    """Instance paths of the bias references in a deck, flat or as subcircuit instances."""
+    prefixes = []
+    for found in REFERENCE_LINE.finditer(deck):
+        name = found.group(0).split()[0]
+        if name[0].lower() == "x":
+            prefix = name.lower()
+        else:
+            path = name[1:].lower()
+            prefix = path[:path.index("xreference.") + len("xreference")]
+        if prefix not in prefixes:
+            prefixes.append(prefix)
+    return prefixes
+
+
+def initial_conditions(deck):
+    """The node voltages of a deck's .ic lines."""
+    values = {}
+    for line in IC_LINE.finditer(deck):
+        pairs = IC_PAIR.findall(line.group(1))
+        if not pairs:
+            raise SimulationError(f"unreadable .ic line {line.group(0)!r}")
+        for node, text in pairs:
+            try:
+                values[node.lower()] = float(text)
+            except ValueError as error:
+                raise SimulationError(f"unreadable initial condition {text!r} of {node}") from error
+    return values
+
+
+def deck_supply(deck):
+    found = SUPPLY_PARAM.search(deck)
+    if not found:
+        raise SimulationError("the deck sets no supply parameter vdd")
+    return float(found.group(1))
+
+
+def with_control(deck, commands):
+    if len(CONTROL_BLOCK.findall(deck)) != 1:
+        raise SimulationError("the deck needs one .control block")
+    return CONTROL_BLOCK.sub(lambda found: f".control\n{commands}.endc", deck)
+
+
+def reference_guesses(prefixes, vdd):
+    """A .nodeset line that starts the references' operating point off the zero-current state."""
+    guesses = [(node, value) for node, value in REFERENCE_GUESS.items()]
+    guesses += [(gate, vdd - GATE_GUESS_BELOW_SUPPLY) for gate in GATES]
+    return ".nodeset " + " ".join(f"v({prefix}.{node})={value:g}" for prefix in prefixes
+                                  for node, value in guesses) + "\n"
+
+
+def supply_nets(lines):
+    """Supply nets that reference lines connect to: vdd, or a block's own vdd_ net."""
+    nets = []
+    for line in lines:
+        words = line.split()
+        if words[0][0].lower() == "x":
+            nodes = words[1:-1]
+        else:
+            nodes = words[1:5] if words[0][0].upper() == "N" else words[1:3]
+        nets += [node for node in nodes if re.fullmatch(r"vdd\w*", node, re.IGNORECASE) and node not in nets]
+    return nets
+
+
+def reference_deck(deck, prefixes, vdd):
+    """The deck's models, parameters and bias references alone, for their operating point."""
+    header = "\n".join(found.group(0) for found in HEADER_LINE.finditer(deck))
+    lines = [found.group(0) for found in REFERENCE_LINE.finditer(deck)]
+    supplies = "".join(f"vreference_{net} {net} 0 {{vdd}}\n" for net in supply_nets(lines))
+    body = "\n".join(lines)
+    return f"""* bias reference alone, its settled operating point
+{header}
+{supplies}{body}
+{reference_guesses(prefixes, vdd)}.control
+op
+wrnodev reference.ic
+.endc
+.end
+"""
+
+
+def settled_reference_start(deck, folder, name, timeout, spent):
+    """The deck started from its held operating point with the reference settled, without uic."""
+    folder = pathlib.Path(folder)
+    vdd = deck_supply(deck)
+    prefixes = reference_prefixes(deck)
+    presets = initial_conditions(deck)
+
+    # nodes of the deck, as uic starts them
+    simulate(with_control(deck, "tran 1f 1f 0 1f uic\nwrnodev nodes.ic\n"), folder, f"{name}_nodes", timeout, spent)
+    nodes = read_state(folder / "nodes.ic", internal=False)
+
+    # the references' own operating point
+    simulate(reference_deck(deck, prefixes, vdd), folder, f"{name}_reference", timeout, spent)
+    settled = {node.lower(): value for node, value in read_state(folder / "reference.ic", internal=False).items()}
+    for prefix in prefixes:
+        diode, start = settled.get(f"{prefix}.diode"), settled.get(f"{prefix}.start")
+        if diode is None or start is None:
+            raise SimulationError(f"{folder}: the operating point of {prefix} is missing")
+        if diode < REFERENCE_GUESS["diode"] / 2 or start > vdd / 2:
+            raise SimulationError(f"{folder}: {prefix} stays in its zero-current state")
+
+    text = IC_LINE.sub("", deck)
+    ramped = [found.group(2).lower() for found in SUPPLY_RAMP.finditer(text)]
+    text = SUPPLY_RAMP.sub(lambda found: found.group(1) + "{vdd}", text)
+    text = TRAN_UIC.sub(lambda found: found.group(1), text)
+
+    # Nodes on a voltage source or an inductor are left to the operating point, since holding both
+    # ends of one would contradict it, but vdd is held at the supply. Through a grid the operating
+    # point of every node at 0 V would sag vdd by the current it draws, 28 mV in the ripple bench,
+    # and Cfilter would carry that sag onto the reference's gate.
+    driven = {found.lower() for line in SOURCE_LINE.finditer(text) for found in line.groups()}
+    start = {}
+    for node in nodes:
+        key = node.lower()
+        if key == "vdd":
+            start[node] = vdd
+        elif key not in driven:
+            start[node] = vdd if key in ramped else settled.get(key, presets.get(key, 0.0))
+    held = "".join(f".ic v({node})={value:.9e}\n" for node, value in sorted(start.items()))
+    return text.replace(".control\n", held + ".control\n", 1)
 
 
 def read_columns(path, names):

@@ -33,7 +33,7 @@ import slots
 import spice
 
 LEAVES = ["clock_receiver", "band_select", "delay_stage", "tap_buffer", "tap_load", "offset_delay", "mixer",
-          "replica_bias", "tspc_divide2"]
+          "bias_reference", "replica_bias", "tspc_divide2"]
 LEVELS = ["delay_line"]
 TAPS = [f"tap{k}" for k in range(1, 9)]
 PARTS = ("stages", "buffers")
@@ -119,6 +119,7 @@ def line_parts(table):
              ("offset_delay", "xdut.xdetector.xdummy", "vdd 0 tap8_b td_dummy"),
              ("mixer", "xdut.xdetector.xtrack", "vdd 0 tap8_b ref_b 0 td track bias_n"),
              ("mixer", "xdut.xdetector.xreplica", "vdd 0 ref_b tap8_b 0 td replica bias_n"),
+             ("bias_reference", "xdut.xreference", "vdd 0 bias_n"),
              ("replica_bias", "xdut.xbias", "vdd 0 vctrl vbn vbp bias_n pump_p pump_n")]
     loads += [("tap_load", f"xload{k}", f"vdd 0 tap{k}") for k in range(1, 9)]
     for cell, instance, nets in loads:

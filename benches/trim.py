@@ -136,6 +136,7 @@ def slowest(steps):
 
 # ---------------------------------------------------------------- deck
 PARTS = [
+    ("xdut.xreference", "vdd 0 bias_n", "bias_reference"),
     ("xdut.xbias", "vdd 0 vctrl vbn vbp bias_n pump_p pump_n", "replica_bias"),
     ("xdut.xline.xbuffer0", "vdd 0 ref_p ref_n bias_n ref ref_b", "tap_buffer"),
     ("xdut.xline.xbuffer8", "vdd 0 tap_p tap_n bias_n tap8 tap8_b", "tap_buffer"),

@@ -143,7 +143,7 @@ C {lab_pin.sym} 2360 -600 0 1 {name=l21 lab=vdd}
 N 2360 -660 2360 -630 {lab=out_n}
 N 2360 -570 2360 -470 {lab=cap3_n}
 C {lab_wire.sym} 2360 -520 0 0 {name=l22 lab=cap3_n}
-C {capacitor.sym} 2360 -440 0 0 {name=Cs3_n value="\{7.1f*cap_scale\}"}
+C {capacitor.sym} 2360 -440 0 0 {name=Cs3_n value="\{5.4f*cap_scale\}"}
 T {matches Cs3_p} 2480 -450 0 0 0.2 0.2 {layer=8}
 N 2360 -410 2360 -380 {lab=vss}
 C {pfet.sym} 2340 -80 2 1 {name=Ns3_p model=pmos_slvt l=20n nfin=6}
@@ -154,6 +154,7 @@ C {lab_pin.sym} 2360 -80 0 1 {name=l24 lab=vdd}
 N 2360 -140 2360 -110 {lab=out_p}
 N 2360 -50 2360 110 {lab=cap3_p}
 C {lab_wire.sym} 2360 30 0 0 {name=l25 lab=cap3_p}
-C {capacitor.sym} 2360 140 0 0 {name=Cs3_p value="\{7.1f*cap_scale\}"}
-T {band 3 at 1.46 x band 2 at ss} 2480 130 0 0 0.2 0.2 {layer=8}
+C {capacitor.sym} 2360 140 0 0 {name=Cs3_p value="\{5.4f*cap_scale\}"}
+T {band 3 at 1.40 x band 2 at ss,
+16 % overlap there} 2480 130 0 0 0.2 0.2 {layer=8}
 N 2360 170 2360 200 {lab=vss}

@@ -13,25 +13,13 @@ C {iopin.sym} -120 600 0 1 {name=p2 lab=vss}
 C {ipin.sym} -120 300 0 0 {name=p3 lab=vctrl}
 C {opin.sym} 3520 240 0 0 {name=p4 lab=vbn}
 C {opin.sym} 3520 150 0 0 {name=p5 lab=vbp}
-C {opin.sym} 3520 280 0 0 {name=p6 lab=bias_n}
 C {opin.sym} 3520 320 0 0 {name=p7 lab=pump_p}
 C {opin.sym} 3520 360 0 0 {name=p8 lab=pump_n}
 N -120 0 3200 0 {}
 N -120 600 3360 600 {}
-T {reference current} -60 -60 0 0 0.3 0.3 {}
-C {resistor.sym} 0 150 0 0 {name=Rref value="\{10k*res_scale\}"}
-T {about 46 uA at tt} 10 162 0 0 0.2 0.2 {layer=8}
-N 0 0 0 120 {}
-N 0 180 0 450 {}
-C {lab_wire.sym} 0 300 3 0 {name=l1 lab=bias_n}
-C {nfet.sym} -20 480 0 0 {name=Nref model=nmos_lvt l=20n nfin=80}
-T {0.58 uA a fin, the density
-the bias_n blocks use} 5 502 0 0 0.2 0.2 {layer=8}
-N -40 480 -40 420 {}
-N -40 420 0 420 {}
-N 0 480 0 510 {}
-N 0 510 0 600 {}
-T {pump bias} 200 -60 0 0 0.3 0.3 {}
+C {ipin.sym} -120 420 0 0 {name=p6 lab=bias_n}
+N -120 420 0 420 {}
+C {lab_wire.sym} -60 420 0 0 {name=l1 lab=bias_n}
 N 0 420 200 420 {}
 N 200 420 200 480 {}
 C {nfet.sym} 220 480 0 0 {name=Npump_sink model=nmos_lvt l=20n nfin=5}

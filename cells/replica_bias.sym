@@ -13,7 +13,7 @@ B 5 -2.5 97.5 2.5 102.5 {name=vss dir=inout}
 B 5 -122.5 -2.5 -117.5 2.5 {name=vctrl dir=in}
 B 5 117.5 -22.5 122.5 -17.5 {name=vbn dir=out}
 B 5 117.5 -42.5 122.5 -37.5 {name=vbp dir=out}
-B 5 117.5 17.5 122.5 22.5 {name=bias_n dir=out}
+B 5 117.5 17.5 122.5 22.5 {name=bias_n dir=in}
 B 5 117.5 37.5 122.5 42.5 {name=pump_p dir=out}
 B 5 117.5 57.5 122.5 62.5 {name=pump_n dir=out}
 L 4 0 -100 0 -80 {}

@@ -7,6 +7,7 @@
 + vctrl_high vctrl_low
 
 * bias
+xreference vdd vss bias_n bias_reference
 xbias vdd vss vctrl vbn vbp bias_n pump_p pump_n replica_bias
 
 * input

@@ -282,11 +282,17 @@ def test_a_written_run_keeps_its_saves_on_the_gear_rerun(monkeypatch):
     assert methods == ["trap 3p written", "gear 2p written"]
 
 
-def test_a_failed_gear_rerun_fails(monkeypatch):
+def test_a_failed_gear_rerun_runs_again_with_trap_at_1_ps(monkeypatch):
     methods = recording_runs(monkeypatch, ["Timestep too small", "Timestep too small"])
+    assert line.run_line("x", "line", 0, "0.3", 200, 4800, "tt") == "log"
+    assert methods == ["trap 3p", "gear 2p", "trap 1p"]
+
+
+def test_a_run_that_stalls_at_every_step_fails(monkeypatch):
+    methods = recording_runs(monkeypatch, ["Timestep too small"] * 3)
     with pytest.raises(line.spice.SimulationError):
         line.run_line("x", "line", 0, "0.3", 200, 4800, "tt")
-    assert methods == ["trap 3p", "gear 2p"]
+    assert methods == ["trap 3p", "gear 2p", "trap 1p"]
 
 
 def test_ff_runs_trap_at_2_ps_then_gear(monkeypatch):
@@ -302,7 +308,7 @@ def test_deck_takes_its_corner_method_and_step():
     assert ".options method=trap" in line.deck(0, "0.3", 200, 5800, "ss")
     assert re.search(r"^tran 1p 5800.0p 5.0n 3p uic$", line.deck(0, "0.3", 200, 5800, "ss"), re.MULTILINE)
     assert re.search(r"^tran 1p 4800.0p 5.0n 2p uic$", line.deck(0, "0.3", 96, 4800, "ff"), re.MULTILINE)
-    assert ".options method=gear" in line.deck(0, "0.3", 96, 4800, "ff", integration=line.FALLBACK)
+    assert ".options method=gear" in line.deck(0, "0.3", 96, 4800, "ff", integration=line.FALLBACKS[0])
 
 
 def test_other_failures_are_not_rerun(monkeypatch):
@@ -605,7 +611,7 @@ def test_a_restart_that_fails_otherwise_fails(monkeypatch):
         line.settled_delay(1, 0.76, 300.0, "x", "ff", "earlier.ic", 8)
 
 
-def test_curves_at_ff_take_damped_trap_in_bands_2_and_3(monkeypatch):
+def test_curves_at_ff_take_damped_trap_in_band_2(monkeypatch):
     decks = []
 
     def run(deck, folder, name, written=False):
@@ -617,7 +623,7 @@ def test_curves_at_ff_take_damped_trap_in_bands_2_and_3(monkeypatch):
         assert line.run_line("x", "curve", band, "0.3", 96, 4800, "ff", written=True,
                              integration=line.CURVE_INTEGRATION["ff"][band]) == "log"
         assert re.search(r"^tran 1p 4800.0p 5.0n 2p uic$", decks[-1], re.MULTILINE)
-    assert [".options method=trap xmu=0.45\n" in deck for deck in decks] == [False, False, True, True]
+    assert [".options method=trap xmu=0.45\n" in deck for deck in decks] == [False, False, True, False]
     assert all(".options method=trap" in deck for deck in decks)
     assert line.run_line("x", "curve", 3, "0.3", 200, 4800, "ss", written=True,
                          integration=line.CURVE_INTEGRATION["ss"][3]) == "log"

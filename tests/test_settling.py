@@ -298,14 +298,14 @@ def test_trim_and_settling_decks_take_their_steps(monkeypatch):
     assert ".options method=trap\n" in loop.trim_deck(64, 1, 0.3, 0.4)
 
 
-def test_ff_trim_visits_step_2_ps_and_settling_runs_take_gear(monkeypatch):
+def test_ff_trim_visits_and_settling_runs_step_2_ps(monkeypatch):
     deck_corner(monkeypatch, "ff")
     assert re.search(r"^\.options method=trap\n\.control\ntran 2p \S+ 0 2p uic$", loop.trim_deck(64, 1, 0.3, 0.4),
                      re.MULTILINE)
     fit = dict(delay=numpy.array(FALLING), complement=numpy.array(FALLING))
     shape = dict(ref_b_fall_ps=10.0, ref_b_rise_ps=10.0, ref_b_duty=0.5, tap8_b_fall_ps=10.0,
                  tap8_b_rise_ps=10.0, tap8_b_duty=0.5)
-    assert re.search(r"^\.options method=gear\n\.control\ntran 2p \S+ 0 3p uic$",
+    assert re.search(r"^\.options method=trap\n\.control\ntran 2p \S+ 0 2p uic$",
                      loop.settling_deck(1, 59, 0.3, 40, fit, shape), re.MULTILINE)
     monkeypatch.setenv("MACKEREL_CORNER", "ss")
     assert re.search(r"^\.options method=trap\n\.control\ntran 2p \S+ 0 3p uic$",

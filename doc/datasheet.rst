@@ -497,7 +497,7 @@ as 0.
      - sequencer
      - read
      - [3:0]
-     - 0
+     - 11
      - sequencer state, table below
    * - 13
      - control
@@ -511,6 +511,13 @@ as 0.
      - [2:0]
      - 3
      - allowed interval change, as a right shift of the stored interval
+   * - 15
+     - bias_wait
+     - read, write
+     - [9:0]
+     - 320
+     - detector cycles from the release of the ``det_clk`` reset to auto-zero,
+       0 waits one cycle
 
 The sequencer states read at address 12 are listed below.
 
@@ -544,8 +551,15 @@ The sequencer states read at address 12 are listed below.
      - no lock, waiting to retry
    * - 5
      - fine
-     -
-     -
+     - 11
+     - waiting for the bias reference
+
+Every release of the ``det_clk`` reset enters state 11, which holds the outputs
+as at the auto-zero start for ``bias_wait`` detector cycles. The mixers' tail
+currents mirror ``bias_n`` from the bias reference, which comes within 1 % of
+its settled current 0.83 µs after power-up at ss, so the default of 320 cycles
+(1.02 µs at 5 GHz) lets auto-zero trim the offset of settled mixers. A retry
+after ``no_lock`` enters state 0 directly.
 
 6. Band table at each corner
 ============================

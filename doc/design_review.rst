@@ -351,8 +351,9 @@ and CPU times in README section 5.
        benches whole
      - high
      - the monitor fault aims at the own row lock_time_5g_typical (model bench
-       at tt alone), the band fault at fmin_fast (line bench at ff alone), the
-       period fault is a command that times the routed logic again
+       at tt alone), the band fault at band_overlap_typical (line bench at tt
+       alone, at fmin_fast at ff before), the period fault is a command that
+       times the routed logic again
      - the faults check of the two-core run of ee55865, all four caught in
        1168 CPU-s against the share of 1200
    * - V3
@@ -465,3 +466,102 @@ case that failed, the change that covers it and the test or run that shows it.
      - ``tests/test_settling.py`` (``test_continuations_stop_at_twice_the_first_length``);
        the loop share is timed again at the smallest step before the finer
        step is fixed, which has not been done yet
+
+8. Review after the benches that hold for every draw
+====================================================
+
+A review ran the two-core sign-off, a newcomer's set-up, the loop bench at tt on four draws
+never run before with a probe of one stopped draw, and a DC sweep of the bias reference over
+the supply. A second reading of the plan built on its findings followed. Each row gives the
+case, its fix and the test or run that covers it. Rows whose fix comes with a later change of
+the cells say so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 24 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - W1
+     - Four draws never run before stopped the clock at the slow end of band
+       0 in their first tuning run, because the DC-coupled stages added
+       their offsets to about -80 mV by stage 7 at a swing of 90 to 190 mV
+     - high
+     - no stage passes its offset on, the swing is 2.5 times full steering
+       over every band's whole window, and a line draws run of 30 draws
+     - not built yet: the offset-free line and ``make line_draws`` come with
+       the line's redesign; the line bench prints its least swing ratio as
+       not met, and ``make loop_draws`` records the stopped draws (README
+       section 2.2)
+   * - W2
+     - Every current mirrored ``bias_n`` from 10 kΩ into a diode, which moved
+       2.0 % for 10 mV of supply, and with it every tail, pump step and mixer
+     - medium
+     - ``bias_reference``: a beta multiplier whose amplifier holds both
+       mirror halves at equal voltages, with its start-up, and the gate of
+       its output copy filtered at 1.6 MHz
+     - ``make reference`` at tt, ss and ff with 20 draws each (README
+       section 2.4), whose worst draw moves 0.0028, 0.0070 and 0.0049 %
+       for 10 mV; ``tests/test_reference.py``; the ripple bench in every CI
+       run
+   * - W3
+     - The README gave its results in twelve subsections with the histories
+       of earlier runs between them, and no one table of every row
+     - medium
+     - one table of every row at every corner after the block diagram, the
+       histories in the notes
+     - not built yet: comes with the tap position row
+   * - W4
+     - Nothing showed the logic's answer to a line that stops passing the
+       clock during the band search
+     - medium
+     - logic bench cases with the model's line dead below a vctrl, tap 8
+       held high, low and at mid-rail
+     - not built yet: comes with the offset-free tap buffers
+   * - X1
+     - An AC-coupled converter leaves its output at mid-rail when its input
+       stops, so det_clk and tap 8 would sit at undefined levels
+     - high
+     - the divider's buffer stays DC coupled, the tap converters hold a
+       defined level, and the dead-line case holds tap 8 at mid-rail too
+     - not built yet: comes with the offset-free tap buffers
+   * - X2
+     - Chopped duty sensing either needs a loop too slow for a taps draw or
+       toggles each rising edge by its sensing offset in step with the
+       detector
+     - high
+     - no chopping: the duty sensor is sized for 0.1 % σ, or the duty loop
+       moves only the falling edge
+     - not built yet: comes with the offset-free tap buffers
+   * - X3
+     - A filtered reference settles in about a microsecond, while auto-zero
+       started as soon as det_clk ran, so the trim was taken on part of the
+       mixers' current
+     - medium
+     - the reference comes before the bands are set again; after every reset
+       of the det_clk domain the logic waits ``bias_wait`` detector cycles
+       (reset value 320, 1.02 µs at 5 GHz) before auto-zero
+     - ``make reference``: the mirrored current comes within 1 % of its
+       settled value in 0.66, 0.81 and 0.50 µs after a 1 ns supply ramp at
+       tt, ss and ff over 20 draws, and within a slow ramp; the logic bench
+       case ``bias_wait_first_code`` (ss, first code 55 after the wait, as
+       with a settled reference, and 60 without it); ``tests/test_rtl.py``;
+       every power-up deck starts the reference settled, as after the wait
+       (note "Bias reference in the benches", ``tests/test_reference.py``)
+   * - X4
+     - An AC-coupled line started from its DC operating point opens with a
+       recovery of about five coupling time constants in every deck
+     - high
+     - every deck restarts from a saved clocked state and prints its largest
+       coupling-capacitor departure at its first measured cycle
+     - not built yet: comes with the AC-coupled line
+   * - X5
+     - The open work order on bias noise and the fine step still asked for
+       300 CPU-minutes and a fine step below the 0.12 ps floor
+     - medium
+     - that order was ended and filed again with the budgets of the plan's
+       verification section
+     - the CPU table of every CI run, each bench beside its share

@@ -235,6 +235,37 @@ rj_ps moved by 0.011 ps or less.
 
 ### 2.4 Blocks
 
+Every current of the macro mirrors `bias_n` from the bias reference (`cells/bias_reference.sch`),
+a beta multiplier whose amplifier holds both halves of its PMOS mirror and both sides of its
+8:1 pair at equal voltages, so that its current is set by the pair and one resistor alone. The
+gate of its output copy is filtered at 1.6 MHz, and `bias_n` is the copy's diode. The reference
+bench (`benches/reference.py`, `make reference`, outside CI) sweeps the supply from 0.665 to
+0.735 V and the temperature from -40 to 125 °C, and powers the reference up with a 1 ns and a
+10 µs supply ramp, without mismatch and with seeds 201 to 220. Its runs of 23 December 2026
+give the figures below (schematic). The current is the copy's, 2 times each core branch.
+
+| corner | current | worst change for 10 mV, 21 draws | current sigma | mirrored sigma | at -40 / 25 / 125 °C | 1 % settling after a 1 ns ramp, worst draw |
+|---|---|---|---|---|---|---|
+| tt | 92.35 uA | 0.0028 % | 3.68 % | 7.91 % | 72.8 / 92.4 / 118.5 uA | 0.66 us |
+| ss | 104.64 uA | 0.0070 % | 3.12 % | 6.25 % | 63.6 / 80.8 / 104.6 uA | 0.81 us |
+| ff | 85.15 uA | 0.0049 % | 4.67 % | 10.06 % | 85.2 / 108.0 / 137.6 uA | 0.50 us |
+
+Every draw starts at both ramps, and with the 10 µs ramp every current is settled when the ramp
+ends. The mirrored sigma is that of an 80-fin tail with its drain at vdd, which holds the
+offset of the reference's own 160-fin diode. Such a tail moves 0.36 to 0.58 % for 10 mV through
+its own output conductance. The reference draws about 0.2 mA. The first reference, 10 kOhm
+into a diode, moved 2.0 % for 10 mV.
+
+The reference is PTAT, so the tails carry more current at ss and less at ff than the first
+reference gave (1.13 and 0.92 of tt at the corners' own temperatures, against 0.86 and 1.22).
+The line's delay at ss and ff then lies closer to tt, fmin at ff moved from 2.48 to 2.11 GHz,
+and band 3's slow end at ff from 403 to 475 ps. At ss the replica bias steers a smaller share of
+the larger current over the window, so the bands' spans shrank and bands 2 and 3 overlapped by
+2.3 %. Band step 3 is therefore 5.4 fF instead of 7.1 fF (note "Bias reference corner
+behaviour"). The logic waits `bias_wait` detector cycles (320 by default, 1.02 µs at 5 GHz)
+after reset before auto-zero, which covers the slowest settling above, and every power-up deck
+of the benches starts the reference at its settled point (note "Bias reference in the benches").
+
 The detector bench (`benches/detector.py`, no mismatch unless stated) gives these figures.
 Hysteresis comes from a slow ramp up and then down, with the pump attached and enabled.
 
@@ -458,6 +489,7 @@ project's tests. The other targets are listed below.
 | `make line CORNER=ss` | line bench at one corner |
 | `make loop CORNER=ss` | loop bench at one corner |
 | `make trim CORNER=ss` | trim ladder settling against the logic's wait at one corner, outside CI |
+| `make -j3 reference` | bias reference against supply, temperature and power-up, 21 draws a corner, outside CI |
 | `make -j5 loop_draws` | loop bench at tt on five mismatch draws besides seed 7, outside CI |
 | `make -j2 step_check` | loop bench at tt with its own largest time steps and with 1 ps in its settling and ten-cycle decks, outside CI |
 | `make model CORNER=ss` | model bench at one corner |
@@ -499,11 +531,19 @@ then the line bench, the model bench and the wide pool of the taps bench. A run 
 longer than the head start of the runs behind it goes first, so no run starves.
 
 Each planted fault reruns one bench at one corner, or runs a command of its own, so that the
-four together aim at their share of 20 CPU-minutes (2 % over it in the run of 6f6844c below).
-The monitor fault is judged by the row lock_time_5g_typical (lock_time_5g at tt alone) and the
-band-step fault by fmin_fast (fmin at ff alone), two rows of the configuration's own with the specification's limits. The period
-fault runs `python3 benches/flow.py --timing`, which times the routed logic of the flow bench
-again with the constraints as they stand, once on a clean copy and once with the fault.
+four together aim at their share of 20 CPU-minutes. The monitor fault is judged by the row
+lock_time_5g_typical (lock_time_5g at tt alone) and the band-step fault by band_overlap_typical
+(band_overlap at tt alone), two rows of the configuration's own with the specification's
+limits. The band-step fault draws the gates of the band step 2 switches of delay_stage on
+step3_b, so band 2 takes band 1's delays, and the line bench at tt reads a least overlap of
+-52.9 % in 255 CPU-s (8 cores, 23 December 2026), where the clean bench reads 37.1 %. It
+replaces the band step 3 capacitors written a decade small, judged by fmin at ff alone, whose
+line bench at ff took 412 CPU-s in the run of 6f6844c below and left the faults 2 % over their
+share. A first choice, the band-select decoder's step 2 taken from band0, swapped bands 1 and 2
+and stopped the line bench on a line that passed no 5.7 GHz clock, without a figure (note
+"Planted band switch fault"). The period fault runs `python3 benches/flow.py --timing`, which
+times the routed logic of the flow bench again with the constraints as they stand, once on a
+clean copy and once with the fault.
 
 The sign-off's CPU is held to 180 CPU-minutes as a run on two cores counts them, so that two
 cores end `.ci/run` within 100 minutes. Each bench has a share, in CPU-minutes: line 6 a corner,

@@ -20,3 +20,19 @@ The line bench also stopped when no band held a 400 ps period, before it printed
 line that misses 2.5 GHz gave no figure at all. It now checks the clock only at the lock points
 that some band holds, prints that no band holds the period, and reports the gap through fmin
 or fmax.
+
+## Band fault at tt
+
+The faults of the two-core sign-off of 6f6844c ran 28 CPU-s over their share of 20 CPU-minutes,
+and the band-step fault's line bench at ff took 412 CPU-s of it, where two of its band 3 runs
+stalled and ran again with gear. A row at tt is cheaper, but the decade slip moves fmin at tt only
+to about 2.4 GHz, inside the limit. The band fault now aims at band_overlap_typical (the band
+overlap row at tt alone).
+
+A first slip for it took step 2 of the band-select decoder from band0 instead of band1, so bands
+1 and 2 traded places. The line bench at tt stopped on "the line does not pass the clock": band 1's
+fast end, started at band 1's period of 175 ps with band 2's load, passed no clock, and the bench
+gave no figure. The slip kept (`tests/faults/band_step_gate.patch`) draws the gates of band step
+2's switches in delay_stage on step3_b. Band 2 then has band 1's delays (172.3 to 288.5 ps at tt),
+band 3 starts 59 ps above band 2's end, and the line bench at tt reads a least overlap of -52.9 %
+in 255 CPU-s, every band table point measured (8 cores, 23 December 2026).

@@ -118,14 +118,15 @@ WORKERS           = 2 * BANDS
 # late in bands 2 and 3, after their vctrl steps, where trap with xmu at 0.45 (a little
 # backward-Euler damping) ran through, read tap 8 in band 2 0.96 ps (0.3 %) earlier than gear,
 # as trap does, and took 8 % less CPU; with that damping band 1 stalled (model bench, ff,
-# schematic). With the bias reference and band step 3 at 5.4 fF, band 3's curve at ff stalled at
-# 3.05 ns with that damping and with gear at 2 ps, and ran through with plain trap at 2 ps (model
-# bench, ff, schematic). A run whose step fails is rerun with gear at 2 ps, and then with trap at 1 ps: band 0
+# schematic). With the bias reference and band step 3 at 5.4 fF, band 3's curve at ff stalled
+# with that damping and with gear at 2 ps, and in the sign-off with plain trap at 2 ps after 73 s,
+# while trap and gear at 1.5 ps ran through in 128 s (model bench, ff, schematic), so band 3 takes
+# trap at 1.5 ps there. A run whose step fails is rerun with gear at 2 ps, and then with trap at 1 ps: band 0
 # at vctrl_low at ff, powered up with the bias reference settled, stalled at 3.08 ns with both
 # at 2 ps and ran through at 1 ps (line bench, ff, schematic).
 INTEGRATION       = {"tt": ("trap", 3.0), "ss": ("trap", 3.0), "ff": ("trap", 2.0)}
 CURVE_INTEGRATION = {"tt": [("trap", 3.0)] * 4, "ss": [("trap", 3.0)] * 4,
-                     "ff": [("trap", 2.0), ("trap", 2.0), ("trap", 2.0, 0.45), ("trap", 2.0)]}
+                     "ff": [("trap", 2.0), ("trap", 2.0), ("trap", 2.0, 0.45), ("trap", 1.5)]}
 FALLBACKS         = (("gear", 2.0), ("trap", 1.0))
 STEP_FAILURES     = ("timestep too small", "singular matrix")
 

@@ -98,6 +98,9 @@ lock.
 
 After reset the logic runs the sequence below on ``det_clk``.
 
+#. Bias wait. The pump is held and ``vctrl_reset`` asserted for ``bias_wait``
+   detector cycles (320 by default), while the bias reference settles from
+   power-up, so that auto-zero trims the mixers at their settled currents.
 #. Auto-zero. The track mixer is switched to the reference and the trim is
    found by a 7-bit binary search from code 64, with a majority of eight
    decisions for each bit. A closing vote then compares the final code with the
@@ -154,9 +157,57 @@ heartbeat for ``clock_timeout`` cycles, or an interval that differs from the one
 stored at the end of auto-zero by more than the stored interval shifted right by
 ``rate_tolerance``, resets the ``det_clk`` domain at once. ``locked`` and
 ``pump_enable`` go low and ``vctrl_reset`` is asserted. The release is
-synchronised to ``det_clk``, and the start-up runs again. A rate change without
-a gap, before or after lock, is caught in this way and cannot leave the line
-locked at two periods.
+synchronised to ``det_clk``, and the start-up runs again, bias wait included. A
+rate change without a gap, before or after lock, is caught in this way and
+cannot leave the line locked at two periods. A retry after ``no_lock`` skips the
+bias wait.
+
+2.5 Bias reference
+------------------
+
+Every current of the macro mirrors ``bias_n`` from ``bias_reference``, a beta
+multiplier with an 8:1 pair in weak inversion. Its amplifier holds both halves
+of the PMOS mirror and both sides of the pair at equal voltages, so the current
+is set by the pair and one resistor and does not follow the supply. A start-up
+pulls the mirror's gate down while the core is off. The gate of the output copy
+is filtered at 1.6 MHz against vdd, and ``bias_n`` is the copy's diode. The
+current rises with temperature, so the tails carry 1.13 times the tt current at
+ss and 0.92 at ff. The reference bench (``make reference``, outside CI) gives
+the figures below, from its runs of 23 December 2026 with no mismatch and seeds
+201 to 220 (schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 14 18 14 22 22
+
+   * - Corner
+     - Current (µA)
+     - Worst change for 10 mV, 21 draws
+     - Current σ
+     - -40 / 25 / 125 °C (µA)
+     - 1 % settling after a 1 ns ramp, worst draw
+   * - tt
+     - 92.35
+     - 0.0028 %
+     - 3.68 %
+     - 72.8 / 92.4 / 118.5
+     - 0.66 µs
+   * - ss
+     - 104.64
+     - 0.0070 %
+     - 3.12 %
+     - 63.6 / 80.8 / 104.6
+     - 0.81 µs
+   * - ff
+     - 85.15
+     - 0.0049 %
+     - 4.67 %
+     - 85.2 / 108.0 / 137.6
+     - 0.50 µs
+
+Every draw starts from a 1 ns and a 10 µs supply ramp. The offset of the
+reference's own 160-fin diode gives an 80-fin tail 6.3 to 10.1 % σ of current
+over the draws.
 
 3. Operating conditions
 =======================
@@ -1329,13 +1380,20 @@ out.
      - 0
      - 2
      - 250
+   * - bias_reference
+     - 1
+     - 13
+     - 5986
+     - 6
+     - 2
+     - 5986
    * - replica_bias
      - 1
-     - 22
-     - 909
-     - 8
+     - 21
+     - 829
+     - 7
      - 1
-     - 909
+     - 829
    * - vctrl_monitor
      - 1
      - 46
@@ -1352,11 +1410,11 @@ out.
      - 108
    * - macro
      -
-     - 741
+     - 753
      -
-     - 87
-     - 120
-     - 16408
+     - 92
+     - 122
+     - 22314
 
 Ten tap buffers serve the reference, the eight taps and the divider. Two
 offset delays and two mixers form the detector. The other eight of each load

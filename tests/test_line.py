@@ -611,7 +611,7 @@ def test_a_restart_that_fails_otherwise_fails(monkeypatch):
         line.settled_delay(1, 0.76, 300.0, "x", "ff", "earlier.ic", 8)
 
 
-def test_curves_at_ff_take_damped_trap_in_band_2(monkeypatch):
+def test_curves_at_ff_take_damped_trap_in_band_2_and_a_shorter_step_in_band_3(monkeypatch):
     decks = []
 
     def run(deck, folder, name, written=False):
@@ -622,7 +622,8 @@ def test_curves_at_ff_take_damped_trap_in_band_2(monkeypatch):
     for band in range(4):
         assert line.run_line("x", "curve", band, "0.3", 96, 4800, "ff", written=True,
                              integration=line.CURVE_INTEGRATION["ff"][band]) == "log"
-        assert re.search(r"^tran 1p 4800.0p 5.0n 2p uic$", decks[-1], re.MULTILINE)
+        step = "1.5p" if band == 3 else "2p"
+        assert re.search(rf"^tran 1p 4800.0p 5.0n {step} uic$", decks[-1], re.MULTILINE)
     assert [".options method=trap xmu=0.45\n" in deck for deck in decks] == [False, False, True, False]
     assert all(".options method=trap" in deck for deck in decks)
     assert line.run_line("x", "curve", 3, "0.3", 200, 4800, "ss", written=True,

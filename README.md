@@ -460,9 +460,8 @@ specification by itself, and each has a note in `doc/failures/`.
 
 | budget | figure | where |
 |---|---|---|
-| band span 70 % of its minimum, overlap 25 % | 44 to 56 %, overlap 18.7 % at ss | line bench, `line_span_at_ss.md` |
-| CML swing 2.5 times full steering | 1.50 times at ss, 1.85 at tt, 1.59 at ff | line bench, `line_span_at_ss.md` |
-| band 3 at vctrl_low 420 ps or more | 405.7 ps at ff | line bench |
+| band span 70 % of its minimum, overlap 25 % | 35 to 49 %, overlap 16.0 % at ss | line bench, `line_span_at_ss.md`, `reference_corner_behaviour.md` |
+| CML swing 2.5 times full steering | 1.47 times at ss, 1.80 at tt, 1.32 at ff | line bench, `line_span_at_ss.md` |
 | line passes the clock down to the vctrl_low guard | not at vctrl = 0 in band 0 at ss | `line_clock_at_ss.md` |
 | line delay against the bias's own mismatch | 8.6 % sigma at tt, seeds 1 to 10 | `replica_bias_mismatch.md` |
 | stage and buffer delay 0.38 ps sigma each | 2.07 ps for a buffer, 2.70 ps for a stage, tt | `tap_buffer_mismatch.md` |

@@ -33,7 +33,7 @@ SENSITIVITY_V  = 0.010       # the supply change the sensitivity is given for
 TEMPERATURES_C = (-40, 25, 125)
 FAST_RAMP_NS   = 1.0
 SLOW_RAMP_NS   = 10000.0
-# 1 % settling took 0.83 us at ss; runs go on 2.5 us past the ramp.
+# 1 % settling took 0.81 us at ss over 21 draws; runs go on 2.5 us past the ramp.
 AFTER_RAMP_NS  = 2500.0
 # The start node falls fast as the start-up lets go. With a 1 ns step the solver stalled there at ff
 # and at ss -40 C for 6 of 26 draws, while 0.2 ns ran every draw.

@@ -608,7 +608,7 @@ The sequencer states read at address 12 are listed below.
 Every release of the ``det_clk`` reset enters state 11, which holds the outputs
 as at the auto-zero start for ``bias_wait`` detector cycles. The mixers' tail
 currents mirror ``bias_n`` from the bias reference, which comes within 1 % of
-its settled current 0.83 µs after power-up at ss, so the default of 320 cycles
+its settled current 0.81 µs after power-up at ss, so the default of 320 cycles
 (1.02 µs at 5 GHz) lets auto-zero trim the offset of settled mixers. A retry
 after ``no_lock`` enters state 0 directly.
 
@@ -620,9 +620,13 @@ to it, at the ``vctrl_high`` and ``vctrl_low`` thresholds of the monitor (0.76
 and 0.42 of vdd), without mismatch. These thresholds bound the delay that the
 loop can hold, so fmin and fmax are judged there.
 
-The band table below comes from the line bench runs made while the bands were
-set (schematic). Those runs preceded the present tap buffer with its duty loop
-and the gear integration of the line decks.
+The band table below is from the cells before the bias reference, in the line
+bench runs made while the bands were set (schematic). Those runs also preceded
+the present tap buffer with its duty loop and the gear integration of the line
+decks. The present cells take their currents from the bias reference of
+section 2.5 and have band step 3 at 5.4 fF. Of their band ends only band 3 at ss
+is on record, 375.8 to 533.1 ps, overlapping band 2 by 19.6 % (line bench,
+23 December 2026, schematic).
 
 .. list-table::
    :header-rows: 1
@@ -661,37 +665,43 @@ and the gear integration of the line decks.
      - 10.46
      - 40.8 %
 
-The line bench on the present cells, in the sign-off run of a clean clone of
-21 December 2026 (schematic), gives the range below.
+The range is given below. fmin at every corner and the least overlap at ss are
+from the line bench runs of 23 December 2026 on the present cells, which set
+band step 3 at 5.4 fF (schematic, no mismatch). No run on the present cells has
+given fmax, or the least overlap at tt and ff, so those figures are from the
+sign-off of commit 6f6844c (23 December 2026, schematic) on the cells before the
+bias reference, and are marked so.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 25 25 30
+   :widths: 14 18 34 34
 
    * - Corner
      - fmin (GHz)
      - fmax (GHz)
      - Least overlap
    * - tt
-     - 1.759
-     - 7.683
-     - 35.7 %
+     - 1.868
+     - 7.695, cells before the bias reference
+     - 35.0 %, cells before the bias reference
    * - ss
-     - 1.429
-     - 5.865
-     - 20.4 %
+     - 1.876
+     - 5.872, cells before the bias reference
+     - 16.0 %
    * - ff
-     - 2.483
-     - 10.55
-     - 40.3 %
+     - 2.107
+     - 10.59, cells before the bias reference
+     - 40.3 %, cells before the bias reference
 
-At ff, fmin lies 0.7 % inside its 2.5 GHz limit, with band 3 reaching 402.7 ps
-at its ``vctrl_low`` threshold. The model fitted at ff reaches only 399.2 ps
-there, so it places the 2.5 GHz lock point inside band 3's guard, where the
-band 3 rule of section 2.4 holds the lock.
+The least overlap at ss lies between bands 1 and 2. The bias reference is PTAT,
+so against the first reference it lengthens the delays at ff (-40 °C) and
+shortens them at ss (125 °C). Band 3 at ff now reaches 474.6 ps (1/fmin) at its
+``vctrl_low`` threshold.
 
 The tuning curves below are the line points of the model's fitted parameter
-sets at each corner, from the line block bench (schematic).
+sets at each corner, from the line block bench on the present cells
+(schematic). Their band 3 reaches 525.6, 528.3 and 466.9 ps at the
+``vctrl_low`` threshold at tt, ss and ff, within 2 % of the line bench.
 
 .. figure:: tuning_curves.png
 
@@ -705,13 +715,22 @@ sets at each corner, from the line block bench (schematic).
 -----------
 
 The table below gives every row of the specification with its figure at each
-corner. Every figure is from the sign-off run of the two-core clean-clone
-``.ci/run`` of 23 December 2026 (commit 6f6844c), except the supply ripple at ss
-and ff and the taps bench's spread over the draws that pass, which come from
-earlier runs named in sections 8 and 9.3. The loop bench uses mismatch seed 7
-and the model noise seed 1. A row with a figure at tt alone is judged at tt
-alone, because the specification states it there or because no analog corner
-reaches the RTL and its flow. The stretch rows are printed and gate nothing.
+corner. Most figures are from the sign-off run of the two-core clean-clone
+``.ci/run`` of 23 December 2026 (commit 6f6844c), which ran the cells before
+the bias reference and the logic before the bias wait. The loop, power, jitter,
+logic and flow figures therefore describe those cells and that logic. Of the
+loop runs on the present cells only the tt settling run of section 7.2 is
+recorded. fmin at every corner and ``band_overlap`` at ss come from the line
+bench on the present cells (section 6). ``lock_time_2g5`` and ``lock_time_5g``
+come from the model with ``dll_control`` under cocotb on the fitted sets of the
+present cells, with ``bias_wait`` at its reset default, run on 24 December 2026
+at commit 884759a (Loop model, section 5). Each includes the bias wait of
+2.05 µs at 2.5 GHz and 1.02 µs at 5 GHz. The supply ripple at ss and ff and the taps
+bench's spread over the draws that pass come from earlier runs named in
+sections 8 and 9.3. The loop bench uses mismatch seed 7 and the model noise
+seed 1. A row with a figure at tt alone is judged at tt alone, because the
+specification states it there or because no analog corner reaches the RTL and
+its flow. The stretch rows are printed and gate nothing.
 
 .. list-table::
    :header-rows: 1
@@ -728,10 +747,10 @@ reaches the RTL and its flow. The stretch rows are printed and gate nothing.
    * - fmin
      - GHz
      - 2.5 or less
-     - 1.767
-     - 1.439
-     - 2.483
-     - line bench
+     - 1.868
+     - 1.876
+     - 2.107
+     - line bench, 23 December 2026
      - schematic
    * - fmax
      - GHz
@@ -739,15 +758,16 @@ reaches the RTL and its flow. The stretch rows are printed and gate nothing.
      - 7.695
      - 5.872
      - 10.59
-     - line bench
+     - line bench, cells before the bias reference
      - schematic
    * - band_overlap
      - %
      - 10 or more
      - 35.0
-     - 20.7
+     - 16.0
      - 40.3
-     - line bench
+     - line bench, 23 December 2026 at ss, cells before the bias reference at
+       tt and ff
      - schematic
    * - lock_typical
      - ns
@@ -840,18 +860,18 @@ reaches the RTL and its flow. The stretch rows are printed and gate nothing.
    * - lock_time_2g5
      - µs
      - 8 or less
-     - 1.654
-     - 1.450
-     - 1.757
-     - model bench
+     - 3.702
+     - 3.965
+     - 3.843
+     - model on the fitted sets, 24 December 2026
      - model
    * - lock_time_5g
      - µs
      - 8 or less
-     - 0.677
-     - 0.677
-     - 0.875
-     - model bench
+     - 1.701
+     - 1.701
+     - 1.813
+     - model on the fitted sets, 24 December 2026
      - model
    * - supply_ripple_jitter
      - ps pp
@@ -925,17 +945,16 @@ ff, with trim codes 59, 56 and 61. The fine step at the lock point was 0.293,
 stepped 1 ps and whose settling runs stepped 2 ps, ``lock_typical`` moved from
 95.2 to 98.4 ns (one detector cycle, with the tuning runs' step),
 ``static_phase_error`` at ss from a bound of 1.54 ps to a static error of
-1.20 ps, since the ten cycles now hold a whole dither cycle, ``lock_time_5g``
-at ff from 0.773 to 0.875 µs (one lock-detector window later, with the line
-curves at ff in trap) and ``static_phase_error_raw`` at ff from 2.15 to
-2.40 ps; README section 2.2 gives every change.
+1.20 ps, since the ten cycles now hold a whole dither cycle, and
+``static_phase_error_raw`` at ff from 2.15 to 2.40 ps. README section 2.2 gives
+every change.
 
 7.2 Lock transients
 -------------------
 
-The tt settling run of the loop bench in the sign-off of 6f6844c is shown below
-(written by tools/plot_lock.py from that run). It locks 98 ns after
-``pump_enable`` rises.
+The tt settling run of the loop bench in the sign-off of commit dfaeb6f, on the
+present cells, is shown below (written by tools/plot_lock.py from that run). It
+locks 92 ns after ``pump_enable`` rises and holds a static error of -0.04 ps.
 
 .. figure:: lock_transient.png
 
@@ -1468,6 +1487,9 @@ slow end no longer passes the clock in its first tuning run, and the model bench
 stops at ff, because its monitor block run ends on a time step too small. The
 taps bench gives no figure with or without them (section 8). Every figure that
 was measured still meets its limit, and the rows missed before are missed still.
+Both columns come from the cells before the bias reference. The
+``lock_time_2g5`` and ``lock_time_5g`` rows also predate the bias wait, so they
+lack its 2.05 µs at 2.5 GHz and 1.02 µs at 5 GHz.
 
 .. include:: wire_table.rst
 
@@ -1478,8 +1500,9 @@ was measured still meets its limit, and the rows missed before are missed still.
 crossing corner of section 3, outside CI. A bench that fails is logged and the
 others still run. The table below gives its run of 21 December 2026
 (schematic, no mismatch except the detector's seed 7 and the buffer bench's
-seeds 1 to 3). None of the failing cases is mended, and each is listed here and
-in section 14.
+seeds 1 to 3), which predates the bias reference. The line at ff_hot_low and
+ss_fast_passives is given as it stands on the present cells. None of the
+failing cases is mended, and each is listed here and in section 14.
 
 .. list-table::
    :header-rows: 1
@@ -1492,8 +1515,10 @@ in section 14.
      - ff_slow_passives
    * - line
      - passes, fmin 1.135 GHz, fmax 5.738 GHz, overlap 44.5 %
-     - fails, band 3 reaches 369.1 ps (fmin 2.709 GHz), band 2 stops a 5 GHz clock at vctrl_low
-     - fails, band 1 stops a 5 GHz clock at vctrl_low
+     - fails, band 3 falls well short of 400 ps at its vctrl_low threshold, so
+       the low end of the range is not covered
+     - fails, band 3 falls short of 400 ps at its vctrl_low threshold, so
+       2.5 GHz is not covered, and band 1 stops a 5 GHz clock at vctrl_low
      - fails, band 2 passes no clock at vctrl_high in the band search
    * - buffer, three seeds
      - passes, delay σ 2.54 ps
@@ -1521,13 +1546,17 @@ in section 14.
      - passes
      - passes
 
-At ff and 125 °C with the low supply, band 3 spans only 48 % and falls 8 %
-short of 400 ps, so 2.5 GHz is not covered there. At the vctrl_low threshold
-a stage's current at that crossing, and at ss with fast passives, no longer
-gives the next stage a swing it can steer at 5 GHz. Both lie beyond the lock
-point of the band that holds 5 GHz. The detector's offset at trim 64 moves
-5.8 mV between -40 and 125 °C at ss (seed 7), about four trim steps or 2 ps,
-which the auto-zero refresh every 256 locked cycles removes.
+At ff and 125 °C with the low supply, band 3 of the present cells falls well
+short of 400 ps at its ``vctrl_low`` threshold, so the low end of the range is
+not covered. At ss with fast passives, the passives raise the bias reference's
+current through its resistor and shrink the band capacitors, so band 3 falls
+short of 400 ps there too and 2.5 GHz lies in no band's window. In the run of
+21 December, at both crossings a stage at the ``vctrl_low`` threshold no longer
+gave the next stage a swing it could steer at 5 GHz (band 2 at ff_hot_low,
+band 1 at ss_fast_passives), beyond the lock point of the band that holds
+5 GHz. The detector's offset at trim 64 moves 5.8 mV between -40 and 125 °C at
+ss (seed 7), about four trim steps or 2 ps, which the auto-zero refresh every
+256 locked cycles removes.
 
 14. Open items
 ==============
@@ -1553,7 +1582,10 @@ three recorded attempts that would let it stand at a release as out of reach.
        dominate.
 
 The stretch rows ``tap_sigma_stretch`` and ``supply_ripple_jitter`` are missed
-(sections 8 and 9.3). These cases are listed and not mended: the line at three
-crossing corners (section 13), the doubled-wire loop bench at ss and model
-bench at ff (section 12), and the budgets of the design that the present cells miss, which
-the README lists with their notes in ``doc/failures``.
+(sections 8 and 9.3). These cases are listed and not mended: the range at
+ff_hot_low and ss_fast_passives, where band 3 falls short of 400 ps at its
+``vctrl_low`` threshold, the line's band search at ff_slow_passives (section 13,
+whose crossing run predates the bias reference), the doubled-wire loop bench at
+ss and model bench at ff (section 12), and the budgets of the design that the
+present cells miss, which the README lists with their notes in
+``doc/failures``.

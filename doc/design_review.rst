@@ -565,3 +565,9 @@ the cells say so.
      - that order was ended and filed again with the budgets of the plan's
        verification section
      - the CPU table of every CI run, each bench beside its share
+   * - X6
+     - Range, crossing and lock-time figures of the cells before the bias
+       reference and the bias wait read as the shipped macro's
+     - low
+     - each figure names its run, marked where no present run exists
+     - none, documents only

@@ -508,7 +508,7 @@ module dll_control (
             end else begin
                 case (state)
 
-                    // The bias reference settles within 0.83 us of power-up at ss, so
+                    // The bias reference settles within 0.81 us of power-up at ss, so
                     // auto-zero after a det_clk reset waits for settled mixer currents.
                     STATE_BIAS_WAIT: begin
                         if (bias_timer + 10'd1 >= bias_wait)

@@ -41,7 +41,11 @@ that are not met are listed, with their reasons, in `signoff/pending`, which CI 
 
 The line bench (`benches/line.py`) reads the delay from ref to tap 8 at the period equal to
 it, at the vctrl_high and vctrl_low thresholds of the monitor (0.76 and 0.42 of vdd), without
-mismatch. The table is from the line bench runs made while the bands were set.
+mismatch. The band table below is from the cells before the bias reference, in the line bench
+runs made while the bands were set, before the tap buffer with its duty loop went in. The
+present cells take their currents from the bias reference (section 2.4) and have band step 3 at
+5.4 fF. Of their band ends only band 3 at ss is on record, 375.8 to 533.1 ps, overlapping band 2
+by 19.6 % (line bench, 23 December 2026, schematic).
 
 | corner | band 0 (ps) | band 1 (ps) | band 2 (ps) | band 3 (ps) | fmin (GHz) | fmax (GHz) | least overlap |
 |---|---|---|---|---|---|---|---|
@@ -49,20 +53,26 @@ mismatch. The table is from the line bench runs made while the bands were set.
 | ss | 173.3 to 249.7 | 222.6 to 347.9 | 315.2 to 492.8 | 460.7 to 707.9 | 1.41 | 5.77 | 18.7 % |
 | ff | 95.6 to 151.9 | 126.6 to 211.2 | 173.4 to 290.9 | 243.5 to 405.7 | 2.47 | 10.46 | 40.8 % |
 
-The table above was made before the tap buffer with its duty loop went in. The line bench on
-the present cells reads the figures below, from the sign-off of the two-core clean-clone
-`.ci/run` of commit 6f6844c (23 December 2026, `taskset -c 0,1`). Its decks integrate with trap
-at 3 ps at tt and ss and at 2 ps at ff, where a longer step stalls, and a run whose step fails
-runs again with gear at 2 ps (note "Sign-off CPU and wall time", section "Steps that follow the
-corner"). Every band-table point is read only once its delay moves by 0.01 ps a cycle or less,
-continuing from its own end state where it moves more, and the bench prints the worst drift
-that it read.
+The range is given below. fmin at every corner and the least overlap at ss (bands 1 and 2) are
+from the line bench runs of 23 December 2026 on the present cells, which set band step 3 at
+5.4 fF (note "Bias reference corner behaviour", schematic, no mismatch). No run on the present
+cells has given fmax, or the least overlap at tt and ff, so those figures are from the sign-off
+of the two-core clean-clone `.ci/run` of commit 6f6844c (23 December 2026, `taskset -c 0,1`) on
+the cells before the bias reference, and are marked so.
 
-| corner | fmin (GHz) | fmax (GHz) | least overlap | worst drift read | CPU of the bench |
-|---|---|---|---|---|---|
-| tt | 1.767 | 7.695 | 35.0 % | 0.0068 ps a cycle | 215 s |
-| ss | 1.439 | 5.872 | 20.7 % | 0.0089 ps a cycle | 235 s |
-| ff | 2.483 | 10.59 | 40.3 % | 0.0042 ps a cycle | 261 s |
+| corner | fmin (GHz) | fmax (GHz) | least overlap |
+|---|---|---|---|
+| tt | 1.868 | 7.695, cells before the bias reference | 35.0 %, cells before the bias reference |
+| ss | 1.876 | 5.872, cells before the bias reference | 16.0 % |
+| ff | 2.107 | 10.59, cells before the bias reference | 40.3 %, cells before the bias reference |
+
+In the sign-off of 6f6844c the line bench's decks integrated with trap at 3 ps at tt and ss and
+at 2 ps at ff, where a longer step stalls, and a run whose step failed ran again with gear at
+2 ps (note "Sign-off CPU and wall time", section "Steps that follow the corner"). Every
+band-table point is read only once its delay moves by 0.01 ps a cycle or less, continuing from
+its own end state where it moves more, and the bench prints the worst drift that it read. That
+run read a worst drift of 0.0068, 0.0089 and 0.0042 ps a cycle and took 215, 235 and 261 s of
+CPU at tt, ss and ff.
 
 Against the run of 92dee33, whose decks took trap at 2 ps at tt and ss and gear at ff, fmax moved
 from 7.702 to 7.695 GHz at tt, from 5.875 to 5.872 at ss and from 10.552 to 10.588 at ff, where
@@ -73,8 +83,6 @@ continued points differ with the step.
 Before the drift check, band 3's slow end was read while it still moved, by up to 1.4 ps a
 cycle at ss, where it read 696.5 ps against 695.1 ps settled (fmin 1.4358 against 1.4387 GHz).
 At tt and ff fmin moved by less than 0.05 %.
-
-At ff, fmin lies 0.7 % inside its limit, with band 3 reaching 402.7 ps at its vctrl_low threshold.
 
 ### 2.2 Closed loop at 5 GHz
 
@@ -91,10 +99,14 @@ the whole macro on transistors start at the lock point of the tuning runs. The m
 the same error for settle_error_pct.
 
 The figures below come from the `signoff run` of the two-core clean-clone `.ci/run` of commit
-6f6844c (23 December 2026, `taskset -c 0,1`, schematic). The tuning runs step 2 ps, as the
-whole-macro decks, the settling runs 3 ps (trap at tt and ss, gear at ff) and the trim visits 3 ps
-at tt and ss and 2 ps at ff, where longer steps stall; the ten-cycle deck keeps 2 ps (datasheet
-section 7.3).
+6f6844c (23 December 2026, `taskset -c 0,1`, schematic), which ran the cells before the bias
+reference and the logic before the bias wait, so they describe those cells and not the present
+ones. Of the loop bench on the present cells only the tt settling run of the sign-off of commit
+dfaeb6f is recorded (`doc/lock_transient.png`): it locked 92 ns after pump_enable rose, with a
+static error of -0.04 ps. In the run of 6f6844c the tuning runs stepped 2 ps, as the
+whole-macro decks, the settling runs 3 ps (trap at tt and ss, gear at ff) and the trim visits
+3 ps at tt and ss and 2 ps at ff, where longer steps stall. The ten-cycle deck kept 2 ps
+(datasheet section 7.3).
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
@@ -213,25 +225,36 @@ on mismatch seed 29" in `doc/failures/` give the cause, which is the design.
 The model bench (`benches/loop.py --model`) runs its own line, detector, pump and monitor
 block benches at the corner, four at a time, fits the model, and runs it from reset with
 `dll_control` under cocotb. The pump bench reads a step that repeats the last one apart from an
-alternating one, because it is about a quarter larger. The figures below are from the model,
-fitted to the schematic block benches, with noise seed 1, in the sign-off run of 6f6844c named in
-section 2.2.
+alternating one, because it is about a quarter larger.
+
+The lock times below are from the model with `dll_control` under cocotb on the fitted sets of
+`tests/cases/` ("Loop model", section 5), noise seed 1, with `bias_wait` at its reset
+default, run on 24 December 2026 at commit 884759a. The sets are fitted to the schematic block
+benches of the present cells. Each lock time includes the bias wait of 2.05 µs at 2.5 GHz and
+1.02 µs at 5 GHz.
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| lock_us_2g5 | 1.654 | 1.450 | 1.757 | 8 |
-| lock_us_5g | 0.677 | 0.677 | 0.875 | 8 |
-| worst static error over 16 refreshes | +0.30 ps | -0.36 ps | +0.29 ps | |
-| CPU of the bench | 637 s | 605 s | 664 s | 720 s share |
+| lock_us_2g5 | 3.702 | 3.965 | 3.843 | 8 |
+| lock_us_5g | 1.701 | 1.701 | 1.813 | 8 |
+| band and trim code, 2.5 GHz | 2, 58 | 3, 55 | 3, 59 | |
+| band and trim code, 5 GHz | 0, 58 | 0, 55 | 1, 59 | |
+| worst static error over 16 refreshes | -0.19 ps | -0.19 ps | +0.30 ps | |
 
-Against the run of 92dee33, lock_us_5g at ff moved from 0.773 to 0.875 µs, one lock-detector
-window of 32 detector cycles (0.102 µs) later, in the same band 1 and at the same trim code 60.
-The line curves at ff now integrate with trap at 2 ps, which reads their delays 0.1 to 0.6 ps
-shorter than gear did, as trap at 1 ps does, and the fitted lock point at 5 GHz moved from
-0.3269 to 0.3307 V. The curves step 3 ps at tt and ss, the charge kicks' power-up 2 ps there,
-and the detector's slope deck 1.5 ps (note "Sign-off CPU and wall time", section "Steps that
-follow the corner"); lock_us_2g5 at every corner and lock_us_5g at tt and ss are unchanged, and
-rj_ps moved by 0.011 ps or less.
+The sign-off of 6f6844c named in section 2.2 ran the model bench on the cells before the bias
+reference and with the logic before the bias wait. It read lock_us_2g5 of 1.654, 1.450 and
+1.757 µs, lock_us_5g of 0.677, 0.677 and 0.875 µs and a worst static error over 16 refreshes of
++0.30, -0.36 and +0.29 ps at tt, ss and ff, and the bench took 637, 605 and 664 s of CPU against
+its share of 720 s.
+
+Against the run of 92dee33, that run's lock_us_5g at ff moved from 0.773 to 0.875 µs, one
+lock-detector window of 32 detector cycles (0.102 µs) later, in the same band 1 and at the same
+trim code 60. Its line curves at ff integrated with trap at 2 ps, which reads their delays 0.1
+to 0.6 ps shorter than gear did, as trap at 1 ps does, and the fitted lock point at 5 GHz moved
+from 0.3269 to 0.3307 V. Its curves stepped 3 ps at tt and ss, the charge kicks' power-up 2 ps
+there, and the detector's slope deck 1.5 ps (note "Sign-off CPU and wall time", section "Steps
+that follow the corner"). lock_us_2g5 at every corner and lock_us_5g at tt and ss were
+unchanged, and rj_ps moved by 0.011 ps or less.
 
 ### 2.4 Blocks
 
@@ -296,8 +319,10 @@ from the other 18 seeds.
 ### 2.5 Logic
 
 The logic bench (`benches/logic.py`, no corners) runs `rtl/dll_control.sv` in Icarus under
-cocotb against the model with 28 self-checking cases, and an Icarus reset test. It reads
-0 failures of 28 cases and 0 unknown outputs after reset. Its parameter sets
+cocotb against the model with 29 self-checking cases, and an Icarus reset test. Its run of
+24 December 2026 at commit 884759a read 0 failures of 29 cases and 0 unknown outputs after
+reset in 10.6 s of CPU. The sign-off of 6f6844c, before the bias wait and its case
+bias_wait_first_code, read 0 failures of 28. The bench's parameter sets
 (`tests/cases/params_*.json`) are the model's fit at tt, ss and ff, written by `make -j3 params`
 from the block benches (schematic), and each file says so.
 
@@ -387,13 +412,16 @@ The tap buffers exceed their allocation at every corner and the bias group at ff
 `make -j2 crossings` runs the shortest bench of each block (line, buffer, detector, pump,
 monitor and divider) at the four crossings of `benches/crossings.toml`: ss at -40 °C, ff at
 125 °C and 0.665 V, and each of ss and ff with the passives at the other end of their spread.
-Its run of 21 December 2026 passed every bench at ss_cold. At ff_hot_low band 3 reaches only
-369.1 ps at its vctrl_low threshold, so fmin is 2.709 GHz against the specification's 2.5,
-and band 2 stops a 5 GHz clock at that threshold. At ss_fast_passives band 1 stops a 5 GHz
-clock at vctrl_low, and at ff_slow_passives the line bench's band search and the monitor
-bench stop. The pump, detector, buffer and divider benches pass at every crossing. These cases
-are not mended and are listed in `doc/failures/crossing_corners.md`, with the comparator's
-offset drift of 5.8 mV from -40 to 125 °C at ss.
+Its run of 21 December 2026 predates the bias reference. It passed every bench at ss_cold. At
+ff_slow_passives the line bench's band search and the monitor bench stopped. The pump,
+detector, buffer and divider benches passed at every crossing. On the present cells the line
+fails at ff_hot_low, where band 3 falls well short of 400 ps at its vctrl_low threshold, so the
+low end of the range is not covered. It fails at ss_fast_passives, where band 3 falls short of
+400 ps at its vctrl_low threshold, so 2.5 GHz is not covered, and band 1 stops a 5 GHz clock at
+vctrl_low. The fast passives raise the bias reference's current through its resistor and shrink
+the band capacitors. These cases are not mended and are listed in
+`doc/failures/crossing_corners.md`, with the comparator's offset drift of 5.8 mV from -40 to
+125 °C at ss.
 
 ### 2.11 Doubled wire loads
 
@@ -406,7 +434,9 @@ bench and the model bench. With doubled wires the loop bench stops at ss, becaus
 end no longer passes the clock in its first tuning run, and the model bench stops at ff, because
 its monitor block run ends on a time step too small. The taps bench gives no figure with or
 without them. Every figure that was measured still meets its limit, and the rows that were
-missed before are missed still. The table below is that file.
+missed before are missed still. Both columns come from the cells before the bias reference, and
+the lock_time_2g5 and lock_time_5g rows also predate the bias wait, so they lack its 2.05 µs at
+2.5 GHz and 1.02 µs at 5 GHz. The table below is that file.
 
 Written by tools/wire_table.py. Nominal figures from the sign-off run of a clean clone of commit 058b2cb; doubled wires from four signoff sim runs of 21 December 2026 with wire=2 (line, loop and logic; line and flow; ripple; model) on the same schematics.
 

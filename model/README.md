@@ -172,23 +172,23 @@ about 9 s of CPU.
 
 The case sets in `tests/cases/` are the model's own fit at each corner, written by
 `make -j3 params` from the line, detector, pump, monitor and reference block benches (schematic,
-detector mismatch seed 7), about 21 CPU-minutes a corner. The ss set is such a fit. At tt and ff
-the last `make -j3 params` stopped in the line bench, whose replica bias deck ends with a time
-step too small at the bias reference's start node, so those two sets keep the fit made before
-the bias reference with the reference group of `reference.characterise` at their corner added,
-and their source lines say so. The figures below are from the model with dll_control under
-cocotb on these sets, noise seed 1, with `bias_wait` at its default. Each lock time includes the
-wait of 1.02 µs at 5 GHz and 2.05 µs at 2.5 GHz.
+detector mismatch seed 7), about 21 CPU-minutes a corner. They are fits of the present cells:
+band 3 reaches 525.6, 528.3 and 466.9 ps at the vctrl_low threshold at tt, ss and ff, within
+2 % of the line bench on the same cells, against 568.4, 702.1 and 396.8 ps in the sets fitted
+before the bias reference and band step 3 at 5.4 fF. The figures below are from the model with dll_control under cocotb
+on these sets (`python3 -m model --params`), noise seed 1, with `bias_wait` at its default, run
+on 24 December 2026 at commit 884759a. Each lock time includes the wait of 1.02 µs at 5 GHz and
+2.05 µs at 2.5 GHz.
 
 | corner | lock_us_2g5 | lock_us_5g | refresh_worst_spe_ps |
 |--------|-------------|------------|----------------------|
-| tt     | 3.907       | 1.701      | -0.203               |
-| ss     | 3.670       | 1.803      | 0.213                |
-| ff     | 3.805       | 1.899      | 0.323                |
+| tt     | 3.702       | 1.701      | -0.186               |
+| ss     | 3.965       | 1.701      | -0.187               |
+| ff     | 3.843       | 1.813      | 0.299                |
 
-The fitted band 3 reaches only 399.2 ps at the vctrl_low threshold at ff, so the 2.5 GHz lock
-point lies inside band 3's guard there. Band 3 therefore ends only when the decisions also keep
-asking for more delay (`band_end_votes`), and the case guard_last_band holds that lock.
+Band 3 ends only when the decisions also keep asking for more delay (`band_end_votes`), so a
+lock point inside band 3's vctrl_low guard is held in band 3, and the case guard_last_band
+checks that lock.
 
 ## 6. Random jitter
 

@@ -16,7 +16,7 @@ rising edge that clocks them. Every counter works from these flops.
 Every release of the `det_clk` reset starts a wait of `bias_wait` detector cycles before
 auto-zero, so that the comparator offset is trimmed on settled currents. The mixers' tails and
 every other current of the macro mirror `bias_n` from the bias reference, whose filtered output
-comes within 1 % of its settled current 0.83 µs after power-up at ss (0.63 µs at tt, 0.48 µs at
+comes within 1 % of its settled current 0.81 µs after power-up at ss (0.66 µs at tt, 0.50 µs at
 ff). The reset default of 320 cycles lasts 1.02 µs at 5 GHz (2.05 µs at 2.5 GHz), which also
 covers the 0.95 µs of ss at -40 °C. During the wait the outputs hold as at the start of auto-zero: the pump is disabled,
 `vctrl_reset` is asserted, the multiplexer is in auto-zero and the trim is 64. A value of 0 waits

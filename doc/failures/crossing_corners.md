@@ -4,7 +4,8 @@
 
 `make -j2 crossings` ran the shortest bench of each block once at the four crossings of
 `benches/crossings.toml` (run of 21 December, schematic, no mismatch except the detector's seed
-7 and the buffer bench's seeds 1 to 3). The receiver, stages and bias (line bench), tap buffer
+7 and the buffer bench's seeds 1 to 3). That run predates the bias reference, and the table
+below gives its findings. The receiver, stages and bias (line bench), tap buffer
 (buffer bench), detector, pump and divider benches ran at every crossing. Three crossings stop
 the line bench, and one stops the monitor bench.
 
@@ -27,12 +28,20 @@ run failed inside the band table's period search rather than at a lock point, an
 bench at the same crossing stopped on the time step at a det_clk edge, as the first monitor
 bench did at ff (`monitor_bench_timestep.md`).
 
+## On the present cells
+
+With the bias reference and band step 3 at 5.4 fF the range is worse at two crossings. At
+ff_hot_low band 3 falls well short of 400 ps at its vctrl_low threshold, so the low end of the
+range is not covered. At ss_fast_passives band 3 falls short of 400 ps at its vctrl_low
+threshold, so 2.5 GHz is not covered, and band 1 stops a 5 GHz clock at vctrl_low. The fast
+passives raise the reference's current through its resistor and shrink the band capacitors.
+
 ## Not fixed
 
-The cases stay listed here and in the datasheet. Covering 2.5 GHz at ff_hot_low needs about
-10 % more delay in band 3 without losing its overlap with band 2 at ss, which the present four
-bands cannot give by a larger step capacitor alone. A fifth band, or a floor on the stage
-current below the vctrl window, is the next step.
+The cases stay listed here and in the datasheet. Covering 2.5 GHz at both crossings needs more
+delay in band 3 without losing its overlap with band 2 at ss, which the present four bands
+cannot give by a larger step capacitor alone. A fifth band, or a floor on the stage current
+below the vctrl window, is the next step.
 
 ## Comparator offset over temperature
 

@@ -174,10 +174,11 @@ The case sets in `tests/cases/` are the model's own fit at each corner, written 
 `make -j3 params` from the line, detector, pump, monitor and reference block benches (schematic,
 detector mismatch seed 7), about 21 CPU-minutes a corner. They are fits of the present cells:
 band 3 reaches 525.6, 528.3 and 466.9 ps at the vctrl_low threshold at tt, ss and ff, within
-2 % of the line bench on the same cells, against 568.4, 702.1 and 396.8 ps in the sets fitted
-before the bias reference and band step 3 at 5.4 fF. The figures below are from the model with dll_control under cocotb
-on these sets (`python3 -m model --params`), noise seed 1, with `bias_wait` at its default, run
-on 24 December 2026 at commit 884759a. Each lock time includes the wait of 1.02 µs at 5 GHz and
+2 % of the line bench runs of 23 December 2026 on the same cells, against 568.4, 702.1 and
+396.8 ps in the sets fitted before the bias reference and band step 3 at 5.4 fF. The figures
+below are from the model with dll_control under cocotb on these sets (`python3 -m model
+--params`), noise seed 1, with `bias_wait` at its default, run on 24 December 2026 at commit
+884759a. Each lock time includes the wait of 1.02 µs at 5 GHz and
 2.05 µs at 2.5 GHz.
 
 | corner | lock_us_2g5 | lock_us_5g | refresh_worst_spe_ps |
